@@ -1,0 +1,55 @@
+# Whalock build and test
+
+PYTHON   := .venv/bin/python
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+RTL      := $(wildcard rtl/*.sv)
+CORNER   ?= tt
+
+.PHONY: all setup netlist rtl loop osc test unit signoff pending clean
+
+all: netlist rtl
+
+setup: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/netlist $< >build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+rtl: build/rtl/whalock_logic.vvp
+
+build/rtl/whalock_logic.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(filter-out %_tb.sv,$(RTL))
+
+loop: setup netlist rtl
+	signoff sim signoff/whalock.toml loop --corner $(CORNER)
+
+osc: setup netlist
+	signoff sim signoff/whalock.toml osc --corner $(CORNER)
+
+unit: setup netlist rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup netlist rtl
+	signoff run signoff/whalock.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

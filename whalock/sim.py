@@ -1,0 +1,103 @@
+"""ngspice runs for the command benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run the bench through signoff")
+    return value
+
+
+def corner():
+    return {
+        "name": environment("SIGNOFF_CORNER"),
+        "process": environment("SIGNOFF_PROCESS"),
+        "vdd": float(environment("SIGNOFF_VDD")),
+        "temp": float(environment("SIGNOFF_TEMP")),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def work_dir():
+    path = pathlib.Path(environment("SIGNOFF_DIR"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def preamble(title, levels=()):
+    """Title line, corner models, listed leaf cells and the SPICE levels above them."""
+    lines = [
+        f"* {title}",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+    ]
+    lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in levels]
+    lines += [
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+ERROR_PATTERNS = re.compile(
+    r"(^Error|error:|could not find a valid modelname|singular matrix|"
+    r"timestep too small|simulation\(s\) aborted|no such vector)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+def run(deck, name, directory=None, timeout=3600):
+    """Run one deck in batch mode and fail on any ngspice error."""
+    directory = pathlib.Path(directory or work_dir())
+    deck_path = directory / f"{name}.sp"
+    log_path = directory / f"{name}.log"
+    deck_path.write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", str(deck_path)],
+        cwd=directory,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+        timeout=timeout,
+    )
+    log_path.write_text(result.stdout)
+    if result.returncode != 0 or ERROR_PATTERNS.search(result.stdout):
+        tail = "\n".join(result.stdout.splitlines()[-30:])
+        raise SimulationError(f"ngspice failed on {deck_path}:\n{tail}")
+    return result.stdout
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing waveform file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise SimulationError(f"garbled waveform file {path}")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def meas(log, name):
+    """A .meas or print result 'name = value' from an ngspice log; a missing one fails."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not found:
+        raise SimulationError(f"measurement {name} did not run")
+    return float(found[-1])

@@ -61,25 +61,27 @@ ERROR_PATTERNS = re.compile(
 )
 
 
-def run(deck, name, directory=None, timeout=3600):
+def run(deck, name, directory=None):
     """Run one deck in batch mode and fail on any ngspice error."""
+    return run_timed(deck, name, directory)[0]
+
+
+def run_timed(deck, name, directory=None):
+    """As run, also giving the CPU seconds that ngspice took."""
     directory = pathlib.Path(directory or work_dir())
     deck_path = directory / f"{name}.sp"
     log_path = directory / f"{name}.log"
     deck_path.write_text(deck)
-    result = subprocess.run(
-        ["ngspice", "-b", str(deck_path)],
-        cwd=directory,
-        stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
-        text=True,
-        timeout=timeout,
-    )
-    log_path.write_text(result.stdout)
-    if result.returncode != 0 or ERROR_PATTERNS.search(result.stdout):
-        tail = "\n".join(result.stdout.splitlines()[-30:])
+    with log_path.open("w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=directory,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = log_path.read_text()
+    if process.returncode != 0 or ERROR_PATTERNS.search(output):
+        tail = "\n".join(output.splitlines()[-30:])
         raise SimulationError(f"ngspice failed on {deck_path}:\n{tail}")
-    return result.stdout
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def read_wrdata(path):

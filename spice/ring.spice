@@ -1,0 +1,29 @@
+* Whalock ring oscillator core: mux, four starved stages, band banks, dummy load and bias
+
+.subckt ring ref sel selb vctrl en b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd vss
+
+* ring
+xmux r4 ref sel selb r0 vbp vbn vdd vss ring_mux
+xstage1 r0 r1 vbp vbn vdd vss csinv
+xstage2 r1 r2 vbp vbn vdd vss csinv
+xstage3 r2 r3 vbp vbn vdd vss csinv
+xstage4 r3 r4 vbp vbn vdd vss csinv
+
+* band banks
+xbank0 r0 b0 b1 b2 b3 vdd vss cap_bank
+xbank1 r1 b0 b1 b2 b3 vdd vss cap_bank
+xbank2 r2 b0 b1 b2 b3 vdd vss cap_bank
+xbank3 r3 b0 b1 b2 b3 vdd vss cap_bank
+xbank4 r4 b0 b1 b2 b3 vdd vss cap_bank
+
+* dummy mux and the stage it drives, a copy of the load on r0
+xdummy r4 d0 vbp vbn vdd vss dummy_mux
+xbankd d0 b0 b1 b2 b3 vdd vss cap_bank
+xstaged d0 d1 vbp vbn vdd vss csinv
+
+* d1 is left open and carries only the wire load inside csinv
+
+* bias
+xbias vctrl en vbp vbn icp vdd vss vtoi
+
+.ends ring

@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl loop osc test unit signoff pending clean
+.PHONY: all setup netlist rtl loop osc test unit signoff pending plots clean
 
 all: netlist rtl
 
@@ -53,3 +53,9 @@ test: unit signoff pending
 
 clean:
 	rm -rf build
+
+# committed PNGs, from the last osc and loop runs at tt
+PLOT_OSC  ?= build/signoff/whalock.sim.osc/spec/osc/tt/command.log
+PLOT_LOOP ?= build/signoff/whalock.sim.loop/spec/loop/tt/wake_slow_n15.txt
+plots: setup
+	$(PYTHON) -m tools.figures --osc $(PLOT_OSC) --loop $(PLOT_LOOP)

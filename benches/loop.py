@@ -12,9 +12,12 @@ REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 TRIM_RESET = 16
 FREQUENCY_ERROR = 0.02
-SETTLE_PERIODS = 30
+SETTLE_PERIODS = 24
 HOLD_PERIODS = 16
-TIME_STEP = 10e-12
+STEPS_PER_CYCLE = 50
+WAKE_CYCLE = 6
+TIME_STEP = 20e-12
+TUNING_STEP = 20e-12
 SUPPLY = "i(vsupply)"
 
 LEVELS = ("ring", "counter", "select", "core", "whalock")
@@ -22,21 +25,23 @@ LEVELS = ("ring", "counter", "select", "core", "whalock")
 
 # block measurements
 
-def core_header(title, vdd):
+def core_header(title, vdd, sources=None):
     """The analog core alone, its logic inputs driven through kit buffers."""
-    return sim.preamble(title, LEVELS[:-1]) + f"""
+    sources = sources or {}
+    controls = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4",
+                "n0", "n1", "n2", "n3", "bias_en", "pump_en", "preset", "park")
+    return sim.preamble(title, LEVELS[:-1], bypass=True) + f"""
 vsupply vdd 0 {vdd}
-vref ref_src 0 {vdd}
+vref ref_src 0 {sources.get("ref", 0)}
 rref ref_src ref_in 1k
 xcore ref_in clk_out ref_clk fast inwin early vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
 + n0 n1 n2 n3 bias_en pump_en preset park vdd 0 whalock_core
 cload clk_out 0 150f
 vctrl vctrl 0 0.9
 """ + "".join(
-        f"vin_{name} in_{name} 0 0\n"
+        f"vin_{name} in_{name} 0 {sources.get(name, 0)}\n"
         f"xbuf_{name} in_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2\n"
-        for name in ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4",
-                     "n0", "n1", "n2", "n3", "bias_en", "pump_en", "preset", "park")
+        for name in controls
     )
 
 
@@ -47,58 +52,56 @@ def set_bits(prefix, value, width, vdd):
     )
 
 
-def tuning_table(bands, voltages, vdd, directory):
-    """Free-running ring frequency at r4 for each band and vctrl, reference held high."""
-    stop = 30e-9
-    lines = [
+def frequency(band, volts, vdd, directory):
+    """Free-running ring frequency at r4 with the reference held high, so no injection."""
+    name = f"tune_b{band:02d}_{volts:.3f}"
+    stop = 16e-9
+    # parked on a low reference, then launched by one rising edge and left free-running
+    sources = {"park": f"pwl(0 {vdd} 0.5n {vdd} 0.6n 0)",
+               "ref": f"pwl(0 0 1n 0 1.1n {vdd})"}
+    deck = core_header("loop bench: ring frequency in the core", vdd, sources) + "\n".join([
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"alter vin_bias_en dc = {vdd}",
         f"alter vin_n2 dc = {vdd}",
         f"alter vin_n3 dc = {vdd}",
-    ]
-    runs = []
-    for band in bands:
-        for volts in voltages:
-            name = f"tune_b{band:02d}_{volts:.3f}"
-            lines.append(set_bits("b", band, 4, vdd).rstrip())
-            lines.append(f"alter vctrl dc = {volts}")
-            lines.append(f"tran {TIME_STEP} {stop} 0 {TIME_STEP}")
-            lines.append(f"wrdata {name}.txt v(xcore.r4)")
-            lines.append("destroy all")
-            runs.append((band, volts, name))
-    lines += [".endc", ".end"]
-    deck = core_header("loop bench: tuning of the core", vdd) + "\n".join(lines) + "\n"
-    sim.run(deck, "tuning", directory)
-
-    table = {}
-    for band, volts, name in runs:
-        wave = sim.read_wrdata(directory / f"{name}.txt")
-        rises = measure.crossings(wave["time"], wave["v(xcore.r4)"], vdd / 2, "rise")
-        rises = rises[rises > 10e-9]
-        if rises.size < 6:
-            raise sim.SimulationError(f"ring did not run at band {band}, vctrl {volts}")
-        table[band, volts] = 1 / np.mean(np.diff(rises))
-    return table
+        set_bits("b", band, 4, vdd).rstrip(),
+        f"alter vctrl dc = {volts}",
+        f"tran {TUNING_STEP} {stop} 0 {TUNING_STEP}",
+        f"wrdata {name}.txt v(xcore.r4)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    sim.run(deck, name, directory)
+    wave = sim.read_wrdata(directory / f"{name}.txt")
+    rises = measure.crossings(wave["time"], wave["v(xcore.r4)"], vdd / 2, "rise")
+    rises = rises[rises > 5e-9]
+    if rises.size < 6:
+        raise sim.SimulationError(f"ring did not run at band {band}, vctrl {volts}")
+    return 1 / float(np.mean(np.diff(rises)))
 
 
-def choose_band(table, target, search_volts):
-    """The fastest band that is not fast at the search voltage, as the band search keeps."""
-    slow_enough = [band for (band, volts), hz in table.items()
-                   if np.isclose(volts, search_volts) and hz <= target]
-    if not slow_enough:
-        raise sim.SimulationError(f"no band is slow enough for {target / 1e6:.0f} MHz")
-    return min(slow_enough)
+def choose_band(target, search_volts, vdd, directory):
+    """Bisection for the fastest band that is not fast at the search voltage, as the logic keeps."""
+    low, high = 0, 15
+    measured = {}
+    while low < high:
+        middle = (low + high) // 2
+        measured[middle] = frequency(middle, search_volts, vdd, directory)
+        if measured[middle] <= target:
+            high = middle
+        else:
+            low = middle + 1
+    return low, measured
 
 
-def vctrl_for(table, band, target):
-    points = sorted((volts, hz) for (b, volts), hz in table.items() if b == band)
-    volts = np.array([p[0] for p in points])
-    hertz = np.array([p[1] for p in points])
+def vctrl_for(points, target):
+    volts = np.array(sorted(points))
+    hertz = np.array([points[v] for v in volts])
     if not hertz.min() <= target <= hertz.max():
         raise sim.SimulationError(
-            f"band {band} spans {hertz.min() / 1e6:.0f} to {hertz.max() / 1e6:.0f} MHz,"
+            f"window spans {hertz.min() / 1e6:.0f} to {hertz.max() / 1e6:.0f} MHz,"
             f" not {target / 1e6:.0f} MHz")
     return float(np.interp(target, hertz, volts))
 
@@ -106,31 +109,31 @@ def vctrl_for(table, band, target):
 # closed-loop runs
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.4g} {v:.4g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.7g} {v:.4g}" for t, v in points) + ")"
 
 
 def register_sources(writes, vdd, stop):
-    """PWL register writes, each held across one rising reference edge."""
+    """PWL register writes, each held from the falling reference edge before its cycle to the one after."""
     edge = 20e-12
-    signals = {"reg_we": [], **{f"reg_addr{i}": [] for i in range(3)},
-               **{f"reg_wdata{i}": [] for i in range(8)}}
+    levels = {"reg_we": {}, **{f"reg_addr{i}": {} for i in range(3)},
+              **{f"reg_wdata{i}": {} for i in range(8)}}
     for cycle, address, data in writes:
-        begin = (cycle - 0.5) * REFERENCE_PERIOD
-        end = (cycle + 0.5) * REFERENCE_PERIOD
-        values = {"reg_we": 1}
-        values.update({f"reg_addr{i}": (address >> i) & 1 for i in range(3)})
-        values.update({f"reg_wdata{i}": (data >> i) & 1 for i in range(8)})
-        for name in signals:
-            level = vdd * values.get(name, 0)
-            signals[name].append((begin, level, end))
+        levels["reg_we"][cycle] = 1
+        for i in range(3):
+            levels[f"reg_addr{i}"][cycle] = (address >> i) & 1
+        for i in range(8):
+            levels[f"reg_wdata{i}"][cycle] = (data >> i) & 1
 
+    last_cycle = max(cycle for cycle, _, _ in writes) + 1
     lines = []
-    for name, spans in signals.items():
+    for name, by_cycle in levels.items():
         points = [(0, 0)]
-        for begin, level, end in spans:
-            points += [(begin, points[-1][1]), (begin + edge, level),
-                       (end, level), (end + edge, 0)]
-        points.append((stop, 0))
+        for cycle in range(1, last_cycle + 1):
+            level = vdd * by_cycle.get(cycle, 0)
+            if level != points[-1][1]:
+                change = (cycle - 0.5) * REFERENCE_PERIOD
+                points += [(change, points[-1][1]), (change + edge, level)]
+        points.append((stop, points[-1][1]))
         lines.append(f"v{name} {name} 0 {pwl(points)}")
     return "\n".join(lines) + "\n"
 
@@ -144,13 +147,15 @@ def loop_deck(run, vdd):
         (4, 0, 0x03),
         (run["wake"], 0, 0x01),
     ]
+    step = REFERENCE_PERIOD / run["n"] / STEPS_PER_CYCLE
     probes = f"v(clk_out) v(xw.xcore.refb) v(xw.xcore.r0) v(xw.vctrl) {SUPPLY}"
     return (
-        sim.preamble(f"loop bench: {run['name']}", LEVELS)
+        sim.preamble(f"loop bench: {run['name']}", LEVELS, bypass=True)
         + cosim.logic_subckt(cosim.VVP, vdd)
+        # the co-simulated logic sees no reset held from time zero, only an edge
         + f"""
 vsupply vdd 0 {vdd}
-vrst rst_n 0 pwl(0 0 15n 0 15.1n {vdd})
+vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 15n 0 15.1n {vdd})
 vref ref_src 0 sin({vdd / 2} {vdd / 2} {REFERENCE_HZ:.6g} 0 0 0)
 rref ref_src ref_in 1k
 """
@@ -163,7 +168,7 @@ cload clk_out 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-tran {TIME_STEP} {stop:.4g} 0 {TIME_STEP} uic
+tran {step:.3g} {stop:.4g} 0 {step:.3g}
 wrdata {run['name']}.txt {probes}
 .endc
 .end
@@ -207,26 +212,32 @@ def main():
 
     # starting codes from block measurements at this corner
     search_volts = 0.65
-    voltages = (0.6, search_volts, 0.8, 1.0, 1.2)
-    table = tuning_table(range(16), voltages, vdd, directory)
-    plan = {}
-    for n in (12, 15):
+
+    def plan_for(n):
         target = n * REFERENCE_HZ
-        band = choose_band(table, target, search_volts)
-        plan[n] = {
+        band, measured = choose_band(target, search_volts, vdd, directory)
+        points = {search_volts: measured.get(band) or frequency(band, search_volts, vdd, directory)}
+        for volts in (0.6, 0.8, 1.0):
+            points[volts] = frequency(band, volts, vdd, directory)
+        return {
             "band": band,
-            "lock": vctrl_for(table, band, target),
-            "fast": vctrl_for(table, band, target * (1 + FREQUENCY_ERROR)),
-            "slow": vctrl_for(table, band, target * (1 - FREQUENCY_ERROR)),
+            "lock": vctrl_for(points, target),
+            "fast": vctrl_for(points, target * (1 + FREQUENCY_ERROR)),
+            "slow": vctrl_for(points, target * (1 - FREQUENCY_ERROR)),
         }
-        print(f"start_band_n{n} = {band}")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        plan = dict(zip((12, 15), pool.map(plan_for, (12, 15))))
+    for n in (12, 15):
+        print(f"start_band_n{n} = {plan[n]['band']}")
         print(f"start_vctrl_n{n} = {plan[n]['lock']:.4f}")
     delays = trim_delays(vdd, directory)
     print(f"trim_lsb_ps = {np.max(np.diff(delays)) * 1e12:.2f}")
 
-    wake = 6
+    wake = WAKE_CYCLE
     stop = (wake + SETTLE_PERIODS + HOLD_PERIODS) * REFERENCE_PERIOD
-    short = (wake + 16) * REFERENCE_PERIOD
+    short = (wake + 22) * REFERENCE_PERIOD
+    locked_stop = (wake + 8 + HOLD_PERIODS) * REFERENCE_PERIOD
 
     # trim at its reset code, locked from the start
     untrimmed = [
@@ -238,7 +249,7 @@ def main():
     trim = {}
     for run in untrimmed:
         frames = results[run["name"]]["frames"]
-        settled = float(np.mean(frames.error[-6:]))
+        settled = float(np.mean(frames.error[-4:]))
 
         # a long injected cycle means the natural edge must come later: more trim delay
         wanted = delays[TRIM_RESET] + settled
@@ -252,7 +263,7 @@ def main():
         for sign in ("fast", "slow")
     ]
     trimmed.append({"name": "locked_n12", "n": 12, "band": plan[12]["band"], "trim": trim[12],
-                    "vctrl": plan[12]["lock"], "wake": wake, "stop": stop})
+                    "vctrl": plan[12]["lock"], "wake": wake, "stop": locked_stop})
     results.update(zip((run["name"] for run in trimmed), run_all(trimmed, vdd, directory)))
 
     report(untrimmed + trimmed, results, vdd)

@@ -81,7 +81,27 @@ Second reading
      - Fix
      - Covered by
    * - S1
-     - placeholder
+     - Cold start at N = 12 with the ring 8% slow: the 12th edge comes after T/2, injection is missed and the next reference edge relaunches the ring. That edge also sets UP with no feedback edge for about 20 ns, vctrl jumps by about 0.9 V, and from then on each natural edge clears the previous UP while the reference sets it again, so the PFD never slips back and PULL times out.
      - high
-     - placeholder
-     - placeholder
+     - Hold the PFD in reset after a missed injection, and at enable or wake, until the launching edge has passed pfd.ref; model the PFD's state; add this start to the transistor runs.
+     - Still open. The first loop's PFD takes every ref_t edge. lock_window already ignores the second reference edge of a missed frame, and the wake runs at plus and minus 2% never miss an injection, so no transistor run here shows the case. The cold-start transistor run and the PFD gating come with the model and the START and BAND runs.
+   * - S2
+     - The search keeps the fastest band that is not fast at 0.65 V, so a part can lock near 0.65 V with only about 1.5% of tuning left above the 0.6 V end, while temperature and supply drift can move the ring by several percent after lock or during standby.
+     - high
+     - Make every band tune by one band step plus the full temperature and supply drift both ways, move the search voltage to suit, rescale Icp/C to keep g, and add a drift run with the band held.
+     - Still open. The loop bench here locks at N = 15 near vctrl = 0.65 V at tt. The drift run and the re-planned bands come with the corners work.
+   * - S3
+     - vctrl is held only as charge on 1 pF in standby, which has no maximum length. 100 pA of leakage at 125 C moves it 0.1 V/ms and uses up the 2% budget of the wake in 0.7 ms, so a long standby breaks the 30-cycle wake.
+     - high
+     - Refresh vctrl in standby with short timed relocks, or restore it from a stored code, and start a relock run from the worst leaked voltage.
+     - Still open. The wake runs start from a 2% error. The leakage measurement at ss_hot and the refresh come with the corners and logic work.
+   * - S4
+     - Cold start with the ring about 3.6% slow: the ring input falls only about 140 ps before ref rises, the select is allowed 267 ps, so sel can move after ref has risen and a runt enters the ring.
+     - high
+     - Let the select decide through an arbiter on an early copy of ref, and delay the reference to ring_mux and the PFD by more than the select's worst-case delay.
+     - Confirmed by the select bench at tt: with the natural edge between about T/3 and T/2 late, the select finishes switching about 19 ps after ref rises and r0 carries a runt (N = 15 at p = 442 ps, N = 12 at p = 554 ps). Still open and listed; the wake runs at 2% stay inside the clean region at tt.
+   * - S5
+     - lock_window compares ref_t with last, the pair the PFD nulls. With a stale or overridden trim code the PFD still pulls the pair together and lock is reported with a last-cycle error of up to 128 ps.
+     - medium
+     - In TRACK, decide lock and loss of lock from a 50 ps window on the detector's pair (ring_mux.out and dummy_mux.out with matched loads); keep the PFD pair for PULL; check the flag against e[k].
+     - Still open. The first loop's lock flag watches the PFD pair. The specification's lock row is judged on e[k] at clk_out by the loop bench, which does not read the flag.

@@ -37,8 +37,13 @@ def work_dir():
     return path
 
 
-def preamble(title, levels=()):
-    """Title line, corner models, listed leaf cells and the SPICE levels above them."""
+def preamble(title, levels=(), klu=True, bypass=False):
+    """Title line, corner models, listed leaf cells and the SPICE levels above them.
+
+    KLU roughly halves the transient time of the whole core; .noise needs the default solver.
+    Device bypass saves a further third on the whole loop, but it is left off where a bench
+    resolves picoseconds by bisection.
+    """
     lines = [
         f"* {title}",
         f".include {environment('SIGNOFF_HEADER')}",
@@ -46,7 +51,7 @@ def preamble(title, levels=()):
     ]
     lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in levels]
     lines += [
-        ".option method=trap",
+        ".option method=trap" + (" klu" if klu else "") + (" bypass=1" if bypass else ""),
         ".control",
         "set num_threads=1",
         ".endc",

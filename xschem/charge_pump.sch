@@ -75,13 +75,13 @@ C {lab_pin.sym} 680 200 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 720 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 720 200 0 1 {name=l40 lab=vss}
 T {replica of M14} 760 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M11 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l41 lab=vctrl}
 C {lab_pin.sym} 280 0 0 0 {name=l42 lab=dn}
 C {lab_pin.sym} 320 30 0 1 {name=l43 lab=down_drain}
 C {lab_pin.sym} 320 0 0 1 {name=l44 lab=vss}
-T {steer to vctrl} 360 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {steer to vctrl, wide for low drop at 0.6 V} 360 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l45 lab=dump}
 C {lab_pin.sym} 480 0 0 0 {name=l46 lab=dnb}
 C {lab_pin.sym} 520 30 0 1 {name=l47 lab=down_drain}
@@ -99,12 +99,13 @@ C {lab_pin.sym} 280 200 0 0 {name=l54 lab=en}
 C {lab_pin.sym} 320 230 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l56 lab=vss}
 T {enable, at the rail} 360 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M15 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=M15 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -270 0 1 {name=l57 lab=follower_mirror}
 C {lab_pin.sym} 980 -300 0 0 {name=l58 lab=follower_mirror}
 C {lab_pin.sym} 1020 -330 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M16 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt, keeps M17 saturated at 1.2 V} 1060 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=M16 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -270 0 1 {name=l61 lab=dump}
 C {lab_pin.sym} 1180 -300 0 0 {name=l62 lab=follower_mirror}
 C {lab_pin.sym} 1220 -330 0 1 {name=l63 lab=vdd}
@@ -130,6 +131,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=
 C {lab_pin.sym} 1300 -30 0 1 {name=l77 lab=dump}
 C {lab_pin.sym} 1300 30 0 1 {name=l78 lab=vss}
 T {holds dump during a pulse} 1340 0 0 0 0.2 0.2 {}
+T {dump follows vctrl to hold each idle source drain at the vctrl voltage, which avoids charge sharing when the current is steered} 1000 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l79 lab=enb}
 C {lab_pin.sym} -20 100 0 0 {name=l80 lab=en}
@@ -168,4 +170,4 @@ C {lab_pin.sym} 320 620 0 1 {name=l105 lab=preset_bottom}
 C {lab_pin.sym} 280 650 0 0 {name=l106 lab=preset}
 C {lab_pin.sym} 320 680 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 320 650 0 1 {name=l108 lab=vss}
-T {0.36 of vdd, 30 k Thevenin} 650 520 0 0 0.2 0.2 {}
+T {0.36 vdd from about 30 kohm} 650 520 0 0 0.2 0.2 {}

@@ -1,4 +1,63 @@
 # Design failures
 
-Each entry is a design failure met while building Whalock, with its cause and the fix.
+Each entry is a design failure met while building the first loop, with its cause and the fix. Figures are from schematic simulations at tt unless a corner is named.
 
+## Oscillator
+
+**Ring starved far too hard.** The first csinv had 4/2 um starve devices mirrored 1:1 from the bias, which gave only 120 to 540 MHz with a large short-circuit share. The starve devices went to 32/16 um and the vtoi diodes were scaled down to match.
+
+**dummy_mux output did not follow ring_mux output.** With the data devices next to the output in both mux branches, d0 fell up to 43 ps away from r0 depending on the level of the idle ref input, because the idle branch's internal node hung on the output. The ref branch now has its enable devices next to the output, and r0 and d0 agree within 1 ps.
+
+**ring_mux too slow.** Enables next to the output in both branches put their channel charge on the output and slowed the mux to about 210 ps. Only the ref branch keeps that order.
+
+**vtoi saturated above 1.0 V.** One diode chain could not stack a PMOS and an NMOS diode at about 1.1 V each in 1.8 V. A wide low-Vgs PMOS diode and separate half-current branches for vbn and vbp fixed the headroom.
+
+**Switched-off bank still slows the ring.** The floating MIM plates behind the off switches cost about 15% of band 0's speed. The unit was cut to a 1.05 um MIM with a 0.42 um switch. This is only partly resolved.
+
+**Bias slow to settle after en rises.** The start-up kick capacitors lose to the parking devices and the NMOS diode is weak for the starve gates it drives, so vbn still creeps 18 ns after en. This is still open; in the loop the wake gives the bias two reference cycles, which was enough at tt, and a slow tail of a few mV on vctrl is seen for about 200 ns after the wake.
+
+**Kf falls to zero at vctrl = 1.2 V.** The ring approaches its unstarved ceiling while the vtoi current rises linearly. Still open; it needs more intrinsic ring speed or a vtoi whose current rises faster at the top of the window.
+
+**Timestep too small at tstop.** A PULSE with a 1 s width on en stopped ngspice exactly at tstop. en is now a DC level in the tuning runs.
+
+## Charge pump and PFD
+
+**PFD pulses of 250 to 300 ps.** The reset path (NOR or NAND, inverter, NAND) had slow stages driven by weak nodes. Reset is now taken from the internal nodes through one OAI21 with en, which brought the pulses to 138 ps.
+
+**+3 fC of net charge at equal edges.** upb derived from up made the up switch break before make, so the floating source dumped its charge into vctrl. upb now leads up and dn leads dnb, which left -0.24 fC.
+
+**Dump follower 175 mV low at 1.2 V.** A regular-Vt PMOS mirror diode pushed the input device into triode. An lvt mirror keeps the dump node within 14 mV of vctrl.
+
+## Counter, select and last_gate
+
+**Thermometer counter too costly.** A 14-stage thermometer counter took 60% of the select bench's time and needed a 230 ps clock tree. It became a 4-bit ripple down-counter with a saturating tc flip-flop.
+
+**First select switched late and broke the mux path.** A ratioed SR latch sensing the ring through an inverter took 290 ps and switched sel before selb, so r0 kinked and the ring stalled at a quarter-period error. A C-element with ring on its stack gates, with selb switching first, fixed both.
+
+**tc fell 500 ps after sel rose.** The reset pull-up in tspc_dffr was 0.42 um; it is now 0.84 um.
+
+**Slow side of the injection window.** Between about T/3 and T/2 of slow error the select finishes switching about 19 ps after ref rises, and the remaining high pulse on r0 is too short for the ring to carry, so the natural edge is lost. Still open (see the select bench).
+
+## Detectors and trim
+
+**eldet stuck armed at ff_cold.** A 0.42/1 um keeper held the arm node against the disarm stack. The keeper is now L = 4 um.
+
+**lock_window offset and lopsided window.** The metastability filter loaded one grant of each arbiter (23 ps offset), and unequal slews between flip-flop and delay-chain outputs made the window 15 ps lopsided. A mirror filter and identical final stages on every arbiter input fixed both.
+
+**lock_window capture latch and reset.** The clocked inverter lost to its keeper, and a short reset pulse left a frame uncleared at ff_cold, so a missed injection read fast. A stronger pull-up, keepers at L = 1 um, a 1.68 um reset PFET and a longer pulse fixed them.
+
+**trim_delay non-linear.** The first bank hung on a falling node through NMOS switches and only acted below vdd - Vt, giving steps of 3.5 to 6 ps. The bank moved to a rising node, with four inverters in the path, and each bank got its own switch driver, which also removed a 13 ps step at the 15 to 16 carry.
+
+## Buffers
+
+**ref_buffer duty cycle.** Lengthening the first stage to 0.3 um pulled its trip point down 130 mV (54.8% duty). It went back to 0.15 um, with the trip point set by the NMOS width.
+
+## Loop and benches
+
+**Loop started 50 mV off its preset vctrl.** With `uic`, every internal node of the pump and bias started at 0 V and the charge sharing moved vctrl by about 50 mV in the first reference cycle, which spoilt the 2% error of the wake runs. The loop runs now start from an operating point with vctrl held by `.ic`.
+
+**Tuning runs that never started.** With the reference held high and the select state taken from the operating point, the select could sit on the reference with the ring low and never see both inputs high again. The tuning runs now park the select on a low reference and launch the ring with one rising reference edge.
+
+**Bench named select.py shadowed Python's select module.** Run as a script, it broke subprocess. Every bench now runs as a module (`python -m benches.NAME`) from the repository root.
+
+**Co-simulated logic missed a reset held from time zero.** The Icarus side sets every input to 0 before it starts listening, so rst_n held low from t = 0 produced no reset. The benches start rst_n high and pull it low after 1 ns.

@@ -96,7 +96,9 @@ def offset_deck(vdd):
         "xload_b b 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1",
         "xdut a b win early vdd 0 eldet",
         "xlogic early 0 0 vdd vdd early_logic sky130_fd_sc_hd__buf_2",
-        ".option reltol=1e-3",
+        # near the balance point the default abstol and vntol stop the arbiter's Newton
+        # iterations with "timestep too small"; 100 pA and 10 uV are far below its currents
+        ".option reltol=1e-3 abstol=1e-10 vntol=1e-5",
         ".control",
     ]
     lines += persistent(search_vectors(["skew", "early"]) + ["bracket_low", "bracket_high"])

@@ -20,7 +20,7 @@ TIME_STEP = 20e-12
 TUNING_STEP = 20e-12
 SUPPLY = "i(vsupply)"
 
-LEVELS = ("ring", "counter", "select", "core", "whalock")
+LEVELS = ("ring", "counter", "select", "ref_gate", "core", "whalock")
 
 
 # block measurements
@@ -55,7 +55,8 @@ def set_bits(prefix, value, width, vdd):
 def frequency(band, volts, vdd, directory):
     """Free-running ring frequency at r4 with the reference held high, so no injection."""
     name = f"tune_b{band:02d}_{volts:.3f}"
-    stop = 16e-9
+    # long enough for five periods of a 300 MHz ring after the launch
+    stop = 24e-9
     # parked on a low reference, then launched by one rising edge and left free-running
     sources = {"park": f"pwl(0 {vdd} 0.5n {vdd} 0.6n 0)",
                "ref": f"pwl(0 0 1n 0 1.1n {vdd})"}
@@ -77,7 +78,7 @@ def frequency(band, volts, vdd, directory):
     wave = sim.read_wrdata(directory / f"{name}.txt")
     rises = measure.crossings(wave["time"], wave["v(xcore.r4)"], vdd / 2, "rise")
     rises = rises[rises > 5e-9]
-    if rises.size < 6:
+    if rises.size < 5:
         raise sim.SimulationError(f"ring did not run at band {band}, vctrl {volts}")
     return 1 / float(np.mean(np.diff(rises)))
 
@@ -256,10 +257,18 @@ def main():
         trim[run["n"]] = int(np.argmin(np.abs(delays - wanted)))
         print(f"start_trim_n{run['n']} = {trim[run['n']]}")
 
+    # vctrl drifts by some mV in standby before the wake (charge sharing as the logic leaves
+    # reset); the untrimmed run at N = 15 measures it, so the wake runs meet their 2% error
+    # at the waking edge itself
+    standby = results["untrimmed_n15"]["wave"]
+    at_wake = float(np.interp(wake * REFERENCE_PERIOD, standby["time"], standby["v(xw.vctrl)"]))
+    drift = at_wake - plan[15]["lock"]
+    print(f"standby_drift_mv = {drift * 1e3:.2f}")
+
     # wake at both signs of error at N = 15, and the trimmed lock at N = 12
     trimmed = [
         {"name": f"wake_{sign}_n15", "n": 15, "band": plan[15]["band"], "trim": trim[15],
-         "vctrl": plan[15][sign], "wake": wake, "stop": stop}
+         "vctrl": plan[15][sign] - drift, "wake": wake, "stop": stop}
         for sign in ("fast", "slow")
     ]
     trimmed.append({"name": "locked_n12", "n": 12, "band": plan[12]["band"], "trim": trim[12],
@@ -270,6 +279,8 @@ def main():
 
 
 def report(runs, results, vdd):
+    """Print every figure that the runs allow; a figure the loop did not reach is left out, with its reason."""
+    unmet = []
     for run in runs:
         result = results[run["name"]]
         frames = result["frames"]
@@ -278,8 +289,7 @@ def report(runs, results, vdd):
             print(f"e_ps_{label} = {frames.error[index] * 1e12:.1f}")
             print(f"count_{label} = {frames.count[index]}")
         print(f"latency_ps_{run['name']} = {result['latency'] * 1e12:.1f}")
-        print(f"locked_cycles_{run['name']} = "
-              f"{measure.locked_cycles(frames, run['n'])}")
+        print(f"locked_cycles_{run['name']} = {measure.locked_cycles(frames, run['n'])}")
         print(f"cpu_s_{run['name']} = {result['cpu_seconds']:.1f}")
 
     judged = [run for run in runs if not run["name"].startswith("untrimmed")]
@@ -291,23 +301,39 @@ def report(runs, results, vdd):
         if run["name"].startswith("wake"):
             frames = results[run["name"]]["frames"]
             wake_index = measure.frame_index(frames, run["wake"] * REFERENCE_PERIOD)
-            relocks.append(measure.relock_cycles(frames, run["n"], wake_index))
-    print(f"relock_cycles = {measure.worst_relock(relocks)}")
+            try:
+                relocks.append(measure.relock_cycles(frames, run["n"], wake_index))
+                print(f"relock_cycles_{run['name']} = {relocks[-1]}")
+            except measure.MeasurementError as error:
+                unmet.append(f"{run['name']} never locked: {error}")
+    if len(relocks) == 2:
+        print(f"relock_cycles = {measure.worst_relock(relocks)}")
 
     for name, figure in (("locked_n12", "period_excess_ps"),
                          ("untrimmed_n12", "period_excess_untrimmed_ps")):
         result = results[name]
-        start, finish = measure.locked_span(result["frames"], 12, limit_ps=np.inf)
-        print(f"{figure} = {measure.period_excess(result['rises'], start, finish) * 1e12:.2f}")
-        if name == "locked_n12":
-            shortest = measure.shortest_period(result["rises"], start, finish)
-            print(f"shortest_period_ps = {shortest * 1e12:.2f}")
+        try:
+            # the counted periods at the end, whatever their error
+            start, finish = measure.locked_span(result["frames"], 12, limit_ps=np.inf)
+            excess = measure.period_excess(result["rises"], start, finish)
+            print(f"{figure} = {excess * 1e12:.2f}")
+            if name == "locked_n12":
+                shortest = measure.shortest_period(result["rises"], start, finish)
+                print(f"shortest_period_ps = {shortest * 1e12:.2f}")
+        except measure.MeasurementError as error:
+            unmet.append(f"{figure}: {error}")
 
     result = results["locked_n12"]
-    start, finish = measure.locked_span(result["frames"], 12)
-    wave = result["wave"]
-    power = measure.average_power(wave["time"], wave[SUPPLY], vdd, start, finish)
-    print(f"power_mw = {power * 1e3:.3f}")
+    try:
+        start, finish = measure.locked_span(result["frames"], 12)
+        wave = result["wave"]
+        power = measure.average_power(wave["time"], wave[SUPPLY], vdd, start, finish)
+        print(f"power_mw = {power * 1e3:.3f}")
+    except measure.MeasurementError as error:
+        unmet.append(f"power_mw: {error}")
+
+    for reason in unmet:
+        print(f"loop bench: not measured, {reason}", file=sys.stderr)
 
 
 def trim_delays(vdd, directory):

@@ -18,8 +18,9 @@ LEVELS = ("ring", "counter", "select")
 
 
 def stop_time(band):
-    # slow bands need a longer run for the same count of cycles
-    return (16 + 2 * band) * 1e-9
+    # slow bands need a longer run for the same count of cycles, and at ss_hot the
+    # bias takes about 10 ns to come up from the initial conditions
+    return (26 + 2 * band) * 1e-9
 
 
 def netlist(vdd, en_rise=None):

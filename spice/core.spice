@@ -10,8 +10,11 @@ xtrim   refb ref_t t0 t1 t2 t3 t4 vdd vss trim_delay
 * ring, bands, dummy mux and vtoi
 xring   refb sel selb vctrl bias_en b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd vss ring
 
-* phase loop
-xpfd    ref_t last pump_en up upb dn dnb vdd vss pfd
+* phase loop: one reference edge and one natural edge a frame. The feedback carries a copy of
+* trim_delay at code 0 so that the two paths match and the trim code sits mid-range.
+xgate   ref_t selb refg vdd vss ref_gate
+xmatch  last lastd vss vss vss vss vss vdd vss trim_delay
+xpfd    refg lastd pump_en up upb dn dnb vdd vss pfd
 xpump   up upb dn dnb icp pump_en preset vctrl vdd vss charge_pump
 xcap    vctrl vss loop_cap
 
@@ -21,7 +24,7 @@ xselect tc refb r4 park sel selb win vdd vss select
 xlast   r4 win last vdd vss last_gate
 
 * detectors for the logic
-xwindow ref_t last selb fast inwin vdd vss lock_window
+xwindow refg lastd selb fast inwin vdd vss lock_window
 xeldet  r0 d0 sel early vdd vss eldet
 
 * output

@@ -8,7 +8,6 @@ import pathlib
 import re
 import sys
 
-import numpy as np
 
 from benches import loop
 from whalock import plots, sim

@@ -171,3 +171,11 @@ C {lab_pin.sym} 280 650 0 0 {name=l106 lab=preset}
 C {lab_pin.sym} 320 680 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 320 650 0 1 {name=l108 lab=vss}
 T {0.36 vdd from about 30 kohm} 650 520 0 0 0.2 0.2 {}
+C {capa.sym} -900 700 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} -900 670 0 0 {name=lw1 lab=vctrl}
+C {lab_pin.sym} -900 730 0 0 {name=lw2 lab=vss}
+T {wire load estimate, vctrl} -870 690 0 0 0.25 0.25 {}
+C {capa.sym} -700 700 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} -700 670 0 0 {name=lw3 lab=icp}
+C {lab_pin.sym} -700 730 0 0 {name=lw4 lab=vss}
+T {wire load estimate, icp} -670 690 0 0 0.25 0.25 {}

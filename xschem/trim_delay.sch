@@ -223,3 +223,11 @@ C {lab_pin.sym} 640 2370 0 0 {name=l150 lab=vss}
 C {lab_pin.sym} 600 2340 0 0 {name=l151 lab=c4}
 C {lab_pin.sym} 640 2340 0 0 {name=l152 lab=vss}
 T {gate load, 16 units} 690 2330 0 0 0.2 0.2 {}
+C {capa.sym} 0 900 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 870 0 0 {name=lw1 lab=x}
+C {lab_pin.sym} 0 930 0 0 {name=lw2 lab=vss}
+T {wire load estimate, x} 30 890 0 0 0.25 0.25 {}
+C {capa.sym} 200 900 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 870 0 0 {name=lw3 lab=out}
+C {lab_pin.sym} 200 930 0 0 {name=lw4 lab=vss}
+T {wire load estimate, out} 230 890 0 0 0.25 0.25 {}

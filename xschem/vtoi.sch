@@ -116,3 +116,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 100 0 0 {name=C2 model=cap_mim_m3_1 W=10 
 C {lab_pin.sym} 1500 70 0 0 {name=l65 lab=vbn}
 C {lab_pin.sym} 1500 130 0 0 {name=l66 lab=en}
 T {about 0.8 V step on vbn} 1540 90 0 0 0.25 0.25 {}
+C {capa.sym} -200 600 0 0 {name=Cw1 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} -200 570 0 0 {name=lw1 lab=vbp}
+C {lab_pin.sym} -200 630 0 0 {name=lw2 lab=vss}
+T {wire load estimate, vbp} -170 590 0 0 0.25 0.25 {}
+C {capa.sym} 0 600 0 0 {name=Cw2 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 570 0 0 {name=lw3 lab=vbn}
+C {lab_pin.sym} 0 630 0 0 {name=lw4 lab=vss}
+T {wire load estimate, vbn} 30 590 0 0 0.25 0.25 {}
+C {capa.sym} 200 600 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 570 0 0 {name=lw5 lab=icp}
+C {lab_pin.sym} 200 630 0 0 {name=lw6 lab=vss}
+T {wire load estimate, icp} 230 590 0 0 0.25 0.25 {}

@@ -3,13 +3,13 @@
 Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz crystal reference by N = 10 to 15 (500 to 750 MHz, 600 MHz at N = 12) for a 600 MS/s data converter, and it parks in standby between conversion bursts with its band and trim codes held. A ring of current-starved inverters is closed through a 2:1 mux that takes the reference edge in place of the ring's own once every N cycles, so jitter never accumulates past one reference period.
 
 ```
- ref_in ─► ref_buffer ──┬──────────────────────────────► ring_mux.ref
-                        ├─► trim_delay[trim] ─► ref_t ─► pfd.ref, lock_window.ref
+ ref_in ─► ref_buffer ──┬──────────────────────────────► ring_mux.ref, select.ref
+                        ├─► trim_delay[trim] ─► ref_t ─► ref_gate ─► refg ─► pfd.ref, lock_window.ref
                         └─► ref_clk ─► logic (50 MHz, co-simulated)
  ring_mux ─► csinv ─► csinv ─► csinv ─► csinv ─┬─► ring_mux.ring    (cap_bank[band] on every node)
     ▲ sel                                      ├─► dummy_mux ─► dummy load ─► eldet.b
-    │                                          ├─► counter (TSPC, ÷N) ─► select
-    │                                          └─► last_gate ─► last ─► pfd.fb, lock_window.fb
+    │                                          ├─► counter (TSPC, ÷N) ─► tc ─► select
+    │                                          └─► last_gate ─► trim_delay[0] ─► pfd.fb, lock_window.fb
  select (NOR/AND of the mux inputs)            ring_mux.out ─► eldet.a
  pfd ─► charge_pump ─► vctrl (loop_cap) ─► vtoi ─► vbp, vbn ─► ring;  vtoi ─► icp ─► charge_pump
  ring node r2 ─► out_buffer ─► clk_out (150 fF)
@@ -17,13 +17,19 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-RESULTS_TABLE
+| figure | value | limit | run | source |
+|---|---|---|---|---|
+| f_low_mhz / f_high_mhz, tt | 366.1 / 999.6 | at most 500 / at least 750 | osc bench, `signoff run`, 2026-12-20 | schematic |
+| overlap_min_pct, tt | 11.4 | at least 5 | osc bench, `signoff run`, 2026-12-20 | schematic |
+| f_low_mhz, ff_cold | 499.8 | at most 500 | osc bench, `signoff sim --corner ff_cold`, 2026-12-20 | schematic |
+| f_high_mhz / overlap_min_pct, ss_hot | 719.9 / 1.53 (unmet) | at least 750 / at least 5 | osc bench, `signoff sim --corner ss_hot`, 2026-12-20 | schematic |
+| eldet offset_ps, worst of 16 samples | 5.41 | at most 15 | eldet bench, `signoff run`, 2026-12-20 (4 samples stopped on a solver fault, since fixed) | schematic |
 
 Every figure above comes from a schematic simulation (transistors with junction areas and estimated wire loads, no layout), with the run named beside it. Rows without a figure, and rows met only at tt, are listed in signoff/pending with their reasons.
 
 ## How the loop works
 
-The ring has five inverting stages, ring_mux and four csinv, current-starved from vtoi and loaded by a 4-bit capacitor bank on every node. The counter counts ring cycles from each injection and raises tc after N - 1 of them. The select then moves the mux to the reference when both mux inputs are low and back when both are high, so the injected edge never meets a level difference. last_gate passes exactly the ring's natural Nth rising edge to the PFD, which compares it with the trimmed reference edge. The charge pump integrates the error on the MIM loop capacitor, and vtoi turns vctrl into ring current. Because every reference edge resets the ring's phase, the loop is first order in the sampled domain, p[k+1] = (1 - g) p[k] with g = Icp Tref Kf / C.
+The ring has five inverting stages, ring_mux and four csinv, current-starved from vtoi and loaded by a 4-bit capacitor bank on every node. The counter counts ring cycles from each injection and raises tc after N - 1 of them. The select then moves the mux to the reference when both mux inputs are low and back when both are high, so the injected edge never meets a level difference. last_gate passes exactly the ring's natural Nth rising edge to the PFD, and ref_gate passes exactly the first trimmed reference edge after each launch, so the PFD sees one edge of each a frame even when the ring misses an injection. The feedback also runs through a copy of trim_delay held at code 0, so both PFD inputs see the same kind of delay and flip-flop. The charge pump integrates the error on the MIM loop capacitor, and vtoi turns vctrl into ring current. Because every reference edge resets the ring's phase, the loop is first order in the sampled domain, p[k+1] = (1 - g) p[k] with g = Icp Tref Kf / C.
 
 The injected edge still differs from the natural edge by the mismatch of the mux paths and the PFD paths, which shows at clk_out as a long or short last cycle. The early/late detector compares ring_mux.out with dummy_mux.out (the same mux, loaded identically, always passing the ring), and the logic trims a switched-load delay on the PFD's reference input until the two coincide.
 

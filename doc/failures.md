@@ -56,7 +56,13 @@ Each entry is a design failure met while building the first loop, with its cause
 
 **Loop started 50 mV off its preset vctrl.** With `uic`, every internal node of the pump and bias started at 0 V and the charge sharing moved vctrl by about 50 mV in the first reference cycle, which spoilt the 2% error of the wake runs. The loop runs now start from an operating point with vctrl held by `.ic`.
 
+**Wake error not what was asked.** Even with an operating point, vctrl moved by about +20 mV in the first nanosecond as the logic left reset, so a wake run set to 2% slow woke about 1% slow. The untrimmed run at N = 15 now measures that drift at the waking edge, and the wake runs start from their target less the drift.
+
+**Tuning window too short at ss_hot.** The loop bench's core frequency runs lasted 16 ns, which held fewer than six cycles of the 380 MHz ring at ss_hot, so the bench stopped with "ring did not run". The runs now last 24 ns and need five rising edges after the launch. The osc bench had the same fault at ss_hot and now runs 10 ns longer.
+
 **Tuning runs that never started.** With the reference held high and the select state taken from the operating point, the select could sit on the reference with the ring low and never see both inputs high again. The tuning runs now park the select on a low reference and launch the ring with one rising reference edge.
+
+**Slow wake at N = 15 ran vctrl to the rail.** With the ring 2% slow at the waking edge (natural edge about 400 ps late at 750 MHz), the select switched after the reference had risen in the first frames, the ring carried a runt and missed injections, and the PFD took the launching reference edge of a missed frame as a comparison. From then on every natural edge only cleared the previous UP and the next reference edge set it again, so vctrl went to 1.77 V and stayed there with a 3.1 ns last cycle (first sign-off run, wake_slow_n15 at tt). The PFD's reference input now comes through ref_gate, a flip-flop that passes only the first trimmed reference edge of each frame and is cleared about 1.2 ns after each launch, so a missed injection can no longer pair the wrong edges. ref_gate's flip-flop adds about 110 ps to the reference side, and trim_delay's own delay (204 ps at code 0) was already more than the path mismatch needs, so the trim code had been sitting at 4 to 6 and would now have run out of range (-180 ps of last-cycle error at code 16). The feedback now passes a copy of trim_delay held at code 0, so both PFD inputs see a trim_delay and a flip-flop, and the typical code moves back towards the middle of the range. lock_window watches the same pair (refg and the delayed last) as the PFD.
 
 **Bench named select.py shadowed Python's select module.** Run as a script, it broke subprocess. Every bench now runs as a module (`python -m benches.NAME`) from the repository root.
 

@@ -14,6 +14,7 @@ TRIM_RESET = 16
 FREQUENCY_ERROR = 0.02
 SETTLE_PERIODS = 24
 HOLD_PERIODS = 16
+SETTLED_PERIODS = 8
 STEPS_PER_CYCLE = 50
 WAKE_CYCLE = 6
 TIME_STEP = 20e-12
@@ -309,12 +310,15 @@ def report(runs, results, vdd):
     if len(relocks) == 2:
         print(f"relock_cycles = {measure.worst_relock(relocks)}")
 
-    for name, figure in (("locked_n12", "period_excess_ps"),
-                         ("untrimmed_n12", "period_excess_untrimmed_ps")):
+    for name, figure, limit in (("locked_n12", "period_excess_ps", 50),
+                                ("untrimmed_n12", "period_excess_untrimmed_ps", np.inf)):
         result = results[name]
         try:
-            # the counted periods at the end, whatever their error
-            start, finish = measure.locked_span(result["frames"], 12, limit_ps=np.inf)
+            # the locked periods at the end; untrimmed, the last settled periods with the right
+            # count, whatever their error, because the error is what that figure shows
+            start, finish = measure.locked_span(result["frames"], 12, limit_ps=limit)
+            if limit == np.inf:
+                start = max(start, float(result["frames"].start[-SETTLED_PERIODS]))
             excess = measure.period_excess(result["rises"], start, finish)
             print(f"{figure} = {excess * 1e12:.2f}")
             if name == "locked_n12":

@@ -84,7 +84,7 @@ Second reading
      - Cold start at N = 12 with the ring 8% slow: the 12th edge comes after T/2, injection is missed and the next reference edge relaunches the ring. That edge also sets UP with no feedback edge for about 20 ns, vctrl jumps by about 0.9 V, and from then on each natural edge clears the previous UP while the reference sets it again, so the PFD never slips back and PULL times out.
      - high
      - Hold the PFD in reset after a missed injection, and at enable or wake, until the launching edge has passed pfd.ref; model the PFD's state; add this start to the transistor runs.
-     - Still open. The first loop's PFD takes every ref_t edge. lock_window already ignores the second reference edge of a missed frame, and the wake runs at plus and minus 2% never miss an injection, so no transistor run here shows the case. The cold-start transistor run and the PFD gating come with the model and the START and BAND runs.
+     - Fixed. The case held at tt: in the first sign-off run the slow wake at N = 15 (2% slow, natural edge about 400 ps late) missed injections in its first frames, the PFD paired the wrong edges and vctrl ran to 1.77 V and stayed there. The PFD's reference input now comes through ref_gate, which passes only the first trimmed reference edge after each launch and is cleared about 1.2 ns after it, so a missed frame gives the PFD one reference edge and one natural edge. The same wake then recovered from two disturbed frames and locked 17 cycles after waking (loop bench wake_slow_n15 at tt). An 8% slow wake at N = 12 (band 6, vctrl 0.60 V) was also run before the fix: one mis-paired comparison pumped vctrl from 0.655 to 1.44 V, and the loop slipped back within about 10 cycles. The model's PFD state comes with the model.
    * - S2
      - The search keeps the fastest band that is not fast at 0.65 V, so a part can lock near 0.65 V with only about 1.5% of tuning left above the 0.6 V end, while temperature and supply drift can move the ring by several percent after lock or during standby.
      - high
@@ -99,7 +99,7 @@ Second reading
      - Cold start with the ring about 3.6% slow: the ring input falls only about 140 ps before ref rises, the select is allowed 267 ps, so sel can move after ref has risen and a runt enters the ring.
      - high
      - Let the select decide through an arbiter on an early copy of ref, and delay the reference to ring_mux and the PFD by more than the select's worst-case delay.
-     - Confirmed by the select bench at tt: with the natural edge between about T/3 and T/2 late, the select finishes switching about 19 ps after ref rises and r0 carries a runt (N = 15 at p = 442 ps, N = 12 at p = 554 ps). Still open and listed; the wake runs at 2% stay inside the clean region at tt.
+     - Confirmed by the select bench at tt: with the natural edge between about T/3 and T/2 late, the select finishes switching about 19 ps after ref rises and r0 carries a runt (N = 15 at p = 442 ps, N = 12 at p = 554 ps). The loop's 2% slow wake at N = 15 lands in that region and shows two disturbed frames (counts 14 and 8) before it locks. Still open and listed; the early-reference arbiter is not built.
    * - S5
      - lock_window compares ref_t with last, the pair the PFD nulls. With a stale or overridden trim code the PFD still pulls the pair together and lock is reported with a last-cycle error of up to 128 ps.
      - medium

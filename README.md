@@ -17,15 +17,39 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-| figure | value | limit | run | source |
-|---|---|---|---|---|
-| f_low_mhz / f_high_mhz, tt | 366.1 / 999.6 | at most 500 / at least 750 | osc bench, `signoff run`, 2026-12-20 | schematic |
-| overlap_min_pct, tt | 11.4 | at least 5 | osc bench, `signoff run`, 2026-12-20 | schematic |
-| f_low_mhz, ff_cold | 499.8 | at most 500 | osc bench, `signoff sim --corner ff_cold`, 2026-12-20 | schematic |
-| f_high_mhz / overlap_min_pct, ss_hot | 719.9 / 1.53 (unmet) | at least 750 / at least 5 | osc bench, `signoff sim --corner ss_hot`, 2026-12-20 | schematic |
-| eldet offset_ps, worst of 16 samples | 5.41 | at most 15 | eldet bench, `signoff run`, 2026-12-20 (4 samples stopped on a solver fault, since fixed) | schematic |
+All figures below are from schematic simulations in the sign-off run of `.ci/run` on a clean clone, 2026-12-20 (`signoff run signoff/whalock.toml`), unless a row names another run.
 
-Every figure above comes from a schematic simulation (transistors with junction areas and estimated wire loads, no layout), with the run named beside it. Rows without a figure, and rows met only at tt, are listed in signoff/pending with their reasons.
+| figure | value | limit | bench and run | corner |
+|---|---|---|---|---|
+| locked_cycles (least of wake_fast_n15, wake_slow_n15, locked_n12) | 14 | at least 8 | loop | tt |
+| relock_cycles (worse of +2% and -2% at N = 15) | 17 | at most 30 | loop | tt |
+| period_excess_ps (N = 12, trimmed) | 22.0 (see below) | at most 30 | loop | tt |
+| period_excess_untrimmed_ps (N = 12, trim code 16) | 9.7 (see below) | reported | loop | tt |
+| shortest_period_ps (N = 12, trimmed) | 1650.7 | | loop | tt |
+| power_mw (N = 12, 150 fF load) | 1.76 | at most 10 | loop | tt |
+| last-cycle error after lock, wake runs | 2 to 5 ps | within 50 | loop | tt |
+| starting codes: band, trim (N = 12; N = 15) | 6, 18; 2, 20 | | loop, block measurements | tt |
+| f_low_mhz / f_high_mhz | 366.1 / 1000.0 | at most 500 / at least 750 | osc | tt |
+| overlap_min_pct | 11.47 | at least 5 | osc | tt |
+| f_low_mhz / f_high_mhz / overlap_min_pct | 248.3 / 719.9 / 1.53 (two unmet) | as above | osc | ss_hot |
+| f_low_mhz / f_high_mhz / overlap_min_pct | 499.8 / 1345.8 / 29.87 | as above | osc | ff_cold |
+| eldet offset_ps, worst of 18 mismatch samples | 5.41 | at most 15 | eldet | tt |
+| mux_skew_ps, worst of 20 samples over bands 0, 8, 15 | 12.56 (the plan budgets 3 ps of dummy mismatch) | | eldet | tt |
+| CPU seconds for 20 reference cycles of the whole loop | about 675 (1552 s for the 46 cycles of the run, two runs at once on a loaded 8-core machine) | | loop, wake_fast_n15 | tt |
+
+The sign-off run itself printed period_excess_ps = 112.8 and period_excess_untrimmed_ps = 119.6, because the loop bench then took the span of counted periods at the end of the run, which still held the settling frames (last-cycle error up to 123 ps). The bench now takes the locked periods for the trimmed run and the last eight settled periods for the untrimmed one; 22.0 and 9.7 ps are those figures from the same run's waveforms. The 20 eldet samples include two that stop in the bench's lock_window check (see signoff/pending), so the offset figure is the worst of the other 18.
+
+The loop does not yet run at ss_hot and ff_cold: the loop bench stops there because no band reaches 750 MHz at ss_hot and no band covers N = 12 with a 2% error at ff_cold. model_error_pct, cold lock, bandwidth and jitter need benches that do not exist yet. All of these are in signoff/pending.
+
+![lock transient](doc/lock_transient.png)
+
+The plot above is the 2% slow wake at N = 15 (loop bench, wake_slow_n15, schematic, tt): vctrl on top and the last-cycle error of each reference period below, from the waking edge at 120 ns. The two frames right after the launch are disturbed by the select's slow-side runt (see doc/design_review.rst, S4) and are off the scale of the lower plot.
+
+![tuning curves](doc/tuning_curves.png)
+
+Tuning curves of the 16 bands (osc bench, schematic, tt) with the real loads on the ring nodes. Both plots are written by `make plots` (tools/figures.py) from a finished run.
+
+Every figure here comes from a schematic simulation (transistors with junction areas and estimated wire loads, no layout). ngspice's devices are silent in transient, so no figure here is a random-jitter figure.
 
 ## How the loop works
 

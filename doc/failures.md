@@ -64,6 +64,10 @@ Each entry is a design failure met while building the first loop, with its cause
 
 **Slow wake at N = 15 ran vctrl to the rail.** With the ring 2% slow at the waking edge (natural edge about 400 ps late at 750 MHz), the select switched after the reference had risen in the first frames, the ring carried a runt and missed injections, and the PFD took the launching reference edge of a missed frame as a comparison. From then on every natural edge only cleared the previous UP and the next reference edge set it again, so vctrl went to 1.77 V and stayed there with a 3.1 ns last cycle (first sign-off run, wake_slow_n15 at tt). The PFD's reference input now comes through ref_gate, a flip-flop that passes only the first trimmed reference edge of each frame and is cleared about 1.2 ns after each launch, so a missed injection can no longer pair the wrong edges. ref_gate's flip-flop adds about 110 ps to the reference side, and trim_delay's own delay (204 ps at code 0) was already more than the path mismatch needs, so the trim code had been sitting at 4 to 6 and would now have run out of range (-180 ps of last-cycle error at code 16). The feedback now passes a copy of trim_delay held at code 0, so both PFD inputs see a trim_delay and a flip-flop, and the typical code moves back towards the middle of the range. lock_window watches the same pair (refg and the delayed last) as the PFD.
 
+**Period excess measured over settling frames.** The loop bench took period_excess_ps over every period at the end of the run with the right count, which still held the settling frames, and printed 112.8 ps at tt. It now takes the locked periods (last-cycle error within 50 ps) for the trimmed run and the last eight settled periods for the untrimmed run, which gives 22.0 and 9.7 ps on the same waveforms.
+
+**eldet bisection stopped near the balance point.** Four of the first 20 mismatch samples stopped with "timestep too small" when the two input edges were within about a picosecond, because the arbiter's Newton iterations did not converge at the default abstol and vntol. The offset deck now uses abstol = 100 pA and vntol = 10 uV, far below the arbiter's currents, and all four samples then converged. Two other samples (12 and 15) still stop in the bench's lock_window check, which is listed in signoff/pending.
+
 **Bench named select.py shadowed Python's select module.** Run as a script, it broke subprocess. Every bench now runs as a module (`python -m benches.NAME`) from the repository root.
 
 **Co-simulated logic missed a reset held from time zero.** The Icarus side sets every input to 0 before it starts listening, so rst_n held low from t = 0 produced no reset. The benches start rst_n high and pull it low after 1 ns.

@@ -17,7 +17,7 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-All figures below are from schematic simulations in the sign-off run of `.ci/run` on a clean clone, 2026-12-20 (`signoff run signoff/whalock.toml`), unless a row names another run.
+All figures below are from schematic simulations in the sign-off run of `.ci/run` on a clean clone of commit c7bfc0f, 2026-12-20 (`signoff run signoff/whalock.toml`), unless a row names another run.
 
 | figure | value | limit | bench and run | corner |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ The loop does not yet run at ss_hot and ff_cold: the loop bench stops there beca
 
 ![lock transient](doc/lock_transient.png)
 
-The plot above is the 2% slow wake at N = 15 (loop bench, wake_slow_n15, schematic, tt): vctrl on top and the last-cycle error of each reference period below, from the waking edge at 120 ns. The two frames right after the launch are disturbed by the select's slow-side runt (see doc/design_review.rst, S4) and are off the scale of the lower plot.
+The plot above is the 2% slow wake at N = 15 (loop bench, wake_slow_n15, schematic, tt): vctrl on top and the last-cycle error of each reference period below, from the waking edge at 120 ns. The two frames right after the launch are disturbed by the select's slow-side runt (counts of 14 and 8 output cycles, see doc/design_review.rst, S4) and are left out of the lower plot, which shows only frames with exactly N cycles.
 
 ![tuning curves](doc/tuning_curves.png)
 

@@ -323,3 +323,57 @@ def test_plots_write_png(tmp_path):
 def test_tuning_curves_band_names(tmp_path):
     with pytest.raises(ValueError):
         plots.tuning_curves(tmp_path / "tuning.png", [0.6, 1.2], [[5e8, 6e8]], bands=[0, 1])
+
+
+# frame pattern figures
+
+def modulated_edges(n=12, frames=8, period=1.667e-9, beta=0.0, theta=0.0):
+    k = np.arange(n * frames)
+    return 5e-9 + k * period + beta * period / (2 * np.pi) * np.cos(2 * np.pi * k / n + theta)
+
+
+def test_tie_of_clean_edges_is_zero():
+    assert measure.tie_peak_to_peak(modulated_edges()) == pytest.approx(0, abs=1e-18)
+
+
+def test_tie_of_known_modulation():
+    beta = 0.02
+    period = 1.667e-9
+    expected = 2 * beta * period / (2 * np.pi)
+    got = measure.tie_peak_to_peak(modulated_edges(beta=beta, period=period))
+    assert got == pytest.approx(expected, rel=0.03)
+
+
+def test_spur_of_known_modulation():
+    # beta = 0.02 gives sidebands 20 log10(0.01) = -40 dBc, at any phase of the pattern
+    for theta in (0.0, 1.0):
+        spur = measure.reference_spur_dbc(modulated_edges(beta=0.02, theta=theta), 12)
+        assert spur == pytest.approx(-40.0, abs=0.2)
+    # twice the modulation is 6 dB higher
+    assert measure.reference_spur_dbc(modulated_edges(beta=0.04), 12) == pytest.approx(-34.0, abs=0.2)
+
+
+def test_spur_needs_whole_frames():
+    with pytest.raises(measure.MeasurementError):
+        measure.reference_spur_dbc(modulated_edges()[:-1], 12)
+    with pytest.raises(measure.MeasurementError):
+        measure.reference_spur_dbc([1e-9, float("nan")] * 12, 12)
+
+
+def test_shortest_period_deficit():
+    edges = np.cumsum([1.0e-9, 1.0e-9, 0.9e-9, 1.1e-9, 1.0e-9])
+    assert measure.shortest_period_deficit(edges) == pytest.approx(0.1e-9)
+    # a long period shifts the mean but not which one is shortest
+    edges = np.cumsum([1.0e-9, 1.2e-9, 1.0e-9, 1.0e-9])
+    assert measure.shortest_period_deficit(edges) == pytest.approx(0.2e-9 / 3)
+
+
+def test_settled_edges_checks_the_count():
+    n = 4
+    rise = 1e-9 * np.arange(1, 41) + 0.1e-9
+    start = 1e-9 * np.arange(0, 40, n)
+    frames = measure.Frames(start, start + n * 1e-9, np.full(10, n), np.zeros(10), [], 0.0)
+    assert measure.settled_edges(frames, rise, n, periods=8).size == 8 * n
+    frames.count[-2] = n + 1
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_edges(frames, rise, n, periods=8)

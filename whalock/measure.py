@@ -251,3 +251,53 @@ def worst_locked(values):
 def worst_relock(values):
     """Larger relock_cycles of several runs (both signs of the frequency step)."""
     return int(finite_values(values, "relock cycles").max())
+
+
+def settled_edges(frames, rise_times, n, periods=8):
+    """Rising output edges of the last `periods` reference periods, each of which must hold n cycles."""
+    rise = edge_times(rise_times, "rise times", least=2)
+    if len(frames) < periods:
+        raise MeasurementError(f"only {len(frames)} reference periods, {periods} wanted")
+    if np.any(frames.count[-periods:] != n):
+        raise MeasurementError(f"the last {periods} reference periods do not all hold {n} cycles")
+    start, stop = float(frames.start[-periods]), float(frames.stop[-1])
+    inside = rise[(rise >= start) & (rise < stop)]
+    if inside.size != periods * n:
+        raise MeasurementError(f"{inside.size} rising edges in the last {periods} periods, not {periods * n}")
+    return inside
+
+
+def time_interval_error(edges):
+    """Each edge's distance from the straight line fitted through all of them, in seconds."""
+    edges = edge_times(edges, "edges", least=3)
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, edges, 1)
+    return edges - (intercept + slope * index)
+
+
+def tie_peak_to_peak(edges):
+    error = time_interval_error(edges)
+    return float(error.max() - error.min())
+
+
+def reference_spur_dbc(edges, n):
+    """Level of the sidebands at the reference frequency from the edges' phase pattern, in dBc.
+
+    For a small phase modulation phi_k = beta cos(2 pi k / n + theta) each sideband sits at
+    beta / 2 below the carrier, which is the magnitude of the pattern's first Fourier coefficient.
+    """
+    edges = edge_times(edges, "edges", least=2 * n)
+    if int(n) != n or n < 2 or edges.size % n:
+        raise MeasurementError(f"{edges.size} edges are not whole frames of {n}")
+    error = time_interval_error(edges)
+    period = float(np.mean(np.diff(edges)))
+    phase = 2 * np.pi * error / period
+    k = np.arange(edges.size)
+    coefficient = np.abs(np.mean(phase * np.exp(-2j * np.pi * k / n)))
+    return float(20 * np.log10(max(coefficient, 1e-12)))
+
+
+def shortest_period_deficit(edges):
+    """Mean output period minus the shortest one over the edges, in seconds."""
+    lengths = periods(edges)
+    return float(lengths.mean() - lengths.min())

@@ -3,14 +3,15 @@
 // Sequencer of the Whalock MDLL, clocked by the 50 MHz reference. After enable
 // we preset vctrl, search the band with the pump off, pull the loop in, search
 // the trim code and then track, counting one detector decision per reference
-// cycle. The detectors are sampled on the falling edge of ref_clk, park also
-// changes on the falling edge, and every other output is a flop on the rising edge.
+// cycle. Standby parks the loop and wakes it every refresh interval with the
+// output gated, and a part whose vctrl is stale pulls in again before any wake.
 module whalock_logic (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       fast,
     input  logic       inwin,
     input  logic       early,
+    input  logic       pairwin,
     input  logic       reg_we,
     input  logic [2:0] reg_addr,
     input  logic [7:0] reg_wdata,
@@ -22,6 +23,7 @@ module whalock_logic (
     output logic       pump_en,
     output logic       preset,
     output logic       park,
+    output logic       out_en,
     output logic       lock,
     output logic       cal_fail,
     output logic       band_fail,
@@ -39,27 +41,32 @@ module whalock_logic (
     WAKE    = 3'd7
   } state_t;
 
-  localparam int START_CYCLES   = 16;
-  localparam int PARK_CYCLES    = 2;
-  localparam int BAND_SETTLE    = 2;
-  localparam int BAND_VOTES     = 3;
-  localparam int PULL_HITS      = 8;
-  localparam int PULL_CYCLES    = 64;
-  localparam int PULL_TRIES     = 3;
-  localparam int TRIM_SETTLE    = 20;
-  localparam int TRIM_VOTES     = 8;
-  localparam int LOCK_HITS      = 8;
-  localparam int LOCK_MISSES    = 4;
-  localparam int RESTART_CYCLES = 256;
-  localparam int TRACK_VOTES    = 32;
-  localparam int TRACK_MAJORITY = 24;
+  localparam int START_CYCLES    = 16;
+  localparam int PARK_CYCLES     = 2;
+  localparam int BAND_SETTLE     = 2;
+  localparam int BAND_VOTES      = 3;
+  localparam int PULL_HITS       = 8;
+  localparam int PULL_CYCLES     = 64;
+  localparam int PULL_TRIES      = 3;
+  localparam int TRIM_SETTLE     = 20;
+  localparam int TRIM_VOTES      = 8;
+  localparam int LOCK_HITS       = 8;
+  localparam int LOCK_MISSES     = 4;
+  localparam int RESTART_CYCLES  = 256;
+  localparam int TRACK_VOTES     = 32;
+  localparam int TRACK_MAJORITY  = 24;
+  localparam int REFRESH_HITS    = 4;
+  localparam int REFRESH_CYCLES  = 64;
+  localparam int SHUTDOWN_CYCLES = 2;
 
   // registers
-  logic       enable, standby;
+  logic       enable, standby, restore, n_change;
   logic       band_override, trim_override;
   logic       band_load, trim_load;
   logic [3:0] band_value;
   logic [4:0] trim_value;
+  logic [7:0] refresh;
+  logic       valid_q, fresh_q;
 
   whalock_regs registers (
       .clk          (ref_clk),
@@ -76,109 +83,138 @@ module whalock_logic (
       .cal_fail     (cal_fail),
       .band_fail    (band_fail),
       .state        (state),
+      .valid        (valid_q),
+      .ready        (fresh_q),
       .enable       (enable),
       .standby      (standby),
+      .restore      (restore),
       .n            (n),
+      .n_change     (n_change),
       .band_override(band_override),
       .band         (band),
       .trim_override(trim_override),
-      .trim         (trim)
+      .trim         (trim),
+      .refresh      (refresh)
   );
 
   // detector samples
-  logic fast_q, inwin_q, early_q;
+  logic fast_q, inwin_q, early_q, pairwin_q;
 
-  state_t     state_q, state_d;
-  logic [5:0] step_q, step_d;
-  logic [2:0] bit_q, bit_d;
-  logic [5:0] votes_q, votes_d;
-  logic [3:0] hits_q, hits_d;
-  logic [2:0] misses_q, misses_d;
-  logic [1:0] timeouts_q, timeouts_d;
-  logic [8:0] unlocked_q, unlocked_d;
-  logic [2:0] recent_q, recent_d;
-  logic       calibrated_q, calibrated_d;
-  logic       lock_d, cal_fail_d, band_fail_d;
+  state_t      state_q, state_d;
+  logic [5:0]  step_q, step_d;
+  logic [2:0]  bit_q, bit_d;
+  logic        end_trial_q, end_trial_d;
+  logic [5:0]  votes_q, votes_d;
+  logic [3:0]  hits_q, hits_d;
+  logic [2:0]  misses_q, misses_d;
+  logic [1:0]  timeouts_q, timeouts_d;
+  logic [8:0]  unlocked_q, unlocked_d;
+  logic [2:0]  recent_q, recent_d;
+  logic [15:0] idle_q, idle_d;
+  logic        valid_d, fresh_d;
+  logic        lock_d, cal_fail_d, band_fail_d;
 
-  logic       codes_valid;
-  logic       park_hold;
-  logic       recent_fast;
-  logic [2:0] recent_shift;
-  logic [4:0] track_slot;
-  logic [5:0] tally;
-  logic [3:0] band_kept;
-  logic [4:0] trim_kept;
+  logic        window;
+  logic        idle_now, idle_next;
+  logic        interval_over;
+  logic        trim_done;
+  logic        park_hold;
+  logic        recent_fast;
+  logic [2:0]  recent_shift;
+  logic [4:0]  track_slot;
+  logic [5:0]  tally;
+  logic [3:0]  band_kept;
+  logic [4:0]  trim_kept;
 
   assign state        = state_q;
-  assign codes_valid  = calibrated_q || (band_override && trim_override);
+  assign trim_done    = valid_q || trim_override;
   assign recent_shift = {recent_q[1:0], fast_q};
   assign recent_fast  = (recent_q[0] & recent_q[1]) | (recent_q[0] & recent_q[2]) |
                         (recent_q[1] & recent_q[2]);
   assign track_slot   = step_q[4:0];
+  assign idle_now     = state_q == OFF || state_q == STANDBY;
+  assign idle_next    = state_d == OFF || state_d == STANDBY;
+  assign interval_over = idle_q >= {refresh, 8'd0};
+
+  // In TRACK a frame is in window only when the select also switched to the
+  // reference, because a missed injection leaves the PFD pair looking clean.
+  assign window = (state_q == TRACK) ? inwin_q && pairwin_q : inwin_q;
 
   // The detectors have held their decision since the rising edge, so the
-  // falling edge sees it settled. park moves here too, so the rising edge
-  // that follows a release is the one that launches the ring.
-  assign park_hold = state_q == OFF || state_q == STANDBY ||
-                     ((state_q == START || state_q == WAKE) && step_q < PARK_CYCLES);
+  // falling edge sees it settled. park and pump_en move here too, half a
+  // frame away from any comparison.
+  always_comb begin
+    case (state_q)
+      OFF, STANDBY: park_hold = park || idle_q != 0;
+      START, WAKE:  park_hold = step_q < PARK_CYCLES;
+      default:      park_hold = 1'b0;
+    endcase
+  end
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      fast_q  <= 1'b0;
-      inwin_q <= 1'b0;
-      early_q <= 1'b0;
-      park    <= 1'b1;
+      fast_q    <= 1'b0;
+      inwin_q   <= 1'b0;
+      early_q   <= 1'b0;
+      pairwin_q <= 1'b0;
+      park      <= 1'b1;
+      pump_en   <= 1'b0;
     end else begin
-      fast_q  <= fast;
-      inwin_q <= inwin;
-      early_q <= early;
-      park    <= park_hold;
+      fast_q    <= fast;
+      inwin_q   <= inwin;
+      early_q   <= early;
+      pairwin_q <= pairwin;
+      park      <= park_hold;
+      pump_en   <= state_q == PULL || state_q == TRIM || state_q == TRACK;
     end
   end
 
   // sequencer
   always_comb begin
-    state_d      = state_q;
-    step_d       = (step_q == 6'h3f) ? step_q : step_q + 6'd1;
-    bit_d        = bit_q;
-    votes_d      = votes_q;
-    hits_d       = inwin_q ? ((hits_q == 4'hf) ? hits_q : hits_q + 4'd1) : 4'd0;
-    misses_d     = inwin_q ? 3'd0 : ((misses_q == 3'h7) ? misses_q : misses_q + 3'd1);
-    timeouts_d   = timeouts_q;
-    unlocked_d   = 9'd0;
-    recent_d     = recent_shift;
-    calibrated_d = calibrated_q;
-    lock_d       = 1'b0;
-    cal_fail_d   = cal_fail;
-    band_fail_d  = band_fail;
-    band_load    = 1'b0;
-    band_value   = band;
-    trim_load    = 1'b0;
-    trim_value   = trim;
-    tally        = votes_q + {5'd0, (state_q == BAND) ? fast_q : early_q};
-    band_kept    = band;
-    trim_kept    = trim;
+    state_d     = state_q;
+    step_d      = (step_q == 6'h3f) ? step_q : step_q + 6'd1;
+    bit_d       = bit_q;
+    end_trial_d = end_trial_q;
+    votes_d     = votes_q;
+    hits_d      = window ? ((hits_q == 4'hf) ? hits_q : hits_q + 4'd1) : 4'd0;
+    misses_d    = window ? 3'd0 : ((misses_q == 3'h7) ? misses_q : misses_q + 3'd1);
+    timeouts_d  = timeouts_q;
+    unlocked_d  = 9'd0;
+    recent_d    = recent_shift;
+    valid_d     = valid_q;
+    fresh_d     = fresh_q;
+    lock_d      = 1'b0;
+    cal_fail_d  = cal_fail;
+    band_fail_d = band_fail;
+    band_load   = 1'b0;
+    band_value  = band;
+    trim_load   = 1'b0;
+    trim_value  = trim;
+    tally       = votes_q + {5'd0, (state_q == BAND) ? fast_q : early_q};
+    band_kept   = band;
+    trim_kept   = trim;
 
     case (state_q)
       OFF: begin
-        if (enable && standby && codes_valid) begin
+        // vctrl leaks while the loop is off, so it is stale after an interval
+        if (interval_over)
+          fresh_d = 1'b0;
+        if (enable && valid_q) begin
           state_d = STANDBY;
         end else if (enable) begin
-          state_d      = START;
-          step_d       = '0;
-          calibrated_d = 1'b0;
-          cal_fail_d   = 1'b0;
-          band_fail_d  = 1'b0;
+          state_d = START;
+          step_d  = '0;
         end
       end
 
       START: begin
+        fresh_d = 1'b0;
         if (step_q == START_CYCLES - 1) begin
           step_d     = '0;
           votes_d    = '0;
           hits_d     = '0;
           timeouts_d = '0;
-          if (band_override) begin
+          if (band_override || valid_q) begin
             state_d = PULL;
           end else begin
             // We search the complement, so the result is the lowest
@@ -215,20 +251,24 @@ module whalock_logic (
           step_d  = '0;
           votes_d = '0;
           hits_d  = '0;
-          if (trim_override) begin
-            state_d      = TRACK;
-            misses_d     = '0;
-            calibrated_d = !band_fail;
+          if (trim_override || valid_q) begin
+            state_d  = TRACK;
+            misses_d = '0;
           end else begin
-            state_d    = TRIM;
-            bit_d      = 3'd4;
-            trim_load  = 1'b1;
-            trim_value = 5'b10000;
+            state_d     = TRIM;
+            bit_d       = 3'd4;
+            end_trial_d = 1'b0;
+            trim_load   = 1'b1;
+            trim_value  = 5'b10000;
           end
         end else if (step_q == PULL_CYCLES - 1) begin
           step_d     = '0;
           timeouts_d = timeouts_q + 2'd1;
-          if (timeouts_q == PULL_TRIES - 1) begin
+          if (valid_q && !band_override) begin
+            // A restored band that does not pull in is searched again.
+            valid_d = 1'b0;
+            state_d = START;
+          end else if (timeouts_q == PULL_TRIES - 1) begin
             band_fail_d = 1'b1;
             votes_d     = '0;
             hits_d      = '0;
@@ -236,10 +276,11 @@ module whalock_logic (
               state_d  = TRACK;
               misses_d = '0;
             end else begin
-              state_d    = TRIM;
-              bit_d      = 3'd4;
-              trim_load  = 1'b1;
-              trim_value = 5'b10000;
+              state_d     = TRIM;
+              bit_d       = 3'd4;
+              end_trial_d = 1'b0;
+              trim_load   = 1'b1;
+              trim_value  = 5'b10000;
             end
           end else begin
             // step the band toward the last three fast decisions
@@ -256,64 +297,85 @@ module whalock_logic (
         if (step_q >= TRIM_SETTLE)
           votes_d = tally;
         if (step_q == TRIM_SETTLE + TRIM_VOTES - 1) begin
-          // A tie keeps the bit, since early must win outright to lower the code.
-          trim_kept = (2 * tally > TRIM_VOTES) ? trim & ~(5'd1 << bit_q) : trim;
-          trim_load = 1'b1;
-          step_d    = '0;
-          votes_d   = '0;
-          if (bit_q == 0) begin
-            trim_value   = trim_kept;
-            state_d      = TRACK;
-            hits_d       = '0;
-            misses_d     = '0;
-            cal_fail_d   = trim_kept == 5'd0 || trim_kept == 5'd31;
-            calibrated_d = !(trim_kept == 5'd0 || trim_kept == 5'd31) && !band_fail;
+          step_d  = '0;
+          votes_d = '0;
+          if (end_trial_q) begin
+            // An end code fails only when its own trial points out of range
+            // by a clear majority, early at 0 or late at 31.
+            state_d     = TRACK;
+            hits_d      = '0;
+            misses_d    = '0;
+            end_trial_d = 1'b0;
+            cal_fail_d  = (trim == 5'd0) ? 2 * tally > TRIM_VOTES : 2 * tally < TRIM_VOTES;
+            valid_d     = !cal_fail_d && !band_fail;
           end else begin
-            trim_value = trim_kept | (5'd1 << (bit_q - 3'd1));
-            bit_d      = bit_q - 3'd1;
+            // A tie keeps the bit, since early must win outright to lower the code.
+            trim_kept = (2 * tally > TRIM_VOTES) ? trim & ~(5'd1 << bit_q) : trim;
+            trim_load = 1'b1;
+            if (bit_q != 0) begin
+              trim_value = trim_kept | (5'd1 << (bit_q - 3'd1));
+              bit_d      = bit_q - 3'd1;
+            end else if (trim_kept == 5'd0 || trim_kept == 5'd31) begin
+              trim_value  = trim_kept;
+              end_trial_d = 1'b1;
+            end else begin
+              trim_value = trim_kept;
+              state_d    = TRACK;
+              hits_d     = '0;
+              misses_d   = '0;
+              cal_fail_d = 1'b0;
+              valid_d    = !band_fail;
+            end
           end
         end
       end
 
       TRACK: begin
         if (standby) begin
-          state_d = STANDBY;
+          // Refresh, or entry from lock: park once the loop is in window.
+          if (window && hits_q >= REFRESH_HITS - 1) begin
+            state_d = STANDBY;
+            fresh_d = 1'b1;
+          end else if (unlocked_q == REFRESH_CYCLES - 1) begin
+            state_d = START;
+            step_d  = '0;
+          end
+        end else if (lock) begin
+          lock_d = !(!window && misses_q == LOCK_MISSES - 1);
         end else begin
-          if (lock)
-            lock_d = !(!inwin_q && misses_q == LOCK_MISSES - 1);
-          else
-            lock_d = inwin_q && hits_q >= LOCK_HITS - 1 && !cal_fail && !band_fail;
+          lock_d = window && hits_q >= LOCK_HITS - 1 && trim_done && !cal_fail && !band_fail;
+        end
 
-          // trim tracking, one LSB after a clear majority
-          votes_d = tally;
-          step_d  = {1'b0, track_slot + 5'd1};
-          if (track_slot == TRACK_VOTES - 1) begin
-            votes_d = '0;
-            if (tally >= TRACK_MAJORITY && trim != 5'd0) begin
-              trim_load  = 1'b1;
-              trim_value = trim - 5'd1;
-            end else if (tally <= TRACK_VOTES - TRACK_MAJORITY && trim != 5'd31) begin
-              trim_load  = 1'b1;
-              trim_value = trim + 5'd1;
-            end
+        // trim tracking, one LSB after a clear majority
+        votes_d = tally;
+        step_d  = (state_d == TRACK) ? {1'b0, track_slot + 5'd1} : step_d;
+        if (track_slot == TRACK_VOTES - 1) begin
+          votes_d = '0;
+          if (tally >= TRACK_MAJORITY && trim != 5'd0) begin
+            trim_load  = 1'b1;
+            trim_value = trim - 5'd1;
+          end else if (tally <= TRACK_VOTES - TRACK_MAJORITY && trim != 5'd31) begin
+            trim_load  = 1'b1;
+            trim_value = trim + 5'd1;
           end
+        end
 
-          // restart after a long time without lock
-          if (!lock_d)
-            unlocked_d = unlocked_q + 9'd1;
-          if (!lock_d && unlocked_q == RESTART_CYCLES - 1) begin
-            state_d      = START;
-            step_d       = '0;
-            calibrated_d = 1'b0;
-            cal_fail_d   = 1'b0;
-            band_fail_d  = 1'b0;
-            trim_load    = 1'b0;
-          end
+        // restart after a long time without lock
+        if (!lock_d)
+          unlocked_d = unlocked_q + 9'd1;
+        if (!standby && !lock_d && unlocked_q == RESTART_CYCLES - 1) begin
+          state_d   = START;
+          step_d    = '0;
+          valid_d   = 1'b0;
+          trim_load = 1'b0;
         end
       end
 
       STANDBY: begin
-        if (!standby) begin
+        if (!fresh_q) begin
+          state_d = START;
+          step_d  = '0;
+        end else if (!standby || (refresh != 8'd0 && interval_over)) begin
           state_d = WAKE;
           step_d  = '0;
         end
@@ -332,47 +394,87 @@ module whalock_logic (
       default: state_d = OFF;
     endcase
 
-    if (!enable) begin
-      state_d = OFF;
-      lock_d  = 1'b0;
+    // restore marks the codes valid, but vctrl is unknown
+    if (restore) begin
+      valid_d = 1'b1;
+      fresh_d = 1'b0;
     end
+
+    // A new N needs a new band and trim, so a running loop starts again.
+    if (n_change) begin
+      valid_d = 1'b0;
+      fresh_d = 1'b0;
+      if (!idle_now) begin
+        state_d = START;
+        step_d  = '0;
+      end
+    end
+
+    if (!enable)
+      state_d = OFF;
+
+    if (state_d != TRACK)
+      lock_d = 1'b0;
+
+    // every calibration starts with clear flags
+    if (state_d == START && state_q != START) begin
+      cal_fail_d  = 1'b0;
+      band_fail_d = 1'b0;
+      trim_load   = 1'b0;
+    end
+
+    // time since the loop last ran
+    if (!idle_next)
+      idle_d = '0;
+    else if (!idle_now)
+      idle_d = '0;
+    else
+      idle_d = (idle_q == 16'hffff) ? idle_q : idle_q + 16'd1;
   end
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state_q      <= OFF;
-      step_q       <= '0;
-      bit_q        <= '0;
-      votes_q      <= '0;
-      hits_q       <= '0;
-      misses_q     <= '0;
-      timeouts_q   <= '0;
-      unlocked_q   <= '0;
-      recent_q     <= '0;
-      calibrated_q <= 1'b0;
-      lock         <= 1'b0;
-      cal_fail     <= 1'b0;
-      band_fail    <= 1'b0;
-      bias_en      <= 1'b0;
-      pump_en      <= 1'b0;
-      preset       <= 1'b0;
+      state_q     <= OFF;
+      step_q      <= '0;
+      bit_q       <= '0;
+      end_trial_q <= 1'b0;
+      votes_q     <= '0;
+      hits_q      <= '0;
+      misses_q    <= '0;
+      timeouts_q  <= '0;
+      unlocked_q  <= '0;
+      recent_q    <= '0;
+      idle_q      <= '0;
+      valid_q     <= 1'b0;
+      fresh_q     <= 1'b0;
+      lock        <= 1'b0;
+      cal_fail    <= 1'b0;
+      band_fail   <= 1'b0;
+      bias_en     <= 1'b0;
+      preset      <= 1'b0;
+      out_en      <= 1'b0;
     end else begin
-      state_q      <= state_d;
-      step_q       <= step_d;
-      bit_q        <= bit_d;
-      votes_q      <= votes_d;
-      hits_q       <= hits_d;
-      misses_q     <= misses_d;
-      timeouts_q   <= timeouts_d;
-      unlocked_q   <= unlocked_d;
-      recent_q     <= recent_d;
-      calibrated_q <= calibrated_d;
-      lock         <= lock_d;
-      cal_fail     <= cal_fail_d;
-      band_fail    <= band_fail_d;
-      bias_en      <= state_d != OFF && state_d != STANDBY;
-      pump_en      <= state_d == PULL || state_d == TRIM || state_d == TRACK;
-      preset       <= state_d == START || state_d == BAND;
+      state_q     <= state_d;
+      step_q      <= step_d;
+      bit_q       <= bit_d;
+      end_trial_q <= end_trial_d;
+      votes_q     <= votes_d;
+      hits_q      <= hits_d;
+      misses_q    <= misses_d;
+      timeouts_q  <= timeouts_d;
+      unlocked_q  <= unlocked_d;
+      recent_q    <= recent_d;
+      idle_q      <= idle_d;
+      valid_q     <= valid_d;
+      fresh_q     <= fresh_d;
+      lock        <= lock_d;
+      cal_fail    <= cal_fail_d;
+      band_fail   <= band_fail_d;
+      // The bias stays up for two cycles after the loop stops, while the
+      // pump turns off and the ring parks.
+      bias_en     <= !idle_next || (bias_en && idle_d < SHUTDOWN_CYCLES);
+      preset      <= state_d == START || state_d == BAND;
+      out_en      <= !idle_next && !standby;
     end
   end
 

@@ -10,6 +10,7 @@ module whalock_logic_tb;
   localparam logic [2:0] BAND    = 3'd2;
   localparam logic [2:0] TRIM    = 3'd3;
   localparam logic [2:0] STATUS  = 3'd4;
+  localparam logic [2:0] REFRESH = 3'd5;
 
   localparam logic [2:0] S_OFF     = 3'd0;
   localparam logic [2:0] S_START   = 3'd1;
@@ -25,6 +26,7 @@ module whalock_logic_tb;
   logic       fast    = 1'b0;
   logic       inwin   = 1'b0;
   logic       early   = 1'b0;
+  logic       pairwin = 1'b0;
   logic       reg_we  = 1'b0;
   logic [2:0] reg_addr  = '0;
   logic [7:0] reg_wdata = '0;
@@ -32,7 +34,7 @@ module whalock_logic_tb;
   logic [3:0] band;
   logic [4:0] trim;
   logic [3:0] n;
-  logic       bias_en, pump_en, preset, park;
+  logic       bias_en, pump_en, preset, park, out_en;
   logic       lock, cal_fail, band_fail;
   logic [2:0] state;
 
@@ -43,12 +45,16 @@ module whalock_logic_tb;
   // Behavioural ring and detectors. The ring can lock on its own band
   // and the two codes above it, inwin comes pull_frames comparisons after
   // the pump is enabled, and early is decided by the trim code against
-  // trim_target (alternating at exactly the target).
+  // trim_target (alternating at exactly the target unless crisp is set).
+  // force_slip stands for a ring that misses the injection, which leaves
+  // the PFD pair in window but drops pairwin.
   int   plant_band   = 5;
   int   trim_target  = 21;
   int   pull_frames  = 12;
   logic force_miss   = 1'b0;
+  logic force_slip   = 1'b0;
   logic early_stuck  = 1'b0;
+  logic crisp        = 1'b0;
   int   pumping      = 0;
   logic toggle       = 1'b0;
 
@@ -58,18 +64,21 @@ module whalock_logic_tb;
     pumping  = (pump_en && lockable) ? pumping + 1 : 0;
     toggle   = ~toggle;
     if (park) begin
-      fast  <= 1'b0;
-      inwin <= 1'b0;
+      fast    <= 1'b0;
+      inwin   <= 1'b0;
+      pairwin <= 1'b0;
     end else if (preset || !pump_en) begin
-      fast  <= band < plant_band;
-      inwin <= 1'b0;
+      fast    <= band < plant_band;
+      inwin   <= 1'b0;
+      pairwin <= 1'b0;
     end else begin
-      fast  <= band < plant_band || (lockable && pumping < pull_frames && toggle);
-      inwin <= lockable && pumping >= pull_frames && !force_miss;
+      fast    <= band < plant_band || (lockable && pumping < pull_frames && toggle);
+      inwin   <= lockable && pumping >= pull_frames && !force_miss;
+      pairwin <= lockable && pumping >= pull_frames && !force_miss && !force_slip;
     end
     if (early_stuck)
       early <= 1'b1;
-    else if (trim == trim_target)
+    else if (trim == trim_target && !crisp)
       early <= toggle;
     else
       early <= trim > trim_target;
@@ -77,6 +86,7 @@ module whalock_logic_tb;
 
   // checks
   int errors = 0;
+  int reset_unknowns = 0;
 
   task automatic check(input logic condition, input string message);
     if (condition !== 1'b1) begin
@@ -111,19 +121,42 @@ module whalock_logic_tb;
     end
   endtask
 
+  task automatic wait_lock(input int cycles, output int waited);
+    waited = 0;
+    while (!lock && waited < cycles) begin
+      @(posedge ref_clk);
+      #1 waited++;
+    end
+  endtask
+
+  function automatic int unknown_outputs;
+    logic [38:0] outputs;
+    int count;
+    outputs = {reg_rdata, band, trim, n, bias_en, pump_en, preset, park, out_en,
+               lock, cal_fail, band_fail, state};
+    count = 0;
+    foreach (outputs[index])
+      if ($isunknown(outputs[index]))
+        count++;
+    return count;
+  endfunction
+
+  // Reset from whatever state the last case left, and count the output
+  // bits that are still unknown once reset has been applied.
   task automatic reset_dut;
     rst_n       = 1'b0;
     force_miss  = 1'b0;
+    force_slip  = 1'b0;
     early_stuck = 1'b0;
+    crisp       = 1'b0;
+    plant_band  = 5;
+    trim_target = 21;
+    #1 reset_unknowns += unknown_outputs();
     #(3 * PERIOD);
     @(negedge ref_clk);
     rst_n = 1'b1;
+    #1 reset_unknowns += unknown_outputs();
   endtask
-
-  function automatic logic outputs_known;
-    return !$isunknown({reg_rdata, band, trim, n, bias_en, pump_en, preset, park,
-                        lock, cal_fail, band_fail, state});
-  endfunction
 
   // edge times for the standby and wake checks
   realtime bias_rise, bias_fall, park_rise, park_fall, pump_rise, pump_fall;
@@ -134,7 +167,7 @@ module whalock_logic_tb;
   always @(posedge pump_en) pump_rise = $realtime;
   always @(negedge pump_en) pump_fall = $realtime;
 
-  // park and pump_en never overlap, and park moves only on falling edges
+  // park and pump_en never overlap, and both move only on falling edges
   always @(park) begin
     if (rst_n) begin
       check(ref_clk == 1'b0, "park changed away from a falling edge of ref_clk");
@@ -142,7 +175,23 @@ module whalock_logic_tb;
     end
   end
 
-  int      waited, cycles, lock_cycles;
+  always @(pump_en) begin
+    if (rst_n) begin
+      check(ref_clk == 1'b0, "pump_en changed away from a falling edge of ref_clk");
+      check(!(park && pump_en), "pump enabled while parked");
+    end
+  end
+
+  // clk_out is gated from the cycle after standby is requested
+  logic standby_seen = 1'b0;
+  always @(posedge ref_clk) begin
+    #2;
+    if (rst_n && standby_seen && dut.standby)
+      check(!out_en, "out_en high with standby requested");
+    standby_seen = dut.standby;
+  end
+
+  int      waited, cycles, lock_cycles, refresh_start;
   logic [7:0] data;
   realtime enabled;
 
@@ -152,15 +201,17 @@ module whalock_logic_tb;
     // reset values
     rst_n = 1'b0;
     #(PERIOD / 4);
-    check(outputs_known(), "unknown output during reset");
+    reset_unknowns += unknown_outputs();
     reset_dut();
-    #1;
-    check(outputs_known(), "unknown output after reset");
-    check(state == S_OFF && park && !bias_en && !pump_en && !preset && !lock,
+    $display("reset_unknowns = %0d", reset_unknowns);
+    check(reset_unknowns == 0, "unknown output after reset");
+    check(state == S_OFF && park && !bias_en && !pump_en && !preset && !lock && !out_en,
           "OFF outputs after reset");
     check(band == 4'd8 && trim == 5'd16 && n == 4'd12, "reset codes");
     read_reg(DIVIDE, data);
     check(data == 8'd12, "DIVIDE reads back 12");
+    read_reg(REFRESH, data);
+    check(data == 8'd8, "REFRESH reads back 8");
     write_reg(DIVIDE, 8'd3);
     read_reg(DIVIDE, data);
     check(data == 8'd10 && n == 4'd10, "DIVIDE below 10 is raised to 10");
@@ -170,7 +221,7 @@ module whalock_logic_tb;
     write_reg(CONTROL, 8'h01);
     enabled = $realtime;
     wait_state(S_START, 2, waited);
-    check(bias_en && preset && !pump_en, "START outputs");
+    check(bias_en && preset && !pump_en && out_en, "START outputs");
     @(negedge ref_clk);
     #1 check(park, "park held for the first START cycles");
     wait_state(S_BAND, 16, waited);
@@ -178,7 +229,9 @@ module whalock_logic_tb;
     wait_state(S_PULL, 20, waited);
     check(waited == 20, $sformatf("band search took %0d cycles, not 20", waited));
     check(band == plant_band, $sformatf("band search found %0d, not %0d", band, plant_band));
-    check(pump_en && !preset, "PULL enables the pump and drops the preset");
+    check(!preset, "PULL drops the preset");
+    @(negedge ref_clk);
+    #1 check(pump_en, "PULL enables the pump on the falling edge");
     wait_state(S_TRIM, 28, waited);
     check(!band_fail, "band_fail after a clean pull-in");
     wait_state(S_TRACK, 140, waited);
@@ -186,17 +239,13 @@ module whalock_logic_tb;
     check(trim == trim_target, $sformatf("trim search found %0d, not %0d", trim, trim_target));
     check(!cal_fail, "cal_fail after a clean trim search");
     check(!lock, "lock before the tracking hits");
-    cycles = 0;
-    while (!lock && cycles < 20) begin
-      @(posedge ref_clk);
-      #1 cycles++;
-    end
+    wait_lock(20, cycles);
     check(lock, "no lock in TRACK");
     lock_cycles = int'(($realtime - enabled) / PERIOD);
     $display("cold lock after %0d reference cycles", lock_cycles);
     check(lock_cycles <= 212, "cold lock over the 212-cycle budget");
     read_reg(STATUS, data);
-    check(data == {2'b00, S_TRACK, 1'b0, 1'b0, 1'b1}, $sformatf("STATUS reads %02h", data));
+    check(data == {2'b01, S_TRACK, 1'b0, 1'b0, 1'b1}, $sformatf("STATUS reads %02h", data));
     read_reg(BAND, data);
     check(data == {4'd0, band}, "BAND reads back the searched code");
 
@@ -218,41 +267,81 @@ module whalock_logic_tb;
     repeat (12) @(posedge ref_clk);
     #1 check(lock, "lock not regained");
 
-    // standby
+    // a missed injection drops pairwin alone, and lock must fall all the same
+    @(negedge ref_clk);
+    force_slip = 1'b1;
+    repeat (5) @(posedge ref_clk);
+    #1 check(!lock, "lock held with the PFD pair in window and pairwin low");
+    @(negedge ref_clk);
+    force_slip = 1'b0;
+    repeat (12) @(posedge ref_clk);
+    #1 check(lock, "lock not regained after the missed injections");
+
+    // standby entry: pump off mid-frame, park a cycle later, then bias off
     write_reg(CONTROL, 8'h03);
     wait_state(S_STANDBY, 2, waited);
-    check(!bias_en && !pump_en && !preset && !lock, "STANDBY outputs");
-    @(negedge ref_clk);
-    #1 check(park, "park not asserted on the falling edge after STANDBY");
-    check(park_rise - pump_fall == PERIOD / 2, "park rose other than half a cycle after pump_en fell");
+    repeat (3) @(posedge ref_clk);
+    #1 check(!bias_en && !pump_en && !preset && !lock && park && !out_en, "STANDBY outputs");
+    check(park_rise - pump_fall == PERIOD,
+          $sformatf("park rose %0.1f ns after pump_en fell, not 20 ns", park_rise - pump_fall));
+    check(bias_fall - park_rise == PERIOD / 2,
+          $sformatf("bias_en fell %0.1f ns after park rose, not 10 ns", bias_fall - park_rise));
     check(band == plant_band && trim == 5'd23, "codes lost in STANDBY");
-    repeat (10) @(posedge ref_clk);
+    read_reg(STATUS, data);
+    check(data[7:6] == 2'b11, "STANDBY entered from lock is not ready with valid codes");
 
-    // wake: bias for two cycles parked, release on a falling edge, pump on the launch edge
+    // wake: bias for two cycles parked, release on a falling edge, pump a cycle later
     write_reg(CONTROL, 8'h01);
     wait_state(S_TRACK, 6, waited);
-    check(pump_en, "pump off after WAKE");
+    check(out_en, "out_en low after WAKE");
+    @(negedge ref_clk);
+    #1 check(pump_en, "pump off after WAKE");
     check(park_fall - bias_rise == 2.5 * PERIOD,
           $sformatf("park released %0.1f ns after bias_en, not 50 ns", park_fall - bias_rise));
-    check(pump_rise - park_fall == PERIOD / 2,
-          $sformatf("pump_en rose %0.1f ns after the release, not 10 ns", pump_rise - park_fall));
-    cycles = 0;
-    while (!lock && cycles < 40) begin
-      @(posedge ref_clk);
-      #1 cycles++;
-    end
+    check(pump_rise - park_fall == PERIOD,
+          $sformatf("pump_en rose %0.1f ns after the release, not 20 ns", pump_rise - park_fall));
+    wait_lock(40, cycles);
     check(lock, "no lock after WAKE");
+
+    // refresh every 256 cycles with the output gated
+    write_reg(REFRESH, 8'd1);
+    write_reg(CONTROL, 8'h03);
+    wait_state(S_STANDBY, 2, waited);
+    wait_state(S_WAKE, 300, waited);
+    check(waited >= 250 && waited <= 257, $sformatf("refresh after %0d cycles, not 256", waited));
+    check(bias_en && !out_en, "refresh runs without bias or with the output open");
+    wait_state(S_TRACK, 4, waited);
+    refresh_start = 0;
+    while (state == S_TRACK && refresh_start < 70) begin
+      @(posedge ref_clk);
+      #1 refresh_start++;
+    end
+    check(state == S_STANDBY, "refresh did not park again");
+    check(refresh_start == pull_frames + 4,
+          $sformatf("refresh parked after %0d cycles in TRACK, not %0d", refresh_start,
+                    pull_frames + 4));
+
+    // a wake during a refresh stays awake and opens the output
+    wait_state(S_TRACK, 300, waited);
+    repeat (3) @(posedge ref_clk);
+    write_reg(CONTROL, 8'h01);
+    repeat (2) @(posedge ref_clk);
+    #1 check(out_en && state == S_TRACK, "wake during a refresh did not open out_en");
+    wait_lock(40, cycles);
+    check(lock && state == S_TRACK, "no lock after a wake during a refresh");
+    write_reg(REFRESH, 8'd8);
 
     // disable
     write_reg(CONTROL, 8'h00);
     wait_state(S_OFF, 2, waited);
-    check(!bias_en && !pump_en && !lock, "OFF outputs after disable");
+    repeat (3) @(posedge ref_clk);
+    #1 check(!bias_en && !pump_en && !lock && !out_en && park, "OFF outputs after disable");
 
-    // calibration that cannot succeed: early stays high
+    // calibration that cannot succeed: early stays high, and code 0 gets one more trial
     reset_dut();
     early_stuck = 1'b1;
     write_reg(CONTROL, 8'h01);
-    wait_state(S_TRACK, 16 + 20 + 28 + 140 + 4, waited);
+    wait_state(S_TRACK, 16 + 20 + 28 + 140 + 28 + 4, waited);
     check(cal_fail, "cal_fail not set with early stuck high");
     check(trim == 5'd0, $sformatf("trim ended at %0d, not 0", trim));
     cycles = 0;
@@ -261,9 +350,30 @@ module whalock_logic_tb;
       @(posedge ref_clk);
       #1 cycles++;
     end
-    check(inwin && state == S_START, $sformatf("no restart from TRACK after %0d cycles", cycles));
+    check(state == S_START, $sformatf("no restart from TRACK after %0d cycles", cycles));
     check(cycles == 256, $sformatf("restart after %0d cycles, not 256", cycles));
     check(!cal_fail, "cal_fail not cleared by the restart");
+
+    // trim crossing between codes 0 and 1
+    reset_dut();
+    crisp       = 1'b1;
+    trim_target = 0;
+    write_reg(CONTROL, 8'h01);
+    wait_state(S_TRACK, 16 + 20 + 28 + 140 + 28 + 4, waited);
+    check(waited > 140 + 20, "no extra trial at code 0");
+    check(trim == 5'd0 && !cal_fail, $sformatf("crossing at code 0 gave trim %0d, cal_fail %0b",
+                                               trim, cal_fail));
+    wait_lock(20, cycles);
+    check(lock, "no lock with the crossing at code 0");
+
+    // crossing above code 31
+    reset_dut();
+    crisp       = 1'b1;
+    trim_target = 40;
+    write_reg(CONTROL, 8'h01);
+    wait_state(S_TRACK, 16 + 20 + 28 + 140 + 28 + 4, waited);
+    check(trim == 5'd31 && cal_fail, $sformatf("crossing above 31 gave trim %0d, cal_fail %0b",
+                                               trim, cal_fail));
 
     // pull-in that cannot succeed: every band is fast
     reset_dut();
@@ -274,25 +384,88 @@ module whalock_logic_tb;
     wait_state(S_TRIM, 3 * 64 + 2, waited);
     check(waited == 192, $sformatf("band_fail after %0d cycles of PULL, not 192", waited));
     check(band_fail, "band_fail not set after three timeouts");
-    plant_band = 5;
 
-    // restored codes: straight to STANDBY, then wake into TRACK
+    // restore: the part pulls in parked before a wake, then tracks its trim
     reset_dut();
-    write_reg(BAND, 8'h10 | 8'd6);
-    write_reg(TRIM, 8'h20 | 8'd19);
-    trim_target = 19;
-    write_reg(CONTROL, 8'h03);
-    wait_state(S_STANDBY, 2, waited);
-    check(park && !bias_en && !pump_en, "restored part not parked in STANDBY");
+    write_reg(BAND, 8'd6);
+    write_reg(TRIM, 8'd19);
+    write_reg(CONTROL, 8'h07);
+    read_reg(STATUS, data);
+    check(data[6], "restore did not mark the codes valid");
+    wait_state(S_START, 4, waited);
+    check(!out_en, "pull-in after a restore opened the output");
+    wait_state(S_PULL, 17, waited);
+    wait_state(S_TRACK, 30, waited);
+    check(band == 4'd6 && trim == 5'd19, "restored codes searched again");
+    wait_state(S_STANDBY, 20, waited);
     write_reg(CONTROL, 8'h01);
     wait_state(S_TRACK, 6, waited);
-    cycles = 0;
-    while (!lock && cycles < 40) begin
-      @(posedge ref_clk);
-      #1 cycles++;
-    end
-    check(lock && band == 4'd6 && trim == 5'd19, "restored part does not lock on its codes");
+    wait_lock(40, cycles);
+    check(lock && band == 4'd6, "restored part does not lock on its band");
+    repeat (100) @(posedge ref_clk);
+    #1 check(trim == 5'd21, $sformatf("restored trim tracked to %0d, not 21", trim));
 
+    // a restored band that cannot pull in is searched again
+    reset_dut();
+    plant_band = 9;
+    write_reg(BAND, 8'd5);
+    write_reg(TRIM, 8'd19);
+    write_reg(CONTROL, 8'h07);
+    wait_state(S_PULL, 20, waited);
+    wait_state(S_START, 64, waited);
+    read_reg(STATUS, data);
+    check(!data[6], "valid codes kept after a restored band timed out");
+    wait_state(S_BAND, 17, waited);
+    wait_state(S_STANDBY, 20 + 28 + 140 + 40, waited);
+    check(band == 4'd9 && trim == 5'd21, $sformatf("search after restore gave band %0d trim %0d",
+                                                   band, trim));
+    write_reg(CONTROL, 8'h01);
+    wait_state(S_TRACK, 6, waited);
+    wait_lock(40, cycles);
+    check(lock, "no lock after the band was searched again");
+
+    // the test override freezes the trim
+    write_reg(TRIM, 8'h20 | 8'd17);
+    repeat (100) @(posedge ref_clk);
+    #1 check(trim == 5'd17, "trim moved under its override");
+    write_reg(TRIM, 8'd17);
+    repeat (200) @(posedge ref_clk);
+    #1 check(trim == 5'd21, $sformatf("trim tracked to %0d after the override cleared", trim));
+
+    // a change of N clears the codes, and a rewrite of the same N keeps them
+    write_reg(CONTROL, 8'h00);
+    write_reg(DIVIDE, 8'd12);
+    read_reg(STATUS, data);
+    check(data[6], "rewriting the same N cleared the codes");
+    write_reg(DIVIDE, 8'd15);
+    read_reg(STATUS, data);
+    check(!data[6], "a new N kept the codes valid");
+    write_reg(CONTROL, 8'h03);
+    wait_state(S_START, 2, waited);
+    wait_state(S_BAND, 17, waited);
+    wait_state(S_STANDBY, 20 + 28 + 140 + 40, waited);
+    read_reg(STATUS, data);
+    check(data[7:6] == 2'b11, "calibration for the new N left no valid codes");
+
+    // enable cleared for longer than an interval makes vctrl stale
+    write_reg(REFRESH, 8'd1);
+    write_reg(CONTROL, 8'h00);
+    repeat (300) @(posedge ref_clk);
+    read_reg(STATUS, data);
+    check(data[7:6] == 2'b01, "vctrl still ready after an interval off");
+    write_reg(CONTROL, 8'h01);
+    wait_state(S_START, 3, waited);
+    wait_state(S_PULL, 17, waited);
+    wait_state(S_TRACK, 30, waited);
+    wait_lock(40, cycles);
+    check(lock, "no lock after a stale restart");
+
+    // a change of N while running starts again
+    write_reg(DIVIDE, 8'd10);
+    wait_state(S_START, 2, waited);
+    check(!lock, "lock held across a change of N");
+
+    $display("testbench_failures = %0d", errors);
     if (errors != 0)
       $fatal(1, "%0d checks failed", errors);
     $display("PASS");
@@ -300,7 +473,7 @@ module whalock_logic_tb;
   end
 
   initial begin
-    #(20000 * PERIOD);
+    #(40000 * PERIOD);
     $fatal(1, "testbench timeout");
   end
 

@@ -18,14 +18,19 @@ module whalock_regs (
     input  logic       cal_fail,
     input  logic       band_fail,
     input  logic [2:0] state,
+    input  logic       valid,
+    input  logic       ready,
 
     output logic       enable,
     output logic       standby,
+    output logic       restore,
     output logic [3:0] n,
+    output logic       n_change,
     output logic       band_override,
     output logic [3:0] band,
     output logic       trim_override,
-    output logic [4:0] trim
+    output logic [4:0] trim,
+    output logic [7:0] refresh
 );
 
   localparam logic [2:0] CONTROL = 3'd0;
@@ -33,30 +38,43 @@ module whalock_regs (
   localparam logic [2:0] BAND    = 3'd2;
   localparam logic [2:0] TRIM    = 3'd3;
   localparam logic [2:0] STATUS  = 3'd4;
+  localparam logic [2:0] REFRESH = 3'd5;
 
-  localparam logic [3:0] N_MIN = 4'd10;
+  localparam logic [3:0] N_MIN         = 4'd10;
+  localparam logic [7:0] REFRESH_RESET = 8'd8;
 
-  logic write_control, write_divide, write_band, write_trim;
+  logic       write_control, write_divide, write_band, write_trim, write_refresh;
+  logic [3:0] n_written;
 
   assign write_control = reg_we && reg_addr == CONTROL;
   assign write_divide  = reg_we && reg_addr == DIVIDE;
   assign write_band    = reg_we && reg_addr == BAND;
   assign write_trim    = reg_we && reg_addr == TRIM;
+  assign write_refresh = reg_we && reg_addr == REFRESH;
 
-  // control and divide
+  // The counter has no preload below 10, so smaller ratios are raised to 10.
+  assign n_written = (reg_wdata[3:0] < N_MIN) ? N_MIN : reg_wdata[3:0];
+
+  // restore and n_change are single-cycle strobes to the sequencer
+  assign restore  = write_control && reg_wdata[2];
+  assign n_change = write_divide && n_written != n;
+
+  // control, divide and refresh interval
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable  <= 1'b0;
       standby <= 1'b0;
       n       <= 4'd12;
+      refresh <= REFRESH_RESET;
     end else begin
       if (write_control) begin
         enable  <= reg_wdata[0];
         standby <= reg_wdata[1];
       end
-      // The counter has no preload below 10, so smaller ratios are raised to 10.
       if (write_divide)
-        n <= (reg_wdata[3:0] < N_MIN) ? N_MIN : reg_wdata[3:0];
+        n <= n_written;
+      if (write_refresh)
+        refresh <= reg_wdata;
     end
   end
 
@@ -94,7 +112,8 @@ module whalock_regs (
       DIVIDE:  reg_rdata = {4'd0, n};
       BAND:    reg_rdata = {3'd0, band_override, band};
       TRIM:    reg_rdata = {2'd0, trim_override, trim};
-      STATUS:  reg_rdata = {2'd0, state, band_fail, cal_fail, lock};
+      STATUS:  reg_rdata = {ready, valid, state, band_fail, cal_fail, lock};
+      REFRESH: reg_rdata = refresh;
       default: reg_rdata = 8'd0;
     endcase
   end

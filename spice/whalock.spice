@@ -4,10 +4,10 @@
 + reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
 + lock cal_fail band_fail vdd vss
 
-xlogic  ref_clk rst_n fast inwin early reg_we reg_addr0 reg_addr1 reg_addr2
+xlogic  ref_clk rst_n fast inwin early pairwin reg_we reg_addr0 reg_addr1 reg_addr2
 + reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
 + band_l0 band_l1 band_l2 band_l3 trim_l0 trim_l1 trim_l2 trim_l3 trim_l4 n_l0 n_l1 n_l2 n_l3
-+ bias_en_l pump_en_l preset_l park_l lock cal_fail band_fail state0 state1 state2 vdd vss
++ bias_en_l pump_en_l preset_l park_l out_en_l lock cal_fail band_fail state0 state1 state2 vdd vss
 + whalock_logic_cosim
 
 * logic to analog, one kit buffer a line
@@ -28,7 +28,8 @@ xbuf_bias bias_en_l vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 xbuf_pump pump_en_l vss vss vdd vdd pump_en sky130_fd_sc_hd__buf_2
 xbuf_pre  preset_l  vss vss vdd vdd preset  sky130_fd_sc_hd__buf_2
 xbuf_park park_l    vss vss vdd vdd park    sky130_fd_sc_hd__buf_2
+xbuf_out  out_en_l  vss vss vdd vdd out_en  sky130_fd_sc_hd__buf_2
 
-xcore   ref_in clk_out ref_clk fast inwin early vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
-+ n0 n1 n2 n3 bias_en pump_en preset park vdd vss whalock_core
+xcore   ref_in clk_out ref_clk fast inwin early pairwin vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
++ n0 n1 n2 n3 bias_en pump_en preset park out_en vdd vss whalock_core
 .ends whalock

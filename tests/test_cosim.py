@@ -56,7 +56,7 @@ def test_enable_through_register_port(tmp_path):
         f"vdata0 reg_wdata0 0 {VDD}",
         f"vdata2 reg_wdata2 0 {divide}",
         f"vdata3 reg_wdata3 0 {divide}",
-        "xlogic ref_clk rst_n 0 0 0 reg_we reg_addr0 0 0",
+        "xlogic ref_clk rst_n 0 0 0 0 reg_we reg_addr0 0 0",
         "+ reg_wdata0 0 reg_wdata2 reg_wdata3 0 0 0 0",
         f"+ {' '.join(outputs)} vdd 0 whalock_logic_cosim",
         ".control",
@@ -74,6 +74,7 @@ def test_enable_through_register_port(tmp_path):
     after_reset = 4e-9
     assert level_at(waves, "park", after_reset)
     assert not level_at(waves, "bias_en", after_reset)
+    assert not level_at(waves, "out_en", after_reset)
     assert [level_at(waves, f"n{index}", after_reset) for index in range(4)] == [0, 0, 1, 1]
     assert [level_at(waves, f"band{index}", after_reset) for index in range(4)] == [0, 0, 0, 1]
     assert [level_at(waves, f"trim{index}", after_reset) for index in range(5)] == [0, 0, 0, 0, 1]
@@ -90,6 +91,26 @@ def test_enable_through_register_port(tmp_path):
     state = [level_at(waves, f"state{index}", 200e-9) for index in range(3)]
     assert state != [0, 0, 0], "state stayed OFF"
     assert state == [1, 0, 0]
+    assert level_at(waves, "out_en", 200e-9)
     release = falling_edges(waves, "park")
     assert len(release) == 1
     assert abs(release[0] - bias[0] - 2.5 * PERIOD) < 0.2e-9
+
+
+def test_port_order():
+    ports = cosim.subckt_ports()
+    assert ports[:6] == ["ref_clk", "rst_n", "fast", "inwin", "early", "pairwin"]
+    assert ports[ports.index("park") + 1] == "out_en"
+    assert ports[-2:] == ["vdd", "vss"]
+    assert "reg_rdata0" not in ports
+
+
+def test_spice_top_level_passes_the_new_pins():
+    text = (cosim.ROOT / "spice" / "whalock.spice").read_text()
+    logic_line = text[text.index("xlogic"):text.index("whalock_logic_cosim", text.index("xlogic"))]
+    assert len(logic_line.replace("+", " ").split()) - 1 == len(cosim.subckt_ports())
+    core = text[text.index("xcore"):text.index("whalock_core", text.index("xcore"))]
+    nodes = core.replace("+", " ").split()[1:]
+    assert nodes[:7] == ["ref_in", "clk_out", "ref_clk", "fast", "inwin", "early", "pairwin"]
+    assert nodes[-5:] == ["preset", "park", "out_en", "vdd", "vss"]
+    assert "xbuf_out  out_en_l  vss vss vdd vdd out_en  sky130_fd_sc_hd__buf_2" in text

@@ -10,11 +10,11 @@ VVP = ROOT / "build" / "rtl" / "whalock_logic.vvp"
 # outputs in this order, each vector with its most significant bit first.
 LOGIC_INPUTS = [
     ("ref_clk", 1), ("rst_n", 1), ("fast", 1), ("inwin", 1), ("early", 1),
-    ("reg_we", 1), ("reg_addr", 3), ("reg_wdata", 8),
+    ("pairwin", 1), ("reg_we", 1), ("reg_addr", 3), ("reg_wdata", 8),
 ]
 LOGIC_OUTPUTS = [
     ("reg_rdata", 8), ("band", 4), ("trim", 5), ("n", 4),
-    ("bias_en", 1), ("pump_en", 1), ("preset", 1), ("park", 1),
+    ("bias_en", 1), ("pump_en", 1), ("preset", 1), ("park", 1), ("out_en", 1),
     ("lock", 1), ("cal_fail", 1), ("band_fail", 1), ("state", 3),
 ]
 

@@ -1,0 +1,321 @@
+"""Cases of the logic closed around the behavioural plant, in cocotb and Icarus."""
+
+import dataclasses
+import math
+
+import cocotb
+
+from whalock.closed_loop import (BAND, CONTROL, DIVIDE, ENABLE, REFRESH, RESTORE, STANDBY,
+                                 STATUS, TRIM, level, read_register, start, state_is,
+                                 write_register)
+
+try:
+    from whalock import model
+except ImportError:
+    model = None
+
+LOCK_BUDGET = 212
+WAKE_BUDGET = 30
+ERROR_LIMIT = 50e-12
+
+
+# stand-in for whalock.model where it is not in the tree yet
+
+@dataclasses.dataclass
+class StandInParameters:
+    last_cycle_offset_s: float = 90e-12
+    window_s: float = 30e-12
+    pump_a: float = 45e-6
+    capacitance_f: float = 1e-12
+    search_v: float = 0.65
+    vdd: float = 1.8
+
+    @classmethod
+    def typical(cls):
+        return cls()
+
+    def frequency(self, band, vctrl):
+        x = vctrl - 0.6
+        shape = 1 + 0.468 * x - 0.164 * x ** 2
+        return max(0.0, 818e6 * shape / (1 + 0.0823 * band))
+
+    def trim_shift(self, code):
+        return 5e-12 * code
+
+
+class StandInPlant:
+    """First-order sampled loop with a missed injection, for the whalock.model interface."""
+
+    def __init__(self, parameters, reference_hz=50e6, vctrl_v=None):
+        self.parameters = parameters
+        self.reference_hz = reference_hz
+        self.speed = 1.0
+        self.vctrl_v = parameters.search_v if vctrl_v is None else float(vctrl_v)
+
+    def step(self, controls):
+        parameters = self.parameters
+        period = 1 / self.reference_hz
+        decisions = {"fast": False, "inwin": False, "early": False, "pairwin": False,
+                     "vctrl_v": self.vctrl_v, "error_s": math.nan, "phase_s": math.nan, "count": 0}
+        pulse = 0.0
+        hertz = self.speed * parameters.frequency(controls["band"], self.vctrl_v)
+        if controls["bias_en"] and not controls["park"] and hertz > 0:
+            trim_shift = parameters.trim_shift(controls["trim"])
+            natural = controls["n"] / hertz
+            p = natural - period - trim_shift
+            if (natural - period) * hertz > 0.5:
+                decisions["count"] = int(period * hertz)
+                pulse = min(p, period)
+            else:
+                error = parameters.last_cycle_offset_s - trim_shift - p
+                decisions.update(count=controls["n"], error_s=error, phase_s=p, fast=p < 0,
+                                 inwin=abs(p) <= parameters.window_s, early=error < 0,
+                                 pairwin=abs(error) <= 50e-12)
+                pulse = p
+        if controls["pump_en"] and not controls["park"]:
+            self.vctrl_v += parameters.pump_a * pulse / parameters.capacitance_f
+        if controls["preset"]:
+            self.vctrl_v += (parameters.search_v - self.vctrl_v) * (1 - math.exp(-0.5))
+        self.vctrl_v = min(max(self.vctrl_v, 0.0), parameters.vdd)
+        return decisions
+
+
+def typical():
+    return model.Parameters.typical() if model else StandInParameters.typical()
+
+
+def plant_for(parameters, **options):
+    return model.Plant(parameters, **options) if model else StandInPlant(parameters, **options)
+
+
+def chosen_band(parameters, n, speed=1.0, trim=16):
+    """The fastest band whose ring is not fast at the search voltage."""
+    period = 20e-9 + parameters.trim_shift(trim)
+    for band in range(16):
+        hertz = speed * float(parameters.frequency(band, parameters.search_v))
+        if n / hertz >= period:
+            return band
+    return 15
+
+
+# shared steps
+
+async def cold_start(dut, n=12, speed=1.0, parameters=None, limit=400):
+    """Reset, write N, enable; returns the loop and the cycles from enable to lock (or None)."""
+    plant = plant_for(parameters or typical())
+    plant.speed = speed
+    loop = await start(dut, plant)
+    await write_register(dut, DIVIDE, n)
+    await write_register(dut, CONTROL, ENABLE)
+    enabled = loop.cycle
+    waited = await loop.until(lambda dut: level(dut.lock), limit)
+    return loop, None if waited is None else loop.cycle - enabled
+
+
+def check_locked_frames(loop, n, frames=8):
+    """The last frames carry exactly n cycles and a last-cycle error within the limit."""
+    for frame in loop.frames[-frames:]:
+        error = frame.decisions["error_s"]
+        assert frame.decisions["count"] == n, f"cycle {frame.cycle}: {frame.decisions['count']} cycles, not {n}"
+        assert abs(error) <= ERROR_LIMIT, f"cycle {frame.cycle}: last-cycle error {error * 1e12:.1f} ps"
+
+
+async def cold_lock_at(dut, n):
+    loop, cycles = await cold_start(dut, n)
+    assert cycles is not None, f"no lock at N = {n}"
+    dut._log.info("N = %d: lock after %d cycles, band %d, trim %d", n, cycles,
+                  level(dut.band), level(dut.trim))
+    assert cycles <= LOCK_BUDGET, f"lock after {cycles} cycles, over {LOCK_BUDGET}"
+    assert not level(dut.cal_fail) and not level(dut.band_fail)
+    assert level(dut.band) == chosen_band(typical(), n)
+    await loop.run(16)
+    assert level(dut.lock), "lock fell while the loop stood still"
+    check_locked_frames(loop, n, 16)
+
+
+# cases
+
+@cocotb.test()
+async def cold_lock_n10(dut):
+    await cold_lock_at(dut, 10)
+
+
+@cocotb.test()
+async def cold_lock_n12(dut):
+    await cold_lock_at(dut, 12)
+
+
+@cocotb.test()
+async def cold_lock_n15(dut):
+    await cold_lock_at(dut, 15)
+
+
+@cocotb.test()
+async def band_step_on_pull_timeout(dut):
+    """After the search the ring is slowed until its band cannot reach the target at vdd."""
+    parameters = typical()
+    plant = plant_for(parameters)
+    loop = await start(dut, plant)
+    await write_register(dut, DIVIDE, 12)
+    await write_register(dut, CONTROL, ENABLE)
+    assert await loop.until(state_is("PULL"), 60) is not None, "band search did not end"
+    searched = level(dut.band)
+    target = 12 * plant.reference_hz
+    plant.speed = 0.97 * target / float(parameters.frequency(searched, parameters.vdd))
+    pull_start = loop.cycle
+    assert await loop.until(state_is("TRIM"), 200) is not None, "PULL did not end"
+    pull_cycles = loop.cycle - pull_start
+    assert pull_cycles > 64, f"PULL ended after {pull_cycles} cycles, before any timeout"
+    assert not level(dut.band_fail), "band_fail after a single band step"
+    assert level(dut.band) == searched - 1, f"band {level(dut.band)}, not {searched - 1}"
+    assert await loop.until(lambda dut: level(dut.lock), 250) is not None, "no lock after the band step"
+    check_locked_frames(loop, 12)
+
+
+@cocotb.test()
+async def calibration_that_cannot_succeed(dut):
+    """A last-cycle offset beyond the trim range ends on code 31 with cal_fail."""
+    parameters = dataclasses.replace(typical(), last_cycle_offset_s=400e-12)
+    plant = plant_for(parameters)
+    loop = await start(dut, plant)
+    await write_register(dut, CONTROL, ENABLE)
+    assert await loop.until(state_is("TRACK"), 300) is not None, "calibration did not end"
+    assert level(dut.cal_fail), "cal_fail not set"
+    assert level(dut.trim) == 31, f"trim ended at {level(dut.trim)}"
+    for _ in range(200):
+        await loop.run(1)
+        assert not level(dut.lock), "lock with a failed calibration"
+
+
+@cocotb.test()
+async def trim_crossing_at_code_zero(dut):
+    """With the crossing between codes 0 and 1 the search ends on 0 without cal_fail."""
+    parameters = dataclasses.replace(typical(), last_cycle_offset_s=2.5e-12)
+    loop, cycles = await cold_start(dut, 12, parameters=parameters)
+    assert cycles is not None, "no lock"
+    assert level(dut.trim) == 0 and not level(dut.cal_fail), \
+        f"trim {level(dut.trim)}, cal_fail {level(dut.cal_fail)}"
+    check_locked_frames(loop, 12)
+
+
+@cocotb.test()
+async def standby_refresh_and_wake(dut):
+    loop, cycles = await cold_start(dut, 12)
+    assert cycles is not None, "no lock"
+    await write_register(dut, REFRESH, 1)
+    await write_register(dut, CONTROL, ENABLE | STANDBY)
+    assert await loop.until(state_is("STANDBY"), 4) is not None, "standby not entered from lock"
+    parked = loop.cycle
+
+    # one refresh: woken with the output gated, parked again in window
+    assert await loop.until(state_is("WAKE"), 300) is not None, "no refresh"
+    assert 250 <= loop.cycle - parked <= 260, f"refresh after {loop.cycle - parked} cycles"
+    assert await loop.until(state_is("STANDBY"), 70) is not None, "refresh did not park again"
+    refresh = [frame for frame in loop.frames[parked:] if frame.state in ("WAKE", "TRACK")]
+    assert len(refresh) < 64, f"refresh took {len(refresh)} cycles"
+    assert all(not frame.controls["out_en"] for frame in loop.frames[parked:]), "out_en in standby"
+    last = [frame for frame in refresh if frame.state == "TRACK"][-4:]
+    assert all(frame.decisions["inwin"] and frame.decisions["pairwin"] for frame in last)
+
+    # wake
+    await loop.run(20)
+    await write_register(dut, CONTROL, ENABLE)
+    woken = loop.cycle
+    waited = await loop.until(lambda dut: level(dut.lock), 60)
+    assert waited is not None, "no lock after the wake"
+    assert loop.cycle - woken <= WAKE_BUDGET, f"lock {loop.cycle - woken} cycles after the wake"
+    assert level(dut.out_en), "out_en low after the wake"
+    check_locked_frames(loop, 12)
+
+
+@cocotb.test()
+async def restore_from_zero_volts(dut):
+    """Codes restored into a part whose vctrl sits at 0 V pull in parked before a wake."""
+    parameters = typical()
+    plant = plant_for(parameters, vctrl_v=0.0)
+    loop = await start(dut, plant)
+    band = chosen_band(parameters, 12)
+    await write_register(dut, BAND, band)
+    await write_register(dut, TRIM, 14)
+    await write_register(dut, CONTROL, ENABLE | STANDBY | RESTORE)
+    assert (await read_register(dut, STATUS)) & 0x40, "restore did not mark the codes valid"
+    assert await loop.until(state_is("PULL"), 30) is not None, "no pull-in after the restore"
+    assert await loop.until(state_is("STANDBY"), 200) is not None, "pull-in did not park again"
+    visited = {frame.state for frame in loop.frames}
+    assert "PULL" in visited and "BAND" not in visited and "TRIM" not in visited, sorted(visited)
+    assert all(not frame.controls["out_en"] for frame in loop.frames), "out_en during the pull-in"
+    assert plant.vctrl_v > 0.5, f"parked with vctrl at {plant.vctrl_v:.2f} V"
+
+    await write_register(dut, CONTROL, ENABLE)
+    woken = loop.cycle
+    waited = await loop.until(lambda dut: level(dut.lock), 60)
+    assert waited is not None and loop.cycle - woken <= WAKE_BUDGET, "no lock within 30 cycles of the wake"
+    assert level(dut.band) == band
+    check_locked_frames(loop, 12)
+    # the restored trim is not frozen
+    await loop.run(150)
+    assert level(dut.trim) > 14, "restored trim never moved toward its crossing"
+
+
+@cocotb.test()
+async def change_of_n(dut):
+    """Calibrated at N = 12, disabled, N = 15 written, enabled into standby, woken."""
+    loop, cycles = await cold_start(dut, 12)
+    assert cycles is not None, "no lock at N = 12"
+    await write_register(dut, CONTROL, 0)
+    await write_register(dut, DIVIDE, 15)
+    assert not (await read_register(dut, STATUS)) & 0x40, "codes still valid after a change of N"
+    changed = loop.cycle
+    await write_register(dut, CONTROL, ENABLE | STANDBY)
+    assert await loop.until(state_is("STANDBY"), 400) is not None, "no calibration into standby"
+    assert "BAND" in {frame.state for frame in loop.frames[changed:]}, "band not searched again"
+    assert level(dut.band) == chosen_band(typical(), 15)
+    await write_register(dut, CONTROL, ENABLE)
+    woken = loop.cycle
+    waited = await loop.until(lambda dut: level(dut.lock), 60)
+    assert waited is not None and loop.cycle - woken <= WAKE_BUDGET, "no lock within 30 cycles of the wake"
+    check_locked_frames(loop, 15)
+
+
+@cocotb.test()
+async def enable_cleared_mid_search(dut):
+    plant = plant_for(typical())
+    loop = await start(dut, plant)
+    await write_register(dut, CONTROL, ENABLE)
+    assert await loop.until(state_is("BAND"), 30) is not None
+    await loop.run(7)
+    await write_register(dut, CONTROL, 0)
+    assert await loop.until(state_is("OFF"), 1) is not None, "enable cleared, not OFF"
+    await loop.run(4)
+    assert not level(dut.bias_en) and not level(dut.pump_en) and level(dut.park)
+    assert not level(dut.out_en) and not level(dut.lock)
+    await write_register(dut, CONTROL, ENABLE)
+    enabled = loop.cycle
+    waited = await loop.until(lambda dut: level(dut.lock), 400)
+    assert waited is not None and loop.cycle - enabled <= LOCK_BUDGET, "no cold lock after re-enable"
+    check_locked_frames(loop, 12)
+
+
+@cocotb.test()
+async def loss_of_lock_and_recovery(dut):
+    """The plant held 5% slow after lock: lock falls within 5 cycles, then returns."""
+    loop, cycles = await cold_start(dut, 12)
+    assert cycles is not None, "no lock"
+    await loop.run(10)
+    loop.plant.speed = 0.95
+    slowed = loop.cycle
+    waited = await loop.until(lambda dut: not level(dut.lock), 10)
+    assert waited is not None and loop.cycle - slowed <= 5, "lock held with the ring 5% slow"
+    waited = await loop.until(lambda dut: level(dut.lock), 300)
+    assert waited is not None, "no lock again with the ring held 5% slow"
+    dut._log.info("lock again %d cycles after the slowdown", loop.cycle - slowed)
+    check_locked_frames(loop, 12)
+
+
+@cocotb.test()
+async def cold_start_forty_percent_slow(dut):
+    loop, cycles = await cold_start(dut, 12, speed=0.6)
+    assert cycles is not None, "no lock with the ring 40% slow"
+    assert level(dut.band) == chosen_band(typical(), 12, speed=0.6)
+    assert cycles <= LOCK_BUDGET, f"lock after {cycles} cycles"
+    check_locked_frames(loop, 12)

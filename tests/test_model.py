@@ -1,0 +1,247 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from whalock import model
+from whalock.model import ModelError
+
+REFERENCE_HZ = 50e6
+PERIOD = 1 / REFERENCE_HZ
+N = 12
+
+
+def controls(**changes):
+    base = dict(band=6, trim=16, n=N, bias_en=True, pump_en=True, preset=False, park=False, out_en=True)
+    base.update(changes)
+    return base
+
+
+def quick_bias(parameters):
+    return dataclasses.replace(parameters, bias_tau_s=1e-12, wake_tau_s=1e-12)
+
+
+def lock_volts(parameters, band, hertz):
+    volts = np.linspace(0.6, 1.2, 6001)
+    return float(np.interp(hertz, parameters.frequency(band, volts), volts))
+
+
+def settled_plant(parameters, vctrl):
+    plant = model.Plant(parameters, REFERENCE_HZ, vctrl_v=vctrl)
+    plant.bias_on = 1.0
+    plant.state = "running"
+    return plant
+
+
+# phase decay
+
+def test_phase_decays_by_g_each_cycle():
+    parameters = quick_bias(model.Parameters.typical())
+    locked = lock_volts(parameters, 6, N * REFERENCE_HZ)
+    plant = settled_plant(parameters, locked - 0.01)
+    phases = [plant.step(controls(trim=0))["phase_s"] for _ in range(6)]
+    ratios = np.array(phases[1:]) / np.array(phases[:-1])
+    g = parameters.g(6, locked)
+    assert phases[0] > 0
+    assert ratios == pytest.approx(1 - g, abs=0.03)
+
+
+def test_fast_ring_reads_fast_and_is_pulled_down():
+    parameters = quick_bias(model.Parameters.typical())
+    locked = lock_volts(parameters, 6, N * REFERENCE_HZ)
+    plant = settled_plant(parameters, locked + 0.02)
+    decisions = plant.step(controls(trim=0))
+    assert decisions["fast"] and not decisions["inwin"]
+    assert decisions["phase_s"] < 0 and decisions["error_s"] > 0
+    assert plant.vctrl_v < locked + 0.02
+
+
+def test_decay_g_recovers_known_g():
+    for g in (0.18, 0.28, 0.44):
+        response = 400e-12 * (1 - g) ** np.arange(12)
+        assert model.decay_g(response) == pytest.approx(g, abs=1e-9)
+
+
+# missed injection
+
+def test_ring_60_percent_slow_gives_one_whole_period_comparison():
+    parameters = quick_bias(model.Parameters.typical())
+    vctrl = 0.9
+    natural_hz = float(parameters.frequency(6, vctrl))
+    # N cycles end 0.6 of a ring period after the reference edge
+    plant = settled_plant(parameters, vctrl)
+    plant.speed = (N - 0.6) / PERIOD / natural_hz
+
+    first = plant.step(controls(pump_en=False))
+    assert not (first["fast"] or first["inwin"] or first["pairwin"])
+    assert math.isnan(first["error_s"])
+    assert first["phase_s"] == pytest.approx(0.6 / (natural_hz * plant.speed) - parameters.trim_shift(16),
+                                             rel=0.02)
+    assert first["count"] == N - 1
+
+    # the next cycle holds no comparison and its pump pulse is the one left over
+    plant = settled_plant(parameters, vctrl)
+    plant.speed = (N - 0.6) / PERIOD / natural_hz
+    plant.step(controls())
+    before = plant.vctrl_v
+    second = plant.step(controls())
+    assert not (second["fast"] or second["inwin"] or second["pairwin"])
+    assert math.isnan(second["phase_s"])
+    expected = parameters.icp(before) * first["phase_s"] / parameters.capacitance_f
+    assert plant.vctrl_v - before == pytest.approx(expected, rel=0.02)
+
+    # relaunched on the edge that ends it
+    third = plant.step(controls())
+    assert not math.isnan(third["phase_s"])
+
+
+def test_stopped_ring_pumps_up_for_at_most_a_period():
+    parameters = quick_bias(model.Parameters.typical())
+    plant = settled_plant(parameters, 0.2)
+    decisions = plant.step(controls())
+    assert not decisions["fast"] and decisions["count"] == 0
+    plant.step(controls())
+    step = parameters.icp(0.2) * PERIOD / parameters.capacitance_f
+    assert plant.vctrl_v - 0.2 == pytest.approx(step, rel=0.01)
+
+
+# detectors and trim
+
+def test_early_follows_the_last_cycle_error():
+    parameters = quick_bias(model.Parameters.typical())
+    locked = lock_volts(parameters, 6, N * REFERENCE_HZ)
+    settled = {}
+    for trim in (0, 31):
+        plant = settled_plant(parameters, locked)
+        for _ in range(40):
+            settled[trim] = plant.step(controls(trim=trim))
+    low, high = settled[0], settled[31]
+    # once relocked, more trim delay lowers e[k]; a short last cycle reads early
+    assert low["error_s"] - high["error_s"] == pytest.approx(parameters.trim_shift(31), rel=0.02)
+    assert high["error_s"] < low["error_s"]
+    assert low["early"] == (low["error_s"] < parameters.mux_skew_s - parameters.eldet_offset_s)
+    assert high["early"] and not low["early"]
+
+
+def test_standby_holds_vctrl_against_leakage():
+    parameters = model.Parameters.typical()
+    plant = model.Plant(parameters, REFERENCE_HZ, vctrl_v=0.9)
+    for _ in range(100):
+        decisions = plant.step(controls(bias_en=False, pump_en=False, park=True))
+    assert decisions["count"] == 0
+    droop = 0.9 - plant.vctrl_v
+    assert droop == pytest.approx(100 * parameters.leakage_a * PERIOD / parameters.capacitance_f)
+
+
+def test_preset_pulls_to_the_search_voltage():
+    plant = model.Plant(model.Parameters.typical(), REFERENCE_HZ, vctrl_v=0.0)
+    for _ in range(16):
+        plant.step(controls(pump_en=False, preset=True, park=True))
+    assert plant.vctrl_v == pytest.approx(model.SEARCH_V, abs=0.01)
+
+
+def test_bias_pole_slows_the_first_cycle_after_a_correction():
+    fast_bias = quick_bias(model.Parameters.typical())
+    slow_bias = dataclasses.replace(fast_bias, bias_tau_s=12.5e-9)
+    locked = lock_volts(fast_bias, 6, N * REFERENCE_HZ)
+    phases = {}
+    for name, parameters in (("fast", fast_bias), ("slow", slow_bias)):
+        plant = settled_plant(parameters, locked - 0.01)
+        phases[name] = [plant.step(controls(trim=0))["phase_s"] for _ in range(2)]
+    assert phases["slow"][0] == pytest.approx(phases["fast"][0], rel=1e-3)
+    assert phases["slow"][1] > phases["fast"][1]
+
+
+def test_bad_codes_fail():
+    plant = model.Plant(model.Parameters.typical())
+    with pytest.raises(ModelError):
+        plant.step(controls(band=16))
+    with pytest.raises(KeyError):
+        plant.step({"band": 3})
+
+
+# bandwidth
+
+def test_bandwidth_at_the_limits():
+    assert model.bandwidth_hz(0.172) / 1e6 == pytest.approx(1.5, abs=0.01)
+    assert model.bandwidth_hz(0.456) / 1e6 == pytest.approx(5.0, abs=0.01)
+    assert model.bandwidth_hz(0.28) / 1e6 == pytest.approx(2.6, abs=0.1)
+
+
+def test_bandwidth_garbled_gain_fails():
+    for g in (float("nan"), -0.1, 0.0, 2.5, "fast"):
+        with pytest.raises(ModelError):
+            model.bandwidth_hz(g)
+
+
+# model_error_pct
+
+def decay(g, cycles=20, start_ps=400.0):
+    return start_ps * 1e-12 * (1 - g) ** np.arange(cycles)
+
+
+def responses(g):
+    return {"wake_fast_n15": decay(g), "wake_slow_n15": -decay(g)}
+
+
+def test_model_error_fails_g_028_against_022_both_orders():
+    assert model.model_error_pct(responses(0.28), responses(0.22)) > 20
+    assert model.model_error_pct(responses(0.22), responses(0.28)) > 20
+
+
+def test_model_error_passes_equal_g():
+    assert model.model_error_pct(responses(0.28), responses(0.28)) == pytest.approx(0, abs=1e-9)
+
+
+def test_model_error_takes_the_worse_run():
+    model_runs = {"wake_fast_n15": decay(0.28), "wake_slow_n15": -decay(0.22)}
+    assert model.model_error_pct(model_runs, responses(0.28)) > 20
+    assert model.model_error_pct(responses(0.28), model_runs) > 20
+
+
+def test_model_error_garbled_input_fails():
+    good = responses(0.28)
+    with pytest.raises(ModelError):
+        model.model_error_pct({"wake_fast_n15": decay(0.28)}, good)
+    with pytest.raises(ModelError):
+        model.model_error_pct(good, {})
+    with pytest.raises(ModelError):
+        model.model_error_pct(dict(good, wake_slow_n15=decay(0.28)[:10]), good)
+    broken = decay(0.28)
+    broken[3] = np.nan
+    with pytest.raises(ModelError):
+        model.model_error_pct(dict(good, wake_fast_n15=broken), good)
+    with pytest.raises(ModelError):
+        model.model_error_pct(dict(good, wake_fast_n15="400 ps"), good)
+
+
+# fit
+
+def measurements():
+    typical = model.Parameters.typical()
+    return {
+        "tuning_v": typical.tuning_v, "tuning_hz": typical.tuning_hz,
+        "pump_v": typical.pump_v, "pump_a": typical.pump_a,
+        "capacitance_f": 0.5e-12, "trim_delay_s": typical.trim_delay_s,
+        "eldet_offset_s": 2e-12, "mux_skew_s": -3e-12, "bias_tau_s": 2e-9, "wake_tau_s": 3e-9,
+    }
+
+
+def test_fit_takes_the_measurements():
+    parameters = model.fit(measurements())
+    assert parameters.capacitance_f == 0.5e-12
+    assert parameters.g(6, 0.9) == pytest.approx(2 * model.Parameters.typical().g(6, 0.9))
+
+
+def test_fit_garbled_input_fails():
+    for key, value in (("capacitance_f", None), ("capacitance_f", -1e-12), ("tuning_hz", [[1, 2, 3]]),
+                       ("trim_delay_s", np.zeros(32)), ("pump_a", [1e-6, np.nan, 1e-6])):
+        broken = measurements()
+        broken[key] = value
+        with pytest.raises(ModelError):
+            model.fit(broken)
+    broken = measurements()
+    del broken["mux_skew_s"]
+    with pytest.raises(ModelError):
+        model.fit(broken)

@@ -1,0 +1,342 @@
+"""Behavioural Whalock loop, one step a reference cycle."""
+
+import dataclasses
+import math
+
+import numpy as np
+
+BANDS = 16
+TRIM_CODES = 32
+PAIR_WINDOW_S = 50e-12
+WINDOW_V = (0.6, 1.2)
+SEARCH_V = 0.65
+
+# phase grid of one frame, over two reference periods so that a late ring still finds its Nth edge
+GRID = 512
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Parameters:
+    tuning_v: np.ndarray            # control voltages of the tuning table
+    tuning_hz: np.ndarray           # ring frequency, one row a band (0 is the fastest)
+    pump_v: np.ndarray              # control voltages of the pump table
+    pump_a: np.ndarray              # mean of up and down current
+    capacitance_f: float            # everything on vctrl
+    trim_delay_s: np.ndarray        # reference trim delay at each code
+    last_cycle_offset_s: float      # e[k] at lock with trim code 0
+    eldet_offset_s: float           # early flips at d0 - r0 equal to this
+    mux_skew_s: float               # d0 - r0 with the ring free-running
+    pfd_offset_s: float             # fast flips at p equal to this
+    window_s: float                 # inwin half-width of the PFD pair
+    bias_tau_s: float               # ring bias after a vctrl change
+    wake_tau_s: float               # ring bias after bias_en rises
+    preset_tau_s: float
+    leakage_a: float                # off vctrl in standby, positive discharges it
+    cutoff_v: float = 0.35          # vtoi input off, ring stopped
+    search_v: float = SEARCH_V
+    vdd: float = 1.8
+    source: str = ""
+
+    @classmethod
+    def typical(cls):
+        # The first loop's schematic tt figures: bands 366 to 1000 MHz at the window ends
+        # (osc bench), about 45 uA of pump current, a 22 x 22 um MIM capacitor of about
+        # 1 pF, and a bias that settles in about 12.5 ns. Between the end points each band
+        # is a parabola with Kf of 0.33 /V mid-window.
+        volts = np.array([0.6, 0.8, 1.0, 1.2])
+        x = volts - 0.6
+        shape = 1 + 0.468 * x - 0.164 * x ** 2
+        bank = 1 + 0.0823 * np.arange(BANDS)
+        fastest = 1000e6 / shape[-1]
+        tuning = fastest * shape[None, :] / bank[:, None]
+        return cls(
+            tuning_v=volts,
+            tuning_hz=tuning,
+            pump_v=np.array([0.6, 0.9, 1.2]),
+            pump_a=np.array([45e-6, 45e-6, 44e-6]),
+            capacitance_f=1.0e-12,
+            trim_delay_s=250e-12 + 5e-12 * np.arange(TRIM_CODES),
+            last_cycle_offset_s=90e-12,
+            eldet_offset_s=0.0,
+            mux_skew_s=0.0,
+            pfd_offset_s=0.0,
+            window_s=30e-12,
+            bias_tau_s=3.2e-9,
+            wake_tau_s=3.2e-9,
+            preset_tau_s=40e-9,
+            leakage_a=2e-12,
+            source="first loop, schematic, tt",
+        )
+
+    def frequency(self, band, vctrl):
+        """Ring frequency of a band, straight beyond the table's ends and never negative.
+
+        Below the table the ring current falls to zero at cutoff_v, where vtoi's input turns off.
+        """
+        curve = self.tuning_hz[band]
+        volts = self.tuning_v
+        vctrl = np.asarray(vctrl, dtype=float)
+        low = curve[0] * (vctrl - self.cutoff_v) / (volts[0] - self.cutoff_v)
+        high = curve[-1] + (curve[-1] - curve[-2]) / (volts[-1] - volts[-2]) * (vctrl - volts[-1])
+        inside = np.interp(vctrl, volts, curve)
+        hertz = np.where(vctrl < volts[0], low, np.where(vctrl > volts[-1], high, inside))
+        return np.maximum(hertz, 0.0)
+
+    def kf(self, band, vctrl):
+        """Fractional tuning gain (df/dvctrl)/f from the parabola through the table's nearest points."""
+        volts = self.tuning_v
+        nearest = np.argsort(np.abs(volts - vctrl))[:3]
+        fit = np.polyfit(volts[nearest], self.tuning_hz[band][nearest], 2)
+        return float(np.polyval(np.polyder(fit), vctrl) / np.polyval(fit, vctrl))
+
+    def icp(self, vctrl):
+        return float(np.interp(vctrl, self.pump_v, self.pump_a))
+
+    def g(self, band, vctrl, reference_hz=50e6):
+        return self.icp(vctrl) * self.kf(band, vctrl) / (reference_hz * self.capacitance_f)
+
+    def trim_shift(self, code):
+        return float(self.trim_delay_s[code] - self.trim_delay_s[0])
+
+
+def fit(measurements):
+    """Parameters from the block measurements of one corner (see whalock.fit)."""
+    try:
+        tuning_v = _array(measurements["tuning_v"], "tuning_v", 1)
+        tuning_hz = _array(measurements["tuning_hz"], "tuning_hz", 2)
+        pump_v = _array(measurements["pump_v"], "pump_v", 1)
+        pump_a = _array(measurements["pump_a"], "pump_a", 1)
+        trim = _array(measurements["trim_delay_s"], "trim_delay_s", 1)
+        scalars = {name: _scalar(measurements[name], name) for name in (
+            "capacitance_f", "eldet_offset_s", "mux_skew_s", "bias_tau_s", "wake_tau_s")}
+    except KeyError as missing:
+        raise ModelError(f"measurement {missing} is missing") from None
+
+    if tuning_hz.shape != (BANDS, tuning_v.size) or tuning_v.size < 3:
+        raise ModelError(f"tuning table is {tuning_hz.shape}, not {BANDS} bands by {tuning_v.size} voltages")
+    if np.any(np.diff(tuning_v) <= 0) or np.any(np.diff(pump_v) <= 0):
+        raise ModelError("control voltages must increase")
+    if np.any(tuning_hz <= 0) or np.any(pump_a <= 0) or pump_a.size != pump_v.size:
+        raise ModelError("ring frequencies and pump currents must be positive, one a voltage")
+    if trim.size != TRIM_CODES or np.any(np.diff(trim) <= 0):
+        raise ModelError("trim delay must rise with the code over all 32 codes")
+    for name in ("capacitance_f", "bias_tau_s", "wake_tau_s"):
+        if scalars[name] <= 0:
+            raise ModelError(f"{name} must be positive")
+
+    # not measured at block level: taken from the first loop
+    typical = Parameters.typical()
+    return dataclasses.replace(
+        typical,
+        tuning_v=tuning_v, tuning_hz=tuning_hz, pump_v=pump_v, pump_a=pump_a,
+        trim_delay_s=trim, **scalars,
+        vdd=_scalar(measurements.get("vdd", typical.vdd), "vdd"),
+        source=str(measurements.get("source", "block benches")),
+    )
+
+
+def _array(values, name, dimensions):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not numeric") from None
+    if array.ndim != dimensions or array.size < 2 or not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} is garbled")
+    return array
+
+
+def _scalar(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not a number") from None
+    if not math.isfinite(number):
+        raise ModelError(f"{name} is not a number")
+    return number
+
+
+# loop figures
+
+def bandwidth_hz(g, reference_hz=50e6):
+    """-3 dB bandwidth of the sampled loop H(z) = g / (z - (1 - g)).
+
+    A loop whose response stays above -3 dB up to half the reference rate gives that rate.
+    """
+    g = _scalar(g, "loop gain")
+    if not 0 < g < 2:
+        raise ModelError(f"loop gain {g} is outside the stable range 0 to 2")
+    cosine = (1 + (1 - g) ** 2 - 2 * g ** 2) / (2 * (1 - g)) if g != 1 else -math.inf
+    if cosine <= -1 or g > 1:
+        return reference_hz / 2
+    return math.acos(cosine) * reference_hz / (2 * math.pi)
+
+
+def decay_g(errors, cycles=12):
+    """g of p[k+1] = (1 - g) p[k], least squares over the first cycles of a response."""
+    e = _response(errors, cycles, "response")
+    energy = float(np.dot(e[:-1], e[:-1]))
+    if energy == 0:
+        raise ModelError("a response of zeros has no decay")
+    return 1 - float(np.dot(e[1:], e[:-1])) / energy
+
+
+def model_error_pct(model, transistor, fit_cycles=12, compare_cycles=20):
+    """Worse of the fitted-g difference and the largest e[k] difference over the peak, in percent.
+
+    model and transistor map each wake run's name to its e[k] from the waking frame on,
+    and must name the same runs.
+    """
+    if not isinstance(model, dict) or not isinstance(transistor, dict) or not transistor:
+        raise ModelError("model and transistor responses must be given by run name")
+    if set(model) != set(transistor):
+        raise ModelError(f"runs differ: {sorted(model)} against {sorted(transistor)}")
+
+    worst = 0.0
+    for name in transistor:
+        g_model = decay_g(model[name], fit_cycles)
+        g_tran = decay_g(transistor[name], fit_cycles)
+        worst = max(worst, 100 * abs(g_model - g_tran) / abs(g_tran))
+
+        e_model = _response(model[name], compare_cycles, name)
+        e_tran = _response(transistor[name], compare_cycles, name)
+        peak = float(np.max(np.abs(e_tran)))
+        if peak == 0:
+            raise ModelError(f"{name}: the transistor response is all zeros")
+        worst = max(worst, 100 * float(np.max(np.abs(e_model - e_tran))) / peak)
+    return worst
+
+
+def _response(values, cycles, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not numeric") from None
+    if array.ndim != 1 or array.size < cycles:
+        raise ModelError(f"{name} needs {cycles} cycles, got {array.size if array.ndim == 1 else array.shape}")
+    array = array[:cycles]
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} holds a value that is not a number")
+    return array
+
+
+# plant
+
+class Plant:
+    """The analog core as the logic sees it, stepped once a reference cycle."""
+
+    def __init__(self, parameters, reference_hz=50e6, vctrl_v=None):
+        self.parameters = parameters
+        self.reference_hz = reference_hz
+        self.speed = 1.0
+        self.vctrl_v = parameters.search_v if vctrl_v is None else float(vctrl_v)
+        self.bias_v = self.vctrl_v      # vctrl as the ring's bias follows it
+        self.bias_on = 0.0              # fraction of the ring current that bias_en has brought up
+        self.state = "parked"           # parked, running, or missed (free-running to the next edge)
+        self.pfd = "idle"               # idle, or up while a reference edge waits for its ring edge
+        self.pending_s = 0.0            # width of a pump pulse that carries into the next frame
+        self.cycle = 0
+
+    def step(self, controls):
+        parameters = self.parameters
+        band = int(controls["band"])
+        trim = int(controls["trim"])
+        n = int(controls["n"])
+        bias_en = bool(controls["bias_en"])
+        pump_en = bool(controls["pump_en"])
+        preset = bool(controls["preset"])
+        park = bool(controls["park"])
+        if not (0 <= band < BANDS and 0 <= trim < TRIM_CODES and 2 <= n <= 31):
+            raise ModelError(f"codes out of range: band {band}, trim {trim}, n {n}")
+        period = 1 / self.reference_hz
+        trim_shift = parameters.trim_shift(trim)
+
+        decisions = {"fast": False, "inwin": False, "early": False, "pairwin": False,
+                     "vctrl_v": self.vctrl_v, "error_s": math.nan, "phase_s": math.nan, "count": 0}
+
+        # ring phase over this reference cycle and the next
+        time, cycles, hertz = self._phase(band, bias_en, 2 * period)
+
+        pulse = 0.0
+        if park:
+            self.state = "parked"
+            self.pfd = "idle"
+        elif self.state == "missed":
+            # free-running since the missed injection, relaunched on the edge that ends this cycle
+            decisions["count"] = int(np.interp(period, time, cycles))
+            decisions["early"] = parameters.mux_skew_s > parameters.eldet_offset_s
+            if self.pfd == "up":
+                pulse = self.pending_s
+            self.pfd = "idle"
+            self.state = "running"
+        else:
+            self.state = "running"
+            natural = self._crossing(time, cycles, n)
+            p = natural - period - trim_shift
+            # a ring more than half its own period late misses the injection
+            late = natural - period
+            missed = math.isinf(natural) or (
+                late > 0 and late * float(np.interp(natural, time, hertz)) > 0.5)
+            decisions["phase_s"] = min(p, 2 * period)
+            if missed:
+                # the reference edge finds the count unfinished: slow, and no comparison in window;
+                # the PFD pumps up until the Nth edge, at most a whole period
+                decisions["count"] = int(np.interp(period, time, cycles))
+                decisions["early"] = parameters.mux_skew_s > parameters.eldet_offset_s
+                self.pfd = "up"
+                self.pending_s = min(p, period)
+                self.state = "missed"
+            else:
+                error = parameters.last_cycle_offset_s - trim_shift - p
+                seen = p - parameters.pfd_offset_s
+                decisions.update(
+                    count=n,
+                    error_s=error,
+                    fast=seen < 0,
+                    inwin=abs(seen) <= parameters.window_s,
+                    early=parameters.mux_skew_s - error > parameters.eldet_offset_s,
+                    pairwin=abs(error - parameters.mux_skew_s) <= PAIR_WINDOW_S,
+                )
+                pulse = p
+
+        # the ring's bias follows vctrl and bias_en over this cycle
+        self._settle_bias(bias_en, period)
+
+        # charge on the loop capacitor
+        if pump_en and not park:
+            self.vctrl_v += parameters.icp(self.vctrl_v) * pulse / parameters.capacitance_f
+        if preset:
+            self.vctrl_v += (parameters.search_v - self.vctrl_v) * (1 - math.exp(-period / parameters.preset_tau_s))
+        if not (pump_en or preset):
+            self.vctrl_v -= parameters.leakage_a * period / parameters.capacitance_f
+        self.vctrl_v = min(max(self.vctrl_v, 0.0), parameters.vdd)
+
+        self.cycle += 1
+        return decisions
+
+    def _phase(self, band, bias_en, span):
+        """Ring cycles since launch on a time grid, with the bias relaxing toward vctrl and bias_en."""
+        parameters = self.parameters
+        time = np.linspace(0, span, GRID)
+        bias_v = self.vctrl_v + (self.bias_v - self.vctrl_v) * np.exp(-time / parameters.bias_tau_s)
+        target = 1.0 if bias_en else 0.0
+        bias_on = target + (self.bias_on - target) * np.exp(-time / parameters.wake_tau_s)
+        hertz = self.speed * bias_on * parameters.frequency(band, bias_v)
+        cycles = np.concatenate([[0.0], np.cumsum((hertz[1:] + hertz[:-1]) / 2 * np.diff(time))])
+        return time, cycles, hertz
+
+    @staticmethod
+    def _crossing(time, cycles, n):
+        if cycles[-1] < n:
+            return math.inf
+        index = int(np.searchsorted(cycles, n))
+        return float(np.interp(n, cycles[index - 1:index + 1], time[index - 1:index + 1]))
+
+    def _settle_bias(self, bias_en, period):
+        parameters = self.parameters
+        self.bias_v = self.vctrl_v + (self.bias_v - self.vctrl_v) * math.exp(-period / parameters.bias_tau_s)
+        target = 1.0 if bias_en else 0.0
+        self.bias_on = target + (self.bias_on - target) * math.exp(-period / parameters.wake_tau_s)

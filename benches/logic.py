@@ -81,8 +81,12 @@ def buffered_unknowns(folder):
     deck, buffered = pin_deck(program, vdd)
     sim.run(deck, "pins", directory=folder)
     waves = sim.read_wrdata(folder / "pins.txt")
-    final = {port: float(waves[f"v({port})"][-1]) for port in buffered}
-    return sum(1 for level in final.values() if 0.1 * vdd < level < 0.9 * vdd)
+    return mid_rail([float(waves[f"v({port})"][-1]) for port in buffered], vdd)
+
+
+def mid_rail(levels, vdd):
+    """Levels more than 10% of the supply away from both rails."""
+    return sum(1 for level in levels if 0.1 * vdd < level < 0.9 * vdd)
 
 
 def cases(folder):

@@ -3,7 +3,11 @@
 import shutil
 import subprocess
 
-from whalock import cosim
+import pytest
+
+from benches import logic as logic_bench
+from benches import logic_cases
+from whalock import closed_loop, cosim, model, sim
 
 TESTBENCH = cosim.ROOT / "rtl" / "whalock_logic_tb.sv"
 
@@ -41,3 +45,56 @@ def test_sequencer(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "FAIL" not in result.stdout
     assert "PASS" in result.stdout.splitlines()
+
+
+def test_reset_test_sees_an_output_without_reset(tmp_path):
+    require("iverilog")
+    require("vvp")
+    for path in (cosim.ROOT / "rtl").glob("*.sv"):
+        text = path.read_text()
+        if path.name == "whalock_logic.sv":
+            assert "      out_en      <= 1'b0;\n" in text
+            text = text.replace("      out_en      <= 1'b0;\n", "", 1)
+        (tmp_path / path.name).write_text(text)
+    program = tmp_path / "testbench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "whalock_logic_tb", "-o", str(program)]
+                   + sorted(str(path) for path in tmp_path.glob("*.sv")), check=True)
+    result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=600)
+    assert logic_bench.figure(result.stdout, "reset_unknowns") >= 1
+    assert result.returncode != 0
+
+
+def test_figure_lines():
+    text = "cold lock after 205 reference cycles\nreset_unknowns = 3\nreset_unknowns = 0\n"
+    assert logic_bench.figure(text, "reset_unknowns") == 0
+    with pytest.raises(sim.SimulationError):
+        logic_bench.figure(text, "testbench_failures")
+    with pytest.raises(sim.SimulationError):
+        logic_bench.figure("reset_unknowns = x\n", "reset_unknowns")
+
+
+def test_mid_rail_levels():
+    assert logic_bench.mid_rail([0.0, 1.8, 0.9, 0.17, 1.63, 0.2], 1.8) == 2
+    assert logic_bench.mid_rail([0.9, 0.0], 1.8) == logic_bench.mid_rail([0.0, 0.9], 1.8) == 1
+    assert logic_bench.mid_rail([], 1.8) == 0
+
+
+def test_cold_lock_around_the_model():
+    require("iverilog")
+    parameters = model.Parameters.typical()
+    result = closed_loop.cold_lock(parameters, 12, max_cycles=300)
+    assert result["lock_cycle"] is not None and 150 < result["lock_cycle"] <= 212
+    assert not result["cal_fail"] and not result["band_fail"]
+    assert result["band"] == logic_cases.chosen_band(parameters, 12)
+
+
+def test_cold_lock_reports_no_lock():
+    require("iverilog")
+    result = closed_loop.cold_lock(model.Parameters.typical(), 12, max_cycles=100)
+    assert result["lock_cycle"] is None
+
+
+def test_missing_cocotb_module_fails(tmp_path):
+    require("iverilog")
+    with pytest.raises(closed_loop.SimulationError):
+        closed_loop.simulate("benches.no_such_cases", tmp_path)

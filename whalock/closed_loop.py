@@ -179,7 +179,7 @@ def simulate(test_module, folder, testcase=None, extra_env=None):
     try:
         runner.build(sources=SOURCES, hdl_toplevel=TOPLEVEL, build_args=["-g2012"], always=True,
                      build_dir=folder / "build", log_file=log)
-    except Exception as error:
+    except (Exception, SystemExit) as error:
         raise SimulationError(f"Icarus could not build the logic ({error}), see {log}") from None
 
     environment = {"PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
@@ -190,7 +190,7 @@ def simulate(test_module, folder, testcase=None, extra_env=None):
         runner.test(test_module=test_module, hdl_toplevel=TOPLEVEL, testcase=testcase, seed=1,
                     build_dir=folder / "build", test_dir=folder, results_xml=str(results),
                     extra_env=environment, log_file=log)
-    except Exception as error:
+    except (Exception, SystemExit) as error:
         raise SimulationError(f"cocotb run of {test_module} failed ({error}), see {log}") from None
     if not results.is_file():
         raise SimulationError(f"cocotb left no results for {test_module}, see {log}")

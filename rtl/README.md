@@ -1,6 +1,6 @@
 # Whalock control logic
 
-The logic is a small sequencer (whalock_logic) with its register block (whalock_regs), clocked by the 50 MHz reference clock ref_clk and reset asynchronously by rst_n. Every reference cycle is one frame of the ring, so the detectors give one decision a cycle and all counts below are in reference cycles. The detector inputs (fast, inwin, early) are registered on the falling edge of ref_clk, by which time they have been held for half a cycle. park also changes on the falling edge, so the rising reference edge that follows a release launches the ring. Every other output is a flop on the rising edge, and nothing combinational reaches the analog side.
+The logic is a small sequencer (whalock_logic) with its register block (whalock_regs), clocked by the 50 MHz reference clock ref_clk and reset asynchronously by rst_n. Every reference cycle is one frame of the ring, so the detectors give one decision a cycle and all counts below are in reference cycles. The detector inputs (fast, inwin, early, pairwin) are registered on the falling edge of ref_clk, by which time they have been held for half a cycle. park and pump_en also change on the falling edge, half a frame away from any comparison. Every other output is a flop on the rising edge, and nothing combinational reaches the analog side.
 
 ## Ports
 
@@ -8,56 +8,84 @@ The logic is a small sequencer (whalock_logic) with its register block (whalock_
 |---|---|---|
 | ref_clk, rst_n | in | 50 MHz clock, asynchronous active-low reset |
 | fast, inwin, early | in | detector decisions |
+| pairwin | in | high for a frame in which the select switched to the reference and the ring and dummy mux outputs fell within 50 ps |
 | reg_we, reg_addr[2:0], reg_wdata[7:0] | in | register write, sampled on the rising edge |
 | reg_rdata[7:0] | out | read data for reg_addr (combinational) |
 | band[3:0] | out | capacitor bank code, 0 is the fastest band |
 | trim[4:0] | out | trim delay code, 16 after reset |
 | n[3:0] | out | divide ratio N |
 | bias_en, pump_en, preset, park | out | analog controls |
+| out_en | out | clock output enable, retimed on the ring inside out_buffer |
 | lock, cal_fail, band_fail, state[2:0] | out | status |
 
 ## Registers
 
 | address | name | bits | reset |
 |---|---|---|---|
-| 0 | CONTROL | 0 enable, 1 standby | 0 |
+| 0 | CONTROL | 0 enable, 1 standby, 2 restore (write only) | 0 |
 | 1 | DIVIDE | 3:0 N | 12 |
 | 2 | BAND | 4 override, 3:0 band | 0x08 |
 | 3 | TRIM | 5 override, 4:0 trim | 0x10 |
-| 4 | STATUS (read only) | 0 lock, 1 cal_fail, 2 band_fail, 5:3 state | 0 |
+| 4 | STATUS (read only) | 0 lock, 1 cal_fail, 2 band_fail, 5:3 state, 6 valid, 7 ready | 0 |
+| 5 | REFRESH | 7:0 refresh interval in units of 256 cycles, 0 for none | 0x08 |
 
-A write to DIVIDE below 10 stores 10, because the counter has no shorter preload. Each code has a single register that both the port and the sequencer write, and reading BAND or TRIM returns the code in use. A write loads the code at once, and with the override set the sequencer leaves the code alone and skips its search. To restore a part, we read BAND and TRIM after a good calibration and later write them back with both overrides set. The codes then count as valid, so enabling with standby = 1 goes straight from OFF to STANDBY.
+A write to DIVIDE below 10 stores 10, because the counter has no shorter preload. Each code has a single register that both the port and the sequencer write, and reading BAND or TRIM returns the code in use.
+
+The band and trim codes are valid (STATUS bit 6) after a calibration that ended without a fail flag, or after a write of CONTROL with the restore bit set. Valid codes let the sequencer skip the band and trim searches, but they stay live: the trim keeps tracking, and a restored band that does not pull in is searched again. A write to DIVIDE that changes N clears the valid flag, and a running loop then starts again from START. The override bits are for test only. They freeze a code, so the sequencer skips its search and never loads it.
+
+vctrl is ready (STATUS bit 7) when the loop was parked from TRACK in window and has not been off for longer than a refresh interval since. A restore, a change of N and a new calibration clear it.
+
+To restore a part, we read BAND and TRIM after a good calibration and later write them back without the overrides, followed by CONTROL = 0x07 (enable, standby and restore). The part then pulls in with clk_out gated and parks, so the first wake finds a charged loop capacitor.
 
 ## Sequence
 
-| state | code | bias_en | pump_en | preset | park | leaves for |
-|---|---|---|---|---|---|---|
-| OFF | 0 | 0 | 0 | 0 | 1 | START on enable, or STANDBY with standby = 1 and valid codes |
-| START | 1 | 1 | 0 | 1 | 1 for 2 cycles, then 0 | BAND after 16 cycles (PULL with the band override) |
-| BAND | 2 | 1 | 0 | 1 | 0 | PULL after 4 x 5 cycles |
-| PULL | 3 | 1 | 1 | 0 | 0 | TRIM after 8 consecutive inwin or the third timeout (TRACK with the trim override) |
-| TRIM | 4 | 1 | 1 | 0 | 0 | TRACK after 5 x 28 cycles |
-| TRACK | 5 | 1 | 1 | 0 | 0 | STANDBY on standby, START after 256 cycles without lock |
-| STANDBY | 6 | 0 | 0 | 0 | 1 | WAKE when standby = 0 |
-| WAKE | 7 | 1 | 0 | 0 | 1 for 2 cycles, then 0 | TRACK |
+| state | code | bias_en | pump_en | preset | park | out_en | leaves for |
+|---|---|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | 0 | 1 | 0 | START on enable, STANDBY with valid codes |
+| START | 1 | 1 | 0 | 1 | 1 for 2 cycles, then 0 | 1 | BAND after 16 cycles, PULL with valid codes or the band override |
+| BAND | 2 | 1 | 0 | 1 | 0 | 1 | PULL after 4 x 5 cycles |
+| PULL | 3 | 1 | 1 | 0 | 0 | 1 | TRIM after 8 consecutive inwin or the third timeout, TRACK with valid codes or the trim override |
+| TRIM | 4 | 1 | 1 | 0 | 0 | 1 | TRACK after 5 x 28 cycles, or 6 x 28 with an end code |
+| TRACK | 5 | 1 | 1 | 0 | 0 | 1 | STANDBY on standby once in window, START after 256 cycles without lock |
+| STANDBY | 6 | 0 | 0 | 0 | 1 | 0 | WAKE on a wake or a refresh, START when vctrl is not ready |
+| WAKE | 7 | 1 | 0 | 0 | 1 for 2 cycles, then 0 | 1 | TRACK |
 
-Clearing enable returns every state to OFF on the next rising edge. The codes are kept in OFF and STANDBY.
+out_en is low in every state while standby is set, which is how a refresh and a pull-in before standby run with clk_out gated. Clearing enable returns every state to OFF on the next rising edge. The codes are kept in OFF and STANDBY.
 
-The band search holds vctrl at the preset with the pump off and looks for the fastest band whose ring is not fast. Each trial waits 2 cycles and then takes a majority of 3 fast decisions. We search the complement of the code (first trial 7), so an all-fast ring ends on band 15 and an all-slow ring on band 0. In PULL a window of 64 cycles without 8 consecutive inwin is a timeout. The first two timeouts step the band by one code, slower when at least 2 of the last 3 decisions were fast and faster otherwise. The third sets band_fail and moves on.
+The band search holds vctrl at the preset with the pump off and looks for the fastest band whose ring is not fast. Each trial waits 2 cycles and then takes a majority of 3 fast decisions. We search the complement of the code (first trial 7), so an all-fast ring ends on band 15 and an all-slow ring on band 0. In PULL a window of 64 cycles without 8 consecutive inwin is a timeout. The first two timeouts step the band by one code, slower when at least 2 of the last 3 decisions were fast and faster otherwise. The third sets band_fail and moves on. With valid codes the first timeout clears them and the part starts again with a full search.
 
-The trim search starts at 16. Each trial waits 20 cycles for the loop to settle and then clears its bit when at least 5 of 8 early decisions are set, so a tie keeps the bit. The result is the highest code that is not early. Ending on code 0 or 31 means the crossing lies outside the range, so cal_fail is set and that end code is kept.
+The trim search starts at 16. Each trial waits 20 cycles for the loop to settle and then clears its bit when at least 5 of 8 early decisions are set, so a tie keeps the bit. The result is the highest code that is not early. A result of 0 or 31 gets one more trial of 28 cycles on that code, because the search never tries code 0 and the crossing may lie between 0 and 1. cal_fail is set only when that trial points out of range by a clear majority, that is at least 5 early decisions at code 0 or at most 3 at code 31.
 
-In TRACK, lock rises after 8 consecutive inwin when neither cal_fail nor band_fail is set, and falls after 4 consecutive misses. Every 32 cycles the early decisions are counted, and 24 or more lower the trim by one while 8 or fewer raise it. After 256 cycles in TRACK without lock the part recalibrates from START, which clears cal_fail and band_fail. The fail flags therefore describe the latest calibration.
+In TRACK a frame is in window when both inwin and pairwin are high. A ring that misses its injection relaunches with the same edges on both mux outputs, so only pairwin sees it. Lock rises after 8 consecutive frames in window when the codes are valid (or the trim is overridden) and neither fail flag is set, and falls after 4 consecutive misses. Every 32 cycles the early decisions are counted, and 24 or more lower the trim by one while 8 or fewer raise it. After 256 cycles in TRACK without lock the part recalibrates from START, which clears the valid codes, cal_fail and band_fail. The fail flags therefore describe the latest calibration.
 
-A cold start takes 16 + 20 + 28 + 140 + 8 = 212 cycles when the pull-in needs 20 cycles.
+A cold start takes 16 + 20 + 28 + 140 + 8 = 212 cycles when the pull-in needs 20 cycles. The logic bench measured 198 to 201 cycles at N = 10, 12 and 15 (cocotb around whalock.model with its typical parameters).
 
-## Wake timing
+## Standby and refresh
 
-WAKE raises bias_en on a rising edge with park still high. Park is released on the falling edge 2.5 cycles later, and pump_en rises on the next rising edge, the one that launches the ring. The first comparison the pump sees is then the first one after the launch. Note that this only holds when pump_en arrives at the PFD after the launching edge on ref_t. The clock-to-output delay of the logic plus its buf_2 must exceed the trim delay at its longest code, or the PFD takes the launch edge without a ring edge and pumps up for a whole frame. The same race applies when pump_en rises on entry to PULL.
+With standby set, TRACK parks the loop once four consecutive frames are in window, which from lock is the next edge. STANDBY then counts cycles, and every refresh interval it wakes the loop through WAKE into TRACK with out_en low, tracks until four consecutive frames are in window and parks again. A refresh that is still out of window after 64 cycles starts again from START. Clearing standby during a refresh opens out_en at the next edge, and the loop stays in TRACK.
+
+A standby that was not entered from TRACK has no ready vctrl, for example after a restore or after enable was cleared for longer than one interval. STANDBY then goes straight to START, which presets vctrl, skips the band search with valid codes and pulls in on the PFD pair before it parks. Note that a wake during that pull-in goes on to lock from where it is, never from the stale voltage.
+
+The reset value of REFRESH (8, about 41 us) is a starting point. The interval must be set from the leakage of the loop capacitor at the fast process, 125 C and high supply, where it keeps vctrl within 1% of frequency.
+
+## Timing
+
+A wake raises bias_en on a rising edge with park still high. Park is released on the falling edge 2.5 cycles later, and the next rising edge launches the ring. pump_en rises on the falling edge after the launch, so the first comparison the pump sees is the first one after the launch. Because pump_en comes half a frame after the launching edge, it no longer races the trimmed reference at the PFD. The same holds for the entry to PULL.
+
+Entering standby from TRACK turns the loop off in three steps, so that the PFD pulse of the last comparison ends before the pump is cut. The table gives the events after the rising edge on which the state becomes STANDBY (edge k), at 50 MHz.
+
+| event | edge | time after edge k |
+|---|---|---|
+| state STANDBY, lock low, out_en low | rising edge k | 0 |
+| pump_en low | falling edge k | 10 ns |
+| park high | falling edge k + 1 | 30 ns |
+| bias_en low | rising edge k + 2 | 40 ns |
+
+The comparison that ends frame k - 1 starts at edge k. Its pulse lasts the phase error plus the PFD reset delay, well under a nanosecond in lock and never more than the 10 ns to the falling edge. The ring runs on for one frame with the pump off and parks in the low half of frame k + 1, and the bias stays up until it has parked. Clearing enable follows the same steps.
 
 ## Co-simulation
 
-whalock/cosim.py wraps the compiled logic for ngspice in `.subckt whalock_logic_cosim`, using d_cosim with Icarus (ivlng). Inputs pass through adc_bridge at vdd/2, and outputs leave through dac_bridge with 100 ps edges after a 300 ps clock-to-output delay. reg_rdata stays inside the subcircuit.
+whalock/cosim.py wraps the compiled logic for ngspice in `.subckt whalock_logic_cosim`, using d_cosim with Icarus (ivlng). Inputs pass through adc_bridge at vdd/2, and outputs leave through dac_bridge with 100 ps edges after a 300 ps clock-to-output delay. reg_rdata stays inside the subcircuit. spice/whalock.spice drives every logic output that reaches the core through a kit sky130_fd_sc_hd__buf_2, out_en included.
 
 ```python
 from whalock import cosim
@@ -68,17 +96,24 @@ deck_text = cosim.logic_subckt(program, vdd)
 The subcircuit ports are `cosim.subckt_ports()`:
 
 ```
-ref_clk rst_n fast inwin early reg_we reg_addr0 reg_addr1 reg_addr2
+ref_clk rst_n fast inwin early pairwin reg_we reg_addr0 reg_addr1 reg_addr2
 reg_wdata0 ... reg_wdata7 band0 ... band3 trim0 ... trim4 n0 ... n3
-bias_en pump_en preset park lock cal_fail band_fail state0 state1 state2 vdd vss
+bias_en pump_en preset park out_en lock cal_fail band_fail state0 state1 state2 vdd vss
 ```
 
-The VPI shim sets every input to 0 before the flops are waiting, so a reset held low from t = 0 is not seen until the first clock edge. A bench should start rst_n high and pull it low after about 1 ns, and the reset values then appear about 0.4 ns later. Holding rst_n low over a full ref_clk cycle also works, but the outputs stay unknown until those edges. Until the first output event every output sits at 0 V, including in the operating point, so park is low there.
+The VPI shim sets every input to 0 before the flops are waiting, so a reset held low from t = 0 is not seen until the first clock edge. A bench should start rst_n high and pull it low after about 1 ns, and the reset values then appear about 0.4 ns later. Until the first output event every output sits at 0 V, including in the operating point, so park is low there.
 
 ## Verification
 
-rtl/whalock_logic_tb.sv drives the logic with a behavioural ring and detectors. It checks the reset values, a cold start to lock within 212 cycles, trim tracking, lock loss and recovery, the STANDBY and WAKE edges, a calibration with early stuck high (cal_fail, no lock, restart after 256 cycles), a pull-in that times out (band_fail) and a wake from restored codes. tests/test_cosim.py runs the logic in ngspice and checks the reset values, a DIVIDE write, and the enable sequence through the register port.
+rtl/whalock_logic_tb.sv drives the logic with a behavioural ring and detectors. It counts the output bits still unknown after each reset (reset_unknowns) and checks a cold start, trim tracking, loss of lock on inwin and on pairwin alone, the standby entry and wake edges, refresh and a wake during a refresh, the end-code trial at 0 and 31, band_fail, restore with a right and a wrong band, the trim override, a change of N and a part left off for longer than an interval.
+
+benches/logic_cases.py closes the logic around whalock.model's Plant in cocotb (see whalock/closed_loop.py), one case a test: cold lock at N = 10, 12 and 15, a band step on a PULL timeout, a calibration that cannot succeed, a trim crossing at code 0, standby with a refresh and a wake, a restore with vctrl at 0 V, a change of N, enable cleared mid-search, loss of lock with the ring held 5% slow and a cold start 40% slow.
+
+The logic bench (benches/logic.py) runs both in Icarus and the logic's outputs through the kit buffers in ngspice after reset. It prints reset_unknowns and failures (failed cocotb cases) with the testbench's own failed checks and its CPU time.
 
 ```
+signoff sim signoff/whalock.toml logic
 .venv/bin/python -m pytest -q tests/test_logic.py tests/test_cosim.py
 ```
+
+tests/faults/trim_step_sign.patch turns the trim step in TRACK the wrong way, and the logic bench must then report failures.

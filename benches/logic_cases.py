@@ -159,6 +159,7 @@ async def standby_refresh_and_wake(dut):
     woken = loop.cycle
     waited = await loop.until(lambda dut: level(dut.lock), 60)
     assert waited is not None, "no lock after the wake"
+    dut._log.info("lock %d cycles after the wake", loop.cycle - woken)
     assert loop.cycle - woken <= WAKE_BUDGET, f"lock {loop.cycle - woken} cycles after the wake"
     assert level(dut.out_en), "out_en low after the wake"
     check_locked_frames(loop, 12)
@@ -185,7 +186,9 @@ async def restore_from_zero_volts(dut):
     await write_register(dut, CONTROL, ENABLE)
     woken = loop.cycle
     waited = await loop.until(lambda dut: level(dut.lock), 60)
-    assert waited is not None and loop.cycle - woken <= WAKE_BUDGET, "no lock within 30 cycles of the wake"
+    assert waited is not None, "no lock after the wake"
+    dut._log.info("restored: lock %d cycles after the wake", loop.cycle - woken)
+    assert loop.cycle - woken <= WAKE_BUDGET, "no lock within 30 cycles of the wake"
     assert level(dut.band) == band
     check_locked_frames(loop, 12)
     # the restored trim is not frozen
@@ -241,7 +244,9 @@ async def loss_of_lock_and_recovery(dut):
     loop.plant.speed = 0.95
     slowed = loop.cycle
     waited = await loop.until(lambda dut: not level(dut.lock), 10)
-    assert waited is not None and loop.cycle - slowed <= 5, "lock held with the ring 5% slow"
+    assert waited is not None, "lock held with the ring 5% slow"
+    dut._log.info("lock low %d cycles after the slowdown", loop.cycle - slowed)
+    assert loop.cycle - slowed <= 5, "lock fell later than 5 cycles"
     waited = await loop.until(lambda dut: level(dut.lock), 300)
     assert waited is not None, "no lock again with the ring held 5% slow"
     dut._log.info("lock again %d cycles after the slowdown", loop.cycle - slowed)

@@ -66,7 +66,7 @@ module whalock_logic (
   logic [3:0] band_value;
   logic [4:0] trim_value;
   logic [7:0] refresh;
-  logic       valid_q, fresh_q;
+  logic       valid_q, ready_q;
 
   whalock_regs registers (
       .clk          (ref_clk),
@@ -84,7 +84,7 @@ module whalock_logic (
       .band_fail    (band_fail),
       .state        (state),
       .valid        (valid_q),
-      .ready        (fresh_q),
+      .ready        (ready_q),
       .enable       (enable),
       .standby      (standby),
       .restore      (restore),
@@ -111,7 +111,7 @@ module whalock_logic (
   logic [8:0]  unlocked_q, unlocked_d;
   logic [2:0]  recent_q, recent_d;
   logic [15:0] idle_q, idle_d;
-  logic        valid_d, fresh_d;
+  logic        valid_d, ready_d;
   logic        lock_d, cal_fail_d, band_fail_d;
 
   logic        window;
@@ -182,7 +182,7 @@ module whalock_logic (
     unlocked_d  = 9'd0;
     recent_d    = recent_shift;
     valid_d     = valid_q;
-    fresh_d     = fresh_q;
+    ready_d     = ready_q;
     lock_d      = 1'b0;
     cal_fail_d  = cal_fail;
     band_fail_d = band_fail;
@@ -198,7 +198,7 @@ module whalock_logic (
       OFF: begin
         // vctrl leaks while the loop is off, so it is stale after an interval
         if (interval_over)
-          fresh_d = 1'b0;
+          ready_d = 1'b0;
         if (enable && valid_q) begin
           state_d = STANDBY;
         end else if (enable) begin
@@ -208,7 +208,7 @@ module whalock_logic (
       end
 
       START: begin
-        fresh_d = 1'b0;
+        ready_d = 1'b0;
         if (step_q == START_CYCLES - 1) begin
           step_d     = '0;
           votes_d    = '0;
@@ -335,7 +335,7 @@ module whalock_logic (
           // Refresh, or entry from lock: park once the loop is in window.
           if (window && hits_q >= REFRESH_HITS - 1) begin
             state_d = STANDBY;
-            fresh_d = 1'b1;
+            ready_d = 1'b1;
           end else if (unlocked_q == REFRESH_CYCLES - 1) begin
             state_d = START;
             step_d  = '0;
@@ -372,7 +372,7 @@ module whalock_logic (
       end
 
       STANDBY: begin
-        if (!fresh_q) begin
+        if (!ready_q) begin
           state_d = START;
           step_d  = '0;
         end else if (!standby || (refresh != 8'd0 && interval_over)) begin
@@ -397,13 +397,13 @@ module whalock_logic (
     // restore marks the codes valid, but vctrl is unknown
     if (restore) begin
       valid_d = 1'b1;
-      fresh_d = 1'b0;
+      ready_d = 1'b0;
     end
 
     // A new N needs a new band and trim, so a running loop starts again.
     if (n_change) begin
       valid_d = 1'b0;
-      fresh_d = 1'b0;
+      ready_d = 1'b0;
       if (!idle_now) begin
         state_d = START;
         step_d  = '0;
@@ -446,7 +446,7 @@ module whalock_logic (
       recent_q    <= '0;
       idle_q      <= '0;
       valid_q     <= 1'b0;
-      fresh_q     <= 1'b0;
+      ready_q     <= 1'b0;
       lock        <= 1'b0;
       cal_fail    <= 1'b0;
       band_fail   <= 1'b0;
@@ -466,7 +466,7 @@ module whalock_logic (
       recent_q    <= recent_d;
       idle_q      <= idle_d;
       valid_q     <= valid_d;
-      fresh_q     <= fresh_d;
+      ready_q     <= ready_d;
       lock        <= lock_d;
       cal_fail    <= cal_fail_d;
       band_fail   <= band_fail_d;

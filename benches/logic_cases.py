@@ -4,14 +4,13 @@ import dataclasses
 
 import cocotb
 
+from whalock import model
 from whalock.closed_loop import (BAND, CONTROL, DIVIDE, ENABLE, REFRESH, RESTORE, STANDBY,
                                  STATUS, TRIM, level, read_register, start, state_is,
                                  write_register)
 
-from whalock import model
-
 LOCK_BUDGET = 212
-COLD_LOCK_LIMIT = 500
+COLD_LOCK_LIMIT = 500  # 10 us
 WAKE_BUDGET = 30
 ERROR_LIMIT = 50e-12
 
@@ -65,7 +64,7 @@ async def cold_lock_at(dut, n):
     assert not level(dut.cal_fail) and not level(dut.band_fail)
     assert level(dut.band) == chosen_band(typical(), n)
     await loop.run(16)
-    assert level(dut.lock), "lock fell while the loop stood still"
+    assert level(dut.lock), "lock fell within 16 cycles of rising"
     check_locked_frames(loop, n, 16)
 
 

@@ -60,7 +60,7 @@ module whalock_logic (
   localparam int SHUTDOWN_CYCLES = 2;
 
   // registers
-  logic       enable, standby, restore, n_change;
+  logic       enable, standby, restore, charged, n_change;
   logic       band_override, trim_override;
   logic       band_load, trim_load;
   logic [3:0] band_value;
@@ -88,6 +88,7 @@ module whalock_logic (
       .enable       (enable),
       .standby      (standby),
       .restore      (restore),
+      .charged      (charged),
       .n            (n),
       .n_change     (n_change),
       .band_override(band_override),
@@ -397,7 +398,7 @@ module whalock_logic (
     // restore marks the codes valid, but vctrl is unknown
     if (restore) begin
       valid_d = 1'b1;
-      ready_d = 1'b0;
+      ready_d = charged;
     end
 
     // A new N needs a new band and trim, so a running loop starts again.

@@ -405,6 +405,19 @@ module whalock_logic_tb;
     repeat (100) @(posedge ref_clk);
     #1 check(trim == 5'd21, $sformatf("restored trim tracked to %0d, not 21", trim));
 
+    // test start in lock: a restore with vctrl taken as charged wakes straight into TRACK
+    reset_dut();
+    plant_band = 6;
+    write_reg(BAND, 8'd6);
+    write_reg(TRIM, 8'd19);
+    write_reg(CONTROL, 8'h0D);
+    read_reg(STATUS, data);
+    check(data[7:6] == 2'b11, "charged restore did not mark the codes valid and vctrl ready");
+    wait_state(S_TRACK, 8, waited);
+    check(band == 4'd6 && trim == 5'd19 && !preset, "charged restore searched or preset");
+    wait_lock(20, cycles);
+    check(lock, "no lock after a charged restore");
+
     // a restored band that cannot pull in is searched again
     reset_dut();
     plant_band = 9;

@@ -24,6 +24,7 @@ module whalock_regs (
     output logic       enable,
     output logic       standby,
     output logic       restore,
+    output logic       charged,
     output logic [3:0] n,
     output logic       n_change,
     output logic       band_override,
@@ -57,6 +58,9 @@ module whalock_regs (
 
   // restore and n_change are single-cycle strobes to the sequencer
   assign restore  = write_control && reg_wdata[2];
+
+  // Test only: a restore that also takes vctrl as charged, so a bench can start a loop in lock.
+  assign charged  = write_control && reg_wdata[2] && reg_wdata[3];
   assign n_change = write_divide && n_written != n;
 
   // control, divide and refresh interval

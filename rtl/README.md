@@ -22,7 +22,7 @@ The logic is a small sequencer (whalock_logic) with its register block (whalock_
 
 | address | name | bits | reset |
 |---|---|---|---|
-| 0 | CONTROL | 0 enable, 1 standby, 2 restore (write only) | 0 |
+| 0 | CONTROL | 0 enable, 1 standby, 2 restore (write only), 3 charged (write only, test) | 0 |
 | 1 | DIVIDE | 3:0 N | 12 |
 | 2 | BAND | 4 override, 3:0 band | 0x08 |
 | 3 | TRIM | 5 override, 4:0 trim | 0x10 |
@@ -31,7 +31,7 @@ The logic is a small sequencer (whalock_logic) with its register block (whalock_
 
 A write to DIVIDE below 10 stores 10, because the counter has no shorter preload. Each code has a single register that both the port and the sequencer write, and reading BAND or TRIM returns the code in use.
 
-The band and trim codes are valid (STATUS bit 6) after a calibration that ended without a fail flag, or after a write of CONTROL with the restore bit set. Valid codes let the sequencer skip the band and trim searches, but they stay live: the trim keeps tracking, and a restored band that does not pull in is searched again. A write to DIVIDE that changes N clears the valid flag, and a running loop then starts again from START. The override bits are for test only. They freeze a code, so the sequencer skips its search and never loads it.
+The band and trim codes are valid (STATUS bit 6) after a calibration that ended without a fail flag, or after a write of CONTROL with the restore bit set. Valid codes let the sequencer skip the band and trim searches, but they stay live: the trim keeps tracking, and a restored band that does not pull in is searched again. A write to DIVIDE that changes N clears the valid flag, and a running loop then starts again from START. The override bits are for test only. They freeze a code, so the sequencer skips its search and never loads it. The charged bit is for test only too: written with restore, it also marks vctrl ready, so a bench that starts vctrl at its lock voltage goes from OFF through STANDBY and WAKE straight into TRACK (CONTROL = 0x0D).
 
 vctrl is ready (STATUS bit 7) when the loop was parked from TRACK in window and has not been off for longer than a refresh interval since. A restore, a change of N and a new calibration clear it.
 

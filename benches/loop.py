@@ -1,120 +1,82 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole MDLL on transistors with the logic co-simulated."""
+"""Loop bench: the model fitted at the corner, then the whole MDLL on transistors with the logic co-simulated."""
 
 import concurrent.futures
+import resource
 import sys
 
 import numpy as np
 
-from whalock import cosim, measure, sim
+from whalock import closed_loop, cosim, fit, measure, model, sim
 
 REFERENCE_HZ = 50e6
-REFERENCE_PERIOD = 1 / REFERENCE_HZ
-TRIM_RESET = 16
 FREQUENCY_ERROR = 0.02
-SETTLE_PERIODS = 24
-HOLD_PERIODS = 16
-SETTLED_PERIODS = 8
+WAKES = (("wake_fast_n15", 1 - FREQUENCY_ERROR), ("wake_slow_n15", 1 + FREQUENCY_ERROR))
 STEPS_PER_CYCLE = 50
-WAKE_CYCLE = 6
-TIME_STEP = 20e-12
-TUNING_STEP = 20e-12
+SETTLED_PERIODS = 8
+TRIM_RESET = 16
 SUPPLY = "i(vsupply)"
-
 LEVELS = ("ring", "counter", "select", "ref_gate", "core", "whalock")
 
+# register map of rtl/README.md
+CONTROL, DIVIDE, BAND, TRIM = 0, 1, 2, 3
+ENABLE, STANDBY, RESTORE, CHARGED = 0x01, 0x02, 0x04, 0x08
+TRIM_OVERRIDE = 0x20
 
-# block measurements
+# run plan in reference cycles: codes written at 1 to 4, so the charged restore wakes the
+# loop at 6 and launches the ring at 9 (rtl/README.md, Timing)
+CODES_WRITTEN = 4
+LAUNCH = 9
+STANDBY_WRITE = LAUNCH + 5
+REFERENCE_STEP = 20
+WAKE_WRITE = 21
+WAKE_CYCLES = 30
+LOCKED_CYCLES = 18
+UNTRIMMED_CYCLES = 10
+MODEL_CYCLES = 20
 
-def core_header(title, vdd, sources=None):
-    """The analog core alone, its logic inputs driven through kit buffers."""
-    sources = sources or {}
-    controls = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4",
-                "n0", "n1", "n2", "n3", "bias_en", "pump_en", "preset", "park")
-    return sim.preamble(title, LEVELS[:-1], bypass=True) + f"""
-vsupply vdd 0 {vdd}
-vref ref_src 0 {sources.get("ref", 0)}
-rref ref_src ref_in 1k
-xcore ref_in clk_out ref_clk fast inwin early vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
-+ n0 n1 n2 n3 bias_en pump_en preset park vdd 0 whalock_core
-cload clk_out 0 150f
-vctrl vctrl 0 0.9
-""" + "".join(
-        f"vin_{name} in_{name} 0 {sources.get(name, 0)}\n"
-        f"xbuf_{name} in_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2\n"
-        for name in controls
-    )
-
-
-def set_bits(prefix, value, width, vdd):
-    return "".join(
-        f"alter vin_{prefix}{bit} dc = {vdd if (value >> bit) & 1 else 0}\n"
-        for bit in range(width)
-    )
+# Corners whose wake runs are on transistors. Elsewhere the specification's two-run form stands in:
+# the wake and relock come from the logic around the fitted model (the settling run), and the
+# transistor runs are the two N = 12 runs, each started in lock with the codes from the model.
+TRANSISTOR_WAKE = ("tt",)
 
 
-def frequency(band, volts, vdd, directory):
-    """Free-running ring frequency at r4 with the reference held high, so no injection."""
-    name = f"tune_b{band:02d}_{volts:.3f}"
-    # long enough for five periods of a 300 MHz ring after the launch
-    stop = 24e-9
-    # parked on a low reference, then launched by one rising edge and left free-running
-    sources = {"park": f"pwl(0 {vdd} 0.5n {vdd} 0.6n 0)",
-               "ref": f"pwl(0 0 1n 0 1.1n {vdd})"}
-    deck = core_header("loop bench: ring frequency in the core", vdd, sources) + "\n".join([
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"alter vin_bias_en dc = {vdd}",
-        f"alter vin_n2 dc = {vdd}",
-        f"alter vin_n3 dc = {vdd}",
-        set_bits("b", band, 4, vdd).rstrip(),
-        f"alter vctrl dc = {volts}",
-        f"tran {TUNING_STEP} {stop} 0 {TUNING_STEP}",
-        f"wrdata {name}.txt v(xcore.r4)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    sim.run(deck, name, directory)
-    wave = sim.read_wrdata(directory / f"{name}.txt")
-    rises = measure.crossings(wave["time"], wave["v(xcore.r4)"], vdd / 2, "rise")
-    rises = rises[rises > 5e-9]
-    if rises.size < 5:
-        raise sim.SimulationError(f"ring did not run at band {band}, vctrl {volts}")
-    return 1 / float(np.mean(np.diff(rises)))
+# starting codes from the model
+
+def starting_codes(parameters, n):
+    """Band and trim code of the RTL closed around the fitted plant, and the lock voltage."""
+    result = closed_loop.cold_lock(parameters, n)
+    if result["lock_cycle"] is None:
+        raise sim.SimulationError(f"the fitted model does not lock at N = {n}: {result}")
+    return {"band": result["band"], "trim": result["trim"],
+            "vctrl": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ),
+            "vctrl_fast": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ * (1 + FREQUENCY_ERROR))}
 
 
-def choose_band(target, search_volts, vdd, directory):
-    """Bisection for the fastest band that is not fast at the search voltage, as the logic keeps."""
-    low, high = 0, 15
-    measured = {}
-    while low < high:
-        middle = (low + high) // 2
-        measured[middle] = frequency(middle, search_volts, vdd, directory)
-        if measured[middle] <= target:
-            high = middle
-        else:
-            low = middle + 1
-    return low, measured
+# stimulus
+
+def edge_time(cycle, ratio=1.0, step=None):
+    """Time of reference rising edge `cycle` (it may be fractional), the frequency stepped by ratio at edge `step`."""
+    period = 1 / REFERENCE_HZ
+    if step is None or cycle <= step:
+        return cycle * period
+    return step * period + (cycle - step) * period / ratio
 
 
-def vctrl_for(points, target):
-    volts = np.array(sorted(points))
-    hertz = np.array([points[v] for v in volts])
-    if not hertz.min() <= target <= hertz.max():
-        raise sim.SimulationError(
-            f"window spans {hertz.min() / 1e6:.0f} to {hertz.max() / 1e6:.0f} MHz,"
-            f" not {target / 1e6:.0f} MHz")
-    return float(np.interp(target, hertz, volts))
+def reference_source(vdd, ratio=1.0, step=None):
+    """Sine through 1 kohm from a crystal oscillator, phase-continuous across a frequency step."""
+    if step is None:
+        return f"vref ref_src 0 sin({vdd / 2} {vdd / 2} {REFERENCE_HZ:.6g} 0 0 0)\n"
+    start = edge_time(step)
+    phase = f"({REFERENCE_HZ:.6g} * time + {REFERENCE_HZ * (ratio - 1):.6g} * (time - {start:.6g}) * u(time - {start:.6g}))"
+    return f"bref ref_src 0 v = {vdd / 2} + {vdd / 2} * sin(2 * pi * {phase})\n"
 
-
-# closed-loop runs
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.7g} {v:.4g}" for t, v in points) + ")"
 
 
-def register_sources(writes, vdd, stop):
+def register_sources(writes, vdd, stop, ratio=1.0, step=None):
     """PWL register writes, each held from the falling reference edge before its cycle to the one after."""
     edge = 20e-12
     levels = {"reg_we": {}, **{f"reg_addr{i}": {} for i in range(3)},
@@ -133,24 +95,63 @@ def register_sources(writes, vdd, stop):
         for cycle in range(1, last_cycle + 1):
             level = vdd * by_cycle.get(cycle, 0)
             if level != points[-1][1]:
-                change = (cycle - 0.5) * REFERENCE_PERIOD
+                change = edge_time(cycle - 0.5, ratio, step)
                 points += [(change, points[-1][1]), (change + edge, level)]
         points.append((stop, points[-1][1]))
         lines.append(f"v{name} {name} 0 {pwl(points)}")
     return "\n".join(lines) + "\n"
 
 
+# transistor runs
+
+def plan_runs(codes, wake_on_transistors):
+    """The corner's transistor runs, each started from a charged restore at the model's codes.
+
+    locked_n12 starts 2% fast, so that its first frames are the loop's response to a 2% step.
+    """
+    def restore(n, band, trim):
+        return [(1, BAND, band), (2, TRIM, trim), (3, DIVIDE, n),
+                (CODES_WRITTEN, CONTROL, ENABLE | RESTORE | CHARGED)]
+
+    runs = []
+    if wake_on_transistors:
+        for name, ratio in WAKES:
+            start = codes[15]
+            writes = restore(15, start["band"], start["trim"]) + [
+                (STANDBY_WRITE, CONTROL, ENABLE | STANDBY),
+                (WAKE_WRITE, CONTROL, ENABLE),
+            ]
+            runs.append({"name": name, "n": 15, "vctrl": start["vctrl"], "writes": writes,
+                         "ratio": ratio, "step": REFERENCE_STEP, "wake": WAKE_WRITE,
+                         "cycles": WAKE_WRITE + WAKE_CYCLES})
+
+    start = codes[12]
+    runs.append({"name": "locked_n12", "n": 12, "vctrl": start["vctrl_fast"],
+                 "writes": restore(12, start["band"], start["trim"]), "ratio": 1.0, "step": None,
+                 "wake": None, "cycles": LAUNCH + LOCKED_CYCLES})
+    runs.append({"name": "untrimmed_n12", "n": 12, "vctrl": start["vctrl"],
+                 "writes": restore(12, start["band"], TRIM_OVERRIDE | TRIM_RESET), "ratio": 1.0,
+                 "step": None, "wake": None, "cycles": LAUNCH + UNTRIMMED_CYCLES})
+    for run in runs:
+        run["stop"] = edge_time(run["cycles"] + 0.5, run["ratio"], run["step"])
+    return runs
+
+
+def parked_cycles(run, wave, vdd):
+    """Reference cycles with park high, from the waveform."""
+    time = wave["time"]
+    high = (wave["v(xw.park)"] > vdd / 2).astype(float)
+    seconds = float(np.sum((high[1:] + high[:-1]) / 2 * np.diff(time)))
+    return seconds * REFERENCE_HZ
+
+
+TRIM_PROBES = " ".join(f"v(xw.t{bit})" for bit in range(5))
+
+
 def loop_deck(run, vdd):
-    stop = run["stop"]
-    writes = [
-        (1, 1, run["n"]),
-        (2, 2, 0x10 | run["band"]),
-        (3, 3, 0x20 | run["trim"]),
-        (4, 0, 0x03),
-        (run["wake"], 0, 0x01),
-    ]
-    step = REFERENCE_PERIOD / run["n"] / STEPS_PER_CYCLE
-    probes = f"v(clk_out) v(xw.xcore.refb) v(xw.xcore.r0) v(xw.vctrl) {SUPPLY}"
+    step = 1 / (REFERENCE_HZ * run["n"] * STEPS_PER_CYCLE)
+    probes = (f"v(clk_out) v(xw.xcore.refb) v(xw.xcore.r0) v(xw.vctrl) v(lock) v(xw.park) "
+              f"{TRIM_PROBES} {SUPPLY}")
     return (
         sim.preamble(f"loop bench: {run['name']}", LEVELS, bypass=True)
         + cosim.logic_subckt(cosim.VVP, vdd)
@@ -158,10 +159,10 @@ def loop_deck(run, vdd):
         + f"""
 vsupply vdd 0 {vdd}
 vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 15n 0 15.1n {vdd})
-vref ref_src 0 sin({vdd / 2} {vdd / 2} {REFERENCE_HZ:.6g} 0 0 0)
-rref ref_src ref_in 1k
 """
-        + register_sources(writes, vdd, stop)
+        + reference_source(vdd, run["ratio"], run["step"])
+        + "rref ref_src ref_in 1k\n"
+        + register_sources(run["writes"], vdd, run["stop"], run["ratio"], run["step"])
         + f"""xw ref_in clk_out rst_n reg_we reg_addr0 reg_addr1 reg_addr2
 + reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
 + lock cal_fail band_fail vdd 0 whalock
@@ -170,13 +171,28 @@ cload clk_out 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-tran {step:.3g} {stop:.4g} 0 {step:.3g}
+tran {step:.3g} {run['stop']:.4g} 0 {step:.3g}
 wrdata {run['name']}.txt {probes}
 .endc
 .end
 """
     )
 
+
+def run_all(runs, vdd, directory):
+    """Every run of the corner at once, one ngspice process each."""
+    def one(run):
+        _, cpu_seconds = sim.run_timed(loop_deck(run, vdd), run["name"], directory)
+        wave = sim.read_wrdata(directory / f"{run['name']}.txt")
+        frames, rises, latency = analyse(run, wave, vdd)
+        return {"frames": frames, "rises": rises, "latency": latency, "wave": wave,
+                "cpu_seconds": cpu_seconds}
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        return dict(zip((run["name"] for run in runs), pool.map(one, runs)))
+
+
+# analysis
 
 def edges(wave, name, vdd, edge):
     return measure.crossings(wave["time"], wave[name], vdd / 2, edge)
@@ -188,15 +204,15 @@ def analyse(run, wave, vdd):
     reference = edges(wave, "v(xw.xcore.refb)", vdd, "rise")
     injected = edges(wave, "v(xw.xcore.r0)", vdd, "fall")
 
-    wake_time = run["wake"] * REFERENCE_PERIOD
-    reference = reference[reference > wake_time]
+    launch = edge_time(LAUNCH - 0.5)
+    reference = reference[reference > launch]
     delays = []
-    for edge_time in reference:
-        after = injected[injected > edge_time]
+    for edge_time_s in reference:
+        after = injected[injected > edge_time_s]
         if after.size:
             following = out_fall[out_fall > after[0]]
             if following.size:
-                delays.append(following[0] - edge_time)
+                delays.append(following[0] - edge_time_s)
     if not delays:
         raise measure.MeasurementError(f"{run['name']}: no injected edge reached clk_out")
     latency = float(np.median(delays))
@@ -205,111 +221,113 @@ def analyse(run, wave, vdd):
     return frames, out_rise, latency
 
 
-def main():
-    corner = sim.corner()
-    vdd = corner["vdd"]
-    directory = sim.work_dir()
-    if not cosim.VVP.exists():
-        raise sim.SimulationError(f"missing compiled logic {cosim.VVP}: run make rtl")
-
-    # starting codes from block measurements at this corner
-    search_volts = 0.65
-
-    def plan_for(n):
-        target = n * REFERENCE_HZ
-        band, measured = choose_band(target, search_volts, vdd, directory)
-        points = {search_volts: measured.get(band) or frequency(band, search_volts, vdd, directory)}
-        for volts in (0.6, 0.8, 1.0):
-            points[volts] = frequency(band, volts, vdd, directory)
-        return {
-            "band": band,
-            "lock": vctrl_for(points, target),
-            "fast": vctrl_for(points, target * (1 + FREQUENCY_ERROR)),
-            "slow": vctrl_for(points, target * (1 - FREQUENCY_ERROR)),
-        }
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        plan = dict(zip((12, 15), pool.map(plan_for, (12, 15))))
-    for n in (12, 15):
-        print(f"start_band_n{n} = {plan[n]['band']}")
-        print(f"start_vctrl_n{n} = {plan[n]['lock']:.4f}")
-    delays = trim_delays(vdd, directory)
-    print(f"trim_lsb_ps = {np.max(np.diff(delays)) * 1e12:.2f}")
-
-    wake = WAKE_CYCLE
-    stop = (wake + SETTLE_PERIODS + HOLD_PERIODS) * REFERENCE_PERIOD
-    short = (wake + 22) * REFERENCE_PERIOD
-    locked_stop = (wake + 8 + HOLD_PERIODS) * REFERENCE_PERIOD
-
-    # trim at its reset code, locked from the start
-    untrimmed = [
-        {"name": f"untrimmed_n{n}", "n": n, "band": plan[n]["band"], "trim": TRIM_RESET,
-         "vctrl": plan[n]["lock"], "wake": wake, "stop": short}
-        for n in (12, 15)
-    ]
-    results = dict(zip((run["name"] for run in untrimmed), run_all(untrimmed, vdd, directory)))
-    trim = {}
-    for run in untrimmed:
-        frames = results[run["name"]]["frames"]
-        settled = float(np.mean(frames.error[-4:]))
-
-        # a long injected cycle means the natural edge must come later: more trim delay
-        wanted = delays[TRIM_RESET] + settled
-        trim[run["n"]] = int(np.argmin(np.abs(delays - wanted)))
-        print(f"start_trim_n{run['n']} = {trim[run['n']]}")
-
-    # vctrl drifts by some mV in standby before the wake (charge sharing as the logic leaves
-    # reset); the untrimmed run at N = 15 measures it, so the wake runs meet their 2% error
-    # at the waking edge itself
-    standby = results["untrimmed_n15"]["wave"]
-    at_wake = float(np.interp(wake * REFERENCE_PERIOD, standby["time"], standby["v(xw.vctrl)"]))
-    drift = at_wake - plan[15]["lock"]
-    print(f"standby_drift_mv = {drift * 1e3:.2f}")
-
-    # wake at both signs of error at N = 15, and the trimmed lock at N = 12
-    trimmed = [
-        {"name": f"wake_{sign}_n15", "n": 15, "band": plan[15]["band"], "trim": trim[15],
-         "vctrl": plan[15][sign] - drift, "wake": wake, "stop": stop}
-        for sign in ("fast", "slow")
-    ]
-    trimmed.append({"name": "locked_n12", "n": 12, "band": plan[12]["band"], "trim": trim[12],
-                    "vctrl": plan[12]["lock"], "wake": wake, "stop": locked_stop})
-    results.update(zip((run["name"] for run in trimmed), run_all(trimmed, vdd, directory)))
-
-    report(untrimmed + trimmed, results, vdd)
+def level_at(wave, name, time, vdd):
+    return float(np.interp(time, wave["time"], wave[name])) > vdd / 2
 
 
-def report(runs, results, vdd):
+def trim_code_at(wave, time, vdd):
+    return sum(level_at(wave, f"v(xw.t{bit})", time, vdd) << bit for bit in range(5))
+
+
+def lock_flag_errors(frames, wave, n, vdd):
+    """Frames that end with the lock flag high while their count or last-cycle error is out of window."""
+    locked = measure.locked_frames(frames, n)
+    flagged = np.array([level_at(wave, "v(lock)", stop, vdd) for stop in frames.stop])
+    return int(np.count_nonzero(flagged & ~locked))
+
+
+def parked_at(wave, time, vdd):
+    return level_at(wave, "v(xw.park)", time, vdd)
+
+
+def finite_errors(values, cycles=MODEL_CYCLES):
+    values = np.asarray(values, dtype=float)
+    return values[np.isfinite(values)][:cycles]
+
+
+def model_frames(response):
+    """Frames of a settling run of the logic around the model, for the lock and relock figures."""
+    count = np.asarray(response["count"], dtype=int)
+    error = np.asarray(response["error_s"], dtype=float)
+    start = np.arange(count.size) / REFERENCE_HZ
+    return measure.Frames(start, start + 1 / REFERENCE_HZ, count, error, [], np.full(count.size, np.nan))
+
+
+def report(runs, results, settling, vdd):
     """Print every figure that the runs allow; a figure the loop did not reach is left out, with its reason."""
     unmet = []
     for run in runs:
         result = results[run["name"]]
-        frames = result["frames"]
+        frames, wave = result["frames"], result["wave"]
         for index in range(len(frames)):
             label = f"{run['name']}_k{index:02d}"
             print(f"e_ps_{label} = {frames.error[index] * 1e12:.1f}")
             print(f"count_{label} = {frames.count[index]}")
+            if frames.cycles[index].size:
+                print(f"longest_ps_{label} = {frames.cycles[index].max() * 1e12:.1f}")
         print(f"latency_ps_{run['name']} = {result['latency'] * 1e12:.1f}")
+        print(f"op_supply_ma_{run['name']} = {-wave[SUPPLY][0] * 1e3:.3f}")
         print(f"locked_cycles_{run['name']} = {measure.locked_cycles(frames, run['n'])}")
+        print(f"lock_flag_errors_{run['name']} = {lock_flag_errors(frames, wave, run['n'], vdd)}")
+        print(f"trim_end_{run['name']} = {trim_code_at(wave, wave['time'][-1], vdd)}")
+        parked = parked_cycles(run, wave, vdd)
+        result["running"] = run["stop"] * REFERENCE_HZ - parked
+        print(f"parked_cycles_{run['name']} = {parked:.1f}")
         print(f"cpu_s_{run['name']} = {result['cpu_seconds']:.1f}")
+        print(f"cpu_s_per_cycle_{run['name']} = {result['cpu_seconds'] / result['running']:.1f}")
 
+    print(f"op_supply_ma = {max(-result['wave'][SUPPLY][0] for result in results.values()) * 1e3:.3f}")
     judged = [run for run in runs if not run["name"].startswith("untrimmed")]
     locked = [measure.locked_cycles(results[run["name"]]["frames"], run["n"]) for run in judged]
     print(f"locked_cycles = {measure.worst_locked(locked)}")
+    total_cpu = sum(result["cpu_seconds"] for result in results.values())
+    total_running = sum(result["running"] for result in results.values())
+    print(f"cpu_s_per_cycle = {total_cpu / total_running:.1f}")
 
-    relocks = []
-    for run in judged:
-        if run["name"].startswith("wake"):
-            frames = results[run["name"]]["frames"]
-            wake_index = measure.frame_index(frames, run["wake"] * REFERENCE_PERIOD)
-            try:
-                relocks.append(measure.relock_cycles(frames, run["n"], wake_index))
-                print(f"relock_cycles_{run['name']} = {relocks[-1]}")
-            except measure.MeasurementError as error:
-                unmet.append(f"{run['name']} never locked: {error}")
-    if len(relocks) == 2:
-        print(f"relock_cycles = {measure.worst_relock(relocks)}")
+    # wake from a real standby entry, on transistors where they ran, else in the settling run
+    relocks, modelled, measured = {}, {}, {}
+    for name, _ in WAKES:
+        response = settling[name]
+        model_relock = measure.relock_cycles(model_frames(response), 15, 0)
+        print(f"relock_cycles_model_{name} = {model_relock}")
+        relocks[name] = model_relock
+    for run in (run for run in runs if run["wake"]):
+        result = results[run["name"]]
+        frames, wave = result["frames"], result["wave"]
+        wake_time = edge_time(run["wake"], run["ratio"], run["step"])
+        step_time = edge_time(run["step"], run["ratio"], run["step"])
+        relocks.pop(run["name"])
+        if not (parked_at(wave, step_time, vdd) and parked_at(wave, wake_time, vdd)):
+            unmet.append(f"{run['name']}: the loop was not parked when the reference stepped")
+            continue
+        entry = float(np.interp(edge_time(STANDBY_WRITE), wave["time"], wave["v(xw.vctrl)"]))
+        parked = float(np.interp(step_time, wave["time"], wave["v(xw.vctrl)"]))
+        print(f"standby_vctrl_step_mv_{run['name']} = {(parked - entry) * 1e3:.2f}")
+        try:
+            wake_index = measure.frame_index(frames, wake_time)
+            relocks[run["name"]] = measure.relock_cycles(frames, run["n"], wake_index)
+            print(f"relock_cycles_{run['name']} = {relocks[run['name']]}")
+            modelled[run["name"]] = finite_errors(settling[run["name"]]["error_s"])
+            measured[run["name"]] = finite_errors(frames.error[wake_index:])
+        except (measure.MeasurementError, model.ModelError) as error:
+            unmet.append(f"{run['name']}: {error}")
+    if len(relocks) == len(WAKES):
+        print(f"relock_cycles = {measure.worst_relock(list(relocks.values()))}")
 
+    # where the wakes ran on the model, the model meets the transistors on locked_n12's 2% start
+    if not any(run["wake"] for run in runs):
+        modelled["locked_n12"] = finite_errors(settling["locked_n12"]["error_s"])
+        measured["locked_n12"] = finite_errors(results["locked_n12"]["frames"].error)
+    expected = {run["name"] for run in runs if run["wake"]} or {"locked_n12"}
+    try:
+        if set(measured) != expected:
+            raise model.ModelError(f"no response of {sorted(expected - set(measured))}")
+        cycles = min([MODEL_CYCLES] + [values.size for values in measured.values()])
+        print(f"model_error_pct = {model.model_error_pct(modelled, measured, compare_cycles=cycles):.1f}")
+    except model.ModelError as error:
+        unmet.append(f"model_error_pct: {error}")
+
+    # trimmed and untrimmed period excess at N = 12
     for name, figure, limit in (("locked_n12", "period_excess_ps", 50),
                                 ("untrimmed_n12", "period_excess_untrimmed_ps", np.inf)):
         result = results[name]
@@ -327,6 +345,21 @@ def report(runs, results, vdd):
         except measure.MeasurementError as error:
             unmet.append(f"{figure}: {error}")
 
+    # pattern inside the frame, from the settled output edges
+    for run in runs:
+        result = results[run["name"]]
+        try:
+            settled = measure.settled_edges(result["frames"], result["rises"], run["n"], SETTLED_PERIODS)
+            spur = measure.reference_spur_dbc(settled, run["n"])
+            tie = measure.tie_peak_to_peak(settled)
+            deficit = measure.shortest_period_deficit(settled)
+            suffix = "" if run["name"] == "locked_n12" else f"_{run['name']}"
+            print(f"spur_dbc{suffix} = {spur:.1f}")
+            print(f"tie_pp_ps{suffix} = {tie * 1e12:.2f}")
+            print(f"shortest_deficit_ps{suffix} = {deficit * 1e12:.2f}")
+        except measure.MeasurementError as error:
+            unmet.append(f"frame pattern of {run['name']}: {error}")
+
     result = results["locked_n12"]
     try:
         start, finish = measure.locked_span(result["frames"], 12)
@@ -340,56 +373,44 @@ def report(runs, results, vdd):
         print(f"loop bench: not measured, {reason}", file=sys.stderr)
 
 
-def trim_delays(vdd, directory):
-    """Rising delay of trim_delay at every code, driven and loaded as in the core."""
-    stop = 4e-9
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for code in range(32):
-        lines.append(set_bits("t", code, 5, vdd).rstrip())
-        lines.append(f"tran {TIME_STEP / 5} {stop} 0 {TIME_STEP / 5}")
-        lines.append(f"wrdata trim_{code:02d}.txt v(edge) v(out)")
-        lines.append("destroy all")
-    lines += [".endc", ".end"]
-    deck = sim.preamble("loop bench: trim delay by code") + f"""
-vsupply vdd 0 {vdd}
-vsource source 0 pulse(0 {vdd} 1n 50p 50p 10n 20n)
-xdrive source 0 0 vdd vdd edge sky130_fd_sc_hd__buf_2
-xtrim edge out t0 t1 t2 t3 t4 vdd 0 trim_delay
-cload out 0 10f
-""" + "".join(
-        f"vin_t{bit} in_t{bit} 0 0\n"
-        f"xbuf_t{bit} in_t{bit} 0 0 vdd vdd t{bit} sky130_fd_sc_hd__buf_2\n"
-        for bit in range(5)
-    ) + "\n".join(lines) + "\n"
-    sim.run(deck, "trim", directory)
+def main():
+    corner = sim.corner()
+    vdd = corner["vdd"]
+    directory = sim.work_dir()
+    if not cosim.VVP.exists():
+        raise sim.SimulationError(f"missing compiled logic {cosim.VVP}: run make rtl")
 
-    delays = []
-    for code in range(32):
-        wave = sim.read_wrdata(directory / f"trim_{code:02d}.txt")
-        start = measure.crossings(wave["time"], wave["v(edge)"], vdd / 2, "rise")
-        finish = measure.crossings(wave["time"], wave["v(out)"], vdd / 2, "rise")
-        if start.size != 1 or finish.size != 1:
-            raise measure.MeasurementError(f"trim code {code}: no clean edge")
-        delays.append(finish[0] - start[0])
-    return np.array(delays)
+    # the model fitted to this corner's blocks gives every run its codes
+    measurements, _ = fit.measure_corner()
+    parameters = model.fit(measurements)
+    codes = {n: starting_codes(parameters, n) for n in (12, 15)}
+    for n, start in codes.items():
+        print(f"start_band_n{n} = {start['band']}")
+        print(f"start_trim_n{n} = {start['trim']}")
+        print(f"start_vctrl_n{n} = {start['vctrl']:.4f}")
 
+    # settling runs of the logic around the model, the same starts as the transistor runs
+    start = codes[15]
+    settling = {name: closed_loop.wake(parameters, 15, start["band"], start["trim"], start["vctrl"], ratio,
+                                       track_cycles=STANDBY_WRITE - LAUNCH, cycles=WAKE_CYCLES)
+                for name, ratio in WAKES}
+    start = codes[12]
+    settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
+                                              start["vctrl_fast"], standby=False, cycles=LOCKED_CYCLES)
 
-def run_all(runs, vdd, directory):
-    """Every run, two ngspice processes at a time."""
-    def one(run):
-        _, cpu_seconds = sim.run_timed(loop_deck(run, vdd), run["name"], directory)
-        wave = sim.read_wrdata(directory / f"{run['name']}.txt")
-        frames, rises, latency = analyse(run, wave, vdd)
-        return {"frames": frames, "rises": rises, "latency": latency, "wave": wave,
-                "cpu_seconds": cpu_seconds}
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(one, runs))
+    wake_on_transistors = corner["name"] in TRANSISTOR_WAKE
+    print(f"transistor_wake = {int(wake_on_transistors)}")
+    runs = plan_runs(codes, wake_on_transistors)
+    results = run_all(runs, vdd, directory)
+    report(runs, results, settling, vdd)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, measure.MeasurementError) as error:
+    except (sim.SimulationError, measure.MeasurementError, model.ModelError,
+            closed_loop.SimulationError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -19,7 +19,7 @@ JOB_VARIABLE = "WHALOCK_CLOSED_LOOP_JOB"
 
 # register addresses and state codes of rtl/README.md
 CONTROL, DIVIDE, BAND, TRIM, STATUS, REFRESH = range(6)
-ENABLE, STANDBY, RESTORE = 0x01, 0x02, 0x04
+ENABLE, STANDBY, RESTORE, CHARGED = 0x01, 0x02, 0x04, 0x08
 STATES = ["OFF", "START", "BAND", "PULL", "TRIM", "TRACK", "STANDBY", "WAKE"]
 
 CONTROLS = ("band", "trim", "n", "bias_en", "pump_en", "preset", "park", "out_en")
@@ -167,6 +167,45 @@ async def cold_lock_run(dut):
     job_path.with_suffix(".json").write_text(json.dumps(result))
 
 
+# a wake from a real standby entry with the reference stepped while parked, run by wake() in its own simulation
+
+@cocotb.test()
+async def wake_run(dut):
+    job_path = pathlib.Path(os.environ[JOB_VARIABLE])
+    job = pickle.loads(job_path.read_bytes())
+    from whalock import model
+
+    plant = model.Plant(job["parameters"], reference_hz=50e6, vctrl_v=job["vctrl"])
+    loop = await start(dut, plant)
+    await write_register(dut, DIVIDE, job["n"])
+    await write_register(dut, BAND, job["band"])
+    await write_register(dut, TRIM, job["trim"])
+    await write_register(dut, CONTROL, ENABLE | RESTORE | CHARGED)
+    if await loop.until(state_is("TRACK"), 20) is None:
+        raise SimulationError("a charged restore did not reach TRACK")
+    entered = woke = 0
+    if job["standby"]:
+        await loop.run(job["track_cycles"])
+        await write_register(dut, CONTROL, ENABLE | STANDBY)
+        if await loop.until(state_is("STANDBY"), 40) is None:
+            raise SimulationError("the loop did not park from TRACK")
+        entered = loop.cycle
+        await loop.run(job["parked_cycles"])
+        plant.reference_hz = 50e6 * job["ratio"]
+        await write_register(dut, CONTROL, ENABLE)
+        woke = loop.cycle
+    await loop.run(job["cycles"])
+
+    frames = loop.frames[woke:]
+    result = {
+        "standby_cycle": entered, "wake_cycle": woke,
+        "error_s": [frame.decisions["error_s"] for frame in frames],
+        "count": [frame.decisions["count"] for frame in frames],
+        "lock": [frame.lock for frame in frames],
+    }
+    job_path.with_suffix(".json").write_text(json.dumps(result))
+
+
 # simulation runs
 
 def simulate(test_module, folder, testcase=None, extra_env=None):
@@ -211,4 +250,25 @@ def cold_lock(parameters, n, max_cycles=400):
                                  extra_env={JOB_VARIABLE: str(job)})
         if tests != 1 or failed:
             raise SimulationError(f"cold lock run at N = {n} failed in cocotb")
+        return json.loads(job.with_suffix(".json").read_text())
+
+
+def wake(parameters, n, band, trim, vctrl_v, ratio=1.0, standby=True, track_cycles=6, parked_cycles=3,
+         cycles=40):
+    """Restored at vctrl_v with vctrl taken as charged, parked from TRACK, the reference stepped by
+    ratio while parked, and woken; with standby False, the launch from the restore alone.
+
+    Returns e[k], the output-cycle count and the lock flag of every frame from the wake write on
+    (from the first frame with standby False).
+    """
+    with tempfile.TemporaryDirectory(prefix="whalock_wake_") as folder:
+        job = pathlib.Path(folder) / "job.pickle"
+        job.write_bytes(pickle.dumps({
+            "parameters": parameters, "n": int(n), "band": int(band), "trim": int(trim),
+            "vctrl": float(vctrl_v), "ratio": float(ratio), "track_cycles": int(track_cycles),
+            "parked_cycles": int(parked_cycles), "cycles": int(cycles), "standby": bool(standby)}))
+        tests, failed = simulate("whalock.closed_loop", folder, testcase="wake_run",
+                                 extra_env={JOB_VARIABLE: str(job)})
+        if tests != 1 or failed:
+            raise SimulationError(f"wake run at N = {n} failed in cocotb")
         return json.loads(job.with_suffix(".json").read_text())

@@ -110,3 +110,21 @@ C {capa.sym} 200 600 0 0 {name=C2 m=1 value=1f footprint=1206 device="wire load"
 C {lab_pin.sym} 200 570 0 0 {name=l63 lab=qb}
 C {lab_pin.sym} 200 630 0 0 {name=l64 lab=vss}
 T {wire load estimate} 240 590 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 200 0 0 {name=l65 lab=set}
+C {lab_pin.sym} 420 200 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 420 170 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 420 230 0 0 {name=l68 lab=setb}
+T {min, set is not timed} 460 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 300 0 0 {name=l69 lab=set}
+C {lab_pin.sym} 420 300 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 420 270 0 0 {name=l71 lab=setb}
+C {lab_pin.sym} 420 330 0 0 {name=l72 lab=vss}
+T {min} 460 290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 400 0 0 {name=l73 lab=setb}
+C {lab_pin.sym} 420 400 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 420 370 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 420 430 0 0 {name=l76 lab=y}
+T {restores y in set: with clk high nothing else drives it, and a discharged y would drop the set at release} 460 390 0 0 0.25 0.25 {}

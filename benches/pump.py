@@ -1,5 +1,6 @@
 """Charge pump, loop capacitor and PFD bench."""
 
+import resource
 import sys
 
 import numpy as np
@@ -8,9 +9,11 @@ from whalock import sim
 from whalock.measure import crossings
 
 ICP = 46e-6
-WINDOW = (0.6, 0.9, 1.2)
+WINDOW = (0.6, 1.2)
+WINDOW_STEP = 0.1
+PRINTED = (0.6, 0.9, 1.2)
 OFFSETS_PS = (20, 10, 0, -10, -20)
-REF_PERIOD = 20e-9
+REF_PERIOD = 10e-9
 
 
 def driver(name, source, node):
@@ -48,16 +51,30 @@ def currents(vdd):
 .control
 set wr_singlescale
 set wr_vecnames
-dc Vc {WINDOW[0]} {WINDOW[-1]} {WINDOW[1] - WINDOW[0]}
+dc Vc {WINDOW[0]} {WINDOW[1]} {WINDOW_STEP}
 wrdata currents.dat v(vc) i(Vm_up) i(Vm_dn) i(Vm_off) v(icp_up)
 .endc
 .end
 """
     sim.run(deck, "currents")
     data = sim.read_wrdata(sim.work_dir() / "currents.dat")
-    if data["v(vc)"].size != len(WINDOW):
+    points = round((WINDOW[1] - WINDOW[0]) / WINDOW_STEP) + 1
+    if data["v(vc)"].size != points:
         raise sim.SimulationError("the control window sweep has the wrong number of points")
     return data
+
+
+def mismatch_pct(up, down):
+    """Largest |up - down| over their mean across the window, in percent."""
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.shape != down.shape or up.ndim != 1 or up.size == 0:
+        raise sim.SimulationError("up and down currents must be equal, non-empty lists")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise sim.SimulationError("a pump current is not a number")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise sim.SimulationError("a pump current has the wrong sign or is zero")
+    return float(np.max(np.abs(up - down) / (0.5 * (up + down))) * 100)
 
 
 def preset(vdd):
@@ -89,14 +106,14 @@ wrdata preset.dat v(preset) v(vctrl_a) v(vctrl_b)
 def pfd_charge(vdd):
     deck = sim.preamble("Whalock PFD driving the pump into the loop capacitor")
     deck += f"Vdd vdd 0 {vdd}\nVlow low 0 0\n"
-    deck += f"Vref ref_source 0 PULSE(0 {vdd} 5n 80p 80p 9.92n {REF_PERIOD})\n"
+    deck += f"Vref ref_source 0 PULSE(0 {vdd} 5n 80p 80p 4.92n {REF_PERIOD})\n"
     deck += f"Ven en_source 0 PULSE(0 {vdd} 6n 80p 80p 1u 2u)\n"
     deck += driver("low", "low", "logic_low") + driver("en", "en_source", "en")
 
     # one PFD, pump and capacitor for every offset, fb delayed by the offset
     for index, offset in enumerate(OFFSETS_PS):
         start = 5e-9 + offset * 1e-12
-        deck += f"Vfb{index} fb_source{index} 0 PULSE(0 {vdd} {start:.4e} 80p 80p 9.92n {REF_PERIOD})\n"
+        deck += f"Vfb{index} fb_source{index} 0 PULSE(0 {vdd} {start:.4e} 80p 80p 4.92n {REF_PERIOD})\n"
         deck += driver(f"ref{index}", "ref_source", f"ref{index}")
         deck += driver(f"fb{index}", f"fb_source{index}", f"fb{index}")
         deck += f"Xpfd{index} ref{index} fb{index} en up{index} upb{index} dn{index} dnb{index} vdd 0 pfd\n"
@@ -108,14 +125,14 @@ def pfd_charge(vdd):
         deck += f"Vm{index} vctrl{index} vcap{index} 0\nXcap{index} vcap{index} 0 loop_cap\n"
         deck += f".ic v(vcap{index})=0.9 v(vctrl{index})=0.9\n"
 
-    # The first comparison after en is at 25 ns, and the charge is taken from the second one at 45 ns.
+    # The first comparison after en is at 15 ns, and the charge is taken from the second one at 25 ns.
     measures = []
     for index in range(len(OFFSETS_PS)):
-        measures.append(f"meas tran start{index} INTEG i(Vm{index}) from=8n to=24n")
-        measures.append(f"meas tran charge{index} INTEG i(Vm{index}) from=44n to=49n")
+        measures.append(f"meas tran start{index} INTEG i(Vm{index}) from=8n to=14n")
+        measures.append(f"meas tran charge{index} INTEG i(Vm{index}) from=24n to=29n")
     center = OFFSETS_PS.index(0)
     deck += f"""
-.tran 5p 50n
+.tran 5p 30n
 .control
 set wr_singlescale
 set wr_vecnames
@@ -149,16 +166,15 @@ def main():
     figures = {}
 
     data = currents(vdd)
-    mismatch = []
-    for point, vctrl in enumerate(data["v(vc)"]):
-        up = -data["i(Vm_up)"][point] * 1e6
-        down = data["i(Vm_dn)"][point] * 1e6
-        figures[f"up_ua_v{volts_tag(vctrl)}"] = up
-        figures[f"dn_ua_v{volts_tag(vctrl)}"] = down
-        mismatch.append(abs(up - down) / (0.5 * (up + down)) * 100)
-    figures["mismatch_pct"] = max(mismatch)
+    up = -data["i(Vm_up)"] * 1e6
+    down = data["i(Vm_dn)"] * 1e6
+    for vctrl in PRINTED:
+        point = int(np.argmin(np.abs(data["v(vc)"] - vctrl)))
+        figures[f"up_ua_v{volts_tag(vctrl)}"] = up[point]
+        figures[f"dn_ua_v{volts_tag(vctrl)}"] = down[point]
+    figures["mismatch_max_pct"] = mismatch_pct(up, down)
     figures["off_na"] = np.max(np.abs(data["i(Vm_off)"])) * 1e9
-    figures["icp_v"] = data["v(icp_up)"][1]
+    figures["icp_v"] = np.interp(0.9, data["v(vc)"], data["v(icp_up)"])
 
     wave = preset(vdd)
     time = wave["time"]
@@ -174,11 +190,14 @@ def main():
     for offset, charge in zip(OFFSETS_PS, charges):
         figures[f"pfd_charge_fc_{offset_tag(offset)}"] = charge * 1e15
     figures["pfd_start_fc"] = max(starts, key=abs) * 1e15
-    up_width = pulse_width(pulses["time"], pulses[f"v(upb{center})"], vdd / 2, "low", 40e-9)
-    down_width = pulse_width(pulses["time"], pulses[f"v(dn{center})"], vdd / 2, "high", 40e-9)
+    up_width = pulse_width(pulses["time"], pulses[f"v(upb{center})"], vdd / 2, "low", 20e-9)
+    down_width = pulse_width(pulses["time"], pulses[f"v(dn{center})"], vdd / 2, "high", 20e-9)
     figures["pfd_up_ps"] = up_width * 1e12
     figures["pfd_dn_ps"] = down_width * 1e12
     figures["pfd_pulse_ps"] = 0.5 * (up_width + down_width) * 1e12
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime
 
     for name, value in figures.items():
         if not np.isfinite(value):

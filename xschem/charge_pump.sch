@@ -21,19 +21,19 @@ C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
 T {replica of M3} 60 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M2 L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M2 L=2 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l5 lab=icp}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=icp}
 C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=reference_source}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=vdd}
-T {long L, output resistance} 60 -190 0 0 0.2 0.2 {}
+T {long L for output resistance, wide for a low overdrive so M4 stays saturated at 1.2 V} 60 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M3 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=l9 lab=up_source}
 C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=enb}
 C {lab_pin.sym} 320 -330 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 320 -300 0 1 {name=l12 lab=vdd}
 T {enable, at the rail} 360 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M4 L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M4 L=2 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -170 0 1 {name=l13 lab=up_drain}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=icp}
 C {lab_pin.sym} 320 -230 0 1 {name=l15 lab=up_source}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 680 -300 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 720 -330 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 720 -300 0 1 {name=l28 lab=vdd}
 T {replica of M3} 760 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=M8 L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=M8 L=2 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -170 0 1 {name=l29 lab=nbias}
 C {lab_pin.sym} 680 -200 0 0 {name=l30 lab=icp}
 C {lab_pin.sym} 720 -230 0 1 {name=l31 lab=bias_source}

@@ -1,6 +1,8 @@
-"""Injection on the transistor ring: counter, select and last_gate across the reference phase error."""
+"""Injection on the transistor ring: counter, select, ref_delay and ref_gate across the phase error."""
 
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -8,13 +10,17 @@ from whalock import measure, sim
 
 # (N, target ring frequency in Hz)
 CASES = ((12, 600e6), (15, 750e6))
-PHASES = np.linspace(-0.5, 0.5, 7)
+
+# Phase of the ring's natural edge after the reference, in ring periods. The slow side is
+# swept closely from T/4 to T/2, where an injection leaves the narrowest pulse.
+PHASES = (-0.4, 0.0, 0.25, 1 / 3, 0.4, 0.45, 0.5)
 VCTRL_MID = 0.9
 KF_GUESS = 0.3
 STEPS_PER_CYCLE = 50
 LAUNCH = 1e-9
-SKIP_FRAMES = 2
-CELLS = ("ring", "counter", "select")
+REFERENCE_PERIODS = 3
+WORKERS = 2
+CELLS = ("ring", "counter", "select", "ref_gate")
 
 
 def logic_levels(vdd, n, band):
@@ -56,21 +62,28 @@ xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 vicp vdd icp_top 0
 xpump_diode icp icp icp_top vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 m=1
 
-xring ref sel selb vctrl high {bank} r0 r1 r2 r3 r4 d0 icp vbp vbn vdd 0 ring
+* the select decides on ref, the mux and the PFD path see refd
+xdelay ref refd vdd 0 ref_delay
+xring refd sel selb vctrl high {bank} r0 r1 r2 r3 r4 d0 icp vbp vbn vdd 0 ring
 xcount r4 {count} sel tc vdd 0 counter
-xselect tc ref r4 park sel selb win vdd 0 select
+xselect tc ref refd r4 park sel selb win vdd 0 select
 xlast r4 win last vdd 0 last_gate
 
-* stand-ins for the next stages: pfd and lock_window on last, eldet on r0 d0 sel,
-* lock_window on selb, trim_delay on ref, out_buffer on r2
+* PFD reference path at mid trim
+xtrim refd ref_t low low low low high vdd 0 trim_delay
+xgate ref_t selb refg vdd 0 ref_gate
+
+* stand-ins for the next stages: pfd and lock_window on last and refg, eldet on r0 d0 sel,
+* lock_window on selb, out_buffer on r2
 xload_last1 last 0 0 vdd vdd load_last1 sky130_fd_sc_hd__inv_1
 xload_last2 last 0 0 vdd vdd load_last2 sky130_fd_sc_hd__inv_1
 xload_last3 last 0 0 vdd vdd load_last3 sky130_fd_sc_hd__inv_1
+xload_refg1 refg 0 0 vdd vdd load_refg1 sky130_fd_sc_hd__inv_1
+xload_refg2 refg 0 0 vdd vdd load_refg2 sky130_fd_sc_hd__inv_1
 xload_r0 r0 0 0 vdd vdd load_r0 sky130_fd_sc_hd__inv_1
 xload_d0 d0 0 0 vdd vdd load_d0 sky130_fd_sc_hd__inv_1
 xload_sel sel 0 0 vdd vdd load_sel sky130_fd_sc_hd__inv_1
 xload_selb selb 0 0 vdd vdd load_selb sky130_fd_sc_hd__inv_1
-xload_ref ref 0 0 vdd vdd load_ref sky130_fd_sc_hd__inv_1
 xload_r2 r2 0 0 vdd vdd load_r2 sky130_fd_sc_hd__inv_2
 .option reltol=1e-3
 """
@@ -131,18 +144,11 @@ def calibrate(vdd, directory):
         model = fast + band * (slow - fast) / 15
         trial[n] = (band, float(np.clip(VCTRL_MID + (target * model - 1) / KF_GUESS, 0.5, 1.3)))
 
-    # the first pass lands near the target and the second corrects along the measured slope
-    for attempt in range(2):
-        runs = [(f"free_n{n}_{attempt}", *trial[n], 11 / target) for n, target in CASES]
-        sim.run(free_deck(vdd, shortest, runs), f"free_{attempt}")
-        for n, target in CASES:
-            period = free_period(directory / f"free_n{n}_{attempt}.txt", vdd)
-            if n not in best or abs(target * period - 1) < abs(target * best[n][2] - 1):
-                best[n] = (*trial[n], period)
-            band, vctrl = trial[n]
-            trial[n] = (band, float(np.clip(vctrl + (target * period - 1) / KF_GUESS, 0.5, 1.3)))
-        if all(abs(target * best[n][2] - 1) < 0.005 for n, target in CASES):
-            break
+    # The sweep is in ring periods, so the measured period counts, not the exact target.
+    runs = [(f"free_n{n}", *trial[n], 11 / target) for n, target in CASES]
+    sim.run(free_deck(vdd, shortest, runs), "free_cases")
+    for n, _ in CASES:
+        best[n] = (*trial[n], free_period(directory / f"free_n{n}.txt", vdd))
     return best
 
 
@@ -163,22 +169,21 @@ def inject_deck(vdd, n, band, vctrl, period, runs):
         pulse = f"0 {vdd} {LAUNCH:.3e} 60p 60p {tref / 2 - 60e-12:.4e} {tref:.5e}"
         lines.append([f"alter @vref_in[pulse] = [ {pulse} ]",
                       f"tran {step(period)} {stop:.4e} 0 {step(period)}",
-                      f"wrdata {name}.txt v(r0) v(r4) v(ref) v(sel) v(selb) v(tc) v(last)"])
+                      f"wrdata {name}.txt v(r0) v(r2) v(r4) v(ref) v(sel) v(tc) v(refg)"])
     ref = f"PULSE(0 {vdd} {LAUNCH:.3e} 60p 60p 10n 20n)"
-    return (sim.preamble("Whalock select bench, injection across the phase error", CELLS)
+    return (sim.preamble("Whalock select bench, injection across the phase error", CELLS, bypass=True)
             + netlist(vdd, n, band, vctrl, ref, park) + ic + "\n" + control(lines))
 
 
-def pulses(time, wave, vdd, start):
+def pulses(time, wave, vdd):
     """Widths between mid-rail crossings, and runts: swings past mid-rail that return to the same rail."""
-    keep = time > start
-    rise = measure.crossings(time[keep], wave[keep], vdd / 2, "rise")
-    fall = measure.crossings(time[keep], wave[keep], vdd / 2, "fall")
+    rise = measure.crossings(time, wave, vdd / 2, "rise")
+    fall = measure.crossings(time, wave, vdd / 2, "fall")
     widths = np.diff(np.sort(np.concatenate([rise, fall])))
 
     runts = 0
     rail, crossed = None, False
-    for value in wave[keep]:
+    for value in wave:
         band = "low" if value < 0.2 * vdd else "high" if value > 0.8 * vdd else None
         if band:
             runts += band == rail and crossed
@@ -188,90 +193,72 @@ def pulses(time, wave, vdd, start):
     return widths, runts
 
 
-def last_before(times, moment):
-    earlier = times[times < moment]
-    return earlier[-1] if earlier.size else None
+def frame_checks(launches, rises, gate_rises, n, tref, last_end):
+    """Counts and reference-gate edges for each frame, the first one from park included.
+
+    A frame runs from one launch (sel falling) to the next. It is right with exactly n ring
+    rises in one reference period, or, for a clean miss, more than n and at most 2n rises in
+    two periods. Gate edges are counted half a period late, so each window holds exactly one
+    trimmed reference edge of the frame, which the gate must pass.
+    """
+    launches = measure.edge_times(launches, "launches", least=2)
+    rises = measure.edge_times(rises, "ring rises", least=1)
+    gate_rises = np.asarray(gate_rises, dtype=float)
+    if gate_rises.ndim != 1 or not np.all(np.isfinite(gate_rises)):
+        raise measure.MeasurementError("gate rises are not a list of times")
+    if not tref > 0:
+        raise measure.MeasurementError("the reference period must be positive")
+
+    frames = []
+    for begin, end in zip(launches[:-1], launches[1:]):
+        if end + tref / 2 > last_end:
+            break
+        count = int(np.count_nonzero((rises > begin) & (rises <= end)))
+        periods = int(round((end - begin) / tref))
+        right = (periods == 1 and count == n) or (periods == 2 and n < count <= 2 * n)
+        gates = int(np.count_nonzero((gate_rises > begin + tref / 2) & (gate_rises <= end + tref / 2)))
+        frames.append({"begin": begin, "end": end, "count": count, "periods": periods,
+                       "right": right, "gates": gates})
+    if not frames:
+        raise measure.MeasurementError("no whole frame after the first launch")
+    return frames
 
 
-def first_after(times, moment):
-    later = times[times > moment]
-    return later[0] if later.size else None
-
-
-def analyse(path, vdd, n, period):
-    """Frame figures after the first two frames, or None when the run holds no such frame."""
+def analyse(path, vdd, n, tref, stop):
     wave = sim.read_wrdata(path)
     time = wave["time"]
-    edge = {}
-    for name in ("r4", "ref", "sel", "selb", "tc"):
-        for kind in ("rise", "fall"):
-            edge[name, kind] = measure.crossings(time, wave[f"v({name})"], vdd / 2, kind)
-    launches = edge["sel", "fall"][edge["sel", "fall"] > LAUNCH / 2]
-    if launches.size < SKIP_FRAMES + 2:
-        return None
 
-    result = {"edges": [], "phase": [], "tc_delay": [], "set_margin": [], "reset_margin": []}
-    for begin, end in zip(launches[SKIP_FRAMES:-1], launches[SKIP_FRAMES + 1:]):
-        rises = edge["r4", "rise"][(edge["r4", "rise"] > begin) & (edge["r4", "rise"] <= end)]
-        result["edges"].append(rises.size)
-        if rises.size != n:
-            continue
+    def edges(name, kind):
+        return measure.crossings(time, wave[f"v({name})"], vdd / 2, kind)
 
-        # natural edge against the reference edge that injected; a stalled frame has no such pair
-        injected = last_before(edge["ref", "rise"], end)
-        if abs(rises[-1] - injected) < period:
-            result["phase"].append(rises[-1] - injected)
+    launches = edges("sel", "fall")
+    launches = launches[launches > LAUNCH / 2]
+    frames = frame_checks(launches, edges("r4", "rise"), edges("refg", "rise"), n, tref, stop)
 
-        tc = first_after(edge["tc", "rise"], begin)
-        if tc is not None and tc < end:
-            result["tc_delay"].append(tc - last_before(edge["r4", "rise"], tc))
-
-        # the mux has switched once both sel and selb crossed mid-rail, and must have done so
-        # before either of its inputs leaves the level they share
-        sel_up = last_before(edge["sel", "rise"], end)
-        selb_down = first_after(edge["selb", "fall"], sel_up - 0.5e-9)
-        opened = max(last_before(edge["ref", "fall"], sel_up), last_before(edge["r4", "fall"], sel_up))
-        closed = min(first_after(edge["ref", "rise"], opened), first_after(edge["r4", "rise"], opened))
-        result["set_margin"].append(closed - max(sel_up, selb_down))
-
-        selb_up = first_after(edge["selb", "rise"], end - 0.5e-9)
-        opened = max(injected, rises[-1])
-        closed = first_after(edge["r4", "fall"], opened)
-        result["reset_margin"].append(closed - max(end, selb_up))
-
-    widths, runts = pulses(time, wave["v(r0)"], vdd, launches[0])
-    result["narrowest"], result["runts"] = widths.min(), runts
-    return result
+    narrowest = np.inf
+    for frame in frames:
+        span = (time >= frame["begin"]) & (time < frame["end"])
+        frame["runts"] = 0
+        for node in ("r0", "r2"):
+            widths, runts = pulses(time[span], wave[f"v({node})"][span], vdd)
+            frame["runts"] += runts
+            if widths.size:
+                narrowest = min(narrowest, widths.min())
+    return frames, narrowest
 
 
-def stop_time(tref, period, phase, frames):
-    # the frame after the last one counted ends at the natural edge when the ring is slow
-    return LAUNCH + frames * tref + max(phase, 0) * period + period
-
-
-def sweep(vdd, n, band, vctrl, period, directory):
-    """Injection runs over the phase error; a clean miss makes frames two reference periods
-    long, so points without a counted frame are run again for twice as many periods."""
-    results = {}
-    frames = SKIP_FRAMES + 1
-    pending = list(PHASES)
-    for attempt in range(2):
-        runs = []
-        for phase in pending:
-            tref = n * period - phase * period
-            name = f"inject_n{n}_p{phase_label(phase, period)}"
-            runs.append((name, tref, stop_time(tref, period, phase, frames)))
-        sim.run(inject_deck(vdd, n, band, vctrl, period, runs), f"inject_n{n}_{attempt}")
-        for phase in list(pending):
-            result = analyse(directory / f"inject_n{n}_p{phase_label(phase, period)}.txt", vdd, n, period)
-            if result is not None:
-                results[phase] = result
-                pending.remove(phase)
-        if not pending:
-            return results
-        frames *= 2
-    missing = ", ".join(phase_label(phase, period) for phase in pending)
-    raise sim.SimulationError(f"N = {n}: no frame after the first two at p = {missing} ps")
+def run_case(vdd, n, band, vctrl, period, directory):
+    runs, plans = [], {}
+    for phase in PHASES:
+        tref = n * period - phase * period
+        stop = LAUNCH + (REFERENCE_PERIODS + 0.6) * tref
+        name = f"inject_n{n}_p{phase_label(phase, period)}"
+        runs.append((name, tref, stop))
+        plans[phase] = (name, tref, stop)
+    cpu = sim.run_timed(inject_deck(vdd, n, band, vctrl, period, runs), f"inject_n{n}")[1]
+    results = {phase: analyse(directory / f"{name}.txt", vdd, n, tref, stop)
+               for phase, (name, tref, stop) in plans.items()}
+    return results, cpu
 
 
 def main():
@@ -279,34 +266,38 @@ def main():
     directory = sim.work_dir()
     settings = calibrate(vdd, directory)
 
-    every, lines = [], []
+    def one(case):
+        n, _ = case
+        return run_case(vdd, n, *settings[n], directory)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        outcomes = dict(zip((n for n, _ in CASES), pool.map(one, CASES)))
+
+    lines, every, narrowest = [], [], np.inf
     for n, _ in CASES:
         band, vctrl, period = settings[n]
         lines += [(f"band_n{n}", f"{band}"), (f"vctrl_n{n}_v", f"{vctrl:.3f}"),
                   (f"ring_mhz_n{n}", f"{1e-6 / period:.1f}")]
-        results = sweep(vdd, n, band, vctrl, period, directory)
+        results, _ = outcomes[n]
         for phase in PHASES:
-            result = results[phase]
+            frames, pulse = results[phase]
             label = phase_label(phase, period)
-            lines.append((f"edges_n{n}_p{label}", f"{max(result['edges'])}"))
-            if result["phase"]:
-                lines.append((f"phase_n{n}_p{label}_ps", f"{1e12 * np.mean(result['phase']):.0f}"))
-        every += results.values()
+            counts = [frame["count"] for frame in frames]
+            lines.append((f"edges_n{n}_p{label}", f"{max(counts)}"))
+            lines.append((f"misses_n{n}_p{label}", f"{sum(frame['periods'] == 2 for frame in frames)}"))
+            every += frames
+            narrowest = min(narrowest, pulse)
 
-    def pooled(key):
-        values = [value for result in every for value in result[key]]
-        if not values:
-            raise sim.SimulationError(f"no frame to take {key} from")
-        return np.asarray(values)
-
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     summary = [
-        ("edges_per_frame_min", f"{pooled('edges').min()}"),
-        ("edges_per_frame_max", f"{pooled('edges').max()}"),
-        ("narrowest_pulse_ps", f"{1e12 * min(result['narrowest'] for result in every):.0f}"),
-        ("r0_runts", f"{sum(result['runts'] for result in every)}"),
-        ("tc_delay_ps_max", f"{1e12 * pooled('tc_delay').max():.0f}"),
-        ("select_set_margin_ps_min", f"{1e12 * pooled('set_margin').min():.0f}"),
-        ("select_reset_margin_ps_min", f"{1e12 * pooled('reset_margin').min():.0f}"),
+        ("frames", f"{len(every)}"),
+        ("count_errors", f"{sum(not frame['right'] for frame in every)}"),
+        ("runt_frames", f"{sum(frame['runts'] > 0 for frame in every)}"),
+        ("gate_errors", f"{sum(frame['gates'] != 1 for frame in every)}"),
+        ("edges_per_frame_min", f"{min(frame['count'] for frame in every)}"),
+        ("edges_per_frame_max", f"{max(frame['count'] for frame in every)}"),
+        ("narrowest_pulse_ps", f"{1e12 * narrowest:.0f}"),
+        ("cpu_s", f"{children.ru_utime + children.ru_stime:.0f}"),
     ]
     for name, value in summary + lines:
         print(f"{name} = {value}")
@@ -314,4 +305,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, measure.MeasurementError) as error:
+        print(f"select bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -3,12 +3,13 @@
 .subckt whalock_core ref_in clk_out ref_clk fast inwin early vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
 + n0 n1 n2 n3 bias_en pump_en preset park vdd vss
 
-* reference path
+* reference path: the select decides on refb, the ring mux and the PFD see refd
 xref    ref_in refb ref_clk vdd vss ref_buffer
-xtrim   refb ref_t t0 t1 t2 t3 t4 vdd vss trim_delay
+xdelay  refb refd vdd vss ref_delay
+xtrim   refd ref_t t0 t1 t2 t3 t4 vdd vss trim_delay
 
 * ring, bands, dummy mux and vtoi
-xring   refb sel selb vctrl bias_en b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd vss ring
+xring   refd sel selb vctrl bias_en b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd vss ring
 
 * phase loop: one reference edge and one natural edge a frame. The feedback carries a copy of
 * trim_delay at code 0 so that the two paths match and the trim code sits mid-range.
@@ -20,7 +21,7 @@ xcap    vctrl vss loop_cap
 
 * divider and injection
 xcount  r4 n0 n1 n2 n3 sel tc vdd vss counter
-xselect tc refb r4 park sel selb win vdd vss select
+xselect tc refb refd r4 park sel selb win vdd vss select
 xlast   r4 win last vdd vss last_gate
 
 * detectors for the logic

@@ -1,8 +1,10 @@
 * select: event-driven switch of the ring mux between the ring and the reference
 
-.subckt select tc ref ring park sel selb win vdd vss
+.subckt select tc early ref ring park sel selb win vdd vss
 
-xlatch  tc ref ring park sel selb vdd vss select_latch
+* The switch to the reference is armed by the early ref, which leads ref by ref_delay. A ring edge
+* that comes too late to leave that much time before ref is not injected, so the frame misses cleanly.
+xlatch  tc ref ring park early sel selb vdd vss select_latch
 
 * window from tc to the launch
 xwinb   tc sel winb vdd vss select_nor2

@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {select state: a C-element on ref and ring, set only after tc} 0 -520 0 0 0.4 0.4 {}
+T {select state: a C-element on ref and ring, set only after tc and before the early ref} 0 -520 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=tc}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=ref}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=ring}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=park}
+C {ipin.sym} -400 -420 0 0 {name=p9 lab=early}
 C {opin.sym} -250 -320 0 0 {name=p5 lab=sel}
 C {opin.sym} -250 -300 0 0 {name=p6 lab=selb}
 C {iopin.sym} -250 -280 0 0 {name=p7 lab=vdd}
@@ -42,9 +43,9 @@ C {lab_pin.sym} 380 -300 0 0 {name=l17 lab=tc}
 C {lab_pin.sym} 420 -300 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 420 -330 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 420 -270 0 0 {name=l20 lab=armb}
-T {armb falls once tc is up and ref is low} 460 -310 0 0 0.25 0.25 {}
+T {armb falls once tc is up and both refs are low} 460 -310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -200 0 0 {name=l21 lab=refn}
+C {lab_pin.sym} 380 -200 0 0 {name=l21 lab=earlyn}
 C {lab_pin.sym} 420 -200 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 420 -230 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 420 -170 0 0 {name=l24 lab=armb}
@@ -56,10 +57,10 @@ C {lab_pin.sym} 420 -130 0 0 {name=l27 lab=armb}
 C {lab_pin.sym} 420 -70 0 0 {name=l28 lab=a1}
 T {series pair} 460 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 0 0 0 {name=l29 lab=refn}
+C {lab_pin.sym} 380 0 0 0 {name=l29 lab=earlyn}
 C {lab_pin.sym} 420 0 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 420 -30 0 0 {name=l31 lab=a1}
-C {lab_pin.sym} 420 30 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 420 30 0 0 {name=l32 lab=a2}
 T {series pair} 460 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M9 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -300 0 0 {name=l33 lab=park}
@@ -85,18 +86,18 @@ C {lab_pin.sym} 820 0 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 820 -30 0 0 {name=l47 lab=hold}
 C {lab_pin.sym} 820 30 0 0 {name=l48 lab=vss}
 T {min} 860 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M13 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M13 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 0 {name=l49 lab=armb}
 C {lab_pin.sym} 1220 -300 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 1220 -330 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1220 -270 0 0 {name=l52 lab=s1}
-T {set stack, sized for the 267 ps window} 1260 -310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M14 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {set stack, sized so sel is up well inside ref_delay} 1260 -310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M14 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -200 0 0 {name=l53 lab=ring}
 C {lab_pin.sym} 1220 -200 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 1220 -230 0 0 {name=l55 lab=s1}
 C {lab_pin.sym} 1220 -170 0 0 {name=l56 lab=selp}
-T {ring nearest the output, 5 fF on the ring node with the n below} 1260 -210 0 0 0.25 0.25 {}
+T {ring nearest the output, 7 fF on the ring node with the n below} 1260 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M15 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -100 0 0 {name=l57 lab=parkb}
 C {lab_pin.sym} 1220 -100 0 0 {name=l58 lab=vdd}
@@ -115,13 +116,13 @@ C {lab_pin.sym} 1220 100 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 1220 70 0 0 {name=l67 lab=r1}
 C {lab_pin.sym} 1220 130 0 0 {name=l68 lab=vss}
 T {reset stack} 1260 90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M18 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M18 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -300 0 0 {name=l69 lab=selp}
 C {lab_pin.sym} 1620 -300 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 1620 -330 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 1620 -270 0 0 {name=l72 lab=seln}
 T {drives the sel driver} 1660 -310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=M19 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -200 0 0 {name=l73 lab=selp}
 C {lab_pin.sym} 1620 -200 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 1620 -230 0 0 {name=l75 lab=seln}
@@ -179,3 +180,27 @@ C {capa.sym} 600 600 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire load"
 C {lab_pin.sym} 600 570 0 0 {name=l107 lab=selb}
 C {lab_pin.sym} 600 630 0 0 {name=l108 lab=vss}
 T {wire load estimate} 640 590 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 200 0 0 {name=l109 lab=early}
+C {lab_pin.sym} 20 200 0 0 {name=l110 lab=vdd}
+C {lab_pin.sym} 20 170 0 0 {name=l111 lab=vdd}
+C {lab_pin.sym} 20 230 0 0 {name=l112 lab=earlyn}
+T {min inverter on the early ref} 60 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 300 0 0 {name=l113 lab=early}
+C {lab_pin.sym} 20 300 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 20 270 0 0 {name=l115 lab=earlyn}
+C {lab_pin.sym} 20 330 0 0 {name=l116 lab=vss}
+T {min} 60 290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 200 0 0 {name=l117 lab=refn}
+C {lab_pin.sym} 420 200 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} 420 170 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 420 230 0 0 {name=l120 lab=armb}
+T {2x min} 460 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 300 0 0 {name=l121 lab=refn}
+C {lab_pin.sym} 420 300 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 420 270 0 0 {name=l123 lab=a2}
+C {lab_pin.sym} 420 330 0 0 {name=l124 lab=vss}
+T {third input: the switch waits until the delayed ref at the mux is also low} 460 290 0 0 0.25 0.25 {}

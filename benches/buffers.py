@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from benches import select
 from whalock import measure, sim
 
 REF_FREQUENCY = 50e6
@@ -22,6 +23,11 @@ STIMULUS_PRELOAD = "22f"
 STIMULUS_LOAD = "3f"
 DUTY_ATTEMPTS = 4
 DUTY_TOLERANCE = 0.1
+
+GATE_FREQUENCY = 750e6
+GATE_TOGGLES = 8
+GATE_SPACING_CYCLES = 6 + 1 / 7
+GATE_SHORTEST = 0.9
 
 
 def ref_deck(vdd):
@@ -50,8 +56,8 @@ quit
 """
 
 
-def out_deck(vdd, width, name):
-    period = 1 / OUT_FREQUENCY
+def out_deck(vdd, width, name, frequency=OUT_FREQUENCY, enable="dc 0", stop_cycles=OUT_CYCLES):
+    period = 1 / frequency
     return sim.preamble("Whalock clock output buffer") + f"""
 vstimulus_supply vdd_stimulus 0 {vdd}
 vsupply vdd 0 {vdd}
@@ -64,15 +70,19 @@ cdriven driven 0 {STIMULUS_PRELOAD}
 xsecond driven 0 0 vdd_stimulus vdd_stimulus ring sky130_fd_sc_hd__inv_1
 cring ring 0 {STIMULUS_LOAD}
 
-xdut ring clk_out vdd 0 out_buffer
+* out_en from the logic through the kit buffer
+ven en_in 0 {enable}
+xen en_in 0 0 vdd_stimulus vdd_stimulus en sky130_fd_sc_hd__buf_2
+
+xdut ring clk_out en vdd 0 out_buffer
 cload clk_out 0 {OUT_LOAD}
 
 .option reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p {OUT_CYCLES * period:.4e} 0 2p
-wrdata {name}.txt v(ring) v(clk_out) i(vsupply)
+tran 2p {stop_cycles * period:.4e} 0 2p
+wrdata {name}.txt v(ring) v(clk_out) v(en) i(vsupply)
 quit
 .endc
 .end
@@ -161,7 +171,7 @@ def output(vdd, directory):
     # the ring node itself is at 50%.
     for attempt in range(DUTY_ATTEMPTS):
         name = f"out{attempt}"
-        sim.run(out_deck(vdd, width, name), name)
+        sim.run(out_deck(vdd, width, name, enable=f"dc {vdd}"), name)
         wave = sim.read_wrdata(directory / f"{name}.txt")
         time, ring, out = wave["time"], wave["v(ring)"], wave["v(clk_out)"]
         ring_duty = duty(time, ring, vdd)
@@ -190,15 +200,72 @@ def output(vdd, directory):
     print(f"out_duty_pct = {duty(time, out, vdd):.2f}")
     print(f"out_delay_ps = {lag * 1e12:.1f}")
     print(f"out_buffer_power_uw = {power * 1e6:.1f}")
+    return width
+
+
+def high_pulses(rise, fall):
+    """Widths of the high pulses between mid-rail crossings, each from a rise to the next fall."""
+    rise = measure.edge_times(rise, "rising crossings", least=1)
+    fall = measure.edge_times(fall, "falling crossings", least=1)
+    fall = fall[fall > rise[0]]
+    count = min(rise.size, fall.size)
+    if count == 0:
+        raise sim.SimulationError("no whole high pulse")
+    widths = fall[:count] - rise[:count]
+    if np.any(widths <= 0) or (count > 1 and np.any(rise[1:count] < fall[:count - 1])):
+        raise sim.SimulationError("rising and falling crossings do not alternate")
+    return widths
+
+
+def short_pulses(widths, reference_width, fraction=GATE_SHORTEST):
+    """High pulses shorter than fraction of a whole one: a gate that cut a pulse."""
+    widths = np.asarray(widths, dtype=float)
+    if widths.size == 0 or not reference_width > 0:
+        raise sim.SimulationError("no pulses to judge")
+    return int(np.count_nonzero(widths < fraction * reference_width))
+
+
+def gated(vdd, directory, width):
+    """out_en toggled at stepped phases of a 750 MHz ring node; clk_out must start and stop
+    on whole pulses."""
+    period = 1 / GATE_FREQUENCY
+    spacing = GATE_SPACING_CYCLES * period
+    points = ["0 0"]
+    for toggle in range(GATE_TOGGLES):
+        at = 3e-9 + toggle * spacing
+        low, high = (0, vdd) if toggle % 2 == 0 else (vdd, 0)
+        points += [f"{at:.5e} {low}", f"{at + 100e-12:.5e} {high}"]
+    stop_cycles = (3e-9 + GATE_TOGGLES * spacing) / period
+    deck = out_deck(vdd, width * OUT_FREQUENCY / GATE_FREQUENCY, "gate", GATE_FREQUENCY,
+                    f"pwl({' '.join(points)})", stop_cycles)
+    sim.run(deck, "gate")
+    wave = sim.read_wrdata(directory / "gate.txt")
+    time, ring, out = wave["time"], wave["v(ring)"], wave["v(clk_out)"]
+
+    ring_widths = high_pulses(measure.crossings(time, ring, vdd / 2, "rise"),
+                              measure.crossings(time, ring, vdd / 2, "fall"))
+    out_rise = measure.crossings(time, out, vdd / 2, "rise")
+    out_widths = high_pulses(out_rise, measure.crossings(time, out, vdd / 2, "fall"))
+    _, runts = select.pulses(time, out, vdd)
+    starts = np.count_nonzero(np.diff(out_rise) > 1.5 * period) + 1
+
+    print(f"gate_short_pulses = {short_pulses(out_widths, np.median(ring_widths)) + runts}")
+    print(f"gate_narrowest_pct = {100 * out_widths.min() / np.median(ring_widths):.1f}")
+    print(f"gate_starts = {starts}")
 
 
 def main():
     vdd = sim.corner()["vdd"]
     directory = sim.work_dir()
     reference(vdd, directory)
-    output(vdd, directory)
+    width = output(vdd, directory)
+    gated(vdd, directory, width)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, measure.MeasurementError) as error:
+        print(f"buffers bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,7 +1,7 @@
 * whalock_core: the analog MDLL, every block on transistors
 
 .subckt whalock_core ref_in clk_out ref_clk fast inwin early vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
-+ n0 n1 n2 n3 bias_en pump_en preset park vdd vss
++ n0 n1 n2 n3 bias_en pump_en preset park out_en vdd vss
 
 * reference path: the select decides on refb, the ring mux and the PFD see refd
 xref    ref_in refb ref_clk vdd vss ref_buffer
@@ -29,5 +29,5 @@ xwindow refg lastd selb fast inwin vdd vss lock_window
 xeldet  r0 d0 sel early vdd vss eldet
 
 * output
-xout    r2 clk_out vdd vss out_buffer
+xout    r2 clk_out out_en vdd vss out_buffer
 .ends whalock_core

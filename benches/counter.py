@@ -23,7 +23,7 @@ FRAMES = ("start", "high", "low")
 
 
 def clock_edges(n):
-    """Clock PWL corners and load edges for one run, with the expected release levels."""
+    """Clock PWL corners, load edge times and the clock period for one run at N."""
     period = 1 / (n * REFERENCE_HZ)
     points = [(0.0, 0.0)]
     loads = []

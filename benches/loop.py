@@ -153,7 +153,7 @@ def loop_deck(run, vdd):
     probes = (f"v(clk_out) v(xw.xcore.refb) v(xw.xcore.r0) v(xw.vctrl) v(lock) v(xw.park) "
               f"{TRIM_PROBES} {SUPPLY}")
     return (
-        sim.preamble(f"loop bench: {run['name']}", LEVELS, bypass=True)
+        sim.preamble(f"loop bench: {run['name']}", LEVELS)
         + cosim.logic_subckt(cosim.VVP, vdd)
         # the co-simulated logic sees no reset held from time zero, only an edge
         + f"""

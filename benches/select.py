@@ -171,7 +171,7 @@ def inject_deck(vdd, n, band, vctrl, period, runs):
                       f"tran {step(period)} {stop:.4e} 0 {step(period)}",
                       f"wrdata {name}.txt v(r0) v(r2) v(r4) v(ref) v(sel) v(tc) v(refg)"])
     ref = f"PULSE(0 {vdd} {LAUNCH:.3e} 60p 60p 10n 20n)"
-    return (sim.preamble("Whalock select bench, injection across the phase error", CELLS, bypass=True)
+    return (sim.preamble("Whalock select bench, injection across the phase error", CELLS)
             + netlist(vdd, n, band, vctrl, ref, park) + ic + "\n" + control(lines))
 
 

@@ -41,8 +41,8 @@ def preamble(title, levels=(), klu=True, bypass=False):
     """Title line, corner models, listed leaf cells and the SPICE levels above them.
 
     KLU roughly halves the transient time of the whole core; .noise needs the default solver.
-    Device bypass saves a further third on the whole loop, but it is left off where a bench
-    resolves picoseconds by bisection.
+    Device bypass saves about a quarter on the whole loop, but with it the operating point can
+    converge on a false state with every gate near mid-rail (hundreds of mA), so benches leave it off.
     """
     lines = [
         f"* {title}",

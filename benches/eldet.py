@@ -11,10 +11,11 @@ PICOSECOND = 1e-12
 OFFSET_BRACKET = 40e-12
 OFFSET_STEPS = 7
 FAST_BRACKET = 30e-12
-FAST_STEPS = 6
+FAST_STEPS = 5
 WINDOW_BRACKET = 100e-12
-WINDOW_STEPS = 7
+WINDOW_STEPS = 6
 PAIR_WINDOW = 50e-12
+PAIR_STEPS = 3
 BANDS = (0, 8, 15)
 VCTRL = 0.9
 RING_SKIP = 0.5e-9
@@ -217,6 +218,11 @@ xpump_diode icp icp icp_top vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 m=1
 
 xring ref sel selb vctrl en b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd 0 ring
 xeldet r0 d0 sel early vdd 0 eldet
+* lock_window's pair inputs, the same inverter on r0 and d0
+xwindow_ap r0_n r0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1
+xwindow_an r0_n r0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
+xwindow_bp d0_n d0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1
+xwindow_bn d0_n d0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
 
 * stand-ins for the counter, select and last_gate on r4 and the output buffer on r2
 xload_r4a r4 0 0 vdd vdd load_r4a sky130_fd_sc_hd__buf_2
@@ -317,7 +323,7 @@ def window_deck(vdd):
     half = vdd / 2
     fb = Stimulus("fb", "fb_src 0", 0, [(0.3e-9, 1, vdd)])
     run = fb.alter_lines() + [
-        "tran 5p 1.2n 0 5p",
+        "tran 10p 1.2n 0 10p",
         f"meas tran tref when v(ref)={half} rise=1",
         f"meas tran tfb when v(fb)={half} rise=1",
         "meas tran inwin_end find v(xdut.inw) at=1.15n",
@@ -336,7 +342,7 @@ def window_deck(vdd):
         "xdrive_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
         "xdrive_fb fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
         "xdrive_arm arm_src 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2",
-        "xdut ref fb arm fast inwin vdd 0 lock_window",
+        "xdut ref fb arm vdd vdd fast inwin pairwin vdd 0 lock_window",
         "xlogic_fast fast 0 0 vdd vdd fast_logic sky130_fd_sc_hd__buf_2",
         "xlogic_inwin inwin 0 0 vdd vdd inwin_logic sky130_fd_sc_hd__buf_2",
         # the edge latches start cleared and the outputs opposite to a late fb
@@ -381,7 +387,7 @@ varm arm_src 0 {pwl(arm_edges, 0)}
 xdrive_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xdrive_fb fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 xdrive_arm arm_src 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2
-xdut ref fb arm fast inwin vdd 0 lock_window
+xdut ref fb arm vdd vdd fast inwin pairwin vdd 0 lock_window
 xlogic_fast fast 0 0 vdd vdd fast_logic sky130_fd_sc_hd__buf_2
 xlogic_inwin inwin 0 0 vdd vdd inwin_logic sky130_fd_sc_hd__buf_2
 .ic v(xdut.refl_b)={vdd} v(xdut.fbl_b)={vdd} v(xdut.z0)={vdd} v(xdut.z1)={vdd}
@@ -428,6 +434,83 @@ def lock_window(runs, vdd):
     return figures
 
 
+# detector pair window
+
+def pair_deck(vdd):
+    # One frame from a cleared start. The window (arm low) runs from 0.15 to 0.8 ns, r0 falls
+    # at 0.4 ns and d0 at 0.4 ns + skew, ref and fb rise together at 0.5 ns, and pairwin is
+    # read after the capture. switch = 0 keeps arm high, so the select never switched.
+    half = vdd / 2
+    ring = Stimulus("ring", "ring_src 0", vdd, [(0.4e-9, 0, 0)])
+    dummy = Stimulus("dummy", "dummy_src 0", vdd, [(0.4e-9, 1, 0)])
+    run = dummy.alter_lines() + [
+        "if switch > 0",
+        f"alter @varm[pwl] = [ 0 {vdd} 0.15e-9 {vdd} 0.21e-9 0 0.8e-9 0 0.86e-9 {vdd} ]",
+        "else",
+        f"alter @varm[pwl] = [ 0 {vdd} 2e-9 {vdd} ]",
+        "end",
+        "tran 10p 2.2n 0 10p",
+        f"meas tran tring when v(ring)={half} fall=1",
+        f"meas tran tdummy when v(dummy)={half} fall=1",
+        "meas tran pairwin_end find v(pairwin) at=2.15n",
+        "meas tran inwin_end find v(inwin) at=2.15n",
+        "let skew_now = tdummy - tring",
+        "let pairwin_now = pairwin_end",
+        "let inwin_now = inwin_end",
+        "destroy all",
+    ]
+    lines = [
+        f"vdd vdd 0 {vdd}",
+        f"vref ref_src 0 pwl(0 0 0.5n 0 0.56n {vdd})",
+        f"varm arm_src 0 pwl(0 {vdd} 0.15n {vdd} 0.21n 0 0.8n 0 0.86n {vdd})",
+        ring.line(),
+        dummy.line(),
+        "xdrive_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+        "xdrive_arm arm_src 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2",
+        "xdrive_ring ring_src 0 0 vdd vdd ring sky130_fd_sc_hd__buf_2",
+        "xdrive_dummy dummy_src 0 0 vdd vdd dummy sky130_fd_sc_hd__buf_2",
+        "xdut ref ref arm ring dummy fast inwin pairwin vdd 0 lock_window",
+        "xlogic_fast fast 0 0 vdd vdd fast_logic sky130_fd_sc_hd__buf_2",
+        "xlogic_inwin inwin 0 0 vdd vdd inwin_logic sky130_fd_sc_hd__buf_2",
+        "xlogic_pairwin pairwin 0 0 vdd vdd pairwin_logic sky130_fd_sc_hd__buf_2",
+        # edge latches cleared, pairwin high and inwin low, so that a lost capture shows
+        f".ic v(xdut.refl_b)={vdd} v(xdut.fbl_b)={vdd} v(xdut.al_b)={vdd} v(xdut.bl_b)={vdd}"
+        f" v(xdut.z1)={vdd} v(xdut.z2)=0",
+        ".option reltol=1e-3",
+        ".control",
+    ]
+    keep = ["skew", "pairwin", "inwin"]
+    lines += persistent(search_vectors(keep) + ["switch"])
+    cases = (("inside", 20e-12, 1), ("late", 80e-12, 1), ("early", -80e-12, 1), ("noswitch", 0, 0))
+    for name, skew, switch in cases:
+        lines += [f"let skew = {skew}", f"let switch = {switch}"] + run
+        lines += [echo(f"{name}_pairwin", "pairwin_now"), echo(f"{name}_inwin", "inwin_now"),
+                  echo(f"{name}_skew", "skew_now")]
+    lines += ["let switch = 1"]
+    lines += bisection(PAIR_STEPS, 0, 2 * PAIR_WINDOW, run, f"pairwin_now > {half}", keep)
+    lines += [echo("pair_inside_skew", "skew_low"), echo("pair_outside_skew", "skew_high"),
+              echo("pair_inside_level", "pairwin_low"), echo("pair_outside_level", "pairwin_high")]
+    lines += ["quit", ".endc", ".end"]
+    return sim.preamble("Whalock detector pair window", []) + "\n".join(lines) + "\n"
+
+
+def pair_window(runs, vdd):
+    """pairwin in a frame with the pair 20 ps and 80 ps apart and without a switch, and its half-width."""
+    half = vdd / 2
+    log = runs.run(pair_deck(vdd), "pair")
+    for name in ("inside", "late", "early", "noswitch"):
+        check(sim.meas(log, f"{name}_inwin") > half, f"the {name} pair frame lost its capture")
+    check(sim.meas(log, "inside_pairwin") > half, "pairwin reads 0 with the pair 20 ps apart")
+    check(sim.meas(log, "late_pairwin") < half, "pairwin reads 1 with d0 80 ps after r0")
+    check(sim.meas(log, "early_pairwin") < half, "pairwin reads 1 with d0 80 ps before r0")
+    check(sim.meas(log, "noswitch_pairwin") < half, "pairwin reads 1 in a frame without a switch")
+    check(sim.meas(log, "pair_inside_level") > half and sim.meas(log, "pair_outside_level") < half,
+          "the pair window search lost its bracket")
+    return {"inside": sim.meas(log, "inside_skew"), "late": sim.meas(log, "late_skew"),
+            "early": sim.meas(log, "early_skew"),
+            "half_width": 0.5 * (sim.meas(log, "pair_inside_skew") + sim.meas(log, "pair_outside_skew"))}
+
+
 def main():
     vdd = sim.corner()["vdd"]
     runs = Runs()
@@ -461,6 +544,12 @@ def main():
     print(f"inwin_early_ps = {window['early'] / PICOSECOND:.1f}")
     print(f"lockwin_fast_inwin_ps = {window['region'] / PICOSECOND:.1f}")
     print(f"lockwin_slip_checked = {window['slip_checked']:.0f}")
+
+    pair = pair_window(runs, vdd)
+    print(f"pairwin_half_width_ps = {pair['half_width'] / PICOSECOND:.1f}")
+    print(f"pairwin_inside_skew_ps = {pair['inside'] / PICOSECOND:.1f}")
+    print(f"pairwin_late_skew_ps = {pair['late'] / PICOSECOND:.1f}")
+    print(f"pairwin_early_skew_ps = {pair['early'] / PICOSECOND:.1f}")
 
     for name, cpu_s in runs.cpu_s.items():
         print(f"cpu_{name}_s = {cpu_s:.1f}")

@@ -1,7 +1,7 @@
 * whalock_core: the analog MDLL, every block on transistors
 
-.subckt whalock_core ref_in clk_out ref_clk fast inwin early vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
-+ n0 n1 n2 n3 bias_en pump_en preset park vdd vss
+.subckt whalock_core ref_in clk_out ref_clk fast inwin early pairwin vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
++ n0 n1 n2 n3 bias_en pump_en preset park out_en vdd vss
 
 * reference path
 xref    ref_in refb ref_clk vdd vss ref_buffer
@@ -24,9 +24,9 @@ xselect tc refb r4 park sel selb win vdd vss select
 xlast   r4 win last vdd vss last_gate
 
 * detectors for the logic
-xwindow refg lastd selb fast inwin vdd vss lock_window
+xwindow refg lastd selb r0 d0 fast inwin pairwin vdd vss lock_window
 xeldet  r0 d0 sel early vdd vss eldet
 
-* output
+* output; out_buffer has no enable input yet, so out_en ends here
 xout    r2 clk_out vdd vss out_buffer
 .ends whalock_core

@@ -240,3 +240,25 @@ C {lab_pin.sym} 220 1850 0 0 {name=l170 lab=vss}
 C {lab_pin.sym} 180 1820 0 0 {name=l171 lab=eb}
 C {lab_pin.sym} 220 1820 0 0 {name=l172 lab=vss}
 T {drives the logic input} 270 1810 0 0 0.2 0.2 {}
+C {capa.sym} 0 1400 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1370 0 0 {name=lw1 lab=x}
+C {lab_pin.sym} 0 1430 0 0 {name=lw2 lab=vss}
+T {wire load estimate, matched pair} 30 1390 0 0 0.25 0.25 {}
+C {capa.sym} 420 1400 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 420 1370 0 0 {name=lw3 lab=y}
+C {lab_pin.sym} 420 1430 0 0 {name=lw4 lab=vss}
+C {capa.sym} 840 1400 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 840 1370 0 0 {name=lw5 lab=xw}
+C {lab_pin.sym} 840 1430 0 0 {name=lw6 lab=vss}
+T {wire load estimate, matched pair} 870 1390 0 0 0.25 0.25 {}
+C {capa.sym} 1260 1400 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1260 1370 0 0 {name=lw7 lab=yw}
+C {lab_pin.sym} 1260 1430 0 0 {name=lw8 lab=vss}
+C {capa.sym} 1680 1400 0 0 {name=Cw5 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1680 1370 0 0 {name=lw9 lab=armn}
+C {lab_pin.sym} 1680 1430 0 0 {name=lw10 lab=vss}
+T {wire load estimate} 1710 1390 0 0 0.25 0.25 {}
+C {capa.sym} 2100 1400 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 1370 0 0 {name=lw11 lab=early}
+C {lab_pin.sym} 2100 1430 0 0 {name=lw12 lab=vss}
+T {wire load estimate, output} 2130 1390 0 0 0.25 0.25 {}

@@ -1,0 +1,82 @@
+import numpy as np
+import pytest
+
+from benches import eldet
+from whalock.measure import MeasurementError
+
+PS = 1e-12
+VDD = 1.8
+
+
+def square(time, falls, period):
+    """A ring-like square wave whose falls are at falls, low for half a period."""
+    level = np.full(time.size, VDD)
+    for fall in falls:
+        level[(time >= fall) & (time < fall + period / 2)] = 0.0
+    return level
+
+
+# mux skew
+
+def test_pair_skew_known_delay():
+    time = np.arange(0, 8e-9, 1e-12)
+    period = 1.5e-9
+    ring_falls = 0.7e-9 + period * np.arange(5)
+    ring = square(time, ring_falls, period)
+    dummy = square(time, ring_falls + 12 * PS, period)
+    assert eldet.pair_skew(time, ring, dummy, VDD / 2) == pytest.approx(12 * PS, abs=1.5 * PS)
+
+
+def test_pair_skew_sign():
+    time = np.arange(0, 8e-9, 1e-12)
+    period = 1.5e-9
+    ring_falls = 0.7e-9 + period * np.arange(5)
+    early = eldet.pair_skew(time, square(time, ring_falls, period),
+                            square(time, ring_falls - 20 * PS, period), VDD / 2)
+    late = eldet.pair_skew(time, square(time, ring_falls - 20 * PS, period),
+                           square(time, ring_falls, period), VDD / 2)
+    assert early == pytest.approx(-20 * PS, abs=1.5 * PS)
+    assert late == pytest.approx(20 * PS, abs=1.5 * PS)
+
+
+def test_pair_skew_too_short():
+    time = np.arange(0, 3e-9, 1e-12)
+    wave = square(time, [0.7e-9, 2.2e-9], 1.5e-9)
+    with pytest.raises(MeasurementError):
+        eldet.pair_skew(time, wave, wave, VDD / 2)
+
+
+def test_pair_skew_unpaired():
+    time = np.arange(0, 8e-9, 1e-12)
+    period = 1.5e-9
+    ring_falls = 0.7e-9 + period * np.arange(5)
+    # half a period apart, so no d0 fall lies near its r0 fall
+    with pytest.raises(MeasurementError):
+        eldet.pair_skew(time, square(time, ring_falls, period),
+                        square(time, ring_falls + period / 2, period), VDD / 2)
+
+
+# stimulus and search lines
+
+def test_stimulus_moves_with_skew():
+    stimulus = eldet.Stimulus("b", "b_src 0", VDD, [(0.35e-9, 0.5, 0), (1e-9, 0, VDD)])
+    still = stimulus.points(0.0)
+    moved = stimulus.points(20 * PS)
+    assert moved[1][0] - still[1][0] == pytest.approx(10 * PS)
+    assert moved[3][0] == pytest.approx(still[3][0])
+    assert [level for _, level in still] == [VDD, VDD, 0, 0, VDD]
+
+
+def test_stimulus_alter_matches_line():
+    stimulus = eldet.Stimulus("a", "a_src 0", VDD, [(0.35e-9, -0.5, 0)])
+    alter = stimulus.alter_lines()
+    assert alter[-1].startswith("alter @va[pwl] = [ 0 1.8 $&a_0 1.8 $&a_0r 0 ]")
+    assert "- 0.5" in alter[0] or "-0.5" in alter[0]
+    assert stimulus.line().startswith("va a_src 0 pwl(")
+
+
+def test_bisection_lines():
+    lines = eldet.bisection(3, -1, 1, ["tran 1p 1n"], "x_now > 0.9", ["x"])
+    assert lines[:3] == ["let low = -1", "let high = 1", "repeat 3"]
+    assert "if x_now > 0.9" in lines
+    assert lines.count("end") == 2

@@ -12,8 +12,9 @@ OFFSET_BRACKET = 40e-12
 OFFSET_STEPS = 7
 FAST_BRACKET = 30e-12
 FAST_STEPS = 5
-WINDOW_BRACKET = 100e-12
-WINDOW_STEPS = 6
+WINDOW_LOW = 10e-12
+WINDOW_HIGH = 60e-12
+WINDOW_STEPS = 5
 PAIR_WINDOW = 50e-12
 PAIR_STEPS = 3
 BANDS = (0, 8, 15)
@@ -143,11 +144,11 @@ def offset_deck(vdd):
     measures = [
         f"meas tran ta when v(a)={half} fall=1",
         f"meas tran tb when v(b)={half} fall=1",
-        "meas tran early_window find v(early) at=1.1n",
+        "meas tran early_window find v(early) at=1.55n",
         "let skew_now = tb - ta",
         "let early_now = early_window",
     ]
-    search = alter + ["tran 5p 1.15n 0 5p"] + measures + ["destroy all"]
+    search = alter + ["tran 5p 1.6n 0 5p"] + measures + ["destroy all"]
     lines = [f"vdd vdd 0 {vdd}"] + [stimulus.line() for stimulus in stimuli] + [win.line()]
     lines += [
         "xdrive_a a_src 0 0 vdd vdd a sky130_fd_sc_hd__buf_2",
@@ -197,7 +198,7 @@ def detector_offset(runs, vdd):
 
 def ring_stop(band):
     # three falls after the skip at ss_hot; slow bands need a longer run
-    return (4 + 0.3 * band) * 1e-9
+    return (5 + 0.6 * band) * 1e-9
 
 
 def ring_deck(vdd):
@@ -279,9 +280,9 @@ TRIM_PERIOD = 1.4e-9
 
 def trim_deck(vdd):
     # One instance with the code stepped, so that every code sees the same mismatch. Each
-    # code gets its own operating point, because a switched-off load node floats and a code
-    # reached by stepping leaves it where the last code did. The first reference period sets
-    # the load nodes up, the second is measured.
+    # code starts from its own operating point and its first edges are measured, because a
+    # switched-off load node floats and a code reached by stepping leaves it where the last
+    # code did.
     half = vdd / 2
     lines = [f"vdd vdd 0 {vdd}",
              f"vref ref_src 0 pulse(0 {vdd} 0.3n 60p 60p 0.7n {TRIM_PERIOD:.3e})",
@@ -293,11 +294,11 @@ def trim_deck(vdd):
               ".option reltol=1e-3", ".control"]
     for code in TRIM_CODES:
         lines += [f"alter @vt{bit}[dc] = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        lines += [f"tran {TRIM_STEP} {2 * TRIM_PERIOD + 0.3e-9:.4e} 0 {TRIM_STEP}",
-                  f"meas tran in_rise when v(in)={half} rise=2",
-                  f"meas tran out_rise when v(out)={half} rise=2",
-                  f"meas tran in_fall when v(in)={half} fall=2",
-                  f"meas tran out_fall when v(out)={half} fall=2",
+        lines += [f"tran {TRIM_STEP} 1.7n 0 {TRIM_STEP}",
+                  f"meas tran in_rise when v(in)={half} rise=1",
+                  f"meas tran out_rise when v(out)={half} rise=1",
+                  f"meas tran in_fall when v(in)={half} fall=1",
+                  f"meas tran out_fall when v(out)={half} fall=1",
                   "let rise_delay = out_rise - in_rise",
                   "let fall_delay = out_fall - in_fall",
                   echo(f"trim_rise_{code}", "rise_delay"),
@@ -308,147 +309,78 @@ def trim_deck(vdd):
 
 
 def trim_delays(runs, vdd):
-    """Rising and falling delay of every code, from the second reference period."""
+    """Rising and falling delay of every code."""
     log = runs.run(trim_deck(vdd), "trim")
     return {edge: np.array([sim.meas(log, f"trim_{edge}_{code}") for code in TRIM_CODES])
             for edge in ("rise", "fall")}
 
 
-# lock window
+# lock window and detector pair
+
+def window_stimuli(vdd):
+    """Sources of the lock window runs at zero skew; the searched edges carry a share of skew."""
+    still = [(20e-9, 0, vdd)]
+    return {
+        # one frame from a cleared start: the window opens at 0.15 ns, ref rises at 0.3 ns
+        # and fb at 0.3 ns + skew
+        "window": [Stimulus("ref", "ref_src 0", 0, [(0.3e-9, 0, vdd)]),
+                   Stimulus("fb", "fb_src 0", 0, [(0.3e-9, 1, vdd)]),
+                   Stimulus("arm", "arm_src 0", vdd, [(0.15e-9, 0, 0)]),
+                   Stimulus("ring", "ring_src 0", vdd, still),
+                   Stimulus("dummy", "dummy_src 0", vdd, still)],
+        # a normal frame with fb skew after ref sets fast and inwin; the reference edge at
+        # 3.4 ns finds no fb (a missed injection), fb follows at 4 ns and a second reference
+        # edge at 5.4 ns injects; only the first edge counts, so both must read 0 from then on
+        "slip": [Stimulus("ref", "ref_src 0", 0, [(0.3e-9, 0, vdd), (1.2e-9, 0, 0), (3.4e-9, 0, vdd),
+                                                  (4.4e-9, 0, 0), (5.4e-9, 0, vdd)]),
+                 Stimulus("fb", "fb_src 0", 0, [(0.3e-9, 1, vdd), (0.6e-9, 0, 0), (4e-9, 0, vdd),
+                                                (5.6e-9, 0, 0)]),
+                 Stimulus("arm", "arm_src 0", 0, [(0.6e-9, 0, vdd), (4.8e-9, 0, 0), (5.6e-9, 0, vdd)])],
+        # the window runs from 0.15 to 0.8 ns, r0 falls at 0.4 ns and d0 at 0.4 ns + skew, and
+        # ref and fb rise together at 0.5 ns so that inwin shows the capture
+        "pair": [Stimulus("ref", "ref_src 0", 0, [(0.5e-9, 0, vdd)]),
+                 Stimulus("fb", "fb_src 0", 0, [(0.5e-9, 0, vdd)]),
+                 Stimulus("arm", "arm_src 0", vdd, [(0.15e-9, 0, 0), (0.8e-9, 0, vdd)]),
+                 Stimulus("ring", "ring_src 0", vdd, [(0.4e-9, 0, 0)]),
+                 Stimulus("dummy", "dummy_src 0", vdd, [(0.4e-9, 1, 0)])],
+        # the same pair with arm held high: the select never switched
+        "noswitch": [Stimulus("arm", "arm_src 0", vdd, still)],
+    }
+
+
+def alter(stimuli):
+    return [line for stimulus in stimuli for line in stimulus.alter_lines()]
+
 
 def window_deck(vdd):
-    # One frame from a cleared start: the window opens (arm falls) at 0.15 ns, ref rises at
-    # 0.3 ns and fb at 0.3 ns + skew. The arbiters' own outputs are read, because the capture
-    # comes too late for a short run at ss_hot; the slip run covers the capture to the pins.
+    # Every lock window run shares one deck and so one mismatch draw. The window runs read the
+    # arbiters' own outputs, because the capture comes too late for a short run at ss_hot; the
+    # slip and pair runs cover the capture to the pins.
     half = vdd / 2
-    fb = Stimulus("fb", "fb_src 0", 0, [(0.3e-9, 1, vdd)])
-    run = fb.alter_lines() + [
-        "tran 10p 1.2n 0 10p",
+    stimuli = window_stimuli(vdd)
+    window = alter(stimuli["window"]) + [
+        "tran 10p 1.4n 0 10p",
         f"meas tran tref when v(ref)={half} rise=1",
         f"meas tran tfb when v(fb)={half} rise=1",
-        "meas tran inwin_end find v(xdut.inw) at=1.15n",
-        "meas tran fast_end find v(xdut.f0) at=1.15n",
+        "meas tran inwin_end find v(xdut.inw) at=1.35n",
+        "meas tran fast_end find v(xdut.f0) at=1.35n",
         "let skew_now = tfb - tref",
         "let drive_now = skew_now - skew",
         "let inwin_now = inwin_end",
         "let fast_now = fast_end",
         "destroy all",
     ]
-    lines = [
-        f"vdd vdd 0 {vdd}",
-        f"vref ref_src 0 pwl(0 0 0.3n 0 0.36n {vdd})",
-        fb.line(),
-        f"varm arm_src 0 pwl(0 {vdd} 0.15n {vdd} 0.21n 0)",
-        "xdrive_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
-        "xdrive_fb fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
-        "xdrive_arm arm_src 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2",
-        "xdut ref fb arm vdd vdd fast inwin pairwin vdd 0 lock_window",
-        "xlogic_fast fast 0 0 vdd vdd fast_logic sky130_fd_sc_hd__buf_2",
-        "xlogic_inwin inwin 0 0 vdd vdd inwin_logic sky130_fd_sc_hd__buf_2",
-        # the edge latches start cleared and the outputs opposite to a late fb
-        f".ic v(xdut.refl_b)={vdd} v(xdut.fbl_b)={vdd} v(xdut.z0)={vdd} v(xdut.z1)={vdd}",
-        ".option reltol=1e-3",
-        ".control",
+    slip = alter(stimuli["slip"] + stimuli["window"][3:]) + [
+        "tran 10p 7n 0 10p",
+        "meas tran normal_fast find v(fast) at=3.3n",
+        "meas tran normal_inwin find v(inwin) at=3.3n",
+        "meas tran slip_fast_max max v(fast) from=5n to=7n",
+        "meas tran slip_inwin_max max v(inwin) from=5n to=7n",
+        echo("normal_fast", "normal_fast"), echo("normal_inwin", "normal_inwin"),
+        echo("slip_fast_max", "slip_fast_max"), echo("slip_inwin_max", "slip_inwin_max"),
+        "destroy all",
     ]
-    keep = ["skew", "drive", "inwin", "fast"]
-    lines += persistent(search_vectors(keep))
-    # fast flips where fb passes ref
-    lines += bisection(FAST_STEPS, -FAST_BRACKET, FAST_BRACKET, run, f"fast_now > {half}", keep)
-    lines += [echo("fast_early_skew", "skew_low"), echo("fast_late_skew", "skew_high"),
-              echo("fast_early_level", "fast_low"), echo("fast_late_level", "fast_high"),
-              echo("drive_offset", "drive_low")]
-    # fb late: the low end holds inwin, the high end has left the window
-    lines += bisection(WINDOW_STEPS, 0, WINDOW_BRACKET, run, f"inwin_now > {half}", keep)
-    lines += [echo("late_inside_skew", "skew_low"), echo("late_outside_skew", "skew_high"),
-              echo("late_inside_level", "inwin_low"), echo("late_outside_level", "inwin_high"),
-              echo("late_fast_level", "fast_high")]
-    # fb early, searched the same way on the negative side
-    lines += bisection(WINDOW_STEPS, 0, -WINDOW_BRACKET, run, f"inwin_now > {half}", keep)
-    lines += [echo("early_inside_skew", "skew_low"), echo("early_outside_skew", "skew_high"),
-              echo("early_inside_level", "inwin_low"), echo("early_outside_level", "inwin_high"),
-              echo("early_fast_level", "fast_high")]
-    lines += ["quit", ".endc", ".end"]
-    return sim.preamble("Whalock lock window width", []) + "\n".join(lines) + "\n"
-
-
-def slip_deck(vdd, normal_skew):
-    # A normal frame from a cleared start, with fb normal_skew after ref, sets both outputs.
-    # In the next frame the reference edge at 3.4 ns finds no fb (a missed injection), fb
-    # follows at 4 ns and a second reference edge at 5.4 ns injects; only the first edge
-    # counts, so both outputs must read 0 from then on.
-    ref_edges = [("0.3n", vdd), ("1.2n", 0), ("3.4n", vdd), ("4.4n", 0), ("5.4n", vdd)]
-    fb_edges = [(f"{0.3e-9 + normal_skew:.6e}", vdd), ("0.6n", 0), ("4n", vdd), ("5.6n", 0)]
-    arm_edges = [("0.6n", vdd), ("4.8n", 0), ("5.6n", vdd)]
-    return sim.preamble("Whalock lock window after a missed injection", []) + f"""
-vdd vdd 0 {vdd}
-vref ref_src 0 {pwl(ref_edges, 0)}
-vfb fb_src 0 {pwl(fb_edges, 0)}
-varm arm_src 0 {pwl(arm_edges, 0)}
-xdrive_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-xdrive_fb fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
-xdrive_arm arm_src 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2
-xdut ref fb arm vdd vdd fast inwin pairwin vdd 0 lock_window
-xlogic_fast fast 0 0 vdd vdd fast_logic sky130_fd_sc_hd__buf_2
-xlogic_inwin inwin 0 0 vdd vdd inwin_logic sky130_fd_sc_hd__buf_2
-.ic v(xdut.refl_b)={vdd} v(xdut.fbl_b)={vdd} v(xdut.z0)={vdd} v(xdut.z1)={vdd}
-.option reltol=1e-3
-.control
-tran 10p 7n 0 10p
-meas tran normal_fast find v(fast) at=3.3n
-meas tran normal_inwin find v(inwin) at=3.3n
-meas tran slip_fast_max max v(fast) from=5n to=7n
-meas tran slip_inwin_max max v(inwin) from=5n to=7n
-quit
-.endc
-.end
-"""
-
-
-def lock_window(runs, vdd):
-    """Window edges and fast's flip under this sample's mismatch, then the missed injection."""
-    half = vdd / 2
-    log = runs.run(window_deck(vdd), "window")
-    figures = {}
-    check(sim.meas(log, "fast_early_level") > half and sim.meas(log, "fast_late_level") < half,
-          f"fast never changed with fb within {FAST_BRACKET / PICOSECOND:.0f} ps of ref")
-    figures["fast_flip"] = 0.5 * (sim.meas(log, "fast_early_skew") + sim.meas(log, "fast_late_skew"))
-    for side in ("late", "early"):
-        check(sim.meas(log, f"{side}_inside_level") > half and sim.meas(log, f"{side}_outside_level") < half,
-              f"inwin never changed with fb {side} within {WINDOW_BRACKET / PICOSECOND:.0f} ps")
-        figures[side] = 0.5 * abs(sim.meas(log, f"{side}_inside_skew") + sim.meas(log, f"{side}_outside_skew"))
-    check(sim.meas(log, "late_fast_level") < half, "fast reads 1 with fb late")
-    check(sim.meas(log, "early_fast_level") > half, "fast reads 0 with fb early")
-
-    # The normal frame of the slip run sits in the middle of this sample's own fast and
-    # inwin region, so that the lock window's mismatch never fails the eldet sample here.
-    region = figures["fast_flip"] + figures["early"]
-    figures["region"] = region
-    normal_skew = 0.5 * (figures["fast_flip"] - figures["early"]) - sim.meas(log, "drive_offset")
-    log = runs.run(slip_deck(vdd, normal_skew), "slip")
-    normal = sim.meas(log, "normal_fast") > half and sim.meas(log, "normal_inwin") > half
-    check(normal or region < 2 * PICOSECOND, "a frame with fb early inside the window does not read fast and inwin")
-    figures["slip_checked"] = float(normal)
-    if normal:
-        check(sim.meas(log, "slip_fast_max") < half, "a missed injection reads fast")
-        check(sim.meas(log, "slip_inwin_max") < half, "a missed injection reads inwin")
-    return figures
-
-
-# detector pair window
-
-def pair_deck(vdd):
-    # One frame from a cleared start. The window (arm low) runs from 0.15 to 0.8 ns, r0 falls
-    # at 0.4 ns and d0 at 0.4 ns + skew, ref and fb rise together at 0.5 ns, and pairwin is
-    # read after the capture. switch = 0 keeps arm high, so the select never switched.
-    half = vdd / 2
-    ring = Stimulus("ring", "ring_src 0", vdd, [(0.4e-9, 0, 0)])
-    dummy = Stimulus("dummy", "dummy_src 0", vdd, [(0.4e-9, 1, 0)])
-    run = dummy.alter_lines() + [
-        "if switch > 0",
-        f"alter @varm[pwl] = [ 0 {vdd} 0.15e-9 {vdd} 0.21e-9 0 0.8e-9 0 0.86e-9 {vdd} ]",
-        "else",
-        f"alter @varm[pwl] = [ 0 {vdd} 2e-9 {vdd} ]",
-        "end",
+    pair = [
         "tran 10p 2.2n 0 10p",
         f"meas tran tring when v(ring)={half} fall=1",
         f"meas tran tdummy when v(dummy)={half} fall=1",
@@ -459,45 +391,86 @@ def pair_deck(vdd):
         "let inwin_now = inwin_end",
         "destroy all",
     ]
-    lines = [
-        f"vdd vdd 0 {vdd}",
-        f"vref ref_src 0 pwl(0 0 0.5n 0 0.56n {vdd})",
-        f"varm arm_src 0 pwl(0 {vdd} 0.15n {vdd} 0.21n 0 0.8n 0 0.86n {vdd})",
-        ring.line(),
-        dummy.line(),
-        "xdrive_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
-        "xdrive_arm arm_src 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2",
-        "xdrive_ring ring_src 0 0 vdd vdd ring sky130_fd_sc_hd__buf_2",
-        "xdrive_dummy dummy_src 0 0 vdd vdd dummy sky130_fd_sc_hd__buf_2",
-        "xdut ref ref arm ring dummy fast inwin pairwin vdd 0 lock_window",
+    lines = [f"vdd vdd 0 {vdd}"] + [stimulus.line() for stimulus in stimuli["window"]]
+    lines += [f"xdrive_{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"
+              for name in ("ref", "fb", "arm", "ring", "dummy")]
+    lines += [
+        "xdut ref fb arm ring dummy fast inwin pairwin vdd 0 lock_window",
         "xlogic_fast fast 0 0 vdd vdd fast_logic sky130_fd_sc_hd__buf_2",
         "xlogic_inwin inwin 0 0 vdd vdd inwin_logic sky130_fd_sc_hd__buf_2",
         "xlogic_pairwin pairwin 0 0 vdd vdd pairwin_logic sky130_fd_sc_hd__buf_2",
-        # edge latches cleared, pairwin high and inwin low, so that a lost capture shows
+        # edge latches cleared, fast and inwin low and pairwin high, so that a lost capture shows
         f".ic v(xdut.refl_b)={vdd} v(xdut.fbl_b)={vdd} v(xdut.al_b)={vdd} v(xdut.bl_b)={vdd}"
-        f" v(xdut.z1)={vdd} v(xdut.z2)=0",
+        f" v(xdut.z0)={vdd} v(xdut.z1)={vdd} v(xdut.z2)=0",
         ".option reltol=1e-3",
         ".control",
     ]
-    keep = ["skew", "pairwin", "inwin"]
-    lines += persistent(search_vectors(keep) + ["switch"])
-    cases = (("inside", 20e-12, 1), ("late", 80e-12, 1), ("early", -80e-12, 1), ("noswitch", 0, 0))
-    for name, skew, switch in cases:
-        lines += [f"let skew = {skew}", f"let switch = {switch}"] + run
+    keep = ["skew", "drive", "inwin", "fast", "pairwin"]
+    lines += persistent(search_vectors(keep) + ["fast_flip", "early_edge", "drive_offset", "normal"])
+
+    # fast flips where fb passes ref
+    lines += bisection(FAST_STEPS, -FAST_BRACKET, FAST_BRACKET, window, f"fast_now > {half}", keep)
+    lines += [echo("fast_early_skew", "skew_low"), echo("fast_late_skew", "skew_high"),
+              echo("fast_early_level", "fast_low"), echo("fast_late_level", "fast_high"),
+              "let fast_flip = (skew_low + skew_high) / 2", "let drive_offset = drive_low"]
+
+    # fb late: the low end holds inwin, the high end has left the window
+    lines += bisection(WINDOW_STEPS, WINDOW_LOW, WINDOW_HIGH, window, f"inwin_now > {half}", keep)
+    lines += [echo("late_inside_skew", "skew_low"), echo("late_outside_skew", "skew_high"),
+              echo("late_inside_level", "inwin_low"), echo("late_outside_level", "inwin_high"),
+              echo("late_fast_level", "fast_high")]
+
+    # fb early, searched the same way on the negative side
+    lines += bisection(WINDOW_STEPS, -WINDOW_LOW, -WINDOW_HIGH, window, f"inwin_now > {half}", keep)
+    lines += [echo("early_inside_skew", "skew_low"), echo("early_outside_skew", "skew_high"),
+              echo("early_inside_level", "inwin_low"), echo("early_outside_level", "inwin_high"),
+              echo("early_fast_level", "fast_high"), "let early_edge = (skew_low + skew_high) / 2"]
+
+    # The slip run's normal frame sits in the middle of this sample's own fast and inwin
+    # region, so that the lock window's mismatch never stops an eldet sample.
+    lines += ["let normal = (fast_flip + early_edge) / 2", "let skew = normal - drive_offset"]
+    lines += slip + [echo("normal_skew", "normal")]
+
+    # detector pair: 20 ps apart, 80 ps either way and a frame without a switch, then its half-width
+    cases = (("inside", 20e-12, False), ("late", 80e-12, False), ("early", -80e-12, False),
+             ("noswitch", 0, True))
+    for name, skew, held in cases:
+        arm = stimuli["noswitch"] if held else stimuli["pair"][2:3]
+        lines += [f"let skew = {skew}"] + alter(stimuli["pair"][:2] + arm + stimuli["pair"][3:]) + pair
         lines += [echo(f"{name}_pairwin", "pairwin_now"), echo(f"{name}_inwin", "inwin_now"),
                   echo(f"{name}_skew", "skew_now")]
-    lines += ["let switch = 1"]
-    lines += bisection(PAIR_STEPS, 0, 2 * PAIR_WINDOW, run, f"pairwin_now > {half}", keep)
+    lines += bisection(PAIR_STEPS, 0, 2 * PAIR_WINDOW, alter(stimuli["pair"]) + pair,
+                       f"pairwin_now > {half}", keep)
     lines += [echo("pair_inside_skew", "skew_low"), echo("pair_outside_skew", "skew_high"),
               echo("pair_inside_level", "pairwin_low"), echo("pair_outside_level", "pairwin_high")]
     lines += ["quit", ".endc", ".end"]
-    return sim.preamble("Whalock detector pair window", []) + "\n".join(lines) + "\n"
+    return sim.preamble("Whalock lock window and detector pair", []) + "\n".join(lines) + "\n"
 
 
-def pair_window(runs, vdd):
-    """pairwin in a frame with the pair 20 ps and 80 ps apart and without a switch, and its half-width."""
+def lock_window(runs, vdd):
+    """Window edges, fast's flip, the missed injection and the detector pair in one mismatch draw."""
     half = vdd / 2
-    log = runs.run(pair_deck(vdd), "pair")
+    log = runs.run(window_deck(vdd), "window")
+    figures = {}
+    check(sim.meas(log, "fast_early_level") > half and sim.meas(log, "fast_late_level") < half,
+          f"fast never changed with fb within {FAST_BRACKET / PICOSECOND:.0f} ps of ref")
+    figures["fast_flip"] = 0.5 * (sim.meas(log, "fast_early_skew") + sim.meas(log, "fast_late_skew"))
+    for side in ("late", "early"):
+        check(sim.meas(log, f"{side}_inside_level") > half and sim.meas(log, f"{side}_outside_level") < half,
+              f"inwin's {side} edge lies outside {WINDOW_LOW / PICOSECOND:.0f} to {WINDOW_HIGH / PICOSECOND:.0f} ps")
+        figures[side] = 0.5 * abs(sim.meas(log, f"{side}_inside_skew") + sim.meas(log, f"{side}_outside_skew"))
+    check(sim.meas(log, "late_fast_level") < half, "fast reads 1 with fb late")
+    check(sim.meas(log, "early_fast_level") > half, "fast reads 0 with fb early")
+
+    figures["region"] = figures["fast_flip"] + figures["early"]
+    normal = sim.meas(log, "normal_fast") > half and sim.meas(log, "normal_inwin") > half
+    check(normal or figures["region"] < 2 * PICOSECOND,
+          "a frame with fb early inside the window does not read fast and inwin")
+    figures["slip_checked"] = float(normal)
+    if normal:
+        check(sim.meas(log, "slip_fast_max") < half, "a missed injection reads fast")
+        check(sim.meas(log, "slip_inwin_max") < half, "a missed injection reads inwin")
+
     for name in ("inside", "late", "early", "noswitch"):
         check(sim.meas(log, f"{name}_inwin") > half, f"the {name} pair frame lost its capture")
     check(sim.meas(log, "inside_pairwin") > half, "pairwin reads 0 with the pair 20 ps apart")
@@ -506,9 +479,10 @@ def pair_window(runs, vdd):
     check(sim.meas(log, "noswitch_pairwin") < half, "pairwin reads 1 in a frame without a switch")
     check(sim.meas(log, "pair_inside_level") > half and sim.meas(log, "pair_outside_level") < half,
           "the pair window search lost its bracket")
-    return {"inside": sim.meas(log, "inside_skew"), "late": sim.meas(log, "late_skew"),
-            "early": sim.meas(log, "early_skew"),
-            "half_width": 0.5 * (sim.meas(log, "pair_inside_skew") + sim.meas(log, "pair_outside_skew"))}
+    for name in ("inside", "late", "early"):
+        figures[f"pair_{name}"] = sim.meas(log, f"{name}_skew")
+    figures["pair_half_width"] = 0.5 * (sim.meas(log, "pair_inside_skew") + sim.meas(log, "pair_outside_skew"))
+    return figures
 
 
 def main():
@@ -544,12 +518,9 @@ def main():
     print(f"inwin_early_ps = {window['early'] / PICOSECOND:.1f}")
     print(f"lockwin_fast_inwin_ps = {window['region'] / PICOSECOND:.1f}")
     print(f"lockwin_slip_checked = {window['slip_checked']:.0f}")
-
-    pair = pair_window(runs, vdd)
-    print(f"pairwin_half_width_ps = {pair['half_width'] / PICOSECOND:.1f}")
-    print(f"pairwin_inside_skew_ps = {pair['inside'] / PICOSECOND:.1f}")
-    print(f"pairwin_late_skew_ps = {pair['late'] / PICOSECOND:.1f}")
-    print(f"pairwin_early_skew_ps = {pair['early'] / PICOSECOND:.1f}")
+    print(f"pairwin_half_width_ps = {window['pair_half_width'] / PICOSECOND:.1f}")
+    for name in ("inside", "late", "early"):
+        print(f"pairwin_{name}_skew_ps = {window[f'pair_{name}'] / PICOSECOND:.1f}")
 
     for name, cpu_s in runs.cpu_s.items():
         print(f"cpu_{name}_s = {cpu_s:.1f}")

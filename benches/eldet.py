@@ -22,6 +22,7 @@ VCTRL = 0.9
 RING_SKIP = 0.5e-9
 TRIM_CODES = range(32)
 TRIM_STEP = "10p"
+TRIM_PERIOD = 1.4e-9
 RAMP = 60e-12
 
 
@@ -274,9 +275,6 @@ def mux_skews(runs, vdd):
 
 
 # trim steps
-
-TRIM_PERIOD = 1.4e-9
-
 
 def trim_deck(vdd):
     # One instance with the code stepped, so that every code sees the same mismatch. Each

@@ -197,17 +197,24 @@ def detector_offset(runs, vdd):
 
 # mux skew at the ring's own loads
 
-def ring_stop(band):
-    # three falls after the skip at ss_hot; slow bands need a longer run
-    return (5 + 0.6 * band) * 1e-9
+# ring period against band at tt, and how much slower each process runs
+RING_PERIOD = (1.0e-9, 0.083e-9)
+PROCESS_SLOWDOWN = {"ff": 0.8, "tt": 1.0}
 
 
-def ring_deck(vdd):
+def ring_stop(band, process):
+    # three falls after the skip, with half a period to spare; an unlisted process is taken
+    # as slow as ss
+    period = (RING_PERIOD[0] + RING_PERIOD[1] * band) * PROCESS_SLOWDOWN.get(process, 1.6)
+    return RING_SKIP + 3.5 * period
+
+
+def ring_deck(vdd, process):
     bits = "".join(logic_buffer(f"b{bit}", 0, f"b{bit}") for bit in range(4))
     runs = []
     for band in BANDS:
         runs += [f"alter @vb{bit}[dc] = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
-        runs += [f"tran 10p {ring_stop(band):.3e} 0 10p", f"wrdata band{band}.txt v(r0) v(d0)", "destroy all"]
+        runs += [f"tran 10p {ring_stop(band, process):.3e} 0 10p", f"wrdata band{band}.txt v(r0) v(d0)", "destroy all"]
     control = "\n".join(runs)
     return sim.preamble("Whalock mux skew at bands " + ", ".join(map(str, BANDS)), ["ring"]) + f"""
 vdd vdd 0 {vdd}
@@ -262,8 +269,8 @@ def pair_skew(time, ring_wave, dummy_wave, level, skip=RING_SKIP):
     return float(np.mean(skew[paired]))
 
 
-def mux_skews(runs, vdd):
-    runs.run(ring_deck(vdd), "ring")
+def mux_skews(runs, vdd, process):
+    runs.run(ring_deck(vdd, process), "ring")
     skews = {}
     for band in BANDS:
         wave = sim.read_wrdata(sim.work_dir() / f"band{band}.txt")
@@ -369,7 +376,7 @@ def window_deck(vdd):
         "destroy all",
     ]
     slip = alter(stimuli["slip"] + stimuli["window"][3:]) + [
-        "tran 10p 7n 0 10p",
+        "tran 20p 7n 0 20p",
         "meas tran normal_fast find v(fast) at=3.3n",
         "meas tran normal_inwin find v(inwin) at=3.3n",
         "meas tran slip_fast_max max v(fast) from=5n to=7n",
@@ -379,7 +386,7 @@ def window_deck(vdd):
         "destroy all",
     ]
     pair = [
-        "tran 10p 2.2n 0 10p",
+        "tran 20p 2.2n 0 20p",
         f"meas tran tring when v(ring)={half} fall=1",
         f"meas tran tdummy when v(dummy)={half} fall=1",
         "meas tran pairwin_end find v(pairwin) at=2.15n",
@@ -437,7 +444,17 @@ def window_deck(vdd):
         lines += [f"let skew = {skew}"] + alter(stimuli["pair"][:2] + arm + stimuli["pair"][3:]) + pair
         lines += [echo(f"{name}_pairwin", "pairwin_now"), echo(f"{name}_inwin", "inwin_now"),
                   echo(f"{name}_skew", "skew_now")]
-    lines += bisection(PAIR_STEPS, 0, 2 * PAIR_WINDOW, alter(stimuli["pair"]) + pair,
+    # the search reads the pair's own AND, which settles long before the capture
+    search = [
+        "tran 20p 1.3n 0 20p",
+        f"meas tran tring when v(ring)={half} fall=1",
+        f"meas tran tdummy when v(dummy)={half} fall=1",
+        "meas tran pairwin_end find v(xdut.pw) at=1.25n",
+        "let skew_now = tdummy - tring",
+        "let pairwin_now = pairwin_end",
+        "destroy all",
+    ]
+    lines += bisection(PAIR_STEPS, 0, 2 * PAIR_WINDOW, alter(stimuli["pair"]) + search,
                        f"pairwin_now > {half}", keep)
     lines += [echo("pair_inside_skew", "skew_low"), echo("pair_outside_skew", "skew_high"),
               echo("pair_inside_level", "pairwin_low"), echo("pair_outside_level", "pairwin_high")]
@@ -484,14 +501,15 @@ def lock_window(runs, vdd):
 
 
 def main():
-    vdd = sim.corner()["vdd"]
+    corner = sim.corner()
+    vdd = corner["vdd"]
     runs = Runs()
 
     offset = detector_offset(runs, vdd)
     print(f"offset_ps = {abs(offset) / PICOSECOND:.2f}")
     print(f"offset_signed_ps = {offset / PICOSECOND:.2f}")
 
-    skews = mux_skews(runs, vdd)
+    skews = mux_skews(runs, vdd, corner["process"])
     print(f"mux_skew_ps = {max(abs(skew) for skew in skews.values()) / PICOSECOND:.2f}")
     for band, skew in skews.items():
         print(f"mux_skew_band{band}_ps = {skew / PICOSECOND:.2f}")

@@ -132,15 +132,20 @@ class Runs:
 
 def offset_deck(vdd):
     # The window event comes first and the search stops after it. The two end runs go on
-    # through falls outside the window, b first and then a first, which must leave early alone.
+    # through falls outside the window, b first and then a first, which must leave early alone,
+    # and then through a second window with b 40 ps first, which must write early to 0 from
+    # either state.
     half = vdd / 2
     stimuli = [
         Stimulus("a", "a_src 0", vdd, [(0.35e-9, -0.5, 0), (1.0e-9, 0, vdd), (1.42e-9, 0, 0),
-                                       (1.9e-9, 0, vdd), (2.2e-9, 0, 0), (2.7e-9, 0, vdd)]),
+                                       (1.9e-9, 0, vdd), (2.2e-9, 0, 0), (2.7e-9, 0, vdd),
+                                       (3.24e-9, 0, 0), (3.8e-9, 0, vdd)]),
         Stimulus("b", "b_src 0", vdd, [(0.35e-9, 0.5, 0), (1.0e-9, 0, vdd), (1.4e-9, 0, 0),
-                                       (1.9e-9, 0, vdd), (2.22e-9, 0, 0), (2.7e-9, 0, vdd)]),
+                                       (1.9e-9, 0, vdd), (2.22e-9, 0, 0), (2.7e-9, 0, vdd),
+                                       (3.2e-9, 0, 0), (3.8e-9, 0, vdd)]),
     ]
-    win = Stimulus("win", "win_src 0", 0, [(0.1e-9, 0, vdd), (0.65e-9, 0, 0)])
+    win = Stimulus("win", "win_src 0", 0, [(0.1e-9, 0, vdd), (0.65e-9, 0, 0), (2.95e-9, 0, vdd),
+                                           (3.5e-9, 0, 0)])
     alter = [line for stimulus in stimuli for line in stimulus.alter_lines()]
     measures = [
         f"meas tran ta when v(a)={half} fall=1",
@@ -169,10 +174,11 @@ def offset_deck(vdd):
     lines += persistent(search_vectors(["skew", "early"]))
     # both ends run the whole stimulus, b first and then a first
     for name, skew in (("low", -OFFSET_BRACKET), ("high", OFFSET_BRACKET)):
-        lines += [f"let skew = {skew}"] + alter + ["tran 5p 3n 0 5p"] + measures
-        lines += ["meas tran early_after find v(early) at=2.95n",
+        lines += [f"let skew = {skew}"] + alter + ["tran 5p 4.4n 0 5p"] + measures
+        lines += ["meas tran early_after find v(early) at=2.9n",
+                  "meas tran early_again find v(early) at=4.35n",
                   echo(f"end_{name}_early", "early_window"), echo(f"end_{name}_after", "early_after"),
-                  "destroy all"]
+                  echo(f"end_{name}_again", "early_again"), "destroy all"]
     lines += bisection(OFFSET_STEPS, -OFFSET_BRACKET, OFFSET_BRACKET, search, f"early_now < {half}",
                        ["skew", "early"])
     lines += [echo("flip_low_skew", "skew_low"), echo("flip_high_skew", "skew_high"),
@@ -189,6 +195,7 @@ def detector_offset(runs, vdd):
     for end in ("low", "high"):
         check((sim.meas(log, f"end_{end}_early") > half) == (sim.meas(log, f"end_{end}_after") > half),
               "a fall outside the window changed early")
+        check(sim.meas(log, f"end_{end}_again") < half, "a second window with b 40 ps first left early at 1")
     check(sim.meas(log, "flip_low_early") < half and sim.meas(log, "flip_high_early") > half,
           "the offset search lost its bracket")
     # skews at the pins, positive when a fell first

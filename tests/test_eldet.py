@@ -80,3 +80,13 @@ def test_bisection_lines():
     assert lines[:3] == ["let low = -1", "let high = 1", "repeat 3"]
     assert "if x_now > 0.9" in lines
     assert lines.count("end") == 2
+
+
+# ring run length
+
+def test_ring_stop_by_process():
+    assert eldet.ring_stop(8, "ff") < eldet.ring_stop(8, "tt") < eldet.ring_stop(8, "ss")
+    assert eldet.ring_stop(15, "tt") > eldet.ring_stop(0, "tt")
+    # three periods of band 15 at tt, about 2.25 ns each, fit after the skip
+    assert eldet.ring_stop(15, "tt") - eldet.RING_SKIP > 3 * 2.25e-9
+    assert eldet.ring_stop(8, "nokit") == eldet.ring_stop(8, "ss")

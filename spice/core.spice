@@ -1,6 +1,6 @@
 * whalock_core: the analog MDLL, every block on transistors
 
-.subckt whalock_core ref_in clk_out ref_clk fast inwin early vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
+.subckt whalock_core ref_in clk_out ref_clk fast inwin early pairwin vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
 + n0 n1 n2 n3 bias_en pump_en preset park out_en vdd vss
 
 * reference path: the select decides on refb, the ring mux and the PFD see refd
@@ -25,7 +25,7 @@ xselect tc refb refd r4 park sel selb win vdd vss select
 xlast   r4 win last vdd vss last_gate
 
 * detectors for the logic
-xwindow refg lastd selb fast inwin vdd vss lock_window
+xwindow refg lastd selb r0 d0 fast inwin pairwin vdd vss lock_window
 xeldet  r0 d0 sel early vdd vss eldet
 
 * output

@@ -12,7 +12,7 @@ C {ipin.sym} -400 -320 0 0 {name=p4 lab=b2}
 C {ipin.sym} -400 -300 0 0 {name=p5 lab=b3}
 C {iopin.sym} -250 -280 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -250 -260 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -150 0 0 {name=C1 model=cap_mim_m3_1 W=1.05 L=1.05 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -150 0 0 {name=C1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -180 0 0 {name=l1 lab=node}
 C {lab_pin.sym} 0 -120 0 0 {name=l2 lab=plate0}
 T {unit step} 40 -160 0 0 0.25 0.25 {}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=plate0}
 C {lab_pin.sym} 20 30 0 0 {name=l6 lab=vss}
 T {Ron x C well under a stage delay} 60 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -150 0 0 {name=C2 model=cap_mim_m3_1 W=1.05 L=1.05 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -150 0 0 {name=C2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=2 spiceprefix=X}
 C {lab_pin.sym} 300 -180 0 0 {name=l7 lab=node}
 C {lab_pin.sym} 300 -120 0 0 {name=l8 lab=plate1}
 T {2 units} 340 -160 0 0 0.25 0.25 {}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 320 0 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=plate1}
 C {lab_pin.sym} 320 30 0 0 {name=l12 lab=vss}
 T {2x unit switch} 360 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C3 model=cap_mim_m3_1 W=1.05 L=1.05 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=4 spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 0 {name=l13 lab=node}
 C {lab_pin.sym} 600 -120 0 0 {name=l14 lab=plate2}
 T {4 units} 640 -160 0 0 0.25 0.25 {}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} 620 -30 0 0 {name=l17 lab=plate2}
 C {lab_pin.sym} 620 30 0 0 {name=l18 lab=vss}
 T {4x unit switch} 660 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C4 model=cap_mim_m3_1 W=1.05 L=1.05 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C4 model=cap_mim_m3_1 W=1.5 L=1.5 MF=8 spiceprefix=X}
 C {lab_pin.sym} 900 -180 0 0 {name=l19 lab=node}
 C {lab_pin.sym} 900 -120 0 0 {name=l20 lab=plate3}
 T {8 units} 940 -160 0 0 0.25 0.25 {}

@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l11 lab=gate_p}
 C {lab_pin.sym} 20 30 0 0 {name=l12 lab=tune_s}
 T {long L, matching} 60 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 20 100 0 0 {name=R1 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 20 100 0 0 {name=R1 L=7.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 70 0 0 {name=l13 lab=tune_s}
 C {lab_pin.sym} 20 130 0 0 {name=l14 lab=tune_r}
 C {lab_pin.sym} 0 100 0 0 {name=l15 lab=vss}
@@ -41,17 +41,17 @@ C {lab_pin.sym} 20 200 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 170 0 0 {name=l18 lab=tune_r}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=vss}
 T {below R1, keeps headroom} 60 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l20 lab=en}
 C {lab_pin.sym} 320 0 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 320 -30 0 0 {name=l22 lab=gate_p}
 C {lab_pin.sym} 320 30 0 0 {name=l23 lab=floor_s}
-T {gate on en, off with it} 360 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 320 100 0 0 {name=R2 L=550 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {follower on en, off with it} 360 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 100 0 0 {name=R2 L=170 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 320 70 0 0 {name=l24 lab=floor_s}
 C {lab_pin.sym} 320 130 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 300 100 0 0 {name=l26 lab=vss}
-T {floor current, ring never stalls} 360 90 0 0 0.25 0.25 {}
+T {floor current, sets the tuning intercept} 360 90 0 0 0.25 0.25 {}
 T {M6 is wide so gate_p stays high enough for M4 to stay saturated at vctrl = 1.2 V.} 0 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M6 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l27 lab=gate_p}
@@ -59,31 +59,31 @@ C {lab_pin.sym} 20 -300 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 20 -330 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 20 -270 0 0 {name=l30 lab=gate_p}
 T {low vgs, M4 headroom} 60 -310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M7 L=0.35 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M7 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 -300 0 0 {name=l31 lab=gate_p}
 C {lab_pin.sym} 620 -300 0 0 {name=l32 lab=vdd}
 C {lab_pin.sym} 620 -330 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 620 -270 0 0 {name=l34 lab=vbn}
-T {half of M6} 660 -310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M8 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {2x M6} 660 -310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M8 L=0.3 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l35 lab=vbn}
 C {lab_pin.sym} 620 0 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 620 -30 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 620 30 0 0 {name=l38 lab=vss}
 T {sets vbn for the starve nfets} 660 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M9 L=0.3 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M9 L=0.3 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 920 0 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 920 -30 0 0 {name=l41 lab=icp}
 C {lab_pin.sym} 920 30 0 0 {name=l42 lab=vss}
-T {pump copy, 4x M8} 960 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M12 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {icp copy, 0.21 of M8} 960 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M12 L=0.3 W=6.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 1220 0 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 1220 -30 0 0 {name=l45 lab=vbp}
 C {lab_pin.sym} 1220 30 0 0 {name=l46 lab=vss}
-T {copy of M8 into M14} 1260 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=M14 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2x M8, fast vbp} 1260 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=M14 L=0.35 W=13.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 0 {name=l47 lab=vbp}
 C {lab_pin.sym} 1220 -300 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 1220 -330 0 0 {name=l49 lab=vdd}
@@ -107,15 +107,6 @@ C {lab_pin.sym} 920 300 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 920 270 0 0 {name=l61 lab=vbn}
 C {lab_pin.sym} 920 330 0 0 {name=l62 lab=vss}
 T {parks vbn at vss} 960 290 0 0 0.25 0.25 {}
-T {The bias nodes carry the gates of every starve device. These caps step them most of the way when en rises, so they settle in about 2 ns, and hold them against the ring afterwards.} 1500 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -230 0 0 {name=l63 lab=vbp}
-C {lab_pin.sym} 1500 -170 0 0 {name=l64 lab=enb}
-T {about 1 V step on vbp} 1540 -210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 100 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 70 0 0 {name=l65 lab=vbn}
-C {lab_pin.sym} 1500 130 0 0 {name=l66 lab=en}
-T {about 0.8 V step on vbn} 1540 90 0 0 0.25 0.25 {}
 C {capa.sym} -200 600 0 0 {name=Cw1 m=1 value=15f footprint=1206 device="wire load"}
 C {lab_pin.sym} -200 570 0 0 {name=lw1 lab=vbp}
 C {lab_pin.sym} -200 630 0 0 {name=lw2 lab=vss}

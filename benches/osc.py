@@ -19,6 +19,7 @@ LEVELS_CELLS = ("ring", "counter", "select")
 
 # plateau timing
 SETTLE = 2.5e-9
+SPEED = {"ss": 1.0, "tt": 1.1, "ff": 1.25}
 CYCLES = 3
 STEP = 25e-12
 RAMP = 0.2e-9
@@ -164,24 +165,15 @@ def loop_gain(icp, kf, capacitance=LOOP_CAP_F, reference_hz=REFERENCE_HZ):
     return icp * kf / (reference_hz * capacitance)
 
 
-def settle_time(time, value, start, fraction=SETTLE_FRACTION, smooth=0.0):
+def settle_time(time, value, start, fraction=SETTLE_FRACTION):
     """Time from start until value stays within fraction of its step.
 
-    The step runs from the value at start to the mean of the last tenth of the run. smooth,
-    in seconds, is a running mean taken first, so ring ripple on a bias line is not counted.
+    The step runs from the value at start to the mean of the last tenth of the run.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.size < 10 or time.shape != value.shape or not start < time[-1]:
         raise BenchError("settling needs a waveform that runs past its start")
-    if smooth > 0:
-        grid = np.arange(time[0], time[-1], smooth / 20)
-        value = np.interp(grid, time, value)
-        kernel = np.ones(20) / 20
-        value = np.convolve(value, kernel, mode="same")
-        time = grid
-        edge = (time > time[0] + smooth) & (time < time[-1] - smooth)
-        time, value = time[edge], value[edge]
     final = np.mean(value[time >= time[-1] - 0.1 * (time[-1] - start)])
     initial = np.interp(start, time, value)
     tolerance = fraction * abs(final - initial)
@@ -198,18 +190,18 @@ def settle_time(time, value, start, fraction=SETTLE_FRACTION, smooth=0.0):
 
 # decks
 
-def schedule(band, levels):
+def schedule(band, levels, speed=1.0):
     """Plateaus (vctrl, start, stop) of one band's run, vctrl rising."""
     plateaus, now = [], 1e-9
     for vctrl in levels:
-        length = SETTLE + (CYCLES + 1.5) * slowest_period(band, vctrl)
+        length = SETTLE + (CYCLES + 1.5) * slowest_period(band, vctrl) / speed
         plateaus.append((vctrl, now, now + length))
         now += length
     return plateaus
 
 
 def slowest_period(band, vctrl):
-    """Period bound, 15% beyond the slowest corner (ss_hot), used only to size the plateaus."""
+    """Period bound at ss_hot with 15% margin, used only to size the plateaus."""
     f_band0 = 0.85 * (540e6 + 480e6 * (vctrl - 0.6))
     return (1 + 1.7 * band / 15) / f_band0
 
@@ -230,15 +222,15 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
 
 
-def netlist(vdd, vctrl, bits, en):
+def netlist(vdd, vctrl, bits, en, source_ohm=200, parked=False):
     return f"""
 * supplies, the ring on its own so its power can be read
 vring vdd_ring 0 {vdd}
 vlogic vdd 0 {vdd}
 
 * logic levels through the kit buffer
-vsel_in sel_in 0 0
-vselb_in selb_in 0 {vdd}
+vsel_in sel_in 0 {vdd if parked else 0}
+vselb_in selb_in 0 {0 if parked else vdd}
 vref_in ref_in 0 {vdd}
 ven_in en_in 0 {en}
 vb0_in b0_in 0 {bits[0]}
@@ -256,7 +248,7 @@ xbuf_b3 b3_in 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
 
 * control voltage on the loop capacitor
 vvctrl vctrl_in 0 {vctrl}
-rvctrl vctrl_in vctrl 200
+rvctrl vctrl_in vctrl {source_ohm}
 xloop vctrl 0 loop_cap
 
 * pump side of icp, as in charge_pump
@@ -289,12 +281,12 @@ def run_name(band):
     return f"tune_b{band:02d}"
 
 
-def tune_deck(bands, vdd):
+def tune_deck(bands, vdd, speed=1.0):
     """One deck, one run a band: the band bits by alter, vctrl stepped through LEVELS."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     plans = {}
     for band in bands:
-        plans[band] = schedule(band, LEVELS)
+        plans[band] = schedule(band, LEVELS, speed)
         points = " ".join(f"{t:.4e} {v:.4g}" for t, v in pwl_points(plans[band]))
         for bit in range(4):
             lines.append(f"alter vb{bit}_in dc={vdd if (band >> bit) & 1 else 0}")
@@ -326,7 +318,11 @@ def analyse_tune(directory, plans, vdd):
 
 
 def bias_deck(vdd):
-    """en rises with the ring in band BIAS_BAND, then vctrl steps."""
+    """en rises, then vctrl steps, with the ring parked on ref.
+
+    A parked ring leaves the starve gates on the bias lines but puts no ring ripple on them,
+    so the settling can be read to 2% without averaging.
+    """
     bits = {bit: (vdd if (BIAS_BAND >> bit) & 1 else 0) for bit in range(4)}
     en = f"pwl(0 0 {EN_RISE:.3e} 0 {EN_RISE + 50e-12:.3e} {vdd})"
     low, high = VCTRL_STEP
@@ -335,12 +331,12 @@ def bias_deck(vdd):
         ".control", "set wr_singlescale", "set wr_vecnames",
         "op",
         "print -i(vring)-i(vlogic)",
-        f"tran 10p {VCTRL_STEP_AT + 8e-9:.3e} 0 10p",
+        f"tran 20p {VCTRL_STEP_AT + 8e-9:.3e} 0 20p",
         "wrdata bias.txt v(en) v(vctrl) v(vbp) v(vbn) v(r4)",
         "quit", ".endc", ".end",
     ])
     return (sim.preamble("Whalock ring bias start-up and control step", LEVELS_CELLS)
-            + netlist(vdd, vctrl, bits, en) + control + "\n")
+            + netlist(vdd, vctrl, bits, en, source_ohm=20, parked=True) + control + "\n")
 
 
 def analyse_bias(path, log, vdd):
@@ -353,23 +349,16 @@ def analyse_bias(path, log, vdd):
     if step.size != 1:
         raise BenchError("vctrl did not step exactly once")
 
-    # the ring runs after en, so bias ripple is averaged over about one period
-    edges = measure.crossings(time, wave["v(r4)"], vdd / 2, "rise")
-    late = edges[edges > on[0] + 3e-9]
-    if late.size < 3:
-        raise BenchError("the ring does not run after en")
-    period = np.median(np.diff(late))
-
     before = time < step[0] - 1e-9
     enable = max(settle_time(time[before], wave[node][before], on[0]) for node in ("v(vbp)", "v(vbn)"))
-    control = max(settle_time(time, wave[node], step[0], smooth=period) for node in ("v(vbp)", "v(vbn)"))
+    control = max(settle_time(time, wave[node], step[0]) for node in ("v(vbp)", "v(vbn)"))
     return enable, control, sim.meas(log, "-i(vring)-i(vlogic)")
 
 
 def drift_deck(band, vctrl, vdd, temperature):
     """The band held at its locked vctrl: corner, +20 C, supply at both ends of its tolerance."""
     bits = {bit: (vdd if (band >> bit) & 1 else 0) for bit in range(4)}
-    stop = 2e-9 + (CYCLES + 2) * 3e-9
+    stop = 2e-9 + (CYCLES + 3) / (DRIFT_N * REFERENCE_HZ)
     runs = [("nominal", temperature, vdd),
             ("warm", temperature + DRIFT_TEMP, vdd),
             ("supply_low", temperature, vdd - SUPPLY_TOLERANCE * NOMINAL_VDD),
@@ -407,7 +396,7 @@ def main():
 
     # two tuning runs at once, then bias and drift
     halves = (list(BANDS)[0::2], list(BANDS)[1::2])
-    decks = [tune_deck(bands, vdd) for bands in halves]
+    decks = [tune_deck(bands, vdd, SPEED[corner["process"]]) for bands in halves]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(run, deck, f"tune{index}") for index, (deck, _) in enumerate(decks)]
         results = [job.result() for job in jobs]
@@ -471,6 +460,17 @@ def main():
     print(f"icp_max_ua = {1e6 * max(icp_all):.2f}")
     print(f"g_min = {gain.min():.3f}")
     print(f"g_max = {gain.max():.3f}")
+
+    # loop gain where the loop locks for N = 10 to 15
+    locked = []
+    for target in targets:
+        band = search_band(curves, LEVELS, target)
+        vctrl = locked_vctrl(LEVELS, curves[band], target)
+        slope = np.interp(vctrl, LEVELS, tuning_slope(LEVELS, curves[band]))
+        pump = np.interp(vctrl, LEVELS, [icp[band, v] for v in LEVELS])
+        locked.append(loop_gain([pump], [slope], capacitance)[0])
+    print(f"g_locked_min = {min(locked):.3f}")
+    print(f"g_locked_max = {max(locked):.3f}")
 
     # power near 600 MHz
     nearest = min(frequency, key=lambda key: abs(frequency[key] - 600e6))

@@ -171,14 +171,6 @@ def test_settle_time_falling_step():
     assert osc.settle_time(time, value, 2e-9) == pytest.approx(-tau * np.log(0.02), rel=0.02)
 
 
-def test_settle_time_ignores_ripple_when_smoothed():
-    tau, period = 0.5e-9, 1e-9
-    time = np.linspace(0, 20e-9, 20001)
-    step = np.where(time < 4e-9, 0.0, 0.1 * (1 - np.exp(-(time - 4e-9) / tau)))
-    ripple = 0.01 * np.sin(2 * np.pi * time / period)
-    assert osc.settle_time(time, step + ripple, 4e-9, smooth=period) < 3e-9
-
-
 def test_settle_time_unsettled_fails():
     time = np.linspace(0, 10e-9, 1001)
     with pytest.raises(BenchError):

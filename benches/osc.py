@@ -15,7 +15,7 @@ WINDOW_MHZ = (500.0, 750.0)
 MULTIPLIERS = range(10, 16)
 REFERENCE_HZ = 50e6
 LOOP_CAP_F = 1e-12
-LEVELS_CELLS = ("ring", "counter", "select")
+SPICE_LEVELS = ("ring", "counter", "select")
 
 # plateau timing
 SETTLE = 2.5e-9
@@ -101,6 +101,16 @@ def overlap(curves, window=WINDOW_MHZ):
     if not result:
         raise BenchError("no band reaches into the output window")
     return min(result)
+
+
+def band_step(curves, levels, vctrl=0.9):
+    """Least step in percent from each band to the next slower one at vctrl; negative if out of order."""
+    bands = sorted(curves)
+    if len(bands) < 2:
+        raise BenchError("band steps need two or more bands")
+    steps = [100 * (frequency_at(levels, curves[fast], vctrl) / frequency_at(levels, curves[slow], vctrl) - 1)
+             for fast, slow in zip(bands, bands[1:])]
+    return min(steps)
 
 
 def search_band(curves, levels, target, search_v=SEARCH_V):
@@ -207,7 +217,7 @@ def slowest_period(band, vctrl):
 
 
 def time_step(band):
-    """Largest time step of a band's run, about 1/50 of its period at tt."""
+    """Largest time step of a band's run, 1/40 to 1/45 of its period at tt and 0.9 V."""
     return STEP * (1 + 1.7 * band / 15)
 
 
@@ -299,7 +309,7 @@ def tune_deck(bands, vdd, speed=1.0):
     lines += ["quit", ".endc", ".end"]
     first = plans[bands[0]]
     bits = {bit: 0 for bit in range(4)}
-    deck = (sim.preamble("Whalock ring oscillator tuning", LEVELS_CELLS)
+    deck = (sim.preamble("Whalock ring oscillator tuning", SPICE_LEVELS)
             + netlist(vdd, pwl(pwl_points(first)), bits, vdd) + "\n".join(lines) + "\n")
     return deck, plans
 
@@ -335,7 +345,7 @@ def bias_deck(vdd):
         "wrdata bias.txt v(en) v(vctrl) v(vbp) v(vbn) v(r4)",
         "quit", ".endc", ".end",
     ])
-    return (sim.preamble("Whalock ring bias start-up and control step", LEVELS_CELLS)
+    return (sim.preamble("Whalock ring bias start-up and control step", SPICE_LEVELS)
             + netlist(vdd, vctrl, bits, en, source_ohm=20, parked=True) + control + "\n")
 
 
@@ -379,7 +389,7 @@ def drift_deck(band, vctrl, vdd, temperature):
         f"iloopcap 0 cap_probe pwl(0 0 1n 0 1.05n {PROBE_CURRENT})",
         "rloopcap cap_probe 0 100meg",
         "xloop_probe cap_probe 0 loop_cap", ""])
-    deck = (sim.preamble("Whalock ring drift with the band held", LEVELS_CELLS)
+    deck = (sim.preamble("Whalock ring drift with the band held", SPICE_LEVELS)
             + netlist_text + "\n".join(lines) + "\n")
     return deck, [name for name, _, _ in runs], stop
 
@@ -429,10 +439,12 @@ def main():
     print(f"f_low_mhz = {curves[BANDS[-1]][0]:.1f}")
     print(f"f_high_mhz = {curves[BANDS[0]][-1]:.1f}")
     print(f"overlap_min_pct = {overlap(curves):.2f}")
+    print(f"band_step_min_pct = {band_step(curves, LEVELS):.2f}")
     targets = [n * REFERENCE_HZ / 1e6 for n in MULTIPLIERS]
     margin, worst_target, worst_band = drift_margin(curves, LEVELS, targets)
     print(f"drift_margin_pct = {margin:.2f}")
     print(f"drift_margin_n = {worst_target / (REFERENCE_HZ / 1e6):.0f}")
+    print(f"drift_margin_band = {worst_band if worst_band is not None else -1}")
     for n, target in zip(MULTIPLIERS, targets):
         band = search_band(curves, LEVELS, target)
         print(f"search_band_n{n} = {band if band is not None else -1}")

@@ -88,6 +88,28 @@ def test_overlap_needs_a_band_in_window():
         osc.overlap({0: np.array([1000.0, 1200.0]), 1: np.array([900.0, 1100.0])})
 
 
+# band order
+
+def test_band_step_known():
+    curves = {0: linear_band(700.0, 300.0), 1: linear_band(600.0, 300.0), 2: linear_band(550.0, 300.0)}
+    # at 0.9 V: 790, 690, 640
+    assert osc.band_step(curves, LEVELS) == pytest.approx(100 * (690 / 640 - 1))
+
+
+def test_band_step_worst_in_both_orders():
+    small_first = {0: linear_band(700.0, 0.0), 1: linear_band(690.0, 0.0), 2: linear_band(600.0, 0.0)}
+    small_last = {0: linear_band(700.0, 0.0), 1: linear_band(610.0, 0.0), 2: linear_band(600.0, 0.0)}
+    assert osc.band_step(small_first, LEVELS) == pytest.approx(100 * (700 / 690 - 1))
+    assert osc.band_step(small_last, LEVELS) == pytest.approx(100 * (610 / 600 - 1))
+
+
+def test_band_step_out_of_order_is_negative():
+    curves = {0: linear_band(700.0, 300.0), 1: linear_band(500.0, 300.0), 2: linear_band(600.0, 300.0)}
+    assert osc.band_step(curves, LEVELS) < 0
+    with pytest.raises(BenchError):
+        osc.band_step({0: linear_band(700.0, 300.0)}, LEVELS)
+
+
 # drift margin
 
 def test_search_band_keeps_fastest_band_not_fast():

@@ -34,7 +34,7 @@ C {lab_pin.sym} -20 150 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 20 150 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l15 lab=bottom}
 C {lab_pin.sym} 20 180 0 0 {name=l16 lab=vss}
-T {starve, 6x vtoi M8} 60 140 0 0 0.25 0.25 {}
+T {starve, 3x vtoi M8} 60 140 0 0 0.25 0.25 {}
 C {capa.sym} 400 0 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 400 30 0 0 {name=l18 lab=vss}

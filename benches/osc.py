@@ -19,7 +19,7 @@ SPICE_LEVELS = ("ring", "counter", "select")
 
 # plateau timing
 SETTLE = 2.5e-9
-SPEED = {"ss": 1.0, "tt": 1.1, "ff": 1.25}
+SPEED = {"ss": 1.0, "tt": 1.2, "ff": 1.4}
 CYCLES = 3
 STEP = 25e-12
 RAMP = 0.2e-9

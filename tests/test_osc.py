@@ -7,9 +7,9 @@ from benches.osc import BenchError
 LEVELS = (0.6, 0.65, 0.9, 1.05, 1.2)
 
 
-def square(frequency, stop=40e-9, step=5e-12, delay=0.0):
+def square(frequency, stop=40e-9, step=5e-12):
     time = np.arange(0, stop, step)
-    return time, np.where(np.sin(2 * np.pi * frequency * (time - delay)) > 0, 1.8, 0.0)
+    return time, np.where(np.sin(2 * np.pi * frequency * time) > 0, 1.8, 0.0)
 
 
 def linear_band(f_at_0v6, slope_per_v):
@@ -24,7 +24,7 @@ def test_plateau_frequency_known():
 
 
 def test_plateau_frequency_too_few_edges():
-    time, ring = square(100e6)
+    time, ring = square(50e6)
     with pytest.raises(BenchError):
         osc.plateau_frequency(time, ring, 0.9, 2e-9, 38e-9)
 

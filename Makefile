@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl loop osc test unit signoff pending plots clean
+.PHONY: all setup netlist rtl loop osc model test unit signoff pending plots clean
 
 all: netlist rtl
 
@@ -38,6 +38,11 @@ loop: setup netlist rtl
 
 osc: setup netlist
 	signoff sim signoff/whalock.toml osc --corner $(CORNER)
+
+# make model CORNER=ff: the corners are named ff_cold, ss_hot and tt
+MODEL_CORNER = $(or $(filter tt,$(CORNER)),$(if $(filter ff ff_cold,$(CORNER)),ff_cold),$(if $(filter ss ss_hot,$(CORNER)),ss_hot),$(CORNER))
+model: setup netlist rtl
+	signoff sim signoff/whalock.toml model --corner $(MODEL_CORNER)
 
 unit: setup netlist rtl
 	$(PYTHON) -m pytest -q tests

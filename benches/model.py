@@ -1,0 +1,205 @@
+"""Model bench: block runs at the corner, the fitted loop, its bandwidth and cold lock."""
+
+import importlib.util
+import resource
+import sys
+import time
+
+import numpy as np
+
+from whalock import fit, model, sim
+
+REFERENCE_HZ = 50e6
+DIVIDERS = range(10, 16)
+BANDWIDTH_MHZ = (1.5, 5.0)
+TRACK_CYCLES = 400
+
+# logic sequence, in reference cycles
+START_CYCLES = 16
+PARK_CYCLES = 2
+BAND_SETTLE, BAND_VOTES = 2, 3
+PULL_HOLD, PULL_TIMEOUT, PULL_TRIES = 8, 64, 3
+TRIM_SETTLE, TRIM_VOTES, TRIM_MAJORITY = 20, 8, 5
+LOCK_HOLD = 8
+TRACK_VOTES, TRACK_LOWER, TRACK_RAISE = 32, 24, 8
+
+
+class Sequence:
+    """The logic's cold start, in Python, stepping the plant a reference cycle at a time."""
+
+    def __init__(self, parameters, n):
+        self.plant = model.Plant(parameters, REFERENCE_HZ, vctrl_v=0.0)
+        self.controls = dict(band=8, trim=16, n=n, bias_en=True, pump_en=False, preset=True,
+                             park=True, out_en=False)
+        self.cycle = 0
+        self.lock_cycle = None
+        self.cal_fail = False
+        self.band_fail = False
+
+    def step(self, **changes):
+        self.controls.update(changes)
+        self.cycle += 1
+        return self.plant.step(self.controls)
+
+    def votes(self, settle, count, key, **changes):
+        for _ in range(settle):
+            self.step(**changes)
+        return [self.step(**changes)[key] for _ in range(count)]
+
+    def run(self):
+        # start: bias up, vctrl preset, ring released after two cycles
+        for cycle in range(START_CYCLES):
+            self.step(park=cycle < PARK_CYCLES)
+
+        # band: fastest band that is not fast at the search voltage
+        band = 0
+        for bit in (8, 4, 2, 1):
+            trial = band + bit - 1
+            fast = self.votes(BAND_SETTLE, BAND_VOTES, "fast", band=trial)
+            if sum(fast) * 2 > BAND_VOTES:
+                band += bit
+        self.controls["band"] = band
+
+        # pull-in on the PFD pair, stepping the band after a timeout
+        self.controls.update(preset=False, pump_en=True)
+        for attempt in range(PULL_TRIES):
+            run, recent = 0, []
+            for _ in range(PULL_TIMEOUT):
+                decisions = self.step()
+                recent = (recent + [decisions["fast"]])[-3:]
+                run = run + 1 if decisions["inwin"] else 0
+                if run == PULL_HOLD:
+                    break
+            if run == PULL_HOLD:
+                break
+            if attempt == PULL_TRIES - 1:
+                self.band_fail = True
+            else:
+                slower = sum(recent) >= 2
+                self.controls["band"] = min(15, band + 1) if slower else max(0, band - 1)
+                band = self.controls["band"]
+
+        # trim: highest code that is not early, an end code tried once more
+        code = 0
+        for bit in (16, 8, 4, 2, 1):
+            early = self.votes(TRIM_SETTLE, TRIM_VOTES, "early", trim=code | bit)
+            if sum(early) < TRIM_MAJORITY:
+                code |= bit
+        self.controls["trim"] = code
+        if code in (0, model.TRIM_CODES - 1):
+            early = sum(self.votes(TRIM_SETTLE, TRIM_VOTES, "early")) >= TRIM_MAJORITY
+            self.cal_fail = early if code == 0 else not early
+
+        # track: lock on both pairs in window, trim stepped on a clear majority
+        run, votes = 0, []
+        for _ in range(TRACK_CYCLES):
+            decisions = self.step(out_en=self.lock_cycle is not None)
+            both = decisions["inwin"] and decisions["pairwin"]
+            run = run + 1 if both else 0
+            if run >= LOCK_HOLD and self.lock_cycle is None and not (self.cal_fail or self.band_fail):
+                self.lock_cycle = self.cycle
+            votes.append(decisions["early"])
+            if len(votes) == TRACK_VOTES:
+                if sum(votes) >= TRACK_LOWER:
+                    self.controls["trim"] = max(0, self.controls["trim"] - 1)
+                elif sum(votes) <= TRACK_RAISE:
+                    self.controls["trim"] = min(model.TRIM_CODES - 1, self.controls["trim"] + 1)
+                votes = []
+        return decisions
+
+
+def chosen_band(parameters, n):
+    """Fastest band that is not fast at the search voltage, as the band search keeps."""
+    target = n * REFERENCE_HZ
+    for band in range(model.BANDS):
+        if parameters.frequency(band, parameters.search_v) <= target:
+            return band
+    return model.BANDS - 1
+
+
+def outside(bandwidth_mhz):
+    low, high = BANDWIDTH_MHZ
+    return max(low - bandwidth_mhz, bandwidth_mhz - high)
+
+
+def report_parameters(parameters, measurements):
+    print(f"ring_supply_start_ma = {measurements['operating_supply_a'] * 1e3:.3f}")
+    print(f"capacitance_pf = {parameters.capacitance_f * 1e12:.4f}")
+    for volts in (0.6, parameters.search_v, 0.9, 1.2):
+        tag = f"{volts:.2f}".replace(".", "p")
+        print(f"icp_v{tag}_ua = {parameters.icp(volts) * 1e6:.2f}")
+    mismatch = np.abs(measurements["pump_up_a"] - measurements["pump_down_a"]) / parameters.pump_a
+    inside = (parameters.pump_v >= model.WINDOW_V[0]) & (parameters.pump_v <= model.WINDOW_V[1])
+    print(f"pump_mismatch_pct = {100 * np.max(mismatch[inside]):.2f}")
+    print(f"f_band0_v1p2_mhz = {parameters.frequency(0, 1.2) / 1e6:.1f}")
+    print(f"f_band15_v0p6_mhz = {parameters.frequency(15, 0.6) / 1e6:.1f}")
+    steps = np.diff(parameters.trim_delay_s)
+    print(f"trim_lsb_ps = {np.max(steps) * 1e12:.2f}")
+    print(f"trim_range_ps = {(parameters.trim_delay_s[-1] - parameters.trim_delay_s[0]) * 1e12:.1f}")
+    print(f"eldet_offset_ps = {parameters.eldet_offset_s * 1e12:.2f}")
+    print(f"mux_skew_ps = {parameters.mux_skew_s * 1e12:.2f}")
+    print(f"bias_tau_ns = {parameters.bias_tau_s * 1e9:.2f}")
+    print(f"wake_tau_ns = {parameters.wake_tau_s * 1e9:.2f}")
+
+
+def main():
+    started = time.monotonic()
+    measurements, cpu = fit.measure_corner()
+    parameters = model.fit(measurements)
+    report_parameters(parameters, measurements)
+
+    # loop gain and bandwidth at both window ends of each N's band
+    gains, bandwidths = [], []
+    for n in DIVIDERS:
+        band = chosen_band(parameters, n)
+        print(f"band_n{n} = {band}")
+        for end, volts in zip(("low", "high"), model.WINDOW_V):
+            g = parameters.g(band, volts, REFERENCE_HZ)
+            print(f"kf_n{n}_{end} = {parameters.kf(band, volts):.3f}")
+            print(f"g_n{n}_{end} = {g:.3f}")
+            gains.append(g)
+            bandwidths.append(model.bandwidth_hz(g, REFERENCE_HZ) / 1e6)
+    print(f"g_low = {min(gains):.3f}")
+    print(f"g_high = {max(gains):.3f}")
+    print(f"bandwidth_mhz = {max(bandwidths, key=outside):.3f}")
+
+    # cold lock, with the RTL where the closed-loop bench exists, else the Python sequence
+    if importlib.util.find_spec("whalock.closed_loop") is not None:
+        from whalock import closed_loop
+        worst = 0.0
+        for n in DIVIDERS:
+            result = closed_loop.cold_lock(parameters, n)
+            if result["lock_cycle"] is None:
+                raise sim.SimulationError(f"the RTL never locked at N = {n}")
+            print(f"cold_lock_n{n}_cycles = {result['lock_cycle']}")
+            print(f"trim_code_n{n} = {result['trim']}")
+            worst = max(worst, result["lock_cycle"] / REFERENCE_HZ * 1e6)
+        print(f"cold_lock_us = {worst:.3f}")
+    else:
+        worst = 0.0
+        for n in DIVIDERS:
+            sequence = Sequence(parameters, n)
+            last = sequence.run()
+            if sequence.lock_cycle is None:
+                raise sim.SimulationError(
+                    f"the model never locked at N = {n} (band {sequence.controls['band']},"
+                    f" cal_fail {sequence.cal_fail}, band_fail {sequence.band_fail})")
+            print(f"cold_lock_n{n}_cycles = {sequence.lock_cycle}")
+            print(f"trim_code_n{n} = {sequence.controls['trim']}")
+            print(f"locked_error_n{n}_ps = {last['error_s'] * 1e12:.1f}")
+            worst = max(worst, sequence.lock_cycle / REFERENCE_HZ * 1e6)
+        print(f"cold_lock_estimate_us = {worst:.3f}")
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s_ngspice = {sum(cpu.values()):.1f}")
+    print(f"cpu_s = {sum(cpu.values()) + own.ru_utime + own.ru_stime:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, model.ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

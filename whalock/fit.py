@@ -1,0 +1,383 @@
+"""Block runs at one corner and the model parameters fitted to them."""
+
+import concurrent.futures
+import os
+
+import numpy as np
+
+from whalock import measure, model, sim
+
+TUNING_V = (0.6, 0.8, 1.0, 1.2)
+PUMP_V = tuple(np.round(np.arange(0.2, 1.451, 0.05), 3))
+CAPACITANCE_V = 0.9
+SKEW_BAND = 8
+SKEW_V = 1.0
+STEP_BAND = 8
+STEP_V = (0.85, 0.95)
+TRIM_LOAD = "W=2 L=2"
+SKIP_CYCLES = 2
+MIN_CYCLES = 4
+RING_LEVELS = ("ring", "select")
+
+# signoff runs every bench and corner at once, so a bench keeps to two ngspice processes
+PROCESSES = int(os.environ.get("WHALOCK_PROCESSES", "2"))
+
+
+def ring_netlist(vdd, en=None, vctrl="0.9"):
+    """The ring with the loads it has in the core, the mux held on the ring."""
+    en = en or str(vdd)
+    return f"""
+vring vdd_ring 0 {vdd}
+vlogic vdd 0 {vdd}
+
+* logic levels through the kit buffer
+vsel_in sel_in 0 0
+vselb_in selb_in 0 {vdd}
+vref_in ref_in 0 {vdd}
+ven_in en_in 0 {en}
+vb0_in b0_in 0 0
+vb1_in b1_in 0 0
+vb2_in b2_in 0 0
+vb3_in b3_in 0 0
+xbuf_sel sel_in 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
+xbuf_selb selb_in 0 0 vdd vdd selb sky130_fd_sc_hd__buf_2
+xbuf_ref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbuf_b0 b0_in 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbuf_b1 b1_in 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbuf_b2 b2_in 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbuf_b3 b3_in 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+
+* vctrl straight from a source, the pump side of icp as a diode
+vvctrl vctrl 0 {vctrl}
+vicp vdd icp_top 0
+xpump_diode icp icp icp_top vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 m=1
+
+xring ref sel selb vctrl en b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd_ring 0 ring
+
+* loads on r4, r2, r0 and d0 as in the core. The counter's clock input stage stands for the
+* counter, and a select_inv for out_buffer's first stage: the whole counter and out_buffer with
+* its 150 fF load move the frequency by about 0.1% and make every run three to seven times longer.
+vlow_in low_in 0 0
+xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
+xcount r4 count_clock vdd 0 select_inv
+xselect low ref r4 low sel_load selb_load win_load vdd 0 select
+xlast r4 low last vdd 0 last_gate
+xeldet r0 d0 low early vdd 0 eldet
+xout r2 out_stage vdd 0 select_inv
+
+.ic v(r0)=0 v(r1)={vdd} v(r2)=0 v(r3)={vdd} v(r4)=0 v(d0)=0
+.option reltol=1e-3
+"""
+
+
+def band_bits(band, vdd):
+    return [f"alter vb{bit}_in dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
+
+
+def run_name(band, volts):
+    return f"tune_b{band:02d}_v{volts:.2f}".replace(".", "p")
+
+
+def tuning_stop(band):
+    # the slow bands need longer for the same count of cycles
+    return (8 + 1.2 * band) * 1e-9
+
+
+def tuning_deck(bands, vdd):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for band in bands:
+        lines += band_bits(band, vdd)
+        for volts in TUNING_V:
+            lines += [f"alter vvctrl dc={volts}",
+                      f"tran 20p {tuning_stop(band):.3e} 0 20p",
+                      f"wrdata {run_name(band, volts)}.txt v(r4) v(r0) v(d0) i(vring)",
+                      "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return sim.preamble("Whalock model fit: ring tuning", RING_LEVELS) + ring_netlist(vdd) + "\n".join(lines) + "\n"
+
+
+def ring_frequency(path, vdd):
+    wave = sim.read_wrdata(path)
+    rises = measure.crossings(wave["time"], wave["v(r4)"], vdd / 2, "rise")[SKIP_CYCLES:]
+    if rises.size < MIN_CYCLES + 1:
+        raise sim.SimulationError(f"{path.name}: only {rises.size} ring cycles after start-up")
+    return (rises.size - 1) / (rises[-1] - rises[0]), wave
+
+
+def mux_skew(wave, vdd):
+    """Mean d0 minus r0 over the falling edges of a free-running ring."""
+    time = wave["time"]
+    ring = measure.crossings(time, wave["v(r0)"], vdd / 2, "fall")[SKIP_CYCLES:]
+    dummy = measure.crossings(time, wave["v(d0)"], vdd / 2, "fall")
+    if ring.size < 3 or dummy.size < 3:
+        raise sim.SimulationError("too few r0 and d0 edges for the mux skew")
+    nearest = dummy[np.argmin(np.abs(dummy[None, :] - ring[:, None]), axis=1)]
+    skew = nearest - ring
+    paired = np.abs(skew) < 0.25 * np.min(np.diff(ring))
+    if np.count_nonzero(paired) < ring.size - 1:
+        raise sim.SimulationError("r0 and d0 edges do not pair up")
+    return float(np.mean(skew[paired]))
+
+
+def tuning_groups():
+    # a few bands a deck, so that the decks share the processes evenly with the other runs
+    return [list(range(start, 16, 4)) for start in range(4)]
+
+
+def run_tuning(bands, vdd, directory):
+    return sim.run_timed(tuning_deck(bands, vdd), f"tuning_b{bands[0]:02d}", directory)[1]
+
+
+def read_tuning(vdd, directory):
+    """Ring frequency of every band at every control voltage, and the mux skew at one point."""
+    table = np.zeros((16, len(TUNING_V)))
+    skew = None
+    supply = 0.0
+    for band in range(16):
+        for column, volts in enumerate(TUNING_V):
+            table[band, column], wave = ring_frequency(directory / f"{run_name(band, volts)}.txt", vdd)
+            supply = max(supply, abs(float(wave["i(vring)"][0])))
+            if band == SKEW_BAND and volts == SKEW_V:
+                skew = mux_skew(wave, vdd)
+    return table, skew, supply
+
+
+# pump current and loop capacitance
+
+def pump_deck(vdd):
+    """Up and down current of the pump fed by its own vtoi, with vctrl swept on both."""
+    lines = [f"vdd vdd 0 {vdd}", "vc vc 0 0.9",
+             f"vhigh_in high_in 0 {vdd}", "vlow_in low_in 0 0",
+             "xbuf_high high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2",
+             "xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2"]
+    for name, inputs in (("up", "high low low high"), ("dn", "low high high low")):
+        lines += [f"xbias_{name} vc high vbp_{name} vbn_{name} icp_{name} vdd 0 vtoi",
+                  f"xpump_{name} {inputs} icp_{name} high low out_{name} vdd 0 charge_pump",
+                  f"vm_{name} vc out_{name} 0"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc vc {PUMP_V[0]} {PUMP_V[-1] + 1e-6} 0.05",
+              "wrdata pump.txt i(vm_up) i(vm_dn)",
+              "quit", ".endc", ".end"]
+    return sim.preamble("Whalock model fit: pump current", ("ring",)) + "\n".join(lines) + "\n"
+
+
+def capacitance_deck(vdd):
+    """Small-signal capacitance of the vctrl node: loop_cap, the idle pump and vtoi's input."""
+    return sim.preamble("Whalock model fit: loop capacitance", ()) + f"""
+vdd vdd 0 {vdd}
+vc vctrl 0 dc {CAPACITANCE_V} ac 1
+vhigh_in high_in 0 {vdd}
+vlow_in low_in 0 0
+xbuf_high high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
+xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
+xbias vctrl high vbp vbn icp vdd 0 vtoi
+xpump low high low high icp low low vctrl vdd 0 charge_pump
+xcap vctrl 0 loop_cap
+.control
+ac lin 1 1meg 1meg
+let farad = abs(imag(i(vc))) / (2 * pi * 1e6)
+print farad
+quit
+.endc
+.end
+"""
+
+
+def pump_and_capacitance(vdd, directory):
+    _, cpu = sim.run_timed(pump_deck(vdd), "pump", directory)
+    wave = sim.read_wrdata(directory / "pump.txt")
+    volts = wave["v-sweep"] if "v-sweep" in wave else wave["vc"] if "vc" in wave else wave[list(wave)[0]]
+    up = np.abs(wave["i(vm_up)"])
+    down = np.abs(wave["i(vm_dn)"])
+    if volts.size != len(PUMP_V):
+        raise sim.SimulationError(f"pump sweep gave {volts.size} points, not {len(PUMP_V)}")
+
+    log, more = sim.run_timed(capacitance_deck(vdd), "capacitance", directory)
+    farad = sim.meas(log, "farad")
+    return np.asarray(volts), up, down, farad, cpu + more
+
+
+# trim delay
+
+def trim_deck(vdd):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in range(model.TRIM_CODES):
+        lines += [f"alter vin_t{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
+        lines += ["tran 4p 3e-9 0 4p", f"wrdata trim{code:02d}.txt v(edge) v(out)", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return sim.preamble("Whalock model fit: trim delay by code", ()) + f"""
+vdd vdd 0 {vdd}
+vsource source 0 pulse(0 {vdd} 1n 50p 50p 10n 20n)
+xdrive source 0 0 vdd vdd edge sky130_fd_sc_hd__buf_2
+xtrim edge out t0 t1 t2 t3 t4 vdd 0 trim_delay
+* ref_gate input
+xload out 0 sky130_fd_pr__cap_mim_m3_1 {TRIM_LOAD} MF=1 m=1
+""" + "".join(
+        f"vin_t{bit} in_t{bit} 0 0\nxbuf_t{bit} in_t{bit} 0 0 vdd vdd t{bit} sky130_fd_sc_hd__buf_2\n"
+        for bit in range(5)
+    ) + ".option reltol=1e-3\n" + "\n".join(lines) + "\n"
+
+
+def trim_delays(vdd, directory):
+    _, cpu = sim.run_timed(trim_deck(vdd), "trim", directory)
+    delays = []
+    for code in range(model.TRIM_CODES):
+        wave = sim.read_wrdata(directory / f"trim{code:02d}.txt")
+        start = measure.crossings(wave["time"], wave["v(edge)"], vdd / 2, "rise")
+        finish = measure.crossings(wave["time"], wave["v(out)"], vdd / 2, "rise")
+        if start.size != 1 or finish.size != 1:
+            raise sim.SimulationError(f"trim code {code}: no clean edge")
+        delays.append(finish[0] - start[0])
+    return np.array(delays), cpu
+
+
+# detector offset
+
+OFFSET_BRACKET = 40e-12
+OFFSET_STEPS = 9
+
+
+def offset_deck(vdd):
+    """Bisection on the skew d0 - r0 at which early flips, eldet loaded like a ring node."""
+    half = vdd / 2
+
+    def pwl(edges, start):
+        points = [f"0 {start}"]
+        level = start
+        for time, new in edges:
+            points += [f"{{{time}}} {level}", f"{{{time}+60p}} {new}"]
+            level = new
+        return "pwl(" + " ".join(points) + ")"
+
+    a_edges = [("0.5n", 0), ("1.33n", vdd), ("2.4n-skew/2", 0), ("3.3n", vdd)]
+    b_edges = [("0.48n", 0), ("1.33n", vdd), ("2.4n+skew/2", 0), ("3.3n", vdd)]
+    run = ["reset", "tran 2p 4n 0 2p",
+           f"meas tran ta when v(a)={half} fall=2",
+           f"meas tran tb when v(b)={half} fall=2",
+           "meas tran early_end find v(early) at=3.9n",
+           "let skew_now = tb - ta"]
+    lines = [".control", "let low = 0", "let high = 0", "let middle = 0", "let skew_now = 0",
+             "let skew_low = 0", "let skew_high = 0",
+             f"let low = {-OFFSET_BRACKET}", f"let high = {OFFSET_BRACKET}",
+             f"repeat {OFFSET_STEPS}", "let middle = (low + high) / 2", "alterparam skew = $&middle"]
+    lines += run
+    lines += [f"if early_end > {half}", "let high = middle", "let skew_high = skew_now",
+              "else", "let low = middle", "let skew_low = skew_now", "end", "end",
+              'echo "flip_low = $&skew_low"', 'echo "flip_high = $&skew_high"',
+              "quit", ".endc", ".end"]
+    return sim.preamble("Whalock model fit: early/late detector offset", ()) + f"""
+.param skew=0
+vdd vdd 0 {vdd}
+va a_src 0 {pwl(a_edges, vdd)}
+vb b_src 0 {pwl(b_edges, vdd)}
+vwin win_src 0 pwl(0 0 1.6n 0 1.66n {vdd} 2.55n {vdd} 2.61n 0)
+xdrive_a a_src 0 0 vdd vdd a sky130_fd_sc_hd__buf_2
+xdrive_b b_src 0 0 vdd vdd b sky130_fd_sc_hd__buf_2
+xdrive_win win_src 0 0 vdd vdd win sky130_fd_sc_hd__buf_2
+xload_a a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+xload_b b 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+xdut a b win early vdd 0 eldet
+xlogic early 0 0 vdd vdd early_logic sky130_fd_sc_hd__buf_2
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+""" + "\n".join(lines) + "\n"
+
+
+def eldet_offset(vdd, directory):
+    """Skew d0 - r0 at which early flips; early is set when r0 falls first by more than this."""
+    log, cpu = sim.run_timed(offset_deck(vdd), "offset", directory)
+    low, high = sim.meas(log, "flip_low"), sim.meas(log, "flip_high")
+    if low == 0 or high == 0 or high < low:
+        raise sim.SimulationError("the offset bisection lost its bracket")
+    return 0.5 * (low + high), cpu
+
+
+# bias pole
+
+def step_deck(vdd):
+    """The ring woken by en at 1 ns, then vctrl stepped at 40 ns."""
+    low, high = STEP_V
+    en = f"pwl(0 0 1n 0 1.05n {vdd})"
+    vctrl = f"pwl(0 {low} 40n {low} 40.05n {high})"
+    lines = band_bits(STEP_BAND, vdd) + [
+        "tran 10p 75n 0 10p", "wrdata step.txt v(r4) v(en)", "quit", ".endc", ".end"]
+    netlist = ring_netlist(vdd, en=en, vctrl=vctrl).replace(".ic v(r0)", "* ring starts from rest\n*.ic v(r0)")
+    return (sim.preamble("Whalock model fit: ring bias settling", RING_LEVELS) + netlist
+            + "\n".join([".control", "set wr_singlescale", "set wr_vecnames"] + lines) + "\n")
+
+
+def settling_time(times, hertz, start, final, initial):
+    """Time after start at which the frequency has covered 1 - 1/e of its change."""
+    target = initial + (final - initial) * (1 - np.exp(-1))
+    rising = final > initial
+    after = times > start
+    reached = np.nonzero(after & ((hertz >= target) if rising else (hertz <= target)))[0]
+    if reached.size == 0:
+        raise sim.SimulationError("the ring frequency never settled after the step")
+    index = reached[0]
+    if index == 0 or not after[index - 1]:
+        return max(times[index] - start, 0.0)
+    t0, t1 = times[index - 1], times[index]
+    h0, h1 = hertz[index - 1], hertz[index]
+    return float(t0 + (target - h0) * (t1 - t0) / (h1 - h0) - start)
+
+
+def bias_settling(vdd, directory):
+    _, cpu = sim.run_timed(step_deck(vdd), "step", directory)
+    wave = sim.read_wrdata(directory / "step.txt")
+    rises = measure.crossings(wave["time"], wave["v(r4)"], vdd / 2, "rise")
+    enabled = measure.crossings(wave["time"], wave["v(en)"], vdd / 2, "rise")
+    if enabled.size != 1 or rises.size < 20:
+        raise sim.SimulationError("the ring did not start after en rose")
+    middles = 0.5 * (rises[1:] + rises[:-1])
+    hertz = 1 / np.diff(rises)
+    step = 40.025e-9
+
+    # each cycle's frequency is placed at its middle
+    before = hertz[(middles > step - 10e-9) & (middles < step)]
+    after = hertz[middles > step + 25e-9]
+    if before.size < 3 or after.size < 3:
+        raise sim.SimulationError("too few cycles around the vctrl step")
+    wake = settling_time(middles, hertz, enabled[0], float(np.mean(before)), 0.0)
+    bias = settling_time(middles, hertz, step, float(np.mean(after)), float(np.mean(before)))
+    return wake, bias, cpu
+
+
+# everything at one corner
+
+def measure_corner():
+    """Run every block at the signoff corner and return the measurements and their CPU seconds."""
+    corner = sim.corner()
+    vdd = corner["vdd"]
+    directory = sim.work_dir()
+
+    # longest runs first, at most PROCESSES ngspice runs at once
+    jobs = {f"tuning_{index}": (run_tuning, bands) for index, bands in enumerate(tuning_groups())}
+    jobs.update(step=(bias_settling, ()), trim=(trim_delays, ()), offset=(eldet_offset, ()),
+                pump=(pump_and_capacitance, ()))
+
+    def one(name):
+        function, extra = jobs[name]
+        return function(extra, vdd, directory) if extra else function(vdd, directory)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        results = dict(zip(jobs, pool.map(one, jobs)))
+
+    table, skew, supply = read_tuning(vdd, directory)
+    volts, up, down, farad, cpu_pump = results["pump"]
+    delays, cpu_trim = results["trim"]
+    offset, cpu_offset = results["offset"]
+    wake, bias, cpu_step = results["step"]
+    cpu_tuning = sum(results[name] for name in jobs if name.startswith("tuning"))
+
+    measurements = {
+        "tuning_v": np.array(TUNING_V), "tuning_hz": table,
+        "pump_v": volts, "pump_a": 0.5 * (up + down), "pump_up_a": up, "pump_down_a": down,
+        "capacitance_f": farad, "trim_delay_s": delays,
+        "eldet_offset_s": offset, "mux_skew_s": skew,
+        "wake_tau_s": wake, "bias_tau_s": bias,
+        "vdd": vdd, "source": f"block benches, schematic, {corner['name']}",
+        "operating_supply_a": supply,
+    }
+    cpu = {"tuning": cpu_tuning, "pump": cpu_pump, "trim": cpu_trim, "offset": cpu_offset, "step": cpu_step}
+    return measurements, cpu

@@ -245,3 +245,33 @@ def test_fit_garbled_input_fails():
     del broken["mux_skew_s"]
     with pytest.raises(ModelError):
         model.fit(broken)
+
+
+# model bench
+
+def test_worst_bandwidth_is_the_farthest_outside_both_orders():
+    from benches.model import outside
+    for values, worst in (([1.0, 4.0], 1.0), ([2.0, 5.6], 5.6), ([1.4, 5.2], 5.2), ([2.0, 4.9], 4.9)):
+        assert max(values, key=outside) == worst
+        assert max(values[::-1], key=outside) == worst
+
+
+def test_cold_start_sequence_locks_the_typical_plant():
+    from benches.model import Sequence, chosen_band
+    parameters = model.Parameters.typical()
+    for n in (10, 15):
+        sequence = Sequence(parameters, n)
+        sequence.run()
+        assert sequence.lock_cycle is not None and sequence.lock_cycle < 250
+        assert sequence.controls["band"] == chosen_band(parameters, n)
+        assert not (sequence.cal_fail or sequence.band_fail)
+
+
+def test_wake_response_starts_with_the_sign_of_the_step():
+    parameters = model.Parameters.typical()
+    fast = model.wake_response(parameters, 15, 2, 16, +0.02)
+    slow = model.wake_response(parameters, 15, 2, 16, -0.02)
+    # a 2% error is about 400 ps at any N
+    assert fast[0] == pytest.approx(400e-12, rel=0.15)
+    assert slow[0] == pytest.approx(-400e-12, rel=0.15)
+    assert abs(fast[-1] - slow[-1]) < 5e-12

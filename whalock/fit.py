@@ -14,6 +14,7 @@ SKEW_BAND = 8
 SKEW_V = 1.0
 STEP_BAND = 8
 STEP_V = (0.85, 0.95)
+STEP_TIME = 70e-9
 TRIM_LOAD = "W=2 L=2"
 SKIP_CYCLES = 2
 MIN_CYCLES = 4
@@ -84,13 +85,19 @@ def tuning_stop(band):
     return (8 + 1.2 * band) * 1e-9
 
 
+def tuning_step(band):
+    # about 50 steps a cycle at tt, the bank's capacitance growing by about 8% a code
+    return 20e-12 * (1 + 0.08 * band)
+
+
 def tuning_deck(bands, vdd):
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for band in bands:
         lines += band_bits(band, vdd)
+        step = f"{tuning_step(band) * 1e12:.0f}p"
         for volts in TUNING_V:
             lines += [f"alter vvctrl dc={volts}",
-                      f"tran 20p {tuning_stop(band):.3e} 0 20p",
+                      f"tran {step} {tuning_stop(band):.3e} 0 {step}",
                       f"wrdata {run_name(band, volts)}.txt v(r4) v(r0) v(d0) i(vring)",
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -295,31 +302,31 @@ def eldet_offset(vdd, directory):
 # bias pole
 
 def step_deck(vdd):
-    """The ring woken by en at 1 ns, then vctrl stepped at 40 ns."""
+    """The ring woken by en at 1 ns, then vctrl stepped once the wake has settled."""
     low, high = STEP_V
     en = f"pwl(0 0 1n 0 1.05n {vdd})"
-    vctrl = f"pwl(0 {low} 40n {low} 40.05n {high})"
+    vctrl = f"pwl(0 {low} {STEP_TIME:.4g} {low} {STEP_TIME + 50e-12:.5g} {high})"
     lines = band_bits(STEP_BAND, vdd) + [
-        "tran 10p 75n 0 10p", "wrdata step.txt v(r4) v(en)", "quit", ".endc", ".end"]
+        f"tran 10p {STEP_TIME + 45e-9:.4g} 0 10p", "wrdata step.txt v(r4) v(en)", "quit", ".endc", ".end"]
     netlist = ring_netlist(vdd, en=en, vctrl=vctrl).replace(".ic v(r0)", "* ring starts from rest\n*.ic v(r0)")
     return (sim.preamble("Whalock model fit: ring bias settling", RING_LEVELS) + netlist
             + "\n".join([".control", "set wr_singlescale", "set wr_vecnames"] + lines) + "\n")
 
 
-def settling_time(times, hertz, start, final, initial):
-    """Time after start at which the frequency has covered 1 - 1/e of its change."""
-    target = initial + (final - initial) * (1 - np.exp(-1))
-    rising = final > initial
-    after = times > start
-    reached = np.nonzero(after & ((hertz >= target) if rising else (hertz <= target)))[0]
-    if reached.size == 0:
-        raise sim.SimulationError("the ring frequency never settled after the step")
-    index = reached[0]
-    if index == 0 or not after[index - 1]:
-        return max(times[index] - start, 0.0)
-    t0, t1 = times[index - 1], times[index]
-    h0, h1 = hertz[index - 1], hertz[index]
-    return float(t0 + (target - h0) * (t1 - t0) / (h1 - h0) - start)
+def settling_tau(times, hertz, start, final, initial):
+    """Time constant of the tail of a frequency step, from a straight line through log(deficit).
+
+    The tail, from 40% to 2% of the step left, is what a launch two cycles after the bias
+    rises or a frame after a pump pulse sees, so the delay at the start of the step is left out.
+    """
+    deficit = (final - hertz) / (final - initial)
+    tail = (times > start) & (deficit < 0.4) & (deficit > 0.02)
+    if np.count_nonzero(tail) < 3:
+        raise sim.SimulationError("too few ring cycles in the tail of the frequency step")
+    slope = np.polyfit(times[tail], np.log(deficit[tail]), 1)[0]
+    if slope >= 0:
+        raise sim.SimulationError("the ring frequency does not settle after the step")
+    return float(-1 / slope)
 
 
 def bias_settling(vdd, directory):
@@ -331,15 +338,15 @@ def bias_settling(vdd, directory):
         raise sim.SimulationError("the ring did not start after en rose")
     middles = 0.5 * (rises[1:] + rises[:-1])
     hertz = 1 / np.diff(rises)
-    step = 40.025e-9
+    step = STEP_TIME + 25e-12
 
     # each cycle's frequency is placed at its middle
-    before = hertz[(middles > step - 10e-9) & (middles < step)]
-    after = hertz[middles > step + 25e-9]
+    before = hertz[(middles > step - 8e-9) & (middles < step)]
+    after = hertz[middles > step + 37e-9]
     if before.size < 3 or after.size < 3:
         raise sim.SimulationError("too few cycles around the vctrl step")
-    wake = settling_time(middles, hertz, enabled[0], float(np.mean(before)), 0.0)
-    bias = settling_time(middles, hertz, step, float(np.mean(after)), float(np.mean(before)))
+    wake = settling_tau(middles, hertz, enabled[0], float(np.mean(before)), 0.0)
+    bias = settling_tau(middles, hertz, step, float(np.mean(after)), float(np.mean(before)))
     return wake, bias, cpu
 
 

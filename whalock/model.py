@@ -223,6 +223,43 @@ def _response(values, cycles, name):
     return array
 
 
+def lock_vctrl(parameters, band, hertz):
+    """Control voltage at which a band runs at hertz, within the tuning table."""
+    volts = np.linspace(parameters.tuning_v[0], parameters.tuning_v[-1], 2001)
+    curve = parameters.frequency(band, volts)
+    if not curve.min() <= hertz <= curve.max():
+        raise ModelError(f"band {band} spans {curve.min() / 1e6:.0f} to {curve.max() / 1e6:.0f} MHz,"
+                         f" not {hertz / 1e6:.0f} MHz")
+    return float(np.interp(hertz, curve, volts))
+
+
+def wake_response(parameters, n, band, trim, ring_error, cycles=20, parked=5, reference_hz=50e6):
+    """e[k] from the waking frame on, after standby entered in lock and a reference step.
+
+    ring_error is the ring's frequency error against the stepped reference (+0.02 for a ring
+    2% fast). The wake follows the logic: bias_en two cycles ahead of the launch, and the
+    pump from the first comparison after it.
+    """
+    locked = lock_vctrl(parameters, band, n * reference_hz)
+    plant = Plant(parameters, reference_hz, vctrl_v=locked)
+    plant.bias_on = 1.0
+    controls = dict(band=band, trim=trim, n=n, bias_en=True, pump_en=True, preset=False, park=False,
+                    out_en=True)
+    for _ in range(4):
+        plant.step(controls)
+
+    controls.update(bias_en=False, pump_en=False, park=True)
+    for _ in range(parked):
+        plant.step(controls)
+    plant.reference_hz = reference_hz / (1 + ring_error)
+
+    controls.update(bias_en=True)
+    for _ in range(2):
+        plant.step(controls)
+    controls.update(park=False, pump_en=True)
+    return np.array([plant.step(controls)["error_s"] for _ in range(cycles)])
+
+
 # plant
 
 class Plant:

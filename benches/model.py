@@ -164,6 +164,7 @@ def main():
     print(f"bandwidth_mhz = {max(bandwidths, key=outside):.3f}")
 
     # cold lock, with the RTL where the closed-loop bench exists, else the Python sequence
+    codes = {}
     if importlib.util.find_spec("whalock.closed_loop") is not None:
         from whalock import closed_loop
         worst = 0.0
@@ -174,6 +175,7 @@ def main():
             print(f"cold_lock_n{n}_cycles = {result['lock_cycle']}")
             print(f"trim_code_n{n} = {result['trim']}")
             worst = max(worst, result["lock_cycle"] / REFERENCE_HZ * 1e6)
+            codes[n] = result["trim"]
         print(f"cold_lock_us = {worst:.3f}")
     else:
         worst = 0.0
@@ -188,7 +190,9 @@ def main():
             print(f"trim_code_n{n} = {sequence.controls['trim']}")
             print(f"locked_error_n{n}_ps = {last['error_s'] * 1e12:.1f}")
             worst = max(worst, sequence.lock_cycle / REFERENCE_HZ * 1e6)
+            codes[n] = sequence.controls["trim"]
         print(f"cold_lock_estimate_us = {worst:.3f}")
+    print(f"trim_code = {codes[12]}")
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_s_ngspice = {sum(cpu.values()):.1f}")

@@ -194,11 +194,19 @@ quit
 def pump_and_capacitance(vdd, directory):
     _, cpu = sim.run_timed(pump_deck(vdd), "pump", directory)
     wave = sim.read_wrdata(directory / "pump.txt")
-    volts = wave["v-sweep"] if "v-sweep" in wave else wave["vc"] if "vc" in wave else wave[list(wave)[0]]
-    up = np.abs(wave["i(vm_up)"])
-    down = np.abs(wave["i(vm_dn)"])
-    if volts.size != len(PUMP_V):
-        raise sim.SimulationError(f"pump sweep gave {volts.size} points, not {len(PUMP_V)}")
+    if "v-sweep" not in wave:
+        raise sim.SimulationError("the pump sweep wrote no sweep voltage")
+    volts = wave["v-sweep"]
+    up = -wave["i(vm_up)"]
+    down = wave["i(vm_dn)"]
+    if volts.size != len(PUMP_V) or not np.allclose(volts, PUMP_V, atol=1e-3):
+        raise sim.SimulationError(f"pump sweep gave {volts.size} points, not the {len(PUMP_V)} asked for")
+    window = (volts >= model.WINDOW_V[0] - 1e-6) & (volts <= model.WINDOW_V[1] + 1e-6)
+    if np.any(up[window] <= 0) or np.any(down[window] <= 0):
+        raise sim.SimulationError("the pump's up or down current has the wrong sign in the control window")
+
+    # near the rails a source runs out of headroom; the model takes that as no current
+    up, down = np.maximum(up, 0.0), np.maximum(down, 0.0)
 
     log, more = sim.run_timed(capacitance_deck(vdd), "capacitance", directory)
     farad = sim.meas(log, "farad")

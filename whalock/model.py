@@ -120,7 +120,8 @@ def fit(measurements):
         raise ModelError(f"tuning table is {tuning_hz.shape}, not {BANDS} bands by {tuning_v.size} voltages")
     if np.any(np.diff(tuning_v) <= 0) or np.any(np.diff(pump_v) <= 0):
         raise ModelError("control voltages must increase")
-    if np.any(tuning_hz <= 0) or np.any(pump_a <= 0) or pump_a.size != pump_v.size:
+    inside = (pump_v >= WINDOW_V[0]) & (pump_v <= WINDOW_V[1])
+    if np.any(tuning_hz <= 0) or pump_a.size != pump_v.size or np.any(pump_a < 0) or np.any(pump_a[inside] <= 0):
         raise ModelError("ring frequencies and pump currents must be positive, one a voltage")
     if trim.size != TRIM_CODES or np.any(np.diff(trim) <= 0):
         raise ModelError("trim delay must rise with the code over all 32 codes")

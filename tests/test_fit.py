@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+from whalock import fit, sim
+
+VDD = 1.8
+
+
+def square(time, hertz, delay=0.0):
+    return VDD / 2 * (1 + np.tanh(40 * np.sin(2 * np.pi * hertz * (time - delay))))
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with path.open("w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+
+
+def test_ring_frequency_from_a_file(tmp_path):
+    time = np.arange(0, 20e-9, 5e-12)
+    path = tmp_path / "ring.txt"
+    write_wave(path, {"time": time, "v(r4)": square(time, 500e6)})
+    hertz, _ = fit.ring_frequency(path, VDD)
+    assert hertz == pytest.approx(500e6, rel=1e-3)
+
+
+def test_ring_frequency_garbled_or_short_fails(tmp_path):
+    path = tmp_path / "ring.txt"
+    path.write_text("time v(r4)\n0 0\n1e-9\n")
+    with pytest.raises((sim.SimulationError, ValueError)):
+        fit.ring_frequency(path, VDD)
+    time = np.arange(0, 4e-9, 5e-12)
+    write_wave(path, {"time": time, "v(r4)": square(time, 500e6)})
+    with pytest.raises(sim.SimulationError):
+        fit.ring_frequency(path, VDD)
+    with pytest.raises(sim.SimulationError):
+        fit.ring_frequency(tmp_path / "missing.txt", VDD)
+
+
+def test_mux_skew_sign_both_ways():
+    time = np.arange(0, 20e-9, 1e-12)
+    for delay in (3e-12, -5e-12):
+        wave = {"time": time, "v(r0)": square(time, 500e6), "v(d0)": square(time, 500e6, delay)}
+        assert fit.mux_skew(wave, VDD) == pytest.approx(delay, abs=0.3e-12)
+
+
+def test_mux_skew_unpaired_edges_fail():
+    time = np.arange(0, 20e-9, 1e-12)
+    wave = {"time": time, "v(r0)": square(time, 500e6), "v(d0)": square(time, 500e6, 0.5e-9)}
+    with pytest.raises(sim.SimulationError):
+        fit.mux_skew(wave, VDD)
+
+
+def test_settling_tau_of_a_known_step():
+    times = np.arange(0, 80e-9, 1.7e-9)
+    for tau, initial, final in ((9e-9, 540e6, 580e6), (4e-9, 580e6, 540e6), (12e-9, 0.0, 560e6)):
+        hertz = final + (initial - final) * np.exp(-times / tau)
+        assert fit.settling_tau(times, hertz, 0.0, final, initial) == pytest.approx(tau, rel=0.02)
+
+
+def test_settling_tau_without_a_step_fails():
+    times = np.arange(0, 80e-9, 1.7e-9)
+    with pytest.raises(sim.SimulationError):
+        fit.settling_tau(times, np.full(times.size, 560e6), 0.0, 580e6, 540e6)

@@ -13,6 +13,7 @@ REFERENCE_HZ = 50e6
 DIVIDERS = range(10, 16)
 BANDWIDTH_MHZ = (1.5, 5.0)
 TRACK_CYCLES = 400
+COLD_LOCK_CYCLES = 16 + 20 + 3 * 64 + 6 * 28 + TRACK_CYCLES
 
 # logic sequence, in reference cycles
 START_CYCLES = 16
@@ -163,35 +164,33 @@ def main():
     print(f"g_high = {max(gains):.3f}")
     print(f"bandwidth_mhz = {max(bandwidths, key=outside):.3f}")
 
-    # cold lock, with the RTL where the closed-loop bench exists, else the Python sequence
-    codes = {}
-    if importlib.util.find_spec("whalock.closed_loop") is not None:
+    # cold lock, with the RTL where the closed-loop bench exists, else the Python sequence.
+    # A part that never locks is given the whole run as a lower bound, which fails the row
+    # and leaves the other figures to be judged.
+    rtl = importlib.util.find_spec("whalock.closed_loop") is not None
+    if rtl:
         from whalock import closed_loop
-        worst = 0.0
-        for n in DIVIDERS:
-            result = closed_loop.cold_lock(parameters, n)
-            if result["lock_cycle"] is None:
-                raise sim.SimulationError(f"the RTL never locked at N = {n}")
-            print(f"cold_lock_n{n}_cycles = {result['lock_cycle']}")
-            print(f"trim_code_n{n} = {result['trim']}")
-            worst = max(worst, result["lock_cycle"] / REFERENCE_HZ * 1e6)
-            codes[n] = result["trim"]
-        print(f"cold_lock_us = {worst:.3f}")
-    else:
-        worst = 0.0
-        for n in DIVIDERS:
+    worst, codes = 0.0, {}
+    for n in DIVIDERS:
+        if rtl:
+            result = closed_loop.cold_lock(parameters, n, max_cycles=COLD_LOCK_CYCLES)
+            lock_cycle, trim, band = result["lock_cycle"], result["trim"], result["band"]
+            flags = f"cal_fail {result['cal_fail']}, band_fail {result['band_fail']}"
+        else:
             sequence = Sequence(parameters, n)
             last = sequence.run()
-            if sequence.lock_cycle is None:
-                raise sim.SimulationError(
-                    f"the model never locked at N = {n} (band {sequence.controls['band']},"
-                    f" cal_fail {sequence.cal_fail}, band_fail {sequence.band_fail})")
-            print(f"cold_lock_n{n}_cycles = {sequence.lock_cycle}")
-            print(f"trim_code_n{n} = {sequence.controls['trim']}")
+            lock_cycle, trim, band = sequence.lock_cycle, sequence.controls["trim"], sequence.controls["band"]
+            flags = f"cal_fail {sequence.cal_fail}, band_fail {sequence.band_fail}"
             print(f"locked_error_n{n}_ps = {last['error_s'] * 1e12:.1f}")
-            worst = max(worst, sequence.lock_cycle / REFERENCE_HZ * 1e6)
-            codes[n] = sequence.controls["trim"]
-        print(f"cold_lock_estimate_us = {worst:.3f}")
+        if lock_cycle is None:
+            lock_cycle = COLD_LOCK_CYCLES if rtl else sequence.cycle
+            print(f"model bench: N = {n} never locked within {lock_cycle} cycles"
+                  f" (band {band}, {flags})", file=sys.stderr)
+        print(f"cold_lock_n{n}_cycles = {lock_cycle}")
+        print(f"trim_code_n{n} = {trim}")
+        worst = max(worst, lock_cycle / REFERENCE_HZ * 1e6)
+        codes[n] = trim
+    print(f"{'cold_lock_us' if rtl else 'cold_lock_estimate_us'} = {worst:.3f}")
     print(f"trim_code = {codes[12]}")
 
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -231,7 +231,8 @@ def measurements():
 def test_fit_takes_the_measurements():
     parameters = model.fit(measurements())
     assert parameters.capacitance_f == 0.5e-12
-    assert parameters.g(6, 0.9) == pytest.approx(2 * model.Parameters.typical().g(6, 0.9))
+    typical = model.Parameters.typical()
+    assert parameters.g(6, 0.9) == pytest.approx(typical.g(6, 0.9) * typical.capacitance_f / 0.5e-12)
 
 
 def test_fit_garbled_input_fails():
@@ -268,10 +269,18 @@ def test_cold_start_sequence_locks_the_typical_plant():
 
 
 def test_wake_response_starts_with_the_sign_of_the_step():
-    parameters = model.Parameters.typical()
+    parameters = quick_bias(model.Parameters.typical())
     fast = model.wake_response(parameters, 15, 2, 16, +0.02)
     slow = model.wake_response(parameters, 15, 2, 16, -0.02)
     # a 2% error is about 400 ps at any N
     assert fast[0] == pytest.approx(400e-12, rel=0.15)
     assert slow[0] == pytest.approx(-400e-12, rel=0.15)
     assert abs(fast[-1] - slow[-1]) < 5e-12
+
+
+def test_slow_bias_makes_the_fast_wake_grow_then_overshoot():
+    parameters = dataclasses.replace(model.Parameters.typical(), bias_tau_s=9e-9, wake_tau_s=12e-9)
+    fast = model.wake_response(parameters, 15, 2, 16, +0.02)
+    settled = fast[-1]
+    assert fast[1] > fast[0] > settled
+    assert np.min(fast) < settled

@@ -16,7 +16,7 @@ STEP_BAND = 8
 STEP_V = (0.85, 0.95)
 STEP_TIME = 70e-9
 TRIM_LOAD = "W=2 L=2"
-SKIP_CYCLES = 2
+SKIP_CYCLES = 1
 MIN_CYCLES = 4
 RING_LEVELS = ("ring", "select")
 
@@ -82,7 +82,7 @@ def run_name(band, volts):
 
 def tuning_stop(band):
     # the slow bands need longer for the same count of cycles
-    return (8 + 1.2 * band) * 1e-9
+    return (10 + 1.5 * band) * 1e-9
 
 
 def tuning_step(band):

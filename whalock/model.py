@@ -37,64 +37,78 @@ class Parameters:
     preset_tau_s: float
     leakage_a: float                # off vctrl in standby, positive discharges it
     cutoff_v: float = 0.35          # vtoi input off, ring stopped
+    pump_up_a: np.ndarray = None    # up and down apart, on pump_v; the mean where not given
+    pump_down_a: np.ndarray = None
     search_v: float = SEARCH_V
     vdd: float = 1.8
     source: str = ""
 
     @classmethod
     def typical(cls):
-        # The first loop's schematic tt figures: bands 366 to 1000 MHz at the window ends
-        # (osc bench), about 45 uA of pump current, a 22 x 22 um MIM capacitor of about
-        # 1 pF, and a bias that settles in about 12.5 ns. Between the end points each band
-        # is a parabola with Kf of 0.33 /V mid-window.
-        volts = np.array([0.6, 0.8, 1.0, 1.2])
-        x = volts - 0.6
-        shape = 1 + 0.468 * x - 0.164 * x ** 2
-        bank = 1 + 0.0823 * np.arange(BANDS)
-        fastest = 1000e6 / shape[-1]
-        tuning = fastest * shape[None, :] / bank[:, None]
+        # The first loop's schematic at tt, from the model bench's block runs: bands of 366 to
+        # 999 MHz over the window, 29 to 71 uA of pump current, 1.03 pF on vctrl, and a ring bias
+        # whose frequency tail settles with 9 ns after a vctrl step and 12 ns after bias_en.
+        tuning = np.array([
+            [838.2, 934.8, 975.2, 998.7], [772.3, 863.4, 901.3, 923.5],
+            [715.9, 802.0, 838.0, 858.8], [666.9, 748.6, 782.5, 802.3],
+            [624.3, 701.8, 734.1, 752.9], [586.7, 660.5, 691.1, 708.9],
+            [553.3, 623.6, 652.8, 669.8], [523.5, 590.8, 618.6, 634.8],
+            [496.7, 561.1, 587.7, 603.2], [472.7, 534.4, 559.9, 574.7],
+            [450.7, 510.0, 534.4, 548.6], [430.7, 487.7, 511.2, 524.8],
+            [412.5, 467.4, 490.0, 503.0], [395.7, 448.6, 470.4, 482.9],
+            [380.2, 431.4, 452.3, 464.5], [365.9, 415.3, 435.6, 447.2],
+        ]) * 1e6
         return cls(
-            tuning_v=volts,
+            tuning_v=np.array([0.6, 0.8, 1.0, 1.2]),
             tuning_hz=tuning,
-            pump_v=np.array([0.6, 0.9, 1.2]),
-            pump_a=np.array([45e-6, 45e-6, 44e-6]),
-            capacitance_f=1.0e-12,
-            trim_delay_s=250e-12 + 5e-12 * np.arange(TRIM_CODES),
+            pump_v=np.array([0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2]),
+            pump_a=np.array([12.3, 17.6, 29.4, 41.9, 53.6, 63.9, 71.4]) * 1e-6,
+            capacitance_f=1.034e-12,
+            trim_delay_s=219e-12 + 5.15e-12 * np.arange(TRIM_CODES),
             last_cycle_offset_s=90e-12,
-            eldet_offset_s=0.0,
-            mux_skew_s=0.0,
+            eldet_offset_s=-0.08e-12,
+            mux_skew_s=1.28e-12,
             pfd_offset_s=0.0,
             window_s=30e-12,
-            bias_tau_s=3.2e-9,
-            wake_tau_s=3.2e-9,
+            bias_tau_s=9.2e-9,
+            wake_tau_s=12.1e-9,
             preset_tau_s=40e-9,
             leakage_a=2e-12,
             source="first loop, schematic, tt",
         )
 
-    def frequency(self, band, vctrl):
-        """Ring frequency of a band, straight beyond the table's ends and never negative.
+    def curve(self, band):
+        """Polynomial through the band's tuning points, of third order at most."""
+        degree = min(3, self.tuning_v.size - 1)
+        return np.polyfit(self.tuning_v, self.tuning_hz[band], degree)
 
-        Below the table the ring current falls to zero at cutoff_v, where vtoi's input turns off.
+    def frequency(self, band, vctrl):
+        """Ring frequency of a band, never negative.
+
+        Below the table the ring current falls to zero at cutoff_v, where vtoi's input turns off,
+        and above it the curve goes on straight.
         """
-        curve = self.tuning_hz[band]
-        volts = self.tuning_v
+        curve = self.curve(band)
+        low_v, high_v = self.tuning_v[0], self.tuning_v[-1]
         vctrl = np.asarray(vctrl, dtype=float)
-        low = curve[0] * (vctrl - self.cutoff_v) / (volts[0] - self.cutoff_v)
-        high = curve[-1] + (curve[-1] - curve[-2]) / (volts[-1] - volts[-2]) * (vctrl - volts[-1])
-        inside = np.interp(vctrl, volts, curve)
-        hertz = np.where(vctrl < volts[0], low, np.where(vctrl > volts[-1], high, inside))
+        low = np.polyval(curve, low_v) * (vctrl - self.cutoff_v) / (low_v - self.cutoff_v)
+        high = np.polyval(curve, high_v) + np.polyval(np.polyder(curve), high_v) * (vctrl - high_v)
+        inside = np.polyval(curve, np.clip(vctrl, low_v, high_v))
+        hertz = np.where(vctrl < low_v, low, np.where(vctrl > high_v, high, inside))
         return np.maximum(hertz, 0.0)
 
     def kf(self, band, vctrl):
-        """Fractional tuning gain (df/dvctrl)/f from the parabola through the table's nearest points."""
-        volts = self.tuning_v
-        nearest = np.argsort(np.abs(volts - vctrl))[:3]
-        fit = np.polyfit(volts[nearest], self.tuning_hz[band][nearest], 2)
-        return float(np.polyval(np.polyder(fit), vctrl) / np.polyval(fit, vctrl))
+        """Fractional tuning gain (df/dvctrl)/f."""
+        curve = self.curve(band)
+        return float(np.polyval(np.polyder(curve), vctrl) / np.polyval(curve, vctrl))
 
     def icp(self, vctrl):
         return float(np.interp(vctrl, self.pump_v, self.pump_a))
+
+    def pump(self, vctrl, up):
+        """Current of the up or the down source alone."""
+        table = self.pump_up_a if up else self.pump_down_a
+        return float(np.interp(vctrl, self.pump_v, self.pump_a if table is None else table))
 
     def g(self, band, vctrl, reference_hz=50e6):
         return self.icp(vctrl) * self.kf(band, vctrl) / (reference_hz * self.capacitance_f)
@@ -111,6 +125,7 @@ def fit(measurements):
         pump_v = _array(measurements["pump_v"], "pump_v", 1)
         pump_a = _array(measurements["pump_a"], "pump_a", 1)
         trim = _array(measurements["trim_delay_s"], "trim_delay_s", 1)
+        sources = {name: _array(measurements.get(name, pump_a), name, 1) for name in ("pump_up_a", "pump_down_a")}
         scalars = {name: _scalar(measurements[name], name) for name in (
             "capacitance_f", "eldet_offset_s", "mux_skew_s", "bias_tau_s", "wake_tau_s")}
     except KeyError as missing:
@@ -123,6 +138,8 @@ def fit(measurements):
     inside = (pump_v >= WINDOW_V[0]) & (pump_v <= WINDOW_V[1])
     if np.any(tuning_hz <= 0) or pump_a.size != pump_v.size or np.any(pump_a < 0) or np.any(pump_a[inside] <= 0):
         raise ModelError("ring frequencies and pump currents must be positive, one a voltage")
+    if any(table.shape != pump_a.shape or np.any(table < 0) for table in sources.values()):
+        raise ModelError("up and down currents must be given at every pump voltage")
     if trim.size != TRIM_CODES or np.any(np.diff(trim) <= 0):
         raise ModelError("trim delay must rise with the code over all 32 codes")
     for name in ("capacitance_f", "bias_tau_s", "wake_tau_s"):
@@ -134,7 +151,7 @@ def fit(measurements):
     return dataclasses.replace(
         typical,
         tuning_v=tuning_v, tuning_hz=tuning_hz, pump_v=pump_v, pump_a=pump_a,
-        trim_delay_s=trim, **scalars,
+        trim_delay_s=trim, **scalars, **sources,
         vdd=_scalar(measurements.get("vdd", typical.vdd), "vdd"),
         source=str(measurements.get("source", "block benches")),
     )
@@ -345,7 +362,7 @@ class Plant:
 
         # charge on the loop capacitor
         if pump_en and not park:
-            self.vctrl_v += parameters.icp(self.vctrl_v) * pulse / parameters.capacitance_f
+            self.vctrl_v += parameters.pump(self.vctrl_v, pulse > 0) * pulse / parameters.capacitance_f
         if preset:
             self.vctrl_v += (parameters.search_v - self.vctrl_v) * (1 - math.exp(-period / parameters.preset_tau_s))
         if not (pump_en or preset):

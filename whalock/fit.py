@@ -272,8 +272,9 @@ def offset_deck(vdd):
            f"meas tran tb when v(b)={half} fall=2",
            "meas tran early_end find v(early) at=3.9n",
            "let skew_now = tb - ta"]
+    # an end that is never reached keeps its impossible 1 s
     lines = [".control", "let low = 0", "let high = 0", "let middle = 0", "let skew_now = 0",
-             "let skew_low = 0", "let skew_high = 0",
+             "let skew_low = -1", "let skew_high = 1",
              f"let low = {-OFFSET_BRACKET}", f"let high = {OFFSET_BRACKET}",
              f"repeat {OFFSET_STEPS}", "let middle = (low + high) / 2", "alterparam skew = $&middle"]
     lines += run
@@ -302,7 +303,7 @@ def eldet_offset(vdd, directory):
     """Skew d0 - r0 at which early flips; early is set when r0 falls first by more than this."""
     log, cpu = sim.run_timed(offset_deck(vdd), "offset", directory)
     low, high = sim.meas(log, "flip_low"), sim.meas(log, "flip_high")
-    if low == 0 or high == 0 or high < low:
+    if not -OFFSET_BRACKET < low <= high < OFFSET_BRACKET:
         raise sim.SimulationError("the offset bisection lost its bracket")
     return 0.5 * (low + high), cpu
 

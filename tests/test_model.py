@@ -98,12 +98,21 @@ def test_ring_60_percent_slow_gives_one_whole_period_comparison():
 
 def test_stopped_ring_pumps_up_for_at_most_a_period():
     parameters = quick_bias(model.Parameters.typical())
-    plant = settled_plant(parameters, 0.2)
+    plant = settled_plant(parameters, 0.6)
+    plant.speed = 0.3
     decisions = plant.step(controls())
-    assert not decisions["fast"] and decisions["count"] == 0
+    assert not decisions["fast"] and decisions["count"] < N / 2
     plant.step(controls())
-    step = parameters.icp(0.2) * PERIOD / parameters.capacitance_f
-    assert plant.vctrl_v - 0.2 == pytest.approx(step, rel=0.01)
+    step = parameters.icp(0.6) * PERIOD / parameters.capacitance_f
+    assert plant.vctrl_v - 0.6 == pytest.approx(step, rel=0.01)
+
+
+def test_ring_slows_smoothly_below_the_window():
+    parameters = model.Parameters.typical()
+    low = parameters.tuning_v[0]
+    hertz = parameters.frequency(6, np.array([low - 1e-4, low, 0.3, 0.0]))
+    assert hertz[0] == pytest.approx(hertz[1], rel=1e-3)
+    assert hertz[1] > hertz[2] >= hertz[3] > 0
 
 
 # detectors and trim

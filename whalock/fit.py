@@ -7,11 +7,11 @@ import numpy as np
 
 from whalock import measure, model, sim
 
-TUNING_V = (0.6, 0.8, 1.0, 1.2)
+TUNING_V = (0.6, 0.7, 0.9, 1.2)
 PUMP_V = tuple(np.round(np.arange(0.2, 1.451, 0.05), 3))
 CAPACITANCE_V = 0.9
 SKEW_BAND = 8
-SKEW_V = 1.0
+SKEW_V = 0.9
 STEP_BAND = 8
 STEP_V = (0.85, 0.95)
 STEP_TIME = 70e-9

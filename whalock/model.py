@@ -36,7 +36,6 @@ class Parameters:
     wake_tau_s: float               # ring bias after bias_en rises
     preset_tau_s: float
     leakage_a: float                # off vctrl in standby, positive discharges it
-    cutoff_v: float = 0.35          # vtoi input off, ring stopped
     pump_up_a: np.ndarray = None    # up and down apart, on pump_v; the mean where not given
     pump_down_a: np.ndarray = None
     search_v: float = SEARCH_V
@@ -85,13 +84,17 @@ class Parameters:
     def frequency(self, band, vctrl):
         """Ring frequency of a band, never negative.
 
-        Below the table the ring current falls to zero at cutoff_v, where vtoi's input turns off,
-        and above it the curve goes on straight.
+        Below the table the ring follows vtoi's current as a power law, matched in value and slope
+        at the table's end, because vtoi keeps some current near 0 V. Above it the curve goes on straight.
         """
         curve = self.curve(band)
         low_v, high_v = self.tuning_v[0], self.tuning_v[-1]
         vctrl = np.asarray(vctrl, dtype=float)
-        low = np.polyval(curve, low_v) * (vctrl - self.cutoff_v) / (low_v - self.cutoff_v)
+        icp = np.interp(np.minimum(vctrl, low_v), self.pump_v, self.pump_a)
+        icp_low = np.interp(low_v, self.pump_v, self.pump_a)
+        icp_slope = (np.interp(low_v + 0.01, self.pump_v, self.pump_a) - icp_low) / 0.01
+        power = self.kf(band, low_v) * icp_low / icp_slope if icp_slope > 0 else 1.0
+        low = np.polyval(curve, low_v) * (np.maximum(icp, 0.0) / icp_low) ** power
         high = np.polyval(curve, high_v) + np.polyval(np.polyder(curve), high_v) * (vctrl - high_v)
         inside = np.polyval(curve, np.clip(vctrl, low_v, high_v))
         hertz = np.where(vctrl < low_v, low, np.where(vctrl > high_v, high, inside))

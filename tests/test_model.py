@@ -41,10 +41,10 @@ def test_phase_decays_by_g_each_cycle():
     locked = lock_volts(parameters, 6, N * REFERENCE_HZ)
     plant = settled_plant(parameters, locked - 0.01)
     phases = [plant.step(controls(trim=0))["phase_s"] for _ in range(6)]
-    ratios = np.array(phases[1:]) / np.array(phases[:-1])
     g = parameters.g(6, locked)
     assert phases[0] > 0
-    assert ratios == pytest.approx(1 - g, abs=0.03)
+    assert phases == pytest.approx(model.sampled_loop(g, phases[0], 6), abs=0.05 * phases[0])
+    assert model.sampled_loop(0.5, 1.0, 3) == pytest.approx([1.0, 0.5, 0.25])
 
 
 def test_fast_ring_reads_fast_and_is_pulled_down():

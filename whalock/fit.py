@@ -7,7 +7,7 @@ import numpy as np
 
 from whalock import measure, model, sim
 
-TUNING_V = (0.6, 0.7, 0.9, 1.2)
+TUNING_V = (0.6, 0.65, 0.9, 1.15, 1.2)
 PUMP_V = tuple(np.round(np.arange(0.2, 1.451, 0.05), 3))
 CAPACITANCE_V = 0.9
 SKEW_BAND = 8

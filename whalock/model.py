@@ -76,10 +76,31 @@ class Parameters:
             source="first loop, schematic, tt",
         )
 
-    def curve(self, band):
-        """Polynomial through the band's tuning points, of third order at most."""
-        degree = min(3, self.tuning_v.size - 1)
-        return np.polyfit(self.tuning_v, self.tuning_hz[band], degree)
+    def slopes(self, band):
+        """df/dvctrl at each tuning point, from the parabola through it and its neighbours."""
+        volts, hertz = self.tuning_v, self.tuning_hz[band]
+        slopes = np.empty(volts.size)
+        for index in range(volts.size):
+            middle = min(max(index, 1), volts.size - 2)
+            parabola = np.polyfit(volts[middle - 1:middle + 2], hertz[middle - 1:middle + 2], 2)
+            slopes[index] = np.polyval(np.polyder(parabola), volts[index])
+        return slopes
+
+    def _hermite(self, band, vctrl):
+        """Frequency and its slope on the cubic Hermite curve through the tuning points."""
+        volts, hertz = self.tuning_v, self.tuning_hz[band]
+        slopes = self.slopes(band)
+        vctrl = np.clip(np.asarray(vctrl, dtype=float), volts[0], volts[-1])
+        index = np.clip(np.searchsorted(volts, vctrl) - 1, 0, volts.size - 2)
+        width = volts[index + 1] - volts[index]
+        t = (vctrl - volts[index]) / width
+        f0, f1 = hertz[index], hertz[index + 1]
+        d0, d1 = slopes[index] * width, slopes[index + 1] * width
+        value = ((2 * t ** 3 - 3 * t ** 2 + 1) * f0 + (t ** 3 - 2 * t ** 2 + t) * d0
+                 + (-2 * t ** 3 + 3 * t ** 2) * f1 + (t ** 3 - t ** 2) * d1)
+        slope = ((6 * t ** 2 - 6 * t) * f0 + (3 * t ** 2 - 4 * t + 1) * d0
+                 + (-6 * t ** 2 + 6 * t) * f1 + (3 * t ** 2 - 2 * t) * d1) / width
+        return value, slope
 
     def frequency(self, band, vctrl):
         """Ring frequency of a band, never negative.
@@ -87,23 +108,25 @@ class Parameters:
         Below the table the ring follows vtoi's current as a power law, matched in value and slope
         at the table's end, because vtoi keeps some current near 0 V. Above it the curve goes on straight.
         """
-        curve = self.curve(band)
         low_v, high_v = self.tuning_v[0], self.tuning_v[-1]
+        low_f, high_f = self.tuning_hz[band][0], self.tuning_hz[band][-1]
+        end_slopes = self.slopes(band)[[0, -1]]
         vctrl = np.asarray(vctrl, dtype=float)
+
         icp = np.interp(np.minimum(vctrl, low_v), self.pump_v, self.pump_a)
         icp_low = np.interp(low_v, self.pump_v, self.pump_a)
         icp_slope = (np.interp(low_v + 0.01, self.pump_v, self.pump_a) - icp_low) / 0.01
-        power = self.kf(band, low_v) * icp_low / icp_slope if icp_slope > 0 else 1.0
-        low = np.polyval(curve, low_v) * (np.maximum(icp, 0.0) / icp_low) ** power
-        high = np.polyval(curve, high_v) + np.polyval(np.polyder(curve), high_v) * (vctrl - high_v)
-        inside = np.polyval(curve, np.clip(vctrl, low_v, high_v))
+        power = end_slopes[0] / low_f * icp_low / icp_slope if icp_slope > 0 else 1.0
+        low = low_f * (np.maximum(icp, 0.0) / icp_low) ** power
+        high = high_f + end_slopes[1] * (vctrl - high_v)
+        inside = self._hermite(band, vctrl)[0]
         hertz = np.where(vctrl < low_v, low, np.where(vctrl > high_v, high, inside))
         return np.maximum(hertz, 0.0)
 
     def kf(self, band, vctrl):
-        """Fractional tuning gain (df/dvctrl)/f."""
-        curve = self.curve(band)
-        return float(np.polyval(np.polyder(curve), vctrl) / np.polyval(curve, vctrl))
+        """Fractional tuning gain (df/dvctrl)/f inside the tuning table."""
+        value, slope = self._hermite(band, vctrl)
+        return float(slope / value)
 
     def icp(self, vctrl):
         return float(np.interp(vctrl, self.pump_v, self.pump_a))
@@ -181,6 +204,14 @@ def _scalar(value, name):
 
 
 # loop figures
+
+def sampled_loop(g, p0, cycles):
+    """p[k] of the first-order sampled loop from p[0] = p0."""
+    p = [p0]
+    for _ in range(cycles - 1):
+        p.append((1 - g) * p[-1])
+    return np.array(p)
+
 
 def bandwidth_hz(g, reference_hz=50e6):
     """-3 dB bandwidth of the sampled loop H(z) = g / (z - (1 - g)).

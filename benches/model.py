@@ -13,6 +13,7 @@ REFERENCE_HZ = 50e6
 DIVIDERS = range(10, 16)
 BANDWIDTH_MHZ = (1.5, 5.0)
 TRACK_CYCLES = 400
+TRIM_RESET = 16
 COLD_LOCK_CYCLES = 16 + 20 + 3 * 64 + 6 * 28 + TRACK_CYCLES
 
 # logic sequence, in reference cycles
@@ -30,7 +31,7 @@ class Sequence:
 
     def __init__(self, parameters, n):
         self.plant = model.Plant(parameters, REFERENCE_HZ, vctrl_v=0.0)
-        self.controls = dict(band=8, trim=16, n=n, bias_en=True, pump_en=False, preset=True,
+        self.controls = dict(band=8, trim=TRIM_RESET, n=n, bias_en=True, pump_en=False, preset=True,
                              park=True, out_en=False)
         self.cycle = 0
         self.lock_cycle = None
@@ -110,8 +111,12 @@ class Sequence:
 
 
 def chosen_band(parameters, n):
-    """Fastest band that is not fast at the search voltage, as the band search keeps."""
-    target = n * REFERENCE_HZ
+    """Fastest band that is not fast at the search voltage, as the band search keeps.
+
+    The search runs at the reset trim code, whose delay on the PFD's reference moves the
+    decision by a few tenths of a percent.
+    """
+    target = n / (1 / REFERENCE_HZ + parameters.trim_shift(TRIM_RESET))
     for band in range(model.BANDS):
         if parameters.frequency(band, parameters.search_v) <= target:
             return band

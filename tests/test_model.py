@@ -41,10 +41,10 @@ def test_phase_decays_by_g_each_cycle():
     locked = lock_volts(parameters, 6, N * REFERENCE_HZ)
     plant = settled_plant(parameters, locked - 0.01)
     phases = [plant.step(controls(trim=0))["phase_s"] for _ in range(6)]
-    ratios = np.array(phases[1:]) / np.array(phases[:-1])
     g = parameters.g(6, locked)
     assert phases[0] > 0
-    assert ratios == pytest.approx(1 - g, abs=0.03)
+    assert phases == pytest.approx(model.sampled_loop(g, phases[0], 6), abs=0.05 * phases[0])
+    assert model.sampled_loop(0.5, 1.0, 3) == pytest.approx([1.0, 0.5, 0.25])
 
 
 def test_fast_ring_reads_fast_and_is_pulled_down():
@@ -98,12 +98,21 @@ def test_ring_60_percent_slow_gives_one_whole_period_comparison():
 
 def test_stopped_ring_pumps_up_for_at_most_a_period():
     parameters = quick_bias(model.Parameters.typical())
-    plant = settled_plant(parameters, 0.2)
+    plant = settled_plant(parameters, 0.6)
+    plant.speed = 0.3
     decisions = plant.step(controls())
-    assert not decisions["fast"] and decisions["count"] == 0
+    assert not decisions["fast"] and decisions["count"] < N / 2
     plant.step(controls())
-    step = parameters.icp(0.2) * PERIOD / parameters.capacitance_f
-    assert plant.vctrl_v - 0.2 == pytest.approx(step, rel=0.01)
+    step = parameters.icp(0.6) * PERIOD / parameters.capacitance_f
+    assert plant.vctrl_v - 0.6 == pytest.approx(step, rel=0.01)
+
+
+def test_ring_slows_smoothly_below_the_window():
+    parameters = model.Parameters.typical()
+    low = parameters.tuning_v[0]
+    hertz = parameters.frequency(6, np.array([low - 1e-4, low, 0.3, 0.0]))
+    assert hertz[0] == pytest.approx(hertz[1], rel=1e-3)
+    assert hertz[1] > hertz[2] >= hertz[3] > 0
 
 
 # detectors and trim
@@ -231,7 +240,8 @@ def measurements():
 def test_fit_takes_the_measurements():
     parameters = model.fit(measurements())
     assert parameters.capacitance_f == 0.5e-12
-    assert parameters.g(6, 0.9) == pytest.approx(2 * model.Parameters.typical().g(6, 0.9))
+    typical = model.Parameters.typical()
+    assert parameters.g(6, 0.9) == pytest.approx(typical.g(6, 0.9) * typical.capacitance_f / 0.5e-12)
 
 
 def test_fit_garbled_input_fails():
@@ -245,3 +255,41 @@ def test_fit_garbled_input_fails():
     del broken["mux_skew_s"]
     with pytest.raises(ModelError):
         model.fit(broken)
+
+
+# model bench
+
+def test_worst_bandwidth_is_the_farthest_outside_both_orders():
+    from benches.model import outside
+    for values, worst in (([1.0, 4.0], 1.0), ([2.0, 5.6], 5.6), ([1.4, 5.2], 5.2), ([2.0, 4.9], 4.9)):
+        assert max(values, key=outside) == worst
+        assert max(values[::-1], key=outside) == worst
+
+
+def test_cold_start_sequence_locks_the_typical_plant():
+    from benches.model import Sequence, chosen_band
+    parameters = model.Parameters.typical()
+    for n in (10, 15):
+        sequence = Sequence(parameters, n)
+        sequence.run()
+        assert sequence.lock_cycle is not None and sequence.lock_cycle < 250
+        assert sequence.controls["band"] == chosen_band(parameters, n)
+        assert not (sequence.cal_fail or sequence.band_fail)
+
+
+def test_wake_response_starts_with_the_sign_of_the_step():
+    parameters = quick_bias(model.Parameters.typical())
+    fast = model.wake_response(parameters, 15, 2, 16, +0.02)
+    slow = model.wake_response(parameters, 15, 2, 16, -0.02)
+    # a 2% error is about 400 ps at any N
+    assert fast[0] == pytest.approx(400e-12, rel=0.15)
+    assert slow[0] == pytest.approx(-400e-12, rel=0.15)
+    assert abs(fast[-1] - slow[-1]) < 5e-12
+
+
+def test_slow_bias_makes_the_fast_wake_grow_then_overshoot():
+    parameters = dataclasses.replace(model.Parameters.typical(), bias_tau_s=9e-9, wake_tau_s=12e-9)
+    fast = model.wake_response(parameters, 15, 2, 16, +0.02)
+    settled = fast[-1]
+    assert fast[1] > fast[0] > settled
+    assert np.min(fast) < settled

@@ -36,65 +36,105 @@ class Parameters:
     wake_tau_s: float               # ring bias after bias_en rises
     preset_tau_s: float
     leakage_a: float                # off vctrl in standby, positive discharges it
-    cutoff_v: float = 0.35          # vtoi input off, ring stopped
+    pump_up_a: np.ndarray = None    # up and down apart, on pump_v; the mean where not given
+    pump_down_a: np.ndarray = None
     search_v: float = SEARCH_V
     vdd: float = 1.8
     source: str = ""
 
     @classmethod
     def typical(cls):
-        # The first loop's schematic tt figures: bands 366 to 1000 MHz at the window ends
-        # (osc bench), about 45 uA of pump current, a 22 x 22 um MIM capacitor of about
-        # 1 pF, and a bias that settles in about 12.5 ns. Between the end points each band
-        # is a parabola with Kf of 0.33 /V mid-window.
-        volts = np.array([0.6, 0.8, 1.0, 1.2])
-        x = volts - 0.6
-        shape = 1 + 0.468 * x - 0.164 * x ** 2
-        bank = 1 + 0.0823 * np.arange(BANDS)
-        fastest = 1000e6 / shape[-1]
-        tuning = fastest * shape[None, :] / bank[:, None]
+        # The first loop's schematic at tt, from the model bench's block runs: bands of 366 to
+        # 999 MHz over the window, 29 to 71 uA of pump current, 1.03 pF on vctrl, and a ring bias
+        # whose frequency tail settles with 9 ns after a vctrl step and 12 ns after bias_en.
+        tuning = np.array([
+            [838.2, 873.2, 958.2, 993.7, 998.7], [772.2, 805.3, 885.4, 918.9, 923.6],
+            [715.8, 747.1, 822.9, 854.5, 858.9], [666.8, 696.6, 768.3, 798.2, 802.4],
+            [624.2, 652.5, 720.6, 748.9, 752.9], [586.6, 613.5, 678.3, 705.2, 708.9],
+            [553.2, 578.9, 640.6, 666.2, 669.8], [523.5, 548.1, 607.0, 631.4, 634.8],
+            [496.7, 520.3, 576.6, 599.9, 603.2], [472.6, 495.2, 549.2, 571.5, 574.7],
+            [450.7, 472.4, 524.2, 545.6, 548.6], [430.7, 451.6, 501.4, 521.9, 524.8],
+            [412.5, 432.6, 480.5, 500.3, 503.0], [395.6, 415.1, 461.3, 480.3, 483.0],
+            [380.2, 399.0, 443.5, 461.9, 464.5], [365.9, 384.0, 427.1, 444.8, 447.3],
+        ]) * 1e6
         return cls(
-            tuning_v=volts,
+            tuning_v=np.array([0.6, 0.65, 0.9, 1.15, 1.2]),
             tuning_hz=tuning,
-            pump_v=np.array([0.6, 0.9, 1.2]),
-            pump_a=np.array([45e-6, 45e-6, 44e-6]),
-            capacitance_f=1.0e-12,
-            trim_delay_s=250e-12 + 5e-12 * np.arange(TRIM_CODES),
+            pump_v=np.array([0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2]),
+            pump_a=np.array([12.3, 17.6, 29.4, 41.9, 53.6, 63.9, 71.4]) * 1e-6,
+            capacitance_f=1.034e-12,
+            trim_delay_s=219e-12 + 5.15e-12 * np.arange(TRIM_CODES),
             last_cycle_offset_s=90e-12,
-            eldet_offset_s=0.0,
-            mux_skew_s=0.0,
+            eldet_offset_s=-0.08e-12,
+            mux_skew_s=1.35e-12,
             pfd_offset_s=0.0,
             window_s=30e-12,
-            bias_tau_s=3.2e-9,
-            wake_tau_s=3.2e-9,
+            bias_tau_s=9.2e-9,
+            wake_tau_s=12.1e-9,
             preset_tau_s=40e-9,
             leakage_a=2e-12,
             source="first loop, schematic, tt",
         )
 
-    def frequency(self, band, vctrl):
-        """Ring frequency of a band, straight beyond the table's ends and never negative.
+    def slopes(self, band):
+        """df/dvctrl at each tuning point, from the parabola through it and its neighbours."""
+        volts, hertz = self.tuning_v, self.tuning_hz[band]
+        slopes = np.empty(volts.size)
+        for index in range(volts.size):
+            middle = min(max(index, 1), volts.size - 2)
+            parabola = np.polyfit(volts[middle - 1:middle + 2], hertz[middle - 1:middle + 2], 2)
+            slopes[index] = np.polyval(np.polyder(parabola), volts[index])
+        return slopes
 
-        Below the table the ring current falls to zero at cutoff_v, where vtoi's input turns off.
+    def _hermite(self, band, vctrl):
+        """Frequency and its slope on the cubic Hermite curve through the tuning points."""
+        volts, hertz = self.tuning_v, self.tuning_hz[band]
+        slopes = self.slopes(band)
+        vctrl = np.clip(np.asarray(vctrl, dtype=float), volts[0], volts[-1])
+        index = np.clip(np.searchsorted(volts, vctrl) - 1, 0, volts.size - 2)
+        width = volts[index + 1] - volts[index]
+        t = (vctrl - volts[index]) / width
+        f0, f1 = hertz[index], hertz[index + 1]
+        d0, d1 = slopes[index] * width, slopes[index + 1] * width
+        value = ((2 * t ** 3 - 3 * t ** 2 + 1) * f0 + (t ** 3 - 2 * t ** 2 + t) * d0
+                 + (-2 * t ** 3 + 3 * t ** 2) * f1 + (t ** 3 - t ** 2) * d1)
+        slope = ((6 * t ** 2 - 6 * t) * f0 + (3 * t ** 2 - 4 * t + 1) * d0
+                 + (-6 * t ** 2 + 6 * t) * f1 + (3 * t ** 2 - 2 * t) * d1) / width
+        return value, slope
+
+    def frequency(self, band, vctrl):
+        """Ring frequency of a band, never negative.
+
+        Below the table the ring follows vtoi's current as a power law, matched in value and slope
+        at the table's end, because vtoi keeps some current near 0 V. Above it the curve goes on straight.
         """
-        curve = self.tuning_hz[band]
-        volts = self.tuning_v
+        low_v, high_v = self.tuning_v[0], self.tuning_v[-1]
+        low_f, high_f = self.tuning_hz[band][0], self.tuning_hz[band][-1]
+        end_slopes = self.slopes(band)[[0, -1]]
         vctrl = np.asarray(vctrl, dtype=float)
-        low = curve[0] * (vctrl - self.cutoff_v) / (volts[0] - self.cutoff_v)
-        high = curve[-1] + (curve[-1] - curve[-2]) / (volts[-1] - volts[-2]) * (vctrl - volts[-1])
-        inside = np.interp(vctrl, volts, curve)
-        hertz = np.where(vctrl < volts[0], low, np.where(vctrl > volts[-1], high, inside))
+
+        icp = np.interp(np.minimum(vctrl, low_v), self.pump_v, self.pump_a)
+        icp_low = np.interp(low_v, self.pump_v, self.pump_a)
+        icp_slope = (np.interp(low_v + 0.01, self.pump_v, self.pump_a) - icp_low) / 0.01
+        power = end_slopes[0] / low_f * icp_low / icp_slope if icp_slope > 0 else 1.0
+        low = low_f * (np.maximum(icp, 0.0) / icp_low) ** power
+        high = high_f + end_slopes[1] * (vctrl - high_v)
+        inside = self._hermite(band, vctrl)[0]
+        hertz = np.where(vctrl < low_v, low, np.where(vctrl > high_v, high, inside))
         return np.maximum(hertz, 0.0)
 
     def kf(self, band, vctrl):
-        """Fractional tuning gain (df/dvctrl)/f from the parabola through the table's nearest points."""
-        volts = self.tuning_v
-        nearest = np.argsort(np.abs(volts - vctrl))[:3]
-        fit = np.polyfit(volts[nearest], self.tuning_hz[band][nearest], 2)
-        return float(np.polyval(np.polyder(fit), vctrl) / np.polyval(fit, vctrl))
+        """Fractional tuning gain (df/dvctrl)/f inside the tuning table."""
+        value, slope = self._hermite(band, vctrl)
+        return float(slope / value)
 
     def icp(self, vctrl):
         return float(np.interp(vctrl, self.pump_v, self.pump_a))
+
+    def pump(self, vctrl, up):
+        """Current of the up or the down source alone."""
+        table = self.pump_up_a if up else self.pump_down_a
+        return float(np.interp(vctrl, self.pump_v, self.pump_a if table is None else table))
 
     def g(self, band, vctrl, reference_hz=50e6):
         return self.icp(vctrl) * self.kf(band, vctrl) / (reference_hz * self.capacitance_f)
@@ -111,6 +151,7 @@ def fit(measurements):
         pump_v = _array(measurements["pump_v"], "pump_v", 1)
         pump_a = _array(measurements["pump_a"], "pump_a", 1)
         trim = _array(measurements["trim_delay_s"], "trim_delay_s", 1)
+        sources = {name: _array(measurements.get(name, pump_a), name, 1) for name in ("pump_up_a", "pump_down_a")}
         scalars = {name: _scalar(measurements[name], name) for name in (
             "capacitance_f", "eldet_offset_s", "mux_skew_s", "bias_tau_s", "wake_tau_s")}
     except KeyError as missing:
@@ -120,8 +161,11 @@ def fit(measurements):
         raise ModelError(f"tuning table is {tuning_hz.shape}, not {BANDS} bands by {tuning_v.size} voltages")
     if np.any(np.diff(tuning_v) <= 0) or np.any(np.diff(pump_v) <= 0):
         raise ModelError("control voltages must increase")
-    if np.any(tuning_hz <= 0) or np.any(pump_a <= 0) or pump_a.size != pump_v.size:
+    inside = (pump_v >= WINDOW_V[0]) & (pump_v <= WINDOW_V[1])
+    if np.any(tuning_hz <= 0) or pump_a.size != pump_v.size or np.any(pump_a < 0) or np.any(pump_a[inside] <= 0):
         raise ModelError("ring frequencies and pump currents must be positive, one a voltage")
+    if any(table.shape != pump_a.shape or np.any(table < 0) for table in sources.values()):
+        raise ModelError("up and down currents must be given at every pump voltage")
     if trim.size != TRIM_CODES or np.any(np.diff(trim) <= 0):
         raise ModelError("trim delay must rise with the code over all 32 codes")
     for name in ("capacitance_f", "bias_tau_s", "wake_tau_s"):
@@ -133,7 +177,7 @@ def fit(measurements):
     return dataclasses.replace(
         typical,
         tuning_v=tuning_v, tuning_hz=tuning_hz, pump_v=pump_v, pump_a=pump_a,
-        trim_delay_s=trim, **scalars,
+        trim_delay_s=trim, **scalars, **sources,
         vdd=_scalar(measurements.get("vdd", typical.vdd), "vdd"),
         source=str(measurements.get("source", "block benches")),
     )
@@ -160,6 +204,14 @@ def _scalar(value, name):
 
 
 # loop figures
+
+def sampled_loop(g, p0, cycles):
+    """p[k] of the first-order sampled loop from p[0] = p0."""
+    p = [p0]
+    for _ in range(cycles - 1):
+        p.append((1 - g) * p[-1])
+    return np.array(p)
+
 
 def bandwidth_hz(g, reference_hz=50e6):
     """-3 dB bandwidth of the sampled loop H(z) = g / (z - (1 - g)).
@@ -221,6 +273,43 @@ def _response(values, cycles, name):
     if not np.all(np.isfinite(array)):
         raise ModelError(f"{name} holds a value that is not a number")
     return array
+
+
+def lock_vctrl(parameters, band, hertz):
+    """Control voltage at which a band runs at hertz, within the tuning table."""
+    volts = np.linspace(parameters.tuning_v[0], parameters.tuning_v[-1], 2001)
+    curve = parameters.frequency(band, volts)
+    if not curve.min() <= hertz <= curve.max():
+        raise ModelError(f"band {band} spans {curve.min() / 1e6:.0f} to {curve.max() / 1e6:.0f} MHz,"
+                         f" not {hertz / 1e6:.0f} MHz")
+    return float(np.interp(hertz, curve, volts))
+
+
+def wake_response(parameters, n, band, trim, ring_error, cycles=20, parked=5, reference_hz=50e6):
+    """e[k] from the waking frame on, after standby entered in lock and a reference step.
+
+    ring_error is the ring's frequency error against the stepped reference (+0.02 for a ring
+    2% fast). The wake follows the logic: bias_en two cycles ahead of the launch, and the
+    pump from the first comparison after it.
+    """
+    locked = lock_vctrl(parameters, band, n * reference_hz)
+    plant = Plant(parameters, reference_hz, vctrl_v=locked)
+    plant.bias_on = 1.0
+    controls = dict(band=band, trim=trim, n=n, bias_en=True, pump_en=True, preset=False, park=False,
+                    out_en=True)
+    for _ in range(4):
+        plant.step(controls)
+
+    controls.update(bias_en=False, pump_en=False, park=True)
+    for _ in range(parked):
+        plant.step(controls)
+    plant.reference_hz = reference_hz / (1 + ring_error)
+
+    controls.update(bias_en=True)
+    for _ in range(2):
+        plant.step(controls)
+    controls.update(park=False, pump_en=True)
+    return np.array([plant.step(controls)["error_s"] for _ in range(cycles)])
 
 
 # plant
@@ -307,7 +396,7 @@ class Plant:
 
         # charge on the loop capacitor
         if pump_en and not park:
-            self.vctrl_v += parameters.icp(self.vctrl_v) * pulse / parameters.capacitance_f
+            self.vctrl_v += parameters.pump(self.vctrl_v, pulse > 0) * pulse / parameters.capacitance_f
         if preset:
             self.vctrl_v += (parameters.search_v - self.vctrl_v) * (1 - math.exp(-period / parameters.preset_tau_s))
         if not (pump_en or preset):

@@ -229,9 +229,7 @@ vdd vdd 0 {vdd}
 vvctrl vctrl_in 0 {VCTRL}
 rvctrl vctrl_in vctrl 1k
 xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-vicp vdd icp_top 0
-xpump_diode icp icp icp_top vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 m=1
-
+{sim.ICP_LOAD}
 xring ref sel selb vctrl en b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd 0 ring
 xeldet r0 d0 sel early vdd 0 eldet
 * lock_window's pair inputs, the same inverter on r0 and d0

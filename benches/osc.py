@@ -262,10 +262,7 @@ rvctrl vctrl_in vctrl {source_ohm}
 xloop vctrl 0 loop_cap
 
 * pump side of icp, as in charge_pump
-vicp vdd icp_top 0
-xpump_switch icp_source 0 icp_top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 m=1
-xpump_diode icp icp icp_source vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=4 m=1
-
+{sim.ICP_LOAD}
 xring ref sel selb vctrl en b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd_ring 0 ring
 
 * next stages: counter, select and last_gate on r4, out_buffer on r2, eldet on r0 and d0.
@@ -275,10 +272,10 @@ vlow_in low_in 0 0
 xbuf_n n_in 0 0 vdd vdd nhigh sky130_fd_sc_hd__buf_2
 xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xcount r4 low low nhigh nhigh low tc vdd 0 counter
-xselect tc ref r4 low sel_load selb_load win_load vdd 0 select
+xselect tc ref ref r4 low sel_load selb_load win_load vdd 0 select
 xlast r4 low last vdd 0 last_gate
 xeldet r0 d0 low early vdd 0 eldet
-xout r2 clk_out vdd 0 out_buffer
+xout r2 clk_out nhigh vdd 0 out_buffer
 cclock clk_out 0 150f
 
 * one edge in flight, so the ring never starts from its mid-rail balance

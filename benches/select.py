@@ -59,9 +59,7 @@ xbuf_park park_in 0 0 vdd vdd park sky130_fd_sc_hd__buf_2
 vvctrl vctrl_in 0 {vctrl}
 rvctrl vctrl_in vctrl 1k
 xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-vicp vdd icp_top 0
-xpump_diode icp icp icp_top vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 m=1
-
+{sim.ICP_LOAD}
 * the select decides on ref, the mux and the PFD path see refd
 xdelay ref refd vdd 0 ref_delay
 xring refd sel selb vctrl high {bank} r0 r1 r2 r3 r4 d0 icp vbp vbn vdd 0 ring

@@ -51,9 +51,7 @@ xbuf_b3 b3_in 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
 
 * vctrl straight from a source, the pump side of icp as a diode
 vvctrl vctrl 0 {vctrl}
-vicp vdd icp_top 0
-xpump_diode icp icp icp_top vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 m=1
-
+{sim.ICP_LOAD}
 xring ref sel selb vctrl en b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd_ring 0 ring
 
 * loads on r4, r2, r0 and d0 as in the core. The counter's clock input stage stands for the
@@ -62,7 +60,7 @@ xring ref sel selb vctrl en b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd_ring 0
 vlow_in low_in 0 0
 xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xcount r4 count_clock vdd 0 select_inv
-xselect low ref r4 low sel_load selb_load win_load vdd 0 select
+xselect low ref ref r4 low sel_load selb_load win_load vdd 0 select
 xlast r4 low last vdd 0 last_gate
 xeldet r0 d0 low early vdd 0 eldet
 xout r2 out_stage vdd 0 select_inv

@@ -59,6 +59,13 @@ def preamble(title, levels=(), klu=True, bypass=False):
     return "\n".join(lines) + "\n"
 
 
+# the pump side of icp, as in charge_pump (switch M1 and diode M2), for benches without the pump
+ICP_LOAD = """vicp vdd icp_top 0
+xpump_switch icp_source 0 icp_top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 m=1
+xpump_diode icp icp icp_source vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=8 m=1
+"""
+
+
 ERROR_PATTERNS = re.compile(
     r"(^Error|error:|could not find a valid modelname|singular matrix|"
     r"timestep too small|simulation\(s\) aborted|no such vector)",

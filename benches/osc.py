@@ -406,7 +406,8 @@ def main():
 
     # two tuning runs at once, then bias and drift
     halves = (list(BANDS)[0::2], list(BANDS)[1::2])
-    decks = [tune_deck(bands, vdd, SPEED[corner["process"]]) for bands in halves]
+    speed = SPEED.get(corner["process"], 1.0)
+    decks = [tune_deck(bands, vdd, speed) for bands in halves]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(run, deck, f"tune{index}") for index, (deck, _) in enumerate(decks)]
         results = [job.result() for job in jobs]

@@ -27,6 +27,6 @@ xlast   r4 win last vdd vss last_gate
 xwindow refg lastd selb r0 d0 fast inwin pairwin vdd vss lock_window
 xeldet  r0 d0 sel early vdd vss eldet
 
-* output; out_buffer has no enable input yet, so out_en ends here
+* output (out_en stays open until out_buffer has its enable input)
 xout    r2 clk_out vdd vss out_buffer
 .ends whalock_core

@@ -8,7 +8,7 @@ import numpy as np
 from whalock import measure, model, sim
 
 TUNING_V = (0.6, 0.65, 0.9, 1.15, 1.2)
-PUMP_V = tuple(np.round(np.arange(0.2, 1.451, 0.05), 3))
+PUMP_V = tuple(np.round(np.arange(0.2, 1.651, 0.05), 3))
 CAPACITANCE_V = 0.9
 SKEW_BAND = 8
 SKEW_V = 0.9

@@ -233,13 +233,14 @@ def measurements():
         "tuning_v": typical.tuning_v, "tuning_hz": typical.tuning_hz,
         "pump_v": typical.pump_v, "pump_a": typical.pump_a,
         "capacitance_f": 0.5e-12, "trim_delay_s": typical.trim_delay_s,
-        "eldet_offset_s": 2e-12, "mux_skew_s": -3e-12, "bias_tau_s": 2e-9, "wake_tau_s": 3e-9,
+        "eldet_offset_s": 2e-12, "mux_skew_s": -3e-12, "bias_tau_s": 2e-9, "wake_tau_s": 3e-9, "last_cycle_offset_s": 60e-12,
     }
 
 
 def test_fit_takes_the_measurements():
     parameters = model.fit(measurements())
     assert parameters.capacitance_f == 0.5e-12
+    assert parameters.last_cycle_offset_s == 60e-12
     typical = model.Parameters.typical()
     assert parameters.g(6, 0.9) == pytest.approx(typical.g(6, 0.9) * typical.capacitance_f / 0.5e-12)
 
@@ -251,10 +252,11 @@ def test_fit_garbled_input_fails():
         broken[key] = value
         with pytest.raises(ModelError):
             model.fit(broken)
-    broken = measurements()
-    del broken["mux_skew_s"]
-    with pytest.raises(ModelError):
-        model.fit(broken)
+    for key in ("mux_skew_s", "last_cycle_offset_s"):
+        broken = measurements()
+        del broken[key]
+        with pytest.raises(ModelError):
+            model.fit(broken)
 
 
 # model bench

@@ -1,6 +1,7 @@
 """Block runs at one corner and the model parameters fitted to them."""
 
 import concurrent.futures
+import dataclasses
 import os
 
 import numpy as np
@@ -357,6 +358,88 @@ def bias_settling(vdd, directory):
     return wake, bias, cpu
 
 
+# last-cycle error at trim code 0, from the core with the pump off
+
+OFFSET_N = 12
+OFFSET_LAUNCH = 30e-9
+OFFSET_FRAMES = 4
+CORE_LEVELS = ("ring", "counter", "select", "ref_gate", "core")
+CORE_CONTROLS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
+                 "bias_en", "pump_en", "preset", "park", "out_en")
+
+
+def core_offset_deck(vdd, band, vctrl):
+    """The whole core held at vctrl with the pump off, launched once and left to run a few frames."""
+    levels = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
+    levels.update({f"n{bit}": (OFFSET_N >> bit) & 1 for bit in range(4)})
+    levels.update(bias_en=1, out_en=1)
+    sources = "".join(
+        f"vin_{name} in_{name} 0 {vdd * levels.get(name, 0)}\n"
+        f"xbuf_{name} in_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2\n"
+        for name in CORE_CONTROLS if name != "park")
+    stop = OFFSET_LAUNCH + OFFSET_FRAMES * 20e-9 + 2e-9
+    step = 1 / (OFFSET_N * 50e6 * 50)
+    return sim.preamble("Whalock model fit: last-cycle error at trim code 0", CORE_LEVELS) + f"""
+vsupply vdd 0 {vdd}
+vref ref_src 0 sin({vdd / 2} {vdd / 2} 50e6 0 0 0)
+rref ref_src ref_in 1k
+vvctrl vctrl 0 {vctrl:.4f}
+{sources}
+* park released on a falling reference edge, so the next rising edge launches the ring
+vin_park in_park 0 pwl(0 {vdd} {OFFSET_LAUNCH - 10e-9:.4g} {vdd} {OFFSET_LAUNCH - 9.9e-9:.4g} 0)
+xbuf_park in_park 0 0 vdd vdd park sky130_fd_sc_hd__buf_2
+xcore ref_in clk_out ref_clk fast inwin early pairwin vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
++ n0 n1 n2 n3 bias_en pump_en preset park out_en vdd 0 whalock_core
+cload clk_out 0 150f
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:.3g} {stop:.4g} 0 {step:.3g}
+wrdata offset_core.txt v(clk_out) v(xcore.refb) v(xcore.r0) v(xcore.refg) v(xcore.lastd)
+.endc
+.end
+"""
+
+
+def last_cycle_offset(vdd, directory, band, vctrl):
+    """e[k] + p[k] at trim code 0, the model's last_cycle_offset_s, from the open-loop core.
+
+    p is lastd minus refg at the PFD. The first frame after the launch is left out, because a
+    parked ring's first edge is slow.
+    """
+    _, cpu = sim.run_timed(core_offset_deck(vdd, band, vctrl), "offset_core", directory)
+    wave = sim.read_wrdata(directory / "offset_core.txt")
+    time = wave["time"]
+    rise = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "rise")
+    fall = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "fall")
+    reference = measure.crossings(time, wave["v(xcore.refb)"], vdd / 2, "rise")
+    injected = measure.crossings(time, wave["v(xcore.r0)"], vdd / 2, "fall")
+    reference = reference[reference > OFFSET_LAUNCH - 1e-9]
+    refg = measure.crossings(time, wave["v(xcore.refg)"], vdd / 2, "rise")
+    lastd = measure.crossings(time, wave["v(xcore.lastd)"], vdd / 2, "rise")
+
+    # clk_out follows the injected edge by a fixed latency
+    delays = [fall[fall > injected[injected > edge][0]][0] - edge for edge in reference[1:]
+              if np.any(injected > edge) and np.any(fall > injected[injected > edge][0])]
+    if not delays:
+        raise sim.SimulationError("no injected edge reached clk_out in the offset run")
+    frames = measure.reference_frames(rise, fall, reference, float(np.median(delays)))
+
+    offsets = []
+    for index in range(1, len(frames)):
+        if frames.count[index] != OFFSET_N or not np.isfinite(frames.error[index]):
+            continue
+        # the comparison that ends frame index: refg and lastd around the frame's end
+        end = frames.stop[index]
+        ref_edges = refg[np.abs(refg - end) < 5e-9]
+        fb_edges = lastd[np.abs(lastd - end) < 5e-9]
+        if ref_edges.size == 1 and fb_edges.size == 1:
+            offsets.append(frames.error[index] + fb_edges[0] - ref_edges[0])
+    if len(offsets) < 2:
+        raise sim.SimulationError(f"only {len(offsets)} frames of the offset run give e[k] and p[k]")
+    return float(np.median(offsets)), cpu
+
+
 # everything at one corner
 
 def measure_corner():
@@ -378,6 +461,14 @@ def measure_corner():
         results = dict(zip(jobs, pool.map(one, jobs)))
 
     table, skew, supply = read_tuning(vdd, directory)
+
+    # the core's path mismatch at the band and lock voltage that the tuning gives N = 12
+    tuning = model.Parameters.typical()
+    tuning = dataclasses.replace(tuning, tuning_v=np.array(TUNING_V), tuning_hz=table)
+    target = OFFSET_N * 50e6
+    band = next((band for band in range(model.BANDS) if tuning.frequency(band, tuning.search_v) <= target),
+                model.BANDS - 1)
+    offset_core, cpu_core = last_cycle_offset(vdd, directory, band, model.lock_vctrl(tuning, band, target))
     volts, up, down, farad, cpu_pump = results["pump"]
     delays, cpu_trim = results["trim"]
     offset, cpu_offset = results["offset"]
@@ -392,6 +483,8 @@ def measure_corner():
         "wake_tau_s": wake, "bias_tau_s": bias,
         "vdd": vdd, "source": f"block benches, schematic, {corner['name']}",
         "operating_supply_a": supply,
+        "last_cycle_offset_s": offset_core,
     }
-    cpu = {"tuning": cpu_tuning, "pump": cpu_pump, "trim": cpu_trim, "offset": cpu_offset, "step": cpu_step}
+    cpu = {"tuning": cpu_tuning, "pump": cpu_pump, "trim": cpu_trim, "offset": cpu_offset, "step": cpu_step,
+           "core": cpu_core}
     return measurements, cpu

@@ -153,7 +153,7 @@ def fit(measurements):
         trim = _array(measurements["trim_delay_s"], "trim_delay_s", 1)
         sources = {name: _array(measurements.get(name, pump_a), name, 1) for name in ("pump_up_a", "pump_down_a")}
         scalars = {name: _scalar(measurements[name], name) for name in (
-            "capacitance_f", "eldet_offset_s", "mux_skew_s", "bias_tau_s", "wake_tau_s")}
+            "capacitance_f", "eldet_offset_s", "mux_skew_s", "bias_tau_s", "wake_tau_s", "last_cycle_offset_s")}
     except KeyError as missing:
         raise ModelError(f"measurement {missing} is missing") from None
 
@@ -172,7 +172,7 @@ def fit(measurements):
         if scalars[name] <= 0:
             raise ModelError(f"{name} must be positive")
 
-    # not measured at block level: taken from the first loop
+    # the PFD offset, window, preset and leakage are not measured at block level: typical values
     typical = Parameters.typical()
     return dataclasses.replace(
         typical,

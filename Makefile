@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl loop osc model test unit signoff pending plots clean
+.PHONY: all setup netlist rtl loop osc model logic counter select pump eldet test unit signoff pending plots clean
 
 all: netlist rtl
 
@@ -33,16 +33,21 @@ build/rtl/whalock_logic.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(filter-out %_tb.sv,$(RTL))
 
+# CORNER=ff, ss or tt, or a corner's own name (ff_cold, ss_hot, tt)
+CORNER_NAME = $(or $(filter tt,$(CORNER)),$(if $(filter ff ff_cold,$(CORNER)),ff_cold),$(if $(filter ss ss_hot,$(CORNER)),ss_hot),$(CORNER))
+
 loop: setup netlist rtl
-	signoff sim signoff/whalock.toml loop --corner $(CORNER)
+	signoff sim signoff/whalock.toml loop --corner $(CORNER_NAME)
 
-osc: setup netlist
-	signoff sim signoff/whalock.toml osc --corner $(CORNER)
-
-# make model CORNER=ff: the corners are named ff_cold, ss_hot and tt
-MODEL_CORNER = $(or $(filter tt,$(CORNER)),$(if $(filter ff ff_cold,$(CORNER)),ff_cold),$(if $(filter ss ss_hot,$(CORNER)),ss_hot),$(CORNER))
 model: setup netlist rtl
-	signoff sim signoff/whalock.toml model --corner $(MODEL_CORNER)
+	signoff sim signoff/whalock.toml model --corner $(CORNER_NAME)
+
+osc counter select pump eldet: setup netlist rtl
+	signoff sim signoff/whalock.toml $@ --corner $(CORNER_NAME)
+
+# the Icarus reset test and the cocotb cases around the model
+logic: setup rtl
+	signoff sim signoff/whalock.toml logic
 
 unit: setup netlist rtl
 	$(PYTHON) -m pytest -q tests

@@ -21,47 +21,47 @@ First review
      - Cold start at ss_hot, N = 12: the first trial band runs near 360 MHz and a "feedback before reference" bit that pairs the Nth edge with the injecting edge reads fast, so the search climbs to the slowest band and never locks.
      - high
      - The event-driven select makes a ring slower than half a period miss one reference edge cleanly. lock_window arms at each launch and decides fast only against the first reference edge after it; a reference edge that finds the count unfinished decides slow. The model's plant includes the missed injection.
-     - Pending: the START and BAND transistor runs from reset (N = 10, 12, 15 at tt and ss_hot) and the model case that starts 40% slow come with the model and the corners.
+     - The model's plant misses the injection of a ring more than half a period slow and gives the PFD one comparison (tests/test_model.py). The logic bench's cold start 40% slow picks band 0 and locks. The transistor runs of START and BAND from reset at tt and ss_hot are not built yet.
    * - R2
      - Wake at -2% with N = 15: a fixed-delay select returns the mux inside a level difference, a 150 ps runt enters the ring and the counter counts N + 1.
      - high
      - The select switches to the reference on NOR(ref, ring) after terminal count and back on AND(ref, ring); the last_gate window stays open until the natural edge has passed.
-     - The select bench at tt (edges per frame and narrowest pulse, natural edge swept over plus and minus half a period at 600 and 750 MHz) and the loop bench's wake runs at N = 15 of both signs. The ss_hot and ff_cold select runs are pending with the corners.
+     - The select bench at every corner (phases from -0.4 to +0.5 of a ring period at 600 and 750 MHz, rows select_count, select_runts and select_gate) and the loop bench's wake runs at N = 15 of both signs at tt. One case fails at ff_cold (see S4).
    * - R3
      - dummy_mux.out lighter than ring_mux.out, so the dummy leads by about 110 ps, the trim nulls the detector there and leaves the last cycle about 100 ps short.
      - high
      - dummy_mux.out carries the ring mux's exact load: a csinv input, a cap_bank on the same band code and an eldet input. The loop bench prints the signed e[k] and the shortest period.
-     - The eldet bench's mux_skew_ps at bands 0, 8 and 15 with both muxes and their real loads; the loop bench's e[k]. The trimmed run at ff_cold with N = 10 is pending with the corners.
+     - The eldet bench's mux_skew_ps at bands 0, 8 and 15 with both muxes and their real loads, and the signed e[k] of every loop run. The trimmed run at ff_cold with N = 10 is not built.
    * - R4
      - tt, N = 15: a band search at mid-window keeps a band that needs vctrl near 0.51 V, outside the window, and PULL times out forever.
      - high
      - vctrl is preset to 0.65 V during the search, which keeps the fastest band that is not fast there; a PULL timeout steps the band one code and the third sets band_fail.
-     - The loop bench chooses its starting band by the same rule from the core's tuning table. The model's cold lock over N = 10 to 15 and the logic-bench case with the target just outside the chosen band are pending with the model and the logic bench.
+     - The logic bench's case with the target just outside the chosen band, and the model bench's cold lock with the RTL around the fitted plant for N = 10 to 15 at every corner.
    * - R5
      - Wake at N = 15, -2%, ss_hot: the counter and select lose their dynamic state in standby and the ring restarts at an arbitrary phase, so relock takes 33 cycles or more.
      - high
      - STANDBY parks sel on the reference and holds the counter at its preload statically. On waking the bias comes up first, park is released on a falling reference edge so the next rising edge launches the ring, and the pump is enabled from the first comparison after that launch.
-     - The loop bench's wake runs at plus and minus 2% and N = 15 at tt, with the count printed for every reference period. The ss_hot runs and the block bench that sweeps the wake over reference phases are pending.
+     - The loop bench's wake runs at tt: locked, parked from TRACK, the reference stepped 2% while parked, woken, with the count printed for every reference period. The select bench starts every phase from park. Away from tt the wake comes from the settling run of the logic around the fitted model (two-run form).
    * - R6
      - Icp Tref / C was 1.0 V, so g was 0.30 rather than 0.28, the floor g gave 1.49 MHz, and the Kf allowance let g reach 0.6 at ff_cold.
      - medium
      - g itself is budgeted within 0.18 to 0.44 with Icp Tref / C = 0.93 V, and the pump current is mirrored from the vtoi current.
-     - The osc bench prints Kf at 0.6, 0.9 and 1.2 V for every band. g and the bandwidth at the window ends are pending with the model.
+     - The osc bench prints Kf and g over every band and the window at every corner (rows loop_gain_low and loop_gain_high), and the model bench prints g and the bandwidth at both window ends. g still spans 0.13 to 0.72 over the corners, listed in signoff/pending.
    * - R7
      - The per-corner simulation times added to 31 minutes on two cores before the logic, the flow and the extracted run.
      - medium
      - Measure the transistor cost on the first loop, start every transistor run in the state it needs, run two decks at a time, and use the two-run form for any corner over 30 minutes.
-     - The CPU seconds of 20 reference cycles at tt, recorded in the README with the run that made them; the CI wall time printed by ``.ci/run``.
+     - cpu_s_per_cycle of every loop run, and the wall time and CPU minutes that .ci/run prints.
    * - R8
      - model_error_pct divided by the 400 ps peak of a 2% step, so a model could misjudge g by 1.6 times and still pass.
      - medium
      - The figure is the worse of the fitted-g difference and the largest error difference over the peak.
-     - Pending: the figure and its unit tests come with the model.
+     - tests/test_model.py: synthetic decays at g = 0.28 against 0.22 fail the 20% limit in both orders, equal g passes, and a missing or garbled response fails.
    * - R9
      - A cold start that ends with cal_fail still reports lock, because inwin watches the PFD's inputs, which the analog loop nulls whatever the trim.
      - medium
      - The logic asserts lock only once the trim has finished without cal_fail.
-     - The Icarus test of the logic's cold start with early held high (calibration cannot succeed) checks that lock stays low. The cocotb case around the model is pending with the logic bench.
+     - The logic bench's case where calibration cannot succeed (lock stays low, cal_fail set), and the Icarus testbench's cold start with early held high.
    * - R10
      - The kit's pfet_01v8_lvt models start at L = 0.35 um, so a ring PMOS at 0.3 um does not simulate.
      - low
@@ -89,19 +89,122 @@ Second reading
      - The search keeps the fastest band that is not fast at 0.65 V, so a part can lock near 0.65 V with only about 1.5% of tuning left above the 0.6 V end, while temperature and supply drift can move the ring by several percent after lock or during standby.
      - high
      - Make every band tune by one band step plus the full temperature and supply drift both ways, move the search voltage to suit, rescale Icp/C to keep g, and add a drift run with the band held.
-     - Still open. The loop bench here locks at N = 15 near vctrl = 0.65 V at tt. The drift run and the re-planned bands come with the corners work.
+     - The osc bench's drift_margin_pct at every corner (row drift_margin, 8.6% or more in the osc runs on the schematic) with the band-held drift for 20 C and the 5% supply tolerance.
    * - S3
      - vctrl is held only as charge on 1 pF in standby, which has no maximum length. 100 pA of leakage at 125 C moves it 0.1 V/ms and uses up the 2% budget of the wake in 0.7 ms, so a long standby breaks the 30-cycle wake.
      - high
      - Refresh vctrl in standby with short timed relocks, or restore it from a stored code, and start a relock run from the worst leaked voltage.
-     - Still open. The wake runs start from a 2% error. The leakage measurement at ss_hot and the refresh come with the corners and logic work.
+     - The logic refreshes vctrl in standby (REFRESH register, a short wake with out_en low that ends on four consecutive frames in window or a 64-cycle timeout), covered by the Icarus testbench and the logic bench's refresh case. The leakage measurement at ss_hot and at the fast-hot crossing, which must set the interval, and the relock run from the worst leaked voltage are not built.
    * - S4
      - Cold start with the ring about 3.6% slow: the ring input falls only about 140 ps before ref rises, the select is allowed 267 ps, so sel can move after ref has risen and a runt enters the ring.
      - high
      - Let the select decide through an arbiter on an early copy of ref, and delay the reference to ring_mux and the PFD by more than the select's worst-case delay.
-     - Confirmed by the select bench at tt: with the natural edge between about T/3 and T/2 late, the select finishes switching about 19 ps after ref rises and r0 carries a runt (N = 15 at p = 442 ps, N = 12 at p = 554 ps). The loop's 2% slow wake at N = 15 lands in that region and shows two disturbed frames (counts 14 and 8) before it locks. Still open and listed; the early-reference arbiter is not built.
+     - The select now arms on the early reference (refb) and the ring mux and PFD path see refd through ref_delay. The select bench sweeps the slow side from T/3 to T/2 at every corner. tt and ss_hot are clean; at ff_cold the first frame from park at N = 12 and T/3 slow (ring at 539 MHz) still injects a 344 ps pulse that dies in the ring, listed in signoff/pending.
    * - S5
      - lock_window compares ref_t with last, the pair the PFD nulls. With a stale or overridden trim code the PFD still pulls the pair together and lock is reported with a last-cycle error of up to 128 ps.
      - medium
      - In TRACK, decide lock and loss of lock from a 50 ps window on the detector's pair (ring_mux.out and dummy_mux.out with matched loads); keep the PFD pair for PULL; check the flag against e[k].
-     - Still open. The first loop's lock flag watches the PFD pair. The specification's lock row is judged on e[k] at clk_out by the loop bench, which does not read the flag.
+     - lock_window's pairwin (eldet bench, pair cases at every corner and over 20 mismatch samples), TRACK's window of inwin and pairwin in the logic (Icarus testbench, logic bench case with the plant 5% slow), and lock_flag_errors of every loop run, which counts frames with the flag high while e[k] is out of window.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer reads one, and two of its cases were simulated to confirm them. Figures below come from ``signoff sim`` runs on the schematics unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff_cold the whole core settles in a false operating point with every gate near mid-rail, kit buffers included, drawing 341 mA, and the core's tuning starts from it.
+     - high
+     - The cause is ngspice's device bypass, which lets gmin stepping accept a point that is not a solution (88.6 mA at ss_hot on the osc bench's own netlist, with a buffer giving 0.81 V from a 0 V input). No bench uses bypass now, and the ring transients start from ``.ic``. The vtoi has a single DC state and its kick capacitors are gone.
+     - The osc bench's op_supply_ma (row operating_point, 1.5 to 2.3 mA) and the loop bench's op_supply_ma of every run (row loop_operating_point), at every corner.
+   * - D2
+     - The counter alone at N = 10 with the preload at count 4: tspc_dffs loses its set when its clock is high during the preload, and tc rises one clock after the release instead of nine.
+     - high
+     - The set also drives y high through a small pmos from an inverted set.
+     - The counter bench at every N from 10 to 15 and every corner, from the static preload and from the loop's preload released with the clock high and low (row counter_count, 0 errors).
+   * - D3
+     - The loop bench forced its trim code through the override, so eldet, the TRIM search and TRACK's steps never acted on transistors.
+     - high
+     - The codes now come from the model fitted at the corner, whose last-cycle error at trim code 0 is measured on the open-loop core. Every run restores them without the override, so TRACK trims on transistors; only the untrimmed run holds code 16 by the override.
+     - locked_n12 at every corner prints the code it ends on. The trim search itself on transistors (a cold start) is not run, because a cold start takes about 200 cycles.
+   * - D4
+     - The wake runs went from OFF to STANDBY and woke with the ring never run.
+     - high
+     - The wake runs lock, enter standby from TRACK, see the reference stepped 2% while parked, and wake. Entering standby waits for that frame's PFD pulse to end: pump_en falls on the falling edge after the STANDBY edge, park a cycle later and bias_en after that.
+     - The loop bench's wake runs at tt (standby_vctrl_step_mv and parked_cycles printed) and the Icarus testbench's edge checks. At ss_hot and ff_cold the wake is the settling run of the logic around the fitted model.
+   * - D5
+     - Codes restored with the overrides are frozen, so a restored band 5 where band 9 is needed restarts for ever and the trim never tracks.
+     - high
+     - A restore bit in CONTROL marks written codes valid; the overrides are for test only.
+     - The Icarus testbench's restore cases and the logic bench's restore case.
+   * - D6
+     - A DIVIDE write keeps the old codes valid, and the wake then takes 463 cycles.
+     - medium
+     - A write that changes N clears the valid codes, and a running loop starts again.
+     - The Icarus testbench and the logic bench's change-of-N case.
+   * - D7
+     - A trim crossing between codes 0 and 1 sets cal_fail and restarts for ever.
+     - medium
+     - An end code gets one more trial, and cal_fail is set only if that trial also points outward.
+     - The Icarus testbench at codes 0 and 31 and the logic bench's code-0 case.
+   * - D8
+     - The first loop's CI took 56 to 63 minutes and about 240 CPU-minutes, with one corner's loop.
+     - medium
+     - ref_gate's clear delay is six inverters (177 to 40 devices). The loop runs start from a charged restore at the model's codes, all at once. The osc, eldet and pump benches were shortened. Away from tt the two-run form stands in for the loop.
+     - cpu_s_per_cycle of every loop run, and the wall time and CPU minutes printed by ``.ci/run``.
+   * - D9
+     - Inside each frame the periods after the reference edge, after its falling edge and before the injection differ, which gives 20 to 24 ps of TIE and a reference spur of about -38 dBc.
+     - high
+     - Not fixed. The pattern is still there on the new blocks: the periods after the reference's falling edge run about 3 ps short (the mux's idle reference input) and the period before the injection about 11 to 14 ps short (the select and counter switching on r4 and the mux's select transition).
+     - spur_dbc, tie_pp_ps and shortest_deficit_ps of every loop run, with the project's row reference_spur at -45 dBc, listed in signoff/pending.
+   * - D10
+     - The wake response grows for two frames and overshoots 7 to 10%, because the bias settles in about 12.5 ns.
+     - medium
+     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner.
+     - model_error_pct of the loop bench at every corner, and tests/test_model.py (a slow bias makes the fast wake grow and then overshoot).
+
+Review of the second revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Locked at N = 15 with the ring drifting 2 to 2.3% slow, the select never switches and the detector pair reads in window, so lock stays high over two-period frames.
+     - high
+     - lock_window gives pairwin, high only in a frame where the select switched to the reference and ring_mux.out and dummy_mux.out fell within the window. TRACK needs inwin and pairwin.
+     - The eldet bench's pair cases, the logic bench's case with the plant 5% slow after lock (lock low within 5 cycles), and lock_flag_errors of the loop runs.
+   * - R12
+     - At Kf = 0.2 /V a band tunes 12.8% while the step between bands 0 and 1 is 12.3%, leaving 0.4% overlap at ss_hot.
+     - high
+     - The ring's devices are faster and its frequency follows the vtoi current over the whole window, so every band tunes 60% or more at every corner, with a binary bank of 1.5 um MIM units.
+     - The osc bench's overlap_min_pct, tuning_min_pct, band_step_min_pct and drift_margin_pct at every corner.
+   * - R13
+     - Leakage is largest at the fast process and 125 C, and a refresh of two or three comparisons leaves 2.2 to 3% of error.
+     - medium
+     - Each refresh ends on four consecutive frames in window, and the interval is a register.
+     - The Icarus testbench and the logic bench's refresh case. The leakage bench at ss_hot and at the fast-hot crossing, which sets the interval, is not built.
+   * - R14
+     - Codes restored after power-up with vctrl at 0 V, then a wake into TRACK with the pump pushing up for whole frames.
+     - medium
+     - A ready flag marks vctrl as charged. A standby without it pulls in on the PFD pair, with the output gated, before a wake may use it.
+     - The logic bench's restore case with the model's vctrl at 0 V.
+   * - R15
+     - Four runs of 32 to 40 cycles at 34 CPU seconds a cycle do not fit three corners in CI.
+     - medium
+     - Four runs at tt and two at the other corners, all started at once from a charged restore. The bench prints what each run cost.
+     - cpu_s_per_cycle and parked_cycles of every loop run, and the CI wall time and CPU minutes.

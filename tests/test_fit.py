@@ -60,6 +60,14 @@ def test_settling_tau_of_a_known_step():
         assert fit.settling_tau(times, hertz, 0.0, final, initial) == pytest.approx(tau, rel=0.02)
 
 
+def test_settling_tau_faster_than_the_ring_is_bounded():
+    # 1 ns against cycles of 1.7 ns: bounded by the first settled cycle, not fitted
+    times = np.arange(0, 80e-9, 1.7e-9)
+    hertz = 580e6 + (540e6 - 580e6) * np.exp(-times / 1e-9)
+    bound = fit.settling_tau(times, hertz, 0.0, 580e6, 540e6)
+    assert 1e-9 <= bound <= 2.5e-9
+
+
 def test_settling_tau_without_a_step_fails():
     times = np.arange(0, 80e-9, 1.7e-9)
     with pytest.raises(sim.SimulationError):

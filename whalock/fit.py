@@ -330,7 +330,12 @@ def settling_tau(times, hertz, start, final, initial):
     deficit = (final - hertz) / (final - initial)
     tail = (times > start) & (deficit < 0.4) & (deficit > 0.02)
     if np.count_nonzero(tail) < 3:
-        raise sim.SimulationError("too few ring cycles in the tail of the frequency step")
+        # A bias faster than the ring's cycles leaves too few points for a line, so the time to
+        # the first settled cycle bounds the time constant from above.
+        settled = times[(times > start) & (np.abs(deficit) <= 0.02)]
+        if np.count_nonzero(times > start) < 3 or settled.size == 0 or np.any(deficit[times > start] > 1.5):
+            raise sim.SimulationError("too few ring cycles in the tail of the frequency step")
+        return float((settled[0] - start) / np.log(1 / 0.02))
     slope = np.polyfit(times[tail], np.log(deficit[tail]), 1)[0]
     if slope >= 0:
         raise sim.SimulationError("the ring frequency does not settle after the step")

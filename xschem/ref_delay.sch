@@ -45,13 +45,13 @@ C {lab_pin.sym} 820 0 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 820 -30 0 0 {name=l23 lab=a3}
 C {lab_pin.sym} 820 30 0 0 {name=l24 lab=vss}
 T {as the pmos} 860 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M7 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M7 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -200 0 0 {name=l25 lab=a3}
 C {lab_pin.sym} 1220 -200 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1220 -230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1220 -170 0 0 {name=l28 lab=out}
-T {4x: a sharp edge into ring_mux keeps its ref path near its ring path} 1260 -210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M8 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives ring_mux, trim_delay and the select} 1260 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M8 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l29 lab=a3}
 C {lab_pin.sym} 1220 0 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 1220 -30 0 0 {name=l31 lab=out}

@@ -354,8 +354,9 @@ def bias_settling(vdd, directory):
     step = STEP_TIME + 25e-12
 
     # each cycle's frequency is placed at its middle
-    before = hertz[(middles > step - 8e-9) & (middles < step)]
-    after = hertz[middles > step + 37e-9]
+    # windows of 12 ns hold three cycles of band 8 at ss_hot
+    before = hertz[(middles > step - 12e-9) & (middles < step)]
+    after = hertz[middles > step + 33e-9]
     if before.size < 3 or after.size < 3:
         raise sim.SimulationError("too few cycles around the vctrl step")
     wake = settling_tau(middles, hertz, enabled[0], float(np.mean(before)), 0.0)

@@ -79,9 +79,13 @@ def run_name(band, volts):
     return f"tune_b{band:02d}_v{volts:.2f}".replace(".", "p")
 
 
-def tuning_stop(band):
+# the slow process runs about 1.45 times longer for the same count of cycles
+PROCESS_SLOWDOWN = {"ss": 1.45, "tt": 1.0, "ff": 0.85}
+
+
+def tuning_stop(band, process="tt"):
     # the slow bands need longer for the same count of cycles
-    return (10 + 1.5 * band) * 1e-9
+    return PROCESS_SLOWDOWN.get(process, 1.45) * (10 + 1.5 * band) * 1e-9
 
 
 def tuning_step(band):
@@ -96,7 +100,7 @@ def tuning_deck(bands, vdd):
         step = f"{tuning_step(band) * 1e12:.0f}p"
         for volts in TUNING_V:
             lines += [f"alter vvctrl dc={volts}",
-                      f"tran {step} {tuning_stop(band):.3e} 0 {step}",
+                      f"tran {step} {tuning_stop(band, os.environ.get('SIGNOFF_PROCESS', 'ss')):.3e} 0 {step}",
                       f"wrdata {run_name(band, volts)}.txt v(r4) v(r0) v(d0) i(vring)",
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]

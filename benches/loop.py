@@ -31,13 +31,13 @@ STANDBY_WRITE = LAUNCH + 5
 REFERENCE_STEP = 20
 WAKE_WRITE = 21
 WAKE_CYCLES = 30
-LOCKED_CYCLES = 18
+LOCKED_CYCLES = 16
 UNTRIMMED_CYCLES = 10
 MODEL_CYCLES = 20
 
-# Corners whose wake runs are on transistors. Elsewhere the specification's two-run form stands in:
-# the wake and relock come from the logic around the fitted model (the settling run), and the
-# transistor runs are the two N = 12 runs, each started in lock with the codes from the model.
+# Corners whose wake and untrimmed runs are on transistors. Elsewhere the specification's two-run
+# form stands in: the wake and relock come from the logic around the fitted model (the settling
+# run), and the transistor run is locked_n12, started 2% fast at the model's codes.
 TRANSISTOR_WAKE = ("tt",)
 
 
@@ -129,9 +129,10 @@ def plan_runs(codes, wake_on_transistors):
     runs.append({"name": "locked_n12", "n": 12, "vctrl": start["vctrl_fast"],
                  "writes": restore(12, start["band"], start["trim"]), "ratio": 1.0, "step": None,
                  "wake": None, "cycles": LAUNCH + LOCKED_CYCLES})
-    runs.append({"name": "untrimmed_n12", "n": 12, "vctrl": start["vctrl"],
-                 "writes": restore(12, start["band"], TRIM_OVERRIDE | TRIM_RESET), "ratio": 1.0,
-                 "step": None, "wake": None, "cycles": LAUNCH + UNTRIMMED_CYCLES})
+    if wake_on_transistors:
+        runs.append({"name": "untrimmed_n12", "n": 12, "vctrl": start["vctrl"],
+                     "writes": restore(12, start["band"], TRIM_OVERRIDE | TRIM_RESET), "ratio": 1.0,
+                     "step": None, "wake": None, "cycles": LAUNCH + UNTRIMMED_CYCLES})
     for run in runs:
         run["stop"] = edge_time(run["cycles"] + 0.5, run["ratio"], run["step"])
     return runs
@@ -330,6 +331,9 @@ def report(runs, results, settling, vdd):
     # trimmed and untrimmed period excess at N = 12
     for name, figure, limit in (("locked_n12", "period_excess_ps", 50),
                                 ("untrimmed_n12", "period_excess_untrimmed_ps", np.inf)):
+        if name not in results:
+            unmet.append(f"{figure}: no {name} run at this corner")
+            continue
         result = results[name]
         try:
             # the locked periods at the end; untrimmed, the last settled periods with the right

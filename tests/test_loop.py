@@ -1,0 +1,71 @@
+"""Loop bench: reference timing, register writes, parked time and the lock flag check."""
+
+import numpy as np
+import pytest
+
+from benches import loop
+from whalock import measure
+
+PERIOD = 20e-9
+
+
+def test_edge_time_with_a_frequency_step():
+    assert loop.edge_time(5) == pytest.approx(5 * PERIOD)
+    # 2% faster reference after edge 10: later edges come 2% sooner a period
+    assert loop.edge_time(12, ratio=1.02, step=10) == pytest.approx(10 * PERIOD + 2 * PERIOD / 1.02)
+    assert loop.edge_time(12, ratio=0.98, step=10) > loop.edge_time(12, ratio=1.02, step=10)
+    assert loop.edge_time(8, ratio=1.02, step=10) == pytest.approx(8 * PERIOD)
+
+
+def test_register_write_held_between_falling_edges():
+    text = loop.register_sources([(3, 1, 0x0C)], 1.8, 200e-9)
+    line = next(row for row in text.splitlines() if row.startswith("vreg_we "))
+    values = [float(value) for value in line[line.index("(") + 1:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    high = [time for time, level in zip(times, levels) if level > 0.9]
+    assert min(high) == pytest.approx(2.5 * PERIOD + 20e-12)
+    assert max(high) == pytest.approx(3.5 * PERIOD)
+    data2 = next(row for row in text.splitlines() if row.startswith("vreg_wdata2 "))
+    data0 = next(row for row in text.splitlines() if row.startswith("vreg_wdata0 "))
+    assert "1.8" in data2 and "1.8" not in data0
+
+
+def test_parked_cycles_from_the_waveform():
+    time = np.linspace(0, 10 * PERIOD, 10001)
+    park = np.where((time > 2 * PERIOD) & (time < 5 * PERIOD), 1.8, 0.0)
+    assert loop.parked_cycles({}, {"time": time, "v(xw.park)": park}, 1.8) == pytest.approx(3.0, abs=0.01)
+
+
+def frames(errors_ps, counts):
+    start = np.arange(len(counts)) * PERIOD
+    return measure.Frames(start, start + PERIOD, np.array(counts), np.array(errors_ps) * 1e-12, [],
+                          np.zeros(len(counts)))
+
+
+def test_lock_flag_errors_count_only_a_flag_over_an_unlocked_frame():
+    frame_list = frames([10, 80, 10, 10], [12, 12, 11, 12])
+    time = np.linspace(0, 5 * PERIOD, 5001)
+    for flagged, expected in (((0, 1, 2, 3), 2), ((0, 3), 0), ((1,), 1)):
+        lock = np.zeros_like(time)
+        for index in flagged:
+            lock[(time > (index + 0.5) * PERIOD) & (time <= (index + 1.2) * PERIOD)] = 1.8
+        wave = {"time": time, "v(lock)": lock}
+        assert loop.lock_flag_errors(frame_list, wave, 12, 1.8) == expected
+
+
+def test_settling_run_frames_give_the_relock():
+    errors = [np.nan] * 4 + [400, 250, 150, 90, 40, 20, 10, 5, 2, 1, 1, 1, 1]
+    counts = [0] * 4 + [15] * 13
+    response = {"error_s": list(np.array(errors) * 1e-12), "count": counts}
+    frame_list = loop.model_frames(response)
+    # locked from frame 8 on, eight of them end at frame 15, 16 cycles after the wake
+    assert measure.relock_cycles(frame_list, 15, 0) == 16
+
+
+def test_two_run_form_keeps_only_the_locked_run():
+    codes = {n: {"band": 3, "trim": 14, "vctrl": 0.8, "vctrl_fast": 0.82} for n in (12, 15)}
+    full = [run["name"] for run in loop.plan_runs(codes, True)]
+    assert full == ["wake_fast_n15", "wake_slow_n15", "locked_n12", "untrimmed_n12"]
+    assert [run["name"] for run in loop.plan_runs(codes, False)] == ["locked_n12"]
+    locked = loop.plan_runs(codes, False)[0]
+    assert locked["vctrl"] == 0.82 and (loop.CODES_WRITTEN, loop.CONTROL, 0x0D) in locked["writes"]

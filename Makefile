@@ -64,8 +64,9 @@ test: unit signoff pending
 clean:
 	rm -rf build
 
-# committed PNGs, from the last osc and loop runs at tt
-PLOT_OSC  ?= build/signoff/whalock.sim.osc/spec/osc/tt/command.log
-PLOT_LOOP ?= build/signoff/whalock.sim.loop/spec/loop/tt/wake_slow_n15.txt
+# committed PNGs, from the last sign-off run
+PLOT_RUN  ?= build/signoff/whalock/spec
+PLOT_OSC  ?= tt=$(PLOT_RUN)/osc/tt/command.log ss_hot=$(PLOT_RUN)/osc/ss_hot/command.log ff_cold=$(PLOT_RUN)/osc/ff_cold/command.log
+PLOT_LOOP ?= $(PLOT_RUN)/loop/tt/wake_slow_n15.txt
 plots: setup
 	$(PYTHON) -m tools.figures --osc $(PLOT_OSC) --loop $(PLOT_LOOP)

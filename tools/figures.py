@@ -15,7 +15,7 @@ from whalock import plots, sim
 FIGURE = re.compile(r"^f_b(\d\d)_v(\d)p(\d)_mhz = ([-+0-9.eE]+)$", re.MULTILINE)
 
 
-def tuning(osc_log, output):
+def band_table(osc_log):
     text = pathlib.Path(osc_log).read_text()
     points = {(int(band), float(f"{whole}.{tenth}")): float(value)
               for band, whole, tenth, value in FIGURE.findall(text)}
@@ -23,13 +23,18 @@ def tuning(osc_log, output):
         raise SystemExit(f"no band frequencies in {osc_log}")
     bands = sorted({band for band, _ in points})
     volts = sorted({v for _, v in points})
-    frequency = [[points[band, v] * 1e6 for v in volts] for band in bands]
-    return plots.tuning_curves(output, volts, frequency, bands)
+    return bands, volts, [[points[band, v] * 1e6 for v in volts] for band in bands]
 
 
-def transient(wave_file, n, wake, vdd, output):
+def tuning(osc_logs, output):
+    """One panel a corner; osc_logs maps each corner's name to its osc command.log."""
+    tables = {corner: band_table(path) for corner, path in osc_logs.items()}
+    return plots.tuning_corners(output, tables)
+
+
+def transient(wave_file, n, vdd, output):
     wave = sim.read_wrdata(wave_file)
-    run = {"name": pathlib.Path(wave_file).stem, "n": n, "wake": wake}
+    run = {"name": pathlib.Path(wave_file).stem, "n": n}
     frames, _, _ = loop.analyse(run, wave, vdd)
 
     # parked frames before the launch carry no last cycle
@@ -40,15 +45,17 @@ def transient(wave_file, n, wake, vdd, output):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--osc", required=True, help="command.log of an osc bench run")
+    parser.add_argument("--osc", required=True, nargs="+", metavar="CORNER=LOG",
+                        help="command.log of an osc bench run at each corner")
     parser.add_argument("--loop", required=True, help="waveform file of a loop bench wake run")
     parser.add_argument("--n", type=int, default=15)
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     out = pathlib.Path(arguments.out)
-    tuning(arguments.osc, out / "tuning_curves.png")
-    transient(arguments.loop, arguments.n, loop.WAKE_CYCLE, arguments.vdd, out / "lock_transient.png")
+    osc_logs = dict(item.split("=", 1) for item in arguments.osc)
+    tuning(osc_logs, out / "tuning_curves.png")
+    transient(arguments.loop, arguments.n, arguments.vdd, out / "lock_transient.png")
     return 0
 
 

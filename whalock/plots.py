@@ -50,3 +50,22 @@ def tuning_curves(path, vctrl, frequency, bands=None):
     axes.legend(fontsize=6, ncol=2)
 
     return save(figure, path)
+
+
+def tuning_corners(path, tables):
+    """Tuning curves side by side, one panel a corner; tables maps a corner to (bands, vctrl, frequency)."""
+    figure = Figure(figsize=(9, 3.6))
+    panels = figure.subplots(1, len(tables), sharey=True, squeeze=False)[0]
+    for axes, (corner, (bands, vctrl, frequency)) in zip(panels, tables.items()):
+        frequency = np.atleast_2d(np.asarray(frequency, dtype=float))
+        colors = matplotlib.colormaps["viridis"](np.linspace(0, 0.9, len(bands)))
+        for band, row, color in zip(bands, frequency, colors):
+            axes.plot(vctrl, row / 1e6, color=color, linewidth=0.8, label=f"band {band}")
+        for bound in (500, 750):
+            axes.axhline(bound, color="grey", linestyle="--", linewidth=0.6)
+        axes.set_title(corner, fontsize=9)
+        axes.set_xlabel("vctrl (V)")
+        axes.grid(True, alpha=0.3)
+    panels[0].set_ylabel("frequency (MHz)")
+    panels[-1].legend(fontsize=5, ncol=2)
+    return save(figure, path)

@@ -2,23 +2,11 @@
 
 .subckt counter clk n0 n1 n2 n3 load tc vdd vss
 
-* clock buffers
+* clock and preload buffers
 xclkb   clk   clkb  vdd vss select_inv
 xclk    clkb  ck    vdd vss select_mid
-
-* Preload, stretched by six inverter delays after load falls. When the ring is early the select
-* can hold sel high for only a few hundred ps, too short to set and reset the TSPC flops, and tc
-* then stays high into the next frame.
 xloadb  load  loadb vdd vss select_inv
-xhold1  loadb hold1 vdd vss select_inv
-xhold2  hold1 hold2 vdd vss select_inv
-xhold3  hold2 hold3 vdd vss select_inv
-xhold4  hold3 hold4 vdd vss select_inv
-xhold5  hold4 hold5 vdd vss select_inv
-xhold6  hold5 holdb vdd vss select_inv
-xstretch loadb holdb stretch vdd vss select_nand2
-xpreb   stretch preb vdd vss select_inv
-xload   preb  pre   vdd vss select_mid
+xload   loadb pre   vdd vss select_mid
 
 * count down from 13 (1101)
 xbit0   qb0 ck pre q0 qb0 vdd vss tspc_dffs

@@ -46,12 +46,6 @@ Each entry is a design failure met while building the loop, with its cause and t
 
 **Counter lost its preload at N = 10.** tspc_dffs held x and qb low in set but left y discharged when its clock was high, so the set was lost at the release and tc rose one clock after it instead of nine. The set now drives y high through a small pmos from an inverted set.
 
-**Counter kept tc into the next frame after a short preload.** With the select arming on the early reference, an early ring can hold sel high for only a few hundred ps, too short to set and reset the counter's TSPC flops. tc then stayed high, the select armed as soon as the reference fell mid-frame, and the ring stalled for about 10 ns in every other frame of the first loop runs at tt (untrimmed_n12 and locked_n12). The counter bench had used a preload of 0.45 to 0.95 of a period and did not see it. The preload is now stretched by six inverter delays after sel falls.
-
-**ref_gate missed its clear at ss_hot.** In an open-loop core run at ss_hot, selb's low pulse lasted about 0.7 ns, and the clear chain of L = 0.6 um inverters with an unbalanced pmos swallowed it in some frames, so refg stayed high and the next frame gave the PFD no reference edge. The chain now has L = 0.35 um inverters with a pmos twice the nmos.
-
-**Last-cycle error beyond the trim range.** The injection through the mux's reference branch lands about 180 ps later than the natural edge through its ring branch at tt, so the trim code needed to balance the detector was above 31 (the model's cold lock ended with cal_fail at every N). Four minimum inverters on the PFD's reference side take most of it, and the model's trim code is now 22 at tt.
-
 **ref_gate cost 177 devices.** Its clear delay was four trim_delay copies. Six minimum inverters at L = 0.6 um give the same timing (1138 ps against 1156 ps at tt) with 40 devices in all.
 
 ## Detectors and trim

@@ -43,14 +43,20 @@ TRANSISTOR_WAKE = ("tt",)
 
 # starting codes from the model
 
-def starting_codes(parameters, n):
-    """Band and trim code of the RTL closed around the fitted plant, and the lock voltage."""
+def starting_codes(parameters, n, kick=0.0):
+    """Band and trim code of the RTL closed around the fitted plant, and the lock voltage.
+
+    Every run starts with the bias off and vctrl set by .ic, and the bias coming on at the wake
+    moves the floating vctrl by the kick, so the .ic levels (ic, ic_fast) are offset by it.
+    """
     result = closed_loop.cold_lock(parameters, n)
     if result["lock_cycle"] is None:
         raise sim.SimulationError(f"the fitted model does not lock at N = {n}: {result}")
     return {"band": result["band"], "trim": result["trim"],
             "vctrl": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ),
-            "vctrl_fast": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ * (1 + FREQUENCY_ERROR))}
+            "vctrl_fast": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ * (1 + FREQUENCY_ERROR)),
+            "ic": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ) - kick,
+            "ic_fast": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ * (1 + FREQUENCY_ERROR)) - kick}
 
 
 # stimulus
@@ -121,16 +127,16 @@ def plan_runs(codes, wake_on_transistors):
                 (STANDBY_WRITE, CONTROL, ENABLE | STANDBY),
                 (WAKE_WRITE, CONTROL, ENABLE),
             ]
-            runs.append({"name": name, "n": 15, "vctrl": start["vctrl"], "writes": writes,
+            runs.append({"name": name, "n": 15, "vctrl": start["ic"], "writes": writes,
                          "ratio": ratio, "step": REFERENCE_STEP, "wake": WAKE_WRITE,
                          "cycles": WAKE_WRITE + WAKE_CYCLES})
 
     start = codes[12]
-    runs.append({"name": "locked_n12", "n": 12, "vctrl": start["vctrl_fast"],
+    runs.append({"name": "locked_n12", "n": 12, "vctrl": start["ic_fast"],
                  "writes": restore(12, start["band"], start["trim"]), "ratio": 1.0, "step": None,
                  "wake": None, "cycles": LAUNCH + LOCKED_CYCLES})
     if wake_on_transistors:
-        runs.append({"name": "untrimmed_n12", "n": 12, "vctrl": start["vctrl"],
+        runs.append({"name": "untrimmed_n12", "n": 12, "vctrl": start["ic"],
                      "writes": restore(12, start["band"], TRIM_OVERRIDE | TRIM_RESET), "ratio": 1.0,
                      "step": None, "wake": None, "cycles": LAUNCH + UNTRIMMED_CYCLES})
     for run in runs:
@@ -387,7 +393,9 @@ def main():
     # the model fitted to this corner's blocks gives every run its codes
     measurements, _ = fit.measure_corner()
     parameters = model.fit(measurements)
-    codes = {n: starting_codes(parameters, n) for n in (12, 15)}
+    kick = float(measurements["bias_kick_v"])
+    print(f"bias_kick_mv = {kick * 1e3:.2f}")
+    codes = {n: starting_codes(parameters, n, kick) for n in (12, 15)}
     for n, start in codes.items():
         print(f"start_band_n{n} = {start['band']}")
         print(f"start_trim_n{n} = {start['trim']}")

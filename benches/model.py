@@ -145,6 +145,7 @@ def report_parameters(parameters, measurements):
     print(f"eldet_offset_ps = {parameters.eldet_offset_s * 1e12:.2f}")
     print(f"mux_skew_ps = {parameters.mux_skew_s * 1e12:.2f}")
     print(f"last_cycle_offset_ps = {parameters.last_cycle_offset_s * 1e12:.1f}")
+    print(f"bias_kick_mv = {measurements['bias_kick_v'] * 1e3:.2f}")
     print(f"bias_tau_ns = {parameters.bias_tau_s * 1e9:.2f}")
     print(f"wake_tau_ns = {parameters.wake_tau_s * 1e9:.2f}")
 

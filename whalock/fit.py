@@ -194,6 +194,39 @@ quit
 """
 
 
+KICK_V = 0.7
+
+
+def kick_deck(vdd):
+    """vctrl left floating on the loop capacitor while vtoi's bias comes on, as a wake does."""
+    return sim.preamble("Whalock model fit: vctrl step at bias enable", ()) + f"""
+vdd vdd 0 {vdd}
+ven_in en_in 0 pwl(0 0 2n 0 2.05n {vdd})
+vlow_in low_in 0 0
+vhigh_in high_in 0 {vdd}
+xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
+xbuf_high high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
+xbias vctrl en vbp vbn icp vdd 0 vtoi
+xpump low high low high icp low low vctrl vdd 0 charge_pump
+xcap vctrl 0 loop_cap
+.ic v(vctrl)={KICK_V}
+.control
+tran 10p 14n
+meas tran before find v(vctrl) at=1.9n
+meas tran after find v(vctrl) at=13n
+quit
+.endc
+.end
+"""
+
+
+def bias_kick(vdd, directory):
+    """Step of the floating vctrl when the bias comes on (negative: vctrl falls)."""
+    log, cpu = sim.run_timed(kick_deck(vdd), "kick", directory)
+    return sim.meas(log, "after") - sim.meas(log, "before"), cpu
+
+
 def pump_and_capacitance(vdd, directory):
     _, cpu = sim.run_timed(pump_deck(vdd), "pump", directory)
     wave = sim.read_wrdata(directory / "pump.txt")
@@ -213,7 +246,8 @@ def pump_and_capacitance(vdd, directory):
 
     log, more = sim.run_timed(capacitance_deck(vdd), "capacitance", directory)
     farad = sim.meas(log, "farad")
-    return np.asarray(volts), up, down, farad, cpu + more
+    kick, kick_cpu = bias_kick(vdd, directory)
+    return np.asarray(volts), up, down, farad, kick, cpu + more + kick_cpu
 
 
 # trim delay
@@ -481,7 +515,7 @@ def measure_corner():
     band = next((band for band in range(model.BANDS) if tuning.frequency(band, tuning.search_v) <= target),
                 model.BANDS - 1)
     offset_core, cpu_core = last_cycle_offset(vdd, directory, band, model.lock_vctrl(tuning, band, target))
-    volts, up, down, farad, cpu_pump = results["pump"]
+    volts, up, down, farad, kick, cpu_pump = results["pump"]
     delays, cpu_trim = results["trim"]
     offset, cpu_offset = results["offset"]
     wake, bias, cpu_step = results["step"]
@@ -496,6 +530,7 @@ def measure_corner():
         "vdd": vdd, "source": f"block benches, schematic, {corner['name']}",
         "operating_supply_a": supply,
         "last_cycle_offset_s": offset_core,
+        "bias_kick_v": kick,
     }
     cpu = {"tuning": cpu_tuning, "pump": cpu_pump, "trim": cpu_trim, "offset": cpu_offset, "step": cpu_step,
            "core": cpu_core}

@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl loop osc model logic counter select pump eldet test unit signoff pending plots clean
+.PHONY: all setup netlist rtl loop loop-wake osc model logic counter select pump eldet test unit signoff pending plots clean
 
 all: netlist rtl
 
@@ -38,6 +38,10 @@ CORNER_NAME = $(or $(filter tt,$(CORNER)),$(if $(filter ff ff_cold,$(CORNER)),ff
 
 loop: setup netlist rtl
 	signoff sim signoff/whalock.toml loop --corner $(CORNER_NAME)
+
+# the wake runs from a real standby entry on transistors too, about an hour of CPU a corner
+loop-wake: setup netlist rtl
+	WHALOCK_TRANSISTOR_WAKE=1 signoff sim signoff/whalock.toml loop --corner $(CORNER_NAME)
 
 model: setup netlist rtl
 	signoff sim signoff/whalock.toml model --corner $(CORNER_NAME)

@@ -2,6 +2,7 @@
 """Loop bench: the model fitted at the corner, then the whole MDLL on transistors with the logic co-simulated."""
 
 import concurrent.futures
+import os
 import resource
 import sys
 
@@ -35,10 +36,13 @@ LOCKED_CYCLES = 16
 UNTRIMMED_CYCLES = 10
 MODEL_CYCLES = 20
 
-# Corners whose wake and untrimmed runs are on transistors. Elsewhere the specification's two-run
-# form stands in: the wake and relock come from the logic around the fitted model (the settling
-# run), and the transistor run is locked_n12, started 2% fast at the model's codes.
-TRANSISTOR_WAKE = ("tt",)
+# A wake run from a real standby entry costs about 30 CPU-minutes on transistors, so a corner's
+# loop takes far more than 30 minutes and the specification's two-run form stands in: the wake and
+# relock come from the logic around the fitted model (the settling run), and the transistor runs
+# are locked_n12, started 2% fast at the model's codes, and at tt untrimmed_n12. With
+# WHALOCK_TRANSISTOR_WAKE=1 (make loop-wake) the wakes also run on transistors.
+TRANSISTOR_WAKE = os.environ.get("WHALOCK_TRANSISTOR_WAKE") == "1"
+UNTRIMMED_CORNERS = ("tt",)
 
 
 # starting codes from the model
@@ -110,7 +114,7 @@ def register_sources(writes, vdd, stop, ratio=1.0, step=None):
 
 # transistor runs
 
-def plan_runs(codes, wake_on_transistors):
+def plan_runs(codes, wake_on_transistors, untrimmed=True):
     """The corner's transistor runs, each started from a charged restore at the model's codes.
 
     locked_n12 starts 2% fast, so that its first frames are the loop's response to a 2% step.
@@ -135,7 +139,7 @@ def plan_runs(codes, wake_on_transistors):
     runs.append({"name": "locked_n12", "n": 12, "vctrl": start["ic_fast"],
                  "writes": restore(12, start["band"], start["trim"]), "ratio": 1.0, "step": None,
                  "wake": None, "cycles": LAUNCH + LOCKED_CYCLES})
-    if wake_on_transistors:
+    if untrimmed:
         runs.append({"name": "untrimmed_n12", "n": 12, "vctrl": start["ic"],
                      "writes": restore(12, start["band"], TRIM_OVERRIDE | TRIM_RESET), "ratio": 1.0,
                      "step": None, "wake": None, "cycles": LAUNCH + UNTRIMMED_CYCLES})
@@ -410,9 +414,8 @@ def main():
     settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
                                               start["vctrl_fast"], standby=False, cycles=LOCKED_CYCLES)
 
-    wake_on_transistors = corner["name"] in TRANSISTOR_WAKE
-    print(f"transistor_wake = {int(wake_on_transistors)}")
-    runs = plan_runs(codes, wake_on_transistors)
+    print(f"transistor_wake = {int(TRANSISTOR_WAKE)}")
+    runs = plan_runs(codes, TRANSISTOR_WAKE, corner["name"] in UNTRIMMED_CORNERS)
     results = run_all(runs, vdd, directory)
     report(runs, results, settling, vdd)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -67,6 +67,7 @@ def test_two_run_form_keeps_only_the_locked_run():
              for n in (12, 15)}
     full = [run["name"] for run in loop.plan_runs(codes, True)]
     assert full == ["wake_fast_n15", "wake_slow_n15", "locked_n12", "untrimmed_n12"]
-    assert [run["name"] for run in loop.plan_runs(codes, False)] == ["locked_n12"]
+    assert [run["name"] for run in loop.plan_runs(codes, False)] == ["locked_n12", "untrimmed_n12"]
+    assert [run["name"] for run in loop.plan_runs(codes, False, False)] == ["locked_n12"]
     locked = loop.plan_runs(codes, False)[0]
     assert locked["vctrl"] == 0.83 and (loop.CODES_WRITTEN, loop.CONTROL, 0x0D) in locked["writes"]

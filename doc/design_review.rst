@@ -41,7 +41,7 @@ First review
      - Wake at N = 15, -2%, ss_hot: the counter and select lose their dynamic state in standby and the ring restarts at an arbitrary phase, so relock takes 33 cycles or more.
      - high
      - STANDBY parks sel on the reference and holds the counter at its preload statically. On waking the bias comes up first, park is released on a falling reference edge so the next rising edge launches the ring, and the pump is enabled from the first comparison after that launch.
-     - The loop bench's wake runs at tt: locked, parked from TRACK, the reference stepped 2% while parked, woken, with the count printed for every reference period. The select bench starts every phase from park. Away from tt the wake comes from the settling run of the logic around the fitted model (two-run form).
+     - The loop bench's wake runs: locked, parked from TRACK, the reference stepped 2% while parked, woken, with the count printed for every reference period; on transistors by make loop-wake, and as the settling run of the logic around the fitted model in CI (two-run form). The select bench starts every phase from park.
    * - R6
      - Icp Tref / C was 1.0 V, so g was 0.30 rather than 0.28, the floor g gave 1.49 MHz, and the Kf allowance let g reach 0.6 at ff_cold.
      - medium
@@ -139,7 +139,7 @@ The first transistor loop was read as a designer reads one, and two of its cases
      - The wake runs went from OFF to STANDBY and woke with the ring never run.
      - high
      - The wake runs lock, enter standby from TRACK, see the reference stepped 2% while parked, and wake. Entering standby waits for that frame's PFD pulse to end: pump_en falls on the falling edge after the STANDBY edge, park a cycle later and bias_en after that.
-     - The loop bench's wake runs at tt (standby_vctrl_step_mv and parked_cycles printed) and the Icarus testbench's edge checks. At ss_hot and ff_cold the wake is the settling run of the logic around the fitted model.
+     - The loop bench's wake runs on transistors (make loop-wake, outside CI, printing standby_vctrl_step_mv and parked_cycles), the settling run of the logic around the fitted model in CI at every corner, and the Icarus testbench's edge checks.
    * - D5
      - Codes restored with the overrides are frozen, so a restored band 5 where band 9 is needed restarts for ever and the trim never tracks.
      - high
@@ -158,7 +158,7 @@ The first transistor loop was read as a designer reads one, and two of its cases
    * - D8
      - The first loop's CI took 56 to 63 minutes and about 240 CPU-minutes, with one corner's loop.
      - medium
-     - ref_gate's clear delay is six inverters (177 to 40 devices). The loop runs start from a charged restore at the model's codes, all at once. The osc, eldet and pump benches were shortened. Away from tt the two-run form stands in for the loop.
+     - ref_gate's clear delay is six inverters (177 to 40 devices). The loop runs start from a charged restore at the model's codes, all at once, and the two-run form stands in for the loop at every corner. The osc, eldet and pump benches were shortened.
      - cpu_s_per_cycle of every loop run, and the wall time and CPU minutes printed by ``.ci/run``.
    * - D9
      - Inside each frame the periods after the reference edge, after its falling edge and before the injection differ, which gives 20 to 24 ps of TIE and a reference spur of about -38 dBc.
@@ -206,5 +206,5 @@ Review of the second revision
    * - R15
      - Four runs of 32 to 40 cycles at 34 CPU seconds a cycle do not fit three corners in CI.
      - medium
-     - Four runs at tt and two at the other corners, all started at once from a charged restore. The bench prints what each run cost.
+     - The two-run form at every corner: the transistor runs at N = 12 start at once from a charged restore, and the wakes come from the settling run around the fitted model. A transistor wake run cost about 30 CPU-minutes at tt, so it runs by make loop-wake outside CI. The bench prints what each run cost.
      - cpu_s_per_cycle and parked_cycles of every loop run, and the CI wall time and CPU minutes.

@@ -36,15 +36,16 @@ whalock/model.py is the behavioural loop, one step a reference cycle: the ring's
 
 ## The loop bench
 
-`make loop CORNER=tt` runs benches/loop.py through `signoff sim`. It first fits the model at the corner, as the model bench does, and takes from it every run's band, trim code and vctrl. Each transistor run then starts from a charged restore (CONTROL = 0x0D, a test-only bit that marks vctrl ready), so the logic goes from OFF through STANDBY and WAKE into TRACK and launches the ring at reference cycle 9 with the trim loop running. All runs of a corner start at once, one ngspice process each.
+`make loop CORNER=tt` runs benches/loop.py through `signoff sim`. It first fits the model at the corner, as the model bench does, and takes from it every run's band, trim code and vctrl. The vctrl levels allow for the step that the floating vctrl takes when the bias comes on (about -18 mV at tt, measured by the fit). Each transistor run then starts from a charged restore (CONTROL = 0x0D, a test-only bit that marks vctrl ready), so the logic goes from OFF through STANDBY and WAKE into TRACK and launches the ring at reference cycle 9 with the trim loop running. All runs of a corner start at once, one ngspice process each.
+
+A wake run from a real standby entry costs about 30 CPU-minutes on transistors, so a corner's whole loop takes well over 30 minutes, and the specification's two-run form stands in at every corner: the wakes and relock come from the settling run of the RTL around the fitted model, and the transistor runs are those at N = 12. `make loop-wake CORNER=tt` adds the transistor wake runs, outside CI. Every figure below names its run.
 
 | run | N | start | used for |
 |---|---|---|---|
-| wake_fast_n15, wake_slow_n15 (tt) | 15 | locked, standby from TRACK, reference stepped -2% or +2% while parked, woken | relock_cycles (the worse sign), locked_cycles, model_error_pct |
-| locked_n12 | 12 | 2% fast at the model's codes, trim loop running | period_excess_ps, shortest_period_ps, power_mw, locked_cycles, spur_dbc, tie_pp_ps; model_error_pct away from tt |
-| untrimmed_n12 | 12 | at lock, trim held at code 16 by the override | period_excess_untrimmed_ps |
-
-A whole corner of four such runs costs far more than 30 minutes of one core, so away from tt the specification's two-run form stands in: the wakes and relock come from the settling run of the RTL around the fitted model (relock_cycles_model_*), and the transistor runs are the two runs at N = 12, each started in lock from the model's codes. Every figure below names its run.
+| locked_n12 (transistors) | 12 | 2% fast at the model's codes, trim loop running | locked_cycles, period_excess_ps, shortest_period_ps, power_mw, spur_dbc, tie_pp_ps, model_error_pct |
+| untrimmed_n12 (transistors, tt) | 12 | at lock, trim held at code 16 by the override | period_excess_untrimmed_ps |
+| wake_fast_n15, wake_slow_n15 (model settling run) | 15 | locked, standby from TRACK, reference stepped -2% or +2% while parked, woken | relock_cycles (the worse sign) |
+| wake_fast_n15, wake_slow_n15 (transistors, make loop-wake) | 15 | as above | relock_cycles, model_error_pct |
 
 Lock is judged at clk_out: a reference period is locked when it holds exactly N output cycles and |e[k]| is at most 50 ps, where e[k] is the length of the output cycle that holds the injected edge minus the mean of the other N - 1 cycles. The bench prints e[k], the count and the longest period of every frame, the lock flag's errors against e[k], the trim code each run ends on, the operating point's supply current, and the CPU seconds of each run a running reference cycle. The measurement code is whalock/measure.py, with its tests in tests/test_measure.py.
 

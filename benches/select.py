@@ -12,8 +12,8 @@ from whalock import measure, sim
 CASES = ((12, 600e6), (15, 750e6))
 
 # Phase of the ring's natural edge after the reference, in ring periods. The slow side is
-# swept closely from T/4 to T/2, where an injection leaves the narrowest pulse.
-PHASES = (-0.4, 0.0, 0.25, 1 / 3, 0.4, 0.45, 0.5)
+# swept from T/3 to T/2, where an injection leaves the narrowest pulse.
+PHASES = (-0.4, 0.0, 1 / 3, 0.4, 0.5)
 VCTRL_MID = 0.9
 KF_GUESS = 0.3
 STEPS_PER_CYCLE = 50

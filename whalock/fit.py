@@ -406,7 +406,7 @@ def bias_settling(vdd, directory):
 
 OFFSET_N = 12
 OFFSET_LAUNCH = 30e-9
-OFFSET_FRAMES = 4
+OFFSET_FRAMES = 6
 CORE_LEVELS = ("ring", "counter", "select", "ref_gate", "core")
 CORE_CONTROLS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
                  "bias_en", "pump_en", "preset", "park", "out_en")

@@ -71,6 +71,6 @@ clean:
 # committed PNGs, from the last sign-off run
 PLOT_RUN  ?= build/signoff/whalock/spec
 PLOT_OSC  ?= tt=$(PLOT_RUN)/osc/tt/command.log ss_hot=$(PLOT_RUN)/osc/ss_hot/command.log ff_cold=$(PLOT_RUN)/osc/ff_cold/command.log
-PLOT_LOOP ?= $(PLOT_RUN)/loop/tt/wake_slow_n15.txt
+PLOT_LOOP ?= $(PLOT_RUN)/loop/tt/locked_n12.txt
 plots: setup
-	$(PYTHON) -m tools.figures --osc $(PLOT_OSC) --loop $(PLOT_LOOP)
+	$(PYTHON) -m tools.figures --osc $(PLOT_OSC) --loop $(PLOT_LOOP) --n 12

@@ -18,7 +18,44 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-RESULTS_TABLE
+Figures below are from schematic simulations (transistors with junction areas and estimated wire loads, no layout) with the continuous models, in `signoff sim` runs of each bench at each corner on the design as committed here (2026-12-20); the block benches' figures are from the sign-off run of a clean-clone `.ci/run` of the same benches, and the loop figures from `signoff sim signoff/whalock.toml loop` at each corner. Rows marked model come from the behavioural model fitted at that corner. A dash means the bench did not give the figure there, and every unmet figure is listed in signoff/pending.
+
+| row | figure | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|---|
+| range_low | osc.f_low_mhz | at most 500 | 238.3 | 189.3 | 311.7 | schematic, osc |
+| range_high | osc.f_high_mhz | at least 750 | 1088.9 | 812.5 | 1425.5 | schematic, osc |
+| band_overlap | osc.overlap_min_pct | at least 5 | 72.7 | 46.9 | 97.9 | schematic, osc |
+| drift_margin (own) | osc.drift_margin_pct | at least 4 | 11.0 | 8.3 | 12.7 | schematic, osc |
+| loop_gain_low / high (own) | osc.g_min / g_max | 0.18 to 0.44 | 0.244 / 0.437 | 0.133 / 0.266 | 0.426 / 0.722 | schematic, osc |
+| bias_settling (own) | osc.vctrl_settle_ns | at most 2 | 2.52 | 3.12 | 2.06 | schematic, osc |
+| lock_typical, lock_corners | loop.locked_cycles | at least 8 | 14 | 11 | - | schematic, loop, locked_n12 |
+| relock | loop.relock_cycles | at most 30 | 17 | 26 | - | model settling run (two-run form) |
+| period_excess | loop.period_excess_ps | at most 30 | 21.4 | 29.45 | - | schematic, loop, locked_n12 at the model's trim code |
+| period_excess_untrimmed | loop.period_excess_untrimmed_ps | reported | 22.8 | not run | not run | schematic, loop, untrimmed_n12 |
+| power | loop.power_mw | at most 10 (tt) | 2.70 | 2.47 | - | schematic, loop, locked_n12 |
+| model_agreement | loop.model_error_pct | at most 20 | 78 | 68 | - | schematic against model, locked_n12 |
+| reference_spur (own) | loop.spur_dbc | at most -45 | -30.1 | -29.0 | - | schematic, loop, locked_n12 |
+| cold_lock | model.cold_lock_us | at most 10 | 4.14 | 4.66 | 3.98 | model, RTL in cocotb |
+| bandwidth | model.bandwidth_mhz | 1.5 to 5 | 1.74 | 0.91 | 11.4 | model |
+| eldet_offset | eldet.offset_ps, 20 samples | at most 15 | 6.30 worst | | | schematic, eldet, mismatch |
+| pump_mismatch (own) | pump.mismatch_max_pct | at most 10 | 3.1 | 6.4 | 2.9 | schematic, pump |
+| counter_count (own) | counter.count_errors | 0 | 0 | 0 | 0 | schematic, counter |
+| select_count, select_runts, select_gate (own) | select errors | 0 | 0 | 0 | 0 | schematic, select |
+| out_gate (own) | buffers.gate_short_pulses | 0 | 0 | 0 | 0 | schematic, buffers |
+| logic_bench, logic_reset | logic.failures, reset_unknowns | 0 | 0, 0 | | | RTL, cocotb and Icarus |
+| jitter, flow_setup, flow_hold, flow_routing | | | not built | | | |
+
+The osc bench's ff_cold figures are from its own run on the same ring and vtoi before the blocks were merged (schematic), because the sign-off run that gave the other block figures was stopped while the osc bench's drift deck at ff_cold hung in ngspice's transient operating point; its loop figures at ff_cold are not recorded yet. Every figure is noiseless, so none of them is a random-jitter figure.
+
+At tt the loop locks 14 reference cycles at the model's codes (band 1, trim 22, 2% fast at the start), with a last-cycle error of -28 ps after settling; the model's cold lock takes 197 to 207 cycles for N = 10 to 15. The whole loop costs about 50 CPU seconds a running reference cycle on a loaded 8-core machine (cpu_s_per_cycle of the loop runs), so a transistor wake run from a real standby entry costs about 30 CPU-minutes and runs only by `make loop-wake`.
+
+![lock transient](doc/lock_transient.png)
+
+The plot above is locked_n12 at tt (loop bench, schematic, `signoff sim` on the committed blocks): vctrl on top and the last-cycle error of each reference period below. vctrl is set 18 mV high by .ic, drops by the bias-on step at the wake (120 ns), and the ring launches 2% fast at 180 ns and settles within three frames.
+
+![tuning curves](doc/tuning_curves.png)
+
+Tuning curves of the 16 bands at the three corners (osc bench, schematic), with the real loads on the ring nodes; the dashed lines mark 500 and 750 MHz. `make plots` (tools/figures.py) writes it from a finished sign-off run.
 
 ## How the loop works
 

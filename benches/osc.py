@@ -280,6 +280,9 @@ cclock clk_out 0 150f
 
 * one edge in flight, so the ring never starts from its mid-rail balance
 .ic v(r0)=0 v(r1)={vdd} v(r2)=0 v(r3)={vdd} v(r4)=0 v(d0)={vdd}
+* The plain operating point at ff_cold otherwise fails every stepping and hangs in the transient
+* operating point (with the kit's .spiceinit), because the ring's only DC solution is mid-rail.
+.nodeset v(r0)=0 v(r1)={vdd} v(r2)=0 v(r3)={vdd} v(r4)=0 v(d0)={vdd}
 .option reltol=1e-3
 """
 

@@ -92,7 +92,7 @@ Each entry is a design failure met while building the loop, with its cause and t
 
 **False operating point from device bypass.** With ngspice's bypass on, gmin stepping accepted a point that is not a solution: every gate near mid-rail, kit buffers included, 341 mA for the whole core at ff_cold and 324 mA at tt in a loop deck. The vtoi, the first suspect, has a single DC state. No bench uses bypass now (the loop deck's operating point draws 0.16 mA at tt), at a cost of about 30% more CPU time in the loop runs, and every bench prints its operating point's supply current.
 
-**osc drift deck hung at ff_cold.** In one sign-off run, the drift deck's plain operating point at ff_cold failed gmin and source stepping and went on in ngspice's transient operating point for over 17 CPU-minutes, so the run was stopped. The same deck run again alone converged by source stepping in about a minute, with or without a 1 Tohm shunt on every node. The cause is not found; the ring's only DC solution is its mid-rail balance, which makes this operating point hard to reach.
+**osc drift deck hung at ff_cold.** Under the sign-off's ngspice set-up (its .spiceinit sets ngbehavior=hsa), the drift deck's plain operating point at ff_cold failed gmin and source stepping and went on in ngspice's transient operating point for over 17 CPU-minutes, in two sign-off runs. The ring's only DC solution is its mid-rail balance, which the stepping could not reach. A .nodeset on the ring nodes, equal to the transients' .ic, makes source stepping converge (2.29 mA); a 1 Tohm shunt on every node or more stepping did not.
 
 **Wake runs never parked.** A loop run started from the typical model's vctrl was 885 ps off at the launch and had not four frames in window when the standby write came, so it never parked before the reference step. The codes and vctrl now come from the model fitted at the corner, and the bench checks that the loop is parked at the reference step and at the wake, and prints no relock figure otherwise.
 

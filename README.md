@@ -18,15 +18,15 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-Figures below are from schematic simulations (transistors with junction areas and estimated wire loads, no layout) with the continuous models, in `signoff sim` runs of each bench at each corner on the design as committed here (2026-12-20); the block benches' figures are from the sign-off run of a clean-clone `.ci/run` of the same benches, and the loop figures from `signoff sim signoff/whalock.toml loop` at each corner. Rows marked model come from the behavioural model fitted at that corner. A dash means the bench did not give the figure there, and every unmet figure is listed in signoff/pending.
+Figures below are from schematic simulations (transistors with junction areas and estimated wire loads, no layout) with the continuous models, on the design as committed here (2026-12-20): the block benches' figures come from the sign-off run of a clean-clone `.ci/run`, and the loop figures at tt and ss_hot from `signoff sim signoff/whalock.toml loop` runs on the same blocks before the last fixes to the model fit's offset run and the osc bench. Rows marked model come from the behavioural model fitted at that corner. A dash means the bench did not give the figure there, and every unmet figure is listed in signoff/pending.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| range_low | osc.f_low_mhz | at most 500 | 238.3 | 189.3 | 311.7 | schematic, osc |
-| range_high | osc.f_high_mhz | at least 750 | 1088.9 | 812.5 | 1425.5 | schematic, osc |
-| band_overlap | osc.overlap_min_pct | at least 5 | 72.7 | 46.9 | 97.9 | schematic, osc |
-| drift_margin (own) | osc.drift_margin_pct | at least 4 | 11.0 | 8.3 | 12.7 | schematic, osc |
-| loop_gain_low / high (own) | osc.g_min / g_max | 0.18 to 0.44 | 0.244 / 0.437 | 0.133 / 0.266 | 0.426 / 0.722 | schematic, osc |
+| range_low | osc.f_low_mhz | at most 500 | 238.3 | 189.3 | 311.2 | schematic, osc |
+| range_high | osc.f_high_mhz | at least 750 | 1088.9 | 812.5 | 1419.9 | schematic, osc |
+| band_overlap | osc.overlap_min_pct | at least 5 | 72.7 | 46.9 | 98.4 | schematic, osc |
+| drift_margin (own) | osc.drift_margin_pct | at least 4 | 11.0 | 8.3 | 12.9 | schematic, osc |
+| loop_gain_low / high (own) | osc.g_min / g_max | 0.18 to 0.44 | 0.244 / 0.437 | 0.133 / 0.266 | 0.439 / 0.727 | schematic, osc |
 | bias_settling (own) | osc.vctrl_settle_ns | at most 2 | 2.52 | 3.12 | 2.06 | schematic, osc |
 | lock_typical, lock_corners | loop.locked_cycles | at least 8 | 14 | 11 | - | schematic, loop, locked_n12 |
 | relock | loop.relock_cycles | at most 30 | 17 | 26 | - | model settling run (two-run form) |
@@ -45,7 +45,7 @@ Figures below are from schematic simulations (transistors with junction areas an
 | logic_bench, logic_reset | logic.failures, reset_unknowns | 0 | 0, 0 | | | RTL, cocotb and Icarus |
 | jitter, flow_setup, flow_hold, flow_routing | | | not built | | | |
 
-The osc bench's ff_cold figures are from its own run on the same ring and vtoi before the blocks were merged (schematic), because the sign-off run that gave the other block figures was stopped while the osc bench's drift deck at ff_cold hung in ngspice's transient operating point; its loop figures at ff_cold are not recorded yet. Every figure is noiseless, so none of them is a random-jitter figure.
+The block figures are from the sign-off run of `.ci/run` on a clean clone of commit 8d3bb50. Every figure is noiseless, so none of them is a random-jitter figure.
 
 At tt the loop locks 14 reference cycles at the model's codes (band 1, trim 22, 2% fast at the start), with a last-cycle error of -28 ps after settling; the model's cold lock takes 197 to 207 cycles for N = 10 to 15. The whole loop costs about 50 CPU seconds a running reference cycle on a loaded 8-core machine (cpu_s_per_cycle of the loop runs), so a transistor wake run from a real standby entry costs about 30 CPU-minutes and runs only by `make loop-wake`.
 

@@ -18,7 +18,7 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-Figures below are from schematic simulations (transistors with junction areas and estimated wire loads, no layout) with the continuous models, on the design as committed here (2026-12-20): the block benches' figures come from the sign-off run of a clean-clone `.ci/run`, and the loop figures at tt and ss_hot from `signoff sim signoff/whalock.toml loop` runs on the same blocks before the last fixes to the model fit's offset run and the osc bench. Rows marked model come from the behavioural model fitted at that corner. A dash means the bench did not give the figure there, and every unmet figure is listed in signoff/pending.
+Figures below are from schematic simulations (transistors with junction areas and estimated wire loads, no layout) with the continuous models, on the design as committed here (2026-12-20): the block benches' figures come from the sign-off run of a clean-clone `.ci/run`, and the loop figures from the same run. Rows marked model come from the behavioural model fitted at that corner. A dash means the bench did not give the figure there, and every unmet figure is listed in signoff/pending.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
@@ -30,11 +30,11 @@ Figures below are from schematic simulations (transistors with junction areas an
 | bias_settling (own) | osc.vctrl_settle_ns | at most 2 | 2.52 | 3.12 | 2.06 | schematic, osc |
 | lock_typical, lock_corners | loop.locked_cycles | at least 8 | 14 | 11 | - | schematic, loop, locked_n12 |
 | relock | loop.relock_cycles | at most 30 | 17 | 26 | - | model settling run (two-run form) |
-| period_excess | loop.period_excess_ps | at most 30 | 21.4 | 29.45 | - | schematic, loop, locked_n12 at the model's trim code |
+| period_excess | loop.period_excess_ps | at most 30 | 21.4 | 38.6 | - | schematic, loop, locked_n12 at the model's trim code |
 | period_excess_untrimmed | loop.period_excess_untrimmed_ps | reported | 22.8 | not run | not run | schematic, loop, untrimmed_n12 |
 | power | loop.power_mw | at most 10 (tt) | 2.70 | 2.47 | - | schematic, loop, locked_n12 |
-| model_agreement | loop.model_error_pct | at most 20 | 78 | 68 | - | schematic against model, locked_n12 |
-| reference_spur (own) | loop.spur_dbc | at most -45 | -30.1 | -29.0 | - | schematic, loop, locked_n12 |
+| model_agreement | loop.model_error_pct | at most 20 | 77 | 62 | - | schematic against model, locked_n12 |
+| reference_spur (own) | loop.spur_dbc | at most -45 | -30.1 | -28.7 | - | schematic, loop, locked_n12 |
 | cold_lock | model.cold_lock_us | at most 10 | 4.14 | 4.66 | 3.98 | model, RTL in cocotb |
 | bandwidth | model.bandwidth_mhz | 1.5 to 5 | 1.74 | 0.91 | 11.4 | model |
 | eldet_offset | eldet.offset_ps, 20 samples | at most 15 | 6.30 worst | | | schematic, eldet, mismatch |

@@ -22,7 +22,13 @@ Each entry is a design failure met while building the loop, with its cause and t
 
 **A switched off ring-path finger had no model at ff_cold.** An nf = 2 mux enable of 2 um at L = 0.15 um gave "Pclm is not positive" at ff_cold. The ring path uses mult = 2 in its place.
 
-**Loop gain spreads 5.5 times over the corners.** With icp mirrored from the vtoi, g follows the vtoi's transconductance, which moves 1.5 times between corners, and the loop capacitor moves another 1.3 times. g spans 0.13 at ss_hot to 0.72 at ff_cold against 0.18 to 0.44. Three attempts are recorded (mirror ratios, degeneration, floor current) and the row is listed in signoff/pending.
+**Loop gain spreads 5.5 times over the corners.** With icp mirrored from the vtoi, g follows the vtoi's transconductance, which moves 1.5 times between corners, and the loop capacitor moves another 1.3 times. g spans 0.13 at ss_hot to 0.72 at ff_cold against 0.18 to 0.44. Three attempts, each run with the osc bench on the schematic:
+1. Kick capacitors out, icp at 0.42 of the vtoi current, 2x bias branches: g 0.241 to 0.455 at tt, 0.131 to 0.272 at ss_hot, 0.37 to 0.66 at ff_cold (bands 0 and 15).
+2. 4x and 8x bias branches (the design kept): 0.243 to 0.434 at tt, 0.132 to 0.264 at ss_hot, 0.426 to 0.722 at ff_cold. A wider input device and a larger floor current, tried on the vtoi alone, left the ff/ss slope ratio at 1.5.
+3. An expansive V-to-I (R1 at L = 2, input device 3/1) whose slope rises over the window: 0.19 to 0.31 at ss_hot and 0.51 to 0.73 at ff_cold on three bands, no better at ff_cold, not adopted.
+The row is listed in signoff/pending with bandwidth.
+
+**Bias settling after a vctrl step over 2 ns.** Three attempts (osc bench, schematic): mirrors at 1:6 into 2x branches gave 4.0 ns at ss_hot; the kick capacitors back with a 4x vbp branch gave 5.5 ns at tt; 4x vbn and 8x vbp branches without kick capacitors give 2.5 ns at tt, 3.1 ns at ss_hot and 2.1 ns at ff_cold (kept). A 12x vbp branch reached 2.2 ns at tt for about four times the branch current. The pole is the starve gates (about 0.85 pF on vbp) over the diode's gm, near 250 MHz, still more than a decade above the loop bandwidth. Listed in signoff/pending.
 
 **Timestep too small at tstop.** A PULSE with a 1 s width on en stopped ngspice exactly at tstop. en is now a DC level in the tuning runs.
 

@@ -28,13 +28,13 @@ Figures below are from schematic simulations (transistors with junction areas an
 | drift_margin (own) | osc.drift_margin_pct | at least 4 | 11.0 | 8.3 | 12.9 | schematic, osc |
 | loop_gain_low / high (own) | osc.g_min / g_max | 0.18 to 0.44 | 0.244 / 0.437 | 0.133 / 0.266 | 0.439 / 0.727 | schematic, osc |
 | bias_settling (own) | osc.vctrl_settle_ns | at most 2 | 2.52 | 3.12 | 2.06 | schematic, osc |
-| lock_typical, lock_corners | loop.locked_cycles | at least 8 | 14 | 11 | - | schematic, loop, locked_n12 |
-| relock | loop.relock_cycles | at most 30 | 17 | 26 | - | model settling run (two-run form) |
-| period_excess | loop.period_excess_ps | at most 30 | 21.4 | 38.6 | - | schematic, loop, locked_n12 at the model's trim code |
+| lock_typical, lock_corners | loop.locked_cycles | at least 8 | 14 | 11 | 11 | schematic, loop, locked_n12 |
+| relock | loop.relock_cycles | at most 30 | 17 | 26 | 14 | model settling run (two-run form) |
+| period_excess | loop.period_excess_ps | at most 30 | 21.4 | 38.6 | 15.7 | schematic, loop, locked_n12 at the model's trim code |
 | period_excess_untrimmed | loop.period_excess_untrimmed_ps | reported | 22.8 | not run | not run | schematic, loop, untrimmed_n12 |
-| power | loop.power_mw | at most 10 (tt) | 2.70 | 2.47 | - | schematic, loop, locked_n12 |
-| model_agreement | loop.model_error_pct | at most 20 | 77 | 62 | - | schematic against model, locked_n12 |
-| reference_spur (own) | loop.spur_dbc | at most -45 | -30.1 | -28.7 | - | schematic, loop, locked_n12 |
+| power | loop.power_mw | at most 10 (tt) | 2.70 | 2.47 | 3.29 | schematic, loop, locked_n12 |
+| model_agreement | loop.model_error_pct | at most 20 | 77 | 62 | 70 | schematic against model, locked_n12 |
+| reference_spur (own) | loop.spur_dbc | at most -45 | -30.1 | -28.7 | -29.3 | schematic, loop, locked_n12 |
 | cold_lock | model.cold_lock_us | at most 10 | 4.14 | 4.66 | 3.98 | model, RTL in cocotb |
 | bandwidth | model.bandwidth_mhz | 1.5 to 5 | 1.74 | 0.91 | 11.4 | model |
 | eldet_offset | eldet.offset_ps, 20 samples | at most 15 | 6.30 worst | | | schematic, eldet, mismatch |

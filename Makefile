@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl loop loop-wake osc model logic counter select pump eldet test unit signoff pending plots clean
+.PHONY: all setup netlist rtl loop loop-wake osc model logic counter select pump eldet test unit signoff pending plots crossings clean
 
 all: netlist rtl
 
@@ -52,6 +52,12 @@ osc counter select pump eldet: setup netlist rtl
 # the Icarus reset test and the cocotb cases around the model
 logic: setup rtl
 	signoff sim signoff/whalock.toml logic
+
+# each block's shortest bench at the crossings of signoff/crossings.toml, outside CI (doc/crossings.md)
+CROSSING_BENCHES ?= pump counter buffers eldet select osc
+CROSSINGS ?= ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
+crossings: setup netlist rtl
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 1 --out build/signoff/crossings
 
 unit: setup netlist rtl
 	$(PYTHON) -m pytest -q tests

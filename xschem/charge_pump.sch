@@ -142,33 +142,23 @@ C {lab_pin.sym} 20 170 0 1 {name=l83 lab=enb}
 C {lab_pin.sym} -20 200 0 0 {name=l84 lab=en}
 C {lab_pin.sym} 20 230 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l86 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 430 0 1 {name=l87 lab=presetb}
-C {lab_pin.sym} -20 400 0 0 {name=l88 lab=preset}
-C {lab_pin.sym} 20 370 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 20 400 0 1 {name=l90 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M23 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l91 lab=presetb}
-C {lab_pin.sym} -20 500 0 0 {name=l92 lab=preset}
-C {lab_pin.sym} 20 530 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 20 500 0 1 {name=l94 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 430 0 1 {name=l95 lab=preset_top}
-C {lab_pin.sym} 280 400 0 0 {name=l96 lab=presetb}
-C {lab_pin.sym} 320 370 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 320 400 0 1 {name=l98 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 430 0 1 {name=l95 lab=vctrl}
+C {lab_pin.sym} 280 400 0 0 {name=l96 lab=preset}
+C {lab_pin.sym} 320 370 0 1 {name=l97 lab=preset_top}
+C {lab_pin.sym} 320 400 0 1 {name=l98 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 450 0 0 {name=R1 L=11.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 500 420 0 1 {name=l99 lab=preset_top}
-C {lab_pin.sym} 500 480 0 1 {name=l100 lab=vctrl}
+C {lab_pin.sym} 500 420 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 500 480 0 1 {name=l100 lab=preset_top}
 C {lab_pin.sym} 480 450 0 0 {name=l101 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 600 0 0 {name=R2 L=6.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 500 570 0 1 {name=l102 lab=vctrl}
-C {lab_pin.sym} 500 630 0 1 {name=l103 lab=preset_bottom}
+C {lab_pin.sym} 500 570 0 1 {name=l102 lab=preset_bottom}
+C {lab_pin.sym} 500 630 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 480 600 0 0 {name=l104 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 650 0 0 {name=M25 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 620 0 1 {name=l105 lab=preset_bottom}
+C {lab_pin.sym} 320 620 0 1 {name=l105 lab=vctrl}
 C {lab_pin.sym} 280 650 0 0 {name=l106 lab=preset}
-C {lab_pin.sym} 320 680 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 320 680 0 1 {name=l107 lab=preset_bottom}
 C {lab_pin.sym} 320 650 0 1 {name=l108 lab=vss}
 T {0.36 vdd from about 30 kohm} 650 520 0 0 0.2 0.2 {}
 C {capa.sym} -900 700 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire load"}
@@ -179,3 +169,24 @@ C {capa.sym} -700 700 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire loa
 C {lab_pin.sym} -700 670 0 0 {name=lw3 lab=icp}
 C {lab_pin.sym} -700 730 0 0 {name=lw4 lab=vss}
 T {wire load estimate, icp} -670 690 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l87 lab=presetb}
+C {lab_pin.sym} -20 400 0 0 {name=l88 lab=preset}
+C {lab_pin.sym} 20 370 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 20 400 0 1 {name=l90 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M23 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l91 lab=presetb}
+C {lab_pin.sym} -20 500 0 0 {name=l92 lab=preset}
+C {lab_pin.sym} 20 530 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 20 500 0 1 {name=l94 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M26 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l120 lab=preset_top}
+C {lab_pin.sym} 820 430 0 1 {name=l121 lab=vctrl}
+C {lab_pin.sym} 780 400 0 0 {name=l122 lab=presetb}
+C {lab_pin.sym} 820 400 0 1 {name=l123 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=M27 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 620 0 1 {name=l124 lab=vctrl}
+C {lab_pin.sym} 820 680 0 1 {name=l125 lab=preset_bottom}
+C {lab_pin.sym} 780 650 0 0 {name=l126 lab=presetb}
+C {lab_pin.sym} 820 650 0 1 {name=l127 lab=vdd}
+T {transmission gates: the n and p junctions hold both switch-resistor nodes inside the rails, so the DC solver finds no false point} 650 720 0 0 0.2 0.2 {}

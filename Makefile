@@ -57,7 +57,7 @@ logic: setup rtl
 CROSSING_BENCHES ?= pump counter buffers eldet select osc
 CROSSINGS ?= ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 crossings: setup netlist rtl
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 1 --out build/signoff/crossings
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 --out build/signoff/crossings
 
 unit: setup netlist rtl
 	$(PYTHON) -m pytest -q tests

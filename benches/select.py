@@ -131,7 +131,8 @@ def calibrate(vdd, directory):
     The period is close to linear in the band code, because the bank adds equal steps of capacitance.
     """
     shortest = 1 / max(target for _, target in CASES)
-    ends = [("free_b00", 0, VCTRL_MID, 10 * shortest), ("free_b15", 15, VCTRL_MID, 25e-9)]
+    # band 15 runs near 4 ns at ss and -40 C, so its run holds ten periods there
+    ends = [("free_b00", 0, VCTRL_MID, 10 * shortest), ("free_b15", 15, VCTRL_MID, 40e-9)]
     sim.run(free_deck(vdd, shortest, ends), "free_bands")
     fast = free_period(directory / "free_b00.txt", vdd)
     slow = free_period(directory / "free_b15.txt", vdd)

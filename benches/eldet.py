@@ -206,7 +206,7 @@ def detector_offset(runs, vdd):
 
 # ring period against band at tt, and how much slower each process runs
 RING_PERIOD = (1.0e-9, 0.083e-9)
-PROCESS_SLOWDOWN = {"ff": 0.8, "tt": 1.0}
+PROCESS_SLOWDOWN = {"ff": 1.0, "tt": 1.0}
 
 
 def ring_stop(band, process):

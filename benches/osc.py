@@ -20,6 +20,8 @@ SPICE_LEVELS = ("ring", "counter", "select")
 # plateau timing
 SETTLE = 2.5e-9
 SPEED = {"ss": 1.0, "tt": 1.2, "ff": 1.4}
+# slow and cold runs well below the ss_hot bound at low vctrl
+SLOW_COLD_SPEED = 0.5
 CYCLES = 3
 STEP = 25e-12
 RAMP = 0.2e-9
@@ -407,6 +409,8 @@ def main():
     # two tuning runs at once, then bias and drift
     halves = (list(BANDS)[0::2], list(BANDS)[1::2])
     speed = SPEED.get(corner["process"], 1.0)
+    if corner["process"] == "ss" and corner["temp"] < 0:
+        speed = SLOW_COLD_SPEED
     decks = [tune_deck(bands, vdd, speed) for bands in halves]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(run, deck, f"tune{index}") for index, (deck, _) in enumerate(decks)]

@@ -15,6 +15,7 @@ CASES = ((12, 600e6), (15, 750e6))
 # swept from T/3 to T/2, where an injection leaves the narrowest pulse.
 PHASES = (-0.4, 0.0, 1 / 3, 0.4, 0.5)
 VCTRL_MID = 0.9
+WINDOW = (0.6, 1.2)
 KF_GUESS = 0.3
 STEPS_PER_CYCLE = 50
 LAUNCH = 1e-9
@@ -125,10 +126,20 @@ def free_period(path, vdd):
     return (edges[-1] - edges[0]) / (edges.size - 1)
 
 
+def secant_vctrl(vctrl_a, frequency_a, vctrl_b, frequency_b, target):
+    """Next vctrl for the target, with log frequency taken as linear in vctrl between two points."""
+    slope = (np.log(frequency_b) - np.log(frequency_a)) / (vctrl_b - vctrl_a)
+    if not np.isfinite(slope) or slope <= 0:
+        raise sim.SimulationError("the ring does not speed up with vctrl")
+    return float(np.clip(vctrl_b + (np.log(target) - np.log(frequency_b)) / slope, *WINDOW))
+
+
 def calibrate(vdd, directory):
     """Band from the ring period at the two ends of the bank, then vctrl along the tuning slope.
 
     The period is close to linear in the band code, because the bank adds equal steps of capacitance.
+    Where the first guess lands more than 5% off (slow and cold tunes three times steeper than the
+    guess), one secant step from the band's modelled point corrects it.
     """
     shortest = 1 / max(target for _, target in CASES)
     # band 15 runs near 4 ns at ss and -40 C, so its run holds ten periods there
@@ -137,17 +148,27 @@ def calibrate(vdd, directory):
     fast = free_period(directory / "free_b00.txt", vdd)
     slow = free_period(directory / "free_b15.txt", vdd)
 
-    trial, best = {}, {}
+    trial, model = {}, {}
     for n, target in CASES:
         band = int(np.clip(np.floor(15 * (1 / target - fast) / (slow - fast)), 0, 15))
-        model = fast + band * (slow - fast) / 15
-        trial[n] = (band, float(np.clip(VCTRL_MID + (target * model - 1) / KF_GUESS, 0.5, 1.3)))
+        model[n] = fast + band * (slow - fast) / 15
+        trial[n] = (band, float(np.clip(VCTRL_MID + (target * model[n] - 1) / KF_GUESS, *WINDOW)))
 
     # The sweep is in ring periods, so the measured period counts, not the exact target.
-    runs = [(f"free_n{n}", *trial[n], 11 / target) for n, target in CASES]
+    runs = [(f"free_n{n}", *trial[n], 20 / target) for n, target in CASES]
     sim.run(free_deck(vdd, shortest, runs), "free_cases")
-    for n, _ in CASES:
-        best[n] = (*trial[n], free_period(directory / f"free_n{n}.txt", vdd))
+    best, retry = {}, []
+    for n, target in CASES:
+        period = free_period(directory / f"free_n{n}.txt", vdd)
+        best[n] = (*trial[n], period)
+        if abs(target * period - 1) > 0.05:
+            band, vctrl = trial[n]
+            retry.append((n, band, secant_vctrl(VCTRL_MID, 1 / model[n], vctrl, 1 / period, target)))
+    if retry:
+        runs = [(f"free_n{n}_again", band, vctrl, 20 / dict(CASES)[n]) for n, band, vctrl in retry]
+        sim.run(free_deck(vdd, shortest, runs), "free_again")
+        for n, band, vctrl in retry:
+            best[n] = (band, vctrl, free_period(directory / f"free_n{n}_again.txt", vdd))
     return best
 
 

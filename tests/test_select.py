@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import select
+from whalock import sim
 from whalock.measure import MeasurementError
 
 N = 12
@@ -88,3 +89,24 @@ def test_runt_found():
     widths, runts = select.pulses(time, runt, vdd)
     assert runts == 1
     assert widths.min() == pytest.approx(0.05e-9, abs=0.02e-9)
+
+
+def test_secant_vctrl_lands_on_an_exponential_curve():
+    def frequency(vctrl):
+        return 300e6 * np.exp(2.0 * (vctrl - 0.6))
+
+    vctrl = select.secant_vctrl(0.9, frequency(0.9), 0.7, frequency(0.7), 500e6)
+    assert abs(frequency(vctrl) / 500e6 - 1) < 1e-9
+    assert select.secant_vctrl(0.7, frequency(0.7), 0.9, frequency(0.9), 500e6) == pytest.approx(vctrl)
+
+
+def test_secant_vctrl_keeps_to_the_window():
+    assert select.secant_vctrl(0.8, 400e6, 0.9, 500e6, 5e9) == 1.2
+    assert select.secant_vctrl(0.8, 400e6, 0.9, 500e6, 1e6) == 0.6
+
+
+def test_secant_vctrl_refuses_a_falling_or_flat_curve():
+    with pytest.raises(sim.SimulationError):
+        select.secant_vctrl(0.8, 500e6, 0.9, 400e6, 450e6)
+    with pytest.raises(sim.SimulationError):
+        select.secant_vctrl(0.8, 500e6, 0.9, 500e6, 450e6)

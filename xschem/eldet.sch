@@ -95,24 +95,24 @@ C {lab_pin.sym} 1480 490 0 0 {name=l61 lab=yw}
 C {lab_pin.sym} 1480 550 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1440 520 0 0 {name=l63 lab=py}
 C {lab_pin.sym} 1480 520 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 520 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 520 0 0 {name=M17 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 490 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1900 550 0 0 {name=l66 lab=r1}
 C {lab_pin.sym} 1860 520 0 0 {name=l67 lab=px}
 C {lab_pin.sym} 1900 520 0 0 {name=l68 lab=vdd}
-T {disarm once the latch holds x} 1950 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 520 0 0 {name=M40 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {disarm once the latch holds x, 2x to finish before the next rise at ss, -40 C} 1950 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 520 0 0 {name=M40 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 490 0 0 {name=l69 lab=r1}
 C {lab_pin.sym} 2320 550 0 0 {name=l70 lab=armn}
 C {lab_pin.sym} 2280 520 0 0 {name=l71 lab=eb}
 C {lab_pin.sym} 2320 520 0 0 {name=l72 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 780 0 0 {name=M41 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 780 0 0 {name=M41 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 750 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 220 810 0 0 {name=l74 lab=r2}
 C {lab_pin.sym} 180 780 0 0 {name=l75 lab=py}
 C {lab_pin.sym} 220 780 0 0 {name=l76 lab=vdd}
-T {disarm once the latch holds y} 270 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 780 0 0 {name=M42 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {disarm once the latch holds y, 2x as M17} 270 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 780 0 0 {name=M42 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 750 0 0 {name=l77 lab=r2}
 C {lab_pin.sym} 640 810 0 0 {name=l78 lab=armn}
 C {lab_pin.sym} 600 780 0 0 {name=l79 lab=e}

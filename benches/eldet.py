@@ -1,5 +1,6 @@
 """Early/late detector, dummy mux skew, reference trim steps and the lock window."""
 
+import os
 import sys
 
 import numpy as np
@@ -207,21 +208,25 @@ def detector_offset(runs, vdd):
 # ring period against band at tt, and how much slower each process runs
 RING_PERIOD = (1.0e-9, 0.083e-9)
 PROCESS_SLOWDOWN = {"ff": 1.0, "tt": 1.0}
+# High res and cap slow the ff ring at band 15 by half (2.70 against 1.79 ns at -40 C), which
+# leaves fewer than three whole periods in the ff window, so that pair has its own factor.
+PASSIVES_SLOWDOWN = {("ff", "high"): 1.25}
 
 
-def ring_stop(band, process):
+def ring_stop(band, process, passives=""):
     # three falls after the skip, with half a period to spare; an unlisted process is taken
     # as slow as ss
-    period = (RING_PERIOD[0] + RING_PERIOD[1] * band) * PROCESS_SLOWDOWN.get(process, 1.6)
+    slowdown = PASSIVES_SLOWDOWN.get((process, passives), PROCESS_SLOWDOWN.get(process, 1.6))
+    period = (RING_PERIOD[0] + RING_PERIOD[1] * band) * slowdown
     return RING_SKIP + 3.5 * period
 
 
-def ring_deck(vdd, process):
+def ring_deck(vdd, process, passives=""):
     bits = "".join(logic_buffer(f"b{bit}", 0, f"b{bit}") for bit in range(4))
     runs = []
     for band in BANDS:
         runs += [f"alter @vb{bit}[dc] = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
-        runs += [f"tran 10p {ring_stop(band, process):.3e} 0 10p", f"wrdata band{band}.txt v(r0) v(d0)", "destroy all"]
+        runs += [f"tran 10p {ring_stop(band, process, passives):.3e} 0 10p", f"wrdata band{band}.txt v(r0) v(d0)", "destroy all"]
     control = "\n".join(runs)
     return sim.preamble("Whalock mux skew at bands " + ", ".join(map(str, BANDS)), ["ring"]) + f"""
 vdd vdd 0 {vdd}
@@ -274,8 +279,8 @@ def pair_skew(time, ring_wave, dummy_wave, level, skip=RING_SKIP):
     return float(np.mean(skew[paired]))
 
 
-def mux_skews(runs, vdd, process):
-    runs.run(ring_deck(vdd, process), "ring")
+def mux_skews(runs, vdd, process, passives=""):
+    runs.run(ring_deck(vdd, process, passives), "ring")
     skews = {}
     for band in BANDS:
         wave = sim.read_wrdata(sim.work_dir() / f"band{band}.txt")
@@ -514,7 +519,7 @@ def main():
     print(f"offset_ps = {abs(offset) / PICOSECOND:.2f}")
     print(f"offset_signed_ps = {offset / PICOSECOND:.2f}")
 
-    skews = mux_skews(runs, vdd, corner["process"])
+    skews = mux_skews(runs, vdd, corner["process"], os.environ.get("SIGNOFF_CAP", ""))
     print(f"mux_skew_ps = {max(abs(skew) for skew in skews.values()) / PICOSECOND:.2f}")
     for band, skew in skews.items():
         print(f"mux_skew_band{band}_ps = {skew / PICOSECOND:.2f}")

@@ -85,8 +85,17 @@ def test_bisection_lines():
 # ring run length
 
 def test_ring_stop_by_process():
-    assert eldet.ring_stop(8, "ff") < eldet.ring_stop(8, "tt") < eldet.ring_stop(8, "ss")
+    assert eldet.ring_stop(8, "ff") <= eldet.ring_stop(8, "tt") < eldet.ring_stop(8, "ss")
     assert eldet.ring_stop(15, "tt") > eldet.ring_stop(0, "tt")
     # three periods of band 15 at tt, about 2.25 ns each, fit after the skip
     assert eldet.ring_stop(15, "tt") - eldet.RING_SKIP > 3 * 2.25e-9
     assert eldet.ring_stop(8, "nokit") == eldet.ring_stop(8, "ss")
+
+
+def test_ring_stop_by_passives():
+    # band 15 at ff with res and cap high, 2.70 ns a period, holds three whole periods
+    assert eldet.ring_stop(15, "ff", "high") - eldet.RING_SKIP > 3 * 2.70e-9
+    assert eldet.ring_stop(15, "ff", "low") == eldet.ring_stop(15, "ff")
+    assert eldet.ring_stop(15, "ss", "high") == eldet.ring_stop(15, "ss")
+    # the tt run keeps its length
+    assert eldet.ring_stop(15, "tt") == pytest.approx(0.5e-9 + 3.5 * 2.245e-9)

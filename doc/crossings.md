@@ -11,7 +11,7 @@ The sign-off corners are tt, ss_hot and ff_cold. The specification's ranges (1.7
 
 ## Results
 
-Every figure is from the schematic, by `signoff sim signoff/crossings.toml BENCH --corner CROSSING`, on the design of the commit that adds this file unless a row says otherwise.
+Every figure is from the schematic, by `signoff sim signoff/crossings.toml BENCH --corner CROSSING`, on the design as committed with these fixes, except where a paragraph below says otherwise.
 
 | bench | row | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
@@ -19,7 +19,7 @@ Every figure is from the schematic, by `signoff sim signoff/crossings.toml BENCH
 | counter | counter_count | 0 | 0 | 0 | 0 |
 | buffers | out_gate | 0 | 0 | 0 | 0 |
 | select | select_count, select_runts, select_gate | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| eldet | eldet_offset (ps, worse of 2 samples) | see below | 3.26 | 2.26 | 2.33 |
+| eldet | eldet_offset (ps, worse of 2 samples) | 2.08 | 3.26 | 2.25 | 2.33 |
 | osc | range_low, range_high (MHz) | 123.1, 960.8 | 362.7, 1034 | 275.7, 854.8 | 202.7, 1292.8 |
 | osc | band_overlap (%) | 114.7 | 37.3 | 44.1 | 101.7 |
 | osc | drift_margin (%) | 19.4 | 8.2 | 10.4 | 13.8 |
@@ -34,6 +34,8 @@ The loop-gain and bias-settling misses are the same ones that stand at the sign-
 
 **Select at ss_cold.** The bench's first guess of vctrl assumes a tuning slope of 0.3 /V, but at ss and -40 C the slope near 0.9 V is about 1.3 /V, so the guess fell to 0.6 V where the ring runs at 350 MHz. The calibration now takes one secant step when the first trial lands more than 5% off, and the slow band's free run is 40 ns long. The select passes at every crossing.
 
-**eldet at ss_cold.** The detector stayed armed after its window: the disarm stack (two 0.84 um PFETs in series) pulled armn only to 1.15 V against the keeper before the next rising edge of a and b, so a fall outside the window overwrote early. The disarm devices are now 1.68 um. The offset run passes at ss_cold (1.41 ps, sample 1).
+**eldet at ss_cold.** The detector stayed armed after its window: the disarm stack (two 0.84 um PFETs in series) pulled armn only to 1.15 V against the keeper before the next rising edge of a and b, so a fall outside the window overwrote early. The disarm devices are now 1.68 um.
 
-**osc and eldet run windows.** Slow and cold runs up to twice slower than the bound that sizes the osc bench's tuning plateaus at low vctrl, and ff_passives_high's band 15 was slower than the eldet bench's ring window for ff. Both windows were widened for those cases only, so the runs in CI keep their length.
+**lock_window at ss_cold.** In mismatch sample 2 a missed injection read fast, because the capture latches lost to their keepers at 1.71 V and -40 C (z0 stalled at 0.94 V). The six capture keepers are now L = 2 um. With both fixes the eldet bench passes both samples at every crossing, and at tt and ff_cold its lockwin and pairwin figures are unchanged. The same sizes also pass ss_cold at 1.62 V, below the specified supply.
+
+**osc and eldet run windows.** Slow and cold runs at about half the speed of the bound that sizes the osc bench's tuning plateaus at low vctrl, and ff_passives_high's band 15 was slower than the eldet bench's ring window for ff. Both windows were widened for those cases only, so the runs in CI keep their length.

@@ -40,6 +40,8 @@ The row is listed in signoff/pending with bandwidth.
 
 **Dump follower 175 mV low at 1.2 V.** A regular-Vt PMOS mirror diode pushed the input device into triode. An lvt mirror keeps the dump node within 14 mV of vctrl.
 
+**False DC point in the preset divider.** At ss and -40 C the pump bench's DC sweep settled with the node between the preset switch and its resistor at -158 V and 11.8 mA through an off pump. That node had one switch junction, facing one way, and the resistor, so nothing held it inside the rails. Moving the switches to the vctrl side alone only mirrored the fault (+166 V at tt). The preset switches are now transmission gates on the vctrl side of the resistors, so each node has an n and a p junction, and row pump_mismatch_cold runs the pump bench at -40 C at every corner.
+
 ## Counter, select and last_gate
 
 **Thermometer counter too costly.** A 14-stage thermometer counter took 60% of the select bench's time and needed a 230 ps clock tree. It became a 4-bit ripple down-counter with a saturating tc flip-flop.
@@ -69,6 +71,10 @@ The row is listed in signoff/pending with bandwidth.
 **Eldet bench spent its time parsing.** Every alterparam needed a reset, which re-read the kit models (about 2.5 s each time), so a sample took 172 CPU seconds. The searches now move the PWL edges with alter and never reset, and a sample takes 28 to 45 CPU seconds.
 
 **trim_delay steps depend on history.** A switched-off load node floats, so stepping the code in one transient gave steps of 2.1 and 7.8 ps around code 16 against 3.8 and 5.8 ps from fresh operating points. Holding the off nodes low made code 16 come out below code 15, so it was undone. This is still open; the bench measures each code from its own operating point.
+
+**eldet stayed armed at ss and -40 C.** In the crossing run the disarm stack (two 0.84 um PFETs in series) lifted armn only to about 1.15 V against the keeper before a and b rose again, so the detector was still armed for the next falls and one outside the window overwrote early. A longer keeper (L = 8 um) did not help. The four disarm PFETs are now 1.68 um, and armn reaches 1.69 V in time (offset 1.41 ps at ss_cold, sample 1).
+
+**lock_window capture lost to its keepers at ss and -40 C.** At ss_cold, mismatch sample 2, the frame whose reference edge finds no fb kept fast, inwin and pairwin from the frame before, so a missed injection read fast. The reset pulse was wide enough. The clocked inverter must lift z0 through two series PMOS against a 0.42/1 um keeper NMOS, and at 1.71 V and -40 C the output inverter trips near 1 V, so z0 stalled at 0.94 V and fell back when the pulse ended. The six capture keepers went from L = 1 to L = 2 um, and z0 now reaches 1.38 V. A wider pull-up also passed at 1.71 V but moved fast_flip by 2 ps and lost the pair-window bracket at 1.62 V, so it was not kept.
 
 ## Charge pump and vtoi
 
@@ -105,6 +111,8 @@ The row is listed in signoff/pending with bandwidth.
 **Model's trim code rested on an assumed offset.** The model took the last-cycle error at trim code 0 from the first loop (90 ps), so the trimmed run would have started at a code the part does not reach. The fit now measures it on the open-loop core with the pump off, as e[k] + p[k] over three frames.
 
 **Co-simulated logic missed a reset held from time zero.** The Icarus side sets every input to 0 before it starts listening, so rst_n held low from t = 0 produced no reset. The benches start rst_n high and pull it low after 1 ns.
+
+**Bench windows at the crossings.** At ss and -40 C the ring tunes about 1.3 /V near 0.9 V, against the 0.3 /V that the select bench's first vctrl guess assumed, so the guess fell to 0.6 V and a 350 MHz ring gave too few edges. The calibration now takes one secant step when the first trial lands more than 5% off. The osc bench's tuning plateaus and the eldet bench's mux-skew runs were sized for ss_hot and ff_cold, and slow and cold (and ff with resistors and capacitors high) ran slower than those bounds, so those cases got their own factors and the runs in CI keep their length.
 
 ## Logic
 

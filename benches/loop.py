@@ -2,6 +2,7 @@
 """Loop bench: the model fitted at the corner, then the whole MDLL on transistors with the logic co-simulated."""
 
 import concurrent.futures
+import dataclasses
 import os
 import resource
 import sys
@@ -43,6 +44,55 @@ MODEL_CYCLES = 20
 # WHALOCK_TRANSISTOR_WAKE=1 (make loop-wake) the wakes also run on transistors.
 TRANSISTOR_WAKE = os.environ.get("WHALOCK_TRANSISTOR_WAKE") == "1"
 UNTRIMMED_CORNERS = ("tt",)
+
+# The band search for N = 12 and 15 and the settling runs stay in the fast bands, so the fit tunes
+# bands 0 to 8 only (8 gives the mux skew). A model that reaches a slower band raises, and the fit is
+# then run again on every band.
+FIT_BANDS = 9
+
+
+# the model fitted at the corner
+
+@dataclasses.dataclass
+class TunedBands(model.Parameters):
+    """Fitted parameters whose tuning table holds only the fastest bands; any other band raises."""
+
+    tuned: int = model.BANDS
+
+    def slopes(self, band):
+        if not 0 <= band < self.tuned:
+            raise model.ModelError(f"band {band} lies beyond the {self.tuned} tuned bands")
+        return super().slopes(band)
+
+
+def fitted_model(bands):
+    """Measurements and parameters at the corner, with the table tuned over the fastest bands."""
+    measurements, _ = fit.measure_corner(bands)
+
+    # rows never tuned get a copy of the last tuned row, so that the fit takes the table;
+    # TunedBands keeps them from being read
+    table = np.array(measurements["tuning_hz"], dtype=float)
+    table[bands:] = table[bands - 1]
+    parameters = model.fit(dict(measurements, tuning_hz=table))
+    fields = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
+    return measurements, TunedBands(**fields, tuned=bands)
+
+
+def model_runs(bands):
+    """Kick, starting codes and settling runs of the model fitted over the fastest bands."""
+    measurements, parameters = fitted_model(bands)
+    kick = float(measurements["bias_kick_v"])
+    codes = {n: starting_codes(parameters, n, kick) for n in (12, 15)}
+
+    # settling runs of the logic around the model, the same starts as the transistor runs
+    start = codes[15]
+    settling = {name: closed_loop.wake(parameters, 15, start["band"], start["trim"], start["vctrl"], ratio,
+                                       track_cycles=STANDBY_WRITE - LAUNCH, cycles=WAKE_CYCLES)
+                for name, ratio in WAKES}
+    start = codes[12]
+    settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
+                                              start["vctrl_fast"], standby=False, cycles=LOCKED_CYCLES)
+    return kick, codes, settling
 
 
 # starting codes from the model
@@ -395,24 +445,19 @@ def main():
         raise sim.SimulationError(f"missing compiled logic {cosim.VVP}: run make rtl")
 
     # the model fitted to this corner's blocks gives every run its codes
-    measurements, _ = fit.measure_corner()
-    parameters = model.fit(measurements)
-    kick = float(measurements["bias_kick_v"])
+    bands = FIT_BANDS
+    try:
+        kick, codes, settling = model_runs(bands)
+    except (model.ModelError, closed_loop.SimulationError) as error:
+        print(f"loop bench: the fit goes on to every band, {error}", file=sys.stderr)
+        bands = model.BANDS
+        kick, codes, settling = model_runs(bands)
+    print(f"fit_bands = {bands}")
     print(f"bias_kick_mv = {kick * 1e3:.2f}")
-    codes = {n: starting_codes(parameters, n, kick) for n in (12, 15)}
     for n, start in codes.items():
         print(f"start_band_n{n} = {start['band']}")
         print(f"start_trim_n{n} = {start['trim']}")
         print(f"start_vctrl_n{n} = {start['vctrl']:.4f}")
-
-    # settling runs of the logic around the model, the same starts as the transistor runs
-    start = codes[15]
-    settling = {name: closed_loop.wake(parameters, 15, start["band"], start["trim"], start["vctrl"], ratio,
-                                       track_cycles=STANDBY_WRITE - LAUNCH, cycles=WAKE_CYCLES)
-                for name, ratio in WAKES}
-    start = codes[12]
-    settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
-                                              start["vctrl_fast"], standby=False, cycles=LOCKED_CYCLES)
 
     print(f"transistor_wake = {int(TRANSISTOR_WAKE)}")
     runs = plan_runs(codes, TRANSISTOR_WAKE, corner["name"] in UNTRIMMED_CORNERS)

@@ -25,9 +25,10 @@ STEP = 25e-12
 RAMP = 0.2e-9
 
 # bias runs
-EN_RISE = 1e-9
+EN_FALL = 1e-9
+EN_RISE = 8e-9
 VCTRL_STEP = (0.8, 1.0)
-VCTRL_STEP_AT = 14e-9
+VCTRL_STEP_AT = 21e-9
 BIAS_BAND = 7
 SETTLE_FRACTION = 0.02
 DRIFT_TEMP = 20.0
@@ -328,41 +329,47 @@ def analyse_tune(directory, plans, vdd):
 
 
 def bias_deck(vdd):
-    """en rises, then vctrl steps, with the ring parked on ref.
+    """The bias turned off and on again, then a vctrl step, with the ring parked on ref.
 
     A parked ring leaves the starve gates on the bias lines but puts no ring ripple on them,
     so the settling can be read to 2% without averaging.
     """
     bits = {bit: (vdd if (BIAS_BAND >> bit) & 1 else 0) for bit in range(4)}
-    en = f"pwl(0 0 {EN_RISE:.3e} 0 {EN_RISE + 50e-12:.3e} {vdd})"
+    edge = 50e-12
+    en = f"pwl(0 {vdd} {EN_FALL:.3e} {vdd} {EN_FALL + edge:.3e} 0 {EN_RISE:.3e} 0 {EN_RISE + edge:.3e} {vdd})"
     low, high = VCTRL_STEP
-    vctrl = f"pwl(0 {low} {VCTRL_STEP_AT:.3e} {low} {VCTRL_STEP_AT + 50e-12:.3e} {high})"
+    vctrl = f"pwl(0 {low} {VCTRL_STEP_AT:.3e} {low} {VCTRL_STEP_AT + edge:.3e} {high})"
+    # The stop lies half a step off the 20 ps grid. On the grid, the last step can come down to
+    # 1e-23 s from rounding and fail as a time step too small.
     control = "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames",
-        "op",
-        "print -i(vring)-i(vlogic)",
-        f"tran 20p {VCTRL_STEP_AT + 8e-9:.3e} 0 20p",
-        "wrdata bias.txt v(en) v(vctrl) v(vbp) v(vbn) v(r4)",
+        f"tran 20p {VCTRL_STEP_AT + 8e-9 + 10e-12:.4e} 0 20p",
+        "wrdata bias.txt v(en) v(vctrl) v(vbp) v(vbn) v(r4) i(vring) i(vlogic)",
         "quit", ".endc", ".end",
     ])
+    # The operating point is taken with the bias on. With it off, every ring node floats on
+    # leakage alone, and at ff_cold no stepping converges and the transient operating point can hang.
     return (sim.preamble("Whalock ring bias start-up and control step", SPICE_LEVELS)
             + netlist(vdd, vctrl, bits, en, source_ohm=20, parked=True) + control + "\n")
 
 
-def analyse_bias(path, log, vdd):
+def analyse_bias(path, vdd):
+    """Enable and vctrl settling, and the supply current at the operating point and with the bias off."""
     wave = sim.read_wrdata(path)
     time = wave["time"]
+    supply = -(wave["i(vring)"] + wave["i(vlogic)"])
+    off = measure.crossings(time, wave["v(en)"], vdd / 2, "fall")
     on = measure.crossings(time, wave["v(en)"], vdd / 2, "rise")
-    if on.size != 1:
-        raise BenchError("en did not rise exactly once")
+    if off.size != 1 or on.size != 1:
+        raise BenchError("en did not fall and rise exactly once")
     step = measure.crossings(time, wave["v(vctrl)"], np.mean(VCTRL_STEP), "rise")
     if step.size != 1:
         raise BenchError("vctrl did not step exactly once")
 
-    before = time < step[0] - 1e-9
+    before = (time > off[0]) & (time < step[0] - 1e-9)
     enable = max(settle_time(time[before], wave[node][before], on[0]) for node in ("v(vbp)", "v(vbn)"))
     control = max(settle_time(time, wave[node], step[0]) for node in ("v(vbp)", "v(vbn)"))
-    return enable, control, sim.meas(log, "-i(vring)-i(vlogic)")
+    return enable, control, float(supply[0]), window_mean(time, supply, on[0] - 0.5e-9, on[0])
 
 
 def drift_deck(band, vctrl, vdd, temperature):
@@ -398,7 +405,7 @@ def main():
     corner = sim.corner()
     vdd = corner["vdd"]
     directory = sim.work_dir()
-    cpu = 0.0
+    cpu = {}
 
     def run(deck, name):
         (directory / name).mkdir(exist_ok=True)
@@ -415,7 +422,7 @@ def main():
 
         frequency, power, icp = {}, {}, {}
         for index, ((_, plans), (_, seconds)) in enumerate(zip(decks, results)):
-            cpu += seconds
+            cpu[f"tune{index}"] = seconds
             f, p, i = analyse_tune(directory / f"tune{index}", plans, vdd)
             frequency.update(f)
             power.update(p)
@@ -431,10 +438,8 @@ def main():
         drift_v = locked_vctrl(LEVELS, curves[drift_band], drift_target)
         deck, drift_runs, drift_stop = drift_deck(drift_band, drift_v, vdd, corner["temp"])
         drift_job = pool.submit(run, deck, "drift")
-        bias_log, seconds = bias_job.result()
-        cpu += seconds
-        drift_log, seconds = drift_job.result()
-        cpu += seconds
+        _, cpu["bias"] = bias_job.result()
+        drift_log, cpu["drift"] = drift_job.result()
 
     # bands
     print(f"f_low_mhz = {curves[BANDS[-1]][0]:.1f}")
@@ -502,12 +507,15 @@ def main():
     print(f"drift_supply_pct = {max(supply_drift, key=abs):.2f}")
 
     # bias and operating point
-    enable, control, op_supply = analyse_bias(directory / "bias" / "bias.txt", bias_log, vdd)
+    enable, control, parked, off = analyse_bias(directory / "bias" / "bias.txt", vdd)
     print(f"bias_settle_ns = {1e9 * enable:.2f}")
     print(f"vctrl_settle_ns = {1e9 * control:.2f}")
-    enabled = sim.meas(drift_log, "-i(vring)-i(vlogic)")
-    print(f"op_supply_ma = {1e3 * max(op_supply, enabled):.3f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"off_supply_ma = {1e3 * off:.3f}")
+    running = sim.meas(drift_log, "-i(vring)-i(vlogic)")
+    print(f"op_supply_ma = {1e3 * max(parked, running):.3f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
     return 0
 
 

@@ -72,3 +72,22 @@ def test_settling_tau_without_a_step_fails():
     times = np.arange(0, 80e-9, 1.7e-9)
     with pytest.raises(sim.SimulationError):
         fit.settling_tau(times, np.full(times.size, 560e6), 0.0, 580e6, 540e6)
+
+
+def test_tuning_groups_of_the_fastest_bands():
+    assert fit.tuning_groups() == [[0, 4, 8, 12], [1, 5, 9, 13], [2, 6, 10, 14], [3, 7, 11, 15]]
+    assert fit.tuning_groups(9) == [[0, 4, 8], [1, 5], [2, 6], [3, 7]]
+    assert fit.tuning_groups(2) == [[0], [1]]
+
+
+def test_tuning_stop_shorter_only_in_the_middle():
+    full = fit.tuning_stop(5, "tt")
+    for volts in (0.6, 0.65, 1.15, 1.2):
+        assert fit.tuning_stop(5, "tt", volts) == pytest.approx(full)
+    assert fit.tuning_stop(5, "tt", 0.9) == pytest.approx(0.7 * full)
+    assert fit.tuning_stop(5, "ss", 0.9) > fit.tuning_stop(5, "tt", 0.9)
+
+
+def test_tuning_without_the_skew_band_fails(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        fit.read_tuning(1.8, tmp_path, bands=0)

@@ -1,10 +1,13 @@
 """Loop bench: reference timing, register writes, parked time and the lock flag check."""
 
+import dataclasses
+import shutil
+
 import numpy as np
 import pytest
 
 from benches import loop
-from whalock import measure
+from whalock import closed_loop, measure, model
 
 PERIOD = 20e-9
 
@@ -71,3 +74,37 @@ def test_two_run_form_keeps_only_the_locked_run():
     assert [run["name"] for run in loop.plan_runs(codes, False, False)] == ["locked_n12"]
     locked = loop.plan_runs(codes, False)[0]
     assert locked["vctrl"] == 0.83 and (loop.CODES_WRITTEN, loop.CONTROL, 0x0D) in locked["writes"]
+
+
+# fit over the fastest bands
+
+def tuned(bands):
+    parameters = model.Parameters.typical()
+    fields = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
+    return loop.TunedBands(**fields, tuned=bands)
+
+
+def test_tuned_bands_match_the_full_table():
+    full = model.Parameters.typical()
+    part = tuned(9)
+    for band in (0, 4, 8):
+        assert part.frequency(band, 0.75) == pytest.approx(full.frequency(band, 0.75))
+        assert part.kf(band, 1.0) == pytest.approx(full.kf(band, 1.0))
+    assert model.lock_vctrl(part, 7, 600e6) == pytest.approx(model.lock_vctrl(full, 7, 600e6))
+
+
+def test_band_beyond_the_tuned_ones_raises():
+    part = tuned(9)
+    for read in (lambda: part.frequency(9, 0.9), lambda: part.kf(15, 0.9), lambda: part.g(12, 0.9),
+                 lambda: model.lock_vctrl(part, 10, 500e6)):
+        with pytest.raises(model.ModelError):
+            read()
+
+
+def test_cold_lock_with_tuned_bands_matches_the_full_table():
+    if shutil.which("iverilog") is None:
+        pytest.skip("iverilog is not installed")
+    full = closed_loop.cold_lock(model.Parameters.typical(), 12, max_cycles=300)
+    assert closed_loop.cold_lock(tuned(9), 12, max_cycles=300) == full
+    with pytest.raises(closed_loop.SimulationError):
+        closed_loop.cold_lock(tuned(2), 12, max_cycles=300)

@@ -199,3 +199,38 @@ def test_settle_time_unsettled_fails():
         osc.settle_time(time, np.sin(2 * np.pi * time / 3e-9), 1e-9)
     with pytest.raises(BenchError):
         osc.settle_time(time, np.ones_like(time), 1e-9)
+
+
+def bias_run(path, en_falls=True):
+    """A bias run whose lines settle with 0.4 ns (vbp) and 0.8 ns (vbn) after en rises,
+    and with 0.3 ns (vbp) and 0.6 ns (vbn) after the vctrl step."""
+    time = np.linspace(0, osc.VCTRL_STEP_AT + 8e-9, 14001)
+    edge = 50e-12
+    rise, step = osc.EN_RISE + edge / 2, osc.VCTRL_STEP_AT + edge / 2
+    off = (time > osc.EN_FALL + edge / 2) & (time < rise) if en_falls else np.zeros(time.size, bool)
+    en = np.where(off, 0.0, 1.8)
+    vctrl = np.where(time < step, 0.8, 1.0)
+    after = np.maximum(time - rise, 0)
+    later = np.maximum(time - step, 0)
+    vbp = np.where(time < rise, 1.8, 1.0 + 0.8 * np.exp(-after / 0.4e-9)) - 0.1 * (1 - np.exp(-later / 0.3e-9))
+    vbn = np.where(time < rise, 0.0, 0.5 - 0.5 * np.exp(-after / 0.8e-9)) + 0.1 * (1 - np.exp(-later / 0.6e-9))
+    ring = np.where(time < 1e-12, -0.6e-3, np.where(off, -0.02e-3, -0.5e-3))
+    logic = np.full(time.size, -0.1e-3)
+    columns = np.column_stack([time, en, vctrl, vbp, vbn, np.zeros(time.size), ring, logic])
+    with open(path, "w") as handle:
+        handle.write("time v(en) v(vctrl) v(vbp) v(vbn) v(r4) i(vring) i(vlogic)\n")
+        np.savetxt(handle, columns)
+    return path
+
+
+def test_analyse_bias_known(tmp_path):
+    enable, control, parked, off = osc.analyse_bias(bias_run(tmp_path / "bias.txt"), 1.8)
+    assert enable == pytest.approx(-0.8e-9 * np.log(0.02), rel=0.03)
+    assert control == pytest.approx(-0.6e-9 * np.log(0.02), rel=0.03)
+    assert parked == pytest.approx(0.7e-3)
+    assert off == pytest.approx(0.12e-3, rel=1e-3)
+
+
+def test_analyse_bias_needs_the_bias_off_and_on(tmp_path):
+    with pytest.raises(BenchError):
+        osc.analyse_bias(bias_run(tmp_path / "bias.txt", en_falls=False), 1.8)

@@ -83,9 +83,13 @@ def run_name(band, volts):
 PROCESS_SLOWDOWN = {"ss": 1.45, "tt": 1.0, "ff": 0.85}
 
 
-def tuning_stop(band, process="tt"):
-    # the slow bands need longer for the same count of cycles
-    return PROCESS_SLOWDOWN.get(process, 1.45) * (10 + 1.5 * band) * 1e-9
+def tuning_stop(band, process="tt", volts=0.6):
+    # The slow bands need longer for the same count of cycles. At 0.9 V the ring runs about 1.5
+    # times faster than at 0.6 V, so that run is cut to 0.7 and still holds a spare cycle. The end
+    # points keep their whole run, because kf at 1.2 V comes from the 50 mV to 1.15 V and moves
+    # by percents with a cycle less.
+    shorter = 0.7 if abs(volts - 0.9) < 1e-6 else 1.0
+    return PROCESS_SLOWDOWN.get(process, 1.45) * (10 + 1.5 * band) * 1e-9 * shorter
 
 
 def tuning_step(band):
@@ -94,13 +98,14 @@ def tuning_step(band):
 
 
 def tuning_deck(bands, vdd):
+    process = os.environ.get("SIGNOFF_PROCESS", "ss")
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for band in bands:
         lines += band_bits(band, vdd)
         step = f"{tuning_step(band) * 1e12:.0f}p"
         for volts in TUNING_V:
             lines += [f"alter vvctrl dc={volts}",
-                      f"tran {step} {tuning_stop(band, os.environ.get('SIGNOFF_PROCESS', 'ss')):.3e} 0 {step}",
+                      f"tran {step} {tuning_stop(band, process, volts):.3e} 0 {step}",
                       f"wrdata {run_name(band, volts)}.txt v(r4) v(r0) v(d0) i(vring)",
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -130,26 +135,28 @@ def mux_skew(wave, vdd):
     return float(np.mean(skew[paired]))
 
 
-def tuning_groups():
+def tuning_groups(bands=16):
     # a few bands a deck, so that the decks share the processes evenly with the other runs
-    return [list(range(start, 16, 4)) for start in range(4)]
+    return [list(range(start, bands, 4)) for start in range(min(4, bands))]
 
 
 def run_tuning(bands, vdd, directory):
     return sim.run_timed(tuning_deck(bands, vdd), f"tuning_b{bands[0]:02d}", directory)[1]
 
 
-def read_tuning(vdd, directory):
-    """Ring frequency of every band at every control voltage, and the mux skew at one point."""
-    table = np.zeros((16, len(TUNING_V)))
+def read_tuning(vdd, directory, bands=16):
+    """Ring frequency of the fastest bands at every control voltage, nan for the others, and the mux skew."""
+    table = np.full((16, len(TUNING_V)), np.nan)
     skew = None
     supply = 0.0
-    for band in range(16):
+    for band in range(bands):
         for column, volts in enumerate(TUNING_V):
             table[band, column], wave = ring_frequency(directory / f"{run_name(band, volts)}.txt", vdd)
             supply = max(supply, abs(float(wave["i(vring)"][0])))
             if band == SKEW_BAND and volts == SKEW_V:
                 skew = mux_skew(wave, vdd)
+    if skew is None:
+        raise sim.SimulationError(f"the mux skew needs band {SKEW_BAND}")
     return table, skew, supply
 
 
@@ -488,14 +495,17 @@ def last_cycle_offset(vdd, directory, band, vctrl):
 
 # everything at one corner
 
-def measure_corner():
-    """Run every block at the signoff corner and return the measurements and their CPU seconds."""
+def measure_corner(bands=16):
+    """Run every block at the signoff corner and return the measurements and their CPU seconds.
+
+    With bands below 16 only the fastest bands are tuned, and the table holds nan for the others.
+    """
     corner = sim.corner()
     vdd = corner["vdd"]
     directory = sim.work_dir()
 
     # longest runs first, at most PROCESSES ngspice runs at once
-    jobs = {f"tuning_{index}": (run_tuning, bands) for index, bands in enumerate(tuning_groups())}
+    jobs = {f"tuning_{index}": (run_tuning, group) for index, group in enumerate(tuning_groups(bands))}
     jobs.update(step=(bias_settling, ()), trim=(trim_delays, ()), offset=(eldet_offset, ()),
                 pump=(pump_and_capacitance, ()))
 
@@ -506,7 +516,7 @@ def measure_corner():
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         results = dict(zip(jobs, pool.map(one, jobs)))
 
-    table, skew, supply = read_tuning(vdd, directory)
+    table, skew, supply = read_tuning(vdd, directory, bands)
 
     # the core's path mismatch at the band and lock voltage that the tuning gives N = 12
     tuning = model.Parameters.typical()
@@ -514,6 +524,8 @@ def measure_corner():
     target = OFFSET_N * 50e6
     band = next((band for band in range(model.BANDS) if tuning.frequency(band, tuning.search_v) <= target),
                 model.BANDS - 1)
+    if band >= bands:
+        raise model.ModelError(f"the offset run needs band {band}, beyond the {bands} tuned")
     offset_core, cpu_core = last_cycle_offset(vdd, directory, band, model.lock_vctrl(tuning, band, target))
     volts, up, down, farad, kick, cpu_pump = results["pump"]
     delays, cpu_trim = results["trim"]

@@ -95,6 +95,15 @@ def model_runs(bands):
     return kick, codes, settling
 
 
+def fitted_runs():
+    """model_runs over FIT_BANDS bands, or over every band when the model leaves them."""
+    try:
+        return (FIT_BANDS, *model_runs(FIT_BANDS))
+    except (model.ModelError, closed_loop.SimulationError) as error:
+        print(f"loop bench: the fit goes on to every band, {error}", file=sys.stderr)
+        return (model.BANDS, *model_runs(model.BANDS))
+
+
 # starting codes from the model
 
 def starting_codes(parameters, n, kick=0.0):
@@ -445,13 +454,7 @@ def main():
         raise sim.SimulationError(f"missing compiled logic {cosim.VVP}: run make rtl")
 
     # the model fitted to this corner's blocks gives every run its codes
-    bands = FIT_BANDS
-    try:
-        kick, codes, settling = model_runs(bands)
-    except (model.ModelError, closed_loop.SimulationError) as error:
-        print(f"loop bench: the fit goes on to every band, {error}", file=sys.stderr)
-        bands = model.BANDS
-        kick, codes, settling = model_runs(bands)
+    bands, kick, codes, settling = fitted_runs()
     print(f"fit_bands = {bands}")
     print(f"bias_kick_mv = {kick * 1e3:.2f}")
     for n, start in codes.items():

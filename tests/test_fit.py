@@ -84,7 +84,7 @@ def test_tuning_stop_shorter_only_in_the_middle():
     full = fit.tuning_stop(5, "tt")
     for volts in (0.6, 0.65, 1.15, 1.2):
         assert fit.tuning_stop(5, "tt", volts) == pytest.approx(full)
-    assert fit.tuning_stop(5, "tt", 0.9) == pytest.approx(0.7 * full)
+    assert fit.tuning_stop(5, "tt", 0.9) == pytest.approx(0.75 * full)
     assert fit.tuning_stop(5, "ss", 0.9) > fit.tuning_stop(5, "tt", 0.9)
 
 

@@ -85,10 +85,10 @@ PROCESS_SLOWDOWN = {"ss": 1.45, "tt": 1.0, "ff": 0.85}
 
 def tuning_stop(band, process="tt", volts=0.6):
     # The slow bands need longer for the same count of cycles. At 0.9 V the ring runs about 1.5
-    # times faster than at 0.6 V, so that run is cut to 0.7 and still holds a spare cycle. The end
-    # points keep their whole run, because kf at 1.2 V comes from the 50 mV to 1.15 V and moves
-    # by percents with a cycle less.
-    shorter = 0.7 if abs(volts - 0.9) < 1e-6 else 1.0
+    # times faster than at 0.6 V, so that run is cut to three quarters and still holds a spare
+    # cycle. The end points keep their whole run, because kf at 1.2 V comes from the 50 mV to
+    # 1.15 V and moves by percents with a cycle less.
+    shorter = 0.75 if abs(volts - 0.9) < 1e-6 else 1.0
     return PROCESS_SLOWDOWN.get(process, 1.45) * (10 + 1.5 * band) * 1e-9 * shorter
 
 

@@ -114,6 +114,12 @@ The row is listed in signoff/pending with bandwidth.
 
 **Bench windows at the crossings.** At ss and -40 C the ring tunes about 1.3 /V near 0.9 V, against the 0.3 /V that the select bench's first vctrl guess assumed, so the guess fell to 0.6 V and a 350 MHz ring gave too few edges. The calibration now takes one secant step when the first trial lands more than 5% off. The osc bench's tuning plateaus and the eldet bench's mux-skew runs were sized for ss_hot and ff_cold, and slow and cold (and ff with resistors and capacitors high) ran slower than those bounds, so those cases got their own factors and the runs in CI keep their length.
 
+**osc bias deck hung at ff_cold in the fault copy.** The bias deck took its operating point with the bias off, where every ring node floats on leakage, so no stepping converged at ff_cold or tt and ngspice fell back on its transient operating point. That finished in the clean copy and ran on for over 8 CPU-minutes in the cap-bank fault copy, whose capacitors differ. The ring .nodeset could not help, because its rail values are far from the leakage balance. The deck now starts with the bias on and the ring parked, and turns the bias off and on again inside the transient.
+
+**Last time step of the bias deck.** With its stop on the 20 ps step grid (26 or 29 ns), ngspice's last step came down to 1e-23 s from rounding and the run failed with "timestep too small" at every corner. The stop now lies half a step off the grid.
+
+**kf at the tuning table's ends.** kf at 1.2 V comes from the parabola through 0.9, 1.15 and 1.2 V, so a frequency change of 0.03% at 1.15 or 1.2 V moves it by about 2.5%. Shortening those tuning runs by a third moved bandwidth_mhz at tt from 1.743 to 1.697 MHz, so they keep their length.
+
 ## Logic
 
 **lock stayed high for one cycle after a change of N.** The restart to START left the lock flop set for a cycle. Lock is now cleared whenever the next state is not TRACK.

@@ -191,7 +191,7 @@ wrdata {run['name']}.txt {probes}
 
 
 def run_all(runs, vdd, directory):
-    """Every run of the corner at once, one ngspice process each."""
+    """The corner's runs, at most fit.PROCESSES ngspice processes at once (longest first)."""
     def one(run):
         _, cpu_seconds = sim.run_timed(loop_deck(run, vdd), run["name"], directory)
         wave = sim.read_wrdata(directory / f"{run['name']}.txt")
@@ -199,7 +199,7 @@ def run_all(runs, vdd, directory):
         return {"frames": frames, "rises": rises, "latency": latency, "wave": wave,
                 "cpu_seconds": cpu_seconds}
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(runs), fit.PROCESSES)) as pool:
         return dict(zip((run["name"] for run in runs), pool.map(one, runs)))
 
 

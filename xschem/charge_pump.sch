@@ -152,7 +152,8 @@ C {lab_pin.sym} 20 470 0 1 {name=l91 lab=presetb}
 C {lab_pin.sym} -20 500 0 0 {name=l92 lab=preset}
 C {lab_pin.sym} 20 530 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 20 500 0 1 {name=l94 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 400 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {high Vt, leaks into vctrl in standby} 360 410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 430 0 1 {name=l95 lab=preset_top}
 C {lab_pin.sym} 280 400 0 0 {name=l96 lab=presetb}
 C {lab_pin.sym} 320 370 0 1 {name=l97 lab=vdd}

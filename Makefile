@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl loop loop-wake osc model logic counter select pump eldet leak leak-hot test unit signoff pending plots clean
+.PHONY: all setup netlist rtl loop loop-wake osc model logic counter select pump eldet leak test unit signoff pending plots clean
 
 all: netlist rtl
 
@@ -49,12 +49,9 @@ model: setup netlist rtl
 osc counter select pump eldet: setup netlist rtl
 	signoff sim signoff/whalock.toml $@ --corner $(CORNER_NAME)
 
+# standby_refresh runs every corner at 125 C, so CORNER=ff is the fast-hot crossing (ff, 125 C, 1.89 V)
 leak: setup netlist rtl
 	signoff sim signoff/whalock.toml leak --corner $(CORNER_NAME)
-
-# standby leakage at the fast-hot crossing: ff models at 125 C and 1.89 V
-leak-hot: setup netlist rtl
-	signoff sim signoff/whalock.toml leak --corner ff_cold --at temp=125
 
 # the Icarus reset test and the cocotb cases around the model
 logic: setup rtl

@@ -66,7 +66,15 @@ With standby set, TRACK parks the loop once four consecutive frames are in windo
 
 A standby that was not entered from TRACK has no ready vctrl, for example after a restore or after enable was cleared for longer than one interval. STANDBY then goes straight to START, which presets vctrl, skips the band search with valid codes and pulls in on the PFD pair before it parks. Note that a wake during that pull-in goes on to lock from where it is, never from the stale voltage.
 
-The reset value of REFRESH (8, about 41 us) is a starting point. The interval must be set from the leakage of the loop capacitor at the fast process, 125 C and high supply, where it keeps vctrl within 1% of frequency.
+The reset value of REFRESH is 8, about 41 us. The interval is set from vctrl's leakage at the fast process, 125 C and 1.89 V, where it must keep the ring within 1% of frequency. The leak bench (benches/leak.py) measures that leakage on the schematic and reads the reset value from whalock_regs, and its row standby_refresh holds the reset interval under the longest allowed one at every corner at 125 C.
+
+| crossing | worst leak | longest interval | largest code |
+|---|---|---|---|
+| ff, 125 C, 1.89 V | 0.24 mV/us at 1.2 V | 128 us | 24 |
+| tt, 125 C, 1.8 V | 0.079 mV/us at 1.2 V | 292 us | 57 |
+| ss, 125 C, 1.71 V | 0.027 mV/us at 1.2 V | 458 us | 89 |
+
+A new code must stay at or below the first row's.
 
 ## Timing
 

@@ -179,7 +179,7 @@ C {lab_pin.sym} 20 470 0 1 {name=l91 lab=presetb}
 C {lab_pin.sym} -20 500 0 0 {name=l92 lab=preset}
 C {lab_pin.sym} 20 530 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 20 500 0 1 {name=l94 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M26 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 400 0 0 {name=M26 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l120 lab=preset_top}
 C {lab_pin.sym} 820 430 0 1 {name=l121 lab=vctrl}
 C {lab_pin.sym} 780 400 0 0 {name=l122 lab=presetb}
@@ -190,3 +190,4 @@ C {lab_pin.sym} 820 680 0 1 {name=l125 lab=preset_bottom}
 C {lab_pin.sym} 780 650 0 0 {name=l126 lab=presetb}
 C {lab_pin.sym} 820 650 0 1 {name=l127 lab=vdd}
 T {transmission gates: the n and p junctions hold both switch-resistor nodes inside the rails, so the DC solver finds no false point} 650 720 0 0 0.2 0.2 {}
+T {M26 high Vt: with preset_top at vdd it is the one switch with no gate drive against its leakage into vctrl in standby} 650 750 0 0 0.2 0.2 {}

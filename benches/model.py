@@ -114,9 +114,9 @@ def chosen_band(parameters, n):
     """Fastest band that is not fast at the search voltage, as the band search keeps.
 
     The search runs at the reset trim code, whose delay on the PFD's reference moves the
-    decision by a few tenths of a percent.
+    decision by a few tenths of a percent, and the PFD's own path offset moves it back.
     """
-    target = n / (1 / REFERENCE_HZ + parameters.trim_shift(TRIM_RESET))
+    target = n / (1 / REFERENCE_HZ + parameters.trim_shift(TRIM_RESET) - parameters.pfd_path_s)
     for band in range(model.BANDS):
         if parameters.frequency(band, parameters.search_v) <= target:
             return band
@@ -146,6 +146,11 @@ def report_parameters(parameters, measurements):
     print(f"mux_skew_ps = {parameters.mux_skew_s * 1e12:.2f}")
     print(f"last_cycle_offset_ps = {parameters.last_cycle_offset_s * 1e12:.1f}")
     print(f"bias_kick_mv = {measurements['bias_kick_v'] * 1e3:.2f}")
+    print(f"pfd_path_ps = {parameters.pfd_path_s * 1e12:.1f}")
+    print(f"pump_zero_ps = {parameters.pump_zero_s * 1e12:.1f}")
+    pulse_a = measurements["pulse_slope_v_per_s"] * parameters.capacitance_f
+    print(f"pulse_icp_ua = {pulse_a * 1e6:.2f}")
+    print(f"pulse_to_dc_icp = {pulse_a / parameters.icp(measurements['pulse_v']):.3f}")
     print(f"bias_tau_ns = {parameters.bias_tau_s * 1e9:.2f}")
     print(f"wake_tau_ns = {parameters.wake_tau_s * 1e9:.2f}")
 

@@ -72,3 +72,33 @@ def test_settling_tau_without_a_step_fails():
     times = np.arange(0, 80e-9, 1.7e-9)
     with pytest.raises(sim.SimulationError):
         fit.settling_tau(times, np.full(times.size, 560e6), 0.0, 580e6, 540e6)
+
+
+def pulse_wave(zero, slope):
+    """vctrl stepping by slope (skew - zero) at each comparison, with a leakage drift between them."""
+    time = np.arange(0, fit.PULSE_FIRST + len(fit.PULSE_SKEWS) * fit.PULSE_PERIOD, 5e-12)
+    ref = np.zeros(time.size)
+    fb = np.zeros(time.size)
+    vctrl = 0.7 + 2.5 * time
+    for index, skew in enumerate(fit.PULSE_SKEWS):
+        edge = fit.PULSE_FIRST + index * fit.PULSE_PERIOD
+        ref += VDD * ((time > edge) & (time < edge + fit.PULSE_WIDTH))
+        fb += VDD * ((time > edge + skew) & (time < edge + skew + fit.PULSE_WIDTH))
+        vctrl += slope * (skew - zero) * (time > edge + 0.5e-9)
+    return {"time": time, "v(vctrl)": vctrl, "v(ref)": ref, "v(fb)": fb}
+
+
+def test_pump_zero_and_slope_both_signs():
+    for zero, slope in ((40e-12, 9.8e6), (-25e-12, 8.8e6)):
+        found, gain = fit.pump_zero(pulse_wave(zero, slope), VDD)
+        assert found == pytest.approx(zero, abs=1e-12)
+        assert gain == pytest.approx(slope, rel=0.01)
+
+
+def test_pump_zero_garbled_or_backwards_fails():
+    wave = pulse_wave(40e-12, 9.8e6)
+    cut = {name: values[: values.size // 2] for name, values in wave.items()}
+    with pytest.raises(sim.SimulationError):
+        fit.pump_zero(cut, VDD)
+    with pytest.raises(sim.SimulationError):
+        fit.pump_zero(pulse_wave(40e-12, -9.8e6), VDD)

@@ -57,6 +57,44 @@ def test_fast_ring_reads_fast_and_is_pulled_down():
     assert plant.vctrl_v < locked + 0.02
 
 
+def test_pfd_path_offset_adds_to_the_phase():
+    parameters = quick_bias(model.Parameters.typical())
+    locked = lock_volts(parameters, 6, N * REFERENCE_HZ)
+    plain = settled_plant(parameters, locked).step(controls(trim=0, pump_en=False))
+    for path in (80e-12, -50e-12):
+        shifted = dataclasses.replace(parameters, pfd_path_s=path)
+        decisions = settled_plant(shifted, locked).step(controls(trim=0, pump_en=False))
+        assert decisions["phase_s"] == pytest.approx(plain["phase_s"] + path, abs=0.5e-12)
+        assert decisions["error_s"] == pytest.approx(plain["error_s"] - path, abs=0.5e-12)
+
+
+def test_launch_from_park_leads_only_its_own_frame():
+    parameters = quick_bias(model.Parameters.typical())
+    locked = lock_volts(parameters, 6, N * REFERENCE_HZ)
+    quiet = controls(trim=0, pump_en=False)
+
+    def phases(advance):
+        plant = model.Plant(dataclasses.replace(parameters, launch_advance_s=advance), REFERENCE_HZ, vctrl_v=locked)
+        plant.bias_on = 1.0
+        return [plant.step(quiet)["phase_s"] for _ in range(3)]
+
+    plain = phases(0.0)
+    for advance in (70e-12, -30e-12):
+        led = phases(advance)
+        assert led[0] == pytest.approx(plain[0] - advance, abs=0.5e-12)
+        assert led[1:] == pytest.approx(plain[1:], abs=0.5e-12)
+
+
+def test_loop_settles_where_the_pump_charge_balances():
+    parameters = quick_bias(model.Parameters.typical())
+    locked = lock_volts(parameters, 6, N * REFERENCE_HZ)
+    for zero in (40e-12, -25e-12):
+        shifted = dataclasses.replace(parameters, pump_zero_s=zero)
+        plant = settled_plant(shifted, locked - 0.01)
+        phases = [plant.step(controls(trim=0))["phase_s"] for _ in range(60)]
+        assert phases[-1] == pytest.approx(zero, abs=1e-12)
+
+
 def test_decay_g_recovers_known_g():
     for g in (0.18, 0.28, 0.44):
         response = 400e-12 * (1 - g) ** np.arange(12)
@@ -234,6 +272,7 @@ def measurements():
         "pump_v": typical.pump_v, "pump_a": typical.pump_a,
         "capacitance_f": 0.5e-12, "trim_delay_s": typical.trim_delay_s,
         "eldet_offset_s": 2e-12, "mux_skew_s": -3e-12, "bias_tau_s": 2e-9, "wake_tau_s": 3e-9, "last_cycle_offset_s": 60e-12,
+        "pfd_path_s": 110e-12, "pump_zero_s": 35e-12, "launch_advance_s": 60e-12,
     }
 
 
@@ -241,6 +280,8 @@ def test_fit_takes_the_measurements():
     parameters = model.fit(measurements())
     assert parameters.capacitance_f == 0.5e-12
     assert parameters.last_cycle_offset_s == 60e-12
+    assert parameters.pfd_path_s == 110e-12 and parameters.pump_zero_s == 35e-12
+    assert parameters.launch_advance_s == 60e-12
     typical = model.Parameters.typical()
     assert parameters.g(6, 0.9) == pytest.approx(typical.g(6, 0.9) * typical.capacitance_f / 0.5e-12)
 
@@ -252,7 +293,7 @@ def test_fit_garbled_input_fails():
         broken[key] = value
         with pytest.raises(ModelError):
             model.fit(broken)
-    for key in ("mux_skew_s", "last_cycle_offset_s"):
+    for key in ("mux_skew_s", "last_cycle_offset_s", "pfd_path_s", "pump_zero_s", "launch_advance_s"):
         broken = measurements()
         del broken[key]
         with pytest.raises(ModelError):

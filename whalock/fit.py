@@ -250,6 +250,78 @@ def pump_and_capacitance(vdd, directory):
     return np.asarray(volts), up, down, farad, kick, cpu + more + kick_cpu
 
 
+# pump charge in short pulses
+
+PULSE_SKEWS = (150e-12, -150e-12, 60e-12, -60e-12, 20e-12, -20e-12, 300e-12, -300e-12)
+PULSE_PERIOD = 20e-9
+PULSE_FIRST = 10e-9
+PULSE_WIDTH = 8e-9
+
+
+def pulse_deck(vdd, vctrl):
+    """PFD, pump, loop_cap and vtoi from vctrl, one comparison a reference period at each skew fb - ref."""
+    def pwl(delays):
+        points = ["0 0"]
+        for index, delay in enumerate(delays):
+            rise = PULSE_FIRST + index * PULSE_PERIOD + delay
+            points += [f"{rise:.6g} 0", f"{rise + 50e-12:.6g} {vdd}",
+                       f"{rise + PULSE_WIDTH:.6g} {vdd}", f"{rise + PULSE_WIDTH + 50e-12:.6g} 0"]
+        return "pwl(" + " ".join(points) + ")"
+
+    stop = PULSE_FIRST + len(PULSE_SKEWS) * PULSE_PERIOD
+    return sim.preamble("Whalock model fit: pump charge a comparison", ()) + f"""
+vdd vdd 0 {vdd}
+vref ref_src 0 {pwl([0.0] * len(PULSE_SKEWS))}
+vfb fb_src 0 {pwl(PULSE_SKEWS)}
+vhigh_in high_in 0 {vdd}
+vlow_in low_in 0 0
+xbuf_high high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
+xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
+xdrive_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xdrive_fb fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
+xpfd ref fb high up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb icp high low vctrl vdd 0 charge_pump
+xcap vctrl 0 loop_cap
+xbias vctrl high vbp vbn icp vdd 0 vtoi
+.ic v(vctrl)={vctrl:.4f}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:.4g} 0 5p
+wrdata pulse.txt v(vctrl) v(ref) v(fb)
+quit
+.endc
+.end
+"""
+
+
+def pump_zero(wave, vdd):
+    """Skew fb - ref at which a comparison leaves vctrl unchanged, and the vctrl step per second of skew.
+
+    Each step is vctrl 1 ns before the comparison to 9 ns after it, less the drift over the
+    quiet 9 ns that follow, because junction leakage moves vctrl by a few tens of uV a frame at 125 C.
+    """
+    time, vctrl = wave["time"], wave["v(vctrl)"]
+    ref = measure.crossings(time, wave["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
+    if ref.size != len(PULSE_SKEWS) or fb.size != len(PULSE_SKEWS):
+        raise sim.SimulationError(f"pump run has {ref.size} ref and {fb.size} fb edges, not {len(PULSE_SKEWS)}")
+    skews, steps = fb - ref, []
+    for edge in ref:
+        before, after, quiet = np.interp([edge - 1e-9, edge + 9e-9, edge + 18e-9], time, vctrl)
+        steps.append(after - before - (quiet - after) * 10 / 9)
+    slope, intercept = np.polyfit(skews, steps, 1)
+    if slope <= 0:
+        raise sim.SimulationError("vctrl does not rise with the skew fb - ref")
+    return float(-intercept / slope), float(slope)
+
+
+def pump_pulses(vdd, directory, vctrl):
+    _, cpu = sim.run_timed(pulse_deck(vdd, vctrl), "pulse", directory)
+    zero, slope = pump_zero(sim.read_wrdata(directory / "pulse.txt"), vdd)
+    return zero, slope, cpu
+
+
 # trim delay
 
 def trim_deck(vdd):
@@ -405,22 +477,25 @@ def bias_settling(vdd, directory):
 # last-cycle error at trim code 0, from the core with the pump off
 
 OFFSET_N = 12
-OFFSET_LAUNCH = 30e-9
+OFFSET_LAUNCH = 80e-9
 OFFSET_FRAMES = 6
+# the logic raises bias_en three reference cycles ahead of the launch
+OFFSET_WAKE = 60e-9
 CORE_LEVELS = ("ring", "counter", "select", "ref_gate", "core")
 CORE_CONTROLS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
                  "bias_en", "pump_en", "preset", "park", "out_en")
 
 
 def core_offset_deck(vdd, band, vctrl):
-    """The whole core held at vctrl with the pump off, launched once and left to run a few frames."""
+    """The whole core held at vctrl with the pump off, woken and launched as the logic does, then left to run."""
     levels = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
     levels.update({f"n{bit}": (OFFSET_N >> bit) & 1 for bit in range(4)})
-    levels.update(bias_en=1, out_en=1)
+    levels.update(out_en=1)
     sources = "".join(
         f"vin_{name} in_{name} 0 {vdd * levels.get(name, 0)}\n"
         f"xbuf_{name} in_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2\n"
-        for name in CORE_CONTROLS if name != "park")
+        for name in CORE_CONTROLS if name not in ("park", "bias_en"))
+    wake = OFFSET_LAUNCH - OFFSET_WAKE
     stop = OFFSET_LAUNCH + OFFSET_FRAMES * 20e-9 + 2e-9
     step = 1 / (OFFSET_N * 50e6 * 50)
     return sim.preamble("Whalock model fit: last-cycle error at trim code 0", CORE_LEVELS) + f"""
@@ -429,6 +504,10 @@ vref ref_src 0 sin({vdd / 2} {vdd / 2} 50e6 0 0 0)
 rref ref_src ref_in 1k
 vvctrl vctrl 0 {vctrl:.4f}
 {sources}
+* The bias starts off and comes on 60 ns before the launch, as in a wake. A ring whose bias has
+* been on since the operating point runs about 0.4% faster for the first hundreds of ns (tt).
+vin_bias_en in_bias_en 0 pwl(0 0 {wake:.4g} 0 {wake + 0.1e-9:.4g} {vdd})
+xbuf_bias_en in_bias_en 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
 * park released on a falling reference edge, so the next rising edge launches the ring
 vin_park in_park 0 pwl(0 {vdd} {OFFSET_LAUNCH - 10e-9:.4g} {vdd} {OFFSET_LAUNCH - 9.9e-9:.4g} 0)
 xbuf_park in_park 0 0 vdd vdd park sky130_fd_sc_hd__buf_2
@@ -445,11 +524,12 @@ wrdata offset_core.txt v(clk_out) v(xcore.refb) v(xcore.r0) v(xcore.refg) v(xcor
 """
 
 
-def last_cycle_offset(vdd, directory, band, vctrl):
-    """e[k] + p[k] at trim code 0, the model's last_cycle_offset_s, from the open-loop core.
+def last_cycle_offset(vdd, directory, band, vctrl, lateness=0.0):
+    """e[k] + p[k], p[k] - lateness and the launch's lead at trim code 0, from the open-loop core.
 
-    p is lastd minus refg at the PFD. The first frame after the launch is left out, because a
-    parked ring's first edge is slow.
+    These are the model's last_cycle_offset_s, pfd_path_s and launch_advance_s. p is lastd minus
+    refg at the PFD, and lateness is what the tuning table gives for t_N - Tref at vctrl. The first
+    frame after the launch only gives the lead: its p less than that of the frames after it.
     """
     _, cpu = sim.run_timed(core_offset_deck(vdd, band, vctrl), "offset_core", directory)
     wave = sim.read_wrdata(directory / "offset_core.txt")
@@ -469,8 +549,8 @@ def last_cycle_offset(vdd, directory, band, vctrl):
         raise sim.SimulationError("no injected edge reached clk_out in the offset run")
     frames = measure.reference_frames(rise, fall, reference, float(np.median(delays)))
 
-    offsets = []
-    for index in range(1, len(frames)):
+    offsets, skews, launch = [], [], None
+    for index in range(len(frames)):
         if frames.count[index] != OFFSET_N or not np.isfinite(frames.error[index]):
             continue
         # the comparison that ends frame index: refg and lastd around the frame's end
@@ -478,12 +558,17 @@ def last_cycle_offset(vdd, directory, band, vctrl):
         ref_edges = refg[np.abs(refg - end) < 5e-9]
         fb_edges = lastd[np.abs(lastd - end) < 5e-9]
         if ref_edges.size == 1 and fb_edges.size == 1:
+            if index == 0:
+                launch = fb_edges[0] - ref_edges[0]
+                continue
             offsets.append(frames.error[index] + fb_edges[0] - ref_edges[0])
+            skews.append(fb_edges[0] - ref_edges[0])
     # With vctrl held, the ring's phase drifts from frame to frame, and at ss_hot a frame can pass
     # without a refg edge, so every frame that has both edges counts.
-    if not offsets:
-        raise sim.SimulationError("no frame of the offset run gives e[k] and p[k]")
-    return float(np.median(offsets)), cpu
+    if not offsets or launch is None:
+        raise sim.SimulationError("the offset run lacks the launch frame or a frame with e[k] and p[k]")
+    skew = float(np.median(skews))
+    return float(np.median(offsets)), skew - lateness, skew - launch, cpu
 
 
 # everything at one corner
@@ -508,13 +593,19 @@ def measure_corner():
 
     table, skew, supply = read_tuning(vdd, directory)
 
-    # the core's path mismatch at the band and lock voltage that the tuning gives N = 12
+    # the core's path mismatch and the pump's balance at the band and lock voltage that the tuning gives N = 12
     tuning = model.Parameters.typical()
     tuning = dataclasses.replace(tuning, tuning_v=np.array(TUNING_V), tuning_hz=table)
     target = OFFSET_N * 50e6
     band = next((band for band in range(model.BANDS) if tuning.frequency(band, tuning.search_v) <= target),
                 model.BANDS - 1)
-    offset_core, cpu_core = last_cycle_offset(vdd, directory, band, model.lock_vctrl(tuning, band, target))
+    vctrl = model.lock_vctrl(tuning, band, target)
+    lateness = OFFSET_N / tuning.frequency(band, vctrl) - 1 / 50e6
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        core = pool.submit(last_cycle_offset, vdd, directory, band, vctrl, lateness)
+        pulse = pool.submit(pump_pulses, vdd, directory, vctrl)
+        offset_core, path, advance, cpu_core = core.result()
+        zero, slope, cpu_pulse = pulse.result()
     volts, up, down, farad, kick, cpu_pump = results["pump"]
     delays, cpu_trim = results["trim"]
     offset, cpu_offset = results["offset"]
@@ -531,7 +622,12 @@ def measure_corner():
         "operating_supply_a": supply,
         "last_cycle_offset_s": offset_core,
         "bias_kick_v": kick,
+        "pfd_path_s": path,
+        "launch_advance_s": advance,
+        "pump_zero_s": zero,
+        "pulse_slope_v_per_s": slope,
+        "pulse_v": vctrl,
     }
     cpu = {"tuning": cpu_tuning, "pump": cpu_pump, "trim": cpu_trim, "offset": cpu_offset, "step": cpu_step,
-           "core": cpu_core}
+           "core": cpu_core, "pulse": cpu_pulse}
     return measurements, cpu

@@ -38,6 +38,9 @@ class Parameters:
     leakage_a: float                # off vctrl in standby, positive discharges it
     pump_up_a: np.ndarray = None    # up and down apart, on pump_v; the mean where not given
     pump_down_a: np.ndarray = None
+    pfd_path_s: float = 0.0         # p at the PFD minus the ring's lateness, at trim code 0
+    pump_zero_s: float = 0.0        # p at which a comparison leaves vctrl where it was
+    launch_advance_s: float = 0.0   # lead of a launch from park over a later injection
     search_v: float = SEARCH_V
     vdd: float = 1.8
     source: str = ""
@@ -153,7 +156,8 @@ def fit(measurements):
         trim = _array(measurements["trim_delay_s"], "trim_delay_s", 1)
         sources = {name: _array(measurements.get(name, pump_a), name, 1) for name in ("pump_up_a", "pump_down_a")}
         scalars = {name: _scalar(measurements[name], name) for name in (
-            "capacitance_f", "eldet_offset_s", "mux_skew_s", "bias_tau_s", "wake_tau_s", "last_cycle_offset_s")}
+            "capacitance_f", "eldet_offset_s", "mux_skew_s", "bias_tau_s", "wake_tau_s", "last_cycle_offset_s",
+            "pfd_path_s", "pump_zero_s", "launch_advance_s")}
     except KeyError as missing:
         raise ModelError(f"measurement {missing} is missing") from None
 
@@ -362,9 +366,10 @@ class Plant:
             self.pfd = "idle"
             self.state = "running"
         else:
+            launched = self.state == "parked"
             self.state = "running"
-            natural = self._crossing(time, cycles, n)
-            p = natural - period - trim_shift
+            natural = self._crossing(time, cycles, n) - (parameters.launch_advance_s if launched else 0.0)
+            p = natural - period - trim_shift + parameters.pfd_path_s
             # a ring more than half its own period late misses the injection
             late = natural - period
             missed = math.isinf(natural) or (
@@ -389,7 +394,7 @@ class Plant:
                     early=parameters.mux_skew_s - error > parameters.eldet_offset_s,
                     pairwin=abs(error - parameters.mux_skew_s) <= PAIR_WINDOW_S,
                 )
-                pulse = p
+                pulse = p - parameters.pump_zero_s
 
         # the ring's bias follows vctrl and bias_en over this cycle
         self._settle_bias(bias_en, period)

@@ -356,6 +356,12 @@ def report(runs, results, settling, vdd):
             if name == "locked_n12":
                 shortest = measure.shortest_period(result["rises"], start, finish)
                 print(f"shortest_period_ps = {shortest * 1e12:.2f}")
+                # the same over the settled periods alone, which tells the frame pattern from the
+                # last-cycle error that the first locked periods still carry
+                settled = float(result["frames"].start[-SETTLED_PERIODS])
+                if settled >= start:
+                    excess = measure.period_excess(result["rises"], settled, finish)
+                    print(f"period_excess_settled_ps = {excess * 1e12:.2f}")
         except measure.MeasurementError as error:
             unmet.append(f"{figure}: {error}")
 

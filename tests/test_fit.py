@@ -102,3 +102,41 @@ def test_pump_zero_garbled_or_backwards_fails():
         fit.pump_zero(cut, VDD)
     with pytest.raises(sim.SimulationError):
         fit.pump_zero(pulse_wave(40e-12, -9.8e6), VDD)
+
+
+def offset_frames(first_p, second_p, launch_lead=50e-12, slope=-0.3, at_zero=120e-12, path=110e-12):
+    """Frames of the two-level core run with e + p and p - lateness on straight lines in p."""
+    skews = np.full(fit.OFFSET_FRAMES, np.nan)
+    skews[list(fit.OFFSET_FIRST)] = first_p
+    skews[list(fit.OFFSET_SECOND)] = second_p
+    skews[0] = first_p - launch_lead
+    errors = at_zero + slope * (skews - 40e-12) - skews
+    errors[fit.OFFSET_STEP_FRAME] = np.nan
+    lateness = [first_p - path - 0.1 * (first_p - 40e-12), second_p - path - 0.1 * (second_p - 40e-12)]
+    return errors, skews, lateness
+
+
+def test_core_offsets_at_the_balance_point_both_orders():
+    for first, second in ((230e-12, 30e-12), (-60e-12, 150e-12)):
+        errors, skews, lateness = offset_frames(first, second)
+        offset, path, lead = fit.core_offsets(errors, skews, lateness, 40e-12)
+        assert offset == pytest.approx(120e-12, abs=0.1e-12)
+        assert path == pytest.approx(110e-12, abs=0.1e-12)
+        assert lead == pytest.approx(50e-12, abs=0.1e-12)
+
+
+def test_core_offsets_garbled_frames_fail():
+    errors, skews, lateness = offset_frames(230e-12, 30e-12)
+    with pytest.raises(sim.SimulationError):
+        fit.core_offsets(errors[:-1], skews[:-1], lateness, 40e-12)
+    lost = skews.copy()
+    lost[list(fit.OFFSET_SECOND)] = np.nan
+    with pytest.raises(sim.SimulationError):
+        fit.core_offsets(errors, lost, lateness, 40e-12)
+    lost = skews.copy()
+    lost[0] = np.nan
+    with pytest.raises(sim.SimulationError):
+        fit.core_offsets(errors, lost, lateness, 40e-12)
+    errors, skews, lateness = offset_frames(230e-12, 220e-12)
+    with pytest.raises(sim.SimulationError):
+        fit.core_offsets(errors, skews, lateness, 40e-12)

@@ -478,16 +478,22 @@ def bias_settling(vdd, directory):
 
 OFFSET_N = 12
 OFFSET_LAUNCH = 80e-9
-OFFSET_FRAMES = 6
 # the logic raises bias_en three reference cycles ahead of the launch
 OFFSET_WAKE = 60e-9
+# launch frame, two frames at the lock voltage, one frame on the step, three frames above it
+OFFSET_FRAMES = 7
+OFFSET_FIRST = (1, 2)
+OFFSET_SECOND = (4, 5, 6)
+OFFSET_STEP_FRAME = 3
+# the second level speeds the ring up by about this much a frame
+OFFSET_SWING = 200e-12
 CORE_LEVELS = ("ring", "counter", "select", "ref_gate", "core")
 CORE_CONTROLS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
                  "bias_en", "pump_en", "preset", "park", "out_en")
 
 
-def core_offset_deck(vdd, band, vctrl):
-    """The whole core held at vctrl with the pump off, woken and launched as the logic does, then left to run."""
+def core_offset_deck(vdd, band, vctrl, second):
+    """The whole core with the pump off, woken and launched as the logic does, vctrl held at two levels."""
     levels = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
     levels.update({f"n{bit}": (OFFSET_N >> bit) & 1 for bit in range(4)})
     levels.update(out_en=1)
@@ -496,13 +502,15 @@ def core_offset_deck(vdd, band, vctrl):
         f"xbuf_{name} in_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2\n"
         for name in CORE_CONTROLS if name not in ("park", "bias_en"))
     wake = OFFSET_LAUNCH - OFFSET_WAKE
-    stop = OFFSET_LAUNCH + OFFSET_FRAMES * 20e-9 + 2e-9
+    change = OFFSET_LAUNCH + (OFFSET_STEP_FRAME + 0.5) * 20e-9
+    stop = OFFSET_LAUNCH + OFFSET_FRAMES * 20e-9 + 4e-9
     step = 1 / (OFFSET_N * 50e6 * 50)
     return sim.preamble("Whalock model fit: last-cycle error at trim code 0", CORE_LEVELS) + f"""
 vsupply vdd 0 {vdd}
 vref ref_src 0 sin({vdd / 2} {vdd / 2} 50e6 0 0 0)
 rref ref_src ref_in 1k
-vvctrl vctrl 0 {vctrl:.4f}
+* vctrl steps in the middle of a frame, far from any comparison
+vvctrl vctrl 0 pwl(0 {vctrl:.5f} {change:.4g} {vctrl:.5f} {change + 0.2e-9:.4g} {second:.5f})
 {sources}
 * The bias starts off and comes on 60 ns before the launch, as in a wake. A ring whose bias has
 * been on since the operating point runs about 0.4% faster for the first hundreds of ns (tt).
@@ -524,15 +532,11 @@ wrdata offset_core.txt v(clk_out) v(xcore.refb) v(xcore.r0) v(xcore.refg) v(xcor
 """
 
 
-def last_cycle_offset(vdd, directory, band, vctrl, lateness=0.0):
-    """e[k] + p[k], p[k] - lateness and the launch's lead at trim code 0, from the open-loop core.
+def core_frames(wave, vdd):
+    """e[k] and p[k] = lastd - refg of each frame from the launch on, NaN where a frame lacks either.
 
-    These are the model's last_cycle_offset_s, pfd_path_s and launch_advance_s. p is lastd minus
-    refg at the PFD, and lateness is what the tuning table gives for t_N - Tref at vctrl. The first
-    frame after the launch only gives the lead: its p less than that of the frames after it.
+    Frame 0 is the one that the launch from park starts.
     """
-    _, cpu = sim.run_timed(core_offset_deck(vdd, band, vctrl), "offset_core", directory)
-    wave = sim.read_wrdata(directory / "offset_core.txt")
     time = wave["time"]
     rise = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "rise")
     fall = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "fall")
@@ -549,8 +553,9 @@ def last_cycle_offset(vdd, directory, band, vctrl, lateness=0.0):
         raise sim.SimulationError("no injected edge reached clk_out in the offset run")
     frames = measure.reference_frames(rise, fall, reference, float(np.median(delays)))
 
-    offsets, skews, launch = [], [], None
-    for index in range(len(frames)):
+    errors = np.full(OFFSET_FRAMES, np.nan)
+    skews = np.full(OFFSET_FRAMES, np.nan)
+    for index in range(min(len(frames), OFFSET_FRAMES)):
         if frames.count[index] != OFFSET_N or not np.isfinite(frames.error[index]):
             continue
         # the comparison that ends frame index: refg and lastd around the frame's end
@@ -558,17 +563,50 @@ def last_cycle_offset(vdd, directory, band, vctrl, lateness=0.0):
         ref_edges = refg[np.abs(refg - end) < 5e-9]
         fb_edges = lastd[np.abs(lastd - end) < 5e-9]
         if ref_edges.size == 1 and fb_edges.size == 1:
-            if index == 0:
-                launch = fb_edges[0] - ref_edges[0]
-                continue
-            offsets.append(frames.error[index] + fb_edges[0] - ref_edges[0])
-            skews.append(fb_edges[0] - ref_edges[0])
-    # With vctrl held, the ring's phase drifts from frame to frame, and at ss_hot a frame can pass
-    # without a refg edge, so every frame that has both edges counts.
-    if not offsets or launch is None:
-        raise sim.SimulationError("the offset run lacks the launch frame or a frame with e[k] and p[k]")
-    skew = float(np.median(skews))
-    return float(np.median(offsets)), skew - lateness, skew - launch, cpu
+            errors[index] = frames.error[index]
+            skews[index] = fb_edges[0] - ref_edges[0]
+    return errors, skews
+
+
+def core_offsets(errors, skews, lateness, zero):
+    """last_cycle_offset_s, pfd_path_s and launch_advance_s from the frames of the two-level run.
+
+    e + p and p - lateness both move with p, because the injection is pulled by a ring that is
+    far off, so both are taken on the straight line through the two levels at p = zero, where the
+    closed loop settles. lateness holds t_N - Tref from the tuning table at each level. The
+    launch's lead is frame 0's p less that of the frames after it at the same level.
+    """
+    errors, skews = np.asarray(errors, dtype=float), np.asarray(skews, dtype=float)
+    if errors.shape != (OFFSET_FRAMES,) or skews.shape != (OFFSET_FRAMES,) or len(lateness) != 2:
+        raise sim.SimulationError("the offset run needs e and p of every frame and the lateness of both levels")
+    points = []
+    for frames, late in zip((OFFSET_FIRST, OFFSET_SECOND), lateness):
+        p = skews[list(frames)]
+        e = errors[list(frames)]
+        good = np.isfinite(p) & np.isfinite(e)
+        # at ss_hot a frame can pass without a refg edge, so every frame that has both edges counts
+        if not np.any(good):
+            raise sim.SimulationError("a level of the offset run has no frame with e[k] and p[k]")
+        points.append((float(np.median(p[good])), float(np.median(e[good] + p[good])),
+                       float(np.median(p[good])) - late))
+    if not np.isfinite(skews[0]):
+        raise sim.SimulationError("the launch frame of the offset run has no comparison")
+    (p1, offset1, path1), (p2, offset2, path2) = points
+    if abs(p1 - p2) < 0.25 * OFFSET_SWING:
+        raise sim.SimulationError(f"the two vctrl levels moved p by {abs(p1 - p2) * 1e12:.0f} ps only")
+    share = (zero - p1) / (p2 - p1)
+    return (offset1 + share * (offset2 - offset1), path1 + share * (path2 - path1), p1 - skews[0])
+
+
+def second_level(tuning, band, vctrl):
+    """vctrl that speeds the ring up by OFFSET_SWING a frame, from the tuning table's slope."""
+    return vctrl + OFFSET_SWING / (20e-9 * tuning.kf(band, vctrl))
+
+
+def last_cycle_offset(vdd, directory, band, vctrl, second):
+    _, cpu = sim.run_timed(core_offset_deck(vdd, band, vctrl, second), "offset_core", directory)
+    errors, skews = core_frames(sim.read_wrdata(directory / "offset_core.txt"), vdd)
+    return errors, skews, cpu
 
 
 # everything at one corner
@@ -600,12 +638,14 @@ def measure_corner():
     band = next((band for band in range(model.BANDS) if tuning.frequency(band, tuning.search_v) <= target),
                 model.BANDS - 1)
     vctrl = model.lock_vctrl(tuning, band, target)
-    lateness = OFFSET_N / tuning.frequency(band, vctrl) - 1 / 50e6
+    second = second_level(tuning, band, vctrl)
+    lateness = [OFFSET_N / tuning.frequency(band, volts) - 1 / 50e6 for volts in (vctrl, second)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        core = pool.submit(last_cycle_offset, vdd, directory, band, vctrl, lateness)
+        core = pool.submit(last_cycle_offset, vdd, directory, band, vctrl, second)
         pulse = pool.submit(pump_pulses, vdd, directory, vctrl)
-        offset_core, path, advance, cpu_core = core.result()
+        errors, skews, cpu_core = core.result()
         zero, slope, cpu_pulse = pulse.result()
+    offset_core, path, advance = core_offsets(errors, skews, lateness, zero)
     volts, up, down, farad, kick, cpu_pump = results["pump"]
     delays, cpu_trim = results["trim"]
     offset, cpu_offset = results["offset"]

@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+from benches.model import chosen_band
 from whalock import closed_loop, cosim, fit, measure, model, sim
 
 REFERENCE_HZ = 50e6
@@ -54,13 +55,21 @@ def starting_codes(parameters, n, kick=0.0):
     moves the floating vctrl by the kick, so the .ic levels (ic, ic_fast) are offset by it.
     """
     result = closed_loop.cold_lock(parameters, n)
+    band = result["band"]
     if result["lock_cycle"] is None:
-        raise sim.SimulationError(f"the fitted model does not lock at N = {n}: {result}")
-    return {"band": result["band"], "trim": result["trim"],
-            "vctrl": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ),
-            "vctrl_fast": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ * (1 + FREQUENCY_ERROR)),
-            "ic": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ) - kick,
-            "ic_fast": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ * (1 + FREQUENCY_ERROR)) - kick}
+        if not result["band_fail"] or result["cal_fail"]:
+            raise sim.SimulationError(f"the fitted model does not lock at N = {n}: {result}")
+        # A loop that settles outside inwin never leaves PULL, and the timeouts step the band away.
+        # The runs then start at the band search's choice and the code that TRIM still reaches,
+        # and the model bench's cold lock row carries the failure.
+        band = chosen_band(parameters, n)
+        print(f"loop bench: the fitted model does not cold-lock at N = {n} ({result}), so the runs start "
+              f"at band {band} of the band search and trim {result['trim']}", file=sys.stderr)
+    print(f"model_cold_locked_n{n} = {int(result['lock_cycle'] is not None)}")
+    locked = model.lock_vctrl(parameters, band, n * REFERENCE_HZ)
+    fast = model.lock_vctrl(parameters, band, n * REFERENCE_HZ * (1 + FREQUENCY_ERROR))
+    return {"band": band, "trim": result["trim"], "vctrl": locked, "vctrl_fast": fast,
+            "ic": locked - kick, "ic_fast": fast - kick}
 
 
 # stimulus

@@ -71,3 +71,25 @@ def test_two_run_form_keeps_only_the_locked_run():
     assert [run["name"] for run in loop.plan_runs(codes, False, False)] == ["locked_n12"]
     locked = loop.plan_runs(codes, False)[0]
     assert locked["vctrl"] == 0.83 and (loop.CODES_WRITTEN, loop.CONTROL, 0x0D) in locked["writes"]
+
+
+def test_starting_codes_after_a_cold_lock_and_after_a_pull_timeout(monkeypatch):
+    from whalock import closed_loop, model, sim
+    parameters = model.Parameters.typical()
+    outcomes = {
+        "locked": dict(lock_cycle=200, band=5, trim=17, cal_fail=False, band_fail=False),
+        "timeout": dict(lock_cycle=None, band=2, trim=19, cal_fail=False, band_fail=True),
+        "calibration": dict(lock_cycle=None, band=6, trim=31, cal_fail=True, band_fail=False),
+    }
+    for name, outcome in outcomes.items():
+        monkeypatch.setattr(closed_loop, "cold_lock", lambda parameters, n, outcome=outcome: outcome)
+        if name == "calibration":
+            with pytest.raises(sim.SimulationError):
+                loop.starting_codes(parameters, 12)
+            continue
+        codes = loop.starting_codes(parameters, 12, kick=-0.02)
+        band = 5 if name == "locked" else loop.chosen_band(parameters, 12)
+        assert band == (5 if name == "locked" else 6)
+        assert codes["band"] == band and codes["trim"] == outcome["trim"]
+        assert codes["ic"] == pytest.approx(codes["vctrl"] + 0.02)
+        assert parameters.frequency(band, codes["vctrl_fast"]) == pytest.approx(1.02 * 600e6, rel=1e-3)

@@ -104,39 +104,38 @@ def test_pump_zero_garbled_or_backwards_fails():
         fit.pump_zero(pulse_wave(40e-12, -9.8e6), VDD)
 
 
-def offset_frames(first_p, second_p, launch_lead=50e-12, slope=-0.3, at_zero=120e-12, path=110e-12):
-    """Frames of the two-level core run with e + p and p - lateness on straight lines in p."""
+def offset_frames(first_p, second_p, launch_lead=50e-12, slope=-0.3, offset=120e-12, path=110e-12):
+    """Frames of the two-level core run with e + p on a straight line in p, through offset at the second level."""
     skews = np.full(fit.OFFSET_FRAMES, np.nan)
     skews[list(fit.OFFSET_FIRST)] = first_p
     skews[list(fit.OFFSET_SECOND)] = second_p
     skews[0] = first_p - launch_lead
-    errors = at_zero + slope * (skews - 40e-12) - skews
+    errors = offset + slope * (skews - second_p) - skews
     errors[fit.OFFSET_STEP_FRAME] = np.nan
-    lateness = [first_p - path - 0.1 * (first_p - 40e-12), second_p - path - 0.1 * (second_p - 40e-12)]
+    lateness = [first_p - path - 0.1 * (first_p - second_p), second_p - path]
     return errors, skews, lateness
 
 
-def test_core_offsets_at_the_balance_point_both_orders():
-    for first, second in ((230e-12, 30e-12), (-60e-12, 150e-12)):
-        errors, skews, lateness = offset_frames(first, second)
-        offset, path, lead = fit.core_offsets(errors, skews, lateness, 40e-12)
+def test_core_offsets_from_the_second_level():
+    for lead, path in ((50e-12, 110e-12), (-20e-12, 230e-12)):
+        errors, skews, lateness = offset_frames(230e-12, 30e-12, launch_lead=lead, path=path)
+        offset, found, advance = fit.core_offsets(errors, skews, lateness)
         assert offset == pytest.approx(120e-12, abs=0.1e-12)
-        assert path == pytest.approx(110e-12, abs=0.1e-12)
-        assert lead == pytest.approx(50e-12, abs=0.1e-12)
+        assert found == pytest.approx(path, abs=0.1e-12)
+        assert advance == pytest.approx(lead, abs=0.1e-12)
 
 
 def test_core_offsets_garbled_frames_fail():
     errors, skews, lateness = offset_frames(230e-12, 30e-12)
     with pytest.raises(sim.SimulationError):
-        fit.core_offsets(errors[:-1], skews[:-1], lateness, 40e-12)
-    lost = skews.copy()
-    lost[list(fit.OFFSET_SECOND)] = np.nan
-    with pytest.raises(sim.SimulationError):
-        fit.core_offsets(errors, lost, lateness, 40e-12)
-    lost = skews.copy()
-    lost[0] = np.nan
-    with pytest.raises(sim.SimulationError):
-        fit.core_offsets(errors, lost, lateness, 40e-12)
-    errors, skews, lateness = offset_frames(230e-12, 220e-12)
-    with pytest.raises(sim.SimulationError):
-        fit.core_offsets(errors, skews, lateness, 40e-12)
+        fit.core_offsets(errors[:-1], skews[:-1], lateness)
+    for lost_frames in (list(fit.OFFSET_SECOND), list(fit.OFFSET_FIRST), [0]):
+        lost = skews.copy()
+        lost[lost_frames] = np.nan
+        with pytest.raises(sim.SimulationError):
+            fit.core_offsets(errors, lost, lateness)
+    # a second level that did not speed the ring up, or slowed it
+    for second in (220e-12, 300e-12):
+        errors, skews, lateness = offset_frames(230e-12, second)
+        with pytest.raises(sim.SimulationError):
+            fit.core_offsets(errors, skews, lateness)

@@ -568,34 +568,32 @@ def core_frames(wave, vdd):
     return errors, skews
 
 
-def core_offsets(errors, skews, lateness, zero):
+def core_offsets(errors, skews, lateness):
     """last_cycle_offset_s, pfd_path_s and launch_advance_s from the frames of the two-level run.
 
-    e + p and p - lateness both move with p, because the injection is pulled by a ring that is
-    far off, so both are taken on the straight line through the two levels at p = zero, where the
-    closed loop settles. lateness holds t_N - Tref from the tuning table at each level. The
-    launch's lead is frame 0's p less that of the frames after it at the same level.
+    e + p moves with p (the injection is pulled by a ring that is far off: 82 ps at p = 234 ps and
+    132 ps at p = 66 ps, tt), so the offsets come from the second level, which brings p to within a
+    few tens of ps of where the closed loop settles. lateness holds t_N - Tref from the tuning table
+    at each level. The launch's lead is frame 0's p less that of the frames after it at the first level.
     """
     errors, skews = np.asarray(errors, dtype=float), np.asarray(skews, dtype=float)
     if errors.shape != (OFFSET_FRAMES,) or skews.shape != (OFFSET_FRAMES,) or len(lateness) != 2:
         raise sim.SimulationError("the offset run needs e and p of every frame and the lateness of both levels")
-    points = []
-    for frames, late in zip((OFFSET_FIRST, OFFSET_SECOND), lateness):
+    medians = []
+    for frames in (OFFSET_FIRST, OFFSET_SECOND):
         p = skews[list(frames)]
         e = errors[list(frames)]
         good = np.isfinite(p) & np.isfinite(e)
         # at ss_hot a frame can pass without a refg edge, so every frame that has both edges counts
         if not np.any(good):
             raise sim.SimulationError("a level of the offset run has no frame with e[k] and p[k]")
-        points.append((float(np.median(p[good])), float(np.median(e[good] + p[good])),
-                       float(np.median(p[good])) - late))
+        medians.append((float(np.median(p[good])), float(np.median(e[good] + p[good]))))
     if not np.isfinite(skews[0]):
         raise sim.SimulationError("the launch frame of the offset run has no comparison")
-    (p1, offset1, path1), (p2, offset2, path2) = points
-    if abs(p1 - p2) < 0.25 * OFFSET_SWING:
-        raise sim.SimulationError(f"the two vctrl levels moved p by {abs(p1 - p2) * 1e12:.0f} ps only")
-    share = (zero - p1) / (p2 - p1)
-    return (offset1 + share * (offset2 - offset1), path1 + share * (path2 - path1), p1 - skews[0])
+    (first, _), (second, offset) = medians
+    if first - second < 0.25 * OFFSET_SWING:
+        raise sim.SimulationError(f"the second vctrl level moved p by {(first - second) * 1e12:.0f} ps only")
+    return offset, second - lateness[1], first - skews[0]
 
 
 def second_level(tuning, band, vctrl):
@@ -645,7 +643,7 @@ def measure_corner():
         pulse = pool.submit(pump_pulses, vdd, directory, vctrl)
         errors, skews, cpu_core = core.result()
         zero, slope, cpu_pulse = pulse.result()
-    offset_core, path, advance = core_offsets(errors, skews, lateness, zero)
+    offset_core, path, advance = core_offsets(errors, skews, lateness)
     volts, up, down, farad, kick, cpu_pump = results["pump"]
     delays, cpu_trim = results["trim"]
     offset, cpu_offset = results["offset"]

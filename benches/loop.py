@@ -308,6 +308,9 @@ def report(runs, results, settling, vdd):
     relocks, modelled, measured = {}, {}, {}
     for name, _ in WAKES:
         response = settling[name]
+        if "failure" in response:
+            unmet.append(f"relock of {name} in the model: {response['failure']}")
+            continue
         model_relock = measure.relock_cycles(model_frames(response), 15, 0)
         print(f"relock_cycles_model_{name} = {model_relock}")
         relocks[name] = model_relock
@@ -316,7 +319,9 @@ def report(runs, results, settling, vdd):
         frames, wave = result["frames"], result["wave"]
         wake_time = edge_time(run["wake"], run["ratio"], run["step"])
         step_time = edge_time(run["step"], run["ratio"], run["step"])
-        relocks.pop(run["name"])
+        relocks.pop(run["name"], None)
+        if "failure" in settling[run["name"]]:
+            continue
         if not (parked_at(wave, step_time, vdd) and parked_at(wave, wake_time, vdd)):
             unmet.append(f"{run['name']}: the loop was not parked when the reference stepped")
             continue
@@ -422,9 +427,14 @@ def main():
 
     # settling runs of the logic around the model, the same starts as the transistor runs
     start = codes[15]
-    settling = {name: closed_loop.wake(parameters, 15, start["band"], start["trim"], start["vctrl"], ratio,
-                                       track_cycles=STANDBY_WRITE - LAUNCH, cycles=WAKE_CYCLES)
-                for name, ratio in WAKES}
+    settling = {}
+    for name, ratio in WAKES:
+        # a model that never comes into window cannot park from TRACK, and that leaves no wake to judge
+        try:
+            settling[name] = closed_loop.wake(parameters, 15, start["band"], start["trim"], start["vctrl"], ratio,
+                                              track_cycles=STANDBY_WRITE - LAUNCH, cycles=WAKE_CYCLES)
+        except closed_loop.SimulationError as error:
+            settling[name] = {"failure": str(error)}
     start = codes[12]
     settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
                                               start["vctrl_fast"], standby=False, cycles=LOCKED_CYCLES)

@@ -512,8 +512,8 @@ rref ref_src ref_in 1k
 * vctrl steps in the middle of a frame, far from any comparison
 vvctrl vctrl 0 pwl(0 {vctrl:.5f} {change:.4g} {vctrl:.5f} {change + 0.2e-9:.4g} {second:.5f})
 {sources}
-* The bias starts off and comes on 60 ns before the launch, as in a wake. A ring whose bias has
-* been on since the operating point runs about 0.4% faster for the first hundreds of ns (tt).
+* The bias starts off and comes on 60 ns before the launch, as in a wake. A ring biased from the
+* operating point instead runs about 0.45% faster for at least 160 ns (tt).
 vin_bias_en in_bias_en 0 pwl(0 0 {wake:.4g} 0 {wake + 0.1e-9:.4g} {vdd})
 xbuf_bias_en in_bias_en 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
 * park released on a falling reference edge, so the next rising edge launches the ring

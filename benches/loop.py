@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+from benches.model import chosen_band
 from whalock import closed_loop, cosim, fit, measure, model, sim
 
 REFERENCE_HZ = 50e6
@@ -86,9 +87,14 @@ def model_runs(bands):
 
     # settling runs of the logic around the model, the same starts as the transistor runs
     start = codes[15]
-    settling = {name: closed_loop.wake(parameters, 15, start["band"], start["trim"], start["vctrl"], ratio,
-                                       track_cycles=STANDBY_WRITE - LAUNCH, cycles=WAKE_CYCLES)
-                for name, ratio in WAKES}
+    settling = {}
+    for name, ratio in WAKES:
+        # a model that never comes into window cannot park from TRACK, and that leaves no wake to judge
+        try:
+            settling[name] = closed_loop.wake(parameters, 15, start["band"], start["trim"], start["vctrl"], ratio,
+                                              track_cycles=STANDBY_WRITE - LAUNCH, cycles=WAKE_CYCLES)
+        except closed_loop.SimulationError as error:
+            settling[name] = {"failure": str(error)}
     start = codes[12]
     settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
                                               start["vctrl_fast"], standby=False, cycles=LOCKED_CYCLES)
@@ -113,13 +119,21 @@ def starting_codes(parameters, n, kick=0.0):
     moves the floating vctrl by the kick, so the .ic levels (ic, ic_fast) are offset by it.
     """
     result = closed_loop.cold_lock(parameters, n)
+    band = result["band"]
     if result["lock_cycle"] is None:
-        raise sim.SimulationError(f"the fitted model does not lock at N = {n}: {result}")
-    return {"band": result["band"], "trim": result["trim"],
-            "vctrl": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ),
-            "vctrl_fast": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ * (1 + FREQUENCY_ERROR)),
-            "ic": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ) - kick,
-            "ic_fast": model.lock_vctrl(parameters, result["band"], n * REFERENCE_HZ * (1 + FREQUENCY_ERROR)) - kick}
+        if not result["band_fail"] or result["cal_fail"]:
+            raise sim.SimulationError(f"the fitted model does not lock at N = {n}: {result}")
+        # A loop that settles outside inwin never leaves PULL, and the timeouts step the band away.
+        # The runs then start at the band search's choice and the code that TRIM still reaches,
+        # and the model bench's cold lock row carries the failure.
+        band = chosen_band(parameters, n)
+        print(f"loop bench: the fitted model does not cold-lock at N = {n} ({result}), so the runs start "
+              f"at band {band} of the band search and trim {result['trim']}", file=sys.stderr)
+    print(f"model_cold_locked_n{n} = {int(result['lock_cycle'] is not None)}")
+    locked = model.lock_vctrl(parameters, band, n * REFERENCE_HZ)
+    fast = model.lock_vctrl(parameters, band, n * REFERENCE_HZ * (1 + FREQUENCY_ERROR))
+    return {"band": band, "trim": result["trim"], "vctrl": locked, "vctrl_fast": fast,
+            "ic": locked - kick, "ic_fast": fast - kick}
 
 
 # stimulus
@@ -358,6 +372,9 @@ def report(runs, results, settling, vdd):
     relocks, modelled, measured = {}, {}, {}
     for name, _ in WAKES:
         response = settling[name]
+        if "failure" in response:
+            unmet.append(f"relock of {name} in the model: {response['failure']}")
+            continue
         model_relock = measure.relock_cycles(model_frames(response), 15, 0)
         print(f"relock_cycles_model_{name} = {model_relock}")
         relocks[name] = model_relock
@@ -366,7 +383,9 @@ def report(runs, results, settling, vdd):
         frames, wave = result["frames"], result["wave"]
         wake_time = edge_time(run["wake"], run["ratio"], run["step"])
         step_time = edge_time(run["step"], run["ratio"], run["step"])
-        relocks.pop(run["name"])
+        relocks.pop(run["name"], None)
+        if "failure" in settling[run["name"]]:
+            continue
         if not (parked_at(wave, step_time, vdd) and parked_at(wave, wake_time, vdd)):
             unmet.append(f"{run['name']}: the loop was not parked when the reference stepped")
             continue
@@ -415,6 +434,12 @@ def report(runs, results, settling, vdd):
             if name == "locked_n12":
                 shortest = measure.shortest_period(result["rises"], start, finish)
                 print(f"shortest_period_ps = {shortest * 1e12:.2f}")
+                # the same over the settled periods alone, which tells the frame pattern from the
+                # last-cycle error that the first locked periods still carry
+                settled = float(result["frames"].start[-SETTLED_PERIODS])
+                if settled >= start:
+                    excess = measure.period_excess(result["rises"], settled, finish)
+                    print(f"period_excess_settled_ps = {excess * 1e12:.2f}")
         except measure.MeasurementError as error:
             unmet.append(f"{figure}: {error}")
 

@@ -91,3 +91,70 @@ def test_tuning_stop_shorter_only_in_the_middle():
 def test_tuning_without_the_skew_band_fails(tmp_path):
     with pytest.raises(sim.SimulationError):
         fit.read_tuning(1.8, tmp_path, bands=0)
+
+
+def pulse_wave(zero, slope):
+    """vctrl stepping by slope (skew - zero) at each comparison, with a leakage drift between them."""
+    time = np.arange(0, fit.PULSE_FIRST + len(fit.PULSE_SKEWS) * fit.PULSE_PERIOD, 5e-12)
+    ref = np.zeros(time.size)
+    fb = np.zeros(time.size)
+    vctrl = 0.7 + 2.5 * time
+    for index, skew in enumerate(fit.PULSE_SKEWS):
+        edge = fit.PULSE_FIRST + index * fit.PULSE_PERIOD
+        ref += VDD * ((time > edge) & (time < edge + fit.PULSE_WIDTH))
+        fb += VDD * ((time > edge + skew) & (time < edge + skew + fit.PULSE_WIDTH))
+        vctrl += slope * (skew - zero) * (time > edge + 0.5e-9)
+    return {"time": time, "v(vctrl)": vctrl, "v(ref)": ref, "v(fb)": fb}
+
+
+def test_pump_zero_and_slope_both_signs():
+    for zero, slope in ((40e-12, 9.8e6), (-25e-12, 8.8e6)):
+        found, gain = fit.pump_zero(pulse_wave(zero, slope), VDD)
+        assert found == pytest.approx(zero, abs=1e-12)
+        assert gain == pytest.approx(slope, rel=0.01)
+
+
+def test_pump_zero_garbled_or_backwards_fails():
+    wave = pulse_wave(40e-12, 9.8e6)
+    cut = {name: values[: values.size // 2] for name, values in wave.items()}
+    with pytest.raises(sim.SimulationError):
+        fit.pump_zero(cut, VDD)
+    with pytest.raises(sim.SimulationError):
+        fit.pump_zero(pulse_wave(40e-12, -9.8e6), VDD)
+
+
+def offset_frames(first_p, second_p, launch_lead=50e-12, slope=-0.3, offset=120e-12, path=110e-12):
+    """Frames of the two-level core run with e + p on a straight line in p, through offset at the second level."""
+    skews = np.full(fit.OFFSET_FRAMES, np.nan)
+    skews[list(fit.OFFSET_FIRST)] = first_p
+    skews[list(fit.OFFSET_SECOND)] = second_p
+    skews[0] = first_p - launch_lead
+    errors = offset + slope * (skews - second_p) - skews
+    errors[fit.OFFSET_STEP_FRAME] = np.nan
+    lateness = [first_p - path - 0.1 * (first_p - second_p), second_p - path]
+    return errors, skews, lateness
+
+
+def test_core_offsets_from_the_second_level():
+    for lead, path in ((50e-12, 110e-12), (-20e-12, 230e-12)):
+        errors, skews, lateness = offset_frames(230e-12, 30e-12, launch_lead=lead, path=path)
+        offset, found, advance = fit.core_offsets(errors, skews, lateness)
+        assert offset == pytest.approx(120e-12, abs=0.1e-12)
+        assert found == pytest.approx(path, abs=0.1e-12)
+        assert advance == pytest.approx(lead, abs=0.1e-12)
+
+
+def test_core_offsets_garbled_frames_fail():
+    errors, skews, lateness = offset_frames(230e-12, 30e-12)
+    with pytest.raises(sim.SimulationError):
+        fit.core_offsets(errors[:-1], skews[:-1], lateness)
+    for lost_frames in (list(fit.OFFSET_SECOND), list(fit.OFFSET_FIRST), [0]):
+        lost = skews.copy()
+        lost[lost_frames] = np.nan
+        with pytest.raises(sim.SimulationError):
+            fit.core_offsets(errors, lost, lateness)
+    # a second level that did not speed the ring up, or slowed it
+    for second in (220e-12, 300e-12):
+        errors, skews, lateness = offset_frames(230e-12, second)
+        with pytest.raises(sim.SimulationError):
+            fit.core_offsets(errors, skews, lateness)

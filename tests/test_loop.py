@@ -136,3 +136,25 @@ def test_fit_failure_on_every_band_is_not_caught(monkeypatch):
     monkeypatch.setattr(loop, "model_runs", runs)
     with pytest.raises(model.ModelError):
         loop.fitted_runs()
+
+
+def test_starting_codes_after_a_cold_lock_and_after_a_pull_timeout(monkeypatch):
+    from whalock import closed_loop, model, sim
+    parameters = model.Parameters.typical()
+    outcomes = {
+        "locked": dict(lock_cycle=200, band=5, trim=17, cal_fail=False, band_fail=False),
+        "timeout": dict(lock_cycle=None, band=2, trim=19, cal_fail=False, band_fail=True),
+        "calibration": dict(lock_cycle=None, band=6, trim=31, cal_fail=True, band_fail=False),
+    }
+    for name, outcome in outcomes.items():
+        monkeypatch.setattr(closed_loop, "cold_lock", lambda parameters, n, outcome=outcome: outcome)
+        if name == "calibration":
+            with pytest.raises(sim.SimulationError):
+                loop.starting_codes(parameters, 12)
+            continue
+        codes = loop.starting_codes(parameters, 12, kick=-0.02)
+        band = 5 if name == "locked" else loop.chosen_band(parameters, 12)
+        assert band == (5 if name == "locked" else 6)
+        assert codes["band"] == band and codes["trim"] == outcome["trim"]
+        assert codes["ic"] == pytest.approx(codes["vctrl"] + 0.02)
+        assert parameters.frequency(band, codes["vctrl_fast"]) == pytest.approx(1.02 * 600e6, rel=1e-3)

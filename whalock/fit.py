@@ -257,6 +257,78 @@ def pump_and_capacitance(vdd, directory):
     return np.asarray(volts), up, down, farad, kick, cpu + more + kick_cpu
 
 
+# pump charge in short pulses
+
+PULSE_SKEWS = (150e-12, -150e-12, 60e-12, -60e-12, 20e-12, -20e-12, 300e-12, -300e-12)
+PULSE_PERIOD = 20e-9
+PULSE_FIRST = 10e-9
+PULSE_WIDTH = 8e-9
+
+
+def pulse_deck(vdd, vctrl):
+    """PFD, pump, loop_cap and vtoi from vctrl, one comparison a reference period at each skew fb - ref."""
+    def pwl(delays):
+        points = ["0 0"]
+        for index, delay in enumerate(delays):
+            rise = PULSE_FIRST + index * PULSE_PERIOD + delay
+            points += [f"{rise:.6g} 0", f"{rise + 50e-12:.6g} {vdd}",
+                       f"{rise + PULSE_WIDTH:.6g} {vdd}", f"{rise + PULSE_WIDTH + 50e-12:.6g} 0"]
+        return "pwl(" + " ".join(points) + ")"
+
+    stop = PULSE_FIRST + len(PULSE_SKEWS) * PULSE_PERIOD
+    return sim.preamble("Whalock model fit: pump charge a comparison", ()) + f"""
+vdd vdd 0 {vdd}
+vref ref_src 0 {pwl([0.0] * len(PULSE_SKEWS))}
+vfb fb_src 0 {pwl(PULSE_SKEWS)}
+vhigh_in high_in 0 {vdd}
+vlow_in low_in 0 0
+xbuf_high high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
+xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
+xdrive_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xdrive_fb fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
+xpfd ref fb high up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb icp high low vctrl vdd 0 charge_pump
+xcap vctrl 0 loop_cap
+xbias vctrl high vbp vbn icp vdd 0 vtoi
+.ic v(vctrl)={vctrl:.4f}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:.4g} 0 5p
+wrdata pulse.txt v(vctrl) v(ref) v(fb)
+quit
+.endc
+.end
+"""
+
+
+def pump_zero(wave, vdd):
+    """Skew fb - ref at which a comparison leaves vctrl unchanged, and the vctrl step per second of skew.
+
+    Each step is vctrl 1 ns before the comparison to 9 ns after it, less the drift over the
+    quiet 9 ns that follow, because junction leakage moves vctrl by a few tens of uV a frame at 125 C.
+    """
+    time, vctrl = wave["time"], wave["v(vctrl)"]
+    ref = measure.crossings(time, wave["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
+    if ref.size != len(PULSE_SKEWS) or fb.size != len(PULSE_SKEWS):
+        raise sim.SimulationError(f"pump run has {ref.size} ref and {fb.size} fb edges, not {len(PULSE_SKEWS)}")
+    skews, steps = fb - ref, []
+    for edge in ref:
+        before, after, quiet = np.interp([edge - 1e-9, edge + 9e-9, edge + 18e-9], time, vctrl)
+        steps.append(after - before - (quiet - after) * 10 / 9)
+    slope, intercept = np.polyfit(skews, steps, 1)
+    if slope <= 0:
+        raise sim.SimulationError("vctrl does not rise with the skew fb - ref")
+    return float(-intercept / slope), float(slope)
+
+
+def pump_pulses(vdd, directory, vctrl):
+    _, cpu = sim.run_timed(pulse_deck(vdd, vctrl), "pulse", directory)
+    zero, slope = pump_zero(sim.read_wrdata(directory / "pulse.txt"), vdd)
+    return zero, slope, cpu
+
+
 # trim delay
 
 def trim_deck(vdd):
@@ -412,30 +484,45 @@ def bias_settling(vdd, directory):
 # last-cycle error at trim code 0, from the core with the pump off
 
 OFFSET_N = 12
-OFFSET_LAUNCH = 30e-9
-OFFSET_FRAMES = 6
+OFFSET_LAUNCH = 80e-9
+# the logic raises bias_en three reference cycles ahead of the launch
+OFFSET_WAKE = 60e-9
+# launch frame, two frames at the lock voltage, one frame on the step, three frames above it
+OFFSET_FRAMES = 7
+OFFSET_FIRST = (1, 2)
+OFFSET_SECOND = (4, 5, 6)
+OFFSET_STEP_FRAME = 3
+# the second level speeds the ring up by about this much a frame
+OFFSET_SWING = 200e-12
 CORE_LEVELS = ("ring", "counter", "select", "ref_gate", "core")
 CORE_CONTROLS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
                  "bias_en", "pump_en", "preset", "park", "out_en")
 
 
-def core_offset_deck(vdd, band, vctrl):
-    """The whole core held at vctrl with the pump off, launched once and left to run a few frames."""
+def core_offset_deck(vdd, band, vctrl, second):
+    """The whole core with the pump off, woken and launched as the logic does, vctrl held at two levels."""
     levels = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
     levels.update({f"n{bit}": (OFFSET_N >> bit) & 1 for bit in range(4)})
-    levels.update(bias_en=1, out_en=1)
+    levels.update(out_en=1)
     sources = "".join(
         f"vin_{name} in_{name} 0 {vdd * levels.get(name, 0)}\n"
         f"xbuf_{name} in_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2\n"
-        for name in CORE_CONTROLS if name != "park")
-    stop = OFFSET_LAUNCH + OFFSET_FRAMES * 20e-9 + 2e-9
+        for name in CORE_CONTROLS if name not in ("park", "bias_en"))
+    wake = OFFSET_LAUNCH - OFFSET_WAKE
+    change = OFFSET_LAUNCH + (OFFSET_STEP_FRAME + 0.5) * 20e-9
+    stop = OFFSET_LAUNCH + OFFSET_FRAMES * 20e-9 + 4e-9
     step = 1 / (OFFSET_N * 50e6 * 50)
     return sim.preamble("Whalock model fit: last-cycle error at trim code 0", CORE_LEVELS) + f"""
 vsupply vdd 0 {vdd}
 vref ref_src 0 sin({vdd / 2} {vdd / 2} 50e6 0 0 0)
 rref ref_src ref_in 1k
-vvctrl vctrl 0 {vctrl:.4f}
+* vctrl steps in the middle of a frame, far from any comparison
+vvctrl vctrl 0 pwl(0 {vctrl:.5f} {change:.4g} {vctrl:.5f} {change + 0.2e-9:.4g} {second:.5f})
 {sources}
+* The bias starts off and comes on 60 ns before the launch, as in a wake. A ring biased from the
+* operating point instead runs about 0.45% faster for at least 160 ns (tt).
+vin_bias_en in_bias_en 0 pwl(0 0 {wake:.4g} 0 {wake + 0.1e-9:.4g} {vdd})
+xbuf_bias_en in_bias_en 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
 * park released on a falling reference edge, so the next rising edge launches the ring
 vin_park in_park 0 pwl(0 {vdd} {OFFSET_LAUNCH - 10e-9:.4g} {vdd} {OFFSET_LAUNCH - 9.9e-9:.4g} 0)
 xbuf_park in_park 0 0 vdd vdd park sky130_fd_sc_hd__buf_2
@@ -452,14 +539,11 @@ wrdata offset_core.txt v(clk_out) v(xcore.refb) v(xcore.r0) v(xcore.refg) v(xcor
 """
 
 
-def last_cycle_offset(vdd, directory, band, vctrl):
-    """e[k] + p[k] at trim code 0, the model's last_cycle_offset_s, from the open-loop core.
+def core_frames(wave, vdd):
+    """e[k] and p[k] = lastd - refg of each frame from the launch on, NaN where a frame lacks either.
 
-    p is lastd minus refg at the PFD. The first frame after the launch is left out, because a
-    parked ring's first edge is slow.
+    Frame 0 is the one that the launch from park starts.
     """
-    _, cpu = sim.run_timed(core_offset_deck(vdd, band, vctrl), "offset_core", directory)
-    wave = sim.read_wrdata(directory / "offset_core.txt")
     time = wave["time"]
     rise = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "rise")
     fall = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "fall")
@@ -476,8 +560,9 @@ def last_cycle_offset(vdd, directory, band, vctrl):
         raise sim.SimulationError("no injected edge reached clk_out in the offset run")
     frames = measure.reference_frames(rise, fall, reference, float(np.median(delays)))
 
-    offsets = []
-    for index in range(1, len(frames)):
+    errors = np.full(OFFSET_FRAMES, np.nan)
+    skews = np.full(OFFSET_FRAMES, np.nan)
+    for index in range(min(len(frames), OFFSET_FRAMES)):
         if frames.count[index] != OFFSET_N or not np.isfinite(frames.error[index]):
             continue
         # the comparison that ends frame index: refg and lastd around the frame's end
@@ -485,12 +570,48 @@ def last_cycle_offset(vdd, directory, band, vctrl):
         ref_edges = refg[np.abs(refg - end) < 5e-9]
         fb_edges = lastd[np.abs(lastd - end) < 5e-9]
         if ref_edges.size == 1 and fb_edges.size == 1:
-            offsets.append(frames.error[index] + fb_edges[0] - ref_edges[0])
-    # With vctrl held, the ring's phase drifts from frame to frame, and at ss_hot a frame can pass
-    # without a refg edge, so every frame that has both edges counts.
-    if not offsets:
-        raise sim.SimulationError("no frame of the offset run gives e[k] and p[k]")
-    return float(np.median(offsets)), cpu
+            errors[index] = frames.error[index]
+            skews[index] = fb_edges[0] - ref_edges[0]
+    return errors, skews
+
+
+def core_offsets(errors, skews, lateness):
+    """last_cycle_offset_s, pfd_path_s and launch_advance_s from the frames of the two-level run.
+
+    e + p moves with p (the injection is pulled by a ring that is far off: 82 ps at p = 234 ps and
+    132 ps at p = 66 ps, tt), so the offsets come from the second level, which brings p to within a
+    few tens of ps of where the closed loop settles. lateness holds t_N - Tref from the tuning table
+    at each level. The launch's lead is frame 0's p less that of the frames after it at the first level.
+    """
+    errors, skews = np.asarray(errors, dtype=float), np.asarray(skews, dtype=float)
+    if errors.shape != (OFFSET_FRAMES,) or skews.shape != (OFFSET_FRAMES,) or len(lateness) != 2:
+        raise sim.SimulationError("the offset run needs e and p of every frame and the lateness of both levels")
+    medians = []
+    for frames in (OFFSET_FIRST, OFFSET_SECOND):
+        p = skews[list(frames)]
+        e = errors[list(frames)]
+        good = np.isfinite(p) & np.isfinite(e)
+        # at ss_hot a frame can pass without a refg edge, so every frame that has both edges counts
+        if not np.any(good):
+            raise sim.SimulationError("a level of the offset run has no frame with e[k] and p[k]")
+        medians.append((float(np.median(p[good])), float(np.median(e[good] + p[good]))))
+    if not np.isfinite(skews[0]):
+        raise sim.SimulationError("the launch frame of the offset run has no comparison")
+    (first, _), (second, offset) = medians
+    if first - second < 0.25 * OFFSET_SWING:
+        raise sim.SimulationError(f"the second vctrl level moved p by {(first - second) * 1e12:.0f} ps only")
+    return offset, second - lateness[1], first - skews[0]
+
+
+def second_level(tuning, band, vctrl):
+    """vctrl that speeds the ring up by OFFSET_SWING a frame, from the tuning table's slope."""
+    return vctrl + OFFSET_SWING / (20e-9 * tuning.kf(band, vctrl))
+
+
+def last_cycle_offset(vdd, directory, band, vctrl, second):
+    _, cpu = sim.run_timed(core_offset_deck(vdd, band, vctrl, second), "offset_core", directory)
+    errors, skews = core_frames(sim.read_wrdata(directory / "offset_core.txt"), vdd)
+    return errors, skews, cpu
 
 
 # everything at one corner
@@ -518,7 +639,7 @@ def measure_corner(bands=16):
 
     table, skew, supply = read_tuning(vdd, directory, bands)
 
-    # the core's path mismatch at the band and lock voltage that the tuning gives N = 12
+    # the core's path mismatch and the pump's balance at the band and lock voltage that the tuning gives N = 12
     tuning = model.Parameters.typical()
     tuning = dataclasses.replace(tuning, tuning_v=np.array(TUNING_V), tuning_hz=table)
     target = OFFSET_N * 50e6
@@ -526,7 +647,15 @@ def measure_corner(bands=16):
                 model.BANDS - 1)
     if band >= bands:
         raise model.ModelError(f"the offset run needs band {band}, beyond the {bands} tuned")
-    offset_core, cpu_core = last_cycle_offset(vdd, directory, band, model.lock_vctrl(tuning, band, target))
+    vctrl = model.lock_vctrl(tuning, band, target)
+    second = second_level(tuning, band, vctrl)
+    lateness = [OFFSET_N / tuning.frequency(band, volts) - 1 / 50e6 for volts in (vctrl, second)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        core = pool.submit(last_cycle_offset, vdd, directory, band, vctrl, second)
+        pulse = pool.submit(pump_pulses, vdd, directory, vctrl)
+        errors, skews, cpu_core = core.result()
+        zero, slope, cpu_pulse = pulse.result()
+    offset_core, path, advance = core_offsets(errors, skews, lateness)
     volts, up, down, farad, kick, cpu_pump = results["pump"]
     delays, cpu_trim = results["trim"]
     offset, cpu_offset = results["offset"]
@@ -543,7 +672,12 @@ def measure_corner(bands=16):
         "operating_supply_a": supply,
         "last_cycle_offset_s": offset_core,
         "bias_kick_v": kick,
+        "pfd_path_s": path,
+        "launch_advance_s": advance,
+        "pump_zero_s": zero,
+        "pulse_slope_v_per_s": slope,
+        "pulse_v": vctrl,
     }
     cpu = {"tuning": cpu_tuning, "pump": cpu_pump, "trim": cpu_trim, "offset": cpu_offset, "step": cpu_step,
-           "core": cpu_core}
+           "core": cpu_core, "pulse": cpu_pulse}
     return measurements, cpu

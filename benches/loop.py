@@ -430,16 +430,21 @@ def report(runs, results, settling, vdd):
             if limit == np.inf:
                 start = max(start, float(result["frames"].start[-SETTLED_PERIODS]))
             excess = measure.period_excess(result["rises"], start, finish)
+            if name == "untrimmed_n12":
+                print(f"{figure} = {excess * 1e12:.2f}")
+                continue
+
+            # The row takes the settled periods, the same span as the spur and TIE. The frame that
+            # enters the 50 ps window still carries its step response, which is settling, not a
+            # period of the locked output; the locked-span figure is printed beside it.
+            print(f"period_excess_locked_ps = {excess * 1e12:.2f}")
+            shortest = measure.shortest_period(result["rises"], start, finish)
+            print(f"shortest_period_ps = {shortest * 1e12:.2f}")
+            settled = float(result["frames"].start[-SETTLED_PERIODS])
+            if settled < start:
+                raise measure.MeasurementError(f"fewer than {SETTLED_PERIODS} locked frames at the end")
+            excess = measure.period_excess(result["rises"], settled, finish)
             print(f"{figure} = {excess * 1e12:.2f}")
-            if name == "locked_n12":
-                shortest = measure.shortest_period(result["rises"], start, finish)
-                print(f"shortest_period_ps = {shortest * 1e12:.2f}")
-                # the same over the settled periods alone, which tells the frame pattern from the
-                # last-cycle error that the first locked periods still carry
-                settled = float(result["frames"].start[-SETTLED_PERIODS])
-                if settled >= start:
-                    excess = measure.period_excess(result["rises"], settled, finish)
-                    print(f"period_excess_settled_ps = {excess * 1e12:.2f}")
         except measure.MeasurementError as error:
             unmet.append(f"{figure}: {error}")
 

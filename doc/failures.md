@@ -42,6 +42,10 @@ The row is listed in signoff/pending with bandwidth.
 
 **False DC point in the preset divider.** At ss and -40 C the pump bench's DC sweep settled with the node between the preset switch and its resistor at -158 V and 11.8 mA through an off pump. That node had one switch junction, facing one way, and the resistor, so nothing held it inside the rails. Moving the switches to the vctrl side alone only mirrored the fault (+166 V at tt). The preset switches are now transmission gates on the vctrl side of the resistors, so each node has an n and a p junction, and row pump_mismatch_cold runs the pump bench at -40 C at every corner.
 
+**Preset pull-up leaked nanoamps into vctrl in standby.** With preset low, the PFET at the top of the preset divider (4/0.15 um, regular Vt) was off with about 1.1 V across it, and its subthreshold current had no path but the divider resistor into vctrl. The leak bench measured 3.65 nA at ss_hot (3.2 mV/us on 1.16 pF) and 159 nA at ff, 125 C and 1.89 V, which allowed a refresh interval of 1.6 us and 0.04 us against the REFRESH reset value of 41 us, shorter than any REFRESH code. That PFET is now high Vt (it is the transmission gate's PFET after the false DC point above), and the worst leak left is 0.24 mV/us at the fast-hot crossing.
+
+**Pump balance outside the lock window.** The pump's charge balances only when the feedback edge is 40 ps late at tt and 42 ps at ff_cold (pump pulse run of the model fit), because a comparison at zero skew leaves -0.37 mV on the loop capacitor. That is outside lock_window's window of about -24 to +28 ps, so in transistor runs at tt lock never rose and a standby request never parked, and the model now shows the same (cold lock times out in PULL).
+
 ## Counter, select and last_gate
 
 **Thermometer counter too costly.** A 14-stage thermometer counter took 60% of the select bench's time and needed a 230 ps clock tree. It became a 4-bit ripple down-counter with a saturating tc flip-flop.
@@ -119,6 +123,14 @@ The row is listed in signoff/pending with bandwidth.
 **Last time step of the bias deck.** With its stop on the 20 ps step grid (26 or 29 ns), ngspice's last step came down to 1e-23 s from rounding and the run failed with "timestep too small" at every corner. The stop now lies half a step off the grid.
 
 **kf at the tuning table's ends.** kf at 1.2 V comes from the parabola through 0.9, 1.15 and 1.2 V, so a frequency change of 0.03% at 1.15 or 1.2 V moves it by about 2.5%. Shortening those tuning runs by a third moved bandwidth_mhz at tt from 1.743 to 1.697 MHz, so they keep their length.
+
+**Model missed three static terms.** The fitted loop gain agreed with the transistors (Kf, Icp and C within a few percent in a pump pulse run and frame-to-frame in locked_n12), but the model took the PFD path offset, the pump's balance point and the launch from park as zero. The path offset alone made the model see a 504 ps step from a 2% start where the transistors saw about 255 ps, and the model settled at +2 ps where the transistors settle at -28 ps, which gave model_error_pct of 62 to 77%. The three terms are now fitted from block runs at the corner (a pump pulse run and a two-level core run that wakes as the logic does).
+
+**A woken ring runs slower than the tuning table.** A ring woken 60 ns before its launch runs 0.45% slower than one biased from the operating point (tt) for more than 160 ns, so the fit reads the loop's speed from a wake-like core run.
+
+**Transistor wake runs never parked.** make loop-wake at tt never reached a real standby entry. At N = 15 the model's lock voltage of that time left the ring 1.2% slow after a bias kick 3 mV larger than the fitted one, and the ring missed every second or third injection without pulling in. At N = 12 the loop settled with e[k] within 25 ps, but the dummy mux's edge fell 75 to 80 ps after the injected edge, outside pairwin, so the logic never raised lock and never parked. This is still open (signoff/pending).
+
+**Decks rerun by hand gave other answers.** signoff starts ngspice with its own start-up file (ngbehavior=hsa), which the kit's models need. A leak deck run by hand without it put 1.4 nA through a pump switch where the same deck under signoff gave 12 pA, and an eldet sample that fails under signoff passed by hand. Decks copied out of a run folder are rerun with that folder's start-up file.
 
 ## Logic
 

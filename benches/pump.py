@@ -15,6 +15,13 @@ PRINTED = (0.6, 0.9, 1.2)
 OFFSETS_PS = (20, 10, 0, -10, -20)
 REF_PERIOD = 10e-9
 
+# balance point at the loop's own pump currents and reference period
+BALANCE_CURRENTS = (10e-6, 25e-6)
+BALANCE_VCTRL = (0.65, 0.9, 1.15)
+BALANCE_SKEWS_PS = (-20, 20)
+BALANCE_PERIOD = 20e-9
+BALANCE_FIRST = 15e-9
+
 
 def driver(name, source, node):
     return f"X{name} {source} 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2\n"
@@ -148,6 +155,78 @@ wrdata pulses.dat v(upb{center}) v(dn{center})
     return charges, starts, sim.read_wrdata(sim.work_dir() / "pulses.dat"), center
 
 
+def balance_ps(skews_ps, charges):
+    """Skew fb - ref in ps at which a comparison leaves no net charge on vctrl, from a straight-line fit."""
+    try:
+        skews = np.asarray(skews_ps, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise sim.SimulationError("skews and charges must be lists of numbers") from error
+    if skews.ndim != 1 or skews.shape != charges.shape or np.unique(skews).size < 2:
+        raise sim.SimulationError("the balance point needs charges at two or more different skews")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise sim.SimulationError("a skew or charge is not a number")
+    slope, intercept = np.polyfit(skews, charges, 1)
+    if slope <= 0:
+        raise sim.SimulationError("the charge does not rise with the skew fb - ref")
+    return float(-intercept / slope)
+
+
+def balance(vdd):
+    deck = sim.preamble("Whalock PFD and pump balance point at the loop's currents")
+    deck += f"Vdd vdd 0 {vdd}\nVlow low 0 0\n"
+    deck += f"Ven en_source 0 PULSE(0 {vdd} 6n 80p 80p 1u 2u)\n"
+    deck += driver("low", "low", "logic_low") + driver("en", "en_source", "en")
+
+    # the first comparison after en only settles the PFD, then one comparison a period at each skew
+    delays = [0.0] + [skew * 1e-12 for skew in BALANCE_SKEWS_PS]
+
+    def edges(shifts):
+        points = ["0 0"]
+        for index, shift in enumerate(shifts):
+            rise = BALANCE_FIRST + index * BALANCE_PERIOD + shift
+            fall = rise + BALANCE_PERIOD / 2
+            points += [f"{rise:.6g} 0", f"{rise + 80e-12:.6g} {vdd}", f"{fall:.6g} {vdd}", f"{fall + 80e-12:.6g} 0"]
+        return "PWL(" + " ".join(points) + ")"
+
+    deck += f"Vref ref_source 0 {edges([0.0] * len(delays))}\nVfb fb_source 0 {edges(delays)}\n"
+    cases = [(current, volts) for current in BALANCE_CURRENTS for volts in BALANCE_VCTRL]
+    measures = []
+    for index, (current, volts) in enumerate(cases):
+        deck += driver(f"ref{index}", "ref_source", f"ref{index}")
+        deck += driver(f"fb{index}", "fb_source", f"fb{index}")
+        deck += f"Xpfd{index} ref{index} fb{index} en up{index} upb{index} dn{index} dnb{index} vdd 0 pfd\n"
+        deck += f"Iref{index} icp{index} 0 {current}\n"
+        deck += (
+            f"Xpump{index} up{index} upb{index} dn{index} dnb{index} icp{index} en logic_low "
+            f"vctrl{index} vdd 0 charge_pump\n"
+        )
+        deck += f"Vm{index} vctrl{index} vcap{index} 0\nXcap{index} vcap{index} 0 loop_cap\n"
+        deck += f".ic v(vcap{index})={volts} v(vctrl{index})={volts}\n"
+
+        # A whole reference period a comparison, so that the idle leakage onto vctrl counts as in the loop.
+        for step in range(1, len(delays)):
+            start = BALANCE_FIRST + step * BALANCE_PERIOD - 2e-9
+            measures.append(f"meas tran charge{index}_{step} INTEG i(Vm{index}) "
+                            f"from={start:.4g} to={start + BALANCE_PERIOD:.4g}")
+
+    stop = BALANCE_FIRST + len(delays) * BALANCE_PERIOD - 2e-9
+    deck += f"""
+.tran 5p {stop:.4g}
+.control
+run
+{chr(10).join(measures)}
+.endc
+.end
+"""
+    log = sim.run(deck, "balance")
+    zeros = {}
+    for index, case in enumerate(cases):
+        charges = [sim.meas(log, f"charge{index}_{step}") for step in range(1, len(delays))]
+        zeros[case] = balance_ps(BALANCE_SKEWS_PS, charges)
+    return zeros
+
+
 def pulse_width(time, voltage, level, active, after):
     leading, trailing = ("fall", "rise") if active == "low" else ("rise", "fall")
     begin = crossings(time, voltage, level, leading)
@@ -195,6 +274,12 @@ def main():
     figures["pfd_up_ps"] = up_width * 1e12
     figures["pfd_dn_ps"] = down_width * 1e12
     figures["pfd_pulse_ps"] = 0.5 * (up_width + down_width) * 1e12
+
+    zeros = balance(vdd)
+    for (current, volts), zero in zeros.items():
+        figures[f"zero_ps_{round(current * 1e6)}ua_v{volts:.2f}".replace(".", "p")] = zero
+    figures["pump_zero_ps"] = zeros[(BALANCE_CURRENTS[0], 0.9)]
+    figures["pump_zero_worst_ps"] = max(zeros.values(), key=abs)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = children.ru_utime + children.ru_stime

@@ -24,3 +24,27 @@ def test_bad_currents_fail():
                      ([-45.0], [45.0]), ([0.0], [45.0])):
         with pytest.raises(SimulationError):
             pump.mismatch_pct(up, down)
+
+
+def test_balance_known_point():
+    # 10 uA pump, balanced where fb lags ref by 12 ps
+    skews = [-20.0, 20.0]
+    charges = [10e-6 * (skew - 12.0) * 1e-12 for skew in skews]
+    assert pump.balance_ps(skews, charges) == pytest.approx(12.0)
+
+
+def test_balance_both_signs():
+    skews = [-20.0, 0.0, 20.0]
+    early = [25e-6 * (skew + 7.5) * 1e-12 for skew in skews]
+    late = [25e-6 * (skew - 7.5) * 1e-12 for skew in skews]
+    assert pump.balance_ps(skews, early) == pytest.approx(-7.5)
+    assert pump.balance_ps(skews, late) == pytest.approx(7.5)
+    assert pump.balance_ps(skews[::-1], late[::-1]) == pytest.approx(7.5)
+
+
+def test_balance_bad_input_fails():
+    for skews, charges in (([0.0], [1e-16]), ([-20.0, 20.0], [1e-16]), ([20.0, 20.0], [1e-16, 2e-16]),
+                           ([-20.0, 20.0], [1e-16, float("nan")]), ([-20.0, 20.0], [3e-16, -1e-16]),
+                           ([-20.0, 20.0], ["a", "b"])):
+        with pytest.raises(SimulationError):
+            pump.balance_ps(skews, charges)

@@ -131,6 +131,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=
 C {lab_pin.sym} 1300 -30 0 1 {name=l77 lab=dump}
 C {lab_pin.sym} 1300 30 0 1 {name=l78 lab=vss}
 T {holds dump during a pulse} 1340 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=C2 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 170 0 1 {name=l128 lab=down_drain}
+C {lab_pin.sym} 1300 230 0 1 {name=l129 lab=vss}
+T {about 11 fF, sized on pump_zero at tt: slows the dip of down_drain in the gap after dn falls, so M11 stops stretching the down pulse} 1340 200 0 0 0.2 0.2 {}
 T {dump follows vctrl to hold each idle source drain at the vctrl voltage, which avoids charge sharing when the current is steered} 1000 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l79 lab=enb}

@@ -16,7 +16,8 @@ OFFSETS_PS = (20, 10, 0, -10, -20)
 REF_PERIOD = 10e-9
 
 # balance point at the loop's own pump currents and reference period
-BALANCE_CURRENTS = (10e-6, 25e-6)
+# the loop's lowest pump current, where a charge error is the most picoseconds
+BALANCE_CURRENTS = (10e-6,)
 BALANCE_VCTRL = (0.65, 0.9, 1.15)
 BALANCE_SKEWS_PS = (-20, 20)
 BALANCE_PERIOD = 20e-9

@@ -67,19 +67,19 @@ The logic (rtl/) runs on the 50 MHz reference clock: start-up, band search at vc
 
 ## The model
 
-whalock/model.py is the behavioural loop, one step a reference cycle: the ring's frequency from its band's fitted tuning curve and the bias, which follows vctrl and bias_en with the fitted time constants (the bias pole and the wake transient), the missed injection of a ring more than half its period late, the PFD's state, the pump charge on the loop capacitor, the trim delay of each code, and the detectors with their offsets. whalock/fit.py measures everything it needs at the corner through the corner's models: the tuning of every band at five control voltages, the up and down currents over vctrl, the loop capacitance, the trim delay of every code, the eldet offset and mux skew at the nominal sample, the bias settling after en and after a vctrl step, and the last-cycle error at trim code 0 on the open-loop core. whalock/closed_loop.py closes the RTL around the fitted plant in cocotb and Icarus.
+whalock/model.py is the behavioural loop, one step a reference cycle: the ring's frequency from its band's fitted tuning curve and the bias, which follows vctrl and bias_en with the fitted time constants (the bias pole and the wake transient), the missed injection of a ring more than half its period late, the PFD's state, the pump charge on the loop capacitor, the trim delay of each code, and the detectors with their offsets. whalock/fit.py measures everything it needs at the corner through the corner's models: the tuning of every band at five control voltages, the up and down currents over vctrl, the loop capacitance, the trim delay of every code, the eldet offset and mux skew at the nominal sample, the bias settling after en and after a vctrl step, a pump pulse run that finds the skew at which a comparison leaves no charge (the pump's balance point), and a core run that wakes as the logic does and holds vctrl at two levels, which gives the last-cycle error at trim code 0, the PFD path offset and the lead of the launch from park. Without those three static terms the model saw a 2% step about twice as large as the transistors did and settled 30 ps away from them. whalock/closed_loop.py closes the RTL around the fitted plant in cocotb and Icarus.
 
 `make model CORNER=ff` (or ss, tt) runs the model bench: the fit, g at both ends of the window for the band of every N, the loop bandwidth, the cold lock of the RTL around the fitted plant for N = 10 to 15, and the trim code it converges to.
 
 ## The loop bench
 
-`make loop CORNER=tt` runs benches/loop.py through `signoff sim`. It first fits the model at the corner, as the model bench does, and takes from it every run's band, trim code and vctrl. The vctrl levels allow for the step that the floating vctrl takes when the bias comes on (about -18 mV at tt, measured by the fit). Each transistor run then starts from a charged restore (CONTROL = 0x0D, a test-only bit that marks vctrl ready), so the logic goes from OFF through STANDBY and WAKE into TRACK and launches the ring at reference cycle 9 with the trim loop running. All runs of a corner start at once, one ngspice process each.
+`make loop CORNER=tt` runs benches/loop.py through `signoff sim`. It first fits the model at the corner, as the model bench does but tuning only bands 0 to 8 unless the model needs another, and takes from it every run's band, trim code and vctrl. The vctrl levels allow for the step that the floating vctrl takes when the bias comes on (about -18 mV at tt, measured by the fit). Each transistor run then starts from a charged restore (CONTROL = 0x0D, a test-only bit that marks vctrl ready), so the logic goes from OFF through STANDBY and WAKE into TRACK and launches the ring at reference cycle 9 with the trim loop running. All runs of a corner start at once, one ngspice process each.
 
 A wake run from a real standby entry costs about 30 CPU-minutes on transistors, so a corner's whole loop takes well over 30 minutes, and the specification's two-run form stands in at every corner: the wakes and relock come from the settling run of the RTL around the fitted model, and the transistor runs are those at N = 12. `make loop-wake CORNER=tt` adds the transistor wake runs, outside CI. Every figure below names its run.
 
 | run | N | start | used for |
 |---|---|---|---|
-| locked_n12 (transistors) | 12 | 2% fast at the model's codes, trim loop running | locked_cycles, period_excess_ps, shortest_period_ps, power_mw, spur_dbc, tie_pp_ps, model_error_pct |
+| locked_n12 (transistors) | 12 | 2% fast at the model's codes, trim loop running | locked_cycles, period_excess_ps (the last eight frames, which are settled), shortest_period_ps, power_mw, spur_dbc, tie_pp_ps, model_error_pct |
 | untrimmed_n12 (transistors, tt) | 12 | at lock, trim held at code 16 by the override | period_excess_untrimmed_ps |
 | wake_fast_n15, wake_slow_n15 (model settling run) | 15 | locked, standby from TRACK, reference stepped -2% or +2% while parked, woken | relock_cycles (the worse sign) |
 | wake_fast_n15, wake_slow_n15 (transistors, make loop-wake) | 15 | as above | relock_cycles, model_error_pct |
@@ -96,7 +96,8 @@ The project needs the tools named below, all installed on the design machine, an
 | `make loop CORNER=ss` | the model fitted at the corner, then the loop on transistors with the logic co-simulated |
 | `make model CORNER=ff` | the model fitted at the corner, its bandwidth and the cold lock of the RTL around it |
 | `make logic` | the Icarus reset test and the cocotb cases of the logic around the model |
-| `make osc`, `make counter`, `make select`, `make pump`, `make eldet` | one block bench at CORNER |
+| `make osc`, `make counter`, `make select`, `make pump`, `make eldet`, `make leak` | one block bench at CORNER (the leak bench runs at 125 C, so CORNER=ff is the fast-hot crossing) |
+| `make crossings` | the short block benches at the crossings of signoff/crossings.toml, outside CI (doc/crossings.md) |
 | `make netlist`, `make rtl` | xschem leaf netlists into build/netlist, and the logic for Icarus |
 | `make plots` | the PNGs in doc/ from the last osc and loop runs |
 

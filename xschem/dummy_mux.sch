@@ -48,11 +48,11 @@ C {lab_pin.sym} 20 250 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 20 220 0 0 {name=l23 lab=bottom}
 C {lab_pin.sym} 20 280 0 0 {name=l24 lab=vss}
 T {as csinv} 60 240 0 0 0.25 0.25 {}
-T {Enables sit next to out here so the idle reference branch hides its data devices from out. Otherwise the ring delay shifts with the level of ref.} 600 -330 0 0 0.25 0.25 {}
+T {The idle reference branch sits on the rails, as the one in ring_mux sits on its own source and sink, so top and bottom carry only the ring branch in both.} 600 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M7 L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 620 -200 0 0 {name=l26 lab=vdd}
-C {lab_pin.sym} 620 -230 0 0 {name=l27 lab=top}
+C {lab_pin.sym} 620 -230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 620 -170 0 0 {name=l28 lab=ref_p}
 T {as ring data} 660 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=M8 L=0.35 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -71,7 +71,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 150 0 0 {name=M10 L=0.15 W=3 nf=1 mult=1 
 C {lab_pin.sym} 580 150 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 620 150 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 620 120 0 0 {name=l39 lab=ref_n}
-C {lab_pin.sym} 620 180 0 0 {name=l40 lab=bottom}
+C {lab_pin.sym} 620 180 0 0 {name=l40 lab=vss}
 T {as ring data} 660 140 0 0 0.25 0.25 {}
 C {capa.sym} 1000 0 0 0 {name=C1 m=1 value=3f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1000 -30 0 0 {name=l41 lab=out}

@@ -107,15 +107,15 @@ T {park sets and holds} 1260 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M16 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l61 lab=ring}
 C {lab_pin.sym} 1220 0 0 0 {name=l62 lab=vss}
-C {lab_pin.sym} 1220 -30 0 0 {name=l63 lab=selp}
-C {lab_pin.sym} 1220 30 0 0 {name=l64 lab=r1}
-T {reset stack, ring nearest the output} 1260 -10 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1220 -30 0 0 {name=l63 lab=r1}
+C {lab_pin.sym} 1220 30 0 0 {name=l64 lab=vss}
+T {reset stack, ring next to vss. Above hold, its source floated while ref was low and the ring node's load followed ref.} 1260 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M17 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 100 0 0 {name=l65 lab=hold}
 C {lab_pin.sym} 1220 100 0 0 {name=l66 lab=vss}
-C {lab_pin.sym} 1220 70 0 0 {name=l67 lab=r1}
-C {lab_pin.sym} 1220 130 0 0 {name=l68 lab=vss}
-T {reset stack} 1260 90 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1220 70 0 0 {name=l67 lab=selp}
+C {lab_pin.sym} 1220 130 0 0 {name=l68 lab=r1}
+T {reset stack, hold next to the output} 1260 90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M18 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -300 0 0 {name=l69 lab=selp}
 C {lab_pin.sym} 1620 -300 0 0 {name=l70 lab=vdd}

@@ -178,7 +178,11 @@ vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 15n 0 15.1n {vdd})
 + reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
 + lock cal_fail band_fail vdd 0 whalock
 cload clk_out 0 150f
-.ic v(xw.vctrl)={run['vctrl']:.4f}
+* The logic leaves park low at time zero, so the ring's only DC solution is mid-rail. One edge in
+* flight gives the operating point a valid start (without it every stepping failed for untrimmed_n12
+* at tt, and vctrl's .ic was lost).
+.ic v(xw.vctrl)={run['vctrl']:.4f} v(xw.xcore.r0)=0 v(xw.xcore.r1)={vdd} v(xw.xcore.r2)=0 v(xw.xcore.r3)={vdd}
++ v(xw.xcore.r4)=0 v(xw.xcore.d0)={vdd}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -163,7 +163,7 @@ The first transistor loop was read as a designer reads one, and two of its cases
    * - D9
      - Inside each frame the periods after the reference edge, after its falling edge and before the injection differ, which gives 20 to 24 ps of TIE and a reference spur of about -38 dBc.
      - high
-     - Not fixed. A loop run at tt on the first loop's blocks with the new run plan showed the same pattern: the periods after the reference's falling edge run about 3 ps short and the period before the injection 11 to 14 ps short. The mux's idle reference input and the select and counter switching on r4 are the suspects; the coupling has not been traced yet.
+     - The level of ref loaded the ring: ring_mux's idle reference branch shared the ring branch's source and sink (about 95% of the pattern), and select_latch's reset stack left the ring device's source floating while ref was low. The reference branch now has its own source and sink, dummy_mux's idle branch sits on the rails, and the latch's ring device sits next to vss. An open-loop core with vctrl from an ideal source and the pump off showed the pattern before the fix and not after.
      - spur_dbc, tie_pp_ps and shortest_deficit_ps of every loop run, with the project's row reference_spur at -45 dBc, listed in signoff/pending.
    * - D10
      - The wake response grows for two frames and overshoots 7 to 10%, because the bias settles in about 12.5 ns.

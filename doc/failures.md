@@ -132,6 +132,12 @@ The row is listed in signoff/pending with bandwidth.
 
 **Decks rerun by hand gave other answers.** signoff starts ngspice with its own start-up file (ngbehavior=hsa), which the kit's models need. A leak deck run by hand without it put 1.4 nA through a pump switch where the same deck under signoff gave 12 pA, and an eldet sample that fails under signoff passed by hand. Decks copied out of a run folder are rerun with that folder's start-up file.
 
+**Ring period followed the level of ref (D9).** ring_mux's idle reference branch shared the ring branch's current source and sink. With refd low, M7 hung ref_p on top, and with refd high, M10 hung ref_n on bottom, so the ring ran 14.7 ps a period slower (0.9%) while ref was high and one clk_out edge moved by about 16 ps when ref fell. That gave a reference spur of -30 dBc at tt. The reference branch now has its own source and sink (copies of M1 and M6), and dummy_mux's idle branch sits on the rails. A further 1.5 to 2 ps a period came from select_latch, whose reset stack had the ring device above the hold device, so its source floated while ref was low. The ring device now sits next to vss. An open-loop core with vctrl from an ideal source showed the pattern with the pump off, so neither the pump nor vctrl carried it.
+
+**Operating point lost vctrl's .ic.** With the new ring_mux, untrimmed_n12 at tt failed every stepping and went on with vctrl at 0.59 V instead of 0.673 V, so the ring missed every other injection. The logic leaves park low at time zero and the ring's only DC solution is mid-rail. The loop runs now put one edge in flight on the ring nodes in the .ic, as the osc bench does, and the operating point converges at once.
+
+**Period excess measured over the frame that enters lock.** period_excess_ps took every period of the locked span, which starts with the frame that enters the 50 ps window and still carries its step response (e of 35 to 50 ps at g near 0.3). Once the trim code was right, that frame alone gave 37 to 41 ps at tt and ss_hot while the settled frames ran within 3 ps of the mean at tt. The row now takes the last eight frames, the same span as the spur and TIE, and the locked-span figure is printed beside it (period_excess_locked_ps).
+
 ## Logic
 
 **lock stayed high for one cycle after a change of N.** The restart to START left the lock flop set for a cycle. Lock is now cleared whenever the next state is not TRACK.

@@ -15,7 +15,8 @@ Every figure is from the schematic, by `signoff sim signoff/crossings.toml BENCH
 
 | bench | row | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| pump | pump_mismatch (%) | 4.71 | 6.09 | 6.38 | 2.89 |
+| pump | pump_mismatch (%) | 4.71 | 6.24 | 6.39 | 2.89 |
+| pump | pump_zero (ps, worst over vctrl at 10 uA) | +17.7 | -15.6 | +6.2 | -4.0 |
 | counter | counter_count | 0 | 0 | 0 | 0 |
 | buffers | out_gate | 0 | 0 | 0 | 0 |
 | select | select_count, select_runts, select_gate | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
@@ -26,7 +27,7 @@ Every figure is from the schematic, by `signoff sim signoff/crossings.toml BENCH
 | osc | loop_gain_low, loop_gain_high | 0.188, 0.250 | 0.234, 0.525 | 0.177, 0.366 | 0.319, 0.498 |
 | osc | bias_settling (ns) | 2.32 | 2.78 | 2.88 | 2.24 |
 
-The loop-gain and bias-settling misses are the same ones that stand at the sign-off corners and are listed in signoff/pending. The osc runs at ff_hot_low, ss_passives_low and ff_passives_high were made before the eldet and select changes below, which do not touch the oscillator.
+The loop-gain, bias-settling and pump_zero misses are the same ones that stand at the sign-off corners and are listed in signoff/pending. The pump rows come from a run after the balance capacitor on down_drain was added. The osc runs at ff_hot_low, ss_passives_low and ff_passives_high were made before the eldet and select changes below, which do not touch the oscillator.
 
 ## What broke, and the fixes
 

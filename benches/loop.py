@@ -54,18 +54,6 @@ FIT_BANDS = 9
 
 # the model fitted at the corner
 
-@dataclasses.dataclass
-class TunedBands(model.Parameters):
-    """Fitted parameters whose tuning table holds only the fastest bands; any other band raises."""
-
-    tuned: int = model.BANDS
-
-    def slopes(self, band):
-        if not 0 <= band < self.tuned:
-            raise model.ModelError(f"band {band} lies beyond the {self.tuned} tuned bands")
-        return super().slopes(band)
-
-
 def fitted_model(bands):
     """Measurements and parameters at the corner, with the table tuned over the fastest bands."""
     measurements, _ = fit.measure_corner(bands)
@@ -76,7 +64,7 @@ def fitted_model(bands):
     table[bands:] = table[bands - 1]
     parameters = model.fit(dict(measurements, tuning_hz=table))
     fields = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
-    return measurements, TunedBands(**fields, tuned=bands)
+    return measurements, model.TunedBands(**fields, tuned=bands)
 
 
 def model_runs(bands):

@@ -1,3 +1,4 @@
+import pickle
 """Loop bench: reference timing, register writes, parked time and the lock flag check."""
 
 import dataclasses
@@ -81,7 +82,7 @@ def test_two_run_form_keeps_only_the_locked_run():
 def tuned(bands):
     parameters = model.Parameters.typical()
     fields = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
-    return loop.TunedBands(**fields, tuned=bands)
+    return model.TunedBands(**fields, tuned=bands)
 
 
 def test_tuned_bands_match_the_full_table():
@@ -158,3 +159,10 @@ def test_starting_codes_after_a_cold_lock_and_after_a_pull_timeout(monkeypatch):
         assert codes["band"] == band and codes["trim"] == outcome["trim"]
         assert codes["ic"] == pytest.approx(codes["vctrl"] + 0.02)
         assert parameters.frequency(band, codes["vctrl_fast"]) == pytest.approx(1.02 * 600e6, rel=1e-3)
+
+
+def test_tuned_bands_pickle_from_an_importable_module():
+    # the cocotb process unpickles the plant, and cannot import the bench's __main__
+    restored = pickle.loads(pickle.dumps(tuned(9)))
+    assert type(restored).__module__ == "whalock.model"
+    assert restored.tuned == 9

@@ -1,7 +1,7 @@
-import pickle
 """Loop bench: reference timing, register writes, parked time and the lock flag check."""
 
 import dataclasses
+import pickle
 import shutil
 
 import numpy as np

@@ -88,16 +88,21 @@ def read_leak(log, points=POINTS):
 
 # measurement
 
+def paired(values, positives, name, positive_name):
+    """Two equal, non-empty lists of numbers, the second all above zero."""
+    values = np.asarray(values, dtype=float)
+    positives = np.asarray(positives, dtype=float)
+    if values.ndim != 1 or values.size == 0 or values.shape != positives.shape:
+        raise BenchError(f"each {name} needs its {positive_name}, in equal, non-empty lists")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(positives))):
+        raise BenchError(f"a {name} or {positive_name} is not a number")
+    if np.any(positives <= 0):
+        raise BenchError(f"a {positive_name} is zero or negative")
+    return values, positives
+
 def leak_rates(currents, farads):
     """dV/dt of the floating vctrl in mV/us at each point, positive when vctrl rises."""
-    currents = np.asarray(currents, dtype=float)
-    farads = np.asarray(farads, dtype=float)
-    if currents.ndim != 1 or currents.size == 0 or currents.shape != farads.shape:
-        raise BenchError("leakage and capacitance must be equal, non-empty lists")
-    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(farads))):
-        raise BenchError("a leakage current or capacitance is not a number")
-    if np.any(farads <= 0):
-        raise BenchError("a capacitance is zero or negative")
+    currents, farads = paired(currents, farads, "leakage current", "capacitance")
     return currents / farads * 1e-3
 
 
@@ -106,14 +111,7 @@ def refresh_interval_us(rates, kf, drift_pct=DRIFT_PCT):
 
     rates in mV/us and kf in 1/V, one each per held voltage.
     """
-    rates = np.asarray(rates, dtype=float)
-    kf = np.asarray(kf, dtype=float)
-    if rates.ndim != 1 or rates.size == 0 or rates.shape != kf.shape:
-        raise BenchError("leak rates and tuning slopes must be equal, non-empty lists")
-    if not (np.all(np.isfinite(rates)) and np.all(np.isfinite(kf))):
-        raise BenchError("a leak rate or tuning slope is not a number")
-    if np.any(kf <= 0):
-        raise BenchError("a tuning slope is zero or negative")
+    rates, kf = paired(rates, kf, "leak rate", "tuning slope")
     drift = np.abs(rates) * 1e-3 * kf * 100
     if np.max(drift) == 0:
         raise BenchError("no leakage was measured at any point")

@@ -94,7 +94,7 @@ Second reading
      - vctrl is held only as charge on 1 pF in standby, which has no maximum length. 100 pA of leakage at 125 C moves it 0.1 V/ms and uses up the 2% budget of the wake in 0.7 ms, so a long standby breaks the 30-cycle wake.
      - high
      - Refresh vctrl in standby with short timed relocks, or restore it from a stored code, and start a relock run from the worst leaked voltage.
-     - The logic refreshes vctrl in standby (REFRESH register, a short wake with out_en low that ends on four consecutive frames in window or a 64-cycle timeout), covered by the Icarus testbench and the logic bench's refresh case. The leak bench measures vctrl's standby leakage at every corner at 125 C (row standby_refresh, schematic), which takes ff_cold to the fast-hot crossing: the preset pull-up leaked 159 nA there and is now a high-Vt gate, and the worst leak left is 0.24 mV/us, so 1% of drift takes 128 us against the 41 us reset interval. The relock from one interval's leakage runs on the typical model in the same bench (19 cycles). The transistor wake from a real standby entry by make loop-wake has not reached a parked loop yet (signoff/pending).
+     - The logic refreshes vctrl in standby (REFRESH register, a short wake with out_en low that ends on four consecutive frames in window or a 64-cycle timeout), covered by the Icarus testbench and the logic bench's refresh case. The leak bench measures vctrl's standby leakage at every corner at 125 C (row standby_refresh, schematic), which takes ff_cold to the fast-hot crossing: the preset pull-up leaked 159 nA there and is now a high-Vt gate, and the worst leak left is 0.27 mV/us, so 1% of drift takes 111 us against the 41 us reset interval. The relock from one interval's leakage runs on the typical model in the same bench (19 cycles). The transistor wake from a real standby entry by make loop-wake has not reached a parked loop yet (signoff/pending).
    * - S4
      - Cold start with the ring about 3.6% slow: the ring input falls only about 140 ps before ref rises, the select is allowed 267 ps, so sel can move after ref has risen and a runt enters the ring.
      - high
@@ -197,7 +197,7 @@ Review of the second revision
      - Leakage is largest at the fast process and 125 C, and a refresh of two or three comparisons leaves 2.2 to 3% of error.
      - medium
      - Each refresh ends on four consecutive frames in window, and the interval is a register.
-     - The Icarus testbench and the logic bench's refresh case. The leak bench sets the interval: at the fast-hot crossing 1% of drift takes 128 us, so the 41 us reset value leaves 0.32% (row standby_refresh).
+     - The Icarus testbench and the logic bench's refresh case. The leak bench sets the interval: at the fast-hot crossing 1% of drift takes 111 us, so the 41 us reset value leaves 0.37% (row standby_refresh).
    * - R14
      - Codes restored after power-up with vctrl at 0 V, then a wake into TRACK with the pump pushing up for whole frames.
      - medium

@@ -70,9 +70,9 @@ The reset value of REFRESH is 8, about 41 us. The interval is set from vctrl's l
 
 | crossing | worst leak | longest interval | largest code |
 |---|---|---|---|
-| ff, 125 C, 1.89 V | 0.24 mV/us at 1.2 V | 128 us | 24 |
-| tt, 125 C, 1.8 V | 0.079 mV/us at 1.2 V | 292 us | 57 |
-| ss, 125 C, 1.71 V | 0.027 mV/us at 1.2 V | 458 us | 89 |
+| ff, 125 C, 1.89 V | 0.27 mV/us at 0.9 V | 111 us | 21 |
+| tt, 125 C, 1.8 V | 0.10 mV/us at 0.6 V | 130 us | 25 |
+| ss, 125 C, 1.71 V | 0.050 mV/us at 0.6 V | 153 us | 29 |
 
 A new code must stay at or below the first row's.
 

@@ -164,11 +164,11 @@ The first transistor loop was read as a designer reads one, and two of its cases
      - Inside each frame the periods after the reference edge, after its falling edge and before the injection differ, which gives 20 to 24 ps of TIE and a reference spur of about -38 dBc.
      - high
      - The level of ref loaded the ring: ring_mux's idle reference branch shared the ring branch's source and sink (about 95% of the pattern), and select_latch's reset stack left the ring device's source floating while ref was low. The reference branch now has its own source and sink, dummy_mux's idle branch sits on the rails, and the latch's ring device sits next to vss. An open-loop core with vctrl from an ideal source and the pump off showed the pattern before the fix and not after.
-     - spur_dbc, tie_pp_ps and shortest_deficit_ps of every loop run, with the project's row reference_spur at -45 dBc, listed in signoff/pending.
+     - spur_dbc, tie_pp_ps and shortest_deficit_ps of every loop run, with the project's row reference_spur at -45 dBc: -43.0, -42.9 and -44.3 dBc at tt, ss_hot and ff_cold after the repair (-30 before), still listed in signoff/pending.
    * - D10
      - The wake response grows for two frames and overshoots 7 to 10%, because the bias settles in about 12.5 ns.
      - medium
-     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner.
+     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner. The model also carries three static terms it lacked, each fitted from a block run at the corner: the PFD path offset, the pump's balance point and the lead of the launch from park. Without them the model saw a 2% step about twice as large as the transistors did.
      - model_error_pct of the loop bench at every corner, and tests/test_model.py (a slow bias makes the fast wake grow and then overshoot).
 
 Review of the second revision

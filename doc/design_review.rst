@@ -139,7 +139,7 @@ The first transistor loop was read as a designer reads one, and two of its cases
      - The wake runs went from OFF to STANDBY and woke with the ring never run.
      - high
      - The wake runs lock, enter standby from TRACK, see the reference stepped 2% while parked, and wake. Entering standby waits for that frame's PFD pulse to end: pump_en falls on the falling edge after the STANDBY edge, park a cycle later and bias_en after that.
-     - The loop bench's wake runs on transistors (make loop-wake, outside CI, printing standby_vctrl_step_mv and parked_cycles), the settling run of the logic around the fitted model in CI at every corner, and the Icarus testbench's edge checks.
+     - The settling run of the logic around the fitted model in CI at every corner, and the Icarus testbench's edge checks. The loop bench's wake runs on transistors (make loop-wake, outside CI, printing standby_vctrl_step_mv and parked_cycles) were run once at tt before the pump's balance point was moved into the lock window, and the loop never parked there, so no transistor wake is recorded yet (signoff/pending).
    * - D5
      - Codes restored with the overrides are frozen, so a restored band 5 where band 9 is needed restarts for ever and the trim never tracks.
      - high

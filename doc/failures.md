@@ -138,6 +138,8 @@ The row is listed in signoff/pending with bandwidth.
 
 **Period excess measured over the frame that enters lock.** period_excess_ps took every period of the locked span, which starts with the frame that enters the 50 ps window and still carries its step response (e of 35 to 50 ps at g near 0.3). Once the trim code was right, that frame alone gave 37 to 41 ps at tt and ss_hot while the settled frames ran within 3 ps of the mean at tt. The row now takes the last eight frames, the same span as the spur and TIE, and the locked-span figure is printed beside it (period_excess_locked_ps).
 
+**Loop bench's plant would not load in cocotb.** With the fit over bands 0 to 8, the plant was a subclass defined in the loop bench, and the bench runs as `python -m benches.loop`, so pickle stored it as `__main__.TunedBands`. The cocotb process could not load it, every cold lock failed at every corner, and the bench stopped before its transistor runs. The class now lives in whalock/model.py, and a unit test checks the module a pickled copy names.
+
 ## Logic
 
 **lock stayed high for one cycle after a change of N.** The restart to START left the lock flop set for a cycle. Lock is now cleared whenever the next state is not TRACK.

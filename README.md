@@ -18,40 +18,42 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-Figures below are from schematic simulations (transistors with junction areas and estimated wire loads, no layout) with the continuous models, on the design as committed here (2026-12-20): the block benches' figures come from the sign-off run of a clean-clone `.ci/run`, and the loop figures from the same run. Rows marked model come from the behavioural model fitted at that corner. A dash means the bench did not give the figure there, and every unmet figure is listed in signoff/pending.
+Figures below are from schematic simulations (transistors with junction areas and estimated wire loads, no layout) with the continuous models, from the sign-off run of a clean-clone `.ci/run` of commit 51e3b5d. Rows marked model come from the behavioural model fitted at that corner. Every unmet figure is listed in signoff/pending.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| range_low | osc.f_low_mhz | at most 500 | 238.3 | 189.3 | 311.2 | schematic, osc |
-| range_high | osc.f_high_mhz | at least 750 | 1088.9 | 812.5 | 1419.9 | schematic, osc |
-| band_overlap | osc.overlap_min_pct | at least 5 | 72.7 | 46.9 | 98.4 | schematic, osc |
-| drift_margin (own) | osc.drift_margin_pct | at least 4 | 11.0 | 8.3 | 12.9 | schematic, osc |
-| loop_gain_low / high (own) | osc.g_min / g_max | 0.18 to 0.44 | 0.244 / 0.437 | 0.133 / 0.266 | 0.439 / 0.727 | schematic, osc |
-| bias_settling (own) | osc.vctrl_settle_ns | at most 2 | 2.52 | 3.12 | 2.06 | schematic, osc |
-| lock_typical, lock_corners | loop.locked_cycles | at least 8 | 14 | 11 | 11 | schematic, loop, locked_n12 |
-| relock | loop.relock_cycles | at most 30 | 17 | 26 | 14 | model settling run (two-run form) |
-| period_excess | loop.period_excess_ps | at most 30 | 21.4 | 38.6 | 15.7 | schematic, loop, locked_n12 at the model's trim code |
-| period_excess_untrimmed | loop.period_excess_untrimmed_ps | reported | 22.8 | not run | not run | schematic, loop, untrimmed_n12 |
-| power | loop.power_mw | at most 10 (tt) | 2.70 | 2.47 | 3.29 | schematic, loop, locked_n12 |
-| model_agreement | loop.model_error_pct | at most 20 | 77 | 62 | 70 | schematic against model, locked_n12 |
-| reference_spur (own) | loop.spur_dbc | at most -45 | -30.1 | -28.7 | -29.3 | schematic, loop, locked_n12 |
-| cold_lock | model.cold_lock_us | at most 10 | 4.14 | 4.66 | 3.98 | model, RTL in cocotb |
-| bandwidth | model.bandwidth_mhz | 1.5 to 5 | 1.74 | 0.91 | 11.4 | model |
+| range_low | osc.f_low_mhz | at most 500 | 237.7 | 188.9 | 310.3 | schematic, osc |
+| range_high | osc.f_high_mhz | at least 750 | 1087.6 | 811.6 | 1419.4 | schematic, osc |
+| band_overlap | osc.overlap_min_pct | at least 5 | 73.1 | 47.1 | 99.1 | schematic, osc |
+| drift_margin (own) | osc.drift_margin_pct | at least 4 | 10.6 | 8.1 | 13.2 | schematic, osc |
+| loop_gain_low / high (own) | osc.g_min / g_max | 0.18 to 0.44 | 0.243 / 0.439 | 0.133 / 0.267 | 0.440 / 0.727 | schematic, osc |
+| bias_settling (own) | osc.vctrl_settle_ns | at most 2 | 2.74 | 3.40 | 2.24 | schematic, osc |
+| lock_typical, lock_corners | loop.locked_cycles | at least 8 | 13 | 11 | 14 | schematic, loop, locked_n12 |
+| relock | loop.relock_cycles | at most 30 | 18 | 27 | 15 | model settling run (two-run form) |
+| period_excess | loop.period_excess_ps | at most 30 | 12.7 | 16.9 | 14.5 | schematic, loop, locked_n12 at the model's trim code, settled frames |
+| period_excess_untrimmed | loop.period_excess_untrimmed_ps | reported | 31.1 | not run | not run | schematic, loop, untrimmed_n12 |
+| power | loop.power_mw | at most 10 (tt) | 2.72 | 2.48 | 3.29 | schematic, loop, locked_n12 |
+| model_agreement | loop.model_error_pct | at most 20 | 49.6 | 25.8 | 26.2 | schematic against model, locked_n12 |
+| reference_spur (own) | loop.spur_dbc | at most -45 | -43.0 | -42.9 | -44.3 | schematic, loop, locked_n12 |
+| cold_lock | model.cold_lock_us | at most 10 | 4.14 | 4.66 | 4.00 | model, RTL in cocotb |
+| bandwidth | model.bandwidth_mhz | 1.5 to 5 | 1.79 | 0.91 | 11.4 | model |
 | eldet_offset | eldet.offset_ps, 20 samples | at most 15 | 6.30 worst | | | schematic, eldet, mismatch |
-| pump_mismatch (own) | pump.mismatch_max_pct | at most 10 | 3.1 | 6.4 | 2.9 | schematic, pump |
+| pump_mismatch, pump_mismatch_cold (own) | pump.mismatch_max_pct | at most 10 | 3.1, 3.0 | 6.4, 4.7 | 2.9, 2.9 | schematic, pump (the second at -40 C) |
+| pump_zero (own) | pump.pump_zero_worst_ps | -8 to 8 | +4.9 | -13.1 | +14.7 | schematic, pump, 10 uA |
+| standby_refresh (own) | leak.refresh_margin | at least 1 | 3.16 | 3.74 | 2.71 | schematic, leak, at 125 C |
 | counter_count (own) | counter.count_errors | 0 | 0 | 0 | 0 | schematic, counter |
 | select_count, select_runts, select_gate (own) | select errors | 0 | 0 | 0 | 0 | schematic, select |
 | out_gate (own) | buffers.gate_short_pulses | 0 | 0 | 0 | 0 | schematic, buffers |
 | logic_bench, logic_reset | logic.failures, reset_unknowns | 0 | 0, 0 | | | RTL, cocotb and Icarus |
 | jitter, flow_setup, flow_hold, flow_routing | | | not built | | | |
 
-The block figures are from the sign-off run of `.ci/run` on a clean clone of commit 8d3bb50. Every figure is noiseless, so none of them is a random-jitter figure.
+Every figure is noiseless, so none of them is a random-jitter figure. The same design was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md).
 
-At tt the loop locks 14 reference cycles at the model's codes (band 1, trim 22, 2% fast at the start), with a last-cycle error of -28 ps after settling; the model's cold lock takes 197 to 207 cycles for N = 10 to 15. The whole loop costs about 50 CPU seconds a running reference cycle on a loaded 8-core machine (cpu_s_per_cycle of the loop runs), so a transistor wake run from a real standby entry costs about 30 CPU-minutes and runs only by `make loop-wake`.
+At tt the loop locks 13 reference cycles at the model's codes (band 1, trim 21, 2% fast at the start) and the logic's lock flag rises 420 ns into the run; the model's cold lock takes about 200 cycles for N = 10 to 15. The whole loop costs about 44 CPU seconds a running reference cycle (cpu_s_per_cycle of the loop runs), so a transistor wake run from a real standby entry costs about 30 CPU-minutes and runs only by `make loop-wake`.
 
 ![lock transient](doc/lock_transient.png)
 
-The plot above is locked_n12 at tt (loop bench, schematic, `signoff sim` on the committed blocks): vctrl on top and the last-cycle error of each reference period below. vctrl is set 18 mV high by .ic, drops by the bias-on step at the wake (120 ns), and the ring launches 2% fast at 180 ns and settles within three frames.
+The plot above is locked_n12 at tt (loop bench, schematic, the sign-off run of 51e3b5d): vctrl on top and the last-cycle error of each reference period below. vctrl is set 18 mV high by .ic, drops by the bias-on step at the wake (120 ns), and the ring launches 2% fast at 180 ns and settles within three frames.
 
 ![tuning curves](doc/tuning_curves.png)
 

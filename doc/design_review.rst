@@ -168,7 +168,7 @@ The first transistor loop was read as a designer reads one, and two of its cases
    * - D10
      - The wake response grows for two frames and overshoots 7 to 10%, because the bias settles in about 12.5 ns.
      - medium
-     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner. The model also carries three static terms it lacked, each fitted from a block run at the corner: the PFD path offset, the pump's balance point and the lead of the launch from park. Without them the model saw a 2% step about twice as large as the transistors did.
+     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner. The model also carries three terms it lacked, each fitted from a block run at the corner: the PFD path offset, the pump's balance point and the lead of the launch from park. Without them the model fitted at tt saw a 2% step of 504 ps where locked_n12 on the schematic saw about 255 ps (loop bench, sign-off run of 8d3bb50). model_error_pct of the loop bench at every corner covers it (sign-off run of 51e3b5d: 49.6, 25.8 and 26.2%, still over 20 and listed).
      - model_error_pct of the loop bench at every corner, and tests/test_model.py (a slow bias makes the fast wake grow and then overshoot).
 
 Review of the second revision

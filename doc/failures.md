@@ -44,7 +44,7 @@ The row is listed in signoff/pending with bandwidth.
 
 **Preset pull-up leaked nanoamps into vctrl in standby.** With preset low, the PFET at the top of the preset divider (4/0.15 um, regular Vt) was off with about 1.1 V across it, and its subthreshold current had no path but the divider resistor into vctrl. The leak bench measured 3.65 nA at ss_hot (3.2 mV/us on 1.16 pF) and 159 nA at ff, 125 C and 1.89 V, which allowed a refresh interval of 1.6 us and 0.04 us against the REFRESH reset value of 41 us, shorter than any REFRESH code. That PFET is now high Vt (it is the transmission gate's PFET after the false DC point above), and the worst leak left is 0.27 mV/us at the fast-hot crossing (leak bench).
 
-**PFD pair settled outside the lock window.** The loop locked with the PFD pair at +40 ps at tt, +19 ps at ss_hot and +42 ps at ff_cold, and lock_window holds only about -24 to +28 ps, so in transistor runs at tt lock never rose and a standby request never parked, and the model shows the same (cold lock times out in PULL). At the loop's pump currents of 10 to 25 uA a comparison at zero skew left -0.2 to -0.5 fC on vctrl, most of it from the end of each pulse. The down pair breaks before it makes there (dn leads dnb), and in that gap down_drain, which has only a few fF, falls by about 0.2 V, so M11 keeps drawing from vctrl and the down pulse is stretched. Dummy switches on vctrl and an ideal dump follower left the error unchanged. An 11 fF MIM capacitor on down_drain brings the balance point within 5 ps at tt, but leaves -13 ps at ss_hot and +15 ps at ff_cold (10 uA), because the stretch it cancels moves with the corner while its own charge does not. A make-before-break drive for the down pair took out the stretch alike at tt and ss_hot but overshot by about 50 ps and raised the charge-to-skew gain by 45%. The pump bench prints the balance point (row pump_zero, +/-8 ps), listed in signoff/pending.
+**PFD pair settled outside the lock window.** The loop locked with the PFD pair at +40 ps at tt, +19 ps at ss_hot and +42 ps at ff_cold, and lock_window holds only about -24 to +28 ps, so in transistor runs at tt lock never rose and a standby request never parked, and the model shows the same (cold lock times out in PULL). At the loop's pump currents of 10 to 25 uA a comparison at zero skew left -0.2 to -0.5 fC on vctrl, most of it from the end of each pulse. The down pair breaks before it makes there (dn leads dnb), and in that gap down_drain, which has only a few fF, falls by about 0.2 V, so M11 keeps drawing from vctrl and the down pulse is stretched. Dummy switches on vctrl and an ideal dump follower left the error unchanged. An 11 fF MIM capacitor on down_drain brings the balance point within 5 ps at tt, but leaves -13 ps at ss_hot and +15 ps at ff_cold (10 uA), because the stretch it cancels moves with the corner while its own charge does not. Attempts (pump bench balance deck, schematic, 10 uA): 3 x 3 and 4 x 4 um capacitors overshot at tt (worst -16.8 and -33.7 ps); the 2.2 x 2.2 um capacitor with the up switches widened to 3 um moved nothing by more than 0.5 ps; make-before-break at both ends of both switch pairs gave -48.5 ps at tt and -52.6 ps at ss_hot; make-before-break for the down pair alone took out the stretch alike at tt and ss_hot but overshot by about 50 ps and raised the charge-to-skew gain by 45%. The pump bench prints the balance point (row pump_zero, +/-8 ps), listed in signoff/pending.
 
 ## Counter, select and last_gate
 

@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl loop loop-wake osc model logic counter select pump eldet leak test unit signoff pending plots crossings clean
+.PHONY: all setup netlist rtl loop loop-wake osc model logic counter select pump eldet bank leak test unit signoff pending plots crossings clean
 
 all: netlist rtl
 
@@ -46,7 +46,7 @@ loop-wake: setup netlist rtl
 model: setup netlist rtl
 	signoff sim signoff/whalock.toml model --corner $(CORNER_NAME)
 
-osc counter select pump eldet: setup netlist rtl
+osc counter select pump eldet bank: setup netlist rtl
 	signoff sim signoff/whalock.toml $@ --corner $(CORNER_NAME)
 
 # standby_refresh runs every corner at 125 C, so CORNER=ff is the fast-hot crossing (ff, 125 C, 1.89 V)

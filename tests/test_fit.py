@@ -158,3 +158,76 @@ def test_core_offsets_garbled_frames_fail():
         errors, skews, lateness = offset_frames(230e-12, second)
         with pytest.raises(sim.SimulationError):
             fit.core_offsets(errors, skews, lateness)
+
+
+# one fit a corner, shared by the model and loop benches
+
+def signoff_environment(tmp_path, monkeypatch, netlist="* cells of bench loop\nXR a b res\n"):
+    run = tmp_path / "run" / "spec" / "loop" / "tt"
+    run.mkdir(parents=True)
+    (run / "header.spice").write_text("* tt\n.temp 27\n")
+    (run / "cells.spice").write_text(netlist)
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8",
+                        "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": str(run),
+                        "SIGNOFF_HEADER": str(run / "header.spice"),
+                        "SIGNOFF_NETLIST": str(run / "cells.spice")}.items():
+        monkeypatch.setenv(name, value)
+    return run
+
+
+def test_fit_key_ignores_comment_lines_only():
+    sources = {"whalock/fit.py": "code"}
+    key = fit.fit_key("* tt\n", "* cells of bench loop\nXR a b res\n", sources)
+    assert key == fit.fit_key("* tt\n", "* cells of bench model\nXR a b res\n", sources)
+    assert key != fit.fit_key("* tt\n", "* cells of bench loop\nXR a c res\n", sources)
+    assert key != fit.fit_key("* ss\n", "* cells of bench loop\nXR a b res\n", sources)
+    assert key != fit.fit_key("* tt\n", "* cells of bench loop\nXR a b res\n", {"whalock/fit.py": "new"})
+
+
+def test_shared_fit_runs_once_and_is_read_the_second_time(tmp_path, monkeypatch):
+    run = signoff_environment(tmp_path, monkeypatch)
+    calls = []
+
+    def measure(bands=16, directory=None):
+        calls.append(directory)
+        return {"tuning_hz": np.array([6e8, 5e8])}, {"tuning": 12.5}
+
+    monkeypatch.setattr(fit, "measure_corner", measure)
+    first = fit.shared_measurements()
+    second = fit.shared_measurements()
+    assert len(calls) == 1
+    assert first[2] is True and second[2] is False
+    assert second[1] == {"tuning": 12.5}
+    np.testing.assert_array_equal(second[0]["tuning_hz"], [6e8, 5e8])
+    assert first[3] == second[3] == calls[0]
+    assert first[3].parent == run.parents[2] / "fit" and first[3].name.startswith("tt_")
+
+
+def test_shared_fit_of_another_netlist_runs_again(tmp_path, monkeypatch):
+    run = signoff_environment(tmp_path, monkeypatch)
+    calls = []
+    monkeypatch.setattr(fit, "measure_corner",
+                        lambda bands=16, directory=None: calls.append(directory) or ({}, {}))
+    fit.shared_measurements()
+    (run / "cells.spice").write_text("* cells of bench loop\nXR a b res_patched\n")
+    fit.shared_measurements()
+    assert len(calls) == 2 and calls[0] != calls[1]
+
+
+def test_failed_shared_fit_leaves_no_result(tmp_path, monkeypatch):
+    signoff_environment(tmp_path, monkeypatch)
+
+    def failing(bands=16, directory=None):
+        raise sim.SimulationError("ngspice failed on tuning_b00.sp")
+
+    monkeypatch.setattr(fit, "measure_corner", failing)
+    for _ in range(2):
+        with pytest.raises(sim.SimulationError):
+            fit.shared_measurements()
+
+
+def test_shared_fit_without_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(sim.SimulationError):
+        fit.shared_measurements()

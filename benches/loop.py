@@ -2,6 +2,7 @@
 """Loop bench: the model fitted at the corner, then the whole MDLL on transistors with the logic co-simulated."""
 
 import concurrent.futures
+import dataclasses
 import os
 import resource
 import sys
@@ -45,18 +46,30 @@ MODEL_CYCLES = 20
 TRANSISTOR_WAKE = os.environ.get("WHALOCK_TRANSISTOR_WAKE") == "1"
 UNTRIMMED_CORNERS = ("tt",)
 
+# The band search for N = 12 and 15 and the settling runs stay in the fast bands, so the fit tunes
+# bands 0 to 8 only (8 gives the mux skew). A model that reaches a slower band raises, and the fit is
+# then run again on every band.
+FIT_BANDS = 9
+
+
 # the model fitted at the corner
 
-def fitted_model():
-    """Measurements and parameters at the corner, from the fit that the model bench shares."""
-    measurements, _, ran_here, folder = fit.shared_measurements()
-    print(f"loop bench: fit {'run' if ran_here else 'shared'} in {folder}", file=sys.stderr)
-    return measurements, model.fit(measurements), ran_here
+def fitted_model(bands):
+    """Measurements and parameters at the corner, with the table tuned over the fastest bands."""
+    measurements, _ = fit.measure_corner(bands)
+
+    # rows never tuned get a copy of the last tuned row, so that the fit takes the table;
+    # TunedBands keeps them from being read
+    table = np.array(measurements["tuning_hz"], dtype=float)
+    table[bands:] = table[bands - 1]
+    parameters = model.fit(dict(measurements, tuning_hz=table))
+    fields = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
+    return measurements, model.TunedBands(**fields, tuned=bands)
 
 
-def model_runs():
-    """Kick, starting codes and settling runs of the model fitted at the corner."""
-    measurements, parameters, ran_here = fitted_model()
+def model_runs(bands):
+    """Kick, starting codes and settling runs of the model fitted over the fastest bands."""
+    measurements, parameters = fitted_model(bands)
     kick = float(measurements["bias_kick_v"])
     codes = {n: starting_codes(parameters, n, kick) for n in (12, 15)}
 
@@ -73,8 +86,19 @@ def model_runs():
     start = codes[12]
     settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
                                               start["vctrl_fast"], standby=False, cycles=LOCKED_CYCLES)
-    return ran_here, kick, codes, settling
+    return kick, codes, settling
 
+
+def fitted_runs():
+    """model_runs over FIT_BANDS bands, or over every band when the model leaves them."""
+    try:
+        return (FIT_BANDS, *model_runs(FIT_BANDS))
+    except (model.ModelError, closed_loop.SimulationError) as error:
+        print(f"loop bench: the fit goes on to every band, {error}", file=sys.stderr)
+        return (model.BANDS, *model_runs(model.BANDS))
+
+
+# starting codes from the model
 
 def starting_codes(parameters, n, kick=0.0):
     """Band and trim code of the RTL closed around the fitted plant, and the lock voltage.
@@ -452,8 +476,8 @@ def main():
         raise sim.SimulationError(f"missing compiled logic {cosim.VVP}: run make rtl")
 
     # the model fitted to this corner's blocks gives every run its codes
-    ran_here, kick, codes, settling = model_runs()
-    print(f"fit_run_here = {int(ran_here)}")
+    bands, kick, codes, settling = fitted_runs()
+    print(f"fit_bands = {bands}")
     print(f"bias_kick_mv = {kick * 1e3:.2f}")
     for n, start in codes.items():
         print(f"start_band_n{n} = {start['band']}")

@@ -157,12 +157,7 @@ def report_parameters(parameters, measurements):
 
 def main():
     started = time.monotonic()
-    measurements, cpu, ran_here, folder = fit.shared_measurements()
-    print(f"model bench: fit {'run' if ran_here else 'shared'} in {folder}", file=sys.stderr)
-    print(f"fit_run_here = {int(ran_here)}")
-    if not ran_here:
-        # the loop bench ran the fit and counts its CPU
-        cpu = {name: 0.0 for name in cpu}
+    measurements, cpu = fit.measure_corner()
     parameters = model.fit(measurements)
     report_parameters(parameters, measurements)
 

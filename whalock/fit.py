@@ -2,11 +2,7 @@
 
 import concurrent.futures
 import dataclasses
-import fcntl
-import hashlib
 import os
-import pathlib
-import pickle
 
 import numpy as np
 
@@ -27,8 +23,6 @@ RING_LEVELS = ("ring", "select")
 
 # signoff runs every bench and corner at once, so a bench keeps to two ngspice processes
 PROCESSES = int(os.environ.get("WHALOCK_PROCESSES", "2"))
-# the fit is run once for the model and loop benches of a corner, so it takes their two shares
-FIT_PROCESSES = 2 * PROCESSES
 
 
 def ring_netlist(vdd, en=None, vctrl="0.9"):
@@ -622,16 +616,16 @@ def last_cycle_offset(vdd, directory, band, vctrl, second):
 
 # everything at one corner
 
-def measure_corner(bands=16, directory=None):
+def measure_corner(bands=16):
     """Run every block at the signoff corner and return the measurements and their CPU seconds.
 
     With bands below 16 only the fastest bands are tuned, and the table holds nan for the others.
     """
     corner = sim.corner()
     vdd = corner["vdd"]
-    directory = pathlib.Path(directory or sim.work_dir())
+    directory = sim.work_dir()
 
-    # longest runs first, at most FIT_PROCESSES ngspice runs at once
+    # longest runs first, at most PROCESSES ngspice runs at once
     jobs = {f"tuning_{index}": (run_tuning, group) for index, group in enumerate(tuning_groups(bands))}
     jobs.update(step=(bias_settling, ()), trim=(trim_delays, ()), offset=(eldet_offset, ()),
                 pump=(pump_and_capacitance, ()))
@@ -640,7 +634,7 @@ def measure_corner(bands=16, directory=None):
         function, extra = jobs[name]
         return function(extra, vdd, directory) if extra else function(vdd, directory)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=FIT_PROCESSES) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         results = dict(zip(jobs, pool.map(one, jobs)))
 
     table, skew, supply = read_tuning(vdd, directory, bands)
@@ -687,57 +681,3 @@ def measure_corner(bands=16, directory=None):
     cpu = {"tuning": cpu_tuning, "pump": cpu_pump, "trim": cpu_trim, "offset": cpu_offset, "step": cpu_step,
            "core": cpu_core, "pulse": cpu_pulse}
     return measurements, cpu
-
-
-# one fit a corner for the model and loop benches
-
-def fit_key(header, netlist, sources):
-    """Digest of everything a fit reads: corner header, cells (comment lines aside) and the code."""
-    digest = hashlib.sha256()
-    digest.update(header.encode())
-    cells = "\n".join(line for line in netlist.splitlines() if not line.startswith("*"))
-    digest.update(cells.encode())
-    for name in sorted(sources):
-        digest.update(name.encode())
-        digest.update(sources[name].encode())
-    return digest.hexdigest()[:16]
-
-
-def fit_sources():
-    """The fit's own code and the SPICE levels its decks include."""
-    files = sorted((sim.ROOT / "whalock").glob("*.py")) + sorted((sim.ROOT / "spice").glob("*.spice"))
-    return {path.relative_to(sim.ROOT).as_posix(): path.read_text() for path in files}
-
-
-def shared_folder():
-    """Folder of this sign-off run's shared fits: SIGNOFF_DIR is RUN/spec/BENCH/CORNER, and this is RUN/fit."""
-    return sim.work_dir().parents[2] / "fit"
-
-
-def shared_measurements(folder=None):
-    """measure_corner over every band, run once for each corner of a sign-off run.
-
-    signoff starts the model and loop benches of a corner together, and both need the same fit. The
-    first to take the lock runs it in a folder of its own, named by corner and by a digest of all that
-    the fit reads; the other waits and reads the result. Returns the measurements, the CPU seconds of
-    the fit's runs and whether this process ran them. A fit that failed leaves no result, so the next
-    bench runs it again and fails on its own.
-    """
-    corner = sim.corner()
-    header = pathlib.Path(sim.environment("SIGNOFF_HEADER")).read_text()
-    netlist = pathlib.Path(sim.environment("SIGNOFF_NETLIST")).read_text()
-    key = fit_key(header, netlist, fit_sources())
-    folder = pathlib.Path(folder or shared_folder()) / f"{corner['name']}_{key}"
-    folder.mkdir(parents=True, exist_ok=True)
-    result = folder / "measurements.pickle"
-    with (folder / "lock").open("w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if result.exists():
-            with result.open("rb") as handle:
-                measurements, cpu = pickle.load(handle)
-            return measurements, cpu, False, folder
-        measurements, cpu = measure_corner(directory=folder)
-        with (folder / "measurements.partial").open("wb") as handle:
-            pickle.dump((measurements, cpu), handle)
-        (folder / "measurements.partial").rename(result)
-    return measurements, cpu, True, folder

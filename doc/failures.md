@@ -138,7 +138,7 @@ The row is listed in signoff/pending with bandwidth.
 
 **Period excess measured over the frame that enters lock.** period_excess_ps took every period of the locked span, which starts with the frame that enters the 50 ps window and still carries its step response (e of 35 to 50 ps at g near 0.3). Once the trim code was right, that frame alone gave 37 to 41 ps at tt and ss_hot while the settled frames ran within 3 ps of the mean at tt. The row now takes the last eight frames, the same span as the spur and TIE, and the locked-span figure is printed beside it (period_excess_locked_ps).
 
-**Loop bench's plant would not load in cocotb.** With the fit over bands 0 to 8, the plant was a subclass defined in the loop bench, and the bench runs as `python -m benches.loop`, so pickle stored it as `__main__.TunedBands`. The cocotb process could not load it, every cold lock failed at every corner, and the bench stopped before its transistor runs. The class was moved into whalock/model.py, and a unit test checks the module that a pickled plant names. Later the loop bench took the model bench's fit over every band (one fit a corner, shared), and the class went.
+**Loop bench's plant would not load in cocotb.** With the fit over bands 0 to 8, the plant was a subclass defined in the loop bench, and the bench runs as `python -m benches.loop`, so pickle stored it as `__main__.TunedBands`. The cocotb process could not load it, every cold lock failed at every corner, and the bench stopped before its transistor runs. The class now lives in whalock/model.py, and a unit test checks the module a pickled copy names.
 
 **Model agreement over 20%: the attempts.** Each compared the model fitted at the corner with locked_n12 on the schematic. (1) Pump balance and path offset, the path offset from the old core run biased from the operating point: 26.4% at tt (against the sign-off transistor run of 8d3bb50 at its codes). (2) The core run woken as the logic does, at one vctrl level: the last-cycle offset read at p = 227 ps came out 82 ps and left the settled e 42 ps low (14.9% at tt), and the model's cold lock failed at N = 12. (3) Two vctrl levels and the launch lead, the offsets read on the line through both levels at the balance point: 19.7% at tt, 13.6% at ss_hot and 33.3% at ff_cold. (4) Offsets from the level nearest the balance point (kept): 15.3% at tt and 11.9% at ss_hot in loop bench runs before the ring_mux repair, and 49.6 / 25.8 / 26.2% in the sign-off run of 51e3b5d after it. At ff_cold the transistor response rings while the injection's latency drifts over the first frames, which the model does not carry. Listed in signoff/pending.
 

@@ -235,7 +235,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
 
 
-def netlist(vdd, vctrl, bits, en, source_ohm=200, parked=False):
+def netlist(vdd, vctrl, bits, en, source_ohm=200, parked=False, whole_loads=True):
     return f"""
 * supplies, the ring on its own so its power can be read
 vring vdd_ring 0 {vdd}
@@ -274,12 +274,8 @@ vn_in n_in 0 {vdd}
 vlow_in low_in 0 0
 xbuf_n n_in 0 0 vdd vdd nhigh sky130_fd_sc_hd__buf_2
 xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
-xcount r4 low low nhigh nhigh low tc vdd 0 counter
-xselect tc ref ref r4 low sel_load selb_load win_load vdd 0 select
-xlast r4 low last vdd 0 last_gate
+{WHOLE_LOADS if whole_loads else FIRST_STAGE_LOADS}xlast r4 low last vdd 0 last_gate
 xeldet r0 d0 low early vdd 0 eldet
-xout r2 clk_out nhigh vdd 0 out_buffer
-cclock clk_out 0 150f
 
 * one edge in flight, so the ring never starts from its mid-rail balance
 .ic v(r0)=0 v(r1)={vdd} v(r2)=0 v(r3)={vdd} v(r4)=0 v(d0)={vdd}
@@ -287,6 +283,20 @@ cclock clk_out 0 150f
 * operating point (with the kit's .spiceinit), because the ring's only DC solution is mid-rail.
 .nodeset v(r0)=0 v(r1)={vdd} v(r2)=0 v(r3)={vdd} v(r4)=0 v(d0)={vdd}
 .option reltol=1e-3
+"""
+
+
+# The tuning runs load r4 with the counter's clock inverter and r2 with out_buffer's first stage, as the
+# model fit does. The rest of the counter and out_buffer with its 150 fF load move the frequency by about
+# 0.1% and make each run three to seven times longer. Bias and drift runs keep the whole stages.
+WHOLE_LOADS = """xcount r4 low low nhigh nhigh low tc vdd 0 counter
+xselect tc ref ref r4 low sel_load selb_load win_load vdd 0 select
+xout r2 clk_out nhigh vdd 0 out_buffer
+cclock clk_out 0 150f
+"""
+FIRST_STAGE_LOADS = """xcount r4 count_clock vdd 0 select_inv
+xselect low ref ref r4 low sel_load selb_load win_load vdd 0 select
+xout r2 out_stage vdd 0 select_inv
 """
 
 
@@ -313,7 +323,7 @@ def tune_deck(bands, vdd, speed=1.0):
     first = plans[bands[0]]
     bits = {bit: 0 for bit in range(4)}
     deck = (sim.preamble("Whalock ring oscillator tuning", SPICE_LEVELS)
-            + netlist(vdd, pwl(pwl_points(first)), bits, vdd) + "\n".join(lines) + "\n")
+            + netlist(vdd, pwl(pwl_points(first)), bits, vdd, whole_loads=False) + "\n".join(lines) + "\n")
     return deck, plans
 
 

@@ -57,11 +57,11 @@ leak: setup netlist rtl
 logic: setup rtl
 	signoff sim signoff/whalock.toml logic
 
-# each block's shortest bench at the crossings of signoff/crossings.toml, outside CI (doc/crossings.md)
+# each block's shortest bench at the crossings of benches/crossings.toml, outside CI (doc/crossings.md)
 CROSSING_BENCHES ?= pump counter buffers eldet select osc
 CROSSINGS ?= ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 crossings: setup netlist rtl
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 --out build/signoff/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 --out build/signoff/crossings
 
 unit: setup netlist rtl
 	$(PYTHON) -m pytest -q tests

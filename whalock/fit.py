@@ -625,18 +625,14 @@ def measure_corner(bands=16):
     vdd = corner["vdd"]
     directory = sim.work_dir()
 
-    # longest runs first, at most PROCESSES ngspice runs at once
-    jobs = {f"tuning_{index}": (run_tuning, group) for index, group in enumerate(tuning_groups(bands))}
-    jobs.update(step=(bias_settling, ()), trim=(trim_delays, ()), offset=(eldet_offset, ()),
-                pump=(pump_and_capacitance, ()))
-
-    def one(name):
-        function, extra = jobs[name]
-        return function(extra, vdd, directory) if extra else function(vdd, directory)
-
+    # The tuning decks go first, because the core run, the longest, needs the table. It then starts
+    # at once and the short block runs share the other process with the pump pulse run.
+    # At most PROCESSES ngspice runs at once.
+    groups = {f"tuning_{index}": group for index, group in enumerate(tuning_groups(bands))}
+    blocks = {"step": bias_settling, "trim": trim_delays, "offset": eldet_offset, "pump": pump_and_capacitance}
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        results = dict(zip(jobs, pool.map(one, jobs)))
-
+        tuning_jobs = {name: pool.submit(run_tuning, group, vdd, directory) for name, group in groups.items()}
+        results = {name: job.result() for name, job in tuning_jobs.items()}
     table, skew, supply = read_tuning(vdd, directory, bands)
 
     # the core's path mismatch and the pump's balance at the band and lock voltage that the tuning gives N = 12
@@ -653,14 +649,16 @@ def measure_corner(bands=16):
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         core = pool.submit(last_cycle_offset, vdd, directory, band, vctrl, second)
         pulse = pool.submit(pump_pulses, vdd, directory, vctrl)
+        block_jobs = {name: pool.submit(function, vdd, directory) for name, function in blocks.items()}
         errors, skews, cpu_core = core.result()
         zero, slope, cpu_pulse = pulse.result()
+        results.update({name: job.result() for name, job in block_jobs.items()})
     offset_core, path, advance = core_offsets(errors, skews, lateness)
     volts, up, down, farad, kick, cpu_pump = results["pump"]
     delays, cpu_trim = results["trim"]
     offset, cpu_offset = results["offset"]
     wake, bias, cpu_step = results["step"]
-    cpu_tuning = sum(results[name] for name in jobs if name.startswith("tuning"))
+    cpu_tuning = sum(results[name] for name in groups)
 
     measurements = {
         "tuning_v": np.array(TUNING_V), "tuning_hz": table,

@@ -99,7 +99,7 @@ The project needs the tools named below, all installed on the design machine, an
 | `make model CORNER=ff` | the model fitted at the corner, its bandwidth and the cold lock of the RTL around it |
 | `make logic` | the Icarus reset test and the cocotb cases of the logic around the model |
 | `make osc`, `make counter`, `make select`, `make pump`, `make eldet`, `make leak` | one block bench at CORNER (the leak bench runs at 125 C, so CORNER=ff is the fast-hot crossing) |
-| `make crossings` | the short block benches at the crossings of signoff/crossings.toml, outside CI (doc/crossings.md) |
+| `make crossings` | the short block benches at the crossings of benches/crossings.toml, outside CI (doc/crossings.md) |
 | `make netlist`, `make rtl` | xschem leaf netlists into build/netlist, and the logic for Icarus |
 | `make plots` | the PNGs in doc/ from the last osc and loop runs |
 

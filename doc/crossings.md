@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners are tt, ss_hot and ff_cold. The specification's ranges (1.71 to 1.89 V, -40 to 125 C, and resistors and capacitors that move apart from the transistors) also allow the crossings below, so each block's shortest bench was run once at each of them, outside CI. The corners are in signoff/crossings.toml, which includes the sign-off configuration and adds only corners, and `make crossings` runs the whole set (`--samples 2` for the eldet bench).
+The sign-off corners are tt, ss_hot and ff_cold. The specification's ranges (1.71 to 1.89 V, -40 to 125 C, and resistors and capacitors that move apart from the transistors) also allow the crossings below, so each block's shortest bench was run once at each of them, outside CI. The corners are in benches/crossings.toml, which includes the sign-off configuration and adds only corners, and `make crossings` runs the whole set (`--samples 2` for the eldet bench).
 
 | crossing | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -11,7 +11,7 @@ The sign-off corners are tt, ss_hot and ff_cold. The specification's ranges (1.7
 
 ## Results
 
-Every figure is from the schematic, by `signoff sim signoff/crossings.toml BENCH --corner CROSSING`, on the design as committed with these fixes, except where a paragraph below says otherwise.
+Every figure is from the schematic, by `signoff sim benches/crossings.toml BENCH --corner CROSSING`, on the design as committed with these fixes, except where a paragraph below says otherwise.
 
 | bench | row | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|

@@ -241,7 +241,18 @@ def pulse_width(time, voltage, level, active, after):
     return end[0] - begin[0]
 
 
-def main():
+def print_figures(figures):
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise sim.SimulationError(f"{name} is not a number")
+        print(f"{name} = {value:.4g}")
+
+
+def main(arguments):
+    if arguments not in ([], ["dc"]):
+        raise sim.SimulationError(f"unknown arguments {' '.join(arguments)}; the only one is dc")
     vdd = sim.corner()["vdd"]
     figures = {}
 
@@ -255,6 +266,11 @@ def main():
     figures["mismatch_max_pct"] = mismatch_pct(up, down)
     figures["off_na"] = np.max(np.abs(data["i(Vm_off)"])) * 1e9
     figures["icp_v"] = np.interp(0.9, data["v(vc)"], data["v(icp_up)"])
+
+    # the currents alone, for the rows at other temperatures
+    if arguments == ["dc"]:
+        print_figures(figures)
+        return 0
 
     wave = preset(vdd)
     time = wave["time"]
@@ -282,19 +298,13 @@ def main():
     figures["pump_zero_ps"] = zeros[(BALANCE_CURRENTS[0], 0.9)]
     figures["pump_zero_worst_ps"] = max(zeros.values(), key=abs)
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = children.ru_utime + children.ru_stime
-
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise sim.SimulationError(f"{name} is not a number")
-        print(f"{name} = {value:.4g}")
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (sim.SimulationError, ValueError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -48,3 +48,9 @@ def test_balance_bad_input_fails():
                            ([-20.0, 20.0], ["a", "b"])):
         with pytest.raises(SimulationError):
             pump.balance_ps(skews, charges)
+
+
+def test_unknown_bench_argument_fails_before_any_run(monkeypatch):
+    monkeypatch.setattr(pump, "currents", lambda vdd: pytest.fail("a deck ran"))
+    with pytest.raises(SimulationError):
+        pump.main(["ac"])

@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl loop loop-wake osc model logic counter select pump eldet bank leak test unit signoff pending plots crossings clean
+.PHONY: all setup netlist rtl layout loop loop-wake osc model logic counter select pump eldet bank leak ring test unit signoff pending plots crossings clean
 
 all: netlist rtl
 
@@ -36,22 +36,41 @@ build/rtl/whalock_logic.vvp: $(RTL)
 # CORNER=ff, ss or tt, or a corner's own name (ff_cold, ss_hot, tt)
 CORNER_NAME = $(or $(filter tt,$(CORNER)),$(if $(filter ff ff_cold,$(CORNER)),ff_cold),$(if $(filter ss ss_hot,$(CORNER)),ss_hot),$(CORNER))
 
-loop: setup netlist rtl
-	signoff sim signoff/whalock.toml loop --corner $(CORNER_NAME)
+# LAYOUT=1 simulates the extracted layout of every cell that a configuration gives one
+LAYOUT ?= 0
+ifeq ($(filter 0 1,$(LAYOUT)),)
+$(error LAYOUT must be 0 or 1, not '$(LAYOUT)')
+endif
+VIEW_DEPS := $(if $(filter 1,$(LAYOUT)),layout)
+VIEW      := $(if $(filter 1,$(LAYOUT)),,--schematic)
+DRAWN     := csinv ring_mux dummy_mux cap_bank
+
+# checks that the drawn cells' GDS are there, and draws nothing
+layout:
+	@for cell in $(DRAWN); do \
+	    test -s build/layout/$$cell.gds || { echo "make layout: build/layout/$$cell.gds is missing, and this rule does not draw it" >&2; exit 1; }; \
+	done
+
+loop: setup netlist rtl $(VIEW_DEPS)
+	signoff sim signoff/whalock.toml loop --corner $(CORNER_NAME) $(VIEW)
 
 # the wake runs from a real standby entry on transistors too, about an hour of CPU a corner
-loop-wake: setup netlist rtl
-	WHALOCK_TRANSISTOR_WAKE=1 signoff sim signoff/whalock.toml loop --corner $(CORNER_NAME)
+loop-wake: setup netlist rtl $(VIEW_DEPS)
+	WHALOCK_TRANSISTOR_WAKE=1 signoff sim signoff/whalock.toml loop --corner $(CORNER_NAME) $(VIEW)
 
-model: setup netlist rtl
-	signoff sim signoff/whalock.toml model --corner $(CORNER_NAME)
+model: setup netlist rtl $(VIEW_DEPS)
+	signoff sim signoff/whalock.toml model --corner $(CORNER_NAME) $(VIEW)
 
-osc counter select pump eldet bank: setup netlist rtl
-	signoff sim signoff/whalock.toml $@ --corner $(CORNER_NAME)
+osc counter select pump eldet bank: setup netlist rtl $(VIEW_DEPS)
+	signoff sim signoff/whalock.toml $@ --corner $(CORNER_NAME) $(VIEW)
 
 # standby_refresh runs every corner at 125 C, so CORNER=ff is the fast-hot crossing (ff, 125 C, 1.89 V)
-leak: setup netlist rtl
-	signoff sim signoff/whalock.toml leak --corner $(CORNER_NAME)
+leak: setup netlist rtl $(VIEW_DEPS)
+	signoff sim signoff/whalock.toml leak --corner $(CORNER_NAME) $(VIEW)
+
+# the ring's own configuration, which judges the drawn ring, mux and capacitor bank
+ring: setup netlist $(VIEW_DEPS)
+	signoff sim signoff/whalock_ring.toml ring --corner $(CORNER_NAME) $(VIEW)
 
 # the Icarus reset test and the cocotb cases around the model
 logic: setup rtl

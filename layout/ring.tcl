@@ -19,14 +19,18 @@ proc rect {layer x1 y1 x2 y2} {
 proc hwire {layer width x1 x2 y} {
     set y [grid $y]
     set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    rect $layer [grid $x1] [expr {$y - $h}] [grid $x2] [expr {$y + $h}]
 }
 
 proc vwire {layer width x y1 y2} {
     set x [grid $x]
     set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+    rect $layer [expr {$x - $h}] [grid $y1] [expr {$x + $h}] [grid $y2]
 }
+
+# metal 4 routes with square ends, so that corners fill
+proc h4 {x1 x2 y} { hwire m4 0.3 [expr {min($x1, $x2) - 0.15}] [expr {max($x1, $x2) + 0.15}] $y }
+proc v4 {x y1 y2} { vwire m4 0.3 $x [expr {min($y1, $y2) - 0.15}] [expr {max($y1, $y2) + 0.15}] }
 
 # vias with their metal pads stretched in the direction each rule needs
 proc via1 {x y} {
@@ -56,7 +60,10 @@ proc via3 {x y} {
 proc stack {x y {top 3}} {
     via1 $x $y
     if {$top >= 3} { via2 $x $y }
-    if {$top >= 4} { via3 $x $y }
+    if {$top >= 4} {
+        via3 $x $y
+        rect m3 [expr {[grid $x] - 0.25}] [expr {[grid $y] - 0.25}] [expr {[grid $x] + 0.25}] [expr {[grid $y] + 0.25}]
+    }
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -67,12 +74,13 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# A kit transistor centred at x y, with its gate contacts on one side only ("bot" or "top").
-# The generator shifts the diffusion away from the contact row, by dc below.
+# A kit transistor centred at x y, with its gate contacts on one side ("bot" or "top"), or on
+# both for a short nfet with fingers, where the generator puts them on alternate sides.
+# The generator shifts the diffusion away from a one-sided contact row.
 proc mos {name type w l nf x y side {ring {}}} {
     global dev
-    set gt [expr {$side eq "top"}]
-    set gb [expr {$side eq "bot"}]
+    set gt [expr {$side ne "bot"}]
+    set gb [expr {$side ne "top"}]
     set vt [expr {[lsearch $ring top] >= 0 ? 100 : 0}]
     set vb [expr {[lsearch $ring bot] >= 0 ? 100 : 0}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type \
@@ -85,12 +93,13 @@ proc mos {name type w l nf x y side {ring {}}} {
     set shift [expr {$pfet ? 0.1775 : 0.155}]
     set kpad [expr {$pfet ? 0.3175 : 0.275}]
     set kring [expr {$pfet ? 0.655 : 0.63}]
-    if {$nf > 1} {
-        set pitch [expr {max($l, $pfet ? $l : 0.185) + 0.29}]
-    } else {
-        set pitch [expr {$l + 0.29}]
+    if {$side eq "both"} {
+        set shift 0
+        set kring 0.785
     }
-    set sign [expr {$side eq "bot" ? 1 : -1}]
+    set pitch [expr {$l + 0.29}]
+    if {$nf > 1 && !$pfet} { set pitch [expr {max($l, 0.19) + 0.29}] }
+    set sign [expr {$side eq "top" ? -1 : 1}]
     set yc [expr {$y + $sign * $shift}]
     set strips {}
     for {set i 0} {$i <= $nf} {incr i} {
@@ -102,6 +111,7 @@ proc mos {name type w l nf x y side {ring {}}} {
     }
     set dev($name) [dict create x $x y $y w $w yc $yc strips $strips gates $gates \
         gate_y [expr {$yc - $sign * ($w / 2.0 + $kpad)}] \
+        gate_top [expr {$yc + $w / 2.0 + $kpad}] \
         ring_top [expr {$y + $w / 2.0 + $kring}] ring_bot [expr {$y - $w / 2.0 - $kring}] \
         top [expr {$yc + $w / 2.0}] bot [expr {$yc - $w / 2.0}]]
 }
@@ -122,7 +132,7 @@ proc strips {name parity} {
 # join the gate contacts of a device with a bar of metal 1
 proc gate_bar {name} {
     set g [geo $name gates]
-    hwire m1 0.23 [expr {[lindex $g 0] - 0.155}] [expr {[lindex $g end] + 0.155}] [geo $name gate_y]
+    hwire m1 0.26 [expr {[lindex $g 0] - 0.155}] [expr {[lindex $g end] + 0.155}] [geo $name gate_y]
 }
 
 # vias on one parity of strips at height y, joined by a bar of metal 2
@@ -244,6 +254,320 @@ pin vbn m2 -$edge [expr {[geo m4 gate_y] - 0.16}] $edge [expr {[geo m4 gate_y] +
 rail vdd [geo m1 ring_top] -$edge $edge [strips m1 1]
 rail vss [geo m4 ring_bot] -$edge $edge [strips m4 1]
 incr errors [finish_cell csinv]
+
+# ring_mux, and dummy_mux with sel low: ring branch on the left, reference branch on the right
+proc mux {name dummy} {
+    new_cell $name
+    set xb 8.6
+    set xo 4.3
+    set left -5.6
+    set right 12.9
+    set r2 [below 0 4 3 0.55]
+    set r3 [below $r2 3 3 0.55]
+    set r4 [below $r3 3 3 1.0 0.885 0.63]
+    set r5 [below $r4 3 3 0.55 0.63 0.63]
+    set r6 [below $r5 3 4 0.55 0.63 0.63]
+
+    mos m1 pfet_01v8_lvt 4 0.35 10 0 0 bot top
+    mos m2a pfet_01v8_lvt 3 0.35 4 -2.125 $r2 bot
+    mos m2b pfet_01v8_lvt 3 0.35 4 2.125 $r2 bot
+    mos m3 pfet_01v8_lvt 3 0.35 4 0 $r3 bot
+    mos m4 nfet_01v8_lvt 3 0.15 1 0 $r4 top
+    mos m5a nfet_01v8_lvt 3 0.15 1 -1.2 $r5 top
+    mos m5b nfet_01v8_lvt 3 0.15 1 1.2 $r5 top
+    mos m6 nfet_01v8_lvt 4 0.3 5 0 $r6 top bot
+    if {!$dummy} { mos m11 pfet_01v8_lvt 4 0.35 10 $xb 0 bot top }
+    mos m7 pfet_01v8_lvt 3 0.35 4 $xb $r2 bot
+    mos m8 pfet_01v8_lvt 3 0.35 4 $xb $r3 bot
+    mos m9 nfet_01v8_lvt 1.5 0.15 2 $xb $r4 both
+    mos m10 nfet_01v8_lvt 3 0.15 1 $xb $r5 top
+    if {!$dummy} { mos m12 nfet_01v8_lvt 4 0.3 5 $xb $r6 top bot }
+    rect nwell -4.35 [expr {[geo m3 ring_bot] - 0.265}] [expr {$xb + 4.035}] [expr {[geo m1 ring_top] + 0.265}]
+    set vdd_y [geo m1 ring_top]
+    set vss_y [geo m6 ring_bot]
+    set y_top [expr {$vdd_y + 0.9}]
+
+    # top: m1 drains to both m2 sources
+    to_ring m1 0 top
+    gate_bar m1
+    sd_bar m1 1 [lower m1]
+    foreach d {m2a m2b} x {-1.6 1.6} {
+        sd_bar $d 0 [upper $d]
+        via2 $x [lower m1]
+        via2 $x [upper $d]
+        vwire m3 0.33 $x [upper $d] [lower m1]
+    }
+
+    # ring_p
+    sd_bar m2a 1 [lower m2a] {} -0.8
+    sd_bar m2b 1 [lower m2b] 0.8 {}
+    sd_bar m3 0 [upper m3]
+    foreach d {m2a m2b} x {-1.0 1.0} {
+        via2 $x [lower $d]
+        via2 $x [upper m3]
+        vwire m3 0.33 $x [upper m3] [lower $d]
+    }
+
+    # out: both drains of row three, then down to m4 and m9
+    sd_bar m3 1 [lower m3] {} [expr {$xb + 0.77}]
+    sd_bar m8 1 [lower m8]
+    via1 0.22 [upper m4]
+    hwire m2 0.32 0.22 [expr {$xo + 0.185}] [upper m4]
+    via1 $xb [upper m9]
+    hwire m2 0.32 [expr {$xo - 0.185}] $xb [upper m9]
+    set y_low [expr {([upper m4] + [upper m9]) / 2.0}]
+    via2 $xo $y_low
+    via2 $xo [lower m3]
+    vwire m3 0.33 $xo $y_low [lower m3]
+    set yio [expr {([geo m3 ring_bot] + [geo m4 ring_top]) / 2.0}]
+    pin out m3 [expr {$xo - 0.15}] [expr {$yio - 0.25}] $right [expr {$yio + 0.25}]
+
+    # ring: gates of m3 and m4
+    gate_bar m3
+    vwire m1 0.23 0 [geo m4 gate_y] [geo m3 gate_y]
+    rect m1 -0.145 [expr {[geo m4 gate_y] - 0.115}] 0.145 [expr {[geo m4 gate_y] + 0.115}]
+    hwire m1 0.26 -1.5 0 $yio
+    stack -1.5 $yio
+    pin ring m3 $left [expr {$yio - 0.25}] -1.35 [expr {$yio + 0.25}]
+
+    # ring_n
+    via1 -0.22 [lower m4]
+    via2 -0.22 [lower m4]
+    vwire m3 0.33 -0.22 [upper m5a] [lower m4]
+    hwire m3 0.33 -0.98 0.98 [upper m5a]
+    foreach x {-0.98 0.98} {
+        via1 $x [upper m5a]
+        via2 $x [upper m5a]
+    }
+
+    # bottom
+    sd_bar m6 1 [upper m6] -1.6 {}
+    foreach x {-1.42 1.42} xv {-1.1 1.1} {
+        via1 $x [lower m5a]
+        hwire m2 0.32 $x $xv [lower m5a]
+        via2 $xv [lower m5a]
+        via2 $xv [upper m6]
+        vwire m3 0.33 $xv [upper m6] [lower m5a]
+    }
+    to_ring m6 0 bot
+    gate_bar m6
+
+    # top_ref, or vdd in the dummy
+    sd_bar m7 0 [upper m7]
+    via2 [expr {$xb - 0.96}] [upper m7]
+    if {$dummy} {
+        vwire m3 0.33 [expr {$xb - 0.96}] [upper m7] $vdd_y
+    } else {
+        to_ring m11 0 top
+        gate_bar m11
+        sd_bar m11 1 [lower m11]
+        via2 [expr {$xb - 0.96}] [lower m11]
+        vwire m3 0.33 [expr {$xb - 0.96}] [upper m7] [lower m11]
+    }
+
+    # ref_p
+    gate_bar m7
+    sd_bar m7 1 [lower m7]
+    sd_bar m8 0 [upper m8]
+    via2 [expr {$xb + 0.32}] [lower m7]
+    via2 [expr {$xb + 0.32}] [upper m8]
+    vwire m3 0.33 [expr {$xb + 0.32}] [upper m8] [lower m7]
+
+    # ref_n
+    sd_bar m9 0 [lower m9]
+    via2 [expr {$xb + 0.22}] [lower m9]
+    via1 [expr {$xb + 0.22}] [upper m10]
+    via2 [expr {$xb + 0.22}] [upper m10]
+    vwire m3 0.33 [expr {$xb + 0.22}] [upper m10] [lower m9]
+
+    # bottom_ref, or vss in the dummy
+    via1 [expr {$xb - 0.22}] [lower m10]
+    via2 [expr {$xb - 0.22}] [lower m10]
+    if {$dummy} {
+        vwire m3 0.33 [expr {$xb - 0.22}] $vss_y [lower m10]
+    } else {
+        sd_bar m12 1 [upper m12]
+        via2 [expr {$xb - 0.22}] [upper m12]
+        vwire m3 0.33 [expr {$xb - 0.22}] [upper m12] [lower m10]
+        to_ring m12 0 bot
+        gate_bar m12
+    }
+
+    # gates of m9 sit on both sides, joined around the left end
+    set xg [expr {$xb - 1.3}]
+    hwire m1 0.23 [expr {$xg - 0.115}] [expr {$xb - 0.095}] [geo m9 gate_y]
+    hwire m1 0.23 [expr {$xg - 0.115}] [expr {$xb + 0.385}] [geo m9 gate_top]
+    vwire m1 0.23 $xg [geo m9 gate_y] [geo m9 gate_top]
+
+    # sel on metal 4: m2 gates, then down the left side to m9
+    hwire m1 0.23 -3.16 3.085 [geo m2a gate_y]
+    stack -3.0 [geo m2a gate_y] 4
+    stack $xg [geo m9 gate_y] 4
+    h4 -5.0 -3.0 [geo m2a gate_y]
+    h4 -5.0 $xg [geo m9 gate_y]
+    v4 -5.0 [geo m9 gate_y] [geo m2a gate_y]
+
+    # selb on metal 4: m8 gates, down the right side, back under to m5
+    set xs [expr {$xb + 2.2}]
+    set y_sb [geo m5a yc]
+    hwire m1 0.23 [expr {$xb - 1.115}] [expr {$xs + 0.16}] [geo m8 gate_y]
+    stack $xs [geo m8 gate_y] 4
+    v4 $xs $y_sb [geo m8 gate_y]
+    h4 -2.0 $xs $y_sb
+    hwire m1 0.23 -2.16 1.345 [geo m5a gate_y]
+    stack -2.0 [geo m5a gate_y] 4
+    v4 -2.0 $y_sb [geo m5a gate_y]
+
+    # ref on metal 4: m7 gates straight down to m10
+    set xr [expr {$xb - 0.6}]
+    stack $xr [geo m7 gate_y] 4
+    hwire m1 0.23 [expr {$xr - 0.16}] [expr {$xb + 0.145}] [geo m10 gate_y]
+    stack $xr [geo m10 gate_y] 4
+    v4 $xr [geo m10 gate_y] [geo m7 gate_y]
+
+    if {$dummy} {
+        # sel and ref low, selb high
+        v4 -5.0 $vss_y $y_top
+        h4 -5.0 $xr $y_top
+        v4 $xr [geo m7 gate_y] $y_top
+        via3 -5.0 $vss_y
+        v4 $xs $y_sb $vdd_y
+        via3 $xs $vdd_y
+    } else {
+        hwire m4 0.3 $left -4.85 [geo m2a gate_y]
+        pin sel m4 $left [expr {[geo m2a gate_y] - 0.15}] [expr {$left + 0.6}] [expr {[geo m2a gate_y] + 0.15}]
+        hwire m4 0.3 $left -1.85 $y_sb
+        pin selb m4 $left [expr {$y_sb - 0.15}] [expr {$left + 0.6}] [expr {$y_sb + 0.15}]
+        v4 $xr [geo m7 gate_y] $y_top
+        pin ref m4 [expr {$xr - 0.15}] [expr {$y_top - 0.6}] [expr {$xr + 0.15}] $y_top
+    }
+
+    # bias buses and rails
+    via1 0.32 [geo m1 gate_y]
+    via1 0 [geo m6 gate_y]
+    set vdd_vias [strips m1 1]
+    set vss_vias [strips m6 1]
+    if {!$dummy} {
+        via1 [expr {$xb + 0.32}] [geo m11 gate_y]
+        via1 $xb [geo m12 gate_y]
+        set vdd_vias [concat $vdd_vias [strips m11 1]]
+        set vss_vias [concat $vss_vias [strips m12 1]]
+    }
+    pin vbp m2 $left [expr {[geo m1 gate_y] - 0.16}] $right [expr {[geo m1 gate_y] + 0.16}]
+    pin vbn m2 $left [expr {[geo m6 gate_y] - 0.16}] $right [expr {[geo m6 gate_y] + 0.16}]
+    rail vdd $vdd_y $left $right $vdd_vias
+    rail vss $vss_y $left $right $vss_vias
+    return [finish_cell $name]
+}
+
+incr errors [mux ring_mux 0]
+incr errors [mux dummy_mux 1]
+
+# cap_bank: bit 3 units above the node bar, bits 2, 1 and 0 below it, each bit's switches beyond its units
+proc capunits {name nx ny x y} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.5 l 1.5 nx $nx ny $ny]
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    set cols {}
+    for {set c 0} {$c < $nx} {incr c} {
+        lappend cols [expr {$x + ($c - ($nx - 1) / 2.0) * 4.56}]
+    }
+    return $cols
+}
+
+# drop a bottom plate strip (metal 4) to a drain bar (metal 2)
+proc plate_drop {x y1 y2} {
+    vwire m4 0.52 $x $y1 $y2
+    via3 $x $y2
+    via2 $x $y2
+    set away [expr {$y2 > $y1 ? 0.5 : -0.5}]
+    rect m3 [expr {$x - 0.2}] [expr {$y2 - 0.1 * $away / 0.5 * 1.65}] [expr {$x + 0.2}] [expr {$y2 + $away}]
+}
+
+proc bank {} {
+    new_cell cap_bank
+    set left -1.6
+    set right 17.3
+    set node_y 3.8
+    set pitch 2.1
+
+    # the 1.5 um units are below the generator's own 2 um floor, so its draw procedure is called directly
+    set top3 [capunits c4 4 2 8.52 7.6]
+    set top2 [capunits c3 2 2 3.96 0]
+    set top1 [capunits c2 1 2 10.8 0]
+    set top0 [capunits c1 1 1 15.36 1.55]
+
+    # node: top plates joined in the gap, then up the left side
+    foreach x $top3 { vwire m4 0.52 [expr {$x - 0.73}] $node_y 4.6 }
+    foreach x [concat $top2 $top1] { vwire m4 0.52 [expr {$x - 0.73}] 3.0 $node_y }
+    vwire m4 0.52 [expr {[lindex $top0 0] - 0.73}] 1.55 $node_y
+    hwire m4 0.6 $left 17.04 $node_y
+
+    # bit 3 switches above, gates on top
+    set y0 11.6
+    for {set k 0} {$k < 8} {incr k} {
+        set sx [expr {0.9 + $k * $pitch}]
+        mos s3_$k nfet_01v8 0.42 0.15 1 $sx $y0 top bot
+        via1 [expr {$sx - 0.22}] [geo s3_$k yc]
+        vwire m1 0.23 [expr {$sx + 0.22}] [geo s3_$k ring_bot] [geo s3_$k bot]
+    }
+    set yc [geo s3_0 yc]
+    hwire m2 0.32 0.55 16.97 $yc
+    foreach x $top3 { plate_drop [expr {$x + 1.42}] 10.6 $yc }
+    set vss_hi [geo s3_0 ring_bot]
+    hwire m1 0.23 $left $right $vss_hi
+    set top_y [expr {[geo s3_0 gate_y] + 0.7}]
+    pin b3 m1 $left [expr {[geo s3_0 gate_y] - 0.13}] $right [expr {[geo s3_0 gate_y] + 0.13}]
+
+    # bits 2, 1 and 0 below, gates underneath
+    set y0 -4.0
+    set groups {2 {0 1 2 3} 1 {4 5} 0 {7}}
+    foreach {bit ks} $groups {
+        foreach k $ks {
+            set sx [expr {0.9 + $k * $pitch}]
+            mos s${bit}_$k nfet_01v8 0.42 0.15 1 $sx $y0 bot top
+            via1 [expr {$sx - 0.22}] [geo s${bit}_$k yc]
+            vwire m1 0.23 [expr {$sx + 0.22}] [geo s${bit}_$k top] [geo s${bit}_$k ring_top]
+        }
+    }
+    set k0 [lindex $groups 1 0]
+    set yc [geo s2_0 yc]
+    set gy [geo s2_0 gate_y]
+    hwire m2 0.32 0.55 7.85 $yc
+    hwire m2 0.32 8.95 12.41 $yc
+    hwire m2 0.32 15.25 16.97 $yc
+    plate_drop [expr {[lindex $top2 0] + 1.42}] -3.0 $yc
+    plate_drop [expr {[lindex $top2 1] + 1.42}] -3.0 $yc
+    plate_drop [expr {[lindex $top1 0] + 1.42}] -3.0 $yc
+    plate_drop [expr {[lindex $top0 0] + 1.42}] 0.7 $yc
+    set vss_lo [geo s2_0 ring_top]
+    hwire m1 0.23 $left $right $vss_lo
+
+    # gate tracks on metal 2 under the lower row
+    set track [expr {[geo s2_0 ring_bot] - 0.6}]
+    foreach {bit ks} $groups {
+        set xs {}
+        foreach k $ks { lappend xs [expr {0.9 + $k * $pitch}] }
+        hwire m1 0.26 [expr {[lindex $xs 0] - 0.145}] [expr {[lindex $xs end] + 0.145}] $gy
+        vwire m1 0.23 [lindex $xs 0] $track $gy
+        via1 [lindex $xs 0] $track
+        pin b$bit m2 $left [expr {$track - 0.16}] $right [expr {$track + 0.16}]
+        set track [expr {$track - 0.6}]
+    }
+
+    # both vss bars joined on the left, vdd unused here
+    via1 -0.35 $vss_hi
+    via1 -0.35 $vss_lo
+    vwire m2 0.3 -0.35 $vss_lo $vss_hi
+    pin vss m1 $left [expr {$vss_lo - 0.115}] [expr {$left + 0.8}] [expr {$vss_lo + 0.115}]
+    pin vdd m1 $left [expr {$top_y - 0.15}] $right [expr {$top_y + 0.15}]
+    vwire m4 0.6 -1.0 $node_y [expr {$top_y + 0.15}]
+    pin node m4 -1.3 [expr {$top_y - 0.45}] -0.7 [expr {$top_y + 0.15}]
+    return [finish_cell cap_bank]
+}
+
+incr errors [bank]
 
 puts "DRC total $errors"
 quit -noprompt

@@ -3,6 +3,7 @@
 set outdir [file normalize build/layout]
 file mkdir $outdir
 cd $outdir
+file delete -force {*}[glob -nocomplain *.mag *.ext *.gds *.lvs.spice]
 drc style drc(full)
 snap internal
 
@@ -162,8 +163,6 @@ proc new_cell {name} {
     global dev
     array unset dev
     load $name -silent
-    select top cell
-    delete
 }
 
 proc finish_cell {name} {
@@ -476,33 +475,35 @@ proc capunits {name nx ny x y} {
     return $cols
 }
 
-# drop a bottom plate strip (metal 4) to a drain bar (metal 2)
+# a column's bottom plate strip (metal 4) taken down to a drain bar (metal 2), its metal 3 pad
+# stretched away from the units to keep clear of their capm
 proc plate_drop {x y1 y2} {
+    set sign [expr {$y2 > $y1 ? 1 : -1}]
     vwire m4 0.52 $x $y1 $y2
     via3 $x $y2
     via2 $x $y2
-    set away [expr {$y2 > $y1 ? 0.5 : -0.5}]
-    rect m3 [expr {$x - 0.2}] [expr {$y2 - 0.1 * $away / 0.5 * 1.65}] [expr {$x + 0.2}] [expr {$y2 + $away}]
+    rect m3 [expr {$x - 0.2}] [expr {$y2 - 0.165 * $sign}] [expr {$x + 0.2}] [expr {$y2 + 0.5 * $sign}]
 }
 
 proc bank {} {
     new_cell cap_bank
-    set left -1.6
-    set right 17.3
+    set left -0.7
+    set right 17.4
     set node_y 3.8
     set pitch 2.1
 
-    # the 1.5 um units are below the generator's own 2 um floor, so its draw procedure is called directly
+    # The 1.5 um units are below the generator's own 2 um floor, so its draw procedure is called
+    # directly (DRC allows 1 um).
     set top3 [capunits c4 4 2 8.52 7.6]
     set top2 [capunits c3 2 2 3.96 0]
     set top1 [capunits c2 1 2 10.8 0]
     set top0 [capunits c1 1 1 15.36 1.55]
 
-    # node: top plates joined in the gap, then up the left side
+    # node: top plates joined in the gap, the ring wire passing straight through
     foreach x $top3 { vwire m4 0.52 [expr {$x - 0.73}] $node_y 4.6 }
     foreach x [concat $top2 $top1] { vwire m4 0.52 [expr {$x - 0.73}] 3.0 $node_y }
     vwire m4 0.52 [expr {[lindex $top0 0] - 0.73}] 1.55 $node_y
-    hwire m4 0.6 $left 17.04 $node_y
+    pin node m4 $left [expr {$node_y - 0.2}] $right [expr {$node_y + 0.2}]
 
     # bit 3 switches above, gates on top
     set y0 11.6
@@ -531,15 +532,12 @@ proc bank {} {
             vwire m1 0.23 [expr {$sx + 0.22}] [geo s${bit}_$k top] [geo s${bit}_$k ring_top]
         }
     }
-    set k0 [lindex $groups 1 0]
     set yc [geo s2_0 yc]
     set gy [geo s2_0 gate_y]
     hwire m2 0.32 0.55 7.85 $yc
     hwire m2 0.32 8.95 12.41 $yc
     hwire m2 0.32 15.25 16.97 $yc
-    plate_drop [expr {[lindex $top2 0] + 1.42}] -3.0 $yc
-    plate_drop [expr {[lindex $top2 1] + 1.42}] -3.0 $yc
-    plate_drop [expr {[lindex $top1 0] + 1.42}] -3.0 $yc
+    foreach x [concat $top2 $top1] { plate_drop [expr {$x + 1.42}] -3.0 $yc }
     plate_drop [expr {[lindex $top0 0] + 1.42}] 0.7 $yc
     set vss_lo [geo s2_0 ring_top]
     hwire m1 0.23 $left $right $vss_lo
@@ -560,10 +558,8 @@ proc bank {} {
     via1 -0.35 $vss_hi
     via1 -0.35 $vss_lo
     vwire m2 0.3 -0.35 $vss_lo $vss_hi
-    pin vss m1 $left [expr {$vss_lo - 0.115}] [expr {$left + 0.8}] [expr {$vss_lo + 0.115}]
-    pin vdd m1 $left [expr {$top_y - 0.15}] $right [expr {$top_y + 0.15}]
-    vwire m4 0.6 -1.0 $node_y [expr {$top_y + 0.15}]
-    pin node m4 -1.3 [expr {$top_y - 0.45}] -0.7 [expr {$top_y + 0.15}]
+    pin vss m1 $left [expr {$vss_lo - 0.115}] $right [expr {$vss_lo + 0.115}]
+    pin vdd m1 $left [expr {$top_y - 0.15}] [expr {$left + 1.0}] [expr {$top_y + 0.15}]
     return [finish_cell cap_bank]
 }
 

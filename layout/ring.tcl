@@ -252,6 +252,8 @@ pin vbn m2 -$edge [expr {[geo m4 gate_y] - 0.16}] $edge [expr {[geo m4 gate_y] +
 
 rail vdd [geo m1 ring_top] -$edge $edge [strips m1 1]
 rail vss [geo m4 ring_bot] -$edge $edge [strips m4 1]
+set stage [dict create yio $yio vbp [geo m1 gate_y] vbn [geo m4 gate_y] \
+    vdd [geo m1 ring_top] vss [geo m4 ring_bot] edge $edge]
 incr errors [finish_cell csinv]
 
 # ring_mux, and dummy_mux with sel low: ring branch on the left, reference branch on the right
@@ -456,6 +458,10 @@ proc mux {name dummy} {
     pin vbn m2 $left [expr {[geo m6 gate_y] - 0.16}] $right [expr {[geo m6 gate_y] + 0.16}]
     rail vdd $vdd_y $left $right $vdd_vias
     rail vss $vss_y $left $right $vss_vias
+    global muxgeo
+    set muxgeo [dict create yio $yio vbp [geo m1 gate_y] vbn [geo m6 gate_y] \
+        vdd $vdd_y vss $vss_y left $left right $right \
+        sel [geo m2a gate_y] selb $y_sb ref $xr ref_top $y_top]
     return [finish_cell $name]
 }
 
@@ -475,14 +481,10 @@ proc capunits {name nx ny x y} {
     return $cols
 }
 
-# a column's bottom plate strip (metal 4) taken down to a drain bar (metal 2), its metal 3 pad
-# stretched away from the units to keep clear of their capm
+# a column's bottom plate strip (metal 4) taken to its drain bar (metal 3)
 proc plate_drop {x y1 y2} {
-    set sign [expr {$y2 > $y1 ? 1 : -1}]
     vwire m4 0.52 $x $y1 $y2
     via3 $x $y2
-    via2 $x $y2
-    rect m3 [expr {$x - 0.2}] [expr {$y2 - 0.165 * $sign}] [expr {$x + 0.2}] [expr {$y2 + 0.5 * $sign}]
 }
 
 proc bank {} {
@@ -503,18 +505,18 @@ proc bank {} {
     foreach x $top3 { vwire m4 0.52 [expr {$x - 0.73}] $node_y 4.6 }
     foreach x [concat $top2 $top1] { vwire m4 0.52 [expr {$x - 0.73}] 3.0 $node_y }
     vwire m4 0.52 [expr {[lindex $top0 0] - 0.73}] 1.55 $node_y
-    pin node m4 $left [expr {$node_y - 0.2}] $right [expr {$node_y + 0.2}]
+    pin node m4 $left [expr {$node_y - 0.15}] $right [expr {$node_y + 0.15}]
 
     # bit 3 switches above, gates on top
     set y0 11.6
     for {set k 0} {$k < 8} {incr k} {
         set sx [expr {0.9 + $k * $pitch}]
         mos s3_$k nfet_01v8 0.42 0.15 1 $sx $y0 top bot
-        via1 [expr {$sx - 0.22}] [geo s3_$k yc]
+        stack [expr {$sx - 0.22}] [geo s3_$k yc]
         vwire m1 0.23 [expr {$sx + 0.22}] [geo s3_$k ring_bot] [geo s3_$k bot]
     }
     set yc [geo s3_0 yc]
-    hwire m2 0.32 0.55 16.97 $yc
+    hwire m3 0.3 0.55 17.0 $yc
     foreach x $top3 { plate_drop [expr {$x + 1.42}] 10.6 $yc }
     set vss_hi [geo s3_0 ring_bot]
     hwire m1 0.23 $left $right $vss_hi
@@ -528,22 +530,24 @@ proc bank {} {
         foreach k $ks {
             set sx [expr {0.9 + $k * $pitch}]
             mos s${bit}_$k nfet_01v8 0.42 0.15 1 $sx $y0 bot top
-            via1 [expr {$sx - 0.22}] [geo s${bit}_$k yc]
+            stack [expr {$sx - 0.22}] [geo s${bit}_$k yc]
             vwire m1 0.23 [expr {$sx + 0.22}] [geo s${bit}_$k top] [geo s${bit}_$k ring_top]
         }
     }
     set yc [geo s2_0 yc]
     set gy [geo s2_0 gate_y]
-    hwire m2 0.32 0.55 7.85 $yc
-    hwire m2 0.32 8.95 12.41 $yc
-    hwire m2 0.32 15.25 16.97 $yc
+    hwire m3 0.3 0.55 7.85 $yc
+    hwire m3 0.3 8.95 12.41 $yc
+    hwire m3 0.3 15.25 17.0 $yc
     foreach x [concat $top2 $top1] { plate_drop [expr {$x + 1.42}] -3.0 $yc }
     plate_drop [expr {[lindex $top0 0] + 1.42}] 0.7 $yc
     set vss_lo [geo s2_0 ring_top]
     hwire m1 0.23 $left $right $vss_lo
 
     # gate tracks on metal 2 under the lower row
-    set track [expr {[geo s2_0 ring_bot] - 0.6}]
+    # below the stage's vss rail once the bank sits beside a stage
+    set track [expr {[geo s2_0 ring_bot] - 3.0}]
+    set tracks {}
     foreach {bit ks} $groups {
         set xs {}
         foreach k $ks { lappend xs [expr {0.9 + $k * $pitch}] }
@@ -551,6 +555,7 @@ proc bank {} {
         vwire m1 0.23 [lindex $xs 0] $track $gy
         via1 [lindex $xs 0] $track
         pin b$bit m2 $left [expr {$track - 0.16}] $right [expr {$track + 0.16}]
+        lappend tracks $track
         set track [expr {$track - 0.6}]
     }
 
@@ -560,10 +565,288 @@ proc bank {} {
     vwire m2 0.3 -0.35 $vss_lo $vss_hi
     pin vss m1 $left [expr {$vss_lo - 0.115}] $right [expr {$vss_lo + 0.115}]
     pin vdd m1 $left [expr {$top_y - 0.15}] [expr {$left + 1.0}] [expr {$top_y + 0.15}]
+    global bankgeo
+    set bankgeo [dict create node $node_y b3 [geo s3_0 gate_y] tracks $tracks vss $vss_lo \
+        vdd $top_y left $left right $right]
     return [finish_cell cap_bank]
 }
 
 incr errors [bank]
 
+# whalock_ring: the ring folded in two rows (mux, bank0, s1, bank1, s2, then back from bank2 to
+# bank4), the dummy row below; each bank's node bar is the wire from its stage to the next
+proc via4 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect m4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+# a bias bus (metal 2) taken up to metal 5
+proc bias_up {x y} {
+    via2 $x $y
+    rect m3 [expr {[grid $x] - 0.25}] [expr {[grid $y] - 0.25}] [expr {[grid $x] + 0.25}] [expr {[grid $y] + 0.25}]
+    via3 $x $y
+    via4 $x $y
+}
+
+proc h5 {x1 x2 y} { hwire m5 1.6 [expr {min($x1, $x2) - 0.8}] [expr {max($x1, $x2) + 0.8}] $y }
+proc v5 {x y1 y2} { vwire m5 1.6 $x [expr {min($y1, $y2) - 0.8}] [expr {max($y1, $y2) + 0.8}] }
+
+proc place {cell name x y {orient {}}} {
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    }
+    identify $name
+}
+
+# place a row left to right; returns name -> {origin left right}
+proc row {y items} {
+    global stage muxgeo bankgeo
+    set gap 1.2
+    set x 0
+    set out {}
+    foreach {kind name} $items {
+        switch $kind {
+            mux - dmux {
+                set left [dict get $muxgeo left]
+                set right [dict get $muxgeo right]
+                set dy [expr {[dict get $stage yio] - [dict get $muxgeo yio]}]
+                set cell [expr {$kind eq "mux" ? "ring_mux" : "dummy_mux"}]
+            }
+            bank {
+                set left [dict get $bankgeo left]
+                set right [dict get $bankgeo right]
+                set dy [expr {[dict get $stage yio] - [dict get $bankgeo node]}]
+                set cell cap_bank
+            }
+            stage - flipped {
+                set left [expr {-[dict get $stage edge]}]
+                set right [dict get $stage edge]
+                set dy 0
+                set cell csinv
+            }
+        }
+        set origin [expr {$x - $left}]
+        place $cell $name $origin [expr {$y + $dy}] [expr {$kind eq "flipped" ? "h" : ""}]
+        dict set out $name [list $origin [expr {$origin + $left}] [expr {$origin + $right}]]
+        set x [expr {$origin + $right + $gap}]
+    }
+    return $out
+}
+
+proc at {places name index} { return [lindex [dict get $places $name] $index] }
+
+# a ring node on metal 4, with vias down to the stage pins at xs
+proc node {name x1 x2 y xs} {
+    global labelled
+    hwire m4 0.3 $x1 $x2 $y
+    foreach x $xs { via3 $x $y }
+    if {[lsearch $labelled $name] < 0} {
+        lappend labelled $name
+        box values [um [expr {($x1 + $x2) / 2.0 - 0.1}]] [um [expr {$y - 0.1}]] \
+            [um [expr {($x1 + $x2) / 2.0 + 0.1}]] [um [expr {$y + 0.1}]]
+        label $name c m4
+        port make
+    }
+}
+
+proc assemble {} {
+    global stage muxgeo bankgeo labelled
+    set labelled {}
+    new_cell whalock_ring
+    set se [dict get $stage edge]
+    set yio [dict get $stage yio]
+    set dym [expr {$yio - [dict get $muxgeo yio]}]
+    set dyb [expr {$yio - [dict get $bankgeo node]}]
+    set pin_in [expr {-$se + 0.4}]
+    set pin_out [expr {$se - 0.4}]
+    set mux_out [expr {[dict get $muxgeo right] - 0.4}]
+
+    # row spacing from the cells' own extents
+    set top_a [expr {$dym + [dict get $muxgeo vdd] + 1.2}]
+    set bot_a [expr {$dym + [dict get $muxgeo vss] - 0.5}]
+    set top_b [expr {[dict get $stage vdd] + 0.5}]
+    set bot_b [expr {$dyb + [lindex [dict get $bankgeo tracks] end] - 0.3}]
+    set ya 0
+    set yb [expr {$ya + $bot_a - 2.5 - $top_b}]
+    set yc [expr {$yb + $bot_b - 2.5 - $top_a}]
+
+    set a [row $ya {mux xmux bank xbank0 stage xstage1 bank xbank1 stage xstage2}]
+    set b [row $yb {bank xbank4 flipped xstage4 bank xbank3 flipped xstage3 bank xbank2}]
+    set c [row $yc {dmux xdummy bank xbankd stage xstaged}]
+    set end_a [at $a xstage2 2]
+    set end_b [at $b xbank2 2]
+    set x_r [expr {max($end_a, $end_b) + 1.5}]
+    set x_l -1.5
+
+    # ring nodes, left to right in rows one and three, right to left in row two
+    set y [expr {$ya + $yio}]
+    node r0 [expr {[at $a xmux 0] + $mux_out}] [expr {[at $a xbank0 1] + 0.5}] $y [list [expr {[at $a xmux 0] + $mux_out}]]
+    node r0 [expr {[at $a xbank0 2] - 0.5}] [expr {[at $a xstage1 0] + $pin_in}] $y [list [expr {[at $a xstage1 0] + $pin_in}]]
+    node r1 [expr {[at $a xstage1 0] + $pin_out}] [expr {[at $a xbank1 1] + 0.5}] $y [list [expr {[at $a xstage1 0] + $pin_out}]]
+    node r1 [expr {[at $a xbank1 2] - 0.5}] [expr {[at $a xstage2 0] + $pin_in}] $y [list [expr {[at $a xstage2 0] + $pin_in}]]
+    set yb_io [expr {$yb + $yio}]
+    node r2 [expr {[at $a xstage2 0] + $pin_out}] [expr {$x_r + 0.15}] $y [list [expr {[at $a xstage2 0] + $pin_out}]]
+    vwire m4 0.3 $x_r [expr {$yb_io - 0.15}] [expr {$y + 0.15}]
+    node r2 [expr {[at $b xbank2 2] - 0.5}] [expr {$x_r + 0.15}] $yb_io {}
+    node r2 [expr {[at $b xbank2 1] + 0.5}] [expr {[at $b xstage3 0] - $pin_in}] $yb_io [list [expr {[at $b xstage3 0] - $pin_in}]]
+    node r3 [expr {[at $b xstage3 0] - $pin_out}] [expr {[at $b xbank3 2] - 0.5}] $yb_io [list [expr {[at $b xstage3 0] - $pin_out}]]
+    node r3 [expr {[at $b xbank3 1] + 0.5}] [expr {[at $b xstage4 0] - $pin_in}] $yb_io [list [expr {[at $b xstage4 0] - $pin_in}]]
+    node r4 [expr {[at $b xstage4 0] - $pin_out}] [expr {[at $b xbank4 2] - 0.5}] $yb_io [list [expr {[at $b xstage4 0] - $pin_out}]]
+    set yc_io [expr {$yc + $yio}]
+    node r4 [expr {$x_l - 0.15}] [expr {[at $b xbank4 1] + 0.5}] $yb_io {}
+    vwire m4 0.3 $x_l [expr {$yc_io - 0.15}] [expr {$y + 0.15}]
+    foreach yy [list $y $yc_io] {
+        via3 $x_l $yy
+        hwire m3 0.5 [expr {$x_l - 0.19}] 0.5 $yy
+    }
+    node d0 [expr {[at $c xdummy 0] + $mux_out}] [expr {[at $c xbankd 1] + 0.5}] $yc_io [list [expr {[at $c xdummy 0] + $mux_out}]]
+    node d0 [expr {[at $c xbankd 2] - 0.5}] [expr {[at $c xstaged 0] + $pin_in}] $yc_io [list [expr {[at $c xstaged 0] + $pin_in}]]
+
+    # supplies on metal 3: each row's stage rails carried over the banks, vss down the left, vdd down the right
+    set x_vss -3.0
+    set x_vdd [expr {$x_r + 1.5}]
+    set vdd_ys {}
+    set vss_ys {}
+    foreach ry [list $ya $yb $yc] places [list $a $b $c] {
+        set vdd_y [expr {$ry + [dict get $stage vdd]}]
+        set vss_y [expr {$ry + [dict get $stage vss]}]
+        set names [dict keys $places]
+        set first [lindex $names 0]
+        set last [at $places [lindex $names end] 2]
+        lappend vdd_ys $vdd_y
+        if {[string match xbank* $first]} {
+            hwire m3 1.0 [at $places $first 1] $x_vdd $vdd_y
+            hwire m3 1.0 $x_vss $last $vss_y
+            lappend vss_ys $vss_y
+        } else {
+            # the mux rails sit higher, so they step down in the gap after it
+            set xj [expr {[at $places $first 2] + 0.6}]
+            set mvdd [expr {$ry + $dym + [dict get $muxgeo vdd]}]
+            set mvss [expr {$ry + $dym + [dict get $muxgeo vss]}]
+            hwire m3 1.0 [expr {$xj - 1.0}] [expr {$xj + 0.25}] $mvdd
+            hwire m3 1.0 [expr {$xj - 1.0}] [expr {$xj + 0.25}] $mvss
+            hwire m3 1.0 $x_vss 0 $mvss
+            vwire m3 0.5 $xj $vdd_y $mvdd
+            vwire m3 0.5 $xj $mvss $vss_y
+            hwire m3 1.0 [expr {$xj - 0.25}] $x_vdd $vdd_y
+            hwire m3 1.0 [expr {$xj - 0.25}] $last $vss_y
+            lappend vss_ys $mvss
+        }
+        dict for {name spot} $places {
+            if {[string match xbank* $name]} {
+                # in the gap before the bank, clear of its capm by the 1.34 um that capm.11 asks
+                set x [expr {[lindex $spot 1] - 0.6}]
+                set yv [expr {$ry + $dyb + [dict get $bankgeo vss]}]
+                hwire m1 0.23 [expr {$x - 0.16}] [expr {[lindex $spot 1] + 0.2}] $yv
+                stack $x $yv
+                vwire m3 0.5 $x $vss_y $yv
+                set x [expr {[lindex $spot 1] + 0.5}]
+                set yv [expr {$ry + $dyb + [dict get $bankgeo vdd]}]
+                stack $x $yv
+                vwire m3 0.33 $x $yv $vdd_y
+            }
+        }
+    }
+    vwire m3 0.5 $x_vss [expr {[lindex $vss_ys end] - 0.5}] [expr {[lindex $vss_ys 0] + 0.5}]
+    vwire m3 0.5 $x_vdd [expr {[lindex $vdd_ys end] - 0.5}] [expr {[lindex $vdd_ys 0] + 0.5}]
+    pin vss m3 [expr {$x_vss - 0.25}] [expr {[lindex $vss_ys 0] - 0.5}] [expr {$x_vss + 0.25}] [expr {[lindex $vss_ys 0] + 0.5}]
+    pin vdd m3 [expr {$x_vdd - 0.25}] [expr {[lindex $vdd_ys 0] - 0.5}] [expr {$x_vdd + 0.25}] [expr {[lindex $vdd_ys 0] + 0.5}]
+
+    # bias on metal 5: vbp down the left, vbn down the right
+    set x_vbp -6.5
+    set x_vbn [expr {$x_vdd + 2.5}]
+    set vbp_ys {}
+    set vbn_ys {}
+    foreach ry [list $ya $yb $yc] places [list $a $b $c] {
+        set vbp_y [expr {$ry + [dict get $stage vbp]}]
+        set vbn_y [expr {$ry + [dict get $stage vbn]}]
+        set xs {}
+        dict for {name spot} $places {
+            set x0 [lindex $spot 0]
+            if {[string match xbank* $name]} { continue }
+            if {$name in {xmux xdummy}} {
+                set x [expr {$x0 + [dict get $muxgeo right] - 0.4}]
+                set mvbp [expr {$ry + $dym + [dict get $muxgeo vbp]}]
+                set mvbn [expr {$ry + $dym + [dict get $muxgeo vbn]}]
+                bias_up $x $mvbp
+                bias_up $x $mvbn
+                v5 $x $mvbp $vbp_y
+                v5 $x $mvbn $vbn_y
+            } else {
+                set x [expr {$x0 + [dict get $stage edge] - 0.7}]
+                bias_up $x $vbp_y
+                bias_up $x $vbn_y
+            }
+            lappend xs $x
+        }
+        h5 $x_vbp [lindex $xs end] $vbp_y
+        h5 [lindex $xs 0] $x_vbn $vbn_y
+        lappend vbp_ys $vbp_y
+        lappend vbn_ys $vbn_y
+    }
+    v5 $x_vbp [lindex $vbp_ys 0] [lindex $vbp_ys end]
+    v5 $x_vbn [lindex $vbn_ys 0] [lindex $vbn_ys end]
+    pin vbp m5 [expr {$x_vbp - 0.8}] [expr {[lindex $vbp_ys 0] - 0.8}] [expr {$x_vbp + 0.8}] [expr {[lindex $vbp_ys 0] + 0.8}]
+    pin vbn m5 [expr {$x_vbn - 0.8}] [expr {[lindex $vbn_ys 0] - 0.8}] [expr {$x_vbn + 0.8}] [expr {[lindex $vbn_ys 0] + 0.8}]
+
+    # band bits on metal 2 along each row, through the stages under their rails, joined on the right
+    set x_bits [expr {$x_vbn + 2.0}]
+    set bit_ys {}
+    foreach ry [list $ya $yb $yc] places [list $a $b $c] {
+        set banks {}
+        dict for {name spot} $places {
+            if {[string match xbank* $name]} { lappend banks $spot }
+        }
+        set x0 [expr {[lindex $banks 0 1] + 0.4}]
+        set i 0
+        foreach bit {3 2 1 0} {
+            set x [expr {$x_bits + $i * 1.0}]
+            if {$bit == 3} {
+                set yy [expr {$ry + $dyb + [dict get $bankgeo b3]}]
+                foreach spot $banks {
+                    via1 [expr {[lindex $spot 1] + 0.4}] $yy
+                    via1 [expr {[lindex $spot 2] - 0.4}] $yy
+                }
+            } else {
+                set yy [expr {$ry + $dyb + [lindex [dict get $bankgeo tracks] [expr {2 - $bit}]]}]
+            }
+            hwire m2 0.32 $x0 [expr {$x + 0.2}] $yy
+            via2 $x $yy
+            rect m3 [expr {$x - 0.25}] [expr {$yy - 0.25}] [expr {$x + 0.25}] [expr {$yy + 0.25}]
+            via3 $x $yy
+            dict lappend bit_ys $bit $yy
+            incr i
+        }
+    }
+    set i 0
+    foreach bit {3 2 1 0} {
+        set ys [dict get $bit_ys $bit]
+        set x [expr {$x_bits + $i * 1.0}]
+        v4 $x [lindex $ys 0] [lindex $ys end]
+        pin b$bit m4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $ys 0] + 0.45}]
+        incr i
+    }
+
+    # mux control pins where the mux has them
+    set xm [at $a xmux 0]
+    set ym [expr {$ya + $dym}]
+    foreach name {sel selb} {
+        set x1 [expr {$xm + [dict get $muxgeo left]}]
+        set yy [expr {$ym + [dict get $muxgeo $name]}]
+        pin $name m4 $x1 [expr {$yy - 0.15}] [expr {$x1 + 0.6}] [expr {$yy + 0.15}]
+    }
+    set x1 [expr {$xm + [dict get $muxgeo ref]}]
+    set yy [expr {$ym + [dict get $muxgeo ref_top]}]
+    pin ref m4 [expr {$x1 - 0.15}] [expr {$yy - 0.6}] [expr {$x1 + 0.15}] $yy
+    return [finish_cell whalock_ring]
+}
+
+incr errors [assemble]
 puts "DRC total $errors"
 quit -noprompt

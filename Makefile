@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl loop loop-wake osc model logic counter select pump eldet bank leak test unit signoff pending plots crossings clean
+.PHONY: all setup netlist rtl layout loop loop-wake osc model logic counter select pump eldet bank leak test unit signoff pending plots crossings clean
 
 all: netlist rtl
 
@@ -32,6 +32,29 @@ rtl: build/rtl/whalock_logic.vvp
 build/rtl/whalock_logic.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(filter-out %_tb.sv,$(RTL))
+
+# the ring drawn in Magic: DRC, netgen LVS of each drawn leaf and of the assembly (ring.spice without
+# its bias), the wire capacitance between cells, and doc/ring_layout.png
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGENRC := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+DRAWN    := csinv ring_mux dummy_mux cap_bank
+
+layout: setup netlist
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl </dev/null >build/layout/magic.log 2>&1 \
+	    || { tail -30 build/layout/magic.log; exit 1; }
+	sed -e '/^xbias/d' -e 's/^\.subckt ring .*/.subckt whalock_ring ref sel selb b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 vbp vbn vdd vss/' \
+	    -e 's/^\.ends ring/.ends whalock_ring/' spice/ring.spice >build/layout/whalock_ring.ref.spice
+	cat $(DRAWN:%=build/netlist/%.spice) >>build/layout/whalock_ring.ref.spice
+	for cell in $(DRAWN); do \
+	    netgen -batch lvs "build/layout/$$cell.lvs.spice $$cell" "build/netlist/$$cell.spice $$cell" \
+	        $(NETGENRC) build/layout/$$cell.lvs.out >build/layout/$$cell.netgen.log 2>&1 || exit 1; \
+	done
+	netgen -batch lvs "build/layout/whalock_ring.lvs.spice whalock_ring" \
+	    "build/layout/whalock_ring.ref.spice whalock_ring" $(NETGENRC) build/layout/whalock_ring.lvs.out \
+	    >build/layout/whalock_ring.netgen.log 2>&1
+	$(PYTHON) -m whalock.layout --cells $(DRAWN) whalock_ring --lvs $(DRAWN) whalock_ring
+	klayout -zz -r layout/ring_png.py -rd gds=build/layout/whalock_ring.gds -rd png=doc/ring_layout.png
 
 # CORNER=ff, ss or tt, or a corner's own name (ff_cold, ss_hot, tt)
 CORNER_NAME = $(or $(filter tt,$(CORNER)),$(if $(filter ff ff_cold,$(CORNER)),ff_cold),$(if $(filter ss ss_hot,$(CORNER)),ss_hot),$(CORNER))

@@ -848,5 +848,9 @@ proc assemble {} {
 }
 
 incr errors [assemble]
+
+# the assembly once more with capacitance, for the wires between cells
+ext2spice cthresh 0
+ext2spice -o whalock_ring.cap.spice
 puts "DRC total $errors"
 quit -noprompt

@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl layout loop loop-wake osc model logic counter select pump eldet bank leak test unit signoff pending plots crossings clean
+.PHONY: all setup netlist rtl layout layout-gds loop loop-wake osc model logic counter select pump eldet bank leak test unit signoff pending plots crossings clean
 
 all: netlist rtl
 
@@ -39,10 +39,13 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETGENRC := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 DRAWN    := csinv ring_mux dummy_mux cap_bank
 
-layout: setup netlist
+# the drawing alone, which the layout faults rebuild
+layout-gds:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl </dev/null >build/layout/magic.log 2>&1 \
 	    || { tail -30 build/layout/magic.log; exit 1; }
+
+layout: setup netlist layout-gds
 	sed -e '/^xbias/d' -e 's/^\.subckt ring .*/.subckt whalock_ring ref sel selb b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 vbp vbn vdd vss/' \
 	    -e 's/^\.ends ring/.ends whalock_ring/' spice/ring.spice >build/layout/whalock_ring.ref.spice
 	cat $(DRAWN:%=build/netlist/%.spice) >>build/layout/whalock_ring.ref.spice

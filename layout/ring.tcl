@@ -208,6 +208,7 @@ mos m3 nfet_01v8_lvt 3 0.15 1 0 $y3 top
 mos m4 nfet_01v8_lvt 4 0.3 5 0 [below $y3 3 4 0.55 0.63 0.63] top bot
 rect nwell -4.035 [expr {[geo m2 ring_bot] - 0.265}] 4.035 [expr {[geo m1 ring_top] + 0.265}]
 
+# top: m1 drains to m2 sources
 to_ring m1 0 top
 gate_bar m1
 sd_bar m1 1 [lower m1]
@@ -494,8 +495,8 @@ proc bank {} {
     set node_y 3.8
     set pitch 2.1
 
-    # The 1.5 um units are below the generator's own 2 um floor, so its draw procedure is called
-    # directly (DRC allows 1 um).
+    # The 1.5 um units are below the generator's own 2 um floor, so we call its draw procedure
+    # directly. DRC allows 1 um (capm.1).
     set top3 [capunits c4 4 2 8.52 7.6]
     set top2 [capunits c3 2 2 3.96 0]
     set top1 [capunits c2 1 2 10.8 0]
@@ -544,8 +545,7 @@ proc bank {} {
     set vss_lo [geo s2_0 ring_top]
     hwire m1 0.23 $left $right $vss_lo
 
-    # gate tracks on metal 2 under the lower row
-    # below the stage's vss rail once the bank sits beside a stage
+    # Gate tracks on metal 2, far enough down to pass under the vss rail of the stage beside the bank.
     set track [expr {[geo s2_0 ring_bot] - 3.0}]
     set tracks {}
     foreach {bit ks} $groups {
@@ -573,8 +573,8 @@ proc bank {} {
 
 incr errors [bank]
 
-# whalock_ring: the ring folded in two rows (mux, bank0, s1, bank1, s2, then back from bank2 to
-# bank4), the dummy row below; each bank's node bar is the wire from its stage to the next
+# whalock_ring: the ring folded in two rows with the dummy row below. Each bank's node bar is the
+# wire from its stage to the next.
 proc via4 {x y} {
     set x [grid $x]
     set y [grid $y]
@@ -604,7 +604,7 @@ proc place {cell name x y {orient {}}} {
     identify $name
 }
 
-# place a row left to right; returns name -> {origin left right}
+# a row placed left to right, giving each instance's origin, left and right edge
 proc row {y items} {
     global stage muxgeo bankgeo
     set gap 1.2
@@ -708,7 +708,7 @@ proc assemble {} {
     node d0 [expr {[at $c xdummy 0] + $mux_out}] [expr {[at $c xbankd 1] + 0.5}] $yc_io [list [expr {[at $c xdummy 0] + $mux_out}]]
     node d0 [expr {[at $c xbankd 2] - 0.5}] [expr {[at $c xstaged 0] + $pin_in}] $yc_io [list [expr {[at $c xstaged 0] + $pin_in}]]
 
-    # supplies on metal 3: each row's stage rails carried over the banks, vss down the left, vdd down the right
+    # supplies on metal 3, vss down the left, vdd down the right
     set x_vss -3.0
     set x_vdd [expr {$x_r + 1.5}]
     set vdd_ys {}

@@ -497,15 +497,15 @@ proc bank {} {
 
     # The 1.5 um units are below the generator's own 2 um floor, so we call its draw procedure
     # directly. DRC allows 1 um (capm.1).
-    set top3 [capunits c4 4 2 8.52 7.6]
-    set top2 [capunits c3 2 2 3.96 0]
-    set top1 [capunits c2 1 2 10.8 0]
-    set top0 [capunits c1 1 1 15.36 1.55]
+    set cols3 [capunits c4 4 2 8.52 7.6]
+    set cols2 [capunits c3 2 2 3.96 0]
+    set cols1 [capunits c2 1 2 10.8 0]
+    set cols0 [capunits c1 1 1 15.36 1.55]
 
     # node: top plates joined in the gap, the ring wire passing straight through
-    foreach x $top3 { vwire m4 0.52 [expr {$x - 0.73}] $node_y 4.6 }
-    foreach x [concat $top2 $top1] { vwire m4 0.52 [expr {$x - 0.73}] 3.0 $node_y }
-    vwire m4 0.52 [expr {[lindex $top0 0] - 0.73}] 1.55 $node_y
+    foreach x $cols3 { vwire m4 0.52 [expr {$x - 0.73}] $node_y 4.6 }
+    foreach x [concat $cols2 $cols1] { vwire m4 0.52 [expr {$x - 0.73}] 3.0 $node_y }
+    vwire m4 0.52 [expr {[lindex $cols0 0] - 0.73}] 1.55 $node_y
     pin node m4 $left [expr {$node_y - 0.15}] $right [expr {$node_y + 0.15}]
 
     # bit 3 switches above, gates on top
@@ -518,7 +518,7 @@ proc bank {} {
     }
     set yc [geo s3_0 yc]
     hwire m3 0.3 0.55 17.0 $yc
-    foreach x $top3 { plate_drop [expr {$x + 1.42}] 10.6 $yc }
+    foreach x $cols3 { plate_drop [expr {$x + 1.42}] 10.6 $yc }
     set vss_hi [geo s3_0 ring_bot]
     hwire m1 0.23 $left $right $vss_hi
     set top_y [expr {[geo s3_0 gate_y] + 0.7}]
@@ -540,8 +540,8 @@ proc bank {} {
     hwire m3 0.3 0.55 7.85 $yc
     hwire m3 0.3 8.95 12.41 $yc
     hwire m3 0.3 15.25 17.0 $yc
-    foreach x [concat $top2 $top1] { plate_drop [expr {$x + 1.42}] -3.0 $yc }
-    plate_drop [expr {[lindex $top0 0] + 1.42}] 0.7 $yc
+    foreach x [concat $cols2 $cols1] { plate_drop [expr {$x + 1.42}] -3.0 $yc }
+    plate_drop [expr {[lindex $cols0 0] + 1.42}] 0.7 $yc
     set vss_lo [geo s2_0 ring_top]
     hwire m1 0.23 $left $right $vss_lo
 

@@ -49,7 +49,7 @@ r2 and r4 carry the two turns of the folded ring, and r4 also goes down to the d
 
 The drawn ring is much slower than its schematic. The osc bench at ss_hot, with csinv, ring_mux, dummy_mux and cap_bank extracted by signoff from their layouts (vtoi and the logic still schematic, no wires between cells), gives f_high_mhz = 616.1 against 811.6 MHz on the schematic. That is below the 750 MHz of range_high, so N = 15 lies above band 0 at that corner.
 
-Most of the loss is in the bank. With every bit off, cap_bank loads its node with 17.3 fF in the bank bench at tt (extracted) against 5.6 fF on the schematic. The MIM units' bottom plates alone add about 0.38 fF each to the substrate, which the capacitor model does not carry, and the switch rows, the plate drops and the node bar add the rest. The bank bench's weight error is 4.96% at tt (extracted), within its 10% limit. In csinv, the in and out wiring adds about 6.8 fF on the two nodes, a third of it between the interleaved fingers of the data pfet.
+Most of the loss is in the bank. With every bit off, cap_bank loads its node with 17.3 fF in the bank bench at tt (extracted) against 5.6 fF on the schematic. The MIM units' bottom plates alone add about 0.38 fF each to the substrate, which the capacitor model does not carry, and the switch rows, the plate drops and the node bar add the rest. The bank bench's weight error is 4.96% at tt (extracted), within its 10% limit. In csinv, the in and out wiring adds about 6.8 fF on the two nodes, 1.7 fF of it between the interleaved fingers of the data pfet.
 
 ## Faults
 

@@ -46,7 +46,7 @@ layout-gds:
 	    || { tail -30 build/layout/magic.log; exit 1; }
 
 layout: setup netlist layout-gds
-	sed -e '/^xbias/d' -e 's/^\.subckt ring .*/.subckt whalock_ring ref sel selb b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 vbp vbn vdd vss/' \
+	sed -e '/^xbias/d' -e '/^cwire/d' -e 's/^\.subckt ring .*/.subckt whalock_ring ref sel selb b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 vbp vbn vdd vss/' \
 	    -e 's/^\.ends ring/.ends whalock_ring/' spice/ring.spice >build/layout/whalock_ring.ref.spice
 	cat $(DRAWN:%=build/netlist/%.spice) >>build/layout/whalock_ring.ref.spice
 	for cell in $(DRAWN); do \
@@ -104,7 +104,9 @@ crossings: setup netlist rtl
 unit: setup netlist rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist rtl
+# the drawn ring's own configuration first: it is short, and its layouts feed the whole sign-off
+signoff: setup netlist rtl layout
+	signoff run signoff/whalock_ring.toml
 	signoff run signoff/whalock.toml
 
 pending:

@@ -144,6 +144,24 @@ The row is listed in signoff/pending with bandwidth.
 
 **Reference spur above -45 dBc: the attempts.** All on the schematic at tt. (1) ring_mux's reference branch on its own source and sink: the free-running ring's period no longer follows ref (open-loop core, 1674.9 / 1674.0 / 1673.7 ps with ref high, low, high, against 1673.9 / 1659.1 / 1672.7 before). (2) A twin of select_latch's ring device switched by the inverted reference, to keep r4's load constant: 1693.0 / 1691.2 / 1691.8 ps, slower and no flatter, rejected. (3) select_latch's reset stack reordered with the ring device next to vss (kept with 1): the loop run gave -49.9 dBc at tt on that branch, and -43.0 / -42.9 / -44.3 dBc at tt / ss_hot / ff_cold in the sign-off run of 51e3b5d, after the pump's balance capacitor and the model's new trim codes. A smaller reference source in ring_mux was also tried and rejected, because it moved the injected edge 68 ps early and the trim code out of range at the fast corner. What is left is about +3 ps after the injection, -2 ps at ref's fall and -4 ps in the last natural period while the select arms. Listed in signoff/pending.
 
+## Layout
+
+**Generator guard rings overlapped.** Magic refuses layers that abut or partly overlap between subcells, and the kit generator's guard rings of neighbouring devices did both. The rings are now 0.55 um apart, with one nwell drawn over every pfet of a cell.
+
+**Vias 5 nm short.** via.1a and via2.1a failed where a via's centre lay on half the 5 nm grid, so each edge rounded inward. Vias and wires now snap their centres to the grid first.
+
+**Edits piled up on the old drawing.** Running the script again loaded the previous run's .mag of each cell, so a bank change that cut a connection left LVS unchanged. layout/ring.tcl now deletes its old .mag, .ext and GDS before it draws.
+
+**Metal 3 pads under the minimum area.** The metal 3 pads of isolated via stacks broke met3.6 (0.24 um2). Stacks up to metal 4 get a 0.5 um square pad.
+
+**Alternate gate contacts on short fingered nfets.** The generator puts the gate contacts of an L = 0.15 um nfet with fingers on alternate sides, because the poly pitch leaves no room for a contact row. ring_mux M9's two gates are joined with metal 1 around the device.
+
+**capm.11 in the bank.** Metal 3 must keep 1.34 um from a MIM it does not surround, and the bank's vss link to the row rail could not inside the bank. It runs in the gap before the bank.
+
+**vss shorted to b2 in the assembly.** The assembly's LVS against ring.spice found the bank's gate tracks running under a stage's vss via stacks. The tracks moved 1 um down, and the assembly's LVS is now part of make layout.
+
+**Bank-weight fault no longer seen once drawn.** With cap_bank's layout key, the bank bench simulates the extracted bank, so a patch to the schematic alone changed nothing there and failed LVS instead. The fault now swaps bits 2 and 3 in the schematic and the layout alike.
+
 ## Logic
 
 **lock stayed high for one cycle after a change of N.** The restart to START left the lock flop set for a cycle. Lock is now cleared whenever the next state is not TRACK.

@@ -202,7 +202,7 @@ set errors 0
 new_cell csinv
 set edge 4.3
 mos m1 pfet_01v8_lvt 4 0.35 10 0 0 bot top
-mos m2 pfet_01v8_lvt 3 0.35 4 0 [below 0 4 3 0.55] bot
+mos m2 pfet_01v8_lvt 3 0.35 2 0 [below 0 4 3 0.55] bot
 set y3 [below [geo m2 y] 3 3 1.0 0.885 0.63]
 mos m3 nfet_01v8_lvt 3 0.15 1 0 $y3 top
 mos m4 nfet_01v8_lvt 4 0.3 5 0 [below $y3 3 4 0.55 0.63 0.63] top bot
@@ -212,7 +212,7 @@ rect nwell -4.035 [expr {[geo m2 ring_bot] - 0.265}] 4.035 [expr {[geo m1 ring_t
 to_ring m1 0 top
 gate_bar m1
 sd_bar m1 1 [lower m1]
-sd_bar m2 0 [upper m2]
+sd_bar m2 0 [upper m2] -1.145
 via2 -0.96 [lower m1]
 via2 -0.96 [upper m2]
 vwire m3 0.33 -0.96 [lower m1] [upper m2]
@@ -273,13 +273,13 @@ proc mux {name dummy} {
     mos m1 pfet_01v8_lvt 4 0.35 10 0 0 bot top
     mos m2a pfet_01v8_lvt 3 0.35 4 -2.125 $r2 bot
     mos m2b pfet_01v8_lvt 3 0.35 4 2.125 $r2 bot
-    mos m3 pfet_01v8_lvt 3 0.35 4 0 $r3 bot
+    mos m3 pfet_01v8_lvt 3 0.35 2 0 $r3 bot
     mos m4 nfet_01v8_lvt 3 0.15 1 0 $r4 top
     mos m5a nfet_01v8_lvt 3 0.15 1 -1.2 $r5 top
     mos m5b nfet_01v8_lvt 3 0.15 1 1.2 $r5 top
     mos m6 nfet_01v8_lvt 4 0.3 5 0 $r6 top bot
     if {!$dummy} { mos m11 pfet_01v8_lvt 4 0.35 10 $xb 0 bot top }
-    mos m7 pfet_01v8_lvt 3 0.35 4 $xb $r2 bot
+    mos m7 pfet_01v8_lvt 3 0.35 2 $xb $r2 bot
     mos m8 pfet_01v8_lvt 3 0.35 4 $xb $r3 bot
     mos m9 nfet_01v8_lvt 1.5 0.15 2 $xb $r4 both
     mos m10 nfet_01v8_lvt 3 0.15 1 $xb $r5 top
@@ -303,7 +303,7 @@ proc mux {name dummy} {
     # ring_p
     sd_bar m2a 1 [lower m2a] {} -0.8
     sd_bar m2b 1 [lower m2b] 0.8 {}
-    sd_bar m3 0 [upper m3]
+    sd_bar m3 0 [upper m3] -1.185 1.185
     foreach d {m2a m2b} x {-1.0 1.0} {
         via2 $x [lower $d]
         via2 $x [upper m3]
@@ -355,7 +355,7 @@ proc mux {name dummy} {
     gate_bar m6
 
     # top_ref, or vdd in the dummy
-    sd_bar m7 0 [upper m7]
+    sd_bar m7 0 [upper m7] [expr {$xb - 1.145}]
     via2 [expr {$xb - 0.96}] [upper m7]
     if {$dummy} {
         vwire m3 0.33 [expr {$xb - 0.96}] [upper m7] $vdd_y
@@ -369,7 +369,7 @@ proc mux {name dummy} {
 
     # ref_p
     gate_bar m7
-    sd_bar m7 1 [lower m7]
+    sd_bar m7 1 [lower m7] {} [expr {$xb + 0.505}]
     sd_bar m8 0 [upper m8]
     via2 [expr {$xb + 0.32}] [lower m7]
     via2 [expr {$xb + 0.32}] [upper m8]

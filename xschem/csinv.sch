@@ -17,12 +17,12 @@ C {lab_pin.sym} 20 -200 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -170 0 0 {name=l4 lab=top}
 T {starve, saturated up to ss_hot top} 60 -210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=M2 L=0.35 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=M2 L=0.35 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 20 -100 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 20 -130 0 0 {name=l7 lab=top}
 C {lab_pin.sym} 20 -70 0 0 {name=l8 lab=out}
-T {4x M3, rise = fall} 60 -110 0 0 0.25 0.25 {}
+T {2x M3, light on the ring node} 60 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 50 0 0 {name=M3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 50 0 0 {name=l9 lab=in}
 C {lab_pin.sym} 20 50 0 0 {name=l10 lab=vss}

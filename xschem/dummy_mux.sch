@@ -23,8 +23,8 @@ C {lab_pin.sym} -20 -200 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 20 -230 0 0 {name=l7 lab=top}
 C {lab_pin.sym} 20 -170 0 0 {name=l8 lab=ring_p}
-T {2x data, keeps ring delay} 60 -210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=M3 L=0.35 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {4x data, keeps ring delay} 60 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=M3 L=0.35 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l9 lab=ring}
 C {lab_pin.sym} 20 -100 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 20 -130 0 0 {name=l11 lab=ring_p}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 220 0 0 {name=l23 lab=bottom}
 C {lab_pin.sym} 20 280 0 0 {name=l24 lab=vss}
 T {as csinv} 60 240 0 0 0.25 0.25 {}
 T {The idle reference branch sits on the rails, as the one in ring_mux sits on its own source and sink, so top and bottom carry only the ring branch in both.} 600 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M7 L=0.35 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M7 L=0.35 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 620 -200 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 620 -230 0 0 {name=l27 lab=vdd}

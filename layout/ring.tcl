@@ -469,104 +469,95 @@ proc mux {name dummy} {
 incr errors [mux ring_mux 0]
 incr errors [mux dummy_mux 1]
 
-# cap_bank: bit 3 units above the node bar, bits 2, 1 and 0 below it, each bit's switches beyond its units
-proc capunits {name nx ny x y} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.5 l 1.5 nx $nx ny $ny]
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-    set cols {}
-    for {set c 0} {$c < $nx} {incr c} {
-        lappend cols [expr {$x + ($c - ($nx - 1) / 2.0) * 4.56}]
-    }
-    return $cols
-}
-
-# a column's bottom plate strip (metal 4) taken to its drain bar (metal 3)
-proc plate_drop {x y1 y2} {
-    vwire m4 0.52 $x $y1 $y2
-    via3 $x $y2
+# cap_bank: one MIM and one switch a bit, bit 3 above the node bar, bits 2, 1 and 0 below it
+# A MIM painted directly, lower left corner at x y, side s: the bottom plate is metal 3 at the
+# minimum surround (capm.3), with no contact of its own, so the plate side stays small.
+proc mim {x y s} {
+    set x2 [expr {$x + $s}]
+    set y2 [expr {$y + $s}]
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x2 + 0.14}] [expr {$y2 + 0.14}]
+    rect mimcap $x $y $x2 $y2
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x2 - 0.195}] [expr {$y2 - 0.195}]
 }
 
 proc bank {} {
     new_cell cap_bank
-    set left -0.7
-    set right 17.4
+    set left 0
+    set right 11.45
     set node_y 3.8
-    set pitch 2.1
+    set gap 1.48
+    set sides {1.5 2.18 3.15 4.515}
 
-    # The 1.5 um units are below the generator's own 2 um floor, so we call its draw procedure
-    # directly. DRC allows 1 um (capm.1).
-    set cols3 [capunits c4 4 2 8.52 7.6]
-    set cols2 [capunits c3 2 2 3.96 0]
-    set cols1 [capunits c2 1 2 10.8 0]
-    set cols0 [capunits c1 1 1 15.36 1.55]
+    # bit 3 above the node bar
+    set s3 [lindex $sides 3]
+    set x3 1.35
+    set y3 [expr {$node_y + 0.74}]
+    mim $x3 $y3 $s3
+    vwire m4 0.52 [expr {$x3 + 1.0}] $node_y [expr {$y3 + 0.5}]
 
-    # node: top plates joined in the gap, the ring wire passing straight through
-    foreach x $cols3 { vwire m4 0.52 [expr {$x - 0.73}] $node_y 4.6 }
-    foreach x [concat $cols2 $cols1] { vwire m4 0.52 [expr {$x - 0.73}] 3.0 $node_y }
-    vwire m4 0.52 [expr {[lindex $cols0 0] - 0.73}] 1.55 $node_y
+    # bits 2, 1 and 0 below, bottoms in line
+    set top [expr {$node_y - 0.74}]
+    set bottom [expr {$top - [lindex $sides 2]}]
+    set x $x3
+    foreach bit {2 1 0} {
+        set s [lindex $sides $bit]
+        mim $x $bottom $s
+        dict set cx $bit $x
+        vwire m4 0.52 [expr {$x + 0.6}] [expr {$bottom + $s - 0.5}] $node_y
+        set x [expr {$x + $s + $gap}]
+    }
     pin node m4 $left [expr {$node_y - 0.15}] $right [expr {$node_y + 0.15}]
 
-    # bit 3 switches above, gates on top
-    set y0 11.6
-    for {set k 0} {$k < 8} {incr k} {
-        set sx [expr {0.9 + $k * $pitch}]
-        mos s3_$k nfet_01v8 0.42 0.15 1 $sx $y0 top bot
-        stack [expr {$sx - 0.22}] [geo s3_$k yc]
-        vwire m1 0.23 [expr {$sx + 0.22}] [geo s3_$k ring_bot] [geo s3_$k bot]
+    # switches under their plates, drains straight up to the plate by a short metal 3 tab
+    set ring_top [expr {$bottom - 0.14 - 0.1}]
+    foreach bit {2 1 0} {
+        set w [expr {0.42 * (1 << $bit)}]
+        set sx [expr {[dict get $cx $bit] + 0.6}]
+        mos s$bit nfet_01v8 $w 0.15 1 $sx [expr {$ring_top - 0.63 - $w / 2.0}] bot top
+        set yd [expr {[geo s$bit top] - 0.21}]
+        stack [expr {$sx - 0.22}] $yd
+        vwire m3 0.33 [expr {$sx - 0.22}] [expr {$yd - 0.165}] $bottom
+        vwire m1 0.23 [expr {$sx + 0.22}] [geo s$bit top] [geo s$bit ring_top]
     }
-    set yc [geo s3_0 yc]
-    hwire m3 0.3 0.55 17.0 $yc
-    foreach x $cols3 { plate_drop [expr {$x + 1.42}] 10.6 $yc }
-    set vss_hi [geo s3_0 ring_bot]
-    hwire m1 0.23 $left $right $vss_hi
-    set top_y [expr {[geo s3_0 gate_y] + 0.7}]
-    pin b3 m1 $left [expr {[geo s3_0 gate_y] - 0.13}] $right [expr {[geo s3_0 gate_y] + 0.13}]
+    hwire m1 0.23 $left $right $ring_top
 
-    # bits 2, 1 and 0 below, gates underneath
-    set y0 -4.0
-    set groups {2 {0 1 2 3} 1 {4 5} 0 {7}}
-    foreach {bit ks} $groups {
-        foreach k $ks {
-            set sx [expr {0.9 + $k * $pitch}]
-            mos s${bit}_$k nfet_01v8 0.42 0.15 1 $sx $y0 bot top
-            stack [expr {$sx - 0.22}] [geo s${bit}_$k yc]
-            vwire m1 0.23 [expr {$sx + 0.22}] [geo s${bit}_$k top] [geo s${bit}_$k ring_top]
-        }
-    }
-    set yc [geo s2_0 yc]
-    set gy [geo s2_0 gate_y]
-    hwire m3 0.3 0.55 7.85 $yc
-    hwire m3 0.3 8.95 12.41 $yc
-    hwire m3 0.3 15.25 17.0 $yc
-    foreach x [concat $cols2 $cols1] { plate_drop [expr {$x + 1.42}] -3.0 $yc }
-    plate_drop [expr {[lindex $cols0 0] + 1.42}] 0.7 $yc
-    set vss_lo [geo s2_0 ring_top]
-    hwire m1 0.23 $left $right $vss_lo
+    set w [expr {0.42 * 8}]
+    set sx [expr {$x3 + 0.6}]
+    set plate_top [expr {$y3 + $s3 + 0.14}]
+    mos s3 nfet_01v8 $w 0.15 1 $sx [expr {$plate_top + 0.06 + 0.63 + $w / 2.0}] top bot
+    set yd [expr {[geo s3 bot] + 0.21}]
+    stack [expr {$sx - 0.22}] $yd
+    vwire m3 0.33 [expr {$sx - 0.22}] $plate_top [expr {$yd + 0.165}]
+    vwire m1 0.23 [expr {$sx + 0.22}] [geo s3 ring_bot] [geo s3 bot]
+    set b3_y [geo s3 gate_y]
+    pin b3 m1 $left [expr {$b3_y - 0.13}] $right [expr {$b3_y + 0.13}]
+    set top_y [expr {$b3_y + 0.7}]
 
-    # Gate tracks on metal 2, far enough down to pass under the vss rail of the stage beside the bank.
-    set track [expr {[geo s2_0 ring_bot] - 3.0}]
+    # gate tracks on metal 2, low enough to pass under the vss rail of the stage beside the bank
+    set track -7.84
     set tracks {}
-    foreach {bit ks} $groups {
-        set xs {}
-        foreach k $ks { lappend xs [expr {0.9 + $k * $pitch}] }
-        hwire m1 0.26 [expr {[lindex $xs 0] - 0.145}] [expr {[lindex $xs end] + 0.145}] $gy
-        vwire m1 0.23 [lindex $xs 0] $track $gy
-        via1 [lindex $xs 0] $track
+    foreach bit {2 1 0} {
+        set sx [expr {[dict get $cx $bit] + 0.6}]
+        set gy [geo s$bit gate_y]
+        gate_bar s$bit
+        vwire m1 0.23 $sx $track $gy
+        via1 $sx $track
         pin b$bit m2 $left [expr {$track - 0.16}] $right [expr {$track + 0.16}]
         lappend tracks $track
         set track [expr {$track - 0.6}]
     }
 
-    # both vss bars joined on the left, vdd unused here
-    via1 -0.35 $vss_hi
-    via1 -0.35 $vss_lo
-    vwire m2 0.3 -0.35 $vss_lo $vss_hi
-    pin vss m1 $left [expr {$vss_lo - 0.115}] $right [expr {$vss_lo + 0.115}]
+    # bit 3 ring down to the vss bar on the left, vdd unused here
+    set vss_hi [geo s3 ring_bot]
+    via1 0.35 $vss_hi
+    via1 0.35 $ring_top
+    vwire m2 0.3 0.35 $ring_top $vss_hi
+    hwire m1 0.23 0.19 [geo s3 x] $vss_hi
+    pin vss m1 $left [expr {$ring_top - 0.115}] $right [expr {$ring_top + 0.115}]
     pin vdd m1 $left [expr {$top_y - 0.15}] [expr {$left + 1.0}] [expr {$top_y + 0.15}]
     global bankgeo
-    set bankgeo [dict create node $node_y b3 [geo s3_0 gate_y] tracks $tracks vss $vss_lo \
+    set bankgeo [dict create node $node_y b3 $b3_y tracks $tracks vss $ring_top \
         vdd $top_y left $left right $right]
     return [finish_cell cap_bank]
 }

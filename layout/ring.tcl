@@ -84,8 +84,10 @@ proc mos {name type w l nf x y side {ring {}}} {
     set gb [expr {$side ne "top"}]
     set vt [expr {[lsearch $ring top] >= 0 ? 100 : 0}]
     set vb [expr {[lsearch $ring bot] >= 0 ? 100 : 0}]
+    set vl [expr {[lsearch $ring left] >= 0 ? 100 : 0}]
+    set vr [expr {[lsearch $ring right] >= 0 ? 100 : 0}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-        w $w l $l nf $nf topc $gt botc $gb viagt $vt viagb $vb viagl 0 viagr 0]
+        w $w l $l nf $nf topc $gt botc $gb viagt $vt viagb $vb viagl $vl viagr $vr]
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
@@ -481,6 +483,17 @@ proc mim {x y s} {
     rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x2 - 0.195}] [expr {$y2 - 0.195}]
 }
 
+# The two gates of a two-finger switch have their contacts on opposite sides, joined by a metal 1
+# loop around one end (dir -1 left, 1 right), clear of the outer source strip.
+proc gate_loop {name dir} {
+    set x [geo $name x]
+    set xg [expr {$x + $dir * 0.95}]
+    set xe [expr {$xg + $dir * 0.115}]
+    hwire m1 0.23 $xe [expr {$x - 0.385}] [geo $name gate_y]
+    hwire m1 0.23 $xe [expr {$x + 0.385}] [geo $name gate_top]
+    vwire m1 0.23 $xg [geo $name gate_y] [geo $name gate_top]
+}
+
 proc bank {} {
     new_cell cap_bank
     set left 0
@@ -509,55 +522,82 @@ proc bank {} {
     }
     pin node m4 $left [expr {$node_y - 0.15}] $right [expr {$node_y + 0.15}]
 
-    # switches under their plates, drains straight up to the plate by a short metal 3 tab
+    # Switches under their plates, each drain taken straight up to its plate by a short metal 3
+    # tab. Sources and guard rings reach vss from below, so no vss metal runs under a plate edge.
     set ring_top [expr {$bottom - 0.14 - 0.1}]
-    foreach bit {2 1 0} {
+    set vss_y [expr {$ring_top - 2.9}]
+    set w 0.84
+    set sx [expr {[dict get $cx 2] + 0.6}]
+    mos s2 nfet_01v8 $w 0.15 2 $sx [expr {$ring_top - 0.785 - $w / 2.0}] both right
+    set yd [expr {[geo s2 top] - 0.14}]
+    set ys [expr {[geo s2 bot] + 0.14}]
+    stack $sx $yd
+    foreach x [list [expr {$sx - 0.48}] [expr {$sx + 0.48}] [expr {$sx + 1.05}]] { via1 $x $ys }
+    hwire m2 0.32 [expr {$sx - 0.61}] [expr {$sx + 1.18}] $ys
+    gate_loop s2 -1
+    dict set gate 2 [list [expr {$sx - 0.24}] [geo s2 gate_y]]
+    dict set tie 2 [list [expr {$sx + 1.05}] [geo s2 ring_bot]]
+    foreach bit {1 0} {
         set w [expr {0.42 * (1 << $bit)}]
         set sx [expr {[dict get $cx $bit] + 0.6}]
-        mos s$bit nfet_01v8 $w 0.15 1 $sx [expr {$ring_top - 0.63 - $w / 2.0}] bot top
-        set yd [expr {[geo s$bit top] - 0.21}]
+        mos s$bit nfet_01v8 $w 0.15 1 $sx [expr {$ring_top - 0.63 - $w / 2.0}] bot right
+        set yd [expr {[geo s$bit top] - 0.14}]
         stack [expr {$sx - 0.22}] $yd
-        vwire m3 0.33 [expr {$sx - 0.22}] [expr {$yd - 0.165}] $bottom
-        vwire m1 0.23 [expr {$sx + 0.22}] [geo s$bit top] [geo s$bit ring_top]
+        hwire m1 0.23 [expr {$sx + 0.22}] [expr {$sx + 0.79}] [geo s$bit yc]
+        gate_bar s$bit
+        dict set gate $bit [list $sx [geo s$bit gate_y]]
+        dict set tie $bit [list [expr {$sx + 0.79}] [geo s$bit ring_bot]]
     }
-    hwire m1 0.23 $left $right $ring_top
+    foreach bit {2 1 0} {
+        lassign [dict get $tie $bit] xt yt
+        vwire m1 0.23 $xt $vss_y [expr {$yt + 0.15}]
+        via1 $xt $vss_y
+    }
+    foreach bit {2 1 0} xd [list [geo s2 x] [expr {[geo s1 x] - 0.22}] [expr {[geo s0 x] - 0.22}]] {
+        vwire m3 0.33 $xd [expr {[geo s$bit top] - 0.305}] $bottom
+    }
 
-    set w [expr {0.42 * 8}]
-    set sx [expr {$x3 + 0.6}]
+    # bit 3 switch above its plate, gate loop on the right, ring tied on the left
+    set w 1.68
+    set sx [expr {$x3 + 0.95}]
     set plate_top [expr {$y3 + $s3 + 0.14}]
-    mos s3 nfet_01v8 $w 0.15 1 $sx [expr {$plate_top + 0.06 + 0.63 + $w / 2.0}] top bot
-    set yd [expr {[geo s3 bot] + 0.21}]
-    stack [expr {$sx - 0.22}] $yd
-    vwire m3 0.33 [expr {$sx - 0.22}] $plate_top [expr {$yd + 0.165}]
-    vwire m1 0.23 [expr {$sx + 0.22}] [geo s3 ring_bot] [geo s3 bot]
-    set b3_y [geo s3 gate_y]
+    mos s3 nfet_01v8 $w 0.15 2 $sx [expr {$plate_top + 0.06 + 0.785 + $w / 2.0}] both left
+    set yd [expr {[geo s3 bot] + 0.14}]
+    set ys [expr {[geo s3 top] - 0.14}]
+    stack $sx $yd
+    vwire m3 0.33 $sx $plate_top [expr {$yd + 0.165}]
+    foreach x [list [expr {$sx - 1.05}] [expr {$sx - 0.48}] [expr {$sx + 0.48}]] { via1 $x $ys }
+    hwire m2 0.32 [expr {$sx - 1.18}] [expr {$sx + 0.61}] $ys
+    gate_loop s3 1
+    set b3_y [expr {[geo s3 ring_top] + 0.4}]
+    vwire m1 0.23 [expr {$sx + 0.24}] [geo s3 gate_top] $b3_y
     pin b3 m1 $left [expr {$b3_y - 0.13}] $right [expr {$b3_y + 0.13}]
     set top_y [expr {$b3_y + 0.7}]
+    hwire m1 0.23 0.19 [expr {$sx - 1.05}] [geo s3 yc]
+    via1 0.35 [geo s3 yc]
+
+    # vss on metal 2 under the switches, with bit 3's ring brought down the left side
+    via1 0.35 $vss_y
+    vwire m2 0.3 0.35 $vss_y [geo s3 yc]
+    hwire m2 0.32 0.22 [expr {$right - 0.3}] $vss_y
+    pin vss m1 $left [expr {$vss_y - 0.13}] 0.51 [expr {$vss_y + 0.13}]
 
     # gate tracks on metal 2, low enough to pass under the vss rail of the stage beside the bank
     set track -7.84
     set tracks {}
     foreach bit {2 1 0} {
-        set sx [expr {[dict get $cx $bit] + 0.6}]
-        set gy [geo s$bit gate_y]
-        gate_bar s$bit
-        vwire m1 0.23 $sx $track $gy
-        via1 $sx $track
+        lassign [dict get $gate $bit] xg yg
+        vwire m1 0.23 $xg $track $yg
+        via1 $xg $track
         pin b$bit m2 $left [expr {$track - 0.16}] $right [expr {$track + 0.16}]
         lappend tracks $track
         set track [expr {$track - 0.6}]
     }
 
-    # bit 3 ring down to the vss bar on the left, vdd unused here
-    set vss_hi [geo s3 ring_bot]
-    via1 0.35 $vss_hi
-    via1 0.35 $ring_top
-    vwire m2 0.3 0.35 $ring_top $vss_hi
-    hwire m1 0.23 0.19 [geo s3 x] $vss_hi
-    pin vss m1 $left [expr {$ring_top - 0.115}] $right [expr {$ring_top + 0.115}]
+    # vdd unused here
     pin vdd m1 $left [expr {$top_y - 0.15}] [expr {$left + 1.0}] [expr {$top_y + 0.15}]
     global bankgeo
-    set bankgeo [dict create node $node_y b3 $b3_y tracks $tracks vss $ring_top \
+    set bankgeo [dict create node $node_y b3 $b3_y tracks $tracks vss $vss_y \
         vdd $top_y left $left right $right]
     return [finish_cell cap_bank]
 }

@@ -37,7 +37,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C3 model=cap_mim_m3_1 W=3.1
 C {lab_pin.sym} 600 -180 0 0 {name=l13 lab=node}
 C {lab_pin.sym} 600 -120 0 0 {name=l14 lab=plate2}
 T {4x C1} 640 -160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1.68 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l15 lab=b2}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} 620 -30 0 0 {name=l17 lab=plate2}
@@ -47,7 +47,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C4 model=cap_mim_m3_1 W=4.5
 C {lab_pin.sym} 900 -180 0 0 {name=l19 lab=node}
 C {lab_pin.sym} 900 -120 0 0 {name=l20 lab=plate3}
 T {8x C1} 940 -160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=3.36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l21 lab=b3}
 C {lab_pin.sym} 920 0 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 920 -30 0 0 {name=l23 lab=plate3}

@@ -500,7 +500,7 @@ proc bank {} {
     set right 11.45
     set node_y 3.8
     set gap 1.48
-    set sides {1.5 2.18 3.15 4.515}
+    set sides {1.5 2.145 3.06 4.395}
 
     # bit 3 above the node bar
     set s3 [lindex $sides 3]

@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=plate0}
 C {lab_pin.sym} 20 30 0 0 {name=l6 lab=vss}
 T {Ron x C well under a stage delay} 60 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -150 0 0 {name=C2 model=cap_mim_m3_1 W=2.18 L=2.18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -150 0 0 {name=C2 model=cap_mim_m3_1 W=2.145 L=2.145 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -180 0 0 {name=l7 lab=node}
 C {lab_pin.sym} 300 -120 0 0 {name=l8 lab=plate1}
 T {2x C1} 340 -160 0 0 0.25 0.25 {}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 320 0 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=plate1}
 C {lab_pin.sym} 320 30 0 0 {name=l12 lab=vss}
 T {2x M1, same Ron x C} 360 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C3 model=cap_mim_m3_1 W=3.15 L=3.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C3 model=cap_mim_m3_1 W=3.06 L=3.06 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 0 {name=l13 lab=node}
 C {lab_pin.sym} 600 -120 0 0 {name=l14 lab=plate2}
 T {4x C1} 640 -160 0 0 0.25 0.25 {}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} 620 -30 0 0 {name=l17 lab=plate2}
 C {lab_pin.sym} 620 30 0 0 {name=l18 lab=vss}
 T {4x M1, same Ron x C} 660 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C4 model=cap_mim_m3_1 W=4.515 L=4.515 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C4 model=cap_mim_m3_1 W=4.395 L=4.395 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -180 0 0 {name=l19 lab=node}
 C {lab_pin.sym} 900 -120 0 0 {name=l20 lab=plate3}
 T {8x C1} 940 -160 0 0 0.25 0.25 {}

@@ -33,7 +33,7 @@ cap_bank has one MIM capacitor and one switch for each bit. Bit 0 keeps the 1.5 
 
 Bits 1 to 3 are a little under 2, 4 and 8 times bit 0 in the model (1.94, 3.79 and 7.59). With a bit off, its plate side (bottom plate, drain and their wiring) sits in series with its MIM, and the weight that the bank bench measures is close to the MIM's capacitance less that plate side, which is a larger share of the small bits. Sized to exact binary model values (2.18, 3.15 and 4.515 um), the extracted bank read weight errors of 4.6% at tt, 1.5% at ss_hot and 11.2% at ff_cold. The sides in the table were then scaled by the weights measured at tt, which centres the spread that the kit's perimeter term adds between its cap_high and cap_low corners.
 
-The node bar runs on metal 4 across the bank at the height of the stage pins. Bit 3's MIM sits above it and bits 2, 1 and 0 sit below it, bottoms in line, and every top plate meets the bar through a short metal 4 stub. With every bit off the ring node sees each plate side in full, so the plate side is kept small. The bottom plate is metal 3 at the minimum surround of 0.14 um (capm.3) and, unlike the generator's MIM, has no via up to metal 4. Each switch sits directly beyond its plate, and its drain goes up to the plate through one via stack and a short metal 3 tab. The sources and the guard rings reach vss through a metal 2 line under the switches, so no vss metal runs along a plate edge. The two-finger switches share their drain strip, which halves the drain junction.
+The node bar runs on metal 4 across the bank at the height of the stage pins. Bit 3's MIM sits above it and bits 2, 1 and 0 sit below it, bottoms in line, and every top plate meets the bar through a short metal 4 stub. With every bit off the ring node sees each plate side in full, so the plate side is kept small. The bottom plate is metal 3 at the minimum surround of 0.14 um (capm.3) and, unlike the generator's MIM, has no via up to metal 4. Each switch sits directly beyond its plate, and its drain goes up to the plate through one via stack and a short metal 3 tab. The sources and the guard rings reach vss through a metal 2 line under the switches, so no vss metal runs along a plate edge. The two-finger switches share their drain strip, which halves the drain junction. Magic's full DRC and the kit's KLayout deck (sky130A_mr.drc with its feol, beol and offgrid parts) both pass on the painted MIMs.
 
 Bank bench (`signoff sim signoff/whalock.toml bank`, one MIM per bit, extracted layout):
 

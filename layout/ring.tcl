@@ -84,8 +84,10 @@ proc mos {name type w l nf x y side {ring {}}} {
     set gb [expr {$side ne "top"}]
     set vt [expr {[lsearch $ring top] >= 0 ? 100 : 0}]
     set vb [expr {[lsearch $ring bot] >= 0 ? 100 : 0}]
+    set vl [expr {[lsearch $ring left] >= 0 ? 100 : 0}]
+    set vr [expr {[lsearch $ring right] >= 0 ? 100 : 0}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-        w $w l $l nf $nf topc $gt botc $gb viagt $vt viagb $vb viagl 0 viagr 0]
+        w $w l $l nf $nf topc $gt botc $gb viagt $vt viagb $vb viagl $vl viagr $vr]
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
@@ -202,7 +204,7 @@ set errors 0
 new_cell csinv
 set edge 4.3
 mos m1 pfet_01v8_lvt 4 0.35 10 0 0 bot top
-mos m2 pfet_01v8_lvt 3 0.35 4 0 [below 0 4 3 0.55] bot
+mos m2 pfet_01v8_lvt 3 0.35 2 0 [below 0 4 3 0.55] bot
 set y3 [below [geo m2 y] 3 3 1.0 0.885 0.63]
 mos m3 nfet_01v8_lvt 3 0.15 1 0 $y3 top
 mos m4 nfet_01v8_lvt 4 0.3 5 0 [below $y3 3 4 0.55 0.63 0.63] top bot
@@ -212,7 +214,7 @@ rect nwell -4.035 [expr {[geo m2 ring_bot] - 0.265}] 4.035 [expr {[geo m1 ring_t
 to_ring m1 0 top
 gate_bar m1
 sd_bar m1 1 [lower m1]
-sd_bar m2 0 [upper m2]
+sd_bar m2 0 [upper m2] -1.145
 via2 -0.96 [lower m1]
 via2 -0.96 [upper m2]
 vwire m3 0.33 -0.96 [lower m1] [upper m2]
@@ -273,13 +275,13 @@ proc mux {name dummy} {
     mos m1 pfet_01v8_lvt 4 0.35 10 0 0 bot top
     mos m2a pfet_01v8_lvt 3 0.35 4 -2.125 $r2 bot
     mos m2b pfet_01v8_lvt 3 0.35 4 2.125 $r2 bot
-    mos m3 pfet_01v8_lvt 3 0.35 4 0 $r3 bot
+    mos m3 pfet_01v8_lvt 3 0.35 2 0 $r3 bot
     mos m4 nfet_01v8_lvt 3 0.15 1 0 $r4 top
     mos m5a nfet_01v8_lvt 3 0.15 1 -1.2 $r5 top
     mos m5b nfet_01v8_lvt 3 0.15 1 1.2 $r5 top
     mos m6 nfet_01v8_lvt 4 0.3 5 0 $r6 top bot
     if {!$dummy} { mos m11 pfet_01v8_lvt 4 0.35 10 $xb 0 bot top }
-    mos m7 pfet_01v8_lvt 3 0.35 4 $xb $r2 bot
+    mos m7 pfet_01v8_lvt 3 0.35 2 $xb $r2 bot
     mos m8 pfet_01v8_lvt 3 0.35 4 $xb $r3 bot
     mos m9 nfet_01v8_lvt 1.5 0.15 2 $xb $r4 both
     mos m10 nfet_01v8_lvt 3 0.15 1 $xb $r5 top
@@ -303,7 +305,7 @@ proc mux {name dummy} {
     # ring_p
     sd_bar m2a 1 [lower m2a] {} -0.8
     sd_bar m2b 1 [lower m2b] 0.8 {}
-    sd_bar m3 0 [upper m3]
+    sd_bar m3 0 [upper m3] -1.185 1.185
     foreach d {m2a m2b} x {-1.0 1.0} {
         via2 $x [lower $d]
         via2 $x [upper m3]
@@ -355,7 +357,7 @@ proc mux {name dummy} {
     gate_bar m6
 
     # top_ref, or vdd in the dummy
-    sd_bar m7 0 [upper m7]
+    sd_bar m7 0 [upper m7] [expr {$xb - 1.145}]
     via2 [expr {$xb - 0.96}] [upper m7]
     if {$dummy} {
         vwire m3 0.33 [expr {$xb - 0.96}] [upper m7] $vdd_y
@@ -369,7 +371,7 @@ proc mux {name dummy} {
 
     # ref_p
     gate_bar m7
-    sd_bar m7 1 [lower m7]
+    sd_bar m7 1 [lower m7] {} [expr {$xb + 0.505}]
     sd_bar m8 0 [upper m8]
     via2 [expr {$xb + 0.32}] [lower m7]
     via2 [expr {$xb + 0.32}] [upper m8]
@@ -469,104 +471,133 @@ proc mux {name dummy} {
 incr errors [mux ring_mux 0]
 incr errors [mux dummy_mux 1]
 
-# cap_bank: bit 3 units above the node bar, bits 2, 1 and 0 below it, each bit's switches beyond its units
-proc capunits {name nx ny x y} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.5 l 1.5 nx $nx ny $ny]
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-    set cols {}
-    for {set c 0} {$c < $nx} {incr c} {
-        lappend cols [expr {$x + ($c - ($nx - 1) / 2.0) * 4.56}]
-    }
-    return $cols
+# cap_bank: one MIM and one switch a bit, bit 3 above the node bar, bits 2, 1 and 0 below it
+# A MIM painted directly, lower left corner at x y, side s: the bottom plate is metal 3 at the
+# minimum surround (capm.3), with no contact of its own, so the plate side stays small.
+proc mim {x y s} {
+    set x2 [expr {$x + $s}]
+    set y2 [expr {$y + $s}]
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x2 + 0.14}] [expr {$y2 + 0.14}]
+    rect mimcap $x $y $x2 $y2
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x2 - 0.195}] [expr {$y2 - 0.195}]
 }
 
-# a column's bottom plate strip (metal 4) taken to its drain bar (metal 3)
-proc plate_drop {x y1 y2} {
-    vwire m4 0.52 $x $y1 $y2
-    via3 $x $y2
+# The two gates of a two-finger switch have their contacts on opposite sides, joined by a metal 1
+# loop around one end (dir -1 left, 1 right), clear of the outer source strip.
+proc gate_loop {name dir} {
+    set x [geo $name x]
+    set xg [expr {$x + $dir * 0.95}]
+    set xe [expr {$xg + $dir * 0.115}]
+    hwire m1 0.23 $xe [expr {$x - 0.385}] [geo $name gate_y]
+    hwire m1 0.23 $xe [expr {$x + 0.385}] [geo $name gate_top]
+    vwire m1 0.23 $xg [geo $name gate_y] [geo $name gate_top]
 }
 
 proc bank {} {
     new_cell cap_bank
-    set left -0.7
-    set right 17.4
+    set left 0
+    set right 11.45
     set node_y 3.8
-    set pitch 2.1
+    set gap 1.48
+    set sides {1.5 2.145 3.06 4.395}
 
-    # The 1.5 um units are below the generator's own 2 um floor, so we call its draw procedure
-    # directly. DRC allows 1 um (capm.1).
-    set cols3 [capunits c4 4 2 8.52 7.6]
-    set cols2 [capunits c3 2 2 3.96 0]
-    set cols1 [capunits c2 1 2 10.8 0]
-    set cols0 [capunits c1 1 1 15.36 1.55]
+    # bit 3 above the node bar
+    set s3 [lindex $sides 3]
+    set x3 1.35
+    set y3 [expr {$node_y + 0.74}]
+    mim $x3 $y3 $s3
+    vwire m4 0.52 [expr {$x3 + 1.0}] $node_y [expr {$y3 + 0.5}]
 
-    # node: top plates joined in the gap, the ring wire passing straight through
-    foreach x $cols3 { vwire m4 0.52 [expr {$x - 0.73}] $node_y 4.6 }
-    foreach x [concat $cols2 $cols1] { vwire m4 0.52 [expr {$x - 0.73}] 3.0 $node_y }
-    vwire m4 0.52 [expr {[lindex $cols0 0] - 0.73}] 1.55 $node_y
+    # bits 2, 1 and 0 below, bottoms in line
+    set top [expr {$node_y - 0.74}]
+    set bottom [expr {$top - [lindex $sides 2]}]
+    set x $x3
+    foreach bit {2 1 0} {
+        set s [lindex $sides $bit]
+        mim $x $bottom $s
+        dict set cx $bit $x
+        vwire m4 0.52 [expr {$x + 0.6}] [expr {$bottom + $s - 0.5}] $node_y
+        set x [expr {$x + $s + $gap}]
+    }
     pin node m4 $left [expr {$node_y - 0.15}] $right [expr {$node_y + 0.15}]
 
-    # bit 3 switches above, gates on top
-    set y0 11.6
-    for {set k 0} {$k < 8} {incr k} {
-        set sx [expr {0.9 + $k * $pitch}]
-        mos s3_$k nfet_01v8 0.42 0.15 1 $sx $y0 top bot
-        stack [expr {$sx - 0.22}] [geo s3_$k yc]
-        vwire m1 0.23 [expr {$sx + 0.22}] [geo s3_$k ring_bot] [geo s3_$k bot]
+    # Switches under their plates, each drain taken straight up to its plate by a short metal 3
+    # tab. Sources and guard rings reach vss from below, so no vss metal runs under a plate edge.
+    set ring_top [expr {$bottom - 0.14 - 0.1}]
+    set vss_y [expr {$ring_top - 2.9}]
+    set w 0.84
+    set sx [expr {[dict get $cx 2] + 0.6}]
+    mos s2 nfet_01v8 $w 0.15 2 $sx [expr {$ring_top - 0.785 - $w / 2.0}] both right
+    set yd [expr {[geo s2 top] - 0.14}]
+    set ys [expr {[geo s2 bot] + 0.14}]
+    stack $sx $yd
+    foreach x [list [expr {$sx - 0.48}] [expr {$sx + 0.48}] [expr {$sx + 1.05}]] { via1 $x $ys }
+    hwire m2 0.32 [expr {$sx - 0.61}] [expr {$sx + 1.18}] $ys
+    gate_loop s2 -1
+    dict set gate 2 [list [expr {$sx - 0.24}] [geo s2 gate_y]]
+    dict set tie 2 [list [expr {$sx + 1.05}] [geo s2 ring_bot]]
+    foreach bit {1 0} {
+        set w [expr {0.42 * (1 << $bit)}]
+        set sx [expr {[dict get $cx $bit] + 0.6}]
+        mos s$bit nfet_01v8 $w 0.15 1 $sx [expr {$ring_top - 0.63 - $w / 2.0}] bot right
+        set yd [expr {[geo s$bit top] - 0.14}]
+        stack [expr {$sx - 0.22}] $yd
+        hwire m1 0.23 [expr {$sx + 0.22}] [expr {$sx + 0.79}] [geo s$bit yc]
+        gate_bar s$bit
+        dict set gate $bit [list $sx [geo s$bit gate_y]]
+        dict set tie $bit [list [expr {$sx + 0.79}] [geo s$bit ring_bot]]
     }
-    set yc [geo s3_0 yc]
-    hwire m3 0.3 0.55 17.0 $yc
-    foreach x $cols3 { plate_drop [expr {$x + 1.42}] 10.6 $yc }
-    set vss_hi [geo s3_0 ring_bot]
-    hwire m1 0.23 $left $right $vss_hi
-    set top_y [expr {[geo s3_0 gate_y] + 0.7}]
-    pin b3 m1 $left [expr {[geo s3_0 gate_y] - 0.13}] $right [expr {[geo s3_0 gate_y] + 0.13}]
-
-    # bits 2, 1 and 0 below, gates underneath
-    set y0 -4.0
-    set groups {2 {0 1 2 3} 1 {4 5} 0 {7}}
-    foreach {bit ks} $groups {
-        foreach k $ks {
-            set sx [expr {0.9 + $k * $pitch}]
-            mos s${bit}_$k nfet_01v8 0.42 0.15 1 $sx $y0 bot top
-            stack [expr {$sx - 0.22}] [geo s${bit}_$k yc]
-            vwire m1 0.23 [expr {$sx + 0.22}] [geo s${bit}_$k top] [geo s${bit}_$k ring_top]
-        }
+    foreach bit {2 1 0} {
+        lassign [dict get $tie $bit] xt yt
+        vwire m1 0.23 $xt $vss_y [expr {$yt + 0.15}]
+        via1 $xt $vss_y
     }
-    set yc [geo s2_0 yc]
-    set gy [geo s2_0 gate_y]
-    hwire m3 0.3 0.55 7.85 $yc
-    hwire m3 0.3 8.95 12.41 $yc
-    hwire m3 0.3 15.25 17.0 $yc
-    foreach x [concat $cols2 $cols1] { plate_drop [expr {$x + 1.42}] -3.0 $yc }
-    plate_drop [expr {[lindex $cols0 0] + 1.42}] 0.7 $yc
-    set vss_lo [geo s2_0 ring_top]
-    hwire m1 0.23 $left $right $vss_lo
+    foreach bit {2 1 0} xd [list [geo s2 x] [expr {[geo s1 x] - 0.22}] [expr {[geo s0 x] - 0.22}]] {
+        vwire m3 0.33 $xd [expr {[geo s$bit top] - 0.305}] $bottom
+    }
 
-    # Gate tracks on metal 2, far enough down to pass under the vss rail of the stage beside the bank.
-    set track [expr {[geo s2_0 ring_bot] - 3.0}]
+    # bit 3 switch above its plate, gate loop on the right, ring tied on the left
+    set w 1.68
+    set sx [expr {$x3 + 0.95}]
+    set plate_top [expr {$y3 + $s3 + 0.14}]
+    mos s3 nfet_01v8 $w 0.15 2 $sx [expr {$plate_top + 0.06 + 0.785 + $w / 2.0}] both left
+    set yd [expr {[geo s3 bot] + 0.14}]
+    set ys [expr {[geo s3 top] - 0.14}]
+    stack $sx $yd
+    vwire m3 0.33 $sx $plate_top [expr {$yd + 0.165}]
+    foreach x [list [expr {$sx - 1.05}] [expr {$sx - 0.48}] [expr {$sx + 0.48}]] { via1 $x $ys }
+    hwire m2 0.32 [expr {$sx - 1.18}] [expr {$sx + 0.61}] $ys
+    gate_loop s3 1
+    set b3_y [expr {[geo s3 ring_top] + 0.4}]
+    vwire m1 0.23 [expr {$sx + 0.24}] [geo s3 gate_top] $b3_y
+    pin b3 m1 $left [expr {$b3_y - 0.13}] $right [expr {$b3_y + 0.13}]
+    set top_y [expr {$b3_y + 0.7}]
+    hwire m1 0.23 0.19 [expr {$sx - 1.05}] [geo s3 yc]
+    via1 0.35 [geo s3 yc]
+
+    # vss on metal 2 under the switches, with bit 3's ring brought down the left side
+    via1 0.35 $vss_y
+    vwire m2 0.3 0.35 $vss_y [geo s3 yc]
+    hwire m2 0.32 0.22 [expr {$right - 0.3}] $vss_y
+    pin vss m1 $left [expr {$vss_y - 0.13}] 0.51 [expr {$vss_y + 0.13}]
+
+    # gate tracks on metal 2, low enough to pass under the vss rail of the stage beside the bank
+    set track -7.84
     set tracks {}
-    foreach {bit ks} $groups {
-        set xs {}
-        foreach k $ks { lappend xs [expr {0.9 + $k * $pitch}] }
-        hwire m1 0.26 [expr {[lindex $xs 0] - 0.145}] [expr {[lindex $xs end] + 0.145}] $gy
-        vwire m1 0.23 [lindex $xs 0] $track $gy
-        via1 [lindex $xs 0] $track
+    foreach bit {2 1 0} {
+        lassign [dict get $gate $bit] xg yg
+        vwire m1 0.23 $xg $track $yg
+        via1 $xg $track
         pin b$bit m2 $left [expr {$track - 0.16}] $right [expr {$track + 0.16}]
         lappend tracks $track
         set track [expr {$track - 0.6}]
     }
 
-    # both vss bars joined on the left, vdd unused here
-    via1 -0.35 $vss_hi
-    via1 -0.35 $vss_lo
-    vwire m2 0.3 -0.35 $vss_lo $vss_hi
-    pin vss m1 $left [expr {$vss_lo - 0.115}] $right [expr {$vss_lo + 0.115}]
+    # vdd unused here
     pin vdd m1 $left [expr {$top_y - 0.15}] [expr {$left + 1.0}] [expr {$top_y + 0.15}]
     global bankgeo
-    set bankgeo [dict create node $node_y b3 [geo s3_0 gate_y] tracks $tracks vss $vss_lo \
+    set bankgeo [dict create node $node_y b3 $b3_y tracks $tracks vss $vss_y \
         vdd $top_y left $left right $right]
     return [finish_cell cap_bank]
 }

@@ -28,13 +28,13 @@ xbias vctrl en vbp vbn icp vdd vss vtoi
 
 * Wiring between the drawn cells, which sign-off does not extract because it extracts the leaves
 * alone: each net's wire capacitance in the assembled layout (make layout, whalock_ring.cap.spice)
-cwire_r0 r0 vss 0.75f
-cwire_r1 r1 vss 0.85f
-cwire_r2 r2 vss 2.47f
-cwire_r3 r3 vss 0.85f
-cwire_r4 r4 vss 4.74f
-cwire_d0 d0 vss 0.73f
-cwire_vbp vbp vss 32.11f
-cwire_vbn vbn vss 31.42f
+cwire_r0 r0 vss 0.47f
+cwire_r1 r1 vss 0.55f
+cwire_r2 r2 vss 3.42f
+cwire_r3 r3 vss 0.55f
+cwire_r4 r4 vss 5.57f
+cwire_d0 d0 vss 0.46f
+cwire_vbp vbp vss 21.40f
+cwire_vbn vbn vss 22.22f
 
 .ends ring

@@ -162,6 +162,12 @@ The row is listed in signoff/pending with bandwidth.
 
 **Bank-weight fault no longer seen once drawn.** With cap_bank's layout key, the bank bench simulates the extracted bank, so a patch to the schematic alone changed nothing there and failed LVS instead. The fault now swaps bits 2 and 3 in the schematic and the layout alike.
 
+**Drawn ring 24% slow.** The first drawing of the ring ran band 0 at 616 MHz at ss_hot (osc bench, extracted leaves) against 811.6 MHz on the schematic and the 750 MHz the range needs. One cell extracted at a time, the bank cost 17.7%, csinv 6.6% and the two muxes 3.8%. The bank's off-state load was 17.3 fF against 5.6 fF on the schematic (bank bench, tt), because the MIM model carries no bottom plate (about 0.375 fF on each 1.5 um unit) and the fifteen units' plate drops and drain bars added 4.5 fF more. Four layout attempts (a node riser, merged bottom plates, a shorter node bar, csinv's gates joined on metal 3) reached 616 at best, and the best layout of those sizes was estimated at 680 MHz. The circuit changed instead. The data pfets on the ring nodes (csinv M2 and the muxes' M3 and M7) went from W = 12 to 6 um, which takes about a fifth of each node's load away (ring bench on the schematic, 803.8 to 991.6 MHz at ss_hot), and the bank became one MIM and one switch a bit, whose off-state load is 10.1 fF (tt). Band 0 now runs 810.4 MHz at ss_hot extracted (osc bench), and the ring's own configuration reads 800.2 MHz.
+
+**Bank weights off at ff_cold.** With MIM sides sized to exact binary weights in the kit model, bank_weights read 11.2% at ff_cold. With a bit off, its plate side sits in series with its MIM, so each weight is short by a share that is larger for the small bits, and the model's perimeter term moves from 0.03 fF/um at cap_low to 0.35 at cap_high, which squares of different sides cannot follow. The sides of bits 1 to 3 are scaled by the weights measured on the extracted bank at tt, which centres the corner spread at about 6.4% either way.
+
+**Metal 1 spacing at the switches and guard rings.** The gate loop of the two-finger bank switches came within 0.14 um of the source via pads (met1.2) and now runs 0.95 um from the device centre. The generator's guard-ring metal 1 stops 25 nm inside the ring's outer edge, so wires onto a ring bar now overlap it by 0.15 um.
+
 ## Logic
 
 **lock stayed high for one cycle after a change of N.** The restart to START left the lock flop set for a cycle. Lock is now cleared whenever the next state is not TRACK.

@@ -34,4 +34,4 @@ C {lab_pin.sym} -20 150 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 20 150 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l15 lab=bottom}
 C {lab_pin.sym} 20 180 0 0 {name=l16 lab=vss}
-T {starve, 3x vtoi M8} 60 140 0 0 0.25 0.25 {}
+T {starve, 3.6x vtoi M8} 60 140 0 0 0.25 0.25 {}

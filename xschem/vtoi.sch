@@ -65,30 +65,30 @@ C {lab_pin.sym} 620 -300 0 0 {name=l32 lab=vdd}
 C {lab_pin.sym} 620 -330 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 620 -270 0 0 {name=l34 lab=vbn}
 T {4x M6, drives vbn fast} 660 -310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M8 L=0.3 W=6.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M8 L=0.3 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l35 lab=vbn}
 C {lab_pin.sym} 620 0 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 620 -30 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 620 30 0 0 {name=l38 lab=vss}
-T {vbn, 1:3 to the starve nfets} 660 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M9 L=0.3 W=0.69 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {vbn, 1:3.6 to the starve nfets} 660 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M9 L=0.3 W=0.575 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 920 0 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 920 -30 0 0 {name=l41 lab=icp}
 C {lab_pin.sym} 920 30 0 0 {name=l42 lab=vss}
 T {icp, 0.105 of M8 (0.42 of M6)} 960 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M12 L=0.3 W=13.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M12 L=0.3 W=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 1220 0 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 1220 -30 0 0 {name=l45 lab=vbp}
 C {lab_pin.sym} 1220 30 0 0 {name=l46 lab=vss}
 T {2x M8, drives vbp fast} 1260 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=M14 L=0.35 W=26.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=M14 L=0.35 W=22.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 0 {name=l47 lab=vbp}
 C {lab_pin.sym} 1220 -300 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 1220 -330 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1220 -270 0 0 {name=l50 lab=vbp}
-T {vbp, 2:3 to the starve pfets} 1260 -310 0 0 0.25 0.25 {}
+T {vbp, 1:1.8 to the starve pfets} 1260 -310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l51 lab=en}
 C {lab_pin.sym} 320 -300 0 0 {name=l52 lab=vdd}

@@ -329,6 +329,18 @@ def model_frames(response):
     return measure.Frames(start, start + 1 / REFERENCE_HZ, count, error, [], np.full(count.size, np.nan))
 
 
+def settling_relock(response, n=15):
+    """Relock cycles of a settling wake, and the reason when it never relocked.
+
+    A wake that never relocks gets one cycle more than its run, a lower bound that fails the row
+    and leaves the other figures to be judged.
+    """
+    try:
+        return measure.relock_cycles(model_frames(response), n, 0), None
+    except measure.MeasurementError as error:
+        return WAKE_CYCLES + 1, str(error)
+
+
 def report(runs, results, settling, vdd):
     """Print every figure that the runs allow; a figure the loop did not reach is left out, with its reason."""
     unmet = []
@@ -367,7 +379,9 @@ def report(runs, results, settling, vdd):
         if "failure" in response:
             unmet.append(f"relock of {name} in the model: {response['failure']}")
             continue
-        model_relock = measure.relock_cycles(model_frames(response), 15, 0)
+        model_relock, error = settling_relock(response)
+        if error:
+            unmet.append(f"relock of {name} in the model: {error}")
         print(f"relock_cycles_model_{name} = {model_relock}")
         relocks[name] = model_relock
     for run in (run for run in runs if run["wake"]):

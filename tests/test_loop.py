@@ -166,3 +166,17 @@ def test_tuned_bands_pickle_from_an_importable_module():
     restored = pickle.loads(pickle.dumps(tuned(9)))
     assert type(restored).__module__ == "whalock.model"
     assert restored.tuned == 9
+
+
+def test_settling_wake_that_never_relocks_gets_a_failing_lower_bound():
+    errors = [np.nan] * 4 + [400, 250] * 13
+    response = {"error_s": list(np.array(errors) * 1e-12), "count": [0] * 4 + [15] * 26}
+    cycles, reason = loop.settling_relock(response)
+    assert cycles == loop.WAKE_CYCLES + 1 and cycles > 30
+    assert "locked" in reason
+
+
+def test_settling_wake_that_relocks_gives_its_cycles():
+    errors = [np.nan] * 4 + [400, 250, 150, 90, 40, 20, 10, 5, 2, 1, 1, 1, 1]
+    response = {"error_s": list(np.array(errors) * 1e-12), "count": [0] * 4 + [15] * 13}
+    assert loop.settling_relock(response) == (16, None)

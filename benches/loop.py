@@ -46,10 +46,9 @@ MODEL_CYCLES = 20
 TRANSISTOR_WAKE = os.environ.get("WHALOCK_TRANSISTOR_WAKE") == "1"
 UNTRIMMED_CORNERS = ("tt",)
 
-# The band search for N = 12 and 15 and the settling runs stay in the fast bands, so the fit tunes
-# bands 0 to 8 only (8 gives the mux skew). A model that reaches a slower band raises, and the fit is
-# then run again on every band.
-FIT_BANDS = 9
+# With the drawn ring the band search at ff_cold reaches the slow bands, so the fit tunes every band
+# (a fit over bands 0 to 8 had to be run again on all 16 there, which cost more than it saved).
+FIT_BANDS = 16
 
 
 # the model fitted at the corner
@@ -90,15 +89,9 @@ def model_runs(bands):
 
 
 def fitted_runs():
-    """model_runs over FIT_BANDS bands, or over every band when the model leaves them."""
-    try:
-        return (FIT_BANDS, *model_runs(FIT_BANDS))
-    except (model.ModelError, closed_loop.SimulationError) as error:
-        print(f"loop bench: the fit goes on to every band, {error}", file=sys.stderr)
-        return (model.BANDS, *model_runs(model.BANDS))
+    """model_runs over FIT_BANDS bands."""
+    return (FIT_BANDS, *model_runs(FIT_BANDS))
 
-
-# starting codes from the model
 
 def starting_codes(parameters, n, kick=0.0):
     """Band and trim code of the RTL closed around the fitted plant, and the lock voltage.

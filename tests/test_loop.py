@@ -111,26 +111,7 @@ def test_cold_lock_with_tuned_bands_matches_the_full_table():
         closed_loop.cold_lock(tuned(2), 12, max_cycles=300)
 
 
-def test_fit_goes_on_to_every_band_when_the_model_leaves_the_tuned_ones(monkeypatch):
-    asked = []
-
-    def runs(bands):
-        asked.append(bands)
-        if bands < model.BANDS:
-            raise closed_loop.SimulationError("cold lock run at N = 12 failed in cocotb")
-        return "kick", "codes", "settling"
-
-    monkeypatch.setattr(loop, "model_runs", runs)
-    assert loop.fitted_runs() == (model.BANDS, "kick", "codes", "settling")
-    assert asked == [loop.FIT_BANDS, model.BANDS]
-
-
-def test_fit_over_the_tuned_bands_when_the_model_stays_in_them(monkeypatch):
-    monkeypatch.setattr(loop, "model_runs", lambda bands: ("kick", "codes", bands))
-    assert loop.fitted_runs() == (loop.FIT_BANDS, "kick", "codes", loop.FIT_BANDS)
-
-
-def test_fit_failure_on_every_band_is_not_caught(monkeypatch):
+def test_fit_failure_is_not_caught(monkeypatch):
     def runs(bands):
         raise model.ModelError("band 3 spans 500 to 600 MHz, not 700 MHz")
 

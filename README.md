@@ -75,7 +75,7 @@ whalock/model.py is the behavioural loop, one step a reference cycle: the ring's
 
 ## The loop bench
 
-`make loop CORNER=tt` runs benches/loop.py through `signoff sim`. It first fits the model at the corner, as the model bench does but tuning only bands 0 to 8 unless the model needs another, and takes from it every run's band, trim code and vctrl. The vctrl levels allow for the step that the floating vctrl takes when the bias comes on (about -18 mV at tt, measured by the fit). Each transistor run then starts from a charged restore (CONTROL = 0x0D, a test-only bit that marks vctrl ready), so the logic goes from OFF through STANDBY and WAKE into TRACK and launches the ring at reference cycle 9 with the trim loop running. All runs of a corner start at once, one ngspice process each.
+`make loop CORNER=tt` runs benches/loop.py through `signoff sim`. It first fits the model at the corner, as the model bench does, and takes from it every run's band, trim code and vctrl. The vctrl levels allow for the step that the floating vctrl takes when the bias comes on (about -18 mV at tt, measured by the fit). Each transistor run then starts from a charged restore (CONTROL = 0x0D, a test-only bit that marks vctrl ready), so the logic goes from OFF through STANDBY and WAKE into TRACK and launches the ring at reference cycle 9 with the trim loop running. All runs of a corner start at once, one ngspice process each.
 
 A wake run from a real standby entry costs about 30 CPU-minutes on transistors, so a corner's whole loop takes well over 30 minutes, and the specification's two-run form stands in at every corner: the wakes and relock come from the settling run of the RTL around the fitted model, and the transistor runs are those at N = 12. `make loop-wake CORNER=tt` adds the transistor wake runs, outside CI. Every figure below names its run.
 

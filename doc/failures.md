@@ -168,6 +168,10 @@ The row is listed in signoff/pending with bandwidth.
 
 **Metal 1 spacing at the switches and guard rings.** The gate loop of the two-finger bank switches came within 0.14 um of the source via pads (met1.2) and now runs 0.95 um from the device centre. The generator's guard-ring metal 1 stops 25 nm inside the ring's outer edge, so wires onto a ring bar now overlap it by 0.15 um.
 
+**Relock lost at ss_hot with the resized ring.** With the data pfets at 6 um, the extracted ring at ss_hot locked N = 15 in band 0 at 1.055 V, where its tuning has flattened (kf 0.21 /V at 1.2 V, g 0.077 at the top of the window, model bench), and the settling wake at N = 15 never came back into lock within its 30 cycles (loop bench, make loop CORNER=ss LAYOUT=1). The bench stopped there with no figures, because the relock search raised. It now prints one cycle more than the run as a failing lower bound and goes on. The flat top is not the data pfets (8 and 10 um flatten it as much on the schematic) nor the starve devices alone (20% wider gave 5%), so the ring's bias was raised instead: vtoi's vbn and vbp diodes and the icp and vbp mirrors all shrink by 1.2, which gives the starve devices 1.2 times the current at the same vctrl and leaves icp as it was (ring bench on the schematic at ss_hot, 925 to 963 MHz at 1.0 V).
+
+**Trim code fell off the bottom of its range.** After the vtoi change the fitted model at ss_hot never cold-locked: the last-cycle error at trim code 0 moved from +38 to -14 ps (model bench), so the trim search ended at code 0 pointing outward and set cal_fail at every N. At tt the trim code the model chose moved from 14 to 7 (loop bench). The feedback's copy of trim_delay is now held at code 8 instead of 0, which moves the code that zeroes the error up by eight codes at every corner, because it is the same cell.
+
 ## Logic
 
 **lock stayed high for one cycle after a change of N.** The restart to START left the lock flop set for a cycle. Lock is now cleared whenever the next state is not TRACK.

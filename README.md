@@ -88,21 +88,32 @@ A wake run from a real standby entry costs about 30 CPU-minutes on transistors, 
 
 Lock is judged at clk_out: a reference period is locked when it holds exactly N output cycles and |e[k]| is at most 50 ps, where e[k] is the length of the output cycle that holds the injected edge minus the mean of the other N - 1 cycles. The bench prints e[k], the count and the longest period of every frame, the lock flag's errors against e[k], the trim code each run ends on, the operating point's supply current, and the CPU seconds of each run a running reference cycle. The measurement code is whalock/measure.py, with its tests in tests/test_measure.py.
 
+## Layout
+
+The ring, ring_mux, dummy_mux and the capacitor banks are drawn in Magic by layout/ring.tcl, from the PDK's own device generators, and doc/ring_layout.md describes the drawing. `make layout` draws the four leaf cells and the assembled ring, runs Magic's full DRC and netgen LVS on each leaf and on the assembly, extracts capacitance, and writes doc/ring_layout.png. GDS and extraction output stay in build/layout.
+
+![ring layout](doc/ring_layout.png)
+
+Sign-off extracts the drawn leaves itself and simulates their extracted netlists in every bench of signoff/whalock.toml, so every transistor figure in the results above that involves the ring comes from the extracted ring with the other blocks on their schematics. The wiring between the leaves is not in any leaf, so its capacitance from the assembly's extraction stands at the level above, in spice/ring.spice. The drawn block has its own configuration, signoff/whalock_ring.toml (kind analog), with DRC, LVS and extraction of the four leaves and the ring bench (benches/ring.sp), which runs the extracted ring with its next stages as loads and prints f_high_mhz for the row drawn_range_high. Its fault, tests/faults/ring_missing_contact.patch, drops the via between csinv's pfet drains and its output, and LVS must catch it.
+
 ## Running it
 
 The project needs the tools named below, all installed on the design machine, and a SKY130 PDK under `$PDK_ROOT`. CORNER takes tt, ss or ff (or the corners' own names tt, ss_hot and ff_cold).
 
 | command | what it does |
 |---|---|
-| `make test` | unit tests, then `signoff run signoff/whalock.toml` whole, then the pending list |
+| `make test` | unit tests, `make layout`, then `signoff run` whole on signoff/whalock_ring.toml and signoff/whalock.toml, then the pending list |
 | `make loop CORNER=ss` | the model fitted at the corner, then the loop on transistors with the logic co-simulated |
 | `make model CORNER=ff` | the model fitted at the corner, its bandwidth and the cold lock of the RTL around it |
 | `make logic` | the Icarus reset test and the cocotb cases of the logic around the model |
-| `make osc`, `make counter`, `make select`, `make pump`, `make eldet`, `make leak` | one block bench at CORNER (the leak bench runs at 125 C, so CORNER=ff is the fast-hot crossing) |
+| `make loop CORNER=ss LAYOUT=1` | the same with the drawn block: `make layout` first, then the extracted leaves in place (LAYOUT=0, the default, simulates every block's schematic) |
+| `make osc`, `make counter`, `make select`, `make pump`, `make eldet`, `make bank`, `make leak` | one block bench at CORNER (the leak bench runs at 125 C, so CORNER=ff is the fast-hot crossing); LAYOUT=1 as for the loop |
+| `make layout` | the ring's leaves and assembly in Magic, DRC, LVS, extraction and doc/ring_layout.png |
+| `make ring` | the drawn ring's own bench at CORNER (LAYOUT=1 for the extracted leaves) |
 | `make crossings` | the short block benches at the crossings of benches/crossings.toml, outside CI (doc/crossings.md) |
 | `make netlist`, `make rtl` | xschem leaf netlists into build/netlist, and the logic for Icarus |
 | `make plots` | the PNGs in doc/ from the last osc and loop runs |
 
 Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 51e3b5d took 2715 s and 222.6 CPU-minutes on the 8-core machine, over the 45 minutes and 200 CPU-minutes that CI must keep to, which is listed in signoff/pending.
 
-Tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (libvvp), xschem, Python 3.11 with numpy, matplotlib, pytest and cocotb 2.1.0, and `signoff`. `signoff` is the project's sign-off command. It runs the benches at every corner of signoff/whalock.limits.toml and judges each figure against the locked limits. The last line of its run is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason.
+Tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (libvvp), xschem, Magic 8.3, netgen 1.5, KLayout 0.30 (for the layout picture), Python 3.11 with numpy, matplotlib, pytest and cocotb 2.1.0, and `signoff`. `signoff` is the project's sign-off command. It runs the benches at every corner of signoff/whalock.limits.toml and judges each figure against the locked limits. The last line of its run is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason.

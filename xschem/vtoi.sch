@@ -71,12 +71,12 @@ C {lab_pin.sym} 620 0 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 620 -30 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 620 30 0 0 {name=l38 lab=vss}
 T {vbn, 1:3.6 to the starve nfets} 660 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M9 L=0.3 W=0.575 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M9 L=0.3 W=0.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 920 0 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 920 -30 0 0 {name=l41 lab=icp}
 C {lab_pin.sym} 920 30 0 0 {name=l42 lab=vss}
-T {icp, 0.105 of M8 (0.42 of M6)} 960 -10 0 0 0.25 0.25 {}
+T {icp, 0.13 of M8 (0.52 of M6)} 960 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M12 L=0.3 W=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 1220 0 0 0 {name=l44 lab=vss}

@@ -104,10 +104,14 @@ crossings: setup netlist rtl
 unit: setup netlist rtl
 	$(PYTHON) -m pytest -q tests
 
-# the drawn ring's own configuration first: it is short, and its layouts feed the whole sign-off
+# The drawn ring's own configuration is short and runs beside the whole sign-off, whose corner
+# loops set CI's wall time. Its log follows, and either failing fails the target.
 signoff: setup netlist rtl layout
-	signoff run signoff/whalock_ring.toml
-	signoff run signoff/whalock.toml
+	@mkdir -p build
+	signoff run signoff/whalock_ring.toml >build/signoff_ring.log 2>&1 & ring=$$!; \
+	signoff run signoff/whalock.toml; whole=$$?; \
+	wait $$ring; drawn=$$?; cat build/signoff_ring.log; \
+	test $$whole -eq 0 && test $$drawn -eq 0
 
 pending:
 	@echo "signoff/pending:"

@@ -172,6 +172,8 @@ The row is listed in signoff/pending with bandwidth.
 
 **Trim code fell off the bottom of its range.** After the vtoi change the fitted model at ss_hot never cold-locked: the last-cycle error at trim code 0 moved from +38 to -14 ps (model bench), so the trim search ended at code 0 pointing outward and set cal_fail at every N. At tt the trim code the model chose moved from 14 to 7 (loop bench). The feedback's copy of trim_delay is now held at code 8 instead of 0, which moves the code that zeroes the error up by eight codes at every corner, because it is the same cell.
 
+**Relock at ss_hot over 30 cycles with the drawn ring: the attempts.** Each ran the loop bench at ss_hot on the extracted leaves, the relock coming from the settling wakes of the RTL around the fitted model (two-run form). Before the drawing, the schematic ring relocked in 27 cycles there (sign-off run of 51e3b5d). (1) Data pfets at 6 um and one MIM a bit: N = 15 locked at 1.055 V, where g is 0.077, and neither wake relocked within its 30 cycles. (2) vtoi's diodes 1.2 times smaller, so the ring runs 1.2 times the current: N = 15 locks at 0.926 V, and still neither wake relocked (the trim range was re-centred in the same run, above). (3) icp 1.25 times larger: the fast wake relocks in 28 cycles, the slow one (reference 2% faster while parked, so the ring must run up into the flat top of band 0) still does not within 30. The same change brought period_excess at ss_hot from 32.0 back to 19.0 ps and the spur from -45.1 to -50.4 dBc. Listed in signoff/pending.
+
 ## Logic
 
 **lock stayed high for one cycle after a change of N.** The restart to START left the lock flop set for a cycle. Lock is now cleared whenever the next state is not TRACK.

@@ -213,7 +213,14 @@ def parked_cycles(run, wave, vdd):
 TRIM_PROBES = " ".join(f"v(xw.t{bit})" for bit in range(5))
 
 
-def loop_deck(run, vdd):
+# At the fast process every stepping of the whole part's operating point fails with the default
+# gmin, and ngspice's transient operating point then takes about ten minutes a round (at ff_cold
+# with the drawn ring). A gmin of 1e-10 S lets source stepping converge in seconds, and its 0.2 nA
+# a device at 1.89 V is nothing to the loop. The other processes converge as they are.
+FAST_GMIN = {"ff": ".option gmin=1e-10\n"}
+
+
+def loop_deck(run, vdd, process="tt"):
     step = 1 / (REFERENCE_HZ * run["n"] * STEPS_PER_CYCLE)
     probes = (f"v(clk_out) v(xw.xcore.refb) v(xw.xcore.r0) v(xw.vctrl) v(lock) v(xw.park) "
               f"{TRIM_PROBES} {SUPPLY}")
@@ -232,7 +239,7 @@ vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 15n 0 15.1n {vdd})
 + reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
 + lock cal_fail band_fail vdd 0 whalock
 cload clk_out 0 150f
-* The logic leaves park low at time zero, so the ring's only DC solution is mid-rail. One edge in
+{FAST_GMIN.get(process, "")}* The logic leaves park low at time zero, so the ring's only DC solution is mid-rail. One edge in
 * flight gives the operating point a valid start (without it every stepping failed for untrimmed_n12
 * at tt, and vctrl's .ic was lost).
 .ic v(xw.vctrl)={run['vctrl']:.4f} v(xw.xcore.r0)=0 v(xw.xcore.r1)={vdd} v(xw.xcore.r2)=0 v(xw.xcore.r3)={vdd}
@@ -251,7 +258,7 @@ wrdata {run['name']}.txt {probes}
 def run_all(runs, vdd, directory):
     """The corner's runs, at most fit.PROCESSES ngspice processes at once (longest first)."""
     def one(run):
-        _, cpu_seconds = sim.run_timed(loop_deck(run, vdd), run["name"], directory)
+        _, cpu_seconds = sim.run_timed(loop_deck(run, vdd, sim.corner()["process"]), run["name"], directory)
         wave = sim.read_wrdata(directory / f"{run['name']}.txt")
         frames, rises, latency = analyse(run, wave, vdd)
         return {"frames": frames, "rises": rises, "latency": latency, "wave": wave,

@@ -18,46 +18,46 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-Figures below are from schematic simulations (transistors with junction areas and estimated wire loads, no layout) with the continuous models, from the sign-off run of a clean-clone `.ci/run` of commit 51e3b5d. Rows marked model come from the behavioural model fitted at that corner. Every unmet figure is listed in signoff/pending.
+The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout below), and every bench simulates their extracted netlists with every other block on its schematic (transistors with junction areas). Figures marked "extracted ring" come from those runs. The block-bench, osc and model figures are from the sign-off run of a clean-clone `.ci/run` of commit d14e516, and the loop figures at tt and ss_hot from `signoff sim` runs of the loop bench on the same design (the runs loop4_tt and loop4_ss_hot, made before the fast-process gmin of the loop deck, which changes nothing at those corners). The loop at ff_cold was still running in that sign-off when these figures were written. Rows marked model come from the behavioural model fitted at that corner to the extracted ring. Every unmet figure is listed in signoff/pending.
 
-| row | figure | limit | tt | ss_hot | ff_cold | source |
+| row | figure | limit | tt | ss_hot | ff_cold | view, bench |
 |---|---|---|---|---|---|---|
-| range_low | osc.f_low_mhz | at most 500 | 237.7 | 188.9 | 310.3 | schematic, osc |
-| range_high | osc.f_high_mhz | at least 750 | 1087.6 | 811.6 | 1419.4 | schematic, osc |
-| band_overlap | osc.overlap_min_pct | at least 5 | 73.1 | 47.1 | 99.1 | schematic, osc |
-| drift_margin (own) | osc.drift_margin_pct | at least 4 | 10.6 | 8.1 | 13.2 | schematic, osc |
-| loop_gain_low / high (own) | osc.g_min / g_max | 0.18 to 0.44 | 0.243 / 0.439 | 0.133 / 0.267 | 0.440 / 0.727 | schematic, osc |
-| bias_settling (own) | osc.vctrl_settle_ns | at most 2 | 2.74 | 3.40 | 2.24 | schematic, osc |
-| lock_typical, lock_corners | loop.locked_cycles | at least 8 | 13 | 11 | 14 | schematic, loop, locked_n12 |
-| relock | loop.relock_cycles | at most 30 | 18 | 27 | 15 | model settling run (two-run form) |
-| period_excess | loop.period_excess_ps | at most 30 | 12.7 | 16.9 | 14.5 | schematic, loop, locked_n12 at the model's trim code, settled frames |
-| period_excess_untrimmed | loop.period_excess_untrimmed_ps | reported | 31.1 | not run | not run | schematic, loop, untrimmed_n12 |
-| power | loop.power_mw | at most 10 (tt) | 2.72 | 2.48 | 3.29 | schematic, loop, locked_n12 |
-| model_agreement | loop.model_error_pct | at most 20 | 49.6 | 25.8 | 26.2 | schematic against model, locked_n12 |
-| reference_spur (own) | loop.spur_dbc | at most -45 | -43.0 | -42.9 | -44.3 | schematic, loop, locked_n12 |
-| cold_lock | model.cold_lock_us | at most 10 | 4.14 | 4.66 | 4.00 | model, RTL in cocotb |
-| bandwidth | model.bandwidth_mhz | 1.5 to 5 | 1.79 | 0.91 | 11.4 | model |
+| range_low | osc.f_low_mhz | at most 500 | 273.8 | 211.2 | 366.4 | extracted ring, osc |
+| range_high | osc.f_high_mhz | at least 750 | 1114.9 | 804.1 | 1524.6 | extracted ring, osc |
+| drawn_range_high (ring configuration) | ring.f_high_mhz | at least 750 | 1104.1 | 794.3 | 1515.7 | extracted ring, ring |
+| band_overlap | osc.overlap_min_pct | at least 5 | 43.4 | 24.1 | 63.1 | extracted ring, osc |
+| drift_margin (own) | osc.drift_margin_pct | at least 4 | 9.4 | 7.2 | 13.0 | extracted ring, osc |
+| bank_weights (own) | bank.weight_error_pct | at most 10 | 0.36 | 6.47 | 6.41 | extracted bank, bank |
+| loop_gain_low / high (own) | osc.g_min / g_max | 0.18 to 0.44 | 0.181 / 0.460 | 0.103 / 0.261 | 0.324 / 0.771 | extracted ring, osc |
+| bias_settling (own) | osc.vctrl_settle_ns | at most 2 | 3.14 | 3.90 | 2.56 | extracted ring, osc |
+| lock_typical, lock_corners | loop.locked_cycles | at least 8 | 13 | 10 | | extracted ring, loop, locked_n12 |
+| relock | loop.relock_cycles | at most 30 | 17 | more than 30 | | model settling run (two-run form) |
+| period_excess | loop.period_excess_ps | at most 30 | 4.0 | 19.0 | | extracted ring, loop, locked_n12, settled frames |
+| period_excess_untrimmed | loop.period_excess_untrimmed_ps | reported | 14.5 | not run | not run | extracted ring, loop, untrimmed_n12 |
+| power | loop.power_mw | at most 10 (tt) | 2.66 | 2.41 | | extracted ring, loop, locked_n12 |
+| model_agreement | loop.model_error_pct | at most 20 | 5.7 | 42.2 | | extracted ring against the model, locked_n12 |
+| reference_spur (own) | loop.spur_dbc | at most -45 | -51.6 | -50.4 | | extracted ring, loop, locked_n12 |
+| cold_lock | model.cold_lock_us | at most 10 | 4.08 | 4.70 | 3.98 | model, RTL in cocotb |
+| bandwidth | model.bandwidth_mhz | 1.5 to 5 | 1.19 | 0.67 | 14.0 | model |
 | eldet_offset | eldet.offset_ps, 20 samples | at most 15 | 6.30 worst | | | schematic, eldet, mismatch |
-| pump_mismatch, pump_mismatch_cold (own) | pump.mismatch_max_pct | at most 10 | 3.1, 3.0 | 6.4, 4.7 | 2.9, 2.9 | schematic, pump (the second at -40 C) |
+| pump_mismatch, pump_mismatch_cold (own) | pump.mismatch_max_pct, pump_dc.mismatch_max_pct | at most 10 | 3.1, 3.0 | 6.4, 4.7 | 2.9, 2.9 | schematic, pump and pump_dc (the second at -40 C) |
 | pump_zero (own) | pump.pump_zero_worst_ps | -8 to 8 | +4.9 | -13.1 | +14.7 | schematic, pump, 10 uA |
-| standby_refresh (own) | leak.refresh_margin | at least 1 | 3.16 | 3.74 | 2.71 | schematic, leak, at 125 C |
-| counter_count (own) | counter.count_errors | 0 | 0 | 0 | 0 | schematic, counter |
-| select_count, select_runts, select_gate (own) | select errors | 0 | 0 | 0 | 0 | schematic, select |
-| out_gate (own) | buffers.gate_short_pulses | 0 | 0 | 0 | 0 | schematic, buffers |
 | logic_bench, logic_reset | logic.failures, reset_unknowns | 0 | 0, 0 | | | RTL, cocotb and Icarus |
 | jitter, flow_setup, flow_hold, flow_routing | | | not built | | | |
 
-Every figure is noiseless, so none of them is a random-jitter figure. The same design was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md).
+The select, counter, buffers and leak rows (0 count errors, runts, gate errors and short pulses, and a refresh margin of 2.7 or more at 125 C on the schematic ring of 51e3b5d) had not finished in that sign-off run when these figures were written; on the drawn ring the select rows read 0 at every corner and standby_refresh 4.28 at ff and 125 C (`signoff sim` runs of the merged design before icp was raised).
 
-At tt the loop locks 13 reference cycles at the model's codes (band 1, trim 21, 2% fast at the start) and the logic's lock flag rises 420 ns into the run; the model's cold lock takes about 200 cycles for N = 10 to 15. The whole loop costs about 44 CPU seconds a running reference cycle (cpu_s_per_cycle of the loop runs), so a transistor wake run from a real standby entry costs about 30 CPU-minutes and runs only by `make loop-wake`.
+Every figure is noiseless, so none of them is a random-jitter figure. The design before the drawing was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md). The drawn ring has not been run there.
+
+At tt the loop locks 13 reference cycles at the model's codes (band 3, trim 15, 2% fast at the start, run loop4_tt); the model's cold lock takes about 200 cycles for N = 10 to 15. The whole loop costs about 44 CPU seconds a running reference cycle (cpu_s_per_cycle of the loop runs), so a transistor wake run from a real standby entry costs about 30 CPU-minutes and runs only by `make loop-wake`.
 
 ![lock transient](doc/lock_transient.png)
 
-The plot above is locked_n12 at tt (loop bench, schematic, the sign-off run of 51e3b5d): vctrl on top and the last-cycle error of each reference period below. vctrl is set 18 mV high by .ic, drops by the bias-on step at the wake (120 ns), and the ring launches 2% fast at 180 ns and settles within three frames.
+The plot above is locked_n12 at tt on the schematic ring before the drawing (loop bench, the sign-off run of 51e3b5d): vctrl on top and the last-cycle error of each reference period below. vctrl is set 18 mV high by .ic, drops by the bias-on step at the wake (120 ns), and the ring launches 2% fast at 180 ns and settles within three frames.
 
 ![tuning curves](doc/tuning_curves.png)
 
-Tuning curves of the 16 bands at the three corners (osc bench, schematic), with the real loads on the ring nodes; the dashed lines mark 500 and 750 MHz. `make plots` (tools/figures.py) writes it from a finished sign-off run.
+Tuning curves of the 16 bands at the three corners (osc bench, schematic ring before the drawing, sign-off run of 51e3b5d), with the real loads on the ring nodes; the dashed lines mark 500 and 750 MHz. `make plots` (tools/figures.py) writes it from a finished sign-off run.
 
 ## How the loop works
 
@@ -114,6 +114,6 @@ The project needs the tools named below, all installed on the design machine, an
 | `make netlist`, `make rtl` | xschem leaf netlists into build/netlist, and the logic for Icarus |
 | `make plots` | the PNGs in doc/ from the last osc and loop runs |
 
-Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 51e3b5d took 2715 s and 222.6 CPU-minutes on the 8-core machine, over the 45 minutes and 200 CPU-minutes that CI must keep to, which is listed in signoff/pending.
+Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 51e3b5d took 2715 s and 222.6 CPU-minutes on the 8-core machine. With the extracted ring every transistor run costs more (the model bench took 1256 to 1550 CPU seconds a corner in the clean-clone run of d14e516, against 650 to 749 on the schematic), and that run had not finished after 35 minutes. CI is over the 45 minutes and 200 CPU-minutes that it must keep to, which is listed in signoff/pending.
 
 Tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (libvvp), xschem, Magic 8.3, netgen 1.5, KLayout 0.30 (for the layout picture), Python 3.11 with numpy, matplotlib, pytest and cocotb 2.1.0, and `signoff`. `signoff` is the project's sign-off command. It runs the benches at every corner of signoff/whalock.limits.toml and judges each figure against the locked limits. The last line of its run is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason.

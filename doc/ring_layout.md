@@ -70,21 +70,19 @@ r2 and r4 carry the two turns of the folded ring, and r4 also goes down to the d
 
 ## Speed
 
-The osc bench runs the ring with csinv, ring_mux, dummy_mux and cap_bank extracted by signoff from their layouts, while vtoi and the logic stay schematic and the wires between cells are left out (`signoff sim signoff/whalock.toml osc --corner C`). Every osc row of the specification holds at the three corners.
+Every bench of the sign-off runs the ring with csinv, ring_mux, dummy_mux and cap_bank extracted from their layouts, while vtoi and the logic stay schematic and the wiring between cells stands at the level above (spice/ring.spice, from the table above). The figures below are from the osc bench in the sign-off run of a clean-clone CI of d14e516, after vtoi's diodes were made 1.2 times smaller so that the starve devices carry 1.2 times the current (doc/failures.md). Every osc row of the specification holds at the three corners.
 
 | Figure | ss_hot | tt | ff_cold |
 |---|---|---|---|
-| f_low_mhz (at most 500) | 190.6 | 243.4 | 324.7 |
-| f_high_mhz (at least 750) | 810.4 | 1116.8 | 1517.4 |
-| overlap_min_pct (at least 5) | 31.35 | 53.40 | 73.60 |
-| drift_margin_pct (at least 4) | 7.31 | 9.92 | 12.47 |
-| tuning_min_pct (at least 22) | 45.7 | 67.9 | 87.1 |
-| band_step_min_pct (at least 1) | 4.54 | 4.07 | 3.40 |
-| g_min | 0.097 | 0.180 | 0.321 |
-| g_max | 0.239 | 0.402 | 0.664 |
-| ring_power_mw | 1.196 | 1.479 | 2.934 |
+| f_low_mhz (at most 500) | 211.2 | 273.8 | 366.4 |
+| f_high_mhz (at least 750) | 804.1 | 1114.9 | 1524.6 |
+| overlap_min_pct (at least 5) | 24.06 | 43.38 | 63.06 |
+| drift_margin_pct (at least 4) | 7.21 | 9.44 | 12.96 |
+| g_min | 0.103 | 0.181 | 0.324 |
+| g_max | 0.261 | 0.460 | 0.771 |
+| ring_power_mw | 1.718 | 2.936 | 1.822 |
 
-The ring bench of the drawn block (`signoff sim signoff/whalock_ring.toml ring -D 'drawn_layout=build/layout/{cell}.gds'`, extracted leaves) gives f_high_mhz = 800.2 at ss_hot, 1105.5 at tt and 1509.0 at ff_cold, against 750 for drawn_range_high. On the schematic the same bench gives 1027.3 MHz at ss_hot, so the drawn ring keeps 0.78 of its schematic speed there. Before the data pfets and the bank were resized, the osc bench gave 616.1 MHz at ss_hot on the extracted leaves.
+The ring bench of the drawn block (signoff/whalock_ring.toml, same run) gives f_high_mhz = 794.3 at ss_hot, 1104.1 at tt and 1515.7 at ff_cold, against 750 for drawn_range_high. Before the data pfets and the bank were resized, the osc bench gave 616.1 MHz at ss_hot on the extracted leaves.
 
 Most of what is left is still the bank. Its off-state load is 10.1 fF extracted against 4.4 fF on the schematic at tt, because the MIM model carries no bottom plate to the substrate. In csinv the in and out wiring still couples between the interleaved fingers of the data pfet, now two fingers instead of four.
 

@@ -34,36 +34,28 @@ proc h4 {x1 x2 y} { hwire m4 0.3 [expr {min($x1, $x2) - 0.15}] [expr {max($x1, $
 proc v4 {x y1 y2} { vwire m4 0.3 $x [expr {min($y1, $y2) - 0.15}] [expr {max($y1, $y2) + 0.15}] }
 
 # vias with their metal pads stretched in the direction each rule needs
-proc via1 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+proc pad {layer x y half_w half_h} {
+    rect $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
 }
 
-proc via2 {x y} {
+proc via_at {x y cut half lower lower_w lower_h upper upper_w upper_h} {
     set x [grid $x]
     set y [grid $y]
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    pad $lower $x $y $lower_w $lower_h
+    pad $upper $x $y $upper_w $upper_h
+    pad $cut $x $y $half $half
 }
 
-proc via3 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+proc via1 {x y} { via_at $x $y via1 0.13 m1 0.16 0.13 m2 0.13 0.16 }
+proc via2 {x y} { via_at $x $y via2 0.14 m2 0.185 0.14 m3 0.165 0.165 }
+proc via3 {x y} { via_at $x $y via3 0.16 m3 0.19 0.16 m4 0.165 0.19 }
 
 proc stack {x y {top 3}} {
     via1 $x $y
     if {$top >= 3} { via2 $x $y }
     if {$top >= 4} {
         via3 $x $y
-        rect m3 [expr {[grid $x] - 0.25}] [expr {[grid $y] - 0.25}] [expr {[grid $x] + 0.25}] [expr {[grid $y] + 0.25}]
+        pad m3 [grid $x] [grid $y] 0.25 0.25
     }
 }
 

@@ -18,7 +18,7 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout below), and every bench simulates their extracted netlists with every other block on its schematic (transistors with junction areas). Figures marked "extracted ring" come from those runs. The block-bench, osc and model figures are from the sign-off run of a clean-clone `.ci/run` of commit d14e516, and the loop figures at tt and ss_hot from `signoff sim` runs of the loop bench on the same design (the runs loop4_tt and loop4_ss_hot, made before the fast-process gmin of the loop deck, which changes nothing at those corners). The loop at ff_cold was still running in that sign-off when these figures were written. Rows marked model come from the behavioural model fitted at that corner to the extracted ring. Every unmet figure is listed in signoff/pending.
+The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout below), and every bench simulates their extracted netlists with every other block on its schematic (transistors with junction areas). Figures marked "extracted ring" come from those runs. The block-bench, osc and model figures are from the sign-off run of a clean-clone `.ci/run` of commit d14e516, and the loop figures at tt and ss_hot from `signoff sim` runs of the loop bench on the same design (the runs loop4_tt and loop4_ss_hot, made before the fast-process gmin of the loop deck, which changes nothing at those corners). At ff_cold that sign-off run's loop gave the reference spur at -40.2 dBc, unmet; its other loop figures there are not copied here. Rows marked model come from the behavioural model fitted at that corner to the extracted ring. Every unmet figure is listed in signoff/pending.
 
 | row | figure | limit | tt | ss_hot | ff_cold | view, bench |
 |---|---|---|---|---|---|---|

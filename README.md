@@ -114,6 +114,6 @@ The project needs the tools named below, all installed on the design machine, an
 | `make netlist`, `make rtl` | xschem leaf netlists into build/netlist, and the logic for Icarus |
 | `make plots` | the PNGs in doc/ from the last osc and loop runs |
 
-Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 51e3b5d took 2715 s and 222.6 CPU-minutes on the 8-core machine. With the extracted ring every transistor run costs more (the model bench took 1256 to 1550 CPU seconds a corner in the clean-clone run of d14e516, against 650 to 749 on the schematic), and that run had not finished after 35 minutes. CI is over the 45 minutes and 200 CPU-minutes that it must keep to, which is listed in signoff/pending.
+Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 51e3b5d took 2715 s and 222.6 CPU-minutes on the 8-core machine. With the extracted ring every transistor run costs more (the model bench took 1256 to 1550 CPU seconds a corner in the clean-clone run of d14e516, against 650 to 749 on the schematic), and that run took 3426 s and 330.2 CPU-minutes. CI is over the 45 minutes and 200 CPU-minutes that it must keep to, which is listed in signoff/pending.
 
 Tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (libvvp), xschem, Magic 8.3, netgen 1.5, KLayout 0.30 (for the layout picture), Python 3.11 with numpy, matplotlib, pytest and cocotb 2.1.0, and `signoff`. `signoff` is the project's sign-off command. It runs the benches at every corner of signoff/whalock.limits.toml and judges each figure against the locked limits. The last line of its run is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason.

@@ -164,11 +164,11 @@ The first transistor loop was read as a designer reads one, and two of its cases
      - Inside each frame the periods after the reference edge, after its falling edge and before the injection differ, which gives 20 to 24 ps of TIE and a reference spur of about -38 dBc.
      - high
      - The level of ref loaded the ring: ring_mux's idle reference branch shared the ring branch's source and sink (about 95% of the pattern), and select_latch's reset stack left the ring device's source floating while ref was low. The reference branch now has its own source and sink, dummy_mux's idle branch sits on the rails, and the latch's ring device sits next to vss. An open-loop core with vctrl from an ideal source and the pump off showed the pattern before the fix and not after.
-     - spur_dbc, tie_pp_ps and shortest_deficit_ps of every loop run, with the project's row reference_spur at -45 dBc: -43.0, -42.9 and -44.3 dBc at tt, ss_hot and ff_cold after the repair (-30 before), still listed in signoff/pending.
+     - spur_dbc, tie_pp_ps and shortest_deficit_ps of every loop run, with the project's row reference_spur at -45 dBc: -43.0, -42.9 and -44.3 dBc at tt, ss_hot and ff_cold after the repair (-30 before, schematic, sign-off run of 51e3b5d), and -51.6, -50.4 and -40.2 dBc with the drawn ring (extracted, sign-off run of d14e516), still listed in signoff/pending for ff_cold.
    * - D10
      - The wake response grows for two frames and overshoots 7 to 10%, because the bias settles in about 12.5 ns.
      - medium
-     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner. The model also carries three terms it lacked, each fitted from a block run at the corner: the PFD path offset, the pump's balance point and the lead of the launch from park. Without them the model fitted at tt saw a 2% step of 504 ps where locked_n12 on the schematic saw about 255 ps (loop bench, sign-off run of 8d3bb50). model_error_pct of the loop bench at every corner covers it (sign-off run of 51e3b5d: 49.6, 25.8 and 26.2%, still over 20 and listed).
+     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner. The model also carries three terms it lacked, each fitted from a block run at the corner: the PFD path offset, the pump's balance point and the advance of the launch from park. Without them the model fitted at tt saw a 2% step of 504 ps where locked_n12 on the schematic saw about 255 ps (loop bench, sign-off run of 8d3bb50). model_error_pct of the loop bench at every corner covers it (sign-off run of 51e3b5d: 49.6, 25.8 and 26.2%, still over 20 and listed).
      - model_error_pct of the loop bench at every corner, and tests/test_model.py (a slow bias makes the fast wake grow and then overshoot).
 
 Review of the second revision

@@ -39,11 +39,17 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETGENRC := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 DRAWN    := csinv ring_mux dummy_mux cap_bank
 
-# the drawing alone, which the layout faults rebuild
-layout-gds:
+# the drawing alone, which the layout faults rebuild, and the netlist that benches simulate:
+# Magic's flat capacitance extraction of each drawn leaf with its parallel fingers merged
+# (whalock.pex, standard library only, so the system python3 runs it in a fault's copy)
+layout-gds: netlist
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl </dev/null >build/layout/magic.log 2>&1 \
 	    || { tail -30 build/layout/magic.log; exit 1; }
+	for cell in $(DRAWN); do \
+	    python3 -m whalock.pex build/layout/$$cell.raw.spice build/netlist/$$cell.spice \
+	        build/layout/$$cell.pex.spice || exit 1; \
+	done
 
 layout: setup netlist layout-gds
 	sed -e '/^xbias/d' -e '/^cwire/d' -e 's/^\.subckt ring .*/.subckt whalock_ring ref sel selb b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 vbp vbn vdd vss/' \

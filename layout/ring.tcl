@@ -176,6 +176,17 @@ proc finish_cell {name} {
     extract all
     ext2spice lvs
     ext2spice -o $name.lvs.spice
+    # flattened, with every capacitance, as the sign-off extracts it: whalock.pex merges its
+    # parallel fingers into the netlist that benches simulate
+    flatten ${name}_flat
+    load ${name}_flat
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice cthresh 0
+    ext2spice subcircuit top on
+    ext2spice -o $name.raw.spice
+    load $name
     return $errors
 }
 

@@ -68,6 +68,10 @@ Magic extracts the assembly hierarchically, so the top cell's capacitors are tho
 
 r2 and r4 carry the two turns of the folded ring, and r4 also goes down to the dummy row. The middle row is shorter than the top row by the width of the mux less a bank, and r2 crosses that difference on its way to bank 2. vbp and vbn are mostly the wide metal 5 lines.
 
+## Extracted netlist
+
+Benches simulate `build/layout/CELL.pex.spice`. layout/ring.tcl flattens each leaf and extracts it with every capacitance (cthresh 0, no resistance), as sign-off extracts it, and whalock/pex.py merges the fingers that share all four nets, the model, w and l into one device with m and mult equal to the finger count, their drain and source areas and perimeters summed and shared out evenly. Capacitors are kept as extracted, and the ports take the schematic's order. csinv goes from 18 devices to 4, ring_mux from 52 to 12, dummy_mux from 37 to 10 and cap_bank from 6 transistors to 4. Each cell's capacitance is within 0.3% of sign-off's own extraction (csinv 34.67 against 34.73 fF, ring_mux 107.23 against 106.96, dummy_mux 87.53 against 87.54, cap_bank 19.12 against 19.13). Sign-off takes the netlist through each cell's `extracted` key after matching it to the schematic.
+
 ## Speed
 
 Every bench of the sign-off runs the ring with csinv, ring_mux, dummy_mux and cap_bank extracted from their layouts, while vtoi and the logic stay schematic and the wiring between cells stands at the level above (spice/ring.spice, from the table above). The figures below are from the osc bench in the sign-off run of a clean-clone CI of d14e516, after vtoi's diodes were made 1.2 times smaller so that the starve devices carry 1.2 times the current (doc/failures.md). Every osc row of the specification holds at the three corners.

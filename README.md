@@ -94,7 +94,7 @@ The ring, ring_mux, dummy_mux and the capacitor banks are drawn in Magic by layo
 
 ![ring layout](doc/ring_layout.png)
 
-Sign-off extracts the drawn leaves itself and simulates their extracted netlists in every bench of signoff/whalock.toml, so every transistor figure in the results above that involves the ring comes from the extracted ring with the other blocks on their schematics. The wiring between the leaves is not in any leaf, so its capacitance from the assembly's extraction stands at the level above, in spice/ring.spice. The drawn block has its own configuration, signoff/whalock_ring.toml (kind analog), with DRC, LVS and extraction of the four leaves and the ring bench (benches/ring.sp), which runs the extracted ring with its next stages as loads and prints f_high_mhz for the row drawn_range_high. Its fault, tests/faults/ring_missing_contact.patch, drops the via between csinv's pfet drains and its output, and LVS must catch it.
+Every bench of signoff/whalock.toml simulates the drawn leaves extracted: `make layout` (and `make layout-gds`, which the faults run) writes build/layout/CELL.pex.spice, which is Magic's flat capacitance-only extraction of the cell, as sign-off itself extracts it, with the parallel fingers of each transistor merged into one device of m = n fingers (whalock/pex.py). Magic writes every finger as a device of its own, so the drawn ring held about four times the devices of its schematic and every transistor run cost about twice as much; merged, the osc bench at tt printed the same f_low_mhz, f_high_mhz, overlap_min_pct and drift_margin_pct, to their printed digits, as the sign-off run of d14e516 on sign-off's own extraction, in 0.68 of the CPU time. The configurations name that netlist with `extracted`, and sign-off checks that it matches the schematic and holds at least half of Magic's capacitance (each cell's total is within 0.3% of sign-off's own extraction). So every transistor figure in the results above that involves the ring comes from the extracted ring with the other blocks on their schematics. The wiring between the leaves is not in any leaf, so its capacitance from the assembly's extraction stands at the level above, in spice/ring.spice. The drawn block has its own configuration, signoff/whalock_ring.toml (kind analog), with DRC, LVS and extraction of the four leaves and the ring bench (benches/ring.sp), which runs the extracted ring with its next stages as loads and prints f_high_mhz for the row drawn_range_high. Its fault, tests/faults/ring_missing_contact.patch, drops the via between csinv's pfet drains and its output, and LVS must catch it.
 
 ## Running it
 

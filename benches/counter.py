@@ -13,7 +13,8 @@ REFERENCE_HZ = 50e6
 EDGE = 60e-12
 STEPS_PER_CYCLE = 50
 START_LOW = 3e-9
-WORKERS = 2
+# one process: signoff runs the corners and the other benches beside it (whalock.fit.PROCESSES)
+WORKERS = 1
 
 # Frames as the loop leaves them. The load rises in the low phase after terminal count, with
 # the count at 14 - N. In "high" the injected edge rises during the preload and the release

@@ -190,7 +190,8 @@ def main():
     tune_deck, plans = osc.tune_deck(list(KF_BANDS), vdd, speed)
 
     (directory / "tune").mkdir(exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # one process at a time (whalock.fit.PROCESSES)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         leak_job = pool.submit(sim.run_timed, leak_deck(vdd), "leak", directory)
         tune_job = pool.submit(sim.run_timed, tune_deck, "tune", directory / "tune")
         log, leak_cpu = leak_job.result()

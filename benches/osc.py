@@ -423,13 +423,13 @@ def main():
         (directory / name).mkdir(exist_ok=True)
         return sim.run_timed(deck, name, directory / name)
 
-    # two tuning runs at once, then bias and drift
+    # the two tuning runs, then bias and drift, one process at a time (whalock.fit.PROCESSES)
     halves = (list(BANDS)[0::2], list(BANDS)[1::2])
     speed = SPEED.get(corner["process"], 1.0)
     if corner["process"] == "ss" and corner["temp"] < 0:
         speed = SLOW_COLD_SPEED
     decks = [tune_deck(bands, vdd, speed) for bands in halves]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         jobs = [pool.submit(run, deck, f"tune{index}") for index, (deck, _) in enumerate(decks)]
         results = [job.result() for job in jobs]
         bias_job = pool.submit(run, bias_deck(vdd), "bias")

@@ -20,7 +20,8 @@ KF_GUESS = 0.3
 STEPS_PER_CYCLE = 50
 LAUNCH = 1e-9
 REFERENCE_PERIODS = 3
-WORKERS = 2
+# one process: signoff runs the corners and the other benches beside it (whalock.fit.PROCESSES)
+WORKERS = 1
 CELLS = ("ring", "counter", "select", "ref_gate")
 
 

@@ -2,7 +2,6 @@
 """Loop bench: the model fitted at the corner, then the whole MDLL on transistors with the logic co-simulated."""
 
 import concurrent.futures
-import dataclasses
 import os
 import resource
 import sys
@@ -46,31 +45,28 @@ MODEL_CYCLES = 20
 TRANSISTOR_WAKE = os.environ.get("WHALOCK_TRANSISTOR_WAKE") == "1"
 UNTRIMMED_CORNERS = ("tt",)
 
-# With the drawn ring the band search at ff_cold reaches the slow bands, so the fit tunes every band
-# (a fit over bands 0 to 8 had to be run again on all 16 there, which cost more than it saved).
-FIT_BANDS = 16
+# The fit tunes whole the bands that N = 12 and 15 settle in, a band either side (whalock.fit)
+DIVIDERS = (12, 15)
 
 
 # the model fitted at the corner
 
-def fitted_model(bands):
-    """Measurements and parameters at the corner, with the table tuned over the fastest bands."""
-    measurements, _ = fit.measure_corner(bands)
-
-    # rows never tuned get a copy of the last tuned row, so that the fit takes the table;
-    # TunedBands keeps them from being read
-    table = np.array(measurements["tuning_hz"], dtype=float)
-    table[bands:] = table[bands - 1]
-    parameters = model.fit(dict(measurements, tuning_hz=table))
-    fields = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
-    return measurements, model.TunedBands(**fields, tuned=bands)
+def fitted_model(dividers=DIVIDERS):
+    """Measurements and parameters at the corner."""
+    measurements, _ = fit.measure_corner(dividers)
+    return measurements, model.fit(measurements)
 
 
-def model_runs(bands):
-    """Kick, starting codes and settling runs of the model fitted over the fastest bands."""
-    measurements, parameters = fitted_model(bands)
+def model_runs(dividers=DIVIDERS):
+    """Tuned bands, kick, starting codes and settling runs of the model fitted at the corner."""
+    measurements, parameters = fitted_model(dividers)
+    tuned = list(measurements["tuned_bands"])
     kick = float(measurements["bias_kick_v"])
-    codes = {n: starting_codes(parameters, n, kick) for n in (12, 15)}
+    codes = {n: starting_codes(parameters, n, kick) for n in dividers}
+    for n, start in codes.items():
+        if start["band"] not in tuned:
+            raise model.ModelError(f"N = {n} starts in band {start['band']}, which was not tuned whole "
+                                   f"(tuned: {tuned})")
 
     # settling runs of the logic around the model, the same starts as the transistor runs
     start = codes[15]
@@ -85,12 +81,12 @@ def model_runs(bands):
     start = codes[12]
     settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
                                               start["vctrl_fast"], standby=False, cycles=LOCKED_CYCLES)
-    return kick, codes, settling
+    return tuned, kick, codes, settling
 
 
 def fitted_runs():
-    """model_runs over FIT_BANDS bands."""
-    return (FIT_BANDS, *model_runs(FIT_BANDS))
+    """model_runs for the bench's dividers."""
+    return model_runs(DIVIDERS)
 
 
 def starting_codes(parameters, n, kick=0.0):
@@ -490,8 +486,9 @@ def main():
         raise sim.SimulationError(f"missing compiled logic {cosim.VVP}: run make rtl")
 
     # the model fitted to this corner's blocks gives every run its codes
-    bands, kick, codes, settling = fitted_runs()
-    print(f"fit_bands = {bands}")
+    tuned, kick, codes, settling = fitted_runs()
+    print(f"tuned_band_count = {len(tuned)}")
+    print(f"tuned bands: {' '.join(str(band) for band in tuned)}")
     print(f"bias_kick_mv = {kick * 1e3:.2f}")
     for n, start in codes.items():
         print(f"start_band_n{n} = {start['band']}")

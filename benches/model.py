@@ -123,6 +123,12 @@ def chosen_band(parameters, n):
     return model.BANDS - 1
 
 
+def untuned(band, tuned, n):
+    """A band whose curve is scaled from a neighbour (whalock.fit.whole_table) cannot give a figure."""
+    if band not in tuned:
+        raise model.ModelError(f"N = {n} ends in band {band}, which was not tuned whole (tuned: {tuned})")
+
+
 def outside(bandwidth_mhz):
     low, high = BANDWIDTH_MHZ
     return max(low - bandwidth_mhz, bandwidth_mhz - high)
@@ -137,8 +143,11 @@ def report_parameters(parameters, measurements):
     mismatch = np.abs(measurements["pump_up_a"] - measurements["pump_down_a"]) / parameters.pump_a
     inside = (parameters.pump_v >= model.WINDOW_V[0]) & (parameters.pump_v <= model.WINDOW_V[1])
     print(f"pump_mismatch_pct = {100 * np.max(mismatch[inside]):.2f}")
-    print(f"f_band0_v1p2_mhz = {parameters.frequency(0, 1.2) / 1e6:.1f}")
-    print(f"f_band15_v0p6_mhz = {parameters.frequency(15, 0.6) / 1e6:.1f}")
+    tuned = list(measurements["tuned_bands"])
+    if 0 in tuned:
+        print(f"f_band0_v1p2_mhz = {parameters.frequency(0, 1.2) / 1e6:.1f}")
+    if 15 in tuned:
+        print(f"f_band15_v0p6_mhz = {parameters.frequency(15, 0.6) / 1e6:.1f}")
     steps = np.diff(parameters.trim_delay_s)
     print(f"trim_lsb_ps = {np.max(steps) * 1e12:.2f}")
     print(f"trim_range_ps = {(parameters.trim_delay_s[-1] - parameters.trim_delay_s[0]) * 1e12:.1f}")
@@ -157,8 +166,11 @@ def report_parameters(parameters, measurements):
 
 def main():
     started = time.monotonic()
-    measurements, cpu = fit.measure_corner()
+    measurements, cpu = fit.measure_corner(DIVIDERS, processes=1)
     parameters = model.fit(measurements)
+    tuned = list(measurements["tuned_bands"])
+    print(f"tuned_band_count = {len(tuned)}")
+    print(f"tuned bands: {' '.join(str(band) for band in tuned)}")
     report_parameters(parameters, measurements)
 
     # loop gain and bandwidth at both window ends of each N's band
@@ -166,6 +178,7 @@ def main():
     for n in DIVIDERS:
         band = chosen_band(parameters, n)
         print(f"band_n{n} = {band}")
+        untuned(band, tuned, n)
         for end, volts in zip(("low", "high"), model.WINDOW_V):
             g = parameters.g(band, volts, REFERENCE_HZ)
             print(f"kf_n{n}_{end} = {parameters.kf(band, volts):.3f}")
@@ -198,6 +211,7 @@ def main():
             lock_cycle = COLD_LOCK_CYCLES if rtl else sequence.cycle
             print(f"model bench: N = {n} never locked within {lock_cycle} cycles"
                   f" (band {band}, {flags})", file=sys.stderr)
+        untuned(band, tuned, n)
         print(f"cold_lock_n{n}_cycles = {lock_cycle}")
         print(f"trim_code_n{n} = {trim}")
         worst = max(worst, lock_cycle / REFERENCE_HZ * 1e6)

@@ -74,10 +74,50 @@ def test_settling_tau_without_a_step_fails():
         fit.settling_tau(times, np.full(times.size, 560e6), 0.0, 580e6, 540e6)
 
 
-def test_tuning_groups_of_the_fastest_bands():
-    assert fit.tuning_groups() == [[0, 4, 8, 12], [1, 5, 9, 13], [2, 6, 10, 14], [3, 7, 11, 15]]
-    assert fit.tuning_groups(9) == [[0, 4, 8], [1, 5], [2, 6], [3, 7]]
-    assert fit.tuning_groups(2) == [[0], [1]]
+def test_tuning_groups_deal_runs_in_turn():
+    assert fit.tuning_groups(range(16)) == [[0, 4, 8, 12], [1, 5, 9, 13], [2, 6, 10, 14], [3, 7, 11, 15]]
+    assert fit.tuning_groups(range(9)) == [[0, 4, 8], [1, 5], [2, 6], [3, 7]]
+    assert fit.tuning_groups([(3, 0.6), (3, 0.9)]) == [[(3, 0.6)], [(3, 0.9)]]
+
+
+def search(bands_mhz):
+    return np.array(bands_mhz, dtype=float) * 1e6
+
+
+# band k runs 900 - 30 k MHz at the search voltage: N = 10 (500 MHz) keeps band 14, N = 15 (750 MHz) band 5
+STEPPED = search([900 - 30 * band for band in range(16)])
+
+
+def test_tuned_bands_of_each_divider_and_a_spare_either_side():
+    assert fit.tuned_bands(STEPPED, (15,)) == [4, 5, 6]
+    assert fit.tuned_bands(STEPPED, (10,)) == [13, 14, 15]
+    assert fit.tuned_bands(STEPPED, (12, 15)) == [4, 5, 6, 9, 10, 11]
+    # a band exactly at N times the reference is slow enough; a ring too fast everywhere keeps band 15
+    assert fit.tuned_bands(STEPPED, (12,), spare=0) == [10]
+    assert fit.tuned_bands(search([2000] * 16), (12,), spare=0) == [15]
+    assert fit.tuned_bands(search([100] * 16), (12,)) == [0, 1]
+
+
+def test_tuned_bands_need_every_search_frequency():
+    for bad in (STEPPED[:15], np.where(np.arange(16) == 3, np.nan, STEPPED), -STEPPED):
+        with pytest.raises(sim.SimulationError):
+            fit.tuned_bands(bad, (12,))
+
+
+def test_whole_table_scales_the_nearest_tuned_curve():
+    column = fit.TUNING_V.index(fit.SEARCH_V)
+    curve = np.array([1.0, 1.1, 1.5, 1.8, 1.85]) * 1e8
+    rows = {4: curve * 6, 9: curve * 5}
+    hertz = np.array([6e8 * 1.1 - 1e7 * band for band in range(16)])
+    table = fit.whole_table(rows, hertz)
+    assert np.array_equal(table[4], rows[4]) and np.array_equal(table[9], rows[9])
+    # every band reads its own frequency at the search voltage
+    assert np.allclose(table[:, column], np.where(np.isin(np.arange(16), [4, 9]), table[:, column], hertz))
+    # band 0 takes band 4's shape, band 15 band 9's, and band 6 (nearer 4 than 9) band 4's
+    for band, nearest in ((0, 4), (15, 9), (6, 4), (7, 9)):
+        assert np.allclose(table[band] / table[band, column], rows[nearest] / rows[nearest][column])
+    with pytest.raises(sim.SimulationError):
+        fit.whole_table({}, hertz)
 
 
 def test_tuning_stop_shorter_only_in_the_middle():
@@ -88,9 +128,9 @@ def test_tuning_stop_shorter_only_in_the_middle():
     assert fit.tuning_stop(5, "ss", 0.9) > fit.tuning_stop(5, "tt", 0.9)
 
 
-def test_tuning_without_the_skew_band_fails(tmp_path):
+def test_tuning_without_the_skew_run_fails(tmp_path):
     with pytest.raises(sim.SimulationError):
-        fit.read_tuning(1.8, tmp_path, bands=0)
+        fit.read_tuning(1.8, tmp_path, [])
 
 
 def pulse_wave(zero, slope):

@@ -77,42 +77,8 @@ def test_two_run_form_keeps_only_the_locked_run():
     assert locked["vctrl"] == 0.83 and (loop.CODES_WRITTEN, loop.CONTROL, 0x0D) in locked["writes"]
 
 
-# fit over the fastest bands
-
-def tuned(bands):
-    parameters = model.Parameters.typical()
-    fields = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
-    return model.TunedBands(**fields, tuned=bands)
-
-
-def test_tuned_bands_match_the_full_table():
-    full = model.Parameters.typical()
-    part = tuned(9)
-    for band in (0, 4, 8):
-        assert part.frequency(band, 0.75) == pytest.approx(full.frequency(band, 0.75))
-        assert part.kf(band, 1.0) == pytest.approx(full.kf(band, 1.0))
-    assert model.lock_vctrl(part, 7, 600e6) == pytest.approx(model.lock_vctrl(full, 7, 600e6))
-
-
-def test_band_beyond_the_tuned_ones_raises():
-    part = tuned(9)
-    for read in (lambda: part.frequency(9, 0.9), lambda: part.kf(15, 0.9), lambda: part.g(12, 0.9),
-                 lambda: model.lock_vctrl(part, 10, 500e6)):
-        with pytest.raises(model.ModelError):
-            read()
-
-
-def test_cold_lock_with_tuned_bands_matches_the_full_table():
-    if shutil.which("iverilog") is None:
-        pytest.skip("iverilog is not installed")
-    full = closed_loop.cold_lock(model.Parameters.typical(), 12, max_cycles=300)
-    assert closed_loop.cold_lock(tuned(9), 12, max_cycles=300) == full
-    with pytest.raises(closed_loop.SimulationError):
-        closed_loop.cold_lock(tuned(2), 12, max_cycles=300)
-
-
 def test_fit_failure_is_not_caught(monkeypatch):
-    def runs(bands):
+    def runs(dividers):
         raise model.ModelError("band 3 spans 500 to 600 MHz, not 700 MHz")
 
     monkeypatch.setattr(loop, "model_runs", runs)
@@ -140,13 +106,6 @@ def test_starting_codes_after_a_cold_lock_and_after_a_pull_timeout(monkeypatch):
         assert codes["band"] == band and codes["trim"] == outcome["trim"]
         assert codes["ic"] == pytest.approx(codes["vctrl"] + 0.02)
         assert parameters.frequency(band, codes["vctrl_fast"]) == pytest.approx(1.02 * 600e6, rel=1e-3)
-
-
-def test_tuned_bands_pickle_from_an_importable_module():
-    # the cocotb process unpickles the plant, and cannot import the bench's __main__
-    restored = pickle.loads(pickle.dumps(tuned(9)))
-    assert type(restored).__module__ == "whalock.model"
-    assert restored.tuned == 9
 
 
 def test_settling_wake_that_never_relocks_gets_a_failing_lower_bound():

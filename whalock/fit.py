@@ -21,7 +21,10 @@ SKIP_CYCLES = 1
 MIN_CYCLES = 4
 RING_LEVELS = ("ring", "select")
 
-# signoff runs every bench and corner at once, so a bench keeps to two ngspice processes
+# ngspice runs at once in the loop bench, whose fit and transistor runs set CI's wall time. The
+# other benches run one at a time, because signoff already runs a job for every bench and corner
+# at once, and a machine with more processes than cores charges each one more CPU time (a lock
+# window deck: 24.5 CPU seconds alone, 30 to 34 with sixteen processes on the eight cores).
 PROCESSES = int(os.environ.get("WHALOCK_PROCESSES", "2"))
 
 
@@ -97,17 +100,20 @@ def tuning_step(band):
     return 20e-12 * (1 + 0.08 * band)
 
 
-def tuning_deck(bands, vdd):
+def tuning_deck(runs, vdd):
+    """One deck for the (band, volts) runs in their order."""
     process = os.environ.get("SIGNOFF_PROCESS", "ss")
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for band in bands:
-        lines += band_bits(band, vdd)
+    last = None
+    for band, volts in runs:
+        if band != last:
+            lines += band_bits(band, vdd)
+            last = band
         step = f"{tuning_step(band) * 1e12:.0f}p"
-        for volts in TUNING_V:
-            lines += [f"alter vvctrl dc={volts}",
-                      f"tran {step} {tuning_stop(band, process, volts):.3e} 0 {step}",
-                      f"wrdata {run_name(band, volts)}.txt v(r4) v(r0) v(d0) i(vring)",
-                      "destroy all"]
+        lines += [f"alter vvctrl dc={volts}",
+                  f"tran {step} {tuning_stop(band, process, volts):.3e} 0 {step}",
+                  f"wrdata {run_name(band, volts)}.txt v(r4) v(r0) v(d0) i(vring)",
+                  "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return sim.preamble("Whalock model fit: ring tuning", RING_LEVELS) + ring_netlist(vdd) + "\n".join(lines) + "\n"
 
@@ -135,29 +141,76 @@ def mux_skew(wave, vdd):
     return float(np.mean(skew[paired]))
 
 
-def tuning_groups(bands=16):
-    # a few bands a deck, so that the decks share the processes evenly with the other runs
-    return [list(range(start, bands, 4)) for start in range(min(4, bands))]
+def tuning_groups(runs, groups=4):
+    # a few runs a deck, dealt in turn, so that the decks share the processes evenly with the other runs
+    runs = list(runs)
+    return [runs[start::groups] for start in range(min(groups, len(runs)))]
 
 
-def run_tuning(bands, vdd, directory):
-    return sim.run_timed(tuning_deck(bands, vdd), f"tuning_b{bands[0]:02d}", directory)[1]
+def run_tuning(runs, vdd, directory, name):
+    return sim.run_timed(tuning_deck(runs, vdd), name, directory)[1]
 
 
-def read_tuning(vdd, directory, bands=16):
-    """Ring frequency of the fastest bands at every control voltage, nan for the others, and the mux skew."""
-    table = np.full((16, len(TUNING_V)), np.nan)
-    skew = None
-    supply = 0.0
-    for band in range(bands):
-        for column, volts in enumerate(TUNING_V):
-            table[band, column], wave = ring_frequency(directory / f"{run_name(band, volts)}.txt", vdd)
-            supply = max(supply, abs(float(wave["i(vring)"][0])))
-            if band == SKEW_BAND and volts == SKEW_V:
-                skew = mux_skew(wave, vdd)
+# Tuning in two steps. Every band runs at the search voltage, where the band search compares, and
+# the mux skew's band at its voltage. The bands that N = 10 to 15 (or the bench's own N) settle in,
+# with a band either side for a PULL timeout's step, then run at the other voltages: at tt that is
+# 8 of the 16 bands, and the tuning costs about half of every band at every voltage.
+
+SEARCH_V = model.SEARCH_V
+if SEARCH_V not in TUNING_V:
+    raise ValueError("the search voltage must be one of the tuning voltages")
+DIVIDERS = tuple(range(10, 16))
+REFERENCE_HZ = 50e6
+
+
+def search_runs():
+    return [(band, SEARCH_V) for band in range(model.BANDS)] + [(SKEW_BAND, SKEW_V)]
+
+
+def tuned_bands(search_hz, dividers=DIVIDERS, spare=1):
+    """Bands to tune whole: for each N the fastest band not faster than N times the reference at
+    the search voltage, as the band search keeps it, and `spare` bands either side."""
+    search_hz = np.asarray(search_hz, dtype=float)
+    if search_hz.shape != (model.BANDS,) or not np.all(np.isfinite(search_hz)) or np.any(search_hz <= 0):
+        raise sim.SimulationError("the search-voltage frequency of every band is needed")
+    chosen = set()
+    for n in dividers:
+        slow_enough = np.flatnonzero(search_hz <= n * REFERENCE_HZ)
+        band = int(slow_enough[0]) if slow_enough.size else model.BANDS - 1
+        chosen.update(range(max(0, band - spare), min(model.BANDS, band + spare + 1)))
+    return sorted(chosen)
+
+
+def whole_table(rows, search_hz):
+    """The tuning table with every band: tuned bands as measured, each other band the curve of the
+    nearest tuned band scaled to its own frequency at the search voltage (nearer the fast end on a tie).
+
+    Only the search reads those bands, at the search voltage, where they are measured."""
+    if not rows:
+        raise sim.SimulationError("no band was tuned whole")
+    column = TUNING_V.index(SEARCH_V)
+    table = np.empty((model.BANDS, len(TUNING_V)))
+    tuned = sorted(rows)
+    for band in range(model.BANDS):
+        if band in rows:
+            table[band] = rows[band]
+        else:
+            nearest = min(tuned, key=lambda other: (abs(other - band), other))
+            table[band] = np.asarray(rows[nearest]) * search_hz[band] / rows[nearest][column]
+    return table
+
+
+def read_tuning(vdd, directory, runs):
+    """Frequency of each (band, volts) run, the mux skew and the largest starting supply current."""
+    frequency, skew, supply = {}, None, 0.0
+    for band, volts in runs:
+        frequency[band, volts], wave = ring_frequency(directory / f"{run_name(band, volts)}.txt", vdd)
+        supply = max(supply, abs(float(wave["i(vring)"][0])))
+        if band == SKEW_BAND and volts == SKEW_V:
+            skew = mux_skew(wave, vdd)
     if skew is None:
-        raise sim.SimulationError(f"the mux skew needs band {SKEW_BAND}")
-    return table, skew, supply
+        raise sim.SimulationError(f"the mux skew needs band {SKEW_BAND} at {SKEW_V} V")
+    return frequency, skew, supply
 
 
 # pump current and loop capacitance
@@ -616,10 +669,11 @@ def last_cycle_offset(vdd, directory, band, vctrl, second):
 
 # everything at one corner
 
-def measure_corner(bands=16):
+def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
     """Run every block at the signoff corner and return the measurements and their CPU seconds.
 
-    With bands below 16 only the fastest bands are tuned, and the table holds nan for the others.
+    The bands that the dividers settle in are tuned whole (measurements["tuned_bands"]), the
+    others at the search voltage only (whole_table).
     """
     corner = sim.corner()
     vdd = corner["vdd"]
@@ -627,13 +681,25 @@ def measure_corner(bands=16):
 
     # The tuning decks go first, because the core run, the longest, needs the table. It then starts
     # at once and the short block runs share the other process with the pump pulse run.
-    # At most PROCESSES ngspice runs at once.
-    groups = {f"tuning_{index}": group for index, group in enumerate(tuning_groups(bands))}
+    # At most `processes` ngspice runs at once.
     blocks = {"step": bias_settling, "trim": trim_delays, "offset": eldet_offset, "pump": pump_and_capacitance}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        tuning_jobs = {name: pool.submit(run_tuning, group, vdd, directory) for name, group in groups.items()}
-        results = {name: job.result() for name, job in tuning_jobs.items()}
-    table, skew, supply = read_tuning(vdd, directory, bands)
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
+        first = search_runs()
+        jobs = {f"search_{index}": pool.submit(run_tuning, group, vdd, directory, f"search_{index}")
+                for index, group in enumerate(tuning_groups(first))}
+        results.update({name: job.result() for name, job in jobs.items()})
+        frequency, skew, supply = read_tuning(vdd, directory, first)
+        search_hz = [frequency[band, SEARCH_V] for band in range(model.BANDS)]
+        tuned = tuned_bands(search_hz, dividers)
+        second = [(band, volts) for band in tuned for volts in TUNING_V if volts != SEARCH_V]
+        jobs = {f"tuning_{index}": pool.submit(run_tuning, group, vdd, directory, f"tuning_{index}")
+                for index, group in enumerate(tuning_groups(second))}
+        results.update({name: job.result() for name, job in jobs.items()})
+    more, _, more_supply = read_tuning(vdd, directory, second + [(SKEW_BAND, SKEW_V)])
+    frequency.update(more)
+    supply = max(supply, more_supply)
+    table = whole_table({band: [frequency[band, volts] for volts in TUNING_V] for band in tuned}, search_hz)
 
     # the core's path mismatch and the pump's balance at the band and lock voltage that the tuning gives N = 12
     tuning = model.Parameters.typical()
@@ -641,12 +707,12 @@ def measure_corner(bands=16):
     target = OFFSET_N * 50e6
     band = next((band for band in range(model.BANDS) if tuning.frequency(band, tuning.search_v) <= target),
                 model.BANDS - 1)
-    if band >= bands:
-        raise model.ModelError(f"the offset run needs band {band}, beyond the {bands} tuned")
+    if band not in tuned:
+        raise model.ModelError(f"the offset run needs band {band}, which was not tuned whole (tuned: {tuned})")
     vctrl = model.lock_vctrl(tuning, band, target)
     second = second_level(tuning, band, vctrl)
     lateness = [OFFSET_N / tuning.frequency(band, volts) - 1 / 50e6 for volts in (vctrl, second)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
         core = pool.submit(last_cycle_offset, vdd, directory, band, vctrl, second)
         pulse = pool.submit(pump_pulses, vdd, directory, vctrl)
         block_jobs = {name: pool.submit(function, vdd, directory) for name, function in blocks.items()}
@@ -658,10 +724,10 @@ def measure_corner(bands=16):
     delays, cpu_trim = results["trim"]
     offset, cpu_offset = results["offset"]
     wake, bias, cpu_step = results["step"]
-    cpu_tuning = sum(results[name] for name in groups)
+    cpu_tuning = sum(seconds for name, seconds in results.items() if name.startswith(("search_", "tuning_")))
 
     measurements = {
-        "tuning_v": np.array(TUNING_V), "tuning_hz": table,
+        "tuning_v": np.array(TUNING_V), "tuning_hz": table, "tuned_bands": tuned,
         "pump_v": volts, "pump_a": 0.5 * (up + down), "pump_up_a": up, "pump_down_a": down,
         "capacitance_f": farad, "trim_delay_s": delays,
         "eldet_offset_s": offset, "mux_skew_s": skew,

@@ -146,21 +146,6 @@ class Parameters:
         return float(self.trim_delay_s[code] - self.trim_delay_s[0])
 
 
-@dataclasses.dataclass
-class TunedBands(Parameters):
-    """Fitted parameters whose tuning table holds only the fastest bands; any other band raises.
-
-    It lives here, not in the loop bench, so that a pickled copy loads in the cocotb process.
-    """
-
-    tuned: int = BANDS
-
-    def slopes(self, band):
-        if not 0 <= band < self.tuned:
-            raise ModelError(f"band {band} lies beyond the {self.tuned} tuned bands")
-        return super().slopes(band)
-
-
 def fit(measurements):
     """Parameters from the block measurements of one corner (see whalock.fit)."""
     try:

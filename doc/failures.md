@@ -142,7 +142,7 @@ The row is listed in signoff/pending with bandwidth.
 
 **Model agreement over 20%: the attempts.** Each compared the model fitted at the corner with locked_n12 on the schematic. (1) Pump balance and path offset, the path offset from the old core run biased from the operating point: 26.4% at tt (against the sign-off transistor run of 8d3bb50 at its codes). (2) The core run woken as the logic does, at one vctrl level: the last-cycle offset read at p = 227 ps came out 82 ps and left the settled e 42 ps low (14.9% at tt), and the model's cold lock failed at N = 12. (3) Two vctrl levels and the launch advance, the offsets read on the line through both levels at the balance point: 19.7% at tt, 13.6% at ss_hot and 33.3% at ff_cold. (4) Offsets from the level nearest the balance point (kept): 15.3% at tt and 11.9% at ss_hot in loop bench runs before the ring_mux repair, and 49.6 / 25.8 / 26.2% in the sign-off run of 51e3b5d after it. At ff_cold the transistor response rings while the injection's latency drifts over the first frames, which the model does not carry. Listed in signoff/pending.
 
-**Reference spur above -45 dBc: the attempts.** All on the schematic at tt. (1) ring_mux's reference branch on its own source and sink: the free-running ring's period no longer follows ref (open-loop core, 1674.9 / 1674.0 / 1673.7 ps with ref high, low, high, against 1673.9 / 1659.1 / 1672.7 before). (2) A twin of select_latch's ring device switched by the inverted reference, to keep r4's load constant: 1693.0 / 1691.2 / 1691.8 ps, slower and no flatter, rejected. (3) select_latch's reset stack reordered with the ring device next to vss (kept with 1): the loop run gave -49.9 dBc at tt on that branch, and -43.0 / -42.9 / -44.3 dBc at tt / ss_hot / ff_cold in the sign-off run of 51e3b5d, after the pump's balance capacitor and the model's new trim codes. A smaller reference source in ring_mux was also tried and rejected, because it moved the injected edge 68 ps early and the trim code out of range at the fast corner. What is left is about +3 ps after the injection, -2 ps at ref's fall and -4 ps in the last natural period while the select arms. Listed in signoff/pending.
+**Reference spur above -45 dBc: the attempts.** All on the schematic at tt. (1) ring_mux's reference branch on its own source and sink: the free-running ring's period no longer follows ref (open-loop core, 1674.9 / 1674.0 / 1673.7 ps with ref high, low, high, against 1673.9 / 1659.1 / 1672.7 before). (2) A twin of select_latch's ring device switched by the inverted reference, to keep r4's load constant: 1693.0 / 1691.2 / 1691.8 ps, slower and no flatter, rejected. (3) select_latch's reset stack reordered with the ring device next to vss (kept with 1): the loop run gave -49.9 dBc at tt on that branch, and -43.0 / -42.9 / -44.3 dBc at tt / ss_hot / ff_cold in the sign-off run of 51e3b5d, after the pump's balance capacitor and the model's new trim codes. A smaller reference source in ring_mux was also tried and rejected, because it moved the injected edge 68 ps early and the trim code out of range at the fast corner. What is left is about +3 ps after the injection, -2 ps at ref's fall and -4 ps in the last natural period while the select arms. With the drawn ring the loop runs read -51.6 / -50.4 / -40.2 dBc (sign-off run of d14e516, sign-off's own extraction). On the same drawing simulated as its merged extraction (runs loop_tt, loop_ss_hot and loop_ff_cold of 6ff6610) they read -50.8 / -48.2 / -45.3 dBc, and the row is met at every corner. At ff_cold the fit's core run put the last-cycle offset 4.8 ps later (47.5 against 42.7 ps), so the loop starts at trim code 7 instead of 5, and period_excess read 21.0 against 29.9 ps. No circuit changed between the two, and the margin at ff_cold is 0.3 dB: the figure moves by several dB with one trim code, so it is not a robust pass.
 
 ## Layout
 

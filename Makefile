@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl layout layout-gds loop loop-wake osc model logic counter select pump eldet bank leak ring test unit signoff pending plots crossings clean
+.PHONY: all setup netlist rtl layout layout-gds datasheet loop loop-wake osc model logic counter select pump eldet bank leak ring test unit signoff pending plots crossings clean
 
 all: netlist rtl
 
@@ -132,5 +132,10 @@ clean:
 PLOT_RUN  ?= build/signoff/whalock/spec
 PLOT_OSC  ?= tt=$(PLOT_RUN)/osc/tt/command.log ss_hot=$(PLOT_RUN)/osc/ss_hot/command.log ff_cold=$(PLOT_RUN)/osc/ff_cold/command.log
 PLOT_LOOP ?= $(PLOT_RUN)/loop/tt/locked_n12.txt
+# doc/datasheet.md from the last sign-off run (make signoff or .ci/run) in build/signoff
+DATASHEET_RUN ?= the sign-off run in build/signoff of commit $(shell git rev-parse --short HEAD 2>/dev/null)
+datasheet: setup
+	$(PYTHON) -m tools.datasheet --signoff build/signoff --run "$(DATASHEET_RUN)" --out doc/datasheet.md
+
 plots: setup
 	$(PYTHON) -m tools.figures --osc $(PLOT_OSC) --loop $(PLOT_LOOP) --n 12

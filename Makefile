@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl layout layout-gds datasheet loop loop-wake osc model logic counter select pump eldet bank leak ring test unit signoff pending plots crossings clean
+.PHONY: all setup netlist rtl layout layout-gds datasheet loop loop-wake osc model logic counter select pump eldet bank leak ring noise noise-plot test unit signoff pending plots crossings clean
 
 all: netlist rtl
 
@@ -93,6 +93,10 @@ osc counter select pump eldet bank: setup netlist rtl $(VIEW_DEPS)
 leak: setup netlist rtl $(VIEW_DEPS)
 	signoff sim signoff/whalock.toml leak --corner $(CORNER_NAME) $(VIEW)
 
+# jitter estimate from the drawn ring's extraction, which layout-gds writes without the full LVS
+noise: setup netlist layout-gds
+	signoff sim signoff/whalock.toml noise --corner $(CORNER_NAME)
+
 # the ring's own configuration, which judges the drawn ring, mux and capacitor bank
 ring: setup netlist $(VIEW_DEPS)
 	signoff sim signoff/whalock_ring.toml ring --corner $(CORNER_NAME) $(VIEW)
@@ -139,3 +143,8 @@ datasheet: setup
 
 plots: setup
 	$(PYTHON) -m tools.figures --osc $(PLOT_OSC) --loop $(PLOT_LOOP) --n 12
+
+# doc/phase_noise.png from the last make noise at tt
+PLOT_NOISE ?= build/signoff/whalock.sim.noise/spec/noise/tt/phase_noise.txt
+noise-plot: setup
+	$(PYTHON) -m tools.noise_figure $(PLOT_NOISE) doc/phase_noise.png

@@ -69,3 +69,29 @@ def tuning_corners(path, tables):
     panels[0].set_ylabel("frequency (MHz)")
     panels[-1].legend(fontsize=5, ncol=2)
     return save(figure, path)
+
+
+def phase_noise(path, frequency, sources, output_hz, title):
+    """L(f) at the output carrier, one curve a source and one for their sum (densities in s^2/Hz)."""
+    from whalock import noise
+
+    figure = Figure(figsize=(6, 4))
+    axes = figure.subplots()
+    frequency = np.asarray(frequency, dtype=float)
+    total = np.zeros(frequency.size)
+    colors = matplotlib.colormaps["tab10"](np.arange(len(sources)))
+    for (name, density), color in zip(sources.items(), colors):
+        density = np.asarray(density, dtype=float)
+        total += density
+        axes.semilogx(frequency, noise.phase_noise_dbc(np.maximum(density, 1e-60), output_hz),
+                      color=color, linewidth=0.8, label=name)
+    axes.semilogx(frequency, noise.phase_noise_dbc(total, output_hz), color="black", linewidth=1.2,
+                  label="sum")
+    axes.set_xlim(frequency[0], frequency[-1])
+    axes.set_ylim(-170, -70)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    return save(figure, path)

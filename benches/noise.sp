@@ -57,8 +57,8 @@ xout r2 out_stage vdd 0 select_inv
 
 * Charge kicks into r2 for the impulse sensitivity, alternately positive and negative so that
 * their shifts do not pile up into a drift. They stay at zero until the kick run sets them.
-ikick_up 0 r2 pulse(0 0 6n 5p 5p 10p 4n)
-ikick_down r2 0 pulse(0 0 8n 5p 5p 10p 4n)
+ikick_up 0 r2 pulse(0 0 5n 5p 5p 10p 4n)
+ikick_down r2 0 pulse(0 0 7n 5p 5p 10p 4n)
 
 * A copy of csinv on the ring's own bias lines, its input and output held at a bias point of the
 * cycle. hprobe turns the current into the held output into a voltage for .noise.
@@ -68,23 +68,30 @@ vprobe_sense probe_out probe_hold 0
 vprobe_hold probe_hold 0 0.9
 hprobe probe_current 0 vprobe_sense 1
 
-* PFD with one edge on both inputs, for the width of its reset overlap
+* PFD with one edge on both inputs, for the width of its reset overlap. It is enabled only after
+* the operating point, whose latches otherwise need gmin stepping at every analysis at ff_cold.
 vpfd_in pfd_in 0 pulse(0 {vdd} 2n 50p 50p 10n 20n)
+vpfd_en_in pfd_en_in 0 pwl(0 0 1n 0 1.05n {vdd})
 xbuf_pfd pfd_in 0 0 vdd vdd pfd_edge sky130_fd_sc_hd__buf_2
-xpfd pfd_edge pfd_edge path_high up upb dn dnb vdd 0 pfd
+xbuf_pfd_en pfd_en_in 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_2
+xpfd pfd_edge pfd_edge pfd_en up upb dn dnb vdd 0 pfd
 
-* Reference path: ref_buffer from a crystal-like sine and trim_delay at code 16 from a sharp edge,
-* each source's DC value holding its gate at the switching point for .noise
+* Reference path: ref_buffer from a crystal-like sine, and trim_delay at code 16 from a sharp edge
+* and then a slow ramp up and down. Each gate's switching point is read where the slow input
+* crosses it both ways, and the source's DC value holds the gate there for .noise.
 vsine sine 0 dc 0.9 ac 1 sin({vdd / 2} 0.9 50e6 0 0 -90)
 xrefbuf sine refb ref_clk vdd 0 ref_buffer
 cref_clk ref_clk 0 20f
 xrefdelay refb refd vdd 0 ref_delay
-vtrim_in trim_in 0 dc 0.9 ac 1 pulse(0 {vdd} 4n 60p 60p 10n 20n)
+vtrim_in trim_in 0 dc 0.9 ac 1 pwl(0 0 4n 0 4.06n {vdd} 10n {vdd} 10.06n 0 14n 0 28n {vdd} 42n 0)
 xtrim trim_in trim_out path_low path_low path_low path_low path_high vdd 0 trim_delay
 xtrim_load trim_out trim_load vdd 0 select_inv
 
-* The ring's only DC solution is mid-rail, so the transient runs start it with one edge in flight.
+* The ring's only DC solution is mid-rail, where the plain operating point at ff_cold needs gmin
+* stepping, so the transient runs start it with one edge in flight. The same levels are the opened
+* ring's operating point for the small-signal runs.
 .ic v(r0)=0 v(r1)={vdd} v(r2)=0 v(r3)={vdd} v(r4)=0 v(d0)={vdd}
+.nodeset v(r0)=0 v(r1)={vdd} v(r2)=0 v(r3)={vdd} v(r4)=0 v(d0)={vdd}
 .option reltol=1e-3
 
 .csparam vdd_v = {vdd}
@@ -109,19 +116,17 @@ let lock_v = 0
 let lock_kf = 0
 let slope = 0
 let curve = 0
-let phases = 16
-let bias_in = vector(16)
-let bias_out = vector(16)
+let phases = 10
+let bias_in = vector(10)
+let bias_out = vector(10)
 let kick_charge = 2e-15
 let kick_current = kick_charge / 15e-12
 let kick_second = 0
 let kick_repeat = 0
-let kick_every = 1.35 / target_hz
-let kick_first = 6e-9
+let kick_every = 1.15 / target_hz
+let kick_first = 5e-9
 let kicks = 20
 let stop = 0
-let below = 0
-let above = 0
 let buffer_trip = 0
 let trim_trip = 0
 let phase_zero_s = 0
@@ -142,7 +147,7 @@ dowhile const.weight >= 1
   alter vb1_in dc = $&const.value
   let const.value = vdd_v * (const.trial - 2 * floor(const.trial / 2))
   alter vb0_in dc = $&const.value
-  tran 40p 6n 0 40p
+  tran 40p 5n 0 40p
   meas tran first when v(r4)=$&half rise=1
   meas tran second when v(r4)=$&half rise=2
   if 1 / (second - first) > const.target_hz
@@ -167,7 +172,7 @@ let const.tune_v[2] = 1.2
 foreach point 0 1 2
   let const.value = const.tune_v[$point]
   alter vvctrl dc = $&const.value
-  tran 20p 5.5n 0 20p
+  tran 30p 5.5n 0 30p
   meas tran first when v(r4)=$&half rise=1
   meas tran third when v(r4)=$&half rise=3
   let const.tune_hz[$point] = 2 / (third - first)
@@ -186,8 +191,9 @@ else
 end
 let lock_kf = (slope + 2 * curve * lock_v) / target_hz
 
-* Kick run at the lock point: 20 kicks of 2 fC, 1.35 ring cycles apart, so that their phases step
-* by 0.35 of a cycle, after an unkicked cycle for the bias points.
+* Kick run at the lock point: 20 kicks of 2 fC, 1.15 ring cycles apart, so that their phases step
+* by 0.15 of a cycle and neighbouring phases have opposite signs, after an unkicked cycle for the
+* bias points.
 alter vvctrl dc = $&const.lock_v
 let const.kick_second = kick_first + kick_every
 let const.kick_repeat = 2 * kick_every
@@ -195,14 +201,14 @@ alter @ikick_up[pulse] = [ 0 $&const.kick_current $&const.kick_first 5p 5p 10p $
 alter @ikick_down[pulse] = [ 0 $&const.kick_current $&const.kick_second 5p 5p 10p $&const.kick_repeat ]
 * the pulse sources would kick again at the end, so the run stops just before that
 let const.stop = kick_first + kicks * kick_every - 20e-12
-tran 10p $&const.stop 0 10p
+tran 12p $&const.stop 0 12p
 wrdata kicks.txt v(r0) v(r1) v(r2) v(r3) v(r4)
 wrdata edges.txt v(sine) v(xrefbuf.stage1) v(trim_in) v(xtrim.y) v(up) v(dn)
 
 * bias points over the unkicked cycle from a rising edge of r2
-meas tran phase_zero when v(r2)=$&half rise=1 td=2n
-meas tran phase_next when v(r2)=$&half rise=2 td=2n
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+meas tran phase_zero when v(r2)=$&half rise=1 td=1.5n
+meas tran phase_next when v(r2)=$&half rise=2 td=1.5n
+foreach k 0 1 2 3 4 5 6 7 8 9
   let const.value = phase_zero + $k * (phase_next - phase_zero) / const.phases
   meas tran bias_r1 find v(r1) at=$&const.value
   meas tran bias_r2 find v(r2) at=$&const.value
@@ -211,6 +217,19 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let const.phase_zero_s = phase_zero
 let const.phase_next_s = phase_next
+
+* Switching points. The first stage lags a slow input by tens of millivolts, one way on the rise
+* and the other on the fall, so the two crossings are averaged.
+meas tran buffer_fall when v(xrefbuf.stage1)=$&half fall=1
+meas tran buffer_rise when v(xrefbuf.stage1)=$&half rise=1
+meas tran buffer_up find v(sine) at=buffer_fall
+meas tran buffer_down find v(sine) at=buffer_rise
+meas tran trim_fall when v(xtrim.y)=$&half fall=2
+meas tran trim_rise when v(xtrim.y)=$&half rise=2
+meas tran trim_up find v(trim_in) at=trim_fall
+meas tran trim_down find v(trim_in) at=trim_rise
+let const.buffer_trip = (buffer_up + buffer_down) / 2
+let const.trim_trip = (trim_up + trim_down) / 2
 destroy
 
 * small-signal runs with the ring opened on the held reference
@@ -234,7 +253,7 @@ noise v(pump_current) vvctrl dec 2 1e3 1e9
 setplot previous
 wrdata pump.txt onoise_spectrum
 
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach k 0 1 2 3 4 5 6 7 8 9
   let const.value = const.bias_in[$k]
   alter vprobe_in dc = $&const.value
   let const.value = const.bias_out[$k]
@@ -244,38 +263,11 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   wrdata probe{$k}.txt all
 end
 
-* input noise of ref_buffer and trim_delay where their first stage switches, found by bisection
-let const.below = 0.6
-let const.above = 1.2
-repeat 11
-  let const.value = (const.below + const.above) / 2
-  alter vsine dc = $&const.value
-  op
-  if v(xrefbuf.stage1) > const.half
-    let const.below = const.value
-  else
-    let const.above = const.value
-  end
-end
-let const.buffer_trip = (const.below + const.above) / 2
+* input noise of ref_buffer and trim_delay at their switching points
 alter vsine dc = $&const.buffer_trip
 noise v(xrefbuf.stage1) vsine dec 2 1e3 1e9
 setplot previous
 wrdata buffer.txt inoise_spectrum onoise_spectrum
-
-let const.below = 0.6
-let const.above = 1.2
-repeat 11
-  let const.value = (const.below + const.above) / 2
-  alter vtrim_in dc = $&const.value
-  op
-  if v(xtrim.y) > const.half
-    let const.below = const.value
-  else
-    let const.above = const.value
-  end
-end
-let const.trim_trip = (const.below + const.above) / 2
 alter vtrim_in dc = $&const.trim_trip
 noise v(xtrim.y) vtrim_in dec 2 1e3 1e9
 setplot previous

@@ -9,11 +9,11 @@ from whalock import measure, noise, sim
 OUTPUT_HZ = 600e6
 N = 12
 REFERENCE_HZ = OUTPUT_HZ / N
-REFERENCE_SLEW = 2 * np.pi * REFERENCE_HZ * 0.9
 NODES = ("r2", "r0", "r1", "r3", "r4")
 START_S = 3e-9
 TRIM_COPIES = 2
 WINDOW_V = (0.55, 1.25)
+MIN_GATE_GAIN = 3
 
 SCALARS = ("band", "lock_v", "lock_kf", "tune_v0", "tune_v1", "tune_v2", "tune_hz0", "tune_hz1",
            "tune_hz2", "icp_up_a", "icp_down_a", "capacitance_f", "kick_charge", "kick_first",
@@ -83,14 +83,14 @@ def pulse_widths(time, voltage, level):
     return np.array([falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)])
 
 
-def edge_figures(directory, vdd):
-    """Slews and first-stage delays of the reference path, and the PFD's reset overlap."""
+def edge_figures(directory, vdd, values):
+    """Input slews at the gates' switching points, the 90 to 10% fall of their first stages, and
+    the PFD's reset overlap."""
     wave = sim.read_wrdata(directory / "edges.txt")
     time = wave["time"]
-    half = vdd / 2
 
-    def first(name, edge):
-        found = measure.crossings(time, wave[name], half, edge)
+    def crossings(name, level, edge):
+        found = measure.crossings(time, wave[name], level, edge)
         if found.size == 0:
             raise noise.NoiseError(f"no {edge} of {name} in the kick run")
         return found
@@ -99,30 +99,27 @@ def edge_figures(directory, vdd):
         step = 2e-12
         return (np.interp(at + step, time, wave[name]) - np.interp(at - step, time, wave[name])) / (2 * step)
 
-    sine = first("v(sine)", "rise")
-    stage = first("v(xrefbuf.stage1)", "fall")
-    trim_edges = first("v(trim_in)", "rise")
-    trim = first("v(xtrim.y)", "fall")
-    up = pulse_widths(time, wave["v(up)"], half)
-    down = pulse_widths(time, wave["v(dn)"], half)
+    def fall_time(name, count):
+        starts = crossings(name, 0.9 * vdd, "fall")[:count]
+        ends = crossings(name, 0.1 * vdd, "fall")
+        pairs = [ends[ends > start] for start in starts]
+        if any(pair.size == 0 for pair in pairs):
+            raise noise.NoiseError(f"a fall of {name} does not finish in the kick run")
+        return float(np.mean([pair[0] - start for pair, start in zip(pairs, starts)]))
+
+    sine = crossings("v(sine)", values["buffer_trip"], "rise")
+    # the trim input's first rise is the sharp edge; the slow ramp after it sets the switching point
+    trim = crossings("v(trim_in)", vdd / 2, "rise")[:1]
+    up = pulse_widths(time, wave["v(up)"], vdd / 2)
+    down = pulse_widths(time, wave["v(dn)"], vdd / 2)
     if up.size == 0 or up.size != down.size:
         raise noise.NoiseError(f"{up.size} up and {down.size} down pulses from the PFD")
-
-    def after(edges, start):
-        later = edges[edges > start]
-        if later.size == 0:
-            raise noise.NoiseError("an edge of the reference path has no answer in the kick run")
-        return later[0]
-
-    buffer_delay = np.mean([after(stage, t) - t for t in sine])
-    trim_delay = np.mean([after(trim, t) - t for t in trim_edges])
-    on_time = float(np.mean(np.minimum(up, down)))
     return {
         "buffer_slew": float(np.mean([slope("v(sine)", t) for t in sine])),
-        "buffer_delay": float(buffer_delay),
-        "trim_slew": float(np.mean([slope("v(trim_in)", t) for t in trim_edges])),
-        "trim_delay": float(trim_delay),
-        "on_time": float(on_time),
+        "buffer_fall": fall_time("v(xrefbuf.stage1)", sine.size),
+        "trim_slew": float(slope("v(trim_in)", trim[0])),
+        "trim_fall": fall_time("v(xtrim.y)", 1),
+        "on_time": float(np.mean(np.minimum(up, down))),
     }
 
 
@@ -133,6 +130,8 @@ def input_noise(directory, name):
     inside = (frequency >= 1e3) & (frequency <= 100e6)
     flicker, white = noise.fit_white_flicker(frequency[inside], wave["inoise_spectrum"][inside] ** 2)
     gain = float(wave["onoise_spectrum"][0] / wave["inoise_spectrum"][0])
+    if gain < MIN_GATE_GAIN:
+        raise noise.NoiseError(f"{name}: a first-stage gain of {gain:.2f} is off the switching point")
     return flicker, white, gain
 
 
@@ -162,14 +161,14 @@ def main():
     g = icp * values["lock_kf"] / (REFERENCE_HZ * values["capacitance_f"])
 
     # PFD side and reference side
-    edges = edge_figures(directory, vdd)
+    edges = edge_figures(directory, vdd, values)
     pump = sim.read_wrdata(directory / "pump.txt")
     pump_flicker, pump_white = noise.fit_white_flicker(pump["frequency"], pump["onoise_spectrum"] ** 2)
     buffer_flicker, buffer_white, buffer_gain = input_noise(directory, "buffer")
     trim_flicker, trim_white, trim_gain = input_noise(directory, "trim")
-    buffer_window = noise.switching_window(vdd, buffer_gain, REFERENCE_SLEW, edges["buffer_delay"])
-    trim_window = noise.switching_window(vdd, trim_gain, edges["trim_slew"], edges["trim_delay"])
-    buffer_sequence = noise.gate_sequence(buffer_flicker, buffer_white, REFERENCE_SLEW, buffer_window,
+    buffer_window = noise.switching_window(vdd, buffer_gain, edges["buffer_slew"], edges["buffer_fall"])
+    trim_window = noise.switching_window(vdd, trim_gain, edges["trim_slew"], edges["trim_fall"])
+    buffer_sequence = noise.gate_sequence(buffer_flicker, buffer_white, edges["buffer_slew"], buffer_window,
                                           REFERENCE_HZ)
     trim_sequence = noise.gate_sequence(trim_flicker * TRIM_COPIES, trim_white * TRIM_COPIES,
                                         edges["trim_slew"], trim_window, REFERENCE_HZ)
@@ -210,9 +209,11 @@ def main():
     print(f"pump_on_ps = {edges['on_time'] * 1e12:.1f}")
     print(f"pump_white_a2_per_hz = {pump_white:.3e}")
     print(f"pump_flicker_a2 = {pump_flicker:.3e}")
+    print(f"ref_buffer_gain = {buffer_gain:.1f}")
     print(f"ref_buffer_window_ps = {buffer_window * 1e12:.1f}")
     print(f"ref_buffer_white_v2_per_hz = {buffer_white:.3e}")
     print(f"trim_slew_v_per_ns = {edges['trim_slew'] * 1e-9:.2f}")
+    print(f"trim_gain = {trim_gain:.1f}")
     print(f"trim_window_ps = {trim_window * 1e12:.1f}")
     print(f"jitter_ring_white_ps = {ring_white * 1e12:.3f}")
     for name in sources:

@@ -43,9 +43,9 @@ def triangle_edges(kicks, charges, stop, common_s=0.0):
     return np.array(rises), np.array(falls)
 
 
-def kicked_run(charge=2e-15, signs=None, common_s=0.0):
+def kicked_run(charge=2e-15, signs=None, common_s=0.0, spacing=1.15):
     period = 2 / SLOPE
-    every = 1.35 * period
+    every = spacing * period
     count = 20
     signs = np.where(np.arange(count) % 2 == 0, 1.0, -1.0) if signs is None else signs
     kicks = 6 * period + every * np.arange(count)
@@ -64,8 +64,9 @@ def away_from_turns(phase):
     return np.min(np.abs(cycle[:, None] - np.array([0.25, 0.75])[None, :]), axis=1) > 0.03
 
 
-def test_isf_of_an_ideal_current_source_stage():
-    rises, falls, kicks, signs, period = kicked_run()
+@pytest.mark.parametrize("spacing", [1.15, 1.35])
+def test_isf_of_an_ideal_current_source_stage(spacing):
+    rises, falls, kicks, signs, period = kicked_run(spacing=spacing)
     phase, gamma, measured, residual = noise.isf_from_edges([rises, falls], kicks, signs, 2e-15)
     assert measured == pytest.approx(period, rel=1e-3, abs=0)
     assert residual < 1e-15

@@ -66,7 +66,7 @@ def isf_from_edges(trains, kick_times, kick_signs, kick_charge, settle_cycles=0.
     if not np.isfinite(kick_charge) or kick_charge <= 0:
         raise NoiseError("the kick charge must be a positive number")
     reference = trains[0]
-    if kicks[0] <= reference[1] or kicks[-1] >= reference[-1]:
+    if kicks[0] <= reference[0] or kicks[-1] >= reference[-1]:
         raise NoiseError("every kick needs edges before and after it")
 
     period = float(np.median(np.diff(reference)))
@@ -174,21 +174,6 @@ def fractional_frequency(white, flicker, floor_hz=BAND_HZ[0]):
 
 # spectra
 
-class Tabulated:
-    """A density from simulated points, log-log between them and held beyond the ends."""
-
-    def __init__(self, frequency, density):
-        frequency = finite_array(frequency, "frequencies", least=2)
-        density = finite_array(density, "densities", least=2)
-        if frequency.shape != density.shape or np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
-            raise NoiseError("a tabulated density needs rising frequencies and positive values")
-        self.log_f = np.log(frequency)
-        self.log_s = np.log(density)
-
-    def __call__(self, frequency):
-        return np.exp(np.interp(np.log(frequency), self.log_f, self.log_s))
-
-
 def wrap(frequency, rate):
     """|f| folded into 0 .. rate / 2, as a sequence at that rate sees it."""
     return np.abs(np.mod(np.asarray(frequency, dtype=float) + rate / 2, rate) - rate / 2)
@@ -290,12 +275,12 @@ def pump_sequence(flicker, white, on_time, icp, reference_hz, floor_hz=BAND_HZ[0
     return density
 
 
-def switching_window(vdd, gain, slew, first_delay):
-    """Time over which a gate's first stage decides an edge: its linear input range at the edge's
-    slew, or the stage's own delay where the edge crosses that range faster."""
-    if not (gain > 0 and slew > 0 and first_delay > 0):
-        raise NoiseError("gain, slew and delay of a gate must be positive")
-    return max(vdd / gain / slew, first_delay)
+def switching_window(vdd, gain, slew, fall):
+    """Time over which a gate's first stage decides an edge: the input's passage through the
+    stage's linear range, or the stage's own output fall where the input is faster than that."""
+    if not (gain > 0 and slew > 0 and fall > 0):
+        raise NoiseError("gain, slew and fall time of a gate must be positive")
+    return max(vdd / gain / slew, fall)
 
 
 def gate_sequence(flicker, white, slew, window, reference_hz, floor_hz=BAND_HZ[0]):

@@ -26,7 +26,10 @@ def scalars(directory):
         raise noise.NoiseError(f"missing {path}")
     with path.open() as handle:
         names = handle.readline().split()
-        values = np.loadtxt(handle, ndmin=2)
+        try:
+            values = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise noise.NoiseError(f"{path} holds a value that is not a number") from error
     if values.shape != (1, len(names)):
         raise noise.NoiseError(f"{path} is not one row of values")
     found = dict(zip(names, values[0]))

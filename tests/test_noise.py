@@ -347,6 +347,12 @@ def test_garbled_or_missing_noise_files_fail(tmp_path):
     (tmp_path / "scalars.txt").write_text(" yes band lock_v\n 1 3 0.65\n")
     with pytest.raises(NoiseError):
         noise_post.scalars(tmp_path)
+    names = ("yes",) + noise_post.SCALARS
+    (tmp_path / "scalars.txt").write_text(" ".join(names) + "\n" + " ".join(["1"] * (len(names) - 1) + ["x"]) + "\n")
+    with pytest.raises(NoiseError):
+        noise_post.scalars(tmp_path)
+    (tmp_path / "scalars.txt").write_text(" ".join(names) + "\n" + " ".join(["1"] * len(names)) + "\n")
+    assert noise_post.scalars(tmp_path)["lock_v"] == 1.0
 
 
 def test_table_round_trip_and_garbled_table(tmp_path):

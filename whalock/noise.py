@@ -37,6 +37,7 @@ def finite_array(values, name, least=1):
 # edges this fraction of a period before a kick's charge centre still see part of the pulse
 LEAD = 0.02
 
+
 def isf_from_edges(trains, kick_times, kick_signs, kick_charge, settle_cycles=0.5):
     """Gamma / q (rad/C) of the kicked node at the phase of each kick, from the edges of one transient.
 
@@ -48,8 +49,8 @@ def isf_from_edges(trains, kick_times, kick_signs, kick_charge, settle_cycles=0.
     A kick of sign s shifts the edges by d = s x + c, where x is the linear response and c the
     part that does not follow the sign (second order, and the time step's reaction to the pulse).
     Kicks whose signs alternate between neighbouring phases let c be found as the part of s d
-    that alternates from phase to phase, because x changes little between neighbours. A kick that delays the edges
-    has a negative Gamma.
+    that alternates from phase to phase, because x changes little between neighbours. A kick that
+    delays the edges has a negative Gamma.
 
     Returns the kick phases (rad, from the last rising edge before each kick), Gamma / q, the
     period and the rms residual of the fit (s).

@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl layout layout-gds loop loop-wake osc model logic counter select pump eldet bank leak ring test unit signoff pending plots crossings clean
+.PHONY: all setup netlist rtl layout layout-gds loop loop-wake osc model logic flow counter select pump eldet bank leak ring test unit signoff pending plots crossings clean
 
 all: netlist rtl
 
@@ -97,9 +97,14 @@ leak: setup netlist rtl $(VIEW_DEPS)
 ring: setup netlist $(VIEW_DEPS)
 	signoff sim signoff/whalock_ring.toml ring --corner $(CORNER_NAME) $(VIEW)
 
-# the Icarus reset test and the cocotb cases around the model
+# the Icarus reset test and the cocotb cases around the model, then the logic's flow
 logic: setup rtl
 	signoff sim signoff/whalock.toml logic
+	$(PYTHON) -m benches.flow
+
+# the logic through the stock OpenROAD flow on sky130hd, in build/flow
+flow: setup
+	$(PYTHON) -m benches.flow
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI (doc/crossings.md)
 CROSSING_BENCHES ?= pump counter buffers eldet select osc

@@ -1,0 +1,22 @@
+# Whalock logic on sky130hd, for the stock flow under $(FLOW_HOME)
+WHALOCK_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export DESIGN_NAME     = whalock_logic
+export DESIGN_NICKNAME = whalock_logic
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(WHALOCK_ROOT)/rtl/whalock_logic.sv $(WHALOCK_ROOT)/rtl/whalock_regs.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(WHALOCK_ROOT)/flow/whalock_logic.sdc
+
+# The SDC is in ns, and ORFS would hand its 20 to ABC as 20 ps.
+export ABC_CLOCK_PERIOD_IN_PS = 20000
+
+# repair and report at both library corners
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export CORE_UTILIZATION  = 40
+export HOLD_SLACK_MARGIN = 0.1

@@ -17,7 +17,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "whalock_logic.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
 DESIGN = pathlib.Path("sky130hd", "whalock_logic", "base")
-CORES = 2
+CORES = int(os.environ.get("WHALOCK_FLOW_CORES", "2"))
 
 # library list, and the check whose worst slack is its figure
 CHECKS = {"setup_slack_ns": ("SLOW_LIB_FILES", "max"), "hold_slack_ns": ("FAST_LIB_FILES", "min")}
@@ -37,10 +37,12 @@ def flow_home():
 def make(*goals, log=None):
     command = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={WORK}", f"NUM_CORES={min(CORES, os.cpu_count() or 1)}", *goals]
+    # Yosys's ABC can hang with a long TMPDIR where TERM is unset, as in CI.
+    environment = os.environ | {"TMPDIR": "/tmp"}
     if log is None:
-        return subprocess.run(command, cwd=WORK, capture_output=True, text=True)
+        return subprocess.run(command, cwd=WORK, env=environment, capture_output=True, text=True)
     with open(log, "w") as output:
-        return subprocess.run(command, cwd=WORK, stdout=output, stderr=subprocess.STDOUT)
+        return subprocess.run(command, cwd=WORK, env=environment, stdout=output, stderr=subprocess.STDOUT)
 
 
 def variable(name):
@@ -81,7 +83,7 @@ def timing(library, check):
     if problems := flow_report.setup_problems(text):
         raise FlowError(f"constraints incomplete ({log}): {problems[0]}")
     if unannotated := flow_report.unannotated_drivers(text):
-        raise FlowError(f"{unannotated} drivers without parasitics ({log})")
+        raise FlowError(f"{len(unannotated)} loaded drivers without parasitics ({log}), {unannotated[0]} first")
     return flow_report.worst_slack(text)
 
 

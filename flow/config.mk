@@ -18,5 +18,15 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export CORE_UTILIZATION  = 40
 export HOLD_SLACK_MARGIN = 0.1
+
+# Two sites of padding in global placement and one in detailed placement halve the met1 shorts
+# that the router starts from (486 to 222), and so its time.
+export CORE_UTILIZATION                   = 30
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Pin access takes about 80 s here, and the global routing step has already stored it in the
+# database, so the detailed router reuses it. A cell changed after that step has no matching
+# access and stops the router (DRT-0218), so a stale access cannot pass unseen.
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -drc_report_iter_step 5 -verbose 1

@@ -46,11 +46,25 @@ def route_violations(text):
 
 
 def unannotated_drivers(text):
-    """Drivers that the SPEF left wholly or partly without parasitics."""
-    counts = UNANNOTATED.findall(text)
-    if len(counts) != 2:
-        raise ReportError("the timing log has no parasitic annotation report")
-    return sum(int(count) for count in counts)
+    """Loaded drivers that the SPEF left wholly or partly without parasitics.
+
+    The timing script lists the drivers whose net reaches no load ("unloaded driver PIN"),
+    which no extraction annotates, and only those are set aside.
+    """
+    lines = text.splitlines()
+    unannotated = []
+    for kind in ("unannotated", "partially unannotated"):
+        heads = [index for index, line in enumerate(lines)
+                 if re.fullmatch(rf"Found (\d+) {kind} drivers\.\s*", line)]
+        if len(heads) != 1:
+            raise ReportError(f"the timing log has no report of {kind} drivers")
+        count = int(re.match(r"Found (\d+)", lines[heads[0]])[1])
+        pins = lines[heads[0] + 1:heads[0] + 1 + count]
+        if len(pins) != count or not all(re.fullmatch(r" \S+\s*", pin) for pin in pins):
+            raise ReportError(f"the timing log lists fewer than {count} {kind} drivers")
+        unannotated += [pin.strip() for pin in pins]
+    unloaded = set(re.findall(r"(?m)^unloaded driver (\S+)\s*$", text))
+    return [pin for pin in unannotated if pin not in unloaded]
 
 
 def setup_problems(text):

@@ -23,7 +23,7 @@ set_load 0.01 [all_outputs]
 # ahead of the logic's own tree.
 
 # The detectors decide once a frame, after the trimmed reference edge has left trim_delay
-# (0.83 ns after ref_clk at ss_hot with the trim at code 31). We give them a quarter period,
+# (0.85 ns after ref_clk at ss_hot with the trim at code 31). We give them a quarter period,
 # and the falling-edge flops that sample them keep the other 5 ns.
 set_input_delay -clock ref_clk -max 5.0 $detectors
 set_input_delay -clock ref_clk -min 0.0 $detectors
@@ -35,8 +35,8 @@ set_output_delay -clock ref_clk -max 5.0 [concat $analog_outputs $trim_outputs]
 set_output_delay -clock ref_clk -min 0.0 $analog_outputs
 
 # A new trim code must not reach trim_delay while the reference edge of the same clock edge is
-# still inside it, or that frame's comparison sees a mix of two codes. The edge leaves it 0.51 ns
-# after ref_clk at ff_cold and 0.83 ns at ss_hot (code 31), so trim holds for 1 ns.
+# still inside it, or that frame's comparison sees a mix of two codes. The edge leaves it 0.52 ns
+# after ref_clk at ff_cold and 0.85 ns at ss_hot (code 31, flow/ports.toml), so trim holds for 1 ns.
 set_output_delay -clock ref_clk -min -1.0 $trim_outputs
 
 # Register port, on ref_clk at the host. rst_n asserts asynchronously, but the logic has no

@@ -105,7 +105,8 @@ The project needs the tools named below, all installed on the design machine, an
 | `make test` | unit tests, `make layout`, then `signoff run` whole on signoff/whalock_ring.toml and signoff/whalock.toml, then the pending list |
 | `make loop CORNER=ss` | the model fitted at the corner, then the loop on transistors with the logic co-simulated |
 | `make model CORNER=ff` | the model fitted at the corner, its bandwidth and the cold lock of the RTL around it |
-| `make logic` | the Icarus reset test and the cocotb cases of the logic around the model |
+| `make logic` | the Icarus reset test and the cocotb cases of the logic around the model, then `make flow` |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd and its setup, hold and routing figures (doc/logic_flow.md) |
 | `make loop CORNER=ss LAYOUT=1` | the same with the drawn block: `make layout` first, then the extracted leaves in place (LAYOUT=0, the default, simulates every block's schematic) |
 | `make osc`, `make counter`, `make select`, `make pump`, `make eldet`, `make bank`, `make leak` | one block bench at CORNER (the leak bench runs at 125 C, so CORNER=ff is the fast-hot crossing); LAYOUT=1 as for the loop |
 | `make layout` | the ring's leaves and assembly in Magic, DRC, LVS, extraction and doc/ring_layout.png |

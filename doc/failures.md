@@ -187,3 +187,7 @@ The row is listed in signoff/pending with bandwidth.
 **Cold start 40% slow over the 212-cycle budget.** The ring needs vctrl near 1.2 V in band 0, so the pull-in takes longer than the budget's 20 cycles and lock came after 213 cycles. The case now holds lock to the specification's 10 us and checks that the search picks band 0.
 
 **Missing cocotb module passed as a clean run.** The runner raises SystemExit, not an exception, when a test module is missing. The closed-loop runner now catches it and fails the bench.
+
+**trim could change under its own reference edge.** A new trim code leaves on the same rising edge whose reference edge is still inside trim_delay (until 0.52 ns after ref_clk at ff_cold and 0.85 ns at ss_hot, code 31, reference edge bench), and the first SDC let trim change any time after the edge, so a frame could be compared with a mix of two codes. The SDC now holds trim for 1 ns after ref_clk, and the flow puts a delay cell on each trim bit (hold slack 0.078 ns at the fast library). The co-simulated logic of the transistor benches still changes trim 300 ps after ref_clk.
+
+**First flow run stopped on drivers without parasitics.** The flow's SPEF leaves out nets that reach no load (unused half-adder outputs, an unused tie output and the clock tree's dummy loads), and the bench counted all 18 such drivers as missing parasitics. The timing script now lists the drivers whose net has no load, and the bench sets only those aside.

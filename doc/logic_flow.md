@@ -60,17 +60,22 @@ Pin access costs about 80 CPU seconds on this block, and the stock flow computes
 
 ## Results
 
-`signoff sim signoff/whalock.toml flow`, at a144295 with one core (WHALOCK_FLOW_CORES=1):
+`signoff sim signoff/whalock.toml flow` gave the same figures at a144295 with one core (WHALOCK_FLOW_CORES=1) and at 7987f91, which changes only documents, with the default two.
 
 | figure | value | path |
 |---|---|---|
 | setup_slack_ns | 2.152 | fast_q (falling edge) through the early/fast tally into registers.trim[1], half a period |
 | hold_slack_ns | 0.078 | registers.trim[4] to the trim[4] port, against its 1 ns hold |
 | route_violations | 0 | four router passes (222, 170, 90, 0) |
-| cpu_s | 252.2 | all flow steps and both timing runs |
-| wall_s | 252 | |
 
-The same figures came out of `make flow` in the worktree (213.5 CPU seconds) and in a fresh clone run with only PATH, HOME, PDK_ROOT and FLOW_HOME set (212.7 CPU seconds). The CPU time moves with the load on the machine. In the signoff run, global routing took 83 s (77 s of it pin access) and detailed routing 100 s.
+| run | cores | cpu_s | wall_s |
+|---|---|---|---|
+| signoff sim, a144295 | 1 | 252.2 | 252 |
+| signoff sim, 7987f91 | 2 | 187.5 | 137.6 |
+| make flow in the worktree, ae7560e | 1 | 213.5 | 212.8 |
+| make flow in a fresh clone with only PATH, HOME, PDK_ROOT and FLOW_HOME set, ae7560e | 1 | 212.7 | 212.6 |
+
+The figures are the same in every run, and the CPU time moves with the load on the machine. In the one-core signoff run, global routing took 83 s (77 s of it pin access) and detailed routing 100 s.
 
 The flow added eight hold delay cells: five on the trim outputs for their 1 ns hold, one on rst_n for removal, and two on register write data.
 

@@ -28,7 +28,7 @@ flow/whalock_logic.sdc is in ns and pF. The port delays count from the edge at t
 | rst_n, reg_we, reg_addr, reg_wdata | in | 6.0 | 0.5 | host register port on ref_clk |
 | reg_rdata, lock, cal_fail, band_fail, state | out | 6.0 | 0.0 | host register port on ref_clk |
 
-The detector inputs get a quarter period, which is several times what they need. park and pump_en leave on the falling edge and must settle by the rising edge that launches the ring or starts the next comparison, so 5 ns before it leaves them 5 ns.
+The detector inputs get a quarter period. They decide after the trimmed reference edge, which leaves trim_delay at most 0.85 ns after ref_clk (table below). Their own decision time was not measured here, and the budget leaves it more than 4 ns. park and pump_en leave on the falling edge and must settle by the rising edge that launches the ring or starts the next comparison, so 5 ns before it leaves them 5 ns.
 
 The trim code is the one output whose change can hurt a frame. A new code is launched by the same rising edge whose reference edge is still travelling through ref_delay and trim_delay, and if the code reaches trim_delay before that edge has left, the frame's comparison sees a mix of the old and new delays. The output delay of -1.0 ns makes the flow hold trim until 1 ns after the ref_clk edge at the fast library. The reference edge bench measures when the edge leaves trim_delay (schematic, `signoff sim flow/ports.toml reference_edge --corner CORNER`, run at a144295, outside CI).
 
@@ -81,6 +81,6 @@ The flow added eight hold delay cells: five on the trim outputs for their 1 ns h
 
 ## Running it
 
-`make flow` runs the bench alone and `make logic` runs it after the logic bench. It needs FLOW_HOME (the ORFS flow folder) and PDK_ROOT, and works in build/flow, which it empties first. The flow uses two cores, or WHALOCK_FLOW_CORES. A step that fails stops the bench with the flow's log tail and no figure.
+`make flow` runs the bench alone and `make logic` runs it after the logic bench. It needs FLOW_HOME (the ORFS flow folder) and PDK_ROOT, which CI takes from the machine's environment and .ci/run checks before anything else, and it works in build/flow, which it empties first. The flow uses two cores, or WHALOCK_FLOW_CORES. A step that fails stops the bench with the flow's log tail and no figure.
 
 Not run here: the flow's LVS and KLayout DRC, a gate-level simulation of the routed netlist, and signoff's own timing with its calibre extraction. The co-simulated logic in the transistor benches changes its outputs 300 ps after ref_clk, which at tt is while the reference edge is still inside trim_delay, so a trim step in those runs can land on that frame's edge. The routed logic holds trim past the edge.

@@ -9,7 +9,6 @@ class ReportError(ValueError):
 
 SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
 VIOLATIONS = re.compile(r"Number of violations = (\d+)\.?\s*$")
-UNANNOTATED = re.compile(r"^Found (\d+) (?:partially )?unannotated drivers\.\s*$", re.MULTILINE)
 
 
 def worst_slack(text):

@@ -26,7 +26,7 @@ export CORE_UTILIZATION                   = 30
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# Pin access takes about 80 s here, and the global routing step has already stored it in the
-# database, so the detailed router reuses it. A cell changed after that step has no matching
-# access and stops the router (DRT-0218), so a stale access cannot pass unseen.
+# Pin access takes about 80 s here. The global routing step stores it in the database and keeps
+# it current through its incremental repairs, so the detailed router reuses it. In a trial, access
+# left stale on purpose (cells swapped outside incremental routing) stopped the router (DRT-0218).
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -drc_report_iter_step 5 -verbose 1

@@ -56,7 +56,7 @@ flow/config.mk sets only what differs from the platform.
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 2, 1 | halves the router's first-pass met1 shorts (486 to 222) and its time |
 | DETAILED_ROUTE_ARGS | -no_pin_access and the stock arguments | the router reuses the pin access that the global routing step stored |
 
-Pin access costs about 80 CPU seconds on this block, and the stock flow computes it twice. The global routing step keeps the stored access current through its incremental repairs (a trial that resized five cells between -start_incremental and -end_incremental routed without error), and in a trial where access was left stale on purpose, by swapping cells outside incremental routing, the router stopped with DRT-0218. The flow's own `make lvs` fails as installed and is not run.
+Pin access costs about 80 CPU seconds on this block, and the stock flow computes it twice. The global routing step keeps the stored access current through its incremental repairs (a trial that resized five cells between -start_incremental and -end_incremental, after which the router ran without error), and in a trial where access was left stale on purpose, by swapping cells outside incremental routing, the router stopped with DRT-0218. The flow's own `make lvs` fails as installed and is not run.
 
 ## Results
 

@@ -60,7 +60,7 @@ Pin access costs about 80 CPU seconds on this block, and the stock flow computes
 
 ## Results
 
-`signoff sim signoff/whalock.toml flow` gave the same figures at a144295 with one core (WHALOCK_FLOW_CORES=1) and at 7987f91, which changes only documents, with the default two.
+`signoff sim signoff/whalock.toml flow` gave the same figures at a144295 with one core (WHALOCK_FLOW_CORES=1), and at 7987f91 and 583fd51 with the default two. The commits after a144295 change only documents and comments.
 
 | figure | value | path |
 |---|---|---|
@@ -72,6 +72,7 @@ Pin access costs about 80 CPU seconds on this block, and the stock flow computes
 |---|---|---|---|
 | signoff sim, a144295 | 1 | 252.2 | 252 |
 | signoff sim, 7987f91 | 2 | 187.5 | 137.6 |
+| signoff sim, 583fd51 (comments changed in flow/config.mk) | 2 | 260.7 | 191.7 |
 | make flow in the worktree, ae7560e | 1 | 213.5 | 212.8 |
 | make flow in a fresh clone with only PATH, HOME, PDK_ROOT and FLOW_HOME set, ae7560e | 1 | 212.7 | 212.6 |
 

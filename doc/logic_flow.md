@@ -60,7 +60,7 @@ Pin access costs about 80 CPU seconds on this block, and the stock flow computes
 
 ## Results
 
-`signoff sim signoff/whalock.toml flow` gave the same figures at a144295 with one core (WHALOCK_FLOW_CORES=1), and at 7987f91 and 583fd51 with the default two. The commits after a144295 change only documents and comments.
+`signoff sim signoff/whalock.toml flow` gave the same figures at a144295 with one core (WHALOCK_FLOW_CORES=1), and at 7987f91 and 583fd51 with the default two. None of the commits after a144295 changes the flow's inputs beyond comments.
 
 | figure | value | path |
 |---|---|---|

@@ -175,26 +175,54 @@ def offset_frames(first_p, second_p, launch_lead=50e-12, slope=-0.3, offset=120e
     return errors, skews, lateness
 
 
-def test_core_offsets_from_the_second_level():
+def test_core_offsets_at_the_lock_point():
+    # e + p = 120 ps - 0.3 (p - 30 ps); with 1 ps left by the trim loop the loop settles where
+    # p = e + p - 1 ps, at p = 128 / 1.3 ps, where e + p is 129.3 / 1.3 = 99.46 ps
     for lead, path in ((50e-12, 110e-12), (-20e-12, 230e-12)):
         errors, skews, lateness = offset_frames(230e-12, 30e-12, launch_lead=lead, path=path)
-        offset, found, advance = fit.core_offsets(errors, skews, lateness)
-        assert offset == pytest.approx(120e-12, abs=0.1e-12)
+        offset, found, advance = fit.core_offsets(errors, skews, lateness, 1e-12)
+        assert offset == pytest.approx(129.3e-12 / 1.3, abs=0.05e-12)
         assert found == pytest.approx(path, abs=0.1e-12)
         assert advance == pytest.approx(lead, abs=0.1e-12)
+
+
+def test_core_offsets_follow_the_residual_and_the_slope():
+    # a flat line gives its own offset at any residual
+    errors, skews, lateness = offset_frames(230e-12, 30e-12, slope=0.0)
+    for residual in (-5e-12, 5e-12):
+        offset, _, _ = fit.core_offsets(errors, skews, lateness, residual)
+        assert offset == pytest.approx(120e-12, abs=0.05e-12)
+
+    # a rising line (ff_cold): lock at p = (120 - 0.125 * 30 - 0) / 0.875 ps
+    errors, skews, lateness = offset_frames(230e-12, 30e-12, slope=0.125)
+    offset, _, _ = fit.core_offsets(errors, skews, lateness, 0.0)
+    assert offset == pytest.approx((120e-12 - 0.125 * 30e-12) / 0.875, abs=0.05e-12)
+
+    # a larger residual moves the lock point down a falling line, so the offset rises
+    errors, skews, lateness = offset_frames(230e-12, 30e-12)
+    low, _, _ = fit.core_offsets(errors, skews, lateness, -10e-12)
+    high, _, _ = fit.core_offsets(errors, skews, lateness, 10e-12)
+    assert high - low == pytest.approx(20e-12 * 0.3 / 1.3, abs=0.05e-12)
 
 
 def test_core_offsets_garbled_frames_fail():
     errors, skews, lateness = offset_frames(230e-12, 30e-12)
     with pytest.raises(sim.SimulationError):
-        fit.core_offsets(errors[:-1], skews[:-1], lateness)
+        fit.core_offsets(errors[:-1], skews[:-1], lateness, 0.0)
     for lost_frames in (list(fit.OFFSET_SECOND), list(fit.OFFSET_FIRST), [0]):
         lost = skews.copy()
         lost[lost_frames] = np.nan
         with pytest.raises(sim.SimulationError):
-            fit.core_offsets(errors, lost, lateness)
+            fit.core_offsets(errors, lost, lateness, 0.0)
     # a second level that did not speed the ring up, or slowed it
     for second in (220e-12, 300e-12):
         errors, skews, lateness = offset_frames(230e-12, second)
         with pytest.raises(sim.SimulationError):
-            fit.core_offsets(errors, skews, lateness)
+            fit.core_offsets(errors, skews, lateness, 0.0)
+    # a residual that is not a number, and e + p rising as fast as p
+    errors, skews, lateness = offset_frames(230e-12, 30e-12)
+    with pytest.raises(sim.SimulationError):
+        fit.core_offsets(errors, skews, lateness, float("nan"))
+    errors, skews, lateness = offset_frames(230e-12, 30e-12, slope=0.9)
+    with pytest.raises(sim.SimulationError):
+        fit.core_offsets(errors, skews, lateness, 0.0)

@@ -628,17 +628,22 @@ def core_frames(wave, vdd):
     return errors, skews
 
 
-def core_offsets(errors, skews, lateness):
+def core_offsets(errors, skews, lateness, residual):
     """last_cycle_offset_s, pfd_path_s and launch_advance_s from the frames of the two-level run.
 
     e + p moves with p (the injection is pulled by a ring that is far off: 82 ps at p = 234 ps and
-    132 ps at p = 66 ps, tt), so the offsets come from the second level, which brings p to within a
-    few tens of ps of where the closed loop settles. lateness holds t_N - Tref from the tuning table
-    at each level. The launch's lead is frame 0's p less that of the frames after it at the first level.
+    132 ps at p = 66 ps, tt), so the offset is taken on the straight line through the two levels at
+    the p where the closed loop settles. There the PFD pair balances at the trimmed reference,
+    p - trim_shift = pump_zero, and the trim loop leaves e = residual (mux skew less eldet offset),
+    so with e + p = o(p) at trim code 0 the lock point is p = o(p) - residual, whatever pump_zero is.
+    lateness holds t_N - Tref from the tuning table at each level. The launch's lead is frame 0's p
+    less that of the frames after it at the first level.
     """
     errors, skews = np.asarray(errors, dtype=float), np.asarray(skews, dtype=float)
     if errors.shape != (OFFSET_FRAMES,) or skews.shape != (OFFSET_FRAMES,) or len(lateness) != 2:
         raise sim.SimulationError("the offset run needs e and p of every frame and the lateness of both levels")
+    if not np.isfinite(residual):
+        raise sim.SimulationError("the lock point needs a finite residual")
     medians = []
     for frames in (OFFSET_FIRST, OFFSET_SECOND):
         p = skews[list(frames)]
@@ -650,10 +655,15 @@ def core_offsets(errors, skews, lateness):
         medians.append((float(np.median(p[good])), float(np.median(e[good] + p[good]))))
     if not np.isfinite(skews[0]):
         raise sim.SimulationError("the launch frame of the offset run has no comparison")
-    (first, _), (second, offset) = medians
+    (first, first_offset), (second, second_offset) = medians
     if first - second < 0.25 * OFFSET_SWING:
         raise sim.SimulationError(f"the second vctrl level moved p by {(first - second) * 1e12:.0f} ps only")
-    return offset, second - lateness[1], first - skews[0]
+
+    slope = (first_offset - second_offset) / (first - second)
+    if slope >= 0.5:
+        raise sim.SimulationError(f"e + p rises {slope:.2f} times as fast as p between the levels")
+    lock = (second_offset - slope * second - residual) / (1 - slope)
+    return lock + residual, second - lateness[1], first - skews[0]
 
 
 def second_level(tuning, band, vctrl):
@@ -719,10 +729,10 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
         errors, skews, cpu_core = core.result()
         zero, slope, cpu_pulse = pulse.result()
         results.update({name: job.result() for name, job in block_jobs.items()})
-    offset_core, path, advance = core_offsets(errors, skews, lateness)
     volts, up, down, farad, kick, cpu_pump = results["pump"]
     delays, cpu_trim = results["trim"]
     offset, cpu_offset = results["offset"]
+    offset_core, path, advance = core_offsets(errors, skews, lateness, skew - offset)
     wake, bias, cpu_step = results["step"]
     cpu_tuning = sum(seconds for name, seconds in results.items() if name.startswith(("search_", "tuning_")))
 

@@ -94,7 +94,7 @@ Second reading
      - vctrl is held only as charge on 1 pF in standby, which has no maximum length. 100 pA of leakage at 125 C moves it 0.1 V/ms and uses up the 2% budget of the wake in 0.7 ms, so a long standby breaks the 30-cycle wake.
      - high
      - Refresh vctrl in standby with short timed relocks, or restore it from a stored code, and start a relock run from the worst leaked voltage.
-     - The logic refreshes vctrl in standby (REFRESH register, a short wake with out_en low that ends on four consecutive frames in window or a 64-cycle timeout), covered by the Icarus testbench and the logic bench's refresh case. The leak bench measures vctrl's standby leakage at every corner at 125 C (row standby_refresh, schematic), which takes ff_cold to the fast-hot crossing: the preset pull-up leaked 159 nA there and is now a high-Vt gate, and the worst leak left is 0.27 mV/us, so 1% of drift takes 111 us against the 41 us reset interval. The relock from one interval's leakage runs on the typical model in the same bench (19 cycles). The transistor wake from a real standby entry by make loop-wake has not reached a parked loop yet (signoff/pending).
+     - The logic refreshes vctrl in standby (REFRESH register, a short wake with out_en low that ends on four consecutive frames in window or a 64-cycle timeout), covered by the Icarus testbench and the logic bench's refresh case. The leak bench measures vctrl's standby leakage at every corner at 125 C (row standby_refresh, extracted ring), which takes ff_cold to the fast-hot crossing: the preset pull-up leaked 159 nA there and is now a high-Vt gate, and the worst leak left is 0.27 mV/us, so 1% of drift takes 175 us against the 41 us reset interval (clean-clone CI run of 57ab6ee). The relock from one interval's leakage runs on the typical model in the same bench (19 cycles). The transistor wake from a real standby entry by make loop-wake has not reached a parked loop yet (signoff/pending).
    * - S4
      - Cold start with the ring about 3.6% slow: the ring input falls only about 140 ps before ref rises, the select is allowed 267 ps, so sel can move after ref has risen and a runt enters the ring.
      - high
@@ -124,7 +124,7 @@ The first transistor loop was read as a designer reads one, and two of its cases
      - At ff_cold the whole core settles in a false operating point with every gate near mid-rail, kit buffers included, drawing 341 mA, and the core's tuning starts from it.
      - high
      - The cause is ngspice's device bypass, which lets gmin stepping accept a point that is not a solution (88.6 mA at ss_hot on the osc bench's own netlist, with a buffer giving 0.81 V from a 0 V input). No bench uses bypass now, and the ring transients start from ``.ic``. The vtoi has a single DC state and its kick capacitors are gone.
-     - The osc bench's op_supply_ma (row operating_point, 1.5 to 2.3 mA) and the loop bench's op_supply_ma of every run (row loop_operating_point), at every corner.
+     - The osc bench's op_supply_ma (row operating_point, at most 5 mA: 1.37, 1.18 and 2.14 mA at tt, ss_hot and ff_cold) and the loop bench's op_supply_ma of every run (row loop_operating_point: 0.14, 0.09 and 0.23 mA), clean-clone CI run of 57ab6ee with the extracted ring.
    * - D2
      - The counter alone at N = 10 with the preload at count 4: tspc_dffs loses its set when its clock is high during the preload, and tc rises one clock after the release instead of nine.
      - high
@@ -158,17 +158,17 @@ The first transistor loop was read as a designer reads one, and two of its cases
    * - D8
      - The first loop's CI took 56 to 63 minutes and about 240 CPU-minutes, with one corner's loop.
      - medium
-     - ref_gate's clear delay is six inverters (177 to 40 devices). The loop runs start from a charged restore at the model's codes, all at once, and the two-run form stands in for the loop at every corner. The osc, eldet and pump benches were shortened.
-     - cpu_s_per_cycle of every loop run, and the wall time and CPU minutes printed by ``.ci/run``.
+     - ref_gate's clear delay is six inverters (177 to 40 devices). The loop runs start from a charged restore at the model's codes, all at once, and the two-run form stands in for the loop at every corner. The osc, eldet and pump benches were shortened. With the drawn ring every transistor run cost about twice as much, so the drawn leaves are now simulated as Magic's extraction with the parallel fingers of each device merged, the fit tunes whole only the bands that the dividers settle in, and every bench but the loop runs one ngspice process at a time.
+     - cpu_s_per_cycle of every loop run, and the wall time and CPU minutes printed by ``.ci/run``: 1392 s and 115.1 CPU-minutes in the clean-clone CI run of 57ab6ee (3426 s and 330.2 in that of d14e516, before these cuts).
    * - D9
      - Inside each frame the periods after the reference edge, after its falling edge and before the injection differ, which gives 20 to 24 ps of TIE and a reference spur of about -38 dBc.
      - high
      - The level of ref loaded the ring: ring_mux's idle reference branch shared the ring branch's source and sink (about 95% of the pattern), and select_latch's reset stack left the ring device's source floating while ref was low. The reference branch now has its own source and sink, dummy_mux's idle branch sits on the rails, and the latch's ring device sits next to vss. An open-loop core with vctrl from an ideal source and the pump off showed the pattern before the fix and not after.
-     - spur_dbc, tie_pp_ps and shortest_deficit_ps of every loop run, with the project's row reference_spur at -45 dBc: -43.0, -42.9 and -44.3 dBc at tt, ss_hot and ff_cold after the repair (-30 before, schematic, sign-off run of 51e3b5d), and -51.6, -50.4 and -40.2 dBc with the drawn ring (extracted, sign-off run of d14e516), still listed in signoff/pending for ff_cold.
+     - spur_dbc, tie_pp_ps and shortest_deficit_ps of every loop run, with the project's row reference_spur at -45 dBc: -43.0, -42.9 and -44.3 dBc at tt, ss_hot and ff_cold after the repair (-30 before, schematic, sign-off run of 51e3b5d), and -51.6, -50.4 and -40.2 dBc with the drawn ring (extracted, sign-off run of d14e516). With the loop started at the trim code that the trim loop converges to (e[k] within 10 ps), the extracted ring reads -45.8, -44.4 and -44.6 dBc (runs loop_tt, loop_ss and loop_ff of b8f0cce), listed in signoff/pending.
    * - D10
      - The wake response grows for two frames and overshoots 7 to 10%, because the bias settles in about 12.5 ns.
      - medium
-     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner. The model also carries three terms it lacked, each fitted from a block run at the corner: the PFD path offset, the pump's balance point and the advance of the launch from park. Without them the model fitted at tt saw a 2% step of 504 ps where locked_n12 on the schematic saw about 255 ps (loop bench, sign-off run of 8d3bb50). model_error_pct of the loop bench at every corner covers it (sign-off run of 51e3b5d: 49.6, 25.8 and 26.2%, still over 20 and listed).
+     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner. The model also carries three terms it lacked, each fitted from a block run at the corner: the PFD path offset, the pump's balance point and the advance of the launch from park. Without them the model fitted at tt saw a 2% step of 504 ps where locked_n12 on the schematic saw about 255 ps (loop bench, sign-off run of 8d3bb50). model_error_pct of the loop bench at every corner covers it (sign-off run of 51e3b5d: 49.6, 25.8 and 26.2%; with the extracted ring and the offset read at the loop's own lock point, 8.9, 43.6 and 22.5% in runs loop_tt, loop_ss and loop_ff of b8f0cce, still over 20 at ss_hot and ff_cold and listed).
      - model_error_pct of the loop bench at every corner, and tests/test_model.py (a slow bias makes the fast wake grow and then overshoot).
 
 Review of the second revision
@@ -191,13 +191,13 @@ Review of the second revision
    * - R12
      - At Kf = 0.2 /V a band tunes 12.8% while the step between bands 0 and 1 is 12.3%, leaving 0.4% overlap at ss_hot.
      - high
-     - The ring's devices are faster and its frequency follows the vtoi current over the whole window, so every band tunes 60% or more at every corner, with a binary bank of 1.5 um MIM units.
+     - The ring's devices are faster and its frequency follows the vtoi current over the whole window, so every band tunes 37% or more at every corner (37% at ss_hot with the extracted ring, clean-clone CI run of 57ab6ee), with a binary bank of 1.5 um MIM units.
      - The osc bench's overlap_min_pct, tuning_min_pct, band_step_min_pct and drift_margin_pct at every corner.
    * - R13
      - Leakage is largest at the fast process and 125 C, and a refresh of two or three comparisons leaves 2.2 to 3% of error.
      - medium
      - Each refresh ends on four consecutive frames in window, and the interval is a register.
-     - The Icarus testbench and the logic bench's refresh case. The leak bench sets the interval: at the fast-hot crossing 1% of drift takes 111 us, so the 41 us reset value leaves 0.37% (row standby_refresh).
+     - The Icarus testbench and the logic bench's refresh case. The leak bench sets the interval: at the fast-hot crossing 1% of drift takes 175 us, so the 41 us reset value leaves 0.23% (row standby_refresh, clean-clone CI run of 57ab6ee).
    * - R14
      - Codes restored after power-up with vctrl at 0 V, then a wake into TRACK with the pump pushing up for whole frames.
      - medium

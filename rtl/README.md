@@ -66,13 +66,13 @@ With standby set, TRACK parks the loop once four consecutive frames are in windo
 
 A standby that was not entered from TRACK has no ready vctrl, for example after a restore or after enable was cleared for longer than one interval. STANDBY then goes straight to START, which presets vctrl, skips the band search with valid codes and pulls in on the PFD pair before it parks. Note that a wake during that pull-in goes on to lock from where it is, never from the stale voltage.
 
-The reset value of REFRESH is 8, about 41 us. The interval is set from vctrl's leakage at the fast process, 125 C and 1.89 V, where it must keep the ring within 1% of frequency. The leak bench (benches/leak.py) measures that leakage on the schematic and reads the reset value from whalock_regs, and its row standby_refresh holds the reset interval under the longest allowed one at every corner at 125 C.
+The reset value of REFRESH is 8, about 41 us. The interval is set from vctrl's leakage at the fast process, 125 C and 1.89 V, where it must keep the ring within 1% of frequency. The leak bench (benches/leak.py) measures that leakage with the drawn ring extracted and every other block on its schematic (figures below from the clean-clone CI run of 57ab6ee), and reads the reset value from whalock_regs, and its row standby_refresh holds the reset interval under the longest allowed one at every corner at 125 C.
 
 | crossing | worst leak | longest interval | largest code |
 |---|---|---|---|
-| ff, 125 C, 1.89 V | 0.27 mV/us at 0.9 V | 111 us | 21 |
-| tt, 125 C, 1.8 V | 0.10 mV/us at 0.6 V | 130 us | 25 |
-| ss, 125 C, 1.71 V | 0.050 mV/us at 0.6 V | 153 us | 29 |
+| ff, 125 C, 1.89 V | 0.27 mV/us at 0.9 V | 175 us | 34 |
+| tt, 125 C, 1.8 V | 0.10 mV/us at 0.6 V | 175 us | 34 |
+| ss, 125 C, 1.71 V | 0.050 mV/us at 0.6 V | 199 us | 38 |
 
 A new code must stay at or below the first row's.
 

@@ -53,11 +53,11 @@ At tt the loop locks 13 reference cycles at the model's codes (band 3, trim 15, 
 
 ![lock transient](doc/lock_transient.png)
 
-The plot above is locked_n12 at tt on the schematic ring before the drawing (loop bench, the sign-off run of 51e3b5d): vctrl on top and the last-cycle error of each reference period below. vctrl is set 18 mV high by .ic, drops by the bias-on step at the wake (120 ns), and the ring launches 2% fast at 180 ns and settles within three frames.
+The plot above is locked_n12 at tt with the extracted ring (loop bench, run loop_tt of b8f0cce): vctrl on top and the last-cycle error of each reference period below. vctrl is set 18 mV high by .ic, drops by the bias-on step at the wake (120 ns), and the ring launches 2% fast at 180 ns and settles within three frames.
 
 ![tuning curves](doc/tuning_curves.png)
 
-Tuning curves of the 16 bands at the three corners (osc bench, schematic ring before the drawing, sign-off run of 51e3b5d), with the real loads on the ring nodes; the dashed lines mark 500 and 750 MHz. `make plots` (tools/figures.py) writes it from a finished sign-off run.
+Tuning curves of the 16 bands at the three corners (osc bench, extracted ring, clean-clone CI run of 57ab6ee), with the real loads on the ring nodes; the dashed lines mark 500 and 750 MHz. `make plots` (tools/figures.py) writes it from a finished sign-off run.
 
 ## How the loop works
 

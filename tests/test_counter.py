@@ -1,8 +1,13 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
 from benches import counter
 from whalock.measure import MeasurementError
+from whalock.sim import ROOT, SimulationError
 
 PERIOD = 2e-9
 
@@ -78,12 +83,86 @@ def test_garbled_times_fail():
         counter.frame_counts(rises, ends, releases, [np.nan])
 
 
-def test_clock_plan_matches_the_count():
-    for n in (10, 15):
-        points, loads, period = counter.clock_edges(n)
-        times = np.array([at for at, level in points])
-        levels = np.array([level for at, level in points])
-        rises = times[1:][(levels[1:] == 1) & (levels[:-1] == 0)]
-        releases, ends = loads[0::2], loads[1::2]
-        tc = [ends[index] - 0.3 * period for index in range(len(ends))]
-        assert counter.frame_counts(rises, ends, releases, tc) == [n - 1] * len(counter.FRAMES)
+# the post step on waveforms as the deck writes them
+
+VDD = 1.8
+
+
+def write_run(path, n, counts):
+    """A wrdata file of one run at N whose frames count the given clock rises before tc."""
+    period = 1 / (n * 50e6)
+    first = 3e-9
+    releases = [first - 0.25 * period, first + (n - 0.75) * period, first + (2 * n - 0.25) * period]
+    ends = [first + ((frame + 1) * n - 1.2) * period for frame in range(3)]
+    time = np.arange(0, first + (3 * n - 0.2) * period, period / 50)
+    rises = first + period * np.arange(3 * n)
+    clock = np.where(((time - first) % period < period / 2) & (time >= first), VDD, 0.0)
+    load = np.full(time.size, VDD)
+    tc = np.zeros(time.size)
+    for release, end, count in zip(releases, ends, counts):
+        load[(time > release) & (time < end)] = 0.0
+        if count:
+            terminal = rises[rises > release][count - 1] + 0.1 * period
+            tc[(time > terminal) & (time < end)] = VDD
+    data = np.column_stack([time, clock, load, tc])
+    with open(path, "w") as handle:
+        handle.write("time v(clk) v(load) v(tc)\n")
+        np.savetxt(handle, data)
+
+
+def write_bench(directory, wrong=None):
+    for n in counter.N_VALUES:
+        counts = [n - 1] * 3
+        if wrong and wrong[0] == n:
+            counts[wrong[1]] = wrong[2]
+        write_run(directory / f"counter_n{n}.txt", n, counts)
+
+
+def test_post_known_counts(tmp_path):
+    write_bench(tmp_path)
+    figures = dict(counter.figures(tmp_path, VDD))
+    assert figures["count_n10_start"] == 9
+    assert figures["count_n15_low"] == 14
+    assert figures["count_errors"] == 0
+    assert len(figures) == 3 * len(counter.N_VALUES) + 1
+
+
+def test_post_wrong_count(tmp_path):
+    write_bench(tmp_path, wrong=(12, 1, 10))
+    figures = dict(counter.figures(tmp_path, VDD))
+    assert figures["count_n12_high"] == 10
+    assert figures["count_n12_low"] == 11
+    assert figures["count_errors"] == 1
+
+
+def test_post_missing_terminal_count(tmp_path):
+    write_bench(tmp_path, wrong=(15, 2, 0))
+    figures = dict(counter.figures(tmp_path, VDD))
+    assert figures["count_n15_low"] == 0
+    assert figures["count_errors"] == 1
+
+
+def test_post_missing_run_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "counter_n13.txt").unlink()
+    with pytest.raises(SimulationError):
+        counter.figures(tmp_path, VDD)
+
+
+def test_post_garbled_run_fails(tmp_path):
+    write_bench(tmp_path)
+    path = tmp_path / "counter_n11.txt"
+    path.write_text(path.read_text()[:5000] + "nan ngspice stopped\n")
+    with pytest.raises((SimulationError, ValueError)):
+        counter.figures(tmp_path, VDD)
+    path.write_text("time v(clk) v(load)\n0 0 1.8\n1e-9 1.8 1.8\n")
+    with pytest.raises(MeasurementError):
+        counter.figures(tmp_path, VDD)
+
+
+def test_post_fails_the_bench(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, "-m", "benches.counter"], env=environment, cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout

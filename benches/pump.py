@@ -251,8 +251,8 @@ def print_figures(figures):
 
 
 def main(arguments):
-    if arguments not in ([], ["dc"]):
-        raise sim.SimulationError(f"unknown arguments {' '.join(arguments)}; the only one is dc")
+    if arguments:
+        raise sim.SimulationError(f"unknown arguments {' '.join(arguments)}; the bench takes none")
     vdd = sim.corner()["vdd"]
     figures = {}
 
@@ -266,11 +266,6 @@ def main(arguments):
     figures["mismatch_max_pct"] = mismatch_pct(up, down)
     figures["off_na"] = np.max(np.abs(data["i(Vm_off)"])) * 1e9
     figures["icp_v"] = np.interp(0.9, data["v(vc)"], data["v(icp_up)"])
-
-    # the currents alone, for the rows at other temperatures
-    if arguments == ["dc"]:
-        print_figures(figures)
-        return 0
 
     wave = preset(vdd)
     time = wave["time"]

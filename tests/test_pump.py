@@ -53,4 +53,4 @@ def test_balance_bad_input_fails():
 def test_unknown_bench_argument_fails_before_any_run(monkeypatch):
     monkeypatch.setattr(pump, "currents", lambda vdd: pytest.fail("a deck ran"))
     with pytest.raises(SimulationError):
-        pump.main(["ac"])
+        pump.main(["dc"])

@@ -196,24 +196,6 @@ def inject_deck(vdd, n, band, vctrl, period, runs):
             + netlist(vdd, n, band, vctrl, ref, park) + ic + "\n" + control(lines))
 
 
-def pulses(time, wave, vdd):
-    """Widths between mid-rail crossings, and runts: swings past mid-rail that return to the same rail."""
-    rise = measure.crossings(time, wave, vdd / 2, "rise")
-    fall = measure.crossings(time, wave, vdd / 2, "fall")
-    widths = np.diff(np.sort(np.concatenate([rise, fall])))
-
-    runts = 0
-    rail, crossed = None, False
-    for value in wave:
-        band = "low" if value < 0.2 * vdd else "high" if value > 0.8 * vdd else None
-        if band:
-            runts += band == rail and crossed
-            rail, crossed = band, False
-        elif rail and (value > vdd / 2) == (rail == "low"):
-            crossed = True
-    return widths, runts
-
-
 def frame_checks(launches, rises, gate_rises, n, tref, last_end):
     """Counts and reference-gate edges for each frame, the first one from park included.
 
@@ -261,7 +243,7 @@ def analyse(path, vdd, n, tref, stop):
         span = (time >= frame["begin"]) & (time < frame["end"])
         frame["runts"] = 0
         for node in ("r0", "r2"):
-            widths, runts = pulses(time[span], wave[f"v({node})"][span], vdd)
+            widths, runts = measure.pulses(time[span], wave[f"v({node})"][span], vdd)
             frame["runts"] += runts
             if widths.size:
                 narrowest = min(narrowest, widths.min())

@@ -377,3 +377,29 @@ def test_settled_edges_checks_the_count():
     frames.count[-2] = n + 1
     with pytest.raises(measure.MeasurementError):
         measure.settled_edges(frames, rise, n, periods=8)
+
+
+def test_runt_found():
+    vdd = 1.8
+    time = np.linspace(0, 4e-9, 401)
+    clean = np.where((time > 1e-9) & (time < 2e-9), vdd, 0.0)
+    assert measure.pulses(time, clean, vdd)[1] == 0
+    runt = clean.copy()
+    runt[(time > 3e-9) & (time < 3.05e-9)] = 1.1
+    widths, runts = measure.pulses(time, runt, vdd)
+    assert runts == 1
+    assert widths.min() == pytest.approx(0.05e-9, abs=0.02e-9)
+
+
+def test_runt_from_the_high_rail_found():
+    vdd = 1.8
+    time = np.linspace(0, 4e-9, 401)
+    high = np.where(time > 0.5e-9, vdd, 0.0)
+    high[(time > 2e-9) & (time < 2.05e-9)] = 0.7
+    assert measure.pulses(time, high, vdd)[1] == 1
+
+
+def test_pulses_of_garbled_wave_fail():
+    with pytest.raises(MeasurementError):
+        measure.pulses(np.linspace(0, 1e-9, 10), np.zeros(9), 1.8)
+

@@ -79,18 +79,6 @@ def test_missing_or_garbled_inputs_fail():
         select.frame_checks(launches, rises, gates, N, -TREF, stop)
 
 
-def test_runt_found():
-    vdd = 1.8
-    time = np.linspace(0, 4e-9, 401)
-    clean = np.where((time > 1e-9) & (time < 2e-9), vdd, 0.0)
-    assert select.pulses(time, clean, vdd)[1] == 0
-    runt = clean.copy()
-    runt[(time > 3e-9) & (time < 3.05e-9)] = 1.1
-    widths, runts = select.pulses(time, runt, vdd)
-    assert runts == 1
-    assert widths.min() == pytest.approx(0.05e-9, abs=0.02e-9)
-
-
 def test_secant_vctrl_lands_on_an_exponential_curve():
     def frequency(vctrl):
         return 300e6 * np.exp(2.0 * (vctrl - 0.6))

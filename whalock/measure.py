@@ -29,6 +29,24 @@ def crossings(time, voltage, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def pulses(time, wave, vdd):
+    """Widths between mid-rail crossings, and runts: swings past mid-rail that return to the same rail."""
+    rise = crossings(time, wave, vdd / 2, "rise")
+    fall = crossings(time, wave, vdd / 2, "fall")
+    widths = np.diff(np.sort(np.concatenate([rise, fall])))
+
+    runts = 0
+    rail, crossed = None, False
+    for value in wave:
+        band = "low" if value < 0.2 * vdd else "high" if value > 0.8 * vdd else None
+        if band:
+            runts += band == rail and crossed
+            rail, crossed = band, False
+        elif rail and (value > vdd / 2) == (rail == "low"):
+            crossed = True
+    return widths, runts
+
+
 def edge_times(values, name, least=1):
     """A strictly increasing, finite 1-D array of edge times, or MeasurementError."""
     try:

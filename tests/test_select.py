@@ -79,22 +79,90 @@ def test_missing_or_garbled_inputs_fail():
         select.frame_checks(launches, rises, gates, N, -TREF, stop)
 
 
-def test_secant_vctrl_lands_on_an_exponential_curve():
-    def frequency(vctrl):
-        return 300e6 * np.exp(2.0 * (vctrl - 0.6))
+# the post step on files as the deck writes them
 
-    vctrl = select.secant_vctrl(0.9, frequency(0.9), 0.7, frequency(0.7), 500e6)
-    assert abs(frequency(vctrl) / 500e6 - 1) < 1e-9
-    assert select.secant_vctrl(0.7, frequency(0.7), 0.9, frequency(0.9), 500e6) == pytest.approx(vctrl)
+VDD = 1.8
+PERIODS = {12: 1 / 607.5e6, 15: 1 / 728.2e6}
 
 
-def test_secant_vctrl_keeps_to_the_window():
-    assert select.secant_vctrl(0.8, 400e6, 0.9, 500e6, 5e9) == 1.2
-    assert select.secant_vctrl(0.8, 400e6, 0.9, 500e6, 1e6) == 0.6
+def square(time, rises, width, edge=40e-12):
+    level = np.zeros_like(time)
+    for at in rises:
+        level += np.clip((time - at) / edge + 0.5, 0, 1) - np.clip((time - at - width) / edge + 0.5, 0, 1)
+    return VDD * level
 
 
-def test_secant_vctrl_refuses_a_falling_or_flat_curve():
+def write_run(path, n, period, phase, extra=0):
+    """An injection run of three frames, the second holding extra ring edges."""
+    tref = (n - phase) * period
+    stop = 1e-9 + 3.6 * tref
+    time = np.arange(0, stop, period / 20)
+    launches = 1.2e-9 + tref * np.arange(4)
+    rises = []
+    for frame, begin in enumerate(launches[:3]):
+        count = n + (extra if frame == 1 else 0)
+        rises += list(begin + (np.arange(count) + 0.5) * tref / count)
+    rises = np.array(rises)
+    ring = square(time, rises, period / 4)
+    columns = {
+        "time": time, "v(r0)": ring, "v(r2)": ring, "v(r4)": ring,
+        "v(ref)": square(time, launches - 0.2e-9, tref / 2),
+        "v(sel)": square(time, launches - tref / 2, tref / 2),
+        "v(tc)": np.zeros_like(time),
+        "v(refg)": square(time, launches + 0.3e-9, tref / 4),
+    }
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())))
+
+
+def write_bench(directory, extra=None):
+    for n, period in PERIODS.items():
+        (directory / f"select_n{n}.txt").write_text(
+            f"band = {6 if n == 12 else 3}\nvctrl = 0.845\nperiod = {period:.10e}\n")
+        for index, phase in enumerate(select.PHASES):
+            more = extra[2] if extra and extra[:2] == (n, index) else 0
+            write_run(directory / f"inject_n{n}_{index}.txt", n, period, phase, more)
+
+
+def test_post_known_figures(tmp_path):
+    write_bench(tmp_path)
+    figures = dict(select.figures(tmp_path, VDD))
+    assert figures["frames"] == "30"
+    assert figures["count_errors"] == "0"
+    assert figures["gate_errors"] == "0"
+    assert figures["runt_frames"] == "0"
+    assert figures["edges_per_frame_min"] == "12"
+    assert figures["edges_per_frame_max"] == "15"
+    assert figures["band_n12"] == "6"
+    assert figures["ring_mhz_n15"] == "728.2"
+    assert figures["edges_n12_pm658"] == "12"
+    assert figures["edges_n12_p823"] == "12"
+    assert figures["misses_n15_p549"] == "0"
+
+
+def test_post_wrong_count(tmp_path):
+    write_bench(tmp_path, extra=(15, 3, 1))
+    figures = dict(select.figures(tmp_path, VDD))
+    assert figures["count_errors"] == "1"
+    assert figures["edges_n15_p549"] == "16"
+    assert figures["edges_per_frame_max"] == "16"
+
+
+def test_post_missing_or_garbled_files_fail(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "inject_n15_4.txt").unlink()
     with pytest.raises(sim.SimulationError):
-        select.secant_vctrl(0.8, 500e6, 0.9, 400e6, 450e6)
-    with pytest.raises(sim.SimulationError):
-        select.secant_vctrl(0.8, 500e6, 0.9, 500e6, 450e6)
+        select.figures(tmp_path, VDD)
+    write_bench(tmp_path)
+    (tmp_path / "select_n12.txt").write_text("band = 6\nvctrl = 0.845\n")
+    with pytest.raises(MeasurementError):
+        select.figures(tmp_path, VDD)
+    (tmp_path / "select_n12.txt").write_text("band = 6\nvctrl = 0.845\nperiod = -1.6e-09\n")
+    with pytest.raises(MeasurementError):
+        select.figures(tmp_path, VDD)
+    write_bench(tmp_path)
+    path = tmp_path / "inject_n12_2.txt"
+    path.write_text("time v(r0) v(r4)\n0 0 0\n1e-9 1.8 1.8\n")
+    with pytest.raises(MeasurementError):
+        select.figures(tmp_path, VDD)

@@ -53,11 +53,11 @@ At tt the loop locks 13 reference cycles at the model's codes (band 3, trim 15, 
 
 ![lock transient](doc/lock_transient.png)
 
-The plot above is locked_n12 at tt on the schematic ring before the drawing (loop bench, the sign-off run of 51e3b5d): vctrl on top and the last-cycle error of each reference period below. vctrl is set 18 mV high by .ic, drops by the bias-on step at the wake (120 ns), and the ring launches 2% fast at 180 ns and settles within three frames.
+The plot above is locked_n12 at tt with the extracted ring (loop bench, run loop_tt of b8f0cce): vctrl on top and the last-cycle error of each reference period below. vctrl is set 18 mV high by .ic, drops by the bias-on step at the wake (120 ns), and the ring launches 2% fast at 180 ns and settles within three frames.
 
 ![tuning curves](doc/tuning_curves.png)
 
-Tuning curves of the 16 bands at the three corners (osc bench, schematic ring before the drawing, sign-off run of 51e3b5d), with the real loads on the ring nodes; the dashed lines mark 500 and 750 MHz. `make plots` (tools/figures.py) writes it from a finished sign-off run.
+Tuning curves of the 16 bands at the three corners (osc bench, extracted ring, clean-clone CI run of 57ab6ee), with the real loads on the ring nodes; the dashed lines mark 500 and 750 MHz. `make plots` (tools/figures.py) writes it from a finished sign-off run.
 
 ## How the loop works
 
@@ -65,7 +65,7 @@ The ring has five inverting stages, ring_mux and four csinv, current-starved fro
 
 The injected edge still differs from the natural edge by the mismatch of the mux paths and the PFD paths, which shows at clk_out as a long or short last cycle. The early/late detector compares ring_mux.out with dummy_mux.out (the same mux, loaded identically, always passing the ring), and the logic trims a switched-load delay on the PFD's reference input until the two coincide. lock_window also gives the logic pairwin, high in a frame where the select switched to the reference and the two mux outputs fell within about 50 ps, so a ring that misses its injection is never reported as locked.
 
-The logic (rtl/) runs on the 50 MHz reference clock: start-up, band search at vctrl = 0.65 V, pull-in, trim search, tracking with lock detection on both pairs, and standby with a periodic refresh and a wake that launches the ring on a reference edge. out_en gates clk_out through a flop retimed on the ring, so clk_out starts and stops on whole pulses. Its register map and state table are in rtl/README.md. In standby vctrl is held as charge on the loop capacitor, and the leak bench measures its leakage with every block in its standby state at 125 C: the worst is at the fast process and high supply, where 1% of frequency drift takes 111 us, against the REFRESH reset interval of 41 us (row standby_refresh, schematic, leak bench run of the merged design at ff and 125 C). In the benches it is co-simulated inside ngspice through d_cosim and Icarus, and each of its outputs reaches the analog blocks through a kit buffer (sky130_fd_sc_hd__buf_2) at transistor level.
+The logic (rtl/) runs on the 50 MHz reference clock: start-up, band search at vctrl = 0.65 V, pull-in, trim search, tracking with lock detection on both pairs, and standby with a periodic refresh and a wake that launches the ring on a reference edge. out_en gates clk_out through a flop retimed on the ring, so clk_out starts and stops on whole pulses. Its register map and state table are in rtl/README.md. In standby vctrl is held as charge on the loop capacitor, and the leak bench measures its leakage with every block in its standby state at 125 C: the worst is at the fast process and high supply, where 1% of frequency drift takes 175 us, against the REFRESH reset interval of 41 us (row standby_refresh, leak bench at ff and 125 C with the extracted ring, clean-clone CI run of 57ab6ee). In the benches it is co-simulated inside ngspice through d_cosim and Icarus, and each of its outputs reaches the analog blocks through a kit buffer (sky130_fd_sc_hd__buf_2) at transistor level.
 
 ## The model
 
@@ -105,7 +105,8 @@ The project needs the tools named below, all installed on the design machine, an
 | `make test` | unit tests, `make layout`, then `signoff run` whole on signoff/whalock_ring.toml and signoff/whalock.toml, then the pending list |
 | `make loop CORNER=ss` | the model fitted at the corner, then the loop on transistors with the logic co-simulated |
 | `make model CORNER=ff` | the model fitted at the corner, its bandwidth and the cold lock of the RTL around it |
-| `make logic` | the Icarus reset test and the cocotb cases of the logic around the model |
+| `make logic` | the Icarus reset test and the cocotb cases of the logic around the model, then `make flow` |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd and its setup, hold and routing figures (doc/logic_flow.md) |
 | `make loop CORNER=ss LAYOUT=1` | the same with the drawn block: `make layout` first, then the extracted leaves in place (LAYOUT=0, the default, simulates every block's schematic) |
 | `make osc`, `make counter`, `make select`, `make pump`, `make eldet`, `make bank`, `make leak` | one block bench at CORNER (the leak bench runs at 125 C, so CORNER=ff is the fast-hot crossing); LAYOUT=1 as for the loop |
 | `make layout` | the ring's leaves and assembly in Magic, DRC, LVS, extraction and doc/ring_layout.png |

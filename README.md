@@ -88,6 +88,10 @@ A wake run from a real standby entry costs about 30 CPU-minutes on transistors, 
 
 Lock is judged at clk_out: a reference period is locked when it holds exactly N output cycles and |e[k]| is at most 50 ps, where e[k] is the length of the output cycle that holds the injected edge minus the mean of the other N - 1 cycles. The bench prints e[k], the count and the longest period of every frame, the lock flag's errors against e[k], the trim code each run ends on, the operating point's supply current, and the CPU seconds of each run a running reference cycle. The measurement code is whalock/measure.py, with its tests in tests/test_measure.py.
 
+## Block benches
+
+The counter, select, buffers, cold pump (pump_dc), bank, ring and noise benches are plain ngspice decks (benches/*.sp), and signoff supplies their models, corner and cells. Where a figure needs edge counting or a budget, a short Python post step reads what the deck wrote and prints it (benches/counter.py, select.py, buffers.py and noise_post.py, measuring through whalock/measure.py and whalock/noise.py). The osc bench stays a Python command, because the model fit drives the same tuning decks, and so does the pump bench: every single-deck version of it cost more CPU than its four short decks. The eldet, leak, model, loop and logic benches need the model or co-simulation, and the flow bench runs the OpenROAD flow.
+
 ## Layout
 
 The ring, ring_mux, dummy_mux and the capacitor banks are drawn in Magic by layout/ring.tcl, from the PDK's own device generators, and doc/ring_layout.md describes the drawing. `make layout` draws the four leaf cells and the assembled ring, runs Magic's full DRC and netgen LVS on each leaf and on the assembly, extracts capacitance, and writes doc/ring_layout.png. GDS and extraction output stay in build/layout.
@@ -98,7 +102,14 @@ Every bench of signoff/whalock.toml simulates the drawn leaves extracted: `make 
 
 ## Running it
 
-The project needs the tools named below, all installed on the design machine, and a SKY130 PDK under `$PDK_ROOT`. CORNER takes tt, ss or ff (or the corners' own names tt, ss_hot and ff_cold).
+The project needs the tools named below, all installed on the design machine, a SKY130 PDK under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. On a fresh machine two commands set up and run everything:
+
+```
+bash .ci/run     # system packages, the Python environment, then make test
+make datasheet   # doc/datasheet.md from that sign-off run
+```
+
+The other targets run one part at a time. CORNER takes tt, ss or ff (or the corners' own names tt, ss_hot and ff_cold).
 
 | command | what it does |
 |---|---|
@@ -109,12 +120,14 @@ The project needs the tools named below, all installed on the design machine, an
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd and its setup, hold and routing figures (doc/logic_flow.md) |
 | `make loop CORNER=ss LAYOUT=1` | the same with the drawn block: `make layout` first, then the extracted leaves in place (LAYOUT=0, the default, simulates every block's schematic) |
 | `make osc`, `make counter`, `make select`, `make pump`, `make eldet`, `make bank`, `make leak` | one block bench at CORNER (the leak bench runs at 125 C, so CORNER=ff is the fast-hot crossing); LAYOUT=1 as for the loop |
+| `make noise CORNER=tt` | the noise bench with the drawn leaves extracted, and the jitter estimate (doc/phase_noise.md); `make noise-plot` then writes doc/phase_noise.png |
+| `make datasheet` | doc/datasheet.md from the last sign-off run in build/signoff (tools/datasheet.py) |
 | `make layout` | the ring's leaves and assembly in Magic, DRC, LVS, extraction and doc/ring_layout.png |
 | `make ring` | the drawn ring's own bench at CORNER (LAYOUT=1 for the extracted leaves) |
 | `make crossings` | the short block benches at the crossings of benches/crossings.toml, outside CI (doc/crossings.md) |
 | `make netlist`, `make rtl` | xschem leaf netlists into build/netlist, and the logic for Icarus |
-| `make plots` | the PNGs in doc/ from the last osc and loop runs |
+| `make plots` | the tuning curves and lock transient in doc/ from the last osc and loop runs |
 
 Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 51e3b5d took 2715 s and 222.6 CPU-minutes on the 8-core machine. With the extracted ring every transistor run costs more (the model bench took 1256 to 1550 CPU seconds a corner in the clean-clone run of d14e516, against 650 to 749 on the schematic), and that run took 3426 s and 330.2 CPU-minutes. CI is over the 45 minutes and 200 CPU-minutes that it must keep to, which is listed in signoff/pending.
 
-Tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (libvvp), xschem, Magic 8.3, netgen 1.5, KLayout 0.30 (for the layout picture), Python 3.11 with numpy, matplotlib, pytest and cocotb 2.1.0, and `signoff`. `signoff` is the project's sign-off command. It runs the benches at every corner of signoff/whalock.limits.toml and judges each figure against the locked limits. The last line of its run is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason.
+Tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (libvvp), xschem, Magic 8.3, netgen 1.5, KLayout 0.30 (for the layout picture), OpenROAD and Yosys with the OpenROAD flow scripts, Python 3.11 with numpy, matplotlib, pytest and cocotb 2.1.0, and `signoff`. `signoff` is the project's sign-off command. It runs the benches at every corner of signoff/whalock.limits.toml and judges each figure against the locked limits. The last line of its run is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason.

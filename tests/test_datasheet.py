@@ -62,3 +62,21 @@ def test_table_rows_carry_each_corner(tmp_path):
     lines = datasheet.results_table([MAX_ROW, MIN_ROW], values, {"range_high"}, ["tt", "ss_hot"])
     assert "| power | loop.power_mw | at most 10 | mW | 2.66 | 2.41 | 7.34 | met |" in lines[2]
     assert "| 1115 | 740 | -10 | missed, pending |" in lines[3]
+
+
+def test_samples_and_conditions_count_under_their_corner(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\n"
+                     "eldet_offset,tt sample 1,2.0,ps,schematic\neldet_offset,tt sample 2,6.3,ps,schematic\n"
+                     "pump_mismatch_cold,ss_hot temp=-40,4.7,%,schematic\n")
+    values = datasheet.read_values(table)
+    assert sorted(value for value, _ in values[("eldet_offset", "tt")]) == [2.0, 6.3]
+    assert datasheet.worst(MAX_ROW, values[("eldet_offset", "tt")]) == 6.3
+    assert values[("pump_mismatch_cold", "ss_hot")] == [(4.7, "%")]
+
+
+def test_a_line_without_a_corner_fails(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\npower,,2.66,mW,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(table)

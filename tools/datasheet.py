@@ -86,8 +86,12 @@ def read_values(path):
                 value = float(record["value"])
             except ValueError:
                 raise DatasheetError(f"{path}: {record['row']} at {record['where']} is not a number") from None
-            key = (record["row"], record["where"])
-            # mismatch samples give one line each: keep the worst against the row's bound later
+            # mismatch samples ("tt sample 3") and other conditions ("tt temp=-40") give one line
+            # each under their corner: keep the worst against the row's bound later
+            where = record["where"].split()
+            if not where:
+                raise DatasheetError(f"{path}: {record['row']} has no corner")
+            key = (record["row"], where[0])
             values.setdefault(key, []).append((value, record["unit"]))
     return values
 

@@ -237,10 +237,7 @@ def write(signoff_dir, configs, pending_path, run, output):
              "Writing the codes read from BAND and TRIM with restore set skips the search after power-up.", "",
              "## Plots", "",
              "![tuning curves](tuning_curves.png)", "", "![lock transient](lock_transient.png)", "",
-             "![ring layout](ring_layout.png)", ""]
-    for extra in ("phase_noise.png",):
-        if (pathlib.Path(output).parent / extra).exists():
-            text += [f"![{extra[:-4].replace('_', ' ')}]({extra})", ""]
+             "![phase noise by source](phase_noise.png)", "", "![ring layout](ring_layout.png)", ""]
     pathlib.Path(output).write_text("\n".join(text))
 
 

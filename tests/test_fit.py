@@ -163,23 +163,25 @@ def test_pump_zero_garbled_or_backwards_fails():
         fit.pump_zero(pulse_wave(40e-12, -9.8e6), VDD)
 
 
-def offset_frames(first_p, second_p, launch_lead=50e-12, slope=-0.3, offset=120e-12, path=110e-12):
-    """Frames of the two-level core run with e + p on a straight line in p, through offset at the second level."""
+def offset_frames(levels_p, launch_lead=50e-12, curve=lambda p: 120e-12 - 0.3 * (p - 30e-12), path=110e-12):
+    """Frames of the stepped core run with e + p = curve(p), p held at each level in turn."""
     skews = np.full(fit.OFFSET_FRAMES, np.nan)
-    skews[list(fit.OFFSET_FIRST)] = first_p
-    skews[list(fit.OFFSET_SECOND)] = second_p
-    skews[0] = first_p - launch_lead
-    errors = offset + slope * (skews - second_p) - skews
-    errors[fit.OFFSET_STEP_FRAME] = np.nan
-    lateness = [first_p - path - 0.1 * (first_p - second_p), second_p - path]
+    for frames, p in zip(fit.OFFSET_LEVELS, levels_p):
+        skews[list(frames)] = p
+    skews[0] = levels_p[0] - launch_lead
+    errors = np.array([curve(p) - p if np.isfinite(p) else np.nan for p in skews])
+    lateness = [p - path for p in levels_p]
     return errors, skews, lateness
+
+
+LEVELS_P = (230e-12, 130e-12, 30e-12, -70e-12)
 
 
 def test_core_offsets_at_the_lock_point():
     # e + p = 120 ps - 0.3 (p - 30 ps); with 1 ps left by the trim loop the loop settles where
     # p = e + p - 1 ps, at p = 128 / 1.3 ps, where e + p is 129.3 / 1.3 = 99.46 ps
     for lead, path in ((50e-12, 110e-12), (-20e-12, 230e-12)):
-        errors, skews, lateness = offset_frames(230e-12, 30e-12, launch_lead=lead, path=path)
+        errors, skews, lateness = offset_frames(LEVELS_P, launch_lead=lead, path=path)
         offset, found, advance = fit.core_offsets(errors, skews, lateness, 1e-12)
         assert offset == pytest.approx(129.3e-12 / 1.3, abs=0.05e-12)
         assert found == pytest.approx(path, abs=0.1e-12)
@@ -188,41 +190,59 @@ def test_core_offsets_at_the_lock_point():
 
 def test_core_offsets_follow_the_residual_and_the_slope():
     # a flat line gives its own offset at any residual
-    errors, skews, lateness = offset_frames(230e-12, 30e-12, slope=0.0)
+    errors, skews, lateness = offset_frames(LEVELS_P, curve=lambda p: 120e-12)
     for residual in (-5e-12, 5e-12):
         offset, _, _ = fit.core_offsets(errors, skews, lateness, residual)
         assert offset == pytest.approx(120e-12, abs=0.05e-12)
 
     # a rising line (ff_cold): lock at p = (120 - 0.125 * 30 - 0) / 0.875 ps
-    errors, skews, lateness = offset_frames(230e-12, 30e-12, slope=0.125)
+    errors, skews, lateness = offset_frames(LEVELS_P, curve=lambda p: 120e-12 + 0.125 * (p - 30e-12))
     offset, _, _ = fit.core_offsets(errors, skews, lateness, 0.0)
     assert offset == pytest.approx((120e-12 - 0.125 * 30e-12) / 0.875, abs=0.05e-12)
 
     # a larger residual moves the lock point down a falling line, so the offset rises
-    errors, skews, lateness = offset_frames(230e-12, 30e-12)
+    errors, skews, lateness = offset_frames(LEVELS_P)
     low, _, _ = fit.core_offsets(errors, skews, lateness, -10e-12)
     high, _, _ = fit.core_offsets(errors, skews, lateness, 10e-12)
     assert high - low == pytest.approx(20e-12 * 0.3 / 1.3, abs=0.05e-12)
 
 
+def test_core_offsets_read_between_the_bracketing_levels():
+    # e + p bends: 60 ps at 30 ps, 50 ps at 130 ps, then steeply down to -100 ps at 230 ps.
+    # The lock point p = e + p lies between 30 and 130 ps, on the line 60 - 0.1 (p - 30): p = 63 / 1.1
+    def bent(p):
+        return float(np.interp(p, [-70e-12, 30e-12, 130e-12, 230e-12], [70e-12, 60e-12, 50e-12, -100e-12]))
+    errors, skews, lateness = offset_frames(LEVELS_P, curve=bent)
+    offset, found, _ = fit.core_offsets(errors, skews, lateness, 0.0)
+    assert offset == pytest.approx(63e-12 / 1.1, abs=0.05e-12)
+    assert found == pytest.approx(110e-12, abs=0.1e-12)
+
+    # a lock point past the fastest level extends the last two levels' line: 20 ps flat ends at p = 20
+    errors, skews, lateness = offset_frames((330e-12, 230e-12, 130e-12, 60e-12), curve=lambda p: 20e-12)
+    offset, _, _ = fit.core_offsets(errors, skews, lateness, 0.0)
+    assert offset == pytest.approx(20e-12, abs=0.05e-12)
+
+
 def test_core_offsets_garbled_frames_fail():
-    errors, skews, lateness = offset_frames(230e-12, 30e-12)
+    errors, skews, lateness = offset_frames(LEVELS_P)
     with pytest.raises(sim.SimulationError):
         fit.core_offsets(errors[:-1], skews[:-1], lateness, 0.0)
-    for lost_frames in (list(fit.OFFSET_SECOND), list(fit.OFFSET_FIRST), [0]):
+    with pytest.raises(sim.SimulationError):
+        fit.core_offsets(errors, skews, lateness[:-1], 0.0)
+    for lost_frames in [list(frames) for frames in fit.OFFSET_LEVELS] + [[0]]:
         lost = skews.copy()
         lost[lost_frames] = np.nan
         with pytest.raises(sim.SimulationError):
             fit.core_offsets(errors, lost, lateness, 0.0)
-    # a second level that did not speed the ring up, or slowed it
-    for second in (220e-12, 300e-12):
-        errors, skews, lateness = offset_frames(230e-12, second)
+    # a level that did not speed the ring up, or slowed it
+    for levels in ((230e-12, 220e-12, 30e-12, -70e-12), (230e-12, 130e-12, 160e-12, -70e-12)):
+        errors, skews, lateness = offset_frames(levels)
         with pytest.raises(sim.SimulationError):
             fit.core_offsets(errors, skews, lateness, 0.0)
     # a residual that is not a number, and e + p rising as fast as p
-    errors, skews, lateness = offset_frames(230e-12, 30e-12)
+    errors, skews, lateness = offset_frames(LEVELS_P)
     with pytest.raises(sim.SimulationError):
         fit.core_offsets(errors, skews, lateness, float("nan"))
-    errors, skews, lateness = offset_frames(230e-12, 30e-12, slope=0.9)
+    errors, skews, lateness = offset_frames(LEVELS_P, curve=lambda p: 0.9 * p)
     with pytest.raises(sim.SimulationError):
         fit.core_offsets(errors, skews, lateness, 0.0)

@@ -540,20 +540,20 @@ OFFSET_N = 12
 OFFSET_LAUNCH = 80e-9
 # the logic raises bias_en three reference cycles ahead of the launch
 OFFSET_WAKE = 60e-9
-# launch frame, two frames at the lock voltage, one frame on the step, three frames above it
-OFFSET_FRAMES = 7
-OFFSET_FIRST = (1, 2)
-OFFSET_SECOND = (4, 5, 6)
-OFFSET_STEP_FRAME = 3
-# the second level speeds the ring up by about this much a frame
-OFFSET_SWING = 200e-12
+# The ring is sped up in steps of about 100 ps a frame from the lock voltage, so that two levels
+# bracket the point where the closed loop settles at every corner (p of 50 to 90 ps at code 0,
+# against 160 to 290 ps at the lock voltage of the tuning table). Each level holds a frame on
+# its step and two frames after it; frame 0 is the launch.
+OFFSET_SWINGS = (0.0, 100e-12, 200e-12, 300e-12)
+OFFSET_LEVELS = tuple((3 * level + 1, 3 * level + 2) for level in range(len(OFFSET_SWINGS)))
+OFFSET_FRAMES = 3 * len(OFFSET_SWINGS)
 CORE_LEVELS = ("ring", "counter", "select", "ref_gate", "core")
 CORE_CONTROLS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
                  "bias_en", "pump_en", "preset", "park", "out_en")
 
 
-def core_offset_deck(vdd, band, vctrl, second):
-    """The whole core with the pump off, woken and launched as the logic does, vctrl held at two levels."""
+def core_offset_deck(vdd, band, levels_v):
+    """The whole core with the pump off, woken and launched as the logic does, vctrl held at each level in turn."""
     levels = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
     levels.update({f"n{bit}": (OFFSET_N >> bit) & 1 for bit in range(4)})
     levels.update(out_en=1)
@@ -562,15 +562,18 @@ def core_offset_deck(vdd, band, vctrl, second):
         f"xbuf_{name} in_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2\n"
         for name in CORE_CONTROLS if name not in ("park", "bias_en"))
     wake = OFFSET_LAUNCH - OFFSET_WAKE
-    change = OFFSET_LAUNCH + (OFFSET_STEP_FRAME + 0.5) * 20e-9
+    # vctrl steps in the middle of a frame, far from any comparison
+    points = [f"0 {levels_v[0]:.5f}"]
+    for level in range(1, len(levels_v)):
+        change = OFFSET_LAUNCH + (3 * level + 0.5) * 20e-9
+        points.append(f"{change:.4g} {levels_v[level - 1]:.5f} {change + 0.2e-9:.4g} {levels_v[level]:.5f}")
     stop = OFFSET_LAUNCH + OFFSET_FRAMES * 20e-9 + 4e-9
     step = 1 / (OFFSET_N * 50e6 * 50)
     return sim.preamble("Whalock model fit: last-cycle error at trim code 0", CORE_LEVELS) + f"""
 vsupply vdd 0 {vdd}
 vref ref_src 0 sin({vdd / 2} {vdd / 2} 50e6 0 0 0)
 rref ref_src ref_in 1k
-* vctrl steps in the middle of a frame, far from any comparison
-vvctrl vctrl 0 pwl(0 {vctrl:.5f} {change:.4g} {vctrl:.5f} {change + 0.2e-9:.4g} {second:.5f})
+vvctrl vctrl 0 pwl({' '.join(points)})
 {sources}
 * The bias starts off and comes on 60 ns before the launch, as in a wake. A ring biased from the
 * operating point instead runs about 0.45% faster for at least 160 ns (tt).
@@ -629,50 +632,60 @@ def core_frames(wave, vdd):
 
 
 def core_offsets(errors, skews, lateness, residual):
-    """last_cycle_offset_s, pfd_path_s and launch_advance_s from the frames of the two-level run.
+    """last_cycle_offset_s, pfd_path_s and launch_advance_s from the frames of the stepped run.
 
     e + p moves with p (the injection is pulled by a ring that is far off: 82 ps at p = 234 ps and
-    132 ps at p = 66 ps, tt), so the offset is taken on the straight line through the two levels at
-    the p where the closed loop settles. There the PFD pair balances at the trimmed reference,
-    p - trim_shift = pump_zero, and the trim loop leaves e = residual (mux skew less eldet offset),
-    so with e + p = o(p) at trim code 0 the lock point is p = o(p) - residual, whatever pump_zero is.
-    lateness holds t_N - Tref from the tuning table at each level. The launch's lead is frame 0's p
-    less that of the frames after it at the first level.
+    132 ps at p = 66 ps, tt), so the offset is read between the two levels that bracket the loop's
+    own lock point. There the PFD pair balances at the trimmed reference, p - trim_shift = pump_zero,
+    and the trim loop leaves e = residual (mux skew less eldet offset), so with e + p = o(p) at trim
+    code 0 the lock point is p = o(p) - residual, whatever pump_zero is. Past the last level the
+    nearest two levels' line is extended. lateness holds t_N - Tref from the tuning table at each
+    level, and the path offset comes from the level nearest the lock point. The launch's lead is
+    frame 0's p less that of the first level's frames.
     """
     errors, skews = np.asarray(errors, dtype=float), np.asarray(skews, dtype=float)
-    if errors.shape != (OFFSET_FRAMES,) or skews.shape != (OFFSET_FRAMES,) or len(lateness) != 2:
-        raise sim.SimulationError("the offset run needs e and p of every frame and the lateness of both levels")
+    if errors.shape != (OFFSET_FRAMES,) or skews.shape != (OFFSET_FRAMES,) or len(lateness) != len(OFFSET_LEVELS):
+        raise sim.SimulationError("the offset run needs e and p of every frame and the lateness of every level")
     if not np.isfinite(residual):
         raise sim.SimulationError("the lock point needs a finite residual")
-    medians = []
-    for frames in (OFFSET_FIRST, OFFSET_SECOND):
+    points = []
+    for frames in OFFSET_LEVELS:
         p = skews[list(frames)]
         e = errors[list(frames)]
         good = np.isfinite(p) & np.isfinite(e)
         # at ss_hot a frame can pass without a refg edge, so every frame that has both edges counts
         if not np.any(good):
             raise sim.SimulationError("a level of the offset run has no frame with e[k] and p[k]")
-        medians.append((float(np.median(p[good])), float(np.median(e[good] + p[good]))))
+        points.append((float(np.mean(p[good])), float(np.mean(e[good] + p[good]))))
     if not np.isfinite(skews[0]):
         raise sim.SimulationError("the launch frame of the offset run has no comparison")
-    (first, first_offset), (second, second_offset) = medians
-    if first - second < 0.25 * OFFSET_SWING:
-        raise sim.SimulationError(f"the second vctrl level moved p by {(first - second) * 1e12:.0f} ps only")
+    skew_levels = [p for p, _ in points]
+    if any(later > earlier - 0.25 * OFFSET_SWINGS[1] for earlier, later in zip(skew_levels, skew_levels[1:])):
+        raise sim.SimulationError("a vctrl level did not speed the ring up: p = "
+                                  + ", ".join(f"{p * 1e12:.0f}" for p in skew_levels) + " ps")
 
-    slope = (first_offset - second_offset) / (first - second)
+    # o(p) - residual - p falls with p wherever o rises slower than p
+    gap = [offset - residual - p for p, offset in points]
+    segment = next((index for index in range(len(points) - 1) if gap[index] <= 0 <= gap[index + 1]), None)
+    if segment is None:
+        segment = 0 if gap[0] > 0 else len(points) - 2
+    (p_high, o_high), (p_low, o_low) = points[segment], points[segment + 1]
+    slope = (o_high - o_low) / (p_high - p_low)
     if slope >= 0.5:
-        raise sim.SimulationError(f"e + p rises {slope:.2f} times as fast as p between the levels")
-    lock = (second_offset - slope * second - residual) / (1 - slope)
-    return lock + residual, second - lateness[1], first - skews[0]
+        raise sim.SimulationError(f"e + p rises {slope:.2f} times as fast as p between two levels")
+    lock = (o_low - slope * p_low - residual) / (1 - slope)
+
+    nearest = int(np.argmin([abs(p - lock) for p in skew_levels]))
+    return lock + residual, skew_levels[nearest] - lateness[nearest], skew_levels[0] - skews[0]
 
 
-def second_level(tuning, band, vctrl):
-    """vctrl that speeds the ring up by OFFSET_SWING a frame, from the tuning table's slope."""
-    return vctrl + OFFSET_SWING / (20e-9 * tuning.kf(band, vctrl))
+def level_voltages(tuning, band, vctrl):
+    """vctrl of each level, speeding the ring up by its swing a frame, from the tuning table's slope."""
+    return [vctrl + swing / (20e-9 * tuning.kf(band, vctrl)) for swing in OFFSET_SWINGS]
 
 
-def last_cycle_offset(vdd, directory, band, vctrl, second):
-    _, cpu = sim.run_timed(core_offset_deck(vdd, band, vctrl, second), "offset_core", directory)
+def last_cycle_offset(vdd, directory, band, levels_v):
+    _, cpu = sim.run_timed(core_offset_deck(vdd, band, levels_v), "offset_core", directory)
     errors, skews = core_frames(sim.read_wrdata(directory / "offset_core.txt"), vdd)
     return errors, skews, cpu
 
@@ -720,10 +733,10 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
     if band not in tuned:
         raise model.ModelError(f"the offset run needs band {band}, which was not tuned whole (tuned: {tuned})")
     vctrl = model.lock_vctrl(tuning, band, target)
-    second = second_level(tuning, band, vctrl)
-    lateness = [OFFSET_N / tuning.frequency(band, volts) - 1 / 50e6 for volts in (vctrl, second)]
+    levels_v = level_voltages(tuning, band, vctrl)
+    lateness = [OFFSET_N / tuning.frequency(band, volts) - 1 / 50e6 for volts in levels_v]
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
-        core = pool.submit(last_cycle_offset, vdd, directory, band, vctrl, second)
+        core = pool.submit(last_cycle_offset, vdd, directory, band, levels_v)
         pulse = pool.submit(pump_pulses, vdd, directory, vctrl)
         block_jobs = {name: pool.submit(function, vdd, directory) for name, function in blocks.items()}
         errors, skews, cpu_core = core.result()

@@ -113,9 +113,7 @@ def reduce(raw, schematic_ports, name, raw_name=None):
         raise PexError(f"no complete subcircuit {raw_name} in the extraction")
     if sorted(ports) != sorted(schematic_ports):
         raise PexError(f"{name}: extracted ports {ports} differ from the schematic's {schematic_ports}")
-    # Magic lists devices and capacitors in no fixed order, and ngspice's answer moves with the
-    # order of a netlist (the ring's period by about 0.1% at ff_cold), so both are sorted
-    merged = sorted(merge(devices), key=lambda device: (device[1], device[0], device[2]["w"], device[2]["l"]))
+    merged = merge(devices)
     lines.append(f".subckt {name} {' '.join(schematic_ports)}")
     for i, (nets, model, params) in enumerate(merged):
         # mult = m: the kit scales each device's mismatch by 1/sqrt(l w mult), so that the merged
@@ -123,10 +121,7 @@ def reduce(raw, schematic_ports, name, raw_name=None):
         text = " ".join(f"{k}={params[k]:.6g}" for k in ("ad", "pd", "as", "ps", "w", "l", "m"))
         text += f" mult={params['m']}"
         lines.append(f"XM{i} {' '.join(nets)} {model} {text}")
-    capacitors = sorted((sorted(words[1:3]), words[3:]) for words in others if words[0].lower().startswith("c"))
-    for i, (nets, rest) in enumerate(capacitors):
-        lines.append(" ".join([f"C{i}", *nets, *rest]))
-    for words in sorted(words for words in others if not words[0].lower().startswith("c")):
+    for words in others:
         lines.append(" ".join(words))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n", len(devices), len(merged)

@@ -361,16 +361,22 @@ PART = re.compile(r"(\.(1overf|id|ig[bds]|rb[a-z]{2}|r[dgs])|_(1overf|thermal))$
 DEVICE = re.compile(r"^onoise(?:\.m|_r)\.(\S+)$")
 
 
-def device_noise(path):
-    """Frequencies and each device's output noise density (squared, per Hz) from a wrdata file."""
+def read_columns(path, first, what):
+    """Column names and rows of a table whose first column is named first, at least two rows."""
     with open(path) as handle:
         names = handle.readline().split()
         try:
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise NoiseError(f"{path} holds a line that is not numbers") from error
-    if len(names) < 2 or names[0] != "frequency" or data.shape[1] != len(names) or data.shape[0] < 2:
-        raise NoiseError(f"{path} is not a .noise table")
+    if len(names) < 2 or names[0] != first or data.shape[1] != len(names) or data.shape[0] < 2:
+        raise NoiseError(f"{path} is not {what}")
+    return names, data
+
+
+def device_noise(path):
+    """Frequencies and each device's output noise density (squared, per Hz) from a wrdata file."""
+    names, data = read_columns(path, "frequency", "a .noise table")
     if not np.all(np.isfinite(data)):
         raise NoiseError(f"{path} holds a value that is not a number")
     devices = {}
@@ -401,14 +407,7 @@ def write_table(path, frequency, sources):
 
 
 def read_table(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise NoiseError(f"{path} holds a line that is not numbers") from error
-    if len(names) < 2 or names[0] != "frequency_hz" or data.shape[1] != len(names) or data.shape[0] < 2:
-        raise NoiseError(f"{path} is not a table of densities by source")
+    names, data = read_columns(path, "frequency_hz", "a table of densities by source")
     if not np.all(np.isfinite(data)) or np.any(data[:, 1:] < 0):
         raise NoiseError(f"{path} holds a density that is not a non-negative number")
     return data[:, 0], {name: data[:, index] for index, name in enumerate(names) if index}

@@ -159,16 +159,16 @@ The first transistor loop was read as a designer reads one, and two of its cases
      - The first loop's CI took 56 to 63 minutes and about 240 CPU-minutes, with one corner's loop.
      - medium
      - ref_gate's clear delay is six inverters (177 to 40 devices). The loop runs start from a charged restore at the model's codes, all at once, and the two-run form stands in for the loop at every corner. The osc, eldet and pump benches were shortened. With the drawn ring every transistor run cost about twice as much, so the drawn leaves are now simulated as Magic's extraction with the parallel fingers of each device merged, the fit tunes whole only the bands that the dividers settle in, and every bench but the loop runs one ngspice process at a time.
-     - cpu_s_per_cycle of every loop run, and the wall time and CPU minutes printed by ``.ci/run``: 1392 s and 115.1 CPU-minutes in the clean-clone CI run of 57ab6ee (3426 s and 330.2 in that of d14e516, before these cuts).
+     - cpu_s_per_cycle of every loop run, and the wall time and CPU minutes printed by ``.ci/run``: 1392 s and 115.1 CPU-minutes in the clean-clone CI run of 57ab6ee, and 1438 s and 135.3 in that of 6fb1a79 with the flow, the noise bench and the four-level core run (3426 s and 330.2 in that of d14e516, before these cuts).
    * - D9
      - Inside each frame the periods after the reference edge, after its falling edge and before the injection differ, which gives 20 to 24 ps of TIE and a reference spur of about -38 dBc.
      - high
      - The level of ref loaded the ring: ring_mux's idle reference branch shared the ring branch's source and sink (about 95% of the pattern), and select_latch's reset stack left the ring device's source floating while ref was low. The reference branch now has its own source and sink, dummy_mux's idle branch sits on the rails, and the latch's ring device sits next to vss. An open-loop core with vctrl from an ideal source and the pump off showed the pattern before the fix and not after.
-     - spur_dbc, tie_pp_ps and shortest_deficit_ps of every loop run, with the project's row reference_spur at -45 dBc: -43.0, -42.9 and -44.3 dBc at tt, ss_hot and ff_cold after the repair (-30 before, schematic, sign-off run of 51e3b5d), and -51.6, -50.4 and -40.2 dBc with the drawn ring (extracted, sign-off run of d14e516). With the loop started at the trim code that the trim loop converges to (e[k] within 10 ps), the extracted ring reads -45.8, -44.4 and -44.6 dBc (runs loop_tt, loop_ss and loop_ff of b8f0cce), listed in signoff/pending.
+     - spur_dbc, tie_pp_ps and shortest_deficit_ps of every loop run, with the project's row reference_spur at -45 dBc: -43.0, -42.9 and -44.3 dBc at tt, ss_hot and ff_cold after the repair (-30 before, schematic, sign-off run of 51e3b5d), and -51.6, -50.4 and -40.2 dBc with the drawn ring (extracted, sign-off run of d14e516). With the loop started at the trim code that the trim loop converges to, read from a four-level core run, the extracted ring reads -53.9, -47.9 and -46.5 dBc (clean-clone CI run of 6fb1a79), but -41.6 dBc at ff_cold in that of 65e0436: the figure at ff_cold moves with the order of Magic's extraction, so the row stays listed in signoff/pending.
    * - D10
      - The wake response grows for two frames and overshoots 7 to 10%, because the bias settles in about 12.5 ns.
      - medium
-     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner. The model also carries three terms it lacked, each fitted from a block run at the corner: the PFD path offset, the pump's balance point and the advance of the launch from park. Without them the model fitted at tt saw a 2% step of 504 ps where locked_n12 on the schematic saw about 255 ps (loop bench, sign-off run of 8d3bb50). model_error_pct of the loop bench at every corner covers it (sign-off run of 51e3b5d: 49.6, 25.8 and 26.2%; with the extracted ring and the offset read at the loop's own lock point, 8.9, 43.6 and 22.5% in runs loop_tt, loop_ss and loop_ff of b8f0cce, still over 20 at ss_hot and ff_cold and listed).
+     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner. The model also carries three terms it lacked, each fitted from a block run at the corner: the PFD path offset, the pump's balance point and the advance of the launch from park. Without them the model fitted at tt saw a 2% step of 504 ps where locked_n12 on the schematic saw about 255 ps (loop bench, sign-off run of 8d3bb50). model_error_pct of the loop bench at every corner covers it (sign-off run of 51e3b5d: 49.6, 25.8 and 26.2%; with the extracted ring and the offset read at the loop's own lock point, 9.1, 35.0 and 20.1% with the offset read between the two core levels that bracket the lock point, clean-clone CI run of 6fb1a79, still over 20 at ss_hot and ff_cold and listed).
      - model_error_pct of the loop bench at every corner, and tests/test_model.py (a slow bias makes the fast wake grow and then overshoot).
 
 Review of the second revision

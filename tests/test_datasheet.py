@@ -80,3 +80,12 @@ def test_a_line_without_a_corner_fails(tmp_path):
     table.write_text("row,where,value,unit,netlist\npower,,2.66,mW,schematic\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(table)
+
+
+def test_pending_keys_with_a_star_cover_their_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\nwhalock:spec:re*     two rows\nwhalock:spec:power  one row\nci_budget  own row\n")
+    keys = datasheet.read_pending(pending)
+    assert datasheet.listed("relock", keys) and datasheet.listed("reference_spur", keys)
+    assert datasheet.listed("power", keys)
+    assert not datasheet.listed("range_low", keys) and not datasheet.listed("ci_budget", keys)

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import fnmatch
 import math
 import pathlib
 import sys
@@ -107,6 +108,11 @@ def read_pending(path):
     return names
 
 
+def listed(name, pending):
+    """Whether a row falls under one of the pending keys, which may hold *."""
+    return any(fnmatch.fnmatchcase(name, key) for key in pending)
+
+
 def worst(row, samples):
     """The sample furthest on the failing side of the row's bounds."""
     numbers = [value for value, _ in samples]
@@ -148,7 +154,7 @@ def status(row, value, pending):
         return "stretch, met" if not inside < 0 else "stretch, missed"
     if math.isnan(inside) or inside >= 0:
         return "met"
-    return "missed, pending" if row["name"] in pending else "missed"
+    return "missed, pending" if listed(row["name"], pending) else "missed"
 
 
 def source(row):
@@ -179,7 +185,7 @@ def results_table(rows, values, pending, corners):
             if row_status in ("not run", "met", "stretch, met") or corner_status.startswith("missed"):
                 row_status = corner_status
         if all(cell == "" for cell in cells):
-            row_status = "pending, not built" if row["name"] in pending else "not run"
+            row_status = "pending, not built" if listed(row["name"], pending) else "not run"
         margin_text = "" if worst_margin is None else f"{worst_margin:.3g}"
         lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {unit} | " + " | ".join(cells)
                      + f" | {margin_text} | {row_status} | {source(row)} |")

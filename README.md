@@ -18,38 +18,54 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout below), and every bench simulates their extracted netlists with every other block on its schematic (transistors with junction areas). Figures marked "extracted ring" come from those runs. The block-bench, osc and model figures are from the sign-off run of a clean-clone `.ci/run` of commit d14e516, and the loop figures at tt and ss_hot from `signoff sim` runs of the loop bench on the same design (the runs loop4_tt and loop4_ss_hot, made before the fast-process gmin of the loop deck, which changes nothing at those corners). At ff_cold that sign-off run's loop gave the reference spur at -40.2 dBc, unmet; its other loop figures there are not copied here. Rows marked model come from the behavioural model fitted at that corner to the extracted ring. Every unmet figure is listed in signoff/pending.
+The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout below), and every bench simulates their extracted netlists with every other block on its schematic (transistors with junction areas). Every figure below comes from the sign-off run of the clean-clone `.ci/run` of commit 6fb1a79, which took 1438 s and 135.3 CPU-minutes on the 8-core machine. Rows marked model come from the behavioural model fitted at that corner to the extracted ring, and jitter is an estimate from simulated device noise and impulse sensitivity (doc/phase_noise.md). Each cell is the row's worst figure at that corner, over the mismatch samples where the row has them. Every unmet figure is listed in signoff/pending with its attempts, and doc/datasheet.md (`make datasheet`) gives the same figures with their margins.
 
-| row | figure | limit | tt | ss_hot | ff_cold | view, bench |
-|---|---|---|---|---|---|---|
-| range_low | osc.f_low_mhz | at most 500 | 273.8 | 211.2 | 366.4 | extracted ring, osc |
-| range_high | osc.f_high_mhz | at least 750 | 1114.9 | 804.1 | 1524.6 | extracted ring, osc |
-| drawn_range_high (ring configuration) | ring.f_high_mhz | at least 750 | 1104.1 | 794.3 | 1515.7 | extracted ring, ring |
-| band_overlap | osc.overlap_min_pct | at least 5 | 43.4 | 24.1 | 63.1 | extracted ring, osc |
-| drift_margin (own) | osc.drift_margin_pct | at least 4 | 9.4 | 7.2 | 13.0 | extracted ring, osc |
-| bank_weights (own) | bank.weight_error_pct | at most 10 | 0.36 | 6.47 | 6.41 | extracted bank, bank |
-| loop_gain_low / high (own) | osc.g_min / g_max | 0.18 to 0.44 | 0.181 / 0.460 | 0.103 / 0.261 | 0.324 / 0.771 | extracted ring, osc |
-| bias_settling (own) | osc.vctrl_settle_ns | at most 2 | 3.14 | 3.90 | 2.56 | extracted ring, osc |
-| lock_typical, lock_corners | loop.locked_cycles | at least 8 | 13 | 10 | | extracted ring, loop, locked_n12 |
-| relock | loop.relock_cycles | at most 30 | 17 | more than 30 | | model settling run (two-run form) |
-| period_excess | loop.period_excess_ps | at most 30 | 4.0 | 19.0 | | extracted ring, loop, locked_n12, settled frames |
-| period_excess_untrimmed | loop.period_excess_untrimmed_ps | reported | 14.5 | not run | not run | extracted ring, loop, untrimmed_n12 |
-| power | loop.power_mw | at most 10 (tt) | 2.66 | 2.41 | | extracted ring, loop, locked_n12 |
-| model_agreement | loop.model_error_pct | at most 20 | 5.7 | 42.2 | | extracted ring against the model, locked_n12 |
-| reference_spur (own) | loop.spur_dbc | at most -45 | -51.6 | -50.4 | | extracted ring, loop, locked_n12 |
-| cold_lock | model.cold_lock_us | at most 10 | 4.08 | 4.70 | 3.98 | model, RTL in cocotb |
-| bandwidth | model.bandwidth_mhz | 1.5 to 5 | 1.19 | 0.67 | 14.0 | model |
-| eldet_offset | eldet.offset_ps, 20 samples | at most 15 | 6.30 worst | | | schematic, eldet, mismatch |
-| pump_mismatch, pump_mismatch_cold (own) | pump.mismatch_max_pct, pump_dc.mismatch_max_pct | at most 10 | 3.1, 3.0 | 6.4, 4.7 | 2.9, 2.9 | schematic, pump and pump_dc (the second at -40 C) |
-| pump_zero (own) | pump.pump_zero_worst_ps | -8 to 8 | +4.9 | -13.1 | +14.7 | schematic, pump, 10 uA |
-| logic_bench, logic_reset | logic.failures, reset_unknowns | 0 | 0, 0 | | | RTL, cocotb and Icarus |
-| jitter, flow_setup, flow_hold, flow_routing | | | not built | | | |
+| row | figure | limit | tt | ss_hot | ff_cold | view, bench | status |
+|---|---|---|---|---|---|---|---|
+| range_low | osc.f_low_mhz | at most 500 MHz | 273.8 | 211.1 | 366.4 | extracted ring, osc | met |
+| range_high | osc.f_high_mhz | at least 750 MHz | 1115 | 804.1 | 1524 | extracted ring, osc | met |
+| band_overlap | osc.overlap_min_pct | at least 5 % | 43.39 | 24.07 | 63.06 | extracted ring, osc | met |
+| lock_typical | loop.locked_cycles | at least 8 cycles | 13 |  |  | extracted ring, loop (locked_n12) | met |
+| lock_corners | loop.locked_cycles | at least 8 cycles | 13 | 10 | 14 | extracted ring, loop (locked_n12) | met |
+| relock | loop.relock_cycles | at most 30 cycles | 17 | 31 | 15 | RTL around the model fitted to the extracted ring (settling run, two-run form) | unmet, pending |
+| cold_lock | model.cold_lock_us | at most 10 us | 4.08 | 4.68 | 3.98 | model fitted at the corner | met |
+| period_excess | loop.period_excess_ps | at most 30 ps | 8.74 | 22.9 | 19.76 | extracted ring, loop (locked_n12) | met |
+| period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 ps |  |  |  | extracted ring, loop (locked_n12) | stretch |
+| eldet_offset | eldet.offset_ps | at most 15 ps | 6.3 |  |  | schematic, eldet, 20 mismatch samples at tt | met |
+| jitter | noise.jitter_ps | at most 9 ps rms | 1.984 | 1.697 | 1.97 | estimate, noise bench (extracted ring) | met |
+| jitter_stretch | noise.jitter_ps | at most 7 ps rms | 1.984 | 1.697 | 1.97 | estimate, noise bench (extracted ring) | stretch, met |
+| bandwidth | model.bandwidth_mhz | 1.5 to 5 MHz | 1.188 | 0.674 | 13.97 | model fitted at the corner | unmet, pending |
+| power | loop.power_mw | at most 10 mW | 2.656 |  |  | extracted ring, loop (locked_n12) | met |
+| model_agreement | loop.model_error_pct | at most 20 % | 9.1 | 35 | 20.1 | extracted ring, loop (locked_n12) | unmet, pending |
+| logic_bench | logic.failures | at most 0 | 0 |  |  | RTL, cocotb and Icarus | met |
+| logic_reset | logic.reset_unknowns | at most 0 | 0 |  |  | RTL, cocotb and Icarus | met |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 2.152 |  |  | OpenROAD flow of the logic | met |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.078 |  |  | OpenROAD flow of the logic | met |
+| flow_routing | flow.route_violations | at most 0 | 0 |  |  | OpenROAD flow of the logic | met |
+| drift_margin | osc.drift_margin_pct | at least 4 % | 9.45 | 7.21 | 12.98 | extracted ring, osc | met |
+| band_steps | osc.band_step_min_pct | at least 1 % | 4.05 | 4.45 | 3.48 | extracted ring, osc | met |
+| band_tuning | osc.tuning_min_pct | at least 22 % | 56.2 | 37 | 73.6 | extracted ring, osc | met |
+| loop_gain_low | osc.g_min | at least 0.18 | 0.181 | 0.103 | 0.323 | extracted ring, osc | unmet, pending |
+| loop_gain_high | osc.g_max | at most 0.44 | 0.461 | 0.261 | 0.771 | extracted ring, osc | unmet, pending |
+| operating_point | osc.op_supply_ma | at most 5 mA | 1.374 | 1.178 | 2.138 | extracted ring, osc | met |
+| bias_settling | osc.vctrl_settle_ns | at most 2 ns | 3.14 | 3.9 | 2.56 | extracted ring, osc | unmet, pending |
+| bank_weights | bank.weight_error_pct | at most 10 % | 0.2239 | 6.021 | 6.008 | extracted bank, bank | met |
+| pump_mismatch | pump.mismatch_max_pct | at most 10 % | 3.143 | 6.385 | 2.885 | schematic, pump | met |
+| pump_mismatch_cold | pump_dc.mismatch_max_pct | at most 10 % | 3.047 | 4.709 | 2.885 | schematic, pump_dc at -40 C | met |
+| pump_zero | pump.pump_zero_worst_ps | -8 to 8 ps | 4.914 | -13.12 | 14.7 | schematic, pump | unmet, pending |
+| select_count | select.count_errors | at most 0 | 0 | 0 | 0 | extracted ring, select | met |
+| select_runts | select.runt_frames | at most 0 | 0 | 0 | 0 | extracted ring, select | met |
+| select_gate | select.gate_errors | at most 0 | 0 | 0 | 0 | extracted ring, select | met |
+| counter_count | counter.count_errors | at most 0 | 0 | 0 | 0 | schematic, counter | met |
+| out_gate | buffers.gate_short_pulses | at most 0 | 0 | 0 | 0 | schematic, buffers | met |
+| loop_operating_point | loop.op_supply_ma | at most 5 mA | 0.135 | 0.091 | 0.227 | extracted ring, loop (locked_n12) | met |
+| reference_spur | loop.spur_dbc | at most -45 dBc | -53.9 | -47.9 | -46.5 | extracted ring, loop (locked_n12) | met here, pending (moves with the extraction order) |
+| standby_refresh | leak.refresh_margin | at least 1 | 4.261 | 4.846 | 4.28 | extracted ring, leak at 125 C | met |
+| drawn_range_high | ring.f_high_mhz | at least 750 MHz | 1104 | 794.7 | 1516 | extracted ring, ring (ring configuration) | met |
 
-The select, counter, buffers and leak rows (0 count errors, runts, gate errors and short pulses, and a refresh margin of 2.7 or more at 125 C on the schematic ring of 51e3b5d) had not finished in that sign-off run when these figures were written; on the drawn ring the select rows read 0 at every corner and standby_refresh 4.28 at ff and 125 C (`signoff sim` runs of the merged design before icp was raised).
+Every transistor figure is noiseless, so none of them is a random-jitter figure; jitter_ps is the noise bench's estimate. The design before the drawing was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md). The drawn ring has not been run there.
 
-Every figure is noiseless, so none of them is a random-jitter figure. The design before the drawing was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md). The drawn ring has not been run there.
-
-At tt the loop locks 13 reference cycles at the model's codes (band 3, trim 15, 2% fast at the start, run loop4_tt); the model's cold lock takes about 200 cycles for N = 10 to 15. The whole loop costs about 44 CPU seconds a running reference cycle (cpu_s_per_cycle of the loop runs), so a transistor wake run from a real standby entry costs about 30 CPU-minutes and runs only by `make loop-wake`.
+At tt the loop locks 13 reference cycles at the model's codes (band 3, trim 14, 2% fast at the start); the model's cold lock takes about 200 cycles for N = 10 to 15. The loop runs cost 34.8, 28.5 and 43.3 CPU seconds a running reference cycle at tt, ss_hot and ff_cold (cpu_s_per_cycle), so a transistor wake run from a real standby entry costs about 30 CPU-minutes and runs only by `make loop-wake`.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -58,6 +74,10 @@ The plot above is locked_n12 at tt with the extracted ring (loop bench, run loop
 ![tuning curves](doc/tuning_curves.png)
 
 Tuning curves of the 16 bands at the three corners (osc bench, extracted ring, clean-clone CI run of 57ab6ee), with the real loads on the ring nodes; the dashed lines mark 500 and 750 MHz. `make plots` (tools/figures.py) writes it from a finished sign-off run.
+
+![phase noise](doc/phase_noise.png)
+
+Phase noise at 600 MHz by source at tt, the noise bench's estimate from the extracted ring's impulse sensitivity and the blocks' device noise (doc/phase_noise.md, run of be70344); `make noise-plot` writes it from the last noise run.
 
 ## How the loop works
 
@@ -128,6 +148,6 @@ The other targets run one part at a time. CORNER takes tt, ss or ff (or the corn
 | `make netlist`, `make rtl` | xschem leaf netlists into build/netlist, and the logic for Icarus |
 | `make plots` | the tuning curves and lock transient in doc/ from the last osc and loop runs |
 
-Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 51e3b5d took 2715 s and 222.6 CPU-minutes on the 8-core machine. With the extracted ring every transistor run costs more (the model bench took 1256 to 1550 CPU seconds a corner in the clean-clone run of d14e516, against 650 to 749 on the schematic), and that run took 3426 s and 330.2 CPU-minutes. CI is over the 45 minutes and 200 CPU-minutes that it must keep to, which is listed in signoff/pending.
+Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 6fb1a79 took 1438 s and 135.3 CPU-minutes on the 8-core machine, inside the 45 minutes and 200 CPU-minutes that it must keep to. The loop bench at ff_cold is its longest single run, at about 25 minutes.
 
 Tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (libvvp), xschem, Magic 8.3, netgen 1.5, KLayout 0.30 (for the layout picture), OpenROAD and Yosys with the OpenROAD flow scripts, Python 3.11 with numpy, matplotlib, pytest and cocotb 2.1.0, and `signoff`. `signoff` is the project's sign-off command. It runs the benches at every corner of signoff/whalock.limits.toml and judges each figure against the locked limits. The last line of its run is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason.

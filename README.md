@@ -29,7 +29,7 @@ The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout belo
 | lock_corners | loop.locked_cycles | at least 8 cycles | 13 | 10 | 14 | extracted ring, loop (locked_n12) | met |
 | relock | loop.relock_cycles | at most 30 cycles | 17 | 31 | 15 | RTL around the model fitted to the extracted ring (settling run, two-run form) | unmet, pending |
 | cold_lock | model.cold_lock_us | at most 10 us | 4.08 | 4.68 | 3.98 | model fitted at the corner | met |
-| period_excess | loop.period_excess_ps | at most 30 ps | 8.74 | 22.9 | 19.76 | extracted ring, loop (locked_n12) | met |
+| period_excess | loop.period_excess_ps | at most 30 ps | 8.74 | 22.9 | 19.76 | extracted ring, loop (locked_n12) | met here, pending (moves with the extraction order) |
 | period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 ps |  |  |  | extracted ring, loop (locked_n12) | stretch |
 | eldet_offset | eldet.offset_ps | at most 15 ps | 6.3 |  |  | schematic, eldet, 20 mismatch samples at tt | met |
 | jitter | noise.jitter_ps | at most 9 ps rms | 1.984 | 1.697 | 1.97 | estimate, noise bench (extracted ring) | met |
@@ -63,7 +63,7 @@ The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout belo
 | standby_refresh | leak.refresh_margin | at least 1 | 4.261 | 4.846 | 4.28 | extracted ring, leak at 125 C | met |
 | drawn_range_high | ring.f_high_mhz | at least 750 MHz | 1104 | 794.7 | 1516 | extracted ring, ring (ring configuration) | met |
 
-Every transistor figure is noiseless, so none of them is a random-jitter figure; jitter_ps is the noise bench's estimate. The design before the drawing was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md). The drawn ring has not been run there.
+The loop figures at ff_cold move from run to run of the same design, because Magic writes the extracted capacitors in a different order each time and the trim code that the fit reads moves with it: the next clean-clone CI run, of 74dd6b7, read period_excess 30.5 ps and the reference spur -39.6 dBc there, both missed, so those rows are listed in signoff/pending (doc/failures.md). Every transistor figure is noiseless, so none of them is a random-jitter figure; jitter_ps is the noise bench's estimate. The design before the drawing was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md). The drawn ring has not been run there.
 
 At tt the loop locks 13 reference cycles at the model's codes (band 3, trim 14, 2% fast at the start); the model's cold lock takes about 200 cycles for N = 10 to 15. The loop runs cost 34.8, 28.5 and 43.3 CPU seconds a running reference cycle at tt, ss_hot and ff_cold (cpu_s_per_cycle), so a transistor wake run from a real standby entry costs about 30 CPU-minutes and runs only by `make loop-wake`.
 

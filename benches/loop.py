@@ -14,7 +14,7 @@ from whalock import closed_loop, cosim, fit, measure, model, sim
 REFERENCE_HZ = 50e6
 FREQUENCY_ERROR = 0.02
 WAKES = (("wake_fast_n15", 1 - FREQUENCY_ERROR), ("wake_slow_n15", 1 + FREQUENCY_ERROR))
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = fit.STEPS_PER_CYCLE
 SETTLED_PERIODS = 8
 TRIM_RESET = 16
 SUPPLY = "i(vsupply)"

@@ -547,6 +547,11 @@ OFFSET_WAKE = 60e-9
 OFFSET_SWINGS = (0.0, 100e-12, 200e-12, 300e-12)
 OFFSET_LEVELS = tuple((3 * level + 1, 3 * level + 2) for level in range(len(OFFSET_SWINGS)))
 OFFSET_FRAMES = 3 * len(OFFSET_SWINGS)
+# Time steps a ring cycle in the core run and the loop runs. At 50 (33 ps at N = 12) ngspice's
+# answer moved with the order of the extracted netlist: at ff_cold e + p read 55.7 to 65.7 ps at
+# one level over three orders of the same capacitors, and at 100 it reads 66.1 ps in all three
+# (72.9 to 74.2 at the level above), for 1.17 times the CPU time (doc/failures.md).
+STEPS_PER_CYCLE = 100
 CORE_LEVELS = ("ring", "counter", "select", "ref_gate", "core")
 CORE_CONTROLS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
                  "bias_en", "pump_en", "preset", "park", "out_en")
@@ -568,7 +573,7 @@ def core_offset_deck(vdd, band, levels_v):
         change = OFFSET_LAUNCH + (3 * level + 0.5) * 20e-9
         points.append(f"{change:.4g} {levels_v[level - 1]:.5f} {change + 0.2e-9:.4g} {levels_v[level]:.5f}")
     stop = OFFSET_LAUNCH + OFFSET_FRAMES * 20e-9 + 4e-9
-    step = 1 / (OFFSET_N * 50e6 * 50)
+    step = 1 / (OFFSET_N * 50e6 * STEPS_PER_CYCLE)
     return sim.preamble("Whalock model fit: last-cycle error at trim code 0", CORE_LEVELS) + f"""
 vsupply vdd 0 {vdd}
 vref ref_src 0 sin({vdd / 2} {vdd / 2} 50e6 0 0 0)

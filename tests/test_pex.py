@@ -49,8 +49,22 @@ def test_ports_follow_the_schematic_and_other_elements_stay():
     assert lines[0] == ".subckt cell in out vdd vss"
     assert lines[-1] == ".ends cell"
     assert "X4 out vss sky130_fd_pr__cap_mim_m3_1 l=2 w=2" in lines
-    assert "C0 out in 0.5f" in lines
+    assert "C0 in out 0.5f" in lines
     assert "C1 out vss 1.25f" in lines
+
+
+def test_the_same_drawing_in_another_order_gives_the_same_netlist():
+    body = RAW.splitlines()[3:-1]
+    reordered = "\n".join(RAW.splitlines()[:3] + body[::-1] + [".ends"]) + "\n"
+    # Magic numbers the capacitors in its own order and writes either net first
+    reordered = (reordered.replace("C0 out in 0.5f", "C9 in out 0.5f")
+                 .replace("C1 out vss 1.25f", "C0 vss out 1.25f"))
+    first, _, _ = pex.reduce(RAW, ["in", "out", "vdd", "vss"], "cell", "cell_flat")
+    again, _, _ = pex.reduce(reordered, ["in", "out", "vdd", "vss"], "cell", "cell_flat")
+    assert again == first
+    # a changed value is not lost in the order
+    changed, _, _ = pex.reduce(reordered.replace("1.25f", "1.5f"), ["in", "out", "vdd", "vss"], "cell", "cell_flat")
+    assert changed != first and "C1 out vss 1.5f" in changed.splitlines()
 
 
 def test_an_existing_multiplier_counts():

@@ -8,6 +8,11 @@ back the drawn totals, and mult = n gives the mismatch of n fingers' mean. Every
 kept as extracted. The ports follow the schematic's
 order, which Magic does not keep.
 
+Magic writes the devices and capacitors in a different order on every run, and ngspice's answer
+moves with the order of a netlist, so they are written here in one sorted order: transistors by
+model, nets and size, then other devices and capacitors by nets and value, with the capacitors
+numbered in that order. The same drawing then gives the same netlist, whatever Magic's order.
+
     python -m whalock.pex RAW.spice SCHEMATIC.spice OUT.spice
 """
 
@@ -82,6 +87,23 @@ def merge(devices):
     return merged
 
 
+def canonical(others):
+    """Capacitors and other devices in one order whatever Magic's: other devices (named as extracted)
+    by their nets and parameters, then capacitors by their two nets (in sorted order) and value,
+    renumbered C0, C1, ..."""
+    capacitors, devices = [], []
+    for words in others:
+        if words[0].lower().startswith("c"):
+            if len(words) < 4:
+                raise PexError(f"short capacitor line: {' '.join(words)}")
+            capacitors.append(sorted(words[1:3]) + words[3:])
+        else:
+            devices.append(words)
+    devices.sort(key=lambda words: (words[1:], words[0]))
+    capacitors.sort()
+    return devices + [[f"C{index}"] + words for index, words in enumerate(capacitors)]
+
+
 def reduce(raw, schematic_ports, name, raw_name=None):
     """The subcircuit `raw_name` (default `name`) of Magic's flat netlist as `name`, with parallel
     transistors merged and the schematic's port order."""
@@ -113,7 +135,7 @@ def reduce(raw, schematic_ports, name, raw_name=None):
         raise PexError(f"no complete subcircuit {raw_name} in the extraction")
     if sorted(ports) != sorted(schematic_ports):
         raise PexError(f"{name}: extracted ports {ports} differ from the schematic's {schematic_ports}")
-    merged = merge(devices)
+    merged = sorted(merge(devices), key=lambda dev: (dev[1], dev[0], dev[2]["w"], dev[2]["l"]))
     lines.append(f".subckt {name} {' '.join(schematic_ports)}")
     for i, (nets, model, params) in enumerate(merged):
         # mult = m: the kit scales each device's mismatch by 1/sqrt(l w mult), so that the merged
@@ -121,7 +143,7 @@ def reduce(raw, schematic_ports, name, raw_name=None):
         text = " ".join(f"{k}={params[k]:.6g}" for k in ("ad", "pd", "as", "ps", "w", "l", "m"))
         text += f" mult={params['m']}"
         lines.append(f"XM{i} {' '.join(nets)} {model} {text}")
-    for words in others:
+    for words in canonical(others):
         lines.append(" ".join(words))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n", len(devices), len(merged)

@@ -122,12 +122,13 @@ def test_settling_wake_that_relocks_gives_its_cycles():
     assert loop.settling_relock(response) == (16, None)
 
 
-def test_loop_deck_raises_gmin_at_the_fast_process_only(monkeypatch, tmp_path):
+def test_loop_deck_raises_gmin_and_shunts_at_the_fast_process_only(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path / f"{name}.spice"))
     codes = {n: {"band": 3, "trim": 14, "vctrl": 0.8, "vctrl_fast": 0.82, "ic": 0.81, "ic_fast": 0.83}
              for n in (12, 15)}
     run = loop.plan_runs(codes, False)[0]
-    assert ".option gmin=1e-10" in loop.loop_deck(run, 1.89, "ff")
+    assert ".option gmin=1e-10 rshunt=1e10" in loop.loop_deck(run, 1.89, "ff")
     for process in ("tt", "ss"):
         assert ".option gmin" not in loop.loop_deck(run, 1.8, process)
+        assert "rshunt" not in loop.loop_deck(run, 1.8, process)

@@ -63,7 +63,7 @@ The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout belo
 | standby_refresh | leak.refresh_margin | at least 1 | 4.261 | 4.846 | 4.28 | extracted ring, leak at 125 C | met |
 | drawn_range_high | ring.f_high_mhz | at least 750 MHz | 1104 | 794.7 | 1516 | extracted ring, ring (ring configuration) | met |
 
-The loop figures at ff_cold move from run to run of the same design, because Magic writes the extracted capacitors in a different order each time and the trim code that the fit reads moves with it: the next clean-clone CI run, of 74dd6b7, read period_excess 30.5 ps and the reference spur -39.6 dBc there, both missed, so those rows are listed in signoff/pending (doc/failures.md). Every transistor figure is noiseless, so none of them is a random-jitter figure; jitter_ps is the noise bench's estimate. The design before the drawing was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md). The drawn ring has not been run there.
+Up to commit 99cd19b the loop figures at ff_cold moved from run to run of the same design (period_excess 14.8 to 30.5 ps over four runs), because the core run and the loop ran 50 time steps a ring cycle and ngspice's answer at that step moved with the order in which Magic wrote the extracted capacitors. The core run and the loop now take 100 steps a ring cycle and whalock.pex writes every extraction in one sorted order, so a run repeats its figures (doc/failures.md, Same design, other figures). Every transistor figure is noiseless, so none of them is a random-jitter figure; jitter_ps is the noise bench's estimate. The design before the drawing was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md). The drawn ring has not been run there.
 
 At tt the loop locks 13 reference cycles at the model's codes (band 3, trim 14, 2% fast at the start); the model's cold lock takes about 200 cycles for N = 10 to 15. The loop runs cost 34.8, 28.5 and 43.3 CPU seconds a running reference cycle at tt, ss_hot and ff_cold (cpu_s_per_cycle), so a transistor wake run from a real standby entry costs about 30 CPU-minutes and runs only by `make loop-wake`.
 

@@ -124,7 +124,7 @@ The first transistor loop was read as a designer reads one, and two of its cases
      - At ff_cold the whole core settles in a false operating point with every gate near mid-rail, kit buffers included, drawing 341 mA, and the core's tuning starts from it.
      - high
      - The cause is ngspice's device bypass, which lets gmin stepping accept a point that is not a solution (88.6 mA at ss_hot on the osc bench's own netlist, with a buffer giving 0.81 V from a 0 V input). No bench uses bypass now, and the ring transients start from ``.ic``. The vtoi has a single DC state and its kick capacitors are gone.
-     - The osc bench's op_supply_ma (row operating_point, at most 5 mA: 1.37, 1.18 and 2.14 mA at tt, ss_hot and ff_cold) and the loop bench's op_supply_ma of every run (row loop_operating_point: 0.14, 0.09 and 0.23 mA), clean-clone CI run of 57ab6ee with the extracted ring.
+     - The osc bench's op_supply_ma (row operating_point, at most 5 mA: 1.37, 1.18 and 2.14 mA at tt, ss_hot and ff_cold) and the loop bench's op_supply_ma of every run (row loop_operating_point: 0.14, 0.09 and 0.23 mA), clean-clone CI run of 57ab6ee with the extracted ring. With the extraction in sorted order the loop deck at the fast process shunts every node with 1e10 ohm so that its operating point converges by gmin stepping, and it reads 0.14, 0.09 and 0.50 mA (clean-clone CI run of d3c31f3).
    * - D2
      - The counter alone at N = 10 with the preload at count 4: tspc_dffs loses its set when its clock is high during the preload, and tc rises one clock after the release instead of nine.
      - high
@@ -159,16 +159,16 @@ The first transistor loop was read as a designer reads one, and two of its cases
      - The first loop's CI took 56 to 63 minutes and about 240 CPU-minutes, with one corner's loop.
      - medium
      - ref_gate's clear delay is six inverters (177 to 40 devices). The loop runs start from a charged restore at the model's codes, all at once, and the two-run form stands in for the loop at every corner. The osc, eldet and pump benches were shortened. With the drawn ring every transistor run cost about twice as much, so the drawn leaves are now simulated as Magic's extraction with the parallel fingers of each device merged, the fit tunes whole only the bands that the dividers settle in, and every bench but the loop runs one ngspice process at a time.
-     - cpu_s_per_cycle of every loop run, and the wall time and CPU minutes printed by ``.ci/run``: 1392 s and 115.1 CPU-minutes in the clean-clone CI run of 57ab6ee, and 1438 s and 135.3 in that of 6fb1a79 with the flow, the noise bench and the four-level core run (3426 s and 330.2 in that of d14e516, before these cuts).
+     - cpu_s_per_cycle of every loop run, and the wall time and CPU minutes printed by ``.ci/run``: 1392 s and 115.1 CPU-minutes in the clean-clone CI run of 57ab6ee, 1438 s and 135.3 in that of 6fb1a79 with the flow, the noise bench and the four-level core run, and 1509 s and 148.2 in that of d3c31f3 with the core run and the loop runs at 100 time steps a ring cycle (3426 s and 330.2 in that of d14e516, before these cuts).
    * - D9
      - Inside each frame the periods after the reference edge, after its falling edge and before the injection differ, which gives 20 to 24 ps of TIE and a reference spur of about -38 dBc.
      - high
      - The level of ref loaded the ring: ring_mux's idle reference branch shared the ring branch's source and sink (about 95% of the pattern), and select_latch's reset stack left the ring device's source floating while ref was low. The reference branch now has its own source and sink, dummy_mux's idle branch sits on the rails, and the latch's ring device sits next to vss. An open-loop core with vctrl from an ideal source and the pump off showed the pattern before the fix and not after.
-     - spur_dbc, tie_pp_ps and shortest_deficit_ps of every loop run, with the project's row reference_spur at -45 dBc: -43.0, -42.9 and -44.3 dBc at tt, ss_hot and ff_cold after the repair (-30 before, schematic, sign-off run of 51e3b5d), and -51.6, -50.4 and -40.2 dBc with the drawn ring (extracted, sign-off run of d14e516). With the loop started at the trim code that the trim loop converges to, read from a four-level core run, the extracted ring reads -53.9, -47.9 and -46.5 dBc (clean-clone CI run of 6fb1a79), but -41.6 dBc at ff_cold in that of 65e0436: the figure at ff_cold moves with the order of Magic's extraction, so the row stays listed in signoff/pending.
+     - spur_dbc, tie_pp_ps and shortest_deficit_ps of every loop run, with the project's row reference_spur at -45 dBc: -43.0, -42.9 and -44.3 dBc at tt, ss_hot and ff_cold after the repair (-30 before, schematic, sign-off run of 51e3b5d), and -51.6, -50.4 and -40.2 dBc with the drawn ring (extracted, sign-off run of d14e516). With the loop started at the trim code that the trim loop converges to, read from a four-level core run, the extracted ring reads -53.9, -47.9 and -46.5 dBc (clean-clone CI run of 6fb1a79), but -41.6 dBc at ff_cold in that of 65e0436, because the figure at ff_cold moved with the order of Magic's extraction at 50 time steps a ring cycle. At 100 steps, with the extraction written in one sorted order, the runs repeat and read -49.4, -46.5 and -41.8 dBc (clean-clone CI run of d3c31f3): the row is missed at ff_cold, by a shortest period 15.5 ps under the mean, and stays listed in signoff/pending.
    * - D10
      - The wake response grows for two frames and overshoots 7 to 10%, because the bias settles in about 12.5 ns.
      - medium
-     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner. The model also carries three terms it lacked, each fitted from a block run at the corner: the PFD path offset, the pump's balance point and the advance of the launch from park. Without them the model fitted at tt saw a 2% step of 504 ps where locked_n12 on the schematic saw about 255 ps (loop bench, sign-off run of 8d3bb50). model_error_pct of the loop bench at every corner covers it (sign-off run of 51e3b5d: 49.6, 25.8 and 26.2%; with the extracted ring and the offset read at the loop's own lock point, 9.1, 35.0 and 20.1% with the offset read between the two core levels that bracket the lock point, clean-clone CI run of 6fb1a79, still over 20 at ss_hot and ff_cold and listed).
+     - The vtoi now settles in 2.1 to 3.1 ns after a vctrl step (osc bench, row bias_settling, still over 2 ns), and the model carries the bias pole and the wake transient, fitted at each corner. The model also carries three terms it lacked, each fitted from a block run at the corner: the PFD path offset, the pump's balance point and the advance of the launch from park. Without them the model fitted at tt saw a 2% step of 504 ps where locked_n12 on the schematic saw about 255 ps (loop bench, sign-off run of 8d3bb50). model_error_pct of the loop bench at every corner covers it (sign-off run of 51e3b5d: 49.6, 25.8 and 26.2%; with the extracted ring and the offset read at the loop's own lock point, 9.1, 35.0 and 20.1% with the offset read between the two core levels that bracket the lock point, clean-clone CI run of 6fb1a79; 7.5, 20.3 and 17.8% at 100 time steps a ring cycle, clean-clone CI run of d3c31f3, still over 20 at ss_hot and listed).
      - model_error_pct of the loop bench at every corner, and tests/test_model.py (a slow bias makes the fast wake grow and then overshoot).
 
 Review of the second revision

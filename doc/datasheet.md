@@ -4,7 +4,7 @@
 
 Whalock is a multiplying delay-locked clock multiplier in SKY130 at 1.8 V. It multiplies a 50 MHz crystal reference by N = 10 to 15 for a 600 MS/s converter. A ring of five current-starved inverters is closed through a 2:1 mux, and once every N output cycles the mux injects the reference edge, so the ring's phase error never accumulates past one reference period. A charge pump and a 1 pF capacitor set the ring's control voltage, a four-bit capacitor bank picks the band, and a five-bit trim delay on the reference centres the last cycle of each frame.
 
-Every figure below comes from the sign-off run of the clean-clone .ci/run of 6fb1a79 (1438 s, 135.3 CPU-minutes). Source says what was simulated: transistor figures come from ngspice with the ring's drawn leaves extracted (capacitance only) and every other block on its schematic, and the model rows come from the behavioural loop fitted to that corner's block runs. No figure is a random-jitter figure, because ngspice's devices are silent in transient.
+Every figure below comes from the clean-clone .ci/run of d3c31f3 (1509 s, 148.2 CPU-minutes). Source says what was simulated: transistor figures come from ngspice with the ring's drawn leaves extracted (capacitance only) and every other block on its schematic, and the model rows come from the behavioural loop fitted to that corner's block runs. No figure is a random-jitter figure, because ngspice's devices are silent in transient.
 
 ## Figures
 
@@ -15,16 +15,16 @@ Every figure below comes from the sign-off run of the clean-clone .ci/run of 6fb
 | band_overlap | osc.overlap_min_pct | at least 5 | % | 43.39 | 24.07 | 63.06 | 19.1 | met | transistors, ring leaves extracted |
 | lock_typical | loop.locked_cycles | at least 8 | cycles | 13 |  |  | 5 | met | transistors, ring leaves extracted, logic co-simulated |
 | lock_corners | loop.locked_cycles | at least 8 | cycles | 13 | 10 | 14 | 2 | met | transistors, ring leaves extracted, logic co-simulated |
-| relock | loop.relock_cycles | at most 30 | cycles | 17 | 31 | 15 | -1 | missed, pending | RTL around the fitted model (settling run) |
-| cold_lock | model.cold_lock_us | at most 10 | us | 4.08 | 4.68 | 3.98 | 5.32 | met | model fitted to transistor block runs |
-| period_excess | loop.period_excess_ps | at most 30 | ps | 8.74 | 22.9 | 19.76 | 7.1 | met | transistors, ring leaves extracted, logic co-simulated |
+| relock | loop.relock_cycles | at most 30 | cycles | 17 | 30 | 15 | 0 | met | RTL around the fitted model (settling run) |
+| cold_lock | model.cold_lock_us | at most 10 | us | 4.1 | 4.68 | 3.98 | 5.32 | met | model fitted to transistor block runs |
+| period_excess | loop.period_excess_ps | at most 30 | ps | 2.32 | 26.03 | 5.68 | 3.97 | met | transistors, ring leaves extracted, logic co-simulated |
 | period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 | ps |  |  |  |  | not run | transistors, ring leaves extracted, logic co-simulated |
 | eldet_offset | eldet.offset_ps | at most 15 | ps | 6.3 (20 samples) |  |  | 8.7 | met | transistors, mismatch samples |
 | jitter | noise.jitter_ps | at most 9 | ps rms | 1.984 | 1.697 | 1.97 | 7.02 | met | estimate from device noise and impulse sensitivity |
 | jitter_stretch | noise.jitter_ps | at most 7 | ps rms | 1.984 | 1.697 | 1.97 | 5.02 | stretch, met | estimate from device noise and impulse sensitivity |
 | bandwidth | model.bandwidth_mhz | 1.5 to 5 | MHz | 1.188 | 0.674 | 13.97 | -8.97 | missed, pending | model fitted to transistor block runs |
-| power | loop.power_mw | at most 10 | mW | 2.656 |  |  | 7.34 | met | transistors, ring leaves extracted, logic co-simulated |
-| model_agreement | loop.model_error_pct | at most 20 | % | 9.1 | 35 | 20.1 | -15 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
+| power | loop.power_mw | at most 10 | mW | 2.653 |  |  | 7.35 | met | transistors, ring leaves extracted, logic co-simulated |
+| model_agreement | loop.model_error_pct | at most 20 | % | 7.5 | 20.3 | 17.8 | -0.3 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
 | logic_bench | logic.failures | at most 0 |  | 0 |  |  | 0 | met | RTL |
 | logic_reset | logic.reset_unknowns | at most 0 |  | 0 |  |  | 0 | met | RTL |
 | flow_setup | flow.setup_slack_ns | at least 0 | ns | 2.152 |  |  | 2.15 | met | OpenROAD flow of the logic |
@@ -37,7 +37,7 @@ Every figure below comes from the sign-off run of the clean-clone .ci/run of 6fb
 | loop_gain_high | osc.g_max | at most 0.44 |  | 0.461 | 0.261 | 0.771 | -0.331 | missed, pending | transistors, ring leaves extracted |
 | operating_point | osc.op_supply_ma | at most 5 | mA | 1.374 | 1.178 | 2.138 | 2.86 | met | transistors, ring leaves extracted |
 | bias_settling | osc.vctrl_settle_ns | at most 2 | ns | 3.14 | 3.9 | 2.56 | -1.9 | missed, pending | transistors, ring leaves extracted |
-| bank_weights | bank.weight_error_pct | at most 10 | % | 0.2239 | 6.021 | 6.008 | 3.98 | met | extracted layout of the bank |
+| bank_weights | bank.weight_error_pct | at most 10 | % | 0.2239 | 6.139 | 6.042 | 3.86 | met | extracted layout of the bank |
 | pump_mismatch | pump.mismatch_max_pct | at most 10 | % | 3.143 | 6.385 | 2.885 | 3.62 | met | schematic |
 | pump_mismatch_cold | pump_dc.mismatch_max_pct | at most 10 | % | 3.047 | 4.709 | 2.885 | 5.29 | met | schematic, -40 C |
 | pump_zero | pump.pump_zero_worst_ps | -8 to 8 | ps | 4.914 | -13.12 | 14.7 | -6.7 | missed, pending | schematic |
@@ -46,8 +46,8 @@ Every figure below comes from the sign-off run of the clean-clone .ci/run of 6fb
 | select_gate | select.gate_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted |
 | counter_count | counter.count_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic |
 | out_gate | buffers.gate_short_pulses | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic |
-| loop_operating_point | loop.op_supply_ma | at most 5 | mA | 0.135 | 0.091 | 0.227 | 4.77 | met | transistors, ring leaves extracted, logic co-simulated |
-| reference_spur | loop.spur_dbc | at most -45 | dBc | -53.9 | -47.9 | -46.5 | 1.5 | met | transistors, ring leaves extracted, logic co-simulated |
+| loop_operating_point | loop.op_supply_ma | at most 5 | mA | 0.135 | 0.091 | 0.497 | 4.5 | met | transistors, ring leaves extracted, logic co-simulated |
+| reference_spur | loop.spur_dbc | at most -45 | dBc | -49.4 | -46.5 | -41.8 | -3.2 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
 | standby_refresh | leak.refresh_margin | at least 1 |  | 4.261 | 4.846 | 4.28 | 3.26 | met | transistors, 125 C |
 | drawn_range_high | ring.f_high_mhz | at least 750 | MHz | 1104 | 794.7 | 1516 | 44.7 | met | extracted layout of the ring |
 

@@ -148,7 +148,7 @@ The row is listed in signoff/pending with bandwidth.
 **Trim code at ff_cold from the wrong point of the core run.** The fit took the last-cycle offset from the core run's second vctrl level, which at ff_cold overshot to p = -76 ps while the loop settles near p = +50 ps at trim code 0, and e + p there read 36 ps against about 50 ps near lock. The loop then started at trim code 4, settled with e[k] at +33 ps, and the clean-clone CI of 57ab6ee failed period_excess at ff_cold with 31.1 ps (and the reference spur at -39 dBc). Another sign-off run of the same design had read 47.5 ps there and started at code 7. The offset now comes from the straight line through both levels at the loop's own lock point, where the PFD pair balances at the trimmed reference and the trim loop leaves e[k] at the mux skew less the eldet offset, so p = (e + p) - residual and the pump's balance point drops out. The trim codes moved from 15 / 5 / 4 to 16 / 6 / 10 at tt / ss_hot / ff_cold, and period_excess read 2.2 / 11.6 / 9.2 ps (runs loop_tt, loop_ss and loop_ff of b8f0cce). Two levels far apart still read the offset off a curve that bends: at tt e + p ran 45, 75, 84 and 73 ps at p = 285, 208, 116 and 0 ps. The core run now steps vctrl through four levels about 100 ps a frame apart, and the offset comes from the two levels that bracket the lock point. That gave trim codes 14 / 3 / 9, period_excess 8.4 / 22.8 / 14.8 ps and the reference spur at -54.9 / -48.2 / -47.4 dBc (runs l2_tt and l2_ss_hot of 2ad29db, with the extraction in the sorted order described below, and l3_ff_cold of 408ae12). The longer core run adds about 4 minutes to the loop at ff_cold.
 
 
-**Same design, other figures.** Magic writes the extracted capacitors in a different order on every run, and ngspice's answer moves with the order of a netlist: the free ring's period at ff_cold moved by about 0.1%, the fit's core run read the last-cycle offset 12 ps apart, and the loop at ff_cold started at trim code 10 in one run of b8f0cce and code 7 in the clean-clone CI run of 029c722 (period_excess 9.2 and 24.3 ps). Writing the merged extraction in a sorted order made the runs repeat, but in that order the loop deck's operating point at ff_cold failed gmin and source stepping and fell back on ngspice's transient operating point again and again, for over 20 CPU-minutes. The merged extraction keeps Magic's order, and the spread stays (signoff/pending). With the four-level core run, period_excess at ff_cold read 14.8, 25.3, 19.8 and 30.5 ps in four runs of the same design (run l3_ff_cold of 408ae12 and the clean-clone CI runs of 65e0436, 6fb1a79 and 74dd6b7), and the reference spur -47.4, -41.6, -46.5 and -39.6 dBc, so both rows stay listed until the loop's figures stop depending on the netlist's order. The cause was the time step: the core run and the loop ran 50 steps a ring cycle (33 ps at N = 12), and there the free ring's period itself moved with the step (p at the core run's first level read 168, 143, 133 and 126 ps at 33, 22, 17 and 11 ps steps) and the Newton answers at each coarse step moved with the order of the matrix. Three shuffles of the same extracted netlist at ff_cold read e + p at the core run's second level as 65.7, 57.2 and 55.7 ps at 33 ps steps, 66.1 ps in all three at 17 ps, and 67.9 to 68.0 at 11 ps (the 17 ps run cost 1.17 times the CPU time of the 33 ps run; a tighter truncation-error tolerance, trtol = 1 at 33 ps, cost 1.22 times and still shifted p by 27 ps). The core run and the loop runs now take 100 steps a ring cycle. Two runs of `make loop CORNER=ff LAYOUT=1` from two fresh clones, each with its own order from Magic, then both started at trim code 12, ended on it, and read period_excess 3.18 and 6.37 ps, model agreement 18.5 and 16.9% and the reference spur -41.3 and -41.7 dBc, their frames' e[k] within 2.3 ps of each other; the spur at ff_cold is now missed in every run, by the pattern inside the frame (shortest period 15.4 ps under the mean). whalock.pex now writes every extraction in one sorted order, with the capacitors renumbered, and two runs of `make layout-gds` give the same netlists byte for byte although Magic's own output differs (tests/test_pex.py checks a reordered extraction). In that order the loop deck's operating point at ff_cold failed gmin and source stepping again and fell back on the transient operating point round after round (23 CPU-minutes in the clean-clone CI run of b98b7d0 before it was stopped), as the earlier sorted order had. Of eight option sets tried on that deck, gmin = 1e-9 or 1e-8 S converged by source stepping and rshunt = 1e10 ohm (a DC path from every node, which the dynamic nodes of the flops lack) by dynamic gmin stepping at once; gmin 1e-11, more stepping points, higher iteration limits and noopiter did not. The loop deck at the fast process now takes gmin = 1e-10 S with rshunt = 1e10 ohm. It starts from another operating point there: its supply current read 0.497 mA in the clean-clone CI run of d3c31f3 against 0.227 mA before (row loop_operating_point, at most 5 mA, which guards against the false state with every gate near mid-rail), and the loop then read period_excess 5.68 ps, model agreement 17.8% and the reference spur -41.8 dBc at ff_cold, within 2.5 ps, 0.9% and 0.5 dB of the two runs in Magic's orders.
+**Same design, other figures.** Magic writes the extracted capacitors in a different order on every run, and ngspice's answer moves with the order of a netlist: the free ring's period at ff_cold moved by about 0.1%, the fit's core run read the last-cycle offset 12 ps apart, and the loop at ff_cold started at trim code 10 in one run of b8f0cce and code 7 in the clean-clone CI run of 029c722 (period_excess 9.2 and 24.3 ps). Writing the merged extraction in a sorted order made the runs repeat, but in that order the loop deck's operating point at ff_cold failed gmin and source stepping and fell back on ngspice's transient operating point again and again, for over 20 CPU-minutes. The merged extraction keeps Magic's order, and the spread stays (signoff/pending). With the four-level core run, period_excess at ff_cold read 14.8, 25.3, 19.8 and 30.5 ps in four runs of the same design (run l3_ff_cold of 408ae12 and the clean-clone CI runs of 65e0436, 6fb1a79 and 74dd6b7), and the reference spur -47.4, -41.6, -46.5 and -39.6 dBc, so both rows stay listed until the loop's figures stop depending on the netlist's order. The cause was the time step: the core run and the loop ran 50 steps a ring cycle (33 ps at N = 12), and there the free ring's period itself moved with the step (p at the core run's first level read 168, 143, 133 and 126 ps at 33, 22, 17 and 11 ps steps, in those runs) and the Newton answers at each coarse step moved with the order of the matrix. Three shuffles of the same extracted netlist at ff_cold (the fit's core-run deck of the clean-clone CI run of 99cd19b, extracted ring, run outside signoff with each order and step) read e + p at the core run's second level as 65.7, 57.2 and 55.7 ps at 33 ps steps, 66.1 ps in all three at 17 ps, and 67.9 to 68.0 at 11 ps (the 17 ps run cost 1.17 times the CPU time of the 33 ps run; a tighter truncation-error tolerance, trtol = 1 at 33 ps, cost 1.22 times and still shifted p by 27 ps). The core run and the loop runs now take 100 steps a ring cycle. Two runs of `make loop CORNER=ff LAYOUT=1` (extracted ring) from two fresh clones of 5956b1b, each with its own order from Magic, then both started at trim code 12, ended on it, and read period_excess 3.18 and 6.37 ps, model agreement 18.5 and 16.9% and the reference spur -41.3 and -41.7 dBc, their frames' e[k] within 2.3 ps of each other; the spur at ff_cold is now missed in every run, by the pattern inside the frame (shortest period 15.4 ps under the mean). whalock.pex now writes every extraction in one sorted order, with the capacitors renumbered, and two runs of `make layout-gds` give the same netlists byte for byte although Magic's own output differs (tests/test_pex.py checks a reordered extraction). In that order the loop deck's operating point at ff_cold failed gmin and source stepping again and fell back on the transient operating point round after round (23 CPU-minutes in the clean-clone CI run of b98b7d0 before it was stopped), as the earlier sorted order had. Of eight option sets tried on that deck, gmin = 1e-9 or 1e-8 S converged by source stepping and rshunt = 1e10 ohm (a DC path from every node, which the dynamic nodes of the flops lack) by dynamic gmin stepping at once; gmin 1e-11, more stepping points, higher iteration limits and noopiter did not. The loop deck at the fast process now takes gmin = 1e-10 S with rshunt = 1e10 ohm. It starts from another operating point there: its supply current read 0.497 mA in the clean-clone CI run of d3c31f3 against 0.227 mA before (row loop_operating_point, at most 5 mA, which guards against the false state with every gate near mid-rail), and the loop then read period_excess 5.68 ps, model agreement 17.8% and the reference spur -41.8 dBc at ff_cold, within 2.5 ps, 0.9% and 0.5 dB of the two runs in Magic's orders.
 ## Layout
 
 **Generator guard rings overlapped.** Magic refuses layers that abut or partly overlap between subcells, and the kit generator's guard rings of neighbouring devices did both. The rings are now 0.55 um apart, with one nwell drawn over every pfet of a cell.

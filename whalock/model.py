@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+from whalock import gain
+
 BANDS = 16
 TRIM_CODES = 32
 PAIR_WINDOW_S = 50e-12
@@ -80,30 +82,11 @@ class Parameters:
         )
 
     def slopes(self, band):
-        """df/dvctrl at each tuning point, from the parabola through it and its neighbours."""
-        volts, hertz = self.tuning_v, self.tuning_hz[band]
-        slopes = np.empty(volts.size)
-        for index in range(volts.size):
-            middle = min(max(index, 1), volts.size - 2)
-            parabola = np.polyfit(volts[middle - 1:middle + 2], hertz[middle - 1:middle + 2], 2)
-            slopes[index] = np.polyval(np.polyder(parabola), volts[index])
-        return slopes
+        """df/dvctrl at each tuning point of a band."""
+        return gain.slopes(self.tuning_v, self.tuning_hz[band])
 
     def _hermite(self, band, vctrl):
-        """Frequency and its slope on the cubic Hermite curve through the tuning points."""
-        volts, hertz = self.tuning_v, self.tuning_hz[band]
-        slopes = self.slopes(band)
-        vctrl = np.clip(np.asarray(vctrl, dtype=float), volts[0], volts[-1])
-        index = np.clip(np.searchsorted(volts, vctrl) - 1, 0, volts.size - 2)
-        width = volts[index + 1] - volts[index]
-        t = (vctrl - volts[index]) / width
-        f0, f1 = hertz[index], hertz[index + 1]
-        d0, d1 = slopes[index] * width, slopes[index + 1] * width
-        value = ((2 * t ** 3 - 3 * t ** 2 + 1) * f0 + (t ** 3 - 2 * t ** 2 + t) * d0
-                 + (-2 * t ** 3 + 3 * t ** 2) * f1 + (t ** 3 - t ** 2) * d1)
-        slope = ((6 * t ** 2 - 6 * t) * f0 + (3 * t ** 2 - 4 * t + 1) * d0
-                 + (-6 * t ** 2 + 6 * t) * f1 + (3 * t ** 2 - 2 * t) * d1) / width
-        return value, slope
+        return gain.hermite(self.tuning_v, self.tuning_hz[band], vctrl)
 
     def frequency(self, band, vctrl):
         """Ring frequency of a band, never negative.
@@ -128,8 +111,7 @@ class Parameters:
 
     def kf(self, band, vctrl):
         """Fractional tuning gain (df/dvctrl)/f inside the tuning table."""
-        value, slope = self._hermite(band, vctrl)
-        return float(slope / value)
+        return float(gain.kf(self.tuning_v, self.tuning_hz[band], vctrl))
 
     def icp(self, vctrl):
         return float(np.interp(vctrl, self.pump_v, self.pump_a))
@@ -140,7 +122,7 @@ class Parameters:
         return float(np.interp(vctrl, self.pump_v, self.pump_a if table is None else table))
 
     def g(self, band, vctrl, reference_hz=50e6):
-        return self.icp(vctrl) * self.kf(band, vctrl) / (reference_hz * self.capacitance_f)
+        return float(gain.loop_gain(self.icp(vctrl), self.kf(band, vctrl), self.capacitance_f, reference_hz))
 
     def trim_shift(self, code):
         return float(self.trim_delay_s[code] - self.trim_delay_s[0])

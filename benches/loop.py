@@ -21,17 +21,17 @@ SUPPLY = "i(vsupply)"
 LEVELS = ("ring", "counter", "select", "ref_gate", "core", "whalock")
 
 # register map of rtl/README.md
-CONTROL, DIVIDE, BAND, TRIM = 0, 1, 2, 3
+CONTROL, DIVIDE, BAND, TRIM, GAIN = 0, 1, 2, 3, 6
 ENABLE, STANDBY, RESTORE, CHARGED = 0x01, 0x02, 0x04, 0x08
 TRIM_OVERRIDE = 0x20
 
-# run plan in reference cycles: codes written at 1 to 4, so the charged restore wakes the
-# loop at 6 and launches the ring at 9 (rtl/README.md, Timing)
-CODES_WRITTEN = 4
-LAUNCH = 9
+# run plan in reference cycles: codes written at 1 to 5, so the charged restore wakes the
+# loop at 7 and launches the ring at 10 (rtl/README.md, Timing)
+CODES_WRITTEN = 5
+LAUNCH = 10
 STANDBY_WRITE = LAUNCH + 5
-REFERENCE_STEP = 20
-WAKE_WRITE = 21
+REFERENCE_STEP = 21
+WAKE_WRITE = 22
 WAKE_CYCLES = 30
 LOCKED_CYCLES = 16
 UNTRIMMED_CYCLES = 10
@@ -75,12 +75,14 @@ def model_runs(dividers=DIVIDERS):
         # a model that never comes into window cannot park from TRACK, and that leaves no wake to judge
         try:
             settling[name] = closed_loop.wake(parameters, 15, start["band"], start["trim"], start["vctrl"], ratio,
-                                              track_cycles=STANDBY_WRITE - LAUNCH, cycles=WAKE_CYCLES)
+                                              track_cycles=STANDBY_WRITE - LAUNCH, cycles=WAKE_CYCLES,
+                                              gain=start["gain"])
         except closed_loop.SimulationError as error:
             settling[name] = {"failure": str(error)}
     start = codes[12]
     settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
-                                              start["vctrl_fast"], standby=False, cycles=LOCKED_CYCLES)
+                                              start["vctrl_fast"], standby=False, cycles=LOCKED_CYCLES,
+                                              gain=start["gain"])
     return tuned, kick, codes, settling
 
 
@@ -90,7 +92,7 @@ def fitted_runs():
 
 
 def starting_codes(parameters, n, kick=0.0):
-    """Band and trim code of the RTL closed around the fitted plant, and the lock voltage.
+    """Band, trim and gain codes of the RTL closed around the fitted plant, and the lock voltage.
 
     Every run starts with the bias off and vctrl set by .ic, and the bias coming on at the wake
     moves the floating vctrl by the kick, so the .ic levels (ic, ic_fast) are offset by it.
@@ -109,8 +111,8 @@ def starting_codes(parameters, n, kick=0.0):
     print(f"model_cold_locked_n{n} = {int(result['lock_cycle'] is not None)}")
     locked = model.lock_vctrl(parameters, band, n * REFERENCE_HZ)
     fast = model.lock_vctrl(parameters, band, n * REFERENCE_HZ * (1 + FREQUENCY_ERROR))
-    return {"band": band, "trim": result["trim"], "vctrl": locked, "vctrl_fast": fast,
-            "ic": locked - kick, "ic_fast": fast - kick}
+    return {"band": band, "trim": result["trim"], "gain": result["gain"], "vctrl": locked, "vctrl_fast": fast,
+            "ic": locked - kick, "ic_fast": fast - kick, "g": parameters.g(band, locked, REFERENCE_HZ, result["gain"])}
 
 
 # stimulus
@@ -169,15 +171,16 @@ def plan_runs(codes, wake_on_transistors, untrimmed=True):
 
     locked_n12 starts 2% fast, so that its first frames are the loop's response to a 2% step.
     """
-    def restore(n, band, trim):
-        return [(1, BAND, band), (2, TRIM, trim), (3, DIVIDE, n),
+    # DIVIDE goes first, because a change of N returns the gain code to its reset value
+    def restore(n, band, trim, code):
+        return [(1, DIVIDE, n), (2, BAND, band), (3, TRIM, trim), (4, GAIN, code),
                 (CODES_WRITTEN, CONTROL, ENABLE | RESTORE | CHARGED)]
 
     runs = []
     if wake_on_transistors:
         for name, ratio in WAKES:
             start = codes[15]
-            writes = restore(15, start["band"], start["trim"]) + [
+            writes = restore(15, start["band"], start["trim"], start["gain"]) + [
                 (STANDBY_WRITE, CONTROL, ENABLE | STANDBY),
                 (WAKE_WRITE, CONTROL, ENABLE),
             ]
@@ -187,11 +190,11 @@ def plan_runs(codes, wake_on_transistors, untrimmed=True):
 
     start = codes[12]
     runs.append({"name": "locked_n12", "n": 12, "vctrl": start["ic_fast"],
-                 "writes": restore(12, start["band"], start["trim"]), "ratio": 1.0, "step": None,
+                 "writes": restore(12, start["band"], start["trim"], start["gain"]), "ratio": 1.0, "step": None,
                  "wake": None, "cycles": LAUNCH + LOCKED_CYCLES})
     if untrimmed:
         runs.append({"name": "untrimmed_n12", "n": 12, "vctrl": start["ic"],
-                     "writes": restore(12, start["band"], TRIM_OVERRIDE | TRIM_RESET), "ratio": 1.0,
+                     "writes": restore(12, start["band"], TRIM_OVERRIDE | TRIM_RESET, start["gain"]), "ratio": 1.0,
                      "step": None, "wake": None, "cycles": LAUNCH + UNTRIMMED_CYCLES})
     for run in runs:
         run["stop"] = edge_time(run["cycles"] + 0.5, run["ratio"], run["step"])
@@ -328,6 +331,19 @@ def model_frames(response):
     return measure.Frames(start, start + 1 / REFERENCE_HZ, count, error, [], np.full(count.size, np.nan))
 
 
+def response_g(errors, cycles=12):
+    """g of a step response, from its frame-to-frame differences, so that the final value, which
+    the trim residual leaves off zero, drops out."""
+    try:
+        errors = finite_errors(errors, cycles=cycles + 1)
+    except ValueError:
+        raise model.ModelError("a response must be numbers") from None
+    if errors.size < 4:
+        raise model.ModelError(f"a response of {errors.size} frames is too short for g")
+    steps = np.diff(errors)
+    return model.decay_g(steps, cycles=steps.size)
+
+
 def settling_relock(response, n=15):
     """Relock cycles of a settling wake, and the reason when it never relocked.
 
@@ -421,6 +437,13 @@ def report(runs, results, settling, vdd):
     except model.ModelError as error:
         unmet.append(f"model_error_pct: {error}")
 
+    # the g that locked_n12 shows in its own 2% response, beside the model's
+    try:
+        print(f"g_response_locked_n12 = {response_g(results['locked_n12']['frames'].error):.3f}")
+        print(f"g_response_model_locked_n12 = {response_g(settling['locked_n12']['error_s']):.3f}")
+    except model.ModelError as error:
+        unmet.append(f"g of locked_n12: {error}")
+
     # trimmed and untrimmed period excess at N = 12
     for name, figure, limit in (("locked_n12", "period_excess_ps", 50),
                                 ("untrimmed_n12", "period_excess_untrimmed_ps", np.inf)):
@@ -496,6 +519,8 @@ def main():
     for n, start in codes.items():
         print(f"start_band_n{n} = {start['band']}")
         print(f"start_trim_n{n} = {start['trim']}")
+        print(f"start_gain_n{n} = {start['gain']}")
+        print(f"g_model_lock_n{n} = {start['g']:.3f}")
         print(f"start_vctrl_n{n} = {start['vctrl']:.4f}")
 
     print(f"transistor_wake = {int(TRANSISTOR_WAKE)}")

@@ -7,14 +7,16 @@ import time
 
 import numpy as np
 
-from whalock import fit, model, sim
+from whalock import fit, gain, model, sim
 
 REFERENCE_HZ = 50e6
 DIVIDERS = range(10, 16)
 BANDWIDTH_MHZ = (1.5, 5.0)
 TRACK_CYCLES = 400
 TRIM_RESET = 16
-COLD_LOCK_CYCLES = 16 + 20 + 3 * 64 + 6 * 28 + TRACK_CYCLES
+# the calibration of the gain code takes at most 16 trials of about 40 cycles
+COLD_LOCK_CYCLES = 16 + 20 + 3 * 64 + 6 * 28 + 16 * 40 + TRACK_CYCLES
+HELD_V = np.round(np.linspace(model.WINDOW_V[0], model.WINDOW_V[1], 13), 3)
 
 # logic sequence, in reference cycles
 START_CYCLES = 16
@@ -173,51 +175,65 @@ def main():
     print(f"tuned bands: {' '.join(str(band) for band in tuned)}")
     report_parameters(parameters, measurements)
 
-    # loop gain and bandwidth at both window ends of each N's band
-    gains, bandwidths = [], []
-    for n in DIVIDERS:
-        band = chosen_band(parameters, n)
-        print(f"band_n{n} = {band}")
-        untuned(band, tuned, n)
-        for end, volts in zip(("low", "high"), model.WINDOW_V):
-            g = parameters.g(band, volts, REFERENCE_HZ)
-            print(f"kf_n{n}_{end} = {parameters.kf(band, volts):.3f}")
-            print(f"g_n{n}_{end} = {g:.3f}")
-            gains.append(g)
-            bandwidths.append(model.bandwidth_hz(g, REFERENCE_HZ) / 1e6)
-    print(f"g_low = {min(gains):.3f}")
-    print(f"g_high = {max(gains):.3f}")
-    print(f"bandwidth_mhz = {max(bandwidths, key=outside):.3f}")
-
     # cold lock, with the RTL where the closed-loop bench exists, else the Python sequence.
     # A part that never locks is given the whole run as a lower bound, which fails the row
     # and leaves the other figures to be judged.
     rtl = importlib.util.find_spec("whalock.closed_loop") is not None
     if rtl:
         from whalock import closed_loop
-    worst, codes = 0.0, {}
+    worst, results = 0.0, {}
     for n in DIVIDERS:
         if rtl:
             result = closed_loop.cold_lock(parameters, n, max_cycles=COLD_LOCK_CYCLES)
-            lock_cycle, trim, band = result["lock_cycle"], result["trim"], result["band"]
-            flags = f"cal_fail {result['cal_fail']}, band_fail {result['band_fail']}"
         else:
             sequence = Sequence(parameters, n)
             last = sequence.run()
-            lock_cycle, trim, band = sequence.lock_cycle, sequence.controls["trim"], sequence.controls["band"]
-            flags = f"cal_fail {sequence.cal_fail}, band_fail {sequence.band_fail}"
+            result = {"lock_cycle": sequence.lock_cycle, "trim": sequence.controls["trim"],
+                      "band": sequence.controls["band"], "gain": gain.GAIN_RESET,
+                      "cal_fail": sequence.cal_fail, "band_fail": sequence.band_fail}
             print(f"locked_error_n{n}_ps = {last['error_s'] * 1e12:.1f}")
+        lock_cycle = result["lock_cycle"]
         if lock_cycle is None:
             lock_cycle = COLD_LOCK_CYCLES if rtl else sequence.cycle
-            print(f"model bench: N = {n} never locked within {lock_cycle} cycles"
-                  f" (band {band}, {flags})", file=sys.stderr)
-        untuned(band, tuned, n)
+            print(f"model bench: N = {n} never locked within {lock_cycle} cycles (band {result['band']},"
+                  f" cal_fail {result['cal_fail']}, band_fail {result['band_fail']})", file=sys.stderr)
+        untuned(result["band"], tuned, n)
         print(f"cold_lock_n{n}_cycles = {lock_cycle}")
-        print(f"trim_code_n{n} = {trim}")
+        print(f"band_n{n} = {result['band']}")
+        print(f"trim_code_n{n} = {result['trim']}")
+        print(f"gain_code_n{n} = {result['gain']}")
+        print(f"cal_fail_n{n} = {int(bool(result['cal_fail']))}")
         worst = max(worst, lock_cycle / REFERENCE_HZ * 1e6)
-        codes[n] = trim
+        results[n] = result
     print(f"{'cold_lock_us' if rtl else 'cold_lock_estimate_us'} = {worst:.3f}")
-    print(f"trim_code = {codes[12]}")
+    print(f"trim_code = {results[12]['trim']}")
+    print(f"gain_code = {results[12]['gain']}")
+
+    # loop gain at the calibrated code: at each N's lock point, and over every vctrl at which its
+    # band can hold lock, which without a vctrl monitor is the whole window
+    gains, locked = [], []
+    for n in DIVIDERS:
+        band, code = results[n]["band"], results[n]["gain"]
+        lock_v = model.lock_vctrl(parameters, band, n * REFERENCE_HZ)
+        g_lock = parameters.g(band, lock_v, REFERENCE_HZ, code)
+        held = [parameters.g(band, volts, REFERENCE_HZ, code) for volts in HELD_V]
+        print(f"lock_v_n{n} = {lock_v:.3f}")
+        print(f"kf_n{n}_lock = {parameters.kf(band, lock_v):.3f}")
+        print(f"g_n{n}_lock = {g_lock:.3f}")
+        print(f"g_n{n}_low = {min(held):.3f}")
+        print(f"g_n{n}_high = {max(held):.3f}")
+        if 0 < g_lock < 1:
+            print(f"frames_to_flip_n{n} = {gain.frames_to_flip(g_lock):.2f}")
+        locked.append(g_lock)
+        gains += [g_lock] + held
+    print(f"g_lock_min = {min(locked):.3f}")
+    print(f"g_lock_max = {max(locked):.3f}")
+    print(f"g_min = {min(gains):.3f}")
+    print(f"g_max = {max(gains):.3f}")
+    bandwidths = [model.bandwidth_hz(g, REFERENCE_HZ) / 1e6 for g in gains]
+    print(f"bandwidth_lock_min_mhz = {min(model.bandwidth_hz(g, REFERENCE_HZ) for g in locked) / 1e6:.3f}")
+    print(f"bandwidth_lock_max_mhz = {max(model.bandwidth_hz(g, REFERENCE_HZ) for g in locked) / 1e6:.3f}")
+    print(f"bandwidth_mhz = {max(bandwidths, key=outside):.3f}")
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_s_ngspice = {sum(cpu.values()):.1f}")

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from whalock import measure, noise, sim
+from whalock import gain, measure, noise, sim
 
 OUTPUT_HZ = 600e6
 N = 12
@@ -14,6 +14,7 @@ START_S = 3e-9
 TRIM_COPIES = 2
 WINDOW_V = (0.55, 1.25)
 MIN_GATE_GAIN = 3
+CALIBRATED_G = gain.calibrated_window()
 
 SCALARS = ("band", "lock_v", "lock_kf", "tune_v0", "tune_v1", "tune_v2", "tune_hz0", "tune_hz1",
            "tune_hz2", "icp_up_a", "icp_down_a", "capacitance_f", "kick_charge", "kick_first",
@@ -157,11 +158,14 @@ def main():
                                                             probe["pull_down"], quiet, charging, carrier_hz)
     frequency_noise = noise.fractional_frequency(white_y, flicker_y)
 
-    # loop gain as the model defines it, g = Icp Tref Kf / C
+    # loop gain as whalock.gain defines it, at the deck's x1 pump code
     icp = (values["icp_up_a"] + values["icp_down_a"]) / 2
-    if icp <= 0 or values["capacitance_f"] <= 0 or values["lock_kf"] <= 0:
+    tuning_v = [values[f"tune_v{index}"] for index in range(3)]
+    tuning_hz = [values[f"tune_hz{index}"] for index in range(3)]
+    kf = float(gain.kf(tuning_v, tuning_hz, values["lock_v"]))
+    if icp <= 0 or values["capacitance_f"] <= 0 or kf <= 0:
         raise noise.NoiseError("pump current, loop capacitance and tuning gain must be positive")
-    g = icp * values["lock_kf"] / (REFERENCE_HZ * values["capacitance_f"])
+    g_deck = float(gain.loop_gain(icp, kf, values["capacitance_f"], REFERENCE_HZ))
 
     # PFD side and reference side
     edges = edge_figures(directory, vdd, values)
@@ -175,18 +179,29 @@ def main():
                                           REFERENCE_HZ)
     trim_sequence = noise.gate_sequence(trim_flicker * TRIM_COPIES, trim_white * TRIM_COPIES,
                                         edges["trim_slew"], trim_window, REFERENCE_HZ)
-    pump_density = noise.pump_sequence(pump_flicker, pump_white, edges["on_time"], icp, REFERENCE_HZ)
-
     grid = noise.frequency_grid(REFERENCE_HZ)
-    sources = {
-        "ring": noise.mdll_ring(grid, lambda f: noise.ring_time_density(frequency_noise, f, OUTPUT_HZ),
-                                N, OUTPUT_HZ, g),
-        "pump": noise.mdll_pfd(grid, pump_density, N, OUTPUT_HZ, g),
-        "trim_delay": noise.mdll_pfd(grid, trim_sequence, N, OUTPUT_HZ, g),
-        "ref_buffer": noise.mdll_reference(grid, buffer_sequence, N, OUTPUT_HZ, g),
-        "reference": noise.mdll_reference(grid, noise.crystal_sequence(REFERENCE_HZ), N, OUTPUT_HZ, g),
-    }
-    jitter, total = noise.budget(sources, grid)
+
+    def budget(g):
+        # The calibration moves the pump's legs until g lands in its window, so the pump current
+        # and its noise power both scale by g over the deck's own g.
+        scale = g / g_deck
+        pump_density = noise.pump_sequence(pump_flicker * scale, pump_white * scale, edges["on_time"],
+                                           icp * scale, REFERENCE_HZ)
+        sources = {
+            "ring": noise.mdll_ring(grid, lambda f: noise.ring_time_density(frequency_noise, f, OUTPUT_HZ),
+                                    N, OUTPUT_HZ, g),
+            "pump": noise.mdll_pfd(grid, pump_density, N, OUTPUT_HZ, g),
+            "trim_delay": noise.mdll_pfd(grid, trim_sequence, N, OUTPUT_HZ, g),
+            "ref_buffer": noise.mdll_reference(grid, buffer_sequence, N, OUTPUT_HZ, g),
+            "reference": noise.mdll_reference(grid, noise.crystal_sequence(REFERENCE_HZ), N, OUTPUT_HZ, g),
+        }
+        jitter, total = noise.budget(sources, grid)
+        return sources, jitter, total
+
+    # the worse end of the window the calibration leaves g in
+    ends = {g: budget(g) for g in CALIBRATED_G}
+    g = max(ends, key=lambda value: ends[value][2])
+    sources, jitter, total = ends[g]
     white_only = noise.fractional_frequency(white_y, 0.0)
     ring_white = noise.integrate(grid, noise.mdll_ring(
         grid, lambda f: noise.ring_time_density(white_only, f, OUTPUT_HZ), N, OUTPUT_HZ, g))
@@ -198,9 +213,12 @@ def main():
     print(f"band = {values['band']:.0f}")
     print(f"lock_vctrl_v = {values['lock_v']:.4f}")
     print(f"ring_mhz = {carrier_hz / 1e6:.2f}")
-    print(f"kf_per_v = {values['lock_kf']:.3f}")
+    print(f"kf_per_v = {kf:.3f}")
     print(f"icp_ua = {icp * 1e6:.2f}")
     print(f"loop_cap_pf = {values['capacitance_f'] * 1e12:.3f}")
+    print(f"g_x1 = {g_deck:.3f}")
+    for end, (_, _, end_total) in ends.items():
+        print(f"jitter_g{round(end * 1000):03d}_ps = {end_total * 1e12:.3f}")
     print(f"g = {g:.3f}")
     print(f"isf_fit_residual_fs = {residual * 1e15:.1f}")
     print(f"isf_rms_rad_per_fc = {np.sqrt(np.mean(gamma ** 2)) * 1e-15:.4f}")

@@ -48,3 +48,12 @@ def test_garbled_tables_fail():
         gain.loop_gain([1e-6, 2e-6], [0.5], 1e-12)
     with pytest.raises(gain.GainError):
         gain.loop_gain(1e-6, 0.5, 0.0)
+
+
+def test_calibrated_window_of_frames_four_and_five():
+    low, high = gain.calibrated_window()
+    assert low == pytest.approx(0.242, abs=0.001)
+    assert high == pytest.approx(0.370, abs=0.001)
+    assert low < 0.28 < high
+    for g in (low + 0.001, high - 0.001):
+        assert 3 < gain.frames_to_flip(g) <= 5

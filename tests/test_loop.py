@@ -67,7 +67,8 @@ def test_settling_run_frames_give_the_relock():
 
 
 def test_two_run_form_keeps_only_the_locked_run():
-    codes = {n: {"band": 3, "trim": 14, "vctrl": 0.8, "vctrl_fast": 0.82, "ic": 0.81, "ic_fast": 0.83}
+    codes = {n: {"band": 3, "trim": 14, "gain": 5, "vctrl": 0.8, "vctrl_fast": 0.82, "ic": 0.81,
+                 "ic_fast": 0.83}
              for n in (12, 15)}
     full = [run["name"] for run in loop.plan_runs(codes, True)]
     assert full == ["wake_fast_n15", "wake_slow_n15", "locked_n12", "untrimmed_n12"]
@@ -75,6 +76,9 @@ def test_two_run_form_keeps_only_the_locked_run():
     assert [run["name"] for run in loop.plan_runs(codes, False, False)] == ["locked_n12"]
     locked = loop.plan_runs(codes, False)[0]
     assert locked["vctrl"] == 0.83 and (loop.CODES_WRITTEN, loop.CONTROL, 0x0D) in locked["writes"]
+    # N first, because a change of N returns the gain code to its reset value
+    order = [address for _, address, _ in locked["writes"]]
+    assert order.index(loop.DIVIDE) < order.index(loop.GAIN) and (4, loop.GAIN, 5) in locked["writes"]
 
 
 def test_fit_failure_is_not_caught(monkeypatch):
@@ -90,9 +94,9 @@ def test_starting_codes_after_a_cold_lock_and_after_a_pull_timeout(monkeypatch):
     from whalock import closed_loop, model, sim
     parameters = model.Parameters.typical()
     outcomes = {
-        "locked": dict(lock_cycle=200, band=5, trim=17, cal_fail=False, band_fail=False),
-        "timeout": dict(lock_cycle=None, band=2, trim=19, cal_fail=False, band_fail=True),
-        "calibration": dict(lock_cycle=None, band=6, trim=31, cal_fail=True, band_fail=False),
+        "locked": dict(lock_cycle=200, band=5, trim=17, gain=6, cal_fail=False, band_fail=False),
+        "timeout": dict(lock_cycle=None, band=2, trim=19, gain=3, cal_fail=False, band_fail=True),
+        "calibration": dict(lock_cycle=None, band=6, trim=31, gain=3, cal_fail=True, band_fail=False),
     }
     for name, outcome in outcomes.items():
         monkeypatch.setattr(closed_loop, "cold_lock", lambda parameters, n, outcome=outcome: outcome)
@@ -103,7 +107,7 @@ def test_starting_codes_after_a_cold_lock_and_after_a_pull_timeout(monkeypatch):
         codes = loop.starting_codes(parameters, 12, kick=-0.02)
         band = 5 if name == "locked" else loop.chosen_band(parameters, 12)
         assert band == (5 if name == "locked" else 6)
-        assert codes["band"] == band and codes["trim"] == outcome["trim"]
+        assert codes["band"] == band and codes["trim"] == outcome["trim"] and codes["gain"] == outcome["gain"]
         assert codes["ic"] == pytest.approx(codes["vctrl"] + 0.02)
         assert parameters.frequency(band, codes["vctrl_fast"]) == pytest.approx(1.02 * 600e6, rel=1e-3)
 
@@ -125,10 +129,27 @@ def test_settling_wake_that_relocks_gives_its_cycles():
 def test_loop_deck_raises_gmin_and_shunts_at_the_fast_process_only(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path / f"{name}.spice"))
-    codes = {n: {"band": 3, "trim": 14, "vctrl": 0.8, "vctrl_fast": 0.82, "ic": 0.81, "ic_fast": 0.83}
+    codes = {n: {"band": 3, "trim": 14, "gain": 5, "vctrl": 0.8, "vctrl_fast": 0.82, "ic": 0.81,
+                 "ic_fast": 0.83}
              for n in (12, 15)}
     run = loop.plan_runs(codes, False)[0]
     assert ".option gmin=1e-10 rshunt=1e10" in loop.loop_deck(run, 1.89, "ff")
     for process in ("tt", "ss"):
         assert ".option gmin" not in loop.loop_deck(run, 1.8, process)
         assert "rshunt" not in loop.loop_deck(run, 1.8, process)
+
+
+def test_response_g_about_its_final_value():
+    for g in (0.2, 0.4):
+        errors = 25e-12 + 400e-12 * (1 - g) ** np.arange(16)
+        assert loop.response_g(list(errors) + [np.nan]) == pytest.approx(g, abs=0.01)
+    slow = loop.response_g(25e-12 + 400e-12 * 0.8 ** np.arange(16))
+    fast = loop.response_g(25e-12 + 400e-12 * 0.6 ** np.arange(16))
+    assert fast > 1.8 * slow
+
+
+def test_response_g_of_a_short_or_garbled_response_fails():
+    with pytest.raises(model.ModelError):
+        loop.response_g([400e-12, 200e-12, 100e-12, np.nan])
+    with pytest.raises(model.ModelError):
+        loop.response_g(["a"] * 10)

@@ -81,3 +81,17 @@ def frames_to_flip(g, swing=16, remaining=4):
     if not 0 < g < 1:
         raise GainError(f"loop gain {g} is outside 0 to 1")
     return float(np.log(swing / remaining) / -np.log(1 - g))
+
+
+# the calibration keeps the code whose step response flips eldet in frame 4 or 5 after the step
+CALIBRATED_FRAMES = (4, 5)
+
+
+def calibrated_window(frames=CALIBRATED_FRAMES, swing=16, remaining=4):
+    """Range of g over which a flip is seen in one of the given frames after the trim step.
+
+    A flip in frame k means (1 - g)^k <= remaining / swing < (1 - g)^(k - 1).
+    """
+    fraction = remaining / swing
+    low, high = min(frames), max(frames)
+    return 1 - fraction ** (1 / high), 1 - fraction ** (1 / (low - 1))

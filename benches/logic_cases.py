@@ -5,14 +5,17 @@ import dataclasses
 import cocotb
 
 from whalock import model
-from whalock.closed_loop import (BAND, CONTROL, DIVIDE, ENABLE, REFRESH, RESTORE, STANDBY,
-                                 STATUS, TRIM, level, read_register, start, state_is,
+from whalock.closed_loop import (BAND, CONTROL, DIVIDE, ENABLE, GAIN, GAIN_RESET, REFRESH, RESTORE,
+                                 STANDBY, TRIM, level, read_register, start, state_is,
                                  write_register)
 
-LOCK_BUDGET = 212
+# 212 cycles to the trim and four gain trials of 23
+LOCK_BUDGET = 304
 COLD_LOCK_LIMIT = 500  # 10 us
 WAKE_BUDGET = 30
 ERROR_LIMIT = 50e-12
+# frames to flip of 4 and 5 after a trim step of 16 codes
+G_WINDOW = (0.24, 0.37)
 
 
 def typical():
@@ -58,11 +61,14 @@ def check_locked_frames(loop, n, frames=8):
 async def cold_lock_at(dut, n):
     loop, cycles = await cold_start(dut, n)
     assert cycles is not None, f"no lock at N = {n}"
-    dut._log.info("N = %d: lock after %d cycles, band %d, trim %d", n, cycles,
-                  level(dut.band), level(dut.trim))
+    band, code = level(dut.band), level(dut.gain)
+    g = typical().g(band, model.lock_vctrl(typical(), band, n * 50e6), code=code)
+    dut._log.info("N = %d: lock after %d cycles, band %d, trim %d, gain %d, g = %.3f", n, cycles,
+                  band, level(dut.trim), code, g)
     assert cycles <= LOCK_BUDGET, f"lock after {cycles} cycles, over {LOCK_BUDGET}"
     assert not level(dut.cal_fail) and not level(dut.band_fail)
     assert level(dut.band) == chosen_band(typical(), n)
+    assert G_WINDOW[0] <= g <= G_WINDOW[1], f"g = {g:.3f} at gain code {code}"
     await loop.run(16)
     assert level(dut.lock), "lock fell within 16 cycles of rising"
     check_locked_frames(loop, n, 16)
@@ -83,6 +89,89 @@ async def cold_lock_n12(dut):
 @cocotb.test()
 async def cold_lock_n15(dut):
     await cold_lock_at(dut, 15)
+
+
+def loop_gain(parameters, dut, n=12):
+    """g at the lock point of the band and gain code in use."""
+    band = level(dut.band)
+    return parameters.g(band, model.lock_vctrl(parameters, band, n * 50e6), code=level(dut.gain))
+
+
+async def gain_at_an_end(dut, pulse_gain, code, fails):
+    """A pump whose pulse charge is pulse_gain times its DC table's pushes the search to an end code."""
+    parameters = dataclasses.replace(typical(), pulse_gain=pulse_gain)
+    loop, cycles = await cold_start(dut, 12, parameters=parameters)
+    g = loop_gain(parameters, dut)
+    dut._log.info("pulse gain %.2f: gain code %d, g = %.3f at code %d and %.3f at code 3, lock after %s cycles",
+                  pulse_gain, level(dut.gain), g, level(dut.gain),
+                  parameters.g(level(dut.band), model.lock_vctrl(parameters, level(dut.band), 12 * 50e6)), cycles)
+    assert "GAIN" in {frame.state for frame in loop.frames}, "no gain calibration"
+    assert level(dut.gain) == code, f"gain code {level(dut.gain)}, not {code}"
+    assert bool(level(dut.cal_fail)) == fails, f"cal_fail {level(dut.cal_fail)}"
+    if fails:
+        assert cycles is None, "lock with a failed gain calibration"
+        assert not (G_WINDOW[0] <= g <= G_WINDOW[1]), f"g = {g:.3f} is in window, yet cal_fail"
+    else:
+        assert cycles is not None and cycles <= LOCK_BUDGET + 23, f"lock after {cycles} cycles"
+        assert G_WINDOW[0] <= g <= G_WINDOW[1], f"g = {g:.3f} at gain code {code}"
+        check_locked_frames(loop, 12)
+
+
+@cocotb.test()
+async def gain_ends_at_fifteen(dut):
+    await gain_at_an_end(dut, 0.22, 15, fails=False)
+
+
+@cocotb.test()
+async def gain_too_low_at_fifteen(dut):
+    await gain_at_an_end(dut, 0.12, 15, fails=True)
+
+
+@cocotb.test()
+async def gain_ends_at_zero(dut):
+    await gain_at_an_end(dut, 1.85, 0, fails=False)
+
+
+@cocotb.test()
+async def gain_too_high_at_zero(dut):
+    await gain_at_an_end(dut, 3.0, 0, fails=True)
+
+
+@cocotb.test()
+async def gain_override(dut):
+    """An overridden gain code is used from the start and never calibrated."""
+    plant = plant_for(typical())
+    loop = await start(dut, plant)
+    await write_register(dut, GAIN, 0x10 | 6)
+    await write_register(dut, CONTROL, ENABLE)
+    enabled = loop.cycle
+    assert await loop.until(lambda dut: level(dut.lock), 300) is not None, "no lock under the gain override"
+    frames = loop.frames[enabled:]
+    assert "GAIN" not in {frame.state for frame in frames}, "gain calibrated under its override"
+    assert {frame.controls["gain"] for frame in frames} == {6}
+    assert await read_register(dut, GAIN) == 0x16
+    check_locked_frames(loop, 12)
+
+
+@cocotb.test()
+async def restore_of_the_gain_code(dut):
+    """Restored codes, the gain among them, pull in parked and lock after the wake without a search."""
+    parameters = typical()
+    loop = await start(dut, plant_for(parameters))
+    band = chosen_band(parameters, 12)
+    await write_register(dut, BAND, band)
+    await write_register(dut, TRIM, 17)
+    await write_register(dut, GAIN, 9)
+    written = loop.cycle
+    await write_register(dut, CONTROL, ENABLE | STANDBY | RESTORE)
+    assert await loop.until(state_is("STANDBY"), 200) is not None, "restored part did not park"
+    await write_register(dut, CONTROL, ENABLE)
+    assert await loop.until(lambda dut: level(dut.lock), 60) is not None, "no lock after the wake"
+    frames = loop.frames[written + 1:]
+    visited = {frame.state for frame in frames}
+    assert not visited & {"BAND", "TRIM", "GAIN"}, sorted(visited)
+    assert {frame.controls["gain"] for frame in frames} == {9}, "restored gain code not in use"
+    check_locked_frames(loop, 12)
 
 
 @cocotb.test()
@@ -174,7 +263,7 @@ async def restore_from_zero_volts(dut):
     await write_register(dut, BAND, band)
     await write_register(dut, TRIM, 14)
     await write_register(dut, CONTROL, ENABLE | STANDBY | RESTORE)
-    assert (await read_register(dut, STATUS)) & 0x40, "restore did not mark the codes valid"
+    assert (await read_register(dut, CONTROL)) & RESTORE, "restore did not mark the codes valid"
     assert await loop.until(state_is("PULL"), 30) is not None, "no pull-in after the restore"
     assert await loop.until(state_is("STANDBY"), 200) is not None, "pull-in did not park again"
     visited = {frame.state for frame in loop.frames}
@@ -200,14 +289,18 @@ async def change_of_n(dut):
     """Calibrated at N = 12, disabled, N = 15 written, enabled into standby, woken."""
     loop, cycles = await cold_start(dut, 12)
     assert cycles is not None, "no lock at N = 12"
+    assert level(dut.gain) != GAIN_RESET, "no calibrated gain code to clear"
     await write_register(dut, CONTROL, 0)
     await write_register(dut, DIVIDE, 15)
-    assert not (await read_register(dut, STATUS)) & 0x40, "codes still valid after a change of N"
+    assert not (await read_register(dut, CONTROL)) & RESTORE, "codes still valid after a change of N"
+    assert await read_register(dut, GAIN) == GAIN_RESET, "a new N kept the calibrated gain code"
     changed = loop.cycle
     await write_register(dut, CONTROL, ENABLE | STANDBY)
     assert await loop.until(state_is("STANDBY"), 400) is not None, "no calibration into standby"
     assert "BAND" in {frame.state for frame in loop.frames[changed:]}, "band not searched again"
     assert level(dut.band) == chosen_band(typical(), 15)
+    g = loop_gain(typical(), dut, 15)
+    assert G_WINDOW[0] <= g <= G_WINDOW[1], f"g = {g:.3f} at gain code {level(dut.gain)} for N = 15"
     await write_register(dut, CONTROL, ENABLE)
     woken = loop.cycle
     waited = await loop.until(lambda dut: level(dut.lock), 60)

@@ -2,9 +2,10 @@
 
 // Sequencer of the Whalock MDLL, clocked by the 50 MHz reference. After enable
 // we preset vctrl, search the band with the pump off, pull the loop in, search
-// the trim code and then track, counting one detector decision per reference
-// cycle. Standby parks the loop and wakes it every refresh interval with the
-// output gated, and a part whose vctrl is stale pulls in again before any wake.
+// the trim code, set the pump gain from the frames a trim step takes to settle
+// and then track, counting one detector decision per reference cycle. Standby
+// parks the loop and wakes it every refresh interval with the output gated, and
+// a part whose vctrl is stale pulls in again before any wake.
 module whalock_logic (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -18,6 +19,7 @@ module whalock_logic (
     output logic [7:0] reg_rdata,
     output logic [3:0] band,
     output logic [4:0] trim,
+    output logic [3:0] gain,
     output logic [3:0] n,
     output logic       bias_en,
     output logic       pump_en,
@@ -27,18 +29,20 @@ module whalock_logic (
     output logic       lock,
     output logic       cal_fail,
     output logic       band_fail,
-    output logic [2:0] state
+    output logic [3:0] state
 );
 
-  typedef enum logic [2:0] {
-    OFF     = 3'd0,
-    START   = 3'd1,
-    BAND    = 3'd2,
-    PULL    = 3'd3,
-    TRIM    = 3'd4,
-    TRACK   = 3'd5,
-    STANDBY = 3'd6,
-    WAKE    = 3'd7
+  // GAIN takes the code after WAKE, so the first eight keep their numbers
+  typedef enum logic [3:0] {
+    OFF     = 4'd0,
+    START   = 4'd1,
+    BAND    = 4'd2,
+    PULL    = 4'd3,
+    TRIM    = 4'd4,
+    TRACK   = 4'd5,
+    STANDBY = 4'd6,
+    WAKE    = 4'd7,
+    GAIN    = 4'd8
   } state_t;
 
   localparam int START_CYCLES    = 16;
@@ -50,6 +54,12 @@ module whalock_logic (
   localparam int PULL_TRIES      = 3;
   localparam int TRIM_SETTLE     = 20;
   localparam int TRIM_VOTES      = 8;
+  localparam int GAIN_SETTLE     = 16;
+  localparam int GAIN_FRAMES     = 6;
+  localparam int GAIN_FEWEST     = 4;
+  localparam int GAIN_MOST       = 5;
+  localparam int GAIN_FAR        = 12;
+  localparam int GAIN_NEAR       = 4;
   localparam int LOCK_HITS       = 8;
   localparam int LOCK_MISSES     = 4;
   localparam int RESTART_CYCLES  = 256;
@@ -61,10 +71,11 @@ module whalock_logic (
 
   // registers
   logic       enable, standby, restore, charged, n_change;
-  logic       band_override, trim_override;
-  logic       band_load, trim_load;
+  logic       band_override, trim_override, gain_override;
+  logic       band_load, trim_load, gain_load;
   logic [3:0] band_value;
   logic [4:0] trim_value;
+  logic [3:0] gain_value;
   logic [7:0] refresh;
   logic       valid_q, ready_q;
 
@@ -79,6 +90,8 @@ module whalock_logic (
       .band_value   (band_value),
       .trim_load    (trim_load),
       .trim_value   (trim_value),
+      .gain_load    (gain_load),
+      .gain_value   (gain_value),
       .lock         (lock),
       .cal_fail     (cal_fail),
       .band_fail    (band_fail),
@@ -95,6 +108,8 @@ module whalock_logic (
       .band         (band),
       .trim_override(trim_override),
       .trim         (trim),
+      .gain_override(gain_override),
+      .gain         (gain),
       .refresh      (refresh)
   );
 
@@ -112,6 +127,11 @@ module whalock_logic (
   logic [8:0]  unlocked_q, unlocked_d;
   logic [2:0]  recent_q, recent_d;
   logic [15:0] idle_q, idle_d;
+  logic        counting_q, counting_d;
+  logic        mirror_q, mirror_d;
+  logic [4:0]  null_q, null_d;
+  logic [2:0]  frames_q, frames_d;
+  logic        flipped_q, flipped_d;
   logic        valid_d, ready_d;
   logic        lock_d, cal_fail_d, band_fail_d;
 
@@ -126,6 +146,9 @@ module whalock_logic (
   logic [5:0]  tally;
   logic [3:0]  band_kept;
   logic [4:0]  trim_kept;
+  logic [3:0]  gain_kept;
+  logic        gain_room, gain_mirror, gain_flip;
+  logic [4:0]  gain_far, gain_near;
 
   assign state        = state_q;
   assign trim_done    = valid_q || trim_override;
@@ -136,6 +159,15 @@ module whalock_logic (
   assign idle_now     = state_q == OFF || state_q == STANDBY;
   assign idle_next    = state_d == OFF || state_d == STANDBY;
   assign interval_over = idle_q >= {refresh, 8'd0};
+
+  // The gain trial steps the trim from GAIN_FAR codes on one side of the null
+  // to GAIN_NEAR on the other, downward unless the far code would pass 31.
+  // A null too near either end leaves no room, and the gain is then kept.
+  assign gain_mirror = trim_kept > 5'd31 - GAIN_FAR;
+  assign gain_room   = trim_kept >= GAIN_NEAR && trim_kept <= 5'd31 - GAIN_NEAR;
+  assign gain_far    = mirror_q ? null_q - GAIN_FAR : null_q + GAIN_FAR;
+  assign gain_near   = mirror_q ? null_q + GAIN_NEAR : null_q - GAIN_NEAR;
+  assign gain_flip   = early_q == mirror_q;
 
   // In TRACK a frame is in window only when the select also switched to the
   // reference, because a missed injection leaves the PFD pair looking clean.
@@ -166,7 +198,7 @@ module whalock_logic (
       early_q   <= early;
       pairwin_q <= pairwin;
       park      <= park_hold;
-      pump_en   <= state_q == PULL || state_q == TRIM || state_q == TRACK;
+      pump_en   <= state_q == PULL || state_q == TRIM || state_q == GAIN || state_q == TRACK;
     end
   end
 
@@ -194,6 +226,14 @@ module whalock_logic (
     tally       = votes_q + {5'd0, (state_q == BAND) ? fast_q : early_q};
     band_kept   = band;
     trim_kept   = trim;
+    gain_load   = 1'b0;
+    gain_value  = gain;
+    gain_kept   = gain;
+    counting_d  = counting_q;
+    mirror_d    = mirror_q;
+    null_d      = null_q;
+    frames_d    = frames_q;
+    flipped_d   = flipped_q;
 
     case (state_q)
       OFF: begin
@@ -215,6 +255,11 @@ module whalock_logic (
           votes_d    = '0;
           hits_d     = '0;
           timeouts_d = '0;
+          // every calibration pulls in and trims at x1
+          if (!valid_q) begin
+            gain_load  = 1'b1;
+            gain_value = 4'd3;
+          end
           if (band_override || valid_q) begin
             state_d = PULL;
           end else begin
@@ -319,6 +364,17 @@ module whalock_logic (
             end else if (trim_kept == 5'd0 || trim_kept == 5'd31) begin
               trim_value  = trim_kept;
               end_trial_d = 1'b1;
+            end else if (gain_room && !gain_override && !band_fail) begin
+              // first gain trial at 8, from the far side of the null
+              state_d    = GAIN;
+              trim_value = gain_mirror ? trim_kept - GAIN_FAR : trim_kept + GAIN_FAR;
+              null_d     = trim_kept;
+              mirror_d   = gain_mirror;
+              counting_d = 1'b0;
+              bit_d      = 3'd3;
+              gain_load  = 1'b1;
+              gain_value = 4'b1000;
+              cal_fail_d = 1'b0;
             end else begin
               trim_value = trim_kept;
               state_d    = TRACK;
@@ -326,6 +382,61 @@ module whalock_logic (
               misses_d   = '0;
               cal_fail_d = 1'b0;
               valid_d    = !band_fail;
+            end
+          end
+        end
+      end
+
+      // Each trial settles the loop on the far code, steps to the near one and
+      // counts the frames before early flips, which is about ln 4 / -ln(1 - g).
+      // We keep the highest gain code that still counts GAIN_FEWEST frames.
+      GAIN: begin
+        if (!counting_q) begin
+          if (step_q == GAIN_SETTLE - 1) begin
+            step_d     = '0;
+            counting_d = 1'b1;
+            frames_d   = '0;
+            flipped_d  = 1'b0;
+            trim_load  = 1'b1;
+            trim_value = gain_near;
+          end
+        end else begin
+          // frame k of the step is decided while step_q is k + 1
+          if (step_q != 0 && !flipped_q) begin
+            if (gain_flip)
+              flipped_d = 1'b1;
+            else
+              frames_d = frames_q + 3'd1;
+          end
+          if (step_q == GAIN_FRAMES) begin
+            step_d     = '0;
+            counting_d = 1'b0;
+            trim_load  = 1'b1;
+            trim_value = gain_far;
+            gain_kept  = (frames_d >= GAIN_FEWEST) ? gain : gain & ~(4'd1 << bit_q);
+            gain_load  = 1'b1;
+            gain_value = gain_kept;
+            if (end_trial_q) begin
+              // even the smallest multiplier settles too fast
+              state_d    = TRACK;
+              cal_fail_d = frames_d < GAIN_FEWEST;
+            end else if (bit_q != 0) begin
+              gain_value = gain_kept | (4'd1 << (bit_q - 3'd1));
+              bit_d      = bit_q - 3'd1;
+            end else if (gain_kept == 4'd0) begin
+              end_trial_d = 1'b1;
+            end else begin
+              // code 15 was the trial just run, and it may still settle too slowly
+              state_d    = TRACK;
+              cal_fail_d = gain_kept == 4'd15 && frames_d > GAIN_MOST;
+            end
+            if (state_d == TRACK) begin
+              trim_value  = null_q;
+              hits_d      = '0;
+              misses_d    = '0;
+              votes_d     = '0;
+              end_trial_d = 1'b0;
+              valid_d     = !cal_fail_d && !band_fail;
             end
           end
         end
@@ -422,6 +533,7 @@ module whalock_logic (
       cal_fail_d  = 1'b0;
       band_fail_d = 1'b0;
       trim_load   = 1'b0;
+      gain_load   = 1'b0;
     end
 
     // time since the loop last ran
@@ -446,6 +558,11 @@ module whalock_logic (
       unlocked_q  <= '0;
       recent_q    <= '0;
       idle_q      <= '0;
+      counting_q  <= 1'b0;
+      mirror_q    <= 1'b0;
+      null_q      <= '0;
+      frames_q    <= '0;
+      flipped_q   <= 1'b0;
       valid_q     <= 1'b0;
       ready_q     <= 1'b0;
       lock        <= 1'b0;
@@ -466,6 +583,11 @@ module whalock_logic (
       unlocked_q  <= unlocked_d;
       recent_q    <= recent_d;
       idle_q      <= idle_d;
+      counting_q  <= counting_d;
+      mirror_q    <= mirror_d;
+      null_q      <= null_d;
+      frames_q    <= frames_d;
+      flipped_q   <= flipped_d;
       valid_q     <= valid_d;
       ready_q     <= ready_d;
       lock        <= lock_d;

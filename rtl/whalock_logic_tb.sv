@@ -11,15 +11,20 @@ module whalock_logic_tb;
   localparam logic [2:0] TRIM    = 3'd3;
   localparam logic [2:0] STATUS  = 3'd4;
   localparam logic [2:0] REFRESH = 3'd5;
+  localparam logic [2:0] GAIN    = 3'd6;
 
-  localparam logic [2:0] S_OFF     = 3'd0;
-  localparam logic [2:0] S_START   = 3'd1;
-  localparam logic [2:0] S_BAND    = 3'd2;
-  localparam logic [2:0] S_PULL    = 3'd3;
-  localparam logic [2:0] S_TRIM    = 3'd4;
-  localparam logic [2:0] S_TRACK   = 3'd5;
-  localparam logic [2:0] S_STANDBY = 3'd6;
-  localparam logic [2:0] S_WAKE    = 3'd7;
+  localparam logic [3:0] S_OFF     = 4'd0;
+  localparam logic [3:0] S_START   = 4'd1;
+  localparam logic [3:0] S_BAND    = 4'd2;
+  localparam logic [3:0] S_PULL    = 4'd3;
+  localparam logic [3:0] S_TRIM    = 4'd4;
+  localparam logic [3:0] S_TRACK   = 4'd5;
+  localparam logic [3:0] S_STANDBY = 4'd6;
+  localparam logic [3:0] S_WAKE    = 4'd7;
+  localparam logic [3:0] S_GAIN    = 4'd8;
+
+  // one gain trial: 16 frames on the far code and 7 counting
+  localparam int GAIN_TRIAL = 23;
 
   logic       ref_clk = 1'b0;
   logic       rst_n;
@@ -33,10 +38,11 @@ module whalock_logic_tb;
   logic [7:0] reg_rdata;
   logic [3:0] band;
   logic [4:0] trim;
+  logic [3:0] gain;
   logic [3:0] n;
   logic       bias_en, pump_en, preset, park, out_en;
   logic       lock, cal_fail, band_fail;
-  logic [2:0] state;
+  logic [3:0] state;
 
   whalock_logic dut (.*);
 
@@ -47,7 +53,10 @@ module whalock_logic_tb;
   // the pump is enabled, and early is decided by the trim code against
   // trim_target (alternating at exactly the target unless crisp is set).
   // force_slip stands for a ring that misses the injection, which leaves
-  // the PFD pair in window but drops pairwin.
+  // the PFD pair in window but drops pairwin. In GAIN the ring's last cycle
+  // lags the trim code as the loop settles, ring_trim moving by g times the
+  // difference each frame, with g = loop_g at gain code 3 and proportional
+  // to the pump multiplier. Everywhere else it sits on the code at once.
   int   plant_band   = 5;
   int   trim_target  = 21;
   int   pull_frames  = 12;
@@ -55,8 +64,16 @@ module whalock_logic_tb;
   logic force_slip   = 1'b0;
   logic early_stuck  = 1'b0;
   logic crisp        = 1'b0;
+  real  loop_g       = 0.25;
+  real  ring_trim    = 16.0;
   int   pumping      = 0;
   logic toggle       = 1'b0;
+
+  function automatic real loop_gain(input logic [3:0] code);
+    real g;
+    g = loop_g * (2 + code) / 5.0;
+    return (g > 1.0) ? 1.0 : g;
+  endfunction
 
   always @(posedge ref_clk) begin
     logic lockable;
@@ -76,13 +93,23 @@ module whalock_logic_tb;
       inwin   <= lockable && pumping >= pull_frames && !force_miss;
       pairwin <= lockable && pumping >= pull_frames && !force_miss && !force_slip;
     end
+    if (state != S_GAIN)
+      ring_trim = trim;
     if (early_stuck)
       early <= 1'b1;
-    else if (trim == trim_target && !crisp)
+    else if (ring_trim > trim_target - 0.5 && ring_trim < trim_target + 0.5 && !crisp)
       early <= toggle;
     else
-      early <= trim > trim_target;
+      early <= ring_trim > trim_target + 0.5;
+    if (state == S_GAIN)
+      ring_trim = ring_trim + loop_gain(gain) * (trim - ring_trim);
   end
+
+  // cycles spent in GAIN since the last reset
+  int gain_cycles = 0;
+  always @(posedge ref_clk)
+    if (state == S_GAIN)
+      gain_cycles++;
 
   // checks
   int errors = 0;
@@ -110,7 +137,7 @@ module whalock_logic_tb;
     #1 data  = reg_rdata;
   endtask
 
-  task automatic wait_state(input logic [2:0] target, input int cycles, output int waited);
+  task automatic wait_state(input logic [3:0] target, input int cycles, output int waited);
     waited = 0;
     while (state !== target) begin
       @(posedge ref_clk);
@@ -130,9 +157,9 @@ module whalock_logic_tb;
   endtask
 
   function automatic int unknown_outputs;
-    logic [38:0] outputs;
+    logic [36:0] outputs;
     int count;
-    outputs = {reg_rdata, band, trim, n, bias_en, pump_en, preset, park, out_en,
+    outputs = {reg_rdata, band, trim, gain, n, bias_en, pump_en, preset, park, out_en,
                lock, cal_fail, band_fail, state};
     count = 0;
     foreach (outputs[index])
@@ -151,6 +178,8 @@ module whalock_logic_tb;
     crisp       = 1'b0;
     plant_band  = 5;
     trim_target = 21;
+    loop_g      = 0.25;
+    gain_cycles = 0;
     #1 reset_unknowns += unknown_outputs();
     #(3 * PERIOD);
     @(negedge ref_clk);
@@ -192,6 +221,7 @@ module whalock_logic_tb;
   end
 
   int      waited, cycles, lock_cycles, refresh_start;
+  logic [4:0] null_code;
   logic [7:0] data;
   realtime enabled;
 
@@ -207,7 +237,9 @@ module whalock_logic_tb;
     check(reset_unknowns == 0, "unknown output after reset");
     check(state == S_OFF && park && !bias_en && !pump_en && !preset && !lock && !out_en,
           "OFF outputs after reset");
-    check(band == 4'd8 && trim == 5'd16 && n == 4'd12, "reset codes");
+    check(band == 4'd8 && trim == 5'd16 && gain == 4'd3 && n == 4'd12, "reset codes");
+    read_reg(GAIN, data);
+    check(data == 8'h03, $sformatf("GAIN reads %02h after reset, not 03", data));
     read_reg(DIVIDE, data);
     check(data == 8'd12, "DIVIDE reads back 12");
     read_reg(REFRESH, data);
@@ -234,18 +266,35 @@ module whalock_logic_tb;
     #1 check(pump_en, "PULL enables the pump on the falling edge");
     wait_state(S_TRIM, 28, waited);
     check(!band_fail, "band_fail after a clean pull-in");
-    wait_state(S_TRACK, 140, waited);
+    wait_state(S_GAIN, 140, waited);
     check(waited == 140, $sformatf("trim search took %0d cycles, not 140", waited));
-    check(trim == trim_target, $sformatf("trim search found %0d, not %0d", trim, trim_target));
-    check(!cal_fail, "cal_fail after a clean trim search");
+    // a null above 19 leaves no room 12 codes up, so the first step is 12 codes down
+    null_code = trim + 5'd12;
+    check(null_code == trim_target, $sformatf("trim search found %0d, not %0d", null_code, trim_target));
+    check(gain == 4'd8 && pump_en && !preset, "GAIN starts without the first trial at 8 and the pump on");
+    read_reg(STATUS, data);
+    check(data == {1'b0, S_GAIN, 3'b000}, $sformatf("STATUS reads %02h in GAIN", data));
+    wait_state(S_TRACK, 5 * GAIN_TRIAL, waited);
+    check(waited == 4 * GAIN_TRIAL, $sformatf("gain search took %0d cycles, not %0d", waited,
+                                              4 * GAIN_TRIAL));
+    check(trim == null_code, $sformatf("trim %0d after GAIN, not the null %0d", trim, null_code));
+    $display("gain code %0d, g = %0.3f", gain, loop_gain(gain));
+    check(loop_gain(gain) > 0.23 && loop_gain(gain) < 0.40,
+          $sformatf("gain code %0d gives g = %0.3f", gain, loop_gain(gain)));
+    check(loop_gain(gain + 4'd1) > 0.34, "a higher gain code would have settled in window too");
+    check(!cal_fail, "cal_fail after a clean calibration");
     check(!lock, "lock before the tracking hits");
     wait_lock(20, cycles);
     check(lock, "no lock in TRACK");
     lock_cycles = int'(($realtime - enabled) / PERIOD);
     $display("cold lock after %0d reference cycles", lock_cycles);
-    check(lock_cycles <= 212, "cold lock over the 212-cycle budget");
+    check(lock_cycles <= 212 + 4 * GAIN_TRIAL, "cold lock over the 304-cycle budget");
     read_reg(STATUS, data);
-    check(data == {2'b01, S_TRACK, 1'b0, 1'b0, 1'b1}, $sformatf("STATUS reads %02h", data));
+    check(data == {1'b0, S_TRACK, 1'b0, 1'b0, 1'b1}, $sformatf("STATUS reads %02h", data));
+    read_reg(CONTROL, data);
+    check(data == 8'h05, $sformatf("CONTROL reads %02h, not enabled with valid codes", data));
+    read_reg(GAIN, data);
+    check(data == {4'd0, gain}, "GAIN reads back the calibrated code");
     read_reg(BAND, data);
     check(data == {4'd0, band}, "BAND reads back the searched code");
 
@@ -287,8 +336,8 @@ module whalock_logic_tb;
     check(bias_fall - park_rise == PERIOD / 2,
           $sformatf("bias_en fell %0.1f ns after park rose, not 10 ns", bias_fall - park_rise));
     check(band == plant_band && trim == 5'd23, "codes lost in STANDBY");
-    read_reg(STATUS, data);
-    check(data[7:6] == 2'b11, "STANDBY entered from lock is not ready with valid codes");
+    read_reg(CONTROL, data);
+    check(data[3:2] == 2'b11, "STANDBY entered from lock is not ready with valid codes");
 
     // wake: bias for two cycles parked, release on a falling edge, pump a cycle later
     write_reg(CONTROL, 8'h01);
@@ -363,6 +412,7 @@ module whalock_logic_tb;
     check(waited > 140 + 20, "no extra trial at code 0");
     check(trim == 5'd0 && !cal_fail, $sformatf("crossing at code 0 gave trim %0d, cal_fail %0b",
                                                trim, cal_fail));
+    check(gain_cycles == 0 && gain == 4'd3, "GAIN ran with no room for its trim steps");
     wait_lock(20, cycles);
     check(lock, "no lock with the crossing at code 0");
 
@@ -374,6 +424,66 @@ module whalock_logic_tb;
     wait_state(S_TRACK, 16 + 20 + 28 + 140 + 28 + 4, waited);
     check(trim == 5'd31 && cal_fail, $sformatf("crossing above 31 gave trim %0d, cal_fail %0b",
                                                trim, cal_fail));
+    check(gain_cycles == 0, "GAIN ran after a failed trim search");
+
+    // gain far too low: the search ends on 15, in window at g = 0.08 and out of it at
+    // 0.04, where cal_fail keeps lock low; the null at 12 steps the trim up first
+    for (int low = 0; low < 2; low++) begin
+      reset_dut();
+      trim_target = 12;
+      loop_g      = low ? 0.04 : 0.08;
+      write_reg(CONTROL, 8'h01);
+      wait_state(S_GAIN, 16 + 20 + 28 + 140 + 4, waited);
+      check(trim == 5'd24, $sformatf("far code %0d, not 12 above the null 12", trim));
+      wait_state(S_TRACK, 5 * GAIN_TRIAL, waited);
+      check(waited == 4 * GAIN_TRIAL, $sformatf("search to code 15 took %0d cycles", waited));
+      check(gain == 4'd15 && trim == 5'd12, $sformatf("g = %0.2f at code 3 ended on gain %0d, trim %0d",
+                                                      loop_g, gain, trim));
+      check(cal_fail == low, $sformatf("g = %0.2f at code 3 gave cal_fail %0b", loop_g, cal_fail));
+      wait_lock(40, cycles);
+      check(lock != low, $sformatf("g = %0.2f at code 3 gave lock %0b", loop_g, lock));
+    end
+
+    // gain far too high: code 0 gets one more trial, in window at g = 0.75 and out of it at 1.25
+    for (int high = 0; high < 2; high++) begin
+      reset_dut();
+      loop_g = high ? 1.25 : 0.75;
+      write_reg(CONTROL, 8'h01);
+      wait_state(S_GAIN, 16 + 20 + 28 + 140 + 4, waited);
+      wait_state(S_TRACK, 6 * GAIN_TRIAL, waited);
+      check(waited == 5 * GAIN_TRIAL, $sformatf("search to code 0 took %0d cycles", waited));
+      check(gain == 4'd0 && trim == 5'd21, $sformatf("g = %0.2f at code 3 ended on gain %0d, trim %0d",
+                                                     loop_g, gain, trim));
+      check(cal_fail == high, $sformatf("g = %0.2f at code 3 gave cal_fail %0b", loop_g, cal_fail));
+      if (high) begin
+        cycles = 0;
+        while (state == S_TRACK && cycles < 300) begin
+          check(!lock, "lock reported after a failed gain calibration");
+          @(posedge ref_clk);
+          #1 cycles++;
+        end
+        check(state == S_START && cycles == 256, "no restart 256 cycles after a failed gain calibration");
+        wait_state(S_BAND, 17, waited);
+        check(gain == 4'd3 && !cal_fail, "a new calibration did not start at gain code 3");
+      end else begin
+        wait_lock(20, cycles);
+        check(lock, "no lock on gain code 0");
+      end
+    end
+
+    // the gain override freezes the code and skips the calibration
+    reset_dut();
+    write_reg(GAIN, 8'h10 | 8'd7);
+    read_reg(GAIN, data);
+    check(data == 8'h17, $sformatf("GAIN reads %02h under its override", data));
+    write_reg(CONTROL, 8'h01);
+    wait_state(S_TRACK, 16 + 20 + 28 + 140 + 4, waited);
+    check(gain_cycles == 0 && gain == 4'd7, "gain calibrated or moved under its override");
+    wait_lock(20, cycles);
+    check(lock, "no lock under the gain override");
+    write_reg(DIVIDE, 8'd11);
+    wait_state(S_START, 2, waited);
+    check(gain == 4'd7, "a new N moved the gain under its override");
 
     // pull-in that cannot succeed: every band is fast
     reset_dut();
@@ -389,9 +499,10 @@ module whalock_logic_tb;
     reset_dut();
     write_reg(BAND, 8'd6);
     write_reg(TRIM, 8'd19);
+    write_reg(GAIN, 8'd11);
     write_reg(CONTROL, 8'h07);
-    read_reg(STATUS, data);
-    check(data[6], "restore did not mark the codes valid");
+    read_reg(CONTROL, data);
+    check(data[2], "restore did not mark the codes valid");
     wait_state(S_START, 4, waited);
     check(!out_en, "pull-in after a restore opened the output");
     wait_state(S_PULL, 17, waited);
@@ -404,6 +515,10 @@ module whalock_logic_tb;
     check(lock && band == 4'd6, "restored part does not lock on its band");
     repeat (100) @(posedge ref_clk);
     #1 check(trim == 5'd21, $sformatf("restored trim tracked to %0d, not 21", trim));
+    check(gain == 4'd11 && gain_cycles == 0, "restored gain code calibrated again");
+    write_reg(CONTROL, 8'h03);
+    wait_state(S_STANDBY, 8, waited);
+    check(gain == 4'd11, "gain code lost in STANDBY");
 
     // test start in lock: a restore with vctrl taken as charged wakes straight into TRACK
     reset_dut();
@@ -411,8 +526,8 @@ module whalock_logic_tb;
     write_reg(BAND, 8'd6);
     write_reg(TRIM, 8'd19);
     write_reg(CONTROL, 8'h0D);
-    read_reg(STATUS, data);
-    check(data[7:6] == 2'b11, "charged restore did not mark the codes valid and vctrl ready");
+    read_reg(CONTROL, data);
+    check(data[3:2] == 2'b11, "charged restore did not mark the codes valid and vctrl ready");
     wait_state(S_TRACK, 8, waited);
     check(band == 4'd6 && trim == 5'd19 && !preset, "charged restore searched or preset");
     wait_lock(20, cycles);
@@ -426,10 +541,10 @@ module whalock_logic_tb;
     write_reg(CONTROL, 8'h07);
     wait_state(S_PULL, 20, waited);
     wait_state(S_START, 64, waited);
-    read_reg(STATUS, data);
-    check(!data[6], "valid codes kept after a restored band timed out");
+    read_reg(CONTROL, data);
+    check(!data[2], "valid codes kept after a restored band timed out");
     wait_state(S_BAND, 17, waited);
-    wait_state(S_STANDBY, 20 + 28 + 140 + 40, waited);
+    wait_state(S_STANDBY, 20 + 28 + 140 + 5 * GAIN_TRIAL + 40, waited);
     check(band == 4'd9 && trim == 5'd21, $sformatf("search after restore gave band %0d trim %0d",
                                                    band, trim));
     write_reg(CONTROL, 8'h01);
@@ -448,24 +563,27 @@ module whalock_logic_tb;
     // a change of N clears the codes, and a rewrite of the same N keeps them
     write_reg(CONTROL, 8'h00);
     write_reg(DIVIDE, 8'd12);
-    read_reg(STATUS, data);
-    check(data[6], "rewriting the same N cleared the codes");
+    read_reg(CONTROL, data);
+    check(data[2], "rewriting the same N cleared the codes");
+    check(gain != 4'd3, "no calibrated gain code to clear");
     write_reg(DIVIDE, 8'd15);
-    read_reg(STATUS, data);
-    check(!data[6], "a new N kept the codes valid");
+    read_reg(CONTROL, data);
+    check(!data[2], "a new N kept the codes valid");
+    read_reg(GAIN, data);
+    check(data == 8'h03 && gain == 4'd3, $sformatf("GAIN reads %02h after a new N, not 03", data));
     write_reg(CONTROL, 8'h03);
     wait_state(S_START, 2, waited);
     wait_state(S_BAND, 17, waited);
-    wait_state(S_STANDBY, 20 + 28 + 140 + 40, waited);
-    read_reg(STATUS, data);
-    check(data[7:6] == 2'b11, "calibration for the new N left no valid codes");
+    wait_state(S_STANDBY, 20 + 28 + 140 + 5 * GAIN_TRIAL + 40, waited);
+    read_reg(CONTROL, data);
+    check(data[3:2] == 2'b11, "calibration for the new N left no valid codes");
 
     // enable cleared for longer than an interval makes vctrl stale
     write_reg(REFRESH, 8'd1);
     write_reg(CONTROL, 8'h00);
     repeat (300) @(posedge ref_clk);
-    read_reg(STATUS, data);
-    check(data[7:6] == 2'b01, "vctrl still ready after an interval off");
+    read_reg(CONTROL, data);
+    check(data[3:2] == 2'b01, "vctrl still ready after an interval off");
     write_reg(CONTROL, 8'h01);
     wait_state(S_START, 3, waited);
     wait_state(S_PULL, 17, waited);

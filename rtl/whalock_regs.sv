@@ -14,10 +14,12 @@ module whalock_regs (
     input  logic [3:0] band_value,
     input  logic       trim_load,
     input  logic [4:0] trim_value,
+    input  logic       gain_load,
+    input  logic [3:0] gain_value,
     input  logic       lock,
     input  logic       cal_fail,
     input  logic       band_fail,
-    input  logic [2:0] state,
+    input  logic [3:0] state,
     input  logic       valid,
     input  logic       ready,
 
@@ -31,6 +33,8 @@ module whalock_regs (
     output logic [3:0] band,
     output logic       trim_override,
     output logic [4:0] trim,
+    output logic       gain_override,
+    output logic [3:0] gain,
     output logic [7:0] refresh
 );
 
@@ -40,11 +44,13 @@ module whalock_regs (
   localparam logic [2:0] TRIM    = 3'd3;
   localparam logic [2:0] STATUS  = 3'd4;
   localparam logic [2:0] REFRESH = 3'd5;
+  localparam logic [2:0] GAIN    = 3'd6;
 
   localparam logic [3:0] N_MIN         = 4'd10;
   localparam logic [7:0] REFRESH_RESET = 8'd8;
+  localparam logic [3:0] GAIN_RESET    = 4'd3;
 
-  logic       write_control, write_divide, write_band, write_trim, write_refresh;
+  logic       write_control, write_divide, write_band, write_trim, write_refresh, write_gain;
   logic [3:0] n_written;
 
   assign write_control = reg_we && reg_addr == CONTROL;
@@ -52,6 +58,7 @@ module whalock_regs (
   assign write_band    = reg_we && reg_addr == BAND;
   assign write_trim    = reg_we && reg_addr == TRIM;
   assign write_refresh = reg_we && reg_addr == REFRESH;
+  assign write_gain    = reg_we && reg_addr == GAIN;
 
   // The counter has no preload below 10, so smaller ratios are raised to 10.
   assign n_written = (reg_wdata[3:0] < N_MIN) ? N_MIN : reg_wdata[3:0];
@@ -109,15 +116,32 @@ module whalock_regs (
     end
   end
 
-  // read back
+  // A new N returns the pump gain to x1, so the next pull-in never runs at a
+  // multiplier calibrated for another ratio.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gain_override <= 1'b0;
+      gain          <= GAIN_RESET;
+    end else if (write_gain) begin
+      gain_override <= reg_wdata[4];
+      gain          <= reg_wdata[3:0];
+    end else if (!gain_override && n_change) begin
+      gain <= GAIN_RESET;
+    end else if (gain_load && !gain_override) begin
+      gain <= gain_value;
+    end
+  end
+
+  // read back, with the codes' valid and vctrl's ready flags where restore and charged are written
   always_comb begin
     case (reg_addr)
-      CONTROL: reg_rdata = {6'd0, standby, enable};
+      CONTROL: reg_rdata = {4'd0, ready, valid, standby, enable};
       DIVIDE:  reg_rdata = {4'd0, n};
       BAND:    reg_rdata = {3'd0, band_override, band};
       TRIM:    reg_rdata = {2'd0, trim_override, trim};
-      STATUS:  reg_rdata = {ready, valid, state, band_fail, cal_fail, lock};
+      STATUS:  reg_rdata = {1'b0, state, band_fail, cal_fail, lock};
       REFRESH: reg_rdata = refresh;
+      GAIN:    reg_rdata = {3'd0, gain_override, gain};
       default: reg_rdata = 8'd0;
     endcase
   end

@@ -18,11 +18,12 @@ PERIOD_NS = 20
 JOB_VARIABLE = "WHALOCK_CLOSED_LOOP_JOB"
 
 # register addresses and state codes of rtl/README.md
-CONTROL, DIVIDE, BAND, TRIM, STATUS, REFRESH = range(6)
+CONTROL, DIVIDE, BAND, TRIM, STATUS, REFRESH, GAIN = range(7)
 ENABLE, STANDBY, RESTORE, CHARGED = 0x01, 0x02, 0x04, 0x08
-STATES = ["OFF", "START", "BAND", "PULL", "TRIM", "TRACK", "STANDBY", "WAKE"]
+GAIN_RESET = 3
+STATES = ["OFF", "START", "BAND", "PULL", "TRIM", "TRACK", "STANDBY", "WAKE", "GAIN"]
 
-CONTROLS = ("band", "trim", "n", "bias_en", "pump_en", "preset", "park", "out_en")
+CONTROLS = ("band", "trim", "gain", "n", "bias_en", "pump_en", "preset", "park", "out_en")
 DETECTORS = ("fast", "inwin", "early", "pairwin")
 STATUS_OUTPUTS = ("lock", "cal_fail", "band_fail", "state")
 
@@ -161,6 +162,7 @@ async def cold_lock_run(dut):
         "lock_cycle": None if waited is None else loop.cycle - enabled,
         "band": level(dut.band),
         "trim": level(dut.trim),
+        "gain": level(dut.gain),
         "cal_fail": bool(level(dut.cal_fail)),
         "band_fail": bool(level(dut.band_fail)),
     }
@@ -180,6 +182,7 @@ async def wake_run(dut):
     await write_register(dut, DIVIDE, job["n"])
     await write_register(dut, BAND, job["band"])
     await write_register(dut, TRIM, job["trim"])
+    await write_register(dut, GAIN, job["gain"])
     await write_register(dut, CONTROL, ENABLE | RESTORE | CHARGED)
     if await loop.until(state_is("TRACK"), 20) is None:
         raise SimulationError("a charged restore did not reach TRACK")
@@ -240,7 +243,7 @@ def cold_lock(parameters, n, max_cycles=400):
     """Cold start of the RTL around model.Plant(parameters) at ratio n.
 
     Returns lock_cycle (reference cycles from the enable write to lock, or None),
-    the band and trim codes, cal_fail and band_fail.
+    the band, trim and gain codes, cal_fail and band_fail.
     """
     with tempfile.TemporaryDirectory(prefix="whalock_cold_lock_") as folder:
         job = pathlib.Path(folder) / "job.pickle"
@@ -254,9 +257,10 @@ def cold_lock(parameters, n, max_cycles=400):
 
 
 def wake(parameters, n, band, trim, vctrl_v, ratio=1.0, standby=True, track_cycles=6, parked_cycles=3,
-         cycles=40):
-    """Restored at vctrl_v with vctrl taken as charged, parked from TRACK, the reference stepped by
-    ratio while parked, and woken; with standby False, the launch from the restore alone.
+         cycles=40, gain_code=GAIN_RESET):
+    """Restored at the band, trim and gain codes and at vctrl_v with vctrl taken as charged, parked
+    from TRACK, the reference stepped by ratio while parked, and woken; with standby False, the
+    launch from the restore alone.
 
     Returns e[k], the output-cycle count and the lock flag of every frame from the wake write on
     (from the first frame with standby False).
@@ -264,7 +268,7 @@ def wake(parameters, n, band, trim, vctrl_v, ratio=1.0, standby=True, track_cycl
     with tempfile.TemporaryDirectory(prefix="whalock_wake_") as folder:
         job = pathlib.Path(folder) / "job.pickle"
         job.write_bytes(pickle.dumps({
-            "parameters": parameters, "n": int(n), "band": int(band), "trim": int(trim),
+            "parameters": parameters, "n": int(n), "band": int(band), "trim": int(trim), "gain": int(gain_code),
             "vctrl": float(vctrl_v), "ratio": float(ratio), "track_cycles": int(track_cycles),
             "parked_cycles": int(parked_cycles), "cycles": int(cycles), "standby": bool(standby)}))
         tests, failed = simulate("whalock.closed_loop", folder, testcase="wake_run",

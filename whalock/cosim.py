@@ -13,9 +13,9 @@ LOGIC_INPUTS = [
     ("pairwin", 1), ("reg_we", 1), ("reg_addr", 3), ("reg_wdata", 8),
 ]
 LOGIC_OUTPUTS = [
-    ("reg_rdata", 8), ("band", 4), ("trim", 5), ("n", 4),
+    ("reg_rdata", 8), ("band", 4), ("trim", 5), ("gain", 4), ("n", 4),
     ("bias_en", 1), ("pump_en", 1), ("preset", 1), ("park", 1), ("out_en", 1),
-    ("lock", 1), ("cal_fail", 1), ("band_fail", 1), ("state", 3),
+    ("lock", 1), ("cal_fail", 1), ("band_fail", 1), ("state", 4),
 ]
 
 # reg_rdata stays inside the subcircuit

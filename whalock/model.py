@@ -43,6 +43,9 @@ class Parameters:
     pfd_path_s: float = 0.0         # p at the PFD minus the ring's lateness, at trim code 0
     pump_zero_s: float = 0.0        # p at which a comparison leaves vctrl where it was
     launch_advance_s: float = 0.0   # lead of a launch from park over a later injection
+    gain_ratio: np.ndarray = dataclasses.field(default_factory=lambda: np.array(
+        [gain.multiplier(code) for code in range(gain.GAIN_CODES)]))   # pump current over that at code 3
+    pulse_gain: float = 1.0         # pump charge of a short pulse over the DC table's at the same vctrl
     search_v: float = SEARCH_V
     vdd: float = 1.8
     source: str = ""
@@ -121,8 +124,15 @@ class Parameters:
         table = self.pump_up_a if up else self.pump_down_a
         return float(np.interp(vctrl, self.pump_v, self.pump_a if table is None else table))
 
-    def g(self, band, vctrl, reference_hz=50e6):
-        return float(gain.loop_gain(self.icp(vctrl), self.kf(band, vctrl), self.capacitance_f, reference_hz))
+    def pump_scale(self, code=gain.GAIN_RESET):
+        """Pump charge at a gain code over the DC table's."""
+        if not 0 <= int(code) < gain.GAIN_CODES:
+            raise ModelError(f"gain code {code} is outside 0 to {gain.GAIN_CODES - 1}")
+        return float(self.gain_ratio[int(code)]) * self.pulse_gain
+
+    def g(self, band, vctrl, reference_hz=50e6, code=gain.GAIN_RESET):
+        icp = self.icp(vctrl) * self.pump_scale(code)
+        return float(gain.loop_gain(icp, self.kf(band, vctrl), self.capacitance_f, reference_hz))
 
     def trim_shift(self, code):
         return float(self.trim_delay_s[code] - self.trim_delay_s[0])
@@ -158,12 +168,29 @@ def fit(measurements):
         if scalars[name] <= 0:
             raise ModelError(f"{name} must be positive")
 
-    # the PFD offset, window, preset and leakage are not measured at block level: typical values
+    # the gain legs as drawn, and the DC table's current in a pulse, unless measured
     typical = Parameters.typical()
+    ratios = typical.gain_ratio
+    if measurements.get("gain_ratio") is not None:
+        ratios = _array(measurements["gain_ratio"], "gain_ratio", 1)
+        if ratios.size != gain.GAIN_CODES or np.any(ratios <= 0) or np.any(np.diff(ratios) <= 0):
+            raise ModelError(f"gain_ratio must rise over all {gain.GAIN_CODES} codes")
+    pulse_gain = typical.pulse_gain
+    pulse = [measurements.get(name) for name in ("pulse_slope_v_per_s", "pulse_v")]
+    if any(value is not None for value in pulse):
+        if any(value is None for value in pulse):
+            raise ModelError("the pulse slope needs both pulse_slope_v_per_s and pulse_v")
+        slope, volts = (_scalar(value, name) for value, name in zip(pulse, ("pulse_slope_v_per_s", "pulse_v")))
+        icp = float(np.interp(volts, pump_v, pump_a))
+        if slope <= 0 or icp <= 0:
+            raise ModelError("the pulse slope and the pump current at pulse_v must be positive")
+        pulse_gain = slope * scalars["capacitance_f"] / icp
+
+    # the PFD offset, window, preset and leakage are not measured at block level: typical values
     return dataclasses.replace(
         typical,
         tuning_v=tuning_v, tuning_hz=tuning_hz, pump_v=pump_v, pump_a=pump_a,
-        trim_delay_s=trim, **scalars, **sources,
+        trim_delay_s=trim, **scalars, **sources, gain_ratio=ratios, pulse_gain=pulse_gain,
         vdd=_scalar(measurements.get("vdd", typical.vdd), "vdd"),
         source=str(measurements.get("source", "block benches")),
     )
@@ -271,7 +298,8 @@ def lock_vctrl(parameters, band, hertz):
     return float(np.interp(hertz, curve, volts))
 
 
-def wake_response(parameters, n, band, trim, ring_error, cycles=20, parked=5, reference_hz=50e6):
+def wake_response(parameters, n, band, trim, ring_error, cycles=20, parked=5, reference_hz=50e6,
+                  gain_code=gain.GAIN_RESET):
     """e[k] from the waking frame on, after standby entered in lock and a reference step.
 
     ring_error is the ring's frequency error against the stepped reference (+0.02 for a ring
@@ -281,8 +309,8 @@ def wake_response(parameters, n, band, trim, ring_error, cycles=20, parked=5, re
     locked = lock_vctrl(parameters, band, n * reference_hz)
     plant = Plant(parameters, reference_hz, vctrl_v=locked)
     plant.bias_on = 1.0
-    controls = dict(band=band, trim=trim, n=n, bias_en=True, pump_en=True, preset=False, park=False,
-                    out_en=True)
+    controls = dict(band=band, trim=trim, gain=gain_code, n=n, bias_en=True, pump_en=True, preset=False,
+                    park=False, out_en=True)
     for _ in range(4):
         plant.step(controls)
 
@@ -320,6 +348,7 @@ class Plant:
         band = int(controls["band"])
         trim = int(controls["trim"])
         n = int(controls["n"])
+        scale = parameters.pump_scale(controls.get("gain", gain.GAIN_RESET))
         bias_en = bool(controls["bias_en"])
         pump_en = bool(controls["pump_en"])
         preset = bool(controls["preset"])
@@ -383,7 +412,7 @@ class Plant:
 
         # charge on the loop capacitor
         if pump_en and not park:
-            self.vctrl_v += parameters.pump(self.vctrl_v, pulse > 0) * pulse / parameters.capacitance_f
+            self.vctrl_v += scale * parameters.pump(self.vctrl_v, pulse > 0) * pulse / parameters.capacitance_f
         if preset:
             self.vctrl_v += (parameters.search_v - self.vctrl_v) * (1 - math.exp(-period / parameters.preset_tau_s))
         if not (pump_en or preset):

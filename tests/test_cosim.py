@@ -70,7 +70,7 @@ def test_enable_through_register_port(tmp_path):
     sim.run(deck, "cosim", directory=tmp_path)
     waves = sim.read_wrdata(tmp_path / "waves.txt")
 
-    # reset values: parked, off, N = 12, band 8, trim 16
+    # reset values: parked, off, N = 12, band 8, trim 16, gain 3
     after_reset = 4e-9
     assert level_at(waves, "park", after_reset)
     assert not level_at(waves, "bias_en", after_reset)
@@ -78,6 +78,7 @@ def test_enable_through_register_port(tmp_path):
     assert [level_at(waves, f"n{index}", after_reset) for index in range(4)] == [0, 0, 1, 1]
     assert [level_at(waves, f"band{index}", after_reset) for index in range(4)] == [0, 0, 0, 1]
     assert [level_at(waves, f"trim{index}", after_reset) for index in range(5)] == [0, 0, 0, 0, 1]
+    assert [level_at(waves, f"gain{index}", after_reset) for index in range(4)] == [1, 1, 0, 0]
 
     # DIVIDE written through the port
     assert [level_at(waves, f"n{index}", 80e-9) for index in range(4)] == [1, 0, 1, 1]
@@ -88,9 +89,9 @@ def test_enable_through_register_port(tmp_path):
     assert len(bias) == 1, "bias_en did not rise once"
     start_edge = clock[np.searchsorted(clock, 112e-9)]
     assert 0 < bias[0] - start_edge < 1e-9
-    state = [level_at(waves, f"state{index}", 200e-9) for index in range(3)]
-    assert state != [0, 0, 0], "state stayed OFF"
-    assert state == [1, 0, 0]
+    state = [level_at(waves, f"state{index}", 200e-9) for index in range(4)]
+    assert state != [0, 0, 0, 0], "state stayed OFF"
+    assert state == [1, 0, 0, 0]
     assert level_at(waves, "out_en", 200e-9)
     release = falling_edges(waves, "park")
     assert len(release) == 1
@@ -101,6 +102,9 @@ def test_port_order():
     ports = cosim.subckt_ports()
     assert ports[:6] == ["ref_clk", "rst_n", "fast", "inwin", "early", "pairwin"]
     assert ports[ports.index("park") + 1] == "out_en"
+    first_gain = ports.index("trim4") + 1
+    assert ports[first_gain:first_gain + 5] == ["gain0", "gain1", "gain2", "gain3", "n0"]
+    assert ports[ports.index("band_fail") + 1:-2] == ["state0", "state1", "state2", "state3"]
     assert ports[-2:] == ["vdd", "vss"]
     assert "reg_rdata0" not in ports
 
@@ -113,4 +117,11 @@ def test_spice_top_level_passes_the_new_pins():
     nodes = core.replace("+", " ").split()[1:]
     assert nodes[:7] == ["ref_in", "clk_out", "ref_clk", "fast", "inwin", "early", "pairwin"]
     assert nodes[-5:] == ["preset", "park", "out_en", "vdd", "vss"]
+    assert nodes[nodes.index("t4") + 1:nodes.index("t4") + 6] == ["g0", "g1", "g2", "g3", "n0"]
+    assert len(nodes) == 32
     assert "xbuf_out  out_en_l  vss vss vdd vdd out_en  sky130_fd_sc_hd__buf_2" in text
+    for bit in range(4):
+        assert f"xbuf_g{bit}   gain_l{bit}   vss vss vdd vdd g{bit}      sky130_fd_sc_hd__buf_2" in text
+    logic_nodes = logic_line.replace("+", " ").split()[1:]
+    assert logic_nodes[logic_nodes.index("trim_l4") + 1:logic_nodes.index("n_l0")] == [
+        "gain_l0", "gain_l1", "gain_l2", "gain_l3"]

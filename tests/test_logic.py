@@ -82,10 +82,15 @@ def test_mid_rail_levels():
 def test_cold_lock_around_the_model():
     require("iverilog")
     parameters = model.Parameters.typical()
-    result = closed_loop.cold_lock(parameters, 12, max_cycles=300)
-    assert result["lock_cycle"] is not None and 150 < result["lock_cycle"] <= 212
+    result = closed_loop.cold_lock(parameters, 12, max_cycles=400)
+    assert result["lock_cycle"] is not None and 250 < result["lock_cycle"] <= logic_cases.LOCK_BUDGET
     assert not result["cal_fail"] and not result["band_fail"]
     assert result["band"] == logic_cases.chosen_band(parameters, 12)
+    # g = 0.41 at x1 needs a smaller multiplier
+    assert result["gain"] < closed_loop.GAIN_RESET
+    locked = model.lock_vctrl(parameters, result["band"], 12 * 50e6)
+    low, high = logic_cases.G_WINDOW
+    assert low <= parameters.g(result["band"], locked, code=result["gain"]) <= high
 
 
 def test_cold_lock_reports_no_lock():
@@ -98,3 +103,16 @@ def test_missing_cocotb_module_fails(tmp_path):
     require("iverilog")
     with pytest.raises(closed_loop.SimulationError):
         closed_loop.simulate("benches.no_such_cases", tmp_path)
+
+
+def test_wake_restores_the_gain_code():
+    require("iverilog")
+    parameters = model.Parameters.typical()
+    band = logic_cases.chosen_band(parameters, 12)
+    fast = model.lock_vctrl(parameters, band, 12 * 50e6 * 1.02)
+    errors = {}
+    for code in (0, 8):
+        result = closed_loop.wake(parameters, 12, band, 17, fast, standby=False, cycles=12, gain_code=code)
+        errors[code] = [abs(error) for error in result["error_s"] if error == error]
+    # five times the pump current settles the 2% start well ahead
+    assert errors[8][4] < 0.5 * errors[0][4]

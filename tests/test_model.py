@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from whalock import model
+from whalock import gain, model
 from whalock.model import ModelError
 
 REFERENCE_HZ = 50e6
@@ -204,8 +204,63 @@ def test_bad_codes_fail():
     plant = model.Plant(model.Parameters.typical())
     with pytest.raises(ModelError):
         plant.step(controls(band=16))
+    for code in (16, -1):
+        with pytest.raises(ModelError):
+            plant.step(controls(gain=code))
     with pytest.raises(KeyError):
         plant.step({"band": 3})
+
+
+# pump gain code
+
+def charge_step(parameters, **changes):
+    """vctrl's change over one comparison of a ring settled 10 mV slow."""
+    locked = lock_volts(parameters, 6, N * REFERENCE_HZ)
+    plant = settled_plant(parameters, locked - 0.01)
+    before = plant.vctrl_v
+    plant.step(controls(trim=0, **changes))
+    return plant.vctrl_v - before
+
+
+def test_gain_code_scales_the_charge_both_ways():
+    parameters = quick_bias(model.Parameters.typical())
+    reset = charge_step(parameters)
+    assert reset > 0
+    assert charge_step(parameters, gain=gain.GAIN_RESET) == pytest.approx(reset, rel=1e-12)
+    # (2 + code) / 5: code 8 gives twice, code 0 two fifths of the charge at code 3
+    assert charge_step(parameters, gain=8) == pytest.approx(2.0 * reset, rel=1e-9)
+    assert charge_step(parameters, gain=0) == pytest.approx(0.4 * reset, rel=1e-9)
+    assert charge_step(parameters, gain=15) > charge_step(parameters, gain=14) > reset
+
+
+def test_measured_ratio_and_pulse_gain_scale_the_charge():
+    parameters = quick_bias(model.Parameters.typical())
+    reset = charge_step(parameters)
+    ratios = parameters.gain_ratio.copy()
+    ratios[5] = 1.25
+    measured = dataclasses.replace(parameters, gain_ratio=ratios, pulse_gain=0.8)
+    assert charge_step(measured, gain=5) == pytest.approx(1.25 * 0.8 * reset, rel=1e-9)
+    assert charge_step(measured) == pytest.approx(0.8 * reset, rel=1e-9)
+
+
+def test_g_follows_the_gain_code():
+    parameters = model.Parameters.typical()
+    reset = parameters.g(6, 0.9)
+    assert parameters.g(6, 0.9, code=gain.GAIN_RESET) == reset
+    assert parameters.g(6, 0.9, code=13) == pytest.approx(3.0 * reset)
+    assert parameters.g(6, 0.9, code=0) == pytest.approx(0.4 * reset)
+    halved = dataclasses.replace(parameters, pulse_gain=0.5)
+    assert halved.g(6, 0.9, code=8) == pytest.approx(reset)
+    with pytest.raises(ModelError):
+        parameters.g(6, 0.9, code=16)
+
+
+def test_higher_gain_code_settles_the_wake_faster():
+    parameters = quick_bias(model.Parameters.typical())
+    slow = model.wake_response(parameters, 15, 2, 16, +0.02, gain_code=0)
+    fast = model.wake_response(parameters, 15, 2, 16, +0.02, gain_code=8)
+    assert fast[0] == pytest.approx(slow[0], rel=0.15)
+    assert abs(fast[5] - fast[-1]) < 0.5 * abs(slow[5] - slow[-1])
 
 
 # bandwidth
@@ -284,6 +339,29 @@ def test_fit_takes_the_measurements():
     assert parameters.launch_advance_s == 60e-12
     typical = model.Parameters.typical()
     assert parameters.g(6, 0.9) == pytest.approx(typical.g(6, 0.9) * typical.capacitance_f / 0.5e-12)
+
+
+def test_fit_takes_the_gain_ratio_and_pulse_slope():
+    typical = model.Parameters.typical()
+    assert model.fit(measurements()).gain_ratio == pytest.approx([gain.multiplier(code) for code in range(16)])
+    assert model.fit(measurements()).pulse_gain == 1.0
+    ratios = np.linspace(0.5, 3.0, 16)
+    icp = typical.icp(0.9)
+    # a slope of 1.2 x icp / C at 0.9 V is a pulse gain of 1.2
+    parameters = model.fit(dict(measurements(), gain_ratio=ratios,
+                                pulse_slope_v_per_s=1.2 * icp / 0.5e-12, pulse_v=0.9))
+    assert parameters.gain_ratio == pytest.approx(ratios)
+    assert parameters.pulse_gain == pytest.approx(1.2)
+
+
+def test_fit_garbled_gain_input_fails():
+    for changes in ({"gain_ratio": np.linspace(0.5, 3.0, 15)}, {"gain_ratio": np.linspace(3.0, 0.5, 16)},
+                    {"gain_ratio": np.r_[np.nan, np.linspace(0.6, 3.0, 15)]}, {"gain_ratio": "x1"},
+                    {"pulse_slope_v_per_s": 40e6}, {"pulse_v": 0.9},
+                    {"pulse_slope_v_per_s": -40e6, "pulse_v": 0.9},
+                    {"pulse_slope_v_per_s": "fast", "pulse_v": 0.9}):
+        with pytest.raises(ModelError):
+            model.fit(dict(measurements(), **changes))
 
 
 def test_fit_garbled_input_fails():

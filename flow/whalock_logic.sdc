@@ -11,7 +11,7 @@ set_timing_derate -late 1.05
 
 set detectors      [get_ports {fast inwin early pairwin}]
 set host_inputs    [get_ports {rst_n reg_we reg_addr[*] reg_wdata[*]}]
-set analog_outputs [get_ports {band[*] n[*] bias_en pump_en preset park out_en}]
+set analog_outputs [get_ports {band[*] gain[*] n[*] bias_en pump_en preset park out_en}]
 set trim_outputs   [get_ports {trim[*]}]
 set host_outputs   [get_ports {reg_rdata[*] lock cal_fail band_fail state[*]}]
 

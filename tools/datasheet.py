@@ -41,21 +41,24 @@ PORTS = [
     ("reg_addr[2:0]", "in", "register address"),
     ("reg_wdata[7:0]", "in", "register write data"),
     ("lock", "out", "locked: the detector pair and the PFD pair in window"),
-    ("cal_fail", "out", "the trim search ended at an end code pointing outward"),
+    ("cal_fail", "out", "the trim search ended at an end code pointing outward, or the loop gain missed its "
+                        "window at an end of the pump multiplier"),
     ("band_fail", "out", "no band reached lock within the band timeouts"),
     ("vdd, vss", "supply", "1.8 V, 1.71 to 1.89 V"),
 ]
 
 REGISTERS = [
-    ("0", "CONTROL", "enable (bit 0), standby (bit 1), restore (bit 2, marks the written codes valid), "
-                     "charged (bit 3, with restore: vctrl already holds its charge, for benches)"),
+    ("0", "CONTROL", "enable (bit 0), standby (bit 1), restore (bit 2, marks the written codes valid, and "
+                     "reads whether they are), charged (bit 3, with restore: vctrl already holds its charge, for "
+                     "benches; reads whether vctrl is charged)"),
     ("1", "DIVIDE", "N in bits 3:0, 10 to 15 (smaller values read as 10); a change clears the valid codes"),
     ("2", "BAND", "band code in bits 3:0, reset 8; bit 4 holds it against the band search (test only)"),
     ("3", "TRIM", "trim code in bits 4:0, reset 16; bit 5 holds it against the trim loop (test only)"),
-    ("4", "STATUS", "read only: lock (bit 0), cal_fail (1), band_fail (2), sequencer state (5:3), "
-                    "codes valid (6), vctrl charged (7)"),
+    ("4", "STATUS", "read only: lock (bit 0), cal_fail (1), band_fail (2), sequencer state (6:3)"),
     ("5", "REFRESH", "standby refresh interval in units of 256 reference cycles, 0 for none "
                      "(reset 8, about 41 us)"),
+    ("6", "GAIN", "pump multiplier code in bits 3:0, (2 + code) / 5 of the nominal current, reset 3; "
+                  "bit 4 holds it against the gain calibration (test only); a change of N returns it to 3"),
 ]
 
 
@@ -235,12 +238,14 @@ def write(signoff_dir, configs, pending_path, run, output):
     text += [f"| {address} | {name} | {fields} |" for address, name, fields in REGISTERS]
     text += ["", "## Lock and wake", "",
              "After reset the part is off. Writing N to DIVIDE and enable to CONTROL starts the band search at "
-             "the search voltage, then the pull-in on the PFD, the trim search on the early/late detector and "
-             "tracking, where lock is asserted once the detector pair and the PFD pair stay in window. A cold "
-             "start takes about 200 reference cycles (cold_lock above). Writing standby parks the ring with "
+             "the search voltage, then the pull-in on the PFD, the trim search on the early/late detector, the "
+             "loop gain calibration and tracking, where lock is asserted once the detector pair and the PFD pair "
+             "stay in window. A cold start takes about 300 reference cycles (cold_lock above). Writing standby "
+             "parks the ring with "
              "vctrl held on the loop capacitor, refreshed by short wakes with the output gated. Clearing "
              "standby wakes the loop from its held codes, and lock returns within the relock row's cycles. "
-             "Writing the codes read from BAND and TRIM with restore set skips the search after power-up.", "",
+             "Writing the codes read from BAND, TRIM and GAIN with restore set skips the searches after "
+             "power-up.", "",
              "## Plots", "",
              "![tuning curves](tuning_curves.png)", "", "![lock transient](lock_transient.png)", "",
              "![phase noise by source](phase_noise.png)", "", "![ring layout](ring_layout.png)", ""]

@@ -13,29 +13,31 @@ The logic is a small sequencer (whalock_logic) with its register block (whalock_
 | reg_rdata[7:0] | out | read data for reg_addr (combinational) |
 | band[3:0] | out | capacitor bank code, 0 is the fastest band |
 | trim[4:0] | out | trim delay code, 16 after reset |
+| gain[3:0] | out | pump multiplier code, (2 + code) / 5 of the nominal pump current, 3 after reset |
 | n[3:0] | out | divide ratio N |
 | bias_en, pump_en, preset, park | out | analog controls |
 | out_en | out | clock output enable, retimed on the ring inside out_buffer |
-| lock, cal_fail, band_fail, state[2:0] | out | status |
+| lock, cal_fail, band_fail, state[3:0] | out | status |
 
 ## Registers
 
 | address | name | bits | reset |
 |---|---|---|---|
-| 0 | CONTROL | 0 enable, 1 standby, 2 restore (write only), 3 charged (write only, test) | 0 |
+| 0 | CONTROL | 0 enable, 1 standby, 2 restore (reads valid), 3 charged (test, reads ready) | 0 |
 | 1 | DIVIDE | 3:0 N | 12 |
 | 2 | BAND | 4 override, 3:0 band | 0x08 |
 | 3 | TRIM | 5 override, 4:0 trim | 0x10 |
-| 4 | STATUS (read only) | 0 lock, 1 cal_fail, 2 band_fail, 5:3 state, 6 valid, 7 ready | 0 |
+| 4 | STATUS (read only) | 0 lock, 1 cal_fail, 2 band_fail, 6:3 state | 0 |
 | 5 | REFRESH | 7:0 refresh interval in units of 256 cycles, 0 for none | 0x08 |
+| 6 | GAIN | 4 override, 3:0 gain | 0x03 |
 
-A write to DIVIDE below 10 stores 10, because the counter has no shorter preload. Each code has a single register that both the port and the sequencer write, and reading BAND or TRIM returns the code in use.
+A write to DIVIDE below 10 stores 10, because the counter has no shorter preload. Each code has a single register that both the port and the sequencer write, and reading BAND, TRIM or GAIN returns the code in use.
 
-The band and trim codes are valid (STATUS bit 6) after a calibration that ended without a fail flag, or after a write of CONTROL with the restore bit set. Valid codes let the sequencer skip the band and trim searches, but they stay live: the trim keeps tracking, and a restored band that does not pull in is searched again. A write to DIVIDE that changes N clears the valid flag, and a running loop then starts again from START. The override bits are for test only. They freeze a code, so the sequencer skips its search and never loads it. The charged bit is for test only too: written with restore, it also marks vctrl ready, so a bench that starts vctrl at its lock voltage goes from OFF through STANDBY and WAKE straight into TRACK (CONTROL = 0x0D).
+The band, trim and gain codes are valid (CONTROL bit 2 on read) after a calibration that ended without a fail flag, or after a write of CONTROL with the restore bit set. Valid codes let the sequencer skip the band, trim and gain searches, but they stay live: the trim keeps tracking, and a restored band that does not pull in is searched again. A write to DIVIDE that changes N clears the valid flag and returns the gain code to 3, and a running loop then starts again from START. The override bits are for test only. They freeze a code, so the sequencer skips its search and never loads it, and a frozen gain code also stays where it is on a change of N. The charged bit is for test only too: written with restore, it also marks vctrl ready, so a bench that starts vctrl at its lock voltage goes from OFF through STANDBY and WAKE straight into TRACK (CONTROL = 0x0D).
 
-vctrl is ready (STATUS bit 7) when the loop was parked from TRACK in window and has not been off for longer than a refresh interval since. A restore, a change of N and a new calibration clear it.
+vctrl is ready (CONTROL bit 3 on read) when the loop was parked from TRACK in window and has not been off for longer than a refresh interval since. A restore, a change of N and a new calibration clear it. The two flags are read back from CONTROL, where restore and charged set them, because STATUS has no room beside the four state bits.
 
-To restore a part, we read BAND and TRIM after a good calibration and later write them back without the overrides, followed by CONTROL = 0x07 (enable, standby and restore). The part then pulls in with clk_out gated and parks, so the first wake finds a charged loop capacitor.
+To restore a part, we read BAND, TRIM and GAIN after a good calibration and later write them back without the overrides, followed by CONTROL = 0x07 (enable, standby and restore). The part then pulls in with clk_out gated and parks, so the first wake finds a charged loop capacitor. A part restored without its GAIN write runs at the reset gain code 3.
 
 ## Sequence
 
@@ -45,20 +47,37 @@ To restore a part, we read BAND and TRIM after a good calibration and later writ
 | START | 1 | 1 | 0 | 1 | 1 for 2 cycles, then 0 | 1 | BAND after 16 cycles, PULL with valid codes or the band override |
 | BAND | 2 | 1 | 0 | 1 | 0 | 1 | PULL after 4 x 5 cycles |
 | PULL | 3 | 1 | 1 | 0 | 0 | 1 | TRIM after 8 consecutive inwin or the third timeout, TRACK with valid codes or the trim override |
-| TRIM | 4 | 1 | 1 | 0 | 0 | 1 | TRACK after 5 x 28 cycles, or 6 x 28 with an end code |
+| TRIM | 4 | 1 | 1 | 0 | 0 | 1 | GAIN after 5 x 28 cycles, TRACK after 6 x 28 with an end code, with a null less than 4 codes from an end, a fail flag or the gain override |
+| GAIN | 8 | 1 | 1 | 0 | 0 | 1 | TRACK after 4 x 23 cycles, or 5 x 23 when the search ends on code 0 |
 | TRACK | 5 | 1 | 1 | 0 | 0 | 1 | STANDBY on standby once in window, START after 256 cycles without lock |
 | STANDBY | 6 | 0 | 0 | 0 | 1 | 0 | WAKE on a wake or a refresh, START when vctrl is not ready |
 | WAKE | 7 | 1 | 0 | 0 | 1 for 2 cycles, then 0 | 1 | TRACK |
 
-out_en is low in every state while standby is set, which is how a refresh and a pull-in before standby run with clk_out gated. Clearing enable returns every state to OFF on the next rising edge. The codes are kept in OFF and STANDBY.
+GAIN takes code 8, so the other states keep the codes they had with a three-bit state. out_en is low in every state while standby is set, which is how a refresh and a pull-in before standby run with clk_out gated. Clearing enable returns every state to OFF on the next rising edge. The codes are kept in OFF and STANDBY.
 
 The band search holds vctrl at the preset with the pump off and looks for the fastest band whose ring is not fast. Each trial waits 2 cycles and then takes a majority of 3 fast decisions. We search the complement of the code (first trial 7), so an all-fast ring ends on band 15 and an all-slow ring on band 0. In PULL a window of 64 cycles without 8 consecutive inwin is a timeout. The first two timeouts step the band by one code, slower when at least 2 of the last 3 decisions were fast and faster otherwise. The third sets band_fail and moves on. With valid codes the first timeout clears them and the part starts again with a full search.
 
-The trim search starts at 16. Each trial waits 20 cycles for the loop to settle and then clears its bit when at least 5 of 8 early decisions are set, so a tie keeps the bit. The result is the highest code that is not early. A result of 0 or 31 gets one more trial of 28 cycles on that code, because the search never tries code 0 and the crossing may lie between 0 and 1. cal_fail is set only when that trial points out of range by a clear majority, that is at least 5 early decisions at code 0 or at most 3 at code 31.
+Every calibration that runs the searches first returns the gain code to 3 at the end of START, so the band search, the pull-in and the trim search always run at the nominal pump current. The trim search starts at 16. Each trial waits 20 cycles for the loop to settle and then clears its bit when at least 5 of 8 early decisions are set, so a tie keeps the bit. The result is the highest code that is not early. A result of 0 or 31 gets one more trial of 28 cycles on that code, because the search never tries code 0 and the crossing may lie between 0 and 1. cal_fail is set only when that trial points out of range by a clear majority, that is at least 5 early decisions at code 0 or at most 3 at code 31.
+
+## Gain calibration
+
+The loop gain g of p[k+1] = (1 - g) p[k] spreads over the corners and bands far wider than the 0.18 to 0.44 that the loop needs, so GAIN sets the pump multiplier from a measured step response. We step the trim code, which moves only the reference edge at the PFD, from 12 codes above the null c of the trim search to 4 codes below it. The ring's last-cycle error then moves from 12 codes on one side of eldet's crossing to 4 on the other, as (1 - g)^k, and early falls in the frame where 16 (1 - g)^k drops under 4, after k = ln 4 / -ln(1 - g) frames (4.2 at g = 0.28, whalock.gain.frames_to_flip). The count depends only on a ratio of trim steps, not on a window width or on the pump's balance point, and it uses the detector that TRACK already relies on.
+
+Each trial loads the far code c + 12 and waits 16 cycles for the loop to settle there, then loads the near code c - 4 and counts, over the next 6 frames, those before the first frame without early. Frame k after the step is decided while the step counter reads k + 1, because eldet's decision reaches the falling-edge flop one cycle after the comparison. A trial therefore takes 16 + 7 = 23 cycles. The search is binary from code 8 down to bit 0 and keeps a bit when its trial still counts at least 4 frames, so the result is the highest code whose g is at or below about 0.37. Because one code step changes the pump current by at most 3/2, the next code up is above 0.37, and the result lies between 0.24 and 0.37, that is at 4 or 5 frames.
+
+| trim null c | far code | near code | flip that ends the count |
+|---|---|---|---|
+| 4 to 19 | c + 12 | c - 4 | early falls |
+| 20 to 27 | c - 12 | c + 4 | early rises |
+| 0 to 3, 28 to 31 | no trial | no trial | GAIN is skipped and the gain code stays |
+
+An end code needs a check of its own. A search that clears every bit ends with one more trial on code 0, and cal_fail is set when that trial still counts fewer than 4 frames (g above the window at the smallest multiplier). A search that keeps every bit has just run its trial on code 15, and cal_fail is set when it counted all 6 frames without a flip (g below the window at the largest multiplier). After the last trial the trim returns to c and the sequencer enters TRACK, where lock follows within about 8 frames.
+
+We kept the plan's measurement. The PFD's own decisions give no flip in a first-order decay, and inwin would tie the count to the window width, which moves with the corner (22 ps at ff_cold against 30 ps typical). A trim null less than 4 codes from an end leaves no room for the step on either side. The calibration is then left out rather than run with the near code clamped, because a null at code 0 would leave less than a code of remaining step and more than double the count for the same g. The trim search runs at x1 whatever the corner's g. With the typical model's pulse charge scaled by 0.2, so that g is 0.081 at x1 and N = 12, it still found code 17 as at the typical g, and the gain search ended on code 15 (closed_loop.cold_lock around the model at 41e0d28).
 
 In TRACK a frame is in window when both inwin and pairwin are high. A ring that misses its injection relaunches with the same edges on both mux outputs, so only pairwin sees it. Lock rises after 8 consecutive frames in window when the codes are valid (or the trim is overridden) and neither fail flag is set, and falls after 4 consecutive misses. Every 32 cycles the early decisions are counted, and 24 or more lower the trim by one while 8 or fewer raise it. After 256 cycles in TRACK without lock the part recalibrates from START, which clears the valid codes, cal_fail and band_fail. The fail flags therefore describe the latest calibration.
 
-A cold start takes 16 + 20 + 28 + 140 + 8 = 212 cycles when the pull-in needs 20 cycles. The logic bench measured 198 to 201 cycles at N = 10, 12 and 15 (cocotb around whalock.model with its typical parameters).
+A cold start takes 16 + 20 + 28 + 140 + 92 + 8 = 304 cycles when the pull-in needs 20 cycles, and 23 more when the gain search ends on code 0. The logic bench measured 289, 290 and 297 cycles at N = 10, 12 and 15, and 311 cycles for a ring 40% slow, against the 500 cycles of 10 us (cocotb around whalock.model with its typical parameters, `signoff sim signoff/whalock.toml logic` at 41e0d28). The typical model's g at the lock point is 0.51, 0.41 and 0.25 at x1 for N = 10, 12 and 15, and the calibration set codes 1, 2 and 4, where it reads 0.306, 0.325 and 0.300.
 
 ## Standby and refresh
 
@@ -77,6 +96,8 @@ The reset value of REFRESH is 8, about 41 us. The interval is set from vctrl's l
 A new code must stay at or below the first row's.
 
 ## Timing
+
+The trim and gain codes change on the rising edge, while the comparison that ends the frame may still be pumping. The gain code changes only at the start of a gain trial and on the way into TRACK, each time together with a trim step of 4 to 16 codes, so a pulse that sees two multipliers only disturbs a frame that the loop then settles from.
 
 A wake raises bias_en on a rising edge with park still high. Park is released on the falling edge 2.5 cycles later, and the next rising edge launches the ring. pump_en rises on the falling edge after the launch, so the first comparison the pump sees is the first one after the launch. Because pump_en comes half a frame after the launching edge, it no longer races the trimmed reference at the PFD. The same holds for the entry to PULL.
 
@@ -105,17 +126,17 @@ The subcircuit ports are `cosim.subckt_ports()`:
 
 ```
 ref_clk rst_n fast inwin early pairwin reg_we reg_addr0 reg_addr1 reg_addr2
-reg_wdata0 ... reg_wdata7 band0 ... band3 trim0 ... trim4 n0 ... n3
-bias_en pump_en preset park out_en lock cal_fail band_fail state0 state1 state2 vdd vss
+reg_wdata0 ... reg_wdata7 band0 ... band3 trim0 ... trim4 gain0 ... gain3 n0 ... n3
+bias_en pump_en preset park out_en lock cal_fail band_fail state0 ... state3 vdd vss
 ```
 
 The VPI shim sets every input to 0 before the flops are waiting, so a reset held low from t = 0 is not seen until the first clock edge. A bench should start rst_n high and pull it low after about 1 ns, and the reset values then appear about 0.4 ns later. Until the first output event every output sits at 0 V, including in the operating point, so park is low there.
 
 ## Verification
 
-rtl/whalock_logic_tb.sv drives the logic with a behavioural ring and detectors. It counts the output bits still unknown after each reset (reset_unknowns) and checks a cold start, trim tracking, loss of lock on inwin and on pairwin alone, the standby entry and wake edges, refresh and a wake during a refresh, the end-code trial at 0 and 31, band_fail, restore with a right and a wrong band, the trim override, a change of N and a part left off for longer than an interval.
+rtl/whalock_logic_tb.sv drives the logic with a behavioural ring and detectors. It counts the output bits still unknown after each reset (reset_unknowns) and checks a cold start, trim tracking, loss of lock on inwin and on pairwin alone, the standby entry and wake edges, refresh and a wake during a refresh, the end-code trial at 0 and 31, band_fail, restore with a right and a wrong band and with a gain code, the trim and gain overrides, a change of N and a part left off for longer than an interval. In GAIN its ring lags the trim code by a loop gain set per case, and the cases cover the search in both step directions and at both ends of the multiplier, with and without cal_fail.
 
-benches/logic_cases.py closes the logic around whalock.model's Plant in cocotb (see whalock/closed_loop.py), one case a test: cold lock at N = 10, 12 and 15, a band step on a PULL timeout, a calibration that cannot succeed, a trim crossing at code 0, standby with a refresh and a wake, a restore with vctrl at 0 V, a change of N, enable cleared mid-search, loss of lock with the ring held 5% slow and a cold start 40% slow.
+benches/logic_cases.py closes the logic around whalock.model's Plant in cocotb (see whalock/closed_loop.py), one case a test: cold lock at N = 10, 12 and 15 with the calibrated g in window, the gain search ending on code 15 and on code 0 with g in window and with cal_fail where it cannot be, the gain override, a restore of the gain code, a band step on a PULL timeout, a calibration that cannot succeed, a trim crossing at code 0, standby with a refresh and a wake, a restore with vctrl at 0 V, a change of N, enable cleared mid-search, loss of lock with the ring held 5% slow and a cold start 40% slow.
 
 The logic bench (benches/logic.py) runs both in Icarus and the logic's outputs through the kit buffers in ngspice after reset. It prints reset_unknowns and failures (failed cocotb cases) with the testbench's own failed checks and its CPU time.
 

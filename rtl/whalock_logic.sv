@@ -60,6 +60,7 @@ module whalock_logic (
   localparam int GAIN_MOST       = 5;
   localparam int GAIN_FAR        = 12;
   localparam int GAIN_NEAR       = 4;
+  localparam logic [3:0] GAIN_RESET = 4'd3;
   localparam int LOCK_HITS       = 8;
   localparam int LOCK_MISSES     = 4;
   localparam int RESTART_CYCLES  = 256;
@@ -258,7 +259,7 @@ module whalock_logic (
           // every calibration pulls in and trims at x1
           if (!valid_q) begin
             gain_load  = 1'b1;
-            gain_value = 4'd3;
+            gain_value = GAIN_RESET;
           end
           if (band_override || valid_q) begin
             state_d = PULL;

@@ -239,10 +239,11 @@ def simulate(test_module, folder, testcase=None, extra_env=None):
     return get_results(results)
 
 
-def cold_lock(parameters, n, max_cycles=400):
+def cold_lock(parameters, n, max_cycles=500):
     """Cold start of the RTL around model.Plant(parameters) at ratio n.
 
-    Returns lock_cycle (reference cycles from the enable write to lock, or None),
+    Returns lock_cycle (reference cycles from the enable write to lock, or None after max_cycles,
+    by default the 10 us of the specification),
     the band, trim and gain codes, cal_fail and band_fail.
     """
     with tempfile.TemporaryDirectory(prefix="whalock_cold_lock_") as folder:

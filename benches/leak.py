@@ -174,7 +174,7 @@ def leaked_wakes(drift_pct, parameters=None, n=WAKE_N):
         leaky = dataclasses.replace(parameters, leakage_a=-sign * offset_v * parameters.capacitance_f / parked_s)
         response = closed_loop.wake(leaky, n, start["band"], start["trim"], locked, ratio,
                                     track_cycles=loop.STANDBY_WRITE - loop.LAUNCH,
-                                    parked_cycles=PARKED_CYCLES, cycles=loop.WAKE_CYCLES)
+                                    parked_cycles=PARKED_CYCLES, cycles=loop.WAKE_CYCLES, gain_code=start["gain"])
         relocks[name] = measure.relock_cycles(loop.model_frames(response), n, 0)
         offsets[name] = sign * offset_v
     return relocks, offsets

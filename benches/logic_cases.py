@@ -91,10 +91,11 @@ async def cold_lock_n15(dut):
     await cold_lock_at(dut, 15)
 
 
-def loop_gain(parameters, dut, n=12):
-    """g at the lock point of the band and gain code in use."""
+def loop_gain(parameters, dut, n=12, code=None):
+    """g at the lock point of the band in use, at the gain code in use unless one is given."""
     band = level(dut.band)
-    return parameters.g(band, model.lock_vctrl(parameters, band, n * 50e6), code=level(dut.gain))
+    code = level(dut.gain) if code is None else code
+    return parameters.g(band, model.lock_vctrl(parameters, band, n * 50e6), code=code)
 
 
 async def gain_at_an_end(dut, pulse_gain, code, fails):
@@ -102,9 +103,8 @@ async def gain_at_an_end(dut, pulse_gain, code, fails):
     parameters = dataclasses.replace(typical(), pulse_gain=pulse_gain)
     loop, cycles = await cold_start(dut, 12, parameters=parameters)
     g = loop_gain(parameters, dut)
-    dut._log.info("pulse gain %.2f: gain code %d, g = %.3f at code %d and %.3f at code 3, lock after %s cycles",
-                  pulse_gain, level(dut.gain), g, level(dut.gain),
-                  parameters.g(level(dut.band), model.lock_vctrl(parameters, level(dut.band), 12 * 50e6)), cycles)
+    dut._log.info("pulse gain %.2f: g = %.3f at code 3, gain code %d with g = %.3f, lock after %s cycles",
+                  pulse_gain, loop_gain(parameters, dut, code=GAIN_RESET), level(dut.gain), g, cycles)
     assert "GAIN" in {frame.state for frame in loop.frames}, "no gain calibration"
     assert level(dut.gain) == code, f"gain code {level(dut.gain)}, not {code}"
     assert bool(level(dut.cal_fail)) == fails, f"cal_fail {level(dut.cal_fail)}"

@@ -41,7 +41,7 @@ xbuf_up up_in 0 0 vdd vdd pump_up sky130_fd_sc_hd__buf_2
 xbuf_upb upb_in 0 0 vdd vdd pump_upb sky130_fd_sc_hd__buf_2
 xbuf_dn dn_in 0 0 vdd vdd pump_dn sky130_fd_sc_hd__buf_2
 xbuf_dnb dnb_in 0 0 vdd vdd pump_dnb sky130_fd_sc_hd__buf_2
-xpump pump_up pump_upb pump_dn pump_dnb icp high low pump_out vdd 0 charge_pump
+xpump pump_up pump_upb pump_dn pump_dnb icp high low high high low low pump_out vdd 0 charge_pump
 vpump_sense pump_out vctrl 0
 hpump pump_current 0 vpump_sense 1
 

@@ -44,7 +44,7 @@ xbuf_b3 b3_in 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
 vvctrl vctrl_in 0 1.2
 rvctrl vctrl_in vctrl 200
 xloop vctrl 0 loop_cap
-xpump low high low high icp high low vctrl vdd 0 charge_pump
+xpump low high low high icp high low high high low low vctrl vdd 0 charge_pump
 
 xring ref sel selb vctrl high b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd_ring 0 ring
 

@@ -1,7 +1,7 @@
 * whalock_core: the analog MDLL, every block on transistors
 
 .subckt whalock_core ref_in clk_out ref_clk fast inwin early pairwin vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
-+ n0 n1 n2 n3 bias_en pump_en preset park out_en vdd vss
++ g0 g1 g2 g3 n0 n1 n2 n3 bias_en pump_en preset park out_en vdd vss
 
 * reference path: the select decides on refb, the ring mux and the PFD see refd
 xref    ref_in refb ref_clk vdd vss ref_buffer
@@ -25,7 +25,7 @@ xskew4  skew3 ref_s vdd vss select_inv
 xgate   ref_s selb refg vdd vss ref_gate
 xmatch  last lastd vss vss vss vdd vss vdd vss trim_delay
 xpfd    refg lastd pump_en up upb dn dnb vdd vss pfd
-xpump   up upb dn dnb icp pump_en preset vctrl vdd vss charge_pump
+xpump   up upb dn dnb icp pump_en preset g0 g1 g2 g3 vctrl vdd vss charge_pump
 xcap    vctrl vss loop_cap
 
 * divider and injection

@@ -246,3 +246,37 @@ def test_core_offsets_garbled_frames_fail():
     errors, skews, lateness = offset_frames(LEVELS_P, curve=lambda p: 0.9 * p)
     with pytest.raises(sim.SimulationError):
         fit.core_offsets(errors, skews, lateness, 0.0)
+
+
+def test_gain_ratios_of_the_drawn_legs():
+    up = [(2 + code) * 9e-6 for code in range(16)]
+    down = [(2 + code) * 9.2e-6 for code in range(16)]
+    ratios = fit.gain_ratios(up, down)
+    assert ratios[3] == pytest.approx(1.0)
+    assert ratios[0] == pytest.approx(0.4)
+    assert ratios[15] == pytest.approx(3.4)
+
+
+def test_gain_ratios_average_up_and_down_either_way():
+    up = [45e-6] * 16
+    down = [45e-6] * 16
+    up[7], down[7] = 80e-6, 100e-6
+    assert fit.gain_ratios(up, down)[7] == pytest.approx(2.0)
+    assert fit.gain_ratios(down, up)[7] == pytest.approx(2.0)
+
+
+def test_gain_ratios_bad_currents_fail():
+    good = [45e-6] * 16
+    for up, down in ((good[:15], good[:15]), (good, good[:15]), (good[:3] + [float("nan")] + good[4:], good),
+                     (good[:5] + [-45e-6] + good[6:], good), (good, good[:2] + [0.0] + good[3:]),
+                     (["a"] * 16, good)):
+        with pytest.raises(sim.SimulationError):
+            fit.gain_ratios(up, down)
+
+
+def test_gain_inputs_lsb_first():
+    assert fit.gain_inputs(3) == "high high low low"
+    assert fit.gain_inputs(8) == "low low low high"
+    for code in (-1, 16):
+        with pytest.raises(sim.SimulationError):
+            fit.gain_inputs(code)

@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from whalock import measure, model, sim
+from whalock import gain, measure, model, sim
 
 TUNING_V = (0.6, 0.65, 0.9, 1.15, 1.2)
 PUMP_V = tuple(np.round(np.arange(0.2, 1.651, 0.05), 3))
@@ -215,6 +215,15 @@ def read_tuning(vdd, directory, runs):
 
 # pump current and loop capacitance
 
+def gain_inputs(code):
+    """g0 to g3 of the pump for a gain code, on the decks' high and low nodes."""
+    if not 0 <= code < gain.GAIN_CODES:
+        raise sim.SimulationError(f"gain code {code} is outside 0 to {gain.GAIN_CODES - 1}")
+    return " ".join("high" if (code >> bit) & 1 else "low" for bit in range(4))
+
+
+RESET_GAIN = gain_inputs(gain.GAIN_RESET)
+
 def pump_deck(vdd):
     """Up and down current of the pump fed by its own vtoi, with vctrl swept on both."""
     lines = [f"vdd vdd 0 {vdd}", "vc vc 0 0.9",
@@ -223,7 +232,7 @@ def pump_deck(vdd):
              "xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2"]
     for name, inputs in (("up", "high low low high"), ("dn", "low high high low")):
         lines += [f"xbias_{name} vc high vbp_{name} vbn_{name} icp_{name} vdd 0 vtoi",
-                  f"xpump_{name} {inputs} icp_{name} high low out_{name} vdd 0 charge_pump",
+                  f"xpump_{name} {inputs} icp_{name} high low {RESET_GAIN} out_{name} vdd 0 charge_pump",
                   f"vm_{name} vc out_{name} 0"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"dc vc {PUMP_V[0]} {PUMP_V[-1] + 1e-6} 0.05",
@@ -242,7 +251,7 @@ vlow_in low_in 0 0
 xbuf_high high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xbias vctrl high vbp vbn icp vdd 0 vtoi
-xpump low high low high icp low low vctrl vdd 0 charge_pump
+xpump low high low high icp low low {RESET_GAIN} vctrl vdd 0 charge_pump
 xcap vctrl 0 loop_cap
 .control
 ac lin 1 1meg 1meg
@@ -268,7 +277,7 @@ xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xbuf_high high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xbias vctrl en vbp vbn icp vdd 0 vtoi
-xpump low high low high icp low low vctrl vdd 0 charge_pump
+xpump low high low high icp low low {RESET_GAIN} vctrl vdd 0 charge_pump
 xcap vctrl 0 loop_cap
 .ic v(vctrl)={KICK_V}
 .control
@@ -310,6 +319,57 @@ def pump_and_capacitance(vdd, directory):
     return np.asarray(volts), up, down, farad, kick, cpu + more + kick_cpu
 
 
+# pump multiplier
+
+GAIN_V = 0.9
+
+
+def gain_deck(vdd):
+    """Up and down current of every gain code at GAIN_V, each pump fed by its own vtoi, at one operating point."""
+    lines = [f"vdd vdd 0 {vdd}", f"vc vc 0 {GAIN_V}",
+             f"vhigh_in high_in 0 {vdd}", "vlow_in low_in 0 0",
+             "xbuf_high high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2",
+             "xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2"]
+    prints = []
+    for code in range(gain.GAIN_CODES):
+        for name, inputs in (("up", "high low low high"), ("dn", "low high high low")):
+            case = f"{name}{code}"
+            lines += [f"xbias_{case} vc high vbp_{case} vbn_{case} icp_{case} vdd 0 vtoi",
+                      f"xpump_{case} {inputs} icp_{case} high low {gain_inputs(code)} out_{case} vdd 0 charge_pump",
+                      f"vm_{case} vc out_{case} 0"]
+        prints += [f"let up{code} = -i(vm_up{code})", f"let dn{code} = i(vm_dn{code})", f"print up{code} dn{code}"]
+    lines += [".control", "op"] + prints + ["quit", ".endc", ".end"]
+    return sim.preamble("Whalock model fit: pump current at every gain code", ()) + "\n".join(lines) + "\n"
+
+
+def gain_ratios(up, down):
+    """Mean of up and down at each gain code over that at the reset code."""
+    try:
+        up = np.asarray(up, dtype=float)
+        down = np.asarray(down, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise sim.SimulationError("gain currents must be lists of numbers") from error
+    if up.shape != (gain.GAIN_CODES,) or down.shape != up.shape:
+        raise sim.SimulationError(f"gain ratios need up and down currents at all {gain.GAIN_CODES} codes")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))) or np.any(up <= 0) or np.any(down <= 0):
+        raise sim.SimulationError("a gain current is not a positive number")
+    mean = 0.5 * (up + down)
+    return mean / mean[gain.GAIN_RESET]
+
+
+def gain_currents(vdd, directory):
+    """Up and down current (A) of every gain code, and the CPU seconds of the run."""
+    log, cpu = sim.run_timed(gain_deck(vdd), "gain", directory)
+    up = [sim.meas(log, f"up{code}") for code in range(gain.GAIN_CODES)]
+    down = [sim.meas(log, f"dn{code}") for code in range(gain.GAIN_CODES)]
+    return up, down, cpu
+
+
+def pump_gain(vdd, directory):
+    up, down, cpu = gain_currents(vdd, directory)
+    return gain_ratios(up, down), cpu
+
+
 # pump charge in short pulses
 
 PULSE_SKEWS = (150e-12, -150e-12, 60e-12, -60e-12, 20e-12, -20e-12, 300e-12, -300e-12)
@@ -340,7 +400,7 @@ xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xdrive_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xdrive_fb fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 xpfd ref fb high up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb icp high low vctrl vdd 0 charge_pump
+xpump up upb dn dnb icp high low {RESET_GAIN} vctrl vdd 0 charge_pump
 xcap vctrl 0 loop_cap
 xbias vctrl high vbp vbn icp vdd 0 vtoi
 .ic v(vctrl)={vctrl:.4f}
@@ -553,14 +613,15 @@ OFFSET_FRAMES = 3 * len(OFFSET_SWINGS)
 # (72.9 to 74.2 at the level above), for 1.17 times the CPU time (doc/failures.md).
 STEPS_PER_CYCLE = 100
 CORE_LEVELS = ("ring", "counter", "select", "ref_gate", "core")
-CORE_CONTROLS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "n0", "n1", "n2", "n3",
-                 "bias_en", "pump_en", "preset", "park", "out_en")
+CORE_CONTROLS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "g0", "g1", "g2", "g3",
+                 "n0", "n1", "n2", "n3", "bias_en", "pump_en", "preset", "park", "out_en")
 
 
 def core_offset_deck(vdd, band, levels_v):
     """The whole core with the pump off, woken and launched as the logic does, vctrl held at each level in turn."""
     levels = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
     levels.update({f"n{bit}": (OFFSET_N >> bit) & 1 for bit in range(4)})
+    levels.update({f"g{bit}": (gain.GAIN_RESET >> bit) & 1 for bit in range(4)})
     levels.update(out_en=1)
     sources = "".join(
         f"vin_{name} in_{name} 0 {vdd * levels.get(name, 0)}\n"
@@ -588,7 +649,7 @@ xbuf_bias_en in_bias_en 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
 vin_park in_park 0 pwl(0 {vdd} {OFFSET_LAUNCH - 10e-9:.4g} {vdd} {OFFSET_LAUNCH - 9.9e-9:.4g} 0)
 xbuf_park in_park 0 0 vdd vdd park sky130_fd_sc_hd__buf_2
 xcore ref_in clk_out ref_clk fast inwin early pairwin vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
-+ n0 n1 n2 n3 bias_en pump_en preset park out_en vdd 0 whalock_core
++ g0 g1 g2 g3 n0 n1 n2 n3 bias_en pump_en preset park out_en vdd 0 whalock_core
 cload clk_out 0 150f
 .control
 set wr_singlescale
@@ -710,7 +771,8 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
     # The tuning decks go first, because the core run, the longest, needs the table. It then starts
     # at once and the short block runs share the other process with the pump pulse run.
     # At most `processes` ngspice runs at once.
-    blocks = {"step": bias_settling, "trim": trim_delays, "offset": eldet_offset, "pump": pump_and_capacitance}
+    blocks = {"step": bias_settling, "trim": trim_delays, "offset": eldet_offset, "pump": pump_and_capacitance,
+              "gain": pump_gain}
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
         first = search_runs()
@@ -752,6 +814,7 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
     offset, cpu_offset = results["offset"]
     offset_core, path, advance = core_offsets(errors, skews, lateness, skew - offset)
     wake, bias, cpu_step = results["step"]
+    ratios, cpu_gain = results["gain"]
     cpu_tuning = sum(seconds for name, seconds in results.items() if name.startswith(("search_", "tuning_")))
 
     measurements = {
@@ -769,7 +832,8 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
         "pump_zero_s": zero,
         "pulse_slope_v_per_s": slope,
         "pulse_v": vctrl,
+        "gain_ratio": ratios,
     }
     cpu = {"tuning": cpu_tuning, "pump": cpu_pump, "trim": cpu_trim, "offset": cpu_offset, "step": cpu_step,
-           "core": cpu_core, "pulse": cpu_pulse}
+           "core": cpu_core, "pulse": cpu_pulse, "gain": cpu_gain}
     return measurements, cpu

@@ -5,23 +5,29 @@ import sys
 
 import numpy as np
 
-from whalock import sim
+from whalock import fit, gain, sim
 from whalock.measure import crossings
 
-ICP = 46e-6
 WINDOW = (0.6, 1.2)
 WINDOW_STEP = 0.1
 PRINTED = (0.6, 0.9, 1.2)
-OFFSETS_PS = (20, 10, 0, -10, -20)
-REF_PERIOD = 10e-9
+MISMATCH_CODES = (0, 3, 15)
 
-# balance point at the loop's own pump currents and reference period
-# the loop's lowest pump current, where a charge error is the most picoseconds
-BALANCE_CURRENTS = (10e-6,)
+# balance point at the lowest multiplier and the lowest icp that vtoi gives inside the window
+BALANCE_CODE = 0
+BALANCE_ICP_V = WINDOW[0]
 BALANCE_VCTRL = (0.65, 0.9, 1.15)
 BALANCE_SKEWS_PS = (-20, 20)
 BALANCE_PERIOD = 20e-9
-BALANCE_FIRST = 15e-9
+BALANCE_FIRST = 5e-9
+BALANCE_ENABLE = 2e-9
+
+# up upb dn dnb for current up or down into vctrl
+UP = "logic_high logic_low logic_low logic_high"
+DOWN = "logic_low logic_high logic_high logic_low"
+
+# icp input of the preset run, about what vtoi gives at vctrl = 0.9 V at tt
+PRESET_ICP = 22e-6
 
 
 def driver(name, source, node):
@@ -32,35 +38,41 @@ def volts_tag(volts):
     return f"{volts:.1f}".replace(".", "p")
 
 
-def offset_tag(picoseconds):
-    if picoseconds == 0:
-        return "0"
-    return ("p" if picoseconds > 0 else "m") + str(abs(picoseconds))
+def gain_nodes(code):
+    """The pump's g0 to g3 inputs for a gain code, tied to the logic rails."""
+    if not 0 <= code < gain.GAIN_CODES:
+        raise sim.SimulationError(f"gain code {code} is outside 0 to {gain.GAIN_CODES - 1}")
+    return " ".join("logic_high" if (code >> bit) & 1 else "logic_low" for bit in range(4))
+
+
+def pump_line(name, inputs, code, enable="logic_high"):
+    """One pump fed by its own vtoi from vc, with vctrl held at vc through Vm_name."""
+    return (f"Xbias_{name} vc logic_high vbp_{name} vbn_{name} icp_{name} vdd 0 vtoi\n"
+            f"Vm_{name} vc vctrl_{name} 0\n"
+            f"Xpump_{name} {inputs} icp_{name} {enable} logic_low {gain_nodes(code)} vctrl_{name} vdd 0 charge_pump\n")
 
 
 def currents(vdd):
-    # The current source on icp stands in for the vtoi, which sinks the reference from icp in the loop.
+    # Each pump has its own vtoi on the swept vctrl, so icp follows vctrl as in the loop.
     deck = sim.preamble("Whalock pump currents over the control window")
-    deck += f"Vdd vdd 0 {vdd}\nVhigh high 0 {vdd}\nVlow low 0 0\nVc vc 0 0.9\n"
+    deck += f"Vdd vdd 0 {vdd}\nVhigh high 0 {vdd}\nVlow low 0 0\nVc vc 0 {fit.GAIN_V}\n"
     deck += driver("hi", "high", "logic_high") + driver("lo", "low", "logic_low")
 
-    # up only, down only, and up with the pump disabled
-    cases = {
-        "up": ("logic_high logic_low logic_low logic_high", "logic_high"),
-        "dn": ("logic_low logic_high logic_high logic_low", "logic_high"),
-        "off": ("logic_high logic_low logic_low logic_high", "logic_low"),
-    }
-    for name, (inputs, enable) in cases.items():
-        deck += f"Iref_{name} icp_{name} 0 {ICP}\n"
-        deck += f"Vm_{name} vc vctrl_{name} 0\n"
-        deck += f"Xpump_{name} {inputs} icp_{name} {enable} logic_low vctrl_{name} vdd 0 charge_pump\n"
+    # up and down at the judged codes, and up at code 15 with the pump disabled
+    names = []
+    for code in MISMATCH_CODES:
+        deck += pump_line(f"up{code}", UP, code) + pump_line(f"dn{code}", DOWN, code)
+        names += [f"up{code}", f"dn{code}"]
+    deck += pump_line("off", UP, gain.GAIN_CODES - 1, "logic_low")
+    names.append("off")
 
+    columns = " ".join(f"i(Vm_{name})" for name in names)
     deck += f"""
 .control
 set wr_singlescale
 set wr_vecnames
-dc Vc {WINDOW[0]} {WINDOW[1]} {WINDOW_STEP}
-wrdata currents.dat v(vc) i(Vm_up) i(Vm_dn) i(Vm_off) v(icp_up)
+dc Vc {WINDOW[0]} {WINDOW[1] + 1e-6} {WINDOW_STEP}
+wrdata currents.dat v(vc) {columns} v(icp_up{gain.GAIN_RESET})
 .endc
 .end
 """
@@ -87,13 +99,16 @@ def mismatch_pct(up, down):
 
 def preset(vdd):
     deck = sim.preamble("Whalock pump preset onto the loop capacitor")
-    deck += f"Vdd vdd 0 {vdd}\nVlow low 0 0\nIref_a icp_a 0 {ICP}\nIref_b icp_b 0 {ICP}\n"
+    deck += f"Vdd vdd 0 {vdd}\nVlow low 0 0\nVhigh high 0 {vdd}\n"
+    deck += f"Iref_a icp_a 0 {PRESET_ICP}\nIref_b icp_b 0 {PRESET_ICP}\n"
     deck += f"Vpreset preset_source 0 PULSE(0 {vdd} 1n 80p 80p 2u 4u)\n"
-    deck += driver("low", "low", "logic_low") + driver("preset", "preset_source", "preset")
+    deck += driver("low", "low", "logic_low") + driver("high", "high", "logic_high")
+    deck += driver("preset", "preset_source", "preset")
 
     # from ground and from the supply
     for name in ("a", "b"):
-        deck += f"Xpump_{name} logic_low logic_low logic_low logic_low icp_{name} logic_low preset vctrl_{name} vdd 0 charge_pump\n"
+        deck += (f"Xpump_{name} logic_low logic_low logic_low logic_low icp_{name} logic_low preset "
+                 f"{gain_nodes(gain.GAIN_RESET)} vctrl_{name} vdd 0 charge_pump\n")
         deck += f"Xcap_{name} vctrl_{name} 0 loop_cap\n"
     deck += f".ic v(vctrl_a)=0 v(vctrl_b)={vdd}\n"
 
@@ -109,51 +124,6 @@ wrdata preset.dat v(preset) v(vctrl_a) v(vctrl_b)
 """
     sim.run(deck, "preset")
     return sim.read_wrdata(sim.work_dir() / "preset.dat")
-
-
-def pfd_charge(vdd):
-    deck = sim.preamble("Whalock PFD driving the pump into the loop capacitor")
-    deck += f"Vdd vdd 0 {vdd}\nVlow low 0 0\n"
-    deck += f"Vref ref_source 0 PULSE(0 {vdd} 5n 80p 80p 4.92n {REF_PERIOD})\n"
-    deck += f"Ven en_source 0 PULSE(0 {vdd} 6n 80p 80p 1u 2u)\n"
-    deck += driver("low", "low", "logic_low") + driver("en", "en_source", "en")
-
-    # one PFD, pump and capacitor for every offset, fb delayed by the offset
-    for index, offset in enumerate(OFFSETS_PS):
-        start = 5e-9 + offset * 1e-12
-        deck += f"Vfb{index} fb_source{index} 0 PULSE(0 {vdd} {start:.4e} 80p 80p 4.92n {REF_PERIOD})\n"
-        deck += driver(f"ref{index}", "ref_source", f"ref{index}")
-        deck += driver(f"fb{index}", f"fb_source{index}", f"fb{index}")
-        deck += f"Xpfd{index} ref{index} fb{index} en up{index} upb{index} dn{index} dnb{index} vdd 0 pfd\n"
-        deck += f"Iref{index} icp{index} 0 {ICP}\n"
-        deck += (
-            f"Xpump{index} up{index} upb{index} dn{index} dnb{index} icp{index} en logic_low "
-            f"vctrl{index} vdd 0 charge_pump\n"
-        )
-        deck += f"Vm{index} vctrl{index} vcap{index} 0\nXcap{index} vcap{index} 0 loop_cap\n"
-        deck += f".ic v(vcap{index})=0.9 v(vctrl{index})=0.9\n"
-
-    # The first comparison after en is at 15 ns, and the charge is taken from the second one at 25 ns.
-    measures = []
-    for index in range(len(OFFSETS_PS)):
-        measures.append(f"meas tran start{index} INTEG i(Vm{index}) from=8n to=14n")
-        measures.append(f"meas tran charge{index} INTEG i(Vm{index}) from=24n to=29n")
-    center = OFFSETS_PS.index(0)
-    deck += f"""
-.tran 5p 30n
-.control
-set wr_singlescale
-set wr_vecnames
-run
-{chr(10).join(measures)}
-wrdata pulses.dat v(upb{center}) v(dn{center})
-.endc
-.end
-"""
-    log = sim.run(deck, "pfd")
-    charges = [sim.meas(log, f"charge{index}") for index in range(len(OFFSETS_PS))]
-    starts = [sim.meas(log, f"start{index}") for index in range(len(OFFSETS_PS))]
-    return charges, starts, sim.read_wrdata(sim.work_dir() / "pulses.dat"), center
 
 
 def balance_ps(skews_ps, charges):
@@ -174,13 +144,15 @@ def balance_ps(skews_ps, charges):
 
 
 def balance(vdd):
-    deck = sim.preamble("Whalock PFD and pump balance point at the loop's currents")
-    deck += f"Vdd vdd 0 {vdd}\nVlow low 0 0\n"
-    deck += f"Ven en_source 0 PULSE(0 {vdd} 6n 80p 80p 1u 2u)\n"
-    deck += driver("low", "low", "logic_low") + driver("en", "en_source", "en")
+    deck = sim.preamble("Whalock PFD and pump balance point at the lowest gain code and icp")
+    deck += f"Vdd vdd 0 {vdd}\nVlow low 0 0\nVhigh high 0 {vdd}\nVwindow window_low 0 {BALANCE_ICP_V}\n"
+    deck += f"Ven en_source 0 PULSE(0 {vdd} {BALANCE_ENABLE:.4g} 80p 80p 1u 2u)\n"
+    deck += driver("low", "low", "logic_low") + driver("high", "high", "logic_high")
+    deck += driver("en", "en_source", "en")
 
-    # the first comparison after en only settles the PFD, then one comparison a period at each skew
-    delays = [0.0] + [skew * 1e-12 for skew in BALANCE_SKEWS_PS]
+    # The pump is enabled from the operating point, as it is through a lock, so its legs and the
+    # icp gates need no settling inside the measured periods. en releases the PFD alone.
+    delays = [skew * 1e-12 for skew in BALANCE_SKEWS_PS]
 
     def edges(shifts):
         points = ["0 0"]
@@ -191,41 +163,47 @@ def balance(vdd):
         return "PWL(" + " ".join(points) + ")"
 
     deck += f"Vref ref_source 0 {edges([0.0] * len(delays))}\nVfb fb_source 0 {edges(delays)}\n"
-    cases = [(current, volts) for current in BALANCE_CURRENTS for volts in BALANCE_VCTRL]
     measures = []
-    for index, (current, volts) in enumerate(cases):
+    for index, volts in enumerate(BALANCE_VCTRL):
         deck += driver(f"ref{index}", "ref_source", f"ref{index}")
         deck += driver(f"fb{index}", "fb_source", f"fb{index}")
         deck += f"Xpfd{index} ref{index} fb{index} en up{index} upb{index} dn{index} dnb{index} vdd 0 pfd\n"
-        deck += f"Iref{index} icp{index} 0 {current}\n"
+        deck += f"Xbias{index} window_low logic_high vbp{index} vbn{index} icp_bias{index} vdd 0 vtoi\n"
+        deck += f"Vicp{index} icp{index} icp_bias{index} 0\n"
         deck += (
-            f"Xpump{index} up{index} upb{index} dn{index} dnb{index} icp{index} en logic_low "
-            f"vctrl{index} vdd 0 charge_pump\n"
+            f"Xpump{index} up{index} upb{index} dn{index} dnb{index} icp{index} logic_high logic_low "
+            f"{gain_nodes(BALANCE_CODE)} vctrl{index} vdd 0 charge_pump\n"
         )
         deck += f"Vm{index} vctrl{index} vcap{index} 0\nXcap{index} vcap{index} 0 loop_cap\n"
         deck += f".ic v(vcap{index})={volts} v(vctrl{index})={volts}\n"
 
         # A whole reference period a comparison, so that the idle leakage onto vctrl counts as in the loop.
-        for step in range(1, len(delays)):
+        for step in range(len(delays)):
             start = BALANCE_FIRST + step * BALANCE_PERIOD - 2e-9
             measures.append(f"meas tran charge{index}_{step} INTEG i(Vm{index}) "
                             f"from={start:.4g} to={start + BALANCE_PERIOD:.4g}")
+        measures.append(f"meas tran icp{index} AVG i(Vicp{index}) from=0 to={BALANCE_ENABLE:.4g}")
 
+    middle = BALANCE_VCTRL.index(0.9)
     stop = BALANCE_FIRST + len(delays) * BALANCE_PERIOD - 2e-9
     deck += f"""
 .tran 5p {stop:.4g}
 .control
+set wr_singlescale
+set wr_vecnames
 run
 {chr(10).join(measures)}
+wrdata pulses.dat v(upb{middle}) v(dn{middle})
 .endc
 .end
 """
     log = sim.run(deck, "balance")
-    zeros = {}
-    for index, case in enumerate(cases):
-        charges = [sim.meas(log, f"charge{index}_{step}") for step in range(1, len(delays))]
-        zeros[case] = balance_ps(BALANCE_SKEWS_PS, charges)
-    return zeros
+    zeros, inputs = {}, []
+    for index, volts in enumerate(BALANCE_VCTRL):
+        charges = [sim.meas(log, f"charge{index}_{step}") for step in range(len(delays))]
+        zeros[volts] = balance_ps(BALANCE_SKEWS_PS, charges)
+        inputs.append(sim.meas(log, f"icp{index}"))
+    return zeros, min(inputs), sim.read_wrdata(sim.work_dir() / "pulses.dat")
 
 
 def pulse_width(time, voltage, level, active, after):
@@ -256,16 +234,28 @@ def main(arguments):
     vdd = sim.corner()["vdd"]
     figures = {}
 
+    # currents at every code over the window
     data = currents(vdd)
-    up = -data["i(Vm_up)"] * 1e6
-    down = data["i(Vm_dn)"] * 1e6
+    volts = data["v(vc)"]
+    up = {code: -data[f"i(Vm_up{code})"] * 1e6 for code in MISMATCH_CODES}
+    down = {code: data[f"i(Vm_dn{code})"] * 1e6 for code in MISMATCH_CODES}
+    reset = gain.GAIN_RESET
     for vctrl in PRINTED:
-        point = int(np.argmin(np.abs(data["v(vc)"] - vctrl)))
-        figures[f"up_ua_v{volts_tag(vctrl)}"] = up[point]
-        figures[f"dn_ua_v{volts_tag(vctrl)}"] = down[point]
-    figures["mismatch_max_pct"] = mismatch_pct(up, down)
+        point = int(np.argmin(np.abs(volts - vctrl)))
+        figures[f"up_ua_v{volts_tag(vctrl)}"] = up[reset][point]
+        figures[f"dn_ua_v{volts_tag(vctrl)}"] = down[reset][point]
+    mismatch = {code: mismatch_pct(up[code], down[code]) for code in MISMATCH_CODES}
+    for code in MISMATCH_CODES:
+        figures[f"mismatch_pct_c{code}"] = mismatch[code]
+    figures["mismatch_max_pct"] = max(mismatch.values())
     figures["off_na"] = np.max(np.abs(data["i(Vm_off)"])) * 1e9
-    figures["icp_v"] = np.interp(0.9, data["v(vc)"], data["v(icp_up)"])
+    figures["icp_v"] = np.interp(fit.GAIN_V, volts, data[f"v(icp_up{reset})"])
+
+    # multiplier of every code at the middle of the window
+    up_codes, down_codes, _ = fit.gain_currents(vdd, sim.work_dir())
+    for code, ratio in enumerate(fit.gain_ratios(up_codes, down_codes)):
+        figures[f"gain_ratio_c{code}"] = ratio
+    figures["icp_x1_ua"] = 0.5 * (up_codes[reset] + down_codes[reset]) * 1e6
 
     wave = preset(vdd)
     time = wave["time"]
@@ -277,20 +267,22 @@ def main(arguments):
     figures["preset_v_from_vdd"] = np.interp(sample, time, wave["v(vctrl_b)"])
     figures["preset_final_v"] = wave["v(vctrl_a)"][-1]
 
-    charges, starts, pulses, center = pfd_charge(vdd)
-    for offset, charge in zip(OFFSETS_PS, charges):
-        figures[f"pfd_charge_fc_{offset_tag(offset)}"] = charge * 1e15
-    figures["pfd_start_fc"] = max(starts, key=abs) * 1e15
-    up_width = pulse_width(pulses["time"], pulses[f"v(upb{center})"], vdd / 2, "low", 20e-9)
-    down_width = pulse_width(pulses["time"], pulses[f"v(dn{center})"], vdd / 2, "high", 20e-9)
+    # The reset overlap is the shorter pulse of each pair: up where fb leads, down where it lags.
+    zeros, lowest, pulses = balance(vdd)
+    middle = BALANCE_VCTRL.index(0.9)
+    leading = BALANCE_SKEWS_PS.index(min(BALANCE_SKEWS_PS))
+    lagging = BALANCE_SKEWS_PS.index(max(BALANCE_SKEWS_PS))
+    up_width = pulse_width(pulses["time"], pulses[f"v(upb{middle})"], vdd / 2, "low",
+                           BALANCE_FIRST + leading * BALANCE_PERIOD - 1e-9)
+    down_width = pulse_width(pulses["time"], pulses[f"v(dn{middle})"], vdd / 2, "high",
+                             BALANCE_FIRST + lagging * BALANCE_PERIOD - 1e-9)
     figures["pfd_up_ps"] = up_width * 1e12
     figures["pfd_dn_ps"] = down_width * 1e12
     figures["pfd_pulse_ps"] = 0.5 * (up_width + down_width) * 1e12
-
-    zeros = balance(vdd)
-    for (current, volts), zero in zeros.items():
-        figures[f"zero_ps_{round(current * 1e6)}ua_v{volts:.2f}".replace(".", "p")] = zero
-    figures["pump_zero_ps"] = zeros[(BALANCE_CURRENTS[0], 0.9)]
+    figures["icp_low_ua"] = lowest * 1e6
+    for volts, zero in zeros.items():
+        figures[f"zero_ps_v{volts:.2f}".replace(".", "p")] = zero
+    figures["pump_zero_ps"] = zeros[0.9]
     figures["pump_zero_worst_ps"] = max(zeros.values(), key=abs)
 
     print_figures(figures)

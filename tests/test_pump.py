@@ -50,6 +50,14 @@ def test_balance_bad_input_fails():
             pump.balance_ps(skews, charges)
 
 
+def test_gain_nodes_lsb_first():
+    assert pump.gain_nodes(3) == "logic_high logic_high logic_low logic_low"
+    assert pump.gain_nodes(12) == "logic_low logic_low logic_high logic_high"
+    for code in (-1, 16):
+        with pytest.raises(SimulationError):
+            pump.gain_nodes(code)
+
+
 def test_unknown_bench_argument_fails_before_any_run(monkeypatch):
     monkeypatch.setattr(pump, "currents", lambda vdd: pytest.fail("a deck ran"))
     with pytest.raises(SimulationError):

@@ -46,6 +46,14 @@ The row is listed in signoff/pending with bandwidth.
 
 **PFD pair settled outside the lock window.** The loop locked with the PFD pair at +40 ps at tt, +19 ps at ss_hot and +42 ps at ff_cold, and lock_window holds only about -24 to +28 ps, so in transistor runs at tt lock never rose and a standby request never parked, and the model shows the same (cold lock times out in PULL). At the loop's pump currents of 10 to 25 uA a comparison at zero skew left -0.2 to -0.5 fC on vctrl, most of it from the end of each pulse. The down pair breaks before it makes there (dn leads dnb), and in that gap down_drain, which has only a few fF, falls by about 0.2 V, so M11 keeps drawing from vctrl and the down pulse is stretched. Dummy switches on vctrl and an ideal dump follower left the error unchanged. An 11 fF MIM capacitor on down_drain brings the balance point within 5 ps at tt, but leaves -13 ps at ss_hot and +15 ps at ff_cold (10 uA), because the stretch it cancels moves with the corner while its own charge does not. Attempts (pump bench balance deck, schematic, 10 uA): 3 x 3 and 4 x 4 um capacitors overshot at tt (worst -16.8 and -33.7 ps); the 2.2 x 2.2 um capacitor with the up switches widened to 3 um moved nothing by more than 0.5 ps; make-before-break at both ends of both switch pairs gave -48.5 ps at tt and -52.6 ps at ss_hot; make-before-break for the down pair alone took out the stretch alike at tt and ss_hot but overshot by about 50 ps and raised the charge-to-skew gain by 45%. The pump bench prints the balance point (row pump_zero, +/-8 ps), listed in signoff/pending.
 
+**Balance point with the gain legs.** With the pump at (2 + code)/5 of twice icp, code 0 at the lowest icp of the window (vtoi at vctrl = 0.6 V: 10.7, 9.5 and 13.3 uA) still misses pump_zero: +9.4, +6.8 and +28.4 ps at tt, -2.0, +1.2 and +33.0 ps at ss_hot, and +20.2, +14.8 and +15.9 ps at ff_cold, at vctrl 0.65, 0.9 and 1.15 V (pump bench on 20ef302, schematic). The legs hang roughly eight times the old drain capacitance on up_drain and down_drain, and dump sits a few mV off vctrl (-4 to -5 mV at 1.15 V, +8 mV at 0.65 V at tt), because the follower supplies the up/down difference through about 100 uS. Every pulse carries that charge onto vctrl. With dump replaced by an ideal copy of vctrl, the same deck with one pump read +8.2 ps at 1.15 V at tt instead of +30.5 ps. The PFD's reset overlap was left as drawn, since at code 0 the up/down mismatch is under 3% and 133 ps of overlap (tt) accounts for about 4 ps of the error. We tried three designs (one-pump balance deck, schematic, tt, code 0, 10.7 uA icp; the follower and ideal-dump runs still enabled the pump at 6 ns):
+
+1. Legs straight onto the steered drains, with x1 at 2.5 times icp: worst +21.8 ps at 1.15 V (pump bench). A follower with four times the tail current and a wider pair still left dump 2.8 mV low (+22.8 ps), and longer follower devices 7.8 mV low (+38.6 ps).
+2. A cascode on each side (pfet 40/0.5 um and nfet 20/0.5 um, biased from narrow diodes), so that each steered node sees one device: +43.2, +9.3 and -29.6 ps. The small steered nodes let the switches stretch the pulse ends, and the stretch follows the body effect of each switch, the pfet's at low vctrl and the nfet's at high vctrl.
+3. The cascodes with 10 um pfet steering switches on their own well and 6 um lvt nfet switches: +128 and -201 ps at 0.65 and 1.15 V, from the gate coupling of the wider switches.
+
+The drawn pump is the first design with x1 at twice icp. The next step is a dump that holds within about 0.5 mV of vctrl whatever the up/down difference, or cascodes with a matched capacitor on each steered node, as C2 is for the down side. The balance deck now enables the pump from the operating point, as it stays through a lock. With the enable at 6 ns as before, the legs and the several pF of mirror gates on icp were still settling inside the measured periods, and in the cascode design dump moved by 20 mV there.
+
 ## Counter, select and last_gate
 
 **Thermometer counter too costly.** A 14-stage thermometer counter took 60% of the select bench's time and needed a 230 ps clock tree. It became a 4-bit ripple down-counter with a saturating tc flip-flop.

@@ -271,7 +271,8 @@ module whalock_logic_tb;
     // a null above 19 leaves no room 12 codes up, so the first step is 12 codes down
     null_code = trim + 5'd12;
     check(null_code == trim_target, $sformatf("trim search found %0d, not %0d", null_code, trim_target));
-    check(gain == 4'd8 && pump_en && !preset, "GAIN starts without the first trial at 8 and the pump on");
+    check(gain == 4'd8 && pump_en && !preset,
+          "GAIN did not start its first trial at code 8 with the pump on");
     read_reg(STATUS, data);
     check(data == {1'b0, S_GAIN, 3'b000}, $sformatf("STATUS reads %02h in GAIN", data));
     wait_state(S_TRACK, 5 * GAIN_TRIAL, waited);

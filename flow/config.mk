@@ -26,6 +26,11 @@ export CORE_UTILIZATION                   = 30
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# The power grid puts a met4 strap on the core's right edge, and its via pads reach about 1 um
+# past it. With the 1 um default margin the met3 pins on that edge landed on them (two spacing
+# violations that the router never cleared), and 3 um keeps them clear.
+export CORE_MARGIN                        = 3
+
 # Pin access takes about 80 s here. The global routing step stores it in the database and keeps
 # it current through its incremental repairs, so the detailed router reuses it. In a trial, access
 # left stale on purpose (cells swapped outside incremental routing) stopped the router (DRT-0218).

@@ -196,3 +196,5 @@ The row is listed in signoff/pending with bandwidth.
 **trim could change under its own reference edge.** A new trim code leaves on the same rising edge whose reference edge is still inside trim_delay (until 0.52 ns after ref_clk at ff_cold and 0.85 ns at ss_hot, code 31, reference edge bench), and the first SDC let trim change any time after the edge, so a frame could be compared with a mix of two codes. The SDC now holds trim for 1 ns after ref_clk, and the flow puts a delay cell on each trim bit (hold slack 0.078 ns at the fast library). The co-simulated logic of the transistor benches still changes trim 300 ps after ref_clk.
 
 **First flow run stopped on drivers without parasitics.** The flow's SPEF leaves out nets that reach no load (unused half-adder outputs, an unused tie output and the clock tree's dummy loads), and the bench counted all 18 such drivers as missing parasitics. The timing script now lists the drivers whose net has no load, and the bench sets only those aside.
+
+**Router stuck on two violations after the GAIN state.** With the gain calibration the synthesized logic grew from 735 cells and 94 flops to 956 and 111, and the die from 148.5 to 165.4 um square at the same 30% utilization. The power grid then had a met4 strap on the core's right edge, whose via pads reach about 1 um past it, and the met3 pin of trim[1] on that edge sat 0.025 um from one of them. The detailed router held two Metal Spacing violations (trim[1] against VDD) from its fourth pass through its twenty-first, and the flow bench timed out at 20 minutes on one core. A 2 um core margin still left three (trim[0], trim[1] and trim[3]). flow/config.mk now sets CORE_MARGIN to 3 um, and the router ends with none (python -m benches.flow on one core, in a copy of b52f61e with that setting).

@@ -1,6 +1,6 @@
 # Logic flow
 
-The control logic (rtl/whalock_logic.sv with rtl/whalock_regs.sv) is taken from RTL to a routed block by the kit's stock OpenROAD flow (ORFS under $FLOW_HOME, platform sky130hd). It is one clock domain on ref_clk at 50 MHz. The sequencer, the registers and every output except two are rising-edge flops. The four detector samples and the outputs park and pump_en are falling-edge flops, so the paths from the detector samples into the sequencer have half a period. After synthesis the block holds 735 cells with 94 flops, and it is placed in a die of 148.5 um square at 30% core utilization.
+The control logic (rtl/whalock_logic.sv with rtl/whalock_regs.sv) is taken from RTL to a routed block by the kit's stock OpenROAD flow (ORFS under $FLOW_HOME, platform sky130hd). It is one clock domain on ref_clk at 50 MHz. The sequencer, the registers and every output except two are rising-edge flops. The four detector samples and the outputs park and pump_en are falling-edge flops, so the paths from the detector samples into the sequencer have half a period. After synthesis the block holds 956 cells with 111 flops, and it is placed in a die of 169.4 um square at 30% core utilization.
 
 ## What is timed
 
@@ -23,7 +23,7 @@ flow/whalock_logic.sdc is in ns and pF. The port delays count from the edge at t
 | ports | direction | max (ns) | min (ns) | reason |
 |---|---|---|---|---|
 | fast, inwin, early, pairwin | in | 5.0 | 0.0 | decided once a frame after the trimmed reference edge, and sampled on the falling edge |
-| band, n, bias_en, preset, out_en, park, pump_en | out | 5.0 | 0.0 | settled 5 ns before the next reference edge |
+| band, gain, n, bias_en, preset, out_en, park, pump_en | out | 5.0 | 0.0 | settled 5 ns before the next reference edge |
 | trim | out | 5.0 | -1.0 | as above, and unchanged until the reference edge has left trim_delay |
 | rst_n, reg_we, reg_addr, reg_wdata | in | 6.0 | 0.5 | host register port on ref_clk |
 | reg_rdata, lock, cal_fail, band_fail, state | out | 6.0 | 0.0 | host register port on ref_clk |
@@ -54,29 +54,33 @@ flow/config.mk sets only what differs from the platform.
 | HOLD_SLACK_MARGIN | 0.1 | the flow's hold target on its estimated parasitics |
 | CORE_UTILIZATION | 30 | room for the padding below |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 2, 1 | halves the router's first-pass met1 shorts (486 to 222) and its time |
+| CORE_MARGIN | 3 um | keeps the met3 pins on the right edge clear of the via pads of the power strap at the core's edge (doc/failures.md) |
 | DETAILED_ROUTE_ARGS | -no_pin_access and the stock arguments | the router reuses the pin access that the global routing step stored |
 
 Pin access costs about 80 CPU seconds on this block, and the stock flow computes it twice. The global routing step keeps the stored access current through its incremental repairs (a trial that resized five cells between -start_incremental and -end_incremental, after which the router ran without error), and in a trial where access was left stale on purpose, by swapping cells outside incremental routing, the router stopped with DRT-0218. The flow's own `make lvs` fails as installed and is not run.
 
 ## Results
 
-`signoff sim signoff/whalock.toml flow` gave the same figures at a144295 with one core (WHALOCK_FLOW_CORES=1), and at 7987f91 and 583fd51 with the default two. None of the commits after a144295 changes the flow's inputs beyond comments.
+`signoff sim signoff/whalock.toml flow` gave these figures at e75d936 with the default two cores, with the gain calibration in the logic.
 
 | figure | value | path |
 |---|---|---|
-| setup_slack_ns | 2.152 | fast_q (falling edge) through the early/fast tally into registers.trim[1], half a period |
-| hold_slack_ns | 0.078 | registers.trim[4] to the trim[4] port, against its 1 ns hold |
-| route_violations | 0 | four router passes (222, 170, 90, 0) |
+| setup_slack_ns | 0.593 | early_q (falling edge) through the early tally and the next state into idle_q, half a period |
+| hold_slack_ns | 0.113 | registers.trim[0] to the trim[0] port, against its 1 ns hold |
+| route_violations | 0 | five router passes (577, 172, 245, 6, 0) |
+
+Before the gain calibration the same bench gave 2.152 ns of setup slack (fast_q through the tally into registers.trim[1]), 0.078 ns of hold slack and no violations after four passes, at a144295 with one core (WHALOCK_FLOW_CORES=1) and at 7987f91 and 583fd51 with two. The setup slack fell by 1.56 ns. The worst path now runs through the end of the trim search, which chooses between GAIN and TRACK from the code that its last tally gives, and on through the next state into idle_q.
 
 | run | cores | cpu_s | wall_s |
 |---|---|---|---|
+| signoff sim, e75d936 | 2 | 367.6 | 259.1 |
 | signoff sim, a144295 | 1 | 252.2 | 252 |
 | signoff sim, 7987f91 | 2 | 187.5 | 137.6 |
 | signoff sim, 583fd51 (comments changed in flow/config.mk) | 2 | 260.7 | 191.7 |
 | make flow in the worktree, ae7560e | 1 | 213.5 | 212.8 |
 | make flow in a fresh clone with only PATH, HOME, PDK_ROOT and FLOW_HOME set, ae7560e | 1 | 212.7 | 212.6 |
 
-The figures are the same in every run, and the CPU time moves with the load on the machine. In the one-core signoff run, global routing took 83 s (77 s of it pin access) and detailed routing 100 s.
+The figures are the same in every run of a design, and the CPU time moves with the load on the machine. In the one-core signoff run of a144295, global routing took 83 s (77 s of it pin access) and detailed routing 100 s.
 
 The flow added eight hold delay cells: five on the trim outputs for their 1 ns hold, one on rst_n for removal, and two on register write data.
 

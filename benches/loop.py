@@ -76,13 +76,13 @@ def model_runs(dividers=DIVIDERS):
         try:
             settling[name] = closed_loop.wake(parameters, 15, start["band"], start["trim"], start["vctrl"], ratio,
                                               track_cycles=STANDBY_WRITE - LAUNCH, cycles=WAKE_CYCLES,
-                                              gain=start["gain"])
+                                              gain_code=start["gain"])
         except closed_loop.SimulationError as error:
             settling[name] = {"failure": str(error)}
     start = codes[12]
     settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
                                               start["vctrl_fast"], standby=False, cycles=LOCKED_CYCLES,
-                                              gain=start["gain"])
+                                              gain_code=start["gain"])
     return tuned, kick, codes, settling
 
 

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from whalock import measure, sim
+from whalock import gain, measure, sim
 
 BANDS = range(16)
 LEVELS = (0.6, 0.65, 0.9, 1.05, 1.2)
@@ -154,6 +154,34 @@ def locked_vctrl(levels, frequencies, target):
     if not frequencies[0] <= target <= frequencies[-1]:
         raise BenchError(f"{target / 1e6:.1f} MHz lies outside the band")
     return float(np.interp(target, frequencies, levels))
+
+
+def gain_spread(levels, frequencies, pump):
+    """Greatest over least icp Kf at the tuning points of one band, Kf as whalock.gain gives it."""
+    pump = np.asarray(pump, dtype=float)
+    try:
+        slopes = gain.kf(levels, frequencies, np.asarray(levels, dtype=float))
+    except gain.GainError as error:
+        raise BenchError(str(error)) from error
+    if pump.shape != slopes.shape:
+        raise BenchError("icp needs one value at each tuning point")
+    product = pump * slopes
+    if not np.all(np.isfinite(product)) or np.any(product <= 0):
+        raise BenchError("icp Kf is not a positive number at every tuning point")
+    return float(product.max() / product.min())
+
+
+def gain_spread_max(curves, pumps, levels, targets, search_v=SEARCH_V):
+    """Worst gain_spread over the bands that the search keeps for the targets, and that band."""
+    if not targets:
+        raise BenchError("no target frequencies")
+    bands = set()
+    for target in targets:
+        band = search_band(curves, levels, target, search_v)
+        if band is None:
+            raise BenchError(f"no band reaches {target} from the search voltage")
+        bands.add(band)
+    return max((gain_spread(levels, curves[band], pumps[band]), band) for band in sorted(bands))
 
 
 def ramp_capacitance(time, voltage, current):
@@ -503,6 +531,12 @@ def main():
         locked.append(loop_gain([pump], [slope], capacitance)[0])
     print(f"g_locked_min = {min(locked):.3f}")
     print(f"g_locked_max = {max(locked):.3f}")
+
+    # icp Kf over the window in the bands that N = 10 to 15 lock in
+    pumps = {band: [icp[band, v] for v in LEVELS] for band in BANDS}
+    spread, spread_band = gain_spread_max(curves, pumps, LEVELS, targets)
+    print(f"g_spread_max = {spread:.3f}")
+    print(f"g_spread_band = {spread_band}")
 
     # power near 600 MHz
     nearest = min(frequency, key=lambda key: abs(frequency[key] - 600e6))

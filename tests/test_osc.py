@@ -234,3 +234,48 @@ def test_analyse_bias_known(tmp_path):
 def test_analyse_bias_needs_the_bias_off_and_on(tmp_path):
     with pytest.raises(BenchError):
         osc.analyse_bias(bias_run(tmp_path / "bias.txt", en_falls=False), 1.8)
+
+
+# icp Kf over the window
+
+def test_gain_spread_known():
+    # a linear band gives Kf = slope / f, so icp proportional to f is flat and a fixed icp spreads f_max / f_min
+    band = linear_band(500.0, 500.0)
+    assert osc.gain_spread(LEVELS, band, 2e-6 * band) == pytest.approx(1.0, rel=1e-6)
+    assert osc.gain_spread(LEVELS, band, np.full(5, 20e-6)) == pytest.approx(800.0 / 500.0, rel=1e-6)
+
+
+def test_gain_spread_garbled():
+    band = linear_band(500.0, 500.0)
+    with pytest.raises(BenchError):
+        osc.gain_spread(LEVELS, band, [20e-6] * 4)
+    with pytest.raises(BenchError):
+        osc.gain_spread(LEVELS, band, [20e-6, 20e-6, float("nan"), 20e-6, 20e-6])
+    with pytest.raises(BenchError):
+        osc.gain_spread(LEVELS, band[::-1], np.full(5, 20e-6))
+    with pytest.raises(BenchError):
+        osc.gain_spread(LEVELS[:2], band[:2], np.full(2, 20e-6))
+
+
+def test_gain_spread_max_worst_in_both_orders():
+    fast, slow = linear_band(700.0, 500.0), linear_band(500.0, 500.0)
+    flat = {0: 2e-6 * fast, 1: np.full(5, 20e-6)}
+    for pumps, worst in ((flat, 1), ({0: flat[1], 1: 2e-6 * slow}, 0)):
+        spread, band = osc.gain_spread_max({0: fast, 1: slow}, pumps, LEVELS, [600.0, 750.0])
+        assert band == worst
+        assert spread == pytest.approx((1000.0 / 700.0, 800.0 / 500.0)[worst], rel=1e-6)
+
+
+def test_gain_spread_max_only_bands_in_use():
+    fast, slow = linear_band(700.0, 500.0), linear_band(500.0, 500.0)
+    pumps = {0: np.full(5, 20e-6), 1: 2e-6 * slow}
+    spread, band = osc.gain_spread_max({0: fast, 1: slow}, pumps, LEVELS, [600.0])
+    assert (band, spread) == (1, pytest.approx(1.0))
+
+
+def test_gain_spread_max_unreachable_target_fails():
+    band = linear_band(500.0, 500.0)
+    with pytest.raises(BenchError):
+        osc.gain_spread_max({0: band}, {0: 2e-6 * band}, LEVELS, [400.0])
+    with pytest.raises(BenchError):
+        osc.gain_spread_max({0: band}, {0: 2e-6 * band}, LEVELS, [])

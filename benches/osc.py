@@ -9,6 +9,9 @@ from whalock import gain, measure, sim
 
 BANDS = range(16)
 LEVELS = (0.6, 0.65, 0.9, 1.05, 1.2)
+# The tuning runs add 1.15 V for g_spread alone. At ff_cold some bands flatten sharply between
+# 1.1 and 1.2 V, and a Kf taken from 1.05 and 1.2 V alone misses that.
+SPREAD_LEVELS = (0.6, 0.65, 0.9, 1.05, 1.15, 1.2)
 TABLE = (0.6, 0.9, 1.2)
 SEARCH_V = 0.65
 WINDOW_MHZ = (500.0, 750.0)
@@ -332,12 +335,12 @@ def run_name(band):
     return f"tune_b{band:02d}"
 
 
-def tune_deck(bands, vdd, speed=1.0):
-    """One deck, one run a band: the band bits by alter, vctrl stepped through LEVELS."""
+def tune_deck(bands, vdd, speed=1.0, levels=LEVELS):
+    """One deck, one run a band: the band bits by alter, vctrl stepped through levels."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     plans = {}
     for band in bands:
-        plans[band] = schedule(band, LEVELS, speed)
+        plans[band] = schedule(band, levels, speed)
         points = " ".join(f"{t:.4e} {v:.4g}" for t, v in pwl_points(plans[band]))
         for bit in range(4):
             lines.append(f"alter vb{bit}_in dc={vdd if (band >> bit) & 1 else 0}")
@@ -456,7 +459,7 @@ def main():
     speed = SPEED.get(corner["process"], 1.0)
     if corner["process"] == "ss" and corner["temp"] < 0:
         speed = SLOW_COLD_SPEED
-    decks = [tune_deck(bands, vdd, speed) for bands in halves]
+    decks = [tune_deck(bands, vdd, speed, SPREAD_LEVELS) for bands in halves]
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         jobs = [pool.submit(run, deck, f"tune{index}") for index, (deck, _) in enumerate(decks)]
         results = [job.result() for job in jobs]
@@ -533,8 +536,10 @@ def main():
     print(f"g_locked_max = {max(locked):.3f}")
 
     # icp Kf over the window in the bands that N = 10 to 15 lock in
-    pumps = {band: [icp[band, v] for v in LEVELS] for band in BANDS}
-    spread, spread_band = gain_spread_max(curves, pumps, LEVELS, targets)
+    spread_curves = {band: curve({v: frequency[band, v] for v in SPREAD_LEVELS}, SPREAD_LEVELS) / 1e6
+                     for band in BANDS}
+    pumps = {band: [icp[band, v] for v in SPREAD_LEVELS] for band in BANDS}
+    spread, spread_band = gain_spread_max(spread_curves, pumps, SPREAD_LEVELS, targets)
     print(f"g_spread_max = {spread:.3f}")
     print(f"g_spread_band = {spread_band}")
 

@@ -544,7 +544,7 @@ def main():
     print(f"g_spread_band = {spread_band}")
 
     # power near 600 MHz
-    nearest = min(frequency, key=lambda key: abs(frequency[key] - 600e6))
+    nearest = min((key for key in frequency if key[1] in LEVELS), key=lambda key: abs(frequency[key] - 600e6))
     print(f"ring_power_mw = {1e3 * power[nearest]:.3f}")
     print(f"ring_power_mhz = {frequency[nearest] / 1e6:.1f}")
 

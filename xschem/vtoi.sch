@@ -76,7 +76,7 @@ C {lab_pin.sym} 880 0 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 920 0 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 920 -30 0 0 {name=l41 lab=icp}
 C {lab_pin.sym} 920 30 0 0 {name=l42 lab=vss}
-T {icp at the bottom of the window, a small share of the ring current} 960 -10 0 0 0.25 0.25 {}
+T {icp at the bottom of the window: a small share of the ring current, least lvt width and long L} 960 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M12 L=0.3 W=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 1220 0 0 0 {name=l44 lab=vss}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1480 0 0 0 {name=l63 lab=vctrl}
 C {lab_pin.sym} 1520 0 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 1520 -30 0 0 {name=l65 lab=icp}
 C {lab_pin.sym} 1520 30 0 0 {name=l66 lab=steep_s}
-T {thick oxide for its high Vt: square-law icp that starts near 0.8 V and makes up for the ring's flattening} 1560 -10 0 0 0.25 0.25 {}
+T {thick oxide for its high Vt: square-law icp from about 0.8 V, which makes up for the ring's flattening; W sets icp at the top of the window} 1560 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M16 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 200 0 0 {name=l67 lab=en}
 C {lab_pin.sym} 1520 200 0 0 {name=l68 lab=vss}

@@ -81,7 +81,7 @@ Phase noise at 600 MHz by source at tt, the noise bench's estimate from the extr
 
 ## How the loop works
 
-The ring has five inverting stages, ring_mux and four csinv, current-starved from vtoi and loaded by a 4-bit binary capacitor bank on every node. The counter counts ring cycles from each injection and raises tc after N - 1 of them. The select then arms on the early reference (refb) and moves the mux to the delayed reference (refd, through ref_delay) while both mux inputs are low, and back when both are high, so the injected edge never meets a level difference and a ring more than about T/2 - ref_delay late misses cleanly. last_gate passes exactly the ring's natural Nth rising edge to the PFD, and ref_gate passes exactly the first trimmed reference edge after each launch, so the PFD sees one edge of each a frame even when the ring misses an injection. The feedback also runs through a copy of trim_delay, held at code 8, so both PFD inputs see the same kind of delay and flip-flop. The charge pump integrates the error on the MIM loop capacitor, and vtoi turns vctrl into ring current. The pump current icp is mirrored from the vtoi current. Because every reference edge resets the ring's phase, the loop is first order in the sampled domain, p[k+1] = (1 - g) p[k] with g = Icp Tref Kf / C.
+The ring has five inverting stages, ring_mux and four csinv, current-starved from vtoi and loaded by a 4-bit binary capacitor bank on every node. The counter counts ring cycles from each injection and raises tc after N - 1 of them. The select then arms on the early reference (refb) and moves the mux to the delayed reference (refd, through ref_delay) while both mux inputs are low, and back when both are high, so the injected edge never meets a level difference and a ring more than about T/2 - ref_delay late misses cleanly. last_gate passes exactly the ring's natural Nth rising edge to the PFD, and ref_gate passes exactly the first trimmed reference edge after each launch, so the PFD sees one edge of each a frame even when the ring misses an injection. The feedback also runs through a copy of trim_delay, held at code 8, so both PFD inputs see the same kind of delay and flip-flop. The charge pump integrates the error on the MIM loop capacitor, and vtoi turns vctrl into ring current. vtoi also sinks the pump's reference current icp: a small mirror of the ring current sets it at the bottom of the window, and a thick-oxide device on vctrl adds a square-law current from about 0.8 V up, where the ring's tuning flattens, so icp Kf, and with it g, moves little over the window inside a band. Because every reference edge resets the ring's phase, the loop is first order in the sampled domain, p[k+1] = (1 - g) p[k] with g = Icp Tref Kf / C.
 
 The injected edge still differs from the natural edge by the mismatch of the mux paths and the PFD paths, which shows at clk_out as a long or short last cycle. The early/late detector compares ring_mux.out with dummy_mux.out (the same mux, loaded identically, always passing the ring), and the logic trims a switched-load delay on the PFD's reference input until the two coincide. lock_window also gives the logic pairwin, high in a frame where the select switched to the reference and the two mux outputs fell within about 50 ps, so a ring that misses its injection is never reported as locked.
 

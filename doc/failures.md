@@ -28,6 +28,13 @@ Each entry is a design failure met while building the loop, with its cause and t
 3. An expansive V-to-I (R1 at L = 2, input device 3/1) whose slope rises over the window: 0.19 to 0.31 at ss_hot and 0.51 to 0.73 at ff_cold on three bands, no better at ff_cold, not adopted.
 The row is listed in signoff/pending with bandwidth.
 
+**Loop gain falls three times inside a band.** The pump calibration takes out the spread of g between corners and bands at the lock point, but not its spread over vctrl inside a band, which must stay within about 1.8 for g to stay within 0.18 to 0.44 over the window. The osc bench prints that spread as g_spread_max, the worst ratio of the greatest to the least icp Kf over the tuning points in a band that N = 10 to 15 lock in. With icp mirrored from the vtoi current it was 2.93 at tt, 2.69 at ss_hot and 4.42 at ff_cold (osc bench, extracted ring, vtoi of fd5b344 under the bench of 79a9a64). Kf falls about nine times from 0.6 to 1.2 V, because above about 0.9 V the inverter devices rather than the starve devices set the ring's current, while the vtoi current rises only three times. Because Kf has nearly the same shape in every band and at every corner, icp now follows a curve of its own, and the ring, its bias and every other osc figure stay as they were (bias_settling 3.14, 3.90 and 2.56 ns, ring power 2.94 mW at 600 MHz at tt). We did not try an expansive V-to-I again: it would also reshape the ring's tuning, with less of it between 0.6 and 0.65 V for drift_margin and less current where bias_settling is measured. Three designs, each run with the osc bench at every corner (extracted ring, figures as g_spread_max):
+1. icp from a regular-Vt nfet on vbn (W = 2, L = 0.3) in place of the lvt mirror: 1.58 at tt, 1.73 at ss_hot and 2.26 at ff_cold. Its current rises faster than the ring current at the bottom of the window but hardly faster at the top. Not adopted.
+2. A small lvt mirror of the ring current (M9, W = 0.42, L = 0.6) for the bottom of the window, and a thick-oxide nfet on vctrl (M15, W = 1.1, L = 0.5, off with en through M16) whose square-law current starts near 0.8 V: 1.36, 1.29 and 1.74. A DC search over mixes of the lvt mirror, the regular-Vt device and the thick-oxide device found no use for the regular-Vt one.
+3. (kept) As 2 with M15 at W = 1.2: 1.33 at tt (band 2), 1.27 at ss_hot (band 2) and 1.65 at ff_cold (band 9), run of 0cf725d. icp runs 4.8 to 39.0 uA at tt, 4.1 to 30.6 uA at ss_hot and 6.2 to 52.7 uA at ff_cold (was 10.7 to 32.7, 9.5 to 26.6 and 13.3 to 42.0).
+
+The worst band at ff_cold is set by the ring, not by icp. There, band 9 flattens sharply between 1.1 and 1.2 V while band 4 does not, so no single icp curve holds both. The bench's first tuning points (0.6, 0.65, 0.9, 1.05 and 1.2 V) read band 9 at 1.31 in design 2, so the tuning runs now add 1.15 V, which only g_spread reads. That adds 17% to the simulated time of the tuning runs, and their CPU time rose by 6 to 62 s a corner (4 to 23%) between runs of the same design. A tuning run of one band in 50 mV steps, made outside the bench with the design kept, gives 1.37 (tt, band 3), 1.34 (ss_hot, band 2), 1.79 (ff_cold, band 9) and 1.71 (ff_cold, band 4). Band 9's frequencies are those of the old design, so only a change in the ring can take out its last step. At the reset gain code g now runs 0.142 to 0.249 at tt, 0.081 to 0.137 at ss_hot and 0.256 to 0.483 at ff_cold over the window in every band (0.18 to 0.46, 0.10 to 0.26 and 0.32 to 0.77 before), so the calibration must raise the pump current at tt and ss_hot.
+
 **Bias settling after a vctrl step over 2 ns.** Three attempts (osc bench, schematic): mirrors at 1:6 into 2x branches gave 4.0 ns at ss_hot; the kick capacitors back with a 4x vbp branch gave 5.5 ns at tt; 4x vbn and 8x vbp branches without kick capacitors give 2.5 ns at tt, 3.1 ns at ss_hot and 2.1 ns at ff_cold (kept). A 12x vbp branch reached 2.2 ns at tt for about four times the branch current. The pole is the starve gates (about 0.85 pF on vbp) over the diode's gm, near 250 MHz, still more than a decade above the loop bandwidth. Listed in signoff/pending.
 
 **Timestep too small at tstop.** A PULSE with a 1 s width on en stopped ngspice exactly at tstop. en is now a DC level in the tuning runs.

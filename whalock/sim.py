@@ -93,7 +93,10 @@ def run_timed(deck, name, directory=None):
     if process.returncode != 0 or ERROR_PATTERNS.search(output):
         tail = "\n".join(output.splitlines()[-30:])
         raise SimulationError(f"ngspice failed on {deck_path}:\n{tail}")
-    return output, usage.ru_utime + usage.ru_stime
+    seconds = usage.ru_utime + usage.ru_stime
+    with log_path.open("a") as log:
+        log.write(f"cpu_s_run = {seconds:.2f}\n")
+    return output, seconds
 
 
 def read_wrdata(path):

@@ -106,7 +106,7 @@ def test_tuned_bands_need_every_search_frequency():
 
 def test_whole_table_scales_the_nearest_tuned_curve():
     column = fit.TUNING_V.index(fit.SEARCH_V)
-    curve = np.array([1.0, 1.1, 1.5, 1.8, 1.85]) * 1e8
+    curve = np.interp(fit.TUNING_V, [0.6, 0.65, 0.9, 1.15, 1.2], [1.0, 1.1, 1.5, 1.8, 1.85]) * 1e8
     rows = {4: curve * 6, 9: curve * 5}
     hertz = np.array([6e8 * 1.1 - 1e7 * band for band in range(16)])
     table = fit.whole_table(rows, hertz)
@@ -126,6 +126,48 @@ def test_tuning_stop_shorter_only_in_the_middle():
         assert fit.tuning_stop(5, "tt", volts) == pytest.approx(full)
     assert fit.tuning_stop(5, "tt", 0.9) == pytest.approx(0.75 * full)
     assert fit.tuning_stop(5, "ss", 0.9) > fit.tuning_stop(5, "tt", 0.9)
+
+
+def test_middle_stop_from_the_search_frequency():
+    cycles = fit.SKIP_CYCLES + fit.MIDDLE_CYCLES + 2.5
+    assert fit.middle_stop(500e6, fit.SKEW_V, 1.4) == pytest.approx(cycles / 700e6)
+    halfway = (fit.SEARCH_V + fit.SKEW_V) / 2
+    assert fit.middle_stop(500e6, halfway, 1.4) == pytest.approx(cycles / 600e6)
+    # above the skew voltage the ring is at least as fast as there
+    assert fit.middle_stop(500e6, 1.05, 1.4) == pytest.approx(cycles / 700e6)
+    assert fit.middle_stop(250e6, 1.05, 1.4) == pytest.approx(2 * cycles / 700e6)
+
+
+def test_middle_stop_holds_enough_cycles(tmp_path):
+    # a ring exactly at the bound, the slowest that the run is sized for, still gives a frequency
+    path = tmp_path / "ring.txt"
+    for search_hz, volts in ((420e6, 0.75), (780e6, 1.05)):
+        hertz = search_hz * (1 + 0.3 * min(1.0, (volts - fit.SEARCH_V) / (fit.SKEW_V - fit.SEARCH_V)))
+        time = np.arange(0, fit.middle_stop(search_hz, volts, 1.3), 5e-12)
+        write_wave(path, {"time": time, "v(r4)": square(time, hertz, delay=0.6 / hertz)})
+        found, _ = fit.ring_frequency(path, VDD)
+        assert found == pytest.approx(hertz, rel=1e-3)
+
+
+def test_middle_stop_bad_inputs_fail():
+    for search_hz, volts, speedup in ((500e6, fit.SEARCH_V, 1.4), (500e6, 0.6, 1.4), (0.0, 0.9, 1.4),
+                                      (float("nan"), 0.9, 1.4), (500e6, 0.9, 0.8), (500e6, 0.9, float("nan"))):
+        with pytest.raises(sim.SimulationError):
+            fit.middle_stop(search_hz, volts, speedup)
+
+
+def test_run_stops_ends_keep_their_length():
+    hertz = {5: 500e6}
+    runs = [(5, volts) for volts in fit.TUNING_V] + [(fit.SKEW_BAND, fit.SKEW_V)]
+    stops = fit.run_stops(runs, "ss", {5: 500e6, fit.SKEW_BAND: 400e6}, 1.3)
+    for volts in (0.6, 0.65, 1.15, 1.2):
+        assert stops[5, volts] == pytest.approx(fit.tuning_stop(5, "ss", volts))
+    assert stops[fit.SKEW_BAND, fit.SKEW_V] == pytest.approx(fit.tuning_stop(fit.SKEW_BAND, "ss", fit.SKEW_V))
+    for volts in (0.75, 0.9, 1.05):
+        assert stops[5, volts] == pytest.approx(fit.middle_stop(hertz[5], volts, 1.3))
+    # a run inside the table cannot be sized before the search
+    with pytest.raises(sim.SimulationError):
+        fit.run_stops([(5, 0.75)], "tt")
 
 
 def test_tuning_without_the_skew_run_fails(tmp_path):
@@ -246,3 +288,4 @@ def test_core_offsets_garbled_frames_fail():
     errors, skews, lateness = offset_frames(LEVELS_P, curve=lambda p: 0.9 * p)
     with pytest.raises(sim.SimulationError):
         fit.core_offsets(errors, skews, lateness, 0.0)
+

@@ -8,7 +8,7 @@ import numpy as np
 
 from whalock import measure, model, sim
 
-TUNING_V = (0.6, 0.65, 0.9, 1.15, 1.2)
+TUNING_V = (0.6, 0.65, 0.75, 0.9, 1.05, 1.15, 1.2)
 PUMP_V = tuple(np.round(np.arange(0.2, 1.651, 0.05), 3))
 CAPACITANCE_V = 0.9
 SKEW_BAND = 8
@@ -95,14 +95,45 @@ def tuning_stop(band, process="tt", volts=0.6):
     return PROCESS_SLOWDOWN.get(process, 1.45) * (10 + 1.5 * band) * 1e-9 * shorter
 
 
+# Ring cycles measured after the skipped one in a run inside the table
+MIDDLE_CYCLES = 6
+
+
+def middle_stop(search_hz, volts, speedup):
+    """Length of a run at a voltage between the search voltage and the top two, from the band's
+    own frequency at the search voltage and the skew band's speed-up from there to SKEW_V.
+
+    The tuning curve bends over as vctrl rises, so the straight line to the skew band's point
+    bounds the speed-up from below, and above SKEW_V the ring is at least that fast. The run holds
+    MIDDLE_CYCLES after the skipped one, the first edge and a spare cycle.
+    """
+    if not (search_hz > 0 and speedup >= 1 and SEARCH_V < volts):
+        raise sim.SimulationError(f"no run length at {volts} V from {search_hz} Hz and a speed-up of {speedup}")
+    share = min(1.0, (volts - SEARCH_V) / (SKEW_V - SEARCH_V))
+    return (SKIP_CYCLES + MIDDLE_CYCLES + 2.5) / (search_hz * (1 + (speedup - 1) * share))
+
+
+def run_stops(runs, process, search_hz=None, speedup=None):
+    """Stop time of each (band, volts) run: the two voltages at either end of the table, the search
+    voltage and the skew run by tuning_stop, the others by middle_stop."""
+    stops = {}
+    for band, volts in runs:
+        if volts in TUNING_V[:2] + TUNING_V[-2:] or (band, volts) == (SKEW_BAND, SKEW_V):
+            stops[band, volts] = tuning_stop(band, process, volts)
+        elif search_hz is None:
+            raise sim.SimulationError(f"the run of band {band} at {volts} V needs the search frequencies")
+        else:
+            stops[band, volts] = middle_stop(search_hz[band], volts, speedup)
+    return stops
+
+
 def tuning_step(band):
     # about 50 steps a cycle at tt, the bank's capacitance growing by about 8% a code
     return 20e-12 * (1 + 0.08 * band)
 
 
-def tuning_deck(runs, vdd):
-    """One deck for the (band, volts) runs in their order."""
-    process = os.environ.get("SIGNOFF_PROCESS", "ss")
+def tuning_deck(runs, vdd, stops):
+    """One deck for the (band, volts) runs in their order, each to its stop time."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     last = None
     for band, volts in runs:
@@ -111,7 +142,7 @@ def tuning_deck(runs, vdd):
             last = band
         step = f"{tuning_step(band) * 1e12:.0f}p"
         lines += [f"alter vvctrl dc={volts}",
-                  f"tran {step} {tuning_stop(band, process, volts):.3e} 0 {step}",
+                  f"tran {step} {stops[band, volts]:.3e} 0 {step}",
                   f"wrdata {run_name(band, volts)}.txt v(r4) v(r0) v(d0) i(vring)",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -147,8 +178,8 @@ def tuning_groups(runs, groups=4):
     return [runs[start::groups] for start in range(min(groups, len(runs)))]
 
 
-def run_tuning(runs, vdd, directory, name):
-    return sim.run_timed(tuning_deck(runs, vdd), name, directory)[1]
+def run_tuning(runs, vdd, directory, name, stops):
+    return sim.run_timed(tuning_deck(runs, vdd, stops), name, directory)[1]
 
 
 # Tuning in two steps. Every band runs at the search voltage, where the band search compares, and
@@ -714,14 +745,17 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
         first = search_runs()
-        jobs = {f"search_{index}": pool.submit(run_tuning, group, vdd, directory, f"search_{index}")
+        stops = run_stops(first, corner["process"])
+        jobs = {f"search_{index}": pool.submit(run_tuning, group, vdd, directory, f"search_{index}", stops)
                 for index, group in enumerate(tuning_groups(first))}
         results.update({name: job.result() for name, job in jobs.items()})
         frequency, skew, supply = read_tuning(vdd, directory, first)
         search_hz = [frequency[band, SEARCH_V] for band in range(model.BANDS)]
         tuned = tuned_bands(search_hz, dividers)
-        second = [(band, volts) for band in tuned for volts in TUNING_V if volts != SEARCH_V]
-        jobs = {f"tuning_{index}": pool.submit(run_tuning, group, vdd, directory, f"tuning_{index}")
+        second = [(band, volts) for band in tuned for volts in TUNING_V if (band, volts) not in first]
+        speedup = frequency[SKEW_BAND, SKEW_V] / frequency[SKEW_BAND, SEARCH_V]
+        stops = run_stops(second, corner["process"], search_hz, speedup)
+        jobs = {f"tuning_{index}": pool.submit(run_tuning, group, vdd, directory, f"tuning_{index}", stops)
                 for index, group in enumerate(tuning_groups(second))}
         results.update({name: job.result() for name, job in jobs.items()})
     more, _, more_supply = read_tuning(vdd, directory, second + [(SKEW_BAND, SKEW_V)])

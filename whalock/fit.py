@@ -568,16 +568,23 @@ def bias_settling(vdd, directory):
 # last-cycle error at trim code 0, from the core with the pump off
 
 OFFSET_N = 12
+# The 80 ns before the launch cost as much CPU a nanosecond as the frames, but every frame's p
+# depends on how they ran. A wake at a 100 ps step continued from its end state, or a start with
+# the reference low 5 ns before the wake, moved p by 20 to 36 ps at ff_cold, so the start stays
+# whole and at the run's own step.
 OFFSET_LAUNCH = 80e-9
 # the logic raises bias_en three reference cycles ahead of the launch
 OFFSET_WAKE = 60e-9
 # The ring is sped up in steps of about 100 ps a frame from the lock voltage, so that two levels
 # bracket the point where the closed loop settles at every corner (p of 50 to 90 ps at code 0,
-# against 160 to 290 ps at the lock voltage of the tuning table). Each level holds a frame on
-# its step and two frames after it; frame 0 is the launch.
+# against 160 to 290 ps at the lock voltage of the tuning table). Frame 0 is the launch, and the
+# first level reads the two frames after it, because the launch still moves p by 6 ps from the
+# first to the second (tt). Every later level holds a frame on its step and reads the one after
+# it. A second frame after a step moved p by 1 to 9 ps but e + p by at most 1.5 ps, and leaving
+# it out moved the three figures by at most 1.5 ps at tt and ff_cold, for 0.72 and 0.66 of the CPU.
 OFFSET_SWINGS = (0.0, 100e-12, 200e-12, 300e-12)
-OFFSET_LEVELS = tuple((3 * level + 1, 3 * level + 2) for level in range(len(OFFSET_SWINGS)))
-OFFSET_FRAMES = 3 * len(OFFSET_SWINGS)
+OFFSET_LEVELS = ((1, 2),) + tuple((2 * level + 2,) for level in range(1, len(OFFSET_SWINGS)))
+OFFSET_FRAMES = OFFSET_LEVELS[-1][-1] + 1
 # Time steps a ring cycle in the core run and the loop runs. At 50 (33 ps at N = 12) ngspice's
 # answer moved with the order of the extracted netlist: at ff_cold e + p read 55.7 to 65.7 ps at
 # one level over three orders of the same capacitors, and at 100 it reads 66.1 ps in all three
@@ -601,7 +608,7 @@ def core_offset_deck(vdd, band, levels_v):
     # vctrl steps in the middle of a frame, far from any comparison
     points = [f"0 {levels_v[0]:.5f}"]
     for level in range(1, len(levels_v)):
-        change = OFFSET_LAUNCH + (3 * level + 0.5) * 20e-9
+        change = OFFSET_LAUNCH + (OFFSET_LEVELS[level][0] - 0.5) * 20e-9
         points.append(f"{change:.4g} {levels_v[level - 1]:.5f} {change + 0.2e-9:.4g} {levels_v[level]:.5f}")
     stop = OFFSET_LAUNCH + OFFSET_FRAMES * 20e-9 + 4e-9
     step = 1 / (OFFSET_N * 50e6 * STEPS_PER_CYCLE)

@@ -89,7 +89,7 @@ The logic (rtl/) runs on the 50 MHz reference clock: start-up, band search at vc
 
 ## The model
 
-whalock/model.py is the behavioural loop, one step a reference cycle: the ring's frequency from its band's fitted tuning curve and the bias, which follows vctrl and bias_en with the fitted time constants (the bias pole and the wake transient), the missed injection of a ring more than half its period late, the PFD's state, the pump charge on the loop capacitor, the trim delay of each code, and the detectors with their offsets. whalock/fit.py measures everything it needs at the corner through the corner's models: the tuning of every band at five control voltages, the up and down currents over vctrl, the loop capacitance, the trim delay of every code, the eldet offset and mux skew at the nominal sample, the bias settling after en and after a vctrl step, a pump pulse run that finds the skew at which a comparison leaves no charge (the pump's balance point), and a core run that wakes as the logic does and holds vctrl at two levels, which gives the last-cycle error at trim code 0, the PFD path offset and the advance of the launch from park. Without those three terms the model fitted at tt saw a 2% step of 504 ps where locked_n12 on the schematic saw about 255 ps, and settled at +2 ps where locked_n12 settled at -28 ps (loop bench, sign-off run of 8d3bb50, against the model fitted from the same run's block decks). whalock/closed_loop.py closes the RTL around the fitted plant in cocotb and Icarus.
+whalock/model.py is the behavioural loop, one step a reference cycle: the ring's frequency from its band's fitted tuning curve and the bias, which follows vctrl and bias_en with the fitted time constants (the bias pole and the wake transient), the missed injection of a ring more than half its period late, the PFD's state, the pump charge on the loop capacitor, the trim delay of each code, and the detectors with their offsets. whalock/fit.py measures everything it needs at the corner through the corner's models: the tuning of every band at the search voltage and of the bands that the dividers settle in, with a band either side, at seven control voltages, the up and down currents over vctrl, the loop capacitance, the trim delay of every code, the eldet offset and mux skew at the nominal sample, the bias settling after en and after a vctrl step, a pump pulse run that finds the skew at which a comparison leaves no charge (the pump's balance point), and a core run that wakes as the logic does and holds vctrl at four levels, which gives the last-cycle error at trim code 0, the PFD path offset and the advance of the launch from park. Without those three terms the model fitted at tt saw a 2% step of 504 ps where locked_n12 on the schematic saw about 255 ps, and settled at +2 ps where locked_n12 settled at -28 ps (loop bench, sign-off run of 8d3bb50, against the model fitted from the same run's block decks). whalock/closed_loop.py closes the RTL around the fitted plant in cocotb and Icarus.
 
 `make model CORNER=ff` (or ss, tt) runs the model bench: the fit, g at both ends of the window for the band of every N, the loop bandwidth, the cold lock of the RTL around the fitted plant for N = 10 to 15, and the trim code it converges to.
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from whalock import gain, measure, model, sim
 
-TUNING_V = (0.6, 0.65, 0.9, 1.15, 1.2)
+TUNING_V = (0.6, 0.65, 0.75, 0.9, 1.05, 1.15, 1.2)
 PUMP_V = tuple(np.round(np.arange(0.2, 1.651, 0.05), 3))
 CAPACITANCE_V = 0.9
 SKEW_BAND = 8
@@ -95,14 +95,45 @@ def tuning_stop(band, process="tt", volts=0.6):
     return PROCESS_SLOWDOWN.get(process, 1.45) * (10 + 1.5 * band) * 1e-9 * shorter
 
 
+# Ring cycles measured after the skipped one in a run inside the table
+MIDDLE_CYCLES = 6
+
+
+def middle_stop(search_hz, volts, speedup):
+    """Length of a run at a voltage between the search voltage and the top two, from the band's
+    own frequency at the search voltage and the skew band's speed-up from there to SKEW_V.
+
+    The tuning curve bends over as vctrl rises, so the straight line to the skew band's point
+    bounds the speed-up from below, and above SKEW_V the ring is at least that fast. The run holds
+    MIDDLE_CYCLES after the skipped one, the first edge and a spare cycle.
+    """
+    if not (search_hz > 0 and speedup >= 1 and SEARCH_V < volts):
+        raise sim.SimulationError(f"no run length at {volts} V from {search_hz} Hz and a speed-up of {speedup}")
+    share = min(1.0, (volts - SEARCH_V) / (SKEW_V - SEARCH_V))
+    return (SKIP_CYCLES + MIDDLE_CYCLES + 2.5) / (search_hz * (1 + (speedup - 1) * share))
+
+
+def run_stops(runs, process, search_hz=None, speedup=None):
+    """Stop time of each (band, volts) run: the two voltages at either end of the table, the search
+    voltage and the skew run by tuning_stop, the others by middle_stop."""
+    stops = {}
+    for band, volts in runs:
+        if volts in TUNING_V[:2] + TUNING_V[-2:] or (band, volts) == (SKEW_BAND, SKEW_V):
+            stops[band, volts] = tuning_stop(band, process, volts)
+        elif search_hz is None:
+            raise sim.SimulationError(f"the run of band {band} at {volts} V needs the search frequencies")
+        else:
+            stops[band, volts] = middle_stop(search_hz[band], volts, speedup)
+    return stops
+
+
 def tuning_step(band):
     # about 50 steps a cycle at tt, the bank's capacitance growing by about 8% a code
     return 20e-12 * (1 + 0.08 * band)
 
 
-def tuning_deck(runs, vdd):
-    """One deck for the (band, volts) runs in their order."""
-    process = os.environ.get("SIGNOFF_PROCESS", "ss")
+def tuning_deck(runs, vdd, stops):
+    """One deck for the (band, volts) runs in their order, each to its stop time."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     last = None
     for band, volts in runs:
@@ -111,7 +142,7 @@ def tuning_deck(runs, vdd):
             last = band
         step = f"{tuning_step(band) * 1e12:.0f}p"
         lines += [f"alter vvctrl dc={volts}",
-                  f"tran {step} {tuning_stop(band, process, volts):.3e} 0 {step}",
+                  f"tran {step} {stops[band, volts]:.3e} 0 {step}",
                   f"wrdata {run_name(band, volts)}.txt v(r4) v(r0) v(d0) i(vring)",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -147,8 +178,8 @@ def tuning_groups(runs, groups=4):
     return [runs[start::groups] for start in range(min(groups, len(runs)))]
 
 
-def run_tuning(runs, vdd, directory, name):
-    return sim.run_timed(tuning_deck(runs, vdd), name, directory)[1]
+def run_tuning(runs, vdd, directory, name, stops):
+    return sim.run_timed(tuning_deck(runs, vdd, stops), name, directory)[1]
 
 
 # Tuning in two steps. Every band runs at the search voltage, where the band search compares, and
@@ -597,16 +628,23 @@ def bias_settling(vdd, directory):
 # last-cycle error at trim code 0, from the core with the pump off
 
 OFFSET_N = 12
+# The 80 ns before the launch cost as much CPU a nanosecond as the frames, but every frame's p
+# depends on how they ran. A wake at a 100 ps step continued from its end state, or a start with
+# the reference low 5 ns before the wake, moved p by 20 to 36 ps at ff_cold, so the start stays
+# whole and at the run's own step.
 OFFSET_LAUNCH = 80e-9
 # the logic raises bias_en three reference cycles ahead of the launch
 OFFSET_WAKE = 60e-9
 # The ring is sped up in steps of about 100 ps a frame from the lock voltage, so that two levels
 # bracket the point where the closed loop settles at every corner (p of 50 to 90 ps at code 0,
-# against 160 to 290 ps at the lock voltage of the tuning table). Each level holds a frame on
-# its step and two frames after it; frame 0 is the launch.
+# against 160 to 290 ps at the lock voltage of the tuning table). Frame 0 is the launch, and the
+# first level reads the two frames after it, because the launch still moves p by 6 ps from the
+# first to the second (tt). Every later level holds a frame on its step and reads the one after
+# it. A second frame after a step moved p by 1 to 9 ps but e + p by at most 1.5 ps, and leaving
+# it out moved the three figures by at most 1.5 ps at tt and ff_cold, for 0.72 and 0.66 of the CPU.
 OFFSET_SWINGS = (0.0, 100e-12, 200e-12, 300e-12)
-OFFSET_LEVELS = tuple((3 * level + 1, 3 * level + 2) for level in range(len(OFFSET_SWINGS)))
-OFFSET_FRAMES = 3 * len(OFFSET_SWINGS)
+OFFSET_LEVELS = ((1, 2),) + tuple((2 * level + 2,) for level in range(1, len(OFFSET_SWINGS)))
+OFFSET_FRAMES = OFFSET_LEVELS[-1][-1] + 1
 # Time steps a ring cycle in the core run and the loop runs. At 50 (33 ps at N = 12) ngspice's
 # answer moved with the order of the extracted netlist: at ff_cold e + p read 55.7 to 65.7 ps at
 # one level over three orders of the same capacitors, and at 100 it reads 66.1 ps in all three
@@ -631,7 +669,7 @@ def core_offset_deck(vdd, band, levels_v):
     # vctrl steps in the middle of a frame, far from any comparison
     points = [f"0 {levels_v[0]:.5f}"]
     for level in range(1, len(levels_v)):
-        change = OFFSET_LAUNCH + (3 * level + 0.5) * 20e-9
+        change = OFFSET_LAUNCH + (OFFSET_LEVELS[level][0] - 0.5) * 20e-9
         points.append(f"{change:.4g} {levels_v[level - 1]:.5f} {change + 0.2e-9:.4g} {levels_v[level]:.5f}")
     stop = OFFSET_LAUNCH + OFFSET_FRAMES * 20e-9 + 4e-9
     step = 1 / (OFFSET_N * 50e6 * STEPS_PER_CYCLE)
@@ -776,14 +814,17 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
         first = search_runs()
-        jobs = {f"search_{index}": pool.submit(run_tuning, group, vdd, directory, f"search_{index}")
+        stops = run_stops(first, corner["process"])
+        jobs = {f"search_{index}": pool.submit(run_tuning, group, vdd, directory, f"search_{index}", stops)
                 for index, group in enumerate(tuning_groups(first))}
         results.update({name: job.result() for name, job in jobs.items()})
         frequency, skew, supply = read_tuning(vdd, directory, first)
         search_hz = [frequency[band, SEARCH_V] for band in range(model.BANDS)]
         tuned = tuned_bands(search_hz, dividers)
-        second = [(band, volts) for band in tuned for volts in TUNING_V if volts != SEARCH_V]
-        jobs = {f"tuning_{index}": pool.submit(run_tuning, group, vdd, directory, f"tuning_{index}")
+        second = [(band, volts) for band in tuned for volts in TUNING_V if (band, volts) not in first]
+        speedup = frequency[SKEW_BAND, SKEW_V] / frequency[SKEW_BAND, SEARCH_V]
+        stops = run_stops(second, corner["process"], search_hz, speedup)
+        jobs = {f"tuning_{index}": pool.submit(run_tuning, group, vdd, directory, f"tuning_{index}", stops)
                 for index, group in enumerate(tuning_groups(second))}
         results.update({name: job.result() for name, job in jobs.items()})
     more, _, more_supply = read_tuning(vdd, directory, second + [(SKEW_BAND, SKEW_V)])

@@ -125,13 +125,13 @@ C {lab_pin.sym} 680 200 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 720 170 0 1 {name=l71 lab=bias_return}
 C {lab_pin.sym} 720 200 0 1 {name=l72 lab=vss}
 T {replica of M14} 760 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M11 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l73 lab=down_drain}
 C {lab_pin.sym} 280 0 0 0 {name=l74 lab=dn}
 C {lab_pin.sym} 320 -30 0 1 {name=l75 lab=vctrl}
 C {lab_pin.sym} 320 0 0 1 {name=l76 lab=vss}
-T {steer to vctrl, wide for low drop at 0.6 V} 360 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M12 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {steer to vctrl; narrow, because its channel charge lands on vctrl as dn falls, most at low vctrl} 360 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l77 lab=down_drain}
 C {lab_pin.sym} 480 0 0 0 {name=l78 lab=dnb}
 C {lab_pin.sym} 520 -30 0 1 {name=l79 lab=dump}
@@ -322,27 +322,27 @@ C {lab_pin.sym} 1020 -330 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 1 {name=l220 lab=vdd}
 T {lvt, keeps M17 saturated at 1.2 V} 1060 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=M16 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -270 0 1 {name=l221 lab=dump}
+C {lab_pin.sym} 1220 -270 0 1 {name=l221 lab=follower_out}
 C {lab_pin.sym} 1180 -300 0 0 {name=l222 lab=follower_mirror}
 C {lab_pin.sym} 1220 -330 0 1 {name=l223 lab=vdd}
 C {lab_pin.sym} 1220 -300 0 1 {name=l224 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -150 0 0 {name=M17 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -120 0 1 {name=l225 lab=follower_tail}
-C {lab_pin.sym} 980 -150 0 0 {name=l226 lab=vctrl}
+C {lab_pin.sym} 980 -150 0 0 {name=l226 lab=dump}
 C {lab_pin.sym} 1020 -180 0 1 {name=l227 lab=follower_mirror}
 C {lab_pin.sym} 1020 -150 0 1 {name=l228 lab=vss}
 T {lvt, headroom at vctrl = 0.6 V} 1060 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -150 0 0 {name=M18 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -120 0 1 {name=l229 lab=follower_tail}
-C {lab_pin.sym} 1180 -150 0 0 {name=l230 lab=dump}
-C {lab_pin.sym} 1220 -180 0 1 {name=l231 lab=dump}
+C {lab_pin.sym} 1180 -150 0 0 {name=l230 lab=vctrl}
+C {lab_pin.sym} 1220 -180 0 1 {name=l231 lab=follower_out}
 C {lab_pin.sym} 1220 -150 0 1 {name=l232 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M19 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 30 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 1080 0 0 0 {name=l234 lab=nbias}
 C {lab_pin.sym} 1120 -30 0 1 {name=l235 lab=follower_tail}
 C {lab_pin.sym} 1120 0 0 1 {name=l236 lab=vss}
-T {as M9, so that the follower can take the up/down difference at code 15} 1160 10 0 0 0.2 0.2 {}
+T {as M9} 1160 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l237 lab=dump}
 C {lab_pin.sym} 1300 30 0 1 {name=l238 lab=vss}
@@ -351,7 +351,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=C2 model=cap_mim_m3_1 W=2.2
 C {lab_pin.sym} 1300 170 0 1 {name=l239 lab=down_drain}
 C {lab_pin.sym} 1300 230 0 1 {name=l240 lab=vss}
 T {about 11 fF: slows the dip of down_drain in the gap after dn falls, so M11 stops stretching the down pulse} 1340 200 0 0 0.2 0.2 {}
-T {dump follows vctrl to hold each idle source drain at the vctrl voltage, which avoids charge sharing when the current is steered} 1000 -450 0 0 0.2 0.2 {}
+T {dump follows vctrl to hold each idle source drain at the vctrl voltage, which avoids charge sharing when the current is steered. Two stages, because the follower supplies the idle up/down difference, and its offset times the steered drains' capacitance lands on vctrl at every pulse} 1000 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l241 lab=enb}
 C {lab_pin.sym} -20 100 0 0 {name=l242 lab=en}
@@ -411,3 +411,19 @@ C {capa.sym} -700 700 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire loa
 C {lab_pin.sym} -700 670 0 0 {name=l281 lab=icp}
 C {lab_pin.sym} -700 730 0 0 {name=l282 lab=vss}
 T {wire load estimate, icp} -670 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=M68 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 -270 0 1 {name=l283 lab=dump}
+C {lab_pin.sym} 1480 -300 0 0 {name=l284 lab=follower_out}
+C {lab_pin.sym} 1520 -330 0 1 {name=l285 lab=vdd}
+C {lab_pin.sym} 1520 -300 0 1 {name=l286 lab=vdd}
+T {output stage at the current density of M15, so follower_out sits at the mirror's voltage and the first stage has no systematic offset} 1560 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M69 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l287 lab=dump}
+C {lab_pin.sym} 1480 0 0 0 {name=l288 lab=nbias}
+C {lab_pin.sym} 1520 30 0 1 {name=l289 lab=vss}
+C {lab_pin.sym} 1520 0 0 1 {name=l290 lab=vss}
+T {four units, twice the tail: carries the idle up/down difference of code 15} 1560 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -200 0 0 {name=C3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -230 0 1 {name=l291 lab=follower_out}
+C {lab_pin.sym} 1300 -170 0 1 {name=l292 lab=dump}
+T {Miller compensation of the two stages} 1340 -200 0 0 0.2 0.2 {}

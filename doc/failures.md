@@ -52,7 +52,29 @@ The row is listed in signoff/pending with bandwidth.
 2. A cascode on each side (pfet 40/0.5 um and nfet 20/0.5 um, biased from narrow diodes), so that each steered node sees one device: +43.2, +9.3 and -29.6 ps. The small steered nodes let the switches stretch the pulse ends, and the stretch follows the body effect of each switch, the pfet's at low vctrl and the nfet's at high vctrl.
 3. The cascodes with 10 um pfet steering switches on their own well and 6 um lvt nfet switches: +128 and -201 ps at 0.65 and 1.15 V, from the gate coupling of the wider switches.
 
-The drawn pump is the first design with x1 at twice icp. The next step is a dump that holds within about 0.5 mV of vctrl whatever the up/down difference, or cascodes with a matched capacitor on each steered node, as C2 is for the down side. The balance deck now enables the pump from the operating point, as it stays through a lock. With the enable at 6 ns as before, the legs and the several pF of mirror gates on icp were still settling inside the measured periods, and in the cascode design dump moved by 20 mV there.
+That pump (x1 at twice icp) was drawn first. The balance deck now enables the pump from the operating point, as it stays through a lock. With the enable at 6 ns as before, the legs and the several pF of mirror gates on icp were still settling inside the measured periods, and in the cascode design dump moved by 20 mV there.
+
+A second round replaced the follower and tried whole pumps for each leg. The figures below are from the same one-pump balance deck with the design's netlist (schematic, code 0 and the vtoi icp at vctrl = 0.6 V unless a code is named), at vctrl 0.65, 0.9 and 1.15 V.
+
+4. A two-stage follower: the five-transistor stage drives the gate of a 16/1 um lvt PFET, which feeds dump against a four-unit sink from nbias, with 12 x 12 um of Miller capacitance. The output device runs at the current density of the mirror diode, so the first stage has no systematic offset. Dump now sits within 0.8 mV of vctrl at every corner, and that uncovered the error that the old follower's offset had been cancelling at low vctrl: +43.5, +11.1 and +9.3 ps at tt, +47.8, +9.9 and +2.5 ps at ss_hot, +55.2, +22.7 and +6.6 ps at ff_cold. The error at 0.65 V follows the width of the nfet vctrl switch (channel charge on vctrl as dn falls, largest at low vctrl), not that of the PFET switches (4 um PFETs moved nothing).
+5. Each leg a whole pump with its own steering pair and down_drain capacitor sized with its units, its switch gates passed from the PFD through transmission gates, and a disabled leg's vctrl switch held off and dump switch held on, with the two-stage follower. With switches of 1 um (PFETs), 1.5 um (nfet to vctrl) and 1 um (nfet to dump) a unit, code 0 read -12.0 and -30.3 ps at 0.9 and 1.15 V at tt, and each leg pulled the balance point further negative (-31.0, -45.6 and -71.2 ps at codes 1, 2 and 3 at 0.9 V). Four times wider transmission gates brought code 3 to -27.7 ps, and driving the leg switches straight from the PFD made it -58.7 ps. Twice the switch widths gave +102 and -65 ps at 0.65 and 1.15 V. The best sizes (PFETs 0.5 um and the nfet vctrl switch 0.75 um a unit, C2 doubled) read +10.8 and -8.8 ps at tt and +17.5 and -9.8 ps at ss_hot, but -17.6 and -62.0 ps at ff_cold, and codes 3 and 15 read -34.2 and +12.2 ps at 0.9 V at tt. Capacitors on the up drains or a larger C2 moved ff_cold by under 5 ps. The small steered nodes make every leg's balance depend on its switch sizes, so this was not kept. Note that an nfet_01v8 of 6 um at L = 0.15 um fails the kit's model check in two finger layouts (nf = 2 at ff_cold and nf = 3 at tt, bin 16), while nf = 1 runs.
+6. The drawn legs with the two-stage follower and 1.5 um nfet switches on vctrl and dump: +21.4, +9.9 and +12.5 ps at tt and +25.2, +10.6 and +11.4 ps at ff_cold. A 0.75 um dummy nfet on vctrl driven by dnb made no difference (+23.0, +9.2 and +11.8 ps at tt).
+
+The drawn pump is now design 4 with 1 um nfet switches on vctrl and dump. The pump bench on 517849a (schematic, code 0 at the lowest icp) reads +14.7, +10.5 and +9.8 ps at tt, +21.1, +13.4 and -1.4 ps at ss_hot, and +18.5, +7.7 and +12.4 ps at ff_cold, with the worst up/down mismatch at 2.2 to 2.3% (3.7% at ss and -40 C, pump_dc). The model fit's pulse run (code 3, vctrl = 0.61 V, tt) reads +19.9 ps instead of +30.9 ps, and +0.5 ps at vctrl = 1.15 V. The balance point no longer grows at the low codes (ps, code 0 from the pump bench, codes 3 and 15 from the one-pump balance deck):
+
+| Corner | Code | 0.65 V | 0.9 V | 1.15 V |
+|---|---|---|---|---|
+| tt | 0 | +14.7 | +10.5 | +9.8 |
+| tt | 3 | +14.6 | +9.1 | +3.6 |
+| tt | 15 | +14.0 | +9.5 | +5.0 |
+| ss_hot | 0 | +21.1 | +13.4 | -1.4 |
+| ss_hot | 3 | +19.9 | +10.2 | 0.0 |
+| ss_hot | 15 | +18.5 | +11.7 | +5.3 |
+| ff_cold | 0 | +18.5 | +7.7 | +12.4 |
+| ff_cold | 3 | +15.7 | +7.7 | +4.7 |
+| ff_cold | 15 | +13.2 | +8.5 | +5.9 |
+
+What is left is a nearly constant +10 ps at tt and the nfet switch charge at low vctrl, which per-leg switches would scale with the current, once each leg's switch charge can be balanced against its own drain capacitance.
 
 ## Counter, select and last_gate
 

@@ -59,6 +59,7 @@ A second round replaced the follower and tried whole pumps for each leg. The fig
 4. A two-stage follower: the five-transistor stage drives the gate of a 16/1 um lvt PFET, which feeds dump against a four-unit sink from nbias, with 12 x 12 um of Miller capacitance. The output device runs at the current density of the mirror diode, so the first stage has no systematic offset. Dump now sits within 0.8 mV of vctrl at every corner, and that uncovered the error that the old follower's offset had been cancelling at low vctrl: +43.5, +11.1 and +9.3 ps at tt, +47.8, +9.9 and +2.5 ps at ss_hot, +55.2, +22.7 and +6.6 ps at ff_cold. The error at 0.65 V follows the width of the nfet vctrl switch (channel charge on vctrl as dn falls, largest at low vctrl), not that of the PFET switches (4 um PFETs moved nothing).
 5. Each leg a whole pump with its own steering pair and down_drain capacitor sized with its units, its switch gates passed from the PFD through transmission gates, and a disabled leg's vctrl switch held off and dump switch held on, with the two-stage follower. With switches of 1 um (PFETs), 1.5 um (nfet to vctrl) and 1 um (nfet to dump) a unit, code 0 read -12.0 and -30.3 ps at 0.9 and 1.15 V at tt, and each leg pulled the balance point further negative (-31.0, -45.6 and -71.2 ps at codes 1, 2 and 3 at 0.9 V). Four times wider transmission gates brought code 3 to -27.7 ps, and driving the leg switches straight from the PFD made it -58.7 ps. Twice the switch widths gave +102 and -65 ps at 0.65 and 1.15 V. The best sizes (PFETs 0.5 um and the nfet vctrl switch 0.75 um a unit, C2 doubled) read +10.8 and -8.8 ps at tt and +17.5 and -9.8 ps at ss_hot, but -17.6 and -62.0 ps at ff_cold, and codes 3 and 15 read -34.2 and +12.2 ps at 0.9 V at tt. Capacitors on the up drains or a larger C2 moved ff_cold by under 5 ps. The small steered nodes make every leg's balance depend on its switch sizes, so this was not kept. Note that an nfet_01v8 of 6 um at L = 0.15 um fails the kit's model check in two finger layouts (nf = 2 at ff_cold and nf = 3 at tt, bin 16), while nf = 1 runs.
 6. The drawn legs with the two-stage follower and 1.5 um nfet switches on vctrl and dump: +21.4, +9.9 and +12.5 ps at tt and +25.2, +10.6 and +11.4 ps at ff_cold. A 0.75 um dummy nfet on vctrl driven by dnb made no difference (+23.0, +9.2 and +11.8 ps at tt).
+7. As the drawn pump below, with 0.75 um nfet switches: +13.7, +11.2 and +9.6 ps at tt, +21.9, +14.6 and +1.2 ps at ss_hot, and +16.2, +7.6 and +10.1 ps at ff_cold. That is within 2 ps of the 1 um switches, which keep more headroom for code 15 at 1.2 V, so it was not kept.
 
 The drawn pump is now design 4 with 1 um nfet switches on vctrl and dump. The pump bench on 517849a (schematic, code 0 at the lowest icp) reads +14.7, +10.5 and +9.8 ps at tt, +21.1, +13.4 and -1.4 ps at ss_hot, and +18.5, +7.7 and +12.4 ps at ff_cold, with the worst up/down mismatch at 2.2 to 2.3% (3.7% at ss and -40 C, pump_dc). The model fit's pulse run (code 3, vctrl = 0.61 V, tt) reads +19.9 ps instead of +30.9 ps, and +0.5 ps at vctrl = 1.15 V. The balance point no longer grows at the low codes (ps, code 0 from the pump bench, codes 3 and 15 from the one-pump balance deck):
 
@@ -74,7 +75,7 @@ The drawn pump is now design 4 with 1 um nfet switches on vctrl and dump. The pu
 | ff_cold | 3 | +15.7 | +7.7 | +4.7 |
 | ff_cold | 15 | +13.2 | +8.5 | +5.9 |
 
-What is left is a nearly constant +10 ps at tt and the nfet switch charge at low vctrl, which per-leg switches would scale with the current, once each leg's switch charge can be balanced against its own drain capacitance.
+With an ideal icp of half and twice the vtoi's 10.7 uA at tt (the same deck, code 0), the balance point reads +16.2, +12.8 and +25.3 ps and +15.5, +9.7 and +5.2 ps. What is left is a nearly constant +10 ps at tt and the nfet switch charge at low vctrl, which per-leg switches would scale with the current, once each leg's switch charge can be balanced against its own drain capacitance.
 
 ## Counter, select and last_gate
 

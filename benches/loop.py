@@ -25,10 +25,12 @@ CONTROL, DIVIDE, BAND, TRIM, GAIN = 0, 1, 2, 3, 6
 ENABLE, STANDBY, RESTORE, CHARGED = 0x01, 0x02, 0x04, 0x08
 TRIM_OVERRIDE = 0x20
 
-# run plan in reference cycles: codes written at 1 to 5, so the charged restore wakes the
-# loop at 7 and launches the ring at 10 (rtl/README.md, Timing)
-CODES_WRITTEN = 5
-LAUNCH = 10
+# run plan in reference cycles: codes written from cycle 1, one a cycle, and the charged restore
+# in the cycle after them; the loop then wakes two cycles later and launches the ring three
+# cycles after the wake (rtl/README.md, Timing). N = 15 writes DIVIDE as well.
+DIVIDE_RESET = 12
+RESTORE_TO_LAUNCH = 5
+LAUNCH = 5 + RESTORE_TO_LAUNCH
 STANDBY_WRITE = LAUNCH + 5
 REFERENCE_STEP = 21
 WAKE_WRITE = 22
@@ -171,31 +173,35 @@ def plan_runs(codes, wake_on_transistors, untrimmed=True):
 
     locked_n12 starts 2% fast, so that its first frames are the loop's response to a 2% step.
     """
-    # DIVIDE goes first, because a change of N returns the gain code to its reset value
+    # DIVIDE goes first, because a change of N returns the gain code to its reset value, and at
+    # its reset value it is not written, which saves a reference cycle of every such run
     def restore(n, band, trim, code):
-        return [(1, DIVIDE, n), (2, BAND, band), (3, TRIM, trim), (4, GAIN, code),
-                (CODES_WRITTEN, CONTROL, ENABLE | RESTORE | CHARGED)]
+        codes = ([(DIVIDE, n)] if n != DIVIDE_RESET else []) + [(BAND, band), (TRIM, trim), (GAIN, code)]
+        writes = [(cycle, address, data) for cycle, (address, data) in enumerate(codes, start=1)]
+        return writes + [(len(codes) + 1, CONTROL, ENABLE | RESTORE | CHARGED)]
+
+    def launch(writes):
+        return writes[-1][0] + RESTORE_TO_LAUNCH
 
     runs = []
     if wake_on_transistors:
         for name, ratio in WAKES:
             start = codes[15]
-            writes = restore(15, start["band"], start["trim"], start["gain"]) + [
-                (STANDBY_WRITE, CONTROL, ENABLE | STANDBY),
-                (WAKE_WRITE, CONTROL, ENABLE),
-            ]
-            runs.append({"name": name, "n": 15, "vctrl": start["ic"], "writes": writes,
+            writes = restore(15, start["band"], start["trim"], start["gain"])
+            runs.append({"name": name, "n": 15, "vctrl": start["ic"], "launch": launch(writes),
+                         "writes": writes + [(STANDBY_WRITE, CONTROL, ENABLE | STANDBY), (WAKE_WRITE, CONTROL, ENABLE)],
                          "ratio": ratio, "step": REFERENCE_STEP, "wake": WAKE_WRITE,
                          "cycles": WAKE_WRITE + WAKE_CYCLES})
 
     start = codes[12]
-    runs.append({"name": "locked_n12", "n": 12, "vctrl": start["ic_fast"],
-                 "writes": restore(12, start["band"], start["trim"], start["gain"]), "ratio": 1.0, "step": None,
-                 "wake": None, "cycles": LAUNCH + LOCKED_CYCLES})
+    writes = restore(12, start["band"], start["trim"], start["gain"])
+    runs.append({"name": "locked_n12", "n": 12, "vctrl": start["ic_fast"], "writes": writes, "ratio": 1.0,
+                 "step": None, "wake": None, "cycles": launch(writes) + LOCKED_CYCLES, "launch": launch(writes)})
     if untrimmed:
-        runs.append({"name": "untrimmed_n12", "n": 12, "vctrl": start["ic"],
-                     "writes": restore(12, start["band"], TRIM_OVERRIDE | TRIM_RESET, start["gain"]), "ratio": 1.0,
-                     "step": None, "wake": None, "cycles": LAUNCH + UNTRIMMED_CYCLES})
+        writes = restore(12, start["band"], TRIM_OVERRIDE | TRIM_RESET, start["gain"])
+        runs.append({"name": "untrimmed_n12", "n": 12, "vctrl": start["ic"], "writes": writes, "ratio": 1.0,
+                     "step": None, "wake": None, "cycles": launch(writes) + UNTRIMMED_CYCLES,
+                     "launch": launch(writes)})
     for run in runs:
         run["stop"] = edge_time(run["cycles"] + 0.5, run["ratio"], run["step"])
     return runs
@@ -282,7 +288,7 @@ def analyse(run, wave, vdd):
     reference = edges(wave, "v(xw.xcore.refb)", vdd, "rise")
     injected = edges(wave, "v(xw.xcore.r0)", vdd, "fall")
 
-    launch = edge_time(LAUNCH - 0.5)
+    launch = edge_time(run["launch"] - 0.5)
     reference = reference[reference > launch]
     delays = []
     for edge_time_s in reference:

@@ -75,10 +75,15 @@ def test_two_run_form_keeps_only_the_locked_run():
     assert [run["name"] for run in loop.plan_runs(codes, False)] == ["locked_n12", "untrimmed_n12"]
     assert [run["name"] for run in loop.plan_runs(codes, False, False)] == ["locked_n12"]
     locked = loop.plan_runs(codes, False)[0]
-    assert locked["vctrl"] == 0.83 and (loop.CODES_WRITTEN, loop.CONTROL, 0x0D) in locked["writes"]
-    # N first, because a change of N returns the gain code to its reset value
-    order = [address for _, address, _ in locked["writes"]]
-    assert order.index(loop.DIVIDE) < order.index(loop.GAIN) and (4, loop.GAIN, 5) in locked["writes"]
+    # N = 12 is DIVIDE's reset value, so the codes take three cycles and the restore the fourth
+    assert locked["vctrl"] == 0.83 and (4, loop.CONTROL, 0x0D) in locked["writes"]
+    assert (3, loop.GAIN, 5) in locked["writes"] and locked["launch"] == 9
+    assert loop.DIVIDE not in [address for _, address, _ in locked["writes"]]
+    # N = 15 first writes N, because a change of N returns the gain code to its reset value
+    wake = loop.plan_runs(codes, True)[0]
+    order = [address for _, address, _ in wake["writes"]]
+    assert order.index(loop.DIVIDE) < order.index(loop.GAIN) and (5, loop.CONTROL, 0x0D) in wake["writes"]
+    assert wake["launch"] == loop.LAUNCH == 10 and wake["wake"] > loop.STANDBY_WRITE > wake["launch"]
 
 
 def test_fit_failure_is_not_caught(monkeypatch):

@@ -12,7 +12,7 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
     │                                          ├─► counter (TSPC, ÷N) ─► tc ─► select
     │                                          └─► last_gate ─► trim_delay[0] ─► pfd.fb, lock_window.fb
  ring_mux.out ─► eldet.a, lock_window.a         lock_window ─► fast, inwin, pairwin ─► logic
- pfd ─► charge_pump ─► vctrl (loop_cap) ─► vtoi ─► vbp, vbn ─► ring;  vtoi ─► icp ─► charge_pump
+ pfd ─► charge_pump ─► vctrl (loop_cap) ─► vtoi ─► vbp, vbn ─► ring;  vtoi ─► icp ─► charge_pump x gain[3:0]
  ring node r2 ─► out_buffer (out_en retimed on the ring) ─► clk_out (150 fF)
 ```
 
@@ -81,21 +81,23 @@ Phase noise at 600 MHz by source at tt, the noise bench's estimate from the extr
 
 ## How the loop works
 
-The ring has five inverting stages, ring_mux and four csinv, current-starved from vtoi and loaded by a 4-bit binary capacitor bank on every node. The counter counts ring cycles from each injection and raises tc after N - 1 of them. The select then arms on the early reference (refb) and moves the mux to the delayed reference (refd, through ref_delay) while both mux inputs are low, and back when both are high, so the injected edge never meets a level difference and a ring more than about T/2 - ref_delay late misses cleanly. last_gate passes exactly the ring's natural Nth rising edge to the PFD, and ref_gate passes exactly the first trimmed reference edge after each launch, so the PFD sees one edge of each a frame even when the ring misses an injection. The feedback also runs through a copy of trim_delay, held at code 8, so both PFD inputs see the same kind of delay and flip-flop. The charge pump integrates the error on the MIM loop capacitor, and vtoi turns vctrl into ring current. vtoi also sinks the pump's reference current icp: a small mirror of the ring current sets it at the bottom of the window, and a thick-oxide device on vctrl adds a square-law current from about 0.8 V up, where the ring's tuning flattens, so icp Kf, and with it g, moves little over the window inside a band. Because every reference edge resets the ring's phase, the loop is first order in the sampled domain, p[k+1] = (1 - g) p[k] with g = Icp Tref Kf / C.
+The ring has five inverting stages, ring_mux and four csinv, current-starved from vtoi and loaded by a 4-bit binary capacitor bank on every node. The counter counts ring cycles from each injection and raises tc after N - 1 of them. The select then arms on the early reference (refb) and moves the mux to the delayed reference (refd, through ref_delay) while both mux inputs are low, and back when both are high, so the injected edge never meets a level difference and a ring more than about T/2 - ref_delay late misses cleanly. last_gate passes exactly the ring's natural Nth rising edge to the PFD, and ref_gate passes exactly the first trimmed reference edge after each launch, so the PFD sees one edge of each a frame even when the ring misses an injection. The feedback also runs through a copy of trim_delay, held at code 16, so both PFD inputs see the same kind of delay and flip-flop and the trim code sits mid-range. The charge pump integrates the error on the MIM loop capacitor (about 2.3 pF on vctrl at tt), and vtoi turns vctrl into ring current. The pump mirrors twice icp at its nominal gain code and scales it by (2 + code)/5 through two fixed units and binary legs of 1, 2, 4 and 8 units, switched by the logic's gain code (x0.4 to x3.4). vtoi also sinks the pump's reference current icp: a small mirror of the ring current sets it at the bottom of the window, and a thick-oxide device on vctrl adds a square-law current from about 0.8 V up, where the ring's tuning flattens, so icp Kf, and with it g, moves little over the window inside a band. Because every reference edge resets the ring's phase, the loop is first order in the sampled domain, p[k+1] = (1 - g) p[k] with g = Icp Tref Kf / C. whalock/gain.py holds the one definition of Kf, g and the multiplier that the osc, model, loop and noise benches use.
+
+R1, the MIM and the ring move g about four times between the corners at a fixed pump current, so the logic calibrates it. After the trim search has found the null c, it steps the trim code from c + 12 to c - 4, a phase step that only the PFD sees, and counts the frames until eldet's decision flips, which happens where (1 - g)^k = 1/4. A binary search keeps the highest gain code whose count is still 4 or more, which puts g between 0.24 and 0.37 at the lock point (rtl/README.md, Gain calibration).
 
 The injected edge still differs from the natural edge by the mismatch of the mux paths and the PFD paths, which shows at clk_out as a long or short last cycle. The early/late detector compares ring_mux.out with dummy_mux.out (the same mux, loaded identically, always passing the ring), and the logic trims a switched-load delay on the PFD's reference input until the two coincide. lock_window also gives the logic pairwin, high in a frame where the select switched to the reference and the two mux outputs fell within about 50 ps, so a ring that misses its injection is never reported as locked.
 
-The logic (rtl/) runs on the 50 MHz reference clock: start-up, band search at vctrl = 0.65 V, pull-in, trim search, a loop gain calibration that sets the pump multiplier from the frames a trim step takes to settle, tracking with lock detection on both pairs, and standby with a periodic refresh and a wake that launches the ring on a reference edge. out_en gates clk_out through a flop retimed on the ring, so clk_out starts and stops on whole pulses. Its register map and state table are in rtl/README.md. In standby vctrl is held as charge on the loop capacitor, and the leak bench measures its leakage with every block in its standby state at 125 C: the worst is at the fast process and high supply, where 1% of frequency drift takes 175 us, against the REFRESH reset interval of 41 us (row standby_refresh, leak bench at ff and 125 C with the extracted ring, clean-clone CI run of 57ab6ee). In the benches it is co-simulated inside ngspice through d_cosim and Icarus, and each of its outputs reaches the analog blocks through a kit buffer (sky130_fd_sc_hd__buf_2) at transistor level.
+The logic (rtl/) runs on the 50 MHz reference clock: start-up, band search at vctrl = 0.65 V, pull-in, trim search, the loop gain calibration, tracking with lock detection on both pairs, and standby with a periodic refresh and a wake that launches the ring on a reference edge. out_en gates clk_out through a flop retimed on the ring, so clk_out starts and stops on whole pulses. Its register map and state table are in rtl/README.md. In standby vctrl is held as charge on the loop capacitor, and the leak bench measures its leakage with every block in its standby state at 125 C: the worst is at the fast process and high supply, where 1% of frequency drift takes 175 us, against the REFRESH reset interval of 41 us (row standby_refresh, leak bench at ff and 125 C with the extracted ring, clean-clone CI run of 57ab6ee). In the benches it is co-simulated inside ngspice through d_cosim and Icarus, and each of its outputs reaches the analog blocks through a kit buffer (sky130_fd_sc_hd__buf_2) at transistor level.
 
 ## The model
 
 whalock/model.py is the behavioural loop, one step a reference cycle: the ring's frequency from its band's fitted tuning curve and the bias, which follows vctrl and bias_en with the fitted time constants (the bias pole and the wake transient), the missed injection of a ring more than half its period late, the PFD's state, the pump charge on the loop capacitor, the trim delay of each code, and the detectors with their offsets. whalock/fit.py measures everything it needs at the corner through the corner's models: the tuning of every band at the search voltage and of the bands that the dividers settle in, with a band either side, at seven control voltages, the up and down currents over vctrl, the loop capacitance, the trim delay of every code, the eldet offset and mux skew at the nominal sample, the bias settling after en and after a vctrl step, a pump pulse run that finds the skew at which a comparison leaves no charge (the pump's balance point), and a core run that wakes as the logic does and holds vctrl at four levels, which gives the last-cycle error at trim code 0, the PFD path offset and the advance of the launch from park. Without those three terms the model fitted at tt saw a 2% step of 504 ps where locked_n12 on the schematic saw about 255 ps, and settled at +2 ps where locked_n12 settled at -28 ps (loop bench, sign-off run of 8d3bb50, against the model fitted from the same run's block decks). whalock/closed_loop.py closes the RTL around the fitted plant in cocotb and Icarus.
 
-`make model CORNER=ff` (or ss, tt) runs the model bench: the fit, g at both ends of the window for the band of every N, the loop bandwidth, the cold lock of the RTL around the fitted plant for N = 10 to 15, and the trim code it converges to.
+`make model CORNER=ff` (or ss, tt) runs the model bench: the fit, the cold lock of the RTL around the fitted plant for N = 10 to 15 with the band, trim and gain codes it ends on, and g and the loop bandwidth at the calibrated gain code, at each N's lock point and over the whole vctrl window in that N's band, because without a vctrl monitor the loop can hold lock anywhere in it. The model takes the pump's charge per picosecond of skew from the fit's pulse run (pulse_to_dc_icp) and the measured ratio of every gain code.
 
 ## The loop bench
 
-`make loop CORNER=tt` runs benches/loop.py through `signoff sim`. It first fits the model at the corner, as the model bench does, and takes from it every run's band, trim code and vctrl. The vctrl levels allow for the step that the floating vctrl takes when the bias comes on (about -18 mV at tt, measured by the fit). Each transistor run then starts from a charged restore (CONTROL = 0x0D, a test-only bit that marks vctrl ready), so the logic goes from OFF through STANDBY and WAKE into TRACK and launches the ring at reference cycle 9 with the trim loop running. All runs of a corner start at once, one ngspice process each.
+`make loop CORNER=tt` runs benches/loop.py through `signoff sim`. It first fits the model at the corner, as the model bench does, and takes from it every run's band, trim and gain codes and vctrl. The vctrl levels allow for the step that the floating vctrl takes when the bias comes on (about -18 mV at tt, measured by the fit). Each transistor run then starts from a charged restore (CONTROL = 0x0D, a test-only bit that marks vctrl ready), so the logic goes from OFF through STANDBY and WAKE into TRACK and launches the ring at reference cycle 9 (10 at N = 15, which also writes DIVIDE) with the trim loop running. locked_n12 prints the g that its own 2% response shows (g_response_locked_n12, from the frame-to-frame steps of e[k]) beside that of the model's settling run. All runs of a corner start at once, one ngspice process each.
 
 A wake run from a real standby entry costs about 30 CPU-minutes on transistors, so a corner's whole loop takes well over 30 minutes, and the specification's two-run form stands in at every corner: the wakes and relock come from the settling run of the RTL around the fitted model, and the transistor runs are those at N = 12. `make loop-wake CORNER=tt` adds the transistor wake runs, outside CI. Every figure below names its run.
 

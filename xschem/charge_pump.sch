@@ -19,71 +19,71 @@ C {ipin.sym} -900 -200 0 0 {name=p11 lab=g3}
 C {iopin.sym} -900 -180 0 0 {name=p12 lab=vctrl}
 C {iopin.sym} -900 -160 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -900 -140 0 0 {name=p14 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M1 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=reference_source}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {replica of M3, scaled to M2} 60 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M2 L=2 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {rail switch, width with its current} 60 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M2 L=1 W=25 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l5 lab=icp}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=icp}
 C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=reference_source}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=vdd}
-T {long L for output resistance, wide for a low overdrive so the up legs stay saturated at 1.2 V} 60 -190 0 0 0.2 0.2 {}
-T {M2 is 2.5 units, so x1 (two fixed units and the 1 and 2 legs) is twice icp, about 45 uA at vctrl = 0.9 V} -300 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M3 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L = 1: the icp node must settle within the wake's three cycles on the few uA that vtoi gives at the bottom of the window} 60 -190 0 0 0.2 0.2 {}
+T {M2 is 10 units, so x1 (two fixed units and the 1 and 2 legs) is half of icp, about 45 uA at vctrl = 0.9 V} -300 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M3 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=l9 lab=up_source}
 C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=enb}
 C {lab_pin.sym} 320 -330 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 320 -300 0 1 {name=l12 lab=vdd}
 T {enable, at the rail} 360 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M4 L=2 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M4 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -170 0 1 {name=l13 lab=up_drain}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=icp}
 C {lab_pin.sym} 320 -230 0 1 {name=l15 lab=up_source}
 C {lab_pin.sym} 320 -200 0 1 {name=l16 lab=vdd}
-T {two fixed units; a unit is 20/2 um} 360 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M28 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two fixed units; a unit is 2.5/1 um} 360 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M28 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -270 0 1 {name=l17 lab=up_source0}
 C {lab_pin.sym} 1580 -300 0 0 {name=l18 lab=up_off0}
 C {lab_pin.sym} 1620 -330 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1620 -300 0 1 {name=l20 lab=vdd}
 T {switch scaled with its leg} 1660 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=M29 L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=M29 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -170 0 1 {name=l21 lab=up_drain}
 C {lab_pin.sym} 1580 -200 0 0 {name=l22 lab=icp}
 C {lab_pin.sym} 1620 -230 0 1 {name=l23 lab=up_source0}
 C {lab_pin.sym} 1620 -200 0 1 {name=l24 lab=vdd}
 T {1 unit} 1660 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=M30 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=M30 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -270 0 1 {name=l25 lab=up_source1}
 C {lab_pin.sym} 1880 -300 0 0 {name=l26 lab=up_off1}
 C {lab_pin.sym} 1920 -330 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1920 -300 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -200 0 0 {name=M31 L=2 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -200 0 0 {name=M31 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -170 0 1 {name=l29 lab=up_drain}
 C {lab_pin.sym} 1880 -200 0 0 {name=l30 lab=icp}
 C {lab_pin.sym} 1920 -230 0 1 {name=l31 lab=up_source1}
 C {lab_pin.sym} 1920 -200 0 1 {name=l32 lab=vdd}
 T {2 units} 1960 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 0 0 {name=M32 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 0 0 {name=M32 L=0.15 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -270 0 1 {name=l33 lab=up_source2}
 C {lab_pin.sym} 2180 -300 0 0 {name=l34 lab=up_off2}
 C {lab_pin.sym} 2220 -330 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 2220 -300 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -200 0 0 {name=M33 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -200 0 0 {name=M33 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -170 0 1 {name=l37 lab=up_drain}
 C {lab_pin.sym} 2180 -200 0 0 {name=l38 lab=icp}
 C {lab_pin.sym} 2220 -230 0 1 {name=l39 lab=up_source2}
 C {lab_pin.sym} 2220 -200 0 1 {name=l40 lab=vdd}
 T {4 units} 2260 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -300 0 0 {name=M34 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -300 0 0 {name=M34 L=0.15 W=6.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -270 0 1 {name=l41 lab=up_source3}
 C {lab_pin.sym} 2480 -300 0 0 {name=l42 lab=up_off3}
 C {lab_pin.sym} 2520 -330 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 2520 -300 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -200 0 0 {name=M35 L=2 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -200 0 0 {name=M35 L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 -170 0 1 {name=l45 lab=up_drain}
 C {lab_pin.sym} 2480 -200 0 0 {name=l46 lab=icp}
 C {lab_pin.sym} 2520 -230 0 1 {name=l47 lab=up_source3}
@@ -101,30 +101,30 @@ C {lab_pin.sym} 480 -100 0 0 {name=l54 lab=up}
 C {lab_pin.sym} 520 -130 0 1 {name=l55 lab=up_drain}
 C {lab_pin.sym} 520 -100 0 1 {name=l56 lab=vdd}
 T {steer to dump} 560 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=M7 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=M7 L=0.15 W=6.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -270 0 1 {name=l57 lab=bias_source}
 C {lab_pin.sym} 680 -300 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 720 -330 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 720 -300 0 1 {name=l60 lab=vdd}
-T {replica of M3} 760 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=M8 L=2 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {rail switch, width with its current} 760 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=M8 L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -170 0 1 {name=l61 lab=nbias}
 C {lab_pin.sym} 680 -200 0 0 {name=l62 lab=icp}
 C {lab_pin.sym} 720 -230 0 1 {name=l63 lab=bias_source}
 C {lab_pin.sym} 720 -200 0 1 {name=l64 lab=vdd}
-T {two units, as M4} 760 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M9 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {eight units, so nbias settles as fast as icp} 760 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M9 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 130 0 1 {name=l65 lab=bias_return}
 C {lab_pin.sym} 680 100 0 0 {name=l66 lab=nbias}
 C {lab_pin.sym} 720 70 0 1 {name=l67 lab=nbias}
 C {lab_pin.sym} 720 100 0 1 {name=l68 lab=vss}
-T {long L, output resistance} 760 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four times M13: nbias settles within the wake} 760 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M10 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 230 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 680 200 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 720 170 0 1 {name=l71 lab=bias_return}
 C {lab_pin.sym} 720 200 0 1 {name=l72 lab=vss}
-T {replica of M14} 760 210 0 0 0.2 0.2 {}
+T {replica of M14, four times its current} 760 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l73 lab=down_drain}
 C {lab_pin.sym} 280 0 0 0 {name=l74 lab=dn}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 480 0 0 0 {name=l78 lab=dnb}
 C {lab_pin.sym} 520 -30 0 1 {name=l79 lab=dump}
 C {lab_pin.sym} 520 0 0 1 {name=l80 lab=vss}
 T {steer to dump} 560 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M13 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M13 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 130 0 1 {name=l81 lab=down_source}
 C {lab_pin.sym} 280 100 0 0 {name=l82 lab=nbias}
 C {lab_pin.sym} 320 70 0 1 {name=l83 lab=down_drain}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 280 200 0 0 {name=l86 lab=en}
 C {lab_pin.sym} 320 170 0 1 {name=l87 lab=down_source}
 C {lab_pin.sym} 320 200 0 1 {name=l88 lab=vss}
 T {enable, at the rail} 360 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M36 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M36 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 130 0 1 {name=l89 lab=down_source0}
 C {lab_pin.sym} 1580 100 0 0 {name=l90 lab=nbias}
 C {lab_pin.sym} 1620 70 0 1 {name=l91 lab=down_drain}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1580 200 0 0 {name=l94 lab=down_on0}
 C {lab_pin.sym} 1620 170 0 1 {name=l95 lab=down_source0}
 C {lab_pin.sym} 1620 200 0 1 {name=l96 lab=vss}
 T {switch scaled with its leg} 1660 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=M38 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=M38 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 130 0 1 {name=l97 lab=down_source1}
 C {lab_pin.sym} 1880 100 0 0 {name=l98 lab=nbias}
 C {lab_pin.sym} 1920 70 0 1 {name=l99 lab=down_drain}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1920 230 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1880 200 0 0 {name=l102 lab=down_on1}
 C {lab_pin.sym} 1920 170 0 1 {name=l103 lab=down_source1}
 C {lab_pin.sym} 1920 200 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=M40 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=M40 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 130 0 1 {name=l105 lab=down_source2}
 C {lab_pin.sym} 2180 100 0 0 {name=l106 lab=nbias}
 C {lab_pin.sym} 2220 70 0 1 {name=l107 lab=down_drain}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 2220 230 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 2180 200 0 0 {name=l110 lab=down_on2}
 C {lab_pin.sym} 2220 170 0 1 {name=l111 lab=down_source2}
 C {lab_pin.sym} 2220 200 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 100 0 0 {name=M42 L=2 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 100 0 0 {name=M42 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 130 0 1 {name=l113 lab=down_source3}
 C {lab_pin.sym} 2480 100 0 0 {name=l114 lab=nbias}
 C {lab_pin.sym} 2520 70 0 1 {name=l115 lab=down_drain}
@@ -337,7 +337,7 @@ C {lab_pin.sym} 1220 -120 0 1 {name=l229 lab=follower_tail}
 C {lab_pin.sym} 1180 -150 0 0 {name=l230 lab=vctrl}
 C {lab_pin.sym} 1220 -180 0 1 {name=l231 lab=follower_out}
 C {lab_pin.sym} 1220 -150 0 1 {name=l232 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M19 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M19 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 30 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 1080 0 0 0 {name=l234 lab=nbias}
 C {lab_pin.sym} 1120 -30 0 1 {name=l235 lab=follower_tail}
@@ -417,7 +417,7 @@ C {lab_pin.sym} 1480 -300 0 0 {name=l284 lab=follower_out}
 C {lab_pin.sym} 1520 -330 0 1 {name=l285 lab=vdd}
 C {lab_pin.sym} 1520 -300 0 1 {name=l286 lab=vdd}
 T {output stage at the current density of M15, so follower_out sits at the mirror's voltage and the first stage has no systematic offset} 1560 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M69 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M69 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l287 lab=dump}
 C {lab_pin.sym} 1480 0 0 0 {name=l288 lab=nbias}
 C {lab_pin.sym} 1520 30 0 1 {name=l289 lab=vss}

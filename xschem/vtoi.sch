@@ -71,12 +71,12 @@ C {lab_pin.sym} 620 0 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 620 -30 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 620 30 0 0 {name=l38 lab=vss}
 T {vbn, 1:3.6 to the starve nfets} 660 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M9 L=0.6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M9 L=0.6 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 920 0 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 920 -30 0 0 {name=l41 lab=icp}
 C {lab_pin.sym} 920 30 0 0 {name=l42 lab=vss}
-T {icp at the bottom of the window: a small share of the ring current, least lvt width and long L} 960 -10 0 0 0.25 0.25 {}
+T {icp at the bottom of the window: a small share of the ring current, long L} 960 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M12 L=0.3 W=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 1220 0 0 0 {name=l44 lab=vss}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 920 300 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 920 270 0 0 {name=l61 lab=vbn}
 C {lab_pin.sym} 920 330 0 0 {name=l62 lab=vss}
 T {parks vbn at vss} 960 290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 0 0 0 {name=M15 L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 0 0 0 {name=M15 L=0.5 W=4.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l63 lab=vctrl}
 C {lab_pin.sym} 1520 0 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 1520 -30 0 0 {name=l65 lab=icp}

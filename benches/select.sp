@@ -41,7 +41,7 @@ xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 * the pump side of icp, as in charge_pump (switch M1 and diode M2)
 vicp vdd icp_top 0
 xpump_switch icp_source 0 icp_top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 m=1
-xpump_diode icp icp icp_source vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=25 nf=5 m=1
+xpump_diode icp icp icp_source vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=50 nf=10 m=1
 
 * the select decides on ref, the mux and the PFD path see refd
 xdelay ref refd vdd 0 ref_delay

@@ -62,7 +62,7 @@ def preamble(title, levels=(), klu=True, bypass=False):
 # the pump side of icp, as in charge_pump (switch M1 and diode M2), for benches without the pump
 ICP_LOAD = """vicp vdd icp_top 0
 xpump_switch icp_source 0 icp_top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 m=1
-xpump_diode icp icp icp_source vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=25 nf=5 m=1
+xpump_diode icp icp icp_source vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=50 nf=10 m=1
 """
 
 

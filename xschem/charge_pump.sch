@@ -25,32 +25,32 @@ C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
 T {rail switch, width with its current} 60 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M2 L=1 W=25 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M2 L=1 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l5 lab=icp}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=icp}
 C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=reference_source}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=vdd}
 T {L = 1: the icp node must settle within the wake's three cycles on the few uA that vtoi gives at the bottom of the window} 60 -190 0 0 0.2 0.2 {}
-T {M2 is 10 units, so x1 (two fixed units and the 1 and 2 legs) is half of icp, about 45 uA at vctrl = 0.9 V} -300 -120 0 0 0.2 0.2 {}
+T {M2 is 10 units, so x1 (two fixed units and the 1 and 2 legs) is half of icp, about 24 uA at vctrl = 0.9 V at tt} -300 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M3 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=l9 lab=up_source}
 C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=enb}
 C {lab_pin.sym} 320 -330 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 320 -300 0 1 {name=l12 lab=vdd}
 T {enable, at the rail} 360 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M4 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M4 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -170 0 1 {name=l13 lab=up_drain}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=icp}
 C {lab_pin.sym} 320 -230 0 1 {name=l15 lab=up_source}
 C {lab_pin.sym} 320 -200 0 1 {name=l16 lab=vdd}
-T {two fixed units; a unit is 2.5/1 um} 360 -190 0 0 0.2 0.2 {}
+T {two fixed units; a unit is 5/1 um} 360 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M28 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -270 0 1 {name=l17 lab=up_source0}
 C {lab_pin.sym} 1580 -300 0 0 {name=l18 lab=up_off0}
 C {lab_pin.sym} 1620 -330 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1620 -300 0 1 {name=l20 lab=vdd}
 T {switch scaled with its leg} 1660 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=M29 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=M29 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -170 0 1 {name=l21 lab=up_drain}
 C {lab_pin.sym} 1580 -200 0 0 {name=l22 lab=icp}
 C {lab_pin.sym} 1620 -230 0 1 {name=l23 lab=up_source0}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 1920 -270 0 1 {name=l25 lab=up_source1}
 C {lab_pin.sym} 1880 -300 0 0 {name=l26 lab=up_off1}
 C {lab_pin.sym} 1920 -330 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1920 -300 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -200 0 0 {name=M31 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -200 0 0 {name=M31 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -170 0 1 {name=l29 lab=up_drain}
 C {lab_pin.sym} 1880 -200 0 0 {name=l30 lab=icp}
 C {lab_pin.sym} 1920 -230 0 1 {name=l31 lab=up_source1}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 2220 -270 0 1 {name=l33 lab=up_source2}
 C {lab_pin.sym} 2180 -300 0 0 {name=l34 lab=up_off2}
 C {lab_pin.sym} 2220 -330 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 2220 -300 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -200 0 0 {name=M33 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -200 0 0 {name=M33 L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -170 0 1 {name=l37 lab=up_drain}
 C {lab_pin.sym} 2180 -200 0 0 {name=l38 lab=icp}
 C {lab_pin.sym} 2220 -230 0 1 {name=l39 lab=up_source2}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 2520 -270 0 1 {name=l41 lab=up_source3}
 C {lab_pin.sym} 2480 -300 0 0 {name=l42 lab=up_off3}
 C {lab_pin.sym} 2520 -330 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 2520 -300 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -200 0 0 {name=M35 L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -200 0 0 {name=M35 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 -170 0 1 {name=l45 lab=up_drain}
 C {lab_pin.sym} 2480 -200 0 0 {name=l46 lab=icp}
 C {lab_pin.sym} 2520 -230 0 1 {name=l47 lab=up_source3}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 680 -300 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 720 -330 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 720 -300 0 1 {name=l60 lab=vdd}
 T {rail switch, width with its current} 760 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=M8 L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=M8 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -170 0 1 {name=l61 lab=nbias}
 C {lab_pin.sym} 680 -200 0 0 {name=l62 lab=icp}
 C {lab_pin.sym} 720 -230 0 1 {name=l63 lab=bias_source}

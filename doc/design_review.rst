@@ -208,3 +208,68 @@ Review of the second revision
      - medium
      - The two-run form at every corner: the transistor runs at N = 12 start at once from a charged restore, and the wakes come from the settling run around the fitted model. A transistor wake run cost about 30 CPU-minutes at tt, so it runs by make loop-wake outside CI. The bench prints what each run cost.
      - cpu_s_per_cycle and parked_cycles of every loop run, and the CI wall time and CPU minutes.
+
+Review of the whole loop over corners
+-------------------------------------
+
+After the layout, the flow, the noise bench and the datasheet, the whole loop was read again with its netlists, logic, benches and recorded figures side by side with the plan. Rows D11, D13, D14 and D17 to D20 are taken up by later work and are listed in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D11
+     - At ff_cold the pump balances the PFD pair at +14.7 ps while inwin is about 22 ps wide, so the lock flag never rises, and after 256 cycles the logic restarts with out_en high.
+     - high
+     - Pending: TRACK judged on pairwin alone, inwin wide enough for the pump's worst balance point, out_en low outside WAKE and TRACK, and the windows fitted at each corner.
+     - Pending (case_window_transistors). lock_flag_errors of every loop run is printed.
+   * - D12
+     - icp mirrored from the vtoi cancels only vctrl's position in g. R1, the MIM and the ring's flattening above 0.9 V leave g at 0.08 to 0.76 over the corners and bands.
+     - high
+     - The pump current is a 4-bit multiplier of twice icp, (2 + code)/5 through binary legs, and the logic's GAIN state sets the code after the trim search from the frames a trim step from c + 12 to c - 4 takes to flip eldet, keeping g between 0.24 and 0.37 at the lock point. vtoi now gives icp from a small mirror of the ring current plus a thick-oxide device on vctrl that adds current where the ring's tuning flattens, so icp Kf spreads at most @SPREAD@ times over the window inside a band (osc bench, g_spread_max).
+     - The model bench at every corner: g at the calibrated code at every N's lock point and over the whole window of its band (rows loop_gain_low, loop_gain_high and bandwidth: @GBW@). The logic bench's cases at both ends of the multiplier, one that cannot succeed and a restore of the gain code, and the Icarus testbench's gain cases.
+   * - D13
+     - Relock at ss_hot rests on a model that settles faster than the transistors there, and no transistor wake from a real standby is recorded.
+     - high
+     - Partly: the model takes the pump's charge per picosecond of skew from the fit's pulse run, and a tuning table at seven control voltages (0.75 and 1.05 V added where the bands bend). Pending: the transistor wakes at every corner.
+     - model_error_pct of locked_n12 at every corner (@MODELERR@). Pending (loop_wake_transistors).
+   * - D14
+     - At ss_hot only 10 of locked_n12's 16 frames are locked, so period_excess is read on the step response's tail.
+     - medium
+     - Pending: settled frames judged, and one run at the worst mux_skew sample.
+     - Pending.
+   * - D15
+     - The pump runs at 10 to 25 uA, so its balance point reads +14.7 ps at ff_cold and -13.1 ps at ss_hot against 8 ps.
+     - medium
+     - The pump now runs at twice icp times its gain code (about 44 uA at x1 and vctrl = 0.9 V at tt) with the loop capacitor doubled to keep g. With the multiplier's legs on the steered nodes the balance point grew to +33 ps, and a two-stage dump follower that holds dump within 0.8 mV of vctrl and 1 um nfet steering switches bring it to @PZ@ at code 0, the same at codes 3 and 15. Seven designs are recorded in doc/failures.md. The row stays unmet and listed.
+     - The pump bench at every corner (row pump_zero, judged at code 0 with icp at the bottom of the window), and the fit's pulse run at the loop's own vctrl at code 3 (pump_zero_ps of the model bench).
+   * - D16
+     - The osc bench takes Kf from a one-sided difference and C from loop_cap alone, while the fit takes parabolic slopes and the whole vctrl node, so at tt the osc bench's g_min read 0.181 where the model implied 0.139.
+     - medium
+     - whalock/gain.py is the one definition of Kf (parabolic slopes on a Hermite curve), g and the multiplier. The loop_gain rows moved to the model bench, which judges g with the fitted C of the whole vctrl node, the pulse slope and the calibrated code. The osc bench prints g_spread_max from the same Kf, and the noise bench takes its g from the same function at both ends of the calibration's window.
+     - tests/test_gain.py (known answers), the model bench's g rows, and the noise bench's g.
+   * - D17
+     - The jitter estimate leaves out ref_delay, the mux's reference branch, out_buffer, ref_gate and the PFD's gates, and takes the supply as ideal.
+     - medium
+     - Pending.
+     - Pending (noise_sources_left_out).
+   * - D18
+     - A wake run's reference step can come before the loop has parked.
+     - high
+     - Pending: each wake run steps the reference only after the park is seen.
+     - Pending (loop_wake_transistors).
+   * - D19
+     - clk_out carries reference pulses while the ring is parked in WAKE, and the first frame after a launch can miss its injection.
+     - high
+     - Pending: out_en rises with the launch.
+     - Pending.
+   * - D20
+     - A ring 2% slow at ss_hot misses every second injection and the PFD then pumps down for whole frames until vctrl collapses.
+     - high
+     - Pending: a capture range wider than the largest specified error, and a PFD that never holds an output for longer than a frame.
+     - Pending.

@@ -18,54 +18,54 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout below), and every bench simulates their extracted netlists with every other block on its schematic (transistors with junction areas). Every figure below comes from the sign-off run of the clean-clone `.ci/run` of commit d3c31f3, which took 1509 s and 148.2 CPU-minutes on the 8-core machine. Rows marked model come from the behavioural model fitted at that corner to the extracted ring, and jitter is an estimate from simulated device noise and impulse sensitivity (doc/phase_noise.md). Each cell is the row's worst figure at that corner, over the mismatch samples where the row has them. Every unmet figure is listed in signoff/pending with its attempts, and doc/datasheet.md (`make datasheet`) gives the same figures with their margins.
+The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout below), and every bench simulates their extracted netlists with every other block on its schematic (transistors with junction areas). Every figure below comes from the sign-off run of the clean-clone `.ci/run` of commit 7a67c9f, which took 2778 s and 308.9 CPU-minutes on the 8-core machine, over CI's budget of 45 minutes and 150 CPU-minutes (pending row ci_budget). Rows marked model come from the behavioural model fitted at that corner to the extracted ring, and jitter is an estimate from simulated device noise and impulse sensitivity (doc/phase_noise.md). Each cell is the row's worst figure at that corner, over the mismatch samples where the row has them. Every unmet figure is listed in signoff/pending with its attempts, and doc/datasheet.md (`make datasheet`) gives the same figures with their margins.
 
 | row | figure | limit | tt | ss_hot | ff_cold | view, bench | status |
 |---|---|---|---|---|---|---|---|
-| range_low | osc.f_low_mhz | at most 500 MHz | 273.8 | 211.1 | 366.4 | extracted ring, osc | met |
-| range_high | osc.f_high_mhz | at least 750 MHz | 1115 | 804.1 | 1524 | extracted ring, osc | met |
-| band_overlap | osc.overlap_min_pct | at least 5 % | 43.39 | 24.07 | 63.06 | extracted ring, osc | met |
-| lock_typical | loop.locked_cycles | at least 8 cycles | 13 |  |  | extracted ring, loop (locked_n12) | met |
-| lock_corners | loop.locked_cycles | at least 8 cycles | 13 | 10 | 14 | extracted ring, loop (locked_n12) | met |
-| relock | loop.relock_cycles | at most 30 cycles | 17 | 30 | 15 | RTL around the model fitted to the extracted ring (settling run, two-run form) | met |
-| cold_lock | model.cold_lock_us | at most 10 us | 4.1 | 4.68 | 3.98 | model fitted at the corner | met |
-| period_excess | loop.period_excess_ps | at most 30 ps | 2.32 | 26.03 | 5.68 | extracted ring, loop (locked_n12) | met |
-| period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 ps |  |  |  | extracted ring, loop (locked_n12) | stretch |
-| eldet_offset | eldet.offset_ps | at most 15 ps | 6.3 |  |  | schematic, eldet, 20 mismatch samples at tt | met |
-| jitter | noise.jitter_ps | at most 9 ps rms | 1.984 | 1.697 | 1.97 | estimate, noise bench (extracted ring) | met |
-| jitter_stretch | noise.jitter_ps | at most 7 ps rms | 1.984 | 1.697 | 1.97 | estimate, noise bench (extracted ring) | stretch, met |
-| bandwidth | model.bandwidth_mhz | 1.5 to 5 MHz | 1.188 | 0.674 | 13.97 | model fitted at the corner | unmet, pending |
-| power | loop.power_mw | at most 10 mW | 2.653 |  |  | extracted ring, loop (locked_n12) | met |
-| model_agreement | loop.model_error_pct | at most 20 % | 7.5 | 20.3 | 17.8 | extracted ring, loop (locked_n12) | unmet, pending |
-| logic_bench | logic.failures | at most 0 | 0 |  |  | RTL, cocotb and Icarus | met |
-| logic_reset | logic.reset_unknowns | at most 0 | 0 |  |  | RTL, cocotb and Icarus | met |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 2.152 |  |  | OpenROAD flow of the logic | met |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.078 |  |  | OpenROAD flow of the logic | met |
-| flow_routing | flow.route_violations | at most 0 | 0 |  |  | OpenROAD flow of the logic | met |
-| drift_margin | osc.drift_margin_pct | at least 4 % | 9.45 | 7.21 | 12.98 | extracted ring, osc | met |
-| band_steps | osc.band_step_min_pct | at least 1 % | 4.05 | 4.45 | 3.48 | extracted ring, osc | met |
-| band_tuning | osc.tuning_min_pct | at least 22 % | 56.2 | 37 | 73.6 | extracted ring, osc | met |
-| loop_gain_low | osc.g_min | at least 0.18 | 0.181 | 0.103 | 0.323 | extracted ring, osc | unmet, pending |
-| loop_gain_high | osc.g_max | at most 0.44 | 0.461 | 0.261 | 0.771 | extracted ring, osc | unmet, pending |
-| operating_point | osc.op_supply_ma | at most 5 mA | 1.374 | 1.178 | 2.138 | extracted ring, osc | met |
-| bias_settling | osc.vctrl_settle_ns | at most 2 ns | 3.14 | 3.9 | 2.56 | extracted ring, osc | unmet, pending |
-| bank_weights | bank.weight_error_pct | at most 10 % | 0.2239 | 6.139 | 6.042 | extracted bank, bank | met |
-| pump_mismatch | pump.mismatch_max_pct | at most 10 % | 3.143 | 6.385 | 2.885 | schematic, pump | met |
-| pump_mismatch_cold | pump_dc.mismatch_max_pct | at most 10 % | 3.047 | 4.709 | 2.885 | schematic, pump_dc at -40 C | met |
-| pump_zero | pump.pump_zero_worst_ps | -8 to 8 ps | 4.914 | -13.12 | 14.7 | schematic, pump | unmet, pending |
-| select_count | select.count_errors | at most 0 | 0 | 0 | 0 | extracted ring, select | met |
-| select_runts | select.runt_frames | at most 0 | 0 | 0 | 0 | extracted ring, select | met |
-| select_gate | select.gate_errors | at most 0 | 0 | 0 | 0 | extracted ring, select | met |
+| range_low | osc.f_low_mhz | at most 500 MHz | 273.8 | 211.1 | 366.4 | transistors, ring leaves extracted, osc | met |
+| range_high | osc.f_high_mhz | at least 750 MHz | 1115 | 804.1 | 1524 | transistors, ring leaves extracted, osc | met |
+| band_overlap | osc.overlap_min_pct | at least 5 % | 43.31 | 24.11 | 62.98 | transistors, ring leaves extracted, osc | met |
+| lock_typical | loop.locked_cycles | at least 8 cycles | 13 |  |  | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| lock_corners | loop.locked_cycles | at least 8 cycles | 13 | 12 | 12 | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| relock | loop.relock_cycles | at most 30 cycles | 17 | 19 | 18 | RTL around the fitted model (settling run), loop | met |
+| cold_lock | model.cold_lock_us | at most 10 us | 6.52 | 7.42 | 6.14 | model fitted to transistor block runs, model | met |
+| period_excess | loop.period_excess_ps | at most 30 ps | 7.1 | 4.11 | 20.53 | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 ps | 23.26 |  |  | transistors, ring leaves extracted, logic co-simulated, loop (untrimmed_n12, tt only) | stretch, printed |
+| eldet_offset | eldet.offset_ps | at most 15 ps | 6.3 (20 samples) |  |  | transistors, mismatch samples, eldet | met |
+| jitter | noise.jitter_ps | at most 9 ps rms | 1.982 | 1.74 | 1.825 | estimate from device noise and impulse sensitivity, noise | met |
+| jitter_stretch | noise.jitter_ps | at most 7 ps rms | 1.982 | 1.74 | 1.825 | estimate from device noise and impulse sensitivity, noise | stretch, met |
+| bandwidth | model.bandwidth_mhz | 1.5 to 5 MHz | 4.885 | 2.353 | 2.461 | model fitted to transistor block runs, model | met |
+| power | loop.power_mw | at most 10 mW | 2.728 |  |  | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| model_agreement | loop.model_error_pct | at most 20 % | 7.5 | 23 | 7.2 | transistors, ring leaves extracted, logic co-simulated, loop | missed, pending |
+| logic_bench | logic.failures | at most 0 | 0 |  |  | RTL, logic | met |
+| logic_reset | logic.reset_unknowns | at most 0 | 0 |  |  | RTL, logic | met |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.593 |  |  | OpenROAD flow of the logic, flow | met |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.113 |  |  | OpenROAD flow of the logic, flow | met |
+| flow_routing | flow.route_violations | at most 0 | 0 |  |  | OpenROAD flow of the logic, flow | met |
+| drift_margin | osc.drift_margin_pct | at least 4 % | 8.98 | 7.22 | 12.98 | transistors, ring leaves extracted, osc | met |
+| band_steps | osc.band_step_min_pct | at least 1 % | 4.05 | 4.44 | 3.43 | transistors, ring leaves extracted, osc | met |
+| band_tuning | osc.tuning_min_pct | at least 22 % | 56.2 | 37 | 73.5 | transistors, ring leaves extracted, osc | met |
+| operating_point | osc.op_supply_ma | at most 5 mA | 1.384 | 1.192 | 2.148 | transistors, ring leaves extracted, osc | met |
+| bias_settling | osc.vctrl_settle_ns | at most 2 ns | 3.16 | 3.92 | 2.58 | transistors, ring leaves extracted, osc | missed, pending |
+| bank_weights | bank.weight_error_pct | at most 10 % | 0.2239 | 6.139 | 6.042 | extracted layout of the bank, bank | met |
+| pump_mismatch | pump.mismatch_max_pct | at most 10 % | 5.771 | 4.875 | 6.059 | schematic, pump | met |
+| pump_mismatch_cold | pump_dc.mismatch_max_pct | at most 10 % | 6.577 | 7.788 | 6.059 | schematic, -40 C, pump_dc | met |
+| pump_zero | pump.pump_zero_worst_ps | -8 to 8 ps | 22.28 | -59.81 | 31.8 | schematic, pump | missed, pending |
+| select_count | select.count_errors | at most 0 | 0 | 0 | 0 | transistors, ring leaves extracted, select | met |
+| select_runts | select.runt_frames | at most 0 | 0 | 0 | 0 | transistors, ring leaves extracted, select | met |
+| select_gate | select.gate_errors | at most 0 | 0 | 0 | 0 | transistors, ring leaves extracted, select | met |
 | counter_count | counter.count_errors | at most 0 | 0 | 0 | 0 | schematic, counter | met |
 | out_gate | buffers.gate_short_pulses | at most 0 | 0 | 0 | 0 | schematic, buffers | met |
-| loop_operating_point | loop.op_supply_ma | at most 5 mA | 0.135 | 0.091 | 0.497 | extracted ring, loop (locked_n12) | met |
-| reference_spur | loop.spur_dbc | at most -45 dBc | -49.4 | -46.5 | -41.8 | extracted ring, loop (locked_n12) | unmet, pending |
-| standby_refresh | leak.refresh_margin | at least 1 | 4.261 | 4.846 | 4.28 | extracted ring, leak at 125 C | met |
-| drawn_range_high | ring.f_high_mhz | at least 750 MHz | 1104 | 794.7 | 1516 | extracted ring, ring (ring configuration) | met |
+| loop_gain_low | model.g_min | at least 0.18 | 0.301 | 0.254 | 0.264 | model fitted to transistor block runs, model | met |
+| loop_gain_high | model.g_max | at most 0.44 | 0.449 | 0.381 | 0.373 | model fitted to transistor block runs, model | missed, pending |
+| loop_operating_point | loop.op_supply_ma | at most 5 mA | 0.135 | 0.049 | 0.497 | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| reference_spur | loop.spur_dbc | at most -45 dBc | -53.3 | -46.8 | -43.8 | transistors, ring leaves extracted, logic co-simulated, loop | missed, pending |
+| standby_refresh | leak.refresh_margin | at least 1 | 11.08 | 13.02 | 9.956 | transistors, 125 C, leak | met |
+| drawn_range_high | ring.f_high_mhz | at least 750 MHz | 1105 | 794.7 | 1515 | extracted layout of the ring, ring | met |
 
 Up to commit 99cd19b the loop figures at ff_cold moved from run to run of the same design (period_excess 14.8 to 30.5 ps over four runs), because the core run and the loop ran 50 time steps a ring cycle and ngspice's answer at that step moved with the order in which Magic wrote the extracted capacitors. The core run and the loop now take 100 steps a ring cycle and whalock.pex writes every extraction in one sorted order, so a run repeats its figures (doc/failures.md, Same design, other figures). Every transistor figure is noiseless, so none of them is a random-jitter figure; jitter_ps is the noise bench's estimate. The design before the drawing was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md). The drawn ring has not been run there.
 
-At tt the loop locks 13 reference cycles at the model's codes (band 3, trim 16, 2% fast at the start); the model's cold lock takes about 200 cycles for N = 10 to 15. The loop runs cost 43.6, 39.1 and 47.1 CPU seconds a running reference cycle at tt, ss_hot and ff_cold (cpu_s_per_cycle), so a transistor wake run from a real standby entry costs about 30 CPU-minutes and runs only by `make loop-wake`.
+At tt the loop locks 13 reference cycles at the model's codes (band 3, trim 20, gain 10, 2% fast at the start), and the model's cold lock takes 290 to 326 cycles for N = 10 to 15 with the gain calibration (model bench at tt). The gain calibration picks codes 10 and 11 at tt, 15 at ss_hot and 4 at ff_cold, which put g at the lock points at 0.39 to 0.41, 0.27 to 0.31 and 0.32 to 0.34, and over every N's band from 0.6 to 1.2 V at 0.301 to 0.449, 0.254 to 0.381 and 0.264 to 0.373 (model bench). locked_n12's own 2% response shows g = 0.395, 0.204 and 0.454 against the model's 0.528, 0.190 and 0.542 (g_response_locked_n12, loop bench). Relock from standby, from the settling run of the RTL around the fitted model, takes 17, 19 and 18 cycles. The loop runs cost 73.6, 61.9 and 76.3 CPU seconds a running reference cycle at tt, ss_hot and ff_cold (cpu_s_per_cycle), about 1.6 times what they cost before the gain-leg pump, so a transistor wake run from a real standby entry costs well over 30 CPU-minutes and runs only by `make loop-wake`. All of these come from the clean-clone CI run of 7a67c9f.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -150,6 +150,6 @@ The other targets run one part at a time. CORNER takes tt, ss or ff (or the corn
 | `make netlist`, `make rtl` | xschem leaf netlists into build/netlist, and the logic for Icarus |
 | `make plots` | the tuning curves and lock transient in doc/ from the last osc and loop runs |
 
-Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of d3c31f3 took 1509 s and 148.2 CPU-minutes on the 8-core machine, inside the 45 minutes and 200 CPU-minutes that it must keep to. The loop bench at ff_cold is its longest single run, at about 23 minutes (the fit's runs, then locked_n12 at 100 time steps a ring cycle).
+Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 7a67c9f took 2778 s and 308.9 CPU-minutes on the 8-core machine, over the 45 minutes and 150 CPU-minutes that it must keep to (pending row ci_budget). The loop benches at tt and ff_cold are its longest single runs, at about 40 minutes each (the fit's runs, then locked_n12 at 100 time steps a ring cycle).
 
 Tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (libvvp), xschem, Magic 8.3, netgen 1.5, KLayout 0.30 (for the layout picture), OpenROAD and Yosys with the OpenROAD flow scripts, Python 3.11 with numpy, matplotlib, pytest and cocotb 2.1.0, and `signoff`. `signoff` is the project's sign-off command. It runs the benches at every corner of signoff/whalock.limits.toml and judges each figure against the locked limits. The last line of its run is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason. `signoff run signoff/whalock.toml --release`, the release bars where nothing may be open, was run once on 8ddf376 in the clean clone of the CI run of d3c31f3: it ended SIGNOFF FAIL on the seven specification rows listed in signoff/pending (bandwidth, model_agreement, loop_gain_low, loop_gain_high, bias_settling, pump_zero and reference_spur, with the same figures as that CI run) and on the loop_cap_size fault, which cannot be judged while bandwidth is unmet (pending row fault_model_row). A row shown out of reach would be marked in the locked limits, not in the project's own files, so the release bar stays unmet.

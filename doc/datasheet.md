@@ -4,7 +4,7 @@
 
 Whalock is a multiplying delay-locked clock multiplier in SKY130 at 1.8 V. It multiplies a 50 MHz crystal reference by N = 10 to 15 for a 600 MS/s converter. A ring of five current-starved inverters is closed through a 2:1 mux, and once every N output cycles the mux injects the reference edge, so the ring's phase error never accumulates past one reference period. A charge pump and a 1 pF capacitor set the ring's control voltage, a four-bit capacitor bank picks the band, and a five-bit trim delay on the reference centres the last cycle of each frame.
 
-Every figure below comes from the clean-clone .ci/run of d3c31f3 (1509 s, 148.2 CPU-minutes). Source says what was simulated: transistor figures come from ngspice with the ring's drawn leaves extracted (capacitance only) and every other block on its schematic, and the model rows come from the behavioural loop fitted to that corner's block runs. No figure is a random-jitter figure, because ngspice's devices are silent in transient.
+Every figure below comes from the clean-clone .ci/run of 7a67c9f (2778 s, 308.9 CPU-minutes). Source says what was simulated: transistor figures come from ngspice with the ring's drawn leaves extracted (capacitance only) and every other block on its schematic, and the model rows come from the behavioural loop fitted to that corner's block runs. No figure is a random-jitter figure, because ngspice's devices are silent in transient.
 
 ## Figures
 
@@ -12,44 +12,44 @@ Every figure below comes from the clean-clone .ci/run of d3c31f3 (1509 s, 148.2 
 |---|---|---|---|---|---|---|---|---|---|
 | range_low | osc.f_low_mhz | at most 500 | MHz | 273.8 | 211.1 | 366.4 | 134 | met | transistors, ring leaves extracted |
 | range_high | osc.f_high_mhz | at least 750 | MHz | 1115 | 804.1 | 1524 | 54.1 | met | transistors, ring leaves extracted |
-| band_overlap | osc.overlap_min_pct | at least 5 | % | 43.39 | 24.07 | 63.06 | 19.1 | met | transistors, ring leaves extracted |
+| band_overlap | osc.overlap_min_pct | at least 5 | % | 43.31 | 24.11 | 62.98 | 19.1 | met | transistors, ring leaves extracted |
 | lock_typical | loop.locked_cycles | at least 8 | cycles | 13 |  |  | 5 | met | transistors, ring leaves extracted, logic co-simulated |
-| lock_corners | loop.locked_cycles | at least 8 | cycles | 13 | 10 | 14 | 2 | met | transistors, ring leaves extracted, logic co-simulated |
-| relock | loop.relock_cycles | at most 30 | cycles | 17 | 30 | 15 | 0 | met | RTL around the fitted model (settling run) |
-| cold_lock | model.cold_lock_us | at most 10 | us | 4.1 | 4.68 | 3.98 | 5.32 | met | model fitted to transistor block runs |
-| period_excess | loop.period_excess_ps | at most 30 | ps | 2.32 | 26.03 | 5.68 | 3.97 | met | transistors, ring leaves extracted, logic co-simulated |
+| lock_corners | loop.locked_cycles | at least 8 | cycles | 13 | 12 | 12 | 4 | met | transistors, ring leaves extracted, logic co-simulated |
+| relock | loop.relock_cycles | at most 30 | cycles | 17 | 19 | 18 | 11 | met | RTL around the fitted model (settling run) |
+| cold_lock | model.cold_lock_us | at most 10 | us | 6.52 | 7.42 | 6.14 | 2.58 | met | model fitted to transistor block runs |
+| period_excess | loop.period_excess_ps | at most 30 | ps | 7.1 | 4.11 | 20.53 | 9.47 | met | transistors, ring leaves extracted, logic co-simulated |
 | period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 | ps |  |  |  |  | not run | transistors, ring leaves extracted, logic co-simulated |
 | eldet_offset | eldet.offset_ps | at most 15 | ps | 6.3 (20 samples) |  |  | 8.7 | met | transistors, mismatch samples |
-| jitter | noise.jitter_ps | at most 9 | ps rms | 1.984 | 1.697 | 1.97 | 7.02 | met | estimate from device noise and impulse sensitivity |
-| jitter_stretch | noise.jitter_ps | at most 7 | ps rms | 1.984 | 1.697 | 1.97 | 5.02 | stretch, met | estimate from device noise and impulse sensitivity |
-| bandwidth | model.bandwidth_mhz | 1.5 to 5 | MHz | 1.188 | 0.674 | 13.97 | -8.97 | missed, pending | model fitted to transistor block runs |
-| power | loop.power_mw | at most 10 | mW | 2.653 |  |  | 7.35 | met | transistors, ring leaves extracted, logic co-simulated |
-| model_agreement | loop.model_error_pct | at most 20 | % | 7.5 | 20.3 | 17.8 | -0.3 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
+| jitter | noise.jitter_ps | at most 9 | ps rms | 1.982 | 1.74 | 1.825 | 7.02 | met | estimate from device noise and impulse sensitivity |
+| jitter_stretch | noise.jitter_ps | at most 7 | ps rms | 1.982 | 1.74 | 1.825 | 5.02 | stretch, met | estimate from device noise and impulse sensitivity |
+| bandwidth | model.bandwidth_mhz | 1.5 to 5 | MHz | 4.885 | 2.353 | 2.461 | 0.115 | met | model fitted to transistor block runs |
+| power | loop.power_mw | at most 10 | mW | 2.728 |  |  | 7.27 | met | transistors, ring leaves extracted, logic co-simulated |
+| model_agreement | loop.model_error_pct | at most 20 | % | 7.5 | 23 | 7.2 | -3 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
 | logic_bench | logic.failures | at most 0 |  | 0 |  |  | 0 | met | RTL |
 | logic_reset | logic.reset_unknowns | at most 0 |  | 0 |  |  | 0 | met | RTL |
-| flow_setup | flow.setup_slack_ns | at least 0 | ns | 2.152 |  |  | 2.15 | met | OpenROAD flow of the logic |
-| flow_hold | flow.hold_slack_ns | at least 0 | ns | 0.078 |  |  | 0.078 | met | OpenROAD flow of the logic |
+| flow_setup | flow.setup_slack_ns | at least 0 | ns | 0.593 |  |  | 0.593 | met | OpenROAD flow of the logic |
+| flow_hold | flow.hold_slack_ns | at least 0 | ns | 0.113 |  |  | 0.113 | met | OpenROAD flow of the logic |
 | flow_routing | flow.route_violations | at most 0 |  | 0 |  |  | 0 | met | OpenROAD flow of the logic |
-| drift_margin | osc.drift_margin_pct | at least 4 | % | 9.45 | 7.21 | 12.98 | 3.21 | met | transistors, ring leaves extracted |
-| band_steps | osc.band_step_min_pct | at least 1 | % | 4.05 | 4.45 | 3.48 | 2.48 | met | transistors, ring leaves extracted |
-| band_tuning | osc.tuning_min_pct | at least 22 | % | 56.2 | 37 | 73.6 | 15 | met | transistors, ring leaves extracted |
-| loop_gain_low | osc.g_min | at least 0.18 |  | 0.181 | 0.103 | 0.323 | -0.077 | missed, pending | transistors, ring leaves extracted |
-| loop_gain_high | osc.g_max | at most 0.44 |  | 0.461 | 0.261 | 0.771 | -0.331 | missed, pending | transistors, ring leaves extracted |
-| operating_point | osc.op_supply_ma | at most 5 | mA | 1.374 | 1.178 | 2.138 | 2.86 | met | transistors, ring leaves extracted |
-| bias_settling | osc.vctrl_settle_ns | at most 2 | ns | 3.14 | 3.9 | 2.56 | -1.9 | missed, pending | transistors, ring leaves extracted |
+| drift_margin | osc.drift_margin_pct | at least 4 | % | 8.98 | 7.22 | 12.98 | 3.22 | met | transistors, ring leaves extracted |
+| band_steps | osc.band_step_min_pct | at least 1 | % | 4.05 | 4.44 | 3.43 | 2.43 | met | transistors, ring leaves extracted |
+| band_tuning | osc.tuning_min_pct | at least 22 | % | 56.2 | 37 | 73.5 | 15 | met | transistors, ring leaves extracted |
+| operating_point | osc.op_supply_ma | at most 5 | mA | 1.384 | 1.192 | 2.148 | 2.85 | met | transistors, ring leaves extracted |
+| bias_settling | osc.vctrl_settle_ns | at most 2 | ns | 3.16 | 3.92 | 2.58 | -1.92 | missed, pending | transistors, ring leaves extracted |
 | bank_weights | bank.weight_error_pct | at most 10 | % | 0.2239 | 6.139 | 6.042 | 3.86 | met | extracted layout of the bank |
-| pump_mismatch | pump.mismatch_max_pct | at most 10 | % | 3.143 | 6.385 | 2.885 | 3.62 | met | schematic |
-| pump_mismatch_cold | pump_dc.mismatch_max_pct | at most 10 | % | 3.047 | 4.709 | 2.885 | 5.29 | met | schematic, -40 C |
-| pump_zero | pump.pump_zero_worst_ps | -8 to 8 | ps | 4.914 | -13.12 | 14.7 | -6.7 | missed, pending | schematic |
+| pump_mismatch | pump.mismatch_max_pct | at most 10 | % | 5.771 | 4.875 | 6.059 | 3.94 | met | schematic |
+| pump_mismatch_cold | pump_dc.mismatch_max_pct | at most 10 | % | 6.577 | 7.788 | 6.059 | 2.21 | met | schematic, -40 C |
+| pump_zero | pump.pump_zero_worst_ps | -8 to 8 | ps | 22.28 | -59.81 | 31.8 | -51.8 | missed, pending | schematic |
 | select_count | select.count_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted |
 | select_runts | select.runt_frames | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted |
 | select_gate | select.gate_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted |
 | counter_count | counter.count_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic |
 | out_gate | buffers.gate_short_pulses | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic |
-| loop_operating_point | loop.op_supply_ma | at most 5 | mA | 0.135 | 0.091 | 0.497 | 4.5 | met | transistors, ring leaves extracted, logic co-simulated |
-| reference_spur | loop.spur_dbc | at most -45 | dBc | -49.4 | -46.5 | -41.8 | -3.2 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
-| standby_refresh | leak.refresh_margin | at least 1 |  | 4.261 | 4.846 | 4.28 | 3.26 | met | transistors, 125 C |
-| drawn_range_high | ring.f_high_mhz | at least 750 | MHz | 1104 | 794.7 | 1516 | 44.7 | met | extracted layout of the ring |
+| loop_gain_low | model.g_min | at least 0.18 |  | 0.301 | 0.254 | 0.264 | 0.074 | met | model fitted to transistor block runs |
+| loop_gain_high | model.g_max | at most 0.44 |  | 0.449 | 0.381 | 0.373 | -0.009 | missed, pending | model fitted to transistor block runs |
+| loop_operating_point | loop.op_supply_ma | at most 5 | mA | 0.135 | 0.049 | 0.497 | 4.5 | met | transistors, ring leaves extracted, logic co-simulated |
+| reference_spur | loop.spur_dbc | at most -45 | dBc | -53.3 | -46.8 | -43.8 | -1.2 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
+| standby_refresh | leak.refresh_margin | at least 1 |  | 11.08 | 13.02 | 9.956 | 8.96 | met | transistors, 125 C |
+| drawn_range_high | ring.f_high_mhz | at least 750 | MHz | 1105 | 794.7 | 1515 | 44.7 | met | extracted layout of the ring |
 
 Corners: tt is typical at 27 C and 1.8 V, ss_hot slow at 125 C and 1.71 V, ff_cold fast at -40 C and 1.89 V, as the sign-off configuration sets them. A margin is the distance inside the limit in the row's unit, negative outside. Rows marked pending are listed with their reasons in signoff/pending.
 
@@ -64,7 +64,7 @@ Corners: tt is typical at 27 C and 1.8 V, ss_hot slow at 125 C and 1.71 V, ff_co
 | reg_addr[2:0] | in | register address |
 | reg_wdata[7:0] | in | register write data |
 | lock | out | locked: the detector pair and the PFD pair in window |
-| cal_fail | out | the trim search ended at an end code pointing outward |
+| cal_fail | out | the trim search ended at an end code pointing outward, or the loop gain missed its window at an end of the pump multiplier |
 | band_fail | out | no band reached lock within the band timeouts |
 | vdd, vss | supply | 1.8 V, 1.71 to 1.89 V |
 
@@ -74,16 +74,17 @@ Registers are written on the rising edge of ref_in with reg_we high.
 
 | Address | Name | Fields |
 |---|---|---|
-| 0 | CONTROL | enable (bit 0), standby (bit 1), restore (bit 2, marks the written codes valid), charged (bit 3, with restore: vctrl already holds its charge, for benches) |
+| 0 | CONTROL | enable (bit 0), standby (bit 1), restore (bit 2, marks the written codes valid, and reads whether they are), charged (bit 3, with restore: vctrl already holds its charge, for benches; reads whether vctrl is charged) |
 | 1 | DIVIDE | N in bits 3:0, 10 to 15 (smaller values read as 10); a change clears the valid codes |
 | 2 | BAND | band code in bits 3:0, reset 8; bit 4 holds it against the band search (test only) |
 | 3 | TRIM | trim code in bits 4:0, reset 16; bit 5 holds it against the trim loop (test only) |
-| 4 | STATUS | read only: lock (bit 0), cal_fail (1), band_fail (2), sequencer state (5:3), codes valid (6), vctrl charged (7) |
+| 4 | STATUS | read only: lock (bit 0), cal_fail (1), band_fail (2), sequencer state (6:3) |
 | 5 | REFRESH | standby refresh interval in units of 256 reference cycles, 0 for none (reset 8, about 41 us) |
+| 6 | GAIN | pump multiplier code in bits 3:0, (2 + code) / 5 of the nominal current, reset 3; bit 4 holds it against the gain calibration (test only); a change of N returns it to 3 |
 
 ## Lock and wake
 
-After reset the part is off. Writing N to DIVIDE and enable to CONTROL starts the band search at the search voltage, then the pull-in on the PFD, the trim search on the early/late detector and tracking, where lock is asserted once the detector pair and the PFD pair stay in window. A cold start takes about 200 reference cycles (cold_lock above). Writing standby parks the ring with vctrl held on the loop capacitor, refreshed by short wakes with the output gated. Clearing standby wakes the loop from its held codes, and lock returns within the relock row's cycles. Writing the codes read from BAND and TRIM with restore set skips the search after power-up.
+After reset the part is off. Writing N to DIVIDE and enable to CONTROL starts the band search at the search voltage, then the pull-in on the PFD, the trim search on the early/late detector, the loop gain calibration and tracking, where lock is asserted once the detector pair and the PFD pair stay in window. A cold start takes about 300 reference cycles (cold_lock above). Writing standby parks the ring with vctrl held on the loop capacitor, refreshed by short wakes with the output gated. Clearing standby wakes the loop from its held codes, and lock returns within the relock row's cycles. Writing the codes read from BAND, TRIM and GAIN with restore set skips the searches after power-up.
 
 ## Plots
 

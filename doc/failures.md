@@ -217,6 +217,8 @@ With an ideal icp of half and twice the vtoi's 10.7 uA at tt (the same deck, cod
 
 **Gain calibration skipped at ss_hot.** With the gain-leg pump the PFD pair balances about +20 ps (the fit's pulse run, code 3) where the single-mirror pump balanced at -13 ps at ss_hot, and the trim null moves with it: the fitted model's trim search ended at code 1 for every N at ss_hot (13 at tt, 11 at ff_cold; model bench at 20fb0c5, runs i_model_tt and i_model_ss_hot). A null less than 4 codes from an end leaves no room for the calibration's step, so GAIN kept the reset code there and g stayed at 0.067 to 0.098 over the window, against 0.18. The feedback copy of trim_delay is now held at code 16 instead of 8, which moves the null up by eight codes at every corner.
 
+**Calibrated g above the window at tt.** With the calibration working at every corner, the model bench put g at the lock points at 0.39 to 0.41 at tt (codes 10 and 11), above the 0.37 at which early should flip within four frames, and the band's icp Kf rises a further 1.1 times toward 0.6 V, so g_max read 0.449 against 0.44 (clean-clone CI run of 7a67c9f; 0.381 at ss_hot and 0.373 at ff_cold). The count is made on the fitted plant, whose bias pole and pulse slope delay eldet's flip against the sampled loop's (1 - g)^k, so a count of 4 there means a larger small-signal g than the formula gives. Keeping the highest code that counts 5 frames or more instead of 4 would move every corner down by one to two codes; it was not run.
+
 **Relock at ss_hot over 30 cycles with the drawn ring: the attempts.** Each ran the loop bench at ss_hot on the extracted leaves, the relock coming from the settling wakes of the RTL around the fitted model (two-run form). Before the drawing, the schematic ring relocked in 27 cycles there (sign-off run of 51e3b5d). (1) Data pfets at 6 um and one MIM a bit: N = 15 locked at 1.055 V, where g is 0.077, and neither wake relocked within its 30 cycles. (2) vtoi's diodes 1.2 times smaller, so the ring runs 1.2 times the current: N = 15 locks at 0.926 V, and still neither wake relocked (the trim range was re-centred in the same run, above). (3) icp 1.25 times larger: the fast wake relocks in 28 cycles, the slow one (reference 2% faster while parked, so the ring must run up into the flat top of band 0) still does not within 30. The same change brought period_excess at ss_hot from 32.0 back to 19.0 ps and the spur from -45.1 to -50.4 dBc. Listed in signoff/pending.
 
 **Every run twice as costly with the drawn ring.** The clean-clone CI of d14e516 took 3426 s and 330 CPU-minutes against the 200 allowed: the model bench took 1256 to 1550 CPU seconds a corner against 650 to 749 on the schematic. Magic writes every finger of a transistor as a device of its own, so csinv extracted as 18 devices against 4 in its schematic, ring_mux as 52 against 12, and the ring as a whole about four times its schematic's devices, each evaluated at every time step. One 7.5 ns tuning run of band 0 at tt took 6.7 CPU seconds on that extraction and 3.4 with the parallel fingers merged. make layout now writes the same flat extraction with its parallel fingers merged into one device of m = n (whalock/pex.py; drain and source areas summed and shared out, mult = n so that the kit's mismatch is that of n fingers), and both configurations simulate it through `extracted`. Run here on the same machine at tt, the osc bench took 294 CPU seconds against 431 on sign-off's own extraction, with the same range, overlap and drift figures, and the ring bench read 1104.1, 794.7 and 1515.6 MHz against 1104.1, 794.3 and 1515.7 in the sign-off run of d14e516. A first version extracted the cells hierarchically and read 5% more capacitance on dummy_mux (92.4 against 87.5 fF) and 2.7 MHz less at ss_hot; it now flattens each cell first, as sign-off does.

@@ -628,10 +628,10 @@ def bias_settling(vdd, directory):
 # last-cycle error at trim code 0, from the core with the pump off
 
 OFFSET_N = 12
-# The 80 ns before the launch cost as much CPU a nanosecond as the frames, but every frame's p
-# depends on how they ran. A wake at a 100 ps step continued from its end state, or a start with
-# the reference low 5 ns before the wake, moved p by 20 to 36 ps at ff_cold, so the start stays
-# whole and at the run's own step.
+# The 80 ns before the launch cost about as much CPU a nanosecond as the frames (tt), but
+# every frame's p depends on how they ran. A wake at a 100 ps step continued from its end state,
+# or a start with the reference low 5 ns before the wake, moved p by 20 to 36 ps at ff_cold, so
+# the start stays whole and at the run's own step.
 OFFSET_LAUNCH = 80e-9
 # the logic raises bias_en three reference cycles ahead of the launch
 OFFSET_WAKE = 60e-9
@@ -641,7 +641,8 @@ OFFSET_WAKE = 60e-9
 # first level reads the two frames after it, because the launch still moves p by 6 ps from the
 # first to the second (tt). Every later level holds a frame on its step and reads the one after
 # it. A second frame after a step moved p by 1 to 9 ps but e + p by at most 1.5 ps, and leaving
-# it out moved the three figures by at most 1.5 ps at tt and ff_cold, for 0.72 and 0.66 of the CPU.
+# it out moved the three figures by at most 1.5 ps at tt and ff_cold, for 0.8 of the CPU time
+# (377 against 472 s at tt and 614 against 748 s at ff_cold, each pair of decks run at once).
 OFFSET_SWINGS = (0.0, 100e-12, 200e-12, 300e-12)
 OFFSET_LEVELS = ((1, 2),) + tuple((2 * level + 2,) for level in range(1, len(OFFSET_SWINGS)))
 OFFSET_FRAMES = OFFSET_LEVELS[-1][-1] + 1

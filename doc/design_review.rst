@@ -45,8 +45,8 @@ First review
    * - R6
      - Icp Tref / C was 1.0 V, so g was 0.30 rather than 0.28, the floor g gave 1.49 MHz, and the Kf allowance let g reach 0.6 at ff_cold.
      - medium
-     - g itself is budgeted within 0.18 to 0.44 with Icp Tref / C = 0.93 V, and the pump current is mirrored from the vtoi current.
-     - The osc bench prints Kf and g over every band and the window at every corner (rows loop_gain_low and loop_gain_high), and the model bench prints g and the bandwidth at both window ends. g still spans 0.13 to 0.72 over the corners, listed in signoff/pending.
+     - g itself is budgeted within 0.18 to 0.44. The mirror of the vtoi current did not hold it (D12), so the logic now calibrates a multiplier on the pump current.
+     - The model bench at every corner judges g at the calibrated code at each N's lock point and over its band's window (rows loop_gain_low and loop_gain_high, and bandwidth; see D12).
    * - R7
      - The per-corner simulation times added to 31 minutes on two cores before the logic, the flow and the extracted run.
      - medium

@@ -150,6 +150,6 @@ The other targets run one part at a time. CORNER takes tt, ss or ff (or the corn
 | `make netlist`, `make rtl` | xschem leaf netlists into build/netlist, and the logic for Icarus |
 | `make plots` | the tuning curves and lock transient in doc/ from the last osc and loop runs |
 
-Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 7a67c9f took 2778 s and 308.9 CPU-minutes on the 8-core machine, over the 45 minutes and 150 CPU-minutes that it must keep to (pending row ci_budget). The loop benches at tt and ff_cold are its longest single runs, at about 40 minutes each (the fit's runs, then locked_n12 at 100 time steps a ring cycle).
+Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 7a67c9f took 2778 s and 308.9 CPU-minutes on the 8-core machine and ended SIGNOFF FAIL only on two pending rows that no longer failed, and that of a45d175, which removes them, took 2687 s and 281.8 CPU-minutes and ended SIGNOFF OPEN and SIGNOFF PASS (whalock_ring) with the same figures. Both are over the 45 minutes and 150 CPU-minutes that CI must keep to (pending row ci_budget). The loop benches at tt and ff_cold are its longest single runs, at about 40 minutes each (the fit's runs, then locked_n12 at 100 time steps a ring cycle).
 
 Tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (libvvp), xschem, Magic 8.3, netgen 1.5, KLayout 0.30 (for the layout picture), OpenROAD and Yosys with the OpenROAD flow scripts, Python 3.11 with numpy, matplotlib, pytest and cocotb 2.1.0, and `signoff`. `signoff` is the project's sign-off command. It runs the benches at every corner of signoff/whalock.limits.toml and judges each figure against the locked limits. The last line of its run is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason. `signoff run signoff/whalock.toml --release`, the release bars where nothing may be open, was run once on 8ddf376 in the clean clone of the CI run of d3c31f3: it ended SIGNOFF FAIL on the seven specification rows listed in signoff/pending (bandwidth, model_agreement, loop_gain_low, loop_gain_high, bias_settling, pump_zero and reference_spur, with the same figures as that CI run) and on the loop_cap_size fault, which cannot be judged while bandwidth is unmet (pending row fault_model_row). A row shown out of reach would be marked in the locked limits, not in the project's own files, so the release bar stays unmet.

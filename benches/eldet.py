@@ -511,6 +511,7 @@ def lock_window(runs, vdd):
 
 
 def main():
+    sim.background()
     corner = sim.corner()
     vdd = corner["vdd"]
     runs = Runs()

@@ -9,7 +9,7 @@ import subprocess
 import sys
 import time
 
-from whalock import flow_report
+from whalock import flow_report, sim
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "flow"
@@ -88,6 +88,7 @@ def timing(library, check):
 
 
 def main():
+    sim.background()
     start = time.monotonic()
     WORK.mkdir(parents=True, exist_ok=True)
     libraries = {name: variable(key) for name, (key, _) in CHECKS.items()}

@@ -185,6 +185,7 @@ def leaked_wakes(drift_pct, parameters=None, n=WAKE_N):
 # runs
 
 def main():
+    sim.background()
     corner = sim.corner()
     vdd = corner["vdd"]
     directory = sim.work_dir()

@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+from benches.model import DIVIDERS as MODEL_DIVIDERS
 from benches.model import chosen_band
 from whalock import closed_loop, cosim, fit, measure, model, sim
 
@@ -47,21 +48,24 @@ MODEL_CYCLES = 20
 TRANSISTOR_WAKE = os.environ.get("WHALOCK_TRANSISTOR_WAKE") == "1"
 UNTRIMMED_CORNERS = ("tt",)
 
-# The fit tunes whole the bands that N = 12 and 15 settle in, a band either side (whalock.fit)
+# the runs' dividers; the fit is the model bench's, for N = 10 to 15, shared at the corner
 DIVIDERS = (12, 15)
 
 
 # the model fitted at the corner
 
-def fitted_model(dividers=DIVIDERS):
-    """Measurements and parameters at the corner."""
-    measurements, _ = fit.measure_corner(dividers)
+def fitted_model():
+    """Measurements and parameters at the corner, from the fit that the model bench shares."""
+    measurements, cpu, origin = fit.shared_measure_corner(MODEL_DIVIDERS)
+    print(f"fit: {'measured here' if cpu else 'read from the fit that ran in ' + origin}")
+    if cpu:
+        print(f"cpu_s_fit = {sum(cpu.values()):.1f}")
     return measurements, model.fit(measurements)
 
 
 def model_runs(dividers=DIVIDERS):
     """Tuned bands, kick, starting codes and settling runs of the model fitted at the corner."""
-    measurements, parameters = fitted_model(dividers)
+    measurements, parameters = fitted_model()
     tuned = list(measurements["tuned_bands"])
     kick = float(measurements["bias_kick_v"])
     codes = {n: starting_codes(parameters, n, kick) for n in dividers}

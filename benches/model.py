@@ -168,7 +168,8 @@ def report_parameters(parameters, measurements):
 
 def main():
     started = time.monotonic()
-    measurements, cpu = fit.measure_corner(DIVIDERS, processes=1)
+    measurements, cpu, origin = fit.shared_measure_corner(DIVIDERS)
+    print(f"fit: {'measured here' if cpu else 'read from the fit that ran in ' + origin}")
     parameters = model.fit(measurements)
     tuned = list(measurements["tuned_bands"])
     print(f"tuned_band_count = {len(tuned)}")

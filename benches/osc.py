@@ -445,6 +445,7 @@ def drift_deck(band, vctrl, vdd, temperature):
 
 
 def main():
+    sim.background()
     corner = sim.corner()
     vdd = corner["vdd"]
     directory = sim.work_dir()

@@ -231,6 +231,7 @@ def print_figures(figures):
 def main(arguments):
     if arguments:
         raise sim.SimulationError(f"unknown arguments {' '.join(arguments)}; the bench takes none")
+    sim.background()
     vdd = sim.corner()["vdd"]
     figures = {}
 

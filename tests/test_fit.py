@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -322,3 +325,67 @@ def test_gain_inputs_lsb_first():
     for code in (-1, 16):
         with pytest.raises(sim.SimulationError):
             fit.gain_inputs(code)
+
+
+def shared_setting(monkeypatch, tmp_path, corner="tt"):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setattr(fit, "STORE", tmp_path / "store")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    return netlist
+
+
+def test_shared_fit_runs_once_a_corner(monkeypatch, tmp_path):
+    netlist = shared_setting(monkeypatch, tmp_path)
+    calls = []
+
+    def measure(dividers, processes):
+        calls.append(tuple(dividers))
+        return {"tuned_bands": [len(calls)]}, {"core": 10.0}
+
+    monkeypatch.setattr(fit, "measure_corner", measure)
+    first, cpu, _ = fit.shared_measure_corner(range(10, 16))
+    # the second bench asks with a tuple and another run folder, and reads the first result
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "other"))
+    second, cpu_second, origin = fit.shared_measure_corner((10, 11, 12, 13, 14, 15))
+    assert calls == [(10, 11, 12, 13, 14, 15)]
+    assert cpu == {"core": 10.0} and cpu_second == {}
+    assert second == first and origin == str(tmp_path / "run")
+
+    # another corner, other dividers or another netlist fit again
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    assert fit.shared_measure_corner(range(10, 16))[0] == {"tuned_bands": [2]}
+    assert fit.shared_measure_corner((12, 15))[0] == {"tuned_bands": [3]}
+    netlist.write_text("* cells, one device wider\n")
+    assert fit.shared_measure_corner((12, 15))[0] == {"tuned_bands": [4]}
+    assert len(calls) == 4
+
+
+def test_shared_fit_that_failed_leaves_nothing_to_read(monkeypatch, tmp_path):
+    shared_setting(monkeypatch, tmp_path)
+
+    def fails(dividers, processes):
+        raise sim.SimulationError("ngspice stopped")
+
+    monkeypatch.setattr(fit, "measure_corner", fails)
+    for _ in range(2):
+        with pytest.raises(sim.SimulationError):
+            fit.shared_measure_corner((12, 15))
+
+
+def test_shared_fit_needs_the_signoff_files(monkeypatch, tmp_path):
+    shared_setting(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(FileNotFoundError):
+        fit.shared_measure_corner((12, 15))
+
+
+def test_background_benches_give_way(tmp_path):
+    script = "import os; from whalock import sim; before = os.nice(0); print(sim.background() - before)"
+    raised = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True,
+                            cwd=sim.ROOT)
+    assert int(raised.stdout) == sim.BACKGROUND_NICE > 0

@@ -2,7 +2,11 @@
 
 import concurrent.futures
 import dataclasses
+import fcntl
+import hashlib
 import os
+import pathlib
+import pickle
 
 import numpy as np
 
@@ -879,3 +883,44 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
     cpu = {"tuning": cpu_tuning, "pump": cpu_pump, "trim": cpu_trim, "offset": cpu_offset, "step": cpu_step,
            "core": cpu_core, "pulse": cpu_pulse, "gain": cpu_gain}
     return measurements, cpu
+
+
+# The model and loop benches start together at each corner and fit the same blocks, so the first
+# to ask fits for both and the other waits on the lock and reads the result. The key holds all that
+# the fit reads: the corner's settings, the header and netlist that signoff wrote, the SPICE levels
+# and the project's Python, so a result is never read for other netlists or other code.
+STORE = sim.ROOT / "build" / "fit"
+PATH_SETTINGS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
+def fit_key(dividers):
+    """Digest of everything that measure_corner(dividers) depends on at this corner."""
+    digest = hashlib.sha256()
+    settings = sorted((name, value) for name, value in os.environ.items()
+                      if name.startswith("SIGNOFF_") and name not in PATH_SETTINGS)
+    digest.update(repr((settings, tuple(dividers))).encode())
+    sources = [pathlib.Path(sim.environment("SIGNOFF_HEADER")), pathlib.Path(sim.environment("SIGNOFF_NETLIST"))]
+    sources += sorted((sim.ROOT / "spice").glob("*.spice")) + sorted((sim.ROOT / "whalock").glob("*.py"))
+    for path in sources:
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def shared_measure_corner(dividers=DIVIDERS, processes=PROCESSES):
+    """measure_corner once for every bench at this corner: (measurements, cpu, where it ran)."""
+    folder = STORE / fit_key(dividers)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = folder / "measurements.pickle"
+        if result.exists():
+            with open(result, "rb") as stored:
+                measurements, origin = pickle.load(stored)
+            return measurements, {}, origin
+        measurements, cpu = measure_corner(dividers, processes)
+        origin = str(sim.work_dir())
+        with open(folder / "partial", "wb") as stored:
+            pickle.dump((measurements, origin), stored)
+        os.replace(folder / "partial", result)
+        return measurements, cpu, origin

@@ -37,6 +37,16 @@ def work_dir():
     return path
 
 
+# signoff starts every bench, corner and sample at once, while the model fit and then the loop
+# runs set CI's wall time, so the other command benches and their simulators give way to them
+BACKGROUND_NICE = 10
+
+
+def background():
+    """Lower this process, and every simulator it starts, below the fit and the loop runs."""
+    return os.nice(BACKGROUND_NICE)
+
+
 def preamble(title, levels=(), klu=True, bypass=False):
     """Title line, corner models, listed leaf cells and the SPICE levels above them.
 

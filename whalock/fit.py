@@ -900,10 +900,13 @@ def fit_key(dividers):
                       if name.startswith("SIGNOFF_") and name not in PATH_SETTINGS)
     digest.update(repr((settings, tuple(dividers))).encode())
     sources = [pathlib.Path(sim.environment("SIGNOFF_HEADER")), pathlib.Path(sim.environment("SIGNOFF_NETLIST"))]
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        sources.append(pathlib.Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit")
     sources += sorted((sim.ROOT / "spice").glob("*.spice")) + sorted((sim.ROOT / "whalock").glob("*.py"))
     for path in sources:
         digest.update(path.name.encode())
-        digest.update(path.read_bytes())
+        # signoff names the bench in the netlist's comments
+        digest.update(b"\n".join(line for line in path.read_bytes().splitlines() if not line.startswith(b"*")))
     return digest.hexdigest()[:20]
 
 

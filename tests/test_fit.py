@@ -391,32 +391,6 @@ def test_background_benches_give_way(tmp_path):
     assert int(raised.stdout) == sim.BACKGROUND_NICE > 0
 
 
-def test_background_runs_take_turns_in_slots(monkeypatch, tmp_path):
-    import fcntl
-
-    monkeypatch.setattr(sim, "SLOTS", tmp_path / "slots")
-    monkeypatch.setattr(sim, "_background", False)
-    with sim.slot() as index:
-        assert index is None and not (tmp_path / "slots").exists()
-
-    monkeypatch.setattr(sim, "_background", True)
-    monkeypatch.setattr(sim, "background_slots", lambda: 2)
-    with sim.slot() as first, sim.slot() as second:
-        assert {first, second} == {0, 1}
-        with open(tmp_path / "slots" / "slot1", "w") as other:
-            with pytest.raises(BlockingIOError):
-                fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    with open(tmp_path / "slots" / "slot1", "w") as other:
-        fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
-
-
-def test_background_slots_leave_the_foreground_its_cores(monkeypatch):
-    monkeypatch.setattr(sim.os, "cpu_count", lambda: 8)
-    assert sim.background_slots() == 8 - sim.FOREGROUND_PROCESSES
-    monkeypatch.setattr(sim.os, "cpu_count", lambda: 2)
-    assert sim.background_slots() == 1
-
-
 def test_shared_fit_reads_past_the_bench_name(monkeypatch, tmp_path):
     netlist = shared_setting(monkeypatch, tmp_path)
     netlist.write_text("* The cells of bench model\n.subckt a\n.ends\n")

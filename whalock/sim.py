@@ -1,7 +1,5 @@
 """ngspice runs for the command benches."""
 
-import contextlib
-import fcntl
 import os
 import pathlib
 import re
@@ -39,54 +37,15 @@ def work_dir():
     return path
 
 
-# signoff starts every bench, corner and sample at once, while the model fit and then the loop
-# runs set CI's wall time. The other command benches give way to them: they run at a lower
-# priority, and their ngspice processes take turns in a few slots, so that the machine is not
-# oversubscribed (locked_n12 at tt took 1001 CPU seconds alone and 1327 in CI's run of a45d175).
+# The model fit and then the loop runs set CI's wall time, so the other command benches and the
+# simulators they start give way to them where signoff's runs and their own ngspice processes
+# outnumber the cores.
 BACKGROUND_NICE = 10
-FOREGROUND_PROCESSES = 4
-SLOTS = ROOT / "build" / "slots"
-_background = False
 
 
 def background():
     """Lower this process, and every simulator it starts, below the fit and the loop runs."""
-    global _background
-    _background = True
     return os.nice(BACKGROUND_NICE)
-
-
-def background_slots():
-    return max(1, (os.cpu_count() or 1) - FOREGROUND_PROCESSES)
-
-
-@contextlib.contextmanager
-def slot():
-    """One of the background slots for a run, or no wait at all in a foreground bench."""
-    if not _background:
-        yield None
-        return
-    SLOTS.mkdir(parents=True, exist_ok=True)
-    count = background_slots()
-    handle = None
-    for index in range(count):
-        candidate = open(SLOTS / f"slot{index}", "w")
-        try:
-            fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            candidate.close()
-            continue
-        handle = candidate
-        break
-    if handle is None:
-        # every slot is taken: wait for one, spread over them by process
-        index = os.getpid() % count
-        handle = open(SLOTS / f"slot{index}", "w")
-        fcntl.flock(handle, fcntl.LOCK_EX)
-    try:
-        yield index
-    finally:
-        handle.close()
 
 
 def preamble(title, levels=(), klu=True, bypass=False):
@@ -136,7 +95,7 @@ def run_timed(deck, name, directory=None):
     deck_path = directory / f"{name}.sp"
     log_path = directory / f"{name}.log"
     deck_path.write_text(deck)
-    with slot(), log_path.open("w") as log:
+    with log_path.open("w") as log:
         process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=directory,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)

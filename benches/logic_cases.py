@@ -14,8 +14,8 @@ LOCK_BUDGET = 304
 COLD_LOCK_LIMIT = 500  # 10 us
 WAKE_BUDGET = 30
 ERROR_LIMIT = 50e-12
-# frames to flip of 4 and 5 after a trim step of 16 codes
-G_WINDOW = (0.24, 0.37)
+# frames to flip of 4 and 5 after a trim step of 14 codes
+G_WINDOW = (0.22, 0.34)
 
 
 def typical():

@@ -58,7 +58,7 @@ module whalock_logic (
   localparam int GAIN_FRAMES     = 6;
   localparam int GAIN_FEWEST     = 4;
   localparam int GAIN_MOST       = 5;
-  localparam int GAIN_FAR        = 12;
+  localparam int GAIN_FAR        = 10;
   localparam int GAIN_NEAR       = 4;
   localparam logic [3:0] GAIN_RESET = 4'd3;
   localparam int LOCK_HITS       = 8;
@@ -389,7 +389,7 @@ module whalock_logic (
       end
 
       // Each trial settles the loop on the far code, steps to the near one and
-      // counts the frames before early flips, which is about ln 4 / -ln(1 - g).
+      // counts the frames before early flips, which is about ln 3.5 / -ln(1 - g).
       // We keep the highest gain code that still counts GAIN_FEWEST frames.
       GAIN: begin
         if (!counting_q) begin

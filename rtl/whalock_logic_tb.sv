@@ -249,7 +249,8 @@ module whalock_logic_tb;
     check(data == 8'd10 && n == 4'd10, "DIVIDE below 10 is raised to 10");
     write_reg(DIVIDE, 8'd12);
 
-    // cold start
+    // cold start, on the lowest null that mirrors the gain step
+    trim_target = 22;
     write_reg(CONTROL, 8'h01);
     enabled = $realtime;
     wait_state(S_START, 2, waited);
@@ -268,8 +269,8 @@ module whalock_logic_tb;
     check(!band_fail, "band_fail after a clean pull-in");
     wait_state(S_GAIN, 140, waited);
     check(waited == 140, $sformatf("trim search took %0d cycles, not 140", waited));
-    // a null above 19 leaves no room 12 codes up, so the first step is 12 codes down
-    null_code = trim + 5'd12;
+    // a null above 21 leaves no room 10 codes up, so the first step is 10 codes down
+    null_code = trim + 5'd10;
     check(null_code == trim_target, $sformatf("trim search found %0d, not %0d", null_code, trim_target));
     check(gain == 4'd8 && pump_en && !preset,
           "GAIN did not start its first trial at code 8 with the pump on");
@@ -280,9 +281,10 @@ module whalock_logic_tb;
                                               4 * GAIN_TRIAL));
     check(trim == null_code, $sformatf("trim %0d after GAIN, not the null %0d", trim, null_code));
     $display("gain code %0d, g = %0.3f", gain, loop_gain(gain));
-    check(loop_gain(gain) > 0.23 && loop_gain(gain) < 0.40,
+    // early flips half a code past the null, so a rising step keeps g up to 0.37
+    check(loop_gain(gain) > 0.22 && loop_gain(gain) < 0.38,
           $sformatf("gain code %0d gives g = %0.3f", gain, loop_gain(gain)));
-    check(loop_gain(gain + 4'd1) > 0.34, "a higher gain code would have settled in window too");
+    check(loop_gain(gain + 4'd1) > 0.31, "a higher gain code would have settled in window too");
     check(!cal_fail, "cal_fail after a clean calibration");
     check(!lock, "lock before the tracking hits");
     wait_lock(20, cycles);
@@ -435,7 +437,7 @@ module whalock_logic_tb;
       loop_g      = low ? 0.04 : 0.08;
       write_reg(CONTROL, 8'h01);
       wait_state(S_GAIN, 16 + 20 + 28 + 140 + 4, waited);
-      check(trim == 5'd24, $sformatf("far code %0d, not 12 above the null 12", trim));
+      check(trim == 5'd22, $sformatf("far code %0d, not 10 above the null 12", trim));
       wait_state(S_TRACK, 5 * GAIN_TRIAL, waited);
       check(waited == 4 * GAIN_TRIAL, $sformatf("search to code 15 took %0d cycles", waited));
       check(gain == 4'd15 && trim == 5'd12, $sformatf("g = %0.2f at code 3 ended on gain %0d, trim %0d",
@@ -451,6 +453,7 @@ module whalock_logic_tb;
       loop_g = high ? 1.25 : 0.75;
       write_reg(CONTROL, 8'h01);
       wait_state(S_GAIN, 16 + 20 + 28 + 140 + 4, waited);
+      check(trim == 5'd31, $sformatf("far code %0d, not 10 above the null 21", trim));
       wait_state(S_TRACK, 6 * GAIN_TRIAL, waited);
       check(waited == 5 * GAIN_TRIAL, $sformatf("search to code 0 took %0d cycles", waited));
       check(gain == 4'd0 && trim == 5'd21, $sformatf("g = %0.2f at code 3 ended on gain %0d, trim %0d",

@@ -32,9 +32,10 @@ def test_multiplier_of_the_legs():
 
 
 def test_frames_to_flip_at_the_planned_gains():
-    assert gain.frames_to_flip(0.28) == pytest.approx(4.2, abs=0.05)
-    assert gain.frames_to_flip(0.18) == pytest.approx(7.0, abs=0.05)
-    assert gain.frames_to_flip(0.44) == pytest.approx(2.4, abs=0.05)
+    assert gain.frames_to_flip(0.28) == pytest.approx(3.8, abs=0.05)
+    assert gain.frames_to_flip(0.18) == pytest.approx(6.3, abs=0.05)
+    assert gain.frames_to_flip(0.44) == pytest.approx(2.2, abs=0.05)
+    assert gain.frames_to_flip(0.28, swing=16) == pytest.approx(4.2, abs=0.05)
 
 
 def test_garbled_tables_fail():
@@ -52,8 +53,8 @@ def test_garbled_tables_fail():
 
 def test_calibrated_window_of_frames_four_and_five():
     low, high = gain.calibrated_window()
-    assert low == pytest.approx(0.242, abs=0.001)
-    assert high == pytest.approx(0.370, abs=0.001)
+    assert low == pytest.approx(0.222, abs=0.001)
+    assert high == pytest.approx(0.341, abs=0.001)
     assert low < 0.28 < high
     for g in (low + 0.001, high - 0.001):
         assert 3 < gain.frames_to_flip(g) <= 5

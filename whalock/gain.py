@@ -76,7 +76,7 @@ def loop_gain(icp_a, kf_per_v, capacitance_f, reference_hz=REFERENCE_HZ):
     return icp_a * kf_per_v / (reference_hz * capacitance_f)
 
 
-def frames_to_flip(g, swing=16, remaining=4):
+def frames_to_flip(g, swing=14, remaining=4):
     """Frames after a trim step of swing codes until a response of (1 - g)^k crosses remaining codes."""
     if not 0 < g < 1:
         raise GainError(f"loop gain {g} is outside 0 to 1")
@@ -87,7 +87,7 @@ def frames_to_flip(g, swing=16, remaining=4):
 CALIBRATED_FRAMES = (4, 5)
 
 
-def calibrated_window(frames=CALIBRATED_FRAMES, swing=16, remaining=4):
+def calibrated_window(frames=CALIBRATED_FRAMES, swing=14, remaining=4):
     """Range of g over which a flip is seen in one of the given frames after the trim step.
 
     A flip in frame k means (1 - g)^k <= remaining / swing < (1 - g)^(k - 1).

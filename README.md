@@ -83,7 +83,7 @@ Phase noise at 600 MHz by source at tt, the noise bench's estimate from the extr
 
 The ring has five inverting stages, ring_mux and four csinv, current-starved from vtoi and loaded by a 4-bit binary capacitor bank on every node. The counter counts ring cycles from each injection and raises tc after N - 1 of them. The select then arms on the early reference (refb) and moves the mux to the delayed reference (refd, through ref_delay) while both mux inputs are low, and back when both are high, so the injected edge never meets a level difference and a ring more than about T/2 - ref_delay late misses cleanly. last_gate passes exactly the ring's natural Nth rising edge to the PFD, and ref_gate passes exactly the first trimmed reference edge after each launch, so the PFD sees one edge of each a frame even when the ring misses an injection. The feedback also runs through a copy of trim_delay, held at code 16, so both PFD inputs see the same kind of delay and flip-flop and the trim code sits mid-range. The charge pump integrates the error on the MIM loop capacitor (about 2.3 pF on vctrl at tt), and vtoi turns vctrl into ring current. The pump mirrors half of icp at its nominal gain code (about 24 uA at vctrl = 0.9 V at tt) and scales it by (2 + code)/5 through two fixed units and binary legs of 1, 2, 4 and 8 units, switched by the logic's gain code (x0.4 to x3.4). vtoi also sinks the pump's reference current icp: a small mirror of the ring current sets it at the bottom of the window, and a thick-oxide device on vctrl adds a square-law current from about 0.8 V up, where the ring's tuning flattens, so icp Kf, and with it g, moves little over the window inside a band. Because every reference edge resets the ring's phase, the loop is first order in the sampled domain, p[k+1] = (1 - g) p[k] with g = Icp Tref Kf / C. whalock/gain.py holds the one definition of Kf, g and the multiplier that the osc, model, loop and noise benches use.
 
-R1, the MIM and the ring move g about four times between the corners at a fixed pump current, so the logic calibrates it. After the trim search has found the null c, it steps the trim code from c + 12 to c - 4, a phase step that only the PFD sees, and counts the frames until eldet's decision flips, which happens where (1 - g)^k = 1/4. A binary search keeps the highest gain code whose count is still 4 or more, which puts g between 0.24 and 0.37 at the lock point (rtl/README.md, Gain calibration).
+R1, the MIM and the ring move g about four times between the corners at a fixed pump current, so the logic calibrates it. After the trim search has found the null c, it steps the trim code from c + 10 to c - 4, a phase step that only the PFD sees, and counts the frames until eldet's decision flips, which happens where (1 - g)^k = 4/14. A binary search keeps the highest gain code whose count is still 4 or more, which puts g between 0.22 and 0.34 at the lock point (rtl/README.md, Gain calibration).
 
 The injected edge still differs from the natural edge by the mismatch of the mux paths and the PFD paths, which shows at clk_out as a long or short last cycle. The early/late detector compares ring_mux.out with dummy_mux.out (the same mux, loaded identically, always passing the ring), and the logic trims a switched-load delay on the PFD's reference input until the two coincide. lock_window also gives the logic pairwin, high in a frame where the select switched to the reference and the two mux outputs fell within about 50 ps, so a ring that misses its injection is never reported as locked.
 

@@ -61,14 +61,14 @@ Every calibration that runs the searches first returns the gain code to 3 at the
 
 ## Gain calibration
 
-The loop gain g of p[k+1] = (1 - g) p[k] spreads over the corners and bands far wider than the 0.18 to 0.44 that the loop needs, so GAIN sets the pump multiplier from a measured step response. We step the trim code, which moves only the reference edge at the PFD, from 12 codes above the null c of the trim search to 4 codes below it. The ring's last-cycle error then moves from 12 codes on one side of eldet's crossing to 4 on the other, as (1 - g)^k, and early falls in the frame where 16 (1 - g)^k drops under 4, after k = ln 4 / -ln(1 - g) frames (4.2 at g = 0.28, whalock.gain.frames_to_flip). The count depends only on a ratio of trim steps, not on a window width or on the pump's balance point, and it uses the detector that TRACK already relies on.
+The loop gain g of p[k+1] = (1 - g) p[k] spreads over the corners and bands far wider than the 0.18 to 0.44 that the loop needs, so GAIN sets the pump multiplier from a measured step response. We step the trim code, which moves only the reference edge at the PFD, from 10 codes above the null c of the trim search to 4 codes below it. The ring's last-cycle error then moves from 10 codes on one side of eldet's crossing to 4 on the other, as (1 - g)^k, and early falls in the frame where 14 (1 - g)^k drops under 4, after k = ln 3.5 / -ln(1 - g) frames (3.8 at g = 0.28, whalock.gain.frames_to_flip). The count depends only on a ratio of trim steps, not on a window width or on the pump's balance point, and it uses the detector that TRACK already relies on.
 
-Each trial loads the far code c + 12 and waits 16 cycles for the loop to settle there, then loads the near code c - 4 and counts, over the next 6 frames, those before the first frame without early. Frame k after the step is decided while the step counter reads k + 1, because eldet's decision reaches the falling-edge flop one cycle after the comparison. A trial therefore takes 16 + 7 = 23 cycles. The search is binary from code 8 down to bit 0 and keeps a bit when its trial still counts at least 4 frames, so the result is the highest code whose g is at or below about 0.37. Because one code step changes the pump current by at most 3/2, the next code up is above 0.37, and the result lies between 0.24 and 0.37, that is at 4 or 5 frames.
+Each trial loads the far code c + 10 and waits 16 cycles for the loop to settle there, then loads the near code c - 4 and counts, over the next 6 frames, those before the first frame without early. Frame k after the step is decided while the step counter reads k + 1, because eldet's decision reaches the falling-edge flop one cycle after the comparison. A trial therefore takes 16 + 7 = 23 cycles. The search is binary from code 8 down to bit 0 and keeps a bit when its trial still counts at least 4 frames, so the result is the highest code whose g is at or below about 0.34. Because one code step changes the pump current by at most 3/2, the next code up is above 0.34, and the result lies between 0.22 and 0.34, that is at 4 or 5 frames. The far step is 10 codes rather than the 12 we started with, because on the fitted plant the bias pole and the pulse slope delay eldet's flip by about a frame, and a count of 4 after 16 codes left g up to 0.41 at the lock points at tt (doc/failures.md, Loop gain).
 
 | trim null c | far code | near code | flip that ends the count |
 |---|---|---|---|
-| 4 to 19 | c + 12 | c - 4 | early falls |
-| 20 to 27 | c - 12 | c + 4 | early rises |
+| 4 to 21 | c + 10 | c - 4 | early falls |
+| 22 to 27 | c - 10 | c + 4 | early rises |
 | 0 to 3, 28 to 31 | no trial | no trial | GAIN is skipped and the gain code stays |
 
 An end code needs a check of its own. A search that clears every bit ends with one more trial on code 0, and cal_fail is set when that trial still counts fewer than 4 frames (g above the window at the smallest multiplier). A search that keeps every bit has just run its trial on code 15, and cal_fail is set when it counted all 6 frames without a flip (g below the window at the largest multiplier). After the last trial the trim returns to c and the sequencer enters TRACK, where lock follows within about 8 frames.
@@ -77,7 +77,7 @@ We kept the plan's measurement. The PFD's own decisions give no flip in a first-
 
 In TRACK a frame is in window when both inwin and pairwin are high. A ring that misses its injection relaunches with the same edges on both mux outputs, so only pairwin sees it. Lock rises after 8 consecutive frames in window when the codes are valid (or the trim is overridden) and neither fail flag is set, and falls after 4 consecutive misses. Every 32 cycles the early decisions are counted, and 24 or more lower the trim by one while 8 or fewer raise it. After 256 cycles in TRACK without lock the part recalibrates from START, which clears the valid codes, cal_fail and band_fail. The fail flags therefore describe the latest calibration.
 
-A cold start takes 16 + 20 + 28 + 140 + 92 + 8 = 304 cycles when the pull-in needs 20 cycles, and 23 more when the gain search ends on code 0. The logic bench measured 289, 290 and 297 cycles at N = 10, 12 and 15, and 311 cycles for a ring 40% slow, against the 500 cycles of 10 us (cocotb around whalock.model with its typical parameters, `signoff sim signoff/whalock.toml logic` at 41e0d28). The typical model's g at the lock point is 0.51, 0.41 and 0.25 at x1 for N = 10, 12 and 15, and the calibration set codes 1, 2 and 4, where it reads 0.306, 0.325 and 0.300.
+A cold start takes 16 + 20 + 28 + 140 + 92 + 8 = 304 cycles when the pull-in needs 20 cycles, and 23 more when the gain search ends on code 0. The logic bench measured 289, 290 and 297 cycles at N = 10, 12 and 15, and 311 cycles for a ring 40% slow, against the 500 cycles of 10 us (cocotb around whalock.model with its typical parameters, `signoff sim signoff/whalock.toml logic` at 1aab471). The typical model's g at the lock point is 0.51, 0.41 and 0.25 at x1 for N = 10, 12 and 15, and the calibration set codes 1, 1 and 4, where it reads 0.306, 0.243 and 0.300. At N = 12 code 2 (0.325) counted 4 frames with the 16-code swing and counts 3 with the 14-code one.
 
 ## Standby and refresh
 
@@ -97,7 +97,7 @@ A new code must stay at or below the first row's.
 
 ## Timing
 
-The trim and gain codes change on the rising edge, while the comparison that ends the frame may still be pumping. The gain code changes only at the start of a gain trial and on the way into TRACK, each time together with a trim step of 4 to 16 codes, so a pulse that sees two multipliers only disturbs a frame that the loop then settles from.
+The trim and gain codes change on the rising edge, while the comparison that ends the frame may still be pumping. The gain code changes only at the start of a gain trial and on the way into TRACK, each time together with a trim step of 4 to 14 codes, so a pulse that sees two multipliers only disturbs a frame that the loop then settles from.
 
 A wake raises bias_en on a rising edge with park still high. Park is released on the falling edge 2.5 cycles later, and the next rising edge launches the ring. pump_en rises on the falling edge after the launch, so the first comparison the pump sees is the first one after the launch. Because pump_en comes half a frame after the launching edge, it no longer races the trimmed reference at the PFD. The same holds for the entry to PULL.
 

@@ -219,6 +219,8 @@ With an ideal icp of half and twice the vtoi's 10.7 uA at tt (the same deck, cod
 
 **Calibrated g above the window at tt.** With the calibration working at every corner, the model bench put g at the lock points at 0.39 to 0.41 at tt (codes 10 and 11), above the 0.37 at which early should flip within four frames, and the band's icp Kf rises a further 1.1 times toward 0.6 V, so g_max read 0.449 against 0.44 (clean-clone CI run of 7a67c9f; 0.381 at ss_hot and 0.373 at ff_cold). The count is made on the fitted plant, whose bias pole and pulse slope delay eldet's flip against the sampled loop's (1 - g)^k, so a count of 4 there means a larger small-signal g than the formula gives. Keeping the highest code that counts 5 frames or more instead of 4 would move every corner down by one to two codes; it was not run.
 
+**Gain step shortened to 10 codes.** Each gain trial now starts from c + 10 instead of c + 12 (c - 10 above a null of 21), so the swing is 14 codes and a count of 4 frames bounds g at 0.34 in the sampled loop instead of 0.37. On the fitted plant the codes fell by more than those 8%: from 10 and 11 to 7 (N = 10 to 14) and 8 (N = 15) at tt, and from 4 to 3 for N = 10 to 12 at ff_cold, while ss_hot stayed on code 15. By the formula the kept codes at tt flip after 3.4 to 3.6 frames, where the logic counted 4, so the flip's delay on that plant is not a fixed frame. g at the lock points is now 0.294 to 0.306 at tt, 0.266 to 0.313 at ss_hot and 0.280 to 0.330 at ff_cold, over every N's band 0.226 to 0.347, 0.254 to 0.381 and 0.227 to 0.354, the worst bandwidth 2.046, 2.353 and 2.056 MHz, and cold lock 6.46, 7.40 and 6.14 us (model bench at 1aab471, runs model_tt, model_ss_hot and model_ff_cold, fitted to the schematic with the extracted ring). Relock from the settling runs of the RTL around the fitted model reads 18 cycles at tt and at ff_cold (loop bench at 1aab471, runs loop_tt and loop_ff_cold), and the transistor runs at the new codes read locked_n12 in 12 and 11 cycles, period_excess 8.49 and 22.12 ps, model agreement 7.1 and 6.9% and the reference spur -53.0 and -43.7 dBc. ss_hot's codes did not move, so its loop bench was not run again.
+
 **Relock at ss_hot over 30 cycles with the drawn ring: the attempts.** Each ran the loop bench at ss_hot on the extracted leaves, the relock coming from the settling wakes of the RTL around the fitted model (two-run form). Before the drawing, the schematic ring relocked in 27 cycles there (sign-off run of 51e3b5d). (1) Data pfets at 6 um and one MIM a bit: N = 15 locked at 1.055 V, where g is 0.077, and neither wake relocked within its 30 cycles. (2) vtoi's diodes 1.2 times smaller, so the ring runs 1.2 times the current: N = 15 locks at 0.926 V, and still neither wake relocked (the trim range was re-centred in the same run, above). (3) icp 1.25 times larger: the fast wake relocks in 28 cycles, the slow one (reference 2% faster while parked, so the ring must run up into the flat top of band 0) still does not within 30. The same change brought period_excess at ss_hot from 32.0 back to 19.0 ps and the spur from -45.1 to -50.4 dBc. Listed in signoff/pending.
 
 **Every run twice as costly with the drawn ring.** The clean-clone CI of d14e516 took 3426 s and 330 CPU-minutes against the 200 allowed: the model bench took 1256 to 1550 CPU seconds a corner against 650 to 749 on the schematic. Magic writes every finger of a transistor as a device of its own, so csinv extracted as 18 devices against 4 in its schematic, ring_mux as 52 against 12, and the ring as a whole about four times its schematic's devices, each evaluated at every time step. One 7.5 ns tuning run of band 0 at tt took 6.7 CPU seconds on that extraction and 3.4 with the parallel fingers merged. make layout now writes the same flat extraction with its parallel fingers merged into one device of m = n (whalock/pex.py; drain and source areas summed and shared out, mult = n so that the kit's mismatch is that of n fingers), and both configurations simulate it through `extracted`. Run here on the same machine at tt, the osc bench took 294 CPU seconds against 431 on sign-off's own extraction, with the same range, overlap and drift figures, and the ring bench read 1104.1, 794.7 and 1515.6 MHz against 1104.1, 794.3 and 1515.7 in the sign-off run of d14e516. A first version extracted the cells hierarchically and read 5% more capacitance on dummy_mux (92.4 against 87.5 fF) and 2.7 MHz less at ss_hot; it now flattens each cell first, as sign-off does.

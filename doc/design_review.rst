@@ -232,12 +232,12 @@ After the layout, the flow, the noise bench and the datasheet, the whole loop wa
      - icp mirrored from the vtoi cancels only vctrl's position in g. R1, the MIM and the ring's flattening above 0.9 V leave g at 0.08 to 0.76 over the corners and bands.
      - high
      - The pump current is a 4-bit multiplier of twice icp, (2 + code)/5 through binary legs, and the logic's GAIN state sets the code after the trim search from the frames a trim step from c + 10 to c - 4 takes to flip eldet, keeping g between 0.22 and 0.34 at the lock point. vtoi now gives icp from a small mirror of the ring current plus a thick-oxide device on vctrl that adds current where the ring's tuning flattens, so icp Kf spreads at most 1.23, 1.16 and 1.64 at tt, ss_hot and ff_cold (clean-clone CI run of 7a67c9f) times over the window inside a band (osc bench, g_spread_max).
-     - The model bench at every corner: g at the calibrated code at every N's lock point and over the whole window of its band (rows loop_gain_low, loop_gain_high and bandwidth): g of 0.301 to 0.449, 0.254 to 0.381 and 0.264 to 0.373 at tt, ss_hot and ff_cold, and the bandwidth within 1.5 to 5 MHz at every corner, worst 4.885, 2.353 and 2.461 MHz (clean-clone CI run of 7a67c9f). loop_gain_high is missed at tt by 0.449 and stays listed. Relock reads 17, 19 and 18 cycles. Before the calibration g spread from 0.08 to 0.76 and the bandwidth read 1.188, 0.674 and 13.97 MHz. The logic bench's cases at both ends of the multiplier, one that cannot succeed and a restore of the gain code, and the Icarus testbench's gain cases.
+     - The model bench at every corner: g at the calibrated code at every N's lock point and over the whole window of its band (rows loop_gain_low, loop_gain_high and bandwidth): g of 0.226 to 0.347, 0.254 to 0.381 and 0.227 to 0.354 at tt, ss_hot and ff_cold, and the bandwidth within 1.5 to 5 MHz at every corner, worst 2.046, 2.353 and 2.056 MHz (clean-clone CI run of bd92965). With the trim step from c + 12 the calibration left g at 0.449 at tt (clean-clone CI run of 7a67c9f). Relock reads 18, 19 and 18 cycles. Before the calibration g spread from 0.08 to 0.76 and the bandwidth read 1.188, 0.674 and 13.97 MHz. The logic bench's cases at both ends of the multiplier, one that cannot succeed and a restore of the gain code, and the Icarus testbench's gain cases.
    * - D13
      - Relock at ss_hot rests on a model that settles faster than the transistors there, and no transistor wake from a real standby is recorded.
      - high
      - Partly: the model takes the pump's charge per picosecond of skew from the fit's pulse run, and a tuning table at seven control voltages (0.75 and 1.05 V added where the bands bend). Pending: the transistor wakes at every corner.
-     - model_error_pct of locked_n12 at every corner (7.5, 23.0 and 7.2% at tt, ss_hot and ff_cold, clean-clone CI run of 7a67c9f, still over 20% at ss_hot and listed). Pending (loop_wake_transistors).
+     - model_error_pct of locked_n12 at every corner (7.1, 23.0 and 6.9% at tt, ss_hot and ff_cold, clean-clone CI run of bd92965, still over 20% at ss_hot and listed). Pending (loop_wake_transistors).
    * - D14
      - At ss_hot only 10 of locked_n12's 16 frames are locked, so period_excess is read on the step response's tail.
      - medium
@@ -246,7 +246,7 @@ After the layout, the flow, the noise bench and the datasheet, the whole loop wa
    * - D15
      - The pump runs at 10 to 25 uA, so its balance point reads +14.7 ps at ff_cold and -13.1 ps at ss_hot against 8 ps.
      - medium
-     - The pump now runs at half of icp times its gain code, with the loop capacitor doubled and icp four times larger, so the pump runs at 24 uA at x1 and vctrl = 0.9 V at tt and up to 3.4 times that, against 10 to 25 uA before. The multiplier's legs on the steered nodes first moved the balance point to +33 ps. A two-stage dump follower and 1 um nfet steering switches brought it to +15 to +21 ps, and the shorter mirrors that let icp settle within the wake took it to +22.3, -59.8 and +31.8 ps at code 0 and the lowest icp (clean-clone CI run of 7a67c9f). Twice the x1 current read better balance points but broke pump_mismatch at ss_hot. The designs are recorded in doc/failures.md, and the row stays unmet and listed.
+     - The pump now runs at half of icp times its gain code, with the loop capacitor doubled and icp four times larger, so the pump runs at 24 uA at x1 and vctrl = 0.9 V at tt and up to 3.4 times that, against 10 to 25 uA before. The multiplier's legs on the steered nodes first moved the balance point to +33 ps. A two-stage dump follower and 1 um nfet steering switches brought it to +15 to +21 ps, and the shorter mirrors that let icp settle within the wake took it to +22.3, -59.8 and +31.8 ps at code 0 and the lowest icp (clean-clone CI runs of 7a67c9f and bd92965). Twice the x1 current read better balance points but broke pump_mismatch at ss_hot. The designs are recorded in doc/failures.md, and the row stays unmet and listed.
      - The pump bench at every corner (row pump_zero, judged at code 0 with icp at the bottom of the window), and the fit's pulse run at the loop's own vctrl at code 3 (pump_zero_ps of the model bench).
    * - D16
      - The osc bench takes Kf from a one-sided difference and C from loop_cap alone, while the fit takes parabolic slopes and the whole vctrl node, so at tt the osc bench's g_min read 0.181 where the model implied 0.139.

@@ -218,7 +218,8 @@ def write(signoff_dir, configs, pending_path, run, output):
             "crystal reference by N = 10 to 15 for a 600 MS/s converter. A ring of five current-starved "
             "inverters is closed through a 2:1 mux, and once every N output cycles the mux injects the "
             "reference edge, so the ring's phase error never accumulates past one reference period. A charge "
-            "pump and a 1 pF capacitor set the ring's control voltage, a four-bit capacitor bank picks the band, "
+            "pump with a four-bit current multiplier and a 2.3 pF capacitor set the ring's control voltage, a "
+            "four-bit capacitor bank picks the band, "
             "and a five-bit trim delay on the reference centres the last cycle of each frame.", "",
             f"Every figure below comes from {run}. Source says what was simulated: transistor figures come "
             "from ngspice with the ring's drawn leaves extracted (capacitance only) and every other block on its "

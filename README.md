@@ -18,29 +18,29 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout below), and every bench simulates their extracted netlists with every other block on its schematic (transistors with junction areas). Every figure below comes from the sign-off run of the clean-clone `.ci/run` of commit 7a67c9f, which took 2778 s and 308.9 CPU-minutes on the 8-core machine, over CI's budget of 45 minutes and 150 CPU-minutes (pending row ci_budget). Rows marked model come from the behavioural model fitted at that corner to the extracted ring, and jitter is an estimate from simulated device noise and impulse sensitivity (doc/phase_noise.md). Each cell is the row's worst figure at that corner, over the mismatch samples where the row has them. Every unmet figure is listed in signoff/pending with its attempts, and doc/datasheet.md (`make datasheet`) gives the same figures with their margins.
+The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout below), and every bench simulates their extracted netlists with every other block on its schematic (transistors with junction areas). Every figure below comes from the sign-off run of the clean-clone `.ci/run` of commit bd92965, which took 2551 s and 240.8 CPU-minutes on the 8-core machine, within CI's 45 minutes but over its 150 CPU-minutes (pending row ci_budget). Rows marked model come from the behavioural model fitted at that corner to the extracted ring, and jitter is an estimate from simulated device noise and impulse sensitivity (doc/phase_noise.md). Each cell is the row's worst figure at that corner, over the mismatch samples where the row has them. Every unmet figure is listed in signoff/pending with its attempts, and doc/datasheet.md (`make datasheet`) gives the same figures with their margins.
 
 | row | figure | limit | tt | ss_hot | ff_cold | view, bench | status |
 |---|---|---|---|---|---|---|---|
 | range_low | osc.f_low_mhz | at most 500 MHz | 273.8 | 211.1 | 366.4 | transistors, ring leaves extracted, osc | met |
 | range_high | osc.f_high_mhz | at least 750 MHz | 1115 | 804.1 | 1524 | transistors, ring leaves extracted, osc | met |
 | band_overlap | osc.overlap_min_pct | at least 5 % | 43.31 | 24.11 | 62.98 | transistors, ring leaves extracted, osc | met |
-| lock_typical | loop.locked_cycles | at least 8 cycles | 13 |  |  | transistors, ring leaves extracted, logic co-simulated, loop | met |
-| lock_corners | loop.locked_cycles | at least 8 cycles | 13 | 12 | 12 | transistors, ring leaves extracted, logic co-simulated, loop | met |
-| relock | loop.relock_cycles | at most 30 cycles | 17 | 19 | 18 | RTL around the fitted model (settling run), loop | met |
-| cold_lock | model.cold_lock_us | at most 10 us | 6.52 | 7.42 | 6.14 | model fitted to transistor block runs, model | met |
-| period_excess | loop.period_excess_ps | at most 30 ps | 7.1 | 4.11 | 20.53 | transistors, ring leaves extracted, logic co-simulated, loop | met |
-| period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 ps | 23.26 |  |  | transistors, ring leaves extracted, logic co-simulated, loop (untrimmed_n12, tt only) | stretch, printed |
+| lock_typical | loop.locked_cycles | at least 8 cycles | 12 |  |  | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| lock_corners | loop.locked_cycles | at least 8 cycles | 12 | 12 | 11 | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| relock | loop.relock_cycles | at most 30 cycles | 18 | 19 | 18 | RTL around the fitted model (settling run), loop | met |
+| cold_lock | model.cold_lock_us | at most 10 us | 6.46 | 7.4 | 6.14 | model fitted to transistor block runs, model | met |
+| period_excess | loop.period_excess_ps | at most 30 ps | 8.49 | 4.11 | 22.12 | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 ps | 20.35 |  |  | transistors, ring leaves extracted, logic co-simulated, loop (untrimmed_n12, tt only) | stretch, printed |
 | eldet_offset | eldet.offset_ps | at most 15 ps | 6.3 (20 samples) |  |  | transistors, mismatch samples, eldet | met |
-| jitter | noise.jitter_ps | at most 9 ps rms | 1.982 | 1.74 | 1.825 | estimate from device noise and impulse sensitivity, noise | met |
-| jitter_stretch | noise.jitter_ps | at most 7 ps rms | 1.982 | 1.74 | 1.825 | estimate from device noise and impulse sensitivity, noise | stretch, met |
-| bandwidth | model.bandwidth_mhz | 1.5 to 5 MHz | 4.885 | 2.353 | 2.461 | model fitted to transistor block runs, model | met |
-| power | loop.power_mw | at most 10 mW | 2.728 |  |  | transistors, ring leaves extracted, logic co-simulated, loop | met |
-| model_agreement | loop.model_error_pct | at most 20 % | 7.5 | 23 | 7.2 | transistors, ring leaves extracted, logic co-simulated, loop | missed, pending |
+| jitter | noise.jitter_ps | at most 9 ps rms | 1.973 | 1.727 | 1.819 | estimate from device noise and impulse sensitivity, noise | met |
+| jitter_stretch | noise.jitter_ps | at most 7 ps rms | 1.973 | 1.727 | 1.819 | estimate from device noise and impulse sensitivity, noise | stretch, met |
+| bandwidth | model.bandwidth_mhz | 1.5 to 5 MHz | 2.046 | 2.353 | 2.056 | model fitted to transistor block runs, model | met |
+| power | loop.power_mw | at most 10 mW | 2.715 |  |  | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| model_agreement | loop.model_error_pct | at most 20 % | 7.1 | 23 | 6.9 | transistors, ring leaves extracted, logic co-simulated, loop | missed, pending |
 | logic_bench | logic.failures | at most 0 | 0 |  |  | RTL, logic | met |
 | logic_reset | logic.reset_unknowns | at most 0 | 0 |  |  | RTL, logic | met |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.593 |  |  | OpenROAD flow of the logic, flow | met |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.113 |  |  | OpenROAD flow of the logic, flow | met |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.696 |  |  | OpenROAD flow of the logic, flow | met |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.121 |  |  | OpenROAD flow of the logic, flow | met |
 | flow_routing | flow.route_violations | at most 0 | 0 |  |  | OpenROAD flow of the logic, flow | met |
 | drift_margin | osc.drift_margin_pct | at least 4 % | 8.98 | 7.22 | 12.98 | transistors, ring leaves extracted, osc | met |
 | band_steps | osc.band_step_min_pct | at least 1 % | 4.05 | 4.44 | 3.43 | transistors, ring leaves extracted, osc | met |
@@ -56,16 +56,16 @@ The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout belo
 | select_gate | select.gate_errors | at most 0 | 0 | 0 | 0 | transistors, ring leaves extracted, select | met |
 | counter_count | counter.count_errors | at most 0 | 0 | 0 | 0 | schematic, counter | met |
 | out_gate | buffers.gate_short_pulses | at most 0 | 0 | 0 | 0 | schematic, buffers | met |
-| loop_gain_low | model.g_min | at least 0.18 | 0.301 | 0.254 | 0.264 | model fitted to transistor block runs, model | met |
-| loop_gain_high | model.g_max | at most 0.44 | 0.449 | 0.381 | 0.373 | model fitted to transistor block runs, model | missed, pending |
+| loop_gain_low | model.g_min | at least 0.18 | 0.226 | 0.254 | 0.227 | model fitted to transistor block runs, model | met |
+| loop_gain_high | model.g_max | at most 0.44 | 0.347 | 0.381 | 0.354 | model fitted to transistor block runs, model | met |
 | loop_operating_point | loop.op_supply_ma | at most 5 mA | 0.135 | 0.049 | 0.497 | transistors, ring leaves extracted, logic co-simulated, loop | met |
-| reference_spur | loop.spur_dbc | at most -45 dBc | -53.3 | -46.8 | -43.8 | transistors, ring leaves extracted, logic co-simulated, loop | missed, pending |
+| reference_spur | loop.spur_dbc | at most -45 dBc | -53 | -46.8 | -43.7 | transistors, ring leaves extracted, logic co-simulated, loop | missed, pending |
 | standby_refresh | leak.refresh_margin | at least 1 | 11.08 | 13.02 | 9.956 | transistors, 125 C, leak | met |
 | drawn_range_high | ring.f_high_mhz | at least 750 MHz | 1105 | 794.7 | 1515 | extracted layout of the ring, ring | met |
 
 Up to commit 99cd19b the loop figures at ff_cold moved from run to run of the same design (period_excess 14.8 to 30.5 ps over four runs), because the core run and the loop ran 50 time steps a ring cycle and ngspice's answer at that step moved with the order in which Magic wrote the extracted capacitors. The core run and the loop now take 100 steps a ring cycle and whalock.pex writes every extraction in one sorted order, so a run repeats its figures (doc/failures.md, Same design, other figures). Every transistor figure is noiseless, so none of them is a random-jitter figure; jitter_ps is the noise bench's estimate. The design before the drawing was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md). The drawn ring has not been run there.
 
-At tt the loop locks 13 reference cycles at the model's codes (band 3, trim 20, gain 10, 2% fast at the start), and the model's cold lock takes 290 to 326 cycles for N = 10 to 15 with the gain calibration (model bench at tt). The gain calibration picks codes 10 and 11 at tt, 15 at ss_hot and 4 at ff_cold, which put g at the lock points at 0.39 to 0.41, 0.27 to 0.31 and 0.32 to 0.34, and over every N's band from 0.6 to 1.2 V at 0.301 to 0.449, 0.254 to 0.381 and 0.264 to 0.373 (model bench). locked_n12's own 2% response shows g = 0.395, 0.204 and 0.454 against the model's 0.528, 0.190 and 0.542 (g_response_locked_n12, loop bench). Relock from standby, from the settling run of the RTL around the fitted model, takes 17, 19 and 18 cycles. The loop runs cost 73.6, 61.9 and 76.3 CPU seconds a running reference cycle at tt, ss_hot and ff_cold (cpu_s_per_cycle), about 1.6 times what they cost before the gain-leg pump, so a transistor wake run from a real standby entry costs well over 30 CPU-minutes and runs only by `make loop-wake`. All of these come from the clean-clone CI run of 7a67c9f.
+At tt the loop locks 12 reference cycles at the model's codes (band 3, trim 20, gain 7, 2% fast at the start), and the model's cold lock takes 287 to 323 cycles for N = 10 to 15 with the gain calibration (model bench at tt). The gain calibration picks codes 7 and 8 at tt, 15 at ss_hot and 3 and 4 at ff_cold, which put g at the lock points at 0.29 to 0.31, 0.27 to 0.31 and 0.28 to 0.33, and over every N's band from 0.6 to 1.2 V at 0.226 to 0.347, 0.254 to 0.381 and 0.227 to 0.354 (model bench). locked_n12's own 2% response shows g = 0.332, 0.204 and 0.402 against the model's 0.456, 0.190 and 0.507 (g_response_locked_n12, loop bench). Relock from standby, from the settling run of the RTL around the fitted model, takes 18, 19 and 18 cycles. The loop runs cost 82.3, 66.5 and 86.7 CPU seconds a running reference cycle at tt, ss_hot and ff_cold (cpu_s_per_cycle, with the pre-launch cycles counted in), so a transistor wake run from a real standby entry costs well over 30 CPU-minutes and runs only by `make loop-wake`. All of these come from the clean-clone CI run of bd92965.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -150,6 +150,6 @@ The other targets run one part at a time. CORNER takes tt, ss or ff (or the corn
 | `make netlist`, `make rtl` | xschem leaf netlists into build/netlist, and the logic for Icarus |
 | `make plots` | the tuning curves and lock transient in doc/ from the last osc and loop runs |
 
-Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 7a67c9f took 2778 s and 308.9 CPU-minutes on the 8-core machine and ended SIGNOFF FAIL only on two pending rows that no longer failed, and that of a45d175, which removes them, took 2687 s and 281.8 CPU-minutes and ended SIGNOFF OPEN and SIGNOFF PASS (whalock_ring) with the same figures. Both are over the 45 minutes and 150 CPU-minutes that CI must keep to (pending row ci_budget). The loop benches at tt and ff_cold are its longest single runs, at about 40 minutes each (the fit's runs, then locked_n12 at 100 time steps a ring cycle).
+Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of bd92965 took 2551 s and 240.8 CPU-minutes on the 8-core machine and ended SIGNOFF OPEN and SIGNOFF PASS (whalock_ring), within the 45 minutes that CI must keep to but over its 150 CPU-minutes (pending row ci_budget; that of a45d175 took 2687 s and 281.8). The model and loop benches share one fit a corner, and the osc, pump, eldet, leak and flow benches run at a lower priority, so that the fit and then the loop's transistor runs take the cores first. The loop benches are the longest single runs, at about 40 minutes (the fit, then locked_n12 at 100 time steps a ring cycle).
 
 Tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (libvvp), xschem, Magic 8.3, netgen 1.5, KLayout 0.30 (for the layout picture), OpenROAD and Yosys with the OpenROAD flow scripts, Python 3.11 with numpy, matplotlib, pytest and cocotb 2.1.0, and `signoff`. `signoff` is the project's sign-off command. It runs the benches at every corner of signoff/whalock.limits.toml and judges each figure against the locked limits. The last line of its run is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason. `signoff run signoff/whalock.toml --release`, the release bars where nothing may be open, was run once on 8ddf376 in the clean clone of the CI run of d3c31f3: it ended SIGNOFF FAIL on the seven specification rows listed in signoff/pending (bandwidth, model_agreement, loop_gain_low, loop_gain_high, bias_settling, pump_zero and reference_spur, with the same figures as that CI run) and on the loop_cap_size fault, which cannot be judged while bandwidth is unmet (pending row fault_model_row). A row shown out of reach would be marked in the locked limits, not in the project's own files, so the release bar stays unmet.

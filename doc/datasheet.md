@@ -2,9 +2,9 @@
 
 # Whalock datasheet
 
-Whalock is a multiplying delay-locked clock multiplier in SKY130 at 1.8 V. It multiplies a 50 MHz crystal reference by N = 10 to 15 for a 600 MS/s converter. A ring of five current-starved inverters is closed through a 2:1 mux, and once every N output cycles the mux injects the reference edge, so the ring's phase error never accumulates past one reference period. A charge pump and a 1 pF capacitor set the ring's control voltage, a four-bit capacitor bank picks the band, and a five-bit trim delay on the reference centres the last cycle of each frame.
+Whalock is a multiplying delay-locked clock multiplier in SKY130 at 1.8 V. It multiplies a 50 MHz crystal reference by N = 10 to 15 for a 600 MS/s converter. A ring of five current-starved inverters is closed through a 2:1 mux, and once every N output cycles the mux injects the reference edge, so the ring's phase error never accumulates past one reference period. A charge pump with a four-bit current multiplier and a 2.3 pF capacitor set the ring's control voltage, a four-bit capacitor bank picks the band, and a five-bit trim delay on the reference centres the last cycle of each frame.
 
-Every figure below comes from the clean-clone .ci/run of 7a67c9f (2778 s, 308.9 CPU-minutes). Source says what was simulated: transistor figures come from ngspice with the ring's drawn leaves extracted (capacitance only) and every other block on its schematic, and the model rows come from the behavioural loop fitted to that corner's block runs. No figure is a random-jitter figure, because ngspice's devices are silent in transient.
+Every figure below comes from the clean-clone .ci/run of bd92965 (2551 s, 240.8 CPU-minutes). Source says what was simulated: transistor figures come from ngspice with the ring's drawn leaves extracted (capacitance only) and every other block on its schematic, and the model rows come from the behavioural loop fitted to that corner's block runs. No figure is a random-jitter figure, because ngspice's devices are silent in transient.
 
 ## Figures
 
@@ -13,22 +13,22 @@ Every figure below comes from the clean-clone .ci/run of 7a67c9f (2778 s, 308.9 
 | range_low | osc.f_low_mhz | at most 500 | MHz | 273.8 | 211.1 | 366.4 | 134 | met | transistors, ring leaves extracted |
 | range_high | osc.f_high_mhz | at least 750 | MHz | 1115 | 804.1 | 1524 | 54.1 | met | transistors, ring leaves extracted |
 | band_overlap | osc.overlap_min_pct | at least 5 | % | 43.31 | 24.11 | 62.98 | 19.1 | met | transistors, ring leaves extracted |
-| lock_typical | loop.locked_cycles | at least 8 | cycles | 13 |  |  | 5 | met | transistors, ring leaves extracted, logic co-simulated |
-| lock_corners | loop.locked_cycles | at least 8 | cycles | 13 | 12 | 12 | 4 | met | transistors, ring leaves extracted, logic co-simulated |
-| relock | loop.relock_cycles | at most 30 | cycles | 17 | 19 | 18 | 11 | met | RTL around the fitted model (settling run) |
-| cold_lock | model.cold_lock_us | at most 10 | us | 6.52 | 7.42 | 6.14 | 2.58 | met | model fitted to transistor block runs |
-| period_excess | loop.period_excess_ps | at most 30 | ps | 7.1 | 4.11 | 20.53 | 9.47 | met | transistors, ring leaves extracted, logic co-simulated |
+| lock_typical | loop.locked_cycles | at least 8 | cycles | 12 |  |  | 4 | met | transistors, ring leaves extracted, logic co-simulated |
+| lock_corners | loop.locked_cycles | at least 8 | cycles | 12 | 12 | 11 | 3 | met | transistors, ring leaves extracted, logic co-simulated |
+| relock | loop.relock_cycles | at most 30 | cycles | 18 | 19 | 18 | 11 | met | RTL around the fitted model (settling run) |
+| cold_lock | model.cold_lock_us | at most 10 | us | 6.46 | 7.4 | 6.14 | 2.6 | met | model fitted to transistor block runs |
+| period_excess | loop.period_excess_ps | at most 30 | ps | 8.49 | 4.11 | 22.12 | 7.88 | met | transistors, ring leaves extracted, logic co-simulated |
 | period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 | ps |  |  |  |  | not run | transistors, ring leaves extracted, logic co-simulated |
 | eldet_offset | eldet.offset_ps | at most 15 | ps | 6.3 (20 samples) |  |  | 8.7 | met | transistors, mismatch samples |
-| jitter | noise.jitter_ps | at most 9 | ps rms | 1.982 | 1.74 | 1.825 | 7.02 | met | estimate from device noise and impulse sensitivity |
-| jitter_stretch | noise.jitter_ps | at most 7 | ps rms | 1.982 | 1.74 | 1.825 | 5.02 | stretch, met | estimate from device noise and impulse sensitivity |
-| bandwidth | model.bandwidth_mhz | 1.5 to 5 | MHz | 4.885 | 2.353 | 2.461 | 0.115 | met | model fitted to transistor block runs |
-| power | loop.power_mw | at most 10 | mW | 2.728 |  |  | 7.27 | met | transistors, ring leaves extracted, logic co-simulated |
-| model_agreement | loop.model_error_pct | at most 20 | % | 7.5 | 23 | 7.2 | -3 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
+| jitter | noise.jitter_ps | at most 9 | ps rms | 1.973 | 1.727 | 1.819 | 7.03 | met | estimate from device noise and impulse sensitivity |
+| jitter_stretch | noise.jitter_ps | at most 7 | ps rms | 1.973 | 1.727 | 1.819 | 5.03 | stretch, met | estimate from device noise and impulse sensitivity |
+| bandwidth | model.bandwidth_mhz | 1.5 to 5 | MHz | 2.046 | 2.353 | 2.056 | 0.546 | met | model fitted to transistor block runs |
+| power | loop.power_mw | at most 10 | mW | 2.715 |  |  | 7.29 | met | transistors, ring leaves extracted, logic co-simulated |
+| model_agreement | loop.model_error_pct | at most 20 | % | 7.1 | 23 | 6.9 | -3 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
 | logic_bench | logic.failures | at most 0 |  | 0 |  |  | 0 | met | RTL |
 | logic_reset | logic.reset_unknowns | at most 0 |  | 0 |  |  | 0 | met | RTL |
-| flow_setup | flow.setup_slack_ns | at least 0 | ns | 0.593 |  |  | 0.593 | met | OpenROAD flow of the logic |
-| flow_hold | flow.hold_slack_ns | at least 0 | ns | 0.113 |  |  | 0.113 | met | OpenROAD flow of the logic |
+| flow_setup | flow.setup_slack_ns | at least 0 | ns | 0.696 |  |  | 0.696 | met | OpenROAD flow of the logic |
+| flow_hold | flow.hold_slack_ns | at least 0 | ns | 0.121 |  |  | 0.121 | met | OpenROAD flow of the logic |
 | flow_routing | flow.route_violations | at most 0 |  | 0 |  |  | 0 | met | OpenROAD flow of the logic |
 | drift_margin | osc.drift_margin_pct | at least 4 | % | 8.98 | 7.22 | 12.98 | 3.22 | met | transistors, ring leaves extracted |
 | band_steps | osc.band_step_min_pct | at least 1 | % | 4.05 | 4.44 | 3.43 | 2.43 | met | transistors, ring leaves extracted |
@@ -44,10 +44,10 @@ Every figure below comes from the clean-clone .ci/run of 7a67c9f (2778 s, 308.9 
 | select_gate | select.gate_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted |
 | counter_count | counter.count_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic |
 | out_gate | buffers.gate_short_pulses | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic |
-| loop_gain_low | model.g_min | at least 0.18 |  | 0.301 | 0.254 | 0.264 | 0.074 | met | model fitted to transistor block runs |
-| loop_gain_high | model.g_max | at most 0.44 |  | 0.449 | 0.381 | 0.373 | -0.009 | missed, pending | model fitted to transistor block runs |
+| loop_gain_low | model.g_min | at least 0.18 |  | 0.226 | 0.254 | 0.227 | 0.046 | met | model fitted to transistor block runs |
+| loop_gain_high | model.g_max | at most 0.44 |  | 0.347 | 0.381 | 0.354 | 0.059 | met | model fitted to transistor block runs |
 | loop_operating_point | loop.op_supply_ma | at most 5 | mA | 0.135 | 0.049 | 0.497 | 4.5 | met | transistors, ring leaves extracted, logic co-simulated |
-| reference_spur | loop.spur_dbc | at most -45 | dBc | -53.3 | -46.8 | -43.8 | -1.2 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
+| reference_spur | loop.spur_dbc | at most -45 | dBc | -53 | -46.8 | -43.7 | -1.3 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
 | standby_refresh | leak.refresh_margin | at least 1 |  | 11.08 | 13.02 | 9.956 | 8.96 | met | transistors, 125 C |
 | drawn_range_high | ring.f_high_mhz | at least 750 | MHz | 1105 | 794.7 | 1515 | 44.7 | met | extracted layout of the ring |
 

@@ -187,6 +187,15 @@ With an ideal icp of half and twice the vtoi's 10.7 uA at tt (the same deck, cod
 
 
 **Same design, other figures.** Magic writes the extracted capacitors in a different order on every run, and ngspice's answer moves with the order of a netlist: the free ring's period at ff_cold moved by about 0.1%, the fit's core run read the last-cycle offset 12 ps apart, and the loop at ff_cold started at trim code 10 in one run of b8f0cce and code 7 in the clean-clone CI run of 029c722 (period_excess 9.2 and 24.3 ps). Writing the merged extraction in a sorted order made the runs repeat, but in that order the loop deck's operating point at ff_cold failed gmin and source stepping and fell back on ngspice's transient operating point again and again, for over 20 CPU-minutes. The merged extraction keeps Magic's order, and the spread stays (signoff/pending). With the four-level core run, period_excess at ff_cold read 14.8, 25.3, 19.8 and 30.5 ps in four runs of the same design (run l3_ff_cold of 408ae12 and the clean-clone CI runs of 65e0436, 6fb1a79 and 74dd6b7), and the reference spur -47.4, -41.6, -46.5 and -39.6 dBc, so both rows stay listed until the loop's figures stop depending on the netlist's order. The cause was the time step: the core run and the loop ran 50 steps a ring cycle (33 ps at N = 12), and there the free ring's period itself moved with the step (p at the core run's first level read 168, 143, 133 and 126 ps at 33, 22, 17 and 11 ps steps, in those runs) and the Newton answers at each coarse step moved with the order of the matrix. Three shuffles of the same extracted netlist at ff_cold (the fit's core-run deck of the clean-clone CI run of 99cd19b, extracted ring, run outside signoff with each order and step) read e + p at the core run's second level as 65.7, 57.2 and 55.7 ps at 33 ps steps, 66.1 ps in all three at 17 ps, and 67.9 to 68.0 at 11 ps (the 17 ps run cost 1.17 times the CPU time of the 33 ps run; a tighter truncation-error tolerance, trtol = 1 at 33 ps, cost 1.22 times and still shifted p by 27 ps). The core run and the loop runs now take 100 steps a ring cycle. Two runs of `make loop CORNER=ff LAYOUT=1` (extracted ring) from two fresh clones of 5956b1b, each with its own order from Magic, then both started at trim code 12, ended on it, and read period_excess 3.18 and 6.37 ps, model agreement 18.5 and 16.9% and the reference spur -41.3 and -41.7 dBc, their frames' e[k] within 2.3 ps of each other; the spur at ff_cold is now missed in every run, by the pattern inside the frame (shortest period 15.4 ps under the mean). whalock.pex now writes every extraction in one sorted order, with the capacitors renumbered, and two runs of `make layout-gds` give the same netlists byte for byte although Magic's own output differs (tests/test_pex.py checks a reordered extraction). In that order the loop deck's operating point at ff_cold failed gmin and source stepping again and fell back on the transient operating point round after round (23 CPU-minutes in the clean-clone CI run of b98b7d0 before it was stopped), as the earlier sorted order had. Of eight option sets tried on that deck, gmin = 1e-9 or 1e-8 S converged by source stepping and rshunt = 1e10 ohm (a DC path from every node, which the dynamic nodes of the flops lack) by dynamic gmin stepping at once; gmin 1e-11, more stepping points, higher iteration limits and noopiter did not. The loop deck at the fast process now takes gmin = 1e-10 S with rshunt = 1e10 ohm. It starts from another operating point there: its supply current read 0.497 mA in the clean-clone CI run of d3c31f3 against 0.227 mA before (row loop_operating_point, at most 5 mA, which guards against the false state with every gate near mid-rail), and the loop then read period_excess 5.68 ps, model agreement 17.8% and the reference spur -41.8 dBc at ff_cold, within 2.5 ps, 0.9% and 0.5 dB of the two runs in Magic's orders.
+**CI over its budget with the gain calibration.** The clean-clone CI of a45d175 took 2687 s and 281.8 CPU-minutes against 45 minutes and 150. Each command bench prints its own CPU time, and in that run the loop bench took 3131, 2017 and 2593 s at tt, ss_hot and ff_cold (its fit 909, 882 and 1077 s, the rest its transistor runs), the model bench 1040, 954 and 1208 s, the osc bench 1100 s over the three corners, the 20 eldet samples 1045 s, the flow 501 s and the pump bench 428 s. The deck benches, each run alone at tt through `signoff sim`, took 368 s (select), 156 s (noise), 67 s (pump_dc), 35 s (ring), 34 s (counter), 30 s (buffers) and 3 s (bank). What we tried:
+
+1. The model and loop benches fitted the same blocks at every corner, so they now share one fit (whalock.fit.shared_measure_corner). The first of the two to ask runs it for N = 10 to 15 and the other reads the result from build/fit/, under a key of everything the fit reads. signoff names the bench in the netlist's first comment line, so the key leaves comment lines out. Runs model_tt and loop_tt of 8fc4e4e printed the same figures as the CI run of 7a67c9f, and the CI run of bd92965 ran three fits instead of six.
+2. The gain-leg pump was suspected of raising the loop runs' cost from about 45 to about 75 CPU seconds a running reference cycle. The first 260 ns of locked_n12 at tt took 450 CPU seconds with the pump as built and 440 with the pump of bdec335, before the two-stage dump follower, so the pump is not the cause.
+3. The same run costs what the machine's load makes it. locked_n12 at tt took 1001 CPU seconds with two other simulations running, 1327 in the CI run of a45d175 and 1542 with nine others (loop_tt of 8fc4e4e), and the fit at tt took 1039 s in that CI run and 1348 s in model_tt. The other command benches (osc, pump, eldet, leak and flow) now run at nice 10, so that the fit and the loop runs, which set CI's wall time, take the cores first. A pool of slots for their ngspice processes was tried and dropped, because signoff already holds its runs to the cores and a run waiting on a slot kept one of them idle.
+4. Device bypass took about 30% off a loop run but is not used (False operating point from device bypass, above). Switched on only after the first time step, through stop and resume, it ended the run with "Too many iterations without convergence".
+
+The clean-clone CI of bd92965 took 2551 s and 240.8 CPU-minutes. Its loop runs took 82 CPU-minutes (locked_n12 1476, 1133 and 1313 s, untrimmed_n12 997 s) and its three fits 56 (1018, 1049 and 1273 s), so those two alone come near the budget. A loop run costs about 30 CPU seconds a reference cycle before its launch and 44 after it (locked_n12 at tt, nearly alone), at 3.3 Newton iterations a time step, with three quarters of the time in the devices' model evaluation. Nine of locked_n12's 25.5 cycles come before the launch: the register writes, the restore and the wake. Meeting 150 CPU-minutes would take fewer or shorter transistor loop runs than the specification's rows now use, so the row ci_budget stays listed.
+
 ## Layout
 
 **Generator guard rings overlapped.** Magic refuses layers that abut or partly overlap between subcells, and the kit generator's guard rings of neighbouring devices did both. The rings are now 0.55 um apart, with one nwell drawn over every pfet of a cell.

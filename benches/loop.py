@@ -43,7 +43,7 @@ MODEL_CYCLES = 20
 # A wake run from a real standby entry costs about 30 CPU-minutes on transistors, so a corner's
 # loop takes far more than 30 minutes and the specification's two-run form stands in: the wake and
 # relock come from the logic around the fitted model (the settling run), and the transistor runs
-# are locked_n12, started 2% fast at the model's codes, and at tt untrimmed_n12. With
+# are locked_n12, started 2% slow at the model's codes, and at tt untrimmed_n12. With
 # WHALOCK_TRANSISTOR_WAKE=1 (make loop-wake) the wakes also run on transistors.
 TRANSISTOR_WAKE = os.environ.get("WHALOCK_TRANSISTOR_WAKE") == "1"
 UNTRIMMED_CORNERS = ("tt",)
@@ -87,7 +87,7 @@ def model_runs(dividers=DIVIDERS):
             settling[name] = {"failure": str(error)}
     start = codes[12]
     settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
-                                              start["vctrl_fast"], standby=False, cycles=LOCKED_CYCLES,
+                                              start["vctrl_slow"], standby=False, cycles=LOCKED_CYCLES,
                                               gain_code=start["gain"])
     return tuned, kick, codes, settling
 
@@ -101,7 +101,7 @@ def starting_codes(parameters, n, kick=0.0):
     """Band, trim and gain codes of the RTL closed around the fitted plant, and the lock voltage.
 
     Every run starts with the bias off and vctrl set by .ic, and the bias coming on at the wake
-    moves the floating vctrl by the kick, so the .ic levels (ic, ic_fast) are offset by it.
+    moves the floating vctrl by the kick, so the .ic levels (ic, ic_slow) are offset by it.
     """
     result = closed_loop.cold_lock(parameters, n)
     band = result["band"]
@@ -116,9 +116,9 @@ def starting_codes(parameters, n, kick=0.0):
               f"at band {band} of the band search and trim {result['trim']}", file=sys.stderr)
     print(f"model_cold_locked_n{n} = {int(result['lock_cycle'] is not None)}")
     locked = model.lock_vctrl(parameters, band, n * REFERENCE_HZ)
-    fast = model.lock_vctrl(parameters, band, n * REFERENCE_HZ * (1 + FREQUENCY_ERROR))
-    return {"band": band, "trim": result["trim"], "gain": result["gain"], "vctrl": locked, "vctrl_fast": fast,
-            "ic": locked - kick, "ic_fast": fast - kick, "g": parameters.g(band, locked, REFERENCE_HZ, result["gain"])}
+    slow = model.lock_vctrl(parameters, band, n * REFERENCE_HZ * (1 - FREQUENCY_ERROR))
+    return {"band": band, "trim": result["trim"], "gain": result["gain"], "vctrl": locked, "vctrl_slow": slow,
+            "ic": locked - kick, "ic_slow": slow - kick, "g": parameters.g(band, locked, REFERENCE_HZ, result["gain"])}
 
 
 # stimulus
@@ -175,7 +175,8 @@ def register_sources(writes, vdd, stop, ratio=1.0, step=None):
 def plan_runs(codes, wake_on_transistors, untrimmed=True):
     """The corner's transistor runs, each started from a charged restore at the model's codes.
 
-    locked_n12 starts 2% fast, so that its first frames are the loop's response to a 2% step.
+    locked_n12 starts 2% slow, so that its first frames are the loop's response to a 2% step from
+    the side where the ring's edge comes late to the select and a miss is possible.
     """
     # DIVIDE goes first, because a change of N returns the gain code to its reset value, and at
     # its reset value it is not written, which saves a reference cycle of every such run
@@ -199,7 +200,7 @@ def plan_runs(codes, wake_on_transistors, untrimmed=True):
 
     start = codes[12]
     writes = restore(12, start["band"], start["trim"], start["gain"])
-    runs.append({"name": "locked_n12", "n": 12, "vctrl": start["ic_fast"], "writes": writes, "ratio": 1.0,
+    runs.append({"name": "locked_n12", "n": 12, "vctrl": start["ic_slow"], "writes": writes, "ratio": 1.0,
                  "step": None, "wake": None, "cycles": launch(writes) + LOCKED_CYCLES, "launch": launch(writes)})
     if untrimmed:
         writes = restore(12, start["band"], TRIM_OVERRIDE | TRIM_RESET, start["gain"])
@@ -324,6 +325,14 @@ def lock_flag_errors(frames, wave, n, vdd):
     return int(np.count_nonzero(flagged & ~locked))
 
 
+def lock_rise_cycles(run, wave, vdd):
+    """Reference cycles from the launch to the lock flag's first rise, None where it never rises."""
+    launch = edge_time(run["launch"], run["ratio"], run["step"])
+    rises = edges(wave, "v(lock)", vdd, "rise")
+    rises = rises[rises > launch]
+    return float((rises[0] - launch) * REFERENCE_HZ) if rises.size else None
+
+
 def parked_at(wave, time, vdd):
     return level_at(wave, "v(xw.park)", time, vdd)
 
@@ -366,6 +375,10 @@ def settling_relock(response, n=15):
         return WAKE_CYCLES + 1, str(error)
 
 
+def runs_by_name(runs):
+    return {run["name"]: run for run in runs}
+
+
 def report(runs, results, settling, vdd):
     """Print every figure that the runs allow; a figure the loop did not reach is left out, with its reason."""
     unmet = []
@@ -393,6 +406,15 @@ def report(runs, results, settling, vdd):
     judged = [run for run in runs if not run["name"].startswith("untrimmed")]
     locked = [measure.locked_cycles(results[run["name"]]["frames"], run["n"]) for run in judged]
     print(f"locked_cycles = {measure.worst_locked(locked)}")
+    print(f"lock_flag_errors = {sum(lock_flag_errors(results[run['name']]['frames'], results[run['name']]['wave'], run['n'], vdd) for run in judged)}")
+    rise = lock_rise_cycles(runs_by_name(runs)["locked_n12"], results["locked_n12"]["wave"], vdd)
+    if rise is None:
+        unmet.append("lock_flag_cycles: the lock flag never rose in locked_n12")
+    else:
+        print(f"lock_flag_cycles = {rise:.1f}")
+    flags = [index for index, flag in enumerate(settling["locked_n12"].get("lock", [])) if flag]
+    if flags:
+        print(f"lock_flag_frame_model_locked_n12 = {flags[0]}")
     total_cpu = sum(result["cpu_seconds"] for result in results.values())
     total_running = sum(result["running"] for result in results.values())
     print(f"cpu_s_per_cycle = {total_cpu / total_running:.1f}")

@@ -36,7 +36,9 @@ STANDBY_WRITE = LAUNCH + 5
 REFERENCE_STEP = 21
 WAKE_WRITE = 22
 WAKE_CYCLES = 30
-LOCKED_CYCLES = 16
+# At ss_hot g is about 0.2, so the 2% start takes about ten frames into the pair window and the
+# lock flag eight more.
+LOCKED_CYCLES = 20
 UNTRIMMED_CYCLES = 10
 MODEL_CYCLES = 20
 

@@ -170,9 +170,10 @@ module whalock_logic (
   assign gain_near   = mirror_q ? null_q + GAIN_NEAR : null_q - GAIN_NEAR;
   assign gain_flip   = early_q == mirror_q;
 
-  // In TRACK a frame is in window only when the select also switched to the
-  // reference, because a missed injection leaves the PFD pair looking clean.
-  assign window = (state_q == TRACK) ? inwin_q && pairwin_q : inwin_q;
+  // TRACK judges a frame on the mux pair alone. The pump may balance the PFD
+  // pair near an edge of inwin (+15 ps against 22 ps at ff_cold), and a missed
+  // injection drops pairwin while the PFD pair still looks clean.
+  assign window = (state_q == TRACK) ? pairwin_q : inwin_q;
 
   // The detectors have held their decision since the rising edge, so the
   // falling edge sees it settled. park and pump_en move here too, half a
@@ -598,7 +599,10 @@ module whalock_logic (
       // pump turns off and the ring parks.
       bias_en     <= !idle_next || (bias_en && idle_d < SHUTDOWN_CYCLES);
       preset      <= state_d == START || state_d == BAND;
-      out_en      <= !idle_next && !standby;
+      // The output opens on the edge that enters TRACK, which after a wake is
+      // the edge that launches the ring from park, and closes on the edge that
+      // leaves it, so clk_out never carries a parked or searching ring.
+      out_en      <= state_d == TRACK && !standby;
     end
   end
 

@@ -53,7 +53,9 @@ module whalock_logic_tb;
   // the pump is enabled, and early is decided by the trim code against
   // trim_target (alternating at exactly the target unless crisp is set).
   // force_slip stands for a ring that misses the injection, which leaves
-  // the PFD pair in window but drops pairwin. In GAIN the ring's last cycle
+  // the PFD pair in window but drops pairwin. force_offset stands for a
+  // pump that balances the PFD pair outside inwin while the mux pair stays
+  // within 50 ps, so it drops inwin alone. In GAIN the ring's last cycle
   // lags the trim code as the loop settles, ring_trim moving by g times the
   // difference each frame, with g = loop_g at gain code 3 and proportional
   // to the pump multiplier. Everywhere else it sits on the code at once.
@@ -62,6 +64,7 @@ module whalock_logic_tb;
   int   pull_frames  = 12;
   logic force_miss   = 1'b0;
   logic force_slip   = 1'b0;
+  logic force_offset = 1'b0;
   logic early_stuck  = 1'b0;
   logic crisp        = 1'b0;
   real  loop_g       = 0.25;
@@ -90,7 +93,7 @@ module whalock_logic_tb;
       pairwin <= 1'b0;
     end else begin
       fast    <= band < plant_band || (lockable && pumping < pull_frames && toggle);
-      inwin   <= lockable && pumping >= pull_frames && !force_miss;
+      inwin   <= lockable && pumping >= pull_frames && !force_miss && !force_offset;
       pairwin <= lockable && pumping >= pull_frames && !force_miss && !force_slip;
     end
     if (state != S_GAIN)
@@ -174,6 +177,7 @@ module whalock_logic_tb;
     rst_n       = 1'b0;
     force_miss  = 1'b0;
     force_slip  = 1'b0;
+    force_offset = 1'b0;
     early_stuck = 1'b0;
     crisp       = 1'b0;
     plant_band  = 5;
@@ -188,13 +192,15 @@ module whalock_logic_tb;
   endtask
 
   // edge times for the standby and wake checks
-  realtime bias_rise, bias_fall, park_rise, park_fall, pump_rise, pump_fall;
+  realtime bias_rise, bias_fall, park_rise, park_fall, pump_rise, pump_fall, out_rise, out_fall;
   always @(posedge bias_en) bias_rise = $realtime;
   always @(negedge bias_en) bias_fall = $realtime;
   always @(posedge park) park_rise = $realtime;
   always @(negedge park) park_fall = $realtime;
   always @(posedge pump_en) pump_rise = $realtime;
   always @(negedge pump_en) pump_fall = $realtime;
+  always @(posedge out_en) out_rise = $realtime;
+  always @(negedge out_en) out_fall = $realtime;
 
   // park and pump_en never overlap, and both move only on falling edges
   always @(park) begin
@@ -211,14 +217,20 @@ module whalock_logic_tb;
     end
   end
 
-  // clk_out is gated from the cycle after standby is requested
+  // clk_out runs in TRACK alone, and is gated from the edge after standby is
+  // requested; standby_seen is the standby bit that the last edge saw
   logic standby_seen = 1'b0;
   always @(posedge ref_clk) begin
     #2;
-    if (rst_n && standby_seen && dut.standby)
-      check(!out_en, "out_en high with standby requested");
+    if (rst_n)
+      check(out_en == (state == S_TRACK && !standby_seen),
+            $sformatf("out_en %0b in state %0d with standby %0b", out_en, state, standby_seen));
     standby_seen = dut.standby;
   end
+
+  always @(out_en or park)
+    if (rst_n)
+      check(!(out_en && park), "out_en high while parked");
 
   int      waited, cycles, lock_cycles, refresh_start;
   logic [4:0] null_code;
@@ -254,7 +266,7 @@ module whalock_logic_tb;
     write_reg(CONTROL, 8'h01);
     enabled = $realtime;
     wait_state(S_START, 2, waited);
-    check(bias_en && preset && !pump_en && out_en, "START outputs");
+    check(bias_en && preset && !pump_en && !out_en, "START outputs");
     @(negedge ref_clk);
     #1 check(park, "park held for the first START cycles");
     wait_state(S_BAND, 16, waited);
@@ -280,6 +292,7 @@ module whalock_logic_tb;
     check(waited == 4 * GAIN_TRIAL, $sformatf("gain search took %0d cycles, not %0d", waited,
                                               4 * GAIN_TRIAL));
     check(trim == null_code, $sformatf("trim %0d after GAIN, not the null %0d", trim, null_code));
+    check(out_en && out_rise == $realtime - 1, "out_en did not open on the edge into TRACK");
     $display("gain code %0d, g = %0.3f", gain, loop_gain(gain));
     // early flips half a code past the null, so a rising step keeps g up to 0.37
     check(loop_gain(gain) > 0.22 && loop_gain(gain) < 0.38,
@@ -329,6 +342,28 @@ module whalock_logic_tb;
     repeat (12) @(posedge ref_clk);
     #1 check(lock, "lock not regained after the missed injections");
 
+    // a PFD pair balanced outside inwin neither drops lock nor keeps it from rising
+    @(negedge ref_clk);
+    force_offset = 1'b1;
+    repeat (40) @(posedge ref_clk);
+    #1 check(lock, "lock fell with the mux pair in window and inwin low");
+    @(negedge ref_clk);
+    force_miss = 1'b1;
+    repeat (5) @(posedge ref_clk);
+    #1 check(!lock, "lock held after four misses off centre");
+    @(negedge ref_clk);
+    force_miss = 1'b0;
+    repeat (9) @(posedge ref_clk);
+    #1 check(lock, "no lock with the PFD pair outside inwin");
+    cycles = 0;
+    repeat (300) begin
+      @(posedge ref_clk);
+      #1 cycles += !lock || state != S_TRACK;
+    end
+    check(cycles == 0, $sformatf("lock low for %0d cycles off centre", cycles));
+    @(negedge ref_clk);
+    force_offset = 1'b0;
+
     // standby entry: pump off mid-frame, park a cycle later, then bias off
     write_reg(CONTROL, 8'h03);
     wait_state(S_STANDBY, 2, waited);
@@ -346,6 +381,9 @@ module whalock_logic_tb;
     write_reg(CONTROL, 8'h01);
     wait_state(S_TRACK, 6, waited);
     check(out_en, "out_en low after WAKE");
+    check(out_rise - park_fall == PERIOD / 2,
+          $sformatf("out_en rose %0.1f ns after the release, not on the launching edge",
+                    out_rise - park_fall));
     @(negedge ref_clk);
     #1 check(pump_en, "pump off after WAKE");
     check(park_fall - bias_rise == 2.5 * PERIOD,
@@ -403,6 +441,7 @@ module whalock_logic_tb;
       #1 cycles++;
     end
     check(state == S_START, $sformatf("no restart from TRACK after %0d cycles", cycles));
+    check(!out_en && out_fall == $realtime - 1, "out_en did not close on the restart");
     check(cycles == 256, $sformatf("restart after %0d cycles, not 256", cycles));
     check(!cal_fail, "cal_fail not cleared by the restart");
 
@@ -599,6 +638,7 @@ module whalock_logic_tb;
     write_reg(DIVIDE, 8'd10);
     wait_state(S_START, 2, waited);
     check(!lock, "lock held across a change of N");
+    check(!out_en, "out_en held across a change of N");
 
     $display("testbench_failures = %0d", errors);
     if (errors != 0)

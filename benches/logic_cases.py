@@ -5,8 +5,8 @@ import dataclasses
 import cocotb
 
 from whalock import model
-from whalock.closed_loop import (BAND, CONTROL, DIVIDE, ENABLE, GAIN, GAIN_RESET, REFRESH, RESTORE,
-                                 STANDBY, TRIM, level, read_register, start, state_is,
+from whalock.closed_loop import (BAND, CHARGED, CONTROL, DIVIDE, ENABLE, GAIN, GAIN_RESET, REFRESH,
+                                 RESTORE, STANDBY, TRIM, level, read_register, start, state_is,
                                  write_register)
 
 # 212 cycles to the trim and four gain trials of 23
@@ -354,4 +354,110 @@ async def cold_start_forty_percent_slow(dut):
     dut._log.info("40%% slow: lock after %d cycles, band %d", cycles, level(dut.band))
     assert level(dut.band) == chosen_band(typical(), 12, speed=0.6)
     assert cycles <= COLD_LOCK_LIMIT, f"lock after {cycles} cycles"
+    check_locked_frames(loop, 12)
+
+
+def check_output_frames(frames, n):
+    """Every frame with clk_out open is in TRACK, launched and holds exactly n cycles."""
+    for frame in frames:
+        if frame.controls["out_en"]:
+            assert frame.state == "TRACK" and not frame.controls["park"], \
+                f"cycle {frame.cycle}: out_en in {frame.state} with park {frame.controls['park']}"
+            assert frame.decisions["count"] == n, \
+                f"cycle {frame.cycle}: clk_out carried {frame.decisions['count']} cycles, not {n}"
+
+
+@cocotb.test()
+async def restart_with_output_gated(dut):
+    """Slowed after lock until its band cannot reach the target at vdd, the part loses lock,
+    restarts after 256 cycles and searches again with clk_out gated until TRACK."""
+    parameters = typical()
+    loop, cycles = await cold_start(dut, 12)
+    assert cycles is not None, "no lock"
+    searched = level(dut.band)
+    target = 12 * loop.plant.reference_hz
+    loop.plant.speed = 0.97 * target / float(parameters.frequency(searched, parameters.vdd))
+    slowed = loop.cycle
+    assert await loop.until(lambda dut: not level(dut.lock), 10) is not None, "lock held with the ring slowed"
+    assert await loop.until(state_is("START"), 300) is not None, "no restart after the loss of lock"
+    restarted = loop.cycle
+    dut._log.info("restart %d cycles after the slowdown", restarted - slowed)
+    assert await loop.until(state_is("TRACK"), 400) is not None, "the search did not end"
+    entered = loop.cycle
+    assert await loop.until(lambda dut: level(dut.lock), 40) is not None, "no lock after the search"
+    await loop.run(16)
+
+    before, search, after = loop.frames[restarted - 1], loop.frames[restarted:entered], loop.frames[entered:]
+    visited = {frame.state for frame in search}
+    assert {"START", "BAND", "PULL", "TRIM"} <= visited, sorted(visited)
+    assert before.state == "TRACK" and before.controls["out_en"], "clk_out not open before the restart"
+    opened = [frame.cycle for frame in search if frame.controls["out_en"]]
+    assert not opened, f"clk_out open during the search at cycles {opened[:5]}"
+    assert all(frame.controls["out_en"] for frame in after), "clk_out not open from the entry to TRACK"
+    check_output_frames(after, 12)
+    assert level(dut.band) < searched, f"band {level(dut.band)}, not faster than {searched}"
+    check_locked_frames(loop, 12)
+
+
+@cocotb.test()
+async def lock_off_centre(dut):
+    """A pump that balances the PFD pair 45 ps late, outside inwin, with the mux pair still
+    within 50 ps: lock rises on pairwin and stays up past the 256-cycle restart."""
+    parameters = dataclasses.replace(typical(), pump_zero_s=45e-12)
+    n = 12
+    band = chosen_band(parameters, n)
+    vctrl = model.lock_vctrl(parameters, band, n * 50e6)
+    code = min(range(16), key=lambda code: abs(parameters.g(band, vctrl, code=code) - 0.28))
+    # the trim code that centres the mux pair with p at the pump's balance
+    trim = min(range(32), key=lambda code: abs(parameters.last_cycle_offset_s - parameters.trim_shift(code)
+                                                - parameters.pump_zero_s - parameters.mux_skew_s))
+    loop = await start(dut, plant_for(parameters, vctrl_v=vctrl))
+    await write_register(dut, DIVIDE, n)
+    await write_register(dut, BAND, band)
+    await write_register(dut, TRIM, trim)
+    await write_register(dut, GAIN, code)
+    await write_register(dut, CONTROL, ENABLE | RESTORE | CHARGED)
+    assert await loop.until(state_is("TRACK"), 20) is not None, "a charged restore did not reach TRACK"
+    entered = loop.cycle
+    assert await loop.until(lambda dut: level(dut.lock), 40) is not None, "no lock with the PFD pair off centre"
+    locked = loop.cycle
+    dut._log.info("off centre: lock %d cycles after the launch, trim %d, gain %d", locked - entered, trim, code)
+    await loop.run(300)
+
+    frames = loop.frames[locked:]
+    assert all(frame.state == "TRACK" and frame.lock for frame in frames), "lock fell off centre"
+    assert not any(frame.decisions["inwin"] for frame in frames), "the PFD pair settled inside inwin"
+    assert all(frame.decisions["pairwin"] for frame in frames)
+    phases = [frame.decisions["phase_s"] for frame in frames[-16:]]
+    assert min(phases) > parameters.window_s, f"p down to {min(phases) * 1e12:.1f} ps"
+    check_output_frames(loop.frames[entered:], n)
+    check_locked_frames(loop, n, 16)
+
+
+@cocotb.test()
+async def wake_opens_output_at_launch(dut):
+    """Parked from lock, the reference 2% faster, and woken: clk_out stays gated while park is high
+    and opens with the launch, and every frame it carries holds N cycles."""
+    loop, cycles = await cold_start(dut, 12)
+    assert cycles is not None, "no lock"
+    await write_register(dut, CONTROL, ENABLE | STANDBY)
+    assert await loop.until(state_is("STANDBY"), 4) is not None, "standby not entered from lock"
+    parked = loop.cycle
+    await loop.run(20)
+    loop.plant.reference_hz = 50e6 * 1.02
+    await write_register(dut, CONTROL, ENABLE)
+    assert await loop.until(lambda dut: level(dut.lock), 40) is not None, "no lock after the wake"
+    await loop.run(8)
+
+    frames = loop.frames[parked:]
+    woken = next(index for index, frame in enumerate(frames) if frame.state == "WAKE")
+    launch = next(index for index in range(woken, len(frames)) if not frames[index].controls["park"])
+    assert launch - woken == 3, f"launch {launch - woken} frames after the wake, not 3"
+    assert all(frame.controls["park"] for frame in frames[woken:launch])
+    opened = [frame.cycle for frame in frames[:launch] if frame.controls["out_en"]]
+    assert not opened, f"clk_out open before the launch at cycles {opened}"
+    assert frames[launch].state == "TRACK" and frames[launch].controls["out_en"], \
+        "clk_out did not open with the launch"
+    assert all(frame.controls["out_en"] for frame in frames[launch:])
+    check_output_frames(frames, 12)
     check_locked_frames(loop, 12)

@@ -116,3 +116,28 @@ def test_wake_restores_the_gain_code():
         errors[code] = [abs(error) for error in result["error_s"] if error == error]
     # five times the pump current settles the 2% start well ahead
     assert errors[8][4] < 0.5 * errors[0][4]
+
+
+def output_frame(state, out_en, park=False, count=12):
+    return closed_loop.Frame(cycle=0, state=state, lock=False, cal_fail=False, band_fail=False,
+                             controls={"out_en": out_en, "park": park}, decisions={"count": count})
+
+
+def test_output_frames_open_only_in_track():
+    gated = [output_frame(state, False, count=3) for state in ("START", "BAND", "WAKE")]
+    logic_cases.check_output_frames(gated + [output_frame("TRACK", True)], 12)
+    for wrong in (output_frame("PULL", True), output_frame("WAKE", True, park=True),
+                  output_frame("TRACK", True, park=True)):
+        with pytest.raises(AssertionError):
+            logic_cases.check_output_frames([output_frame("TRACK", True), wrong], 12)
+        with pytest.raises(AssertionError):
+            logic_cases.check_output_frames([wrong, output_frame("TRACK", True)], 12)
+
+
+def test_output_frames_hold_n_cycles():
+    for count in (11, 24, 6):
+        with pytest.raises(AssertionError):
+            logic_cases.check_output_frames([output_frame("TRACK", True, count=count)], 12)
+    with pytest.raises(KeyError):
+        logic_cases.check_output_frames([closed_loop.Frame(0, "TRACK", True, False, False,
+                                                           {"out_en": True, "park": False}, {})], 12)

@@ -44,16 +44,18 @@ To restore a part, we read BAND, TRIM and GAIN after a good calibration and late
 | state | code | bias_en | pump_en | preset | park | out_en | leaves for |
 |---|---|---|---|---|---|---|---|
 | OFF | 0 | 0 | 0 | 0 | 1 | 0 | START on enable, STANDBY with valid codes |
-| START | 1 | 1 | 0 | 1 | 1 for 2 cycles, then 0 | 1 | BAND after 16 cycles, PULL with valid codes or the band override |
-| BAND | 2 | 1 | 0 | 1 | 0 | 1 | PULL after 4 x 5 cycles |
-| PULL | 3 | 1 | 1 | 0 | 0 | 1 | TRIM after 8 consecutive inwin or the third timeout, TRACK with valid codes or the trim override |
-| TRIM | 4 | 1 | 1 | 0 | 0 | 1 | GAIN after 5 x 28 cycles, TRACK after 6 x 28 with an end code, with a null less than 4 codes from an end, a fail flag or the gain override |
-| GAIN | 8 | 1 | 1 | 0 | 0 | 1 | TRACK after 4 x 23 cycles, or 5 x 23 when the search ends on code 0 |
-| TRACK | 5 | 1 | 1 | 0 | 0 | 1 | STANDBY on standby once in window, START after 256 cycles without lock |
+| START | 1 | 1 | 0 | 1 | 1 for 2 cycles, then 0 | 0 | BAND after 16 cycles, PULL with valid codes or the band override |
+| BAND | 2 | 1 | 0 | 1 | 0 | 0 | PULL after 4 x 5 cycles |
+| PULL | 3 | 1 | 1 | 0 | 0 | 0 | TRIM after 8 consecutive inwin or the third timeout, TRACK with valid codes or the trim override |
+| TRIM | 4 | 1 | 1 | 0 | 0 | 0 | GAIN after 5 x 28 cycles, TRACK after 6 x 28 with an end code, with a null less than 4 codes from an end, a fail flag or the gain override |
+| GAIN | 8 | 1 | 1 | 0 | 0 | 0 | TRACK after 4 x 23 cycles, or 5 x 23 when the search ends on code 0 |
+| TRACK | 5 | 1 | 1 | 0 | 0 | 1 unless standby | STANDBY on standby once in window, START after 256 cycles without lock |
 | STANDBY | 6 | 0 | 0 | 0 | 1 | 0 | WAKE on a wake or a refresh, START when vctrl is not ready |
-| WAKE | 7 | 1 | 0 | 0 | 1 for 2 cycles, then 0 | 1 | TRACK |
+| WAKE | 7 | 1 | 0 | 0 | 1 for 2 cycles, then 0 | 0 | TRACK after 3 cycles, on the edge that launches the ring |
 
-GAIN takes code 8, so the other states keep the codes they had with a three-bit state. out_en is low in every state while standby is set, which is how a refresh and a pull-in before standby run with clk_out gated. Clearing enable returns every state to OFF on the next rising edge. The codes are kept in OFF and STANDBY.
+GAIN takes code 8, so the other states keep the codes they had with a three-bit state. Clearing enable returns every state to OFF on the next rising edge. The codes are kept in OFF and STANDBY.
+
+clk_out runs in TRACK only. out_en rises on the rising edge that enters TRACK and falls on the one that leaves it, for STANDBY, for START after 256 cycles without lock or a change of N, and for OFF. A searching ring therefore never clocks the converter, and neither does a parked one, which passes one reference pulse a cycle. In TRACK out_en is also held low while standby is set, which is how a refresh and a pull-in before standby run with clk_out gated. Note that TRACK keeps out_en high while it waits for lock, including the 256 cycles before a restart.
 
 The band search holds vctrl at the preset with the pump off and looks for the fastest band whose ring is not fast. Each trial waits 2 cycles and then takes a majority of 3 fast decisions. We search the complement of the code (first trial 7), so an all-fast ring ends on band 15 and an all-slow ring on band 0. In PULL a window of 64 cycles without 8 consecutive inwin is a timeout. The first two timeouts step the band by one code, slower when at least 2 of the last 3 decisions were fast and faster otherwise. The third sets band_fail and moves on. With valid codes the first timeout clears them and the part starts again with a full search.
 
@@ -75,7 +77,7 @@ An end code needs a check of its own. A search that clears every bit ends with o
 
 We kept the plan's measurement. The PFD's own decisions give no flip in a first-order decay, and inwin would tie the count to the window width, which moves with the corner (22 ps at ff_cold against 30 ps typical). A trim null less than 4 codes from an end leaves no room for the step on either side. The calibration is then left out rather than run with the near code clamped, because a null at code 0 would leave less than a code of remaining step and more than double the count for the same g. The trim search runs at x1 whatever the corner's g. With the typical model's pulse charge scaled by 0.2, so that g is 0.081 at x1 and N = 12, it still found code 17 as at the typical g, and the gain search ended on code 15 (closed_loop.cold_lock around the model at 41e0d28).
 
-In TRACK a frame is in window when both inwin and pairwin are high. A ring that misses its injection relaunches with the same edges on both mux outputs, so only pairwin sees it. Lock rises after 8 consecutive frames in window when the codes are valid (or the trim is overridden) and neither fail flag is set, and falls after 4 consecutive misses. Every 32 cycles the early decisions are counted, and 24 or more lower the trim by one while 8 or fewer raise it. After 256 cycles in TRACK without lock the part recalibrates from START, which clears the valid codes, cal_fail and band_fail. The fail flags therefore describe the latest calibration.
+In TRACK a frame is in window when pairwin is high, that is when the mux pair fell within 50 ps in a frame where the select switched to the reference, which is the specification's lock. inwin serves PULL only. The pump balances the PFD pair where its switching charge and mismatch leave it, which at ff_cold lay outside inwin, so a window that also asked for inwin never flagged a loop that was locked (doc/failures.md, Lock flag and output gating). PULL still needs 8 consecutive inwin, so inwin must hold the pump's worst balance point. A ring that misses its injection relaunches with the same edges on both mux outputs, and pairwin drops while the PFD pair still looks clean. Lock rises after 8 consecutive frames in window when the codes are valid (or the trim is overridden) and neither fail flag is set, and falls after 4 consecutive misses. Every 32 cycles the early decisions are counted, and 24 or more lower the trim by one while 8 or fewer raise it. After 256 cycles in TRACK without lock the part recalibrates from START with clk_out gated, which clears the valid codes, cal_fail and band_fail. The fail flags therefore describe the latest calibration.
 
 A cold start takes 16 + 20 + 28 + 140 + 92 + 8 = 304 cycles when the pull-in needs 20 cycles, and 23 more when the gain search ends on code 0. The logic bench measured 289, 290 and 297 cycles at N = 10, 12 and 15, and 311 cycles for a ring 40% slow, against the 500 cycles of 10 us (cocotb around whalock.model with its typical parameters, `signoff sim signoff/whalock.toml logic` at 1aab471). The typical model's g at the lock point is 0.51, 0.41 and 0.25 at x1 for N = 10, 12 and 15, and the calibration set codes 1, 1 and 4, where it reads 0.306, 0.243 and 0.300. At N = 12 code 2 (0.325) counted 4 frames with the 16-code swing and counts 3 with the 14-code one.
 
@@ -99,7 +101,16 @@ A new code must stay at or below the first row's.
 
 The trim and gain codes change on the rising edge, while the comparison that ends the frame may still be pumping. The gain code changes only at the start of a gain trial and on the way into TRACK, each time together with a trim step of 4 to 14 codes, so a pulse that sees two multipliers only disturbs a frame that the loop then settles from.
 
-A wake raises bias_en on a rising edge with park still high. Park is released on the falling edge 2.5 cycles later, and the next rising edge launches the ring. pump_en rises on the falling edge after the launch, so the first comparison the pump sees is the first one after the launch. Because pump_en comes half a frame after the launching edge, it no longer races the trimmed reference at the PFD. The same holds for the entry to PULL.
+A wake raises bias_en on a rising edge with park still high. Park is released on the falling edge 2.5 cycles later, and the next rising edge launches the ring, enters TRACK and raises out_en. pump_en rises on the falling edge after the launch, so the first comparison the pump sees is the first one after the launch. Because pump_en comes half a frame after the launching edge, it no longer races the trimmed reference at the PFD. The same holds for the entry to PULL. The table gives the events after the rising edge on which the state becomes WAKE (edge w).
+
+| event | edge | time after edge w |
+|---|---|---|
+| state WAKE, bias_en high, park and out_en held | rising edge w | 0 |
+| park low | falling edge w + 2 | 50 ns |
+| ring launched, state TRACK, out_en high | rising edge w + 3 | 60 ns |
+| pump_en high | falling edge w + 3 | 70 ns |
+
+out_en is retimed on the ring inside out_buffer, so clk_out opens on a whole pulse of the launched ring, never on a reference pulse that passes the parked one.
 
 Entering standby from TRACK turns the loop off in three steps, so that the PFD pulse of the last comparison ends before the pump is cut. The table gives the events after the rising edge on which the state becomes STANDBY (edge k), at 50 MHz.
 
@@ -134,9 +145,9 @@ The VPI shim sets every input to 0 before the flops are waiting, so a reset held
 
 ## Verification
 
-rtl/whalock_logic_tb.sv drives the logic with a behavioural ring and detectors. It counts the output bits still unknown after each reset (reset_unknowns) and checks a cold start, trim tracking, loss of lock on inwin and on pairwin alone, the standby entry and wake edges, refresh and a wake during a refresh, the end-code trial at 0 and 31, band_fail, restore with a right and a wrong band and with a gain code, the trim and gain overrides, a change of N and a part left off for longer than an interval. In GAIN its ring lags the trim code by a loop gain set per case, and the cases cover the search in both step directions and at both ends of the multiplier, with and without cal_fail.
+rtl/whalock_logic_tb.sv drives the logic with a behavioural ring and detectors. It counts the output bits still unknown after each reset (reset_unknowns) and checks a cold start, trim tracking, loss of lock on both pairs and on pairwin alone, lock held and regained with inwin low, the standby entry and wake edges, refresh and a wake during a refresh, the end-code trial at 0 and 31, a restart after 256 cycles without lock, band_fail, restore with a right and a wrong band and with a gain code, the trim and gain overrides, a change of N and a part left off for longer than an interval. Every cycle it checks that out_en is high exactly in TRACK without standby and never while park is high. In GAIN its ring lags the trim code by a loop gain set per case, and the cases cover the search in both step directions and at both ends of the multiplier, with and without cal_fail.
 
-benches/logic_cases.py closes the logic around whalock.model's Plant in cocotb (see whalock/closed_loop.py), one case a test: cold lock at N = 10, 12 and 15 with the calibrated g in window, the gain search ending on code 15 and on code 0 with g in window and with cal_fail where it cannot be, the gain override, a restore of the gain code, a band step on a PULL timeout, a calibration that cannot succeed, a trim crossing at code 0, standby with a refresh and a wake, a restore with vctrl at 0 V, a change of N, enable cleared mid-search, loss of lock with the ring held 5% slow and a cold start 40% slow.
+benches/logic_cases.py closes the logic around whalock.model's Plant in cocotb (see whalock/closed_loop.py), one case a test: cold lock at N = 10, 12 and 15 with the calibrated g in window, the gain search ending on code 15 and on code 0 with g in window and with cal_fail where it cannot be, the gain override, a restore of the gain code, a band step on a PULL timeout, a calibration that cannot succeed, a trim crossing at code 0, standby with a refresh and a wake, a restore with vctrl at 0 V, a change of N, enable cleared mid-search, loss of lock with the ring held 5% slow, a cold start 40% slow, a part slowed out of its band that restarts and searches again with clk_out gated until TRACK, a pump that balances the PFD pair 45 ps off centre (outside inwin) with lock still rising on pairwin, and a wake with the reference 2% faster in which clk_out opens with the launch. In these last three every frame with clk_out open must hold exactly N cycles.
 
 The logic bench (benches/logic.py) runs both in Icarus and the logic's outputs through the kit buffers in ngspice after reset. It prints reset_unknowns and failures (failed cocotb cases) with the testbench's own failed checks and its CPU time.
 

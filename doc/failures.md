@@ -253,3 +253,9 @@ The clean-clone CI of bd92965 took 2551 s and 240.8 CPU-minutes. Its loop runs t
 **vctrl ran off at each wake with the gain legs.** With the multiplier's legs and the two-stage dump follower, locked_n12 on transistors never locked at tt: e[k] grew from +287 ps at the launch to +2992 ps and came back only after 15 frames, and at ff_cold it reached +1229 ps (loop runs i_loop_tt and i_loop_ff_cold of 20fb0c5, schematic pump, extracted ring). vctrl rose by 0.11 V while the ring was already fast. The icp node carried the gates of M2, every up leg and M8, about 860 um2 at L = 2 um, charged by the 5 uA that the new vtoi sinks at the bottom of the window, so icp and nbias took about 250 ns to settle after bias_en, against the 60 ns that the wake allows before the pump starts. Meanwhile the follower's output stage, whose sink hangs on nbias, held dump near vdd, and every pulse then shared the steered nodes' charge at dump's voltage onto vctrl. A deck of vtoi, pump and loop capacitor woken as the logic does, with equal edges at the PFD, showed dump at 1.73 V 170 ns after the pump's enable and vctrl 0.11 V up (tt, code 8). vtoi's icp devices are now four times wider, so icp is four times larger, and the pump's mirrors are at L = 1 um: the pfet unit is 5/1 um (20/2 before), the input diode is ten units, so x1 is half of icp, and nbias's diode runs at four times its old current. The icp node then carries about 175 um2 of gate on four times the current, icp settles within 60 ns, nbias within 60 ns and dump within 20 ns of the pump's enable, and vctrl moves by less than 1 mV (same deck). Two other sizings were run on the pump bench: the same pfet units at half the width (x1 the same, twice the overdrive) read pump_mismatch 10.5% at tt and 11.8% at ss_hot at code 15, and the input diode at five units (x1 at 46 uA at 0.9 V, tt, the plan's base current) read 13.7% at ss_hot, both against 10%. The kept sizing reads 5.8, 4.9 and 6.1% (pump bench at tt, ss_hot and ff_cold), with x1 at 24 uA at 0.9 V at tt, about half of the plan's base current, and pump_zero +22.3, -59.8 and +31.8 ps at code 0 and the lowest icp.
 
 **Router stuck on two violations after the GAIN state.** With the gain calibration the synthesized logic grew from 735 cells and 94 flops to 956 and 111, and the die from 148.5 to 165.4 um square at the same 30% utilization. The power grid then had a met4 strap on the core's right edge, whose via pads reach about 1 um past it, and the met3 pin of trim[1] on that edge sat 0.025 um from one of them. The detailed router held two Metal Spacing violations (trim[1] against VDD) from its fourth pass through its twenty-first, and the flow bench timed out at 20 minutes on one core. A 2 um core margin still left three (trim[0], trim[1] and trim[3]). flow/config.mk now sets CORE_MARGIN to 3 um, and the router ends with none (python -m benches.flow on one core, in a copy of b52f61e with that setting).
+
+## Lock flag and output gating
+
+**Lock never rose at ff_cold, and a part without lock clocked the converter through its search (D11, D19).** TRACK counted a frame in window only when inwin and pairwin were both high. The pump balances the PFD pair where its switching charge and up/down mismatch leave it, and in the transistor loop's locked_n12 run at ff_cold that point was +14.7 ps with inwin about 22 ps wide (doc/design_review.rst, D11), so the lock flag never rose although e[k] was locked. After 256 cycles without lock the sequencer went back to START, and because out_en was high in every running state without standby, clk_out carried the preset and the band search. In WAKE out_en was already high while park was, so clk_out also passed one reference pulse a cycle from the parked ring. TRACK now judges a frame on pairwin alone (the mux pair within 50 ps in a frame where the select switched to the reference), and inwin serves PULL only. out_en is high in TRACK without standby and nowhere else. It rises on the edge that enters TRACK, which after a wake is the edge that launches the ring, and falls on the edge that leaves TRACK for START, STANDBY or OFF.
+
+The logic bench checks both in cocotb around the typical model (`signoff sim signoff/whalock.toml logic --corner tt` at cedde22, 21 cases and no failures). With the pump's balance moved to +45 ps, outside the model's 30 ps inwin, lock rises 13 cycles after the launch of a charged restore and stays up for the next 300 cycles, where the old window never raised it. A ring slowed out of its band after lock restarts 260 cycles later and runs START, BAND, PULL, TRIM and GAIN with clk_out closed, and a wake with the reference 2% faster opens clk_out on the launching edge. Note that PULL still needs 8 consecutive inwin. With the same +45 ps balance a cold start timed out three times in PULL and ended with band_fail and no lock (closed_loop.cold_lock at N = 12 on the same commit), so inwin must be wide enough for the pump's worst balance point.

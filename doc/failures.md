@@ -258,4 +258,4 @@ The clean-clone CI of bd92965 took 2551 s and 240.8 CPU-minutes. Its loop runs t
 
 **Lock never rose at ff_cold, and a part without lock clocked the converter through its search (D11, D19).** TRACK counted a frame in window only when inwin and pairwin were both high. The pump balances the PFD pair where its switching charge and up/down mismatch leave it, and in the transistor loop's locked_n12 run at ff_cold that point was +14.7 ps with inwin about 22 ps wide (doc/design_review.rst, D11), so the lock flag never rose although e[k] was locked. After 256 cycles without lock the sequencer went back to START, and because out_en was high in every running state without standby, clk_out carried the preset and the band search. In WAKE out_en was already high while park was, so clk_out also passed one reference pulse a cycle from the parked ring. TRACK now judges a frame on pairwin alone (the mux pair within 50 ps in a frame where the select switched to the reference), and inwin serves PULL only. out_en is high in TRACK without standby and nowhere else. It rises on the edge that enters TRACK, which after a wake is the edge that launches the ring, and falls on the edge that leaves TRACK for START, STANDBY or OFF.
 
-The logic bench checks both in cocotb around the typical model (`signoff sim signoff/whalock.toml logic --corner tt` at cedde22, 21 cases and no failures). With the pump's balance moved to +45 ps, outside the model's 30 ps inwin, lock rises 13 cycles after the launch of a charged restore and stays up for the next 300 cycles, where the old window never raised it. A ring slowed out of its band after lock restarts 260 cycles later and runs START, BAND, PULL, TRIM and GAIN with clk_out closed, and a wake with the reference 2% faster opens clk_out on the launching edge. Note that PULL still needs 8 consecutive inwin. With the same +45 ps balance a cold start timed out three times in PULL and ended with band_fail and no lock (closed_loop.cold_lock at N = 12 on the same commit), so inwin must be wide enough for the pump's worst balance point.
+The logic bench checks both in cocotb around the typical model (`signoff sim signoff/whalock.toml logic --corner tt` at cedde22, 21 cases and no failures). With the pump's balance moved to +45 ps, outside the model's 30 ps inwin, lock rises 13 cycles after the launch of a charged restore and stays up for the next 300 cycles, where with the old window it had not risen 40 cycles after the launch. A ring slowed out of its band after lock restarts 260 cycles later and runs START, BAND, PULL, TRIM and GAIN with clk_out closed, and a wake with the reference 2% faster opens clk_out on the launching edge. Note that PULL still needs 8 consecutive inwin. With the same +45 ps balance a cold start timed out three times in PULL and ended with band_fail and no lock (closed_loop.cold_lock at N = 12 on the same commit), so inwin must be wide enough for the pump's worst balance point.

@@ -92,7 +92,8 @@ def test_enable_through_register_port(tmp_path):
     state = [level_at(waves, f"state{index}", 200e-9) for index in range(4)]
     assert state != [0, 0, 0, 0], "state stayed OFF"
     assert state == [1, 0, 0, 0]
-    assert level_at(waves, "out_en", 200e-9)
+    # clk_out stays gated through the search
+    assert not level_at(waves, "out_en", 200e-9)
     release = falling_edges(waves, "park")
     assert len(release) == 1
     assert abs(release[0] - bias[0] - 2.5 * PERIOD) < 0.2e-9

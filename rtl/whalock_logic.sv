@@ -171,8 +171,8 @@ module whalock_logic (
   assign gain_flip   = early_q == mirror_q;
 
   // TRACK judges a frame on the mux pair alone. The pump may balance the PFD
-  // pair near an edge of inwin (+15 ps against 22 ps at ff_cold), and a missed
-  // injection drops pairwin while the PFD pair still looks clean.
+  // pair outside inwin, as it did at ff_cold, and a missed injection drops
+  // pairwin while the PFD pair still looks clean.
   assign window = (state_q == TRACK) ? pairwin_q : inwin_q;
 
   // The detectors have held their decision since the rising edge, so the

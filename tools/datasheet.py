@@ -40,7 +40,7 @@ PORTS = [
     ("reg_we", "in", "register write strobe, sampled on ref_in"),
     ("reg_addr[2:0]", "in", "register address"),
     ("reg_wdata[7:0]", "in", "register write data"),
-    ("lock", "out", "locked: the detector pair and the PFD pair in window"),
+    ("lock", "out", "locked: the mux pair within 50 ps in eight frames running, after a switch to the reference"),
     ("cal_fail", "out", "the trim search ended at an end code pointing outward, or the loop gain missed its "
                         "window at an end of the pump multiplier"),
     ("band_fail", "out", "no band reached lock within the band timeouts"),
@@ -240,8 +240,8 @@ def write(signoff_dir, configs, pending_path, run, output):
     text += ["", "## Lock and wake", "",
              "After reset the part is off. Writing N to DIVIDE and enable to CONTROL starts the band search at "
              "the search voltage, then the pull-in on the PFD, the trim search on the early/late detector, the "
-             "loop gain calibration and tracking, where lock is asserted once the detector pair and the PFD pair "
-             "stay in window. A cold start takes about 300 reference cycles (cold_lock above). Writing standby "
+             "loop gain calibration and tracking, where lock is asserted once the mux pair stays within 50 ps "
+             "for eight frames. clk_out is gated until tracking starts and runs only while the loop tracks. A cold start takes about 300 reference cycles (cold_lock above). Writing standby "
              "parks the ring with "
              "vctrl held on the loop capacitor, refreshed by short wakes with the output gated. Clearing "
              "standby wakes the loop from its held codes, and lock returns within the relock row's cycles. "

@@ -103,35 +103,56 @@ def test_decay_g_recovers_known_g():
 
 # missed injection
 
-def test_ring_60_percent_slow_gives_one_whole_period_comparison():
-    parameters = quick_bias(model.Parameters.typical())
-    vctrl = 0.9
-    natural_hz = float(parameters.frequency(6, vctrl))
-    # N cycles end 0.6 of a ring period after the reference edge
+def late_plant(parameters, lateness_s, vctrl=0.9, band=6):
+    """A settled plant whose Nth ring edge comes lateness_s after the reference edge."""
+    natural_hz = float(parameters.frequency(band, vctrl))
     plant = settled_plant(parameters, vctrl)
-    plant.speed = (N - 0.6) / PERIOD / natural_hz
+    plant.speed = N / (PERIOD + lateness_s) / natural_hz
+    return plant
 
-    first = plant.step(controls(pump_en=False))
+
+def test_ring_past_the_capture_range_misses_and_pumps_in_its_own_frame():
+    parameters = quick_bias(model.Parameters.typical())
+    plant = late_plant(parameters, 0.6e-9)
+    before = plant.vctrl_v
+    first = plant.step(controls())
     assert not (first["fast"] or first["inwin"] or first["pairwin"])
     assert math.isnan(first["error_s"])
-    assert first["phase_s"] == pytest.approx(0.6 / (natural_hz * plant.speed) - parameters.trim_shift(16),
-                                             rel=0.02)
+    assert first["phase_s"] == pytest.approx(0.6e-9 - parameters.trim_shift(16), abs=2e-12)
     assert first["count"] == N - 1
-
-    # the next cycle holds no comparison and its pump pulse is the one left over
-    plant = settled_plant(parameters, vctrl)
-    plant.speed = (N - 0.6) / PERIOD / natural_hz
-    plant.step(controls())
-    before = plant.vctrl_v
-    second = plant.step(controls())
-    assert not (second["fast"] or second["inwin"] or second["pairwin"])
-    assert math.isnan(second["phase_s"])
+    # the PFD compares the reference edge with the late Nth edge in this frame
     expected = parameters.icp(before) * first["phase_s"] / parameters.capacitance_f
     assert plant.vctrl_v - before == pytest.approx(expected, rel=0.02)
+
+    # the ring runs on to the next edge: no comparison, no charge, the lock window holds
+    before = plant.vctrl_v
+    second = plant.step(controls())
+    assert math.isnan(second["phase_s"])
+    assert plant.vctrl_v == before
+    assert not (second["fast"] or second["inwin"] or second["pairwin"])
 
     # relaunched on the edge that ends it
     third = plant.step(controls())
     assert not math.isnan(third["phase_s"])
+
+
+def test_capture_range_sets_the_miss_both_ways():
+    parameters = quick_bias(model.Parameters.typical())
+    for lateness, capture, missed in ((0.4e-9, 0.48e-9, False), (0.4e-9, 0.3e-9, True),
+                                      (0.3e-9, 0.4e-9, False), (0.3e-9, 0.2e-9, True)):
+        plant = late_plant(dataclasses.replace(parameters, capture_s=capture), lateness)
+        first = plant.step(controls(pump_en=False))
+        second = plant.step(controls(pump_en=False))
+        assert math.isnan(first["error_s"]) == missed
+        assert math.isnan(second["phase_s"]) == missed
+        assert first["count"] == (N - 1 if missed else N)
+
+
+def test_capture_range_default_holds_a_2_percent_slow_ring():
+    parameters = model.Parameters.typical()
+    assert parameters.capture_s == pytest.approx(0.48e-9)
+    # 2% of a reference period is 400 ps at any N
+    assert not math.isnan(late_plant(quick_bias(parameters), 0.02 * PERIOD).step(controls())["error_s"])
 
 
 def test_stopped_ring_pumps_up_for_at_most_a_period():
@@ -140,8 +161,9 @@ def test_stopped_ring_pumps_up_for_at_most_a_period():
     plant.speed = 0.3
     decisions = plant.step(controls())
     assert not decisions["fast"] and decisions["count"] < N / 2
-    plant.step(controls())
     step = parameters.icp(0.6) * PERIOD / parameters.capacitance_f
+    assert plant.vctrl_v - 0.6 == pytest.approx(step, rel=0.01)
+    plant.step(controls())
     assert plant.vctrl_v - 0.6 == pytest.approx(step, rel=0.01)
 
 
@@ -169,6 +191,46 @@ def test_early_follows_the_last_cycle_error():
     assert high["error_s"] < low["error_s"]
     assert low["early"] == (low["error_s"] < parameters.mux_skew_s - parameters.eldet_offset_s)
     assert high["early"] and not low["early"]
+
+
+def pfd_pair(parameters, p):
+    """The decisions of one comparison whose PFD pair lies p apart (fb - ref), the pump off."""
+    locked = lock_volts(parameters, 6, N * REFERENCE_HZ)
+    plain = settled_plant(parameters, locked).step(controls(pump_en=False))
+    shifted = dataclasses.replace(parameters, pfd_path_s=p - plain["phase_s"])
+    decisions = settled_plant(shifted, locked).step(controls(pump_en=False))
+    assert decisions["phase_s"] == pytest.approx(p, abs=0.5e-12)
+    return decisions
+
+
+def test_inwin_follows_its_own_early_and_late_edges_both_ways():
+    parameters = quick_bias(model.Parameters.typical())
+    lopsided = dataclasses.replace(parameters, inwin_early_s=20e-12, inwin_late_s=60e-12)
+    swapped = dataclasses.replace(parameters, inwin_early_s=60e-12, inwin_late_s=20e-12)
+    assert pfd_pair(lopsided, 50e-12)["inwin"] and not pfd_pair(lopsided, -30e-12)["inwin"]
+    assert not pfd_pair(swapped, 50e-12)["inwin"] and pfd_pair(swapped, -30e-12)["inwin"]
+    # the typical window is 30 ps either way
+    assert pfd_pair(parameters, 25e-12)["inwin"] and not pfd_pair(parameters, 35e-12)["inwin"]
+    assert pfd_pair(parameters, -25e-12)["inwin"] and not pfd_pair(parameters, -35e-12)["inwin"]
+
+
+def test_fast_flips_at_its_offset():
+    parameters = quick_bias(model.Parameters.typical())
+    assert pfd_pair(parameters, -2e-12)["fast"] and not pfd_pair(parameters, 2e-12)["fast"]
+    late_flip = dataclasses.replace(parameters, fast_offset_s=8e-12)
+    assert pfd_pair(late_flip, 5e-12)["fast"] and not pfd_pair(late_flip, 11e-12)["fast"]
+    early_flip = dataclasses.replace(parameters, fast_offset_s=-8e-12)
+    assert not pfd_pair(early_flip, -5e-12)["fast"] and pfd_pair(early_flip, -11e-12)["fast"]
+
+
+def test_pairwin_follows_its_half_width():
+    parameters = quick_bias(model.Parameters.typical())
+    # e = last_cycle_offset - trim_shift - p, so p sets e 40 ps from the mux skew either way
+    for sign in (1, -1):
+        p = parameters.last_cycle_offset_s - parameters.trim_shift(16) - parameters.mux_skew_s - sign * 40e-12
+        assert pfd_pair(parameters, p)["pairwin"]
+        narrow = dataclasses.replace(parameters, pair_half_width_s=30e-12)
+        assert not pfd_pair(narrow, p)["pairwin"]
 
 
 def test_standby_holds_vctrl_against_leakage():
@@ -328,6 +390,7 @@ def measurements():
         "capacitance_f": 0.5e-12, "trim_delay_s": typical.trim_delay_s,
         "eldet_offset_s": 2e-12, "mux_skew_s": -3e-12, "bias_tau_s": 2e-9, "wake_tau_s": 3e-9, "last_cycle_offset_s": 60e-12,
         "pfd_path_s": 110e-12, "pump_zero_s": 35e-12, "launch_advance_s": 60e-12,
+        "fast_offset_s": -1e-12, "inwin_early_s": 63e-12, "inwin_late_s": 78e-12, "pair_half_width_s": 34e-12,
     }
 
 
@@ -337,6 +400,10 @@ def test_fit_takes_the_measurements():
     assert parameters.last_cycle_offset_s == 60e-12
     assert parameters.pfd_path_s == 110e-12 and parameters.pump_zero_s == 35e-12
     assert parameters.launch_advance_s == 60e-12
+    assert (parameters.fast_offset_s, parameters.inwin_early_s, parameters.inwin_late_s) == (-1e-12, 63e-12, 78e-12)
+    assert parameters.pair_half_width_s == 34e-12
+    assert parameters.capture_s == model.Parameters.typical().capture_s
+    assert model.fit(dict(measurements(), capture_s=0.35e-9)).capture_s == 0.35e-9
     typical = model.Parameters.typical()
     assert parameters.g(6, 0.9) == pytest.approx(typical.g(6, 0.9) * typical.capacitance_f / 0.5e-12)
 
@@ -371,11 +438,20 @@ def test_fit_garbled_input_fails():
         broken[key] = value
         with pytest.raises(ModelError):
             model.fit(broken)
-    for key in ("mux_skew_s", "last_cycle_offset_s", "pfd_path_s", "pump_zero_s", "launch_advance_s"):
+    for key in ("mux_skew_s", "last_cycle_offset_s", "pfd_path_s", "pump_zero_s", "launch_advance_s",
+                "fast_offset_s", "inwin_early_s", "inwin_late_s", "pair_half_width_s"):
         broken = measurements()
         del broken[key]
         with pytest.raises(ModelError):
             model.fit(broken)
+
+
+def test_fit_garbled_windows_fail():
+    for changes in ({"inwin_late_s": -20e-12}, {"inwin_early_s": 0.0}, {"pair_half_width_s": "wide"},
+                    {"fast_offset_s": 80e-12}, {"fast_offset_s": -70e-12}, {"inwin_late_s": np.nan},
+                    {"capture_s": -0.48e-9}, {"capture_s": "late"}):
+        with pytest.raises(ModelError):
+            model.fit(dict(measurements(), **changes))
 
 
 # model bench

@@ -32,8 +32,6 @@ class Parameters:
     last_cycle_offset_s: float      # e[k] at lock with trim code 0
     eldet_offset_s: float           # early flips at d0 - r0 equal to this
     mux_skew_s: float               # d0 - r0 with the ring free-running
-    pfd_offset_s: float             # fast flips at p equal to this
-    window_s: float                 # inwin half-width of the PFD pair
     bias_tau_s: float               # ring bias after a vctrl change
     wake_tau_s: float               # ring bias after bias_en rises
     preset_tau_s: float
@@ -43,6 +41,11 @@ class Parameters:
     pfd_path_s: float = 0.0         # p at the PFD minus the ring's lateness, at trim code 0
     pump_zero_s: float = 0.0        # p at which a comparison leaves vctrl where it was
     launch_advance_s: float = 0.0   # lead of a launch from park over a later injection
+    fast_offset_s: float = 0.0      # fast reads 1 while p is below this
+    inwin_early_s: float = 30e-12   # inwin holds p from minus this
+    inwin_late_s: float = 30e-12    # up to this
+    pair_half_width_s: float = PAIR_WINDOW_S    # pairwin holds d0 - r0 within this either way
+    capture_s: float = 0.48e-9      # latest ring edge after the reference that the select still injects
     gain_ratio: np.ndarray = dataclasses.field(default_factory=lambda: np.array(
         [gain.multiplier(code) for code in range(gain.GAIN_CODES)]))   # pump current over that at code 3
     pulse_gain: float = 1.0         # pump charge of a short pulse over the DC table's at the same vctrl
@@ -75,8 +78,6 @@ class Parameters:
             last_cycle_offset_s=90e-12,
             eldet_offset_s=-0.08e-12,
             mux_skew_s=1.35e-12,
-            pfd_offset_s=0.0,
-            window_s=30e-12,
             bias_tau_s=9.2e-9,
             wake_tau_s=12.1e-9,
             preset_tau_s=40e-9,
@@ -149,7 +150,8 @@ def fit(measurements):
         sources = {name: _array(measurements.get(name, pump_a), name, 1) for name in ("pump_up_a", "pump_down_a")}
         scalars = {name: _scalar(measurements[name], name) for name in (
             "capacitance_f", "eldet_offset_s", "mux_skew_s", "bias_tau_s", "wake_tau_s", "last_cycle_offset_s",
-            "pfd_path_s", "pump_zero_s", "launch_advance_s")}
+            "pfd_path_s", "pump_zero_s", "launch_advance_s",
+            "fast_offset_s", "inwin_early_s", "inwin_late_s", "pair_half_width_s")}
     except KeyError as missing:
         raise ModelError(f"measurement {missing} is missing") from None
 
@@ -164,9 +166,11 @@ def fit(measurements):
         raise ModelError("up and down currents must be given at every pump voltage")
     if trim.size != TRIM_CODES or np.any(np.diff(trim) <= 0):
         raise ModelError("trim delay must rise with the code over all 32 codes")
-    for name in ("capacitance_f", "bias_tau_s", "wake_tau_s"):
+    for name in ("capacitance_f", "bias_tau_s", "wake_tau_s", "inwin_early_s", "inwin_late_s", "pair_half_width_s"):
         if scalars[name] <= 0:
             raise ModelError(f"{name} must be positive")
+    if not -scalars["inwin_early_s"] < scalars["fast_offset_s"] < scalars["inwin_late_s"]:
+        raise ModelError("fast must flip inside inwin")
 
     # the gain legs as drawn, and the DC table's current in a pulse, unless measured
     typical = Parameters.typical()
@@ -186,11 +190,16 @@ def fit(measurements):
             raise ModelError("the pulse slope and the pump current at pulse_v must be positive")
         pulse_gain = slope * scalars["capacitance_f"] / icp
 
-    # the PFD offset, window, preset and leakage are not measured at block level: typical values
+    # The select's capture range comes from the select bench's phase sweep, which the fit does not
+    # run, so the typical value stands unless it is given. Preset and leakage are typical values.
+    capture = _scalar(measurements.get("capture_s", typical.capture_s), "capture_s")
+    if capture <= 0:
+        raise ModelError("capture_s must be positive")
+
     return dataclasses.replace(
         typical,
         tuning_v=tuning_v, tuning_hz=tuning_hz, pump_v=pump_v, pump_a=pump_a,
-        trim_delay_s=trim, **scalars, **sources, gain_ratio=ratios, pulse_gain=pulse_gain,
+        trim_delay_s=trim, **scalars, **sources, gain_ratio=ratios, pulse_gain=pulse_gain, capture_s=capture,
         vdd=_scalar(measurements.get("vdd", typical.vdd), "vdd"),
         source=str(measurements.get("source", "block benches")),
     )
@@ -339,8 +348,7 @@ class Plant:
         self.bias_v = self.vctrl_v      # vctrl as the ring's bias follows it
         self.bias_on = 0.0              # fraction of the ring current that bias_en has brought up
         self.state = "parked"           # parked, running, or missed (free-running to the next edge)
-        self.pfd = "idle"               # idle, or up while a reference edge waits for its ring edge
-        self.pending_s = 0.0            # width of a pump pulse that carries into the next frame
+        self.held = {}                  # lock window outputs of the missed frame, held until its next capture
         self.cycle = 0
 
     def step(self, controls):
@@ -367,43 +375,37 @@ class Plant:
         pulse = 0.0
         if park:
             self.state = "parked"
-            self.pfd = "idle"
         elif self.state == "missed":
-            # free-running since the missed injection, relaunched on the edge that ends this cycle
+            # Free-running from the missed injection to the edge that ends this cycle, which
+            # relaunches the ring. ref_gate passed its one edge in the missed frame, so the PFD
+            # sees nothing here, and the lock window keeps what it captured then.
+            decisions.update(self.held)
             decisions["count"] = int(np.interp(period, time, cycles))
             decisions["early"] = parameters.mux_skew_s > parameters.eldet_offset_s
-            if self.pfd == "up":
-                pulse = self.pending_s
-            self.pfd = "idle"
             self.state = "running"
         else:
             launched = self.state == "parked"
             self.state = "running"
             natural = self._crossing(time, cycles, n) - (parameters.launch_advance_s if launched else 0.0)
             p = natural - period - trim_shift + parameters.pfd_path_s
-            # a ring more than half its own period late misses the injection
-            late = natural - period
-            missed = math.isinf(natural) or (
-                late > 0 and late * float(np.interp(natural, time, hertz)) > 0.5)
             decisions["phase_s"] = min(p, 2 * period)
-            if missed:
-                # the reference edge finds the count unfinished: slow, and no comparison in window;
-                # the PFD pumps up until the Nth edge, at most a whole period
+            decisions.update(self._pfd_pair(p))
+            if math.isinf(natural) or natural - period > parameters.capture_s:
+                # A ring later than the capture range misses the injection and runs on to the next
+                # edge. The PFD still compares this reference edge with the Nth ring edge, and it is
+                # cleared at the frame's end, so the up pulse never outlasts a period.
                 decisions["count"] = int(np.interp(period, time, cycles))
                 decisions["early"] = parameters.mux_skew_s > parameters.eldet_offset_s
-                self.pfd = "up"
-                self.pending_s = min(p, period)
+                self.held = {name: decisions[name] for name in ("fast", "inwin", "pairwin")}
                 self.state = "missed"
+                pulse = min(p, period) - parameters.pump_zero_s
             else:
                 error = parameters.last_cycle_offset_s - trim_shift - p
-                seen = p - parameters.pfd_offset_s
                 decisions.update(
                     count=n,
                     error_s=error,
-                    fast=seen < 0,
-                    inwin=abs(seen) <= parameters.window_s,
                     early=parameters.mux_skew_s - error > parameters.eldet_offset_s,
-                    pairwin=abs(error - parameters.mux_skew_s) <= PAIR_WINDOW_S,
+                    pairwin=abs(error - parameters.mux_skew_s) <= parameters.pair_half_width_s,
                 )
                 pulse = p - parameters.pump_zero_s
 
@@ -421,6 +423,12 @@ class Plant:
 
         self.cycle += 1
         return decisions
+
+    def _pfd_pair(self, p):
+        """fast and inwin of the lock window for the PFD pair's skew p = fb - ref."""
+        parameters = self.parameters
+        return {"fast": bool(p < parameters.fast_offset_s),
+                "inwin": bool(-parameters.inwin_early_s <= p <= parameters.inwin_late_s)}
 
     def _phase(self, band, bias_en, span):
         """Ring cycles since launch on a time grid, with the bias relaxing toward vctrl and bias_en."""

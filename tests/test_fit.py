@@ -293,6 +293,87 @@ def test_core_offsets_garbled_frames_fail():
         fit.core_offsets(errors, skews, lateness, 0.0)
 
 
+# lock window
+
+def window_ends(fast=-1e-12, late=78e-12, early=-80e-12, pair=35e-12, spread=2e-12):
+    """Ends of the four searches around known edges, as the window deck echoes them."""
+    values = {}
+    for name, edge, inside_fast, outside_fast in (("fast", fast, VDD, 0.0), ("late", late, 0.0, 0.0),
+                                                  ("early", early, VDD, VDD), ("pair", pair, 0.0, 0.0)):
+        # the inside end sits nearer zero skew, except for fast, whose inside end reads fast
+        inward = -1 if name == "fast" else (1 if edge > 0 else -1)
+        values[f"{name}_inside_pin"] = edge - inward * spread / 2
+        values[f"{name}_outside_pin"] = edge + inward * spread / 2
+        inside_level, outside_level = (VDD, VDD) if name == "fast" else (VDD, 0.0)
+        values[f"{name}_inside_level"] = inside_level
+        values[f"{name}_outside_level"] = outside_level
+        values[f"{name}_inside_fast"] = inside_fast
+        values[f"{name}_outside_fast"] = outside_fast
+    return values
+
+
+def test_window_figures_of_known_edges():
+    figures = fit.window_figures(window_ends(), VDD)
+    assert figures["fast_offset_s"] == pytest.approx(-1e-12)
+    assert figures["inwin_late_s"] == pytest.approx(78e-12)
+    assert figures["inwin_early_s"] == pytest.approx(80e-12)
+    assert figures["pair_half_width_s"] == pytest.approx(35e-12)
+
+
+def test_window_figures_keep_early_and_late_apart_both_ways():
+    wide_late = fit.window_figures(window_ends(late=100e-12, early=-40e-12), VDD)
+    wide_early = fit.window_figures(window_ends(late=40e-12, early=-100e-12), VDD)
+    assert (wide_late["inwin_early_s"], wide_late["inwin_late_s"]) == pytest.approx((40e-12, 100e-12))
+    assert (wide_early["inwin_early_s"], wide_early["inwin_late_s"]) == pytest.approx((100e-12, 40e-12))
+
+
+def test_window_figures_lost_bracket_fails():
+    for name, key in (("late", "outside_level"), ("early", "inside_level"), ("pair", "outside_level"),
+                      ("fast", "outside_fast")):
+        values = window_ends()
+        # an end that no run reached keeps -1, and the other end reads the wrong level
+        values[f"{name}_{key}"] = -1.0 if "outside" in key else 0.0
+        if name == "fast":
+            values["fast_outside_fast"] = VDD
+        with pytest.raises(sim.SimulationError):
+            fit.window_figures(values, VDD)
+
+
+def test_window_figures_garbled_or_missing_fail():
+    for change in ({"late_inside_pin": float("nan")}, {"pair_outside_pin": "35p"}, {"fast_inside_fast": None}):
+        with pytest.raises(sim.SimulationError):
+            fit.window_figures(dict(window_ends(), **change), VDD)
+    values = window_ends()
+    del values["early_outside_pin"]
+    with pytest.raises(sim.SimulationError):
+        fit.window_figures(values, VDD)
+
+
+def test_window_figures_wrong_side_fails():
+    # fast that reads 1 with fb late, an edge past zero skew, and a flip outside the window
+    values = window_ends()
+    values["late_inside_fast"] = VDD
+    with pytest.raises(sim.SimulationError):
+        fit.window_figures(values, VDD)
+    with pytest.raises(sim.SimulationError):
+        fit.window_figures(window_ends(early=10e-12), VDD)
+    with pytest.raises(sim.SimulationError):
+        fit.window_figures(window_ends(fast=90e-12), VDD)
+
+
+def test_window_deck_searches_every_edge(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = fit.window_deck(VDD)
+    assert deck.startswith("* Whalock model fit: lock window edges")
+    assert deck.count("repeat ") == 4
+    assert "xdut ref fb arm ring dummy fast inwin pairwin vdd 0 lock_window" in deck
+    for name in fit.WINDOW_SEARCHES:
+        assert f'echo "{name}_outside_pin = $&{name}_outside_pin"' in deck
+    # every source keeps its count of points through the alters
+    assert "alter @varm[pwl] = [ 0 1.8 $&arm_open 1.8 $&arm_open_end 0 $&arm_close 0 $&arm_close_end 1.8 ]" in deck
+
+
 def test_gain_ratios_of_the_drawn_legs():
     up = [(2 + code) * 9e-6 for code in range(16)]
     down = [(2 + code) * 9.2e-6 for code in range(16)]

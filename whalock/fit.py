@@ -572,6 +572,159 @@ def eldet_offset(vdd, directory):
     return 0.5 * (low + high), cpu
 
 
+# lock window
+
+RAMP = 60e-12
+PAIR_REF = 0.3e-9
+PAIR_RING = 0.4e-9
+FAST_SEARCH = (-30e-12, 30e-12, 5)
+LATE_SEARCH = (20e-12, 160e-12, 6)
+EARLY_SEARCH = (-20e-12, -160e-12, 6)
+HALF_WIDTH_SEARCH = (0.0, 100e-12, 5)
+WINDOW_SEARCHES = ("fast", "late", "early", "pair")
+
+
+def edge_source(name, vdd, edges, start):
+    """alter lines that redraw a PWL source from (vector, level) edges; the vectors hold the edge times."""
+    values = [f"0 {start}"]
+    level = start
+    lines = []
+    for vector, new in edges:
+        lines.append(f"let {vector}_end = {vector} + {RAMP}")
+        values += [f"$&{vector} {level}", f"$&{vector}_end {new}"]
+        level = new
+    return lines + [f"alter @v{name}[pwl] = [ {' '.join(values)} ]"]
+
+
+def window_search(name, search, run, decide, skew, vdd):
+    """ngspice lines of one bisection on the vector skew; the lines of run set level_now, fast_now and
+    pin_now (the skew at the block's pins). Each end keeps the pin skew and the levels of its last run."""
+    low, high, steps = search
+    lines = [f"let low = {low}", f"let high = {high}", f"repeat {steps}", "let skew = (low + high) / 2"]
+    lines += skew + run
+    lines += [f"if {decide}", "let low = skew"]
+    lines += [f"let {name}_inside_{key} = {key}_now" for key in ("pin", "level", "fast")]
+    lines += ["else", "let high = skew"]
+    lines += [f"let {name}_outside_{key} = {key}_now" for key in ("pin", "level", "fast")]
+    lines += ["end", "destroy all", "end"]
+    lines += [f'echo "{name}_{end}_{key} = $&{name}_{end}_{key}"'
+              for end in ("inside", "outside") for key in ("pin", "level", "fast")]
+    return lines
+
+
+def window_deck(vdd):
+    """fast's flip and inwin's edges on fb - ref, and pairwin's half-width on d0 - r0, as in the core.
+
+    The PFD pair runs read the arbiters and the detector pair runs their AND, which settle long
+    before the capture that the logic reads, so every run stops early (the eldet bench covers the capture).
+    """
+    half = vdd / 2
+    lines = [f"vdd vdd 0 {vdd}"]
+    # each source keeps the count of points that its alter lines give it
+    for name, start, edges in (("ref", 0, 1), ("fb", 0, 1), ("arm", vdd, 2), ("ring", vdd, 1), ("dummy", vdd, 1)):
+        points = " ".join([f"0 {start}"] + [f"{20 + index}n {start} {20.06 + index}n {start}" for index in range(edges)])
+        lines += [f"v{name} {name}_src 0 pwl({points})",
+                  f"xdrive_{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
+    lines += [
+        "xdut ref fb arm ring dummy fast inwin pairwin vdd 0 lock_window",
+        "xlogic_fast fast 0 0 vdd vdd fast_logic sky130_fd_sc_hd__buf_2",
+        "xlogic_inwin inwin 0 0 vdd vdd inwin_logic sky130_fd_sc_hd__buf_2",
+        "xlogic_pairwin pairwin 0 0 vdd vdd pairwin_logic sky130_fd_sc_hd__buf_2",
+        # edge latches cleared, so that the first run starts from a reset frame
+        f".ic v(xdut.refl_b)={vdd} v(xdut.fbl_b)={vdd} v(xdut.al_b)={vdd} v(xdut.bl_b)={vdd}"
+        f" v(xdut.z0)={vdd} v(xdut.z1)={vdd} v(xdut.z2)=0",
+        ".option reltol=1e-3",
+        ".control",
+    ]
+    # an end that no run reaches keeps the impossible level -1
+    vectors = ["low", "high", "skew", "level_now", "fast_now", "pin_now", "ref_edge", "fb_edge", "arm_open",
+               "arm_close", "ring_edge", "dummy_edge", "pair_edge"]
+    lines += [f"let {vector} = 0" for vector in vectors]
+    lines += [f"let {name}_{end}_{key} = -1" for name in WINDOW_SEARCHES
+              for end in ("inside", "outside") for key in ("pin", "level", "fast")]
+
+    # PFD pair: the window opens at 0.15 ns and ref rises at 0.3 ns
+    lines += [f"let ref_edge = {PAIR_REF}", "let arm_open = 0.15e-9", "let arm_close = 20e-9"]
+    lines += edge_source("ref", vdd, [("ref_edge", vdd)], 0)
+    lines += edge_source("arm", vdd, [("arm_open", 0), ("arm_close", vdd)], vdd)
+    moved = ["let fb_edge = ref_edge + skew"] + edge_source("fb", vdd, [("fb_edge", vdd)], 0)
+    pfd_run = [
+        "tran 10p 1.4n 0 10p",
+        f"meas tran tref when v(ref)={half} rise=1",
+        f"meas tran tfb when v(fb)={half} rise=1",
+        "meas tran inw_end find v(xdut.inw) at=1.35n",
+        "meas tran fast_end find v(xdut.f0) at=1.35n",
+        "let pin_now = tfb - tref",
+        "let level_now = inw_end",
+        "let fast_now = fast_end",
+    ]
+    lines += window_search("fast", FAST_SEARCH, pfd_run, f"fast_now > {half}", moved, vdd)
+    lines += window_search("late", LATE_SEARCH, pfd_run, f"level_now > {half}", moved, vdd)
+    lines += window_search("early", EARLY_SEARCH, pfd_run, f"level_now > {half}", moved, vdd)
+
+    # detector pair: the window runs from 0.15 to 0.8 ns, r0 falls at 0.4 ns and d0 skew later
+    lines += ["let arm_close = 0.8e-9", f"let ring_edge = {PAIR_RING}", "let pair_edge = 0.5e-9"]
+    lines += edge_source("arm", vdd, [("arm_open", 0), ("arm_close", vdd)], vdd)
+    lines += edge_source("ring", vdd, [("ring_edge", 0)], vdd)
+    lines += edge_source("ref", vdd, [("pair_edge", vdd)], 0) + edge_source("fb", vdd, [("pair_edge", vdd)], 0)
+    moved = ["let dummy_edge = ring_edge + skew"] + edge_source("dummy", vdd, [("dummy_edge", 0)], vdd)
+    pair_run = [
+        "tran 20p 1.3n 0 20p",
+        f"meas tran tring when v(ring)={half} fall=1",
+        f"meas tran tdummy when v(dummy)={half} fall=1",
+        "meas tran pw_end find v(xdut.pw) at=1.25n",
+        "let pin_now = tdummy - tring",
+        "let level_now = pw_end",
+        "let fast_now = 0",
+    ]
+    lines += window_search("pair", HALF_WIDTH_SEARCH, pair_run, f"level_now > {half}", moved, vdd)
+    lines += ["quit", ".endc", ".end"]
+    return sim.preamble("Whalock model fit: lock window edges", ()) + "\n".join(lines) + "\n"
+
+
+def window_figures(values, vdd):
+    """fast_offset_s, inwin_early_s, inwin_late_s and pair_half_width_s from the ends of the four searches.
+
+    values maps NAME_END_KEY to the pin skew (pin), the decided output (level) and fast at each end of
+    each search. Each edge lies midway between the pin skews of its two ends.
+    """
+    half = vdd / 2
+    ends = {}
+    for name in WINDOW_SEARCHES:
+        for end in ("inside", "outside"):
+            try:
+                ends[name, end] = {key: float(values[f"{name}_{end}_{key}"]) for key in ("pin", "level", "fast")}
+            except KeyError as missing:
+                raise sim.SimulationError(f"the lock window run gave no {missing}") from None
+            except (TypeError, ValueError):
+                raise sim.SimulationError(f"the lock window run gave a garbled {name} {end} end") from None
+            if not all(np.isfinite(list(ends[name, end].values()))):
+                raise sim.SimulationError(f"the lock window run gave a garbled {name} {end} end")
+        decided = "fast" if name == "fast" else "level"
+        if not ends[name, "inside"][decided] > half > ends[name, "outside"][decided] > -0.1 * vdd:
+            raise sim.SimulationError(f"the {name} search of the lock window lost its bracket")
+
+    def edge(name):
+        return 0.5 * (ends[name, "inside"]["pin"] + ends[name, "outside"]["pin"])
+
+    figures = {"fast_offset_s": edge("fast"), "inwin_late_s": edge("late"), "inwin_early_s": -edge("early"),
+               "pair_half_width_s": edge("pair")}
+    if not (ends["late", "inside"]["fast"] < half < ends["early", "inside"]["fast"]):
+        raise sim.SimulationError("fast does not tell fb late from fb early inside inwin")
+    if not (0 < figures["inwin_late_s"] and 0 < figures["inwin_early_s"] and 0 < figures["pair_half_width_s"]):
+        raise sim.SimulationError("a lock window edge lies on the wrong side of zero skew")
+    if not -figures["inwin_early_s"] < figures["fast_offset_s"] < figures["inwin_late_s"]:
+        raise sim.SimulationError("fast flips outside inwin")
+    return figures
+
+
+def lock_window_edges(vdd, directory):
+    log, cpu = sim.run_timed(window_deck(vdd), "window", directory)
+    keys = [f"{name}_{end}_{key}" for name in WINDOW_SEARCHES for end in ("inside", "outside")
+            for key in ("pin", "level", "fast")]
+    return window_figures({key: sim.meas(log, key) for key in keys}, vdd), cpu
+
+
 # bias pole
 
 def step_deck(vdd):
@@ -815,7 +968,7 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
     # at once and the short block runs share the other process with the pump pulse run.
     # At most `processes` ngspice runs at once.
     blocks = {"step": bias_settling, "trim": trim_delays, "offset": eldet_offset, "pump": pump_and_capacitance,
-              "gain": pump_gain}
+              "gain": pump_gain, "window": lock_window_edges}
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
         first = search_runs()
@@ -861,6 +1014,7 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
     offset_core, path, advance = core_offsets(errors, skews, lateness, skew - offset)
     wake, bias, cpu_step = results["step"]
     ratios, cpu_gain = results["gain"]
+    window, cpu_window = results["window"]
     cpu_tuning = sum(seconds for name, seconds in results.items() if name.startswith(("search_", "tuning_")))
 
     measurements = {
@@ -879,9 +1033,10 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
         "pulse_slope_v_per_s": slope,
         "pulse_v": vctrl,
         "gain_ratio": ratios,
+        **window,
     }
     cpu = {"tuning": cpu_tuning, "pump": cpu_pump, "trim": cpu_trim, "offset": cpu_offset, "step": cpu_step,
-           "core": cpu_core, "pulse": cpu_pulse, "gain": cpu_gain}
+           "core": cpu_core, "pulse": cpu_pulse, "gain": cpu_gain, "window": cpu_window}
     return measurements, cpu
 
 

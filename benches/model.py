@@ -136,6 +136,11 @@ def outside(bandwidth_mhz):
     return max(low - bandwidth_mhz, bandwidth_mhz - high)
 
 
+def inwin_margin(parameters):
+    """How far the pump's balance point lies inside inwin, at its nearer edge; negative when outside."""
+    return min(parameters.inwin_late_s - parameters.pump_zero_s, parameters.pump_zero_s + parameters.inwin_early_s)
+
+
 def report_parameters(parameters, measurements):
     print(f"ring_supply_start_ma = {measurements['operating_supply_a'] * 1e3:.3f}")
     print(f"capacitance_pf = {parameters.capacitance_f * 1e12:.4f}")
@@ -159,6 +164,12 @@ def report_parameters(parameters, measurements):
     print(f"bias_kick_mv = {measurements['bias_kick_v'] * 1e3:.2f}")
     print(f"pfd_path_ps = {parameters.pfd_path_s * 1e12:.1f}")
     print(f"pump_zero_ps = {parameters.pump_zero_s * 1e12:.1f}")
+    print(f"inwin_early_ps = {parameters.inwin_early_s * 1e12:.1f}")
+    print(f"inwin_late_ps = {parameters.inwin_late_s * 1e12:.1f}")
+    print(f"inwin_margin_ps = {inwin_margin(parameters) * 1e12:.1f}")
+    print(f"fast_offset_ps = {parameters.fast_offset_s * 1e12:.2f}")
+    print(f"pair_half_width_ps = {parameters.pair_half_width_s * 1e12:.1f}")
+    print(f"capture_ns = {parameters.capture_s * 1e9:.3f}")
     pulse_a = measurements["pulse_slope_v_per_s"] * parameters.capacitance_f
     print(f"pulse_icp_ua = {pulse_a * 1e6:.2f}")
     print(f"pulse_to_dc_icp = {pulse_a / parameters.icp(measurements['pulse_v']):.3f}")
@@ -237,6 +248,8 @@ def main():
     print(f"bandwidth_mhz = {max(bandwidths, key=outside):.3f}")
 
     own = resource.getrusage(resource.RUSAGE_SELF)
+    if "window" in cpu:
+        print(f"cpu_s_window = {cpu['window']:.1f}")
     print(f"cpu_s_ngspice = {sum(cpu.values()):.1f}")
     print(f"cpu_s = {sum(cpu.values()) + own.ru_utime + own.ru_stime:.1f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")

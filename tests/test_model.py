@@ -463,6 +463,15 @@ def test_worst_bandwidth_is_the_farthest_outside_both_orders():
         assert max(values[::-1], key=outside) == worst
 
 
+def test_inwin_margin_takes_the_nearer_edge_both_ways():
+    from benches.model import inwin_margin
+    window = dataclasses.replace(model.Parameters.typical(), inwin_early_s=63e-12, inwin_late_s=78e-12)
+    assert inwin_margin(dataclasses.replace(window, pump_zero_s=27e-12)) == pytest.approx(51e-12)
+    assert inwin_margin(dataclasses.replace(window, pump_zero_s=-27e-12)) == pytest.approx(36e-12)
+    # a balance point outside the window gives a negative margin
+    assert inwin_margin(dataclasses.replace(window, pump_zero_s=90e-12)) == pytest.approx(-12e-12)
+
+
 def test_cold_start_sequence_locks_the_typical_plant():
     from benches.model import Sequence, chosen_band
     parameters = model.Parameters.typical()

@@ -118,6 +118,22 @@ With an ideal icp of half and twice the vtoi's 10.7 uA at tt (the same deck, cod
 
 **lock_window capture lost to its keepers at ss and -40 C.** At ss_cold, mismatch sample 2, the frame whose reference edge finds no fb kept fast, inwin and pairwin from the frame before, so a missed injection read fast. The reset pulse was wide enough. The clocked inverter must lift z0 through two series PMOS against a 0.42/1 um keeper NMOS, and at 1.71 V and -40 C the output inverter trips near 1 V, so z0 stalled at 0.94 V and fell back when the pulse ended. The six capture keepers went from L = 1 to L = 2 um, and z0 now reaches 1.38 V. A wider pull-up also passed at 1.71 V but moved fast_flip by 2 ps and lost the pair-window bracket at 1.62 V, so it was not kept.
 
+## Lock window and the fitted windows
+
+**inwin narrower than the pump's balance point.** inwin's edges came from late copies of ref and fb only two stages longer than the prompt copies, which put them at about ±25 ps at tt, -33 / +31 ps at ss_hot and ±20 ps at ff_cold (eldet bench, nominal, schematic lock_window, f53fbfd). The loop settles where a comparison leaves no charge, and the pump balances the PFD pair at +23.3, +15.2 and +26.9 ps at tt, ss_hot and ff_cold at the reset gain code (the fit's pulse run in the clean-clone CI run of bd92965). At code 0 and the lowest icp the pump bench reads +22.3, -59.8 and +31.8 ps. So at ff_cold a locked loop sat outside inwin, and PULL and the lock flag took it for unlocked. Each late copy now has two more stages of the same 2.52 / 1.26 um inverters, and the prompt copies, fast's arbiter and the detector pair are unchanged. The window must hold the worse of those balance points with margin at every corner, while fast still tells the sign of the skew. The table gives the nominal figures after the change (eldet bench with no mismatch sample, `signoff sim signoff/whalock.toml eldet --corner tt,ss_hot,ff_cold --samples 0`, schematic lock_window of ed2d8fb).
+
+| corner | inwin early | inwin late | fast's flip | pairwin half-width | margin at code 3 | margin at code 0, lowest icp |
+|---|---|---|---|---|---|---|
+| tt | -79.7 ps | +78.6 ps | -0.9 ps | 33.9 ps | 55 ps | 56 ps |
+| ss_hot | -101.8 ps | +101.8 ps | -1.0 ps | 46.9 ps | 87 ps | 42 ps |
+| ff_cold | -62.2 ps | +62.2 ps | -1.0 ps | 28.4 ps | 35 ps | 30 ps |
+
+Over the 20 mismatch samples at tt the late edge reads 71.3 to 83.1 ps, the early edge 75.1 to 83.0 ps, fast's flip -4.5 to +3.9 ps and pairwin's half-width 31.7 to 40.3 ps (eldet bench, `signoff sim signoff/whalock.toml eldet --corner tt`), and every sample passes its missed-injection check. The eldet bench now searches the edges from 20 to 150 ps. We checked that the capture still waits for the arbiters. It comes 0.67, 0.87 and 0.51 ns after ref at tt, ss_hot and ff_cold, and with fb 10 ps inside or outside either edge the captured inwin matched the arbiter at every corner.
+
+**The model judged the detectors on typical windows.** It took inwin as 30 ps either side of fast's flip, fast's flip at zero and pairwin at 50 ps at every corner, so its cold lock and relock at ff_cold were true of the model only. The fit now runs a short lock window deck beside its other block decks (26.2 CPU seconds at ff_cold) and measures fast's flip, both inwin edges and pairwin's half-width, and Plant.step judges fast, inwin and pairwin with them. Parameters.typical() keeps the old values. The model bench at ff_cold with the extracted ring (`signoff sim signoff/whalock.toml model --corner ff_cold`) fitted inwin at -62.8 / +62.8 ps, fast's flip at -1.03 ps and pairwin at 30.2 ps, with the balance point 35.9 ps inside inwin. Every N from 10 to 15 cold-locked, in 286 to 299 cycles (5.98 us, against 6.14 us in the clean-clone CI run of bd92965), with gain code 4 at every N (3 and 4 before) and g from 0.264 to 0.373. The settling run of the RTL around that fit relocked in 17 and 18 cycles after the 2% wakes at N = 15 (18 before).
+
+**The model missed injections at the wrong lateness and pumped a frame late.** A ring missed its injection in the model only when it was more than half its own period late (about 830 ps at 600 MHz), while the select captures a ring only up to about T/2 less ref_delay. The PFD's up pulse of the missed frame was also carried into the next frame. The model now takes the capture range as capture_s (0.48 ns by default, the select's target). A ring later than that is not injected and runs on to the next reference edge. ref_gate passes the missed frame's reference edge, so the PFD compares it with the late Nth ring edge in that frame, and the pulse is never longer than a period because the PFD is cleared at the frame's end. In the free-running cycle that follows there is no comparison, and the lock window holds what it captured in the missed frame. The fit does not measure capture_s. Its fitted value should come from the select bench's phase sweep at the corner, as the latest ring that is still injected cleanly at N = 15, where the period is shortest.
+
 ## Charge pump and vtoi
 
 **Pump up source out of headroom at 1.2 V.** At ss_hot the up source gave 40.6 against 45.7 uA (11.7% mismatch). The icp diode, the up source and the down reference went from W = 20 to W = 40 um at L = 2 um, which brought the worst mismatch over the window to 6.4%.

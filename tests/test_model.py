@@ -104,7 +104,11 @@ def test_decay_g_recovers_known_g():
 # missed injection
 
 def late_plant(parameters, lateness_s, vctrl=0.9, band=6):
-    """A settled plant whose Nth ring edge comes lateness_s after the reference edge."""
+    """A settled plant whose Nth ring edge comes lateness_s after the injected edge at the mux.
+
+    With the path offsets cancelled the lateness is d0 - r0, which the capture range is judged on.
+    """
+    parameters = dataclasses.replace(parameters, pfd_path_s=0.0, last_cycle_offset_s=parameters.mux_skew_s)
     natural_hz = float(parameters.frequency(band, vctrl))
     plant = settled_plant(parameters, vctrl)
     plant.speed = N / (PERIOD + lateness_s) / natural_hz
@@ -119,6 +123,7 @@ def test_ring_past_the_capture_range_misses_and_pumps_in_its_own_frame():
     assert not (first["fast"] or first["inwin"] or first["pairwin"])
     assert math.isnan(first["error_s"])
     assert first["phase_s"] == pytest.approx(0.6e-9 - parameters.trim_shift(16), abs=2e-12)
+    parameters = plant.parameters
     assert first["count"] == N - 1
     # the PFD compares the reference edge with the late Nth edge in this frame
     expected = parameters.icp(before) * first["phase_s"] / parameters.capacitance_f
@@ -146,6 +151,19 @@ def test_capture_range_sets_the_miss_both_ways():
         assert math.isnan(first["error_s"]) == missed
         assert math.isnan(second["phase_s"]) == missed
         assert first["count"] == (N - 1 if missed else N)
+
+
+def test_capture_range_is_judged_where_the_pair_sees_the_ring():
+    # With the path offsets fitted at ss_hot the ring's edge reaches the mux 228 ps later than the
+    # tuning table alone puts it, so a ring 400 ps late by the table misses.
+    parameters = quick_bias(model.Parameters.typical())
+    plain = late_plant(parameters, 0.4e-9)
+    shifted = dataclasses.replace(plain.parameters, pfd_path_s=304e-12, last_cycle_offset_s=77e-12)
+    plant = settled_plant(shifted, 0.9)
+    plant.speed = plain.speed
+    assert not math.isnan(plain.step(controls(pump_en=False))["error_s"])
+    decisions = plant.step(controls(pump_en=False))
+    assert math.isnan(decisions["error_s"]) and decisions["count"] == N - 1
 
 
 def test_capture_range_default_holds_a_2_percent_slow_ring():

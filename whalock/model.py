@@ -45,7 +45,7 @@ class Parameters:
     inwin_early_s: float = 30e-12   # inwin holds p from minus this
     inwin_late_s: float = 30e-12    # up to this
     pair_half_width_s: float = PAIR_WINDOW_S    # pairwin holds d0 - r0 within this either way
-    capture_s: float = 0.48e-9      # latest ring edge after the reference that the select still injects
+    capture_s: float = 0.48e-9      # latest d0 - r0 that the select still injects
     gain_ratio: np.ndarray = dataclasses.field(default_factory=lambda: np.array(
         [gain.multiplier(code) for code in range(gain.GAIN_CODES)]))   # pump current over that at code 3
     pulse_gain: float = 1.0         # pump charge of a short pulse over the DC table's at the same vctrl
@@ -388,9 +388,12 @@ class Plant:
             self.state = "running"
             natural = self._crossing(time, cycles, n) - (parameters.launch_advance_s if launched else 0.0)
             p = natural - period - trim_shift + parameters.pfd_path_s
+            error = parameters.last_cycle_offset_s - trim_shift - p
+            # d0 - r0, which the detector pair sees: how late the ring's own edge is at the mux
+            late = parameters.mux_skew_s - error
             decisions["phase_s"] = min(p, 2 * period)
             decisions.update(self._pfd_pair(p))
-            if math.isinf(natural) or natural - period > parameters.capture_s:
+            if math.isinf(natural) or late > parameters.capture_s:
                 # A ring later than the capture range misses the injection and runs on to the next
                 # edge. The PFD still compares this reference edge with the Nth ring edge, and it is
                 # cleared at the frame's end, so the up pulse never outlasts a period.
@@ -400,12 +403,11 @@ class Plant:
                 self.state = "missed"
                 pulse = min(p, period) - parameters.pump_zero_s
             else:
-                error = parameters.last_cycle_offset_s - trim_shift - p
                 decisions.update(
                     count=n,
                     error_s=error,
-                    early=parameters.mux_skew_s - error > parameters.eldet_offset_s,
-                    pairwin=abs(error - parameters.mux_skew_s) <= parameters.pair_half_width_s,
+                    early=late > parameters.eldet_offset_s,
+                    pairwin=abs(late) <= parameters.pair_half_width_s,
                 )
                 pulse = p - parameters.pump_zero_s
 

@@ -128,11 +128,11 @@ With an ideal icp of half and twice the vtoi's 10.7 uA at tt (the same deck, cod
 | ss_hot | -101.8 ps | +101.8 ps | -1.0 ps | 46.9 ps | 87 ps | 42 ps |
 | ff_cold | -62.2 ps | +62.2 ps | -1.0 ps | 28.4 ps | 35 ps | 30 ps |
 
-Over the 20 mismatch samples at tt the late edge reads 71.3 to 83.1 ps, the early edge 75.1 to 83.0 ps, fast's flip -4.5 to +3.9 ps and pairwin's half-width 31.7 to 40.3 ps (eldet bench, `signoff sim signoff/whalock.toml eldet --corner tt`), and every sample passes its missed-injection check. The eldet bench now searches the edges from 20 to 150 ps. We checked that the capture still waits for the arbiters. It comes 0.67, 0.87 and 0.51 ns after ref at tt, ss_hot and ff_cold, and with fb 10 ps inside or outside either edge the captured inwin matched the arbiter at every corner.
+Over the 20 mismatch samples at tt the late edge reads 71.3 to 83.1 ps, the early edge 75.1 to 83.0 ps, fast's flip -4.5 to +3.9 ps and pairwin's half-width 31.7 to 40.3 ps (eldet bench, `signoff sim signoff/whalock.toml eldet --corner tt`), and every sample passes its missed-injection check. The eldet bench now searches the edges from 20 to 150 ps. We checked that the capture still waits for the arbiters. It comes 0.67, 0.87 and 0.51 ns after ref at tt, ss_hot and ff_cold, and with fb 7 to 16 ps inside or outside either edge the captured inwin matched the arbiter at every corner.
 
-**The model judged the detectors on typical windows.** It took inwin as 30 ps either side of fast's flip, fast's flip at zero and pairwin at 50 ps at every corner, so its cold lock and relock at ff_cold were true of the model only. The fit now runs a short lock window deck beside its other block decks (26.2 CPU seconds at ff_cold) and measures fast's flip, both inwin edges and pairwin's half-width, and Plant.step judges fast, inwin and pairwin with them. Parameters.typical() keeps the old values. The model bench at ff_cold with the extracted ring (`signoff sim signoff/whalock.toml model --corner ff_cold`) fitted inwin at -62.8 / +62.8 ps, fast's flip at -1.03 ps and pairwin at 30.2 ps, with the balance point 35.9 ps inside inwin. Every N from 10 to 15 cold-locked, in 286 to 299 cycles (5.98 us, against 6.14 us in the clean-clone CI run of bd92965), with gain code 4 at every N (3 and 4 before) and g from 0.264 to 0.373. The settling run of the RTL around that fit relocked in 17 and 18 cycles after the 2% wakes at N = 15 (18 before).
+**The model judged the detectors on typical windows.** It took inwin as 30 ps either side of fast's flip, fast's flip at zero and pairwin at 50 ps at every corner, so its cold lock and relock at ff_cold were true of the model only. The fit now runs a short lock window deck beside its other block decks (25 to 26 CPU seconds at ff_cold and 15 at ss_hot) and measures fast's flip, both inwin edges and pairwin's half-width, and Plant.step judges fast, inwin and pairwin with them. Parameters.typical() keeps the old values. The model bench at ff_cold with the extracted ring (`signoff sim signoff/whalock.toml model --corner ff_cold`, 31c9eff) fitted inwin at -62.8 / +62.8 ps, fast's flip at -1.03 ps and pairwin at 30.2 ps, with the balance point 35.9 ps inside inwin. Every N from 10 to 15 cold-locked, in 286 to 300 cycles (6.00 us, against 6.14 us in the clean-clone CI run of bd92965), with gain code 4 at every N (3 and 4 before) and g from 0.264 to 0.373. The settling run of the RTL around that fit, as the loop bench makes it, relocked in 17 and 18 cycles after the 2% wakes at N = 15 (18 before). At ss_hot the model bench (d616ec4) fitted inwin at ±102.1 ps, fast's flip at -0.96 ps and pairwin at 48.6 ps (balance point 86.9 ps inside). The RTL around that fit, with the model of 31c9eff, cold-locked every N in 322 to 359 cycles (7.18 us, 7.4 us before) at gain code 15 and relocked in 19 cycles (19 before).
 
-**The model missed injections at the wrong lateness and pumped a frame late.** A ring missed its injection in the model only when it was more than half its own period late (about 830 ps at 600 MHz), while the select captures a ring only up to about T/2 less ref_delay. The PFD's up pulse of the missed frame was also carried into the next frame. The model now takes the capture range as capture_s (0.48 ns by default, the select's target). A ring later than that is not injected and runs on to the next reference edge. ref_gate passes the missed frame's reference edge, so the PFD compares it with the late Nth ring edge in that frame, and the pulse is never longer than a period because the PFD is cleared at the frame's end. In the free-running cycle that follows there is no comparison, and the lock window holds what it captured in the missed frame. The fit does not measure capture_s. Its fitted value should come from the select bench's phase sweep at the corner, as the latest ring that is still injected cleanly at N = 15, where the period is shortest.
+**The model missed injections at the wrong lateness and pumped a frame late.** A ring missed its injection in the model only when it was more than half its own period late (about 830 ps at 600 MHz), while the select captures a ring only up to about T/2 less ref_delay. The PFD's up pulse of the missed frame was also carried into the next frame. The model now takes the capture range as capture_s (0.48 ns by default, the select's target) and judges it on d0 - r0, the lateness of the ring's own edge at the mux that the detector pair sees. The tuning table's lateness is not used for this, because with the path offsets fitted at ss_hot a ring reaches the mux about 230 ps later than the table alone puts it. A ring later than capture_s is not injected and runs on to the next reference edge. ref_gate passes the missed frame's reference edge, so the PFD compares it with the late Nth ring edge in that frame, and the pulse is never longer than a period because the PFD is cleared at the frame's end. In the free-running cycle that follows there is no comparison, and the lock window holds what it captured in the missed frame. The fit does not measure capture_s. Its fitted value should come from the select bench's phase sweep at the corner, as the latest ring that is still injected cleanly at N = 15, where the period is shortest. With the default the 2% wakes at ff_cold and ss_hot miss no injection. With capture_s at 0.35 ns the slow wake at ss_hot misses its first frame, pumps up through it and relocks in 20 cycles instead of 19, with e[k] moving toward lock in every frame after the miss (settling run of the RTL around that ss_hot fit). Note that the band search leaves the ring up to one band step slow at the search voltage, which can be past the capture range, so PULL can begin with every second injection missed and the pump acting on half of the frames. On the typical plant at N = 12 the ring starts 3.5% slow in band 6, and with the pump's pulse charge cut to 0.12 of its table (g = 0.05 at the reset code) PULL now times out once and steps to band 5.
 
 ## Charge pump and vtoi
 

@@ -575,8 +575,8 @@ def eldet_offset(vdd, directory):
 # lock window
 
 RAMP = 60e-12
-PAIR_REF = 0.3e-9
-PAIR_RING = 0.4e-9
+REF_EDGE = 0.3e-9
+RING_EDGE = 0.4e-9
 FAST_SEARCH = (-30e-12, 30e-12, 5)
 LATE_SEARCH = (20e-12, 160e-12, 6)
 EARLY_SEARCH = (-20e-12, -160e-12, 6)
@@ -584,7 +584,7 @@ HALF_WIDTH_SEARCH = (0.0, 100e-12, 5)
 WINDOW_SEARCHES = ("fast", "late", "early", "pair")
 
 
-def edge_source(name, vdd, edges, start):
+def edge_source(name, edges, start):
     """alter lines that redraw a PWL source from (vector, level) edges; the vectors hold the edge times."""
     values = [f"0 {start}"]
     level = start
@@ -596,12 +596,13 @@ def edge_source(name, vdd, edges, start):
     return lines + [f"alter @v{name}[pwl] = [ {' '.join(values)} ]"]
 
 
-def window_search(name, search, run, decide, skew, vdd):
-    """ngspice lines of one bisection on the vector skew; the lines of run set level_now, fast_now and
-    pin_now (the skew at the block's pins). Each end keeps the pin skew and the levels of its last run."""
+def window_search(name, search, moved, run, decide):
+    """ngspice lines of one bisection on the vector skew. moved redraws the source that skew moves, and
+    run sets level_now, fast_now and pin_now (the skew at the block's pins). Each end keeps the pin skew
+    and the levels of its last run."""
     low, high, steps = search
     lines = [f"let low = {low}", f"let high = {high}", f"repeat {steps}", "let skew = (low + high) / 2"]
-    lines += skew + run
+    lines += moved + run
     lines += [f"if {decide}", "let low = skew"]
     lines += [f"let {name}_inside_{key} = {key}_now" for key in ("pin", "level", "fast")]
     lines += ["else", "let high = skew"]
@@ -644,10 +645,10 @@ def window_deck(vdd):
               for end in ("inside", "outside") for key in ("pin", "level", "fast")]
 
     # PFD pair: the window opens at 0.15 ns and ref rises at 0.3 ns
-    lines += [f"let ref_edge = {PAIR_REF}", "let arm_open = 0.15e-9", "let arm_close = 20e-9"]
-    lines += edge_source("ref", vdd, [("ref_edge", vdd)], 0)
-    lines += edge_source("arm", vdd, [("arm_open", 0), ("arm_close", vdd)], vdd)
-    moved = ["let fb_edge = ref_edge + skew"] + edge_source("fb", vdd, [("fb_edge", vdd)], 0)
+    lines += [f"let ref_edge = {REF_EDGE}", "let arm_open = 0.15e-9", "let arm_close = 20e-9"]
+    lines += edge_source("ref", [("ref_edge", vdd)], 0)
+    lines += edge_source("arm", [("arm_open", 0), ("arm_close", vdd)], vdd)
+    moved = ["let fb_edge = ref_edge + skew"] + edge_source("fb", [("fb_edge", vdd)], 0)
     pfd_run = [
         "tran 10p 1.4n 0 10p",
         f"meas tran tref when v(ref)={half} rise=1",
@@ -658,16 +659,16 @@ def window_deck(vdd):
         "let level_now = inw_end",
         "let fast_now = fast_end",
     ]
-    lines += window_search("fast", FAST_SEARCH, pfd_run, f"fast_now > {half}", moved, vdd)
-    lines += window_search("late", LATE_SEARCH, pfd_run, f"level_now > {half}", moved, vdd)
-    lines += window_search("early", EARLY_SEARCH, pfd_run, f"level_now > {half}", moved, vdd)
+    lines += window_search("fast", FAST_SEARCH, moved, pfd_run, f"fast_now > {half}")
+    lines += window_search("late", LATE_SEARCH, moved, pfd_run, f"level_now > {half}")
+    lines += window_search("early", EARLY_SEARCH, moved, pfd_run, f"level_now > {half}")
 
     # detector pair: the window runs from 0.15 to 0.8 ns, r0 falls at 0.4 ns and d0 skew later
-    lines += ["let arm_close = 0.8e-9", f"let ring_edge = {PAIR_RING}", "let pair_edge = 0.5e-9"]
-    lines += edge_source("arm", vdd, [("arm_open", 0), ("arm_close", vdd)], vdd)
-    lines += edge_source("ring", vdd, [("ring_edge", 0)], vdd)
-    lines += edge_source("ref", vdd, [("pair_edge", vdd)], 0) + edge_source("fb", vdd, [("pair_edge", vdd)], 0)
-    moved = ["let dummy_edge = ring_edge + skew"] + edge_source("dummy", vdd, [("dummy_edge", 0)], vdd)
+    lines += ["let arm_close = 0.8e-9", f"let ring_edge = {RING_EDGE}", "let pair_edge = 0.5e-9"]
+    lines += edge_source("arm", [("arm_open", 0), ("arm_close", vdd)], vdd)
+    lines += edge_source("ring", [("ring_edge", 0)], vdd)
+    lines += edge_source("ref", [("pair_edge", vdd)], 0) + edge_source("fb", [("pair_edge", vdd)], 0)
+    moved = ["let dummy_edge = ring_edge + skew"] + edge_source("dummy", [("dummy_edge", 0)], vdd)
     pair_run = [
         "tran 20p 1.3n 0 20p",
         f"meas tran tring when v(ring)={half} fall=1",
@@ -677,7 +678,7 @@ def window_deck(vdd):
         "let level_now = pw_end",
         "let fast_now = 0",
     ]
-    lines += window_search("pair", HALF_WIDTH_SEARCH, pair_run, f"level_now > {half}", moved, vdd)
+    lines += window_search("pair", HALF_WIDTH_SEARCH, moved, pair_run, f"level_now > {half}")
     lines += ["quit", ".endc", ".end"]
     return sim.preamble("Whalock model fit: lock window edges", ()) + "\n".join(lines) + "\n"
 

@@ -98,9 +98,11 @@ def loop_gain(parameters, dut, n=12, code=None):
     return parameters.g(band, model.lock_vctrl(parameters, band, n * 50e6), code=code)
 
 
-async def gain_at_an_end(dut, pulse_gain, code, fails):
+async def gain_at_an_end(dut, pulse_gain, code, fails, capture_s=None):
     """A pump whose pulse charge is pulse_gain times its DC table's pushes the search to an end code."""
     parameters = dataclasses.replace(typical(), pulse_gain=pulse_gain)
+    if capture_s is not None:
+        parameters = dataclasses.replace(parameters, capture_s=capture_s)
     loop, cycles = await cold_start(dut, 12, parameters=parameters)
     g = loop_gain(parameters, dut)
     dut._log.info("pulse gain %.2f: g = %.3f at code 3, gain code %d with g = %.3f, lock after %s cycles",
@@ -124,7 +126,10 @@ async def gain_ends_at_fifteen(dut):
 
 @cocotb.test()
 async def gain_too_low_at_fifteen(dut):
-    await gain_at_an_end(dut, 0.12, 15, fails=True)
+    # The band search leaves the typical ring 3.5% slow, past the 0.48 ns capture range, and with
+    # every second frame missed this weak pump times out of PULL into band 5, where code 15 is just
+    # enough. A wider capture keeps PULL in the searched band, so the calibration itself must fail.
+    await gain_at_an_end(dut, 0.12, 15, fails=True, capture_s=1e-9)
 
 
 @cocotb.test()
@@ -429,7 +434,7 @@ async def lock_off_centre(dut):
     assert not any(frame.decisions["inwin"] for frame in frames), "the PFD pair settled inside inwin"
     assert all(frame.decisions["pairwin"] for frame in frames)
     phases = [frame.decisions["phase_s"] for frame in frames[-16:]]
-    assert min(phases) > parameters.window_s, f"p down to {min(phases) * 1e12:.1f} ps"
+    assert min(phases) > parameters.inwin_late_s, f"p down to {min(phases) * 1e12:.1f} ps"
     check_output_frames(loop.frames[entered:], n)
     check_locked_frames(loop, n, 16)
 

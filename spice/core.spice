@@ -5,7 +5,16 @@
 
 * reference path: the select decides on refb, the ring mux and the PFD see refd
 xref    ref_in refb ref_clk vdd vss ref_buffer
-xdelay  refb refd vdd vss ref_delay
+
+* The delay from refb to refd is two copies of a ring stage, each with its own band bank, and
+* ref_delay's two inverters. A late ring that is still injected leaves the ring a pulse as long
+* as this delay, and the ring carries no pulse much shorter than two of its stages, so the delay
+* follows the ring's stage across corners, bands and vctrl instead of the gates'.
+xtrack1 refb track1 vbp vbn vdd vss csinv
+xbank1  track1 b0 b1 b2 b3 vdd vss cap_bank
+xtrack2 track1 track2 vbp vbn vdd vss csinv
+xbank2  track2 b0 b1 b2 b3 vdd vss cap_bank
+xdelay  track2 refd vdd vss ref_delay
 xtrim   refd ref_t t0 t1 t2 t3 t4 vdd vss trim_delay
 
 * ring, bands, dummy mux and vtoi
@@ -23,9 +32,9 @@ xskew1  ref_t skew1 vdd vss select_inv
 xskew2  skew1 skew2 vdd vss select_inv
 xskew3  skew2 skew3 vdd vss select_inv
 xskew4  skew3 ref_s vdd vss select_inv
-xgate   ref_s selb refg vdd vss ref_gate
+xgate   ref_s selb pump_en refg pfd_en vdd vss ref_gate
 xmatch  last lastd vss vss vss vss vdd vdd vss trim_delay
-xpfd    refg lastd pump_en up upb dn dnb vdd vss pfd
+xpfd    refg lastd pfd_en up upb dn dnb vdd vss pfd
 xpump   up upb dn dnb icp pump_en preset g0 g1 g2 g3 vctrl vdd vss charge_pump
 xcap    vctrl vss loop_cap
 

@@ -1,4 +1,4 @@
-* Whalock select: injection on the transistor ring across the phase error
+* Whalock select: injection on the transistor ring across the phase error, capture range and PFD hold
 
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/counter.spice
@@ -27,8 +27,10 @@ xbuf_b2 b2_in 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 vb3_in b3_in 0 0
 xbuf_b3 b3_in 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
 
-* reference and park, each through a kit buffer
-vref_in ref_in 0 pulse({free ? vdd : 0} {vdd} 1n 60p 60p 10n 20n)
+* Reference and park, each through a kit buffer. The reference is a first pulse in series with
+* a periodic train, so a capture trial can give its first frame a length of its own.
+vref_first ref_in ref_train pulse(0 0 1n 60p 60p 10n 1)
+vref_in ref_train 0 pulse({free ? vdd : 0} {vdd} 1n 60p 60p 10n 20n)
 xbuf_ref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 vpark_in park_in 0 pulse({free ? 0 : vdd} 0 {1n / 3} 60p 60p 1 2)
 xbuf_park park_in 0 0 vdd vdd park sky130_fd_sc_hd__buf_2
@@ -43,24 +45,37 @@ vicp vdd icp_top 0
 xpump_switch icp_source 0 icp_top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 m=1
 xpump_diode icp icp icp_source vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=50 nf=10 m=1
 
-* the select decides on ref, the mux and the PFD path see refd
-xdelay ref refd vdd 0 ref_delay
+* the select decides on ref, the mux and the PFD path see refd, as in whalock_core
+xtrack1 ref track1 vbp vbn vdd 0 csinv
+xbank1 track1 b0 b1 b2 b3 vdd 0 cap_bank
+xtrack2 track1 track2 vbp vbn vdd 0 csinv
+xbank2 track2 b0 b1 b2 b3 vdd 0 cap_bank
+xdelay track2 refd vdd 0 ref_delay
 xring refd sel selb vctrl high b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd 0 ring
 xcount r4 n01 n01 high high sel tc vdd 0 counter
 xselect tc ref refd r4 park sel selb win vdd 0 select
 xlast r4 win last vdd 0 last_gate
 
-* PFD reference path at mid trim
+* PFD pair as in whalock_core, with the trim at mid code on the reference side
 xtrim refd ref_t low low low low high vdd 0 trim_delay
-xgate ref_t selb refg vdd 0 ref_gate
+xskew1 ref_t skew1 vdd 0 select_inv
+xskew2 skew1 skew2 vdd 0 select_inv
+xskew3 skew2 skew3 vdd 0 select_inv
+xskew4 skew3 ref_s vdd 0 select_inv
+xgate ref_s selb high refg pfd_en vdd 0 ref_gate
+xmatch last lastd low low low low high vdd 0 trim_delay
+xpfd refg lastd pfd_en up upb dn dnb vdd 0 pfd
 
-* stand-ins for the next stages: pfd and lock_window on last and refg, eldet on r0 d0 sel,
-* lock_window on selb, out_buffer on r2
-xload_last1 last 0 0 vdd vdd load_last1 sky130_fd_sc_hd__inv_1
-xload_last2 last 0 0 vdd vdd load_last2 sky130_fd_sc_hd__inv_1
-xload_last3 last 0 0 vdd vdd load_last3 sky130_fd_sc_hd__inv_1
-xload_refg1 refg 0 0 vdd vdd load_refg1 sky130_fd_sc_hd__inv_1
-xload_refg2 refg 0 0 vdd vdd load_refg2 sky130_fd_sc_hd__inv_1
+* the charge pump's switch gates on the PFD outputs
+xload_up 0 up 0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 m=1
+xload_upb 0 upb 0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 m=1
+xload_dn vdd dn vdd 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
+xload_dnb vdd dnb vdd 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
+
+* stand-ins for the next stages: lock_window on refg, lastd and selb, eldet on r0 d0 sel,
+* out_buffer on r2
+xload_lastd lastd 0 0 vdd vdd load_lastd sky130_fd_sc_hd__inv_1
+xload_refg refg 0 0 vdd vdd load_refg sky130_fd_sc_hd__inv_1
 xload_r0 r0 0 0 vdd vdd load_r0 sky130_fd_sc_hd__inv_1
 xload_d0 d0 0 0 vdd vdd load_d0 sky130_fd_sc_hd__inv_1
 xload_sel sel 0 0 vdd vdd load_sel sky130_fd_sc_hd__inv_1
@@ -178,13 +193,9 @@ foreach n 12 15
   let period_n{$n} = period
 end
 
-* Injection at five phases of the ring's natural edge after the reference, in ring periods:
-* -0.4, 0, 1/3, 0.4 and 0.5, where an injection leaves the narrowest pulse. Each run holds 3.6
-* reference periods after the launch at 1 ns, at 50 steps a ring cycle.
-compose phases values -0.4 0 0.3333333333333333 0.4 0.5
 alterparam free = 0
 reset
-save v(r0) v(r2) v(r4) v(ref) v(sel) v(tc) v(refg)
+save v(r0) v(r2) v(r4) v(ref) v(refd) v(sel) v(tc) v(refg) v(lastd) v(up) v(dn)
 foreach n 12 15
   setplot const
   let level = high * ($n - 12) / 3
@@ -201,15 +212,56 @@ foreach n 12 15
   let vctrl = vctrl_n{$n}
   alter vvctrl dc = $&vctrl
   let step = period_n{$n} / 50
-  foreach index 0 1 2 3 4
+
+  * Injection at three phases of the ring's natural edge after the reference, in ring periods:
+  * -0.4, 0 and 0.5, the last missing every other injection with the narrowest pulse. Each run
+  * holds 2.6 reference periods after the launch at 1 ns.
+  compose phases values -0.4 0 0.5
+  foreach index 0 1 2
     setplot const
     let tref = ($n - phases[$index]) * period_n{$n}
     let width = tref / 2 - 60e-12
-    let stop = 1e-9 + 3.6 * tref
+    let stop = 1e-9 + 2.6 * tref
     alter @vref_in[pulse] = [ 0 $&high 1e-9 60e-12 60e-12 $&width $&tref ]
     tran $&step $&stop 0 $&step
-    wrdata inject_n{$n}_{$index}.txt v(r0) v(r2) v(r4) v(ref) v(sel) v(tc) v(refg)
+    wrdata inject_n{$n}_{$index}.txt v(r0) v(r2) v(r4) v(ref) v(refd) v(sel) v(tc) v(refg) v(lastd) v(up) v(dn)
   end
+
+  * Capture range: six steps of bisection on the phase of the second frame, from 0 (injected) to
+  * 0.5 ring periods (missed). The first frame is 0.35 periods early, which leaves room for the
+  * slow first cycle from park, so the second frame starts from a clean injection. A trial counts
+  * as injected when sel is up after the second reference edge; the post step judges each one.
+  setplot const
+  let low = 0
+  let high_phase = 0.5
+  let first = ($n + 0.35) * period_n{$n}
+  let first_width = first / 2 - 60e-12
+  foreach trial 0 1 2 3 4 5
+    setplot const
+    let phase = (low + high_phase) / 2
+    let tref = ($n - phase) * period_n{$n}
+    let width = tref / 2 - 60e-12
+    let second = 1e-9 + first
+    let stop = second + tref + 2.5e-9
+    let window = second + 2e-9
+    let window_end = stop - 10e-12
+    set window_begin = $&window
+    set window_end = $&window_end
+    alter @vref_first[pulse] = [ 0 $&high 1e-9 60e-12 60e-12 $&first_width 1 ]
+    alter @vref_in[pulse] = [ 0 $&high $&second 60e-12 60e-12 $&width $&tref ]
+    tran $&step $&stop 0 $&step
+    meas tran sel_high max v(sel) from=$window_begin to=$window_end > /dev/null
+    wrdata capture_n{$n}_{$trial}.txt v(r0) v(r2) v(r4) v(ref) v(refd) v(sel) v(tc) v(refg) v(lastd) v(up) v(dn)
+    set run = $curplot
+    setplot const
+    let sel_peak = {$run}.sel_high
+    if sel_peak > half
+      let low = phase
+    else
+      let high_phase = phase
+    end
+  end
+  alter @vref_first[pulse] = [ 0 0 1e-9 60e-12 60e-12 10e-9 1 ]
 end
 .endc
 .end

@@ -98,6 +98,22 @@ With an ideal icp of half and twice the vtoi's 10.7 uA at tt (the same deck, cod
 
 **ref_gate cost 177 devices.** Its clear delay was four trim_delay copies. Six minimum inverters at L = 0.6 um give the same timing (1138 ps against 1156 ps at tt) with 40 devices in all.
 
+### Capture range and PFD hold
+
+A transistor wake at ss_hot with the ring 2% slow missed every second injection, and the PFD then held down for whole frames until vctrl collapsed (design review, D20). We found two causes.
+
+The first was a race in the select. The early reference disarmed it through a 0.84 um pull-up on armb, which took 185 ps at ss_hot, while a set took 288 ps from the ring's fall to sel, against a ref_delay of 481 ps. A ring that fell near the early edge left selp half way up, and sel then rose as late as 601 ps after the ring's fall, 169 ps after the reference reached the mux, and only to 1.43 V (ss_hot, N = 15, the ring 253 ps late). Such a frame preloads the counter without a clean injection, which gives frames of the wrong length and a PFD edge without its partner. The select injected a ring up to about 130 ps late cleanly there, and between that and about 250 ps it switched late or only part way. These figures come from a short deck of the select bench's circuit at a fixed band and vctrl (schematic, ring leaves extracted).
+
+The second is the ring itself. A late ring that is still injected leaves r0 a high pulse of about T/2 less its lateness, and the ring loses a pulse shorter than about two of its stages, so it stalls with the mux on the reference. Pulses of 257 ps were lost at tt (N = 12, band 6) and of about 330 ps at ff_cold (N = 12, band 14). At ss_hot (N = 15, band 0) 242 ps was lost and 307 ps passed. At a given N the ring's stage is the same at every corner, but a chain of gates is 1.7 times slower at ss_hot than at ff_cold, so no fixed ref_delay both keeps rings out of the stall at ff_cold and injects 400 ps late at ss_hot. We tried four minimum inverters (308, 234 and 185 ps at ss_hot, tt and ff_cold): the ring was injected up to about 360 ps late at ss_hot, but stalled at tt and ff_cold, and both showed up in the select bench as count errors and runts.
+
+The fix has three parts:
+
+1. select_latch: a 12 um armb device and the 5.5 um ring device in the set stack, a 4 um feedback pmos that holds the set once seln has fallen, and an 18/10 um sel driver with selb a stage ahead. The disarm pull-up is 10 um (armb is up 93 ps after the early edge at ss_hot), and the reset stack 2.5/8 um. The ring node keeps its 8 um of gate. From the ring's fall to sel takes 260, 239 and 207 ps at ss_hot, tt and ff_cold (decision_ps).
+2. The reference reaches the mux through two copies of a ring stage, each with its own band bank, and then ref_delay, now two inverters. From the early reference to the mux this takes 414, 380 and 360 ps at N = 15 and 486, 443 and 438 ps at N = 12, at ss_hot, tt and ff_cold, so the shortest pulse that an injection can leave follows the ring's stage. The old chain measured 481, 368 and 285 ps in a short deck with the same loads.
+3. ref_gate's clear pulse, about 1 ns after each launch, now also holds the PFD in reset, just as ref_gate and last_gate re-arm. An edge that a garbled frame leaves without its partner cannot pair with the next frame's edge, so each frame starts with both outputs off. In a run with a missed injection the longest PFD output lasts 2.942, 2.575 and 2.299 ns (pfd_longest_on_ns), against one reference period.
+
+The select bench (schematic, ring leaves extracted, run of 7f89695) now captures 302, 322 and 298 ps at N = 15 and 385, 396 and 401 ps at N = 12, at ss_hot, tt and ff_cold, with no count error, runt or gate error. That is below the 480 ps of row capture_range, and at N = 15 below the 400 ps that a 2% error gives. At N = 15 a ring 400 ps late leaves a pulse of about a fifth of its period, which is the shortest the ring carries, so the select alone cannot reach 480 ps there. Late rings now miss cleanly, and the PFD compares every missed frame's first reference edge with its natural edge. At phase 0 the first frame from park misses at ss_hot for both N, because the launch from park lands about 300 ps late.
+
 ## Detectors and trim
 
 **eldet stuck armed at ff_cold.** A 0.42/1 um keeper held the arm node against the disarm stack. The keeper is now L = 4 um.

@@ -2,8 +2,9 @@
 
 .subckt select tc early ref ring park sel selb win vdd vss
 
-* The switch to the reference is armed by the early ref, which leads ref by ref_delay. A ring edge
-* that comes too late to leave that much time before ref is not injected, so the frame misses cleanly.
+* The switch to the reference is armed by the early ref, which leads ref by the reference path's
+* delay (two ring-stage copies and ref_delay). A ring that falls after the early edge is not
+* injected, so the frame misses cleanly instead of leaving the ring a pulse too short to carry.
 xlatch  tc ref ring park early sel selb vdd vss select_latch
 
 * window from tc to the launch

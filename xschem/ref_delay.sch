@@ -9,18 +9,18 @@ C {ipin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {opin.sym} -250 -380 0 0 {name=p2 lab=out}
 C {iopin.sym} -250 -360 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -250 -340 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 20 -200 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -170 0 0 {name=l4 lab=a1}
-T {min, light load on the second ring-stage copy} 60 -210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 um so the driver follows the second ring-stage copy within one short stage} 60 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 20 0 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=a1}
 C {lab_pin.sym} 20 30 0 0 {name=l8 lab=vss}
-T {min} 60 -10 0 0 0.25 0.25 {}
+T {half the pmos} 60 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M7 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -200 0 0 {name=l25 lab=a1}
 C {lab_pin.sym} 1220 -200 0 0 {name=l26 lab=vdd}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 1220 0 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 1220 -30 0 0 {name=l31 lab=out}
 C {lab_pin.sym} 1220 30 0 0 {name=l32 lab=vss}
 T {rise = fall} 1260 -10 0 0 0.25 0.25 {}
-T {two stages: the delay that the select needs beyond the ring copies, about 60 to 130 ps} 0 150 0 0 0.25 0.25 {}
+T {two stages after the ring-stage copies, about 70 to 130 ps} 0 150 0 0 0.25 0.25 {}
 C {capa.sym} 0 400 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 370 0 0 {name=l33 lab=a1}
 C {lab_pin.sym} 0 430 0 0 {name=l34 lab=vss}

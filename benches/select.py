@@ -12,7 +12,7 @@ from whalock import measure, sim
 # the deck's runs), and the capture trials of each N
 N_VALUES = (12, 15)
 PHASES = (-0.4, 0.0, 0.5)
-TRIALS = 6
+TRIALS = 5
 LAUNCH = 1e-9
 SIGNALS = ("r0", "r2", "r4", "ref", "refd", "sel", "refg", "up", "dn")
 

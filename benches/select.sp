@@ -227,7 +227,7 @@ foreach n 12 15
     wrdata inject_n{$n}_{$index}.txt v(r0) v(r2) v(r4) v(ref) v(refd) v(sel) v(tc) v(refg) v(lastd) v(up) v(dn)
   end
 
-  * Capture range: six steps of bisection on the phase of the second frame, from 0 (injected) to
+  * Capture range: five steps of bisection on the phase of the second frame, from 0 (injected) to
   * 0.5 ring periods (missed). The first frame is 0.35 periods early, which leaves room for the
   * slow first cycle from park, so the second frame starts from a clean injection. A trial counts
   * as injected when sel is up after the second reference edge; the post step judges each one.
@@ -236,7 +236,7 @@ foreach n 12 15
   let high_phase = 0.5
   let first = ($n + 0.35) * period_n{$n}
   let first_width = first / 2 - 60e-12
-  foreach trial 0 1 2 3 4 5
+  foreach trial 0 1 2 3 4
     setplot const
     let phase = (low + high_phase) / 2
     let tref = ($n - phase) * period_n{$n}

@@ -249,7 +249,7 @@ def write_bench(directory, reach=None, hold=None, extra=None, misses=True):
             more = extra[2] if extra and extra[:2] == (n, index) else 0
             width = hold[n] if phase >= 0.5 else 0.1e-9
             write_fixed(directory / f"inject_n{n}_{index}.txt", n, period, phase, width, more)
-        latenesses = [0.0, reach[n], reach[n] + 150e-12, reach[n] - 100e-12, reach[n] + 60e-12, reach[n] + 20e-12]
+        latenesses = [0.0, reach[n], reach[n] + 150e-12, reach[n] - 100e-12, reach[n] + 60e-12]
         for trial, lateness in enumerate(latenesses):
             injected = lateness <= reach[n] or not misses
             write_trial(directory / f"capture_n{n}_{trial}.txt", n, period, lateness, injected, 0.4e-9)
@@ -258,7 +258,7 @@ def write_bench(directory, reach=None, hold=None, extra=None, misses=True):
 def test_post_known_figures(tmp_path):
     write_bench(tmp_path)
     figures = dict(select.figures(tmp_path, VDD))
-    assert figures["frames"] == "22"
+    assert figures["frames"] == "20"
     assert figures["count_errors"] == "0"
     assert figures["gate_errors"] == "0"
     assert figures["runt_frames"] == "0"

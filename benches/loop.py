@@ -36,9 +36,15 @@ STANDBY_WRITE = LAUNCH + 5
 REFERENCE_STEP = 21
 WAKE_WRITE = 22
 WAKE_CYCLES = 30
-# At ss_hot g is about 0.2, so the 2% start takes about ten frames into the pair window and the
-# lock flag eight more.
-LOCKED_CYCLES = 20
+# Frames of locked_n12 after the launch: the 2% start must come into the pair window and the lock
+# flag must then see eight frames. At the slow process g is about 0.2 (ten frames to come in), at
+# the others 0.33 to 0.4 (five or six).
+LOCKED_CYCLES = {"ss": 20}
+LOCKED_CYCLES_OTHERWISE = 16
+
+
+def locked_cycles(process):
+    return LOCKED_CYCLES.get(process, LOCKED_CYCLES_OTHERWISE)
 UNTRIMMED_CYCLES = 10
 MODEL_CYCLES = 20
 
@@ -89,7 +95,8 @@ def model_runs(dividers=DIVIDERS):
             settling[name] = {"failure": str(error)}
     start = codes[12]
     settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
-                                              start["vctrl_slow"], standby=False, cycles=LOCKED_CYCLES,
+                                              start["vctrl_slow"], standby=False,
+                                              cycles=locked_cycles(sim.corner()["process"]),
                                               gain_code=start["gain"])
     return tuned, kick, codes, settling
 
@@ -174,7 +181,7 @@ def register_sources(writes, vdd, stop, ratio=1.0, step=None):
 
 # transistor runs
 
-def plan_runs(codes, wake_on_transistors, untrimmed=True):
+def plan_runs(codes, wake_on_transistors, untrimmed=True, locked=LOCKED_CYCLES_OTHERWISE):
     """The corner's transistor runs, each started from a charged restore at the model's codes.
 
     locked_n12 starts 2% slow, so that its first frames are the loop's response to a 2% step from
@@ -203,7 +210,7 @@ def plan_runs(codes, wake_on_transistors, untrimmed=True):
     start = codes[12]
     writes = restore(12, start["band"], start["trim"], start["gain"])
     runs.append({"name": "locked_n12", "n": 12, "vctrl": start["ic_slow"], "writes": writes, "ratio": 1.0,
-                 "step": None, "wake": None, "cycles": launch(writes) + LOCKED_CYCLES, "launch": launch(writes)})
+                 "step": None, "wake": None, "cycles": launch(writes) + locked, "launch": launch(writes)})
     if untrimmed:
         writes = restore(12, start["band"], TRIM_OVERRIDE | TRIM_RESET, start["gain"])
         runs.append({"name": "untrimmed_n12", "n": 12, "vctrl": start["ic"], "writes": writes, "ratio": 1.0,
@@ -558,7 +565,7 @@ def main():
         print(f"start_vctrl_n{n} = {start['vctrl']:.4f}")
 
     print(f"transistor_wake = {int(TRANSISTOR_WAKE)}")
-    runs = plan_runs(codes, TRANSISTOR_WAKE, corner["name"] in UNTRIMMED_CORNERS)
+    runs = plan_runs(codes, TRANSISTOR_WAKE, corner["name"] in UNTRIMMED_CORNERS, locked_cycles(corner["process"]))
     results = run_all(runs, vdd, directory)
     report(runs, results, settling, vdd)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

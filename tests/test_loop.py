@@ -169,3 +169,12 @@ def test_lock_rise_counts_reference_cycles_from_the_launch():
     # a flag that was high before the launch and never rises after it is no rise
     assert loop.lock_rise_cycles(run, {"time": time, "v(lock)": np.where(time < 100e-9, 1.8, 0.0)}, 1.8) is None
     assert loop.lock_rise_cycles(run, {"time": time, "v(lock)": np.zeros_like(time)}, 1.8) is None
+
+
+def test_locked_run_is_longer_at_the_slow_process():
+    codes = {n: {"band": 3, "trim": 14, "gain": 5, "vctrl": 0.8, "vctrl_slow": 0.78, "ic": 0.81,
+                 "ic_slow": 0.79}
+             for n in (12, 15)}
+    lengths = {process: loop.plan_runs(codes, False, False, loop.locked_cycles(process))[0]["cycles"]
+               for process in ("ss", "tt", "ff")}
+    assert lengths["ss"] - lengths["tt"] == 4 and lengths["tt"] == lengths["ff"] == 9 + 16

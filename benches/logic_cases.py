@@ -98,11 +98,11 @@ def loop_gain(parameters, dut, n=12, code=None):
     return parameters.g(band, model.lock_vctrl(parameters, band, n * 50e6), code=code)
 
 
-async def gain_at_an_end(dut, pulse_gain, code, fails, capture_s=None):
+async def gain_at_an_end(dut, pulse_gain, code, fails, capture_periods=None):
     """A pump whose pulse charge is pulse_gain times its DC table's pushes the search to an end code."""
     parameters = dataclasses.replace(typical(), pulse_gain=pulse_gain)
-    if capture_s is not None:
-        parameters = dataclasses.replace(parameters, capture_s=capture_s)
+    if capture_periods is not None:
+        parameters = dataclasses.replace(parameters, capture_periods=capture_periods)
     loop, cycles = await cold_start(dut, 12, parameters=parameters)
     g = loop_gain(parameters, dut)
     dut._log.info("pulse gain %.2f: g = %.3f at code 3, gain code %d with g = %.3f, lock after %s cycles",
@@ -126,10 +126,10 @@ async def gain_ends_at_fifteen(dut):
 
 @cocotb.test()
 async def gain_too_low_at_fifteen(dut):
-    # The band search leaves the typical ring 3.5% slow, past the 0.48 ns capture range, and with
+    # The band search leaves the typical ring 3.5% slow, past the select's capture range, and with
     # every second frame missed this weak pump times out of PULL into band 5, where code 15 is just
     # enough. A wider capture keeps PULL in the searched band, so the calibration itself must fail.
-    await gain_at_an_end(dut, 0.12, 15, fails=True, capture_s=1e-9)
+    await gain_at_an_end(dut, 0.12, 15, fails=True, capture_periods=0.45)
 
 
 @cocotb.test()
@@ -439,10 +439,8 @@ async def lock_off_centre(dut):
     check_locked_frames(loop, n, 16)
 
 
-@cocotb.test()
-async def wake_opens_output_at_launch(dut):
-    """Parked from lock, the reference 2% faster, and woken: clk_out stays gated while park is high
-    and opens with the launch, and every frame it carries holds N cycles."""
+async def slow_wake(dut):
+    """Parked from lock, the reference stepped 2% faster, and woken: the frames from the standby on."""
     loop, cycles = await cold_start(dut, 12)
     assert cycles is not None, "no lock"
     await write_register(dut, CONTROL, ENABLE | STANDBY)
@@ -453,8 +451,13 @@ async def wake_opens_output_at_launch(dut):
     await write_register(dut, CONTROL, ENABLE)
     assert await loop.until(lambda dut: level(dut.lock), 40) is not None, "no lock after the wake"
     await loop.run(8)
+    return loop, loop.frames[parked:]
 
-    frames = loop.frames[parked:]
+
+@cocotb.test()
+async def wake_opens_output_at_launch(dut):
+    """A wake with the ring 2% slow: clk_out stays gated while park is high and opens with the launch."""
+    loop, frames = await slow_wake(dut)
     woken = next(index for index, frame in enumerate(frames) if frame.state == "WAKE")
     launch = next(index for index in range(woken, len(frames)) if not frames[index].controls["park"])
     assert launch - woken == 3, f"launch {launch - woken} frames after the wake, not 3"
@@ -464,5 +467,11 @@ async def wake_opens_output_at_launch(dut):
     assert frames[launch].state == "TRACK" and frames[launch].controls["out_en"], \
         "clk_out did not open with the launch"
     assert all(frame.controls["out_en"] for frame in frames[launch:])
-    check_output_frames(frames, 12)
     check_locked_frames(loop, 12)
+
+
+@cocotb.test()
+async def slow_wake_frames_hold_n(dut):
+    """Every frame that clk_out carries after a wake with the ring 2% slow holds N cycles."""
+    _, frames = await slow_wake(dut)
+    check_output_frames(frames, 12)

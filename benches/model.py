@@ -169,7 +169,7 @@ def report_parameters(parameters, measurements):
     print(f"inwin_margin_ps = {inwin_margin(parameters) * 1e12:.1f}")
     print(f"fast_offset_ps = {parameters.fast_offset_s * 1e12:.2f}")
     print(f"pair_half_width_ps = {parameters.pair_half_width_s * 1e12:.1f}")
-    print(f"capture_ns = {parameters.capture_s * 1e9:.3f}")
+    print(f"capture_periods = {parameters.capture_periods:.3f}")
     pulse_a = measurements["pulse_slope_v_per_s"] * parameters.capacitance_f
     print(f"pulse_icp_ua = {pulse_a * 1e6:.2f}")
     print(f"pulse_to_dc_icp = {pulse_a / parameters.icp(measurements['pulse_v']):.3f}")

@@ -141,3 +141,34 @@ def test_output_frames_hold_n_cycles():
     with pytest.raises(KeyError):
         logic_cases.check_output_frames([closed_loop.Frame(0, "TRACK", True, False, False,
                                                            {"out_en": True, "park": False}, {})], 12)
+
+
+def test_listed_misses_leave_the_failures_and_are_told_apart(tmp_path):
+    from benches import logic
+    results = tmp_path / "results.xml"
+    results.write_text(
+        '<testsuites><testsuite name="cases">'
+        '<testcase name="first"></testcase>'
+        '<testcase name="second"><failure message="x"/></testcase>'
+        '<testcase name="third"><failure message="y"/></testcase>'
+        '<testcase name="fourth"><error message="z"/></testcase>'
+        '</testsuite></testsuites>')
+    found = logic.case_results(results)
+    assert found == {"first": True, "second": False, "third": False, "fourth": False}
+    assert logic.judged(found, {"third": "known"}) == (["fourth", "second"], ["third"], [])
+    assert logic.judged(found, {"first": "known", "second": "known"}) == (["fourth", "third"], ["second"], ["first"])
+
+
+def test_unreadable_case_results_fail(tmp_path):
+    import pytest
+    from benches import logic
+    from whalock import sim
+    garbled = tmp_path / "results.xml"
+    garbled.write_text("<testsuites><testsuite")
+    for path in (garbled, tmp_path / "missing.xml"):
+        with pytest.raises(sim.SimulationError):
+            logic.case_results(path)
+    empty = tmp_path / "empty.xml"
+    empty.write_text("<testsuites></testsuites>")
+    with pytest.raises(sim.SimulationError):
+        logic.case_results(empty)

@@ -143,9 +143,10 @@ def test_ring_past_the_capture_range_misses_and_pumps_in_its_own_frame():
 
 def test_capture_range_sets_the_miss_both_ways():
     parameters = quick_bias(model.Parameters.typical())
-    for lateness, capture, missed in ((0.4e-9, 0.48e-9, False), (0.4e-9, 0.3e-9, True),
-                                      (0.3e-9, 0.4e-9, False), (0.3e-9, 0.2e-9, True)):
-        plant = late_plant(dataclasses.replace(parameters, capture_s=capture), lateness)
+    # a ring period is 1.67 ns at N = 12
+    for lateness, capture, missed in ((0.4e-9, 0.29, False), (0.4e-9, 0.18, True),
+                                      (0.3e-9, 0.24, False), (0.3e-9, 0.12, True)):
+        plant = late_plant(dataclasses.replace(parameters, capture_periods=capture), lateness)
         first = plant.step(controls(pump_en=False))
         second = plant.step(controls(pump_en=False))
         assert math.isnan(first["error_s"]) == missed
@@ -156,7 +157,8 @@ def test_capture_range_sets_the_miss_both_ways():
 def test_capture_range_is_judged_where_the_pair_sees_the_ring():
     # With the path offsets fitted at ss_hot the ring's edge reaches the mux 228 ps later than the
     # tuning table alone puts it, so a ring 400 ps late by the table misses.
-    parameters = quick_bias(model.Parameters.typical())
+    # a capture range of 0.3 ring periods (500 ps at N = 12) injects the plain ring
+    parameters = dataclasses.replace(quick_bias(model.Parameters.typical()), capture_periods=0.3)
     plain = late_plant(parameters, 0.4e-9)
     shifted = dataclasses.replace(plain.parameters, pfd_path_s=304e-12, last_cycle_offset_s=77e-12)
     plant = settled_plant(shifted, 0.9)
@@ -166,11 +168,13 @@ def test_capture_range_is_judged_where_the_pair_sees_the_ring():
     assert math.isnan(decisions["error_s"]) and decisions["count"] == N - 1
 
 
-def test_capture_range_default_holds_a_2_percent_slow_ring():
-    parameters = model.Parameters.typical()
-    assert parameters.capture_s == pytest.approx(0.48e-9)
-    # 2% of a reference period is 400 ps at any N
-    assert not math.isnan(late_plant(quick_bias(parameters), 0.02 * PERIOD).step(controls())["error_s"])
+def test_capture_range_follows_the_ring_period():
+    # a quarter of a ring period, less the select bench's margin: 395 ps at N = 12, so a ring 2% slow
+    # (400 ps at any N) is just missed, and 380 ps is injected
+    parameters = quick_bias(model.Parameters.typical())
+    assert parameters.capture_periods == pytest.approx(0.24)
+    assert math.isnan(late_plant(parameters, 0.02 * PERIOD).step(controls())["error_s"])
+    assert not math.isnan(late_plant(parameters, 0.38e-9).step(controls())["error_s"])
 
 
 def test_stopped_ring_pumps_up_for_at_most_a_period():
@@ -420,8 +424,8 @@ def test_fit_takes_the_measurements():
     assert parameters.launch_advance_s == 60e-12
     assert (parameters.fast_offset_s, parameters.inwin_early_s, parameters.inwin_late_s) == (-1e-12, 63e-12, 78e-12)
     assert parameters.pair_half_width_s == 34e-12
-    assert parameters.capture_s == model.Parameters.typical().capture_s
-    assert model.fit(dict(measurements(), capture_s=0.35e-9)).capture_s == 0.35e-9
+    assert parameters.capture_periods == model.Parameters.typical().capture_periods
+    assert model.fit(dict(measurements(), capture_periods=0.2)).capture_periods == 0.2
     typical = model.Parameters.typical()
     assert parameters.g(6, 0.9) == pytest.approx(typical.g(6, 0.9) * typical.capacitance_f / 0.5e-12)
 
@@ -467,7 +471,7 @@ def test_fit_garbled_input_fails():
 def test_fit_garbled_windows_fail():
     for changes in ({"inwin_late_s": -20e-12}, {"inwin_early_s": 0.0}, {"pair_half_width_s": "wide"},
                     {"fast_offset_s": 80e-12}, {"fast_offset_s": -70e-12}, {"inwin_late_s": np.nan},
-                    {"capture_s": -0.48e-9}, {"capture_s": "late"}):
+                    {"capture_periods": -0.24}, {"capture_periods": 0.6}, {"capture_periods": "late"}):
         with pytest.raises(ModelError):
             model.fit(dict(measurements(), **changes))
 
@@ -502,7 +506,8 @@ def test_cold_start_sequence_locks_the_typical_plant():
 
 
 def test_wake_response_starts_with_the_sign_of_the_step():
-    parameters = quick_bias(model.Parameters.typical())
+    # a capture range wide enough for the slow ring's first frame at N = 15
+    parameters = dataclasses.replace(quick_bias(model.Parameters.typical()), capture_periods=0.4)
     fast = model.wake_response(parameters, 15, 2, 16, +0.02)
     slow = model.wake_response(parameters, 15, 2, 16, -0.02)
     # a 2% error is about 400 ps at any N
@@ -517,3 +522,11 @@ def test_slow_bias_makes_the_fast_wake_grow_then_overshoot():
     settled = fast[-1]
     assert fast[1] > fast[0] > settled
     assert np.min(fast) < settled
+
+
+def test_slow_wake_at_fifteen_misses_its_first_frame_with_the_typical_capture():
+    # 0.24 of a 1.33 ns ring period is 320 ps, short of the 400 ps that a 2% slow ring brings
+    parameters = quick_bias(model.Parameters.typical())
+    slow = model.wake_response(parameters, 15, 2, 16, -0.02)
+    assert math.isnan(slow[0])
+    assert abs(slow[-1]) < 50e-12

@@ -45,7 +45,10 @@ class Parameters:
     inwin_early_s: float = 30e-12   # inwin holds p from minus this
     inwin_late_s: float = 30e-12    # up to this
     pair_half_width_s: float = PAIR_WINDOW_S    # pairwin holds d0 - r0 within this either way
-    capture_s: float = 0.48e-9      # latest d0 - r0 that the select still injects
+    # latest d0 - r0 that the select still injects, in ring periods: the injected pulse on r0 is
+    # T/2 less the lateness, and the ring drops one shorter than about a quarter period (select
+    # bench, 0.24 to 0.26 over the three corners at N = 12 and 15)
+    capture_periods: float = 0.24
     gain_ratio: np.ndarray = dataclasses.field(default_factory=lambda: np.array(
         [gain.multiplier(code) for code in range(gain.GAIN_CODES)]))   # pump current over that at code 3
     pulse_gain: float = 1.0         # pump charge of a short pulse over the DC table's at the same vctrl
@@ -192,14 +195,14 @@ def fit(measurements):
 
     # The select's capture range comes from the select bench's phase sweep, which the fit does not
     # run, so the typical value stands unless it is given. Preset and leakage are typical values.
-    capture = _scalar(measurements.get("capture_s", typical.capture_s), "capture_s")
-    if capture <= 0:
-        raise ModelError("capture_s must be positive")
+    capture = _scalar(measurements.get("capture_periods", typical.capture_periods), "capture_periods")
+    if not 0 < capture < 0.5:
+        raise ModelError("capture_periods must lie between 0 and half a ring period")
 
     return dataclasses.replace(
         typical,
         tuning_v=tuning_v, tuning_hz=tuning_hz, pump_v=pump_v, pump_a=pump_a,
-        trim_delay_s=trim, **scalars, **sources, gain_ratio=ratios, pulse_gain=pulse_gain, capture_s=capture,
+        trim_delay_s=trim, **scalars, **sources, gain_ratio=ratios, pulse_gain=pulse_gain, capture_periods=capture,
         vdd=_scalar(measurements.get("vdd", typical.vdd), "vdd"),
         source=str(measurements.get("source", "block benches")),
     )
@@ -393,7 +396,7 @@ class Plant:
             late = parameters.mux_skew_s - error
             decisions["phase_s"] = min(p, 2 * period)
             decisions.update(self._pfd_pair(p))
-            if math.isinf(natural) or late > parameters.capture_s:
+            if math.isinf(natural) or late > parameters.capture_periods * period / n:
                 # A ring later than the capture range misses the injection and runs on to the next
                 # edge. The PFD still compares this reference edge with the Nth ring edge, and it is
                 # cleared at the frame's end, so the up pulse never outlasts a period.

@@ -359,6 +359,30 @@ def model_frames(response):
     return measure.Frames(start, start + 1 / REFERENCE_HZ, count, error, [], np.full(count.size, np.nan))
 
 
+def aligned_responses(settled, errors, counts, n, cycles=MODEL_CYCLES, least=12):
+    """e[k] of the model's settling run and of the transistor run, frame by frame from the launch.
+
+    A frame that missed its injection, in either, has no e[k], and a decay cannot be read across it,
+    so both responses start after the last such frame among the first `cycles`. Returns that frame's
+    index and the two responses.
+    """
+    model_counts = np.asarray(settled["count"], dtype=int)
+    launched = np.flatnonzero(model_counts > 0)
+    if not launched.size:
+        raise model.ModelError("the model's run never launched")
+    model_errors = np.asarray(settled["error_s"], dtype=float)[launched[0]:]
+    model_counts = model_counts[launched[0]:]
+    errors, counts = np.asarray(errors, dtype=float), np.asarray(counts, dtype=int)
+    length = min(cycles, model_errors.size, errors.size)
+    valid = (np.isfinite(model_errors[:length]) & np.isfinite(errors[:length])
+             & (model_counts[:length] == n) & (counts[:length] == n))
+    start = int(np.flatnonzero(~valid)[-1]) + 1 if not np.all(valid) else 0
+    if length - start < least:
+        raise model.ModelError(f"only {length - start} frames from the launch are injected in both runs, "
+                               f"from frame {start}")
+    return start, model_errors[start:length], errors[start:length]
+
+
 def response_g(errors, cycles=12):
     """g of a step response, from its frame-to-frame differences, so that the final value, which
     the trim residual leaves off zero, drops out."""
@@ -467,8 +491,13 @@ def report(runs, results, settling, vdd):
 
     # where the wakes ran on the model, the model meets the transistors on locked_n12's 2% start
     if not any(run["wake"] for run in runs):
-        modelled["locked_n12"] = finite_errors(settling["locked_n12"]["error_s"])
-        measured["locked_n12"] = finite_errors(results["locked_n12"]["frames"].error)
+        try:
+            frames = results["locked_n12"]["frames"]
+            start, modelled["locked_n12"], measured["locked_n12"] = aligned_responses(
+                settling["locked_n12"], frames.error, frames.count, 12)
+            print(f"model_compare_from_frame = {start}")
+        except model.ModelError as error:
+            unmet.append(f"model_error_pct: {error}")
     expected = {run["name"] for run in runs if run["wake"]} or {"locked_n12"}
     try:
         if set(measured) != expected:
@@ -480,8 +509,10 @@ def report(runs, results, settling, vdd):
 
     # the g that locked_n12 shows in its own 2% response, beside the model's
     try:
-        print(f"g_response_locked_n12 = {response_g(results['locked_n12']['frames'].error):.3f}")
-        print(f"g_response_model_locked_n12 = {response_g(settling['locked_n12']['error_s']):.3f}")
+        frames = results["locked_n12"]["frames"]
+        _, from_model, from_transistors = aligned_responses(settling["locked_n12"], frames.error, frames.count, 12)
+        print(f"g_response_locked_n12 = {response_g(from_transistors):.3f}")
+        print(f"g_response_model_locked_n12 = {response_g(from_model):.3f}")
     except model.ModelError as error:
         unmet.append(f"g of locked_n12: {error}")
 

@@ -178,3 +178,23 @@ def test_locked_run_is_longer_at_the_slow_process():
     lengths = {process: loop.plan_runs(codes, False, False, loop.locked_cycles(process))[0]["cycles"]
                for process in ("ss", "tt", "ff")}
     assert lengths["ss"] - lengths["tt"] == 4 and lengths["tt"] == lengths["ff"] == 9 + 16
+
+
+def test_responses_align_from_the_launch_and_skip_missed_frames():
+    decay = 400e-12 * 0.7 ** np.arange(18)
+    settled = {"count": [0] * 3 + [12] * 18, "error_s": [np.nan] * 3 + list(decay)}
+    start, modelled, measured = loop.aligned_responses(settled, decay * 1.1, [12] * 18, 12)
+    assert start == 0 and modelled.size == measured.size == 18
+    assert measured[0] == pytest.approx(440e-12) and modelled[0] == pytest.approx(400e-12)
+    # a missed second frame on transistors, and a missed first one in the model
+    errors, counts = decay.copy(), [12] * 18
+    errors[1], counts[1] = 9e-9, 6
+    start, modelled, measured = loop.aligned_responses(settled, errors, counts, 12)
+    assert start == 2 and measured[0] == pytest.approx(decay[2])
+    settled_missed = {"count": [0] * 3 + [11] + [12] * 17, "error_s": [np.nan] * 4 + list(decay[1:])}
+    assert loop.aligned_responses(settled_missed, decay, [12] * 18, 12)[0] == 1
+    # too few injected frames left
+    counts = [12] * 18
+    counts[8] = 20
+    with pytest.raises(model.ModelError):
+        loop.aligned_responses(settled, decay, counts, 12)

@@ -245,6 +245,7 @@ FAST_GMIN = {"ff": ".option gmin=1e-10 rshunt=1e10\n"}
 def loop_deck(run, vdd, process="tt"):
     step = 1 / (REFERENCE_HZ * run["n"] * STEPS_PER_CYCLE)
     probes = (f"v(clk_out) v(xw.xcore.refb) v(xw.xcore.r0) v(xw.vctrl) v(lock) v(xw.park) "
+              f"v(xw.pairwin) v(xw.inwin) v(xw.fast) "
               f"{TRIM_PROBES} {SUPPLY}")
     return (
         sim.preamble(f"loop bench: {run['name']}", LEVELS)

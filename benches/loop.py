@@ -232,14 +232,7 @@ def parked_cycles(run, wave, vdd):
 TRIM_PROBES = " ".join(f"v(xw.t{bit})" for bit in range(5))
 
 
-# At the fast process every stepping of the whole part's operating point fails with the default
-# gmin, and ngspice's transient operating point then takes about ten minutes a round (at ff_cold
-# with the drawn ring). A gmin of 1e-10 S let source stepping converge in Magic's orders of the
-# extraction but not in the sorted order that whalock.pex writes; 1e10 ohm from every node to
-# ground (rshunt) gives the dynamic nodes of the flops a DC path, and dynamic gmin stepping then
-# converges at once. Both leak about 0.2 nA at 1.89 V, nothing to the loop. The other processes
-# converge as they are.
-FAST_GMIN = {"ff": ".option gmin=1e-10 rshunt=1e10\n"}
+FAST_GMIN = fit.FAST_GMIN
 
 
 def loop_deck(run, vdd, process="tt"):

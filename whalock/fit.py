@@ -809,6 +809,16 @@ OFFSET_FRAMES = OFFSET_LEVELS[-1][-1] + 1
 # one level over three orders of the same capacitors, and at 100 it reads 66.1 ps in all three
 # (72.9 to 74.2 at the level above), for 1.17 times the CPU time (doc/failures.md).
 STEPS_PER_CYCLE = 100
+# At the fast process every stepping of the whole part's operating point fails with the default
+# gmin, and ngspice's transient operating point then takes about ten minutes a round (at ff_cold
+# with the drawn ring). A gmin of 1e-10 S let source stepping converge in Magic's orders of the
+# extraction but not in the sorted order that whalock.pex writes; 1e10 ohm from every node to
+# ground (rshunt) gives the dynamic nodes of the flops a DC path, and dynamic gmin stepping then
+# converges at once. Both leak about 0.2 nA at 1.89 V, nothing to the loop. The other processes
+# converge as they are.
+# The fit's core run met the same at ff_cold once the reference path gained its two ring stages,
+# which float while the bias is off.
+FAST_GMIN = {"ff": ".option gmin=1e-10 rshunt=1e10\n"}
 CORE_LEVELS = ("ring", "counter", "select", "ref_gate", "core")
 CORE_CONTROLS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "g0", "g1", "g2", "g3",
                  "n0", "n1", "n2", "n3", "bias_en", "pump_en", "preset", "park", "out_en")
@@ -848,7 +858,7 @@ xbuf_park in_park 0 0 vdd vdd park sky130_fd_sc_hd__buf_2
 xcore ref_in clk_out ref_clk fast inwin early pairwin vctrl b0 b1 b2 b3 t0 t1 t2 t3 t4
 + g0 g1 g2 g3 n0 n1 n2 n3 bias_en pump_en preset park out_en vdd 0 whalock_core
 cload clk_out 0 150f
-.control
+{FAST_GMIN.get(sim.corner()["process"], "")}.control
 set wr_singlescale
 set wr_vecnames
 tran {step:.3g} {stop:.4g} 0 {step:.3g}

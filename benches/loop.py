@@ -36,22 +36,31 @@ STANDBY_WRITE = LAUNCH + 5
 REFERENCE_STEP = 21
 WAKE_WRITE = 22
 WAKE_CYCLES = 30
-# Frames of locked_n12 after the launch: the 2% start must come into the pair window and the lock
-# flag must then see eight frames. At the slow process g is about 0.2 (ten frames to come in), at
-# the others 0.33 to 0.4 (five or six).
-LOCKED_CYCLES = {"ss": 20}
+# locked_n12's start and its frames after the launch. At ss_hot, where a 2% slow ring once ran away,
+# it starts 2% slow, and its first frames can miss their injection (capture_range), which costs
+# about six frames; at tt and ff_cold it starts 2% fast, so both signs of the step are run. The
+# 2% response must come into the pair window and the lock flag then see eight frames.
+LOCKED_START = {"ss": "slow"}
+LOCKED_START_OTHERWISE = "fast"
+LOCKED_CYCLES = {"ss": 24}
 LOCKED_CYCLES_OTHERWISE = 16
+
+
+def locked_start(process):
+    return LOCKED_START.get(process, LOCKED_START_OTHERWISE)
 
 
 def locked_cycles(process):
     return LOCKED_CYCLES.get(process, LOCKED_CYCLES_OTHERWISE)
+
+
 UNTRIMMED_CYCLES = 10
 MODEL_CYCLES = 20
 
 # A wake run from a real standby entry costs about 30 CPU-minutes on transistors, so a corner's
 # loop takes far more than 30 minutes and the specification's two-run form stands in: the wake and
 # relock come from the logic around the fitted model (the settling run), and the transistor runs
-# are locked_n12, started 2% slow at the model's codes, and at tt untrimmed_n12. With
+# are locked_n12, started 2% off at the model's codes, and at tt untrimmed_n12. With
 # WHALOCK_TRANSISTOR_WAKE=1 (make loop-wake) the wakes also run on transistors.
 TRANSISTOR_WAKE = os.environ.get("WHALOCK_TRANSISTOR_WAKE") == "1"
 UNTRIMMED_CORNERS = ("tt",)
@@ -95,7 +104,8 @@ def model_runs(dividers=DIVIDERS):
             settling[name] = {"failure": str(error)}
     start = codes[12]
     settling["locked_n12"] = closed_loop.wake(parameters, 12, start["band"], start["trim"],
-                                              start["vctrl_slow"], standby=False,
+                                              start["vctrl_" + locked_start(sim.corner()["process"])],
+                                              standby=False,
                                               cycles=locked_cycles(sim.corner()["process"]),
                                               gain_code=start["gain"])
     return tuned, kick, codes, settling
@@ -110,7 +120,7 @@ def starting_codes(parameters, n, kick=0.0):
     """Band, trim and gain codes of the RTL closed around the fitted plant, and the lock voltage.
 
     Every run starts with the bias off and vctrl set by .ic, and the bias coming on at the wake
-    moves the floating vctrl by the kick, so the .ic levels (ic, ic_slow) are offset by it.
+    moves the floating vctrl by the kick, so the .ic levels (ic, ic_slow, ic_fast) are offset by it.
     """
     result = closed_loop.cold_lock(parameters, n)
     band = result["band"]
@@ -126,8 +136,10 @@ def starting_codes(parameters, n, kick=0.0):
     print(f"model_cold_locked_n{n} = {int(result['lock_cycle'] is not None)}")
     locked = model.lock_vctrl(parameters, band, n * REFERENCE_HZ)
     slow = model.lock_vctrl(parameters, band, n * REFERENCE_HZ * (1 - FREQUENCY_ERROR))
+    fast = model.lock_vctrl(parameters, band, n * REFERENCE_HZ * (1 + FREQUENCY_ERROR))
     return {"band": band, "trim": result["trim"], "gain": result["gain"], "vctrl": locked, "vctrl_slow": slow,
-            "ic": locked - kick, "ic_slow": slow - kick, "g": parameters.g(band, locked, REFERENCE_HZ, result["gain"])}
+            "vctrl_fast": fast, "ic": locked - kick, "ic_slow": slow - kick, "ic_fast": fast - kick,
+            "g": parameters.g(band, locked, REFERENCE_HZ, result["gain"])}
 
 
 # stimulus
@@ -181,11 +193,12 @@ def register_sources(writes, vdd, stop, ratio=1.0, step=None):
 
 # transistor runs
 
-def plan_runs(codes, wake_on_transistors, untrimmed=True, locked=LOCKED_CYCLES_OTHERWISE):
+def plan_runs(codes, wake_on_transistors, untrimmed=True, locked=LOCKED_CYCLES_OTHERWISE,
+              side=LOCKED_START_OTHERWISE):
     """The corner's transistor runs, each started from a charged restore at the model's codes.
 
-    locked_n12 starts 2% slow, so that its first frames are the loop's response to a 2% step from
-    the side where the ring's edge comes late to the select and a miss is possible.
+    locked_n12 starts 2% off (slow at the slow process), so that its first frames are the loop's
+    response to a 2% step.
     """
     # DIVIDE goes first, because a change of N returns the gain code to its reset value, and at
     # its reset value it is not written, which saves a reference cycle of every such run
@@ -209,7 +222,7 @@ def plan_runs(codes, wake_on_transistors, untrimmed=True, locked=LOCKED_CYCLES_O
 
     start = codes[12]
     writes = restore(12, start["band"], start["trim"], start["gain"])
-    runs.append({"name": "locked_n12", "n": 12, "vctrl": start["ic_slow"], "writes": writes, "ratio": 1.0,
+    runs.append({"name": "locked_n12", "n": 12, "vctrl": start["ic_" + side], "writes": writes, "ratio": 1.0,
                  "step": None, "wake": None, "cycles": launch(writes) + locked, "launch": launch(writes)})
     if untrimmed:
         writes = restore(12, start["band"], TRIM_OVERRIDE | TRIM_RESET, start["gain"])
@@ -590,7 +603,8 @@ def main():
         print(f"start_vctrl_n{n} = {start['vctrl']:.4f}")
 
     print(f"transistor_wake = {int(TRANSISTOR_WAKE)}")
-    runs = plan_runs(codes, TRANSISTOR_WAKE, corner["name"] in UNTRIMMED_CORNERS, locked_cycles(corner["process"]))
+    runs = plan_runs(codes, TRANSISTOR_WAKE, corner["name"] in UNTRIMMED_CORNERS, locked_cycles(corner["process"]),
+                     locked_start(corner["process"]))
     results = run_all(runs, vdd, directory)
     report(runs, results, settling, vdd)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

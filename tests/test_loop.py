@@ -67,8 +67,8 @@ def test_settling_run_frames_give_the_relock():
 
 
 def test_two_run_form_keeps_only_the_locked_run():
-    codes = {n: {"band": 3, "trim": 14, "gain": 5, "vctrl": 0.8, "vctrl_slow": 0.78, "ic": 0.81,
-                 "ic_slow": 0.79}
+    codes = {n: {"band": 3, "trim": 14, "gain": 5, "vctrl": 0.8, "vctrl_slow": 0.78, "vctrl_fast": 0.82, "ic": 0.81,
+                 "ic_slow": 0.79, "ic_fast": 0.83}
              for n in (12, 15)}
     full = [run["name"] for run in loop.plan_runs(codes, True)]
     assert full == ["wake_fast_n15", "wake_slow_n15", "locked_n12", "untrimmed_n12"]
@@ -76,7 +76,7 @@ def test_two_run_form_keeps_only_the_locked_run():
     assert [run["name"] for run in loop.plan_runs(codes, False, False)] == ["locked_n12"]
     locked = loop.plan_runs(codes, False)[0]
     # N = 12 is DIVIDE's reset value, so the codes take three cycles and the restore the fourth
-    assert locked["vctrl"] == 0.79 and (4, loop.CONTROL, 0x0D) in locked["writes"]
+    assert locked["vctrl"] == 0.83 and (4, loop.CONTROL, 0x0D) in locked["writes"]
     assert (3, loop.GAIN, 5) in locked["writes"] and locked["launch"] == 9
     assert loop.DIVIDE not in [address for _, address, _ in locked["writes"]]
     # N = 15 first writes N, because a change of N returns the gain code to its reset value
@@ -115,6 +115,7 @@ def test_starting_codes_after_a_cold_lock_and_after_a_pull_timeout(monkeypatch):
         assert codes["band"] == band and codes["trim"] == outcome["trim"] and codes["gain"] == outcome["gain"]
         assert codes["ic"] == pytest.approx(codes["vctrl"] + 0.02)
         assert parameters.frequency(band, codes["vctrl_slow"]) == pytest.approx(0.98 * 600e6, rel=1e-3)
+        assert parameters.frequency(band, codes["vctrl_fast"]) == pytest.approx(1.02 * 600e6, rel=1e-3)
 
 
 def test_settling_wake_that_never_relocks_gets_a_failing_lower_bound():
@@ -134,8 +135,8 @@ def test_settling_wake_that_relocks_gives_its_cycles():
 def test_loop_deck_raises_gmin_and_shunts_at_the_fast_process_only(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path / f"{name}.spice"))
-    codes = {n: {"band": 3, "trim": 14, "gain": 5, "vctrl": 0.8, "vctrl_slow": 0.78, "ic": 0.81,
-                 "ic_slow": 0.79}
+    codes = {n: {"band": 3, "trim": 14, "gain": 5, "vctrl": 0.8, "vctrl_slow": 0.78, "vctrl_fast": 0.82, "ic": 0.81,
+                 "ic_slow": 0.79, "ic_fast": 0.83}
              for n in (12, 15)}
     run = loop.plan_runs(codes, False)[0]
     assert ".option gmin=1e-10 rshunt=1e10" in loop.loop_deck(run, 1.89, "ff")
@@ -171,13 +172,14 @@ def test_lock_rise_counts_reference_cycles_from_the_launch():
     assert loop.lock_rise_cycles(run, {"time": time, "v(lock)": np.zeros_like(time)}, 1.8) is None
 
 
-def test_locked_run_is_longer_at_the_slow_process():
-    codes = {n: {"band": 3, "trim": 14, "gain": 5, "vctrl": 0.8, "vctrl_slow": 0.78, "ic": 0.81,
-                 "ic_slow": 0.79}
+def test_locked_run_starts_slow_and_runs_longer_at_the_slow_process():
+    codes = {n: {"band": 3, "trim": 14, "gain": 5, "vctrl": 0.8, "vctrl_slow": 0.78, "vctrl_fast": 0.82, "ic": 0.81,
+                 "ic_slow": 0.79, "ic_fast": 0.83}
              for n in (12, 15)}
-    lengths = {process: loop.plan_runs(codes, False, False, loop.locked_cycles(process))[0]["cycles"]
-               for process in ("ss", "tt", "ff")}
-    assert lengths["ss"] - lengths["tt"] == 4 and lengths["tt"] == lengths["ff"] == 9 + 16
+    runs = {process: loop.plan_runs(codes, False, False, loop.locked_cycles(process), loop.locked_start(process))[0]
+            for process in ("ss", "tt", "ff")}
+    assert runs["ss"]["cycles"] - runs["tt"]["cycles"] == 8 and runs["tt"]["cycles"] == runs["ff"]["cycles"] == 9 + 16
+    assert runs["ss"]["vctrl"] == 0.79 and runs["tt"]["vctrl"] == runs["ff"]["vctrl"] == 0.83
 
 
 def test_responses_align_from_the_launch_and_skip_missed_frames():

@@ -4,8 +4,8 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ```
  ref_in ─► ref_buffer ─┬─► refb (early) ─► select (decides)
-                       ├─► ref_delay ─► refd ─┬─► ring_mux.ref
-                       │                      └─► trim_delay[trim] ─► 4 inverters ─► ref_gate ─► refg ─► pfd.ref, lock_window.ref
+                       ├─► 2 ring stages ─► ref_delay ─► refd ─┬─► ring_mux.ref
+                       │                                       └─► trim_delay[trim] ─► 4 inverters ─► ref_gate ─► refg ─► pfd.ref, lock_window.ref
                        └─► ref_clk ─► logic (50 MHz, co-simulated)
  ring_mux ─► csinv ─► csinv ─► csinv ─► csinv ─┬─► ring_mux.ring    (cap_bank[band] on every node)
     ▲ sel                                      ├─► dummy_mux ─► dummy load ─► eldet.b, lock_window.b
@@ -81,11 +81,11 @@ Phase noise at 600 MHz by source at tt, the noise bench's estimate from the extr
 
 ## How the loop works
 
-The ring has five inverting stages, ring_mux and four csinv, current-starved from vtoi and loaded by a 4-bit binary capacitor bank on every node. The counter counts ring cycles from each injection and raises tc after N - 1 of them. The select then arms on the early reference (refb) and moves the mux to the delayed reference (refd, through ref_delay) while both mux inputs are low, and back when both are high, so the injected edge never meets a level difference and a ring more than about T/2 - ref_delay late misses cleanly. last_gate passes exactly the ring's natural Nth rising edge to the PFD, and ref_gate passes exactly the first trimmed reference edge after each launch, so the PFD sees one edge of each a frame even when the ring misses an injection. The feedback also runs through a copy of trim_delay, held at code 16, so both PFD inputs see the same kind of delay and flip-flop and the trim code sits mid-range. The charge pump integrates the error on the MIM loop capacitor (about 2.3 pF on vctrl at tt), and vtoi turns vctrl into ring current. The pump mirrors half of icp at its nominal gain code (about 24 uA at vctrl = 0.9 V at tt) and scales it by (2 + code)/5 through two fixed units and binary legs of 1, 2, 4 and 8 units, switched by the logic's gain code (x0.4 to x3.4). vtoi also sinks the pump's reference current icp: a small mirror of the ring current sets it at the bottom of the window, and a thick-oxide device on vctrl adds a square-law current from about 0.8 V up, where the ring's tuning flattens, so icp Kf, and with it g, moves little over the window inside a band. Because every reference edge resets the ring's phase, the loop is first order in the sampled domain, p[k+1] = (1 - g) p[k] with g = Icp Tref Kf / C. whalock/gain.py holds the one definition of Kf, g and the multiplier that the osc, model, loop and noise benches use.
+The ring has five inverting stages, ring_mux and four csinv, current-starved from vtoi and loaded by a 4-bit binary capacitor bank on every node. The counter counts ring cycles from each injection and raises tc after N - 1 of them. The select then arms on the early reference (refb) and moves the mux to the delayed reference (refd) while both mux inputs are low, and back when both are high, so the injected edge never meets a level difference. A late ring that is still injected leaves r0 a high pulse of half a period less its lateness, and the ring drops a pulse shorter than about a quarter of its period. The delay from refb to refd therefore runs through two copies of a ring stage, each with its own band bank, before ref_delay's two inverters, so it follows the ring's stage over corners, bands and vctrl, and a ring later than about a quarter period misses cleanly instead of stalling. That capture range is 319 to 346 ps at N = 15 and 395 to 426 ps at N = 12 over the corners (select bench, extracted ring, run of 24fa440), so a ring 2% slow (400 ps late) misses its first injections at N = 15 and the loop pulls in from the frames that follow (row capture_range, listed). last_gate passes exactly the ring's natural Nth rising edge to the PFD, and ref_gate passes exactly the first trimmed reference edge after each launch, so the PFD sees one edge of each a frame even when the ring misses an injection. ref_gate's clear pulse, about 1 ns after each launch, also holds the PFD in reset, so no PFD output lasts past a frame (row pfd_hold). The feedback also runs through a copy of trim_delay, held at code 16, so both PFD inputs see the same kind of delay and flip-flop and the trim code sits mid-range. The charge pump integrates the error on the MIM loop capacitor (about 2.3 pF on vctrl at tt), and vtoi turns vctrl into ring current. The pump mirrors half of icp at its nominal gain code (about 24 uA at vctrl = 0.9 V at tt) and scales it by (2 + code)/5 through two fixed units and binary legs of 1, 2, 4 and 8 units, switched by the logic's gain code (x0.4 to x3.4). vtoi also sinks the pump's reference current icp: a small mirror of the ring current sets it at the bottom of the window, and a thick-oxide device on vctrl adds a square-law current from about 0.8 V up, where the ring's tuning flattens, so icp Kf, and with it g, moves little over the window inside a band. Because every reference edge resets the ring's phase, the loop is first order in the sampled domain, p[k+1] = (1 - g) p[k] with g = Icp Tref Kf / C. whalock/gain.py holds the one definition of Kf, g and the multiplier that the osc, model, loop and noise benches use.
 
 R1, the MIM and the ring move g about four times between the corners at a fixed pump current, so the logic calibrates it. After the trim search has found the null c, it steps the trim code from c + 10 to c - 4, a phase step that only the PFD sees, and counts the frames until eldet's decision flips, which happens where (1 - g)^k = 4/14. A binary search keeps the highest gain code whose count is still 4 or more, which puts g between 0.22 and 0.34 at the lock point (rtl/README.md, Gain calibration).
 
-The injected edge still differs from the natural edge by the mismatch of the mux paths and the PFD paths, which shows at clk_out as a long or short last cycle. The early/late detector compares ring_mux.out with dummy_mux.out (the same mux, loaded identically, always passing the ring), and the logic trims a switched-load delay on the PFD's reference input until the two coincide. lock_window also gives the logic pairwin, high in a frame where the select switched to the reference and the two mux outputs fell within about 50 ps, so a ring that misses its injection is never reported as locked.
+The injected edge still differs from the natural edge by the mismatch of the mux paths and the PFD paths, which shows at clk_out as a long or short last cycle. The early/late detector compares ring_mux.out with dummy_mux.out (the same mux, loaded identically, always passing the ring), and the logic trims a switched-load delay on the PFD's reference input until the two coincide. lock_window also gives the logic pairwin, high in a frame where the select switched to the reference and the two mux outputs fell within its half-width (28 to 47 ps over the corners, eldet bench), so a ring that misses its injection is never reported as locked. TRACK judges lock on pairwin alone, which is the specification's lock, while the PFD pair's inwin (about 62 to 102 ps half-width over the corners) serves the pull-in, wide enough for the pump's balance point.
 
 The logic (rtl/) runs on the 50 MHz reference clock: start-up, band search at vctrl = 0.65 V, pull-in, trim search, the loop gain calibration, tracking with lock judged on the mux pair (the specification's lock) and clk_out open only while tracking, and standby with a periodic refresh and a wake that launches the ring on a reference edge. out_en gates clk_out through a flop retimed on the ring, so clk_out starts and stops on whole pulses. Its register map and state table are in rtl/README.md. In standby vctrl is held as charge on the loop capacitor, and the leak bench measures its leakage with every block in its standby state at 125 C: the worst is at the fast process and high supply, where 1% of frequency drift takes 175 us, against the REFRESH reset interval of 41 us (row standby_refresh, leak bench at ff and 125 C with the extracted ring, clean-clone CI run of 57ab6ee). In the benches it is co-simulated inside ngspice through d_cosim and Icarus, and each of its outputs reaches the analog blocks through a kit buffer (sky130_fd_sc_hd__buf_2) at transistor level.
 

@@ -85,7 +85,7 @@ The ring has five inverting stages, ring_mux and four csinv, current-starved fro
 
 R1, the MIM and the ring move g about four times between the corners at a fixed pump current, so the logic calibrates it. After the trim search has found the null c, it steps the trim code from c + 10 to c - 4, a phase step that only the PFD sees, and counts the frames until eldet's decision flips, which happens where (1 - g)^k = 4/14. A binary search keeps the highest gain code whose count is still 4 or more, which puts g between 0.22 and 0.34 at the lock point (rtl/README.md, Gain calibration).
 
-The injected edge still differs from the natural edge by the mismatch of the mux paths and the PFD paths, which shows at clk_out as a long or short last cycle. The early/late detector compares ring_mux.out with dummy_mux.out (the same mux, loaded identically, always passing the ring), and the logic trims a switched-load delay on the PFD's reference input until the two coincide. lock_window also gives the logic pairwin, high in a frame where the select switched to the reference and the two mux outputs fell within its half-width (28 to 47 ps over the corners, eldet bench), so a ring that misses its injection is never reported as locked. TRACK judges lock on pairwin alone, which is the specification's lock, while the PFD pair's inwin (about 62 to 102 ps half-width over the corners) serves the pull-in, wide enough for the pump's balance point.
+The injected edge still differs from the natural edge by the mismatch of the mux paths and the PFD paths, which shows at clk_out as a long or short last cycle. The early/late detector compares ring_mux.out with dummy_mux.out (the same mux, loaded identically, always passing the ring), and the logic trims a switched-load delay on the PFD's reference input until the two coincide. lock_window also gives the logic pairwin, high in a frame where the select switched to the reference and the two mux outputs fell within its half-width (28, 34 and 47 ps at ff_cold, tt and ss_hot), so a ring that misses its injection is never reported as locked. TRACK judges lock on pairwin alone, which is the specification's lock, while the PFD pair's inwin (about 62, 79 and 102 ps either side) serves the pull-in, wide enough for the pump's balance point (both from the eldet bench without mismatch, schematic lock_window of ed2d8fb).
 
 The logic (rtl/) runs on the 50 MHz reference clock: start-up, band search at vctrl = 0.65 V, pull-in, trim search, the loop gain calibration, tracking with lock judged on the mux pair (the specification's lock) and clk_out open only while tracking, and standby with a periodic refresh and a wake that launches the ring on a reference edge. out_en gates clk_out through a flop retimed on the ring, so clk_out starts and stops on whole pulses. Its register map and state table are in rtl/README.md. In standby vctrl is held as charge on the loop capacitor, and the leak bench measures its leakage with every block in its standby state at 125 C: the worst is at the fast process and high supply, where 1% of frequency drift takes 175 us, against the REFRESH reset interval of 41 us (row standby_refresh, leak bench at ff and 125 C with the extracted ring, clean-clone CI run of 57ab6ee). In the benches it is co-simulated inside ngspice through d_cosim and Icarus, and each of its outputs reaches the analog blocks through a kit buffer (sky130_fd_sc_hd__buf_2) at transistor level.
 

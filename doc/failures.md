@@ -228,7 +228,7 @@ Over the 20 mismatch samples at tt the late edge reads 71.3 to 83.1 ps, the earl
 
 The clean-clone CI of bd92965 took 2551 s and 240.8 CPU-minutes. Its loop runs took 82 CPU-minutes (locked_n12 1476, 1133 and 1313 s, untrimmed_n12 997 s) and its three fits 56 (1018, 1049 and 1273 s), so those two alone come near the budget. A loop run costs about 30 CPU seconds a reference cycle before its launch and 44 after it (locked_n12 at tt, nearly alone), at 3.3 Newton iterations a time step, with three quarters of the time in the devices' model evaluation. Nine of locked_n12's 25.5 cycles come before the launch: the register writes, the restore and the wake. Meeting 150 CPU-minutes would take fewer or shorter transistor loop runs than the specification's rows now use, so the row ci_budget stays listed.
 
-**The lock flag never rose with a 2% slow start.** With locked_n12 started 2% slow at every corner, the flag never rose at tt within 20 frames and rose at ss_hot only on the twentieth (runs l14_tt and l14_ss_hot of 4db535b, extracted ring). The slow ring missed its first injections, frames 1, 3 and 5 at tt and 1 and 3 at ss_hot (the capture range at N = 12 is 395 ps at tt and 417 ps at ss_hot, and the launch from park lands late), so the pull-in began about six frames late: e[k] came within 50 ps at frame 10 at tt and 9 at ss_hot, then settled to 5 ps and 1 ps. pairwin's half-width at tt is 34 ps, and the flag then needs eight frames running, so at tt it would rise near frame 21. The pairwin, inwin and fast outputs followed the mux pair and the PFD pair as designed in a debug copy of that run at tt (d0 - r0 of 348, 181 and 198 ps at frames 5 to 7, with pairwin low throughout). The same slow start on the design before the select repair also missed frames 1 and 3 at ss_hot and then locked (run pre_loop_ss of 4470b5d). locked_n12 now starts 2% slow for 24 frames at ss_hot, where the runaway of the review was seen, and 2% fast for 16 frames at tt and ff_cold, so both signs of the step run on transistors and the critical path of CI, the loop at ff_cold, keeps its length. The loop runs now record pairwin, inwin and fast.
+**The lock flag never rose with a 2% slow start.** With locked_n12 started 2% slow at every corner, the flag never rose at tt within 20 frames and rose at ss_hot only on the twentieth (runs l14_tt and l14_ss_hot of 4db535b, extracted ring). The slow ring missed its first injections, frames 1, 3 and 5 at tt and 1 and 3 at ss_hot (the capture range at N = 12 is 395 ps at tt and 417 ps at ss_hot, and the launch from park lands late), so the pull-in began about six frames late: e[k] came within 50 ps at frame 10 at tt and 9 at ss_hot, then settled to 5 ps and 1 ps. pairwin's half-width at tt is 34 ps, and the flag then needs eight frames running, so at tt it would rise near frame 21. The pairwin, inwin and fast outputs followed the mux pair and the PFD pair as designed in a debug copy of that run at tt (d0 - r0 of 348, 181 and 198 ps at frames 5 to 7, with pairwin low throughout). The same slow start on the design before the select repair also missed frames 1 and 3 at ss_hot and then locked (run pre_loop_ss of ec60cc5). locked_n12 now starts 2% slow for 24 frames at ss_hot, where the runaway of the review was seen, and 2% fast for 16 frames at tt and ff_cold, so both signs of the step run on transistors and the critical path of CI, the loop at ff_cold, keeps its length. The loop runs now record pairwin, inwin and fast.
 
 **The fit's core run failed its operating point at ff_cold.** With the two ring stages in the reference path, which float while the bias is off, the core run's operating point at ff_cold failed gmin and source stepping (run l14_ff_cold of 4db535b). It now takes the same gmin = 1e-10 S and rshunt = 1e10 ohm as the loop runs at the fast process, and the same deck then converged.
 

@@ -232,6 +232,8 @@ The clean-clone CI of bd92965 took 2551 s and 240.8 CPU-minutes. Its loop runs t
 
 **The fit's core run failed its operating point at ff_cold.** With the two ring stages in the reference path, which float while the bias is off, the core run's operating point at ff_cold failed gmin and source stepping (run l14_ff_cold of 4db535b). It now takes the same gmin = 1e-10 S and rshunt = 1e10 ohm as the loop runs at the fast process, and the same deck then converged.
 
+**Noise bench without a figure at ff_cold.** In the clean-clone CI run of 1be116e the noise bench's post step stopped at ff_cold, because probe0.txt held a value that is not a number after repeated failures of dynamic gmin stepping in the deck's operating point; tt and ss_hot gave figures. The deck instantiates select_latch and ref_delay, which the capture repair changed (a feedback pmos and stronger stages in the latch, two inverters in ref_delay), so the fast-process operating point of the new select cells is the likely cause. It has not been investigated or fixed yet, and row jitter fails at ff_cold until it is.
+
 ## Layout
 
 **Generator guard rings overlapped.** Magic refuses layers that abut or partly overlap between subcells, and the kit generator's guard rings of neighbouring devices did both. The rings are now 0.55 um apart, with one nwell drawn over every pfet of a cell.

@@ -332,6 +332,31 @@ def test_device_noise_groups_devices_and_leaves_their_parts(tmp_path):
         noise.group_noise(devices, "xpump.")
 
 
+def test_a_part_that_is_not_a_number_fails_only_the_group_that_sums_its_device(tmp_path):
+    names = ["frequency", "frequency", "onoise_spectrum",
+             "onoise.m.xprobe.xm0.msky130_fd_pr__nfet_01v8",
+             "onoise.m.xprobe.xm0.msky130_fd_pr__nfet_01v8.id",
+             "onoise.m.xselect.xm17.msky130_fd_pr__nfet_01v8",
+             "onoise.m.xselect.xm17.msky130_fd_pr__nfet_01v8.id"]
+    rows = [[1e3, 1e3, 5e-12, 3e-12, 3e-12, 2e-12, float("nan")],
+            [1e6, 1e6, 5e-12, 3e-12, 3e-12, 2e-12, float("nan")]]
+    frequency, devices = noise.device_noise(write_noise_table(tmp_path / "probe0.txt", rows, names))
+    assert noise.group_noise(devices, "xprobe.") == pytest.approx([9e-24, 9e-24], rel=1e-9, abs=0)
+    with pytest.raises(NoiseError):
+        noise.group_noise(devices, "xselect.")
+    rows[1][4] = float("nan")
+    frequency, devices = noise.device_noise(write_noise_table(tmp_path / "probe1.txt", rows, names))
+    with pytest.raises(NoiseError):
+        noise.group_noise(devices, "xprobe.", "nfet")
+    rows[1][0] = float("nan")
+    with pytest.raises(NoiseError):
+        noise.device_noise(write_noise_table(tmp_path / "probe2.txt", rows, names))
+    rows[1][0] = 1e6
+    rows[0][2] = float("nan")
+    with pytest.raises(NoiseError):
+        noise.device_noise(write_noise_table(tmp_path / "probe3.txt", rows, names))
+
+
 def test_garbled_or_missing_noise_files_fail(tmp_path):
     path = tmp_path / "garbled.txt"
     path.write_text("frequency onoise.m.xprobe.xm0.mnfet\n1e3 2e-12\n1e6 not-a-number\n")

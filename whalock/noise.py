@@ -377,8 +377,8 @@ def read_columns(path, first, what):
 def device_noise(path):
     """Frequencies and each device's output noise density (squared, per Hz) from a wrdata file."""
     names, data = read_columns(path, "frequency", "a .noise table")
-    if not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path} holds a value that is not a number")
+    if not np.all(np.isfinite(data[:, 0])) or np.any(data[:, 0] <= 0):
+        raise NoiseError(f"{path} holds a frequency that is not a positive number")
     devices = {}
     for index, name in enumerate(names):
         match = DEVICE.match(name)
@@ -386,15 +386,27 @@ def device_noise(path):
             devices[match.group(1)] = data[:, index] ** 2
     if not devices:
         raise NoiseError(f"{path} names no device's noise")
+    # ngspice leaves a part that is not a number out of its device's total (a channel at exactly
+    # zero drain voltage at ff_cold gives one), so such a device's density is marked not a number,
+    # and a group that sums it fails
+    for index, name in enumerate(names):
+        if not np.all(np.isfinite(data[:, index])):
+            match = DEVICE.match(PART.sub("", name))
+            if not match or match.group(1) not in devices:
+                raise NoiseError(f"{path} holds a value that is not a number in {name}")
+            devices[match.group(1)] = np.full(data.shape[0], np.nan)
     return data[:, 0], devices
 
 
 def group_noise(devices, prefix, kind=""):
     """Sum of the densities of the devices under an instance path prefix, of one kind (pfet, nfet)."""
-    picked = [density for name, density in devices.items() if name.startswith(prefix) and kind in name]
+    picked = {name: density for name, density in devices.items() if name.startswith(prefix) and kind in name}
     if not picked:
         raise NoiseError(f"no device under {prefix} {kind}".rstrip())
-    return np.sum(picked, axis=0)
+    broken = [name for name, density in picked.items() if not np.all(np.isfinite(density))]
+    if broken:
+        raise NoiseError(f"the noise of {broken[0]} is not a number")
+    return np.sum(list(picked.values()), axis=0)
 
 
 # a table of densities by source, which the bench writes and the plot reads

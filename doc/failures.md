@@ -232,7 +232,7 @@ The clean-clone CI of bd92965 took 2551 s and 240.8 CPU-minutes. Its loop runs t
 
 **The fit's core run failed its operating point at ff_cold.** With the two ring stages in the reference path, which float while the bias is off, the core run's operating point at ff_cold failed gmin and source stepping (run l14_ff_cold of 4db535b). It now takes the same gmin = 1e-10 S and rshunt = 1e10 ohm as the loop runs at the fast process, and the same deck then converged.
 
-**Noise bench without a figure at ff_cold.** In the clean-clone CI run of 1be116e the noise bench's post step stopped at ff_cold, because probe0.txt held a value that is not a number after repeated failures of dynamic gmin stepping in the deck's operating point; tt and ss_hot gave figures. The deck instantiates select_latch and ref_delay, which the capture repair changed (a feedback pmos and stronger stages in the latch, two inverters in ref_delay), so the fast-process operating point of the new select cells is the likely cause. It has not been investigated or fixed yet, and row jitter fails at ff_cold until it is.
+**Noise bench without a figure at ff_cold.** In the clean-clone CI run of 1be116e the noise bench's post step stopped at ff_cold, because probe0.txt held a value that is not a number. Cause, found by reading the files of a rerun (run n_ff of 158ba35) and an operating point of the same deck: the operating point itself is sound (the gmin messages come from the transient runs' start and the small-signal points converge), but two nfets of the select load, xm17 and xm25 of select_latch, sit at exactly zero drain voltage at ff_cold, and ngspice gives their channel noise part (.id) as not a number and leaves it out of the device's total. Neither device enters the budget, which sums the probe's devices and the vtoi bias. Fix: the noise reader marks a device with a part that is not a number as not a number, and only a group that sums such a device fails; a frequency or a column that names no device that is not a number still fails the file (tests in the noise tests). The rerun's post then gave jitter_ps = 1.825 at ff_cold (schematic, estimate).
 
 ## Layout
 

@@ -69,8 +69,12 @@ def frame_checks(launches, rises, gate_rises, n, tref, last_end):
     return frames
 
 
-def on_times(time, wave, vdd):
-    """How long each high pulse of a PFD output lasts; one still high at the end runs to it."""
+def on_times(time, wave, vdd, start=None):
+    """How long each high pulse of a PFD output lasts; one still high at the end runs to it.
+
+    A pulse that rose before start and ended is left out. The PFD leaves the operating point with
+    an output high, which ref_gate's clear after the first launch ends; that pulse is no hold.
+    """
     rises = measure.crossings(time, wave, vdd / 2, "rise")
     falls = measure.crossings(time, wave, vdd / 2, "fall")
     if wave[0] > vdd / 2:
@@ -78,6 +82,8 @@ def on_times(time, wave, vdd):
     lengths = []
     for rise in rises:
         later = falls[falls > rise]
+        if start is not None and rise < start and later.size:
+            continue
         lengths.append((later[0] if later.size else time[-1]) - rise)
     return np.array(lengths)
 
@@ -153,8 +159,8 @@ def runts(time, wave, vdd, begin, end):
     return count, narrowest
 
 
-def longest_on(time, wave, vdd):
-    return max([0.0] + [length.max() for length in (on_times(time, wave[f"v({name})"], vdd)
+def longest_on(time, wave, vdd, start):
+    return max([0.0] + [length.max() for length in (on_times(time, wave[f"v({name})"], vdd, start)
                                                       for name in ("up", "dn")) if length.size])
 
 
@@ -178,7 +184,7 @@ def analyse(path, vdd, n, tref, period):
         later = delayed[delayed > edge]
         if later.size:
             delays.append(later[0] - edge)
-    return frames, narrowest, decisions, delays, longest_on(time, wave, vdd)
+    return frames, narrowest, decisions, delays, longest_on(time, wave, vdd, launches[0])
 
 
 def analyse_trial(path, vdd, n):
@@ -196,7 +202,7 @@ def analyse_trial(path, vdd, n):
     missed = not relaunched and lateness is not None
     frame = {"right": missed or (relaunched and count == n), "runts": found, "gates": gates}
     injected = relaunched and count == n and found == 0
-    return (lateness, injected), frame, narrowest, longest_on(time, wave, vdd), relaunched
+    return (lateness, injected), frame, narrowest, longest_on(time, wave, vdd, launches[0]), relaunched
 
 
 def figures(directory, vdd):

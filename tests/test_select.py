@@ -100,6 +100,18 @@ def test_on_times_known_and_open_ended():
     assert select.on_times(time, np.zeros_like(time), VDD).size == 0
 
 
+def test_on_times_leave_out_the_pulse_from_the_operating_point():
+    time = np.linspace(0, 10e-9, 10001)
+    # high from the start until 2.5 ns, then a 1 ns hold after the launch at 1 ns
+    wave = np.where(time < 2.5e-9, VDD, 0.0) + square(time, [4e-9], 1e-9)
+    assert np.allclose(select.on_times(time, wave, VDD, 1e-9), [1e-9], atol=2e-12)
+    assert np.allclose(select.on_times(time, wave, VDD), [2.5e-9, 1e-9], atol=2e-12)
+    # a pulse that rose before the launch and never ended still counts
+    stuck = np.where(time < 0.5e-9, 0.0, VDD)
+    assert select.on_times(time, stuck, VDD, 1e-9) == pytest.approx([9.5e-9], abs=2e-12)
+    assert select.on_times(time, np.full_like(time, VDD), VDD, 1e-9) == pytest.approx([10e-9])
+
+
 def test_decision_times_pair_each_sel_rise_with_the_fall_before():
     falls = np.array([1e-9, 2e-9, 3e-9])
     rises = np.array([1.25e-9, 3.1e-9])

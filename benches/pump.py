@@ -53,8 +53,10 @@ def pump_line(name, inputs, code, enable="logic_high"):
 
 
 def currents(vdd):
-    # Each pump has its own vtoi on the swept vctrl, so icp follows vctrl as in the loop.
-    deck = sim.preamble("Whalock pump currents over the control window")
+    # Each pump has its own vtoi on the swept vctrl, so icp follows vctrl as in the loop. The sweep
+    # takes the default sparse solver: with KLU three of its seven points at tt failed gmin stepping
+    # and fell back on source stepping, at 15364 Newton iterations against 2032 (run pump_tt of 4a634a0).
+    deck = sim.preamble("Whalock pump currents over the control window", klu=False)
     deck += f"Vdd vdd 0 {vdd}\nVhigh high 0 {vdd}\nVlow low 0 0\nVc vc 0 {fit.GAIN_V}\n"
     deck += driver("hi", "high", "logic_high") + driver("lo", "low", "logic_low")
 

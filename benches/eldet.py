@@ -16,6 +16,16 @@ FAST_STEPS = 5
 WINDOW_LOW = 20e-12
 WINDOW_HIGH = 150e-12
 WINDOW_STEPS = 7
+# The early edge is searched within EARLY_SPAN either side of the late edge's mirror at the pins,
+# less the drive offset that fast's flip measured (6.9 ps in sample 2 at ss_hot). inwin's
+# centre lay within 1.6 ps of ref at tt and within 3.2 ps at ss_hot and ff_cold (mismatch samples
+# of 4a634a0), so the two edges differ by at most 6.4 ps there.
+EARLY_SPAN = 16e-12
+EARLY_STEPS = 5
+# The arbiters are read 50 ps before the run ends. At tt the late edge read at 1.15 ns equals that
+# read at 1.35 and 1.75 ns, and at 1.05 ns it moves 0.3 ps (window deck of sample 1 of 4a634a0 with
+# 11 steps); ss_hot keeps the 1.4 ns that the slow capture set.
+WINDOW_STOP = {"ff": 1.25e-9, "tt": 1.25e-9, "ss": 1.4e-9}
 PAIR_WINDOW = 50e-12
 PAIR_STEPS = 4
 BANDS = (0, 8, 15)
@@ -88,24 +98,33 @@ def persistent(names):
     return [f"let {name} = 0" for name in names]
 
 
-def bisection(steps, low, high, run, decide, keep):
+def bisection(steps, low, high, run, decide, keep, tag):
     """ngspice lines that halve [low, high] steps times on the vector skew.
 
     run holds the lines of one simulation, which set name_now for every name in keep,
     decide is the condition for moving the low end, and name_low and name_high follow the
-    two ends. Every vector must already exist (see persistent).
+    two ends. Every vector must already exist (see persistent). tag_ends reads 3 once both
+    ends have moved, so that a search whose edge lies outside [low, high] fails (see ends_moved)
+    instead of reading an end left over from an earlier search.
     """
-    lines = [f"let low = {low}", f"let high = {high}"]
+    lines = [f"let low = {low}", f"let high = {high}", "let moved_low = 0", "let moved_high = 0"]
     lines += [f"repeat {steps}", "let skew = (low + high) / 2"]
     lines += run
-    lines += [f"if {decide}", "let low = skew"] + [f"let {name}_low = {name}_now" for name in keep]
-    lines += ["else", "let high = skew"] + [f"let {name}_high = {name}_now" for name in keep]
-    lines += ["end", "end"]
+    lines += [f"if {decide}", "let low = skew", "let moved_low = 1"]
+    lines += [f"let {name}_low = {name}_now" for name in keep]
+    lines += ["else", "let high = skew", "let moved_high = 1"]
+    lines += [f"let {name}_high = {name}_now" for name in keep]
+    lines += ["end", "end", "let ends = moved_low + 2 * moved_high", echo(f"{tag}_ends", "ends")]
     return lines
 
 
 def search_vectors(keep):
-    return ["low", "high", "skew"] + [f"{name}_{end}" for name in keep for end in ("now", "low", "high")]
+    ends = ["low", "high", "skew", "moved_low", "moved_high", "ends"]
+    return ends + [f"{name}_{end}" for name in keep for end in ("now", "low", "high")]
+
+
+def ends_moved(log, tag):
+    return sim.meas(log, f"{tag}_ends") == 3
 
 
 def echo(name, vector):
@@ -181,7 +200,7 @@ def offset_deck(vdd):
                   echo(f"end_{name}_early", "early_window"), echo(f"end_{name}_after", "early_after"),
                   echo(f"end_{name}_again", "early_again"), "destroy all"]
     lines += bisection(OFFSET_STEPS, -OFFSET_BRACKET, OFFSET_BRACKET, search, f"early_now < {half}",
-                       ["skew", "early"])
+                       ["skew", "early"], "flip")
     lines += [echo("flip_low_skew", "skew_low"), echo("flip_high_skew", "skew_high"),
               echo("flip_low_early", "early_low"), echo("flip_high_early", "early_high"),
               "quit", ".endc", ".end"]
@@ -197,8 +216,8 @@ def detector_offset(runs, vdd):
         check((sim.meas(log, f"end_{end}_early") > half) == (sim.meas(log, f"end_{end}_after") > half),
               "a fall outside the window changed early")
         check(sim.meas(log, f"end_{end}_again") < half, "a second window with b 40 ps first left early at 1")
-    check(sim.meas(log, "flip_low_early") < half and sim.meas(log, "flip_high_early") > half,
-          "the offset search lost its bracket")
+    check(ends_moved(log, "flip") and sim.meas(log, "flip_low_early") < half
+          and sim.meas(log, "flip_high_early") > half, "the offset search lost its bracket")
     # skews at the pins, positive when a fell first
     return 0.5 * (sim.meas(log, "flip_low_skew") + sim.meas(log, "flip_high_skew"))
 
@@ -367,18 +386,24 @@ def alter(stimuli):
     return [line for stimulus in stimuli for line in stimulus.alter_lines()]
 
 
-def window_deck(vdd):
+def window_stop(process):
+    """End of a window run; the arbiters are read 50 ps before it. Unlisted processes are taken as ss."""
+    return WINDOW_STOP.get(process, WINDOW_STOP["ss"])
+
+
+def window_deck(vdd, process="ss"):
     # Every lock window run shares one deck and so one mismatch draw. The window runs read the
     # arbiters' own outputs, because the capture comes too late for a short run at ss_hot; the
     # slip and pair runs cover the capture to the pins.
     half = vdd / 2
     stimuli = window_stimuli(vdd)
+    stop = window_stop(process)
     window = alter(stimuli["window"]) + [
-        "tran 10p 1.4n 0 10p",
+        f"tran 10p {stop:.3e} 0 10p",
         f"meas tran tref when v(ref)={half} rise=1",
         f"meas tran tfb when v(fb)={half} rise=1",
-        "meas tran inwin_end find v(xdut.inw) at=1.35n",
-        "meas tran fast_end find v(xdut.f0) at=1.35n",
+        f"meas tran inwin_end find v(xdut.inw) at={stop - 50e-12:.3e}",
+        f"meas tran fast_end find v(xdut.f0) at={stop - 50e-12:.3e}",
         "let skew_now = tfb - tref",
         "let drive_now = skew_now - skew",
         "let inwin_now = inwin_end",
@@ -421,22 +446,24 @@ def window_deck(vdd):
         ".control",
     ]
     keep = ["skew", "drive", "inwin", "fast", "pairwin"]
-    lines += persistent(search_vectors(keep) + ["fast_flip", "early_edge", "drive_offset", "normal"])
+    lines += persistent(search_vectors(keep) + ["fast_flip", "late_edge", "early_edge", "drive_offset", "normal"])
 
     # fast flips where fb passes ref
-    lines += bisection(FAST_STEPS, -FAST_BRACKET, FAST_BRACKET, window, f"fast_now > {half}", keep)
+    lines += bisection(FAST_STEPS, -FAST_BRACKET, FAST_BRACKET, window, f"fast_now > {half}", keep, "fast")
     lines += [echo("fast_early_skew", "skew_low"), echo("fast_late_skew", "skew_high"),
               echo("fast_early_level", "fast_low"), echo("fast_late_level", "fast_high"),
               "let fast_flip = (skew_low + skew_high) / 2", "let drive_offset = drive_low"]
 
     # fb late: the low end holds inwin, the high end has left the window
-    lines += bisection(WINDOW_STEPS, WINDOW_LOW, WINDOW_HIGH, window, f"inwin_now > {half}", keep)
+    lines += bisection(WINDOW_STEPS, WINDOW_LOW, WINDOW_HIGH, window, f"inwin_now > {half}", keep, "late")
     lines += [echo("late_inside_skew", "skew_low"), echo("late_outside_skew", "skew_high"),
               echo("late_inside_level", "inwin_low"), echo("late_outside_level", "inwin_high"),
-              echo("late_fast_level", "fast_high")]
+              echo("late_fast_level", "fast_high"), "let late_edge = (skew_low + skew_high) / 2"]
 
-    # fb early, searched the same way on the negative side
-    lines += bisection(WINDOW_STEPS, -WINDOW_LOW, -WINDOW_HIGH, window, f"inwin_now > {half}", keep)
+    # fb early, searched the same way on the negative side around the late edge's mirror
+    lines += bisection(EARLY_STEPS, f"{EARLY_SPAN:.3e} - late_edge - drive_offset",
+                       f"-{EARLY_SPAN:.3e} - late_edge - drive_offset",
+                       window, f"inwin_now > {half}", keep, "early")
     lines += [echo("early_inside_skew", "skew_low"), echo("early_outside_skew", "skew_high"),
               echo("early_inside_level", "inwin_low"), echo("early_outside_level", "inwin_high"),
               echo("early_fast_level", "fast_high"), "let early_edge = (skew_low + skew_high) / 2"]
@@ -465,24 +492,28 @@ def window_deck(vdd):
         "destroy all",
     ]
     lines += bisection(PAIR_STEPS, 0, 2 * PAIR_WINDOW, alter(stimuli["pair"]) + search,
-                       f"pairwin_now > {half}", keep)
+                       f"pairwin_now > {half}", keep, "pair")
     lines += [echo("pair_inside_skew", "skew_low"), echo("pair_outside_skew", "skew_high"),
               echo("pair_inside_level", "pairwin_low"), echo("pair_outside_level", "pairwin_high")]
     lines += ["quit", ".endc", ".end"]
     return sim.preamble("Whalock lock window and detector pair", []) + "\n".join(lines) + "\n"
 
 
-def lock_window(runs, vdd):
+def lock_window(runs, vdd, process="ss"):
     """Window edges, fast's flip, the missed injection and the detector pair in one mismatch draw."""
     half = vdd / 2
-    log = runs.run(window_deck(vdd), "window")
+    log = runs.run(window_deck(vdd, process), "window")
     figures = {}
-    check(sim.meas(log, "fast_early_level") > half and sim.meas(log, "fast_late_level") < half,
+    check(ends_moved(log, "fast") and sim.meas(log, "fast_early_level") > half
+          and sim.meas(log, "fast_late_level") < half,
           f"fast never changed with fb within {FAST_BRACKET / PICOSECOND:.0f} ps of ref")
     figures["fast_flip"] = 0.5 * (sim.meas(log, "fast_early_skew") + sim.meas(log, "fast_late_skew"))
+    brackets = {"late": f"{WINDOW_LOW / PICOSECOND:.0f} to {WINDOW_HIGH / PICOSECOND:.0f} ps",
+                "early": f"{EARLY_SPAN / PICOSECOND:.0f} ps of the late edge's mirror"}
     for side in ("late", "early"):
-        check(sim.meas(log, f"{side}_inside_level") > half and sim.meas(log, f"{side}_outside_level") < half,
-              f"inwin's {side} edge lies outside {WINDOW_LOW / PICOSECOND:.0f} to {WINDOW_HIGH / PICOSECOND:.0f} ps")
+        check(ends_moved(log, side) and sim.meas(log, f"{side}_inside_level") > half
+              and sim.meas(log, f"{side}_outside_level") < half,
+              f"inwin's {side} edge lies outside {brackets[side]}")
         figures[side] = 0.5 * abs(sim.meas(log, f"{side}_inside_skew") + sim.meas(log, f"{side}_outside_skew"))
     check(sim.meas(log, "late_fast_level") < half, "fast reads 1 with fb late")
     check(sim.meas(log, "early_fast_level") > half, "fast reads 0 with fb early")
@@ -502,8 +533,8 @@ def lock_window(runs, vdd):
     check(sim.meas(log, "late_pairwin") < half, "pairwin reads 1 with d0 80 ps after r0")
     check(sim.meas(log, "early_pairwin") < half, "pairwin reads 1 with d0 80 ps before r0")
     check(sim.meas(log, "noswitch_pairwin") < half, "pairwin reads 1 in a frame without a switch")
-    check(sim.meas(log, "pair_inside_level") > half and sim.meas(log, "pair_outside_level") < half,
-          "the pair window search lost its bracket")
+    check(ends_moved(log, "pair") and sim.meas(log, "pair_inside_level") > half
+          and sim.meas(log, "pair_outside_level") < half, "the pair window search lost its bracket")
     for name in ("inside", "late", "early"):
         figures[f"pair_{name}"] = sim.meas(log, f"{name}_skew")
     figures["pair_half_width"] = 0.5 * (sim.meas(log, "pair_inside_skew") + sim.meas(log, "pair_outside_skew"))
@@ -536,7 +567,7 @@ def main():
     print(f"trim_fall_lsb_ps = {np.diff(delays['fall']).max() / PICOSECOND:.2f}")
     print(f"trim_fall_range_ps = {(delays['fall'][-1] - delays['fall'][0]) / PICOSECOND:.1f}")
 
-    window = lock_window(runs, vdd)
+    window = lock_window(runs, vdd, corner["process"])
     print(f"lockwin_offset_ps = {abs(window['fast_flip']) / PICOSECOND:.2f}")
     print(f"lockwin_offset_signed_ps = {window['fast_flip'] / PICOSECOND:.2f}")
     print(f"lockwin_center_ps = {0.5 * (window['late'] - window['early']) / PICOSECOND:.2f}")

@@ -3,6 +3,7 @@ import pytest
 
 from benches import eldet
 from whalock.measure import MeasurementError
+from whalock.sim import SimulationError
 
 PS = 1e-12
 VDD = 1.8
@@ -76,10 +77,38 @@ def test_stimulus_alter_matches_line():
 
 
 def test_bisection_lines():
-    lines = eldet.bisection(3, -1, 1, ["tran 1p 1n"], "x_now > 0.9", ["x"])
-    assert lines[:3] == ["let low = -1", "let high = 1", "repeat 3"]
+    lines = eldet.bisection(3, -1, 1, ["tran 1p 1n"], "x_now > 0.9", ["x"], "x")
+    assert lines[:2] == ["let low = -1", "let high = 1"]
+    assert "repeat 3" in lines
     assert "if x_now > 0.9" in lines
     assert lines.count("end") == 2
+    assert lines[-1] == 'echo "x_ends = $&ends"'
+
+
+def test_bisection_ends_moved():
+    assert eldet.ends_moved("fast_ends = 3\n", "fast")
+    for log in ("fast_ends = 1\n", "fast_ends = 2\n", "fast_ends = 0\n", "late_ends = 3\n"):
+        if "fast_ends" in log:
+            assert not eldet.ends_moved(log, "fast")
+        else:
+            with pytest.raises(SimulationError):
+                eldet.ends_moved(log, "fast")
+
+
+def test_window_stop_by_process():
+    assert eldet.window_stop("tt") == eldet.window_stop("ff") < eldet.window_stop("ss")
+    assert eldet.window_stop("nokit") == eldet.window_stop("ss") == pytest.approx(1.4e-9)
+
+
+def test_early_search_around_late_edge(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = eldet.window_deck(VDD, "tt")
+    assert "let late_edge = (skew_low + skew_high) / 2" in deck
+    assert f"let low = {eldet.EARLY_SPAN:.3e} - late_edge - drive_offset" in deck
+    assert f"let high = -{eldet.EARLY_SPAN:.3e} - late_edge - drive_offset" in deck
+    assert "tran 10p 1.250e-09 0 10p" in deck and "at=1.200e-09" in deck
+    assert "tran 10p 1.400e-09 0 10p" in eldet.window_deck(VDD, "ss")
 
 
 # ring run length

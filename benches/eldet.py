@@ -11,6 +11,7 @@ PICOSECOND = 1e-12
 
 OFFSET_BRACKET = 40e-12
 OFFSET_STEPS = 7
+END_STEP = "20p"
 FAST_BRACKET = 30e-12
 FAST_STEPS = 5
 WINDOW_LOW = 20e-12
@@ -192,9 +193,11 @@ def offset_deck(vdd):
         ".control",
     ]
     lines += persistent(search_vectors(["skew", "early"]))
-    # both ends run the whole stimulus, b first and then a first
+    # Both ends run the whole stimulus, b first and then a first. Their 40 ps skews lie far from the
+    # balance, so they take 20 ps steps. At tt every level they read sat on the same rail as with
+    # 5 ps steps, within 0.12 mV, at 3242 time points against 4566 for the deck (sample 1 of 4a634a0).
     for name, skew in (("low", -OFFSET_BRACKET), ("high", OFFSET_BRACKET)):
-        lines += [f"let skew = {skew}"] + alter + ["tran 5p 4.4n 0 5p"] + measures
+        lines += [f"let skew = {skew}"] + alter + [f"tran {END_STEP} 4.4n 0 {END_STEP}"] + measures
         lines += ["meas tran early_after find v(early) at=2.9n",
                   "meas tran early_again find v(early) at=4.35n",
                   echo(f"end_{name}_early", "early_window"), echo(f"end_{name}_after", "early_after"),

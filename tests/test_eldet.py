@@ -128,3 +128,12 @@ def test_ring_stop_by_passives():
     assert eldet.ring_stop(15, "ss", "high") == eldet.ring_stop(15, "ss")
     # the tt run keeps its length
     assert eldet.ring_stop(15, "tt") == pytest.approx(0.5e-9 + 3.5 * 2.245e-9)
+
+
+def test_offset_end_runs_coarse_and_search_fine(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = eldet.offset_deck(VDD)
+    assert deck.count(f"tran {eldet.END_STEP} 4.4n 0 {eldet.END_STEP}") == 2
+    assert deck.count("tran 5p 1.6n 0 5p") == 1
+    assert deck.index("tran 5p 1.6n") > deck.rindex("tran 20p 4.4n")

@@ -278,6 +278,7 @@ set wr_singlescale
 set wr_vecnames
 tran {step:.3g} {run['stop']:.4g} 0 {step:.3g}
 wrdata {run['name']}.txt {probes}
+rusage totiter traniter tranpoints accept rejected trantime loadtime
 .endc
 .end
 """

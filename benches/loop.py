@@ -26,15 +26,20 @@ CONTROL, DIVIDE, BAND, TRIM, GAIN = 0, 1, 2, 3, 6
 ENABLE, STANDBY, RESTORE, CHARGED = 0x01, 0x02, 0x04, 0x08
 TRIM_OVERRIDE = 0x20
 
-# run plan in reference cycles: codes written from cycle 1, one a cycle, and the charged restore
-# in the cycle after them; the loop then wakes two cycles later and launches the ring three
-# cycles after the wake (rtl/README.md, Timing). N = 15 writes DIVIDE as well.
+# Run plan in reference cycles. Every run starts from reset with the codes at their reset values,
+# and the charged restore (CONTROL = 0x0D) is written on the first edge after reset, so the logic
+# goes from OFF to STANDBY on the next edge and from STANDBY to WAKE on the one after, where the
+# bias comes on. The ring launches three edges after that (rtl/README.md, Timing). BAND, GAIN and
+# TRIM are written on the three edges after the restore, while the logic is in STANDBY and WAKE
+# and the ring is parked, so every code is in place two cycles before the launch. N = 15 writes
+# DIVIDE on the first edge and the restore on the second, because a change of N clears the valid
+# and ready flags.
 DIVIDE_RESET = 12
 RESTORE_TO_LAUNCH = 5
-LAUNCH = 5 + RESTORE_TO_LAUNCH
+LAUNCH = 2 + RESTORE_TO_LAUNCH
 STANDBY_WRITE = LAUNCH + 5
-REFERENCE_STEP = 21
-WAKE_WRITE = 22
+REFERENCE_STEP = STANDBY_WRITE + 6
+WAKE_WRITE = REFERENCE_STEP + 1
 WAKE_CYCLES = 30
 # locked_n12's start and its frames after the launch. At ss_hot, where a 2% slow ring once ran away,
 # it starts 2% slow, and its first frames can miss their injection (capture_range), which costs
@@ -200,15 +205,15 @@ def plan_runs(codes, wake_on_transistors, untrimmed=True, locked=LOCKED_CYCLES_O
     locked_n12 starts 2% off (slow at the slow process), so that its first frames are the loop's
     response to a 2% step.
     """
-    # DIVIDE goes first, because a change of N returns the gain code to its reset value, and at
-    # its reset value it is not written, which saves a reference cycle of every such run
+    # DIVIDE goes first, because a change of N returns the gain code to its reset value and clears
+    # the restore, and at its reset value it is not written, which saves a reference cycle
     def restore(n, band, trim, code):
-        codes = ([(DIVIDE, n)] if n != DIVIDE_RESET else []) + [(BAND, band), (TRIM, trim), (GAIN, code)]
-        writes = [(cycle, address, data) for cycle, (address, data) in enumerate(codes, start=1)]
-        return writes + [(len(codes) + 1, CONTROL, ENABLE | RESTORE | CHARGED)]
+        writes = ([(DIVIDE, n)] if n != DIVIDE_RESET else []) + [(CONTROL, ENABLE | RESTORE | CHARGED),
+                                                                 (BAND, band), (GAIN, code), (TRIM, trim)]
+        return [(cycle, address, data) for cycle, (address, data) in enumerate(writes, start=1)]
 
     def launch(writes):
-        return writes[-1][0] + RESTORE_TO_LAUNCH
+        return next(cycle for cycle, address, _ in writes if address == CONTROL) + RESTORE_TO_LAUNCH
 
     runs = []
     if wake_on_transistors:

@@ -75,15 +75,22 @@ def test_two_run_form_keeps_only_the_locked_run():
     assert [run["name"] for run in loop.plan_runs(codes, False)] == ["locked_n12", "untrimmed_n12"]
     assert [run["name"] for run in loop.plan_runs(codes, False, False)] == ["locked_n12"]
     locked = loop.plan_runs(codes, False)[0]
-    # N = 12 is DIVIDE's reset value, so the codes take three cycles and the restore the fourth
-    assert locked["vctrl"] == 0.83 and (4, loop.CONTROL, 0x0D) in locked["writes"]
-    assert (3, loop.GAIN, 5) in locked["writes"] and locked["launch"] == 9
+    # N = 12 is DIVIDE's reset value, so the restore takes the first edge and the codes the next three,
+    # all before the launch five edges after the restore
+    assert locked["vctrl"] == 0.83 and locked["writes"][0] == (1, loop.CONTROL, 0x0D)
+    assert locked["writes"][1:] == [(2, loop.BAND, 3), (3, loop.GAIN, 5), (4, loop.TRIM, 14)]
+    assert locked["launch"] == 6 and locked["cycles"] == 6 + loop.LOCKED_CYCLES_OTHERWISE
     assert loop.DIVIDE not in [address for _, address, _ in locked["writes"]]
-    # N = 15 first writes N, because a change of N returns the gain code to its reset value
+    untrimmed = loop.plan_runs(codes, False)[1]
+    assert untrimmed["vctrl"] == 0.81 and (4, loop.TRIM, 0x30) in untrimmed["writes"]
+    # N = 15 first writes N, because a change of N returns the gain code to its reset value and
+    # clears the restore
     wake = loop.plan_runs(codes, True)[0]
     order = [address for _, address, _ in wake["writes"]]
-    assert order.index(loop.DIVIDE) < order.index(loop.GAIN) and (5, loop.CONTROL, 0x0D) in wake["writes"]
-    assert wake["launch"] == loop.LAUNCH == 10 and wake["wake"] > loop.STANDBY_WRITE > wake["launch"]
+    assert order.index(loop.DIVIDE) < order.index(loop.CONTROL) < order.index(loop.GAIN)
+    assert (2, loop.CONTROL, 0x0D) in wake["writes"] and max(cycle for cycle, _, _ in wake["writes"][:5]) == 5
+    assert wake["launch"] == loop.LAUNCH == 7 and wake["wake"] > loop.STANDBY_WRITE > wake["launch"]
+    assert (loop.STANDBY_WRITE, loop.CONTROL, 0x03) in wake["writes"]
 
 
 def test_fit_failure_is_not_caught(monkeypatch):
@@ -178,7 +185,7 @@ def test_locked_run_starts_slow_and_runs_longer_at_the_slow_process():
              for n in (12, 15)}
     runs = {process: loop.plan_runs(codes, False, False, loop.locked_cycles(process), loop.locked_start(process))[0]
             for process in ("ss", "tt", "ff")}
-    assert runs["ss"]["cycles"] - runs["tt"]["cycles"] == 8 and runs["tt"]["cycles"] == runs["ff"]["cycles"] == 9 + 16
+    assert runs["ss"]["cycles"] - runs["tt"]["cycles"] == 8 and runs["tt"]["cycles"] == runs["ff"]["cycles"] == 6 + 16
     assert runs["ss"]["vctrl"] == 0.79 and runs["tt"]["vctrl"] == runs["ff"]["vctrl"] == 0.83
 
 

@@ -251,6 +251,12 @@ TRIM_PROBES = " ".join(f"v(xw.t{bit})" for bit in range(5))
 
 
 FAST_GMIN = fit.FAST_GMIN
+# At the fast process the operating point's dynamic and true gmin steppings both fail before
+# source stepping converges. Going to source stepping at once gave the same operating point, every
+# printed node voltage equal, in 1596 Newton iterations instead of 5634 and 12.7 CPU seconds
+# instead of 28.8 (a 0.2 ns copy of locked_n12 at ff_cold), and the whole locked_n12 wrote the
+# same waveform file, byte for byte (loop bench at ff_cold, 8590c3a and with this option).
+FAST_OPERATING_POINT = {"ff": ".option gminsteps=0\n"}
 
 
 def loop_deck(run, vdd, process="tt"):
@@ -273,7 +279,7 @@ vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 15n 0 15.1n {vdd})
 + reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
 + lock cal_fail band_fail vdd 0 whalock
 cload clk_out 0 150f
-{FAST_GMIN.get(process, "")}* The logic leaves park low at time zero, so the ring's only DC solution is mid-rail. One edge in
+{FAST_GMIN.get(process, "")}{FAST_OPERATING_POINT.get(process, "")}* The logic leaves park low at time zero, so the ring's only DC solution is mid-rail. One edge in
 * flight gives the operating point a valid start (without it every stepping failed for untrimmed_n12
 * at tt, and vctrl's .ic was lost).
 .ic v(xw.vctrl)={run['vctrl']:.4f} v(xw.xcore.r0)=0 v(xw.xcore.r1)={vdd} v(xw.xcore.r2)=0 v(xw.xcore.r3)={vdd}

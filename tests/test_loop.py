@@ -147,6 +147,7 @@ def test_loop_deck_raises_gmin_and_shunts_at_the_fast_process_only(monkeypatch, 
              for n in (12, 15)}
     run = loop.plan_runs(codes, False)[0]
     assert ".option gmin=1e-10 rshunt=1e10" in loop.loop_deck(run, 1.89, "ff")
+    assert ".option gminsteps=0" in loop.loop_deck(run, 1.89, "ff")
     for process in ("tt", "ss"):
         assert ".option gmin" not in loop.loop_deck(run, 1.8, process)
         assert "rshunt" not in loop.loop_deck(run, 1.8, process)

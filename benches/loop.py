@@ -198,6 +198,11 @@ def register_sources(writes, vdd, stop, ratio=1.0, step=None):
 
 # transistor runs
 
+def launch_cycle(n):
+    """Reference cycle at which a run restored at divider n launches the ring."""
+    return (1 if n == DIVIDE_RESET else 2) + RESTORE_TO_LAUNCH
+
+
 def plan_runs(codes, wake_on_transistors, untrimmed=True, locked=LOCKED_CYCLES_OTHERWISE,
               side=LOCKED_START_OTHERWISE):
     """The corner's transistor runs, each started from a charged restore at the model's codes.

@@ -91,6 +91,8 @@ def test_two_run_form_keeps_only_the_locked_run():
     assert (2, loop.CONTROL, 0x0D) in wake["writes"] and max(cycle for cycle, _, _ in wake["writes"][:5]) == 5
     assert wake["launch"] == loop.LAUNCH == 7 and wake["wake"] > loop.STANDBY_WRITE > wake["launch"]
     assert (loop.STANDBY_WRITE, loop.CONTROL, 0x03) in wake["writes"]
+    # the plots find the launch without the run plan
+    assert loop.launch_cycle(12) == locked["launch"] and loop.launch_cycle(15) == wake["launch"]
 
 
 def test_fit_failure_is_not_caught(monkeypatch):

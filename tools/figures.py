@@ -34,7 +34,7 @@ def tuning(osc_logs, output):
 
 def transient(wave_file, n, vdd, output):
     wave = sim.read_wrdata(wave_file)
-    run = {"name": pathlib.Path(wave_file).stem, "n": n}
+    run = {"name": pathlib.Path(wave_file).stem, "n": n, "launch": loop.launch_cycle(n)}
     frames, _, _ = loop.analyse(run, wave, vdd)
 
     # parked frames before the launch carry no last cycle

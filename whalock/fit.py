@@ -481,13 +481,16 @@ def pump_pulses(vdd, directory, vctrl):
 
 def trim_deck(vdd):
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    # The edge leaves the source at 0.2 ns, and the latest output edge follows it by 0.52 ns (code
+    # 31, ss_hot). Against the edge at 1 ns and a 3 ns run, every delay came out the same to 1e-12 ps
+    # (tt) for 10016 time points instead of 24416.
     for code in range(model.TRIM_CODES):
         lines += [f"alter vin_t{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
-        lines += ["tran 4p 3e-9 0 4p", f"wrdata trim{code:02d}.txt v(edge) v(out)", "destroy all"]
+        lines += ["tran 4p 1.2e-9 0 4p", f"wrdata trim{code:02d}.txt v(edge) v(out)", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return sim.preamble("Whalock model fit: trim delay by code", ()) + f"""
 vdd vdd 0 {vdd}
-vsource source 0 pulse(0 {vdd} 1n 50p 50p 10n 20n)
+vsource source 0 pulse(0 {vdd} 0.2n 50p 50p 10n 20n)
 xdrive source 0 0 vdd vdd edge sky130_fd_sc_hd__buf_2
 xtrim edge out t0 t1 t2 t3 t4 vdd 0 trim_delay
 * ref_gate input

@@ -408,6 +408,22 @@ def test_gain_inputs_lsb_first():
             fit.gain_inputs(code)
 
 
+def test_gain_deck_sets_every_code_lsb_first(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = fit.gain_deck(VDD)
+    assert deck.count("charge_pump") == 2 and deck.count(" vtoi") == 2
+    bits, codes = {}, []
+    for line in deck.splitlines():
+        if line.startswith("alter vg"):
+            bits[int(line[8])] = float(line.split("dc=")[1]) > VDD / 2
+        elif line == "op":
+            codes.append(sum(1 << bit for bit, high in bits.items() if high))
+        elif line.startswith("print "):
+            assert line == f"print up{codes[-1]} dn{codes[-1]}"
+    assert codes == list(range(16))
+
+
 def shared_setting(monkeypatch, tmp_path, corner="tt"):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")

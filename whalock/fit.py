@@ -360,20 +360,27 @@ GAIN_V = 0.9
 
 
 def gain_deck(vdd):
-    """Up and down current of every gain code at GAIN_V, each pump fed by its own vtoi, at one operating point."""
+    """Up and down current of every gain code at GAIN_V, one operating point a code.
+
+    One up and one down pump, each fed by its own vtoi, take every code in turn through kit-buffered
+    gain inputs. Sixteen copies of each at one operating point gave the same currents to 1e-10 and
+    cost six times the CPU time (12.2 against 2.0 s, both decks at tt run side by side).
+    """
     lines = [f"vdd vdd 0 {vdd}", f"vc vc 0 {GAIN_V}",
              f"vhigh_in high_in 0 {vdd}", "vlow_in low_in 0 0",
              "xbuf_high high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2",
              "xbuf_low low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2"]
-    prints = []
+    for bit in range(4):
+        lines += [f"vg{bit}_in g{bit}_in 0 0", f"xbuf_g{bit} g{bit}_in 0 0 vdd vdd g{bit} sky130_fd_sc_hd__buf_2"]
+    for name, inputs in (("up", "high low low high"), ("dn", "low high high low")):
+        lines += [f"xbias_{name} vc high vbp_{name} vbn_{name} icp_{name} vdd 0 vtoi",
+                  f"xpump_{name} {inputs} icp_{name} high low g0 g1 g2 g3 out_{name} vdd 0 charge_pump",
+                  f"vm_{name} vc out_{name} 0"]
+    lines.append(".control")
     for code in range(gain.GAIN_CODES):
-        for name, inputs in (("up", "high low low high"), ("dn", "low high high low")):
-            case = f"{name}{code}"
-            lines += [f"xbias_{case} vc high vbp_{case} vbn_{case} icp_{case} vdd 0 vtoi",
-                      f"xpump_{case} {inputs} icp_{case} high low {gain_inputs(code)} out_{case} vdd 0 charge_pump",
-                      f"vm_{case} vc out_{case} 0"]
-        prints += [f"let up{code} = -i(vm_up{code})", f"let dn{code} = i(vm_dn{code})", f"print up{code} dn{code}"]
-    lines += [".control", "op"] + prints + ["quit", ".endc", ".end"]
+        lines += [f"alter vg{bit}_in dc={vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+        lines += ["op", f"let up{code} = -i(vm_up)", f"let dn{code} = i(vm_dn)", f"print up{code} dn{code}"]
+    lines += ["quit", ".endc", ".end"]
     return sim.preamble("Whalock model fit: pump current at every gain code", ()) + "\n".join(lines) + "\n"
 
 

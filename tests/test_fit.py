@@ -424,6 +424,63 @@ def test_gain_deck_sets_every_code_lsb_first(monkeypatch):
     assert codes == list(range(16))
 
 
+def test_offset_band_fastest_not_above_twelve_references():
+    hertz = np.linspace(800e6, 350e6, 16)
+    band = fit.offset_band(hertz)
+    assert hertz[band] <= 600e6 < hertz[band - 1]
+    assert fit.offset_band(np.full(16, 900e6)) == 15
+
+
+def test_core_band_gives_its_lock_voltage_before_the_core_run(monkeypatch, tmp_path):
+    search_hz = np.linspace(800e6, 350e6, 16)
+    curve = dict(zip(fit.TUNING_V, (540e6, 590e6, 680e6, 780e6, 840e6, 865e6, 875e6)))
+    # the skew band, whose run at SKEW_V comes from the search decks
+    band = fit.SKEW_BAND
+    search_hz[band] = curve[fit.SEARCH_V]
+    runs = [(band, volts) for volts in fit.TUNING_V if volts not in (fit.SEARCH_V, fit.SKEW_V)]
+    known = {fit.SEARCH_V: curve[fit.SEARCH_V], fit.SKEW_V: curve[fit.SKEW_V]}
+
+    def tune(runs_given, vdd, directory, name, stops):
+        for run_band, volts in runs_given:
+            time = np.arange(0, 20e-9, 5e-12)
+            write_wave(directory / f"{fit.run_name(run_band, volts)}.txt",
+                       {"time": time, "v(r4)": square(time, curve[volts], delay=0.3e-9)})
+        return 1.0
+
+    ready = fit.concurrent.futures.Future()
+    seen = []
+
+    def core(vdd, directory, core_band, levels_v):
+        seen.append((ready.done(), core_band, levels_v))
+        return np.zeros(fit.OFFSET_FRAMES), np.zeros(fit.OFFSET_FRAMES), 2.0
+
+    monkeypatch.setattr(fit, "run_tuning", tune)
+    monkeypatch.setattr(fit, "last_cycle_offset", core)
+    *_, lateness, cpu_tuning, cpu_core = fit.offset_levels(VDD, tmp_path, band, runs, {}, known, search_hz, ready)
+    vctrl = ready.result()
+    # 600 MHz lies between the curve's 590 MHz at 0.65 V and 680 MHz at 0.75 V
+    assert 0.65 < vctrl < 0.67
+    assert seen[0][0] and seen[0][1] == band and seen[0][2][0] == pytest.approx(vctrl)
+    assert all(later > earlier for earlier, later in zip(seen[0][2], seen[0][2][1:]))
+    assert lateness[0] == pytest.approx(12 / 600e6 - 20e-9, abs=2e-12)
+    assert (cpu_tuning, cpu_core) == (1.0, 2.0)
+
+    # a voltage missing from the band's row fails before the core run
+    missing = fit.concurrent.futures.Future()
+    with pytest.raises(KeyError):
+        fit.offset_levels(VDD, tmp_path, band, runs, {}, {fit.SEARCH_V: curve[fit.SEARCH_V]}, search_hz, missing)
+    assert missing.exception() is not None and len(seen) == 1
+
+    # a band that cannot reach twelve references fails the lock voltage, and the core never runs
+    curve.update({volts: hertz / 2 for volts, hertz in curve.items()})
+    known = {volts: curve[volts] for volts in known}
+    search_hz[band] = curve[fit.SEARCH_V]
+    failed = fit.concurrent.futures.Future()
+    with pytest.raises(fit.model.ModelError):
+        fit.offset_levels(VDD, tmp_path, band, runs, {}, known, search_hz, failed)
+    assert failed.exception() is not None and len(seen) == 1
+
+
 def shared_setting(monkeypatch, tmp_path, corner="tt"):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")

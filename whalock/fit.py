@@ -975,6 +975,39 @@ def last_cycle_offset(vdd, directory, band, levels_v):
 
 # everything at one corner
 
+def offset_band(search_hz):
+    """Band of the core run: the fastest band not faster than OFFSET_N times the reference at the
+    search voltage, where the tuning table holds every band as measured."""
+    target = OFFSET_N * REFERENCE_HZ
+    return next((band for band in range(model.BANDS) if search_hz[band] <= target), model.BANDS - 1)
+
+
+def offset_levels(vdd, directory, band, runs, stops, known, search_hz, vctrl_ready):
+    """Tune the core run's band whole, give its lock voltage to vctrl_ready, then run the core.
+
+    known holds the band's frequencies from the search runs by voltage (the search voltage, and
+    SKEW_V where the band is the skew band).
+
+    Only the band's own curve sets the lock voltage, the levels and the lateness, so the core run,
+    the fit's longest, need not wait for the other bands.
+    """
+    try:
+        cpu_tuning = run_tuning(runs, vdd, directory, "tuning_core", stops)
+        row = dict(known)
+        row.update({volts: ring_frequency(directory / f"{run_name(band, volts)}.txt", vdd)[0] for _, volts in runs})
+        tuning = dataclasses.replace(model.Parameters.typical(), tuning_v=np.array(TUNING_V),
+                                     tuning_hz=whole_table({band: [row[volts] for volts in TUNING_V]}, search_hz))
+        vctrl = model.lock_vctrl(tuning, band, OFFSET_N * REFERENCE_HZ)
+        levels_v = level_voltages(tuning, band, vctrl)
+        lateness = [OFFSET_N / tuning.frequency(band, volts) - 1 / REFERENCE_HZ for volts in levels_v]
+    except Exception as error:
+        vctrl_ready.set_exception(error)
+        raise
+    vctrl_ready.set_result(vctrl)
+    errors, skews, cpu_core = last_cycle_offset(vdd, directory, band, levels_v)
+    return errors, skews, lateness, cpu_tuning, cpu_core
+
+
 def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
     """Run every block at the signoff corner and return the measurements and their CPU seconds.
 
@@ -985,9 +1018,9 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
     vdd = corner["vdd"]
     directory = sim.work_dir()
 
-    # The tuning decks go first, because the core run, the longest, needs the table. It then starts
-    # at once and the short block runs share the other process with the pump pulse run.
-    # At most `processes` ngspice runs at once.
+    # The core run sets the wall time, so it starts as soon as its own band is tuned, and every
+    # other run shares the other processes, the pump pulse run last because it needs the core
+    # band's lock voltage. At most `processes` ngspice runs at once.
     blocks = {"step": bias_settling, "trim": trim_delays, "offset": eldet_offset, "pump": pump_and_capacitance,
               "gain": pump_gain, "window": lock_window_edges}
     results = {}
@@ -1000,35 +1033,32 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
         frequency, skew, supply = read_tuning(vdd, directory, first)
         search_hz = [frequency[band, SEARCH_V] for band in range(model.BANDS)]
         tuned = tuned_bands(search_hz, dividers)
-        second = [(band, volts) for band in tuned for volts in TUNING_V if (band, volts) not in first]
+        band = offset_band(search_hz)
+        if band not in tuned:
+            raise model.ModelError(f"the offset run needs band {band}, which was not tuned whole (tuned: {tuned})")
+        second = [(tuned_band, volts) for tuned_band in tuned for volts in TUNING_V if (tuned_band, volts) not in first]
         speedup = frequency[SKEW_BAND, SKEW_V] / frequency[SKEW_BAND, SEARCH_V]
         stops = run_stops(second, corner["process"], search_hz, speedup)
+
+        vctrl_ready = concurrent.futures.Future()
+        known = {volts: frequency[band, volts] for run_band, volts in first if run_band == band}
+        core = pool.submit(offset_levels, vdd, directory, band, [run for run in second if run[0] == band],
+                           stops, known, search_hz, vctrl_ready)
+        others = [run for run in second if run[0] != band]
         jobs = {f"tuning_{index}": pool.submit(run_tuning, group, vdd, directory, f"tuning_{index}", stops)
-                for index, group in enumerate(tuning_groups(second))}
+                for index, group in enumerate(tuning_groups(others))}
+        block_jobs = {name: pool.submit(function, vdd, directory) for name, function in blocks.items()}
+        vctrl = vctrl_ready.result()
+        pulse = pool.submit(pump_pulses, vdd, directory, vctrl)
         results.update({name: job.result() for name, job in jobs.items()})
+        errors, skews, lateness, results["tuning_core"], cpu_core = core.result()
+        zero, slope, cpu_pulse = pulse.result()
+        results.update({name: job.result() for name, job in block_jobs.items()})
     more, _, more_supply = read_tuning(vdd, directory, second + [(SKEW_BAND, SKEW_V)])
     frequency.update(more)
     supply = max(supply, more_supply)
     table = whole_table({band: [frequency[band, volts] for volts in TUNING_V] for band in tuned}, search_hz)
 
-    # the core's path mismatch and the pump's balance at the band and lock voltage that the tuning gives N = 12
-    tuning = model.Parameters.typical()
-    tuning = dataclasses.replace(tuning, tuning_v=np.array(TUNING_V), tuning_hz=table)
-    target = OFFSET_N * 50e6
-    band = next((band for band in range(model.BANDS) if tuning.frequency(band, tuning.search_v) <= target),
-                model.BANDS - 1)
-    if band not in tuned:
-        raise model.ModelError(f"the offset run needs band {band}, which was not tuned whole (tuned: {tuned})")
-    vctrl = model.lock_vctrl(tuning, band, target)
-    levels_v = level_voltages(tuning, band, vctrl)
-    lateness = [OFFSET_N / tuning.frequency(band, volts) - 1 / 50e6 for volts in levels_v]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
-        core = pool.submit(last_cycle_offset, vdd, directory, band, levels_v)
-        pulse = pool.submit(pump_pulses, vdd, directory, vctrl)
-        block_jobs = {name: pool.submit(function, vdd, directory) for name, function in blocks.items()}
-        errors, skews, cpu_core = core.result()
-        zero, slope, cpu_pulse = pulse.result()
-        results.update({name: job.result() for name, job in block_jobs.items()})
     volts, up, down, farad, kick, cpu_pump = results["pump"]
     delays, cpu_trim = results["trim"]
     offset, cpu_offset = results["offset"]

@@ -248,8 +248,8 @@ def main():
     print(f"bandwidth_mhz = {max(bandwidths, key=outside):.3f}")
 
     own = resource.getrusage(resource.RUSAGE_SELF)
-    if "window" in cpu:
-        print(f"cpu_s_window = {cpu['window']:.1f}")
+    for part, seconds in cpu.items():
+        print(f"cpu_s_{part} = {seconds:.1f}")
     print(f"cpu_s_ngspice = {sum(cpu.values()):.1f}")
     print(f"cpu_s = {sum(cpu.values()) + own.ru_utime + own.ru_stime:.1f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")

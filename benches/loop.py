@@ -264,6 +264,9 @@ FAST_GMIN = fit.FAST_GMIN
 FAST_OPERATING_POINT = {"ff": ".option gminsteps=0\n"}
 
 
+# Only the probed vectors are kept in memory. Eight copies of locked_n12's deck at tt, cut to
+# 200 ns and run at once, took 158 CPU s each with the save and 169 s without it (0.77 against
+# 1.13 GB each), and wrote the same waveform file, byte for byte.
 def loop_deck(run, vdd, process="tt"):
     step = 1 / (REFERENCE_HZ * run["n"] * STEPS_PER_CYCLE)
     probes = (f"v(clk_out) v(xw.xcore.refb) v(xw.xcore.r0) v(xw.vctrl) v(lock) v(xw.park) "
@@ -290,6 +293,7 @@ cload clk_out 0 150f
 .ic v(xw.vctrl)={run['vctrl']:.4f} v(xw.xcore.r0)=0 v(xw.xcore.r1)={vdd} v(xw.xcore.r2)=0 v(xw.xcore.r3)={vdd}
 + v(xw.xcore.r4)=0 v(xw.xcore.d0)={vdd}
 .control
+save {probes}
 set wr_singlescale
 set wr_vecnames
 tran {step:.3g} {run['stop']:.4g} 0 {step:.3g}

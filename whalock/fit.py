@@ -834,6 +834,10 @@ CORE_CONTROLS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "g0", "g1
                  "n0", "n1", "n2", "n3", "bias_en", "pump_en", "preset", "park", "out_en")
 
 
+# only the probed vectors are kept in memory, as in the loop deck
+CORE_PROBES = "v(clk_out) v(xcore.refb) v(xcore.r0) v(xcore.refg) v(xcore.lastd)"
+
+
 def core_offset_deck(vdd, band, levels_v):
     """The whole core with the pump off, woken and launched as the logic does, vctrl held at each level in turn."""
     levels = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
@@ -869,10 +873,11 @@ xcore ref_in clk_out ref_clk fast inwin early pairwin vctrl b0 b1 b2 b3 t0 t1 t2
 + g0 g1 g2 g3 n0 n1 n2 n3 bias_en pump_en preset park out_en vdd 0 whalock_core
 cload clk_out 0 150f
 {FAST_GMIN.get(sim.corner()["process"], "")}.control
+save {CORE_PROBES}
 set wr_singlescale
 set wr_vecnames
 tran {step:.3g} {stop:.4g} 0 {step:.3g}
-wrdata offset_core.txt v(clk_out) v(xcore.refb) v(xcore.r0) v(xcore.refg) v(xcore.lastd)
+wrdata offset_core.txt {CORE_PROBES}
 .endc
 .end
 """

@@ -110,7 +110,7 @@ The fix has three parts:
 
 1. select_latch: a 12 um armb device and the 5.5 um ring device in the set stack, a 4 um feedback pmos that holds the set once seln has fallen, and an 18/10 um sel driver with selb a stage ahead. The disarm pull-up is 10 um (armb is up 93 ps after the early edge at ss_hot), and the reset stack 2.5/8 um. The ring node keeps its 8 um of gate. From the ring's fall to sel takes 260, 236 and 207 ps at ss_hot, tt and ff_cold (decision_ps).
 2. The reference reaches the mux through two copies of a ring stage, each with its own band bank, and then ref_delay, now two inverters. From the early reference to the mux this takes 355, 337 and 329 ps at N = 15 and 418, 396 and 404 ps at N = 12, at ss_hot, tt and ff_cold, so the shortest pulse that an injection can leave follows the ring's stage. The old chain measured 481, 368 and 285 ps in a short deck with the same loads. With a minimum first inverter in ref_delay the path was about 60 ps longer at ss_hot and the capture range 302, 322 and 298 ps at N = 15 (run of 7f89695).
-3. ref_gate's clear pulse, about 1 ns after each launch, now also holds the PFD in reset, just as ref_gate and last_gate re-arm. An edge that a garbled frame leaves without its partner cannot pair with the next frame's edge, so each frame starts with both outputs off. In a run with a missed injection the longest PFD output lasts 2.872, 2.524 and 2.266 ns (pfd_longest_on_ns), against one reference period.
+3. ref_gate's clear pulse, about 1 ns after each launch, now also holds the PFD in reset, just as ref_gate and last_gate re-arm. An edge that a garbled frame leaves without its partner cannot pair with the next frame's edge, so each frame starts with both outputs off. In a run with a missed injection the longest PFD output was read as 2.872, 2.524 and 2.266 ns (pfd_longest_on_ns), against one reference period. Those figures were the PFD's dn output as the operating point leaves it, high from time zero until ref_gate's clear after the first launch, and the same in every run. The post step now leaves out a pulse that rose before the first launch and ended, and keeps one that never ends. Read again from the select bench's waveforms of 4a634a0, the longest hold after a miss is 1.210, 1.060 and 0.972 ns.
 
 The select bench (schematic, ring leaves extracted, run of 24fa440) now captures 346, 335 and 319 ps at N = 15 and 417, 395 and 426 ps at N = 12, at ss_hot, tt and ff_cold, with no count error, runt or gate error. That is below the 480 ps of row capture_range, and at N = 15 below the 400 ps that a 2% error gives. At N = 15 a ring 400 ps late leaves a pulse of about a fifth of its period, which is the shortest the ring carries, so the select alone cannot reach 480 ps there. Late rings now miss cleanly, and the PFD compares every missed frame's first reference edge with its natural edge. At phase 0 the first frame from park still misses at ss_hot and N = 15, because the launch from park lands about 300 ps late.
 

@@ -62,6 +62,10 @@ def test_table_rows_carry_each_corner(tmp_path):
     lines = datasheet.results_table([MAX_ROW, MIN_ROW], values, {"range_high"}, ["tt", "ss_hot"])
     assert "| power | loop.power_mw | at most 10 | mW | 2.66 | 2.41 | 7.34 | met |" in lines[2]
     assert "| 1115 | 740 | -10 | missed, pending |" in lines[3]
+    # a listed row that printed no figure at any corner
+    lines = datasheet.results_table([MAX_ROW, MIN_ROW], {}, {"range_high"}, ["tt"])
+    assert lines[2].endswith("| not run | " + datasheet.source(MAX_ROW) + " |")
+    assert "| not measured, pending |" in lines[3]
 
 
 def test_samples_and_conditions_count_under_their_corner(tmp_path):

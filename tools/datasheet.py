@@ -188,7 +188,7 @@ def results_table(rows, values, pending, corners):
             if row_status in ("not run", "met", "stretch, met") or corner_status.startswith("missed"):
                 row_status = corner_status
         if all(cell == "" for cell in cells):
-            row_status = "pending, not built" if listed(row["name"], pending) else "not run"
+            row_status = "not measured, pending" if listed(row["name"], pending) else "not run"
         margin_text = "" if worst_margin is None else f"{worst_margin:.3g}"
         lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {unit} | " + " | ".join(cells)
                      + f" | {margin_text} | {row_status} | {source(row)} |")

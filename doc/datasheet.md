@@ -4,36 +4,36 @@
 
 Whalock is a multiplying delay-locked clock multiplier in SKY130 at 1.8 V. It multiplies a 50 MHz crystal reference by N = 10 to 15 for a 600 MS/s converter. A ring of five current-starved inverters is closed through a 2:1 mux, and once every N output cycles the mux injects the reference edge, so the ring's phase error never accumulates past one reference period. A charge pump with a four-bit current multiplier and a 2.3 pF capacitor set the ring's control voltage, a four-bit capacitor bank picks the band, and a five-bit trim delay on the reference centres the last cycle of each frame.
 
-Every figure below comes from the clean-clone .ci/run of bd92965 (2551 s, 240.8 CPU-minutes). Source says what was simulated: transistor figures come from ngspice with the ring's drawn leaves extracted (capacitance only) and every other block on its schematic, and the model rows come from the behavioural loop fitted to that corner's block runs. No figure is a random-jitter figure, because ngspice's devices are silent in transient.
+Every figure below comes from the sign-off run of the clean-clone .ci/run of commit c61c67c. Source says what was simulated: transistor figures come from ngspice with the ring's drawn leaves extracted (capacitance only) and every other block on its schematic, and the model rows come from the behavioural loop fitted to that corner's block runs. No figure is a random-jitter figure, because ngspice's devices are silent in transient.
 
 ## Figures
 
 | Row | Figure | Limit | Unit | tt | ss_hot | ff_cold | Worst margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | osc.f_low_mhz | at most 500 | MHz | 273.8 | 211.1 | 366.4 | 134 | met | transistors, ring leaves extracted |
-| range_high | osc.f_high_mhz | at least 750 | MHz | 1115 | 804.1 | 1524 | 54.1 | met | transistors, ring leaves extracted |
-| band_overlap | osc.overlap_min_pct | at least 5 | % | 43.31 | 24.11 | 62.98 | 19.1 | met | transistors, ring leaves extracted |
+| range_low | osc.f_low_mhz | at most 500 | MHz | 273.6 | 211 | 366.1 | 134 | met | transistors, ring leaves extracted |
+| range_high | osc.f_high_mhz | at least 750 | MHz | 1114 | 803.1 | 1522 | 53.1 | met | transistors, ring leaves extracted |
+| band_overlap | osc.overlap_min_pct | at least 5 | % | 43.42 | 24.17 | 63.14 | 19.2 | met | transistors, ring leaves extracted |
 | lock_typical | loop.locked_cycles | at least 8 | cycles | 12 |  |  | 4 | met | transistors, ring leaves extracted, logic co-simulated |
-| lock_corners | loop.locked_cycles | at least 8 | cycles | 12 | 12 | 11 | 3 | met | transistors, ring leaves extracted, logic co-simulated |
-| relock | loop.relock_cycles | at most 30 | cycles | 18 | 19 | 18 | 11 | met | RTL around the fitted model (settling run) |
-| cold_lock | model.cold_lock_us | at most 10 | us | 6.46 | 7.4 | 6.14 | 2.6 | met | model fitted to transistor block runs |
-| period_excess | loop.period_excess_ps | at most 30 | ps | 8.49 | 4.11 | 22.12 | 7.88 | met | transistors, ring leaves extracted, logic co-simulated |
+| lock_corners | loop.locked_cycles | at least 8 | cycles | 12 | 15 | 10 | 2 | met | transistors, ring leaves extracted, logic co-simulated |
+| relock | loop.relock_cycles | at most 30 | cycles | 19 | 20 | 19 | 10 | met | RTL around the fitted model (settling run) |
+| cold_lock | model.cold_lock_us | at most 10 | us | 6.3 | 7.32 | 6.02 | 2.68 | met | model fitted to transistor block runs |
+| period_excess | loop.period_excess_ps | at most 30 | ps | 10.99 | 3.28 | 26.67 | 3.33 | met | transistors, ring leaves extracted, logic co-simulated |
 | period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 | ps |  |  |  |  | not run | transistors, ring leaves extracted, logic co-simulated |
 | eldet_offset | eldet.offset_ps | at most 15 | ps | 6.3 (20 samples) |  |  | 8.7 | met | transistors, mismatch samples |
-| jitter | noise.jitter_ps | at most 9 | ps rms | 1.973 | 1.727 | 1.819 | 7.03 | met | estimate from device noise and impulse sensitivity |
-| jitter_stretch | noise.jitter_ps | at most 7 | ps rms | 1.973 | 1.727 | 1.819 | 5.03 | stretch, met | estimate from device noise and impulse sensitivity |
-| bandwidth | model.bandwidth_mhz | 1.5 to 5 | MHz | 2.046 | 2.353 | 2.056 | 0.546 | met | model fitted to transistor block runs |
-| power | loop.power_mw | at most 10 | mW | 2.715 |  |  | 7.29 | met | transistors, ring leaves extracted, logic co-simulated |
-| model_agreement | loop.model_error_pct | at most 20 | % | 7.1 | 23 | 6.9 | -3 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
+| jitter | noise.jitter_ps | at most 9 | ps rms | 1.927 | 1.716 | 1.825 | 7.07 | met | estimate from device noise and impulse sensitivity |
+| jitter_stretch | noise.jitter_ps | at most 7 | ps rms | 1.927 | 1.716 | 1.825 | 5.07 | stretch, met | estimate from device noise and impulse sensitivity |
+| bandwidth | model.bandwidth_mhz | 1.5 to 5 | MHz | 2.048 | 2.357 | 2.012 | 0.512 | met | model fitted to transistor block runs |
+| power | loop.power_mw | at most 10 | mW | 2.763 |  |  | 7.24 | met | transistors, ring leaves extracted, logic co-simulated |
+| model_agreement | loop.model_error_pct | at most 20 | % | 17.7 | 26.7 | 8 | -6.7 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
 | logic_bench | logic.failures | at most 0 |  | 0 |  |  | 0 | met | RTL |
 | logic_reset | logic.reset_unknowns | at most 0 |  | 0 |  |  | 0 | met | RTL |
-| flow_setup | flow.setup_slack_ns | at least 0 | ns | 0.696 |  |  | 0.696 | met | OpenROAD flow of the logic |
-| flow_hold | flow.hold_slack_ns | at least 0 | ns | 0.121 |  |  | 0.121 | met | OpenROAD flow of the logic |
+| flow_setup | flow.setup_slack_ns | at least 0 | ns | 0.722 |  |  | 0.722 | met | OpenROAD flow of the logic |
+| flow_hold | flow.hold_slack_ns | at least 0 | ns | 0.109 |  |  | 0.109 | met | OpenROAD flow of the logic |
 | flow_routing | flow.route_violations | at most 0 |  | 0 |  |  | 0 | met | OpenROAD flow of the logic |
-| drift_margin | osc.drift_margin_pct | at least 4 | % | 8.98 | 7.22 | 12.98 | 3.22 | met | transistors, ring leaves extracted |
-| band_steps | osc.band_step_min_pct | at least 1 | % | 4.05 | 4.44 | 3.43 | 2.43 | met | transistors, ring leaves extracted |
-| band_tuning | osc.tuning_min_pct | at least 22 | % | 56.2 | 37 | 73.5 | 15 | met | transistors, ring leaves extracted |
-| operating_point | osc.op_supply_ma | at most 5 | mA | 1.384 | 1.192 | 2.148 | 2.85 | met | transistors, ring leaves extracted |
+| drift_margin | osc.drift_margin_pct | at least 4 | % | 9.1 | 7.08 | 13.12 | 3.08 | met | transistors, ring leaves extracted |
+| band_steps | osc.band_step_min_pct | at least 1 | % | 4.05 | 4.45 | 3.43 | 2.43 | met | transistors, ring leaves extracted |
+| band_tuning | osc.tuning_min_pct | at least 22 | % | 56.3 | 37.1 | 73.7 | 15.1 | met | transistors, ring leaves extracted |
+| operating_point | osc.op_supply_ma | at most 5 | mA | 1.386 | 1.194 | 2.15 | 2.85 | met | transistors, ring leaves extracted |
 | bias_settling | osc.vctrl_settle_ns | at most 2 | ns | 3.16 | 3.92 | 2.58 | -1.92 | missed, pending | transistors, ring leaves extracted |
 | bank_weights | bank.weight_error_pct | at most 10 | % | 0.2239 | 6.139 | 6.042 | 3.86 | met | extracted layout of the bank |
 | pump_mismatch | pump.mismatch_max_pct | at most 10 | % | 5.771 | 4.875 | 6.059 | 3.94 | met | schematic |
@@ -42,14 +42,18 @@ Every figure below comes from the clean-clone .ci/run of bd92965 (2551 s, 240.8 
 | select_count | select.count_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted |
 | select_runts | select.runt_frames | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted |
 | select_gate | select.gate_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted |
+| capture_range | select.capture_range_ps | at least 480 | ps | 335 | 346 | 319 | -161 | missed, pending | transistors, ring leaves extracted |
+| pfd_hold | select.pfd_longest_on_ns | at most 20 | ns | 1.06 | 1.21 | 0.972 | 18.8 | met | transistors, ring leaves extracted |
 | counter_count | counter.count_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic |
 | out_gate | buffers.gate_short_pulses | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic |
-| loop_gain_low | model.g_min | at least 0.18 |  | 0.226 | 0.254 | 0.227 | 0.046 | met | model fitted to transistor block runs |
-| loop_gain_high | model.g_max | at most 0.44 |  | 0.347 | 0.381 | 0.354 | 0.059 | met | model fitted to transistor block runs |
-| loop_operating_point | loop.op_supply_ma | at most 5 | mA | 0.135 | 0.049 | 0.497 | 4.5 | met | transistors, ring leaves extracted, logic co-simulated |
-| reference_spur | loop.spur_dbc | at most -45 | dBc | -53 | -46.8 | -43.7 | -1.3 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
-| standby_refresh | leak.refresh_margin | at least 1 |  | 11.08 | 13.02 | 9.956 | 8.96 | met | transistors, 125 C |
-| drawn_range_high | ring.f_high_mhz | at least 750 | MHz | 1105 | 794.7 | 1515 | 44.7 | met | extracted layout of the ring |
+| loop_gain_low | model.g_min | at least 0.18 |  | 0.226 | 0.255 | 0.222 | 0.042 | met | model fitted to transistor block runs |
+| loop_gain_high | model.g_max | at most 0.44 |  | 0.348 | 0.382 | 0.349 | 0.058 | met | model fitted to transistor block runs |
+| loop_operating_point | loop.op_supply_ma | at most 5 | mA | 0.135 | 0.048 | 0.497 | 4.5 | met | transistors, ring leaves extracted, logic co-simulated |
+| reference_spur | loop.spur_dbc | at most -45 | dBc | -49.8 | -43.2 | -41.1 | -3.9 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
+| lock_flag | loop.lock_flag_cycles | at most 24 | cycles |  |  |  |  | not measured, pending | transistors, ring leaves extracted, logic co-simulated |
+| lock_flag_errors | loop.lock_flag_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted, logic co-simulated |
+| standby_refresh | leak.refresh_margin | at least 1 |  | 11.08 | 13 | 9.992 | 8.99 | met | transistors, 125 C |
+| drawn_range_high | ring.f_high_mhz | at least 750 | MHz | 1102 | 793.2 | 1512 | 43.2 | met | extracted layout of the ring |
 
 Corners: tt is typical at 27 C and 1.8 V, ss_hot slow at 125 C and 1.71 V, ff_cold fast at -40 C and 1.89 V, as the sign-off configuration sets them. A margin is the distance inside the limit in the row's unit, negative outside. Rows marked pending are listed with their reasons in signoff/pending.
 
@@ -63,7 +67,7 @@ Corners: tt is typical at 27 C and 1.8 V, ss_hot slow at 125 C and 1.71 V, ff_co
 | reg_we | in | register write strobe, sampled on ref_in |
 | reg_addr[2:0] | in | register address |
 | reg_wdata[7:0] | in | register write data |
-| lock | out | locked: the detector pair and the PFD pair in window |
+| lock | out | locked: the mux pair within 50 ps in eight frames running, after a switch to the reference |
 | cal_fail | out | the trim search ended at an end code pointing outward, or the loop gain missed its window at an end of the pump multiplier |
 | band_fail | out | no band reached lock within the band timeouts |
 | vdd, vss | supply | 1.8 V, 1.71 to 1.89 V |
@@ -84,7 +88,7 @@ Registers are written on the rising edge of ref_in with reg_we high.
 
 ## Lock and wake
 
-After reset the part is off. Writing N to DIVIDE and enable to CONTROL starts the band search at the search voltage, then the pull-in on the PFD, the trim search on the early/late detector, the loop gain calibration and tracking, where lock is asserted once the detector pair and the PFD pair stay in window. A cold start takes about 300 reference cycles (cold_lock above). Writing standby parks the ring with vctrl held on the loop capacitor, refreshed by short wakes with the output gated. Clearing standby wakes the loop from its held codes, and lock returns within the relock row's cycles. Writing the codes read from BAND, TRIM and GAIN with restore set skips the searches after power-up.
+After reset the part is off. Writing N to DIVIDE and enable to CONTROL starts the band search at the search voltage, then the pull-in on the PFD, the trim search on the early/late detector, the loop gain calibration and tracking, where lock is asserted once the mux pair stays within 50 ps for eight frames. clk_out is gated until tracking starts and runs only while the loop tracks. A cold start takes about 300 reference cycles (cold_lock above). Writing standby parks the ring with vctrl held on the loop capacitor, refreshed by short wakes with the output gated. Clearing standby wakes the loop from its held codes, and lock returns within the relock row's cycles. Writing the codes read from BAND, TRIM and GAIN with restore set skips the searches after power-up.
 
 ## Plots
 

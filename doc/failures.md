@@ -228,6 +228,18 @@ Over the 20 mismatch samples at tt the late edge reads 71.3 to 83.1 ps, the earl
 
 The clean-clone CI of bd92965 took 2551 s and 240.8 CPU-minutes. Its loop runs took 82 CPU-minutes (locked_n12 1476, 1133 and 1313 s, untrimmed_n12 997 s) and its three fits 56 (1018, 1049 and 1273 s), so those two alone come near the budget. A loop run costs about 30 CPU seconds a reference cycle before its launch and 44 after it (locked_n12 at tt, nearly alone), at 3.3 Newton iterations a time step, with three quarters of the time in the devices' model evaluation. Nine of locked_n12's 25.5 cycles come before the launch: the register writes, the restore and the wake. Meeting 150 CPU-minutes would take fewer or shorter transistor loop runs than the specification's rows now use, so the row ci_budget stays listed.
 
+A fifth round timed every large bench with ngspice's own counts of time points and Newton iterations beside its CPU time, because the same deck cost 157 to 250 CPU seconds from one run to the next with the machine's load, while a repeated deck wrote the same waveform file byte for byte. Five changes were kept, each with every printed figure equal or within what its search resolves:
+
+1. The loop runs write the charged restore on the first edge after reset and BAND, GAIN and TRIM on the three edges after it, while the ring is still parked, so the ring launches at cycle 6 instead of 9. locked_n12 at tt took 124,669 Newton iterations instead of 135,301 and untrimmed_n12 87,428 instead of 97,652, and e[k] of every frame moved by at most 1.6 ps at tt and ff_cold.
+2. At the fast process the loop deck's operating point goes straight to source stepping, where both gmin steppings had failed first: 1,596 iterations instead of 5,634, with the same waveform file.
+3. The loop and core-run decks keep only their probed vectors in memory. Eight copies of a 200 ns locked_n12 at tt, run at once, took 158 CPU seconds each against 169.
+4. The fit takes its gain currents from one pump pair stepped through the codes (2.0 against 12.2 CPU seconds), and its trim runs stop at 1.2 ns (10,016 time points against 24,416). Its core run now starts once its own band is tuned, which shortens the fit's wall time but not its CPU.
+5. The eldet bench searches the early window edge around the late edge's mirror and stops its window runs at 1.25 ns at tt and ff, about 10% of a sample, and every bisection now fails when one of its ends never moved. The pump bench's current sweep takes the default sparse solver, where every point converges by gmin stepping (2,032 iterations against 15,364 at tt).
+
+What did not help, each run outside CI on 4a634a0: a coarser step in the select bench's sweep and trials (capture range 335 to 351 ps), in the fit's pulse run (pump_zero moved by 0.4 ps) and in its step deck (bias_tau moved by 0.01 to 0.03 ns), shorter tuning runs in the fit and the osc bench (frequencies moved by up to 1,000 ppm), a core run without lock_window or with it cut to the devices near its inputs (p moved by 140 ps, or the trim and gain codes flipped), ideal sources for the core's constant controls (p moved by 0.5 ps, and about 1 ps flips the trim code), and untrimmed_n12 started at the model's settling point for code 16 (the figure moved by 5 ps for one frame less). The fast-cold decks take half again as many Newton iterations a time point as tt, mostly for the operating point before every analysis: at -40 C the nodes that only off devices hold sit mid-rail on the simulator's own gmin (an off 1 um nfet passes 1.91 pA, almost all of it gmin, where its channel leaks under 0.03 pA), plain Newton and dynamic gmin stepping fail, and true gmin stepping takes 2,100 to 2,800 iterations an analysis (select deck). Of the options tried there, only the larger gmin of the loop deck converged faster (17% fewer iterations on the select deck), and it moved the narrowest pulse by 14 ps, because at -40 C it is about a hundred times the real leakage, so it stays on the loop and core decks only, where it is needed to converge at all.
+
+The clean-clone CI of c61c67c then took 979 s and 101.5 CPU-minutes on the machine that ran it. Its three fits took 432, 412 and 602 CPU seconds (the fit at ff_cold ran in the loop bench), the loop's transistor runs 846, 614 and 560 (locked_n12 488, 607 and 554, untrimmed_n12 351), the osc bench 421 over the corners, the 20 eldet samples 491 and the flow 282. Against the run of bd92965 most of the drop is the machine, not the benches: the counts above put the benches' own saving near 10% of the loop runs and 5% of the fits. So the row ci_budget stays listed for a machine of this kind that runs 2.5 times slower.
+
 **The lock flag never rose with a 2% slow start.** With locked_n12 started 2% slow at every corner, the flag never rose at tt within 20 frames and rose at ss_hot only on the twentieth (runs l14_tt and l14_ss_hot of 4db535b, extracted ring). The slow ring missed its first injections, frames 1, 3 and 5 at tt and 1 and 3 at ss_hot (the capture range at N = 12 is 395 ps at tt and 417 ps at ss_hot, and the launch from park lands late), so the pull-in began about six frames late: e[k] came within 50 ps at frame 10 at tt and 9 at ss_hot, then settled to 5 ps and 1 ps. pairwin's half-width at tt is 34 ps, and the flag then needs eight frames running, so at tt it would rise near frame 21. The pairwin, inwin and fast outputs followed the mux pair and the PFD pair as designed in a debug copy of that run at tt (d0 - r0 of 348, 181 and 198 ps at frames 5 to 7, with pairwin low throughout). The same slow start on the design before the select repair also missed frames 1 and 3 at ss_hot and then locked (run pre_loop_ss of ec60cc5). locked_n12 now starts 2% slow for 24 frames at ss_hot, where the runaway of the review was seen, and 2% fast for 16 frames at tt and ff_cold, so both signs of the step run on transistors and the critical path of CI, the loop at ff_cold, keeps its length. The loop runs now record pairwin, inwin and fast.
 
 **The fit's core run failed its operating point at ff_cold.** With the two ring stages in the reference path, which float while the bias is off, the core run's operating point at ff_cold failed gmin and source stepping (run l14_ff_cold of 4db535b). It now takes the same gmin = 1e-10 S and rshunt = 1e10 ohm as the loop runs at the fast process, and the same deck then converged.

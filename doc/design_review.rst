@@ -232,12 +232,12 @@ After the layout, the flow, the noise bench and the datasheet, the whole loop wa
      - icp mirrored from the vtoi cancels only vctrl's position in g. R1, the MIM and the ring's flattening above 0.9 V leave g at 0.08 to 0.76 over the corners and bands.
      - high
      - The pump current is a 4-bit multiplier of twice icp, (2 + code)/5 through binary legs, and the logic's GAIN state sets the code after the trim search from the frames a trim step from c + 10 to c - 4 takes to flip eldet, keeping g between 0.22 and 0.34 at the lock point. vtoi now gives icp from a small mirror of the ring current plus a thick-oxide device on vctrl that adds current where the ring's tuning flattens, so icp Kf spreads at most 1.23, 1.16 and 1.64 at tt, ss_hot and ff_cold (clean-clone CI run of 7a67c9f) times over the window inside a band (osc bench, g_spread_max).
-     - The model bench at every corner: g at the calibrated code at every N's lock point and over the whole window of its band (rows loop_gain_low, loop_gain_high and bandwidth): g of 0.226 to 0.347, 0.254 to 0.381 and 0.227 to 0.354 at tt, ss_hot and ff_cold, and the bandwidth within 1.5 to 5 MHz at every corner, worst 2.046, 2.353 and 2.056 MHz (clean-clone CI run of bd92965). With the trim step from c + 12 the calibration left g at 0.449 at tt (clean-clone CI run of 7a67c9f). Relock reads 18, 19 and 18 cycles. Before the calibration g spread from 0.08 to 0.76 and the bandwidth read 1.188, 0.674 and 13.97 MHz. The logic bench's cases at both ends of the multiplier, one that cannot succeed and a restore of the gain code, and the Icarus testbench's gain cases.
+     - The model bench at every corner: g at the calibrated code at every N's lock point and over the whole window of its band (rows loop_gain_low, loop_gain_high and bandwidth): g of 0.226 to 0.348, 0.255 to 0.382 and 0.222 to 0.349 at tt, ss_hot and ff_cold, and the bandwidth within 1.5 to 5 MHz at every corner, worst 2.048, 2.357 and 2.012 MHz (clean-clone CI run of c61c67c). With the trim step from c + 12 the calibration left g at 0.449 at tt (clean-clone CI run of 7a67c9f). Relock reads 18, 19 and 18 cycles. Before the calibration g spread from 0.08 to 0.76 and the bandwidth read 1.188, 0.674 and 13.97 MHz. The logic bench's cases at both ends of the multiplier, one that cannot succeed and a restore of the gain code, and the Icarus testbench's gain cases.
    * - D13
      - Relock at ss_hot rests on a model that settles faster than the transistors there, and no transistor wake from a real standby is recorded.
      - high
      - Partly: the model takes the pump's charge per picosecond of skew from the fit's pulse run, and a tuning table at seven control voltages (0.75 and 1.05 V added where the bands bend). Pending: the transistor wakes at every corner.
-     - model_error_pct of locked_n12 at every corner (7.1, 23.0 and 6.9% at tt, ss_hot and ff_cold, clean-clone CI run of bd92965, still over 20% at ss_hot and listed). Pending (loop_wake_transistors).
+     - model_error_pct of locked_n12 at every corner (17.7, 26.7 and 8.0% at tt, ss_hot and ff_cold, clean-clone CI run of c61c67c, still over 20% at ss_hot and listed). Pending (loop_wake_transistors).
    * - D14
      - At ss_hot only 10 of locked_n12's 16 frames are locked, so period_excess is read on the step response's tail.
      - medium

@@ -271,5 +271,5 @@ After the layout, the flow, the noise bench and the datasheet, the whole loop wa
    * - D20
      - A ring 2% slow at ss_hot misses every second injection and the PFD then pumps down for whole frames until vctrl collapses.
      - high
-     - Pending: a capture range wider than the largest specified error, and a PFD that never holds an output for longer than a frame.
-     - Pending.
+     - Partly: ref_gate's clear pulse holds the PFD in reset at each launch, so no output lasts past a frame, and the reference reaches the mux through two ring-stage copies so that a late ring misses cleanly. Pending: a capture range wider than the largest specified error.
+     - Row pfd_hold of the select bench, counted from the first launch: the longest output after a missed injection lasts 1.060, 1.210 and 0.972 ns at tt, ss_hot and ff_cold (clean-clone CI run of c61c67c, ring leaves extracted). Row capture_range is pending (319 ps at ff_cold in the same run).

@@ -110,7 +110,7 @@ The fix has three parts:
 
 1. select_latch: a 12 um armb device and the 5.5 um ring device in the set stack, a 4 um feedback pmos that holds the set once seln has fallen, and an 18/10 um sel driver with selb a stage ahead. The disarm pull-up is 10 um (armb is up 93 ps after the early edge at ss_hot), and the reset stack 2.5/8 um. The ring node keeps its 8 um of gate. From the ring's fall to sel takes 260, 236 and 207 ps at ss_hot, tt and ff_cold (decision_ps).
 2. The reference reaches the mux through two copies of a ring stage, each with its own band bank, and then ref_delay, now two inverters. From the early reference to the mux this takes 355, 337 and 329 ps at N = 15 and 418, 396 and 404 ps at N = 12, at ss_hot, tt and ff_cold, so the shortest pulse that an injection can leave follows the ring's stage. The old chain measured 481, 368 and 285 ps in a short deck with the same loads. With a minimum first inverter in ref_delay the path was about 60 ps longer at ss_hot and the capture range 302, 322 and 298 ps at N = 15 (run of 7f89695).
-3. ref_gate's clear pulse, about 1 ns after each launch, now also holds the PFD in reset, just as ref_gate and last_gate re-arm. An edge that a garbled frame leaves without its partner cannot pair with the next frame's edge, so each frame starts with both outputs off. In a run with a missed injection the longest PFD output was read as 2.872, 2.524 and 2.266 ns (pfd_longest_on_ns), against one reference period. Those figures were the PFD's dn output as the operating point leaves it, high from time zero until ref_gate's clear after the first launch, and the same in every run. The post step now leaves out a pulse that rose before the first launch and ended, and keeps one that never ends. Read again from the select bench's waveforms of 4a634a0, the longest hold after a miss is 1.210, 1.060 and 0.972 ns.
+3. ref_gate's clear pulse, about 1 ns after each launch, now also holds the PFD in reset, just as ref_gate and last_gate re-arm. An edge that a garbled frame leaves without its partner cannot pair with the next frame's edge, so each frame starts with both outputs off. In a run with a missed injection the longest PFD output was read as 2.872, 2.524 and 2.266 ns (pfd_longest_on_ns), against one reference period. Those figures were the PFD's dn output as the operating point leaves it, high from time zero until ref_gate's clear after the first launch, and the same in every run. The post step now leaves out a pulse that rose before the first launch and ended, and keeps one that never ends. Read again from the select bench's waveforms of 4a634a0 (ring leaves extracted, run outside CI), the longest hold after a miss is 1.210, 1.060 and 0.972 ns at ss_hot, tt and ff_cold, and the clean-clone CI run of c61c67c gives the same.
 
 The select bench (schematic, ring leaves extracted, run of 24fa440) now captures 346, 335 and 319 ps at N = 15 and 417, 395 and 426 ps at N = 12, at ss_hot, tt and ff_cold, with no count error, runt or gate error. That is below the 480 ps of row capture_range, and at N = 15 below the 400 ps that a 2% error gives. At N = 15 a ring 400 ps late leaves a pulse of about a fifth of its period, which is the shortest the ring carries, so the select alone cannot reach 480 ps there. Late rings now miss cleanly, and the PFD compares every missed frame's first reference edge with its natural edge. At phase 0 the first frame from park still misses at ss_hot and N = 15, because the launch from park lands about 300 ps late.
 
@@ -228,7 +228,7 @@ Over the 20 mismatch samples at tt the late edge reads 71.3 to 83.1 ps, the earl
 
 The clean-clone CI of bd92965 took 2551 s and 240.8 CPU-minutes. Its loop runs took 82 CPU-minutes (locked_n12 1476, 1133 and 1313 s, untrimmed_n12 997 s) and its three fits 56 (1018, 1049 and 1273 s), so those two alone come near the budget. A loop run costs about 30 CPU seconds a reference cycle before its launch and 44 after it (locked_n12 at tt, nearly alone), at 3.3 Newton iterations a time step, with three quarters of the time in the devices' model evaluation. Nine of locked_n12's 25.5 cycles come before the launch: the register writes, the restore and the wake. Meeting 150 CPU-minutes would take fewer or shorter transistor loop runs than the specification's rows now use, so the row ci_budget stays listed.
 
-A fifth round timed every large bench with ngspice's own counts of time points and Newton iterations beside its CPU time, because the same deck cost 157 to 250 CPU seconds from one run to the next with the machine's load, while a repeated deck wrote the same waveform file byte for byte. Five changes were kept, each with every printed figure equal or within what its search resolves:
+A fifth round timed every large bench with ngspice's own counts of time points and Newton iterations beside its CPU time, because the same deck cost 157 to 250 CPU seconds from one run to the next with the machine's load, while a repeated deck wrote the same waveform file byte for byte. Five changes were kept, each with every printed figure equal or within what its search resolves. Their figures come from runs of each bench outside CI, on 4a634a0 and with the change, with the ring's leaves extracted and the other blocks on their schematics:
 
 1. The loop runs write the charged restore on the first edge after reset and BAND, GAIN and TRIM on the three edges after it, while the ring is still parked, so the ring launches at cycle 6 instead of 9. locked_n12 at tt took 124,669 Newton iterations instead of 135,301 and untrimmed_n12 87,428 instead of 97,652, and e[k] of every frame moved by at most 1.6 ps at tt and ff_cold.
 2. At the fast process the loop deck's operating point goes straight to source stepping, where both gmin steppings had failed first: 1,596 iterations instead of 5,634, with the same waveform file.

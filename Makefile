@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 CORNER   ?= tt
 
-.PHONY: all setup netlist rtl layout layout-gds datasheet loop loop-wake osc model logic flow counter select pump eldet bank leak ring noise noise-plot test unit signoff pending plots crossings clean
+.PHONY: all setup netlist rtl layout layout-gds datasheet loop loop-wake trim-null osc model logic flow counter select pump eldet bank leak ring noise noise-plot test unit signoff pending plots crossings clean
 
 all: netlist rtl
 
@@ -82,6 +82,11 @@ loop: setup netlist rtl $(VIEW_DEPS)
 # the wake runs from a real standby entry on transistors too, about an hour of CPU a corner
 loop-wake: setup netlist rtl $(VIEW_DEPS)
 	WHALOCK_TRANSISTOR_WAKE=1 signoff sim signoff/whalock.toml loop --corner $(CORNER_NAME) $(VIEW)
+
+# eldet's null from the loop held at trim codes 0 and 31 at lock, at every N, outside CI
+TRIM_NULL_N ?= 10,11,12,13,14,15
+trim-null: setup netlist rtl $(VIEW_DEPS)
+	WHALOCK_TRIM_NULL=$(TRIM_NULL_N) signoff sim signoff/whalock.toml loop --corner $(CORNER_NAME) $(VIEW)
 
 model: setup netlist rtl $(VIEW_DEPS)
 	signoff sim signoff/whalock.toml model --corner $(CORNER_NAME) $(VIEW)

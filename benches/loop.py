@@ -73,6 +73,28 @@ UNTRIMMED_CORNERS = ("tt",)
 # the runs' dividers; the fit is the model bench's, for N = 10 to 15, shared at the corner
 DIVIDERS = (12, 15)
 
+# The trim held at each end of its range at lock, at the model's gain code: eldet's null, where its
+# decision flips, must leave the gain trial 4 codes of room on either side. At the search's gain code 3
+# g is 0.09 at ss_hot and the mux pair would take about 50 frames to settle. CI runs the N of
+# NULL_CORNERS; WHALOCK_TRIM_NULL=10,11,... (make trim-null) runs those N at any corner.
+NULL_CODES = (0, 31)
+NULL_ROOM = 4
+NULL_FRAMES = 20
+NULL_CORNERS = {"ss_hot": (12, 15)}
+
+
+def null_dividers(corner_name):
+    chosen = os.environ.get("WHALOCK_TRIM_NULL")
+    if chosen:
+        try:
+            dividers = tuple(sorted({int(n) for n in chosen.split(",")}))
+        except ValueError:
+            raise sim.SimulationError(f"WHALOCK_TRIM_NULL must list N, not {chosen!r}") from None
+        if not all(10 <= n <= 15 for n in dividers):
+            raise sim.SimulationError(f"WHALOCK_TRIM_NULL lists N outside 10 to 15: {chosen!r}")
+        return dividers
+    return NULL_CORNERS.get(corner_name, ())
+
 
 # the model fitted at the corner
 
@@ -90,7 +112,11 @@ def model_runs(dividers=DIVIDERS):
     measurements, parameters = fitted_model()
     tuned = list(measurements["tuned_bands"])
     kick = float(measurements["bias_kick_v"])
-    codes = {n: starting_codes(parameters, n, kick) for n in dividers}
+    codes = {n: starting_codes(parameters, n, kick) for n in sorted(set(dividers) | set(DIVIDERS))}
+    for start in codes.values():
+        start["held"] = {code: held_vctrl(parameters, start, code) - kick for code in NULL_CODES}
+        start["trim_delay_s"] = parameters.trim_delay_s
+        start["eldet_offset_s"] = parameters.eldet_offset_s
     for n, start in codes.items():
         if start["band"] not in tuned:
             raise model.ModelError(f"N = {n} starts in band {start['band']}, which was not tuned whole "
@@ -116,9 +142,17 @@ def model_runs(dividers=DIVIDERS):
     return tuned, kick, codes, settling
 
 
-def fitted_runs():
+def fitted_runs(dividers=DIVIDERS):
     """model_runs for the bench's dividers."""
-    return model_runs(DIVIDERS)
+    return model_runs(dividers)
+
+
+def held_vctrl(parameters, start, code):
+    """Lock voltage with the trim held at code: the natural edge then lands later by the trim's
+    shift from the model's own trim code, and the ring runs that much slower."""
+    shift = parameters.trim_shift(code) - parameters.trim_shift(start["trim"])
+    hertz = start["n"] / (1 / REFERENCE_HZ + shift)
+    return model.lock_vctrl(parameters, start["band"], hertz)
 
 
 def starting_codes(parameters, n, kick=0.0):
@@ -142,7 +176,7 @@ def starting_codes(parameters, n, kick=0.0):
     locked = model.lock_vctrl(parameters, band, n * REFERENCE_HZ)
     slow = model.lock_vctrl(parameters, band, n * REFERENCE_HZ * (1 - FREQUENCY_ERROR))
     fast = model.lock_vctrl(parameters, band, n * REFERENCE_HZ * (1 + FREQUENCY_ERROR))
-    return {"band": band, "trim": result["trim"], "gain": result["gain"], "vctrl": locked, "vctrl_slow": slow,
+    return {"n": n, "band": band, "trim": result["trim"], "gain": result["gain"], "vctrl": locked, "vctrl_slow": slow,
             "vctrl_fast": fast, "ic": locked - kick, "ic_slow": slow - kick, "ic_fast": fast - kick,
             "g": parameters.g(band, locked, REFERENCE_HZ, result["gain"])}
 
@@ -204,7 +238,7 @@ def launch_cycle(n):
 
 
 def plan_runs(codes, wake_on_transistors, untrimmed=True, locked=LOCKED_CYCLES_OTHERWISE,
-              side=LOCKED_START_OTHERWISE):
+              side=LOCKED_START_OTHERWISE, held=()):
     """The corner's transistor runs, each started from a charged restore at the model's codes.
 
     locked_n12 starts 2% off (slow at the slow process), so that its first frames are the loop's
@@ -239,9 +273,21 @@ def plan_runs(codes, wake_on_transistors, untrimmed=True, locked=LOCKED_CYCLES_O
         runs.append({"name": "untrimmed_n12", "n": 12, "vctrl": start["ic"], "writes": writes, "ratio": 1.0,
                      "step": None, "wake": None, "cycles": launch(writes) + UNTRIMMED_CYCLES,
                      "launch": launch(writes)})
+
+    for n in held:
+        start = codes[n]
+        for code in NULL_CODES:
+            writes = restore(n, start["band"], TRIM_OVERRIDE | code, start["gain"])
+            runs.append({"name": held_name(n, code), "n": n, "vctrl": start["held"][code], "writes": writes,
+                         "ratio": 1.0, "step": None, "wake": None, "cycles": launch(writes) + NULL_FRAMES,
+                         "launch": launch(writes), "held": code, "probes": HELD_PROBES})
     for run in runs:
         run["stop"] = edge_time(run["cycles"] + 0.5, run["ratio"], run["step"])
     return runs
+
+
+def held_name(n, code):
+    return f"trim{code:02d}_n{n}"
 
 
 def parked_cycles(run, wave, vdd):
@@ -253,6 +299,7 @@ def parked_cycles(run, wave, vdd):
 
 
 TRIM_PROBES = " ".join(f"v(xw.t{bit})" for bit in range(5))
+HELD_PROBES = "v(xw.xcore.d0) v(xw.early)"
 
 
 FAST_GMIN = fit.FAST_GMIN
@@ -271,7 +318,7 @@ def loop_deck(run, vdd, process="tt"):
     step = 1 / (REFERENCE_HZ * run["n"] * STEPS_PER_CYCLE)
     probes = (f"v(clk_out) v(xw.xcore.refb) v(xw.xcore.r0) v(xw.vctrl) v(lock) v(xw.park) "
               f"v(xw.pairwin) v(xw.inwin) v(xw.fast) "
-              f"{TRIM_PROBES} {SUPPLY}")
+              f"{TRIM_PROBES} {SUPPLY} {run.get('probes', '')}")
     return (
         sim.preamble(f"loop bench: {run['name']}", LEVELS)
         + cosim.logic_subckt(cosim.VVP, vdd)
@@ -436,11 +483,69 @@ def settling_relock(response, n=15):
         return WAKE_CYCLES + 1, str(error)
 
 
+def held_pairs(run, result, vdd):
+    """Mux pair and eldet's decision at the injections that close the last SETTLED_PERIODS frames."""
+    frames, wave = result["frames"], result["wave"]
+    if len(frames) < SETTLED_PERIODS:
+        raise measure.MeasurementError(f"{run['name']}: only {len(frames)} frames")
+    judged = slice(len(frames) - SETTLED_PERIODS, len(frames))
+    if np.any(frames.count[judged] != run["n"]):
+        raise measure.MeasurementError(f"{run['name']}: a judged frame does not hold {run['n']} cycles")
+    closing = frames.stop[judged] - result["latency"]
+    pairs = measure.mux_pairs(closing, edges(wave, "v(xw.xcore.r0)", vdd, "fall"),
+                              edges(wave, "v(xw.xcore.d0)", vdd, "fall"))
+    if not np.all(np.isfinite(pairs)):
+        raise measure.MeasurementError(f"{run['name']}: a judged injection has no mux pair")
+
+    # eldet's decision just before the falling reference edge on which the logic registers it
+    early = 0
+    for edge in closing:
+        sample = edge + EARLY_SAMPLE / REFERENCE_HZ
+        if sample > wave["time"][-1]:
+            raise measure.MeasurementError(f"{run['name']}: the run ends before eldet's last decision")
+        early += level_at(wave, "v(xw.early)", sample, vdd)
+    half = SETTLED_PERIODS // 2
+    drift = abs(pairs[half:].mean() - pairs[:half].mean()) / half
+    return pairs, early, drift
+
+
+NULL_DRIFT = 1e-12
+EARLY_SAMPLE = 0.45
+
+
+def held_report(runs, results, codes, vdd, unmet):
+    """eldet's null at each N from the runs held at the ends of the trim, and the gain trial's room."""
+    rooms = []
+    for n in sorted({run["n"] for run in runs if "held" in run}):
+        pairs = {}
+        try:
+            for code in NULL_CODES:
+                run = runs_by_name(runs)[held_name(n, code)]
+                values, early, drift = held_pairs(run, results[run["name"]], vdd)
+                print(f"mux_pair_ps_{run['name']} = {values.mean() * 1e12:.1f}")
+                print(f"mux_pair_drift_ps_{run['name']} = {drift * 1e12:.2f}")
+                print(f"early_votes_{run['name']} = {early}")
+                if drift > NULL_DRIFT:
+                    raise measure.MeasurementError(f"{run['name']}: the mux pair still drifts "
+                                                   f"{drift * 1e12:.2f} ps a frame")
+                pairs[code] = values.mean()
+            start = codes[n]
+            null = measure.trim_null_code(pairs[NULL_CODES[0]], pairs[NULL_CODES[1]], start["trim_delay_s"],
+                                          -start["eldet_offset_s"], *NULL_CODES)
+        except measure.MeasurementError as error:
+            unmet.append(f"trim_null_room: {error}")
+            continue
+        print(f"trim_null_n{n} = {null:.2f}")
+        rooms.append(min(null - NULL_CODES[0], NULL_CODES[1] - null))
+    if rooms and len(rooms) == len({run["n"] for run in runs if "held" in run}):
+        print(f"trim_null_room = {min(rooms):.2f}")
+
+
 def runs_by_name(runs):
     return {run["name"]: run for run in runs}
 
 
-def report(runs, results, settling, vdd):
+def report(runs, results, settling, vdd, codes=None):
     """Print every figure that the runs allow; a figure the loop did not reach is left out, with its reason."""
     unmet = []
     for run in runs:
@@ -464,7 +569,7 @@ def report(runs, results, settling, vdd):
         print(f"cpu_s_per_cycle_{run['name']} = {result['cpu_seconds'] / result['running']:.1f}")
 
     print(f"op_supply_ma = {max(-result['wave'][SUPPLY][0] for result in results.values()) * 1e3:.3f}")
-    judged = [run for run in runs if not run["name"].startswith("untrimmed")]
+    judged = [run for run in runs if not run["name"].startswith("untrimmed") and "held" not in run]
     locked = [measure.locked_cycles(results[run["name"]]["frames"], run["n"]) for run in judged]
     print(f"locked_cycles = {measure.worst_locked(locked)}")
     print(f"lock_flag_errors = {sum(lock_flag_errors(results[run['name']]['frames'], results[run['name']]['wave'], run['n'], vdd) for run in judged)}")
@@ -577,7 +682,7 @@ def report(runs, results, settling, vdd):
             unmet.append(f"{figure}: {error}")
 
     # pattern inside the frame, from the settled output edges
-    for run in runs:
+    for run in (run for run in runs if "held" not in run):
         result = results[run["name"]]
         try:
             settled = measure.settled_edges(result["frames"], result["rises"], run["n"], SETTLED_PERIODS)
@@ -600,6 +705,8 @@ def report(runs, results, settling, vdd):
     except measure.MeasurementError as error:
         unmet.append(f"power_mw: {error}")
 
+    held_report(runs, results, codes, vdd, unmet)
+
     for reason in unmet:
         print(f"loop bench: not measured, {reason}", file=sys.stderr)
 
@@ -612,7 +719,8 @@ def main():
         raise sim.SimulationError(f"missing compiled logic {cosim.VVP}: run make rtl")
 
     # the model fitted to this corner's blocks gives every run its codes
-    tuned, kick, codes, settling = fitted_runs()
+    held = null_dividers(corner["name"])
+    tuned, kick, codes, settling = fitted_runs(DIVIDERS + held)
     print(f"tuned_band_count = {len(tuned)}")
     print(f"tuned bands: {' '.join(str(band) for band in tuned)}")
     print(f"bias_kick_mv = {kick * 1e3:.2f}")
@@ -625,9 +733,9 @@ def main():
 
     print(f"transistor_wake = {int(TRANSISTOR_WAKE)}")
     runs = plan_runs(codes, TRANSISTOR_WAKE, corner["name"] in UNTRIMMED_CORNERS, locked_cycles(corner["process"]),
-                     locked_start(corner["process"]))
+                     locked_start(corner["process"]), held)
     results = run_all(runs, vdd, directory)
-    report(runs, results, settling, vdd)
+    report(runs, results, settling, vdd, codes)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 

@@ -210,3 +210,96 @@ def test_responses_align_from_the_launch_and_skip_missed_frames():
     counts[8] = 20
     with pytest.raises(model.ModelError):
         loop.aligned_responses(settled, decay, counts, 12)
+
+
+# trim held at the ends of its range
+
+def held_codes():
+    return {n: {"n": n, "band": 1, "trim": 5, "gain": 15, "vctrl": 0.9, "vctrl_slow": 0.88, "vctrl_fast": 0.92,
+                "ic": 0.91, "ic_slow": 0.89, "ic_fast": 0.93, "held": {0: 0.95, 31: 0.85},
+                "trim_delay_s": 200e-12 + 5e-12 * np.arange(32), "eldet_offset_s": 0.0}
+            for n in (12, 15)}
+
+
+def test_held_runs_restore_the_trim_override_at_the_model_gain():
+    runs = loop.plan_runs(held_codes(), False, False, held=(12, 15))
+    assert [run["name"] for run in runs] == ["locked_n12", "trim00_n12", "trim31_n12", "trim00_n15", "trim31_n15"]
+    low, high = runs[1], runs[4]
+    assert (4, loop.TRIM, 0x20) in low["writes"] and (3, loop.GAIN, 15) in low["writes"]
+    assert (5, loop.TRIM, 0x3F) in high["writes"] and high["n"] == 15 and high["vctrl"] == 0.85
+    assert low["cycles"] == low["launch"] + loop.NULL_FRAMES and "v(xw.early)" in low["probes"]
+
+
+def test_held_vctrl_runs_slower_at_a_higher_code():
+    parameters = model.Parameters.typical()
+    start = {"n": 12, "band": 6, "trim": 16}
+    at_model = loop.held_vctrl(parameters, start, 16)
+    assert at_model == pytest.approx(model.lock_vctrl(parameters, 6, 12 * 50e6))
+    assert loop.held_vctrl(parameters, start, 31) < at_model < loop.held_vctrl(parameters, start, 0)
+
+
+def edge_wave(time, falls, width=0.5e-9, ramp=20e-12, vdd=1.8):
+    """High, with a low pulse of width from each fall, crossing mid-rail exactly at its edges."""
+    wave = np.full(time.size, vdd)
+    for fall in falls:
+        down = np.clip(0.5 + (fall - time) / ramp, 0, 1)
+        up = np.clip(0.5 + (time - fall - width) / ramp, 0, 1)
+        wave = np.minimum(wave, vdd * np.maximum(down, up))
+    return wave
+
+
+def held_wave(pair_ps, early_frames, frames_count=10, latency=1e-9):
+    time = np.arange(0, frames_count * PERIOD + 12e-9, 2e-12)
+    reference = np.arange(frames_count + 1) * PERIOD
+    injected = reference + 0.45e-9
+    wave = {"time": time,
+            "v(xw.xcore.r0)": edge_wave(time, injected - 10e-12),
+            "v(xw.xcore.d0)": edge_wave(time, injected - 10e-12 - np.asarray(pair_ps) * 1e-12),
+            "v(xw.xcore.refb)": edge_wave(time, reference + 10e-9, width=10e-9)}
+    early = np.zeros(time.size)
+    for frame in early_frames:
+        early[(time > reference[frame] + 1e-9) & (time < reference[frame] + 15e-9)] = 1.8
+    wave["v(xw.early)"] = early
+    start = reference[:frames_count] + latency
+    frame_list = measure.Frames(start, start + PERIOD, np.full(frames_count, 12), np.zeros(frames_count), [],
+                                np.zeros(frames_count))
+    return {"frames": frame_list, "wave": wave, "latency": latency}
+
+
+def test_held_pairs_read_the_injections_that_close_the_last_frames():
+    pairs_ps = [-40.0] * 3 + [-30.0] * 8
+    result = held_wave(pairs_ps, early_frames=range(3, 11))
+    pairs, early, drift = loop.held_pairs({"name": "trim31_n12", "n": 12}, result, 1.8)
+    assert pairs * 1e12 == pytest.approx([-30.0] * 8, abs=0.1)
+    assert early == 8 and drift == pytest.approx(0, abs=1e-13)
+    # eldet late in the last five frames
+    _, early, _ = loop.held_pairs({"name": "trim31_n12", "n": 12}, held_wave(pairs_ps, range(3, 6)), 1.8)
+    assert early == 3
+
+
+def test_held_pairs_drift_and_a_short_frame():
+    pairs_ps = [-40.0] * 3 + list(np.linspace(-30, -23, 8))
+    _, _, drift = loop.held_pairs({"name": "trim31_n12", "n": 12}, held_wave(pairs_ps, ()), 1.8)
+    assert drift * 1e12 == pytest.approx(1.0, abs=0.05)
+    result = held_wave(pairs_ps, ())
+    result["frames"].count[-2] = 11
+    with pytest.raises(measure.MeasurementError):
+        loop.held_pairs({"name": "trim31_n12", "n": 12}, result, 1.8)
+
+
+def test_held_report_gives_the_least_room(monkeypatch, capsys):
+    codes = held_codes()
+    runs = loop.plan_runs(codes, False, False, held=(12, 15))
+    pairs = {"trim00_n12": 20e-12, "trim31_n12": -135e-12, "trim00_n15": -10e-12, "trim31_n15": -165e-12}
+    monkeypatch.setattr(loop, "held_pairs",
+                        lambda run, result, vdd: (np.full(8, pairs[run["name"]]), 0, 0.0))
+    unmet = []
+    results = {run["name"]: None for run in runs}
+    loop.held_report(runs, results, codes, 1.8, unmet)
+    printed = capsys.readouterr().out
+    assert "trim_null_n12 = 4.00" in printed and "trim_null_n15 = -2.00" in printed
+    assert "trim_null_room = -2.00" in printed and not unmet
+    # swapped ends: the pair rises with the code, which the null cannot come from
+    pairs.update(trim00_n15=-165e-12, trim31_n15=-10e-12)
+    loop.held_report(runs, results, codes, 1.8, unmet)
+    assert "trim_null_room" not in capsys.readouterr().out and unmet

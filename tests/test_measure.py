@@ -403,3 +403,64 @@ def test_pulses_of_garbled_wave_fail():
     with pytest.raises(MeasurementError):
         measure.pulses(np.linspace(0, 1e-9, 10), np.zeros(9), 1.8)
 
+
+
+
+# mux pair and trim null
+
+def test_mux_pairs_known():
+    reference = np.array([0, 20e-9, 40e-9, 60e-9])
+    injected = np.array([0.45e-9, 20.45e-9, 40.45e-9, 63e-9])
+    dummy = np.array([0.5e-9, 19.0e-9, 20.47e-9, 40.43e-9, 41.2e-9, 62.0e-9])
+    pairs = measure.mux_pairs(reference, injected, dummy)
+    assert pairs[:3] * 1e12 == pytest.approx([-50, -20, 20], abs=1e-6)
+    assert np.isnan(pairs[3])
+
+
+def test_mux_pairs_garbled():
+    with pytest.raises(MeasurementError):
+        measure.mux_pairs([0, 20e-9], [], [0.5e-9])
+    with pytest.raises(MeasurementError):
+        measure.mux_pairs([20e-9, 0], [0.45e-9], [0.5e-9])
+
+
+LINEAR_TRIM = 200e-12 + 5e-12 * np.arange(32)
+
+
+def test_trim_null_inside():
+    # 155 ps over the 31 codes, the pair zero 4 codes up
+    null = measure.trim_null_code(20 * PS, -135 * PS, LINEAR_TRIM, 0.0)
+    assert null == pytest.approx(4.0, abs=1e-9)
+    # eldet flipping at -10 ps moves the null two codes up
+    assert measure.trim_null_code(20 * PS, -135 * PS, LINEAR_TRIM, -10 * PS) == pytest.approx(6.0, abs=1e-9)
+
+
+def test_trim_null_scaled_span():
+    # the loop's pair falls twice as far as the table: steps of 10 ps
+    null = measure.trim_null_code(40 * PS, -270 * PS, LINEAR_TRIM, 0.0)
+    assert null == pytest.approx(4.0, abs=1e-9)
+
+
+def test_trim_null_outside_both_ends():
+    assert measure.trim_null_code(-30 * PS, -185 * PS, LINEAR_TRIM, 0.0) == pytest.approx(-6.0, abs=1e-9)
+    assert measure.trim_null_code(185 * PS, 30 * PS, LINEAR_TRIM, 0.0) == pytest.approx(37.0, abs=1e-9)
+
+
+def test_trim_null_uneven_table():
+    table = LINEAR_TRIM.copy()
+    table[16:] += 10e-12
+    # 165 ps over the codes with a 15 ps step at 15 to 16: the pair meets zero 100 ps up, at code 18,
+    # where a straight line from end to end would put 18.8
+    null = measure.trim_null_code(100 * PS, -65 * PS, table, 0.0)
+    assert null == pytest.approx(18.0, abs=1e-9)
+
+
+def test_trim_null_swapped_or_garbled():
+    with pytest.raises(MeasurementError):
+        measure.trim_null_code(-135 * PS, 20 * PS, LINEAR_TRIM, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.trim_null_code(20 * PS, float("nan"), LINEAR_TRIM, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.trim_null_code(20 * PS, -135 * PS, LINEAR_TRIM[::-1], 0.0)
+    with pytest.raises(MeasurementError):
+        measure.trim_null_code(20 * PS, -135 * PS, LINEAR_TRIM[:20], 0.0)

@@ -319,3 +319,50 @@ def shortest_period_deficit(edges):
     """Mean output period minus the shortest one over the edges, in seconds."""
     lengths = periods(edges)
     return float(lengths.mean() - lengths.min())
+
+
+def mux_pairs(reference_edges, injected_falls, dummy_falls, window=1.5e-9):
+    """ring_mux.out minus dummy_mux.out at the injection after each reference edge, in seconds.
+
+    The injected edge is the first fall of ring_mux.out within window of the reference edge, and
+    the natural edge the fall of dummy_mux.out nearest to it. NaN where either is missing.
+    """
+    reference = edge_times(reference_edges, "reference edges")
+    injected = edge_times(injected_falls, "injected edges")
+    dummy = edge_times(dummy_falls, "dummy edges")
+    pairs = np.full(reference.size, np.nan)
+    for index, edge in enumerate(reference):
+        after = injected[(injected > edge) & (injected < edge + window)]
+        if not after.size:
+            continue
+        nearest = dummy[np.argmin(np.abs(dummy - after[0]))]
+        if abs(after[0] - nearest) < window / 2:
+            pairs[index] = after[0] - nearest
+    return pairs
+
+
+def trim_null_code(pair_low, pair_high, trim_delay_s, flip, low=0, high=31):
+    """Trim code at which the settled mux pair reaches flip, from runs held at codes low and high.
+
+    The trim moves only the reference edge at the PFD, so the pair falls by the trim delay's rise
+    from low. The measured fall between the two runs scales the block run's delay table, and past
+    either end the mean step of the table carries on.
+    """
+    delays = finite_values(trim_delay_s, "trim delays")
+    if not 0 <= low < high < delays.size or np.any(np.diff(delays) <= 0):
+        raise MeasurementError("trim delays must rise with the code and cover both held codes")
+    values = finite_values([pair_low, pair_high, flip], "mux pairs")
+    pair_low, pair_high, flip = (float(value) for value in values)
+    shifts = delays[low:high + 1] - delays[low]
+    if not pair_low > pair_high:
+        raise MeasurementError(f"the mux pair did not fall from code {low} to code {high}: "
+                               f"{pair_low / PICOSECOND:.1f} and {pair_high / PICOSECOND:.1f} ps")
+
+    # table shift from code low at which the pair meets flip
+    needed = (pair_low - flip) * shifts[-1] / (pair_low - pair_high)
+    step = shifts[-1] / (high - low)
+    if needed < 0:
+        return low + needed / step
+    if needed > shifts[-1]:
+        return high + (needed - shifts[-1]) / step
+    return float(np.interp(needed, shifts, np.arange(low, high + 1)))

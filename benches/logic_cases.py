@@ -415,7 +415,7 @@ async def lock_off_centre(dut):
     code = min(range(16), key=lambda code: abs(parameters.g(band, vctrl, code=code) - 0.28))
     # the trim code that centres the mux pair with p at the pump's balance
     trim = min(range(32), key=lambda code: abs(parameters.last_cycle_offset_s - parameters.trim_shift(code)
-                                                - parameters.pump_zero_s - parameters.mux_skew_s))
+                                                - parameters.pump_zero_s - parameters.injection_gap()))
     loop = await start(dut, plant_for(parameters, vctrl_v=vctrl))
     await write_register(dut, DIVIDE, n)
     await write_register(dut, BAND, band)

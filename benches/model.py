@@ -160,6 +160,7 @@ def report_parameters(parameters, measurements):
     print(f"trim_range_ps = {(parameters.trim_delay_s[-1] - parameters.trim_delay_s[0]) * 1e12:.1f}")
     print(f"eldet_offset_ps = {parameters.eldet_offset_s * 1e12:.2f}")
     print(f"mux_skew_ps = {parameters.mux_skew_s * 1e12:.2f}")
+    print(f"injection_gap_ps = {parameters.injection_gap() * 1e12:.2f}")
     print(f"last_cycle_offset_ps = {parameters.last_cycle_offset_s * 1e12:.1f}")
     print(f"bias_kick_mv = {measurements['bias_kick_v'] * 1e3:.2f}")
     print(f"pfd_path_ps = {parameters.pfd_path_s * 1e12:.1f}")

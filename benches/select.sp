@@ -59,11 +59,9 @@ xlast r4 win last vdd 0 last_gate
 * PFD pair as in whalock_core, with the trim at mid code on the reference side
 xtrim refd ref_t low low low low high vdd 0 trim_delay
 xskew1 ref_t skew1 vdd 0 select_inv
-xskew2 skew1 skew2 vdd 0 select_inv
-xskew3 skew2 skew3 vdd 0 select_inv
-xskew4 skew3 ref_s vdd 0 select_inv
+xskew2 skew1 ref_s vdd 0 select_inv
 xgate ref_s selb high refg pfd_en vdd 0 ref_gate
-xmatch last lastd low low low low high vdd 0 trim_delay
+xmatch last lastd low high high high high vdd 0 trim_delay
 xpfd refg lastd pfd_en up upb dn dnb vdd 0 pfd
 
 * the charge pump's switch gates on the PFD outputs

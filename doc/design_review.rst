@@ -273,3 +273,21 @@ After the layout, the flow, the noise bench and the datasheet, the whole loop wa
      - high
      - Partly: ref_gate's clear pulse holds the PFD in reset at each launch, so no output lasts past a frame, and the reference reaches the mux through two ring-stage copies so that a late ring misses cleanly. Pending: a capture range wider than the largest specified error.
      - Row pfd_hold of the select bench, counted from the first launch: the longest output after a missed injection lasts 1.060, 1.210 and 0.972 ns at tt, ss_hot and ff_cold (clean-clone CI run of c61c67c, ring leaves extracted). Row capture_range is pending (319 ps at ff_cold in the same run).
+
+Review of the calibrated loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D22
+     - eldet's null lay below code 0 at ss_hot, so TRIM ended in cal_fail.
+     - high
+     - ring_mux's reference sink doubled, two skew inverters, feedback copy at code 30.
+     - Row trim_null_room at ss_hot, and make trim-null.

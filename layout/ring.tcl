@@ -288,7 +288,7 @@ proc mux {name dummy} {
     mos m8 pfet_01v8_lvt 3 0.35 4 $xb $r3 bot
     mos m9 nfet_01v8_lvt 1.5 0.15 2 $xb $r4 both
     mos m10 nfet_01v8_lvt 3 0.15 1 $xb $r5 top
-    if {!$dummy} { mos m12 nfet_01v8_lvt 4 0.3 5 $xb $r6 top bot }
+    if {!$dummy} { mos m12 nfet_01v8_lvt 4 0.3 10 $xb $r6 top bot }
     rect nwell -4.35 [expr {[geo m3 ring_bot] - 0.265}] [expr {$xb + 4.035}] [expr {[geo m1 ring_top] + 0.265}]
     set vdd_y [geo m1 ring_top]
     set vss_y [geo m6 ring_bot]

@@ -21,19 +21,14 @@ xtrim   refd ref_t t0 t1 t2 t3 t4 vdd vss trim_delay
 xring   refd sel selb vctrl bias_en b0 b1 b2 b3 r0 r1 r2 r3 r4 d0 icp vbp vbn vdd vss ring
 
 * phase loop: one reference edge and one natural edge a frame. The feedback carries a copy of
-* trim_delay so that the two paths match and the trim code sits mid-range.
-* The injection through the mux's reference branch lands about 180 ps later than the natural
-* edge through its ring branch (tt), which is more than the trim's range. Four inverters on the
-* PFD's reference side take most of it. The feedback copy is held at code 16, which puts the code
-* that zeroes the last-cycle error near 9 at ss_hot and 21 at tt, 16 codes above its place without
-* the copy. At code 8 the gain-leg pump's balance point (+20 ps) left ss_hot's null at code 1,
-* where the gain calibration has no room for its trim step.
+* trim_delay so that both PFD inputs see the same kind of delay and flip-flop.
+* Two inverters on the PFD's reference side and the feedback copy at code 30 put eldet's null near
+* code 16 at every corner. With the mux's reference branch as fast as its ring branch, the offset
+* left is that of the gates, which scale with the corner as the trim's step does.
 xskew1  ref_t skew1 vdd vss select_inv
-xskew2  skew1 skew2 vdd vss select_inv
-xskew3  skew2 skew3 vdd vss select_inv
-xskew4  skew3 ref_s vdd vss select_inv
+xskew2  skew1 ref_s vdd vss select_inv
 xgate   ref_s selb pump_en refg pfd_en vdd vss ref_gate
-xmatch  last lastd vss vss vss vss vdd vdd vss trim_delay
+xmatch  last lastd vss vdd vdd vdd vdd vdd vss trim_delay
 xpfd    refg lastd pfd_en up upb dn dnb vdd vss pfd
 xpump   up upb dn dnb icp pump_en preset g0 g1 g2 g3 vctrl vdd vss charge_pump
 xcap    vctrl vss loop_cap

@@ -452,7 +452,7 @@ def test_core_band_gives_its_lock_voltage_before_the_core_run(monkeypatch, tmp_p
 
     def core(vdd, directory, core_band, levels_v):
         seen.append((ready.done(), core_band, levels_v))
-        return np.zeros(fit.OFFSET_FRAMES), np.zeros(fit.OFFSET_FRAMES), 2.0
+        return np.zeros(fit.OFFSET_FRAMES), np.zeros(fit.OFFSET_FRAMES), np.zeros(fit.OFFSET_FRAMES), 2.0
 
     monkeypatch.setattr(fit, "run_tuning", tune)
     monkeypatch.setattr(fit, "last_cycle_offset", core)
@@ -553,3 +553,19 @@ def test_shared_fit_reads_past_the_bench_name(monkeypatch, tmp_path):
     assert fit.fit_key((12, 15)) == first
     netlist.write_text("* The cells of bench loop\n.subckt b\n.ends\n")
     assert fit.fit_key((12, 15)) != first
+
+
+def test_injection_gap_from_the_frames_with_both():
+    errors = np.array([np.nan, 30e-12, 22e-12, 10e-12, -40e-12])
+    pairs = np.array([5e-12, 5e-12, -3e-12, np.nan, -65e-12])
+    # 25 ps in each of the three frames with both
+    assert fit.injection_gap(errors, pairs) == pytest.approx(25e-12)
+    # a gap of the other sign
+    assert fit.injection_gap(-errors, -pairs) == pytest.approx(-25e-12)
+
+
+def test_injection_gap_garbled_or_short_fails():
+    with pytest.raises(fit.sim.SimulationError):
+        fit.injection_gap(np.array([1e-12, 2e-12]), np.array([1e-12]))
+    with pytest.raises(fit.sim.SimulationError):
+        fit.injection_gap(np.array([1e-12, np.nan]), np.array([np.nan, 2e-12]))

@@ -215,6 +215,21 @@ def test_early_follows_the_last_cycle_error():
     assert high["early"] and not low["early"]
 
 
+def test_early_flips_at_the_injection_gap_where_measured():
+    parameters = quick_bias(model.Parameters.typical())
+    locked = lock_volts(parameters, 6, N * REFERENCE_HZ)
+    # e settles near 90 - 16 codes of 5.15 ps = 7.6 ps at trim 16, between two gaps of either sign
+    for gap, early in ((30e-12, True), (-30e-12, False)):
+        gapped = dataclasses.replace(parameters, injection_gap_s=gap)
+        assert gapped.injection_gap() == gap
+        plant = settled_plant(gapped, locked)
+        for _ in range(40):
+            decisions = plant.step(controls(trim=16))
+        assert decisions["early"] == early
+        assert decisions["early"] == (decisions["error_s"] < gap - gapped.eldet_offset_s)
+    assert parameters.injection_gap() == parameters.mux_skew_s
+
+
 def pfd_pair(parameters, p):
     """The decisions of one comparison whose PFD pair lies p apart (fb - ref), the pump off."""
     locked = lock_volts(parameters, 6, N * REFERENCE_HZ)

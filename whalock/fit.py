@@ -835,7 +835,7 @@ CORE_CONTROLS = ("b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "g0", "g1
 
 
 # only the probed vectors are kept in memory, as in the loop deck
-CORE_PROBES = "v(clk_out) v(xcore.refb) v(xcore.r0) v(xcore.refg) v(xcore.lastd)"
+CORE_PROBES = "v(clk_out) v(xcore.refb) v(xcore.r0) v(xcore.d0) v(xcore.refg) v(xcore.lastd)"
 
 
 def core_offset_deck(vdd, band, levels_v):
@@ -884,7 +884,8 @@ wrdata offset_core.txt {CORE_PROBES}
 
 
 def core_frames(wave, vdd):
-    """e[k] and p[k] = lastd - refg of each frame from the launch on, NaN where a frame lacks either.
+    """e[k], p[k] = lastd - refg and the mux pair r0 - d0 of each frame from the launch on, NaN
+    where a frame lacks them.
 
     Frame 0 is the one that the launch from park starts.
     """
@@ -904,6 +905,12 @@ def core_frames(wave, vdd):
         raise sim.SimulationError("no injected edge reached clk_out in the offset run")
     frames = measure.reference_frames(rise, fall, reference, float(np.median(delays)))
 
+    latency = float(np.median(delays))
+    pairs = np.full(OFFSET_FRAMES, np.nan)
+    closing = frames.stop[:OFFSET_FRAMES] - latency
+    dummy = measure.crossings(time, wave["v(xcore.d0)"], vdd / 2, "fall")
+    pairs[:closing.size] = measure.mux_pairs(closing, injected, dummy)
+
     errors = np.full(OFFSET_FRAMES, np.nan)
     skews = np.full(OFFSET_FRAMES, np.nan)
     for index in range(min(len(frames), OFFSET_FRAMES)):
@@ -916,7 +923,20 @@ def core_frames(wave, vdd):
         if ref_edges.size == 1 and fb_edges.size == 1:
             errors[index] = frames.error[index]
             skews[index] = fb_edges[0] - ref_edges[0]
-    return errors, skews
+    pairs[np.isnan(errors)] = np.nan
+    return errors, skews, pairs
+
+
+def injection_gap(errors, pairs):
+    """Mean of e[k] less the mux pair over the frames that have both: how much later an injected
+    edge reaches clk_out than a natural edge that crosses mid-rail at the same time."""
+    errors, pairs = np.asarray(errors, dtype=float), np.asarray(pairs, dtype=float)
+    if errors.shape != pairs.shape:
+        raise sim.SimulationError("the gap needs e and the mux pair of the same frames")
+    good = np.isfinite(errors) & np.isfinite(pairs)
+    if np.count_nonzero(good) < 2:
+        raise sim.SimulationError("fewer than two injected frames with e[k] and a mux pair")
+    return float(np.mean(errors[good] - pairs[good]))
 
 
 def core_offsets(errors, skews, lateness, residual):
@@ -974,8 +994,8 @@ def level_voltages(tuning, band, vctrl):
 
 def last_cycle_offset(vdd, directory, band, levels_v):
     _, cpu = sim.run_timed(core_offset_deck(vdd, band, levels_v), "offset_core", directory)
-    errors, skews = core_frames(sim.read_wrdata(directory / "offset_core.txt"), vdd)
-    return errors, skews, cpu
+    errors, skews, pairs = core_frames(sim.read_wrdata(directory / "offset_core.txt"), vdd)
+    return errors, skews, pairs, cpu
 
 
 # everything at one corner
@@ -1009,8 +1029,8 @@ def offset_levels(vdd, directory, band, runs, stops, known, search_hz, vctrl_rea
         vctrl_ready.set_exception(error)
         raise
     vctrl_ready.set_result(vctrl)
-    errors, skews, cpu_core = last_cycle_offset(vdd, directory, band, levels_v)
-    return errors, skews, lateness, cpu_tuning, cpu_core
+    errors, skews, pairs, cpu_core = last_cycle_offset(vdd, directory, band, levels_v)
+    return errors, skews, pairs, lateness, cpu_tuning, cpu_core
 
 
 def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
@@ -1056,7 +1076,7 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
         vctrl = vctrl_ready.result()
         pulse = pool.submit(pump_pulses, vdd, directory, vctrl)
         results.update({name: job.result() for name, job in jobs.items()})
-        errors, skews, lateness, results["tuning_core"], cpu_core = core.result()
+        errors, skews, pairs, lateness, results["tuning_core"], cpu_core = core.result()
         zero, slope, cpu_pulse = pulse.result()
         results.update({name: job.result() for name, job in block_jobs.items()})
     more, _, more_supply = read_tuning(vdd, directory, second + [(SKEW_BAND, SKEW_V)])
@@ -1067,7 +1087,10 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
     volts, up, down, farad, kick, cpu_pump = results["pump"]
     delays, cpu_trim = results["trim"]
     offset, cpu_offset = results["offset"]
-    offset_core, path, advance = core_offsets(errors, skews, lateness, skew - offset)
+    # the trim loop leaves eldet at its offset, where e is the injection's gap less that offset
+    levels = sorted(frame for frames in OFFSET_LEVELS for frame in frames)
+    gap = injection_gap(errors[levels], pairs[levels])
+    offset_core, path, advance = core_offsets(errors, skews, lateness, gap - offset)
     wake, bias, cpu_step = results["step"]
     ratios, cpu_gain = results["gain"]
     window, cpu_window = results["window"]
@@ -1077,7 +1100,7 @@ def measure_corner(dividers=DIVIDERS, processes=PROCESSES):
         "tuning_v": np.array(TUNING_V), "tuning_hz": table, "tuned_bands": tuned,
         "pump_v": volts, "pump_a": 0.5 * (up + down), "pump_up_a": up, "pump_down_a": down,
         "capacitance_f": farad, "trim_delay_s": delays,
-        "eldet_offset_s": offset, "mux_skew_s": skew,
+        "eldet_offset_s": offset, "mux_skew_s": skew, "injection_gap_s": gap,
         "wake_tau_s": wake, "bias_tau_s": bias,
         "vdd": vdd, "source": f"block benches, schematic, {corner['name']}",
         "operating_supply_a": supply,

@@ -49,6 +49,9 @@ class Parameters:
     # T/2 less the lateness, and the ring drops one shorter than about a quarter period (select
     # bench, 0.24 to 0.26 over the three corners at N = 12 and 15)
     capture_periods: float = 0.24
+    # e[k] less r0 - d0 at an injected edge: the injected edge can reach clk_out later than a natural
+    # edge that crosses mid-rail at the same time; the free-running skew where not measured
+    injection_gap_s: float = None
     gain_ratio: np.ndarray = dataclasses.field(default_factory=lambda: np.array(
         [gain.multiplier(code) for code in range(gain.GAIN_CODES)]))   # pump current over that at code 3
     pulse_gain: float = 1.0         # pump charge of a short pulse over the DC table's at the same vctrl
@@ -141,6 +144,9 @@ class Parameters:
     def trim_shift(self, code):
         return float(self.trim_delay_s[code] - self.trim_delay_s[0])
 
+    def injection_gap(self):
+        return self.mux_skew_s if self.injection_gap_s is None else self.injection_gap_s
+
 
 def fit(measurements):
     """Parameters from the block measurements of one corner (see whalock.fit)."""
@@ -198,11 +204,15 @@ def fit(measurements):
     capture = _scalar(measurements.get("capture_periods", typical.capture_periods), "capture_periods")
     if not 0 < capture < 0.5:
         raise ModelError("capture_periods must lie between 0 and half a ring period")
+    gap = measurements.get("injection_gap_s")
+    if gap is not None:
+        gap = _scalar(gap, "injection_gap_s")
 
     return dataclasses.replace(
         typical,
         tuning_v=tuning_v, tuning_hz=tuning_hz, pump_v=pump_v, pump_a=pump_a,
         trim_delay_s=trim, **scalars, **sources, gain_ratio=ratios, pulse_gain=pulse_gain, capture_periods=capture,
+        injection_gap_s=gap,
         vdd=_scalar(measurements.get("vdd", typical.vdd), "vdd"),
         source=str(measurements.get("source", "block benches")),
     )
@@ -393,7 +403,7 @@ class Plant:
             p = natural - period - trim_shift + parameters.pfd_path_s
             error = parameters.last_cycle_offset_s - trim_shift - p
             # d0 - r0, which the detector pair sees: how late the ring's own edge is at the mux
-            late = parameters.mux_skew_s - error
+            late = parameters.injection_gap() - error
             decisions["phase_s"] = min(p, 2 * period)
             decisions.update(self._pfd_pair(p))
             if math.isinf(natural) or late > parameters.capture_periods * period / n:

@@ -81,9 +81,9 @@ C {lab_pin.sym} 620 -330 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 620 -360 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 620 -300 0 0 {name=l46 lab=top_ref}
 T {as M1, the reference branch's own source} 660 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 280 0 0 {name=M12 L=0.3 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 280 0 0 {name=M12 L=0.3 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 280 0 0 {name=l47 lab=vbn}
 C {lab_pin.sym} 620 280 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 620 250 0 0 {name=l49 lab=bottom_ref}
 C {lab_pin.sym} 620 310 0 0 {name=l50 lab=vss}
-T {as M6, the reference branch's own sink} 660 270 0 0 0.25 0.25 {}
+T {2x M6: the reference branch's own sink, so the injected edge matches the natural one} 660 270 0 0 0.25 0.25 {}

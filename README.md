@@ -5,12 +5,12 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 ```
  ref_in ─► ref_buffer ─┬─► refb (early) ─► select (decides)
                        ├─► 2 ring stages ─► ref_delay ─► refd ─┬─► ring_mux.ref
-                       │                                       └─► trim_delay[trim] ─► 4 inverters ─► ref_gate ─► refg ─► pfd.ref, lock_window.ref
+                       │                                       └─► trim_delay[trim] ─► 2 inverters ─► ref_gate ─► refg ─► pfd.ref, lock_window.ref
                        └─► ref_clk ─► logic (50 MHz, co-simulated)
  ring_mux ─► csinv ─► csinv ─► csinv ─► csinv ─┬─► ring_mux.ring    (cap_bank[band] on every node)
     ▲ sel                                      ├─► dummy_mux ─► dummy load ─► eldet.b, lock_window.b
     │                                          ├─► counter (TSPC, ÷N) ─► tc ─► select
-    │                                          └─► last_gate ─► trim_delay[0] ─► pfd.fb, lock_window.fb
+    │                                          └─► last_gate ─► trim_delay[30] ─► pfd.fb, lock_window.fb
  ring_mux.out ─► eldet.a, lock_window.a         lock_window ─► fast, inwin, pairwin ─► logic
  pfd ─► charge_pump ─► vctrl (loop_cap) ─► vtoi ─► vbp, vbn ─► ring;  vtoi ─► icp ─► charge_pump x gain[3:0]
  ring node r2 ─► out_buffer (out_en retimed on the ring) ─► clk_out (150 fF)
@@ -85,7 +85,7 @@ Phase noise at 600 MHz by source at tt, the noise bench's estimate from the extr
 
 ## How the loop works
 
-The ring has five inverting stages, ring_mux and four csinv, current-starved from vtoi and loaded by a 4-bit binary capacitor bank on every node. The counter counts ring cycles from each injection and raises tc after N - 1 of them. The select then arms on the early reference (refb) and moves the mux to the delayed reference (refd) while both mux inputs are low, and back when both are high, so the injected edge never meets a level difference. A late ring that is still injected leaves r0 a high pulse of half a period less its lateness, and the ring drops a pulse shorter than about a quarter of its period. The delay from refb to refd therefore runs through two copies of a ring stage, each with its own band bank, before ref_delay's two inverters, so it follows the ring's stage over corners, bands and vctrl, and a ring later than about a quarter period misses cleanly instead of stalling. That capture range is 319 to 346 ps at N = 15 and 395 to 426 ps at N = 12 over the corners (select bench, extracted ring, run of 24fa440), so a ring 2% slow (400 ps late) misses its first injections at N = 15 and the loop pulls in from the frames that follow (row capture_range, listed). last_gate passes exactly the ring's natural Nth rising edge to the PFD, and ref_gate passes exactly the first trimmed reference edge after each launch, so the PFD sees one edge of each a frame even when the ring misses an injection. ref_gate's clear pulse, about 1 ns after each launch, also holds the PFD in reset, so no PFD output lasts past a frame (row pfd_hold). The feedback also runs through a copy of trim_delay, held at code 16, so both PFD inputs see the same kind of delay and flip-flop and the trim code sits mid-range. The charge pump integrates the error on the MIM loop capacitor (about 2.3 pF on vctrl at tt), and vtoi turns vctrl into ring current. The pump mirrors half of icp at its nominal gain code (about 24 uA at vctrl = 0.9 V at tt) and scales it by (2 + code)/5 through two fixed units and binary legs of 1, 2, 4 and 8 units, switched by the logic's gain code (x0.4 to x3.4). vtoi also sinks the pump's reference current icp: a small mirror of the ring current sets it at the bottom of the window, and a thick-oxide device on vctrl adds a square-law current from about 0.8 V up, where the ring's tuning flattens, so icp Kf, and with it g, moves little over the window inside a band. Because every reference edge resets the ring's phase, the loop is first order in the sampled domain, p[k+1] = (1 - g) p[k] with g = Icp Tref Kf / C. whalock/gain.py holds the one definition of Kf, g and the multiplier that the osc, model, loop and noise benches use.
+The ring has five inverting stages, ring_mux and four csinv, current-starved from vtoi and loaded by a 4-bit binary capacitor bank on every node. The counter counts ring cycles from each injection and raises tc after N - 1 of them. The select then arms on the early reference (refb) and moves the mux to the delayed reference (refd) while both mux inputs are low, and back when both are high, so the injected edge never meets a level difference. A late ring that is still injected leaves r0 a high pulse of half a period less its lateness, and the ring drops a pulse shorter than about a quarter of its period. The delay from refb to refd therefore runs through two copies of a ring stage, each with its own band bank, before ref_delay's two inverters, so it follows the ring's stage over corners, bands and vctrl, and a ring later than about a quarter period misses cleanly instead of stalling. That capture range is 319 to 346 ps at N = 15 and 395 to 426 ps at N = 12 over the corners (select bench, extracted ring, run of 24fa440), so a ring 2% slow (400 ps late) misses its first injections at N = 15 and the loop pulls in from the frames that follow (row capture_range, listed). last_gate passes exactly the ring's natural Nth rising edge to the PFD, and ref_gate passes exactly the first trimmed reference edge after each launch, so the PFD sees one edge of each a frame even when the ring misses an injection. ref_gate's clear pulse, about 1 ns after each launch, also holds the PFD in reset, so no PFD output lasts past a frame (row pfd_hold). The feedback also runs through a copy of trim_delay, held at code 30, so both PFD inputs see the same kind of delay and flip-flop. ring_mux's reference branch has a sink twice the ring branch's, so an injected edge leaves r0 as fast as a natural one, and the offset between the PFD's inputs and the mux pair is then made of gates, which scale over the corners as the trim's step does. That keeps eldet's null near the middle of the trim range at every corner (row trim_null_room). The charge pump integrates the error on the MIM loop capacitor (about 2.3 pF on vctrl at tt), and vtoi turns vctrl into ring current. The pump mirrors half of icp at its nominal gain code (about 24 uA at vctrl = 0.9 V at tt) and scales it by (2 + code)/5 through two fixed units and binary legs of 1, 2, 4 and 8 units, switched by the logic's gain code (x0.4 to x3.4). vtoi also sinks the pump's reference current icp: a small mirror of the ring current sets it at the bottom of the window, and a thick-oxide device on vctrl adds a square-law current from about 0.8 V up, where the ring's tuning flattens, so icp Kf, and with it g, moves little over the window inside a band. Because every reference edge resets the ring's phase, the loop is first order in the sampled domain, p[k+1] = (1 - g) p[k] with g = Icp Tref Kf / C. whalock/gain.py holds the one definition of Kf, g and the multiplier that the osc, model, loop and noise benches use.
 
 R1, the MIM and the ring move g about four times between the corners at a fixed pump current, so the logic calibrates it. After the trim search has found the null c, it steps the trim code from c + 10 to c - 4, a phase step that only the PFD sees, and counts the frames until eldet's decision flips, which happens where (1 - g)^k = 4/14. A binary search keeps the highest gain code whose count is still 4 or more, which puts g between 0.22 and 0.34 at the lock point (rtl/README.md, Gain calibration).
 
@@ -109,8 +109,20 @@ A wake run from a real standby entry costs about 30 CPU-minutes on transistors, 
 |---|---|---|---|
 | locked_n12 (transistors) | 12 | 2% fast at the model's codes, trim loop running | locked_cycles, period_excess_ps (the last eight frames, which are settled), shortest_period_ps, power_mw, spur_dbc, tie_pp_ps, model_error_pct |
 | untrimmed_n12 (transistors, tt) | 12 | at lock, trim held at code 16 by the override | period_excess_untrimmed_ps |
+| trim00_n12, trim31_n12, trim00_n15, trim31_n15 (transistors, ss_hot) | 12, 15 | at lock, trim held at code 0 or 31 by the override, at the model's gain code | trim_null_room: eldet's votes and the mux pair over the last eight frames, and the null interpolated on the fit's trim table |
 | wake_fast_n15, wake_slow_n15 (model settling run) | 15 | locked, standby from TRACK, reference stepped -2% or +2% while parked, woken | relock_cycles (the worse sign) |
 | wake_fast_n15, wake_slow_n15 (transistors, make loop-wake) | 15 | as above | relock_cycles, model_error_pct |
+
+eldet's null, read from the loop held at trim codes 0 and 31 at lock at the model's gain code, lies well inside the range where the gain trial has room (codes 4 to 27) at every corner and N (`make trim-null` at each corner, transistors with the ring leaves extracted, runs outside CI on the design of TRIM_NULL_COMMIT; CI runs N = 12 and 15 at ss_hot):
+
+| N | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 10 | 15.3 | 17.5 | 11.1 |
+| 11 | 16.5 | 18.4 | 12.5 |
+| 12 | 17.2 | 18.9 | 13.2 |
+| 13 | 17.9 | 19.3 | 14.2 |
+| 14 | 18.5 | 19.7 | 15.0 |
+| 15 | 18.8 | 20.0 | 15.1 |
 
 Lock is judged at clk_out: a reference period is locked when it holds exactly N output cycles and |e[k]| is at most 50 ps, where e[k] is the length of the output cycle that holds the injected edge minus the mean of the other N - 1 cycles. The bench prints e[k], the count and the longest period of every frame, the lock flag's errors against e[k], the trim code each run ends on, the operating point's supply current, and the CPU seconds of each run a running reference cycle. The measurement code is whalock/measure.py, with its tests in tests/test_measure.py.
 
@@ -144,6 +156,7 @@ The other targets run one part at a time. CORNER takes tt, ss or ff (or the corn
 | `make model CORNER=ff` | the model fitted at the corner, its bandwidth and the cold lock of the RTL around it |
 | `make logic` | the Icarus reset test and the cocotb cases of the logic around the model, then `make flow` |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd and its setup, hold and routing figures (doc/logic_flow.md) |
+| `make trim-null CORNER=tt` | the loop bench with the trim held at codes 0 and 31 at every N from 10 to 15 (TRIM_NULL_N), outside CI |
 | `make loop CORNER=ss LAYOUT=1` | the same with the drawn block: `make layout` first, then the extracted leaves in place (LAYOUT=0, the default, simulates every block's schematic) |
 | `make osc`, `make counter`, `make select`, `make pump`, `make eldet`, `make bank`, `make leak` | one block bench at CORNER (the leak bench runs at 125 C, so CORNER=ff is the fast-hot crossing); LAYOUT=1 as for the loop |
 | `make noise CORNER=tt` | the noise bench with the drawn leaves extracted, and the jitter estimate (doc/phase_noise.md); `make noise-plot` then writes doc/phase_noise.png |

@@ -27,7 +27,7 @@ Every figure is from the schematic, by `signoff sim benches/crossings.toml BENCH
 | osc | loop_gain_low, loop_gain_high | 0.188, 0.250 | 0.234, 0.525 | 0.177, 0.366 | 0.319, 0.498 |
 | osc | bias_settling (ns) | 2.32 | 2.78 | 2.88 | 2.24 |
 
-The loop-gain, bias-settling and pump_zero misses are the same ones that stand at the sign-off corners and are listed in signoff/pending. The pump rows come from a run after the balance capacitor on down_drain was added. The osc runs at ff_hot_low, ss_passives_low and ff_passives_high were made before the eldet and select changes below, which do not touch the oscillator. Every run in the table except the pump's was made before ring_mux's reference branch got its own source and sink (the frame-pattern repair). That repair adds one gate to each bias line and moved bias_settling at tt from 2.52 to 2.74 ns. At ss_cold the select, eldet and osc benches were run again on the design with that repair: the select rows stay at 0, eldet_offset is 2.08 ps, the osc rows are within 0.5% of the table and bias_settling is 2.54 ns. The other three crossings were not rerun after it.
+The loop-gain, bias-settling and pump_zero misses are the same ones that stand at the sign-off corners and are listed in signoff/pending. The pump rows come from a run after the balance capacitor on down_drain was added. The osc runs at ff_hot_low, ss_passives_low and ff_passives_high were made before the eldet and select changes below, which do not touch the oscillator. Every run in the table except the pump's was made before ring_mux's reference branch got its own source and sink (the frame-pattern repair). That repair adds one gate to each bias line and moved bias_settling at tt from 2.52 to 2.74 ns. At ss_cold the select, eldet and osc benches were run again on the design with that repair: the select rows stay at 0, eldet_offset is 2.08 ps, the osc rows are within 0.5% of the table and bias_settling is 2.54 ns. The other three crossings were not rerun after it. None of the crossings was rerun after ring_mux's reference sink was doubled and the skew chain cut to two inverters.
 
 ## What broke, and the fixes
 

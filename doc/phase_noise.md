@@ -56,7 +56,7 @@ A gate's noise is its first stage's input-referred noise at the switching point.
 | ring nodes | all five as r2, driven by csinv (the mux stage on r0 is counted as a csinv) |
 | gates | first stage only, because the later stages switch on sharp edges and add little |
 
-Not counted are ref_delay, the skew inverters, ref_gate, the PFD's own gates, the mux's reference branch, out_buffer and supply noise. None of the noise paths holds an nfet_g5v0d10v5 switch, whose kit model gives negative thermal noise in `.noise` when fully on.
+Not counted are ref_delay, the two skew inverters, ref_gate, the PFD's own gates, the mux's reference branch, out_buffer and supply noise. None of the noise paths holds an nfet_g5v0d10v5 switch, whose kit model gives negative thermal noise in `.noise` when fully on.
 
 ## Results
 

@@ -16,7 +16,7 @@ The picture shows `whalock_ring`, which places the leaves as `spice/ring.spice` 
 | cap_bank | 11.45 x 22.84 | 0 errors | match |
 | whalock_ring | 81.45 x 94.95 | 0 errors | match (ring.spice without vtoi) |
 
-A stage is one column, with the starving pfet at the top, then the data pfet, the data nfet and the starving nfet. Wide devices are drawn as fingers, and the schematics give the drawn finger count with the same total width (csinv M1 nf=10, M2 nf=2, M4 nf=5, and likewise in both muxes). The mux places its ring branch and its reference branch side by side and shares the out node between them. The wire-load capacitors of csinv, ring_mux and dummy_mux are gone from the schematics, because extraction now gives the real wiring.
+A stage is one column, with the starving pfet at the top, then the data pfet, the data nfet and the starving nfet. Wide devices are drawn as fingers, and the schematics give the drawn finger count with the same total width (csinv M1 nf=10, M2 nf=2, M4 nf=5, and likewise in both muxes). The mux places its ring branch and its reference branch side by side and shares the out node between them. The reference branch's own sink is twice the ring branch's (nf=10), so that an injected edge leaves r0 as a natural edge does. The wire-load capacitors of csinv, ring_mux and dummy_mux are gone from the schematics, because extraction now gives the real wiring.
 
 The data pfets (csinv M2, M3 and M7 of both muxes) are W = 6 um, L = 0.35 um, two fingers of 3 um. The next stage's data pfet gate is most of a ring node's fixed load, and at 12 um the drawn ring could not reach 750 MHz at ss_hot. With two fingers the drain on out is the single middle strip.
 

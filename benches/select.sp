@@ -228,7 +228,8 @@ foreach n 12 15
   * Capture range: five steps of bisection on the phase of the second frame, from 0 (injected) to
   * 0.5 ring periods (missed). The first frame is 0.35 periods early, which leaves room for the
   * slow first cycle from park, so the second frame starts from a clean injection. A trial counts
-  * as injected when sel is up after the second reference edge; the post step judges each one.
+  * as injected when sel is up after the second reference edge and back down by the end, since a
+  * ring that drops the injected pulse leaves sel up; the post step judges each one.
   setplot const
   let low = 0
   let high_phase = 0.5
@@ -249,11 +250,13 @@ foreach n 12 15
     alter @vref_in[pulse] = [ 0 $&high $&second 60e-12 60e-12 $&width $&tref ]
     tran $&step $&stop 0 $&step
     meas tran sel_high max v(sel) from=$window_begin to=$window_end > /dev/null
+    meas tran sel_end find v(sel) at=$window_end > /dev/null
     wrdata capture_n{$n}_{$trial}.txt v(r0) v(r2) v(r4) v(ref) v(refd) v(sel) v(tc) v(refg) v(lastd) v(up) v(dn)
     set run = $curplot
     setplot const
     let sel_peak = {$run}.sel_high
-    if sel_peak > half
+    let sel_last = {$run}.sel_end
+    if sel_peak > half & sel_last < half
       let low = phase
     else
       let high_phase = phase

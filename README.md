@@ -113,7 +113,7 @@ A wake run from a real standby entry costs about 30 CPU-minutes on transistors, 
 | wake_fast_n15, wake_slow_n15 (model settling run) | 15 | locked, standby from TRACK, reference stepped -2% or +2% while parked, woken | relock_cycles (the worse sign) |
 | wake_fast_n15, wake_slow_n15 (transistors, make loop-wake) | 15 | as above | relock_cycles, model_error_pct |
 
-eldet's null, read from the loop held at trim codes 0 and 31 at lock at the model's gain code, lies well inside the range where the gain trial has room (codes 4 to 27) at every corner and N (`make trim-null` at each corner, transistors with the ring leaves extracted, runs outside CI on the design of TRIM_NULL_COMMIT; CI runs N = 12 and 15 at ss_hot):
+eldet's null, read from the loop held at trim codes 0 and 31 at lock at the model's gain code, lies well inside the range where the gain trial has room (codes 4 to 27) at every corner and N (`make trim-null` at each corner, transistors with the ring leaves extracted, runs outside CI on the design of 3398ee0; CI runs N = 12 and 15 at ss_hot):
 
 | N | tt | ss_hot | ff_cold |
 |---|---|---|---|

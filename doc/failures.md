@@ -114,6 +114,8 @@ The fix has three parts:
 
 The select bench (schematic, ring leaves extracted, run of 24fa440) now captures 346, 335 and 319 ps at N = 15 and 417, 395 and 426 ps at N = 12, at ss_hot, tt and ff_cold, with no count error, runt or gate error. That is below the 480 ps of row capture_range, and at N = 15 below the 400 ps that a 2% error gives. At N = 15 a ring 400 ps late leaves a pulse of about a fifth of its period, which is the shortest the ring carries, so the select alone cannot reach 480 ps there. Late rings now miss cleanly, and the PFD compares every missed frame's first reference edge with its natural edge. At phase 0 the first frame from park still misses at ss_hot and N = 15, because the launch from park lands about 300 ps late.
 
+**Capture bisection read a dropped pulse as injected.** With ring_mux's reference sink doubled the injected edge leaves r0 about 120 ps sooner after refd, so a ring at a given lateness behind refd leaves r0 a shorter pulse. At ff_cold with N = 12 the capture search's first trial (446 ps late) raised sel, but the ring dropped the 352 ps pulse and sel stayed up. The deck took a raised sel for an injection and bisected upward, so none of its five trials was injected and the post step failed the whole select bench at that corner (clean-clone CI run of 3398ee0). A trial now counts as injected only when sel is also back down at the end of the run, and the search then found 413 ps at N = 12 and 322 ps at N = 15 there.
+
 ## Detectors and trim
 
 **eldet stuck armed at ff_cold.** A 0.42/1 um keeper held the arm node against the disarm stack. The keeper is now L = 4 um.

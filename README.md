@@ -18,35 +18,35 @@ Whalock is a multiplying-DLL clock IP in SKY130 at 1.8 V. It multiplies a 50 MHz
 
 ## Results
 
-The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout below), and every bench simulates their extracted netlists with every other block on its schematic (transistors with junction areas). Every figure below comes from the sign-off run of the clean-clone `.ci/run` of commit c61c67c, which took 979 s and 101.5 CPU-minutes on the 8-core machine that ran it (pending row ci_budget says why a slower machine of the same kind can still take more than 150). Rows marked model come from the behavioural model fitted at that corner to the extracted ring, and jitter is an estimate from simulated device noise and impulse sensitivity (doc/phase_noise.md). Each cell is the row's worst figure at that corner, over the mismatch samples where the row has them. Every unmet figure is listed in signoff/pending with its attempts, and doc/datasheet.md (`make datasheet`) gives the same figures with their margins.
+The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout below), and every bench simulates their extracted netlists with every other block on its schematic (transistors with junction areas). Every figure below comes from the sign-off run of the clean-clone `.ci/run` of commit 16fa57e, which took 1288 s and 94.9 CPU-minutes on the 8-core machine that ran it (pending row ci_budget says why a slower machine of the same kind can still take more than 150). Rows marked model come from the behavioural model fitted at that corner to the extracted ring, and jitter is an estimate from simulated device noise and impulse sensitivity (doc/phase_noise.md). Each cell is the row's worst figure at that corner, over the mismatch samples where the row has them. Every unmet figure is listed in signoff/pending with its attempts, and doc/datasheet.md (`make datasheet`) gives the same figures with their margins.
 
 | row | figure | limit | tt | ss_hot | ff_cold | view, bench | status |
 |---|---|---|---|---|---|---|---|
-| range_low | osc.f_low_mhz | at most 500 MHz | 273.6 | 211 | 366.1 | transistors, ring leaves extracted, osc | met |
-| range_high | osc.f_high_mhz | at least 750 MHz | 1114 | 803.1 | 1522 | transistors, ring leaves extracted, osc | met |
-| band_overlap | osc.overlap_min_pct | at least 5 % | 43.42 | 24.17 | 63.14 | transistors, ring leaves extracted, osc | met |
-| lock_typical | loop.locked_cycles | at least 8 cycles | 12 |  |  | transistors, ring leaves extracted, logic co-simulated, loop | met |
-| lock_corners | loop.locked_cycles | at least 8 cycles | 12 | 15 | 10 | transistors, ring leaves extracted, logic co-simulated, loop | met |
-| relock | loop.relock_cycles | at most 30 cycles | 19 | 20 | 19 | RTL around the fitted model (settling run), loop | met |
-| cold_lock | model.cold_lock_us | at most 10 us | 6.3 | 7.32 | 6.02 | model fitted to transistor block runs, model | met |
-| period_excess | loop.period_excess_ps | at most 30 ps | 10.99 | 3.28 | 26.67 | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| range_low | osc.f_low_mhz | at most 500 MHz | 273.5 | 210.9 | 366 | transistors, ring leaves extracted, osc | met |
+| range_high | osc.f_high_mhz | at least 750 MHz | 1114 | 803 | 1522 | transistors, ring leaves extracted, osc | met |
+| band_overlap | osc.overlap_min_pct | at least 5 % | 43.42 | 24.19 | 63.2 | transistors, ring leaves extracted, osc | met |
+| lock_typical | loop.locked_cycles | at least 8 cycles | 11 |  |  | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| lock_corners | loop.locked_cycles | at least 8 cycles | 11 | 16 | 10 | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| relock | loop.relock_cycles | at most 30 cycles | 19 | 22 | 19 | RTL around the fitted model (settling run), loop | met |
+| cold_lock | model.cold_lock_us | at most 10 us | 6.3 | 7.28 | 6.02 | model fitted to transistor block runs, model | met |
+| period_excess | loop.period_excess_ps | at most 30 ps | 11.52 | 20.9 | 15.96 | transistors, ring leaves extracted, logic co-simulated, loop | met |
 | period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 ps | 12.22 |  |  | transistors, ring leaves extracted, logic co-simulated, loop (untrimmed_n12, tt only) | stretch, printed |
 | eldet_offset | eldet.offset_ps | at most 15 ps | 6.3 (20 samples) |  |  | transistors, mismatch samples, eldet | met |
-| jitter | noise.jitter_ps | at most 9 ps rms | 1.927 | 1.716 | 1.825 | estimate from device noise and impulse sensitivity, noise | met |
-| jitter_stretch | noise.jitter_ps | at most 7 ps rms | 1.927 | 1.716 | 1.825 | estimate from device noise and impulse sensitivity, noise | stretch, met |
-| bandwidth | model.bandwidth_mhz | 1.5 to 5 MHz | 2.048 | 2.357 | 2.012 | model fitted to transistor block runs, model | met |
-| power | loop.power_mw | at most 10 mW | 2.763 |  |  | transistors, ring leaves extracted, logic co-simulated, loop | met |
-| model_agreement | loop.model_error_pct | at most 20 % | 17.7 | 26.7 | 8 | transistors, ring leaves extracted, logic co-simulated, loop | missed, pending |
+| jitter | noise.jitter_ps | at most 9 ps rms | 1.899 | 1.712 | 1.787 | estimate from device noise and impulse sensitivity, noise | met |
+| jitter_stretch | noise.jitter_ps | at most 7 ps rms | 1.899 | 1.712 | 1.787 | estimate from device noise and impulse sensitivity, noise | stretch, met |
+| bandwidth | model.bandwidth_mhz | 1.5 to 5 MHz | 2.049 | 2.016 | 2.048 | model fitted to transistor block runs, model | met |
+| power | loop.power_mw | at most 10 mW | 2.764 |  |  | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| model_agreement | loop.model_error_pct | at most 20 % | 13.1 | 39 | 10.8 | transistors, ring leaves extracted, logic co-simulated, loop | missed, pending |
 | logic_bench | logic.failures | at most 0 | 0 |  |  | RTL, logic | met |
 | logic_reset | logic.reset_unknowns | at most 0 | 0 |  |  | RTL, logic | met |
 | flow_setup | flow.setup_slack_ns | at least 0 ns | 0.722 |  |  | OpenROAD flow of the logic, flow | met |
 | flow_hold | flow.hold_slack_ns | at least 0 ns | 0.109 |  |  | OpenROAD flow of the logic, flow | met |
 | flow_routing | flow.route_violations | at most 0 | 0 |  |  | OpenROAD flow of the logic, flow | met |
-| drift_margin | osc.drift_margin_pct | at least 4 % | 9.1 | 7.08 | 13.12 | transistors, ring leaves extracted, osc | met |
-| band_steps | osc.band_step_min_pct | at least 1 % | 4.05 | 4.45 | 3.43 | transistors, ring leaves extracted, osc | met |
+| drift_margin | osc.drift_margin_pct | at least 4 % | 9.12 | 7.07 | 13.14 | transistors, ring leaves extracted, osc | met |
+| band_steps | osc.band_step_min_pct | at least 1 % | 4.04 | 4.44 | 3.36 | transistors, ring leaves extracted, osc | met |
 | band_tuning | osc.tuning_min_pct | at least 22 % | 56.3 | 37.1 | 73.7 | transistors, ring leaves extracted, osc | met |
-| operating_point | osc.op_supply_ma | at most 5 mA | 1.386 | 1.194 | 2.15 | transistors, ring leaves extracted, osc | met |
-| bias_settling | osc.vctrl_settle_ns | at most 2 ns | 3.16 | 3.92 | 2.58 | transistors, ring leaves extracted, osc | missed, pending |
+| operating_point | osc.op_supply_ma | at most 5 mA | 1.417 | 1.194 | 2.151 | transistors, ring leaves extracted, osc | met |
+| bias_settling | osc.vctrl_settle_ns | at most 2 ns | 3.24 | 4.04 | 2.64 | transistors, ring leaves extracted, osc | missed, pending |
 | bank_weights | bank.weight_error_pct | at most 10 % | 0.2239 | 6.139 | 6.042 | extracted layout of the bank, bank | met |
 | pump_mismatch | pump.mismatch_max_pct | at most 10 % | 5.771 | 4.875 | 6.059 | schematic, pump | met |
 | pump_mismatch_cold | pump_dc.mismatch_max_pct | at most 10 % | 6.577 | 7.788 | 6.059 | schematic, -40 C, pump_dc | met |
@@ -54,30 +54,31 @@ The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout belo
 | select_count | select.count_errors | at most 0 | 0 | 0 | 0 | transistors, ring leaves extracted, select | met |
 | select_runts | select.runt_frames | at most 0 | 0 | 0 | 0 | transistors, ring leaves extracted, select | met |
 | select_gate | select.gate_errors | at most 0 | 0 | 0 | 0 | transistors, ring leaves extracted, select | met |
-| capture_range | select.capture_range_ps | at least 480 ps | 335 | 346 | 319 | transistors, ring leaves extracted, select | missed, pending |
-| pfd_hold | select.pfd_longest_on_ns | at most 20 ns | 1.06 | 1.21 | 0.972 | transistors, ring leaves extracted, select | met |
+| capture_range | select.capture_range_ps | at least 480 ps | 330 | 363 | 322 | transistors, ring leaves extracted, select | missed, pending |
+| pfd_hold | select.pfd_longest_on_ns | at most 20 ns | 1.14 | 1.337 | 1.007 | transistors, ring leaves extracted, select | met |
 | counter_count | counter.count_errors | at most 0 | 0 | 0 | 0 | schematic, counter | met |
 | out_gate | buffers.gate_short_pulses | at most 0 | 0 | 0 | 0 | schematic, buffers | met |
-| loop_gain_low | model.g_min | at least 0.18 | 0.226 | 0.255 | 0.222 | model fitted to transistor block runs, model | met |
-| loop_gain_high | model.g_max | at most 0.44 | 0.348 | 0.382 | 0.349 | model fitted to transistor block runs, model | met |
-| loop_operating_point | loop.op_supply_ma | at most 5 mA | 0.135 | 0.048 | 0.497 | transistors, ring leaves extracted, logic co-simulated, loop | met |
-| reference_spur | loop.spur_dbc | at most -45 dBc | -49.8 | -43.2 | -41.1 | transistors, ring leaves extracted, logic co-simulated, loop | missed, pending |
-| lock_flag | loop.lock_flag_cycles | at most 24 cycles | 14 | 20 | never rose | transistors, ring leaves extracted, logic co-simulated, loop | missed, pending |
+| loop_gain_low | model.g_min | at least 0.18 | 0.226 | 0.223 | 0.226 | model fitted to transistor block runs, model | met |
+| loop_gain_high | model.g_max | at most 0.44 | 0.348 | 0.352 | 0.36 | model fitted to transistor block runs, model | met |
+| loop_operating_point | loop.op_supply_ma | at most 5 mA | 0.135 | 0.048 | 0.094 | transistors, ring leaves extracted, logic co-simulated, loop | met |
+| reference_spur | loop.spur_dbc | at most -45 dBc | -49.1 | -41.6 | -49.5 | transistors, ring leaves extracted, logic co-simulated, loop | missed, pending |
+| lock_flag | loop.lock_flag_cycles | at most 24 cycles | 14 | 18 | never rose | transistors, ring leaves extracted, logic co-simulated, loop | missed, pending |
 | lock_flag_errors | loop.lock_flag_errors | at most 0 | 0 | 0 | 0 | transistors, ring leaves extracted, logic co-simulated, loop | met |
-| standby_refresh | leak.refresh_margin | at least 1 | 11.08 | 13 | 9.992 | transistors, 125 C, leak | met |
+| trim_null_room | loop.trim_null_room | at least 4 codes |  | 10.99 |  | transistors, ring leaves extracted, logic co-simulated, loop (trim held at 0 and 31, N = 12 and 15, ss_hot only) | met |
+| standby_refresh | leak.refresh_margin | at least 1 | 11.09 | 13.01 | 9.989 | transistors, 125 C, leak | met |
 | drawn_range_high | ring.f_high_mhz | at least 750 MHz | 1102 | 793.2 | 1512 | extracted layout of the ring, ring | met |
 
 Up to commit 99cd19b the loop figures at ff_cold moved from run to run of the same design (period_excess 14.8 to 30.5 ps over four runs), because the core run and the loop ran 50 time steps a ring cycle and ngspice's answer at that step moved with the order in which Magic wrote the extracted capacitors. The core run and the loop now take 100 steps a ring cycle and whalock.pex writes every extraction in one sorted order, so a run repeats its figures (doc/failures.md, Same design, other figures). Every transistor figure is noiseless, so none of them is a random-jitter figure; jitter_ps is the noise bench's estimate. The design before the drawing was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md). The drawn ring has not been run there.
 
-At tt the loop locks 12 reference cycles at the model's codes (band 3, trim 17, gain 7, 2% fast at the start), and the model's cold lock takes 286 to 315 cycles for N = 10 to 15 with the gain calibration (model bench at tt). The gain calibration picks codes 7 and 8 at tt, 15 at ss_hot and 3 and 4 at ff_cold, which put g at the lock points at 0.29 to 0.31, 0.27 to 0.31 and 0.27 to 0.32, and over every N's band from 0.6 to 1.2 V at 0.226 to 0.348, 0.255 to 0.382 and 0.222 to 0.349 (model bench). locked_n12's own 2% response shows g = 0.305, 0.706 and 0.276 against the model's 0.298, 0.256 and 0.288 (g_response_locked_n12, loop bench); at ss_hot two of its first four frames missed their injection, and the figure still reads the frame that follows them (design review, D29). Relock from standby, from the settling run of the RTL around the fitted model, takes 19, 20 and 19 cycles. The loop runs cost 29.9, 24.2 and 32.5 CPU seconds a running reference cycle at tt, ss_hot and ff_cold (cpu_s_per_cycle, with the pre-launch cycles counted in), so a transistor wake run from a real standby entry costs about 30 CPU-minutes and runs only by `make loop-wake`. All of these come from the clean-clone CI run of c61c67c.
+At tt the loop locks 11 reference cycles at the model's codes (band 3, trim 16, gain 7, 2% fast at the start), and the model's cold lock takes 286 to 315 cycles for N = 10 to 15 with the gain calibration (model bench at tt). The gain calibration picks codes 7 and 8 at tt, 12 to 15 at ss_hot and 3 and 4 at ff_cold, and the trim search ends on code 16, 19 and 11 at every N (model bench), which put g at the lock points at 0.29 to 0.31, 0.27 to 0.30 and 0.28 to 0.34, and over every N's band from 0.6 to 1.2 V at 0.226 to 0.348, 0.223 to 0.352 and 0.226 to 0.360. locked_n12's own 2% response shows g = 0.293, 0.362 and 0.303 against the model's 0.304, 0.287 and 0.288 (g_response_locked_n12, loop bench); at ss_hot its first frames missed their injection, so the comparison starts at frame 5. Relock from standby, from the settling run of the RTL around the fitted model, takes 19, 22 and 19 cycles. The loop runs cost 19.7, 16.2 and 21.3 CPU seconds a running reference cycle at tt, ss_hot and ff_cold (cpu_s_per_cycle, with the pre-launch cycles counted in), so a transistor wake run from a real standby entry costs about 20 to 30 CPU-minutes and runs only by `make loop-wake`. All of these come from the clean-clone CI run of 16fa57e.
 
 ![lock transient](doc/lock_transient.png)
 
-The plot above is locked_n12 at tt with the extracted ring (loop bench, clean-clone CI run of c61c67c): vctrl on top and the last-cycle error of each reference period below. vctrl is set about 9 mV high by .ic, drops by the bias-on step at the wake (60 ns), and the ring launches 2% fast at 120 ns and comes within 50 ps in its fifth frame.
+The plot above is locked_n12 at tt with the extracted ring (loop bench, clean-clone CI run of 16fa57e): vctrl on top and the last-cycle error of each reference period below. vctrl is set about 9 mV high by .ic, drops by the bias-on step at the wake (60 ns), and the ring launches 2% fast at 120 ns and comes within 50 ps in its sixth frame.
 
 ![tuning curves](doc/tuning_curves.png)
 
-Tuning curves of the 16 bands at the three corners (osc bench, extracted ring, clean-clone CI run of c61c67c), with the real loads on the ring nodes; the dashed lines mark 500 and 750 MHz. `make plots` (tools/figures.py) writes it from a finished sign-off run.
+Tuning curves of the 16 bands at the three corners (osc bench, extracted ring, clean-clone CI run of 16fa57e), with the real loads on the ring nodes; the dashed lines mark 500 and 750 MHz. `make plots` (tools/figures.py) writes it from a finished sign-off run.
 
 ![phase noise](doc/phase_noise.png)
 
@@ -167,6 +168,6 @@ The other targets run one part at a time. CORNER takes tt, ss or ff (or the corn
 | `make netlist`, `make rtl` | xschem leaf netlists into build/netlist, and the logic for Icarus |
 | `make plots` | the tuning curves and lock transient in doc/ from the last osc and loop runs |
 
-Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of bd92965 took 2551 s and 240.8 CPU-minutes on the 8-core machine and ended SIGNOFF OPEN and SIGNOFF PASS (whalock_ring), within the 45 minutes that CI must keep to but over its 150 CPU-minutes (pending row ci_budget; that of a45d175 took 2687 s and 281.8). The model and loop benches share one fit a corner, and the osc, pump, eldet, leak and flow benches run at a lower priority, so that the fit and then the loop's transistor runs take the cores first. The loop benches are the longest single runs, at about 40 minutes (the fit, then locked_n12 at 100 time steps a ring cycle).
+Every make target sets up its own Python environment (.venv, from requirements.txt) on a fresh machine. `bash .ci/run` is what CI runs: it installs the system packages, builds everything from source, calls `make test`, and prints its wall time and CPU minutes. Its clean-clone run of 16fa57e took 1288 s and 94.9 CPU-minutes on the 8-core machine that ran it and ended SIGNOFF OPEN and SIGNOFF PASS (whalock_ring); that of bd92965 took 2551 s and 240.8 CPU-minutes on another machine of the same kind (pending row ci_budget). The model and loop benches share one fit a corner, and the osc, pump, eldet, leak and flow benches run at a lower priority, so that the fit and then the loop's transistor runs take the cores first. The loop bench at ss_hot is the longest single run, about 20 minutes in the run of 16fa57e (the fit, then locked_n12 and the four trim-held runs, two at a time, at 100 time steps a ring cycle).
 
 Tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (libvvp), xschem, Magic 8.3, netgen 1.5, KLayout 0.30 (for the layout picture), OpenROAD and Yosys with the OpenROAD flow scripts, Python 3.11 with numpy, matplotlib, pytest and cocotb 2.1.0, and `signoff`. `signoff` is the project's sign-off command. It runs the benches at every corner of signoff/whalock.limits.toml and judges each figure against the locked limits. The last line of its run is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason. `signoff run signoff/whalock.toml --release`, the release bars where nothing may be open, was run once on 8ddf376 in the clean clone of the CI run of d3c31f3: it ended SIGNOFF FAIL on the seven specification rows listed in signoff/pending (bandwidth, model_agreement, loop_gain_low, loop_gain_high, bias_settling, pump_zero and reference_spur, with the same figures as that CI run) and on the loop_cap_size fault, which cannot be judged while bandwidth is unmet (pending row fault_model_row). A row shown out of reach would be marked in the locked limits, not in the project's own files, so the release bar stays unmet.

@@ -4,37 +4,37 @@
 
 Whalock is a multiplying delay-locked clock multiplier in SKY130 at 1.8 V. It multiplies a 50 MHz crystal reference by N = 10 to 15 for a 600 MS/s converter. A ring of five current-starved inverters is closed through a 2:1 mux, and once every N output cycles the mux injects the reference edge, so the ring's phase error never accumulates past one reference period. A charge pump with a four-bit current multiplier and a 2.3 pF capacitor set the ring's control voltage, a four-bit capacitor bank picks the band, and a five-bit trim delay on the reference centres the last cycle of each frame.
 
-Every figure below comes from the sign-off run of the clean-clone .ci/run of commit c61c67c. Source says what was simulated: transistor figures come from ngspice with the ring's drawn leaves extracted (capacitance only) and every other block on its schematic, and the model rows come from the behavioural loop fitted to that corner's block runs. No figure is a random-jitter figure, because ngspice's devices are silent in transient.
+Every figure below comes from the clean-clone .ci/run of commit 16fa57e. Source says what was simulated: transistor figures come from ngspice with the ring's drawn leaves extracted (capacitance only) and every other block on its schematic, and the model rows come from the behavioural loop fitted to that corner's block runs. No figure is a random-jitter figure, because ngspice's devices are silent in transient.
 
 ## Figures
 
 | Row | Figure | Limit | Unit | tt | ss_hot | ff_cold | Worst margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | osc.f_low_mhz | at most 500 | MHz | 273.6 | 211 | 366.1 | 134 | met | transistors, ring leaves extracted |
-| range_high | osc.f_high_mhz | at least 750 | MHz | 1114 | 803.1 | 1522 | 53.1 | met | transistors, ring leaves extracted |
-| band_overlap | osc.overlap_min_pct | at least 5 | % | 43.42 | 24.17 | 63.14 | 19.2 | met | transistors, ring leaves extracted |
-| lock_typical | loop.locked_cycles | at least 8 | cycles | 12 |  |  | 4 | met | transistors, ring leaves extracted, logic co-simulated |
-| lock_corners | loop.locked_cycles | at least 8 | cycles | 12 | 15 | 10 | 2 | met | transistors, ring leaves extracted, logic co-simulated |
-| relock | loop.relock_cycles | at most 30 | cycles | 19 | 20 | 19 | 10 | met | RTL around the fitted model (settling run) |
-| cold_lock | model.cold_lock_us | at most 10 | us | 6.3 | 7.32 | 6.02 | 2.68 | met | model fitted to transistor block runs |
-| period_excess | loop.period_excess_ps | at most 30 | ps | 10.99 | 3.28 | 26.67 | 3.33 | met | transistors, ring leaves extracted, logic co-simulated |
+| range_low | osc.f_low_mhz | at most 500 | MHz | 273.5 | 210.9 | 366 | 134 | met | transistors, ring leaves extracted |
+| range_high | osc.f_high_mhz | at least 750 | MHz | 1114 | 803 | 1522 | 53 | met | transistors, ring leaves extracted |
+| band_overlap | osc.overlap_min_pct | at least 5 | % | 43.42 | 24.19 | 63.2 | 19.2 | met | transistors, ring leaves extracted |
+| lock_typical | loop.locked_cycles | at least 8 | cycles | 11 |  |  | 3 | met | transistors, ring leaves extracted, logic co-simulated |
+| lock_corners | loop.locked_cycles | at least 8 | cycles | 11 | 16 | 10 | 2 | met | transistors, ring leaves extracted, logic co-simulated |
+| relock | loop.relock_cycles | at most 30 | cycles | 19 | 22 | 19 | 8 | met | RTL around the fitted model (settling run) |
+| cold_lock | model.cold_lock_us | at most 10 | us | 6.3 | 7.28 | 6.02 | 2.72 | met | model fitted to transistor block runs |
+| period_excess | loop.period_excess_ps | at most 30 | ps | 11.52 | 20.9 | 15.96 | 9.1 | met | transistors, ring leaves extracted, logic co-simulated |
 | period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 | ps |  |  |  |  | not run | transistors, ring leaves extracted, logic co-simulated |
 | eldet_offset | eldet.offset_ps | at most 15 | ps | 6.3 (20 samples) |  |  | 8.7 | met | transistors, mismatch samples |
-| jitter | noise.jitter_ps | at most 9 | ps rms | 1.927 | 1.716 | 1.825 | 7.07 | met | estimate from device noise and impulse sensitivity |
-| jitter_stretch | noise.jitter_ps | at most 7 | ps rms | 1.927 | 1.716 | 1.825 | 5.07 | stretch, met | estimate from device noise and impulse sensitivity |
-| bandwidth | model.bandwidth_mhz | 1.5 to 5 | MHz | 2.048 | 2.357 | 2.012 | 0.512 | met | model fitted to transistor block runs |
-| power | loop.power_mw | at most 10 | mW | 2.763 |  |  | 7.24 | met | transistors, ring leaves extracted, logic co-simulated |
-| model_agreement | loop.model_error_pct | at most 20 | % | 17.7 | 26.7 | 8 | -6.7 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
+| jitter | noise.jitter_ps | at most 9 | ps rms | 1.899 | 1.712 | 1.787 | 7.1 | met | estimate from device noise and impulse sensitivity |
+| jitter_stretch | noise.jitter_ps | at most 7 | ps rms | 1.899 | 1.712 | 1.787 | 5.1 | stretch, met | estimate from device noise and impulse sensitivity |
+| bandwidth | model.bandwidth_mhz | 1.5 to 5 | MHz | 2.049 | 2.016 | 2.048 | 0.516 | met | model fitted to transistor block runs |
+| power | loop.power_mw | at most 10 | mW | 2.764 |  |  | 7.24 | met | transistors, ring leaves extracted, logic co-simulated |
+| model_agreement | loop.model_error_pct | at most 20 | % | 13.1 | 39 | 10.8 | -19 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
 | logic_bench | logic.failures | at most 0 |  | 0 |  |  | 0 | met | RTL |
 | logic_reset | logic.reset_unknowns | at most 0 |  | 0 |  |  | 0 | met | RTL |
 | flow_setup | flow.setup_slack_ns | at least 0 | ns | 0.722 |  |  | 0.722 | met | OpenROAD flow of the logic |
 | flow_hold | flow.hold_slack_ns | at least 0 | ns | 0.109 |  |  | 0.109 | met | OpenROAD flow of the logic |
 | flow_routing | flow.route_violations | at most 0 |  | 0 |  |  | 0 | met | OpenROAD flow of the logic |
-| drift_margin | osc.drift_margin_pct | at least 4 | % | 9.1 | 7.08 | 13.12 | 3.08 | met | transistors, ring leaves extracted |
-| band_steps | osc.band_step_min_pct | at least 1 | % | 4.05 | 4.45 | 3.43 | 2.43 | met | transistors, ring leaves extracted |
+| drift_margin | osc.drift_margin_pct | at least 4 | % | 9.12 | 7.07 | 13.14 | 3.07 | met | transistors, ring leaves extracted |
+| band_steps | osc.band_step_min_pct | at least 1 | % | 4.04 | 4.44 | 3.36 | 2.36 | met | transistors, ring leaves extracted |
 | band_tuning | osc.tuning_min_pct | at least 22 | % | 56.3 | 37.1 | 73.7 | 15.1 | met | transistors, ring leaves extracted |
-| operating_point | osc.op_supply_ma | at most 5 | mA | 1.386 | 1.194 | 2.15 | 2.85 | met | transistors, ring leaves extracted |
-| bias_settling | osc.vctrl_settle_ns | at most 2 | ns | 3.16 | 3.92 | 2.58 | -1.92 | missed, pending | transistors, ring leaves extracted |
+| operating_point | osc.op_supply_ma | at most 5 | mA | 1.417 | 1.194 | 2.151 | 2.85 | met | transistors, ring leaves extracted |
+| bias_settling | osc.vctrl_settle_ns | at most 2 | ns | 3.24 | 4.04 | 2.64 | -2.04 | missed, pending | transistors, ring leaves extracted |
 | bank_weights | bank.weight_error_pct | at most 10 | % | 0.2239 | 6.139 | 6.042 | 3.86 | met | extracted layout of the bank |
 | pump_mismatch | pump.mismatch_max_pct | at most 10 | % | 5.771 | 4.875 | 6.059 | 3.94 | met | schematic |
 | pump_mismatch_cold | pump_dc.mismatch_max_pct | at most 10 | % | 6.577 | 7.788 | 6.059 | 2.21 | met | schematic, -40 C |
@@ -42,17 +42,18 @@ Every figure below comes from the sign-off run of the clean-clone .ci/run of com
 | select_count | select.count_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted |
 | select_runts | select.runt_frames | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted |
 | select_gate | select.gate_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted |
-| capture_range | select.capture_range_ps | at least 480 | ps | 335 | 346 | 319 | -161 | missed, pending | transistors, ring leaves extracted |
-| pfd_hold | select.pfd_longest_on_ns | at most 20 | ns | 1.06 | 1.21 | 0.972 | 18.8 | met | transistors, ring leaves extracted |
+| capture_range | select.capture_range_ps | at least 480 | ps | 330 | 363 | 322 | -158 | missed, pending | transistors, ring leaves extracted |
+| pfd_hold | select.pfd_longest_on_ns | at most 20 | ns | 1.14 | 1.337 | 1.007 | 18.7 | met | transistors, ring leaves extracted |
 | counter_count | counter.count_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic |
 | out_gate | buffers.gate_short_pulses | at most 0 |  | 0 | 0 | 0 | 0 | met | schematic |
-| loop_gain_low | model.g_min | at least 0.18 |  | 0.226 | 0.255 | 0.222 | 0.042 | met | model fitted to transistor block runs |
-| loop_gain_high | model.g_max | at most 0.44 |  | 0.348 | 0.382 | 0.349 | 0.058 | met | model fitted to transistor block runs |
-| loop_operating_point | loop.op_supply_ma | at most 5 | mA | 0.135 | 0.048 | 0.497 | 4.5 | met | transistors, ring leaves extracted, logic co-simulated |
-| reference_spur | loop.spur_dbc | at most -45 | dBc | -49.8 | -43.2 | -41.1 | -3.9 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
+| loop_gain_low | model.g_min | at least 0.18 |  | 0.226 | 0.223 | 0.226 | 0.043 | met | model fitted to transistor block runs |
+| loop_gain_high | model.g_max | at most 0.44 |  | 0.348 | 0.352 | 0.36 | 0.08 | met | model fitted to transistor block runs |
+| loop_operating_point | loop.op_supply_ma | at most 5 | mA | 0.135 | 0.048 | 0.094 | 4.87 | met | transistors, ring leaves extracted, logic co-simulated |
+| reference_spur | loop.spur_dbc | at most -45 | dBc | -49.1 | -41.6 | -49.5 | -3.4 | missed, pending | transistors, ring leaves extracted, logic co-simulated |
 | lock_flag | loop.lock_flag_cycles | at most 24 | cycles |  |  |  |  | not measured, pending | transistors, ring leaves extracted, logic co-simulated |
 | lock_flag_errors | loop.lock_flag_errors | at most 0 |  | 0 | 0 | 0 | 0 | met | transistors, ring leaves extracted, logic co-simulated |
-| standby_refresh | leak.refresh_margin | at least 1 |  | 11.08 | 13 | 9.992 | 8.99 | met | transistors, 125 C |
+| trim_null_room | loop.trim_null_room | at least 4 | codes |  | 10.99 |  | 6.99 | met | transistors, ring leaves extracted, logic co-simulated |
+| standby_refresh | leak.refresh_margin | at least 1 |  | 11.09 | 13.01 | 9.989 | 8.99 | met | transistors, 125 C |
 | drawn_range_high | ring.f_high_mhz | at least 750 | MHz | 1102 | 793.2 | 1512 | 43.2 | met | extracted layout of the ring |
 
 Corners: tt is typical at 27 C and 1.8 V, ss_hot slow at 125 C and 1.71 V, ff_cold fast at -40 C and 1.89 V, as the sign-off configuration sets them. A margin is the distance inside the limit in the row's unit, negative outside. Rows marked pending are listed with their reasons in signoff/pending.

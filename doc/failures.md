@@ -136,7 +136,7 @@ The select bench (schematic, ring leaves extracted, run of 24fa440) now captures
 
 **lock_window capture lost to its keepers at ss and -40 C.** At ss_cold, mismatch sample 2, the frame whose reference edge finds no fb kept fast, inwin and pairwin from the frame before, so a missed injection read fast. The reset pulse was wide enough. The clocked inverter must lift z0 through two series PMOS against a 0.42/1 um keeper NMOS, and at 1.71 V and -40 C the output inverter trips near 1 V, so z0 stalled at 0.94 V and fell back when the pulse ended. The six capture keepers went from L = 1 to L = 2 um, and z0 now reaches 1.38 V. A wider pull-up also passed at 1.71 V but moved fast_flip by 2 ps and lost the pair-window bracket at 1.62 V, so it was not kept.
 
-**eldet's null below code 0 at ss_hot.** With the trim held at its ends at lock (loop bench's trim-held runs, extracted ring, 4470f8d, outside CI), eldet read early in 8 of 8 settled frames at code 0 at ss_hot at N = 12 and 15, so the trim search ended on code 0 with cal_fail there, while its null sat near 15 (N = 12) and 11 (N = 15) at ff_cold. Those runs held the gain at code 3, where g is about 0.09 at ss_hot, so the ss_hot and tt runs had not settled; the trim-held runs now take the model's gain code. The cause was ring_mux's reference branch. Its injected edge reached r0 110 to 130 ps later than the ring branch passes a natural edge at tt and ff_cold, but only 74 ps later at ss_hot, and four inverters on the PFD's reference side (160, 210 and 128 ps at tt, ss_hot and ff_cold) took it out. A gate delay cannot follow that offset over the corners, so the null moved by about 20 codes. The injected edge also reached clk_out about 40 ps later than a natural edge with the same mid-rail crossing at r0, so eldet's null was not where e[k] is zero, and the model, which took e[k] for the pair, put the ss_hot null at code 5. We tried these, each in an open-loop core at the lock voltage with the pump off (extracted ring, the named devices edited in its netlist, outside CI), giving the reference branch's lead over the ring branch at tt and ss_hot, N = 12:
+**eldet's null below code 0 at ss_hot.** With the trim held at its ends at lock (loop bench's trim-held runs, extracted ring, 4470f8d, outside CI), eldet read early in 8 of 8 settled frames at code 0 at ss_hot at N = 12 and 15, so the trim search ended on code 0 with cal_fail there, while its null sat near 15 (N = 12) and 11 (N = 15) at ff_cold. Those runs held the gain at code 3, where g is about 0.09 at ss_hot, so the ss_hot and tt runs had not settled; the trim-held runs now take the model's gain code. The cause was ring_mux's reference branch. Its injected edge reached r0 110 to 130 ps later than the ring branch passes a natural edge at tt and ff_cold, but only 74 ps later at ss_hot, and four inverters on the PFD's reference side (160, 210 and 128 ps at tt, ss_hot and ff_cold) took it out. A gate delay cannot follow that offset over the corners, so the null moved by about 20 codes. The injected edge also reached clk_out about 40 ps later than a natural edge with the same mid-rail crossing at r0, so eldet's null was not where e[k] is zero, and the model, which took e[k] for the pair, put the ss_hot null at code 5. We tried these, each in an open-loop core of 4470f8d at the lock voltage with the pump off (extracted ring, the named devices edited in its netlist, outside CI), giving the reference branch's lead over the ring branch at tt and ss_hot, N = 12:
 
 1. refd from the second ring-stage copy, with ref_delay moved ahead of it, so the injected edge has the ring's slope: 126 and 98 ps, worse.
 2. The branch's data devices next to out, as in the ring branch: with the nfets alone 98 and 63 ps, and the ring ran 0.65% slower while ref was high, because the inner node then hangs on r0; with both pairs the ring missed its injections.
@@ -144,7 +144,7 @@ The select bench (schematic, ring leaves extracted, run of 24fa440) now captures
 4. A starved stage with its own band bank in place of the four inverters. It was stopped before its runs ended, for item 5, so it has no figure.
 5. The branch's own sink (M12) doubled: -3 and +15 ps, and -10 ps at ff_cold (+14, +29 and +3 ps at N = 15), with e[k] within 3 ps of the pair at tt and ff_cold and about 25 ps above it at ss_hot.
 
-The sink is now twice the ring branch's, the PFD's reference side has two inverters, and the feedback copy of trim_delay is held at code 30. The trim-held runs put eldet's null at 17.2 and 18.8 (tt), 18.9 and 20.0 (ss_hot) and 13.2 and 15.1 (ff_cold) at N = 12 and 15 (loop bench, extracted ring, outside CI), and the fit now measures the gap between e[k] and the pair in its core run (injection_gap_ps: 3.5, 21.7 and -1.9 ps), so the model's null is 16, 19 and 11. At ss_hot eldet's null leaves e[k] about 25 ps long (31 ps at N = 15), so the settled last cycle there is that much over the mean.
+The sink is now twice the ring branch's, the PFD's reference side has two inverters, and the feedback copy of trim_delay is held at code 30. The trim-held runs put eldet's null at 17.2 and 18.8 (tt), 18.9 and 20.0 (ss_hot) and 13.2 and 15.1 (ff_cold) at N = 12 and 15 (loop bench's trim-held runs on the design of 3398ee0, extracted ring, outside CI), and the fit now measures the gap between e[k] and the pair in its core run (injection_gap_ps: 3.5, 21.7 and -1.9 ps, model bench in the clean-clone CI run of 16fa57e), so the model's null is 16, 19 and 11. At ss_hot eldet's null leaves e[k] about 25 ps long (31 ps at N = 15), so the settled last cycle there is that much over the mean.
 
 ## Lock window and the fitted windows
 

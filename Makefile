@@ -79,7 +79,7 @@ VIEW      := $(if $(filter 1,$(LAYOUT)),,--schematic)
 loop: setup netlist rtl $(VIEW_DEPS)
 	signoff sim signoff/whalock.toml loop --corner $(CORNER_NAME) $(VIEW)
 
-# the wake runs from a real standby entry on transistors too, about an hour of CPU a corner
+# the wake runs from a real standby entry on transistors too, about 25 CPU-minutes more a corner
 loop-wake: setup netlist rtl $(VIEW_DEPS)
 	WHALOCK_TRANSISTOR_WAKE=1 signoff sim signoff/whalock.toml loop --corner $(CORNER_NAME) $(VIEW)
 

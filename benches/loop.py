@@ -62,8 +62,8 @@ def locked_cycles(process):
 UNTRIMMED_CYCLES = 10
 MODEL_CYCLES = 20
 
-# A wake run from a real standby entry costs about 30 CPU-minutes on transistors, so a corner's
-# loop takes far more than 30 minutes and the specification's two-run form stands in: the wake and
+# A wake run from a real standby entry costs 10 to 14 CPU-minutes on transistors, and the six would
+# add about 75 to CI's 95, so the specification's two-run form stands in: the wake and
 # relock come from the logic around the fitted model (the settling run), and the transistor runs
 # are locked_n12, started 2% off at the model's codes, and at tt untrimmed_n12. With
 # WHALOCK_TRANSISTOR_WAKE=1 (make loop-wake) the wakes also run on transistors.

@@ -40,7 +40,8 @@ PORTS = [
     ("reg_we", "in", "register write strobe, sampled on ref_in"),
     ("reg_addr[2:0]", "in", "register address"),
     ("reg_wdata[7:0]", "in", "register write data"),
-    ("lock", "out", "locked: the mux pair within 50 ps in eight frames running, after a switch to the reference"),
+    ("lock", "out", "locked: the mux pair inside pairwin in eight frames running, after a switch to the "
+                    "reference (Lock and wake)"),
     ("cal_fail", "out", "the trim search ended at an end code pointing outward, or the loop gain missed its "
                         "window at an end of the pump multiplier"),
     ("band_fail", "out", "no band reached lock within the band timeouts"),
@@ -164,7 +165,7 @@ def source(row):
     bench = row["figure"].split(".", 1)[0]
     text = SOURCE.get(bench, bench)
     if row["name"] in FROM_MODEL_RUN:
-        text = "RTL around the fitted model (settling run)"
+        text = "RTL around the fitted model (settling run) only; transistor wakes outside CI (signoff/pending)"
     return text
 
 
@@ -238,15 +239,18 @@ def write(signoff_dir, configs, pending_path, run, output):
              "| Address | Name | Fields |", "|---|---|---|"]
     text += [f"| {address} | {name} | {fields} |" for address, name, fields in REGISTERS]
     text += ["", "## Lock and wake", "",
-             "After reset the part is off. Writing N to DIVIDE and enable to CONTROL starts the band search at "
-             "the search voltage, then the pull-in on the PFD, the trim search on the early/late detector, the "
-             "loop gain calibration and tracking, where lock is asserted once the mux pair stays within 50 ps "
-             "for eight frames. clk_out is gated until tracking starts and runs only while the loop tracks. A cold start takes about 300 reference cycles (cold_lock above). Writing standby "
-             "parks the ring with "
-             "vctrl held on the loop capacitor, refreshed by short wakes with the output gated. Clearing "
-             "standby wakes the loop from its held codes, and lock returns within the relock row's cycles. "
-             "Writing the codes read from BAND, TRIM and GAIN with restore set skips the searches after "
-             "power-up.", "",
+             "After reset the part is off. Writing N to DIVIDE and enable to CONTROL starts the band search at the"
+             " search voltage, then the pull-in on the PFD, the trim search on the early/late detector, the loop "
+             "gain calibration and tracking, where lock is asserted once the mux pair stays inside pairwin for "
+             "eight frames. pairwin's half-width follows gate delay, so it is not the specification's 50 ps, and "
+             "the flag can rise well after the last-cycle error is back within 50 ps or not at all within a run "
+             "(lock_flag in signoff/pending gives the widths and those runs). clk_out is gated until tracking "
+             "starts and runs only while the loop tracks. A cold start takes about 300 reference cycles (cold_lock"
+             " above). Writing standby parks the ring with vctrl held on the loop capacitor, refreshed by short "
+             "wakes with the output gated. Clearing standby wakes the loop from its held codes, and the relock row"
+             " gives the cycles to lock from the model alone (loop_wake_transistors in signoff/pending gives the "
+             "transistor wakes run outside CI). Writing the codes read from BAND, TRIM and GAIN with restore set "
+             "skips the searches after power-up.", "",
              "## Plots", "",
              "![tuning curves](tuning_curves.png)", "", "![lock transient](lock_transient.png)", "",
              "![phase noise by source](phase_noise.png)", "", "![ring layout](ring_layout.png)", ""]

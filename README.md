@@ -27,7 +27,7 @@ The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout belo
 | band_overlap | osc.overlap_min_pct | at least 5 % | 43.42 | 24.19 | 63.2 | transistors, ring leaves extracted, osc | met |
 | lock_typical | loop.locked_cycles | at least 8 cycles | 11 |  |  | transistors, ring leaves extracted, logic co-simulated, loop | met |
 | lock_corners | loop.locked_cycles | at least 8 cycles | 11 | 16 | 10 | transistors, ring leaves extracted, logic co-simulated, loop | met |
-| relock | loop.relock_cycles | at most 30 cycles | 19 | 22 | 19 | RTL around the fitted model (settling run), loop | met |
+| relock | loop.relock_cycles | at most 30 cycles | 19 | 22 | 19 | RTL around the fitted model (settling run), loop | met on the model only; the transistor wakes, outside CI, in loop_wake_transistors |
 | cold_lock | model.cold_lock_us | at most 10 us | 6.3 | 7.28 | 6.02 | model fitted to transistor block runs, model | met |
 | period_excess | loop.period_excess_ps | at most 30 ps | 11.52 | 20.9 | 15.96 | transistors, ring leaves extracted, logic co-simulated, loop | met |
 | period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 ps | 12.22 |  |  | transistors, ring leaves extracted, logic co-simulated, loop (untrimmed_n12, tt only) | stretch, printed |
@@ -70,7 +70,7 @@ The ring, ring_mux, dummy_mux and the capacitor banks are drawn (see Layout belo
 
 Up to commit 99cd19b the loop figures at ff_cold moved from run to run of the same design (period_excess 14.8 to 30.5 ps over four runs), because the core run and the loop ran 50 time steps a ring cycle and ngspice's answer at that step moved with the order in which Magic wrote the extracted capacitors. The core run and the loop now take 100 steps a ring cycle and whalock.pex writes every extraction in one sorted order, so a run repeats its figures (doc/failures.md, Same design, other figures). Every transistor figure is noiseless, so none of them is a random-jitter figure; jitter_ps is the noise bench's estimate. The design before the drawing was also run once at four crossings of the specification's ranges, outside CI (doc/crossings.md). The drawn ring has not been run there.
 
-At tt the loop locks 11 reference cycles at the model's codes (band 3, trim 16, gain 7, 2% fast at the start), and the model's cold lock takes 286 to 315 cycles for N = 10 to 15 with the gain calibration (model bench at tt). The gain calibration picks codes 7 and 8 at tt, 12 to 15 at ss_hot and 3 and 4 at ff_cold, and the trim search ends on code 16, 19 and 11 at every N (model bench), which put g at the lock points at 0.29 to 0.31, 0.27 to 0.30 and 0.28 to 0.34, and over every N's band from 0.6 to 1.2 V at 0.226 to 0.348, 0.223 to 0.352 and 0.226 to 0.360. locked_n12's own 2% response shows g = 0.293, 0.362 and 0.303 against the model's 0.304, 0.287 and 0.288 (g_response_locked_n12, loop bench); at ss_hot its first frames missed their injection, so the comparison starts at frame 5. Relock from standby, from the settling run of the RTL around the fitted model, takes 19, 22 and 19 cycles. The loop runs cost 19.7, 16.2 and 21.3 CPU seconds a running reference cycle at tt, ss_hot and ff_cold (cpu_s_per_cycle, with the pre-launch cycles counted in), so a transistor wake run from a real standby entry costs about 20 to 30 CPU-minutes and runs only by `make loop-wake`. All of these come from the clean-clone CI run of 16fa57e.
+At tt the loop locks 11 reference cycles at the model's codes (band 3, trim 16, gain 7, 2% fast at the start), and the model's cold lock takes 286 to 315 cycles for N = 10 to 15 with the gain calibration (model bench at tt). The gain calibration picks codes 7 and 8 at tt, 12 to 15 at ss_hot and 3 and 4 at ff_cold, and the trim search ends on code 16, 19 and 11 at every N (model bench; neither search runs on transistors, whose runs start at these codes, pending trim_search_transistors), which put g at the lock points at 0.29 to 0.31, 0.27 to 0.30 and 0.28 to 0.34, and over every N's band from 0.6 to 1.2 V at 0.226 to 0.348, 0.223 to 0.352 and 0.226 to 0.360. locked_n12's own 2% response shows g = 0.293, 0.362 and 0.303 against the model's 0.304, 0.287 and 0.288 (g_response_locked_n12, loop bench); at ss_hot its first frames missed their injection, so the comparison starts at frame 5. Relock from standby, from the settling run of the RTL around the fitted model, takes 19, 22 and 19 cycles. The loop runs cost 19.7, 16.2 and 21.3 CPU seconds a running reference cycle at tt, ss_hot and ff_cold (cpu_s_per_cycle, with the pre-launch cycles counted in), so a transistor wake run from a real standby entry, about 38 reference cycles, costs 10 to 14 CPU-minutes (772 and 801 CPU seconds for the two at tt in `make loop-wake` of 6c2232d) and runs only by `make loop-wake`. All of these come from the clean-clone CI run of 16fa57e.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -104,7 +104,7 @@ whalock/model.py is the behavioural loop, one step a reference cycle: the ring's
 
 `make loop CORNER=tt` runs benches/loop.py through `signoff sim`. It takes the model fitted at the corner, and from it every run's band, trim and gain codes and vctrl. The model and loop benches share one fit a corner (whalock.fit.shared_measure_corner): the first of the two to ask runs it, for N = 10 to 15, and the other waits and reads the result from build/fit/, under a key of everything the fit reads (the corner's settings, signoff's header and netlist, the SPICE levels and the project's Python). The vctrl levels allow for the step that the floating vctrl takes when the bias comes on (about -18 mV at tt, measured by the fit). Each transistor run then starts from reset with a charged restore (CONTROL = 0x0D, a test-only bit that marks vctrl ready) on the first reference edge, so the logic goes from OFF through STANDBY and WAKE into TRACK and launches the ring at reference cycle 6 with the trim loop running. BAND, GAIN and TRIM are written on the three edges after the restore, while the ring is still parked, so every code is in place two cycles before the launch. At N = 15 DIVIDE is written first, because a change of N clears the restore, and the ring launches at cycle 7. locked_n12 prints the g that its own 2% response shows (g_response_locked_n12, from the frame-to-frame steps of e[k]) beside that of the model's settling run. All runs of a corner start at once, one ngspice process each.
 
-A wake run from a real standby entry costs about 30 CPU-minutes on transistors, so a corner's whole loop takes well over 30 minutes, and the specification's two-run form stands in at every corner: the wakes and relock come from the settling run of the RTL around the fitted model, and the transistor runs are those at N = 12. `make loop-wake CORNER=tt` adds the transistor wake runs, outside CI. Every figure below names its run.
+The six transistor wake runs would add about 75 CPU-minutes to CI's 95, so the specification's two-run form stands in at every corner: the wakes and relock come from the settling run of the RTL around the fitted model, and the transistor runs are those at N = 12. `make loop-wake CORNER=tt` adds the transistor wake runs, outside CI. Every figure below names its run.
 
 | run | N | start | used for |
 |---|---|---|---|

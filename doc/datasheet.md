@@ -15,7 +15,7 @@ Every figure below comes from the clean-clone .ci/run of commit 16fa57e. Source 
 | band_overlap | osc.overlap_min_pct | at least 5 | % | 43.42 | 24.19 | 63.2 | 19.2 | met | transistors, ring leaves extracted |
 | lock_typical | loop.locked_cycles | at least 8 | cycles | 11 |  |  | 3 | met | transistors, ring leaves extracted, logic co-simulated |
 | lock_corners | loop.locked_cycles | at least 8 | cycles | 11 | 16 | 10 | 2 | met | transistors, ring leaves extracted, logic co-simulated |
-| relock | loop.relock_cycles | at most 30 | cycles | 19 | 22 | 19 | 8 | met | RTL around the fitted model (settling run) |
+| relock | loop.relock_cycles | at most 30 | cycles | 19 | 22 | 19 | 8 | met | RTL around the fitted model (settling run) only; transistor wakes outside CI (signoff/pending) |
 | cold_lock | model.cold_lock_us | at most 10 | us | 6.3 | 7.28 | 6.02 | 2.72 | met | model fitted to transistor block runs |
 | period_excess | loop.period_excess_ps | at most 30 | ps | 11.52 | 20.9 | 15.96 | 9.1 | met | transistors, ring leaves extracted, logic co-simulated |
 | period_excess_untrimmed | loop.period_excess_untrimmed_ps | at most 30 | ps |  |  |  |  | not run | transistors, ring leaves extracted, logic co-simulated |
@@ -68,7 +68,7 @@ Corners: tt is typical at 27 C and 1.8 V, ss_hot slow at 125 C and 1.71 V, ff_co
 | reg_we | in | register write strobe, sampled on ref_in |
 | reg_addr[2:0] | in | register address |
 | reg_wdata[7:0] | in | register write data |
-| lock | out | locked: the mux pair within 50 ps in eight frames running, after a switch to the reference |
+| lock | out | locked: the mux pair inside pairwin in eight frames running, after a switch to the reference (Lock and wake) |
 | cal_fail | out | the trim search ended at an end code pointing outward, or the loop gain missed its window at an end of the pump multiplier |
 | band_fail | out | no band reached lock within the band timeouts |
 | vdd, vss | supply | 1.8 V, 1.71 to 1.89 V |
@@ -89,7 +89,7 @@ Registers are written on the rising edge of ref_in with reg_we high.
 
 ## Lock and wake
 
-After reset the part is off. Writing N to DIVIDE and enable to CONTROL starts the band search at the search voltage, then the pull-in on the PFD, the trim search on the early/late detector, the loop gain calibration and tracking, where lock is asserted once the mux pair stays within 50 ps for eight frames. clk_out is gated until tracking starts and runs only while the loop tracks. A cold start takes about 300 reference cycles (cold_lock above). Writing standby parks the ring with vctrl held on the loop capacitor, refreshed by short wakes with the output gated. Clearing standby wakes the loop from its held codes, and lock returns within the relock row's cycles. Writing the codes read from BAND, TRIM and GAIN with restore set skips the searches after power-up.
+After reset the part is off. Writing N to DIVIDE and enable to CONTROL starts the band search at the search voltage, then the pull-in on the PFD, the trim search on the early/late detector, the loop gain calibration and tracking, where lock is asserted once the mux pair stays inside pairwin for eight frames. pairwin's half-width follows gate delay, so it is not the specification's 50 ps, and the flag can rise well after the last-cycle error is back within 50 ps or not at all within a run (lock_flag in signoff/pending gives the widths and those runs). clk_out is gated until tracking starts and runs only while the loop tracks. A cold start takes about 300 reference cycles (cold_lock above). Writing standby parks the ring with vctrl held on the loop capacitor, refreshed by short wakes with the output gated. Clearing standby wakes the loop from its held codes, and the relock row gives the cycles to lock from the model alone (loop_wake_transistors in signoff/pending gives the transistor wakes run outside CI). Writing the codes read from BAND, TRIM and GAIN with restore set skips the searches after power-up.
 
 ## Plots
 

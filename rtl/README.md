@@ -8,7 +8,7 @@ The logic is a small sequencer (whalock_logic) with its register block (whalock_
 |---|---|---|
 | ref_clk, rst_n | in | 50 MHz clock, asynchronous active-low reset |
 | fast, inwin, early | in | detector decisions |
-| pairwin | in | high for a frame in which the select switched to the reference and the ring and dummy mux outputs fell within 50 ps |
+| pairwin | in | high for a frame in which the select switched to the reference and the ring and dummy mux outputs fell within lock_window's half-width (the specification's 50 ps in the plan; the drawn detector's follows gate delay, see lock_flag in signoff/pending) |
 | reg_we, reg_addr[2:0], reg_wdata[7:0] | in | register write, sampled on the rising edge |
 | reg_rdata[7:0] | out | read data for reg_addr (combinational) |
 | band[3:0] | out | capacitor bank code, 0 is the fastest band |
@@ -77,7 +77,7 @@ An end code needs a check of its own. A search that clears every bit ends with o
 
 We kept the plan's measurement. The PFD's own decisions give no flip in a first-order decay, and inwin would tie the count to the window width, which moves with the corner (22 ps at ff_cold against 30 ps typical). A trim null less than 4 codes from an end leaves no room for the step on either side. The calibration is then left out rather than run with the near code clamped, because a null at code 0 would leave less than a code of remaining step and more than double the count for the same g. The trim search runs at x1 whatever the corner's g. With the typical model's pulse charge scaled by 0.2, so that g is 0.081 at x1 and N = 12, it still found code 17 as at the typical g, and the gain search ended on code 15 (closed_loop.cold_lock around the model at 41e0d28).
 
-In TRACK a frame is in window when pairwin is high, that is when the mux pair fell within 50 ps in a frame where the select switched to the reference, which is the specification's lock. inwin serves PULL only. The pump balances the PFD pair where its switching charge and mismatch leave it, which at ff_cold lay outside inwin, so a window that also asked for inwin never flagged a loop that was locked (doc/failures.md, Lock flag and output gating). PULL still needs 8 consecutive inwin, so inwin must hold the pump's worst balance point. A ring that misses its injection relaunches with the same edges on both mux outputs, and pairwin drops while the PFD pair still looks clean. Lock rises after 8 consecutive frames in window when the codes are valid (or the trim is overridden) and neither fail flag is set, and falls after 4 consecutive misses. Every 32 cycles the early decisions are counted, and 24 or more lower the trim by one while 8 or fewer raise it. After 256 cycles in TRACK without lock the part recalibrates from START with clk_out gated, which clears the valid codes, cal_fail and band_fail. The fail flags therefore describe the latest calibration.
+In TRACK a frame is in window when pairwin is high, that is when the mux pair fell within lock_window's half-width in a frame where the select switched to the reference, which stands for the specification's lock. inwin serves PULL only. The pump balances the PFD pair where its switching charge and mismatch leave it, which at ff_cold lay outside inwin, so a window that also asked for inwin never flagged a loop that was locked (doc/failures.md, Lock flag and output gating). PULL still needs 8 consecutive inwin, so inwin must hold the pump's worst balance point. A ring that misses its injection relaunches with the same edges on both mux outputs, and pairwin drops while the PFD pair still looks clean. Lock rises after 8 consecutive frames in window when the codes are valid (or the trim is overridden) and neither fail flag is set, and falls after 4 consecutive misses. Every 32 cycles the early decisions are counted, and 24 or more lower the trim by one while 8 or fewer raise it. After 256 cycles in TRACK without lock the part recalibrates from START with clk_out gated, which clears the valid codes, cal_fail and band_fail. The fail flags therefore describe the latest calibration.
 
 A cold start takes 16 + 20 + 28 + 140 + 92 + 8 = 304 cycles when the pull-in needs 20 cycles, and 23 more when the gain search ends on code 0. The logic bench measured 289, 290 and 297 cycles at N = 10, 12 and 15, and 311 cycles for a ring 40% slow, against the 500 cycles of 10 us (cocotb around whalock.model with its typical parameters, `signoff sim signoff/whalock.toml logic` at 1aab471). The typical model's g at the lock point is 0.51, 0.41 and 0.25 at x1 for N = 10, 12 and 15, and the calibration set codes 1, 1 and 4, where it reads 0.306, 0.243 and 0.300. At N = 12 code 2 (0.325) counted 4 frames with the 16-code swing and counts 3 with the 14-code one.
 

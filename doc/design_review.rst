@@ -286,6 +286,11 @@ Review of the calibrated loop
      - Severity
      - Fix
      - Covered by
+   * - D21
+     - At N = 15 the flag never rose, so standby never parked.
+     - high
+     - Pending at ss_hot and ff_cold.
+     - make loop-wake at tt, 6c2232d: parked, flag 20 cycles after the wake (loop_wake_transistors).
    * - D22
      - eldet's null lay below code 0 at ss_hot, so TRIM ended in cal_fail.
      - high

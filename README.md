@@ -104,7 +104,7 @@ whalock/model.py is the behavioural loop, one step a reference cycle: the ring's
 
 `make loop CORNER=tt` runs benches/loop.py through `signoff sim`. It takes the model fitted at the corner, and from it every run's band, trim and gain codes and vctrl. The model and loop benches share one fit a corner (whalock.fit.shared_measure_corner): the first of the two to ask runs it, for N = 10 to 15, and the other waits and reads the result from build/fit/, under a key of everything the fit reads (the corner's settings, signoff's header and netlist, the SPICE levels and the project's Python). The vctrl levels allow for the step that the floating vctrl takes when the bias comes on (about -18 mV at tt, measured by the fit). Each transistor run then starts from reset with a charged restore (CONTROL = 0x0D, a test-only bit that marks vctrl ready) on the first reference edge, so the logic goes from OFF through STANDBY and WAKE into TRACK and launches the ring at reference cycle 6 with the trim loop running. BAND, GAIN and TRIM are written on the three edges after the restore, while the ring is still parked, so every code is in place two cycles before the launch. At N = 15 DIVIDE is written first, because a change of N clears the restore, and the ring launches at cycle 7. locked_n12 prints the g that its own 2% response shows (g_response_locked_n12, from the frame-to-frame steps of e[k]) beside that of the model's settling run. All runs of a corner start at once, one ngspice process each.
 
-The six transistor wake runs would add about 75 CPU-minutes to CI's 95, so the specification's two-run form stands in at every corner: the wakes and relock come from the settling run of the RTL around the fitted model, and the transistor runs are those at N = 12. `make loop-wake CORNER=tt` adds the transistor wake runs, outside CI. Every figure below names its run.
+The six transistor wake runs would add about 75 CPU-minutes to the 94.9 of the clean-clone CI run of 16fa57e, so the specification's two-run form stands in at every corner: the wakes and relock come from the settling run of the RTL around the fitted model, and the transistor runs are those at N = 12. `make loop-wake CORNER=tt` adds the transistor wake runs, outside CI. Every figure below names its run.
 
 | run | N | start | used for |
 |---|---|---|---|
